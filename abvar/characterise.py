@@ -1,0 +1,331 @@
+"""The nldm stage: delay, transition, energy, pin capacitance and leakage tables from ngspice."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import cells as cellmod
+from . import kit, spice
+
+# Index grids: the kit's ranges, with points added where `abvar grid` found interval
+# midpoints more than 5% and 2 ps off straight interpolation (reports/budget.md).
+SLEWS_NS = (0.0186, 0.0378, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOAD_FRACTIONS = (0.004, 0.01, 0.025, 0.045, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0)
+LOAD_MIN_PF = 0.001
+
+# An input ramp runs 0 to 100% in slew/0.6, so its 20 to 80% time is the index.
+SLEW_SPAN = 0.6
+SLEW_FROM = {"rise": 0.2, "fall": 0.8}
+SLEW_TO = {"rise": 0.8, "fall": 0.2}
+
+# pin capacitance conditions: a mid-grid slew and load
+PINCAP_SLEW_NS = 0.174
+PINCAP_LOAD_FRACTION = 0.13
+
+# the output must sit this close to its rail when a window ends
+SETTLE_FRACTION = 0.01
+LEAD_NS = 0.02
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def slews(cell):
+    return list(SLEWS_NS)
+
+
+def loads(cell):
+    """Load index in pF; a fraction that lands within twice the smallest load is dropped."""
+    scaled = [round(cell.max_capacitance * fraction, 6) for fraction in LOAD_FRACTIONS]
+    return [LOAD_MIN_PF] + [load for load in scaled if load >= 2 * LOAD_MIN_PF]
+
+
+def settle_ns(cell, corner, slew_ns, load_pf):
+    """Time allowed after an input ramp starts for the output to reach its rail."""
+    ramp = slew_ns / SLEW_SPAN
+    scale = 1.8 if corner.process == "ss" or corner.vdd < 1.1 else 1.0
+    settle = 0.15 + 1.5 * ramp + scale * 12.0 * load_pf / cell.max_capacitance + scale * 0.3
+    return math.ceil(settle * 100) / 100
+
+
+def ramp_ns(slew_ns):
+    """Full input ramp for a 20 to 80% slew.
+
+    Every breakpoint is kept on a whole picosecond: ngspice 45 stopped with 'timestep too
+    small' at a PWL corner half-way between two 1 ps steps.
+    """
+    ramp = slew_ns / SLEW_SPAN
+    if abs(ramp * 1000 - round(ramp * 1000)) > 1e-6:
+        raise CharacteriseError(f"slew {slew_ns} ns gives a ramp of {ramp * 1000:.4f} ps, not whole picoseconds")
+    return round(ramp * 1000) / 1000
+
+
+def netlist_path(build, cell_name):
+    return Path(build) / "extracted" / f"{cell_name}.spice"
+
+
+def _pwl(times, levels):
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in zip(times, levels))
+
+
+def _deck_base(build, cell, corner, transient):
+    path = netlist_path(build, cell.name)
+    ports = cellmod.read_netlist(path, cell.name)
+    cellmod.check_ports(cell, ports, path)
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "mos_lib": str(kit.mos_lib()),
+        "section": corner.section,
+        "netlist": str(path.resolve()),
+        "ports": ports,
+        "temp": corner.temp,
+        "vdd": corner.vdd,
+        "output": cell.output,
+        "options": transient.options,
+        "step": transient.step,
+        "max_step": transient.max_step,
+    }
+
+
+def arc_points(cell, corner, slew_ns, load_list):
+    ramp = ramp_ns(slew_ns) * 1e-9
+    points = []
+    for load in load_list:
+        settle = settle_ns(cell, corner, slew_ns, load) * 1e-9
+        t_rise = LEAD_NS * 1e-9
+        t_fall = t_rise + settle
+        t_end = t_fall + settle
+        times = (0, t_rise, t_rise + ramp, t_fall, t_fall + ramp)
+        levels = (0, 0, corner.vdd, corner.vdd, 0)
+        points.append({
+            "load": load * 1e-12,
+            "t_rise": t_rise,
+            "t_fall": t_fall,
+            "t_end": t_end,
+            "t_stop": t_end + LEAD_NS * 1e-9,
+            "pwl": _pwl(times, levels),
+        })
+    return points
+
+
+def arc_measures(count):
+    names = []
+    for index in range(count):
+        for kind in ("d", "s", "q", "qin", "i", "v"):
+            edges = ("start", "first", "second") if kind == "i" else ("first", "second")
+            names += [f"{kind}_{edge}_{index}" for edge in edges]
+    return tuple(names)
+
+
+def arc_job(build, cell, corner, arc, slew_index, transient, load_list=None, stage="nldm"):
+    slew_ns = slews(cell)[slew_index]
+    load_list = load_list if load_list is not None else loads(cell)
+    context = _deck_base(build, cell, corner, transient)
+    first = "rise" if arc.positive else "fall"
+    second = "fall" if arc.positive else "rise"
+    context.update({
+        "arc_label": arc.label,
+        "pin": arc.pin,
+        "side": arc.side,
+        "slew_ns": slew_ns,
+        "first_edge": first,
+        "second_edge": second,
+        "slew_from": SLEW_FROM,
+        "slew_to": SLEW_TO,
+        "points": arc_points(cell, corner, slew_ns, load_list),
+    })
+    return spice.Job(stage, cell.name, corner.name, f"{arc.label}-s{slew_index}", "arc.sp", context,
+                     arc_measures(len(load_list)))
+
+
+def arc_point_values(values, point, index, vdd, first_edge):
+    """Delay, transition and internal energy of both output edges at one load."""
+    result = {}
+    load = point["load"]
+    for edge in ("first", "second"):
+        direction = first_edge if edge == "first" else ("fall" if first_edge == "rise" else "rise")
+        rail = vdd if direction == "rise" else 0.0
+        settled = values[f"v_{edge}_{index}"]
+        if abs(settled - rail) > SETTLE_FRACTION * vdd:
+            raise CharacteriseError(
+                f"output not settled at the end of the {edge} window: {settled:.4g} V, rail {rail:g} V")
+        start, stop = ("t_rise", "t_fall") if edge == "first" else ("t_fall", "t_end")
+        window = point[stop] - point[start]
+        before = "start" if edge == "first" else "first"
+        leakage = -0.5 * (values[f"i_{before}_{index}"] + values[f"i_{edge}_{index}"])
+        supplied = -vdd * values[f"q_{edge}_{index}"]
+        internal = supplied - vdd * leakage * window
+        if direction == "rise":
+            internal -= load * vdd * vdd
+        delay = values[f"d_{edge}_{index}"]
+        slew = values[f"s_{edge}_{index}"]
+        if delay <= 0 or slew <= 0:
+            raise CharacteriseError(f"non-positive {direction} delay or slew ({delay:.4g}, {slew:.4g})")
+        result[direction] = {"delay": delay, "slew": slew, "energy": internal}
+    return result
+
+
+def leakage_job(build, cell, corner, transient):
+    context = _deck_base(build, cell, corner, transient)
+    states = []
+    for values in cell.states():
+        states.append({"label": cellmod.condition(values), "levels": list(values.items())})
+    context.update({"inputs": cell.inputs, "states": states})
+    count = len(states)
+    measures = tuple(f"power_{i}" for i in range(count)) + tuple(f"out_{i}" for i in range(count))
+    return spice.Job("nldm", cell.name, corner.name, "leakage", "leakage.sp", context, measures)
+
+
+def pincap_cases(cell, corner, t_rise, t_fall, ramp):
+    cases = []
+    for pin in cell.inputs:
+        others = [name for name in cell.inputs if name != pin]
+        for side in cell.states():
+            if side[pin]:
+                continue
+            sources = []
+            for name in cell.inputs:
+                if name == pin:
+                    times = (0, t_rise, t_rise + ramp, t_fall, t_fall + ramp)
+                    levels = (0, 0, corner.vdd, corner.vdd, 0)
+                else:
+                    times, levels = (0, 1), (side[name] * corner.vdd,) * 2
+                sources.append((name, _pwl(times, levels)))
+            label = cellmod.condition({name: side[name] for name in others}) or "no side input"
+            cases.append({"pin": pin, "label": label, "sources": sources})
+    return cases
+
+
+def pincap_job(build, cell, corner, transient):
+    context = _deck_base(build, cell, corner, transient)
+    load = round(cell.max_capacitance * PINCAP_LOAD_FRACTION, 6)
+    settle = settle_ns(cell, corner, PINCAP_SLEW_NS, load) * 1e-9
+    ramp = ramp_ns(PINCAP_SLEW_NS) * 1e-9
+    t_rise = LEAD_NS * 1e-9
+    t_fall = t_rise + settle
+    t_end = t_fall + settle
+    cases = pincap_cases(cell, corner, t_rise, t_fall, ramp)
+    context.update({
+        "inputs": cell.inputs, "cases": cases, "slew_ns": PINCAP_SLEW_NS, "load": load * 1e-12,
+        "t_rise": t_rise, "t_fall": t_fall, "t_end": t_end, "t_stop": t_end + LEAD_NS * 1e-9,
+    })
+    measures = tuple(f"qin_{edge}_{i}" for i in range(len(cases)) for edge in ("rise", "fall"))
+    job = spice.Job("nldm", cell.name, corner.name, "pincap", "pincap.sp", context, measures)
+    return job, cases
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: str
+    slews: list
+    loads: list
+    arcs: list          # one dict per arc with tables
+    capacitance: dict   # pin -> {"rise": pF, "fall": pF, "rise_range": (lo, hi), "fall_range": ...}
+    leakage: list       # [{"when": ..., "power_pw": ...}]
+
+    def to_json(self):
+        return json.dumps(self.__dict__, indent=1)
+
+
+def build_jobs(build, cell_names, corners, transient):
+    jobs = []
+    for name in cell_names:
+        cell = cellmod.cell(name)
+        for corner in corners:
+            for arc in cellmod.arcs(cell):
+                for slew_index in range(len(slews(cell))):
+                    jobs.append(arc_job(build, cell, corner, arc, slew_index, transient))
+            jobs.append(leakage_job(build, cell, corner, transient))
+            jobs.append(pincap_job(build, cell, corner, transient)[0])
+    return jobs
+
+
+def collect(build, cell, corner, results, transient):
+    key = lambda name: ("nldm", cell.name, corner.name, name)
+    slew_list = slews(cell)
+    load_list = loads(cell)
+    arc_tables = []
+    for arc in cellmod.arcs(cell):
+        shape = (len(slew_list), len(load_list))
+        tables = {f"{kind}_{edge}": np.zeros(shape) for kind in ("delay", "slew", "energy") for edge in ("rise", "fall")}
+        for slew_index in range(len(slew_list)):
+            job_name = f"{arc.label}-s{slew_index}"
+            values = results[key(job_name)]
+            points = arc_points(cell, corner, slew_list[slew_index], load_list)
+            first = "rise" if arc.positive else "fall"
+            for load_index, point in enumerate(points):
+                try:
+                    edges = arc_point_values(values, point, load_index, corner.vdd, first)
+                except CharacteriseError as error:
+                    folder = Path(build) / "runs" / "nldm" / cell.name / corner.name / job_name
+                    raise CharacteriseError(f"{folder}: load {load_list[load_index]} pF: {error}") from None
+                for edge, figures in edges.items():
+                    tables[f"delay_{edge}"][slew_index, load_index] = figures["delay"] * 1e9
+                    tables[f"slew_{edge}"][slew_index, load_index] = figures["slew"] * 1e9
+                    tables[f"energy_{edge}"][slew_index, load_index] = figures["energy"] * 1e12
+        arc_tables.append({
+            "pin": arc.pin, "output": arc.output, "side": [list(item) for item in arc.side],
+            "when": arc.when, "positive": arc.positive,
+            **{name: table.tolist() for name, table in tables.items()},
+        })
+
+    leak_values = results[key("leakage")]
+    leakage = []
+    for index, values in enumerate(cell.states()):
+        power = leak_values[f"power_{index}"]
+        out = leak_values[f"out_{index}"]
+        expected = cell.logic(values)
+        if abs(out - expected * corner.vdd) > 0.1 * corner.vdd:
+            raise CharacteriseError(
+                f"{cell.name} at {corner.name}: output {out:.3g} V in state {cellmod.condition(values)}, "
+                f"function gives {int(expected)}")
+        if power <= 0:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: leakage {power:g} W in state "
+                                    f"{cellmod.condition(values)} is not positive")
+        state = dict(values)
+        state[cell.output] = int(expected)
+        leakage.append({"when": cellmod.condition(state), "power_pw": power * 1e12})
+
+    cap_values = results[key("pincap")]
+    load = round(cell.max_capacitance * PINCAP_LOAD_FRACTION, 6)
+    settle = settle_ns(cell, corner, PINCAP_SLEW_NS, load) * 1e-9
+    cases = pincap_cases(cell, corner, LEAD_NS * 1e-9, LEAD_NS * 1e-9 + settle, ramp_ns(PINCAP_SLEW_NS) * 1e-9)
+    per_pin = {}
+    for index, case in enumerate(cases):
+        rise = -cap_values[f"qin_rise_{index}"] / corner.vdd * 1e12
+        fall = cap_values[f"qin_fall_{index}"] / corner.vdd * 1e12
+        if rise <= 0 or fall <= 0:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: pin {case['pin']} capacitance "
+                                    f"not positive with {case['label']}")
+        per_pin.setdefault(case["pin"], []).append((rise, fall))
+    capacitance = {}
+    for pin, pairs in per_pin.items():
+        rises = [pair[0] for pair in pairs]
+        falls = [pair[1] for pair in pairs]
+        capacitance[pin] = {
+            "rise": float(np.mean(rises)), "fall": float(np.mean(falls)),
+            "rise_range": [min(rises), max(rises)], "fall_range": [min(falls), max(falls)],
+        }
+    return CellResult(cell.name, corner.name, slew_list, load_list, arc_tables, capacitance, leakage)
+
+
+def run(build, cell_names, corners, transient=None, workers=None):
+    transient = transient or spice.TRANSIENT
+    jobs = build_jobs(build, cell_names, corners, transient)
+    results = spice.run_jobs("nldm", jobs, build, workers)
+    written = []
+    for name in cell_names:
+        cell = cellmod.cell(name)
+        for corner in corners:
+            result = collect(build, cell, corner, results, transient)
+            path = Path(build) / "nldm" / corner.name / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(result.to_json())
+            written.append(path)
+    return written

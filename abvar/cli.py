@@ -1,0 +1,173 @@
+"""The abvar command."""
+
+import argparse
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import cells as cellmod
+from . import kit
+
+SAMPLES = {"ci": cellmod.CI_SAMPLE, "full": cellmod.FULL}
+CONFIGS = {"ci": "signoff/ci.toml", "full": "signoff/abvar.toml"}
+
+
+class AbvarError(Exception):
+    pass
+
+
+def _cells(args):
+    if getattr(args, "cells", None):
+        for name in args.cells:
+            cellmod.cell(name)
+        return tuple(args.cells)
+    return SAMPLES[args.sample]
+
+
+def _corners(args):
+    if getattr(args, "corners", None):
+        return tuple(kit.corner(name) for name in args.corners)
+    return kit.KIT_CORNERS
+
+
+def _command_line(argv):
+    return "abvar " + " ".join(argv)
+
+
+def extract(args):
+    config = CONFIGS[args.sample]
+    if not Path(config).is_file():
+        raise AbvarError(f"sign-off configuration {config} missing (run from the project's root)")
+    command = ["signoff", "extract", config, *_cells(args)]
+    try:
+        result = subprocess.run(command)
+    except FileNotFoundError:
+        raise AbvarError("signoff not found on PATH; it is needed for extraction") from None
+    if result.returncode != 0:
+        raise AbvarError(f"{' '.join(command)} exited {result.returncode}")
+    for name in _cells(args):
+        path = Path(args.build) / "extracted" / f"{name}.spice"
+        cellmod.check_ports(cellmod.cell(name), cellmod.read_netlist(path, name), path)
+
+
+def vth(args):
+    from . import vth as vthmod
+
+    vthmod.run(args.build, workers=args.jobs, report=args.report)
+
+
+def nldm(args):
+    from . import characterise
+
+    characterise.run(args.build, _cells(args), _corners(args), workers=args.jobs)
+
+
+def liberty(args):
+    from . import liberty as libmod
+
+    for corner in _corners(args):
+        path = libmod.write(args.build, corner, _cells(args), _command_line(args.argv))
+        print(f"wrote {path}")
+
+
+def publish(args):
+    target = Path(args.to)
+    target.mkdir(parents=True, exist_ok=True)
+    sources = sorted((Path(args.build) / "lib").glob("*.lib"))
+    if not sources:
+        raise AbvarError(f"no Liberty under {args.build}/lib to publish")
+    for source in sources:
+        shutil.copy(source, target / source.name)
+        print(f"copied {source} to {target / source.name}")
+
+
+def timestep(args):
+    import json
+
+    from . import budget
+
+    result = budget.study(args.build, _cells(args), _corners(args), workers=args.jobs)
+    result["deck_start_s"] = budget.deck_start(args.build, _cells(args), _corners(args)[0])
+    (Path(args.build) / "timestep.json").write_text(json.dumps(result, indent=1))
+
+
+def grid(args):
+    from . import grid as gridmod
+
+    gridmod.study(args.build, _cells(args), _corners(args), workers=args.jobs)
+
+
+def report(args):
+    from . import reports
+
+    if args.which == "signoff":
+        path = reports.signoff_report(Path(args.build) / "signoff" / "ci" / "report.json", "reports/signoff.md",
+                                      [corner.name for corner in _corners(args)])
+    else:
+        times = Path(args.build) / "ci_times.tsv"
+        path = reports.budget_report(Path(args.build) / "timestep.json", Path(args.build) / "grid.json",
+                                     times if times.is_file() else None, "reports/budget.md", args.how)
+    print(f"wrote {path}")
+
+
+def run(args):
+    started = time.perf_counter()
+    for step in (extract, vth, nldm, liberty):
+        begun = time.perf_counter()
+        step(args)
+        print(f"{step.__name__}: {time.perf_counter() - begun:.0f} s", file=sys.stderr)
+    print(f"run: {time.perf_counter() - started:.0f} s", file=sys.stderr)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="abvar", description="Cell-variation characteriser for SG13G2")
+    top.add_argument("--build", default="build", help="build folder (default: build)")
+    top.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: one a core)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def command(name, function, text):
+        sub = commands.add_parser(name, help=text)
+        sub.set_defaults(function=function)
+        sub.add_argument("--sample", choices=sorted(SAMPLES), default="ci")
+        sub.add_argument("--cells", nargs="+")
+        sub.add_argument("--corners", nargs="+")
+        return sub
+
+    command("run", run, "extract, vth, nldm and liberty on a sample").add_argument(
+        "--report", default="reports/vth.md")
+    command("extract", extract, "extracted netlists through signoff extract")
+    command("vth", vth, "Vth(T) and k of the lv devices").add_argument("--report", default="reports/vth.md")
+    command("nldm", nldm, "delay, slew, energy, capacitance and leakage tables")
+    command("liberty", liberty, "write one Liberty file per corner")
+    command("publish", publish, "copy build/lib/*.lib to the committed samples").add_argument("--to", default="lib")
+    command("timestep", timestep, "timestep study against a 1 ps reference")
+    command("grid", grid, "interval midpoints against interpolation of the nldm tables")
+    sub = command("report", report, "write reports/signoff.md or reports/budget.md")
+    sub.add_argument("which", choices=("signoff", "budget"))
+    sub.add_argument("--how", default="on two cores", help="how the CI times were taken")
+    return top
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = parser().parse_args(argv)
+    args.argv = argv
+    try:
+        args.function(args)
+    except Exception as error:
+        known = (AbvarError, kit.KitError, cellmod.CellError)
+        from . import characterise, grid as gridmod, liberty as libmod, reports, spice, vth as vthmod
+
+        known += (characterise.CharacteriseError, libmod.LibertyError, spice.StageFailed, spice.JobFailed,
+                  vthmod.VthError, reports.ReportError, gridmod.GridError)
+        if isinstance(error, known):
+            print(f"abvar: {error}", file=sys.stderr)
+            return 1
+        raise
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,206 @@
+"""The Liberty writer: one library per corner from the nldm stage's tables."""
+
+import json
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import cells as cellmod
+from . import kit
+
+_environment = jinja2.Environment(
+    loader=jinja2.PackageLoader("abvar", "templates"),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+    trim_blocks=True,
+    lstrip_blocks=True,
+)
+
+TIMING_GROUPS = {
+    "cell_rise": "delay_rise",
+    "rise_transition": "slew_rise",
+    "cell_fall": "delay_fall",
+    "fall_transition": "slew_fall",
+}
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def index(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table(rows):
+    lines = [f'            "{index(row)}"' for row in rows]
+    return ", \\\n".join(lines)
+
+
+def slowest(tables):
+    """Point-by-point greatest of equally shaped tables, for the arc with no `when`."""
+    if not tables:
+        raise LibertyError("no side state to take the slowest of")
+    try:
+        stack = np.array(tables, dtype=float)
+    except ValueError:
+        raise LibertyError("side-state tables differ in shape") from None
+    if stack.ndim != 3:
+        raise LibertyError("side-state tables differ in shape")
+    return np.max(stack, axis=0).tolist()
+
+
+def library_name(corner_name):
+    return f"abvar_sg13g2_{corner_name}"
+
+
+def read_result(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"nldm result missing: {path} (run 'abvar nldm')")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LibertyError(f"nldm result {path} cannot be read: {error}") from None
+    for key in ("cell", "corner", "slews", "loads", "arcs", "capacitance", "leakage"):
+        if key not in data:
+            raise LibertyError(f"nldm result {path} has no '{key}'")
+    return data
+
+
+def _timing_groups(cell, data):
+    groups = []
+    by_pin = {}
+    for arc in data["arcs"]:
+        by_pin.setdefault(arc["pin"], []).append(arc)
+    for pin in cell.inputs:
+        states = by_pin.get(pin, [])
+        if not states:
+            raise LibertyError(f"{cell.name}: no arc from pin {pin}")
+        sense = "positive_unate" if all(a["positive"] for a in states) else (
+            "negative_unate" if not any(a["positive"] for a in states) else "non_unate")
+        if len(states) > 1:
+            for arc in states:
+                groups.append({
+                    "pin": pin,
+                    "sense": "positive_unate" if arc["positive"] else "negative_unate",
+                    "when": arc["when"],
+                    "sdf_cond": arc["when"].replace("&", " && ").replace("!", "~"),
+                    **{group: table(arc[key]) for group, key in TIMING_GROUPS.items()},
+                })
+        groups.append({
+            "pin": pin,
+            "sense": sense,
+            "when": "",
+            "sdf_cond": "",
+            **{group: table(slowest([arc[key] for arc in states])) for group, key in TIMING_GROUPS.items()},
+        })
+    return groups
+
+
+def _power_groups(cell, data):
+    groups = []
+    by_pin = {}
+    for arc in data["arcs"]:
+        by_pin.setdefault(arc["pin"], []).append(arc)
+    for pin in cell.inputs:
+        states = by_pin.get(pin, [])
+        if not states:
+            raise LibertyError(f"{cell.name}: no arc from pin {pin}")
+        groups.append({
+            "pin": pin,
+            "rise_power": table(np.mean([arc["energy_rise"] for arc in states], axis=0)),
+            "fall_power": table(np.mean([arc["energy_fall"] for arc in states], axis=0)),
+        })
+    return groups
+
+
+def _check_shapes(data):
+    shape = (len(data["slews"]), len(data["loads"]))
+    for arc in data["arcs"]:
+        for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall"):
+            if key not in arc:
+                raise LibertyError(f"{data['cell']}: arc from {arc.get('pin')} has no {key}")
+            try:
+                table = np.array(arc[key], dtype=float)
+            except ValueError:
+                table = None
+            if table is None or table.shape != shape or not np.all(np.isfinite(table)):
+                raise LibertyError(f"{data['cell']}: {key} from {arc['pin']} is not a finite "
+                                   f"{shape[0]} by {shape[1]} table")
+
+
+def cell_context(data, lef=None):
+    cell = cellmod.cell(data["cell"])
+    _check_shapes(data)
+    template = f"delay_{len(data['slews'])}x{len(data['loads'])}_{number(data['loads'][-1]).replace('.', 'p')}"
+    inputs = []
+    for pin in cell.inputs:
+        if pin not in data["capacitance"]:
+            raise LibertyError(f"{cell.name}: no capacitance for pin {pin}")
+        cap = data["capacitance"][pin]
+        inputs.append({
+            "name": pin,
+            "capacitance": number(0.5 * (cap["rise"] + cap["fall"])),
+            "rise": number(cap["rise"]),
+            "fall": number(cap["fall"]),
+            "rise_range": index(cap["rise_range"]),
+            "fall_range": index(cap["fall_range"]),
+        })
+    leakage = [{"when": state["when"], "value": number(state["power_pw"])} for state in data["leakage"]]
+    return {
+        "name": cell.name,
+        "area": number(kit.cell_area(cell.name, lef)),
+        "function": cell.function,
+        "output": cell.output,
+        "max_capacitance": number(data["loads"][-1]),
+        "template": template,
+        "power_template": "energy_" + template[len("delay_"):],
+        "index_1": index(data["slews"]),
+        "index_2": index(data["loads"]),
+        "leakage": leakage,
+        "leakage_mean": number(np.mean([state["power_pw"] for state in data["leakage"]])),
+        "inputs": inputs,
+        "timings": _timing_groups(cell, data),
+        "powers": _power_groups(cell, data),
+    }
+
+
+def write(build, corner, cell_names, command, out=None, lef=None):
+    cells = []
+    templates = {}
+    netlists = []
+    max_transition = 0.0
+    for name in cell_names:
+        data = read_result(Path(build) / "nldm" / corner.name / f"{name}.json")
+        if data["corner"] != corner.name or data["cell"] != name:
+            raise LibertyError(f"nldm result for {name} at {corner.name} names {data['cell']} at {data['corner']}")
+        context = cell_context(data, lef)
+        cells.append(context)
+        templates[context["template"]] = {
+            "name": context["template"],
+            "power_name": context["power_template"],
+            "index_1": context["index_1"],
+            "index_2": context["index_2"],
+        }
+        netlists.append(f"build/extracted/{name}.spice")
+        max_transition = max(max_transition, data["slews"][-1])
+    text = _environment.get_template("library.lib").render(
+        name=library_name(corner.name),
+        corner=corner,
+        kit=kit.PDK,
+        netlists=netlists,
+        command=command,
+        max_transition=number(max_transition),
+        templates=list(templates.values()),
+        cells=cells,
+    )
+    out = Path(out) if out else Path(build) / "lib" / f"{library_name(corner.name)}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out

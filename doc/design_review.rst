@@ -1,0 +1,96 @@
+Design review findings
+======================
+
+The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - ``set rndseed`` in ``.control`` comes after ngspice has drawn the mismatch, so one nand3_1 fall delay read 95.5 and then 101.6 ps from the same deck
+     - high
+     - ``.option seed = seed_base + index`` in the netlist, and a test that runs one sample deck twice and with seed + 1
+     - not built yet: ``abvar:montecarlo``
+   * - 2
+     - the fit stopped at −40 °C while the reference cold ambient is −55 °C, so the cold loop was refused at its first step and the θj × 1000 fault could never turn a pass into a fail
+     - high
+     - the vth, sweep and power grids reach −60 °C, results below −40 °C are flagged rather than refused, and an ambient outside the range is refused before the loop
+     - the vth stage runs from −60 °C and flags the rows below −40 °C (``reports/vth.md``, ``tests/test_vth.py``); the rest is not built yet: ``abvar:sweep``, ``abvar:alpha_fit``, ``abvar:thermal``
+   * - 3
+     - with derates of 1.0 the STA arrival lands within 8% of μ + 3σ, inside the 10% path bound, and swapped early and late tables pass from depth 2 or 3 on
+     - high
+     - at every depth the margin the derate adds must lie inside the 99% chi-square interval of μN ± 3σN − dN, with both faults planted
+     - not built yet: ``abvar:aocv``
+   * - 4
+     - switching energy taken from the internal energy leaves out the load's C·Vdd², about 18 times low for nand3_1, and nldm needed Tj while the loop needed nldm
+     - high
+     - the power stage measures total supply energy per toggle, load and wire included, and the loop reads only the fit and power stages
+     - not built yet: ``abvar:power``, ``abvar:thermal``
+   * - 5
+     - a signed pmos Vth gives k ≈ −0.77 mV/K, which is exactly the planted sign flip, and a test built on the same signed values passed
+     - high
+     - Vth is \|Vgs\| at a constant current for both devices and k must be positive for each
+     - ``tests/test_vth.py::test_k_matches_hand_value`` against two direct ngspice runs at 25 and 125 °C, and the ``k_sign_flipped`` fault in ``signoff/ci.toml``
+   * - 6
+     - CI chain tables exist for two cells, so a random 16-stage mixed chain of seven cells almost never avoids the other five
+     - high
+     - CI mixed chains are drawn from the sample cells with a fixed seed, a chain with a left-out cell is listed under that cell's row, and buf_2 joins as a second buffer
+     - not built yet: ``abvar:aocv``, ``abvar:cells:sg13g2_buf_2``
+   * - 7
+     - at a 10 ps step the delay moved 1.4%, and at a step that holds 0.5% CI came to 53 to 80 minutes on two cores
+     - high
+     - CI rebuilds a fixed sample of four cells, and the first issue measures the step against a 1 ps reference
+     - the timestep study and the measured CI times in ``reports/budget.md``
+   * - 8
+     - the full run is about 300,000 transients, about 100 minutes on eight cores
+     - medium
+     - the figure is measured and the levers are several edges a transient, stop times set by the last edge, folded checkpoints and the smallest global sample count
+     - the full run is not built yet: ``abvar:cells:*`` rows; the per-transient cost is in ``reports/budget.md``
+   * - 9
+     - the local part is about 3% of the combined variance, so a generated section that silently dropped the mismatch files passed a check on σ² sums
+     - medium
+     - two identical devices in one combined deck, with the spread of their difference and of their mean each held to its card inside a 99% chi-square interval
+     - not built yet: ``abvar:montecarlo``
+
+Second reading
+--------------
+
+These cases came from reading the plan and the specification, with no simulation behind them. Each one holds for the plan as written. None of the parts they touch is built yet, so each stands as a row of ``signoff/pending`` that carries the rule the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - case
+     - rule for the part
+     - pending row
+   * - R1
+     - coverage compares the global-and-local μ + 3σ only with the kit's slow and fast tables, and the AOCV derates hold local mismatch only, so a path timed at mission_hot with AOCV can be signed off about 9% short when Tj hot is below 125 °C
+     - run the coverage comparison against the mission_hot and mission_cold tables as well, and multiply the global derate that each corner needs into its AOCV derates
+     - ``abvar:coverage:mission_corners``
+   * - R2
+     - each instance gets its own cell's 3σi/√N, so a mixed path gets 3Σσi/√N while the true margin is 3√(Σσi²); eight nand3_1 (1.0 ps) and eight inv_8 (0.1 ps) give 6.6 ps against 8.5 ps
+     - derive the tables from a separate set of mixed chains too, take the largest margin needed at each depth, and keep the playback chains unseen
+     - ``abvar:aocv:mixed_chains``
+   * - R3
+     - the cold case solves Tj with full activity, so a die drawing 0.75 W at 40 K/W sits at −25 °C while it starts cold at −55 °C, where the logic is faster than the early corner
+     - solve the cold case with zero switching activity (leakage only), so that mission_cold and the early coverage check use the coldest operating junction
+     - ``abvar:thermal:cold_start``
+   * - R4
+     - die power counts only the characterised cells, so 0.8 W of flip-flops, clock tree, memories and pads is missing and Tj hot is about 32 K low, and CI and the full run give different Tj for one profile
+     - a required ``other_power`` key in watts enters P, a counted cell with no power data fails, and CI measures power for every counted cell
+     - ``abvar:power:other_power``
+   * - R5
+     - chains run only at mission_hot with ss mismatch, so hold at mission_cold has no AOCV table and no playback
+     - run the chains and the mixed-chain playback at mission_cold with mos_ff_mismatch as well, and write one AOCV file per mission corner with the corner named in it
+     - ``abvar:aocv:mission_cold``

@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# CI job: rebuild the sample, sign it off, print the open items, run the tests.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+mkdir -p build
+times=build/ci_times.tsv
+: > "$times"
+
+part() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    "$@"
+    printf '%s\t%s\n' "$name" "$((SECONDS - start))" >> "$times"
+}
+
+part extract abvar extract --sample ci
+part vth abvar vth --report build/vth.md
+part nldm abvar nldm --sample ci
+part liberty abvar liberty --sample ci
+
+echo "== signoff/pending"
+cat signoff/pending
+
+echo "== signoff run signoff/ci.toml"
+part signoff signoff run signoff/ci.toml
+
+part pytest python3 -m pytest -q
