@@ -12,7 +12,7 @@ from . import kit, spice
 
 # Index grids: the kit's ranges, with points added where `abvar grid` found interval
 # midpoints more than 5% and 2 ps off straight interpolation (reports/budget.md).
-SLEWS_NS = (0.0186, 0.0378, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+SLEWS_NS = (0.0186, 0.0378, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074)
 LOAD_FRACTIONS = (0.004, 0.01, 0.025, 0.045, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0)
 LOAD_MIN_PF = 0.001
 

@@ -108,4 +108,12 @@ def test_non_positive_delay_or_slew(name):
 
 
 def test_loads_top_at_max_capacitance():
-    assert characterise.loads(NAND3) == [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+    assert characterise.loads(NAND3) == [0.001, 0.003, 0.0075, 0.0135, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+    assert characterise.loads(cells.cell("sg13g2_inv_8"))[:3] == [0.001, 0.0096, 0.024]
+
+
+def test_loads_drop_a_point_within_twice_the_smallest():
+    kept = cells.Cell("nokit_cell", ("A",), "Y", "!A", 0.5)
+    dropped = cells.Cell("nokit_cell", ("A",), "Y", "!A", 0.49)
+    assert characterise.loads(kept)[:2] == [0.001, 0.002]
+    assert characterise.loads(dropped)[:2] == [0.001, 0.0049]
