@@ -35,11 +35,10 @@ def _jobs(build, cell_names, corners, transient):
     return jobs
 
 
-def _figures(build, jobs, results):
+def _figures(jobs, results):
     figures = {}
     for job in jobs:
         values = results[job.key]
-        cell = cellmod.cell(job.cell)
         corner = kit.corner(job.corner)
         first = job.context["first_edge"]
         for index, point in enumerate(job.context["points"]):
@@ -54,13 +53,13 @@ def _figures(build, jobs, results):
 def study(build, cell_names, corners, workers=None):
     timings = {}
     reference_jobs = _jobs(build, cell_names, corners, REFERENCE)
-    reference = _figures(build, reference_jobs,
+    reference = _figures(reference_jobs,
                          spice.run_jobs("timestep", reference_jobs, build, workers, seconds=timings))
     rows = []
     for transient in CANDIDATES:
         jobs = _jobs(build, cell_names, corners, transient)
         try:
-            figures = _figures(build, jobs, spice.run_jobs("timestep", jobs, build, workers, seconds=timings))
+            figures = _figures(jobs, spice.run_jobs("timestep", jobs, build, workers, seconds=timings))
         except spice.StageFailed as failure:
             rows.append({
                 "max_step_ps": transient.max_step * 1e12, "trtol": transient.trtol,

@@ -3,19 +3,12 @@
 import json
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from . import cells as cellmod
-from . import kit
+from . import kit, spice
 
-_environment = jinja2.Environment(
-    loader=jinja2.PackageLoader("abvar", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
+_environment = spice.environment("templates")
 
 TIMING_GROUPS = {
     "cell_rise": "delay_rise",
@@ -73,15 +66,19 @@ def read_result(path):
     return data
 
 
-def _timing_groups(cell, data):
-    groups = []
+def _arcs_by_pin(cell, data):
     by_pin = {}
     for arc in data["arcs"]:
         by_pin.setdefault(arc["pin"], []).append(arc)
     for pin in cell.inputs:
-        states = by_pin.get(pin, [])
-        if not states:
+        if pin not in by_pin:
             raise LibertyError(f"{cell.name}: no arc from pin {pin}")
+        yield pin, by_pin[pin]
+
+
+def _timing_groups(cell, data):
+    groups = []
+    for pin, states in _arcs_by_pin(cell, data):
         sense = "positive_unate" if all(a["positive"] for a in states) else (
             "negative_unate" if not any(a["positive"] for a in states) else "non_unate")
         if len(states) > 1:
@@ -105,13 +102,7 @@ def _timing_groups(cell, data):
 
 def _power_groups(cell, data):
     groups = []
-    by_pin = {}
-    for arc in data["arcs"]:
-        by_pin.setdefault(arc["pin"], []).append(arc)
-    for pin in cell.inputs:
-        states = by_pin.get(pin, [])
-        if not states:
-            raise LibertyError(f"{cell.name}: no arc from pin {pin}")
+    for pin, states in _arcs_by_pin(cell, data):
         groups.append({
             "pin": pin,
             "rise_power": table(np.mean([arc["energy_rise"] for arc in states], axis=0)),

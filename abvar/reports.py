@@ -3,7 +3,6 @@
 import datetime
 import json
 import math
-import re
 from pathlib import Path
 
 

@@ -33,14 +33,20 @@ class StageFailed(Exception):
         self.failures = failures
 
 
-_environment = jinja2.Environment(
-    loader=jinja2.PackageLoader("abvar", "decks"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-_environment.filters["eng"] = lambda value: f"{value:.6g}"
+def environment(folder):
+    """Jinja2 environment for the package's deck or Liberty templates."""
+    result = jinja2.Environment(
+        loader=jinja2.PackageLoader("abvar", folder),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+    result.filters["eng"] = lambda value: f"{value:.6g}"
+    return result
+
+
+_environment = environment("decks")
 
 
 def render(template, **context):

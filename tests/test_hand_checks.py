@@ -1,12 +1,12 @@
 """Pin capacitance and leakage of sg13g2_inv_8 against plain ngspice runs of our own."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+import direct
 
 from abvar import cells, characterise, kit, spice
 
@@ -28,14 +28,7 @@ def netlist():
 
 
 def run_hand(folder, deck):
-    folder.mkdir(parents=True)
-    (folder / "hand.sp").write_text(deck)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=kit.spice_env(),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert result.returncode == 0, result.stdout
-    assert not spice.scan_errors(result.stdout), result.stdout
-    return result.stdout
+    return direct.run_deck(folder, deck)
 
 
 def charge(time, current, start, stop):

@@ -2,11 +2,11 @@
 
 import json
 import math
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
+
+import direct
 
 from abvar import kit, vth
 
@@ -257,13 +257,8 @@ wrdata hand.dat i(VD)
 .endc
 .end
 """
-    folder.mkdir(parents=True)
-    (folder / "hand.sp").write_text(deck)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, env=kit.spice_env(),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    assert result.returncode == 0, result.stdout
-    assert f"TEMP = {temp:.6f}" in result.stdout
+    output = direct.run_deck(folder, deck)
+    assert f"TEMP = {temp:.6f}" in output
     data = np.loadtxt(folder / "hand.dat")
     assert data.shape == (1201, 2)
     return np.abs(data[:, 0] - source), data[:, 1]
