@@ -131,7 +131,9 @@ def budget_report(timestep_path, grid_path, times_path, out, times_how=""):
         f"once with a reference of {reference['max_step_ps']:.3g} ps maximum step, trtol {reference['trtol']:g} "
         f"and reltol {reference['reltol']:g}, and once with each candidate below. "
         "Each row gives the worst delay and slew error against the reference over all of those points. "
-        "A candidate passes when both stay within 0.5%.",
+        "A candidate passes when both stay within 0.5%. "
+        "The cost column is each job's wall time over its transients, deck start included, "
+        "measured while the study's jobs shared the machine's cores.",
         "",
         "| max step (ps) | trtol | reltol | worst delay (%) | worst slew (%) | s a transient | pass |",
         "|---:|---:|---:|---:|---:|---:|---|",

@@ -22,7 +22,7 @@ The sensitising side states of each input come from the cell's function: a side 
 
 Where a pin has several sensitising side states, the Liberty holds one ``when`` arc for each with its ``sdf_cond``, and the arc without ``when`` holds the point-by-point slowest of them.
 
-The index grid starts from the kit's ranges. Slews run from 0.0186 to 2.5074 ns and loads from 1 fF to the kit's ``max_capacitance`` of the cell. ``abvar grid`` simulates the midpoint of every interval and compares it with bilinear interpolation of the tables. On the kit's own 7 by 7 points the first load interval was up to 17% off at its midpoint and the first slew interval up to 11%, so we added the slews 0.0378, 0.0576 and 1.8852 ns and loads at 0.4, 1, 2.5 and 4.5% of the largest load. A load that would land within 2 fF is left out. That gives 10 slews by 10 loads (11 for inv_8), and every midpoint then lay within 3.5% or 2 ps of interpolation (``reports/budget.md``).
+The index grid starts from the kit's ranges. Slews run from 0.0186 to 2.5074 ns and loads from 1 fF to the kit's ``max_capacitance`` of the cell. ``abvar grid`` simulates the midpoint of every interval and compares it with bilinear interpolation of the tables. With the kit's seven slews the first slew interval was up to 11.5% (2.9 ps) off at its midpoint, and the kit's first load interval was off by more than 10% as well (that run still used looser transient settings than the final ones). So we added the slews 0.0378, 0.0576 and 1.8852 ns and loads at 0.4, 1, 2.5 and 4.5% of the largest load. A load that would land within 2 fF is left out. That gives 10 slews by 10 loads (11 for inv_8), and every midpoint then lay within 3.5% or 2 ps of interpolation (``reports/budget.md``).
 
 Energy, capacitance and leakage
 -------------------------------
