@@ -28,10 +28,9 @@ def _jobs(build, cell_names, corners, transient):
         for corner in corners:
             for arc in cellmod.arcs(cell):
                 for slew_index in (0, len(slew_list) - 1):
-                    job = characterise.arc_job(build, cell, corner, arc, slew_index, transient,
-                                               load_list=corner_loads, stage="timestep")
-                    job.name = f"{transient.label}/{job.name}"
-                    jobs.append(job)
+                    name = f"{transient.label}/{characterise.arc_job_name(arc, slew_index)}"
+                    jobs.append(characterise.arc_job(build, cell, corner, arc, slew_list[slew_index], transient,
+                                                     name, load_list=corner_loads, stage="timestep"))
     return jobs
 
 

@@ -122,8 +122,11 @@ def arc_measures(count):
     return tuple(names)
 
 
-def arc_job(build, cell, corner, arc, slew_index, transient, load_list=None, stage="nldm"):
-    slew_ns = slews(cell)[slew_index]
+def arc_job_name(arc, slew_index):
+    return f"{arc.label}-s{slew_index}"
+
+
+def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, stage="nldm"):
     load_list = load_list if load_list is not None else loads(cell)
     context = _deck_base(build, cell, corner, transient)
     first = "rise" if arc.positive else "fall"
@@ -139,8 +142,7 @@ def arc_job(build, cell, corner, arc, slew_index, transient, load_list=None, sta
         "slew_to": SLEW_TO,
         "points": arc_points(cell, corner, slew_ns, load_list),
     })
-    return spice.Job(stage, cell.name, corner.name, f"{arc.label}-s{slew_index}", "arc.sp", context,
-                     arc_measures(len(load_list)))
+    return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, arc_measures(len(load_list)))
 
 
 def arc_point_values(values, point, index, vdd, first_edge):
@@ -201,19 +203,25 @@ def pincap_cases(cell, corner, t_rise, t_fall, ramp):
     return cases
 
 
-def pincap_job(build, cell, corner, transient):
-    context = _deck_base(build, cell, corner, transient)
+def pincap_plan(cell, corner):
+    """Load, window times and cases of the pin capacitance deck."""
     load = round(cell.max_capacitance * PINCAP_LOAD_FRACTION, 6)
     settle = settle_ns(cell, corner, PINCAP_SLEW_NS, load) * 1e-9
-    ramp = ramp_ns(PINCAP_SLEW_NS) * 1e-9
     t_rise = LEAD_NS * 1e-9
     t_fall = t_rise + settle
     t_end = t_fall + settle
-    cases = pincap_cases(cell, corner, t_rise, t_fall, ramp)
-    context.update({
-        "inputs": cell.inputs, "cases": cases, "slew_ns": PINCAP_SLEW_NS, "load": load * 1e-12,
+    cases = pincap_cases(cell, corner, t_rise, t_fall, ramp_ns(PINCAP_SLEW_NS) * 1e-9)
+    return {
+        "cases": cases, "slew_ns": PINCAP_SLEW_NS, "load": load * 1e-12,
         "t_rise": t_rise, "t_fall": t_fall, "t_end": t_end, "t_stop": t_end + LEAD_NS * 1e-9,
-    })
+    }
+
+
+def pincap_job(build, cell, corner, transient):
+    context = _deck_base(build, cell, corner, transient)
+    plan = pincap_plan(cell, corner)
+    context.update({"inputs": cell.inputs, **plan})
+    cases = plan["cases"]
     measures = tuple(f"qin_{edge}_{i}" for i in range(len(cases)) for edge in ("rise", "fall"))
     job = spice.Job("nldm", cell.name, corner.name, "pincap", "pincap.sp", context, measures)
     return job, cases
@@ -239,8 +247,8 @@ def build_jobs(build, cell_names, corners, transient):
         cell = cellmod.cell(name)
         for corner in corners:
             for arc in cellmod.arcs(cell):
-                for slew_index in range(len(slews(cell))):
-                    jobs.append(arc_job(build, cell, corner, arc, slew_index, transient))
+                for slew_index, slew in enumerate(slews(cell)):
+                    jobs.append(arc_job(build, cell, corner, arc, slew, transient, arc_job_name(arc, slew_index)))
             jobs.append(leakage_job(build, cell, corner, transient))
             jobs.append(pincap_job(build, cell, corner, transient)[0])
     return jobs
@@ -255,7 +263,7 @@ def collect(build, cell, corner, results, transient):
         shape = (len(slew_list), len(load_list))
         tables = {f"{kind}_{edge}": np.zeros(shape) for kind in ("delay", "slew", "energy") for edge in ("rise", "fall")}
         for slew_index in range(len(slew_list)):
-            job_name = f"{arc.label}-s{slew_index}"
+            job_name = arc_job_name(arc, slew_index)
             values = results[key(job_name)]
             points = arc_points(cell, corner, slew_list[slew_index], load_list)
             first = "rise" if arc.positive else "fall"
@@ -293,9 +301,7 @@ def collect(build, cell, corner, results, transient):
         leakage.append({"when": cellmod.condition(state), "power_pw": power * 1e12})
 
     cap_values = results[key("pincap")]
-    load = round(cell.max_capacitance * PINCAP_LOAD_FRACTION, 6)
-    settle = settle_ns(cell, corner, PINCAP_SLEW_NS, load) * 1e-9
-    cases = pincap_cases(cell, corner, LEAD_NS * 1e-9, LEAD_NS * 1e-9 + settle, ramp_ns(PINCAP_SLEW_NS) * 1e-9)
+    cases = pincap_plan(cell, corner)["cases"]
     per_pin = {}
     for index, case in enumerate(cases):
         rise = -cap_values[f"qin_rise_{index}"] / corner.vdd * 1e12

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import characterise, spice
+from . import characterise, liberty, spice
 
 # room left under sign-off's 5% or 2 ps between points
 MARGIN_PCT = 3.0
@@ -59,16 +59,13 @@ def study(build, cell_names, corners, workers=None, transient=None):
         mid_slews = [whole_ps_slew(value) for value in midpoints(slew_list)]
         mid_loads = [round(value, 7) for value in midpoints(load_list)]
         for corner in corners:
-            result = json.loads((Path(build) / "nldm" / corner.name / f"{name}.json").read_text())
+            result = liberty.read_result(Path(build) / "nldm" / corner.name / f"{name}.json")
             if result["slews"] != slew_list or result["loads"] != load_list:
                 raise GridError(f"{name} at {corner.name}: nldm tables were made on another grid")
             for arc_index, arc in enumerate(cellmod.arcs(cell)):
                 for slew_index, slew in enumerate(mid_slews):
-                    job = characterise.arc_job(build, cell, corner, arc, 0, transient, load_list=mid_loads,
-                                               stage="grid")
-                    job.context["slew_ns"] = slew
-                    job.context["points"] = characterise.arc_points(cell, corner, slew, mid_loads)
-                    job.name = f"{arc.label}-m{slew_index}"
+                    job = characterise.arc_job(build, cell, corner, arc, slew, transient,
+                                               f"{arc.label}-m{slew_index}", load_list=mid_loads, stage="grid")
                     jobs.append(job)
                     plan.append((job, cell, corner, arc_index, slew, mid_loads, result))
     results = spice.run_jobs("grid", jobs, build, workers)
