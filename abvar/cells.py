@@ -284,6 +284,9 @@ def read_netlist(path, name):
 
 
 def check_ports(cell_def, ports, path=""):
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        raise CellError(f"netlist {path} lists port {' '.join(repeated)} of {cell_def.name} more than once")
     if set(ports) != set(cell_def.ports):
         raise CellError(
             f"netlist {path} ports {' '.join(ports)} do not match {cell_def.name} ({' '.join(cell_def.ports)})"

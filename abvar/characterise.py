@@ -254,6 +254,24 @@ def build_jobs(build, cell_names, corners, transient):
     return jobs
 
 
+def leakage_rows(cell, corner, values):
+    """Leakage power of each input state, with its `when` over the inputs."""
+    rows = []
+    for index, state in enumerate(cell.states()):
+        power = values[f"power_{index}"]
+        out = values[f"out_{index}"]
+        expected = cell.logic(state)
+        if abs(out - expected * corner.vdd) > 0.1 * corner.vdd:
+            raise CharacteriseError(
+                f"{cell.name} at {corner.name}: output {out:.3g} V in state {cellmod.condition(state)}, "
+                f"function gives {int(expected)}")
+        if power <= 0:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: leakage {power:g} W in state "
+                                    f"{cellmod.condition(state)} is not positive")
+        rows.append({"when": cellmod.condition(state), "power_pw": power * 1e12})
+    return rows
+
+
 def collect(build, cell, corner, results, transient):
     key = lambda name: ("nldm", cell.name, corner.name, name)
     slew_list = slews(cell)
@@ -283,22 +301,7 @@ def collect(build, cell, corner, results, transient):
             **{name: table.tolist() for name, table in tables.items()},
         })
 
-    leak_values = results[key("leakage")]
-    leakage = []
-    for index, values in enumerate(cell.states()):
-        power = leak_values[f"power_{index}"]
-        out = leak_values[f"out_{index}"]
-        expected = cell.logic(values)
-        if abs(out - expected * corner.vdd) > 0.1 * corner.vdd:
-            raise CharacteriseError(
-                f"{cell.name} at {corner.name}: output {out:.3g} V in state {cellmod.condition(values)}, "
-                f"function gives {int(expected)}")
-        if power <= 0:
-            raise CharacteriseError(f"{cell.name} at {corner.name}: leakage {power:g} W in state "
-                                    f"{cellmod.condition(values)} is not positive")
-        state = dict(values)
-        state[cell.output] = int(expected)
-        leakage.append({"when": cellmod.condition(state), "power_pw": power * 1e12})
+    leakage = leakage_rows(cell, corner, results[key("leakage")])
 
     cap_values = results[key("pincap")]
     cases = pincap_plan(cell, corner)["cases"]

@@ -104,7 +104,7 @@ def read_times(path):
     parts = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split("\t")
-        if len(fields) != 2 or not fields[1].isdigit():
+        if len(fields) != 2 or not fields[0].strip() or not fields[1].isdigit():
             raise ReportError(f"{path}:{number}: cannot read {line!r}")
         parts.append((fields[0], float(fields[1])))
     if not parts:

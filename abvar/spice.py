@@ -183,6 +183,38 @@ def default_workers():
     return len(os.sched_getaffinity(0))
 
 
+class PlainProgress:
+    """Progress as whole lines, for logs that are not a terminal."""
+
+    STEPS = 10
+
+    def __init__(self, stage, total, stream):
+        self.stage = stage
+        self.total = total
+        self.stream = stream
+        self.done = 0
+        self.shown = 0
+
+    def update(self):
+        self.done += 1
+        tenth = self.done * self.STEPS // self.total
+        if tenth > self.shown:
+            self.shown = tenth
+            print(f"{self.stage}: {self.done}/{self.total} jobs", file=self.stream, flush=True)
+
+    def close(self):
+        pass
+
+
+def progress_bar(stage, total, stream=None):
+    stream = stream or sys.stderr
+    if stream.isatty():
+        from tqdm import tqdm
+
+        return tqdm(total=total, desc=stage, file=stream, leave=False)
+    return PlainProgress(stage, total, stream)
+
+
 def run_jobs(stage, jobs, build, workers=None, progress=True, seconds=None):
     """Run jobs over a process pool; results keyed and sorted by job key.
 
@@ -194,11 +226,7 @@ def run_jobs(stage, jobs, build, workers=None, progress=True, seconds=None):
         raise ValueError(f"stage {stage}: two jobs share a key")
     results = {}
     failures = []
-    bar = None
-    if progress:
-        from tqdm import tqdm
-
-        bar = tqdm(total=len(jobs), desc=stage, file=sys.stderr, leave=False, disable=not jobs)
+    bar = progress_bar(stage, len(jobs)) if progress and jobs else None
     arguments = [(job, str(build)) for job in jobs]
     if workers == 1:
         outcomes = map(_run_one, arguments)

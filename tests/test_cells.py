@@ -152,6 +152,14 @@ def test_check_ports_mismatch():
         cells.check_ports(cells.cell("sg13g2_inv_8"), ports, path)
 
 
+@pytest.mark.parametrize("file", ["netlist_repeated_port.spice", "netlist_extra_repeat.spice"])
+def test_check_ports_repeated(file):
+    path = CASES / file
+    ports = cells.read_netlist(path, "sg13g2_inv_8")
+    with pytest.raises(cells.CellError, match="port A of sg13g2_inv_8 more than once"):
+        cells.check_ports(cells.cell("sg13g2_inv_8"), ports, path)
+
+
 # kit
 
 def test_unknown_corner():

@@ -117,3 +117,41 @@ def test_loads_drop_a_point_within_twice_the_smallest():
     dropped = cells.Cell("nokit_cell", ("A",), "Y", "!A", 0.49)
     assert characterise.loads(kept)[:2] == [0.001, 0.002]
     assert characterise.loads(dropped)[:2] == [0.001, 0.0049]
+
+
+# leakage states
+
+def leakage_values(outputs, powers):
+    values = {f"out_{index}": out for index, out in enumerate(outputs)}
+    values.update({f"power_{index}": power for index, power in enumerate(powers)})
+    return values
+
+
+def test_leakage_when_names_inputs_only():
+    typ = kit.corner("typ_1p20V_25C")
+    states = list(NAND3.states())
+    outputs = [typ.vdd * NAND3.logic(state) for state in states]
+    powers = [1e-12 * (index + 1) for index in range(len(states))]
+    rows = characterise.leakage_rows(NAND3, typ, leakage_values(outputs, powers))
+    assert [row["when"] for row in rows] == [
+        "!A&!B&!C", "!A&!B&C", "!A&B&!C", "!A&B&C", "A&!B&!C", "A&!B&C", "A&B&!C", "A&B&C"]
+    assert [row["power_pw"] for row in rows] == pytest.approx([1, 2, 3, 4, 5, 6, 7, 8])
+
+
+def test_leakage_wrong_output_refused():
+    typ = kit.corner("typ_1p20V_25C")
+    states = list(NAND3.states())
+    outputs = [typ.vdd * NAND3.logic(state) for state in states]
+    outputs[-1] = 0.2 * typ.vdd
+    with pytest.raises(characterise.CharacteriseError, match="A&B&C, function gives 0"):
+        characterise.leakage_rows(NAND3, typ, leakage_values(outputs, [1e-12] * len(states)))
+
+
+def test_leakage_not_positive_refused():
+    typ = kit.corner("typ_1p20V_25C")
+    states = list(NAND3.states())
+    outputs = [typ.vdd * NAND3.logic(state) for state in states]
+    powers = [1e-12] * len(states)
+    powers[2] = -1e-15
+    with pytest.raises(characterise.CharacteriseError, match="!A&B&!C is not positive"):
+        characterise.leakage_rows(NAND3, typ, leakage_values(outputs, powers))

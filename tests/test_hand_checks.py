@@ -1,4 +1,4 @@
-"""Pin capacitance and leakage of sg13g2_inv_8 against plain ngspice runs of our own."""
+"""Pin capacitance, leakage and internal energy of sg13g2_inv_8 against plain ngspice runs of our own."""
 
 import re
 from pathlib import Path
@@ -108,3 +108,61 @@ print i(VVDD) i(VA) v(Y)
 
     assert power > 0
     assert values["power_1"] == pytest.approx(power, rel=LEAKAGE_TOLERANCE)
+
+
+# The fall_power of inv_8 is below zero at short slews. A rising input pushes the charge of the
+# pmos gate capacitance back into VDD, and at short slews that outweighs the short-circuit charge.
+# The second run holds the cell's eight pmos alone, source and bulk on VDD and drain on its own
+# source, and gives that charge. It was 88% of the cell's returned charge when this was written.
+GATE_SHARE = (0.75, 1.0)
+
+
+def pmos_lines():
+    lines = [line for line in netlist().read_text().splitlines() if " sg13_lv_pmos " in line]
+    assert len(lines) == 8
+    devices = []
+    for line in lines:
+        name, first, gate, second, bulk, *rest = line.split()
+        assert gate == "A" and bulk == "VDD" and {first, second} == {"Y", "VDD"}
+        devices.append(" ".join([f"XP{name[1:]}", "VD", "A", "VDD", "VDD", *rest]))
+    return "\n".join(devices)
+
+
+def test_negative_fall_energy_is_gate_charge(tmp_path):
+    slew = characterise.SLEWS_NS[0]
+    load = 0.001
+    arc = cells.arcs(CELL)[0]
+    job = characterise.arc_job(BUILD, CELL, TYP, arc, slew, spice.TRANSIENT, "energy", load_list=[load])
+    values = spice.run_job(job, tmp_path / "product")
+    point = job.context["points"][0]
+    edges = characterise.arc_point_values(values, point, 0, TYP.vdd, "rise" if arc.positive else "fall")
+    fall = edges["fall"]["energy"]
+    rise = edges["rise"]["energy"]
+
+    deck = f"""* hand gate charge of the inv_8 pmos
+.lib "{kit.mos_lib()}" mos_tt
+.temp 25
+VVDD VDD 0 1.2
+VVD VD 0 1.2
+VA A 0 PWL({point["pwl"]})
+{pmos_lines()}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {point["t_end"]:.6g} 0 1p
+wrdata hand.dat i(VVDD)
+.endc
+.end
+"""
+    run_hand(tmp_path / "hand", deck)
+    data = np.loadtxt(tmp_path / "hand" / "hand.dat", skiprows=1)
+    returned = charge(data[:, 0], data[:, 1], point["t_rise"], point["t_fall"])
+    gate_energy = 1.2 * returned
+
+    assert returned > 0
+    assert fall < 0
+    assert GATE_SHARE[0] < gate_energy / -fall < GATE_SHARE[1]
+
+    # the same charge is drawn again when the input falls, so it sits in rise_power too
+    assert rise - gate_energy > 0
+    assert abs(fall + gate_energy) < 0.1 * (rise - gate_energy)

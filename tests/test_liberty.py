@@ -129,8 +129,8 @@ def test_write_leakage(nand3):
     _, library, data = nand3
     cell = library.get_group("cell", "sg13g2_nand3_1")
     states = [(text(group["when"]), group["value"]) for group in cell.get_groups("leakage_power")]
-    assert states[0] == ("!A&!B&!C&Y", 11)
-    assert states[-1] == ("A&B&C&!Y", 30)
+    assert states[0] == ("!A&!B&!C", 11)
+    assert states[-1] == ("A&B&C", 30)
     assert states == [(state["when"], state["power_pw"]) for state in data["leakage"]]
     assert cell["cell_leakage_power"] == pytest.approx((11 + 12 + 13 + 14 + 15 + 16 + 17 + 30) / 8)
 

@@ -159,6 +159,9 @@ def test_read_times():
     "extract\t12.5\n",
     "extract\t-3\n",
     "extract\t\n",
+    "\t12\n",
+    "  \t12\n",
+    "extract\t12\n\t95\n",
     "extract\t12\n\nvth\t95\n",
 ])
 def test_read_times_refuses_garbled(tmp_path, text):

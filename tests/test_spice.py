@@ -1,5 +1,6 @@
 """Tests of the ngspice output reader and job runner."""
 
+import io
 from pathlib import Path
 
 import jinja2
@@ -125,3 +126,27 @@ def test_run_jobs_refuses_repeated_key(cases_loader, tmp_path):
         spice.run_jobs("test", [rc_job("fast"), rc_job("fast", resistance=2000)], tmp_path, workers=1,
                        progress=False)
     assert not (tmp_path / "runs").exists()
+
+
+# progress
+
+def test_progress_plain_lines_off_a_terminal():
+    stream = io.StringIO()
+    bar = spice.progress_bar("nldm", 25, stream)
+    for _ in range(25):
+        bar.update()
+    bar.close()
+    text = stream.getvalue()
+    assert "\r" not in text
+    lines = text.splitlines()
+    assert lines[0] == "nldm: 3/25 jobs"
+    assert lines[-1] == "nldm: 25/25 jobs"
+    assert len(lines) == 10
+
+
+def test_progress_fewer_jobs_than_steps():
+    stream = io.StringIO()
+    bar = spice.progress_bar("vth", 3, stream)
+    for _ in range(3):
+        bar.update()
+    assert stream.getvalue().splitlines() == ["vth: 1/3 jobs", "vth: 2/3 jobs", "vth: 3/3 jobs"]

@@ -8,8 +8,10 @@ The method follows the electrothermal energy-delay paper (Simultaneous Optimizat
 
 On a fresh machine, from the project's root:
 
-    python3 -m pip install -e '.[test]' && abvar run --sample ci
-    python3 -m pip install -e '.[test]' && tests/ci.sh
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && abvar run --sample ci
+    python3 -m venv .venv && . .venv/bin/activate && pip install -e '.[test]' && tests/ci.sh
+
+Both install into a virtual environment `.venv/` in the project's root, so they also work where `python3` is a distribution's own and refuses a plain `pip install` (PEP 668). On Debian that needs the `python3-venv` package. Later commands run in the same shell, or after `. .venv/bin/activate`.
 
 The first command extracts the four CI sample cells, measures Vth and k, characterises the cells at the three kit corners and writes one Liberty file per corner under `build/lib/`. The second runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
 
