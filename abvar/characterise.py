@@ -47,7 +47,8 @@ def loads(cell):
 def settle_ns(cell, corner, slew_ns, load_pf):
     """Time allowed after an input ramp starts for the output to reach its rail."""
     ramp = slew_ns / SLEW_SPAN
-    scale = 1.8 if corner.process == "ss" or corner.vdd < 1.1 else 1.0
+    slow = corner.process == "ss" or corner.vdd < 1.15 or corner.temp > 100
+    scale = 1.8 if slow else 1.0
     settle = 0.15 + 1.5 * ramp + scale * 12.0 * load_pf / cell.max_capacitance + scale * 0.3
     return math.ceil(settle * 100) / 100
 
@@ -66,6 +67,10 @@ def ramp_ns(slew_ns):
 
 def netlist_path(build, cell_name):
     return Path(build) / "extracted" / f"{cell_name}.spice"
+
+
+def spice_number(value):
+    return f"{value:.6g}"
 
 
 def _pwl(times, levels):
@@ -135,7 +140,7 @@ def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, 
         "arc_label": arc.label,
         "pin": arc.pin,
         "side": arc.side,
-        "slew_ns": slew_ns,
+        "slew_text": spice_number(slew_ns),
         "first_edge": first,
         "second_edge": second,
         "slew_from": SLEW_FROM,
@@ -172,7 +177,7 @@ def arc_point_values(values, point, index, vdd, first_edge):
     return result
 
 
-def leakage_job(build, cell, corner, transient):
+def leakage_job(build, cell, corner, transient, stage="nldm"):
     context = _deck_base(build, cell, corner, transient)
     states = []
     for values in cell.states():
@@ -180,7 +185,7 @@ def leakage_job(build, cell, corner, transient):
     context.update({"inputs": cell.inputs, "states": states})
     count = len(states)
     measures = tuple(f"power_{i}" for i in range(count)) + tuple(f"out_{i}" for i in range(count))
-    return spice.Job("nldm", cell.name, corner.name, "leakage", "leakage.sp", context, measures)
+    return spice.Job(stage, cell.name, corner.name, "leakage", "leakage.sp", context, measures)
 
 
 def pincap_cases(cell, corner, t_rise, t_fall, ramp):

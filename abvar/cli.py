@@ -26,10 +26,35 @@ def _cells(args):
     return SAMPLES[args.sample]
 
 
+MISSION_CORNERS = ("mission_hot", "mission_cold")
+REPORTS = {"vth": "reports/vth.md", "fit": "reports/alpha_power.md", "power": "reports/power.md",
+           "thermal": "reports/thermal.md"}
+
+
+def _mission_corners(args):
+    from . import thermal
+
+    return dict((corner.name, corner) for corner in thermal.mission_corners(args.build))
+
+
 def _corners(args):
-    if getattr(args, "corners", None):
-        return tuple(kit.corner(name) for name in args.corners)
-    return kit.KIT_CORNERS
+    """Kit corners by name, and the mission corners from the thermal stage's result."""
+    names = getattr(args, "corners", None) or [corner.name for corner in kit.KIT_CORNERS] + list(MISSION_CORNERS)
+    missions = _mission_corners(args) if any(name in MISSION_CORNERS for name in names) else {}
+    return tuple(missions[name] if name in MISSION_CORNERS else kit.corner(name) for name in names)
+
+
+def _power_cells(args):
+    """Every cell of the library: the loop needs the power of each counted cell."""
+    if getattr(args, "cells", None):
+        return _cells(args)
+    return cellmod.FULL
+
+
+def _mission(args):
+    from . import mission
+
+    return mission.read(args.mission) if args.mission else mission.read(mission.reference_path())
 
 
 def _command_line(argv):
@@ -40,14 +65,14 @@ def extract(args):
     config = CONFIGS[args.sample]
     if not Path(config).is_file():
         raise AbvarError(f"sign-off configuration {config} missing (run from the project's root)")
-    command = ["signoff", "extract", config, *_cells(args)]
+    command = ["signoff", "extract", config, *_power_cells(args)]
     try:
         result = subprocess.run(command)
     except FileNotFoundError:
         raise AbvarError("signoff not found on PATH; it is needed for extraction") from None
     if result.returncode != 0:
         raise AbvarError(f"{' '.join(command)} exited {result.returncode}")
-    for name in _cells(args):
+    for name in _power_cells(args):
         path = Path(args.build) / "extracted" / f"{name}.spice"
         cellmod.check_ports(cellmod.cell(name), cellmod.read_netlist(path, name), path)
 
@@ -55,7 +80,32 @@ def extract(args):
 def vth(args):
     from . import vth as vthmod
 
-    vthmod.run(args.build, workers=args.jobs, report=args.report)
+    vthmod.run(args.build, workers=args.jobs, report=args.vth_report)
+
+
+def sweep(args):
+    from . import sweep as sweepmod
+
+    sweepmod.run(args.build, _cells(args), _command_line(args.argv), workers=args.jobs)
+
+
+def fit(args):
+    from . import alpha_power
+
+    alpha_power.run(args.build, report=args.fit_report, pending=args.pending)
+
+
+def power(args):
+    from . import power as powermod
+
+    powermod.run(args.build, _power_cells(args), _mission(args), _command_line(args.argv), workers=args.jobs,
+                 report=args.power_report)
+
+
+def thermal(args):
+    from . import thermal as thermalmod
+
+    thermalmod.run(args.build, args.mission, report=args.thermal_report)
 
 
 def nldm(args):
@@ -68,7 +118,12 @@ def liberty(args):
     from . import liberty as libmod
 
     for corner in _corners(args):
-        path = libmod.write(args.build, corner, _cells(args), _command_line(args.argv))
+        origin = None
+        if corner.name in MISSION_CORNERS:
+            from . import thermal
+
+            origin = thermal.corner_origin(args.build, corner.name)
+        path = libmod.write(args.build, corner, _cells(args), _command_line(args.argv), origin=origin)
         print(f"wrote {path}")
 
 
@@ -104,7 +159,9 @@ def report(args):
 
     if args.which == "signoff":
         path = reports.signoff_report(Path(args.build) / "signoff" / "ci" / "report.json", "reports/signoff.md",
-                                      [corner.name for corner in _corners(args)])
+                                      [corner.name for corner in _corners(args)], unlike_kit=MISSION_CORNERS)
+    elif args.which == "ci-times":
+        path = reports.update_ci_times("reports/budget.md", Path(args.build) / "ci_times.tsv", args.how)
     else:
         times = Path(args.build) / "ci_times.tsv"
         path = reports.budget_report(Path(args.build) / "timestep.json", Path(args.build) / "grid.json",
@@ -114,7 +171,7 @@ def report(args):
 
 def run(args):
     started = time.perf_counter()
-    for step in (extract, vth, nldm, liberty):
+    for step in (extract, vth, sweep, fit, power, thermal, nldm, liberty):
         begun = time.perf_counter()
         step(args)
         print(f"{step.__name__}: {time.perf_counter() - begun:.0f} s", file=sys.stderr)
@@ -135,17 +192,31 @@ def parser():
         sub.add_argument("--corners", nargs="+")
         return sub
 
-    command("run", run, "extract, vth, nldm and liberty on a sample").add_argument(
-        "--report", default="reports/vth.md")
+    sub = command("run", run, "every stage on a sample, from extraction to Liberty")
+    sub.add_argument("--mission", help="mission profile (default: the reference one)")
+    sub.add_argument("--pending", default="signoff/pending")
+    for stage in REPORTS:
+        sub.add_argument(f"--{stage}-report", dest=f"{stage}_report", default=REPORTS[stage])
     command("extract", extract, "extracted netlists through signoff extract")
-    command("vth", vth, "Vth(T) and k of the lv devices").add_argument("--report", default="reports/vth.md")
+    command("vth", vth, "Vth(T) and k of the lv devices").add_argument(
+        "--report", dest="vth_report", default=REPORTS["vth"])
+    command("sweep", sweep, "arc delays over supply and temperature")
+    sub = command("fit", fit, "alpha-power fit per arc and its unseen-point gate")
+    sub.add_argument("--report", dest="fit_report", default=REPORTS["fit"])
+    sub.add_argument("--pending", default="signoff/pending")
+    sub = command("power", power, "energy per toggle and leakage of every cell over supply and temperature")
+    sub.add_argument("--mission", help="mission profile (default: the reference one)")
+    sub.add_argument("--report", dest="power_report", default=REPORTS["power"])
+    sub = command("thermal", thermal, "junction temperature of the hot and the cold case")
+    sub.add_argument("--mission", help="mission profile (default: the reference one)")
+    sub.add_argument("--report", dest="thermal_report", default=REPORTS["thermal"])
     command("nldm", nldm, "delay, slew, energy, capacitance and leakage tables")
     command("liberty", liberty, "write one Liberty file per corner")
     command("publish", publish, "copy build/lib/*.lib to the committed samples").add_argument("--to", default="lib")
     command("timestep", timestep, "timestep study against a 1 ps reference")
     command("grid", grid, "interval midpoints against interpolation of the nldm tables")
-    sub = command("report", report, "write reports/signoff.md or reports/budget.md")
-    sub.add_argument("which", choices=("signoff", "budget"))
+    sub = command("report", report, "write reports/signoff.md, reports/budget.md or only its CI section")
+    sub.add_argument("which", choices=("signoff", "budget", "ci-times"))
     sub.add_argument("--how", default="on two cores", help="how the CI times were taken")
     return top
 
@@ -158,10 +229,12 @@ def main(argv=None):
         args.function(args)
     except Exception as error:
         known = (AbvarError, kit.KitError, cellmod.CellError)
-        from . import characterise, grid as gridmod, liberty as libmod, reports, spice, vth as vthmod
+        from . import alpha_power, characterise, grid as gridmod, liberty as libmod, mission, power as powermod
+        from . import reports, spice, sweep as sweepmod, thermal as thermalmod, vth as vthmod
 
         known += (characterise.CharacteriseError, libmod.LibertyError, spice.StageFailed, spice.JobFailed,
-                  vthmod.VthError, reports.ReportError, gridmod.GridError)
+                  vthmod.VthError, reports.ReportError, gridmod.GridError, sweepmod.SweepError,
+                  alpha_power.FitError, powermod.PowerError, mission.MissionError, thermalmod.ThermalError)
         if isinstance(error, known):
             print(f"abvar: {error}", file=sys.stderr)
             return 1

@@ -162,7 +162,7 @@ def cell_context(data, lef=None):
     }
 
 
-def write(build, corner, cell_names, command, out=None, lef=None):
+def write(build, corner, cell_names, command, out=None, lef=None, origin=None):
     cells = []
     templates = {}
     netlists = []
@@ -187,6 +187,7 @@ def write(build, corner, cell_names, command, out=None, lef=None):
         kit=kit.PDK,
         netlists=netlists,
         command=command,
+        origin=origin,
         max_transition=number(max_transition),
         templates=list(templates.values()),
         cells=cells,

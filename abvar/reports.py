@@ -59,7 +59,8 @@ def worst(rows):
     return best
 
 
-def signoff_report(report_path, out, corners):
+def signoff_report(report_path, out, corners, unlike_kit=()):
+    """`unlike_kit` names corners at which the kit ships no tables, so they have no kit median."""
     report = _load(report_path, "sign-off report")
     if not isinstance(report, dict) or not all(key in report for key in ("name", "verdict", "figures", "checks")):
         raise ReportError(f"sign-off report {report_path} lacks its name, verdict, figures or checks")
@@ -78,15 +79,21 @@ def signoff_report(report_path, out, corners):
     ]
     for corner in corners:
         key = f"kit_median_error_{corner}_extracted_pct"
-        if key not in figures:
-            raise ReportError(f"sign-off report has no {key}")
-        median = figures[key]
-        median = median["value"] if isinstance(median, dict) else median
+        if corner in unlike_kit:
+            if key in figures:
+                raise ReportError(f"sign-off report has {key}, but {corner} should have no kit tables")
+            median_text = "no kit tables"
+        else:
+            if key not in figures:
+                raise ReportError(f"sign-off report has no {key}")
+            median = figures[key]
+            median = median["value"] if isinstance(median, dict) else median
+            median_text = f"{median:.2f}"
         mine = [row for row in rows if f"/{corner}/" in row[0]]
         if not mine:
             raise ReportError(f"sign-off report has no arc item at {corner}")
         name, status, table, simulated, error = worst(mine)
-        lines.append(f"| {corner} | {median:.2f} | {len(mine)} | {name} ({status}) | {table:.4g} | "
+        lines.append(f"| {corner} | {median_text} | {len(mine)} | {name} ({status}) | {table:.4g} | "
                      f"{simulated:.4g} | {error:+.2f} |")
     failed = [row for row in rows if row[1] != "pass"]
     lines += ["", f"{len(failed)} of {len(rows)} delay and slew items missed sign-off's bound of 5% or 2 ps."]
@@ -174,14 +181,35 @@ def budget_report(timestep_path, grid_path, times_path, out, times_how=""):
         ]
 
     if times:
-        lines += ["", "## CI on two cores", "",
-                  f"`tests/ci.sh` {times['how']}, each part timed by the script.", "",
-                  "| part | wall time (s) |", "|---|---:|"]
-        total = 0.0
-        for part, seconds in times["parts"]:
-            lines.append(f"| {part} | {seconds:.0f} |")
-            total += seconds
-        lines += [f"| total | {total:.0f} |", "",
-                  f"The whole CI job took {total / 60:.1f} minutes against the 60 minutes allowed."]
+        lines += [""] + ci_times_section(times)
     Path(out).write_text("\n".join(lines) + "\n")
     return out
+
+
+CI_HEADING = "## CI on two cores"
+
+
+def ci_times_section(times):
+    lines = [CI_HEADING, "", f"`tests/ci.sh` {times['how']}, each part timed by the script.", "",
+             "| part | wall time (s) |", "|---|---:|"]
+    total = 0.0
+    for part, seconds in times["parts"]:
+        lines.append(f"| {part} | {seconds:.0f} |")
+        total += seconds
+    lines += [f"| total | {total:.0f} |", "",
+              f"The CI parts took {total / 60:.1f} minutes against the 60 minutes allowed."]
+    return lines
+
+
+def update_ci_times(path, times_path, how):
+    """Write a new CI section into an existing budget report and keep the studies above it."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"budget report missing: {path}")
+    text = path.read_text()
+    if text.count(CI_HEADING + "\n") != 1:
+        raise ReportError(f"{path} should hold one '{CI_HEADING}' section")
+    head = text[:text.index(CI_HEADING + "\n")]
+    section = ci_times_section({"parts": read_times(times_path), "how": how})
+    path.write_text(head + "\n".join(section) + "\n")
+    return path

@@ -24,7 +24,7 @@ First round
      - the fit stopped at −40 °C while the reference cold ambient is −55 °C, so the cold loop was refused at its first step and the θj × 1000 fault could never turn a pass into a fail
      - high
      - the vth, sweep and power grids reach −60 °C, results below −40 °C are flagged rather than refused, and an ambient outside the range is refused before the loop
-     - the vth stage runs from −60 °C and flags the rows below −40 °C (``reports/vth.md``, ``tests/test_vth.py``); the rest is not built yet: ``abvar:sweep``, ``abvar:alpha_fit``, ``abvar:thermal``
+     - the vth, sweep and power grids reach −60 °C and flag results below −40 °C (``reports/vth.md``, ``reports/alpha_power.md``); ``tests/test_alpha_power.py`` refuses points past −60 and 160 °C and flags −55 °C; ``tests/test_thermal.py`` refuses an ambient outside the range before the loop and runs the −55 °C cold case with its flag; ``tests/test_reference_mission.py`` solves the clean reference mission, and the ``theta_j_x1000`` fault in ``signoff/ci.toml`` turns it into ``ThermalRunaway``
    * - 3
      - with derates of 1.0 the STA arrival lands within 8% of μ + 3σ, inside the 10% path bound, and swapped early and late tables pass from depth 2 or 3 on
      - high
@@ -34,7 +34,7 @@ First round
      - switching energy taken from the internal energy leaves out the load's C·Vdd², about 18 times low for nand3_1, and nldm needed Tj while the loop needed nldm
      - high
      - the power stage measures total supply energy per toggle, load and wire included, and the loop reads only the fit and power stages
-     - not built yet: ``abvar:power``, ``abvar:thermal``
+     - the power stage's energy per toggle holds half the load's and wire's C·Vdd² (``tests/test_power.py``, and ``tests/test_electrothermal_hand.py`` against a deck of our own), and the thermal stage reads only ``build/alpha_power.json`` and ``build/power.json``, before the nldm stage builds the mission corners
    * - 5
      - a signed pmos Vth gives k ≈ −0.77 mV/K, which is exactly the planted sign flip, and a test built on the same signed values passed
      - high
@@ -64,7 +64,7 @@ First round
 Second reading
 --------------
 
-These cases came from reading the plan and the specification, with no simulation behind them. Each one holds for the plan as written. None of the parts they touch is built yet, so each stands as a row of ``signoff/pending`` that carries the rule the part must follow.
+These cases came from reading the plan and the specification, with no simulation behind them. Each one holds for the plan as written. Where the part is built, the last column names what covers the case. Where it is not, the row of ``signoff/pending`` that carries the rule is named.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ These cases came from reading the plan and the specification, with no simulation
    * - #
      - case
      - rule for the part
-     - pending row
+     - covered by
    * - R1
      - coverage compares the global-and-local μ + 3σ only with the kit's slow and fast tables, and the AOCV derates hold local mismatch only, so a path timed at mission_hot with AOCV can be signed off about 9% short when Tj hot is below 125 °C
      - run the coverage comparison against the mission_hot and mission_cold tables as well, and multiply the global derate that each corner needs into its AOCV derates
@@ -85,11 +85,11 @@ These cases came from reading the plan and the specification, with no simulation
    * - R3
      - the cold case solves Tj with full activity, so a die drawing 0.75 W at 40 K/W sits at −25 °C while it starts cold at −55 °C, where the logic is faster than the early corner
      - solve the cold case with zero switching activity (leakage only), so that mission_cold and the early coverage check use the coldest operating junction
-     - ``abvar:thermal:cold_start``
+     - built: ``tests/test_thermal.py`` holds the cold Tj to Tamb + θj·Vdd·ΣN·I with the profile's activity and other power ignored, and the reference cold case sits at −55.0 °C (``reports/thermal.md``)
    * - R4
      - die power counts only the characterised cells, so 0.8 W of flip-flops, clock tree, memories and pads is missing and Tj hot is about 32 K low, and CI and the full run give different Tj for one profile
      - a required ``other_power`` key in watts enters P, a counted cell with no power data fails, and CI measures power for every counted cell
-     - ``abvar:power:other_power``
+     - built: ``tests/test_mission.py`` refuses a profile without ``other_power``, ``tests/test_thermal.py`` refuses a counted cell without power data, and CI's power stage measures all eight cells
    * - R5
      - chains run only at mission_hot with ss mismatch, so hold at mission_cold has no AOCV table and no playback
      - run the chains and the mixed-chain playback at mission_cold with mos_ff_mismatch as well, and write one AOCV file per mission corner with the corner named in it

@@ -41,3 +41,35 @@ Threshold voltage
 -----------------
 
 The vth stage sweeps |Vgs| on one ``sg13_lv_nmos`` and one ``sg13_lv_pmos`` (W 1 µm, L 0.13 µm) at |Vds| = 50 mV and takes Vth as the |Vgs| where |Id| reaches 100 nA·W/L, interpolating log|Id| between sweep points. k is the negative slope of a straight line through Vth from −60 to 160 °C, so it is positive because Vth falls with temperature. Rows below −40 °C are outside the range the kit's cards were fitted on and are marked extrapolated.
+
+Alpha-power fit
+---------------
+
+The sweep stage runs every arc and side state of the CI sample on the tt models at two table points, a light one (0.0186 ns, 4 fF) and a typical one (the grid's middle slew and load, 0.174 ns and 7.8% of the largest load). It covers Vdd 1.00 to 1.40 V in 0.1 V steps by −60, −40, 0, 40, 80, 120 and 160 °C for training, and Vdd 1.05 to 1.35 V by −55, −20, 60, 100 and 140 °C as points the fit never sees. One deck holds both table points of one arc state at one condition, with the transient settings of the nldm stage.
+
+The fit stage fits each arc, output edge and table point with
+
+    Tg = K0·(T/Tref)^m·Vdd / (Vdd − Vth(T))^α,   Vth(T) = Vth0 − k·(T − Tref),
+
+with T in kelvin and Tref at 25 °C. k is the vth stage's, the nmos one for falling outputs and the pmos one for rising outputs, and K0, m, Vth0 and α are fitted on log delay by ``scipy.optimize.least_squares`` with 1 ≤ α ≤ 2 and 0 < Vth0 < 1.0 V. On the unseen points each arc must stay within 5% or 2 ps of ngspice, whichever is larger. An arc that misses is left out of the model set and must stand in ``signoff/pending`` as ``abvar:alpha_fit:ARC`` with its measured error, and the stage fails when such a row is missing or names an arc that passes. In ``reports/alpha_power.md`` every one of the 28 arcs passed, the worst by 3.35% (nand3_1 A falling, light point, at 1.25 V and 60 °C).
+
+A fitted delay outside −60 to 160 °C or 1.00 to 1.40 V is refused with the point named. Below −40 °C, where the kit's cards were not fitted, the result carries the ``extrapolated`` flag. ``tests/test_electrothermal_hand.py`` compares one fitted delay at an unseen point (nor2b_1 A to Y rising, typical point, 1.15 V and 100 °C) with a deck of its own.
+
+Power
+-----
+
+The power stage measures every cell of the library, so that the loop sees the whole mix of the mission. At each training condition it drives each input pin in its first sensitising side state at the grid's middle slew, with the cell's typical load plus the mission's wire load (5 fF), and takes the supply energy of both output edges less leakage over each window. Energy per toggle is the mean of the two edges, so it holds half the load's C·Vdd² and the internal energy of both edges, averaged over the pins. The loop interpolates it bilinearly in Vdd and T.
+
+Leakage is the mean over the input states of the DC supply current, at every training and unseen condition. The plain subthreshold law I0·(T/Tref)²·exp(−Vth(T)/(n·kB·T/q)) with Vth(T) the mean of the two devices' lines and a DIBL term η·(Vdd − 1.2 V) missed the unseen points by 167 to 234% (``reports/power.md``). Below about 0 °C the current stops falling with temperature (inv_8 at 1.2 V leaks 83 pA at −60 °C and 101 pA at −40 °C), which the law cannot follow. We therefore add a floor that does not depend on temperature, floor·exp((Vdd − 1.2 V)/slope), and the law with the floor stays within 17% of every unseen point. The loop uses that law. Leakage is about 1 mW of the hot case, so a 17% error moves Tj by under 0.01 K.
+
+Junction temperature
+--------------------
+
+The thermal stage reads the mission profile (``abvar/missions/reference.toml`` by default, an example input) and solves Tj = Tamb + θj·P(Tj) as in the electrothermal energy-delay paper (section 3, Fig. 3). Tj starts at Tamb. Each step takes Vth at Tj, the clock f = 1/(Ld·Tg) from the mean fitted delay of the profile's path cells at the typical point (or the profile's fixed frequency), the power P = a·f·Σ N·E + Vdd·Σ N·I + other_power, and then Tj again. It converges when two steps differ by less than the tolerance, fails with ``ThermalRunaway`` when Tj passes 160 °C or the loop gain θj·dP/dTj reaches 1, and with ``NoConvergence`` after the step limit. A counted cell without power data, or an ambient outside −60 to 160 °C, stops it before the first step.
+
+The hot case runs at Vdd min and the hot ambient with the profile's activity and other power. The cold case runs at Vdd max and the cold ambient with leakage only, the junction of a die that has just been powered or has been idle. For the reference profile (``reports/thermal.md``) the hot case settles at 116.2 °C in three steps with 0.78 W, of which 0.28 W is switching and 0.5 W other power, at 203 MHz and a loop gain of 0.008. The cold case stays at −55.0 °C and carries the ``extrapolated`` flag.
+
+Mission corners
+---------------
+
+mission_hot (mos_ss, Vdd min, Tj of the hot case) and mission_cold (mos_ff, Vdd max, Tj of the cold case) are characterised like the kit corners and join ``signoff/ci.toml`` with their temperatures rounded to 0.1 °C. ``tests/test_ci_config.py`` holds the configuration to the loop's latest result, so a change in the loop shows as a failing test until the configuration follows. A failed loop writes no ``build/thermal.json``, so no mission corner can be built from it. The kit has no tables at these corners, so sign-off's kit median comparison does not apply to them, while every arc is still compared with sign-off's own ngspice runs.

@@ -18,6 +18,10 @@ part() {
 
 part extract abvar extract --sample ci
 part vth abvar vth --report build/vth.md
+part sweep abvar sweep --sample ci
+part fit abvar fit --sample ci --report build/alpha_power.md
+part power abvar power --sample ci --report build/power.md
+part thermal abvar thermal --sample ci --report build/thermal.md
 part nldm abvar nldm --sample ci
 part liberty abvar liberty --sample ci
 

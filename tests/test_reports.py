@@ -134,6 +134,36 @@ def test_signoff_report_corner_without_items(tmp_path):
         reports.signoff_report(path, tmp_path / "signoff.md", ["fast_1p32V_m40C"])
 
 
+def mission_report(tmp_path, median=None):
+    report = json.loads((CASES / "signoff_report.json").read_text())
+    item = dict(report["checks"]["arcs"]["items"][1], name="sg13g2_buf_1/mission_hot/delay/A-X/fall",
+                table_ps=120.0, ngspice_ps=[118.0])
+    report["checks"]["arcs"]["items"].append(item)
+    if median is not None:
+        report["figures"]["kit_median_error_mission_hot_extracted_pct"] = median
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+def test_signoff_report_mission_corner_has_no_median(tmp_path):
+    out = tmp_path / "signoff.md"
+    reports.signoff_report(mission_report(tmp_path), out, [TYP, "mission_hot"], unlike_kit=("mission_hot",))
+    assert "| mission_hot | no kit tables | 1 | sg13g2_buf_1/mission_hot/delay/A-X/fall (pass) | 120 | 118 | +1.69 |" \
+        in out.read_text()
+
+
+def test_signoff_report_mission_corner_needs_its_flag(tmp_path):
+    with pytest.raises(ReportError, match="kit_median_error_mission_hot_extracted_pct"):
+        reports.signoff_report(mission_report(tmp_path), tmp_path / "signoff.md", ["mission_hot"])
+
+
+def test_signoff_report_unexpected_median(tmp_path):
+    with pytest.raises(ReportError, match="mission_hot should have no kit tables"):
+        reports.signoff_report(mission_report(tmp_path, median=4.0), tmp_path / "signoff.md", ["mission_hot"],
+                               unlike_kit=("mission_hot",))
+
+
 def test_signoff_report_missing_file(tmp_path):
     with pytest.raises(ReportError, match="missing"):
         reports.signoff_report(tmp_path / "report.json", tmp_path / "signoff.md", [TYP])
@@ -226,6 +256,31 @@ def test_budget_report_times(tmp_path):
     assert "| nldm | 1310 |" in text
     assert "| total | 1897 |" in text
     assert "took 31.6 minutes against the 60 minutes allowed" in text
+
+
+def test_update_ci_times_keeps_the_studies(tmp_path):
+    text = budget(tmp_path, times=None)
+    path = tmp_path / "budget.md"
+    path.write_text(text + "\n## CI on two cores\n\nold figures\n")
+    reports.update_ci_times(path, CASES / "ci_times.tsv", "ran again")
+    updated = path.read_text()
+    assert updated.startswith(text)
+    assert "old figures" not in updated
+    assert "`tests/ci.sh` ran again, each part timed by the script." in updated
+    assert "| total | 1897 |" in updated
+
+
+@pytest.mark.parametrize("sections", [0, 2])
+def test_update_ci_times_needs_one_section(tmp_path, sections):
+    path = tmp_path / "budget.md"
+    path.write_text("# Budget\n" + "## CI on two cores\n\nfigures\n" * sections)
+    with pytest.raises(ReportError, match="one '## CI on two cores' section"):
+        reports.update_ci_times(path, CASES / "ci_times.tsv", "ran again")
+
+
+def test_update_ci_times_missing_report(tmp_path):
+    with pytest.raises(ReportError, match="budget report missing"):
+        reports.update_ci_times(tmp_path / "budget.md", CASES / "ci_times.tsv", "ran again")
 
 
 def test_budget_report_without_times_or_grid(tmp_path):

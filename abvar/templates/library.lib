@@ -2,6 +2,9 @@
  * {{ name }}: sg13g2_stdcell cells characterised by abvar at {{ corner.name }}
  * ({{ corner.section }}, {{ "%g" | format(corner.vdd) }} V, {{ "%g" | format(corner.temp) }} C{% if corner.extrapolated %}, extrapolated below the kit's fitted range{% endif %}).
  * Generated file: written by abvar.liberty from its own ngspice runs. Do not edit.
+{% if origin %}
+ * Temperature: {{ origin }}
+{% endif %}
  * Netlists: {{ netlists | join(", ") }}
  * Models: cornerMOSlv.lib section {{ corner.section }} of {{ kit }}
  * Seeds: none (no Monte Carlo in this library)

@@ -1,0 +1,280 @@
+"""The thermal stage: the self-consistent junction temperature of the hot and the cold case."""
+
+import dataclasses
+import datetime
+import json
+import math
+from pathlib import Path
+
+from . import kit
+from .mission import read as read_mission, reference_path
+
+CASES = ("hot", "cold")
+
+# half width of the central difference for dP/dTj
+DELTA = 0.05
+
+
+class ThermalError(Exception):
+    pass
+
+
+class AmbientOutOfRange(ThermalError):
+    pass
+
+
+class MissingPower(ThermalError):
+    pass
+
+
+class ThermalRunaway(ThermalError):
+    pass
+
+
+class NoConvergence(ThermalError):
+    pass
+
+
+@dataclasses.dataclass
+class Step:
+    tj: float
+    frequency: float | None
+    p_switching: float
+    p_leakage: float
+    p_other: float
+    loop_gain: float
+
+
+@dataclasses.dataclass
+class Result:
+    case: str
+    vdd: float
+    ambient: float
+    tj: float
+    steps: int
+    log: list
+    p_switching: float
+    p_leakage: float
+    p_other: float
+    loop_gain: float
+    frequency: float | None
+    extrapolated: bool
+
+    @property
+    def p_total(self):
+        return self.p_switching + self.p_leakage + self.p_other
+
+    def as_dict(self):
+        result = dataclasses.asdict(self)
+        result["p_total"] = self.p_total
+        return result
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def fitted_range(model):
+    try:
+        low, high = (float(value) for value in model.temp_range)
+    except (TypeError, ValueError):
+        raise ThermalError(f"model temp_range {model.temp_range!r} is not a pair of numbers") from None
+    if not (math.isfinite(low) and math.isfinite(high) and high - low >= 2 * DELTA):
+        raise ThermalError(f"model temp_range {model.temp_range!r} is not a range of {2 * DELTA:g} K or more")
+    return low, high
+
+
+def conditions(mission, case):
+    """Vdd, ambient, activity and other power of one case."""
+    if case == "hot":
+        return mission.vdd_min, mission.ambient_hot, mission.activity, mission.other_power
+
+    # The cold case is a die just powered or idling, so it neither switches nor runs the
+    # rest of the chip, whatever the profile says. Self-heating would warm the early corner.
+    if case == "cold":
+        return mission.vdd_max, mission.ambient_cold, 0.0, 0.0
+    raise ThermalError(f"unknown case {case!r} (known: {', '.join(CASES)})")
+
+
+def _model_value(value, what, point):
+    if not _finite(value) or value <= 0:
+        raise ThermalError(f"model gives {what} = {value!r} at {point}, not a positive finite number")
+    return float(value)
+
+
+def power(mission, model, vdd, temp, activity, other):
+    """Clock frequency and the switching, leakage and other parts of P at one junction temperature."""
+    point = f"Vdd {vdd:g} V, {temp:g} C"
+
+    frequency = None
+    switching = 0.0
+    if activity > 0:
+        if mission.frequency is not None:
+            frequency = mission.frequency
+        else:
+            answer = model.tg(mission.path_cells, vdd, temp)
+            try:
+                delay, _ = answer
+            except (TypeError, ValueError):
+                raise ThermalError(f"model tg at {point} is not a (seconds, extrapolated) pair") from None
+            delay = _model_value(delay, "Tg of the path cells", point)
+            frequency = 1.0 / (mission.logic_depth * delay)
+        energy = sum(count * _model_value(model.energy(cell, vdd, temp), f"energy of {cell}", point)
+                     for cell, count in mission.instances.items())
+        switching = activity * frequency * energy
+
+    current = sum(count * _model_value(model.leakage(cell, vdd, temp), f"leakage of {cell}", point)
+                  for cell, count in mission.instances.items())
+    leakage = vdd * current
+    return frequency, switching, leakage, other
+
+
+def total(parts):
+    return parts[1] + parts[2] + parts[3]
+
+
+def solve(mission, model, case):
+    vdd, ambient, activity, other = conditions(mission, case)
+    low, high = fitted_range(model)
+
+    # checks before the first model call
+    if not low <= ambient <= high:
+        raise AmbientOutOfRange(f"{case} case: ambient {ambient:g} C is outside the fitted range "
+                                f"{low:g} to {high:g} C")
+    missing = [cell for cell in mission.instances if cell not in model.cells]
+    if missing:
+        raise MissingPower(f"{case} case: no power data for counted cell {', '.join(missing)}")
+
+    theta = mission.theta_j
+
+    tj = ambient
+    log = []
+    for step in range(1, mission.max_iterations + 1):
+        parts = power(mission, model, vdd, tj, activity, other)
+        frequency, switching, leakage, _ = parts
+        p_tj = total(parts)
+
+        # loop gain, one-sided at the ends of the fitted range
+        upper = tj + DELTA if tj + DELTA <= high else tj
+        lower = tj - DELTA if tj - DELTA >= low else tj
+        p_upper = total(power(mission, model, vdd, upper, activity, other)) if upper != tj else p_tj
+        p_lower = total(power(mission, model, vdd, lower, activity, other)) if lower != tj else p_tj
+        gain = theta * (p_upper - p_lower) / (upper - lower)
+
+        log.append(Step(tj, frequency, switching, leakage, other, gain))
+        tj_next = ambient + theta * p_tj
+
+        if not (math.isfinite(tj_next) and math.isfinite(gain)):
+            raise ThermalError(f"{case} case: Tj {tj_next!r} C or loop gain {gain!r} is not finite at step {step}")
+        if tj_next > high:
+            raise ThermalRunaway(f"{case} case: Tj rises to {tj_next:.10g} C at step {step}, above the "
+                                 f"fitted range top {high:g} C (P {p_tj:.6g} W at {tj:.10g} C)")
+        if gain >= 1:
+            raise ThermalRunaway(f"{case} case: loop gain {gain:.6g} reaches 1 at step {step} "
+                                 f"({tj:.6g} C, P {p_tj:.6g} W)")
+
+        if abs(tj_next - tj) < mission.tolerance:
+            return Result(case, vdd, ambient, tj_next, step, log, switching, leakage, other, gain,
+                          frequency, tj_next < kit.KIT_TEMP_MIN)
+        tj = tj_next
+
+    raise NoConvergence(f"{case} case: Tj has not settled within {mission.tolerance:g} K after "
+                        f"{mission.max_iterations} steps (last {log[-1].tj:.6g} C, then {tj:.6g} C)")
+
+
+# stage
+
+def run(build, mission_path=None, report="reports/thermal.md"):
+    from .power import load_model
+
+    path = Path(build) / "thermal.json"
+    path.unlink(missing_ok=True)
+
+    mission_path = Path(mission_path) if mission_path is not None else reference_path()
+    # name the profile relative to the project, so that headers do not depend on the checkout
+    if mission_path.resolve().is_relative_to(Path.cwd().resolve()):
+        mission_path = mission_path.resolve().relative_to(Path.cwd().resolve())
+    mission = read_mission(mission_path)
+    model = load_model(build, mission)
+    results = {case: solve(mission, model, case) for case in CASES}
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    content = {"mission": str(mission_path)}
+    content.update({case: result.as_dict() for case, result in results.items()})
+    path.write_text(json.dumps(content, indent=1, allow_nan=False))
+    if report:
+        report = Path(report)
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(markdown(results, mission_path, datetime.date.today()))
+    return results
+
+
+def mission_corners(build):
+    path = Path(build) / "thermal.json"
+    if not path.is_file():
+        raise ThermalError(f"{path} missing (run `abvar thermal` first)")
+    try:
+        content = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ThermalError(f"{path} is not readable JSON: {error}") from None
+    if not isinstance(content, dict):
+        raise ThermalError(f"{path} should hold a table with the cases {', '.join(CASES)}")
+
+    found = {}
+    for case in CASES:
+        entry = content.get(case)
+        if not isinstance(entry, dict) or entry.get("case") != case:
+            raise ThermalError(f"{path}: no result for the {case} case")
+        for key in ("vdd", "tj"):
+            if not _finite(entry.get(key)):
+                raise ThermalError(f"{path}: {case}.{key} = {entry.get(key)!r} is not a finite number")
+        if entry["vdd"] <= 0:
+            raise ThermalError(f"{path}: {case}.vdd = {entry['vdd']!r} is not positive")
+        found[case] = entry
+
+    hot, cold = found["hot"], found["cold"]
+    return (kit.Corner("mission_hot", "ss", hot["vdd"], round(hot["tj"], 1)),
+            kit.Corner("mission_cold", "ff", cold["vdd"], round(cold["tj"], 1)))
+
+
+def corner_origin(build, corner_name):
+    """Header line of a mission corner's Liberty: which case of which mission set its temperature."""
+    corners = {corner.name: corner for corner in mission_corners(build)}
+    if corner_name not in corners:
+        raise ThermalError(f"{corner_name} is not a mission corner")
+    mission_path = json.loads((Path(build) / "thermal.json").read_text()).get("mission")
+    case = "hot" if corner_name == "mission_hot" else "cold"
+    return (f"junction temperature of the {case} case, {corners[corner_name].temp:g} C, "
+            f"from `abvar thermal` on {mission_path}")
+
+
+# report
+
+def markdown(results, mission_path, date):
+    lines = [
+        f"Generated by `abvar thermal` on {date.isoformat()} from the mission profile {mission_path}. "
+        "Edits are lost when the stage runs again.",
+        "",
+        "# Junction temperature",
+        "",
+        "We iterate Tj = Tamb + θj·P(Tj) from Tj = Tamb, as in the electrothermal energy-delay paper "
+        "(section 3, Fig. 3), until two steps differ by less than the profile's tolerance. "
+        "The hot case runs at Vdd min with the profile's activity and other power. The cold case runs at "
+        "Vdd max with leakage only, because it stands for a die that has just been powered or is idling. "
+        "The loop gain is θj·dP/dTj at the last step and must stay below 1.",
+        "",
+        f"A Tj below {kit.KIT_TEMP_MIN:g} °C lies outside the range the kit's cards were fitted on and is "
+        "marked extrapolated.",
+        "",
+        "| Case | Vdd (V) | Ambient (°C) | Tj (°C) | Steps | P switching (W) | P leakage (W) | P other (W) "
+        "| P total (W) | Loop gain | Frequency (MHz) | Model |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    for case, result in results.items():
+        frequency = "idle" if result.frequency is None else f"{result.frequency / 1e6:.1f}"
+        note = "extrapolated" if result.extrapolated else "fitted"
+        lines.append(f"| {case} | {result.vdd:.3f} | {result.ambient:g} | {result.tj:.2f} | {result.steps} | "
+                     f"{result.p_switching:.4g} | {result.p_leakage:.4g} | {result.p_other:.4g} | "
+                     f"{result.p_total:.4g} | {result.loop_gain:.4f} | {frequency} | {note} |")
+    lines.append("")
+    return "\n".join(lines)

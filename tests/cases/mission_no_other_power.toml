@@ -1,0 +1,34 @@
+# The reference profile without other_power, which must be refused.
+
+vdd_nominal = "1.20 V"
+vdd_tolerance = "10 %"
+
+# mounting plate
+ambient_hot = "85 C"
+ambient_cold = "-55 C"
+theta_j = "40 K/W"
+
+# switching
+logic_depth = 23
+activity = 0.15
+frequency = "from_delay"
+path_cells = ["sg13g2_buf_1", "sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2b_1"]
+wire_load = "5 fF"
+
+# loop
+tolerance = "0.01 K"
+max_iterations = 100
+
+# Monte Carlo
+seed_base = 1000
+samples = 200
+
+[instances]
+sg13g2_buf_1 = 60000
+sg13g2_buf_2 = 20000
+sg13g2_inv_8 = 10000
+sg13g2_nand3_1 = 80000
+sg13g2_nor2b_1 = 60000
+sg13g2_a21oi_2 = 40000
+sg13g2_mux2_1 = 40000
+sg13g2_xor2_1 = 30000

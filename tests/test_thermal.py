@@ -1,0 +1,494 @@
+"""Tests of the junction-temperature loop on synthetic power models."""
+
+import datetime
+import importlib.util
+import json
+import math
+import shutil
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from abvar import cells, kit, mission, thermal
+
+ROOT = Path(__file__).parent.parent
+FAULT = Path(__file__).parent / "faults" / "theta_j_x1000.patch"
+THETA_LINE = "    theta = mission.theta_j"
+
+
+class Model:
+    """Stands in for the power stage's model and fails the test when asked outside its range."""
+
+    def __init__(self, leakage=None, energy=None, delay=None, powered=cells.FULL, temp_range=(-60.0, 160.0)):
+        self.temp_range = temp_range
+        self.cells = set(powered)
+        self.laws = {
+            "leakage": leakage or (lambda cell, vdd, temp: 1e-9),
+            "energy": energy or (lambda cell, vdd, temp: 1e-14),
+            "tg": delay or (lambda path, vdd, temp: 50e-12),
+        }
+        self.calls = []
+
+    def _ask(self, kind, first, vdd, temp):
+        low, high = self.temp_range
+        assert low <= temp <= high, f"{kind} asked at {temp} C, outside {self.temp_range}"
+        self.calls.append((kind, first, vdd, temp))
+        return self.laws[kind](first, vdd, temp)
+
+    def tg(self, path, vdd, temp):
+        return self._ask("tg", path, vdd, temp), temp < kit.KIT_TEMP_MIN
+
+    def energy(self, cell, vdd, temp):
+        return self._ask("energy", cell, vdd, temp)
+
+    def leakage(self, cell, vdd, temp):
+        return self._ask("leakage", cell, vdd, temp)
+
+    def kinds(self):
+        return {call[0] for call in self.calls}
+
+
+def make_mission(**changes):
+    """A one-cell profile at exactly 1 V with nothing switching, changed as asked."""
+    values = dict(vdd_nominal=1.0, vdd_tolerance=0.0, ambient_hot=85.0, ambient_cold=-55.0, theta_j=40.0,
+                  logic_depth=10, activity=0.0, other_power=0.0, wire_load=5e-15, frequency=None,
+                  tolerance=0.01, max_iterations=100, seed_base=1000, samples=200,
+                  path_cells=("sg13g2_inv_8",), instances={"sg13g2_inv_8": 1})
+    values.update(changes)
+    return mission.Mission(**values)
+
+
+def constant(value):
+    return lambda first, vdd, temp: value
+
+
+def die_model():
+    """A made-up die of the reference mix: C·V² energies, a slowing path and leakage rising with T."""
+    loads = {name: (4 + index) * 1e-15 for index, name in enumerate(cells.FULL)}
+    return Model(
+        leakage=lambda cell, vdd, temp: 1e-9 * vdd * math.exp((temp - 25) / 30),
+        energy=lambda cell, vdd, temp: (loads[cell] + 5e-15) * vdd ** 2 * (1 + 1e-4 * (temp - 25)),
+        delay=lambda path, vdd, temp: 30e-12 * (1.2 / vdd) * (1 + 1.5e-3 * (temp - 25)),
+    )
+
+
+# convergence tolerance
+
+def test_converges_just_under_tolerance():
+    current = 0.01 * (1 - 1e-6) / 40.0
+    result = thermal.solve(make_mission(), Model(leakage=constant(current)), "hot")
+    assert result.steps == 1
+    assert result.tj == 85.0 + 40.0 * current
+
+
+def test_goes_on_just_over_tolerance():
+    current = 0.01 * (1 + 1e-6) / 40.0
+    result = thermal.solve(make_mission(), Model(leakage=constant(current)), "hot")
+    assert result.steps == 2
+    assert [step.tj for step in result.log] == [85.0, 85.0 + 40.0 * current]
+
+
+# iteration limit
+
+def halving_model():
+    # Loop gain 0.5 around a fixed point at 85.3 C, so the steps move 0.15, 0.075, 0.0375,
+    # 0.01875 and 0.009375 K and the fifth is the first under 0.01 K.
+    return Model(leakage=lambda cell, vdd, temp: 0.0075 + 0.0125 * (temp - 85.3))
+
+
+def test_converges_at_the_last_allowed_step():
+    result = thermal.solve(make_mission(max_iterations=5), halving_model(), "hot")
+    assert result.steps == 5
+    assert len(result.log) == 5
+    assert result.loop_gain == pytest.approx(0.5, rel=1e-9)
+    assert abs(result.tj - result.log[-1].tj) < 0.01 <= abs(result.log[-1].tj - result.log[-2].tj)
+
+
+def test_one_step_short_of_converging():
+    with pytest.raises(thermal.NoConvergence, match="hot case.*after 4 steps"):
+        thermal.solve(make_mission(max_iterations=4), halving_model(), "hot")
+
+
+# top of the fitted range
+
+def test_tj_just_above_range_top():
+    current = (75.0 + 1e-6) / 40.0
+    with pytest.raises(thermal.ThermalRunaway, match="above the fitted range top 160 C"):
+        thermal.solve(make_mission(), Model(leakage=constant(current)), "hot")
+
+
+def test_tj_just_below_range_top():
+    current = (75.0 - 1e-6) / 40.0
+    model = Model(leakage=constant(current))
+    result = thermal.solve(make_mission(), model, "hot")
+    assert result.steps == 2
+    assert 160.0 - 2e-6 < result.tj < 160.0
+    assert max(call[3] for call in model.calls) <= 160.0
+
+
+# loop gain
+
+def linear_model(gain, theta):
+    # P = s·(T - 84.94) with s a power of two for gain 1, so the difference quotient is exact.
+    return Model(leakage=lambda cell, vdd, temp: gain / theta * (temp - 84.94))
+
+
+def test_loop_gain_just_under_one():
+    result = thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(0.999, 32.0), "hot")
+    assert result.loop_gain == pytest.approx(0.999, rel=1e-9)
+    assert all(step.loop_gain == pytest.approx(0.999, rel=1e-9) for step in result.log)
+
+
+def test_loop_gain_of_one():
+    with pytest.raises(thermal.ThermalRunaway, match="loop gain 1 reaches 1 at step 1"):
+        thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(1.0, 32.0), "hot")
+
+
+def test_loop_gain_is_central_at_the_step_temperature():
+    # The central difference of a parabola is its exact slope, and a one-sided one is off by 0.05 K times q.
+    q = 5e-5
+    model = Model(leakage=lambda cell, vdd, temp: 0.5 + q * (temp - 60.0) ** 2)
+    result = thermal.solve(make_mission(), model, "hot")
+    for step in result.log:
+        assert step.loop_gain == pytest.approx(40.0 * 2 * q * (step.tj - 60.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("ambient", [-60.0, 159.99])
+def test_loop_gain_one_sided_at_range_ends(ambient):
+    model = Model(leakage=lambda cell, vdd, temp: 1e-7 * (temp + 100.0))
+    result = thermal.solve(make_mission(ambient_hot=ambient, ambient_cold=-100.0), model, "hot")
+    assert result.loop_gain == pytest.approx(40.0 * 1e-7, rel=1e-6)
+    assert min(call[3] for call in model.calls) >= -60.0
+    assert max(call[3] for call in model.calls) <= 160.0
+
+
+# cold case
+
+def test_cold_case_is_leakage_only_and_extrapolated():
+    profile = make_mission(vdd_nominal=1.2, vdd_tolerance=0.1, activity=0.5, other_power=10.0,
+                           instances={"sg13g2_inv_8": 3, "sg13g2_xor2_1": 5})
+    leakage = {"sg13g2_inv_8": 2e-9, "sg13g2_xor2_1": 7e-9}
+    model = Model(leakage=lambda cell, vdd, temp: leakage[cell], energy=constant(1.0))
+    result = thermal.solve(profile, model, "cold")
+
+    assert result.tj == -55.0 + 40.0 * (1.32 * (3 * 2e-9 + 5 * 7e-9))
+    assert result.extrapolated
+    assert (result.vdd, result.ambient) == (1.32, -55.0)
+    assert (result.p_switching, result.p_other, result.frequency) == (0.0, 0.0, None)
+    assert model.kinds() == {"leakage"}
+
+
+def test_hot_case_is_not_flagged():
+    result = thermal.solve(make_mission(), Model(), "hot")
+    assert not result.extrapolated
+
+
+def test_tj_just_below_kit_range_is_flagged():
+    profile = make_mission(ambient_cold=-40.0 - 1e-6)
+    assert thermal.solve(profile, Model(leakage=constant(1e-9)), "cold").extrapolated
+    assert not thermal.solve(make_mission(ambient_cold=-40.0), Model(leakage=constant(1e-9)), "cold").extrapolated
+
+
+# refusals before the loop
+
+@pytest.mark.parametrize("case, ambient", [("hot", 160.001), ("cold", -60.001)])
+def test_ambient_outside_range_refused(case, ambient):
+    model = Model()
+    profile = make_mission(ambient_hot=max(ambient, 100.0), ambient_cold=min(ambient, 0.0))
+    with pytest.raises(thermal.AmbientOutOfRange, match=f"{case} case: ambient {ambient:g} C"):
+        thermal.solve(profile, model, case)
+    assert model.calls == []
+
+
+def test_counted_cell_without_power():
+    model = Model(powered=set(cells.FULL) - {"sg13g2_xor2_1"})
+    profile = make_mission(instances={"sg13g2_inv_8": 10, "sg13g2_xor2_1": 4})
+    with pytest.raises(thermal.MissingPower, match="counted cell sg13g2_xor2_1$"):
+        thermal.solve(profile, model, "hot")
+    assert model.calls == []
+
+
+def test_unknown_case():
+    with pytest.raises(thermal.ThermalError, match="unknown case 'warm'"):
+        thermal.solve(make_mission(), Model(), "warm")
+
+
+@pytest.mark.parametrize("temp_range", [(160.0, -60.0), (math.nan, 160.0), (0.0, 0.05), "hot", (0.0,)])
+def test_garbled_temp_range(temp_range):
+    with pytest.raises(thermal.ThermalError, match="temp_range"):
+        thermal.solve(make_mission(), Model(temp_range=temp_range), "hot")
+
+
+# garbled model answers
+
+@pytest.mark.parametrize("law, value, message", [
+    ("leakage", math.nan, "leakage of sg13g2_inv_8"),
+    ("leakage", math.inf, "leakage of sg13g2_inv_8"),
+    ("leakage", -1e-9, "leakage of sg13g2_inv_8"),
+    ("leakage", 0.0, "leakage of sg13g2_inv_8"),
+    ("energy", math.nan, "energy of sg13g2_inv_8"),
+    ("energy", -1e-14, "energy of sg13g2_inv_8"),
+    ("energy", "1e-14", "energy of sg13g2_inv_8"),
+    ("tg", math.nan, "Tg of the path cells"),
+    ("tg", 0.0, "Tg of the path cells"),
+])
+def test_garbled_model_value(law, value, message):
+    model = Model(**{{"tg": "delay"}.get(law, law): constant(value)})
+    with pytest.raises(thermal.ThermalError, match=f"{message} = .* at Vdd 1 V, 85 C"):
+        thermal.solve(make_mission(activity=0.1), model, "hot")
+
+
+def test_power_overflow_is_not_a_result():
+    profile = make_mission(instances={"sg13g2_inv_8": 2})
+    with pytest.raises(thermal.ThermalError, match="not finite at step 1"):
+        thermal.solve(profile, Model(leakage=constant(1e308)), "hot")
+
+
+def test_tg_not_a_pair():
+    model = Model()
+    model.tg = lambda path, vdd, temp: 50e-12
+    with pytest.raises(thermal.ThermalError, match="tg at Vdd 1 V, 85 C is not a"):
+        thermal.solve(make_mission(activity=0.1), model, "hot")
+
+
+# power
+
+def mixed_model():
+    energies = {"sg13g2_inv_8": 3e-14, "sg13g2_nand3_1": 1.1e-14, "sg13g2_xor2_1": 1.7e-14}
+    currents = {"sg13g2_inv_8": 4e-9, "sg13g2_nand3_1": 1e-9, "sg13g2_xor2_1": 2e-9}
+    return Model(
+        leakage=lambda cell, vdd, temp: currents[cell] * 2 ** ((temp - 25) / 20),
+        energy=lambda cell, vdd, temp: energies[cell] * (1 + 1e-3 * (temp - 25)),
+        delay=lambda path, vdd, temp: 40e-12 * (1 + 2e-3 * (temp - 25)),
+    )
+
+
+def mixed_mission(**changes):
+    values = dict(vdd_nominal=1.2, vdd_tolerance=0.1, activity=0.15, other_power=0.5, logic_depth=23,
+                  path_cells=("sg13g2_inv_8", "sg13g2_nand3_1"),
+                  instances={"sg13g2_inv_8": 20000, "sg13g2_nand3_1": 90000, "sg13g2_xor2_1": 50000})
+    values.update(changes)
+    return make_mission(**values)
+
+
+def hand_power(profile, model, temp, frequency=None):
+    vdd = profile.vdd_min
+    if frequency is None:
+        frequency = 1 / (profile.logic_depth * model.laws["tg"](profile.path_cells, vdd, temp))
+    energy = sum(count * model.laws["energy"](cell, vdd, temp) for cell, count in profile.instances.items())
+    current = sum(count * model.laws["leakage"](cell, vdd, temp) for cell, count in profile.instances.items())
+    return frequency, profile.activity * frequency * energy, vdd * current
+
+
+def test_switching_power_against_hand_sum():
+    profile, model = mixed_mission(), mixed_model()
+    result = thermal.solve(profile, model, "hot")
+    frequency, switching, leakage = hand_power(profile, model, result.log[-1].tj)
+
+    assert result.frequency == pytest.approx(frequency, rel=1e-12)
+    assert result.p_switching == pytest.approx(switching, rel=1e-12)
+    assert result.p_leakage == pytest.approx(leakage, rel=1e-12)
+    assert result.p_other == 0.5
+    assert 0.3 < result.p_switching < 2.0
+    assert {call[1] for call in model.calls if call[0] == "tg"} == {("sg13g2_inv_8", "sg13g2_nand3_1")}
+    assert {call[2] for call in model.calls} == {1.08}
+
+
+def test_fixed_frequency_used():
+    profile = mixed_mission(frequency=2.5e8)
+    model = mixed_model()
+    model.laws["tg"] = None
+    result = thermal.solve(profile, model, "hot")
+    _, switching, _ = hand_power(profile, model, result.log[-1].tj, frequency=2.5e8)
+
+    assert "tg" not in model.kinds()
+    assert result.frequency == 2.5e8
+    assert all(step.frequency == 2.5e8 for step in result.log)
+    assert result.p_switching == pytest.approx(switching, rel=1e-12)
+
+
+def test_converged_tj_by_hand():
+    profile, model = mixed_mission(), mixed_model()
+    result = thermal.solve(profile, model, "hot")
+    last = result.log[-1]
+    assert result.tj == pytest.approx(85.0 + 40.0 * (last.p_switching + last.p_leakage + last.p_other), rel=1e-12)
+
+    _, switching, leakage = hand_power(profile, model, result.tj)
+    assert abs(85.0 + 40.0 * (switching + leakage + 0.5) - result.tj) < profile.tolerance
+    assert result.log[0].tj == 85.0
+    assert result.steps == len(result.log)
+
+
+def test_result_as_dict():
+    result = thermal.solve(mixed_mission(), mixed_model(), "hot")
+    content = json.loads(json.dumps(result.as_dict()))
+    assert content["case"] == "hot"
+    assert content["p_total"] == pytest.approx(result.p_switching + result.p_leakage + result.p_other)
+    assert len(content["log"]) == result.steps
+    assert set(content["log"][0]) == {"tj", "frequency", "p_switching", "p_leakage", "p_other", "loop_gain"}
+
+
+# mission corners
+
+def write_result(build, hot_tj, cold_tj):
+    content = {"mission": "reference.toml",
+               "hot": {"case": "hot", "vdd": 1.08, "tj": hot_tj},
+               "cold": {"case": "cold", "vdd": 1.32, "tj": cold_tj}}
+    (build / "thermal.json").write_text(json.dumps(content))
+
+
+@pytest.mark.parametrize("hot_tj, cold_tj, hot_corner, cold_corner", [
+    (97.349, -54.951, 97.3, -55.0),
+    (97.351, -54.949, 97.4, -54.9),
+])
+def test_mission_corners_round(tmp_path, hot_tj, cold_tj, hot_corner, cold_corner):
+    write_result(tmp_path, hot_tj, cold_tj)
+    hot, cold = thermal.mission_corners(tmp_path)
+    assert hot == kit.Corner("mission_hot", "ss", 1.08, hot_corner)
+    assert cold == kit.Corner("mission_cold", "ff", 1.32, cold_corner)
+    assert cold.extrapolated and not hot.extrapolated
+
+
+def test_mission_corners_missing(tmp_path):
+    with pytest.raises(thermal.ThermalError, match="thermal.json missing"):
+        thermal.mission_corners(tmp_path)
+
+
+@pytest.mark.parametrize("content", [
+    b'{"hot": {',
+    b"[]",
+    b"\x00\xff\xfe",
+    b'{"hot": {"case": "hot", "vdd": 1.08, "tj": 97.3}}',
+    b'{"hot": {"case": "hot", "vdd": 1.08, "tj": NaN}, "cold": {"case": "cold", "vdd": 1.32, "tj": -55}}',
+    b'{"hot": {"case": "hot", "vdd": 1.08, "tj": "97.3"}, "cold": {"case": "cold", "vdd": 1.32, "tj": -55}}',
+    b'{"hot": {"case": "hot", "vdd": 0, "tj": 97.3}, "cold": {"case": "cold", "vdd": 1.32, "tj": -55}}',
+    b'{"hot": {"case": "cold", "vdd": 1.08, "tj": 97.3}, "cold": {"case": "cold", "vdd": 1.32, "tj": -55}}',
+], ids=["cut short", "list", "binary", "no cold", "nan", "text", "zero vdd", "wrong case"])
+def test_mission_corners_garbled(tmp_path, content):
+    (tmp_path / "thermal.json").write_bytes(content)
+    with pytest.raises(thermal.ThermalError, match="thermal.json"):
+        thermal.mission_corners(tmp_path)
+
+
+# stage
+
+@pytest.fixture
+def power_stage(monkeypatch):
+    """A stand-in abvar.power whose load_model hands back the model set on it."""
+    module = types.ModuleType("abvar.power")
+    module.model = die_model()
+    module.load_model = lambda build, profile: module.model
+    monkeypatch.setitem(sys.modules, "abvar.power", module)
+    return module
+
+
+def shown_path(path):
+    """A profile inside the working folder is named relative to it, any other by its path as given."""
+    path = Path(path).resolve()
+    here = Path.cwd().resolve()
+    return str(path.relative_to(here)) if path.is_relative_to(here) else str(path)
+
+
+def test_run_names_an_outside_profile_as_given(tmp_path, power_stage, monkeypatch):
+    profile = tmp_path / "elsewhere.toml"
+    shutil.copy(mission.reference_path(), profile)
+    monkeypatch.chdir(ROOT)
+    thermal.run(tmp_path, mission_path=profile, report=None)
+    assert json.loads((tmp_path / "thermal.json").read_text())["mission"] == str(profile)
+
+    monkeypatch.chdir(ROOT / "abvar")
+    thermal.run(tmp_path, report=None)
+    assert json.loads((tmp_path / "thermal.json").read_text())["mission"] == "missions/reference.toml"
+
+
+def test_run_writes_result_and_report(tmp_path, power_stage):
+    report = tmp_path / "thermal.md"
+    results = thermal.run(tmp_path, report=report)
+    content = json.loads((tmp_path / "thermal.json").read_text())
+
+    assert content["mission"] == shown_path(mission.reference_path())
+    assert set(content) == {"mission", "hot", "cold"}
+    assert content["hot"]["tj"] == results["hot"].tj
+    assert content["cold"]["frequency"] is None
+    assert 85.0 < results["hot"].tj < 160.0
+    assert results["cold"].extrapolated
+
+    hot, cold = thermal.mission_corners(tmp_path)
+    assert (hot.vdd, hot.temp) == (1.08, round(results["hot"].tj, 1))
+    assert (cold.vdd, cold.temp) == (1.32, round(results["cold"].tj, 1))
+
+    lines = report.read_text().splitlines()
+    assert "`abvar thermal`" in lines[0]
+    assert datetime.date.today().isoformat() in lines[0]
+    assert shown_path(mission.reference_path()) in lines[0]
+    rows = [line for line in lines if line.startswith("| hot ") or line.startswith("| cold ")]
+    assert len(rows) == 2 and "extrapolated" in rows[1] and "extrapolated" not in rows[0]
+
+
+def test_run_failure_leaves_no_result(tmp_path, power_stage):
+    (tmp_path / "thermal.json").write_text('{"stale": true}')
+    power_stage.model = Model(leakage=constant(1.0))
+    with pytest.raises(thermal.ThermalRunaway, match="hot case"):
+        thermal.run(tmp_path, report=tmp_path / "thermal.md")
+    assert not (tmp_path / "thermal.json").exists()
+
+
+def test_run_bad_mission_leaves_no_result(tmp_path, power_stage):
+    (tmp_path / "thermal.json").write_text('{"stale": true}')
+    with pytest.raises(mission.MissionError, match="missing key other_power"):
+        thermal.run(tmp_path, ROOT / "tests" / "cases" / "mission_no_other_power.toml", report=None)
+    assert not (tmp_path / "thermal.json").exists()
+
+
+# planted fault
+
+def fault_text():
+    return FAULT.read_text()
+
+
+def test_fault_says_it_is_deliberate():
+    head = fault_text().split("\n--- ")[0]
+    assert head.lower().startswith("deliberate test bug")
+    assert "1000" in head and "θj" in head
+
+
+def test_fault_touches_only_the_theta_line():
+    lines = fault_text().splitlines()
+    assert [line for line in lines if line.startswith("--- ") or line.startswith("+++ ")] == [
+        "--- a/abvar/thermal.py", "+++ b/abvar/thermal.py"]
+    body = lines[lines.index("+++ b/abvar/thermal.py") + 1:]
+    assert [line for line in body if line.startswith("-")] == ["-" + THETA_LINE]
+    assert [line for line in body if line.startswith("+")] == ["+" + THETA_LINE + " * 1000"]
+    source = (ROOT / "abvar" / "thermal.py").read_text().splitlines()
+    assert source.count(THETA_LINE) == 1
+    assert sum("theta_j" in line for line in source) == 1
+
+
+def load_patched(tmp_path, monkeypatch):
+    if shutil.which("patch") is None:
+        pytest.fail("the patch tool is needed to apply the planted fault")
+    copy = tmp_path / "abvar" / "thermal.py"
+    copy.parent.mkdir()
+    shutil.copy(ROOT / "abvar" / "thermal.py", copy)
+    applied = subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULT)], cwd=tmp_path,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert applied.returncode == 0, applied.stdout
+
+    spec = importlib.util.spec_from_file_location("abvar._thermal_fault", copy)
+    module = importlib.util.module_from_spec(spec)
+    monkeypatch.setitem(sys.modules, spec.name, module)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_fault_makes_reference_mission_run_away(tmp_path, monkeypatch):
+    profile = mission.read(mission.reference_path())
+    clean = thermal.solve(profile, die_model(), "hot")
+    assert clean.tj < 160.0
+
+    faulty = load_patched(tmp_path, monkeypatch)
+    with pytest.raises(faulty.ThermalRunaway):
+        faulty.solve(profile, die_model(), "hot")

@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 
 Both install into a virtual environment `.venv/` in the project's root, so they also work where `python3` is a distribution's own and refuses a plain `pip install` (PEP 668). On Debian that needs the `python3-venv` package. Later commands run in the same shell, or after `. .venv/bin/activate`.
 
-The first command extracts the four CI sample cells, measures Vth and k, characterises the cells at the three kit corners and writes one Liberty file per corner under `build/lib/`. The second runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
+The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission and characterises the sample at the three kit corners and the two mission corners. It writes one Liberty file per corner under `build/lib/`. The second runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
 
 The flow needs these tools on the machine:
 
@@ -23,21 +23,27 @@ The flow needs these tools on the machine:
 | the ihp-sg13g2 kit | PSP models, `.spiceinit`, cell layouts and LEF |
 | `signoff` | extraction (`signoff extract`) and the project's sign-off (`signoff run`) |
 
+The Python packages are numpy, jinja2, liberty-parser, tqdm and scipy. The alpha-power and leakage laws are fitted with `scipy.optimize.least_squares`, not scikit-learn, because both laws are nonlinear in their parameters and the fit needs bounds (1 ≤ α ≤ 2, 0 < Vth0 < 1.0 V), which scikit-learn's regressors do not offer for a user-defined law.
+
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means everything that failed stands in `signoff/pending`, which is not a sign-off.
 
 ## Commands
 
 | command | does |
 | --- | --- |
-| `abvar run --sample ci` | extract, vth, nldm and liberty on the CI sample |
-| `abvar extract` | `signoff extract` on the sample's cells into `build/extracted/` |
+| `abvar run --sample ci` | every stage below on the CI sample, from extraction to Liberty |
+| `abvar extract` | `signoff extract` on all eight cells into `build/extracted/` |
 | `abvar vth` | Vth(T) and k of `sg13_lv_nmos` and `sg13_lv_pmos`, report in `reports/vth.md` |
-| `abvar nldm` | delay, transition, internal energy, pin capacitance and leakage tables |
+| `abvar sweep` | arc delays at two table points over Vdd 1.0 to 1.4 V and −60 to 160 °C, tt models |
+| `abvar fit` | the alpha-power law of each arc and its check on unseen points, report in `reports/alpha_power.md` |
+| `abvar power` | energy per toggle and leakage of every cell over the same grid, report in `reports/power.md` |
+| `abvar thermal` | junction temperature of the hot and the cold case of a mission, report in `reports/thermal.md` |
+| `abvar nldm` | delay, transition, internal energy, pin capacitance and leakage tables at the kit and mission corners |
 | `abvar liberty` | one Liberty file per corner under `build/lib/` |
 | `abvar publish` | copies `build/lib/*.lib` to the committed samples under `lib/` |
 | `abvar timestep` | the timestep study of `reports/budget.md` |
 
-`--cells` and `--corners` narrow any stage, and `-j N` sets the number of ngspice workers (default one a core). Each ngspice job runs in its own folder under `build/runs/`, and a failed job names that folder.
+`--mission FILE` gives `abvar power` and `abvar thermal` another mission profile than the reference one in `abvar/missions/reference.toml`, which is an example input. `--cells` and `--corners` narrow any stage, and `-j N` sets the number of ngspice workers (default one a core). Each ngspice job runs in its own folder under `build/runs/`, and a failed job names that folder.
 
 ## Repository
 
