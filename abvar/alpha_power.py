@@ -12,7 +12,7 @@ import numpy as np
 from scipy import constants
 from scipy.optimize import least_squares
 
-from . import kit
+from . import kit, resultfile
 from . import vth as vthmod
 
 ZERO_CELSIUS = 273.15
@@ -282,12 +282,7 @@ def _check_grid(name, part, vdd, temp, grid):
 
 def read_sweep(build):
     path = Path(build) / "sweep.json"
-    if not path.is_file():
-        raise FitError(f"{path} missing (run `abvar sweep` first)")
-    try:
-        sweep = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise FitError(f"{path} is not readable JSON: {error}") from None
+    sweep = resultfile.read_json(path, FitError, "sweep")
     if not isinstance(sweep, dict):
         raise FitError(f"{path} does not hold a table")
     for key in SWEEP_KEYS:
@@ -430,12 +425,7 @@ class ModelSet:
 
 def load(build):
     path = Path(build) / "alpha_power.json"
-    if not path.is_file():
-        raise FitError(f"{path} missing (run `abvar fit` first)")
-    try:
-        result = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise FitError(f"{path} is not readable JSON: {error}") from None
+    result = resultfile.read_json(path, FitError, "fit")
     if not isinstance(result, dict):
         raise FitError(f"{path} does not hold a table")
     for key in ("date", "sweep", "arcs"):

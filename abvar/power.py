@@ -9,7 +9,7 @@ import numpy as np
 
 from . import alpha_power
 from . import cells as cellmod
-from . import characterise, grid, kit, spice, sweep
+from . import characterise, grid, kit, resultfile, spice, sweep
 from . import vth as vthmod
 
 
@@ -137,12 +137,7 @@ def run(build, cell_names, mission, command, transient=None, workers=None, repor
 
 def read(build):
     path = Path(build) / "power.json"
-    if not path.is_file():
-        raise PowerError(f"{path} missing (run `abvar power` first)")
-    try:
-        result = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise PowerError(f"{path} is not readable JSON: {error}") from None
+    result = resultfile.read_json(path, PowerError, "power")
     try:
         cells = result["cells"]
         wire = float(result["wire_load_pf"])

@@ -6,7 +6,7 @@ import json
 import math
 from pathlib import Path
 
-from . import kit
+from . import kit, resultfile
 from .mission import read as read_mission, reference_path
 
 CASES = ("hot", "cold")
@@ -211,12 +211,7 @@ def run(build, mission_path=None, report="reports/thermal.md"):
 
 def mission_corners(build):
     path = Path(build) / "thermal.json"
-    if not path.is_file():
-        raise ThermalError(f"{path} missing (run `abvar thermal` first)")
-    try:
-        content = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ThermalError(f"{path} is not readable JSON: {error}") from None
+    content = resultfile.read_json(path, ThermalError, "thermal")
     if not isinstance(content, dict):
         raise ThermalError(f"{path} should hold a table with the cases {', '.join(CASES)}")
 
@@ -242,7 +237,7 @@ def corner_origin(build, corner_name):
     corners = {corner.name: corner for corner in mission_corners(build)}
     if corner_name not in corners:
         raise ThermalError(f"{corner_name} is not a mission corner")
-    mission_path = json.loads((Path(build) / "thermal.json").read_text()).get("mission")
+    mission_path = resultfile.read_json(Path(build) / "thermal.json", ThermalError, "thermal").get("mission")
     case = "hot" if corner_name == "mission_hot" else "cold"
     return (f"junction temperature of the {case} case, {corners[corner_name].temp:g} C, "
             f"from `abvar thermal` on {mission_path}")

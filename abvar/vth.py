@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, spice
+from . import kit, resultfile, spice
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 POLARITY = {"nmos": "n", "pmos": "p"}
@@ -210,12 +210,7 @@ def run(build, workers=None, report="reports/vth.md"):
 
 def load(build):
     path = Path(build) / "vth.json"
-    if not path.is_file():
-        raise VthError(f"{path} missing (run `abvar vth` first)")
-    try:
-        result = json.loads(path.read_text())
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise VthError(f"{path} is not readable JSON: {error}") from None
+    result = resultfile.read_json(path, VthError, "vth")
     if not isinstance(result, dict) or set(result) != set(DEVICES):
         raise VthError(f"{path} should hold exactly the devices {', '.join(DEVICES)}")
     for name, entry in result.items():
