@@ -211,5 +211,6 @@ def update_ci_times(path, times_path, how):
         raise ReportError(f"{path} should hold one '{CI_HEADING}' section")
     head = text[:text.index(CI_HEADING + "\n")]
     section = ci_times_section({"parts": read_times(times_path), "how": how})
+    section[1:1] = ["", f"This section was rewritten by `abvar report ci-times` on {_today()}."]
     path.write_text(head + "\n".join(section) + "\n")
     return path

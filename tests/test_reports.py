@@ -1,5 +1,6 @@
 """Tests of the sign-off and budget reports."""
 
+import datetime
 import json
 from pathlib import Path
 
@@ -267,6 +268,7 @@ def test_update_ci_times_keeps_the_studies(tmp_path):
     assert updated.startswith(text)
     assert "old figures" not in updated
     assert "`tests/ci.sh` ran again, each part timed by the script." in updated
+    assert f"rewritten by `abvar report ci-times` on {datetime.date.today().isoformat()}." in updated
     assert "| total | 1897 |" in updated
 
 

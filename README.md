@@ -42,6 +42,8 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | `abvar liberty` | one Liberty file per corner under `build/lib/` |
 | `abvar publish` | copies `build/lib/*.lib` to the committed samples under `lib/` |
 | `abvar timestep` | the timestep study of `reports/budget.md` |
+| `abvar report signoff` | `reports/signoff.md` from the last `signoff run signoff/ci.toml` |
+| `abvar report ci-times` | the CI section of `reports/budget.md` from `build/ci_times.tsv`, which `tests/ci.sh` writes |
 
 `--mission FILE` gives `abvar power` and `abvar thermal` another mission profile than the reference one in `abvar/missions/reference.toml`, which is an example input. `--cells` and `--corners` narrow any stage, and `-j N` sets the number of ngspice workers (default one a core). Each ngspice job runs in its own folder under `build/runs/`, and a failed job names that folder.
 

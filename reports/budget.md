@@ -30,16 +30,22 @@ Starting a deck (loading the PSP models and the netlist, one `op`) took 0.16 s.
 
 ## CI on two cores
 
-`tests/ci.sh` from .ci/run on a clean clone under taskset -c 0,1 with ABVAR_JOBS=2 and an empty HOME (5 min 37 s wall for .ci/run as a whole, pip install included), each part timed by the script.
+This section was rewritten by `abvar report ci-times` on 2026-12-20.
+
+`tests/ci.sh` from .ci/run on a clean clone of the commit that added the electrothermal stages, under taskset -c 0,1 with ABVAR_JOBS=2 and an empty HOME (16 min 31 s wall for .ci/run as a whole, pip install included), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 3 |
-| vth | 1 |
-| nldm | 298 |
-| liberty | 0 |
-| signoff | 19 |
-| pytest | 6 |
-| total | 327 |
+| extract | 4 |
+| vth | 2 |
+| sweep | 86 |
+| fit | 1 |
+| power | 176 |
+| thermal | 2 |
+| nldm | 604 |
+| liberty | 1 |
+| signoff | 50 |
+| pytest | 17 |
+| total | 943 |
 
-The whole CI job took 5.5 minutes against the 60 minutes allowed.
+The CI parts took 15.7 minutes against the 60 minutes allowed.
