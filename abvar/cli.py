@@ -169,9 +169,12 @@ def report(args):
     print(f"wrote {path}")
 
 
+RUN_STEPS = (extract, vth, sweep, fit, power, thermal, nldm, liberty)
+
+
 def run(args):
     started = time.perf_counter()
-    for step in (extract, vth, sweep, fit, power, thermal, nldm, liberty):
+    for step in RUN_STEPS:
         begun = time.perf_counter()
         step(args)
         print(f"{step.__name__}: {time.perf_counter() - begun:.0f} s", file=sys.stderr)

@@ -1,0 +1,41 @@
+"""Tests of the abvar command's wiring, without running a stage."""
+
+import pytest
+
+from abvar import cli, thermal
+
+
+def test_run_has_every_stage_option():
+    args = cli.parser().parse_args(["run", "--sample", "ci"])
+    assert (args.vth_report, args.fit_report, args.power_report, args.thermal_report) == (
+        "reports/vth.md", "reports/alpha_power.md", "reports/power.md", "reports/thermal.md")
+    assert args.mission is None and args.pending == "signoff/pending"
+    assert [step.__name__ for step in cli.RUN_STEPS] == [
+        "extract", "vth", "sweep", "fit", "power", "thermal", "nldm", "liberty"]
+
+
+def test_stage_report_option():
+    assert cli.parser().parse_args(["fit", "--report", "build/alpha_power.md"]).fit_report == "build/alpha_power.md"
+    assert cli.parser().parse_args(["vth", "--report", "build/vth.md"]).vth_report == "build/vth.md"
+
+
+def test_power_cells_default_to_the_library():
+    args = cli.parser().parse_args(["power", "--sample", "ci"])
+    assert len(cli._power_cells(args)) == 8
+    args = cli.parser().parse_args(["power", "--cells", "sg13g2_inv_8"])
+    assert cli._power_cells(args) == ("sg13g2_inv_8",)
+
+
+def test_kit_corners_need_no_thermal_result(tmp_path):
+    args = cli.parser().parse_args(["--build", str(tmp_path), "nldm", "--corners", "typ_1p20V_25C"])
+    assert [corner.name for corner in cli._corners(args)] == ["typ_1p20V_25C"]
+
+
+def test_mission_corners_need_the_thermal_result(tmp_path):
+    args = cli.parser().parse_args(["--build", str(tmp_path), "nldm"])
+    with pytest.raises(thermal.ThermalError, match="thermal.json missing"):
+        cli._corners(args)
+
+
+def test_unknown_corner_refused(tmp_path):
+    assert cli.main(["--build", str(tmp_path), "nldm", "--corners", "nokit_corner"]) == 1
