@@ -69,10 +69,6 @@ def netlist_path(build, cell_name):
     return Path(build) / "extracted" / f"{cell_name}.spice"
 
 
-def spice_number(value):
-    return f"{value:.6g}"
-
-
 def _pwl(times, levels):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in zip(times, levels))
 
@@ -140,7 +136,7 @@ def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, 
         "arc_label": arc.label,
         "pin": arc.pin,
         "side": arc.side,
-        "slew_text": spice_number(slew_ns),
+        "slews": [slew_ns],
         "first_edge": first,
         "second_edge": second,
         "slew_from": SLEW_FROM,

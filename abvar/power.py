@@ -146,11 +146,14 @@ def read(build):
             table = np.asarray(energy["joules"], dtype=float)
             if table.shape != (len(energy["vdd"]), len(energy["temp"])) or not np.all(np.isfinite(table)):
                 raise PowerError(f"{path}: {name} energy table does not match its axes")
-            entry["leakage"]["fit"]
+            if not isinstance(entry["leakage"]["fit"], dict):
+                raise PowerError(f"{path}: {name} leakage fit is not a table")
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise PowerError(f"{path} lacks a field or holds a garbled one: {error!r}") from None
-    if not cells or not math.isfinite(wire):
+    if not cells:
         raise PowerError(f"{path} holds no cell")
+    if not math.isfinite(wire) or wire < 0:
+        raise PowerError(f"{path}: wire load {wire!r} pF is not a number of zero or more")
     return result
 
 

@@ -54,7 +54,7 @@ def sweep_job(build, cell, corner, arc, transient):
     typical = characterise.arc_points(cell, corner, slew, [load])
     context = dict(job.context)
     context["points"] = job.context["points"] + typical
-    context["slew_text"] = f"{points['light'][0]:.6g} and {slew:.6g}"
+    context["slews"] = [points["light"][0], slew]
     return spice.Job("sweep", cell.name, corner.name, arc.label, "arc.sp", context,
                      characterise.arc_measures(len(context["points"])))
 

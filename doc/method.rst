@@ -29,7 +29,7 @@ Energy, capacitance and leakage
 
 Internal energy of an output edge is the charge drawn from VDD over its window times Vdd, less the leakage over the window and less the load's C·Vdd² when the output rises. Leakage over the window is the mean of the supply current at its start and end, where the cell sits in a steady state. This is the definition sign-off uses when it checks rise plus fall energy.
 
-``fall_power`` can be negative, and is for inv_8 at short slews at every corner (−0.0069 pJ at typ, 0.0186 ns and 1 fF in ``lib/abvar_sg13g2_typ_1p20V_25C.lib``). When the input rises, the charge on the pmos gate capacitance flows back into VDD, and at short slews that is more than the short-circuit charge the edge draws. The falling input draws the same charge from VDD again, so it also sits in ``rise_power``, and over a full cycle it cancels. The hand check in ``tests/test_hand_checks.py`` runs the cell's eight pmos alone at that point, with source and bulk on VDD and drain on a separate source, and finds 6.1 fJ returned to VDD, 88% of the cell's −6.9 fJ. Leakage over the window plays no part: at slow_1p08V_125C inv_8 leaks at most 3.8 nW, under 0.0001 pJ over the longest window.
+``fall_power`` can be negative, and is for inv_8 at short slews at every corner (−0.0069 pJ at typ, 0.0186 ns and 1 fF in ``lib/abvar_sg13g2_typ_1p20V_25C.lib``). When the input rises, the charge on the pmos gate capacitance flows back into VDD, and at short slews that is more than the short-circuit charge the edge draws. The falling input draws the same charge from VDD again, so it also sits in ``rise_power``, and over a full cycle it cancels. The hand check in ``tests/test_hand_checks.py`` runs the cell's eight pmos alone at that point, with source and bulk on VDD and drain on a separate source, and finds 6.1 fJ returned to VDD, 88% of the cell's −6.9 fJ. Leakage over the window plays no real part: at slow_1p08V_125C inv_8 leaks at most 3.8 nW, which over the longest window (28.6 ns, at the largest slew and load) is 0.00011 pJ, under 2% of the negative value.
 
 The kit's tables are positive at the same point (0.0089 pJ fall, 0.0103 pJ rise), but their sum, 0.0192 pJ, is within 3% of ours (0.0197 pJ). The kit's characteriser splits this charge between the edges in a way we have not reproduced. We keep the supply charge as measured, because a power tool multiplies each table by its own edge rate and the two rates are equal for any net that toggles, so the total is unchanged.
 

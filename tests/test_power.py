@@ -144,6 +144,19 @@ def test_read_missing_field(tmp_path):
         power.read(tmp_path)
 
 
+def test_read_no_cell(tmp_path):
+    write_power(tmp_path, cells={})
+    with pytest.raises(power.PowerError, match="holds no cell"):
+        power.read(tmp_path)
+
+
+@pytest.mark.parametrize("wire", [float("nan"), -0.001])
+def test_read_garbled_wire_load(tmp_path, wire):
+    write_power(tmp_path, wire_load_pf=wire)
+    with pytest.raises(power.PowerError, match="wire load"):
+        power.read(tmp_path)
+
+
 def test_model_refuses_other_wire_load(tmp_path):
     write_power(tmp_path)
 

@@ -1,4 +1,4 @@
-* abvar arc {{ cell }} {{ arc_label }} at {{ corner }}, input slew {{ slew_text }} ns
+* abvar arc {{ cell }} {{ arc_label }} at {{ corner }}, input slew {{ slews | map('eng') | join(' and ') }} ns
 .lib "{{ mos_lib }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temp }}
