@@ -114,13 +114,26 @@ def arc_points(cell, corner, slew_ns, load_list):
     return points
 
 
-def arc_measures(count):
+def arc_measures(count, tag=""):
     names = []
     for index in range(count):
         for kind in ("d", "s", "q", "qin", "i", "v"):
             edges = ("start", "first", "second") if kind == "i" else ("first", "second")
-            names += [f"{kind}_{edge}_{index}" for edge in edges]
+            names += [f"{kind}_{edge}_{index}{tag}" for edge in edges]
     return tuple(names)
+
+
+def instance(arc, ports, tag=""):
+    """One arc state's instance in an arc deck; `tag` suffixes its nodes and sources."""
+    first = "rise" if arc.positive else "fall"
+    return {
+        "tag": tag,
+        "pin": arc.pin,
+        "side": list(arc.side),
+        "first_edge": first,
+        "second_edge": "fall" if first == "rise" else "rise",
+        "nodes": [port if port == "VSS" else f"{port}{tag}" for port in ports],
+    }
 
 
 def arc_job_name(arc, slew_index):
@@ -130,24 +143,46 @@ def arc_job_name(arc, slew_index):
 def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, stage="nldm"):
     load_list = load_list if load_list is not None else loads(cell)
     context = _deck_base(build, cell, corner, transient)
-    first = "rise" if arc.positive else "fall"
-    second = "fall" if arc.positive else "rise"
+    dut = instance(arc, context["ports"])
     context.update({
         "arc_label": arc.label,
         "pin": arc.pin,
         "side": arc.side,
         "slews": [slew_ns],
-        "first_edge": first,
-        "second_edge": second,
+        "first_edge": dut["first_edge"],
+        "second_edge": dut["second_edge"],
         "slew_from": SLEW_FROM,
         "slew_to": SLEW_TO,
         "points": arc_points(cell, corner, slew_ns, load_list),
+        "instances": [dut],
     })
     return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, arc_measures(len(load_list)))
 
 
-def arc_point_values(values, point, index, vdd, first_edge):
+def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, stage, tags):
+    """Several arc states of one cell in one deck, one instance each, over (slew ns, load pF) points."""
+    if len(tags) != len(arc_list) or len(set(tags)) != len(tags):
+        raise CharacteriseError(f"{cell.name}: {len(arc_list)} arc states need as many distinct tags, got {tags}")
+    context = _deck_base(build, cell, corner, transient)
+    point_list = []
+    for slew_ns, load in slew_loads:
+        point_list += arc_points(cell, corner, slew_ns, [load])
+    context.update({
+        "arc_label": " ".join(arc.label for arc in arc_list),
+        "slews": sorted(set(slew for slew, _ in slew_loads)),
+        "slew_from": SLEW_FROM,
+        "slew_to": SLEW_TO,
+        "points": point_list,
+        "instances": [instance(arc, context["ports"], tag) for arc, tag in zip(arc_list, tags)],
+    })
+    measures = sum((arc_measures(len(point_list), tag) for tag in tags), ())
+    return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, measures)
+
+
+def arc_point_values(values, point, index, vdd, first_edge, tag=""):
     """Delay, transition and internal energy of both output edges at one load."""
+    values = {name[:-len(tag)] if tag else name: value for name, value in values.items()
+              if not tag or name.endswith(f"_{index}{tag}")}
     result = {}
     load = point["load"]
     for edge in ("first", "second"):

@@ -28,7 +28,7 @@ def _cells(args):
 
 MISSION_CORNERS = ("mission_hot", "mission_cold")
 REPORTS = {"vth": "reports/vth.md", "fit": "reports/alpha_power.md", "power": "reports/power.md",
-           "thermal": "reports/thermal.md"}
+           "thermal": "reports/thermal.md", "coverage": "reports/coverage.md"}
 
 
 def _mission_corners(args):
@@ -127,6 +127,38 @@ def liberty(args):
         print(f"wrote {path}")
 
 
+def mc(args):
+    from . import mission, montecarlo, sections, thermal
+
+    # the profile that set Tj also sets the seeds and the sample count
+    mission_path = thermal.mission_path(args.build)
+    profile = mission.read(mission_path)
+    cell_names = tuple(args.cells) if args.cells else montecarlo.CELLS[args.sample]
+    for name in cell_names:
+        cellmod.cell(name)
+    samples = profile.samples_ci if args.sample == "ci" else profile.samples
+    seed_list = montecarlo.seeds(profile.seed_base, samples)
+    models = sections.global_local(args.build)
+    sections.composition_check(args.build, seed_list, section=models, workers=args.jobs)
+    path = montecarlo.run(args.build, cell_names, profile, mission_path, args.sample, samples,
+                          _command_line(args.argv), models, workers=args.jobs)
+    print(f"wrote {path}")
+
+
+def coverage(args):
+    from . import coverage as coveragemod
+
+    coveragemod.run(args.build, report=args.coverage_report, command=_command_line(args.argv))
+
+
+def levers(args):
+    from . import montecarlo
+
+    path = montecarlo.levers(args.build, Path(args.build) / "mc.json", args.cell, args.case, args.split_samples,
+                             workers=args.jobs)
+    print(f"wrote {path}")
+
+
 def publish(args):
     target = Path(args.to)
     target.mkdir(parents=True, exist_ok=True)
@@ -160,6 +192,9 @@ def report(args):
     if args.which == "signoff":
         path = reports.signoff_report(Path(args.build) / "signoff" / "ci" / "report.json", "reports/signoff.md",
                                       [corner.name for corner in _corners(args)], unlike_kit=MISSION_CORNERS)
+    elif args.which == "mc-levers":
+        path = reports.update_mc_levers("reports/budget.md", Path(args.build) / "mc_levers.json",
+                                        Path(args.build) / "mc.json")
     elif args.which == "ci-times":
         path = reports.update_ci_times("reports/budget.md", Path(args.build) / "ci_times.tsv", args.how)
     else:
@@ -169,7 +204,7 @@ def report(args):
     print(f"wrote {path}")
 
 
-RUN_STEPS = (extract, vth, sweep, fit, power, thermal, nldm, liberty)
+RUN_STEPS = (extract, vth, sweep, fit, power, thermal, nldm, liberty, mc, coverage)
 
 
 def run(args):
@@ -215,11 +250,18 @@ def parser():
     sub.add_argument("--report", dest="thermal_report", default=REPORTS["thermal"])
     command("nldm", nldm, "delay, slew, energy, capacitance and leakage tables")
     command("liberty", liberty, "write one Liberty file per corner")
+    command("mc", mc, "global-and-local Monte Carlo at the hot and cold conditions of the thermal stage's mission")
+    sub = command("coverage", coverage, "mu +/- 3 sigma against the kit's and the mission corners' tables")
+    sub.add_argument("--report", dest="coverage_report", default=REPORTS["coverage"])
+    sub = command("levers", levers, "cost of the Monte Carlo sample decks, split and at a coarser step")
+    sub.add_argument("--cell", default="sg13g2_nand3_1")
+    sub.add_argument("--case", choices=("hot", "cold"), default="hot")
+    sub.add_argument("--split-samples", dest="split_samples", type=int, default=10)
     command("publish", publish, "copy build/lib/*.lib to the committed samples").add_argument("--to", default="lib")
     command("timestep", timestep, "timestep study against a 1 ps reference")
     command("grid", grid, "interval midpoints against interpolation of the nldm tables")
     sub = command("report", report, "write reports/signoff.md, reports/budget.md or only its CI section")
-    sub.add_argument("which", choices=("signoff", "budget", "ci-times"))
+    sub.add_argument("which", choices=("signoff", "budget", "ci-times", "mc-levers"))
     sub.add_argument("--how", default="on two cores", help="how the CI times were taken")
     return top
 
@@ -233,11 +275,14 @@ def main(argv=None):
     except Exception as error:
         known = (AbvarError, kit.KitError, cellmod.CellError)
         from . import alpha_power, characterise, grid as gridmod, liberty as libmod, mission, power as powermod
-        from . import reports, spice, sweep as sweepmod, thermal as thermalmod, vth as vthmod
+        from . import coverage as coveragemod, montecarlo, reports, sections, spice, sweep as sweepmod
+        from . import thermal as thermalmod, vth as vthmod
 
         known += (characterise.CharacteriseError, libmod.LibertyError, spice.StageFailed, spice.JobFailed,
                   vthmod.VthError, reports.ReportError, gridmod.GridError, sweepmod.SweepError,
-                  alpha_power.FitError, powermod.PowerError, mission.MissionError, thermalmod.ThermalError)
+                  alpha_power.FitError, powermod.PowerError, mission.MissionError, thermalmod.ThermalError,
+                  montecarlo.MonteCarloError, sections.SectionError, sections.CompositionFailed,
+                  coveragemod.CoverageError)
         if isinstance(error, known):
             print(f"abvar: {error}", file=sys.stderr)
             return 1

@@ -30,9 +30,9 @@ QUANTITIES = {
     "frequency": (("Hz",), ("", "k", "M", "G"), 0),
     "tolerance": (("K",), ("", "m"), 0),
 }
-INTEGERS = ("logic_depth", "max_iterations", "seed_base", "samples")
+INTEGERS = ("logic_depth", "max_iterations", "seed_base", "samples", "samples_ci")
 REQUIRED = ("vdd_nominal", "vdd_tolerance", "ambient_hot", "ambient_cold", "theta_j", "logic_depth",
-            "activity", "other_power", "wire_load", "tolerance", "max_iterations", "seed_base", "samples",
+            "activity", "other_power", "wire_load", "tolerance", "max_iterations", "seed_base", "samples", "samples_ci",
             "path_cells", "instances")
 OPTIONAL = ("frequency",)
 FROM_DELAY = "from_delay"
@@ -56,6 +56,7 @@ class Mission:
     max_iterations: int
     seed_base: int
     samples: int
+    samples_ci: int             # the fixed sample that CI rebuilds
     path_cells: tuple
     instances: MappingProxyType  # cell name to count
 
@@ -205,4 +206,7 @@ def read(path):
     limit(path, "max_iterations", mission.max_iterations, "is below 1", mission.max_iterations >= 1)
     limit(path, "seed_base", mission.seed_base, "is negative", mission.seed_base >= 0)
     limit(path, "samples", mission.samples, "is below 2, too few for a spread", mission.samples >= 2)
+    limit(path, "samples_ci", mission.samples_ci, "is below 2, too few for a spread", mission.samples_ci >= 2)
+    limit(path, "samples_ci", mission.samples_ci, f"is above samples ({mission.samples})",
+          mission.samples_ci <= mission.samples)
     return mission

@@ -214,3 +214,70 @@ def update_ci_times(path, times_path, how):
     section[1:1] = ["", f"This section was rewritten by `abvar report ci-times` on {_today()}."]
     path.write_text(head + "\n".join(section) + "\n")
     return path
+
+
+MC_HEADING = "## Monte Carlo sample decks"
+
+
+def mc_levers_section(levers, study):
+    together = levers["together_s_per_sample"]
+    split = levers["split_s_per_sample"]
+    coarse = levers["coarse_s_per_sample"]
+    worst = levers["coarse_worst"]
+    where = levers["coarse_worst_at"]
+    lines = [
+        MC_HEADING, "",
+        f"This section was written by `abvar report mc-levers` on {_today()} from `abvar levers` on the study "
+        f"that `{study['command']}` made on {study['date']} ({study['samples']} samples from seed "
+        f"{study['seed_base']}, {study['subset']} points). The times are each deck's wall time with "
+        f"{levers['workers']} ngspice runs sharing the machine.",
+        "",
+        "| cell | s a sample deck (one condition) |",
+        "|---|---:|",
+    ]
+    for cell, seconds in study["cost"]["seconds_per_deck"].items():
+        lines.append(f"| {cell} | {seconds:.2f} |")
+    lines += [
+        "",
+        f"The study ran {study['cost']['decks']} decks, {study['cost']['deck_seconds']:.0f} s of deck time.",
+        "",
+        "| lever | s a sample of " + f"{levers['cell']} ({levers['case']}) | against |",
+        "|---|---:|---|",
+        f"| every arc state in one deck (as built) | {together:.2f} | |",
+        f"| one deck for each arc state | {split:.2f} | {split / together:.2f} times the cost |",
+        f"| {levers['coarse']} | {coarse:.2f} | {coarse / together:.2f} times the cost |",
+        "",
+        f"The study ran at {study['transient']} with every arc state of a cell in one deck, on the "
+        f"{study['subset']} points. The CI subset holds 3 of the full run's 9 points, so a CI sample deck runs "
+        "4 transients (the points and the first one again) where the full run's runs 10.",
+        "",
+        f"At the coarser step, on the same {levers['samples']} seeds, sigma moved by at most "
+        f"{worst['sigma_pct']:+.2f}% ({where.get('sigma_pct', 'nowhere')}), the mean by {worst['mean_pct']:+.2f}% "
+        f"({where.get('mean_pct', 'nowhere')}) and mu ± 3 sigma by {worst['bound_pct']:+.2f}% "
+        f"({where.get('bound_pct', 'nowhere')}), against the study at the nldm step.",
+    ]
+    return lines
+
+
+def update_mc_levers(path, levers_path, mc_path):
+    """Write the Monte Carlo section of the budget report, ahead of its CI section."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"budget report missing: {path}")
+    levers = _load(levers_path, "lever study")
+    study = _load(mc_path, "Monte Carlo study")
+    text = path.read_text()
+    if text.count(CI_HEADING + "\n") != 1:
+        raise ReportError(f"{path} should hold one '{CI_HEADING}' section")
+    if text.count(MC_HEADING + "\n") > 1:
+        raise ReportError(f"{path} holds '{MC_HEADING}' more than once")
+    section = "\n".join(mc_levers_section(levers, study)) + "\n\n"
+    if MC_HEADING + "\n" in text:
+        start = text.index(MC_HEADING + "\n")
+        end = text.index("\n## ", start + 1) + 1
+        text = text[:start] + section + text[end:]
+    else:
+        start = text.index(CI_HEADING + "\n")
+        text = text[:start] + section + text[start:]
+    path.write_text(text)
+    return path

@@ -232,6 +232,16 @@ def mission_corners(build):
             kit.Corner("mission_cold", "ff", cold["vdd"], round(cold["tj"], 1)))
 
 
+def mission_path(build):
+    """The mission profile that the thermal stage solved, as it recorded it."""
+    path = Path(build) / "thermal.json"
+    content = resultfile.read_json(path, ThermalError, "thermal")
+    recorded = content.get("mission") if isinstance(content, dict) else None
+    if not isinstance(recorded, str) or not recorded:
+        raise ThermalError(f"{path} names no mission profile")
+    return Path(recorded)
+
+
 def corner_origin(build, corner_name):
     """Header line of a mission corner's Liberty: which case of which mission set its temperature."""
     corners = {corner.name: corner for corner in mission_corners(build)}

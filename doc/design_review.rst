@@ -19,7 +19,7 @@ First round
      - ``set rndseed`` in ``.control`` comes after ngspice has drawn the mismatch, so one nand3_1 fall delay read 95.5 and then 101.6 ps from the same deck
      - high
      - ``.option seed = seed_base + index`` in the netlist, and a test that runs one sample deck twice and with seed + 1
-     - not built yet: ``abvar:montecarlo``
+     - the mc stage seeds every sample deck so and ends it by measuring its first point again, failing the sample unless both agree exactly; ``tests/test_montecarlo.py::test_one_sample_is_repeatable`` runs one sample deck twice (identical) and with seed + 1 (different), and ``tests/test_sections.py`` does the same on the composition deck
    * - 2
      - the fit stopped at −40 °C while the reference cold ambient is −55 °C, so the cold loop was refused at its first step and the θj × 1000 fault could never turn a pass into a fail
      - high
@@ -58,8 +58,8 @@ First round
    * - 9
      - the local part is about 3% of the combined variance, so a generated section that silently dropped the mismatch files passed a check on σ² sums
      - medium
-     - two identical devices in one combined deck, with the spread of their difference and of their mean each held to its card inside a 99% chi-square interval
-     - not built yet: ``abvar:montecarlo``
+     - two identical devices in one combined deck, with the spread of their difference and of their mean each held to its card inside a 99% interval for a ratio of variances
+     - ``abvar mc`` runs the composition check before the study and stops when it fails (``doc/kit_notes.rst`` gives the figures on the CI seeds); ``tests/test_sections.py`` requires the generated section to pass and two broken copies, one without its mismatch half and one without its stat half, to fail
 
 Second reading
 --------------
@@ -77,7 +77,7 @@ These cases came from reading the plan and the specification, with no simulation
    * - R1
      - coverage compares the global-and-local μ + 3σ only with the kit's slow and fast tables, and the AOCV derates hold local mismatch only, so a path timed at mission_hot with AOCV can be signed off about 9% short when Tj hot is below 125 °C
      - run the coverage comparison against the mission_hot and mission_cold tables as well, and multiply the global derate that each corner needs into its AOCV derates
-     - ``abvar:coverage:mission_corners``
+     - the comparison is built: ``reports/coverage.md`` compares μ ± 3σ with the mission_hot and mission_cold tables and writes each corner's global derate to ``build/coverage.json``, and ``tests/test_coverage_hand.py`` recomputes one late and one early ratio by hand, which the ``coverage_sense_swapped`` fault in ``signoff/ci.toml`` breaks; the multiplication into the AOCV derates waits in ``abvar:aocv``
    * - R2
      - each instance gets its own cell's 3σi/√N, so a mixed path gets 3Σσi/√N while the true margin is 3√(Σσi²); eight nand3_1 (1.0 ps) and eight inv_8 (0.1 ps) give 6.6 ps against 8.5 ps
      - derive the tables from a separate set of mixed chains too, take the largest margin needed at each depth, and keep the playback chains unseen

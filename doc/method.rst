@@ -73,3 +73,39 @@ Mission corners
 ---------------
 
 mission_hot (mos_ss, Vdd min, Tj of the hot case) and mission_cold (mos_ff, Vdd max, Tj of the cold case) are characterised like the kit corners and join ``signoff/ci.toml`` with their temperatures rounded to 0.1 °C. ``tests/test_ci_config.py`` holds the configuration to the loop's latest result, so a change in the loop shows as a failing test until the configuration follows. A failed loop writes no ``build/thermal.json``, so no mission corner can be built from it. The kit has no tables at these corners, so sign-off's kit median comparison does not apply to them, while every arc is still compared with sign-off's own ngspice runs.
+
+Monte Carlo
+-----------
+
+A Monte Carlo sample is one deck with one seed. The mc stage writes ``.option seed = seed_base + index`` into the netlist, because ngspice draws both the global and the mismatch parameters while it reads the netlist, so ``set rndseed`` in ``.control`` would come too late. seed_base and the sample count come from the mission profile that the thermal stage solved (the reference profile gives seed 1000, 200 samples for the full run and 50 for CI). A sample deck is the arc deck of the nldm stage with one instance of the cell for each arc state, each on its own supply, input source and load. It steps through its points with ``alter`` only, which keeps the draws, and ends by measuring its first point again. A sample whose repeated point differs from the first in any measure fails, and a failed sample fails the study with its run folder named. No sample is dropped or replaced.
+
+The global-and-local study uses the section that ``doc/kit_notes.rst`` describes, the kit's tt global statistics together with its mismatch, because the kit has global statistics only at tt. It runs at Vdd min and Tj hot (1.08 V, 116.2 °C for the reference mission) and at Vdd max and Tj cold (1.32 V, −55.0 °C), the mission corners' conditions with tt models. Before the study, the stage runs the composition check of the generated section on the same seeds and stops when it fails.
+
+The points lie off the kit's index grid in both axes, with the largest slew and load in the last interval of each, so that the comparison below interpolates the tables as STA would.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - values
+   * - input slew (ns)
+     - 0.051, 0.45, 1.8
+   * - load (fraction of max_capacitance)
+     - 0.05, 0.3, 0.8
+
+The full run takes all nine points for all eight cells. CI takes inv_8 and nand3_1 at the diagonal (0.051 ns with 0.05, 0.45 ns with 0.3, 1.8 ns with 0.8), which holds every slew and every load once at a third of the cost and keeps the study within its ten minutes of CI time (``reports/budget.md``). Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever fits the local study, where only σ counts.
+
+Corner coverage
+---------------
+
+For every arc, output edge and point we take the sample mean μ and the sample standard deviation σ, with its 95% chi-square interval. At the hot condition the late check compares μ + 3σ with the slow tables, and at the cold condition the early check compares μ − 3σ with the fast tables. Each check is made against the kit's own Liberty (slow_1p08V_125C, fast_1p32V_m40C), against our ngspice run of that same kit corner, and against our mission corner (mission_hot, mission_cold). A gap against the kit's table that does not show against our own run comes from a difference of netlists, not from spread.
+
+The tables are read with liberty-parser. An arc with a side condition takes the timing group whose ``when`` is the same logic function, and otherwise the pin's unconditioned group. The kit writes ``(A1 * !A2)`` where we write ``A1&!A2``, which is why conditions are compared as functions. The tables are interpolated bilinearly at the point's slew and load, and a point outside a table is an error rather than an extrapolation.
+
+The ratio is μ ± 3σ over the table value. A late ratio above 1 or an early ratio below 1 is not bounded, and that ratio is the derate that would bound it. For each arc and edge the report gives the worst point, the one with the largest late or the smallest early ratio. Delays make the findings and the derates. Output transitions are compared the same way and reported, but they stay out of the derates. The global derate of mission_hot is the largest late delay ratio against mission_hot, and never less than 1. That of mission_cold is the smallest early delay ratio against mission_cold, and never more than 1. The AOCV stage will multiply each mission corner's derates by it.
+
+The kit's stat file never varies the global pmos mobility (``doc/kit_notes.rst``), so σ of a rising output lacks that part, and the report marks every rising σ so. Results at the cold condition lie below −40 °C and are marked extrapolated.
+
+In ``reports/coverage.md`` (``abvar mc --sample ci``, 50 samples from seed 1000) no table bounds the early spread of a falling output, and at the hot condition only the kit's slow table bounds inv_8 falling (0.999). nand3_1 falling reaches 1.126 of the kit's slow table and 1.162 of mission_hot, and goes down to 0.72 of the kit's fast table and 0.754 of mission_cold. Rising outputs stay within every slow table. At the cold condition they fall short of the kit's fast table by up to 4.7%, while our own run of that corner bounds all of them but nand3_1 B (0.999) and mission_cold bounds all of them. The global derates are 1.162 for mission_hot and 0.754 for mission_cold.
+
+``tests/test_coverage_hand.py`` takes the first nand3_1 arc, falling output, at its worst point. It recomputes the late ratio against slow_1p08V_125C and the early ratio against fast_1p32V_m40C from the sample delays and the four neighbouring table entries, and the stage must agree within 0.5%. The planted fault ``coverage_sense_swapped``, which compares μ − 3σ with the slow table and μ + 3σ with the fast one, fails it.

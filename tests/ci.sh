@@ -24,6 +24,8 @@ part power abvar power --sample ci --report build/power.md
 part thermal abvar thermal --sample ci --report build/thermal.md
 part nldm abvar nldm --sample ci
 part liberty abvar liberty --sample ci
+part mc abvar mc --sample ci
+part coverage abvar coverage --sample ci --report build/coverage.md
 
 echo "== signoff/pending"
 cat signoff/pending

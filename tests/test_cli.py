@@ -7,11 +7,23 @@ from abvar import cli, thermal
 
 def test_run_has_every_stage_option():
     args = cli.parser().parse_args(["run", "--sample", "ci"])
-    assert (args.vth_report, args.fit_report, args.power_report, args.thermal_report) == (
-        "reports/vth.md", "reports/alpha_power.md", "reports/power.md", "reports/thermal.md")
+    assert (args.vth_report, args.fit_report, args.power_report, args.thermal_report, args.coverage_report) == (
+        "reports/vth.md", "reports/alpha_power.md", "reports/power.md", "reports/thermal.md",
+        "reports/coverage.md")
     assert args.mission is None and args.pending == "signoff/pending"
     assert [step.__name__ for step in cli.RUN_STEPS] == [
-        "extract", "vth", "sweep", "fit", "power", "thermal", "nldm", "liberty"]
+        "extract", "vth", "sweep", "fit", "power", "thermal", "nldm", "liberty", "mc", "coverage"]
+
+
+def test_mc_needs_the_thermal_result(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "mc", "--sample", "ci"]) == 1
+    assert "thermal.json missing" in capsys.readouterr().err
+
+
+def test_coverage_needs_the_mc_result(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "coverage", "--report", str(tmp_path / "coverage.md")]) == 1
+    assert "mc.json" in capsys.readouterr().err
+    assert not (tmp_path / "coverage.md").exists()
 
 
 def test_stage_report_option():

@@ -343,3 +343,52 @@ def test_budget_report_garbled_timestep(tmp_path):
     path.write_text((CASES / "timestep.json").read_text()[:200])
     with pytest.raises(ReportError, match="cannot be read"):
         reports.budget_report(path, None, None, tmp_path / "budget.md")
+
+
+# Monte Carlo section of the budget report
+
+LEVERS = {"cell": "sg13g2_nand3_1", "case": "hot", "samples": 50, "workers": 2,
+          "together_s_per_sample": 2.0, "split_s_per_sample": 3.0, "coarse": "max19.93ps",
+          "coarse_s_per_sample": 1.5, "coarse_worst": {"sigma_pct": 0.5, "mean_pct": -0.1, "bound_pct": 0.2},
+          "coarse_worst_at": {"sigma_pct": "A", "mean_pct": "B", "bound_pct": "C"}}
+STUDY = {"command": "abvar mc --sample ci", "date": "2026-12-20", "samples": 50, "seed_base": 1000,
+         "subset": "ci", "transient": "max9.97ps", "cost": {"decks": 200, "deck_seconds": 600.0,
+                                                             "seconds_per_deck": {"sg13g2_inv_8": 2.5}}}
+
+
+def budget_files(tmp_path, text):
+    budget = tmp_path / "budget.md"
+    budget.write_text(text)
+    (tmp_path / "levers.json").write_text(json.dumps(LEVERS))
+    (tmp_path / "mc.json").write_text(json.dumps(STUDY))
+    return budget, tmp_path / "levers.json", tmp_path / "mc.json"
+
+
+def test_mc_levers_section_goes_before_the_ci_section(tmp_path):
+    budget, levers, study = budget_files(tmp_path, "# Budget\n\n## Index grid\n\ntext\n\n## CI on two cores\n\nci\n")
+    reports.update_mc_levers(budget, levers, study)
+    text = budget.read_text()
+    assert text.index("## Index grid") < text.index(reports.MC_HEADING) < text.index(reports.CI_HEADING)
+    # 3.0 / 2.0 and 1.5 / 2.0 of the joined deck's cost
+    assert "| 1.50 times the cost |" in text and "| 0.75 times the cost |" in text
+    assert text.endswith("## CI on two cores\n\nci\n")
+
+    # written again, it replaces itself
+    reports.update_mc_levers(budget, levers, study)
+    assert budget.read_text() == text
+
+
+def test_mc_levers_needs_the_ci_section(tmp_path):
+    budget, levers, study = budget_files(tmp_path, "# Budget\n")
+    with pytest.raises(ReportError, match="should hold one"):
+        reports.update_mc_levers(budget, levers, study)
+
+
+def test_mc_levers_needs_its_study(tmp_path):
+    budget, levers, study = budget_files(tmp_path, "## CI on two cores\n")
+    study.unlink()
+    with pytest.raises(ReportError, match="Monte Carlo study missing"):
+        reports.update_mc_levers(budget, levers, study)
+    study.write_text("{not json")
+    with pytest.raises(ReportError, match="cannot be read"):
+        reports.update_mc_levers(budget, levers, study)

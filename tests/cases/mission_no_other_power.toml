@@ -22,6 +22,7 @@ max_iterations = 100
 # Monte Carlo
 seed_base = 1000
 samples = 200
+samples_ci = 50
 
 [instances]
 sg13g2_buf_1 = 60000

@@ -15,6 +15,7 @@ tolerance = "10 mK"
 max_iterations = 100
 seed_base = 1000
 samples = 200
+samples_ci = 50
 
 [instances]
 sg13g2_buf_1 = 60000

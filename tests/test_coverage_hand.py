@@ -1,0 +1,134 @@
+"""One late and one early coverage ratio recomputed by hand from the samples and the kit's own tables."""
+
+import json
+import re
+import statistics
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from abvar import coverage, kit
+
+BUILD = Path(__file__).parent.parent / "build"
+
+# The rule: the first sg13g2_nand3_1 arc at the condition, falling output, delay, its worst point.
+# nand3_1 falls about twice as slowly as it rises in the kit's tables, so a swapped edge fails too.
+CELL = "sg13g2_nand3_1"
+EDGE = "fall"
+TOLERANCE = 0.005
+
+LATE = {"check": "late", "condition": "hot", "sign": +1, "corner": "slow_1p08V_125C", "pick": max}
+EARLY = {"check": "early", "condition": "cold", "sign": -1, "corner": "fast_1p32V_m40C", "pick": min}
+
+
+def kit_table(corner_name, pin):
+    """index_1, index_2 and values of the kit's cell_fall table of CELL from `pin`, by plain text matching."""
+    path = kit.kit_liberty(corner_name)
+    assert path.is_file(), f"kit Liberty {path} missing"
+    text = path.read_text()
+    start = text.index(f"  cell ({CELL}) {{")
+    block = text[start:text.index("\n  cell (", start + 1)]
+    for chunk in block.split("timing () {")[1:]:
+        head = chunk[:chunk.index(f"cell_")]
+        if f'related_pin : "{pin}";' not in head or "when" in head:
+            continue
+        group = re.search(rf"cell_{EDGE} \(\w+\) \{{(.*?)\}}", chunk, re.S).group(1)
+        index_1, index_2 = ([float(word) for word in re.search(rf'{key} \("([^"]*)"\)', group).group(1).split(",")]
+                            for key in ("index_1", "index_2"))
+        values = [[float(word) for word in row.split(",")]
+                  for row in re.findall(r'"([^"]*)"', group[group.index("values"):])]
+        return index_1, index_2, values
+    raise AssertionError(f"{path}: no unconditioned timing of {CELL} from pin {pin}")
+
+
+def by_hand(index_1, index_2, values, slew, load):
+    """Straight lines along the load at the two neighbouring slews, then one along the slew between them."""
+    i = max(k for k in range(len(index_1) - 1) if index_1[k] <= slew)
+    j = max(k for k in range(len(index_2) - 1) if index_2[k] <= load)
+    assert slew <= index_1[-1] and load <= index_2[-1]
+    along = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
+    lower = values[i][j] + (values[i][j + 1] - values[i][j]) * along
+    upper = values[i + 1][j] + (values[i + 1][j + 1] - values[i + 1][j]) * along
+    return lower + (upper - lower) * (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
+
+
+@pytest.fixture(scope="module")
+def kit_libraries():
+    return {LATE["check"]: {"kit": coverage.Library(kit.kit_liberty(LATE["corner"]))},
+            EARLY["check"]: {"kit": coverage.Library(kit.kit_liberty(EARLY["corner"]))}}
+
+
+def check_by_hand(mc_path, libraries, case):
+    raw = json.loads(Path(mc_path).read_text())
+    arc = next(arc for arc in raw["arcs"] if arc["cell"] == CELL and arc["condition"] == case["condition"])
+    index_1, index_2, values = kit_table(case["corner"], arc["pin"])
+    hand = []
+    for point in arc["points"]:
+        delays = point[EDGE]["delay_ns"]
+        bound = statistics.fmean(delays) + case["sign"] * 3 * statistics.stdev(delays)
+        hand.append(bound / by_hand(index_1, index_2, values, point["slew_ns"], point["load_pf"]))
+    point = case["pick"](range(len(hand)), key=hand.__getitem__)
+
+    rows = coverage.compare(coverage.read_mc(mc_path), libraries)
+    (row,) = [row for row in rows if row["cell"] == CELL and row["label"] == arc["label"]
+              and row["condition"] == case["condition"] and row["edge"] == EDGE and row["quantity"] == "delay"
+              and row["point"] == point]
+    ratio = row["references"]["kit"]["ratio"]
+    assert ratio == pytest.approx(hand[point], rel=TOLERANCE), (
+        f"{case['check']} ratio of {CELL} {arc['label']} {EDGE} delay at point {point} against {case['corner']}: "
+        f"coverage gives {ratio:.5f}, the hand calculation {hand[point]:.5f}")
+
+    (worst,) = [entry for entry in coverage.worst(rows) if entry["cell"] == CELL and entry["label"] == arc["label"]
+                and entry["condition"] == case["condition"] and entry["edge"] == EDGE
+                and entry["quantity"] == "delay" and entry["column"] == "kit"]
+    assert worst["point"] == point, (
+        f"{case['check']} worst point of {CELL} {arc['label']} {EDGE}: coverage gives {worst['point']}, "
+        f"the hand calculation {point}")
+
+
+# a synthetic run on the real kit tables, for as long as build/mc.json does not exist
+
+POINTS = {
+    "sg13g2_inv_8": [(0.051, 0.12), (0.45, 0.72), (1.8, 1.92)],
+    "sg13g2_nand3_1": [(0.051, 0.015), (0.45, 0.09), (1.8, 0.24)],
+}
+MEANS = {"rise": (0.05, 0.3, 0.8), "fall": (0.08, 0.45, 1.3)}
+
+
+def synthetic_mc(path, count=50, spread=0.1):
+    generator = np.random.default_rng(7)
+    arcs = []
+    for condition, scale in (("hot", 1.0), ("cold", 0.45)):
+        for cell_name, pin, when, label in (("sg13g2_inv_8", "A", "", "A-Y"),
+                                            ("sg13g2_nand3_1", "A", "B&C", "A-Y-B1C1"),
+                                            ("sg13g2_nand3_1", "B", "A&C", "B-Y-A1C1")):
+            points = []
+            for index, (slew, load) in enumerate(POINTS[cell_name]):
+                point = {"slew_ns": slew, "load_pf": load}
+                for edge in ("rise", "fall"):
+                    mean = scale * MEANS[edge][index]
+                    point[edge] = {key: generator.normal(mean, spread * mean, count).tolist()
+                                   for key in ("delay_ns", "transition_ns")}
+                points.append(point)
+            arcs.append({"cell": cell_name, "pin": pin, "output": "Y", "when": when, "label": label,
+                         "positive": False, "condition": condition, "points": points})
+    path.write_text(json.dumps({
+        "study": "global_local", "command": "synthetic", "date": "none",
+        "models": {"file": "none", "section": "none"}, "seed_base": 1000, "samples": count,
+        "conditions": {"hot": {"vdd": 1.08, "temp": 116.2}, "cold": {"vdd": 1.32, "temp": -55.0}},
+        "arcs": arcs,
+    }))
+    return path
+
+
+@pytest.mark.parametrize("case", [LATE, EARLY], ids=["late", "early"])
+def test_ratio_by_hand_synthetic(tmp_path, kit_libraries, case):
+    check_by_hand(synthetic_mc(tmp_path / "mc.json"), kit_libraries, case)
+
+
+@pytest.mark.parametrize("case", [LATE, EARLY], ids=["late", "early"])
+def test_ratio_by_hand_on_build(kit_libraries, case):
+    path = BUILD / "mc.json"
+    assert path.is_file(), f"{path} missing, run abvar mc first"
+    check_by_hand(path, kit_libraries, case)

@@ -28,6 +28,27 @@ Starting a deck (loading the PSP models and the netlist, one `op`) took 0.16 s.
 
 `abvar grid` simulated the midpoint of every slew and load interval of every arc and compared it with bilinear interpolation of the nldm tables. 6912 comparisons were made, and 16 lay more than 3% and 1.5 ps off. The worst was sg13g2_nand3_1 A rise delay at fast_1p32V_m40C, slew 0.9516 ns and load 0.00525 pF, -3.48% (-3.64 ps).
 
+## Monte Carlo sample decks
+
+This section was written by `abvar report mc-levers` on 2026-12-20 from `abvar levers` on the study that `abvar -j 2 mc --sample ci` made on 2026-12-20 (50 samples from seed 1000, ci points). The times are each deck's wall time with 2 ngspice runs sharing the machine.
+
+| cell | s a sample deck (one condition) |
+|---|---:|
+| sg13g2_inv_8 | 3.06 |
+| sg13g2_nand3_1 | 3.32 |
+
+The study ran 200 decks, 638 s of deck time.
+
+| lever | s a sample of sg13g2_nand3_1 (hot) | against |
+|---|---:|---|
+| every arc state in one deck (as built) | 3.34 | |
+| one deck for each arc state | 3.98 | 1.19 times the cost |
+| max19.93ps-trtol0.02-reltol0.0001 | 2.33 | 0.70 times the cost |
+
+The study ran at max9.97ps-trtol0.02-reltol0.0001 with every arc state of a cell in one deck, on the ci points. The CI subset holds 3 of the full run's 9 points, so a CI sample deck runs 4 transients (the points and the first one again) where the full run's runs 10.
+
+At the coarser step, on the same 50 seeds, sigma moved by at most +0.08% (B-Y-A1C1 rise transition at slew 0.45 ns, load 0.09 pF), the mean by +0.05% (A-Y-B1C1 rise transition at slew 0.45 ns, load 0.09 pF) and mu ± 3 sigma by +0.05% (B-Y-A1C1 rise transition at slew 0.45 ns, load 0.09 pF), against the study at the nldm step.
+
 ## CI on two cores
 
 This section was rewritten by `abvar report ci-times` on 2026-12-20.
