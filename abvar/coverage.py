@@ -139,6 +139,14 @@ class Library:
             raise CoverageError(f"{self.path} holds no library group")
         self._cache = {}
 
+        # samples are in ns and pF
+        time_unit = self.attribute(self.group, "time_unit", "the library")
+        load_unit = self.attribute(self.group, "capacitive_load_unit", "the library")
+        if time_unit is None or _text(time_unit).strip() != "1ns":
+            raise CoverageError(f"{self.path}: time_unit {time_unit!r} is not 1ns")
+        if not isinstance(load_unit, list) or [str(item).strip().lower() for item in load_unit] != ["1", "pf"]:
+            raise CoverageError(f"{self.path}: capacitive_load_unit {load_unit!r} is not (1, pf)")
+
     def attribute(self, group, key, where):
         try:
             return group.get_attribute(key)

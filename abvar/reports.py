@@ -180,10 +180,26 @@ def budget_report(timestep_path, grid_path, times_path, out, times_how=""):
             f"{worst_row['error_pct']:+.2f}% ({worst_row['error_ps']:+.2f} ps).",
         ]
 
+    # the Monte Carlo section comes from another study, so a rewrite keeps it
+    kept = _section(Path(out), MC_HEADING)
+    if kept:
+        lines += ["", kept.rstrip("\n")]
     if times:
         lines += [""] + ci_times_section(times)
     Path(out).write_text("\n".join(lines) + "\n")
     return out
+
+
+def _section(path, heading):
+    """A '## ' section of an existing report, heading included, or None."""
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    if heading + "\n" not in text:
+        return None
+    start = text.index(heading + "\n")
+    end = text.find("\n## ", start + 1)
+    return text[start:] if end < 0 else text[start:end + 1]
 
 
 CI_HEADING = "## CI on two cores"
@@ -272,10 +288,9 @@ def update_mc_levers(path, levers_path, mc_path):
     if text.count(MC_HEADING + "\n") > 1:
         raise ReportError(f"{path} holds '{MC_HEADING}' more than once")
     section = "\n".join(mc_levers_section(levers, study)) + "\n\n"
-    if MC_HEADING + "\n" in text:
-        start = text.index(MC_HEADING + "\n")
-        end = text.index("\n## ", start + 1) + 1
-        text = text[:start] + section + text[end:]
+    old = _section(path, MC_HEADING)
+    if old:
+        text = text.replace(old, section, 1)
     else:
         start = text.index(CI_HEADING + "\n")
         text = text[:start] + section + text[start:]

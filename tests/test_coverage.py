@@ -202,8 +202,9 @@ def table_value(name, slew, load, scale=1.0):
     return scale * (base + per_slew * slew + per_load * load)
 
 
-def write_library(path, vdd, temp, scale=1.0, constant=None):
+def write_library(path, vdd, temp, scale=1.0, constant=None, time_unit="1ns", load_unit="1, pf"):
     lines = [f"library (test_{path.stem}) {{", "  delay_model : table_lookup;",
+             f'  time_unit : "{time_unit}";', f"  capacitive_load_unit ({load_unit});",
              f"  nom_temperature : {temp:g};", f"  nom_voltage : {vdd:g};"]
     for cell_name, loads in LOAD_INDEX.items():
         lines += [f"  lu_table_template ({cell_name}_3x3) {{", "    variable_1 : input_net_transition;",
@@ -527,3 +528,14 @@ def test_run_point_outside_table(build):
     (build / "mc.json").write_text(json.dumps(mc))
     with pytest.raises(coverage.CoverageError, match="sg13g2_inv_8 timing from A cell_rise: load 2.5 is outside"):
         coverage.run(build, report=None)
+
+
+@pytest.mark.parametrize("time_unit, load_unit, message", [
+    ("1ps", "1, pf", 'time_unit "1ps" is not 1ns'),
+    ("1ns", "1, ff", "capacitive_load_unit .* is not \\(1, pf\\)"),
+    ("1ns", "1000, ff", "capacitive_load_unit .* is not \\(1, pf\\)"),
+])
+def test_library_in_other_units_refused(tmp_path, time_unit, load_unit, message):
+    path = write_library(tmp_path / "units.lib", 1.08, 125.0, time_unit=time_unit, load_unit=load_unit)
+    with pytest.raises(coverage.CoverageError, match=message):
+        coverage.Library(path)

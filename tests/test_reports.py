@@ -392,3 +392,13 @@ def test_mc_levers_needs_its_study(tmp_path):
     study.write_text("{not json")
     with pytest.raises(ReportError, match="cannot be read"):
         reports.update_mc_levers(budget, levers, study)
+
+
+def test_budget_report_keeps_the_mc_section(tmp_path):
+    budget, levers, study = budget_files(tmp_path, "# Budget\n\n## CI on two cores\n\nci\n")
+    reports.update_mc_levers(budget, levers, study)
+    section = reports._section(budget, reports.MC_HEADING)
+    reports.budget_report(CASES / "timestep.json", CASES / "grid.json", CASES / "ci_times.tsv", budget)
+    text = budget.read_text()
+    assert section in text
+    assert text.index("## Index grid") < text.index(reports.MC_HEADING) < text.index(reports.CI_HEADING)
