@@ -53,20 +53,22 @@ At the coarser step, on the same 50 seeds, sigma moved by at most +0.08% (B-Y-A1
 
 This section was rewritten by `abvar report ci-times` on 2026-12-20.
 
-`tests/ci.sh` from .ci/run on a clean clone of the commit that added the electrothermal stages, under taskset -c 0,1 with ABVAR_JOBS=2 and an empty HOME (16 min 31 s wall for .ci/run as a whole, pip install included), each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of the commit that added the Monte Carlo and coverage stages (487b5ce), under taskset -c 0,1 with ABVAR_JOBS=2 and an empty HOME (23 min 24 s wall for .ci/run as a whole, pip install included), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 4 |
-| vth | 2 |
-| sweep | 86 |
-| fit | 1 |
-| power | 176 |
+| extract | 5 |
+| vth | 1 |
+| sweep | 90 |
+| fit | 2 |
+| power | 183 |
 | thermal | 2 |
-| nldm | 604 |
+| nldm | 637 |
 | liberty | 1 |
-| signoff | 50 |
-| pytest | 17 |
-| total | 943 |
+| mc | 312 |
+| coverage | 6 |
+| signoff | 68 |
+| pytest | 47 |
+| total | 1354 |
 
-The CI parts took 15.7 minutes against the 60 minutes allowed.
+The CI parts took 22.6 minutes against the 60 minutes allowed.
