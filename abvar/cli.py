@@ -133,9 +133,7 @@ def mc(args):
     # the profile that set Tj also sets the seeds and the sample count
     mission_path = thermal.mission_path(args.build)
     profile = mission.read(mission_path)
-    cell_names = tuple(args.cells) if args.cells else montecarlo.CELLS[args.sample]
-    for name in cell_names:
-        cellmod.cell(name)
+    cell_names = _cells(args) if args.cells else montecarlo.CELLS[args.sample]
     samples = profile.samples_ci if args.sample == "ci" else profile.samples
     seed_list = montecarlo.seeds(profile.seed_base, samples)
     models = sections.global_local(args.build)

@@ -2,11 +2,10 @@
 
 import datetime
 import json
-import math
 from pathlib import Path
 
 from . import cells as cellmod
-from . import characterise, kit, spice, thermal
+from . import characterise, kit, resultfile, spice, thermal
 
 
 class MonteCarloError(Exception):
@@ -159,23 +158,13 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
     point_sets = {name: points(cellmod.cell(name), subset) for name in cell_names}
     arcs = collect(build, jobs, results, cases, point_sets)
 
-    for entry in arcs:
-        for point in entry["points"]:
-            for edge in ("rise", "fall"):
-                for kind, values in point[edge].items():
-                    if len(values) != samples or not all(math.isfinite(value) for value in values):
-                        raise MonteCarloError(f"{entry['cell']} {entry['label']} {edge} {kind}: "
-                                              f"{len(values)} finite samples, {samples} planned")
-
     models_file, section = models
-    if Path(models_file).resolve().is_relative_to(Path.cwd().resolve()):
-        models_file = Path(models_file).resolve().relative_to(Path.cwd().resolve())
     result = {
         "study": STUDY,
         "command": command,
         "date": datetime.date.today().isoformat(),
         "mission": str(mission_path),
-        "models": {"file": str(models_file), "section": section},
+        "models": {"file": str(resultfile.project_path(models_file)), "section": section},
         "seed_base": mission.seed_base,
         "samples": samples,
         "subset": subset,
@@ -184,7 +173,7 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
                        for case, corner in cases.items()},
         "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
                  "seconds_per_deck": {name: round(sum(time for key, time in seconds.items() if key[1] == name) /
-                                         (2 * samples), 3) for name in cell_names}},
+                                         (len(CASES) * samples), 3) for name in cell_names}},
         "arcs": arcs,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
@@ -196,13 +185,6 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
 COARSE = spice.Transient(max_step=19.93e-12, trtol=0.02, reltol=1e-4)
 
 
-def _spread(values):
-    count = len(values)
-    mean = sum(values) / count
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1))
-    return mean, sigma
-
-
 def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     """What the sample decks gain from one instance per arc state and from a coarser step.
 
@@ -211,7 +193,7 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     repeats every seed at COARSE and compares mean, sigma and mean + 3 sigma with the study,
     which ran at the nldm step.
     """
-    from . import resultfile
+    from . import coverage
 
     study = resultfile.read_json(mc_path, MonteCarloError, "mc")
     cell = cellmod.cell(cell_name)
@@ -251,8 +233,8 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
         for point, base_point in zip(entry["points"], base["points"]):
             for edge in ("rise", "fall"):
                 for kind in ("delay_ns", "transition_ns"):
-                    mean, sigma = _spread(point[edge][kind])
-                    base_mean, base_sigma = _spread(base_point[edge][kind])
+                    found, base = coverage.spread(point[edge][kind]), coverage.spread(base_point[edge][kind])
+                    mean, sigma, base_mean, base_sigma = found.mu, found.sigma, base.mu, base.sigma
                     sign = 1 if case == "hot" else -1
                     differences = {
                         "sigma_pct": 100 * (sigma / base_sigma - 1),

@@ -13,3 +13,11 @@ def read_json(path, error, stage):
         return json.loads(path.read_text())
     except (UnicodeDecodeError, json.JSONDecodeError) as problem:
         raise error(f"{path} is not readable JSON: {problem}") from None
+
+
+def project_path(path):
+    """A path relative to the project's root when it lies inside it, so that records do not name the checkout."""
+    path = Path(path)
+    if path.resolve().is_relative_to(Path.cwd().resolve()):
+        return path.resolve().relative_to(Path.cwd().resolve())
+    return path

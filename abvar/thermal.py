@@ -190,10 +190,7 @@ def run(build, mission_path=None, report="reports/thermal.md"):
     path = Path(build) / "thermal.json"
     path.unlink(missing_ok=True)
 
-    mission_path = Path(mission_path) if mission_path is not None else reference_path()
-    # name the profile relative to the project, so that headers do not depend on the checkout
-    if mission_path.resolve().is_relative_to(Path.cwd().resolve()):
-        mission_path = mission_path.resolve().relative_to(Path.cwd().resolve())
+    mission_path = resultfile.project_path(mission_path if mission_path is not None else reference_path())
     mission = read_mission(mission_path)
     model = load_model(build, mission)
     results = {case: solve(mission, model, case) for case in CASES}
