@@ -93,11 +93,14 @@ def _deck_base(build, cell, corner, transient):
     }
 
 
-def arc_points(cell, corner, slew_ns, load_list):
+def arc_points(cell, corner, slew_ns, load_list, settles=None):
+    """Window times and input ramp of each load; `settles` (ns), one a load, replaces the default window."""
     ramp = ramp_ns(slew_ns) * 1e-9
+    if settles is not None and len(settles) != len(load_list):
+        raise CharacteriseError(f"{cell.name}: {len(settles)} windows for {len(load_list)} loads")
     points = []
-    for load in load_list:
-        settle = settle_ns(cell, corner, slew_ns, load) * 1e-9
+    for number, load in enumerate(load_list):
+        settle = (settles[number] if settles is not None else settle_ns(cell, corner, slew_ns, load)) * 1e-9
         t_rise = LEAD_NS * 1e-9
         t_fall = t_rise + settle
         t_end = t_fall + settle
@@ -159,14 +162,16 @@ def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, 
     return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, arc_measures(len(load_list)))
 
 
-def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, stage, tags):
+def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, stage, tags, settles=None):
     """Several arc states of one cell in one deck, one instance each, over (slew ns, load pF) points."""
     if len(tags) != len(arc_list) or len(set(tags)) != len(tags):
         raise CharacteriseError(f"{cell.name}: {len(arc_list)} arc states need as many distinct tags, got {tags}")
+    if settles is not None and len(settles) != len(slew_loads):
+        raise CharacteriseError(f"{cell.name}: {len(settles)} windows for {len(slew_loads)} points")
     context = _deck_base(build, cell, corner, transient)
     point_list = []
-    for slew_ns, load in slew_loads:
-        point_list += arc_points(cell, corner, slew_ns, [load])
+    for number, (slew_ns, load) in enumerate(slew_loads):
+        point_list += arc_points(cell, corner, slew_ns, [load], None if settles is None else [settles[number]])
     context.update({
         "arc_label": " ".join(arc.label for arc in arc_list),
         "slews": sorted(set(slew for slew, _ in slew_loads)),
@@ -179,8 +184,13 @@ def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, st
     return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, measures)
 
 
-def arc_point_values(values, point, index, vdd, first_edge, tag=""):
-    """Delay, transition and internal energy of both output edges at one load."""
+def arc_point_values(values, point, index, vdd, first_edge, tag="", signed_delay=False):
+    """Delay, transition and internal energy of both output edges at one load.
+
+    A delay at or below zero fails unless `signed_delay` allows it. At a slow input ramp and a
+    light load the output can cross 50% before the input does, and a mismatch sample near such
+    a point may do so where the nominal cell does not.
+    """
     values = {name[:-len(tag)] if tag else name: value for name, value in values.items()
               if not tag or name.endswith(f"_{index}{tag}")}
     result = {}
@@ -202,7 +212,7 @@ def arc_point_values(values, point, index, vdd, first_edge, tag=""):
             internal -= load * vdd * vdd
         delay = values[f"d_{edge}_{index}"]
         slew = values[f"s_{edge}_{index}"]
-        if delay <= 0 or slew <= 0:
+        if (delay <= 0 and not signed_delay) or slew <= 0:
             raise CharacteriseError(f"non-positive {direction} delay or slew ({delay:.4g}, {slew:.4g})")
         result[direction] = {"delay": delay, "slew": slew, "energy": internal}
     return result

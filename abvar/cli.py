@@ -28,7 +28,7 @@ def _cells(args):
 
 MISSION_CORNERS = ("mission_hot", "mission_cold")
 REPORTS = {"vth": "reports/vth.md", "fit": "reports/alpha_power.md", "power": "reports/power.md",
-           "thermal": "reports/thermal.md", "coverage": "reports/coverage.md"}
+           "thermal": "reports/thermal.md", "coverage": "reports/coverage.md", "pocv": "reports/pocv.md"}
 
 
 def _mission_corners(args):
@@ -58,7 +58,16 @@ def _mission(args):
 
 
 def _command_line(argv):
-    return "abvar " + " ".join(argv)
+    """The command as records name it; the worker count changes no result, so it is left out."""
+    words, skip = [], False
+    for word in argv:
+        if skip:
+            skip = False
+        elif word in ("-j", "--jobs"):
+            skip = True
+        elif not (word.startswith("--jobs=") or (word.startswith("-j") and word[2:].isdigit())):
+            words.append(word)
+    return "abvar " + " ".join(words)
 
 
 def extract(args):
@@ -118,16 +127,25 @@ def liberty(args):
     from . import liberty as libmod
 
     for corner in _corners(args):
-        origin = None
+        origin = pocv = None
         if corner.name in MISSION_CORNERS:
             from . import thermal
 
             origin = thermal.corner_origin(args.build, corner.name)
-        path = libmod.write(args.build, corner, _cells(args), _command_line(args.argv), origin=origin)
+            pocv = Path(args.build) / "pocv.json"
+        path = libmod.write(args.build, corner, _cells(args), _command_line(args.argv), origin=origin, pocv=pocv)
         print(f"wrote {path}")
 
 
 def mc(args):
+    _monte_carlo(args, getattr(args, "study", "global_local"))
+
+
+def mc_local(args):
+    _monte_carlo(args, "local")
+
+
+def _monte_carlo(args, study):
     from . import mission, montecarlo, sections, thermal
 
     # the profile that set Tj also sets the seeds and the sample count
@@ -135,11 +153,38 @@ def mc(args):
     profile = mission.read(mission_path)
     cell_names = _cells(args) if args.cells else montecarlo.CELLS[args.sample]
     samples = profile.samples_ci if args.sample == "ci" else profile.samples
+    if study == "local":
+        path = montecarlo.run_local(args.build, cell_names, profile, mission_path, samples,
+                                    _command_line(args.argv), workers=args.jobs)
+        print(f"wrote {path}")
+        return
     seed_list = montecarlo.seeds(profile.seed_base, samples)
     models = sections.global_local(args.build)
     sections.composition_check(args.build, seed_list, section=models, workers=args.jobs)
     path = montecarlo.run(args.build, cell_names, profile, mission_path, args.sample, samples,
                           _command_line(args.argv), models, workers=args.jobs)
+    print(f"wrote {path}")
+
+
+def pocv(args):
+    from . import pocv as pocvmod
+
+    path = pocvmod.run(args.build, _command_line(args.argv), pending=args.pending)
+    print(f"wrote {path}")
+
+
+def pocv_check(args):
+    from . import liberty as libmod, opensta, pocv as pocvmod, reports
+
+    second = pocvmod.second_check(args.build, Path(args.build) / "lib", workers=args.jobs)
+    print(f"wrote {second}")
+    paths = {}
+    for corner in MISSION_CORNERS:
+        folder = Path(args.build) / "sta" / corner
+        opensta.run(Path(args.build) / "lib" / f"{libmod.library_name(corner)}.lib", folder)
+        paths[corner] = folder / opensta.RESULT
+        print(f"wrote {paths[corner]}")
+    path = reports.pocv_report(Path(args.build) / "pocv.json", second, args.pocv_report, sta=paths)
     print(f"wrote {path}")
 
 
@@ -152,8 +197,21 @@ def coverage(args):
 def levers(args):
     from . import montecarlo
 
-    path = montecarlo.levers(args.build, Path(args.build) / "mc.json", args.cell, args.case, args.split_samples,
-                             workers=args.jobs)
+    if args.study == "local":
+        path = montecarlo.local_levers(args.build, Path(args.build) / "mc_local.json", args.samples,
+                                       workers=args.jobs)
+    else:
+        path = montecarlo.levers(args.build, Path(args.build) / "mc.json", args.cell, args.case, args.split_samples,
+                                 workers=args.jobs)
+    print(f"wrote {path}")
+
+
+def pocv_grid(args):
+    from . import mission, pocv as pocvmod, thermal
+
+    cell_names = _cells(args) if args.cells else pocvmod.STUDY_CELLS
+    profile = mission.read(thermal.mission_path(args.build))
+    path = pocvmod.grid_study(args.build, cell_names, args.samples, profile.seed_base, workers=args.jobs)
     print(f"wrote {path}")
 
 
@@ -193,6 +251,10 @@ def report(args):
     elif args.which == "mc-levers":
         path = reports.update_mc_levers("reports/budget.md", Path(args.build) / "mc_levers.json",
                                         Path(args.build) / "mc.json")
+    elif args.which == "local-levers":
+        path = reports.update_local_levers("reports/budget.md", Path(args.build) / "mc_local_levers.json")
+    elif args.which == "pocv-grid":
+        path = reports.update_pocv_grid(REPORTS["pocv"], Path(args.build) / "pocv_grid.json")
     elif args.which == "ci-times":
         path = reports.update_ci_times("reports/budget.md", Path(args.build) / "ci_times.tsv", args.how)
     else:
@@ -202,7 +264,7 @@ def report(args):
     print(f"wrote {path}")
 
 
-RUN_STEPS = (extract, vth, sweep, fit, power, thermal, nldm, liberty, mc, coverage)
+RUN_STEPS = (extract, vth, sweep, fit, power, thermal, nldm, mc_local, pocv, liberty, pocv_check, mc, coverage)
 
 
 def run(args):
@@ -248,18 +310,29 @@ def parser():
     sub.add_argument("--report", dest="thermal_report", default=REPORTS["thermal"])
     command("nldm", nldm, "delay, slew, energy, capacitance and leakage tables")
     command("liberty", liberty, "write one Liberty file per corner")
-    command("mc", mc, "global-and-local Monte Carlo at the hot and cold conditions of the thermal stage's mission")
+    sub = command("mc", mc, "Monte Carlo: global and local at the thermal stage's hot and cold conditions, "
+                            "or local at the mission corners")
+    sub.add_argument("--study", choices=("global_local", "local"), default="global_local")
+    sub = command("pocv", pocv, "sigma tables from the local study and their check at the checkpoints")
+    sub.add_argument("--pending", default="signoff/pending")
+    sub = command("pocv-check", pocv_check, "second simulation of the written sigma tables and OpenSTA's path "
+                                            "through both mission libraries, report in reports/pocv.md")
+    sub.add_argument("--report", dest="pocv_report", default=REPORTS["pocv"])
     sub = command("coverage", coverage, "mu +/- 3 sigma against the kit's and the mission corners' tables")
     sub.add_argument("--report", dest="coverage_report", default=REPORTS["coverage"])
     sub = command("levers", levers, "cost of the Monte Carlo sample decks, split and at a coarser step")
     sub.add_argument("--cell", default="sg13g2_nand3_1")
     sub.add_argument("--case", choices=("hot", "cold"), default="hot")
     sub.add_argument("--split-samples", dest="split_samples", type=int, default=10)
+    sub.add_argument("--study", choices=("global_local", "local"), default="global_local")
+    sub.add_argument("--samples", type=int, default=10, help="seeds run again at the nldm step (local study)")
+    sub = command("pocv-grid", pocv_grid, "sigma grids against a lattice twice as dense, on a few seeds")
+    sub.add_argument("--samples", type=int, default=10)
     command("publish", publish, "copy build/lib/*.lib to the committed samples").add_argument("--to", default="lib")
     command("timestep", timestep, "timestep study against a 1 ps reference")
     command("grid", grid, "interval midpoints against interpolation of the nldm tables")
     sub = command("report", report, "write reports/signoff.md, reports/budget.md or only its CI section")
-    sub.add_argument("which", choices=("signoff", "budget", "ci-times", "mc-levers"))
+    sub.add_argument("which", choices=("signoff", "budget", "ci-times", "mc-levers", "local-levers", "pocv-grid"))
     sub.add_argument("--how", default="on two cores", help="how the CI times were taken")
     return top
 
@@ -273,14 +346,15 @@ def main(argv=None):
     except Exception as error:
         known = (AbvarError, kit.KitError, cellmod.CellError)
         from . import alpha_power, characterise, grid as gridmod, liberty as libmod, mission, power as powermod
-        from . import coverage as coveragemod, montecarlo, reports, sections, spice, sweep as sweepmod
+        from . import coverage as coveragemod, montecarlo, opensta, pocv as pocvmod, reports, sections, spice
+        from . import sweep as sweepmod
         from . import thermal as thermalmod, vth as vthmod
 
         known += (characterise.CharacteriseError, libmod.LibertyError, spice.StageFailed, spice.JobFailed,
                   vthmod.VthError, reports.ReportError, gridmod.GridError, sweepmod.SweepError,
                   alpha_power.FitError, powermod.PowerError, mission.MissionError, thermalmod.ThermalError,
                   montecarlo.MonteCarloError, sections.SectionError, sections.CompositionFailed,
-                  coveragemod.CoverageError)
+                  coveragemod.CoverageError, pocvmod.PocvError, opensta.OpenstaError)
         if isinstance(error, known):
             print(f"abvar: {error}", file=sys.stderr)
             return 1

@@ -56,6 +56,7 @@ TABLE_NAMES = {
     ("transition", "fall"): "fall_transition",
 }
 
+SIGMA_NAMES = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
 SLEW_VARIABLE = "input_net_transition"
 LOAD_VARIABLE = "total_output_net_capacitance"
 
@@ -233,8 +234,9 @@ class Library:
         found = timing.get_groups(name)
         if len(found) != 1:
             raise CoverageError(f"{self.path}: {where} has {'no' if not found else 'more than one'} {name} table")
-        group = found[0]
-        where = f"{where} {name}"
+        return self.table_group(found[0], f"{where} {name}", name)
+
+    def table_group(self, group, where, name):
         if not group.args:
             raise CoverageError(f"{self.path}: {where} names no template")
         template = self.template(_text(group.args[0]), where)
@@ -270,6 +272,27 @@ class Library:
             where = f"cell {cell_name} timing from {pin}" + (f" (when {when})" if when else "")
             self._cache[key] = {name: self.table(timing, name, where) for name in TABLE_NAMES.values()}
         return self._cache[key]
+
+
+    def sigma_tables(self, cell_name, pin, output, when=""):
+        """Each ocv_sigma table of one arc by its sigma_type: early_and_late, or early and late."""
+        timing = self.timing(cell_name, pin, output, when)
+        where = f"cell {cell_name} timing from {pin}" + (f" (when {when})" if when else "")
+        found = {}
+        for name in SIGMA_NAMES:
+            for group in timing.get_groups(name):
+                kind = self.attribute(group, "sigma_type", f"{where} {name}")
+                kind = "early_and_late" if kind is None else _text(kind).strip()
+                if kind not in ("early", "late", "early_and_late"):
+                    raise CoverageError(f"{self.path}: {where} {name} has sigma_type {kind!r}")
+                tables = found.setdefault(name, {})
+                if kind in tables:
+                    raise CoverageError(f"{self.path}: {where} has more than one {name} of sigma_type {kind}")
+                tables[kind] = self.table_group(group, f"{where} {name} ({kind})", name)
+            sides = set(found.get(name, {}))
+            if sides and sides not in ({"early_and_late"}, {"early", "late"}):
+                raise CoverageError(f"{self.path}: {where} {name} has sigma types {', '.join(sorted(sides))}")
+        return found
 
 
 def library_paths(build):

@@ -48,6 +48,13 @@ def slowest(tables):
     return np.max(stack, axis=0).tolist()
 
 
+def _condition(corner_name):
+    conditions = {"mission_hot": "hot", "mission_cold": "cold"}
+    if corner_name not in conditions:
+        raise LibertyError(f"corner {corner_name} has no local Monte Carlo")
+    return conditions[corner_name]
+
+
 def library_name(corner_name):
     return f"abvar_sg13g2_{corner_name}"
 
@@ -162,16 +169,108 @@ def cell_context(data, lef=None):
     }
 
 
-def write(build, corner, cell_names, command, out=None, lef=None, origin=None):
+# sigma tables
+
+OCV_GROUPS = ("ocv_sigma_cell_rise", "ocv_sigma_rise_transition", "ocv_sigma_cell_fall", "ocv_sigma_fall_transition")
+
+
+def read_pocv(path, corner_name):
+    """The pocv stage's tables for one corner, by (cell, pin, when)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"sigma tables missing: {path} (run 'abvar pocv')")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LibertyError(f"sigma tables {path} cannot be read: {error}") from None
+    for key in ("seed_base", "samples", "grids", "groups", "models", "mc_command"):
+        if key not in data:
+            raise LibertyError(f"sigma tables {path} have no '{key}'")
+    groups = {}
+    for group in data["groups"]:
+        if group.get("corner") != corner_name:
+            continue
+        missing = [key for key in ("cell", "pin", "when", "label", "passed", "tables") if key not in group]
+        if missing:
+            raise LibertyError(f"sigma tables {path} hold a group at {corner_name} without {', '.join(missing)}")
+        key = (group["cell"], group["pin"], group["when"])
+        if key in groups:
+            raise LibertyError(f"{path}: {group['cell']} from {group['pin']} when '{group['when']}' "
+                               f"appears twice at {corner_name}")
+        groups[key] = group
+    if not groups:
+        raise LibertyError(f"{path} has no sigma tables for {corner_name}")
+    return data, groups
+
+
+def sigma_template(grid):
+    return f"sigma_{len(grid['slews_ns'])}x{len(grid['loads_pf'])}_{number(grid['loads_pf'][-1]).replace('.', 'p')}"
+
+
+def _ocv_tables(group, grid):
+    """The Liberty groups of one timing group's sigma tables, as the template writes them."""
+    shape = (len(grid["slews_ns"]), len(grid["loads_pf"]))
+    written = []
+    for name in OCV_GROUPS:
+        found = group["tables"].get(name)
+        if found is None:
+            raise LibertyError(f"{group['cell']} {group['label']}: no {name}")
+        if found.get("sigma_type") == "early_and_late":
+            sides = [("early_and_late", found.get("values"))]
+        elif found.get("sigma_type") == "separate":
+            sides = [("early", found.get("early")), ("late", found.get("late"))]
+        else:
+            raise LibertyError(f"{group['cell']} {group['label']}: {name} has sigma_type {found.get('sigma_type')!r}")
+        for sigma_type, values in sides:
+            try:
+                array = np.array(values, dtype=float)
+            except (TypeError, ValueError):
+                array = None
+            if array is None or array.shape != shape or not np.all(np.isfinite(array)) or np.any(array < 0):
+                raise LibertyError(f"{group['cell']} {group['label']}: {name} {sigma_type} is not a "
+                                   f"{shape[0]} by {shape[1]} table of sigmas")
+            written.append({"group": name, "sigma_type": sigma_type, "values": table(array.tolist())})
+    return written
+
+
+def write(build, corner, cell_names, command, out=None, lef=None, origin=None, pocv=None):
+    """One Liberty file for a corner; `pocv` names the pocv stage's result, whose passed tables go in."""
     cells = []
     templates = {}
+    sigma_templates = {}
     netlists = []
     max_transition = 0.0
+    sigma = None
+    if pocv is not None:
+        sigma_data, sigma_groups = read_pocv(pocv, corner.name)
+        sigma = {"seeds": (sigma_data["seed_base"], sigma_data["seed_base"] + sigma_data["samples"] - 1),
+                 "samples": sigma_data["samples"], "command": sigma_data["mc_command"],
+                 "section": sigma_data["models"]["sections"][_condition(corner.name)],
+                 "cells": [], "left_out": []}
     for name in cell_names:
         data = read_result(Path(build) / "nldm" / corner.name / f"{name}.json")
         if data["corner"] != corner.name or data["cell"] != name:
             raise LibertyError(f"nldm result for {name} at {corner.name} names {data['cell']} at {data['corner']}")
         context = cell_context(data, lef)
+        if sigma is not None and name in sigma_data["grids"]:
+            grid = sigma_data["grids"][name]
+            template_name = sigma_template(grid)
+            sigma_templates[template_name] = {"name": template_name, "index_1": index(grid["slews_ns"]),
+                                              "index_2": index(grid["loads_pf"])}
+            for timing in context["timings"]:
+                group = sigma_groups.get((name, timing["pin"], timing["when"]))
+                if group is None:
+                    raise LibertyError(f"{name} from {timing['pin']} when '{timing['when']}' has no sigma "
+                                       f"tables at {corner.name} in {pocv}")
+                if not group["passed"]:
+                    sigma["left_out"].append(f"{name} {group['label']}")
+                    continue
+                timing["ocv"] = _ocv_tables(group, grid)
+                timing["ocv_template"] = template_name
+                timing["ocv_index_1"] = index(grid["slews_ns"])
+                timing["ocv_index_2"] = index(grid["loads_pf"])
+            if any("ocv" in timing for timing in context["timings"]):
+                sigma["cells"].append(name)
         cells.append(context)
         templates[context["template"]] = {
             "name": context["template"],
@@ -190,6 +289,8 @@ def write(build, corner, cell_names, command, out=None, lef=None, origin=None):
         origin=origin,
         max_transition=number(max_transition),
         templates=list(templates.values()),
+        sigma_templates=list(sigma_templates.values()),
+        sigma=sigma,
         cells=cells,
     )
     out = Path(out) if out else Path(build) / "lib" / f"{library_name(corner.name)}.lib"

@@ -2,10 +2,11 @@
 
 import datetime
 import json
+import math
 from pathlib import Path
 
 from . import cells as cellmod
-from . import characterise, kit, resultfile, spice, thermal
+from . import characterise, kit, pocv, resultfile, spice, thermal
 
 
 class MonteCarloError(Exception):
@@ -55,15 +56,17 @@ def tag(arc_index):
     return f"_{arc_index}"
 
 
-def sample_job(build, cell, corner, point_list, seed, index, models, transient, stage="mc"):
+def sample_job(build, cell, corner, point_list, seed, index, models, transient, stage="mc", settles=None):
     """One sample of one cell: an instance for each arc state, every point, then the first again.
 
     The points are swept with `alter` only, which keeps the mismatch drawn when ngspice read the
     netlist. The repeated first point shows that nothing was drawn again on the way.
     """
     arc_list = cellmod.arcs(cell)
+    windows = None if settles is None else list(settles) + list(settles[:1])
     job = characterise.multi_arc_job(build, cell, corner, arc_list, point_list + point_list[:1], transient,
-                                     f"sample{index:03d}", stage=stage, tags=[tag(i) for i in range(len(arc_list))])
+                                     f"sample{index:03d}", stage=stage, tags=[tag(i) for i in range(len(arc_list))],
+                                     settles=windows)
     return seeded(job, models, seed)
 
 
@@ -91,7 +94,7 @@ def repeat_differs(values, count, tags):
     return differing
 
 
-def collect(build, jobs, results, cases, point_sets):
+def collect(build, jobs, results, cases, point_sets, signed_delays=False):
     """Sample lists of delay and transition (ns) for every arc, condition and point."""
     entries = {}
     for job in jobs:
@@ -120,7 +123,8 @@ def collect(build, jobs, results, cases, point_sets):
             for point_index, point in enumerate(entry["points"]):
                 try:
                     edges = characterise.arc_point_values(values, context_points[point_index], point_index,
-                                                          corner.vdd, first, tags[arc_index])
+                                                          corner.vdd, first, tags[arc_index],
+                                                          signed_delay=signed_delays)
                 except characterise.CharacteriseError as error:
                     raise MonteCarloError(f"{job.folder(build)}: {arc.label} at slew {point['slew_ns']} ns, "
                                           f"load {point['load_pf']} pF: {error}") from None
@@ -171,6 +175,145 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
         "transient": transient.label,
         "conditions": {case: {"vdd": corner.vdd, "temp": corner.temp, "extrapolated": corner.extrapolated}
                        for case, corner in cases.items()},
+        "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
+                 "seconds_per_deck": {name: round(sum(time for key, time in seconds.items() if key[1] == name) /
+                                         (len(CASES) * samples), 3) for name in cell_names}},
+        "arcs": arcs,
+    }
+    path.write_text(json.dumps(result, indent=1, allow_nan=False))
+    return path
+
+
+# local study
+
+LOCAL = "local"
+LOCAL_SECTIONS = {"mission_hot": "mos_ss_mismatch", "mission_cold": "mos_ff_mismatch"}
+
+# Windows of the local sample decks come from the corner's own nldm tables rather than the
+# nldm stage's generous rule. A window that proves too short fails the sample, because every
+# point checks that both edges settled within 1% of the rail.
+WINDOW_MARGIN = 1.25
+WINDOW_TAILS = 3.0
+WINDOW_PAD_NS = 0.05
+
+# The local study steps at five times the nldm stage's largest step. `abvar levers --study
+# local` holds its sigma to sigma at the nldm step on the same seeds (reports/budget.md).
+LOCAL_TRANSIENT = spice.Transient(max_step=5 * spice.TRANSIENT.max_step)
+
+# the step may use at most this share of the sigma check's bound (10% or 1 ps)
+LEVER_SHARE = 0.5
+
+
+def local_cases(build):
+    hot, cold = thermal.mission_corners(build)
+    return {"hot": hot, "cold": cold}
+
+
+def local_models(corner):
+    if corner.name not in LOCAL_SECTIONS:
+        raise MonteCarloError(f"no mismatch section for corner {corner.name}")
+    return str(kit.mos_lib()), LOCAL_SECTIONS[corner.name]
+
+
+def local_points(cell):
+    """The sigma grid, row by row, then the checkpoints off it: (slew ns, load pF) and what each is.
+
+    A checkpoint on a grid point is read from that point's own measurement.
+    """
+    slews, loads = pocv.grid(cell)
+    found = [(slew, load, "grid") for slew in slews for load in loads]
+    on_grid = {(slew, load) for slew, load, _ in found}
+    found += [(point["slew_ns"], point["load_pf"], point["name"]) for point in pocv.checkpoints(slews, loads)
+              if (point["slew_ns"], point["load_pf"]) not in on_grid]
+    return found
+
+
+def settle_windows(build, cell, corner, point_list):
+    """Window (ns) of each point: the ramp, then the slowest state's delay and three of its
+    transitions, with margin, from the corner's nldm tables."""
+    from . import coverage
+
+    path = Path(build) / "nldm" / corner.name / f"{cell.name}.json"
+    data = resultfile.read_json(path, MonteCarloError, "nldm")
+    for key in ("slews", "loads", "arcs"):
+        if key not in data:
+            raise MonteCarloError(f"{path} has no '{key}'")
+    if not data["arcs"]:
+        raise MonteCarloError(f"{path} holds no arc")
+    if (data.get("cell"), data.get("corner")) != (cell.name, corner.name):
+        raise MonteCarloError(f"{path} names {data.get('cell')} at {data.get('corner')}, not {cell.name} at "
+                              f"{corner.name}")
+    windows = []
+    for slew, load in point_list:
+        longest = 0.0
+        for arc in data["arcs"]:
+            for edge in ("rise", "fall"):
+                try:
+                    delay = coverage.interpolate(data["slews"], data["loads"], arc[f"delay_{edge}"], slew, load)
+                    transition = coverage.interpolate(data["slews"], data["loads"], arc[f"slew_{edge}"], slew, load)
+                except (KeyError, IndexError, TypeError, coverage.CoverageError) as problem:
+                    raise MonteCarloError(f"{path}: no {edge} delay and transition at slew {slew} ns, "
+                                          f"load {load} pF: {problem}") from None
+                if not (math.isfinite(delay) and math.isfinite(transition) and transition > 0):
+                    raise MonteCarloError(f"{path}: {edge} delay {delay} ns or transition {transition} ns "
+                                          f"at slew {slew} ns, load {load} pF is unusable")
+                longest = max(longest, max(delay, 0.0) + WINDOW_TAILS * transition)
+        settle = characterise.ramp_ns(slew) + WINDOW_MARGIN * longest + WINDOW_PAD_NS
+        windows.append(math.ceil(round(settle * 100, 6)) / 100)
+    return windows
+
+
+def local_jobs(build, cell_names, cases, seed_list, transient, stage="mc-local"):
+    jobs = []
+    for name in cell_names:
+        cell = cellmod.cell(name)
+        point_list = [(slew, load) for slew, load, _ in local_points(cell)]
+        for case in CASES:
+            corner = cases[case]
+            windows = settle_windows(build, cell, corner, point_list)
+            for index, seed in enumerate(seed_list):
+                jobs.append(sample_job(build, cell, corner, point_list, seed, index, local_models(corner),
+                                       transient, stage, settles=windows))
+    return jobs
+
+
+def run_local(build, cell_names, mission, mission_path, samples, command, transient=None, workers=None):
+    """The local study at the mission corners; writes build/mc_local.json."""
+    transient = transient or LOCAL_TRANSIENT
+    path = Path(build) / "mc_local.json"
+    path.unlink(missing_ok=True)
+    if samples < 2:
+        raise MonteCarloError(f"{samples} sample(s) give no spread")
+
+    cases = local_cases(build)
+    seed_list = seeds(mission.seed_base, samples)
+    jobs = local_jobs(build, cell_names, cases, seed_list, transient)
+    seconds = {}
+    results = spice.run_jobs("mc-local", jobs, build, workers, seconds=seconds)
+    point_sets = {name: [(slew, load) for slew, load, _ in local_points(cellmod.cell(name))] for name in cell_names}
+    arcs = collect(build, jobs, results, cases, point_sets, signed_delays=True)
+    for entry in arcs:
+        kinds = [kind for _, _, kind in local_points(cellmod.cell(entry["cell"]))]
+        for point, kind in zip(entry["points"], kinds):
+            point["kind"] = kind
+
+    grids = {}
+    for name in cell_names:
+        slews, loads = pocv.grid(cellmod.cell(name))
+        grids[name] = {"slews_ns": slews, "loads_pf": loads, "checkpoints": pocv.checkpoints(slews, loads)}
+    result = {
+        "study": LOCAL,
+        "command": command,
+        "date": datetime.date.today().isoformat(),
+        "mission": str(mission_path),
+        "models": {"file": str(resultfile.project_path(kit.mos_lib())),
+                   "sections": {case: LOCAL_SECTIONS[corner.name] for case, corner in cases.items()}},
+        "seed_base": mission.seed_base,
+        "samples": samples,
+        "transient": transient.label,
+        "conditions": {case: {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+                              "extrapolated": corner.extrapolated} for case, corner in cases.items()},
+        "grids": grids,
         "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
                  "seconds_per_deck": {name: round(sum(time for key, time in seconds.items() if key[1] == name) /
                                          (len(CASES) * samples), 3) for name in cell_names}},
@@ -258,4 +401,69 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     }
     path = Path(build) / "mc_levers.json"
     path.write_text(json.dumps(result, indent=1))
+    return path
+
+
+def local_levers(build, mc_path, samples, workers=None):
+    """The local study's step held to the nldm step on its first `samples` seeds.
+
+    Each sigma, early and late figure of every point is compared in units of the sigma check's
+    bound (10% or 1 ps) and relatively. Writes build/mc_local_levers.json.
+    """
+    study = resultfile.read_json(mc_path, MonteCarloError, "mc --study local")
+    if study.get("study") != LOCAL:
+        raise MonteCarloError(f"{mc_path} does not hold the local study")
+    for key in ("transient", "samples", "seed_base", "grids", "arcs", "cost", "command"):
+        if key not in study:
+            raise MonteCarloError(f"{mc_path} has no '{key}'")
+    if study["transient"] != LOCAL_TRANSIENT.label:
+        raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at {LOCAL_TRANSIENT.label}")
+    if not 2 <= samples <= study["samples"]:
+        raise MonteCarloError(f"{samples} samples: the study has {study['samples']}, and a spread needs 2")
+    cell_names = list(study["grids"])
+    cases = local_cases(build)
+    seconds = {}
+    jobs = local_jobs(build, cell_names, cases, seeds(study["seed_base"], samples), spice.TRANSIENT,
+                      stage="levers-local")
+    results = spice.run_jobs("levers-local", jobs, build, workers, seconds=seconds)
+    point_sets = {name: [(slew, load) for slew, load, _ in local_points(cellmod.cell(name))] for name in cell_names}
+    fine = collect(build, jobs, results, cases, point_sets, signed_delays=True)
+    reference = {(entry["cell"], entry["label"], entry["condition"]): entry for entry in study["arcs"]}
+
+    worst = None
+    for entry in fine:
+        base = reference[(entry["cell"], entry["label"], entry["condition"])]
+        if [(point["slew_ns"], point["load_pf"]) for point in entry["points"]] != [
+                (point["slew_ns"], point["load_pf"]) for point in base["points"]]:
+            raise MonteCarloError(f"{mc_path}: {entry['cell']} {entry['label']} ran other points than the sigma "
+                                  "grid and checkpoints of now")
+        for point, base_point in zip(entry["points"], base["points"]):
+            for edge in ("rise", "fall"):
+                for kind in ("delay_ns", "transition_ns"):
+                    found = pocv.sides(point[edge][kind])
+                    coarse = pocv.sides(base_point[edge][kind][:samples])
+                    for statistic in ("sigma", "early", "late"):
+                        error, bound = pocv.within(coarse[statistic], found[statistic])
+                        share = abs(error) / bound
+                        if worst is None or share > worst["share"]:
+                            worst = {"share": share, "cell": entry["cell"], "label": entry["label"],
+                                     "condition": entry["condition"], "edge": edge, "kind": kind,
+                                     "statistic": statistic, "slew_ns": point["slew_ns"],
+                                     "load_pf": point["load_pf"], "nldm_step_ns": found[statistic],
+                                     "study_ns": coarse[statistic]}
+    per_deck = {name: sum(time for key, time in seconds.items() if key[1] == name) / (len(CASES) * samples)
+                for name in cell_names}
+    result = {
+        "mc": str(mc_path), "mc_command": study["command"], "samples": samples, "seed_base": study["seed_base"],
+        "study_transient": study["transient"], "nldm_transient": spice.TRANSIENT.label,
+        "study_s_per_deck": study["cost"]["seconds_per_deck"], "nldm_s_per_deck": per_deck,
+        "workers": workers or spice.default_workers(), "worst": worst,
+        "date": datetime.date.today().isoformat(),
+    }
+    path = Path(build) / "mc_local_levers.json"
+    path.write_text(json.dumps(result, indent=1, allow_nan=False))
+    if worst["share"] > LEVER_SHARE:
+        raise MonteCarloError(f"the study's step moved {worst['cell']} {worst['label']} {worst['condition']} "
+                              f"{worst['edge']} {worst['kind']} {worst['statistic']} by {100 * worst['share']:.0f}% of "
+                              f"the sigma check's bound, more than the {100 * LEVER_SHARE:g}% allowed")
     return path

@@ -180,10 +180,11 @@ def budget_report(timestep_path, grid_path, times_path, out, times_how=""):
             f"{worst_row['error_pct']:+.2f}% ({worst_row['error_ps']:+.2f} ps).",
         ]
 
-    # the Monte Carlo section comes from another study, so a rewrite keeps it
-    kept = _section(Path(out), MC_HEADING)
-    if kept:
-        lines += ["", kept.rstrip("\n")]
+    # the Monte Carlo sections come from other studies, so a rewrite keeps them
+    for heading in (MC_HEADING, LOCAL_HEADING):
+        kept = _section(Path(out), heading)
+        if kept:
+            lines += ["", kept.rstrip("\n")]
     if times:
         lines += [""] + ci_times_section(times)
     Path(out).write_text("\n".join(lines) + "\n")
@@ -275,6 +276,122 @@ def mc_levers_section(levers, study):
     return lines
 
 
+def _put_section(path, heading, section, before=None):
+    """Replace a '## ' section of a report, or add it ahead of `before` (else at the end)."""
+    text = path.read_text()
+    if text.count(heading + "\n") > 1:
+        raise ReportError(f"{path} holds '{heading}' more than once")
+    body = "\n".join(section) + "\n"
+    old = _section(path, heading)
+    if old:
+        text = text.replace(old, body + ("\n" if old.endswith("\n\n") else ""), 1)
+    elif before and before + "\n" in text:
+        start = text.index(before + "\n")
+        text = text[:start] + body + "\n" + text[start:]
+    else:
+        text = text.rstrip("\n") + "\n\n" + body
+    path.write_text(text)
+    return path
+
+
+LOCAL_HEADING = "## Local Monte Carlo sample decks"
+
+
+def local_levers_section(levers):
+    worst = levers["worst"]
+    lines = [
+        LOCAL_HEADING, "",
+        f"This section was written by `abvar report local-levers` on {_today()} from `abvar levers --study local` "
+        f"on the study that `{levers['mc_command']}` made. The local study's decks run every sigma grid point "
+        "and checkpoint of a cell, all arc states in one deck, with windows sized from the corner's own nldm "
+        f"tables (the ramp, then 1.25 times the slowest delay and three transitions), at {levers['study_transient']}. "
+        f"The first {levers['samples']} seeds ran again at the nldm step, {levers['nldm_transient']}, with "
+        f"{levers['workers']} ngspice runs sharing the machine.",
+        "",
+        "| cell | s a deck at the study's step | s a deck at the nldm step |",
+        "|---|---:|---:|",
+    ]
+    for cell, seconds in levers["study_s_per_deck"].items():
+        lines.append(f"| {cell} | {seconds:.2f} | {levers['nldm_s_per_deck'][cell]:.2f} |")
+    lines += [
+        "",
+        f"Over every point, arc state, edge and figure (sigma, early, late), the study's step moved a sigma by "
+        f"at most {100 * worst['share']:.1f}% of the sigma check's bound (10% or 1 ps): {worst['cell']} "
+        f"{worst['label']} {worst['condition']} {worst['edge']} {worst['kind'].split('_')[0]} {worst['statistic']} "
+        f"at slew {worst['slew_ns']:g} ns, load {worst['load_pf']:g} pF, {1000 * worst['study_ns']:.4f} ps against "
+        f"{1000 * worst['nldm_step_ns']:.4f} ps at the nldm step.",
+    ]
+    return lines
+
+
+def update_local_levers(path, levers_path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"budget report missing: {path}")
+    levers = _load(levers_path, "local lever study")
+    for key in ("worst", "study_s_per_deck", "nldm_s_per_deck", "samples", "mc_command", "study_transient",
+                "nldm_transient", "workers"):
+        if key not in levers:
+            raise ReportError(f"local lever study {levers_path} has no '{key}'")
+    return _put_section(path, LOCAL_HEADING, local_levers_section(levers), before=CI_HEADING)
+
+
+GRID_HEADING = "## Grid study"
+
+
+def pocv_grid_section(study):
+    rows = study["candidates"]
+    chosen = next((row for row in rows if row["slews"] == study["gained"]["slews"]
+                   and row["loads"] == study["gained"]["loads"]), None)
+    if chosen is None:
+        raise ReportError("the grid study holds no row for the gained points in use")
+    base = next((row for row in rows if not row["slews"] and not row["loads"]), None)
+    if base is None:
+        raise ReportError("the grid study holds no row for the log-spaced grid")
+    passing = [row for row in rows if row["misses"] == 0]
+
+    def text(row):
+        worst = row["worst"]
+        return (f"{row['shape'][0]} by {row['shape'][1]}, {row['misses']} of {row['scored']} lattice figures over "
+                f"the bound, worst {100 * worst['share']:.0f}% of its bound at {worst['cell']} {worst['label']} "
+                f"{worst['condition']} {worst['table'].replace('ocv_sigma_', '')} {worst['statistic']}, slew "
+                f"{worst['slew_ns']:g} ns, load {worst['load_pf']:g} pF")
+
+    lines = [
+        GRID_HEADING, "",
+        f"This section was written by `abvar report pocv-grid` on {_today()} from `abvar pocv-grid`, which ran "
+        f"{', '.join(study['cells'])} at both mission corners on {study['samples']} seeds from {study['seed_base']} "
+        f"at {study['transient']}, over a lattice of the log-spaced grid and every interval's geometric middle. "
+        "Each candidate grid (the log-spaced one with some middles added) is interpolated at every lattice point "
+        "off it and compared with that point's own sigma, early and late figures.",
+        "",
+        f"- log-spaced grid alone: {text(base)}",
+        f"- first pass in use (slew intervals {chosen['slews']}, load intervals {chosen['loads']} gain their "
+        f"middles): {text(chosen)}",
+    ]
+    if passing:
+        smallest = min(passing, key=lambda row: (row["shape"][0] * row["shape"][1], row["worst"]["share"]))
+        lines.append(f"- smallest candidate with no figure over the bound: slew intervals {smallest['slews']}, "
+                     f"load intervals {smallest['loads']}, {smallest['shape'][0]} by {smallest['shape'][1]}")
+    else:
+        lines.append("- no candidate kept every figure within the bound")
+    lines += ["", "The lattice holds no point inside the first pass's new intervals, so the second pass, which adds "
+                  "the middle of the new last interval of each axis, is not scored here. The checkpoint check "
+                  "called for it (doc/method.rst, POCV sigma tables)."]
+    return lines
+
+
+def update_pocv_grid(path, study_path):
+    path = Path(path)
+    study = _load(study_path, "grid study")
+    for key in ("candidates", "gained", "cells", "samples", "seed_base", "transient"):
+        if key not in study:
+            raise ReportError(f"grid study {study_path} has no '{key}'")
+    if not path.is_file():
+        path.write_text("# POCV sigma tables\n")
+    return _put_section(path, GRID_HEADING, pocv_grid_section(study))
+
+
 def update_mc_levers(path, levers_path, mc_path):
     """Write the Monte Carlo section of the budget report, ahead of its CI section."""
     path = Path(path)
@@ -296,3 +413,136 @@ def update_mc_levers(path, levers_path, mc_path):
         text = text[:start] + section + text[start:]
     path.write_text(text)
     return path
+
+
+# sigma tables
+
+def _sigma_types(group):
+    kinds = {table["sigma_type"] for table in group["tables"].values()}
+    if kinds == {"early_and_late"}:
+        return "early_and_late"
+    if kinds == {"separate"}:
+        return "early and late"
+    return ", ".join(f"{name.replace('ocv_sigma_', '')} {'early and late' if table['sigma_type'] == 'separate' else table['sigma_type']}"
+                     for name, table in group["tables"].items())
+
+
+def pocv_report(pocv_path, second_path, out, sta):
+    """reports/pocv.md; `sta` names OpenSTA's path.json for each mission corner."""
+    from scipy.stats import chi2
+
+    data = _load(pocv_path, "sigma tables")
+    second = _load(second_path, "second simulation")
+    for key in ("command", "mc_command", "seed_base", "samples", "transient", "conditions", "grids", "groups",
+                "limits", "models"):
+        if key not in data:
+            raise ReportError(f"sigma tables {pocv_path} have no '{key}'")
+    for key in ("cell", "label", "corner", "slew_ns", "load_pf", "rise_ns", "fall_ns", "difference", "side", "rows"):
+        if key not in second:
+            raise ReportError(f"second simulation {second_path} has no '{key}'")
+    if not data["groups"]:
+        raise ReportError(f"sigma tables {pocv_path} hold no timing group")
+
+    samples = data["samples"]
+    first, last = data["seed_base"], data["seed_base"] + samples - 1
+    low = math.sqrt((samples - 1) / chi2.ppf(0.975, samples - 1))
+    high = math.sqrt((samples - 1) / chi2.ppf(0.025, samples - 1))
+    limits = data["limits"]
+    lines = [
+        f"Generated by `abvar pocv-check` on {_today()} from {pocv_path} and {second_path}.",
+        "",
+        "# POCV sigma tables",
+        "",
+        f"The local study ran as `{data['mc_command']}`: seeds {first} to {last} ({samples} samples), "
+        f"transient {data['transient']}, one sample deck a seed, cell and corner. "
+        f"The tables and their checkpoint check came from `{data['command']}`.",
+        "",
+        "| corner | model section | Vdd (V) | T (°C) |",
+        "|---|---|---:|---:|",
+    ]
+    for case, condition in sorted(data["conditions"].items()):
+        flag = " (extrapolated)" if condition.get("extrapolated") else ""
+        lines.append(f"| {condition['corner']} | {data['models']['sections'][case]} | {condition['vdd']:g} | "
+                     f"{condition['temp']:g}{flag} |")
+
+    lines += ["", "## Tables and checkpoints", "",
+              "Each cell has a sigma grid of its own, log-spaced over its delay tables' range.", "",
+              "| cell | slews (ns) | loads (pF) | checkpoints (slew ns, load pF) |", "|---|---|---|---|"]
+    for cell, grid in sorted(data["grids"].items()):
+        points = ", ".join(f"{point['name']} ({point['slew_ns']:g}, {point['load_pf']:g})"
+                           for point in grid["checkpoints"])
+        lines.append(f"| {cell} | {', '.join(f'{value:g}' for value in grid['slews_ns'])} | "
+                     f"{', '.join(f'{value:g}' for value in grid['loads_pf'])} | {points} |")
+    lines += ["",
+              f"At every checkpoint the bilinear value of each written table is compared with sigma taken "
+              f"directly from the same samples. The bound is {100 * limits['relative']:g}% or "
+              f"{1000 * limits['absolute_ns']:g} ps, whichever is larger. Early and late share one table where "
+              f"they agree within {100 * limits['sides']:g}% at every grid point.",
+              "",
+              "| cell | arc | corner | sigma_type | sigma range (ps) | worst checkpoint | table | error (ps) | "
+              "error (%) | bound (ps) | result |",
+              "|---|---|---|---|---|---|---|---:|---:|---:|---|"]
+    for group in data["groups"]:
+        row = group["worst"]
+        side = "" if row["side"] == "early_and_late" else f" {row['side']}"
+        lines.append(
+            f"| {group['cell']} | {group['label']} | {group['corner']} | {_sigma_types(group)} | "
+            f"{1000 * group['range_ns'][0]:.3f} to {1000 * group['range_ns'][1]:.3f} | {row['checkpoint']} | "
+            f"{row['table'].replace('ocv_sigma_', '')}{side} | {1000 * row['error_ns']:+.3f} | "
+            f"{100 * row['error_ns'] / row['direct_ns']:+.2f} | {1000 * row['bound_ns']:.3f} | "
+            f"{'pass' if group['passed'] else 'miss, left out of the Liberty'} |")
+    missed = [group for group in data["groups"] if not group["passed"]]
+    lines += ["", f"{len(missed)} of {len(data['groups'])} timing groups missed the check."]
+
+    lines += ["", "## Second simulation", "",
+              f"The written grid point where rise and fall delay sigma differ most is {second['cell']} "
+              f"{second['label']} at {second['corner']}, slew {second['slew_ns']:g} ns and load "
+              f"{second['load_pf']:g} pF: {second['side']} sigma {1000 * second['rise_ns']:.4f} ps rising and "
+              f"{1000 * second['fall_ns']:.4f} ps falling, {100 * second['difference']:.1f}% apart. "
+              "Sample decks of that point alone, on the same seeds and step, gave:",
+              "",
+              "| table | sigma_type | written (ps) | second simulation (ps) | error (%) |",
+              "|---|---|---:|---:|---:|"]
+    for row in second["rows"]:
+        lines.append(f"| {row['table']} | {row['sigma_type']} | {1000 * row['written_ns']:.4f} | "
+                     f"{1000 * row['simulated_ns']:.4f} | {100 * row['error']:+.3f} |")
+
+    lines += ["", "## OpenSTA", "",
+              "OpenSTA 3.1.0 read each mission library with `sta::set_pocv_mode normal` set before `read_liberty` "
+              "(`abvar/sta/pocv_path.tcl`, run by `abvar pocv-check`), with no warning, and timed the three-stage "
+              "path inv_8, nand3_1, inv_8 (80 ps input transition, 0.35 pF output load). The two sums are taken "
+              "over the per-stage mean and sigma that OpenSTA printed.",
+              "",
+              "| corner | path | quantile | sum of means (ns) | arrival (ns) | with root sum of squares (ns) | "
+              "with linear sum (ns) |",
+              "|---|---|---:|---:|---:|---:|---:|"]
+    if not sta:
+        raise ReportError("no OpenSTA result to report")
+    for corner, path in sorted(sta.items()):
+        result = _load(path, f"OpenSTA result for {corner}")
+        if "paths" not in result or "pocv_quantile" not in result:
+            raise ReportError(f"OpenSTA result {path} has no paths or quantile")
+        quantile = result["pocv_quantile"]
+        for analysis, sign in (("max", 1), ("min", -1)):
+            found = result["paths"].get(analysis)
+            if not found or not found.get("stages"):
+                raise ReportError(f"OpenSTA result {path} has no {analysis} path")
+            means = sum(stage["mean"] for stage in found["stages"])
+            sigmas = [stage["sigma"] for stage in found["stages"]]
+            squares = means + sign * quantile * math.sqrt(sum(value ** 2 for value in sigmas))
+            linear = means + sign * quantile * sum(sigmas)
+            lines.append(f"| {corner} | {analysis} | {quantile:g} | {means:.6f} | {found['arrival']:.6f} | "
+                         f"{squares:.6f} | {linear:.6f} |")
+
+    lines += ["", "## Sampling", "",
+              f"With {samples} samples the 95% chi-square interval of a sigma runs from {low:.2f} to {high:.2f} "
+              "times its value. The checkpoints and the second simulation use the same seeds as the tables, so "
+              "they measure the tables and their interpolation, not the sampling. A fresh seed set, which gives "
+              "the sampling part as a score, was not run here."]
+    # the grid study is another run, so a rewrite keeps its section
+    kept = _section(Path(out), GRID_HEADING)
+    if kept:
+        lines += ["", kept.rstrip("\n")]
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
+The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases, and building the parts added more. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
 
 First round
 -----------
@@ -94,3 +94,29 @@ These cases came from reading the plan and the specification, with no simulation
      - chains run only at mission_hot with ss mismatch, so hold at mission_cold has no AOCV table and no playback
      - run the chains and the mixed-chain playback at mission_cold with mos_ff_mismatch as well, and write one AOCV file per mission corner with the corner named in it
      - ``abvar:aocv:mission_cold``
+
+Found while building
+--------------------
+
+These cases came out of runs made while a part was built. Each changed the part, and the last column names what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - case
+     - rule for the part
+     - covered by
+   * - B1
+     - the plan says OpenSTA 3.1.0 in ``normal`` mode adds each stage's 3σ to the arrival, but on the three-stage path inv_8, nand3_1, inv_8 of ``tests/cases/pocv_three_stage.lib`` it reported 1.614315 ns, which is Σμ + 3·√(Σσ²) (1.614314 ns), where the linear sum gives 1.668502 ns
+     - record the measured rule, take each stage's mean and sigma from ``report_dcalc`` because the Delay column of ``report_checks`` is only the step in the arrival, and keep path variation with the AOCV derates, which carry the global derate
+     - ``tests/test_opensta.py`` holds the root sum of squares against the installed OpenSTA and shows the linear sum would miss; ``abvar pocv-check`` gives both sums for each mission library in ``reports/pocv.md``
+   * - B2
+     - on the 4 by 4 log-spaced sigma grid, bilinear σ lay up to 7.8 times its bound off the direct σ on a lattice twice as dense (``abvar pocv-grid``, 10 seeds), and on the 5 by 6 grid that cleared the lattice, the checkpoint in the last interval still missed by up to 2.05 times in four of eight timing groups (50 seeds)
+     - the grid gains the middles of the intervals that miss, in two passes, to 6 by 7, and the checkpoints move with the grid's last interval
+     - the pocv stage's checkpoint check on every timing group, which fails CI unless a miss stands in ``signoff/pending``; ``tests/test_pocv_hand.py`` recomputes one checkpoint by hand
+   * - B3
+     - at a 2.5 ns ramp into 1 fF, one nand3_1 mismatch sample at mission_cold rose 4.5 ps before its input crossed 50%, and the nldm stage's rule that a delay is positive failed the whole local study
+     - the local study keeps delays at or below zero, and still refuses a transition that is not positive and any value that is not a number
+     - ``tests/test_pocv.py`` reads a study with a negative delay and refuses a negative transition and a NaN delay

@@ -93,7 +93,84 @@ The points lie off the kit's index grid in both axes, with the largest slew and 
    * - load (fraction of max_capacitance)
      - 0.05, 0.3, 0.8
 
-The full run takes all nine points for all eight cells. CI takes inv_8 and nand3_1 at the diagonal (0.051 ns with 0.05, 0.45 ns with 0.3, 1.8 ns with 0.8), which holds every slew and every load once at a third of the cost and keeps the study within its ten minutes of CI time (``reports/budget.md``). Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever fits the local study, where only σ counts.
+The full run takes all nine points for all eight cells. CI takes inv_8 and nand3_1 at the diagonal (0.051 ns with 0.05, 0.45 ns with 0.3, 1.8 ns with 0.8), which holds every slew and every load once at a third of the cost and keeps the study within its ten minutes of CI time (``reports/budget.md``). Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever suits the local study below, where only σ counts.
+
+The local study runs the kit's mismatch sections at the mission corners themselves, mos_ss_mismatch at mission_hot and mos_ff_mismatch at mission_cold, on the same seeds. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). At a slow ramp into a light load the output can cross 50% before the input does, so the local study keeps a delay at or below zero, where the nldm stage would fail it. Transitions must still be positive.
+
+POCV sigma tables
+-----------------
+
+Each cell has a sigma grid of its own. It starts from four slews and four loads, log-spaced over the cell's delay grid (0.0186 to 2.5074 ns, and 1 fF to max_capacitance), and gains the geometric middle of each interval where bilinear interpolation missed its bound, in two passes. ``abvar pocv-grid`` picked the first on a lattice twice as dense, with 10 seeds: the log-spaced grid alone missed at 180 of 3168 lattice figures, by up to 7.8 times the bound, and adding the middle of the third slew interval and of the second and third load intervals cleared them all (``reports/pocv.md``). On that 5 by 6 grid, ``abvar mc --study local --sample ci`` and ``abvar pocv`` (50 seeds) still missed the checkpoint in the last interval in four of eight timing groups, by up to 2.05 times the bound, so the second pass adds the middle of the new last interval of each axis. The grid is then 6 by 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - slews (ns)
+     - loads (pF)
+   * - inv_8
+     - 0.0186, 0.0954, 0.489, 1.1076, 1.6662, 2.5074
+     - 0.001, 0.013389, 0.04899, 0.179256, 0.655907, 1.254662, 2.4
+   * - nand3_1
+     - 0.0186, 0.0954, 0.489, 1.1076, 1.6662, 2.5074
+     - 0.001, 0.006694, 0.01732, 0.044814, 0.115949, 0.186507, 0.3
+
+For every timing group the stage writes ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` on that grid. σ is the sample standard deviation. The early side is the root mean square of the deviations below the mean, doubled, over n − 1, and the late side is the same above the mean, so that both equal σ on a symmetric spread and their squares average to σ². Where early and late agree within 10% at every grid point, the table is one group with ``sigma_type : early_and_late`` holding σ. Otherwise it is two groups, ``early`` and ``late``. A pin with several sensitising states gets a ``when`` group for each, and its unconditioned group takes the greatest figure of its states at each point, as its delay tables take the slowest state. The header names the model section, the seeds, the sample count and the command of the study.
+
+With 50 samples each half rests on about 25 deviations. On a normal spread each of them scatters by about a tenth of σ, so on a table of 42 points early and late nearly always lie more than 10% apart somewhere, and nearly every table comes out as early and late groups even where the spread is symmetric. That split shows the sampling as much as any skew of the delay, and 200 samples narrow it.
+
+Checkpoints
+~~~~~~~~~~~
+
+Every sample deck also measures three checkpoints: ``off_grid`` at the middle of the second interval of both axes, ``last_interval`` at the middle of the last interval of both, and ``grid_point`` on a grid point (the second largest slew with the second load), which is read from that point's own measurement. At each, the bilinear value of every written table is compared with the same figure taken directly from the samples at that point. Both come from the same decks and seeds, so the sampling is common to both and the comparison measures the table and its interpolation. The bound is 10% or 1 ps, whichever is larger. A timing group that misses at any checkpoint keeps its delay tables but has its sigma tables left out of the Liberty, so STA applies no sigma to that arc, and ``abvar pocv`` fails unless ``signoff/pending`` holds the row ``abvar:pocv:CELL/ARC/CORNER`` stating its worst error, and fails as well when such a row stands for a group that passes. ``tests/test_pocv_hand.py`` recomputes the nand3_1 A falling delay checkpoint in the last interval at mission_hot by hand, the direct figures from the samples with ``statistics`` and the bilinear value from the written Liberty table, and the stage must agree within 0.01%.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``abvar pocv-check`` takes the timing group and grid point where the written rise and fall delay σ differ most, and runs that point again in sample decks of its own on the same seeds and step. Each of the four written tables must lie within 2% of those decks at that point. ``tests/test_pocv_second.py`` writes the library again and repeats the comparison, and the planted fault ``sigma_rise_fall_swapped``, which puts each rise table where the fall one belongs, fails it.
+
+In ``reports/pocv.md`` (``abvar mc --study local --sample ci``, 50 samples from seed 1000, then ``abvar pocv`` and ``abvar pocv-check``) every one of the eight timing groups of inv_8 and nand3_1 at the two mission corners passes. The worst checkpoint uses 91% of its bound, nand3_1 C rising transition at mission_cold in the last interval (+0.92 ps, +9.1%). σ runs from 0.016 to 23 ps for inv_8 and from 0.21 to 106 ps for nand3_1, whose slowest point at mission_hot is a 2.5 ns ramp into 0.3 pF. The second simulation ran nand3_1 A at mission_hot, 0.489 ns and 44.8 fF, where the early delay σ is 6.14 ps rising and 18.08 ps falling (194% apart), and it reproduced all five written figures there to within the six digits that the Liberty prints.
+
+OpenSTA and the sigma tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA 3.1.0 reads ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` inside each ``timing`` group, either as one group with ``sigma_type : early_and_late`` or as an early and a late group of the same name. It reads them with no warning when their template is declared with ``lu_table_template`` (``input_net_transition`` by ``total_output_net_capacitance``), and the library needs no other attribute for them. A template declared with ``ocv_table_template`` is not found (``Warning 1253: ... table template sigma_2x2 not found.``), and every table naming it is dropped. A ``sigma_type`` other than ``early``, ``late`` or ``early_and_late`` drops its table without any warning, while a group with no ``sigma_type`` counts as ``early_and_late``. ``abvar.opensta`` fails on any warning and on any stage of its path for which OpenSTA applies no sigma, so either mistake stops a run where it touches that path. Our writer writes only the three valid types and checks each table before it writes it.
+
+The tables only apply in ``normal`` POCV mode. ``abvar/sta/pocv_path.tcl`` calls ``sta::set_pocv_mode normal`` before ``read_liberty``, because switching the mode after a timing update crashes OpenSTA 3.1.0. A probe outside the test suite saw it abort with ``free(): invalid pointer`` there. The quantile, ``sta::pocv_quantile``, defaults to 3.0, and the script prints both settings into its log. ``abvar.opensta.run`` runs the script in a folder such as ``build/sta/mission_hot/`` and leaves ``sta.log``, ``path_report.txt`` and ``path.json`` there.
+
+OpenSTA looks up a stage's sigma at the same input slew and load as its mean. The max path uses the late table and the min path the early one. The transition sigma changes no delay, because the next stage looks up its tables at the mean slew. It only shows in the slew column at a driver pin, as the mean slew plus or minus 3σ.
+
+The Delay column of ``report_checks`` is the step in the path's arrival, so only the first stage shows its own μ + 3σ. The script therefore prints ``report_dcalc`` for every stage, and the per-stage mean and sigma are taken from there. Note that ``report_dcalc`` labels its two sigma lines early and late but prints the late table for both under ``-max`` and the early table for both under ``-min``.
+
+How the stage sigmas add up was measured on the three-stage path (inv_8, nand3_1 with B and C tied high, inv_8) with the hand-written ``tests/cases/pocv_three_stage.lib``, an 80 ps input transition and a 0.35 pF output load. The stage figures below are OpenSTA's, from ``build/sta/pocv_three_stage/path.json`` as written by ``python3 -c 'from abvar import opensta; opensta.run("tests/cases/pocv_three_stage.lib", "build/sta/pocv_three_stage")'``, in ns. The two right-hand columns of the second table are computed from them.
+
+======== ===== ====== ========= ========= ========= ==========
+path     stage edge   slew in   load/pF   mean      σ
+======== ===== ====== ========= ========= ========= ==========
+max      u1    rise   0.080000  0.00226   0.046171  0.002930
+max      u2    fall   0.032527  0.0228    0.327115  0.018476
+max      u3    rise   0.411714  0.35      1.079012  0.050662
+min      u1    fall   0.080000  0.00226   0.039829  0.002581
+min      u2    rise   0.025700  0.0228    0.213488  0.005016
+min      u3    fall   0.295654  0.35      0.831177  0.039382
+======== ===== ====== ========= ========= ========= ==========
+
+======== ========= ========== ================ ===============
+path     Σμ        reported   Σμ ± 3·√(Σσ²)    Σμ ± 3·Σσ
+======== ========= ========== ================ ===============
+max      1.452298  1.614315   1.614314         1.668502
+min      1.084494  0.965142   0.965142         0.943557
+======== ========= ========== ================ ===============
+
+``python3 -m pytest -q tests/test_opensta.py`` repeats the run and interpolates the same tables by hand with liberty-parser and numpy at each stage's slew and load. It holds every stage mean and σ to the hand figure within 3e-6 ns, which is the rounding of the printed sixth decimal with some room, and both arrivals within 1e-5 ns.
+
+OpenSTA 3.1.0 therefore adds the stage variances and applies the quantile to their root sum of squares. It does not add each stage's 3σ. The test keeps this observation true against the installed OpenSTA, and it also checks that the linear sum, or swapped early and late tables, would move both arrivals by more than its tolerance.
+
+The plan expected the linear sum (``doc/design_review.rst``, B1). Path variation is still signed off with the AOCV derates, which also carry the global derate. The POCV tables serve tools that combine sigmas statistically, and OpenSTA 3.1.0 in ``normal`` mode is one of them. Its root sum of squares treats the stages as independent, which fits local mismatch but not the global spread.
+
+Only the ``report_checks`` text is read. A probe outside the test suite found that ``-format json``, ``get_property`` on the arrival and slack of a pin, and ``report_worst_slack -max`` did not give the μ + 3σ arrival that ``report_checks`` prints. The first two gave the mean, and the last applied the quantile on the optimistic side.
+
+``abvar pocv-check`` runs the same script on both mission libraries as written, and fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them.
 
 Corner coverage
 ---------------

@@ -23,7 +23,10 @@ part fit abvar fit --sample ci --report build/alpha_power.md
 part power abvar power --sample ci --report build/power.md
 part thermal abvar thermal --sample ci --report build/thermal.md
 part nldm abvar nldm --sample ci
+part mc-local abvar mc --study local --sample ci
+part pocv abvar pocv --sample ci
 part liberty abvar liberty --sample ci
+part pocv-check abvar pocv-check --sample ci --report build/pocv.md
 part mc abvar mc --sample ci
 part coverage abvar coverage --sample ci --report build/coverage.md
 

@@ -7,17 +7,35 @@ from abvar import cli, thermal
 
 def test_run_has_every_stage_option():
     args = cli.parser().parse_args(["run", "--sample", "ci"])
-    assert (args.vth_report, args.fit_report, args.power_report, args.thermal_report, args.coverage_report) == (
+    assert (args.vth_report, args.fit_report, args.power_report, args.thermal_report, args.coverage_report,
+            args.pocv_report) == (
         "reports/vth.md", "reports/alpha_power.md", "reports/power.md", "reports/thermal.md",
-        "reports/coverage.md")
+        "reports/coverage.md", "reports/pocv.md")
     assert args.mission is None and args.pending == "signoff/pending"
     assert [step.__name__ for step in cli.RUN_STEPS] == [
-        "extract", "vth", "sweep", "fit", "power", "thermal", "nldm", "liberty", "mc", "coverage"]
+        "extract", "vth", "sweep", "fit", "power", "thermal", "nldm", "mc_local", "pocv", "liberty", "pocv_check",
+        "mc", "coverage"]
 
 
 def test_mc_needs_the_thermal_result(tmp_path, capsys):
     assert cli.main(["--build", str(tmp_path), "mc", "--sample", "ci"]) == 1
     assert "thermal.json missing" in capsys.readouterr().err
+
+
+def test_local_mc_needs_the_thermal_result(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "mc", "--study", "local", "--sample", "ci"]) == 1
+    assert "thermal.json missing" in capsys.readouterr().err
+
+
+def test_pocv_needs_the_local_study(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "pocv", "--pending", str(tmp_path / "pending")]) == 1
+    assert "mc_local.json missing" in capsys.readouterr().err
+
+
+def test_pocv_check_needs_the_tables(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "pocv-check", "--report", str(tmp_path / "pocv.md")]) == 1
+    assert "pocv.json missing" in capsys.readouterr().err
+    assert not (tmp_path / "pocv.md").exists()
 
 
 def test_coverage_needs_the_mc_result(tmp_path, capsys):
@@ -51,3 +69,10 @@ def test_mission_corners_need_the_thermal_result(tmp_path):
 
 def test_unknown_corner_refused(tmp_path):
     assert cli.main(["--build", str(tmp_path), "nldm", "--corners", "nokit_corner"]) == 1
+
+
+@pytest.mark.parametrize("argv", [["-j", "2", "mc", "--sample", "ci"], ["--jobs", "4", "mc", "--sample", "ci"],
+                                  ["--jobs=4", "mc", "--sample", "ci"], ["-j2", "mc", "--sample", "ci"],
+                                  ["mc", "--sample", "ci"]])
+def test_command_line_leaves_out_the_worker_count(argv):
+    assert cli._command_line(argv) == "abvar mc --sample ci"

@@ -7,7 +7,15 @@
 {% endif %}
  * Netlists: {{ netlists | join(", ") }}
  * Models: cornerMOSlv.lib section {{ corner.section }} of {{ kit }}
+{% if sigma %}
+ * Sigma tables: local Monte Carlo on cornerMOSlv.lib section {{ sigma.section }}, seeds {{ sigma.seeds[0] }} to {{ sigma.seeds[1] }} ({{ sigma.samples }} samples), made by {{ sigma.command }}
+ * Cells with sigma tables: {{ sigma.cells | join(", ") if sigma.cells else "none" }}
+{% if sigma.left_out %}
+ * Left out for missing the sigma check: {{ sigma.left_out | join(", ") }}
+{% endif %}
+{% else %}
  * Seeds: none (no Monte Carlo in this library)
+{% endif %}
  * Command: {{ command }}
  */
 library ({{ name }}) {
@@ -57,6 +65,14 @@ library ({{ name }}) {
     index_2 ("{{ template.index_2 }}");
   }
 {% endfor %}
+{% for template in sigma_templates %}
+  lu_table_template ({{ template.name }}) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{{ template.index_1 }}");
+    index_2 ("{{ template.index_2 }}");
+  }
+{% endfor %}
 {% for cell in cells %}
 
   cell ({{ cell.name }}) {
@@ -97,6 +113,16 @@ library ({{ name }}) {
           index_2 ("{{ cell.index_2 }}");
           values ( \
 {{ timing[group] }} \
+          );
+        }
+{% endfor %}
+{% for ocv in timing.get("ocv", []) %}
+        {{ ocv.group }} ({{ timing.ocv_template }}) {
+          sigma_type : {{ ocv.sigma_type }};
+          index_1 ("{{ timing.ocv_index_1 }}");
+          index_2 ("{{ timing.ocv_index_2 }}");
+          values ( \
+{{ ocv["values"] }} \
           );
         }
 {% endfor %}

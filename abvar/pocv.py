@@ -1,0 +1,623 @@
+"""The pocv stage: sigma tables from the local Monte Carlo, and their check against direct runs."""
+
+import datetime
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import cells as cellmod
+from . import characterise, resultfile
+
+
+class PocvError(Exception):
+    pass
+
+
+# sigma grid, log-spaced over the nldm grid's range
+GRID_POINTS = 4
+
+# Interpolated sigma against the direct Monte Carlo at each checkpoint: 10% or 1 ps, whichever
+# is larger.
+RELATIVE_LIMIT = 0.10
+ABSOLUTE_LIMIT_NS = 0.001
+
+# early and late share one table where they agree within this at every grid point
+SIDE_LIMIT = 0.10
+
+# the second simulation against the written table
+SECOND_LIMIT = 0.02
+
+TABLES = {
+    "ocv_sigma_cell_rise": ("rise", "delay_ns"),
+    "ocv_sigma_cell_fall": ("fall", "delay_ns"),
+    "ocv_sigma_rise_transition": ("rise", "transition_ns"),
+    "ocv_sigma_fall_transition": ("fall", "transition_ns"),
+}
+CORNERS = {"hot": "mission_hot", "cold": "mission_cold"}
+STUDY_CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1")
+PENDING_PREFIX = "abvar:pocv:"
+
+
+# grid
+
+def whole_ramp(slew_ns):
+    """The nearest slew whose input ramp lasts whole picoseconds."""
+    ramp_ps = round(slew_ns / characterise.SLEW_SPAN * 1000)
+    return round(ramp_ps * characterise.SLEW_SPAN / 1000, 6)
+
+
+def log_points(low, high, count):
+    if not (0 < low < high) or count < 2:
+        raise PocvError(f"no log-spaced grid of {count} points from {low} to {high}")
+    return [low * (high / low) ** (number / (count - 1)) for number in range(count)]
+
+
+# Points the log-spaced grid gains, in passes. Each pass adds the geometric middle of the
+# named intervals of the grid as the pass before left it. `abvar pocv-grid` and the checkpoint
+# check found bilinear sigma off the direct sigma by more than the bound without them
+# (reports/pocv.md): slow ramps into middling and large loads bend every sigma surface there.
+GAINED = {"slews": ((2,), (3,)), "loads": ((1, 2), (4,))}
+
+
+def _middle(index, interval):
+    return math.sqrt(index[interval] * index[interval + 1])
+
+
+def load_value(value):
+    """A load (pF) as the Liberty index prints it, six significant digits and no finer than 1 aF."""
+    return float(f"{round(value, 6):.6g}")
+
+
+def base_grid(cell, count=GRID_POINTS):
+    """Log-spaced slews (ns) and loads (pF) over the cell's delay grid."""
+    slew_range = characterise.slews(cell)
+    load_range = characterise.loads(cell)
+    slews = [whole_ramp(value) for value in log_points(slew_range[0], slew_range[-1], count)]
+    loads = [load_value(value) for value in log_points(load_range[0], load_range[-1], count)]
+    return slews, loads
+
+
+def gain(index, passes, rounding):
+    """The index with the geometric middle of each named interval added, pass by pass."""
+    index = list(index)
+    for intervals in passes:
+        if any(not 0 <= interval < len(index) - 1 for interval in intervals):
+            raise PocvError(f"an index of {len(index)} points has no interval {intervals}")
+        index = sorted(set(index) | {rounding(_middle(index, interval)) for interval in intervals})
+    return index
+
+
+def grid(cell, gained=None):
+    """Slews (ns) and loads (pF) of a cell's sigma tables: the log-spaced grid and its gained points."""
+    gained = GAINED if gained is None else gained
+    slews, loads = base_grid(cell)
+    return (gain(slews, gained["slews"], whole_ramp),
+            gain(loads, gained["loads"], load_value))
+
+
+def checkpoints(slews, loads):
+    """Points where the interpolated table meets a direct run: off the grid in both axes, in the
+    last interval of both, and on a grid point."""
+    if len(slews) < 3 or len(loads) < 3:
+        raise PocvError("a sigma grid needs three points or more on each axis for its checkpoints")
+    return [
+        {"name": "off_grid", "slew_ns": whole_ramp(_middle(slews, 1)), "load_pf": load_value(_middle(loads, 1))},
+        {"name": "last_interval", "slew_ns": whole_ramp(_middle(slews, len(slews) - 2)),
+         "load_pf": load_value(_middle(loads, len(loads) - 2))},
+        {"name": "grid_point", "slew_ns": slews[-2], "load_pf": loads[1]},
+    ]
+
+
+# statistics
+
+def sides(samples):
+    """Sample sigma and its early and late halves.
+
+    Each half is the root mean square of the deviations below (early) or above (late) the mean,
+    doubled, over n - 1, so that both equal sigma for a symmetric spread and their squares
+    average to sigma squared.
+    """
+    try:
+        values = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError):
+        raise PocvError("samples are not numbers") from None
+    if values.ndim != 1 or len(values) < 2:
+        raise PocvError(f"need at least 2 samples for a spread, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise PocvError("samples are not all finite")
+    deviation = values - values.mean()
+    count = len(values) - 1
+    return {
+        "mu": float(values.mean()),
+        "sigma": float(math.sqrt(np.sum(deviation ** 2) / count)),
+        "early": float(math.sqrt(2 * np.sum(deviation[deviation < 0] ** 2) / count)),
+        "late": float(math.sqrt(2 * np.sum(deviation[deviation > 0] ** 2) / count)),
+    }
+
+
+def agree(early, late, limit=SIDE_LIMIT):
+    """Early and late agree when the larger is within `limit` of the smaller."""
+    low, high = sorted((early, late))
+    if not low > 0:
+        return early == late
+    return high <= (1 + limit) * low
+
+
+def interpolate(slews, loads, values, slew, load):
+    """Bilinear in the index values, as STA reads the table; a point outside is refused."""
+    from . import coverage
+
+    try:
+        return coverage.interpolate(slews, loads, values, slew, load)
+    except coverage.CoverageError as problem:
+        raise PocvError(str(problem)) from None
+
+
+def within(interpolated, direct):
+    """Error of the interpolated sigma against the direct one, and the bound it must meet (ns)."""
+    bound = max(RELATIVE_LIMIT * abs(direct), ABSOLUTE_LIMIT_NS)
+    return interpolated - direct, bound
+
+
+# Monte Carlo result
+
+def read_local(path):
+    data = resultfile.read_json(path, PocvError, "mc --study local")
+    for key in ("study", "command", "seed_base", "samples", "grids", "conditions", "arcs"):
+        if key not in data:
+            raise PocvError(f"{path} has no '{key}'")
+    if data["study"] != "local":
+        raise PocvError(f"{path} holds the {data['study']} study, not the local one")
+    samples = data["samples"]
+    for entry in data["arcs"]:
+        where = f"{path}: {entry.get('cell')} {entry.get('label')} {entry.get('condition')}"
+        cell_grid = data["grids"].get(entry.get("cell"))
+        if cell_grid is None:
+            raise PocvError(f"{where} has no sigma grid")
+        if entry.get("condition") not in CORNERS:
+            raise PocvError(f"{where}: unknown condition")
+        expected = [(slew, load) for slew in cell_grid["slews_ns"] for load in cell_grid["loads_pf"]]
+        expected += [(point["slew_ns"], point["load_pf"]) for point in cell_grid["checkpoints"]
+                     if (point["slew_ns"], point["load_pf"]) not in expected]
+        found = [(point.get("slew_ns"), point.get("load_pf")) for point in entry.get("points", [])]
+        if found != expected:
+            raise PocvError(f"{where}: its points are not the sigma grid and checkpoints")
+        for point in entry["points"]:
+            for edge, kind in TABLES.values():
+                values = point.get(edge, {}).get(kind)
+                if not isinstance(values, list) or len(values) != samples:
+                    raise PocvError(f"{where}: {edge} {kind} at slew {point['slew_ns']} ns, load "
+                                    f"{point['load_pf']} pF has {len(values) if isinstance(values, list) else 'no'} "
+                                    f"samples, not {samples}")
+                if len(set(values)) == 1:
+                    raise PocvError(f"{where}: {edge} {kind} at slew {point['slew_ns']} ns, load "
+                                    f"{point['load_pf']} pF has no spread: every sample is {values[0]}")
+                # a delay may fall below zero at a slow ramp and a light load, a transition never
+                if not all(isinstance(value, (int, float)) and math.isfinite(value)
+                           and (kind == "delay_ns" or value > 0) for value in values):
+                    raise PocvError(f"{where}: {edge} {kind} at slew {point['slew_ns']} ns, load "
+                                    f"{point['load_pf']} pF holds a value that is not "
+                                    f"{'a number' if kind == 'delay_ns' else 'a positive number'}")
+    return data
+
+
+# tables
+
+def _group_name(cell, pin, when, states):
+    if len(states) == 1:
+        return states[0]["label"]
+    return f"{pin}-{cell.output}" if not when else next(state["label"] for state in states if state["when"] == when)
+
+
+def timing_groups(cell_name, entries):
+    """The arc states behind each timing group the Liberty writer puts out for a cell.
+
+    A pin with one sensitising state has one unconditioned group. A pin with several has a
+    `when` group for each and an unconditioned one that stands for all of them.
+    """
+    cell = cellmod.cell(cell_name)
+    by_pin = {}
+    for entry in entries:
+        by_pin.setdefault(entry["pin"], []).append(entry)
+    groups = []
+    for pin in cell.inputs:
+        states = by_pin.get(pin)
+        if not states:
+            raise PocvError(f"{cell_name}: no local samples from pin {pin}")
+        if len(states) > 1:
+            for state in states:
+                groups.append((pin, state["when"], [state]))
+        groups.append((pin, "", states))
+    return [(pin, when, _group_name(cell, pin, when, states), states) for pin, when, states in groups]
+
+
+def point_sides(states, index, edge, kind):
+    """Sides at one point for a timing group: each figure the greatest over its states."""
+    found = [sides(state["points"][index][edge][kind]) for state in states]
+    return {key: max(item[key] for item in found) for key in ("sigma", "early", "late")}
+
+
+def group_tables(data, cell_name, states):
+    """The written tables of one timing group, each early_and_late or early and late."""
+    cell_grid = data["grids"][cell_name]
+    slews, loads = cell_grid["slews_ns"], cell_grid["loads_pf"]
+    tables = {}
+    for name, (edge, kind) in TABLES.items():
+        figures = {key: np.zeros((len(slews), len(loads))) for key in ("sigma", "early", "late")}
+        for row in range(len(slews)):
+            for column in range(len(loads)):
+                point = point_sides(states, row * len(loads) + column, edge, kind)
+                for key in figures:
+                    figures[key][row, column] = point[key]
+        joint = all(agree(early, late) for early, late in zip(figures["early"].flat, figures["late"].flat))
+        if joint:
+            tables[name] = {"sigma_type": "early_and_late", "values": figures["sigma"].tolist()}
+        else:
+            tables[name] = {"sigma_type": "separate", "early": figures["early"].tolist(),
+                            "late": figures["late"].tolist()}
+    return tables
+
+
+def written_sides(table):
+    """(side, statistic, values) of each table a group writes."""
+    if table["sigma_type"] == "early_and_late":
+        return [("early_and_late", "sigma", table["values"])]
+    return [("early", "early", table["early"]), ("late", "late", table["late"])]
+
+
+def check_group(data, cell_name, states, tables):
+    """Interpolated sigma against the direct samples at every checkpoint."""
+    cell_grid = data["grids"][cell_name]
+    slews, loads = cell_grid["slews_ns"], cell_grid["loads_pf"]
+    where = [(point["slew_ns"], point["load_pf"]) for point in states[0]["points"]]
+    rows = []
+    for point in cell_grid["checkpoints"]:
+        index = where.index((point["slew_ns"], point["load_pf"]))
+        for name, (edge, kind) in TABLES.items():
+            direct = point_sides(states, index, edge, kind)
+            for side, statistic, values in written_sides(tables[name]):
+                interpolated = interpolate(slews, loads, values, point["slew_ns"], point["load_pf"])
+                error, bound = within(interpolated, direct[statistic])
+                rows.append({
+                    "checkpoint": point["name"], "slew_ns": point["slew_ns"], "load_pf": point["load_pf"],
+                    "table": name, "side": side, "interpolated_ns": interpolated, "direct_ns": direct[statistic],
+                    "error_ns": error, "bound_ns": bound, "passed": abs(error) <= bound,
+                })
+    return rows
+
+
+def worst(rows):
+    """The check row that uses the largest share of its bound; ties keep the first."""
+    if not rows:
+        raise PocvError("no checkpoint rows to take the worst of")
+    found = rows[0]
+    for row in rows[1:]:
+        if abs(row["error_ns"]) / row["bound_ns"] > abs(found["error_ns"]) / found["bound_ns"]:
+            found = row
+    return found
+
+
+def tables_range(tables):
+    values = [value for table in tables.values() for _, _, grid_values in written_sides(table)
+              for row in grid_values for value in row]
+    return [min(values), max(values)]
+
+
+def build_groups(data):
+    groups = []
+    by_cell = {}
+    for entry in data["arcs"]:
+        by_cell.setdefault((entry["cell"], entry["condition"]), []).append(entry)
+    for (cell_name, condition), entries in sorted(by_cell.items()):
+        for pin, when, label, states in timing_groups(cell_name, entries):
+            tables = group_tables(data, cell_name, states)
+            rows = check_group(data, cell_name, states, tables)
+            found = worst(rows)
+            groups.append({
+                "cell": cell_name, "pin": pin, "when": when, "label": label, "corner": CORNERS[condition],
+                "states": [state["label"] for state in states], "passed": all(row["passed"] for row in rows),
+                "range_ns": tables_range(tables), "worst": found, "checks": rows, "tables": tables,
+            })
+    return groups
+
+
+def pending_name(group):
+    return f"{group['cell']}/{group['label']}/{group['corner']}"
+
+
+def worst_text(row):
+    relative = 100 * row["error_ns"] / row["direct_ns"]
+    return f"{relative:+.1f}% ({1000 * row['error_ns']:+.2f} ps)"
+
+
+def check_pending(groups, pending_path):
+    """Every group that misses has its row naming its worst error, and every such row names a miss."""
+    path = Path(pending_path)
+    if not path.is_file():
+        raise PocvError(f"pending list {path} missing")
+    rows = {}
+    problems = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.strip().split(None, 1)
+        if not words or words[0].startswith("#") or not words[0].startswith(PENDING_PREFIX):
+            continue
+        name = words[0][len(PENDING_PREFIX):]
+        if name in rows:
+            problems.append(f"line {number} repeats the row for {name}")
+        rows[name] = (number, words[1] if len(words) > 1 else "")
+    by_name = {pending_name(group): group for group in groups}
+    for name, group in by_name.items():
+        if not group["passed"] and name not in rows:
+            problems.append(f"{name} misses the sigma check (worst {worst_text(group['worst'])}) "
+                            f"and has no row {PENDING_PREFIX}{name}")
+    for name, (number, reason) in rows.items():
+        if name not in by_name:
+            problems.append(f"line {number}: {PENDING_PREFIX}{name} names no timing group of the local study")
+        elif by_name[name]["passed"]:
+            problems.append(f"line {number}: {name} passes the sigma check, so its row must be removed")
+        else:
+            row = by_name[name]["worst"]
+            percent = abs(100 * row["error_ns"] / row["direct_ns"])
+            stated = [abs(float(value)) for value in re.findall(r"(-?\d+(?:\.\d+)?)\s*%", reason)]
+            if not any(abs(value - percent) <= 0.05 + 1e-9 for value in stated):
+                problems.append(f"line {number}: the reason for {name} must state its worst error, {percent:.1f}%")
+    if problems:
+        raise PocvError(f"{path}: " + "; ".join(problems))
+
+
+def run(build, command, pending="signoff/pending"):
+    """Sigma tables and their checkpoint check; writes build/pocv.json."""
+    source = Path(build) / "mc_local.json"
+    path = Path(build) / "pocv.json"
+    path.unlink(missing_ok=True)
+    data = read_local(source)
+    groups = build_groups(data)
+    result = {
+        "command": command,
+        "date": datetime.date.today().isoformat(),
+        "mc": str(resultfile.project_path(source)),
+        "mc_command": data["command"],
+        "models": data.get("models"),
+        "seed_base": data["seed_base"],
+        "samples": data["samples"],
+        "transient": data.get("transient"),
+        "conditions": data["conditions"],
+        "limits": {"relative": RELATIVE_LIMIT, "absolute_ns": ABSOLUTE_LIMIT_NS, "sides": SIDE_LIMIT},
+        "grids": data["grids"],
+        "groups": groups,
+    }
+    path.write_text(json.dumps(result, indent=1, allow_nan=False))
+    check_pending(groups, pending)
+    return path
+
+
+# second simulation
+
+def _side_values(table, side, row, column):
+    if table["sigma_type"] == "early_and_late":
+        return table["values"][row][column]
+    return table[side][row][column]
+
+
+def widest_point(data):
+    """Passed group and grid point where written rise and fall delay sigma differ most, relatively."""
+    found = None
+    for group in data["groups"]:
+        if not group["passed"]:
+            continue
+        rise, fall = group["tables"]["ocv_sigma_cell_rise"], group["tables"]["ocv_sigma_cell_fall"]
+        grid_data = data["grids"][group["cell"]]
+        for row in range(len(grid_data["slews_ns"])):
+            for column in range(len(grid_data["loads_pf"])):
+                for side in ("early", "late"):
+                    high, low = sorted((_side_values(rise, side, row, column), _side_values(fall, side, row, column)),
+                                       reverse=True)
+                    if not low > 0:
+                        raise PocvError(f"{group['cell']} {group['label']} at {group['corner']}: a written delay "
+                                        f"sigma at grid point ({row}, {column}) is not positive")
+                    difference = (high - low) / low
+                    if found is None or difference > found["difference"]:
+                        found = {"group": group, "row": row, "column": column, "side": side,
+                                 "difference": difference,
+                                 "rise_ns": _side_values(rise, side, row, column),
+                                 "fall_ns": _side_values(fall, side, row, column)}
+    if found is None:
+        raise PocvError("no timing group passed the sigma check, so there is no point for the second simulation")
+    return found
+
+
+def read_pocv(path):
+    data = resultfile.read_json(path, PocvError, "pocv")
+    for key in ("groups", "grids", "seed_base", "samples", "transient", "conditions"):
+        if key not in data:
+            raise PocvError(f"{path} has no '{key}'")
+    return data
+
+
+def second_simulation(build, data, workers=None):
+    """The written point again, in sample decks of its own on the same seeds and step."""
+    from . import montecarlo, spice
+
+    point = widest_point(data)
+    group = point["group"]
+    cell = cellmod.cell(group["cell"])
+    grid_data = data["grids"][cell.name]
+    slew, load = grid_data["slews_ns"][point["row"]], grid_data["loads_pf"][point["column"]]
+    condition = next(case for case, corner in CORNERS.items() if corner == group["corner"])
+    corner = montecarlo.local_cases(build)[condition]
+    transient = next((setting for setting in (spice.TRANSIENT, montecarlo.LOCAL_TRANSIENT)
+                      if setting.label == data["transient"]), None)
+    if transient is None:
+        raise PocvError(f"the local study ran at {data['transient']}, which abvar does not know")
+    windows = montecarlo.settle_windows(build, cell, corner, [(slew, load)])
+    seed_list = montecarlo.seeds(data["seed_base"], data["samples"])
+    jobs = [montecarlo.sample_job(build, cell, corner, [(slew, load)], seed, index, montecarlo.local_models(corner),
+                                  transient, "pocv-second", settles=windows)
+            for index, seed in enumerate(seed_list)]
+    results = spice.run_jobs("pocv-second", jobs, build, workers)
+    entries = montecarlo.collect(build, jobs, results, {condition: corner}, {cell.name: [(slew, load)]},
+                                 signed_delays=True)
+    states = [entry for entry in entries if entry["label"] in group["states"]]
+    if len(states) != len(group["states"]):
+        raise PocvError(f"the second simulation of {cell.name} lacks states of {group['label']}")
+    simulated = {name: point_sides(states, 0, edge, kind) for name, (edge, kind) in TABLES.items()}
+    return {
+        "cell": cell.name, "pin": group["pin"], "when": group["when"], "label": group["label"],
+        "corner": group["corner"], "slew_ns": slew, "load_pf": load, "row": point["row"], "column": point["column"],
+        "side": point["side"], "rise_ns": point["rise_ns"], "fall_ns": point["fall_ns"],
+        "difference": point["difference"], "seed_base": data["seed_base"], "samples": data["samples"],
+        "transient": data["transient"], "simulated": simulated,
+    }
+
+
+def compare_second(second, liberty_path):
+    """The written sigma tables at the second simulation's point against its figures."""
+    from . import coverage
+
+    try:
+        library = coverage.Library(liberty_path)
+        cell = cellmod.cell(second["cell"])
+        written = library.sigma_tables(second["cell"], second["pin"], cell.output, second["when"])
+    except (coverage.CoverageError, cellmod.CellError, KeyError) as problem:
+        raise PocvError(f"{liberty_path}: {problem}") from None
+    rows = []
+    for name in TABLES:
+        if name not in written:
+            raise PocvError(f"{liberty_path}: {second['cell']} {second['label']} has no {name}")
+        for sigma_type, table_found in written[name].items():
+            statistic = "sigma" if sigma_type == "early_and_late" else sigma_type
+            value = table_found.values[second["row"]][second["column"]]
+            if not (math.isclose(table_found.index_1[second["row"]], second["slew_ns"], rel_tol=1e-5)
+                    and math.isclose(table_found.index_2[second["column"]], second["load_pf"], rel_tol=1e-5)):
+                raise PocvError(f"{liberty_path}: {name} {sigma_type} of {second['cell']} {second['label']} "
+                                f"is not on the sigma grid of the second simulation")
+            simulated = second["simulated"][name][statistic]
+            if not simulated > 0:
+                raise PocvError(f"the second simulation gives {name} {statistic} {simulated}, which is no spread")
+            error = value / simulated - 1
+            rows.append({"table": name, "sigma_type": sigma_type, "written_ns": value, "simulated_ns": simulated,
+                         "error": error, "passed": abs(error) <= SECOND_LIMIT})
+    return rows
+
+
+def second_check(build, liberty_dir, workers=None):
+    """Second simulation, its comparison with the written Liberty, and build/pocv_second.json."""
+    from . import liberty
+
+    data = read_pocv(Path(build) / "pocv.json")
+    point = widest_point(data)
+    if point["difference"] <= 2 * SECOND_LIMIT:
+        raise PocvError(f"rise and fall delay sigma differ by at most {100 * point['difference']:.1f}%, too little "
+                        f"for a {100 * SECOND_LIMIT:g}% comparison to tell them apart")
+    second = second_simulation(build, data, workers)
+    rows = compare_second(second, Path(liberty_dir) / f"{liberty.library_name(second['corner'])}.lib")
+    second["rows"] = rows
+    path = Path(build) / "pocv_second.json"
+    path.write_text(json.dumps(second, indent=1, allow_nan=False))
+    missed = [row for row in rows if not row["passed"]]
+    if missed:
+        row = missed[0]
+        raise PocvError(f"{second['cell']} {second['label']} at {second['corner']}, slew {second['slew_ns']} ns, "
+                        f"load {second['load_pf']} pF: written {row['table']} ({row['sigma_type']}) "
+                        f"{row['written_ns'] * 1000:.4f} ps, second simulation gives {row['simulated_ns'] * 1000:.4f} ps")
+    return path
+
+
+# grid study
+
+def _candidates(count):
+    """Every choice of interval middles to add to a log-spaced grid of `count` points."""
+    intervals = range(count - 1)
+    return [tuple(interval for interval in intervals if mask >> interval & 1) for mask in range(2 ** (count - 1))]
+
+
+def _is_lattice(gained_slews, gained_loads):
+    """The candidate that adds every middle is the lattice itself and has no point to be scored at."""
+    return len(gained_slews) == len(gained_loads) == GRID_POINTS - 1
+
+
+def score_candidates(figures, lattices):
+    """Each candidate grid's misses and worst share of the bound at the lattice points off it.
+
+    `figures` maps (cell, arc label, condition, table) to the lattice's sides, row by row.
+    Rows come smallest grid first, then fewest misses, then least worst share.
+    """
+    rows = []
+    for gained_slews in _candidates(GRID_POINTS):
+        for gained_loads in _candidates(GRID_POINTS):
+            if _is_lattice(gained_slews, gained_loads):
+                continue
+            slew_rows = sorted({2 * index for index in range(GRID_POINTS)} | {2 * i + 1 for i in gained_slews})
+            load_columns = sorted({2 * index for index in range(GRID_POINTS)} | {2 * i + 1 for i in gained_loads})
+            worst_found, misses, scored = None, 0, 0
+            for (name, label, case, table), grid_figures in figures.items():
+                slews, loads = lattices[name]["slews_ns"], lattices[name]["loads_pf"]
+                for statistic in ("sigma", "early", "late"):
+                    values = [[grid_figures[row][column][statistic] for column in load_columns] for row in slew_rows]
+                    for row in range(len(slews)):
+                        for column in range(len(loads)):
+                            if row in slew_rows and column in load_columns:
+                                continue
+                            direct = grid_figures[row][column][statistic]
+                            error, bound = within(interpolate([slews[i] for i in slew_rows],
+                                                              [loads[j] for j in load_columns], values,
+                                                              slews[row], loads[column]), direct)
+                            scored += 1
+                            misses += abs(error) > bound
+                            share = abs(error) / bound
+                            if worst_found is None or share > worst_found["share"]:
+                                worst_found = {"share": share, "cell": name, "label": label, "condition": case,
+                                               "table": table, "statistic": statistic, "slew_ns": slews[row],
+                                               "load_pf": loads[column], "error_ns": error, "direct_ns": direct}
+            rows.append({"slews": list(gained_slews), "loads": list(gained_loads),
+                         "shape": [len(slew_rows), len(load_columns)], "scored": scored, "misses": misses,
+                         "worst": worst_found})
+    rows.sort(key=lambda row: (row["shape"][0] * row["shape"][1], row["misses"], row["worst"]["share"]))
+    return rows
+
+
+def grid_study(build, cell_names, samples, seed_base, workers=None):
+    """Bilinear sigma of each candidate grid against direct sigma on a lattice twice as dense.
+
+    The lattice holds the log-spaced grid and the geometric middle of each of its intervals,
+    so every candidate (the grid and some of those middles) is a part of it. Each candidate is
+    scored at every lattice point off it. Writes build/pocv_grid.json.
+    """
+    from . import montecarlo, spice
+
+    cases = montecarlo.local_cases(build)
+    seed_list = montecarlo.seeds(seed_base, samples)
+    transient = montecarlo.LOCAL_TRANSIENT
+    lattices, figures = {}, {}
+    for name in cell_names:
+        cell = cellmod.cell(name)
+        slews, loads = base_grid(cell, 2 * GRID_POINTS - 1)
+        base_slews, base_loads = base_grid(cell)
+        if slews[::2] != base_slews or loads[::2] != base_loads:
+            raise PocvError(f"{name}: the study lattice does not hold the log-spaced grid")
+        lattices[name] = {"slews_ns": slews, "loads_pf": loads}
+        point_list = [(slew, load) for slew in slews for load in loads]
+        for case in montecarlo.CASES:
+            corner = cases[case]
+            windows = montecarlo.settle_windows(build, cell, corner, point_list)
+            jobs = [montecarlo.sample_job(build, cell, corner, point_list, seed, index,
+                                          montecarlo.local_models(corner), transient, "pocv-grid", settles=windows)
+                    for index, seed in enumerate(seed_list)]
+            results = spice.run_jobs("pocv-grid", jobs, build, workers)
+            for entry in montecarlo.collect(build, jobs, results, {case: corner}, {name: point_list},
+                                            signed_delays=True):
+                for table, (edge, kind) in TABLES.items():
+                    figures[(name, entry["label"], case, table)] = [
+                        [sides(entry["points"][row * len(loads) + column][edge][kind]) for column in range(len(loads))]
+                        for row in range(len(slews))]
+
+    rows = score_candidates(figures, lattices)
+    result = {"cells": list(cell_names), "samples": samples, "seed_base": seed_base, "transient": transient.label,
+              "lattices": lattices, "gained": {key: list(value[0]) for key, value in GAINED.items()},
+              "date": datetime.date.today().isoformat(), "candidates": rows}
+    path = Path(build) / "pocv_grid.json"
+    path.write_text(json.dumps(result, indent=1, allow_nan=False))
+    return path

@@ -1,0 +1,621 @@
+"""Tests of the sigma tables, their checkpoint check and the second simulation's comparison."""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+from abvar import cells, characterise, liberty, pocv, thermal
+
+CASES = Path(__file__).parent / "cases"
+NAND3 = "sg13g2_nand3_1"
+
+
+# synthetic local study
+
+def unit_draws(count=40):
+    """Symmetric draws with mean 0 and sample standard deviation exactly 1."""
+    draws = norm.ppf((np.arange(count) + 0.5) / count)
+    return draws / np.std(draws, ddof=1)
+
+
+def surface(slew, load, corner_factor=1.0):
+    """A sigma (ns) that bilinear interpolation reproduces exactly."""
+    return corner_factor * (0.0004 + 0.003 * slew + 0.05 * load + 0.02 * slew * load)
+
+
+def study(cell_name=NAND3, sigma=surface, draws=None, skew=None):
+    """mc_local.json as the mc stage writes it, from a sigma surface; `skew` stretches the late side."""
+    cell = cells.cell(cell_name)
+    draws = unit_draws() if draws is None else np.asarray(draws)
+    slews, loads = pocv.grid(cell)
+    checkpoints = pocv.checkpoints(slews, loads)
+    point_list = [(slew, load) for slew in slews for load in loads]
+    point_list += [(point["slew_ns"], point["load_pf"]) for point in checkpoints
+                   if (point["slew_ns"], point["load_pf"]) not in point_list]
+    arcs = []
+    for case in ("cold", "hot"):
+        for number, arc in enumerate(cells.arcs(cell)):
+            points = []
+            for slew, load in point_list:
+                figures = {}
+                for edge_number, edge in enumerate(("rise", "fall")):
+                    figures[edge] = {}
+                    for kind_number, kind in enumerate(("delay_ns", "transition_ns")):
+                        spread = sigma(slew, load, 1 + 0.1 * number + 0.2 * edge_number + 0.3 * kind_number)
+                        shaped = np.where(draws > 0, draws * (skew or 1.0), draws)
+                        values = 0.1 + slew + 2 * load + spread * shaped
+                        figures[edge][kind] = [float(value) for value in values]
+                points.append({"slew_ns": slew, "load_pf": load, **figures})
+            arcs.append({"cell": cell_name, "pin": arc.pin, "output": arc.output, "when": arc.when,
+                         "label": arc.label, "positive": arc.positive, "condition": case, "points": points})
+    return {
+        "study": "local", "command": "abvar mc --study local --sample ci", "date": "2026-12-20",
+        "models": {"file": "cornerMOSlv.lib", "sections": {"hot": "mos_ss_mismatch", "cold": "mos_ff_mismatch"}},
+        "seed_base": 1000, "samples": len(draws), "transient": "max49.85ps-trtol0.02-reltol0.0001",
+        "conditions": {"hot": {"corner": "mission_hot", "vdd": 1.08, "temp": 116.2, "extrapolated": False},
+                       "cold": {"corner": "mission_cold", "vdd": 1.32, "temp": -55.0, "extrapolated": True}},
+        "grids": {cell_name: {"slews_ns": slews, "loads_pf": loads, "checkpoints": checkpoints}},
+        "arcs": arcs,
+    }
+
+
+def write_study(folder, data):
+    path = Path(folder) / "mc_local.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+# grid
+
+@pytest.mark.parametrize("name", ["sg13g2_inv_8", NAND3])
+def test_grid_spans_the_delay_grid(name):
+    cell = cells.cell(name)
+    slews, loads = pocv.grid(cell)
+    assert (slews[0], slews[-1]) == (characterise.slews(cell)[0], characterise.slews(cell)[-1])
+    assert (loads[0], loads[-1]) == (characterise.loads(cell)[0], characterise.loads(cell)[-1])
+    assert slews == sorted(set(slews)) and loads == sorted(set(loads))
+    assert len(slews) == pocv.GRID_POINTS + sum(len(intervals) for intervals in pocv.GAINED["slews"])
+    assert len(loads) == pocv.GRID_POINTS + sum(len(intervals) for intervals in pocv.GAINED["loads"])
+    for slew in slews:
+        characterise.ramp_ns(slew)
+    base_slews, base_loads = pocv.base_grid(cell)
+    assert set(base_slews) <= set(slews) and set(base_loads) <= set(loads)
+    ratios = np.diff(np.log(base_slews))
+    assert np.allclose(ratios, ratios[0], rtol=0.01)
+
+
+def test_checkpoints_lie_where_the_check_needs_them():
+    slews, loads = pocv.grid(cells.cell(NAND3))
+    found = {point["name"]: (point["slew_ns"], point["load_pf"]) for point in pocv.checkpoints(slews, loads)}
+    off_slew, off_load = found["off_grid"]
+    assert off_slew not in slews and off_load not in loads
+    assert slews[1] < off_slew < slews[2] and loads[1] < off_load < loads[2]
+    last_slew, last_load = found["last_interval"]
+    assert slews[-2] < last_slew < slews[-1] and loads[-2] < last_load < loads[-1]
+    assert found["grid_point"][0] in slews and found["grid_point"][1] in loads
+
+
+def test_checkpoints_need_three_points():
+    with pytest.raises(pocv.PocvError, match="three points"):
+        pocv.checkpoints([0.1, 1.0], [0.01, 0.1, 0.3])
+
+
+# statistics
+
+def test_sides_by_hand():
+    # mean 0.75, deviations -0.75 three times and 2.25, over n - 1 = 3
+    found = pocv.sides([0.0, 0.0, 0.0, 3.0])
+    assert found["mu"] == pytest.approx(0.75)
+    assert found["sigma"] == pytest.approx(1.5)
+    assert found["early"] == pytest.approx(math.sqrt(2 * 3 * 0.5625 / 3))
+    assert found["late"] == pytest.approx(math.sqrt(2 * 5.0625 / 3))
+    assert (found["early"] ** 2 + found["late"] ** 2) / 2 == pytest.approx(found["sigma"] ** 2)
+
+
+def test_sides_equal_on_a_symmetric_spread():
+    found = pocv.sides(5 + 0.2 * unit_draws())
+    assert found["sigma"] == pytest.approx(0.2)
+    assert found["early"] == pytest.approx(0.2) and found["late"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("samples", [[1.0], [], [1.0, float("nan"), 2.0], [1.0, "x"], [[1.0, 2.0], [3.0, 4.0]]],
+                         ids=["one", "none", "nan", "text", "nested"])
+def test_sides_refuses_garbled_samples(samples):
+    with pytest.raises(pocv.PocvError):
+        pocv.sides(samples)
+
+
+@pytest.mark.parametrize("early, late, joint", [
+    (1.0, 1.0999, True), (1.0999, 1.0, True), (1.0, 1.1001, False), (1.1001, 1.0, False), (0.0, 0.0, True),
+])
+def test_agree_just_past_ten_percent_both_orders(early, late, joint):
+    assert pocv.agree(early, late) is joint
+
+
+@pytest.mark.parametrize("interpolated, direct, passed", [
+    (0.02199, 0.02, True), (0.02201, 0.02, False), (0.01801, 0.02, True), (0.01799, 0.02, False),
+    (0.00599, 0.005, True), (0.00601, 0.005, False), (0.00401, 0.005, True), (0.00399, 0.005, False),
+], ids=["10% under", "10% over", "-10% under", "-10% over", "1ps under", "1ps over", "-1ps under", "-1ps over"])
+def test_within_just_past_each_limit(interpolated, direct, passed):
+    error, bound = pocv.within(interpolated, direct)
+    assert (abs(error) <= bound) is passed
+
+
+# interpolation, on a table whose corners all differ
+
+SLEWS = [0.1, 0.5, 2.0]
+LOADS = [0.01, 0.05, 0.3]
+VALUES = [[1.0, 2.0, 7.0], [3.0, 5.0, 11.0], [4.0, 9.0, 20.0]]
+
+
+def by_hand(slew, load):
+    i = 0 if slew <= SLEWS[1] else 1
+    j = 0 if load <= LOADS[1] else 1
+    u = (slew - SLEWS[i]) / (SLEWS[i + 1] - SLEWS[i])
+    v = (load - LOADS[j]) / (LOADS[j + 1] - LOADS[j])
+    low = VALUES[i][j] + v * (VALUES[i][j + 1] - VALUES[i][j])
+    high = VALUES[i + 1][j] + v * (VALUES[i + 1][j + 1] - VALUES[i + 1][j])
+    return low + u * (high - low)
+
+
+@pytest.mark.parametrize("slew, load", [(0.3, 0.02), (1.5, 0.2), (0.5, 0.05), (2.0, 0.3), (0.1, 0.25)],
+                         ids=["off grid", "last interval", "grid point", "last corner", "first slew, last load"])
+def test_interpolate_against_hand(slew, load):
+    assert pocv.interpolate(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(by_hand(slew, load), rel=1e-12)
+
+
+def test_interpolate_last_interval_value():
+    # u = 2/3 along 0.5..2.0, v = 0.6 along 0.05..0.3
+    assert pocv.interpolate(SLEWS, LOADS, VALUES, 1.5, 0.2) == pytest.approx(
+        (1 / 3) * (5 + 0.6 * 6) + (2 / 3) * (9 + 0.6 * 11))
+
+
+@pytest.mark.parametrize("slew, load", [(2.1, 0.1), (0.3, 0.005)], ids=["slew", "load"])
+def test_interpolate_refuses_outside(slew, load):
+    with pytest.raises(pocv.PocvError):
+        pocv.interpolate(SLEWS, LOADS, VALUES, slew, load)
+
+
+# worst and greatest
+
+def row(error, bound):
+    return {"error_ns": error, "bound_ns": bound}
+
+
+def test_worst_both_orders():
+    small, large = row(0.0005, 0.001), row(-0.003, 0.004)
+    assert pocv.worst([small, large]) is large
+    assert pocv.worst([large, small]) is large
+
+
+def test_worst_of_nothing():
+    with pytest.raises(pocv.PocvError):
+        pocv.worst([])
+
+
+def test_unconditioned_group_takes_the_greatest_state_both_orders():
+    wide = {"points": [{"rise": {"delay_ns": list(1 + 0.3 * unit_draws())}}]}
+    narrow = {"points": [{"rise": {"delay_ns": list(1 + 0.1 * unit_draws())}}]}
+    for states in ([wide, narrow], [narrow, wide]):
+        assert pocv.point_sides(states, 0, "rise", "delay_ns")["sigma"] == pytest.approx(0.3)
+
+
+# tables and checkpoints
+
+def test_symmetric_study_gives_joint_tables_that_pass():
+    groups = pocv.build_groups(study())
+    assert len(groups) == 6
+    for group in groups:
+        assert group["passed"]
+        assert {table["sigma_type"] for table in group["tables"].values()} == {"early_and_late"}
+        names = {row["checkpoint"] for row in group["checks"]}
+        assert names == {"off_grid", "last_interval", "grid_point"}
+        assert all(abs(row["error_ns"]) < 1e-9 for row in group["checks"])
+
+
+def test_grid_values_are_the_samples_sigma():
+    data = study()
+    group = pocv.build_groups(data)[0]
+    slews, loads = data["grids"][NAND3]["slews_ns"], data["grids"][NAND3]["loads_pf"]
+    table = group["tables"]["ocv_sigma_cell_fall"]["values"]
+    # first arc state, falling edge, delay: corner factor 1 + 0.2
+    assert table[2][3] == pytest.approx(surface(slews[2], loads[3], 1.2))
+    assert table[-1][-1] == pytest.approx(surface(slews[-1], loads[-1], 1.2))
+
+
+def test_skewed_study_gives_early_and_late_tables():
+    groups = pocv.build_groups(study(skew=1.5))
+    table = groups[0]["tables"]["ocv_sigma_cell_rise"]
+    assert table["sigma_type"] == "separate"
+    assert table["late"][0][0] > 1.1 * table["early"][0][0]
+    assert all(group["passed"] for group in groups)
+
+
+def bent(slew, load, factor):
+    """A sigma surface with a fold at 2 ns, inside the last slew interval."""
+    return factor * (0.0004 + 0.1 * abs(slew - 2.0) * load)
+
+
+def test_bent_surface_misses_at_the_last_interval():
+    groups = pocv.build_groups(study(sigma=bent))
+    hot = [group for group in groups if group["corner"] == "mission_hot"]
+    assert all(not group["passed"] for group in hot)
+    assert all(group["worst"]["checkpoint"] == "last_interval" for group in hot)
+
+
+def test_check_catches_a_table_written_at_the_wrong_point():
+    data = study()
+    entry = data["arcs"][0]
+    states = [entry]
+    tables = pocv.group_tables(data, NAND3, states)
+    values = tables["ocv_sigma_cell_rise"]["values"]
+    values[-1][-1], values[0][0] = values[0][0], values[-1][-1]
+    rows = pocv.check_group(data, NAND3, states, tables)
+    assert not all(row["passed"] for row in rows if row["table"] == "ocv_sigma_cell_rise")
+
+
+def test_multi_state_pin_gets_when_groups_and_an_unconditioned_one():
+    data = study("sg13g2_xor2_1", draws=unit_draws(8))
+    groups = [group for group in pocv.build_groups(data) if group["corner"] == "mission_hot"]
+    assert [(group["pin"], group["when"]) for group in groups] == [
+        ("A", "!B"), ("A", "B"), ("A", ""), ("B", "!A"), ("B", "A"), ("B", "")]
+    assert groups[2]["label"] == "A-X" and groups[2]["states"] == ["A-X-B0", "A-X-B1"]
+    second = groups[1]["tables"]["ocv_sigma_cell_rise"]["values"]
+    assert groups[2]["tables"]["ocv_sigma_cell_rise"]["values"] == second
+
+
+# reading the study
+
+def test_read_local_missing(tmp_path):
+    with pytest.raises(pocv.PocvError, match="missing"):
+        pocv.read_local(tmp_path / "mc_local.json")
+
+
+def test_read_local_garbled(tmp_path):
+    path = tmp_path / "mc_local.json"
+    path.write_text('{"study": "local", "arcs": [')
+    with pytest.raises(pocv.PocvError, match="not readable"):
+        pocv.read_local(path)
+
+
+def test_read_local_refuses_other_study(tmp_path):
+    data = study(draws=unit_draws(4))
+    data["study"] = "global_local"
+    with pytest.raises(pocv.PocvError, match="not the local one"):
+        pocv.read_local(write_study(tmp_path, data))
+
+
+def test_read_local_refuses_a_short_sample_list(tmp_path):
+    data = study(draws=unit_draws(4))
+    data["arcs"][1]["points"][5]["fall"]["transition_ns"].pop()
+    with pytest.raises(pocv.PocvError, match="has 3 samples, not 4"):
+        pocv.read_local(write_study(tmp_path, data))
+
+
+@pytest.mark.parametrize("kind, value, message", [
+    ("transition_ns", -0.01, "not a positive number"), ("delay_ns", "nan", "not a number"),
+    ("transition_ns", None, "not a positive number"),
+], ids=["negative transition", "nan delay", "null transition"])
+def test_read_local_refuses_bad_values(tmp_path, kind, value, message):
+    data = study(draws=unit_draws(4))
+    data["arcs"][0]["points"][3]["rise"][kind][2] = value
+    path = tmp_path / "mc_local.json"
+    path.write_text(json.dumps(data).replace('"nan"', "NaN"))
+    with pytest.raises(pocv.PocvError, match=message):
+        pocv.read_local(path)
+
+
+def test_read_local_keeps_a_negative_delay(tmp_path):
+    data = study(draws=unit_draws(4))
+    data["arcs"][0]["points"][3]["rise"]["delay_ns"][2] = -0.004
+    pocv.read_local(write_study(tmp_path, data))
+
+
+def test_read_local_refuses_points_off_the_grid(tmp_path):
+    data = study(draws=unit_draws(4))
+    data["arcs"][2]["points"][0]["load_pf"] = 0.0011
+    with pytest.raises(pocv.PocvError, match="not the sigma grid"):
+        pocv.read_local(write_study(tmp_path, data))
+
+
+# pending rows
+
+def missed_groups():
+    """The hot corner's groups miss on a bent surface, the cold corner's pass on a flat one."""
+    data = study(sigma=bent)
+    data["arcs"] = [entry for entry in data["arcs"] if entry["condition"] == "hot"]
+    data["arcs"] += [entry for entry in study()["arcs"] if entry["condition"] == "cold"]
+    groups = pocv.build_groups(data)
+    return groups, [group for group in groups if not group["passed"]]
+
+
+def pending_rows(tmp_path, lines):
+    path = tmp_path / "pending"
+    path.write_text("# open items\nabvar:paths   not built\n" + "".join(line + "\n" for line in lines))
+    return path
+
+
+def row_for(group):
+    row = group["worst"]
+    return f"{pocv.PENDING_PREFIX}{pocv.pending_name(group)}  misses by {100 * row['error_ns'] / row['direct_ns']:+.1f}%"
+
+
+def test_pending_holds_every_miss(tmp_path):
+    groups, missed = missed_groups()
+    pocv.check_pending(groups, pending_rows(tmp_path, [row_for(group) for group in missed]))
+
+
+def test_pending_lacks_a_miss(tmp_path):
+    groups, missed = missed_groups()
+    with pytest.raises(pocv.PocvError, match="has no row"):
+        pocv.check_pending(groups, pending_rows(tmp_path, [row_for(group) for group in missed[1:]]))
+
+
+def test_pending_row_for_a_pass(tmp_path):
+    groups, missed = missed_groups()
+    passed = next(group for group in groups if group["passed"])
+    lines = [row_for(group) for group in missed] + [f"{pocv.PENDING_PREFIX}{pocv.pending_name(passed)}  was +12%"]
+    with pytest.raises(pocv.PocvError, match="must be removed"):
+        pocv.check_pending(groups, pending_rows(tmp_path, lines))
+
+
+def test_pending_row_without_its_error(tmp_path):
+    groups, missed = missed_groups()
+    lines = [row_for(group) for group in missed[1:]] + [f"{pocv.PENDING_PREFIX}{pocv.pending_name(missed[0])}  misses"]
+    with pytest.raises(pocv.PocvError, match="must state its worst error"):
+        pocv.check_pending(groups, pending_rows(tmp_path, lines))
+
+
+def test_pending_file_missing(tmp_path):
+    with pytest.raises(pocv.PocvError, match="missing"):
+        pocv.check_pending([], tmp_path / "pending")
+
+
+# the written library
+
+MISSION_HOT = thermal.kit.Corner("mission_hot", "ss", 1.08, 116.2)
+
+
+def write_mission(build, data, pocv_data=None, corner=MISSION_HOT):
+    nldm = json.loads((CASES / "nldm_nand3_1.json").read_text())
+    nldm["corner"] = corner.name
+    folder = build / "nldm" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{NAND3}.json").write_text(json.dumps(nldm))
+    groups = pocv.build_groups(data)
+    result = pocv_data or {"seed_base": data["seed_base"], "samples": data["samples"], "grids": data["grids"],
+                           "groups": groups, "models": data["models"], "mc_command": data["command"]}
+    path = build / "pocv.json"
+    path.write_text(json.dumps(result))
+    return liberty.write(build, corner, [NAND3], "abvar liberty", pocv=path), groups
+
+
+def test_liberty_carries_the_tables_and_names_the_seeds(tmp_path):
+    from abvar import coverage
+
+    data = study(skew=1.5)
+    path, groups = write_mission(tmp_path, data)
+    text = path.read_text()
+    assert "seeds 1000 to 1039 (40 samples)" in text
+    assert "mos_ss_mismatch" in text
+    library = coverage.Library(path)
+    written = library.sigma_tables(NAND3, "B", "Y")
+    group = next(group for group in groups if group["corner"] == "mission_hot" and group["pin"] == "B")
+    for name, table in group["tables"].items():
+        assert set(written[name]) == {"early", "late"}
+        for side in ("early", "late"):
+            assert np.allclose(written[name][side].values, table[side], rtol=1e-5, atol=0)
+    assert written["ocv_sigma_cell_rise"]["late"].index_1 == tuple(data["grids"][NAND3]["slews_ns"])
+
+
+def test_liberty_leaves_a_missed_group_out(tmp_path):
+    from abvar import coverage
+
+    data = study()
+    groups = pocv.build_groups(data)
+    for group in groups:
+        group["passed"] = group["pin"] != "C"
+    result = {"seed_base": 1000, "samples": data["samples"], "grids": data["grids"], "groups": groups,
+              "models": data["models"], "mc_command": data["command"]}
+    path, _ = write_mission(tmp_path, data, pocv_data=result)
+    assert "Left out for missing the sigma check: sg13g2_nand3_1 C-Y-A1B1" in path.read_text()
+    library = coverage.Library(path)
+    assert library.sigma_tables(NAND3, "C", "Y") == {}
+    assert set(library.sigma_tables(NAND3, "A", "Y")) == set(pocv.TABLES)
+
+
+def test_liberty_refuses_missing_sigma_tables(tmp_path):
+    nldm = json.loads((CASES / "nldm_nand3_1.json").read_text())
+    nldm["corner"] = "mission_hot"
+    (tmp_path / "nldm" / "mission_hot").mkdir(parents=True)
+    (tmp_path / "nldm" / "mission_hot" / f"{NAND3}.json").write_text(json.dumps(nldm))
+    with pytest.raises(liberty.LibertyError, match="run 'abvar pocv'"):
+        liberty.write(tmp_path, MISSION_HOT, [NAND3], "abvar liberty", pocv=tmp_path / "pocv.json")
+
+
+def test_liberty_refuses_a_garbled_sigma_table(tmp_path):
+    data = study()
+    groups = pocv.build_groups(data)
+    hot = next(group for group in groups if group["corner"] == "mission_hot")
+    hot["tables"]["ocv_sigma_cell_fall"]["values"][1] = [0.001]
+    result = {"seed_base": 1000, "samples": data["samples"], "grids": data["grids"], "groups": groups,
+              "models": data["models"], "mc_command": data["command"]}
+    with pytest.raises(liberty.LibertyError, match="ocv_sigma_cell_fall"):
+        write_mission(tmp_path, data, pocv_data=result)
+
+
+# second simulation against the written table
+
+def second_for(data, groups, scale=1.0):
+    result = {"groups": groups, "grids": data["grids"]}
+    point = pocv.widest_point(result)
+    group = point["group"]
+    states = [entry for entry in data["arcs"] if entry["label"] in group["states"] and entry["condition"] == "hot"]
+    index = point["row"] * len(data["grids"][NAND3]["loads_pf"]) + point["column"]
+    simulated = {name: {key: scale * value for key, value in pocv.point_sides(states, index, edge, kind).items()}
+                 for name, (edge, kind) in pocv.TABLES.items()}
+    return {"cell": NAND3, "pin": group["pin"], "when": group["when"], "label": group["label"],
+            "corner": group["corner"], "row": point["row"], "column": point["column"],
+            "slew_ns": data["grids"][NAND3]["slews_ns"][point["row"]],
+            "load_pf": data["grids"][NAND3]["loads_pf"][point["column"]], "simulated": simulated}
+
+
+@pytest.mark.parametrize("scale, passed", [(1.0, True), (1 / 1.0199, True), (1 / 1.0201, False),
+                                           (1 / 0.9801, True), (1 / 0.9799, False)],
+                         ids=["same", "+1.99%", "+2.01%", "-1.99%", "-2.01%"])
+def test_compare_second_just_past_two_percent(tmp_path, scale, passed):
+    data = study()
+    path, groups = write_mission(tmp_path, data)
+    hot = [group for group in groups if group["corner"] == "mission_hot"]
+    rows = pocv.compare_second(second_for(data, hot, scale), path)
+    assert len(rows) == 4
+    assert all(row["passed"] for row in rows) is passed
+
+
+def test_compare_second_catches_swapped_rise_and_fall(tmp_path):
+    data = study()
+    path, groups = write_mission(tmp_path, data)
+    hot = [group for group in groups if group["corner"] == "mission_hot"]
+    second = second_for(data, hot)
+    second["simulated"]["ocv_sigma_cell_rise"], second["simulated"]["ocv_sigma_cell_fall"] = (
+        second["simulated"]["ocv_sigma_cell_fall"], second["simulated"]["ocv_sigma_cell_rise"])
+    rows = pocv.compare_second(second, path)
+    assert [row["passed"] for row in rows if "cell_" in row["table"]] == [False, False]
+
+
+def test_compare_second_missing_library(tmp_path):
+    data = study()
+    _, groups = write_mission(tmp_path, data)
+    with pytest.raises(pocv.PocvError, match="missing"):
+        pocv.compare_second(second_for(data, [g for g in groups if g["corner"] == "mission_hot"]),
+                            tmp_path / "none.lib")
+
+
+def test_widest_point_both_orders():
+    def group(rise, fall):
+        return {"passed": True, "cell": NAND3, "tables": {
+            "ocv_sigma_cell_rise": {"sigma_type": "early_and_late", "values": rise},
+            "ocv_sigma_cell_fall": {"sigma_type": "early_and_late", "values": fall}}}
+
+    grids = {NAND3: {"slews_ns": [0.1, 1.0], "loads_pf": [0.01, 0.1]}}
+    near = group([[1.0, 1.0], [1.0, 1.0]], [[1.05, 1.0], [1.0, 1.0]])
+    wide = group([[1.0, 1.0], [2.0, 1.0]], [[1.0, 1.0], [1.0, 1.0]])
+    for order in ([near, wide], [wide, near]):
+        found = pocv.widest_point({"groups": order, "grids": grids})
+        assert found["group"] is wide and (found["row"], found["column"]) == (1, 0)
+        assert found["difference"] == pytest.approx(1.0)
+
+
+# gained points and the grid study's scoring
+
+def test_gain_in_passes():
+    index = [1.0, 4.0, 16.0, 64.0]
+    assert pocv.gain(index, [(2,)], float) == [1.0, 4.0, 16.0, 32.0, 64.0]
+    assert pocv.gain(index, [(2,), (3,)], float) == pytest.approx([1.0, 4.0, 16.0, 32.0, math.sqrt(32 * 64), 64.0])
+    assert pocv.gain(index, [(0, 1)], float) == [1.0, 2.0, 4.0, 8.0, 16.0, 64.0]
+
+
+def test_gain_refuses_an_interval_it_lacks():
+    with pytest.raises(pocv.PocvError, match="no interval"):
+        pocv.gain([1.0, 4.0, 16.0], [(2,)], float)
+
+
+def test_candidates_leave_out_the_lattice():
+    found = [(slews, loads) for slews in pocv._candidates(4) for loads in pocv._candidates(4)
+             if not pocv._is_lattice(slews, loads)]
+    assert len(found) == 63 and ((), ()) in found and ((0, 1, 2), (0, 1, 2)) not in found
+
+
+def lattice_figures(bend_row, bend_column):
+    """Sides on a 7 by 7 lattice from a bilinear surface with one bent point."""
+    slews = [0.01 * 2 ** index for index in range(7)]
+    loads = [0.001 * 2 ** index for index in range(7)]
+    rows = []
+    for row, slew in enumerate(slews):
+        rows.append([])
+        for column, load in enumerate(loads):
+            sigma = 0.001 + 0.01 * slew + 0.1 * load
+            if (row, column) == (bend_row, bend_column):
+                sigma *= 3
+            rows[-1].append({"sigma": sigma, "early": sigma, "late": sigma})
+    lattices = {NAND3: {"slews_ns": slews, "loads_pf": loads}}
+    return {(NAND3, "A-Y-B1C1", "hot", "ocv_sigma_cell_rise"): rows}, lattices
+
+
+def test_scoring_finds_the_middle_that_is_needed():
+    figures, lattices = lattice_figures(5, 5)
+    rows = pocv.score_candidates(figures, lattices)
+    by_choice = {(tuple(row["slews"]), tuple(row["loads"])): row for row in rows}
+    base = by_choice[((), ())]
+    assert base["misses"] == 3 and base["worst"]["slew_ns"] == lattices[NAND3]["slews_ns"][5]
+    assert by_choice[((2,), (2,))]["misses"] == 0
+    assert by_choice[((2,), ())]["misses"] > 0
+    smallest = next(row for row in rows if row["misses"] == 0)
+    assert (smallest["slews"], smallest["loads"]) == ([2], [2])
+
+
+# the report
+
+def report_inputs(tmp_path):
+    from abvar import reports  # noqa: F401
+
+    data = study()
+    groups = pocv.build_groups(data)
+    result = {"command": "abvar pocv", "mc_command": data["command"], "seed_base": 1000, "samples": data["samples"],
+              "transient": data["transient"], "conditions": data["conditions"], "grids": data["grids"],
+              "groups": groups, "models": data["models"],
+              "limits": {"relative": pocv.RELATIVE_LIMIT, "absolute_ns": pocv.ABSOLUTE_LIMIT_NS,
+                         "sides": pocv.SIDE_LIMIT}}
+    (tmp_path / "pocv.json").write_text(json.dumps(result))
+    second = {"cell": NAND3, "label": "A-Y-B1C1", "corner": "mission_hot", "slew_ns": 1.6662, "load_pf": 0.3,
+              "rise_ns": 0.01, "fall_ns": 0.02, "difference": 1.0, "side": "late",
+              "rows": [{"table": name, "sigma_type": "early_and_late", "written_ns": 0.01, "simulated_ns": 0.01,
+                        "error": 0.0, "passed": True} for name in pocv.TABLES]}
+    (tmp_path / "second.json").write_text(json.dumps(second))
+    stages = [{"mean": 0.1, "sigma": 0.003}, {"mean": 0.3, "sigma": 0.004}]
+    sta = {"pocv_quantile": 3.0, "paths": {"max": {"arrival": 0.4 + 3 * 0.005, "stages": stages},
+                                           "min": {"arrival": 0.4 - 3 * 0.005, "stages": stages}}}
+    (tmp_path / "sta.json").write_text(json.dumps(sta))
+    return tmp_path / "pocv.json", tmp_path / "second.json", {"mission_hot": tmp_path / "sta.json"}
+
+
+def test_report_sums_the_stage_sigmas_both_ways(tmp_path):
+    from abvar import reports
+
+    tables, second, sta = report_inputs(tmp_path)
+    out = reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)
+    text = out.read_text()
+    # 3 * sqrt(0.003^2 + 0.004^2) = 0.015, 3 * (0.003 + 0.004) = 0.021
+    assert "| mission_hot | max | 3 | 0.400000 | 0.415000 | 0.415000 | 0.421000 |" in text
+    assert "| mission_hot | min | 3 | 0.400000 | 0.385000 | 0.385000 | 0.379000 |" in text
+    assert "seeds 1000 to 1039 (40 samples)" in text
+
+
+def test_report_keeps_the_grid_study(tmp_path):
+    from abvar import reports
+
+    tables, second, sta = report_inputs(tmp_path)
+    out = tmp_path / "pocv.md"
+    out.write_text("# POCV sigma tables\n\nstale line\n\n## Grid study\n\nthe lattice said so\n")
+    reports.pocv_report(tables, second, out, sta=sta)
+    assert out.read_text().endswith("## Grid study\n\nthe lattice said so\n")
+    assert "stale line" not in out.read_text()
+
+
+@pytest.mark.parametrize("missing", ["second", "sta", "tables"])
+def test_report_refuses_a_missing_input(tmp_path, missing):
+    from abvar import reports
+
+    tables, second, sta = report_inputs(tmp_path)
+    if missing == "second":
+        second.unlink()
+    elif missing == "tables":
+        tables.write_text('{"command": "abvar pocv"}')
+    else:
+        sta["mission_hot"].unlink()
+    with pytest.raises(reports.ReportError):
+        reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)

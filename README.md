@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 
 Both install into a virtual environment `.venv/` in the project's root, so they also work where `python3` is a distribution's own and refuses a plain `pip install` (PEP 668). On Debian that needs the `python3-venv` package. Later commands run in the same shell, or after `. .venv/bin/activate`.
 
-The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission and characterises the sample at the three kit corners and the two mission corners. It writes one Liberty file per corner under `build/lib/`. It then runs the global-and-local Monte Carlo of inv_8 and nand3_1 at the mission's hot and cold conditions and compares its spread with the corner tables in `reports/coverage.md`. The second runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
+The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission and characterises the sample at the three kit corners and the two mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo of inv_8 and nand3_1 at the two mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo of inv_8 and nand3_1 at the mission's hot and cold conditions and compares its spread with the corner tables in `reports/coverage.md`. The second runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
 
 The flow needs these tools on the machine:
 
@@ -22,6 +22,7 @@ The flow needs these tools on the machine:
 | ngspice 45 | every simulation, with `PDK_ROOT` pointing at the kits (default `/opt/pdk`) |
 | the ihp-sg13g2 kit | PSP models, `.spiceinit`, cell layouts and LEF |
 | `signoff` | extraction (`signoff extract`) and the project's sign-off (`signoff run`) |
+| OpenSTA 3.1.0 (`sta`) | reading the mission libraries with their sigma tables and timing a three-stage path in POCV mode (`abvar pocv-check`) |
 
 The Python packages are numpy, jinja2, liberty-parser, tqdm and scipy. The alpha-power and leakage laws are fitted with `scipy.optimize.least_squares`, not scikit-learn, because both laws are nonlinear in their parameters and the fit needs bounds (1 ≤ α ≤ 2, 0 < Vth0 < 1.0 V), which scikit-learn's regressors do not offer for a user-defined law.
 
@@ -41,10 +42,14 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | `abvar power` | energy per toggle and leakage of every cell over the same grid, report in `reports/power.md` |
 | `abvar thermal` | junction temperature of the hot and the cold case of a mission, report in `reports/thermal.md` |
 | `abvar nldm` | delay, transition, internal energy, pin capacitance and leakage tables at the kit and mission corners |
-| `abvar liberty` | one Liberty file per corner under `build/lib/` |
+| `abvar mc --study local` | the local Monte Carlo at mission_hot (mos_ss_mismatch) and mission_cold (mos_ff_mismatch) over the sigma grid and its checkpoints |
+| `abvar pocv` | the sigma tables from that study and their check at the checkpoints, missed timing groups listed in `signoff/pending` |
+| `abvar liberty` | one Liberty file per corner under `build/lib/`, the mission corners with their sigma tables |
+| `abvar pocv-check` | a second simulation of the written sigma tables at one grid point, and OpenSTA on a three-stage path through each mission library, report in `reports/pocv.md` |
 | `abvar mc` | the global-and-local Monte Carlo at the thermal stage's hot and cold conditions, after the composition check of its model section |
 | `abvar coverage` | μ ± 3σ of that study against the kit's slow and fast tables and the mission corners' tables, report in `reports/coverage.md` |
-| `abvar levers` | the cost of the Monte Carlo sample decks, split by arc state and at a coarser step (`abvar report mc-levers` writes it into `reports/budget.md`) |
+| `abvar levers` | the cost of the Monte Carlo sample decks, split by arc state and at a coarser step (`abvar report mc-levers` writes it into `reports/budget.md`); with `--study local`, the local study's step against the nldm step on the same seeds (`abvar report local-levers`) |
+| `abvar pocv-grid` | candidate sigma grids against a lattice twice as dense, on a few seeds (`abvar report pocv-grid` writes it into `reports/pocv.md`) |
 | `abvar publish` | copies `build/lib/*.lib` to the committed samples under `lib/` |
 | `abvar timestep` | the timestep study of `reports/budget.md` |
 | `abvar report signoff` | `reports/signoff.md` from the last `signoff run signoff/ci.toml` |

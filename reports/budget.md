@@ -49,6 +49,17 @@ The study ran at max9.97ps-trtol0.02-reltol0.0001 with every arc state of a cell
 
 At the coarser step, on the same 50 seeds, sigma moved by at most +0.08% (B-Y-A1C1 rise transition at slew 0.45 ns, load 0.09 pF), the mean by +0.05% (A-Y-B1C1 rise transition at slew 0.45 ns, load 0.09 pF) and mu ± 3 sigma by +0.05% (B-Y-A1C1 rise transition at slew 0.45 ns, load 0.09 pF), against the study at the nldm step.
 
+## Local Monte Carlo sample decks
+
+This section was written by `abvar report local-levers` on 2026-12-20 from `abvar levers --study local` on the study that `abvar -j 2 mc --study local --sample ci` made. The local study's decks run every sigma grid point and checkpoint of a cell, all arc states in one deck, with windows sized from the corner's own nldm tables (the ramp, then 1.25 times the slowest delay and three transitions), at max49.85ps-trtol0.02-reltol0.0001. The first 10 seeds ran again at the nldm step, max9.97ps-trtol0.02-reltol0.0001, with 4 ngspice runs sharing the machine.
+
+| cell | s a deck at the study's step | s a deck at the nldm step |
+|---|---:|---:|
+| sg13g2_inv_8 | 8.49 | 16.51 |
+| sg13g2_nand3_1 | 10.88 | 27.49 |
+
+Over every point, arc state, edge and figure (sigma, early, late), the study's step moved a sigma by at most 18.5% of the sigma check's bound (10% or 1 ps): sg13g2_inv_8 A-Y hot rise transition early at slew 2.5074 ns, load 0.001 pF, 0.6281 ps against 0.4431 ps at the nldm step.
+
 ## CI on two cores
 
 This section was rewritten by `abvar report ci-times` on 2026-12-20.
