@@ -4,7 +4,6 @@ import datetime
 import json
 import math
 import numbers
-import re
 from collections import namedtuple
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 from scipy import constants
 from scipy.optimize import least_squares
 
-from . import kit, resultfile
+from . import kit, pending, resultfile
 from . import vth as vthmod
 
 ZERO_CELSIUS = 273.15
@@ -329,7 +328,7 @@ def read_sweep(build):
 
 # stage
 
-def run(build, report="reports/alpha_power.md", pending="signoff/pending"):
+def run(build, report="reports/alpha_power.md", pending_path="signoff/pending"):
     sweep = read_sweep(build)
     vth_result = vthmod.load(build)
     result = {
@@ -350,50 +349,17 @@ def run(build, report="reports/alpha_power.md", pending="signoff/pending"):
         report.parent.mkdir(parents=True, exist_ok=True)
         report.write_text(markdown(result))
 
-    check_pending(result, pending)
+    check_pending(result, pending_path)
     return result
-
-
-def _states(reason, percent):
-    stated = [abs(float(value)) for value in re.findall(r"(-?\d+(?:\.\d+)?)\s*%", reason)]
-    return any(abs(value - percent) <= 0.05 + 1e-9 for value in stated)
 
 
 def check_pending(result, pending_path):
     """Every missing arc must have its pending row, and every such row must name a missing arc."""
-    path = Path(pending_path)
-    if not path.is_file():
-        raise FitError(f"pending list {path} missing")
-    problems = []
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        words = text.split(None, 1)
-        if not words[0].startswith(PENDING_PREFIX):
-            continue
-        name = words[0][len(PENDING_PREFIX):]
-        if name in rows:
-            problems.append(f"line {number} repeats the row for {name}")
-        rows[name] = (number, words[1].strip() if len(words) > 1 else "")
-
-    arcs = {entry["name"]: entry for entry in result["arcs"]}
-    for name, entry in arcs.items():
-        if not entry["passed"] and name not in rows:
-            problems.append(f"{name} misses the gate (worst {entry['worst']['relative'] * 100:+.1f}%) "
-                            f"and has no row {PENDING_PREFIX}{name}")
-    for name, (number, reason) in rows.items():
-        if name not in arcs:
-            problems.append(f"line {number}: {PENDING_PREFIX}{name} names no arc of the fit")
-        elif arcs[name]["passed"]:
-            problems.append(f"line {number}: {name} passes the gate, so its row must be removed")
-        else:
-            percent = abs(arcs[name]["worst"]["relative"]) * 100
-            if not _states(reason, percent):
-                problems.append(f"line {number}: the reason for {name} must state its worst error, {percent:.1f}%")
-    if problems:
-        raise FitError(f"{path}: " + "; ".join(problems))
+    results = {}
+    for entry in result["arcs"]:
+        percent = entry["worst"]["relative"] * 100
+        results[entry["name"]] = None if entry["passed"] else (percent, f"{percent:+.1f}%")
+    pending.check(pending_path, PENDING_PREFIX, results, FitError, "the gate", "arc of the fit")
 
 
 class ModelSet:

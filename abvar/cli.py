@@ -101,7 +101,7 @@ def sweep(args):
 def fit(args):
     from . import alpha_power
 
-    alpha_power.run(args.build, report=args.fit_report, pending=args.pending)
+    alpha_power.run(args.build, report=args.fit_report, pending_path=args.pending)
 
 
 def power(args):
@@ -169,7 +169,7 @@ def _monte_carlo(args, study):
 def pocv(args):
     from . import pocv as pocvmod
 
-    path = pocvmod.run(args.build, _command_line(args.argv), pending=args.pending)
+    path = pocvmod.run(args.build, _command_line(args.argv), pending_path=args.pending)
     print(f"wrote {path}")
 
 

@@ -3,13 +3,12 @@
 import datetime
 import json
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
 from . import cells as cellmod
-from . import characterise, resultfile
+from . import characterise, pending, resultfile
 
 
 class PocvError(Exception):
@@ -58,7 +57,7 @@ def log_points(low, high, count):
 # Points the log-spaced grid gains, in passes. Each pass adds the geometric middle of the
 # named intervals of the grid as the pass before left it. `abvar pocv-grid` and the checkpoint
 # check found bilinear sigma off the direct sigma by more than the bound without them
-# (reports/pocv.md): slow ramps into middling and large loads bend every sigma surface there.
+# (reports/pocv.md). The sigma surfaces bend most where slow ramps meet middling and large loads.
 GAINED = {"slews": ((2,), (3,)), "loads": ((1, 2), (4,))}
 
 
@@ -335,40 +334,16 @@ def worst_text(row):
 
 def check_pending(groups, pending_path):
     """Every group that misses has its row naming its worst error, and every such row names a miss."""
-    path = Path(pending_path)
-    if not path.is_file():
-        raise PocvError(f"pending list {path} missing")
-    rows = {}
-    problems = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.strip().split(None, 1)
-        if not words or words[0].startswith("#") or not words[0].startswith(PENDING_PREFIX):
-            continue
-        name = words[0][len(PENDING_PREFIX):]
-        if name in rows:
-            problems.append(f"line {number} repeats the row for {name}")
-        rows[name] = (number, words[1] if len(words) > 1 else "")
-    by_name = {pending_name(group): group for group in groups}
-    for name, group in by_name.items():
-        if not group["passed"] and name not in rows:
-            problems.append(f"{name} misses the sigma check (worst {worst_text(group['worst'])}) "
-                            f"and has no row {PENDING_PREFIX}{name}")
-    for name, (number, reason) in rows.items():
-        if name not in by_name:
-            problems.append(f"line {number}: {PENDING_PREFIX}{name} names no timing group of the local study")
-        elif by_name[name]["passed"]:
-            problems.append(f"line {number}: {name} passes the sigma check, so its row must be removed")
-        else:
-            row = by_name[name]["worst"]
-            percent = abs(100 * row["error_ns"] / row["direct_ns"])
-            stated = [abs(float(value)) for value in re.findall(r"(-?\d+(?:\.\d+)?)\s*%", reason)]
-            if not any(abs(value - percent) <= 0.05 + 1e-9 for value in stated):
-                problems.append(f"line {number}: the reason for {name} must state its worst error, {percent:.1f}%")
-    if problems:
-        raise PocvError(f"{path}: " + "; ".join(problems))
+    results = {}
+    for group in groups:
+        row = group["worst"]
+        results[pending_name(group)] = None if group["passed"] else (100 * row["error_ns"] / row["direct_ns"],
+                                                                     worst_text(row))
+    pending.check(pending_path, PENDING_PREFIX, results, PocvError, "the sigma check",
+                  "timing group of the local study")
 
 
-def run(build, command, pending="signoff/pending"):
+def run(build, command, pending_path="signoff/pending"):
     """Sigma tables and their checkpoint check; writes build/pocv.json."""
     source = Path(build) / "mc_local.json"
     path = Path(build) / "pocv.json"
@@ -390,7 +365,7 @@ def run(build, command, pending="signoff/pending"):
         "groups": groups,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
-    check_pending(groups, pending)
+    check_pending(groups, pending_path)
     return path
 
 

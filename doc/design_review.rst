@@ -109,7 +109,7 @@ These cases came out of runs made while a part was built. Each changed the part,
      - rule for the part
      - covered by
    * - B1
-     - the plan says OpenSTA 3.1.0 in ``normal`` mode adds each stage's 3σ to the arrival, but on the three-stage path inv_8, nand3_1, inv_8 of ``tests/cases/pocv_three_stage.lib`` it reported 1.614315 ns, which is Σμ + 3·√(Σσ²) (1.614314 ns), where the linear sum gives 1.668502 ns
+     - abvar architecture (POCV sigma tables) has OpenSTA 3.1.0 in ``normal`` mode add each stage's 3σ to the arrival, but on the three-stage path inv_8, nand3_1, inv_8 of ``tests/cases/pocv_three_stage.lib`` it reported 1.614315 ns, which is Σμ + 3·√(Σσ²) (1.614314 ns), where the linear sum gives 1.668502 ns
      - record the measured rule, take each stage's mean and sigma from ``report_dcalc`` because the Delay column of ``report_checks`` is only the step in the arrival, and keep path variation with the AOCV derates, which carry the global derate
      - ``tests/test_opensta.py`` holds the root sum of squares against the installed OpenSTA and shows the linear sum would miss; ``abvar pocv-check`` gives both sums for each mission library in ``reports/pocv.md``
    * - B2

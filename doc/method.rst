@@ -95,7 +95,7 @@ The points lie off the kit's index grid in both axes, with the largest slew and 
 
 The full run takes all nine points for all eight cells. CI takes inv_8 and nand3_1 at the diagonal (0.051 ns with 0.05, 0.45 ns with 0.3, 1.8 ns with 0.8), which holds every slew and every load once at a third of the cost and keeps the study within its ten minutes of CI time (``reports/budget.md``). Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever suits the local study below, where only σ counts.
 
-The local study runs the kit's mismatch sections at the mission corners themselves, mos_ss_mismatch at mission_hot and mos_ff_mismatch at mission_cold, on the same seeds. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). At a slow ramp into a light load the output can cross 50% before the input does, so the local study keeps a delay at or below zero, where the nldm stage would fail it. Transitions must still be positive.
+The local study runs the kit's mismatch sections at the mission corners themselves, mos_ss_mismatch at mission_hot and mos_ff_mismatch at mission_cold, on the same seeds. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). Even so, CI's local study took 1026 s on two cores (``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. At a slow ramp into a light load the output can cross 50% before the input does, so the local study keeps a delay at or below zero, where the nldm stage would fail it. Transitions must still be positive.
 
 POCV sigma tables
 -----------------
@@ -166,7 +166,7 @@ min      1.084494  0.965142   0.965142         0.943557
 
 OpenSTA 3.1.0 therefore adds the stage variances and applies the quantile to their root sum of squares. It does not add each stage's 3σ. The test keeps this observation true against the installed OpenSTA, and it also checks that the linear sum, or swapped early and late tables, would move both arrivals by more than its tolerance.
 
-The plan expected the linear sum (``doc/design_review.rst``, B1). Path variation is still signed off with the AOCV derates, which also carry the global derate. The POCV tables serve tools that combine sigmas statistically, and OpenSTA 3.1.0 in ``normal`` mode is one of them. Its root sum of squares treats the stages as independent, which fits local mismatch but not the global spread.
+abvar architecture (POCV sigma tables) expected the linear sum (``doc/design_review.rst``, B1). Path variation is still signed off with the AOCV derates, which also carry the global derate. The POCV tables serve tools that combine sigmas statistically, and OpenSTA 3.1.0 in ``normal`` mode is one of them. Its root sum of squares treats the stages as independent, which fits local mismatch but not the global spread.
 
 Only the ``report_checks`` text is read. A probe outside the test suite found that ``-format json``, ``get_property`` on the arrival and slack of a pin, and ``report_worst_slack -max`` did not give the μ + 3σ arrival that ``report_checks`` prints. The first two gave the mean, and the last applied the quantile on the optimistic side.
 

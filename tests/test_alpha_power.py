@@ -270,7 +270,7 @@ def stage(tmp_path_factory):
     folder = tmp_path_factory.mktemp("stage")
     build = case_build(folder)
     pending = write_pending(folder, OTHER_ROWS + MISSED_ROW)
-    result = ap.run(build, report=folder / "alpha_power.md", pending=pending)
+    result = ap.run(build, report=folder / "alpha_power.md", pending_path=pending)
     return folder, build, result
 
 
@@ -317,7 +317,7 @@ def test_run_without_pending_row_fails_after_writing(tmp_path):
     build = case_build(tmp_path)
     report = tmp_path / "alpha_power.md"
     with pytest.raises(ap.FitError, match=re.escape(MISSED_ARC)):
-        ap.run(build, report=report, pending=write_pending(tmp_path, OTHER_ROWS))
+        ap.run(build, report=report, pending_path=write_pending(tmp_path, OTHER_ROWS))
     assert (build / "alpha_power.json").is_file()
     assert "| miss (" in report.read_text()
 
@@ -326,7 +326,7 @@ def test_run_sweep_missing(tmp_path):
     build = case_build(tmp_path)
     (build / "sweep.json").unlink()
     with pytest.raises(ap.FitError, match="sweep.json missing"):
-        ap.run(build, report=None, pending=write_pending(tmp_path, MISSED_ROW))
+        ap.run(build, report=None, pending_path=write_pending(tmp_path, MISSED_ROW))
 
 
 def damaged_sweep(damage):
@@ -376,7 +376,7 @@ def test_run_rejects_damaged_sweep(tmp_path, damage, message):
     build = case_build(tmp_path)
     (build / "sweep.json").write_text(damaged_sweep(damage))
     with pytest.raises(ap.FitError, match=re.escape(message)):
-        ap.run(build, report=None, pending=write_pending(tmp_path, MISSED_ROW))
+        ap.run(build, report=None, pending_path=write_pending(tmp_path, MISSED_ROW))
     assert not (build / "alpha_power.json").exists()
 
 
@@ -385,7 +385,7 @@ def test_run_rejects_garbled_sweep(tmp_path, content):
     build = case_build(tmp_path)
     (build / "sweep.json").write_bytes(content)
     with pytest.raises(ap.FitError, match="sweep.json"):
-        ap.run(build, report=None, pending=write_pending(tmp_path, MISSED_ROW))
+        ap.run(build, report=None, pending_path=write_pending(tmp_path, MISSED_ROW))
 
 
 # stored model

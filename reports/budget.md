@@ -64,22 +64,25 @@ Over every point, arc state, edge and figure (sigma, early, late), the study's s
 
 This section was rewritten by `abvar report ci-times` on 2026-12-20.
 
-`tests/ci.sh` from .ci/run on a clean clone of the commit that added the Monte Carlo and coverage stages (487b5ce), under taskset -c 0,1 with ABVAR_JOBS=2 and an empty HOME (23 min 24 s wall for .ci/run as a whole, pip install included), each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of the commit that added the local study and the POCV tables (7de0fc6), under taskset -c 0,1 with ABVAR_JOBS=2 and an empty HOME (33 min 20 s wall for .ci/run as a whole, pip install included), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 5 |
+| extract | 3 |
 | vth | 1 |
-| sweep | 90 |
+| sweep | 67 |
 | fit | 2 |
-| power | 183 |
+| power | 122 |
 | thermal | 2 |
-| nldm | 637 |
-| liberty | 1 |
-| mc | 312 |
-| coverage | 6 |
-| signoff | 68 |
-| pytest | 47 |
-| total | 1354 |
+| nldm | 410 |
+| mc-local | 1026 |
+| pocv | 3 |
+| liberty | 0 |
+| pocv-check | 19 |
+| mc | 215 |
+| coverage | 5 |
+| signoff | 53 |
+| pytest | 36 |
+| total | 1964 |
 
-The CI parts took 22.6 minutes against the 60 minutes allowed.
+The CI parts took 32.7 minutes against the 60 minutes allowed.
