@@ -49,10 +49,12 @@ def slowest(tables):
 
 
 def _condition(corner_name):
-    conditions = {"mission_hot": "hot", "mission_cold": "cold"}
-    if corner_name not in conditions:
+    from .pocv import CORNERS
+
+    found = [case for case, name in CORNERS.items() if name == corner_name]
+    if not found:
         raise LibertyError(f"corner {corner_name} has no local Monte Carlo")
-    return conditions[corner_name]
+    return found[0]
 
 
 def library_name(corner_name):

@@ -134,6 +134,12 @@ def collect(build, jobs, results, cases, point_sets, signed_delays=False):
     return [entries[key] for key in sorted(entries)]
 
 
+def per_deck(seconds, cell_names, samples):
+    """Mean deck time of each cell over both conditions, from run_jobs' times by job key."""
+    return {name: sum(time for key, time in seconds.items() if key[1] == name) / (len(CASES) * samples)
+            for name in cell_names}
+
+
 def build_jobs(build, cell_names, cases, subset, seed_list, models, transient, stage="mc"):
     jobs = []
     for name in cell_names:
@@ -176,8 +182,8 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
         "conditions": {case: {"vdd": corner.vdd, "temp": corner.temp, "extrapolated": corner.extrapolated}
                        for case, corner in cases.items()},
         "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
-                 "seconds_per_deck": {name: round(sum(time for key, time in seconds.items() if key[1] == name) /
-                                         (len(CASES) * samples), 3) for name in cell_names}},
+                 "seconds_per_deck": {name: round(time, 3)
+                                      for name, time in per_deck(seconds, cell_names, samples).items()}},
         "arcs": arcs,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
@@ -290,11 +296,11 @@ def run_local(build, cell_names, mission, mission_path, samples, command, transi
     jobs = local_jobs(build, cell_names, cases, seed_list, transient)
     seconds = {}
     results = spice.run_jobs("mc-local", jobs, build, workers, seconds=seconds)
-    point_sets = {name: [(slew, load) for slew, load, _ in local_points(cellmod.cell(name))] for name in cell_names}
+    planned = {name: local_points(cellmod.cell(name)) for name in cell_names}
+    point_sets = {name: [(slew, load) for slew, load, _ in found] for name, found in planned.items()}
     arcs = collect(build, jobs, results, cases, point_sets, signed_delays=True)
     for entry in arcs:
-        kinds = [kind for _, _, kind in local_points(cellmod.cell(entry["cell"]))]
-        for point, kind in zip(entry["points"], kinds):
+        for point, (_, _, kind) in zip(entry["points"], planned[entry["cell"]]):
             point["kind"] = kind
 
     grids = {}
@@ -315,8 +321,8 @@ def run_local(build, cell_names, mission, mission_path, samples, command, transi
                               "extrapolated": corner.extrapolated} for case, corner in cases.items()},
         "grids": grids,
         "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
-                 "seconds_per_deck": {name: round(sum(time for key, time in seconds.items() if key[1] == name) /
-                                         (len(CASES) * samples), 3) for name in cell_names}},
+                 "seconds_per_deck": {name: round(time, 3)
+                                      for name, time in per_deck(seconds, cell_names, samples).items()}},
         "arcs": arcs,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
@@ -451,12 +457,12 @@ def local_levers(build, mc_path, samples, workers=None):
                                      "statistic": statistic, "slew_ns": point["slew_ns"],
                                      "load_pf": point["load_pf"], "nldm_step_ns": found[statistic],
                                      "study_ns": coarse[statistic]}
-    per_deck = {name: sum(time for key, time in seconds.items() if key[1] == name) / (len(CASES) * samples)
-                for name in cell_names}
+
     result = {
         "mc": str(mc_path), "mc_command": study["command"], "samples": samples, "seed_base": study["seed_base"],
         "study_transient": study["transient"], "nldm_transient": spice.TRANSIENT.label,
-        "study_s_per_deck": study["cost"]["seconds_per_deck"], "nldm_s_per_deck": per_deck,
+        "study_s_per_deck": study["cost"]["seconds_per_deck"],
+        "nldm_s_per_deck": per_deck(seconds, cell_names, samples),
         "workers": workers or spice.default_workers(), "worst": worst,
         "date": datetime.date.today().isoformat(),
     }

@@ -412,11 +412,10 @@ def read_pocv(path):
     return data
 
 
-def second_simulation(build, data, workers=None):
-    """The written point again, in sample decks of its own on the same seeds and step."""
+def second_simulation(build, data, point, workers=None):
+    """The written point that `widest_point` found, again, in sample decks of its own on the same seeds and step."""
     from . import montecarlo, spice
 
-    point = widest_point(data)
     group = point["group"]
     cell = cellmod.cell(group["cell"])
     grid_data = data["grids"][cell.name]
@@ -487,7 +486,7 @@ def second_check(build, liberty_dir, workers=None):
     if point["difference"] <= 2 * SECOND_LIMIT:
         raise PocvError(f"rise and fall delay sigma differ by at most {100 * point['difference']:.1f}%, too little "
                         f"for a {100 * SECOND_LIMIT:g}% comparison to tell them apart")
-    second = second_simulation(build, data, workers)
+    second = second_simulation(build, data, point, workers)
     rows = compare_second(second, Path(liberty_dir) / f"{liberty.library_name(second['corner'])}.lib")
     second["rows"] = rows
     path = Path(build) / "pocv_second.json"
