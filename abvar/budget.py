@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from . import cells as cellmod
-from . import characterise, kit, spice
+from . import arcdecks, kit, spice
 
 # The reference keeps the 1 ps step and also tightens the truncation error bound: with
 # ngspice's default trtol of 7 a 1 ps run still moved a 6 ps slew by 1.9% against 0.1 ps.
@@ -22,14 +22,14 @@ def _jobs(build, cell_names, corners, transient):
     jobs = []
     for name in cell_names:
         cell = cellmod.cell(name)
-        slew_list = characterise.slews(cell)
-        load_list = characterise.loads(cell)
+        slew_list = arcdecks.slews(cell)
+        load_list = arcdecks.loads(cell)
         corner_loads = [load_list[0], load_list[-1]]
         for corner in corners:
             for arc in cellmod.arcs(cell):
                 for slew_index in (0, len(slew_list) - 1):
-                    name = f"{transient.label}/{characterise.arc_job_name(arc, slew_index)}"
-                    jobs.append(characterise.arc_job(build, cell, corner, arc, slew_list[slew_index], transient,
+                    name = f"{transient.label}/{arcdecks.arc_job_name(arc, slew_index)}"
+                    jobs.append(arcdecks.arc_job(build, cell, corner, arc, slew_list[slew_index], transient,
                                                      name, load_list=corner_loads, stage="timestep"))
     return jobs
 
@@ -41,7 +41,7 @@ def _figures(jobs, results):
         corner = kit.corner(job.corner)
         first = job.context["first_edge"]
         for index, point in enumerate(job.context["points"]):
-            edges = characterise.arc_point_values(values, point, index, corner.vdd, first)
+            edges = arcdecks.arc_point_values(values, point, index, corner.vdd, first)
             for edge, data in edges.items():
                 label = job.name.split("/", 1)[1]
                 for kind in ("delay", "slew"):
@@ -109,7 +109,7 @@ def deck_start(build, cell_names, corner):
     timings = {}
     jobs = []
     for name in cell_names:
-        job = characterise.leakage_job(build, cellmod.cell(name), corner, REFERENCE)
+        job = arcdecks.leakage_job(build, cellmod.cell(name), corner, REFERENCE)
         job.stage = "timestep"
         job.name = "start/leakage"
         jobs.append(job)

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import cells as cellmod
-from . import kit
+from . import corners, kit
 
 SAMPLES = {"ci": cellmod.CI_SAMPLE, "full": cellmod.FULL}
 CONFIGS = {"ci": "signoff/ci.toml", "full": "signoff/abvar.toml"}
@@ -26,15 +26,13 @@ def _cells(args):
     return SAMPLES[args.sample]
 
 
-MISSION_CORNERS = ("mission_hot", "mission_cold")
+MISSION_CORNERS = corners.MISSION_CORNERS
 REPORTS = {"vth": "reports/vth.md", "fit": "reports/alpha_power.md", "power": "reports/power.md",
            "thermal": "reports/thermal.md", "coverage": "reports/coverage.md", "pocv": "reports/pocv.md"}
 
 
 def _mission_corners(args):
-    from . import thermal
-
-    return dict((corner.name, corner) for corner in thermal.mission_corners(args.build))
+    return dict((corner.name, corner) for corner in corners.mission_corners(args.build))
 
 
 def _corners(args):
@@ -129,9 +127,7 @@ def liberty(args):
     for corner in _corners(args):
         origin = pocv = None
         if corner.name in MISSION_CORNERS:
-            from . import thermal
-
-            origin = thermal.corner_origin(args.build, corner.name)
+            origin = corners.corner_origin(args.build, corner.name)
             pocv = Path(args.build) / "pocv.json"
         path = libmod.write(args.build, corner, _cells(args), _command_line(args.argv), origin=origin, pocv=pocv)
         print(f"wrote {path}")
@@ -146,10 +142,10 @@ def mc_local(args):
 
 
 def _monte_carlo(args, study):
-    from . import mission, montecarlo, sections, thermal
+    from . import mission, montecarlo, sampledecks, sections
 
     # the profile that set Tj also sets the seeds and the sample count
-    mission_path = thermal.mission_path(args.build)
+    mission_path = corners.mission_path(args.build)
     profile = mission.read(mission_path)
     cell_names = _cells(args) if args.cells else montecarlo.CELLS[args.sample]
     samples = profile.samples_ci if args.sample == "ci" else profile.samples
@@ -158,7 +154,7 @@ def _monte_carlo(args, study):
                                     _command_line(args.argv), workers=args.jobs)
         print(f"wrote {path}")
         return
-    seed_list = montecarlo.seeds(profile.seed_base, samples)
+    seed_list = sampledecks.seeds(profile.seed_base, samples)
     models = sections.global_local(args.build)
     sections.composition_check(args.build, seed_list, section=models, workers=args.jobs)
     path = montecarlo.run(args.build, cell_names, profile, mission_path, args.sample, samples,
@@ -174,14 +170,14 @@ def pocv(args):
 
 
 def pocv_check(args):
-    from . import liberty as libmod, opensta, pocv as pocvmod, reports
+    from . import opensta, pocv as pocvmod, reports
 
     second = pocvmod.second_check(args.build, Path(args.build) / "lib", workers=args.jobs)
     print(f"wrote {second}")
     paths = {}
     for corner in MISSION_CORNERS:
         folder = Path(args.build) / "sta" / corner
-        opensta.run(Path(args.build) / "lib" / f"{libmod.library_name(corner)}.lib", folder)
+        opensta.run(Path(args.build) / "lib" / f"{corners.library_name(corner)}.lib", folder)
         paths[corner] = folder / opensta.RESULT
         print(f"wrote {paths[corner]}")
     path = reports.pocv_report(Path(args.build) / "pocv.json", second, args.pocv_report, sta=paths)
@@ -207,10 +203,10 @@ def levers(args):
 
 
 def pocv_grid(args):
-    from . import mission, pocv as pocvmod, thermal
+    from . import mission, pocv as pocvmod
 
     cell_names = _cells(args) if args.cells else pocvmod.STUDY_CELLS
-    profile = mission.read(thermal.mission_path(args.build))
+    profile = mission.read(corners.mission_path(args.build))
     path = pocvmod.grid_study(args.build, cell_names, args.samples, profile.seed_base, workers=args.jobs)
     print(f"wrote {path}")
 
@@ -344,17 +340,17 @@ def main(argv=None):
     try:
         args.function(args)
     except Exception as error:
-        known = (AbvarError, kit.KitError, cellmod.CellError)
-        from . import alpha_power, characterise, grid as gridmod, liberty as libmod, mission, power as powermod
-        from . import coverage as coveragemod, montecarlo, opensta, pocv as pocvmod, reports, sections, spice
+        known = (AbvarError, kit.KitError, cellmod.CellError, corners.CornerError)
+        from . import arcdecks, grid as gridmod, laws, liberty as libmod, libtables, mission, power as powermod
+        from . import coverage as coveragemod, opensta, pocv as pocvmod, reports, sampledecks, sections, spice
         from . import sweep as sweepmod
         from . import thermal as thermalmod, vth as vthmod
 
-        known += (characterise.CharacteriseError, libmod.LibertyError, spice.StageFailed, spice.JobFailed,
+        known += (arcdecks.CharacteriseError, libmod.LibertyError, spice.StageFailed, spice.JobFailed,
                   vthmod.VthError, reports.ReportError, gridmod.GridError, sweepmod.SweepError,
-                  alpha_power.FitError, powermod.PowerError, mission.MissionError, thermalmod.ThermalError,
-                  montecarlo.MonteCarloError, sections.SectionError, sections.CompositionFailed,
-                  coveragemod.CoverageError, pocvmod.PocvError, opensta.OpenstaError)
+                  laws.FitError, powermod.PowerError, mission.MissionError, thermalmod.ThermalError,
+                  sampledecks.MonteCarloError, sections.SectionError, sections.CompositionFailed,
+                  coveragemod.CoverageError, pocvmod.PocvError, opensta.OpenstaError, libtables.TableError)
         if isinstance(error, known):
             print(f"abvar: {error}", file=sys.stderr)
             return 1

@@ -2,16 +2,11 @@
 
 import datetime
 import json
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
-from scipy.stats import chi2
 
-from . import cells, kit, liberty, resultfile
+from . import cells, corners, kit, libtables, resultfile, sampledecks
 
 
 class CoverageError(Exception):
@@ -37,7 +32,6 @@ class Check:
 
 
 SIGMAS = 3.0
-CONFIDENCE = 0.95
 
 LATE = Check("late", "hot", +1.0, "slow_1p08V_125C", "mission_hot")
 EARLY = Check("early", "cold", -1.0, "fast_1p32V_m40C", "mission_cold")
@@ -49,250 +43,8 @@ COLUMNS = ("kit", "own", "mission")
 
 EDGES = ("rise", "fall")
 QUANTITIES = ("delay", "transition")
-TABLE_NAMES = {
-    ("delay", "rise"): "cell_rise",
-    ("delay", "fall"): "cell_fall",
-    ("transition", "rise"): "rise_transition",
-    ("transition", "fall"): "fall_transition",
-}
-
-SIGMA_NAMES = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
-SLEW_VARIABLE = "input_net_transition"
-LOAD_VARIABLE = "total_output_net_capacitance"
-
 VDD_TOLERANCE = 1e-6
 TEMP_TOLERANCE = 0.05
-
-
-def _finite(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
-def _text(value):
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-# interpolation
-
-def _interval(index, value, axis):
-    if not index[0] <= value <= index[-1]:
-        raise CoverageError(f"{axis} {value:g} is outside the table's range {index[0]:g} to {index[-1]:g}")
-    position = int(np.searchsorted(index, value, side="right")) - 1
-    return min(position, len(index) - 2)
-
-
-def interpolate(index_1, index_2, values, slew, load):
-    """Bilinear value at (slew, load); a point outside the indices is refused."""
-    i = _interval(index_1, slew, "slew")
-    j = _interval(index_2, load, "load")
-    u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-                 + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
-
-
-@dataclass(frozen=True)
-class Table:
-    name: str
-    where: str
-    index_1: tuple
-    index_2: tuple
-    values: tuple
-
-    def at(self, slew, load):
-        try:
-            value = interpolate(self.index_1, self.index_2, self.values, slew, load)
-        except CoverageError as problem:
-            raise CoverageError(f"{self.where}: {problem}") from None
-        if not value > 0:
-            raise CoverageError(f"{self.where}: value {value:g} at slew {slew:g} ns, load {load:g} pF "
-                                "is not positive")
-        return value
-
-
-# Liberty
-
-# The kit writes a side condition as "(A1 * !A2)" where we write "A1&!A2", so conditions are
-# compared as logic functions and not as text.
-def _same_condition(first, second):
-    if not first.strip() or not second.strip():
-        return not first.strip() and not second.strip()
-    one, other = cells.Function(first), cells.Function(second)
-    pins = sorted(one.pins | other.pins)
-    for levels in range(2 ** len(pins)):
-        values = {pin: (levels >> bit) & 1 for bit, pin in enumerate(pins)}
-        if one(values) != other(values):
-            return False
-    return True
-
-
-class Library:
-    def __init__(self, path):
-        self.path = Path(path)
-        if not self.path.is_file():
-            raise CoverageError(f"Liberty file missing: {self.path}")
-        try:
-            self.group = parse_liberty(self.path.read_text())
-        except Exception as problem:
-            detail = str(problem).splitlines()[0] if str(problem) else type(problem).__name__
-            raise CoverageError(f"{self.path} cannot be read as Liberty: {detail}") from None
-        if self.group.group_name != "library":
-            raise CoverageError(f"{self.path} holds no library group")
-        self._cache = {}
-
-        # samples are in ns and pF
-        time_unit = self.attribute(self.group, "time_unit", "the library")
-        load_unit = self.attribute(self.group, "capacitive_load_unit", "the library")
-        if time_unit is None or _text(time_unit).strip() != "1ns":
-            raise CoverageError(f"{self.path}: time_unit {time_unit!r} is not 1ns")
-        if not isinstance(load_unit, list) or [str(item).strip().lower() for item in load_unit] != ["1", "pf"]:
-            raise CoverageError(f"{self.path}: capacitive_load_unit {load_unit!r} is not (1, pf)")
-
-    def attribute(self, group, key, where):
-        try:
-            return group.get_attribute(key)
-        except AssertionError:
-            raise CoverageError(f"{self.path}: {where} gives {key} more than once") from None
-
-    def numbers(self, group, key, where):
-        items = self.attribute(group, key, where)
-        if items is None:
-            return None
-        if not isinstance(items, list):
-            items = [items]
-        rows = []
-        for item in items:
-            text = _text(item).replace("\\\n", " ")
-            try:
-                rows.append([float(word) for word in text.split(",")])
-            except ValueError:
-                raise CoverageError(f"{self.path}: {where} {key} has a value that is not a number: "
-                                    f"{text.strip()!r}") from None
-        return rows
-
-    def condition(self):
-        found = []
-        for key in ("nom_voltage", "nom_temperature"):
-            value = self.attribute(self.group, key, "the library")
-            if not _finite(value):
-                raise CoverageError(f"{self.path}: {key} {value!r} is not a number")
-            found.append(float(value))
-        return tuple(found)
-
-    def timing(self, cell_name, pin, output, when):
-        """The pin's timing group whose `when` is the arc's side condition, else its unconditioned one."""
-        where = f"cell {cell_name}"
-        found = self.group.get_groups("cell", cell_name)
-        if len(found) != 1:
-            raise CoverageError(f"{self.path}: {'no' if not found else 'more than one'} {where}")
-        pins = found[0].get_groups("pin", output)
-        if len(pins) != 1:
-            raise CoverageError(f"{self.path}: {where} has {'no' if not pins else 'more than one'} pin {output}")
-
-        groups = []
-        for group in pins[0].get_groups("timing"):
-            related = self.attribute(group, "related_pin", f"{where} pin {output} timing")
-            if related is None:
-                raise CoverageError(f"{self.path}: {where} pin {output} has a timing group with no related_pin")
-            if _text(related) == pin:
-                groups.append(group)
-        if not groups:
-            raise CoverageError(f"{self.path}: {where} has no timing from pin {pin} to {output}")
-        conditioned, plain = [], []
-        for group in groups:
-            text = self.attribute(group, "when", f"{where} timing from {pin}")
-            if text is None:
-                plain.append(group)
-                continue
-            try:
-                if when and _same_condition(_text(text), when):
-                    conditioned.append(group)
-            except cells.CellError as problem:
-                raise CoverageError(f"{self.path}: {where} timing from {pin}: {problem}") from None
-        for candidates, what in ((conditioned, f"when {when}"), (plain, "no when")):
-            if len(candidates) > 1:
-                raise CoverageError(f"{self.path}: {where} has {len(candidates)} timing groups from pin {pin} "
-                                    f"with {what}")
-            if candidates:
-                return candidates[0]
-        raise CoverageError(f"{self.path}: {where} has no timing from pin {pin} with when {when} "
-                            "and no unconditioned one")
-
-    def template(self, name, where):
-        found = self.group.get_groups("lu_table_template", name)
-        if len(found) != 1:
-            raise CoverageError(f"{self.path}: {where} names template {name}, which is "
-                                f"{'not defined' if not found else 'defined more than once'}")
-        template = found[0]
-        variables = [_text(self.attribute(template, key, f"template {name}")) for key in ("variable_1", "variable_2")]
-        if variables != [SLEW_VARIABLE, LOAD_VARIABLE]:
-            raise CoverageError(f"{self.path}: template {name} has variables {', '.join(variables)}, "
-                                f"not {SLEW_VARIABLE}, {LOAD_VARIABLE}")
-        return template
-
-    def table(self, timing, name, where):
-        found = timing.get_groups(name)
-        if len(found) != 1:
-            raise CoverageError(f"{self.path}: {where} has {'no' if not found else 'more than one'} {name} table")
-        return self.table_group(found[0], f"{where} {name}", name)
-
-    def table_group(self, group, where, name):
-        if not group.args:
-            raise CoverageError(f"{self.path}: {where} names no template")
-        template = self.template(_text(group.args[0]), where)
-
-        indices = []
-        for key in ("index_1", "index_2"):
-            rows = self.numbers(group, key, where)
-            if rows is None:
-                rows = self.numbers(template, key, f"template {_text(group.args[0])}")
-            if rows is None:
-                raise CoverageError(f"{self.path}: {where} has no {key}, nor has its template")
-            if len(rows) != 1 or len(rows[0]) < 2:
-                raise CoverageError(f"{self.path}: {where} {key} is not a list of two or more numbers")
-            index = rows[0]
-            if not all(math.isfinite(value) for value in index) or any(b <= a for a, b in zip(index, index[1:])):
-                raise CoverageError(f"{self.path}: {where} {key} is not strictly increasing")
-            indices.append(tuple(index))
-
-        values = self.numbers(group, "values", where)
-        shape = (len(indices[0]), len(indices[1]))
-        if values is None or len(values) != shape[0] or any(len(row) != shape[1] for row in values):
-            raise CoverageError(f"{self.path}: {where} values do not form a {shape[0]} by {shape[1]} table "
-                                "as its indices give")
-        if not all(math.isfinite(value) for row in values for value in row):
-            raise CoverageError(f"{self.path}: {where} values are not all finite")
-        return Table(name, f"{self.path}: {where}", indices[0], indices[1], tuple(tuple(row) for row in values))
-
-    def tables(self, cell_name, pin, output, when=""):
-        """cell_rise, cell_fall, rise_transition and fall_transition of one arc."""
-        key = (cell_name, pin, output, when)
-        if key not in self._cache:
-            timing = self.timing(cell_name, pin, output, when)
-            where = f"cell {cell_name} timing from {pin}" + (f" (when {when})" if when else "")
-            self._cache[key] = {name: self.table(timing, name, where) for name in TABLE_NAMES.values()}
-        return self._cache[key]
-
-
-    def sigma_tables(self, cell_name, pin, output, when=""):
-        """Each ocv_sigma table of one arc by its sigma_type: early_and_late, or early and late."""
-        timing = self.timing(cell_name, pin, output, when)
-        where = f"cell {cell_name} timing from {pin}" + (f" (when {when})" if when else "")
-        found = {}
-        for name in SIGMA_NAMES:
-            for group in timing.get_groups(name):
-                kind = self.attribute(group, "sigma_type", f"{where} {name}")
-                kind = "early_and_late" if kind is None else _text(kind).strip()
-                if kind not in ("early", "late", "early_and_late"):
-                    raise CoverageError(f"{self.path}: {where} {name} has sigma_type {kind!r}")
-                tables = found.setdefault(name, {})
-                if kind in tables:
-                    raise CoverageError(f"{self.path}: {where} has more than one {name} of sigma_type {kind}")
-                tables[kind] = self.table_group(group, f"{where} {name} ({kind})", name)
-            sides = set(found.get(name, {}))
-            if sides and sides not in ({"early_and_late"}, {"early", "late"}):
-                raise CoverageError(f"{self.path}: {where} {name} has sigma types {', '.join(sorted(sides))}")
-        return found
 
 
 def library_paths(build):
@@ -301,15 +53,15 @@ def library_paths(build):
     return {
         check.name: {
             "kit": kit.kit_liberty(check.kit_corner),
-            "own": lib / f"{liberty.library_name(check.kit_corner)}.lib",
-            "mission": lib / f"{liberty.library_name(check.mission_corner)}.lib",
+            "own": lib / f"{corners.library_name(check.kit_corner)}.lib",
+            "mission": lib / f"{corners.library_name(check.mission_corner)}.lib",
         }
         for check in CHECKS.values()
     }
 
 
 def load_libraries(build):
-    return {name: {column: Library(path) for column, path in paths.items()}
+    return {name: {column: libtables.Library(path) for column, path in paths.items()}
             for name, paths in library_paths(build).items()}
 
 
@@ -327,7 +79,7 @@ def _require(condition, path, text):
 def _samples(values, count, path, where):
     _require(isinstance(values, list) and len(values) == count, path,
              f"{where} does not hold {count} samples")
-    _require(all(_finite(value) for value in values), path, f"{where} holds a value that is not a finite number")
+    _require(all(libtables.finite(value) for value in values), path, f"{where} holds a value that is not a finite number")
     return values
 
 
@@ -352,7 +104,7 @@ def read_mc(path):
     for name in CHECK_AT:
         _require(isinstance(conditions.get(name), dict), path, f"has no {name} condition")
         for key in ("vdd", "temp"):
-            _require(_finite(conditions[name].get(key)), path,
+            _require(libtables.finite(conditions[name].get(key)), path,
                      f"{name} condition {key} {conditions[name].get(key)!r} is not a finite number")
 
     arcs = content["arcs"]
@@ -381,7 +133,7 @@ def read_mc(path):
             at = f"{where} point {index}"
             _require(isinstance(point, dict), path, f"{at} is not a table")
             for key in ("slew_ns", "load_pf"):
-                _require(_finite(point.get(key)) and point[key] > 0, path,
+                _require(libtables.finite(point.get(key)) and point[key] > 0, path,
                          f"{at} {key} {point.get(key)!r} is not a positive number")
             for edge in EDGES:
                 _require(isinstance(point.get(edge), dict), path, f"{at} has no {edge} edge")
@@ -408,30 +160,6 @@ def check_conditions(mc, mc_path, libraries):
                                     f"{want_vdd:g} V, {want_temp:g} C")
 
 
-# statistics
-
-@dataclass(frozen=True)
-class Spread:
-    samples: int
-    mu: float
-    sigma: float
-    sigma_low: float
-    sigma_high: float
-
-
-def spread(samples):
-    """Mean, sample standard deviation and its chi-square interval."""
-    values = np.asarray(samples, dtype=float)
-    if values.ndim != 1 or len(values) < 2:
-        raise CoverageError(f"need at least 2 samples for a standard deviation, got {values.size}")
-    count = len(values)
-    sigma = float(np.std(values, ddof=1))
-    tail = (1 - CONFIDENCE) / 2
-    low = sigma * math.sqrt((count - 1) / chi2.ppf(1 - tail, count - 1))
-    high = sigma * math.sqrt((count - 1) / chi2.ppf(tail, count - 1))
-    return Spread(count, float(np.mean(values)), sigma, low, high)
-
-
 # comparison
 
 def compare(mc, libraries):
@@ -440,17 +168,17 @@ def compare(mc, libraries):
     for arc in mc["arcs"]:
         check = CHECK_AT[arc["condition"]]
         condition = mc["conditions"][arc["condition"]]
-        tables = {column: library.tables(arc["cell"], arc["pin"], arc["output"], arc["when"])
+        arc_tables = {column: library.tables(arc["cell"], arc["pin"], arc["output"], arc["when"])
                   for column, library in libraries[check.name].items()}
         for index, point in enumerate(arc["points"]):
             slew, load = point["slew_ns"], point["load_pf"]
             for edge in EDGES:
                 for quantity in QUANTITIES:
-                    name = TABLE_NAMES[quantity, edge]
-                    result = spread(point[edge][f"{quantity}_ns"])
+                    name = libtables.TABLE_NAMES[quantity, edge]
+                    result = sampledecks.spread(point[edge][f"{quantity}_ns"])
                     bound = check.bound(result.mu, result.sigma)
                     references = {}
-                    for column, found in tables.items():
+                    for column, found in arc_tables.items():
                         table_value = found[name].at(slew, load)
                         ratio = bound / table_value
                         references[column] = {"corner": corner_of(check, column), "table_ns": table_value,

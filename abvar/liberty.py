@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import kit, spice
+from . import corners, kit, libtables, spice
 
 _environment = spice.environment("templates")
 
@@ -46,33 +46,6 @@ def slowest(tables):
     if stack.ndim != 3:
         raise LibertyError("side-state tables differ in shape")
     return np.max(stack, axis=0).tolist()
-
-
-def _condition(corner_name):
-    from .pocv import CORNERS
-
-    found = [case for case, name in CORNERS.items() if name == corner_name]
-    if not found:
-        raise LibertyError(f"corner {corner_name} has no local Monte Carlo")
-    return found[0]
-
-
-def library_name(corner_name):
-    return f"abvar_sg13g2_{corner_name}"
-
-
-def read_result(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"nldm result missing: {path} (run 'abvar nldm')")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LibertyError(f"nldm result {path} cannot be read: {error}") from None
-    for key in ("cell", "corner", "slews", "loads", "arcs", "capacitance", "leakage"):
-        if key not in data:
-            raise LibertyError(f"nldm result {path} has no '{key}'")
-    return data
 
 
 def _arcs_by_pin(cell, data):
@@ -247,10 +220,10 @@ def write(build, corner, cell_names, command, out=None, lef=None, origin=None, p
         sigma_data, sigma_groups = read_pocv(pocv, corner.name)
         sigma = {"seeds": (sigma_data["seed_base"], sigma_data["seed_base"] + sigma_data["samples"] - 1),
                  "samples": sigma_data["samples"], "command": sigma_data["mc_command"],
-                 "section": sigma_data["models"]["sections"][_condition(corner.name)],
+                 "section": sigma_data["models"]["sections"][corners.case_of(corner.name)],
                  "cells": [], "left_out": []}
     for name in cell_names:
-        data = read_result(Path(build) / "nldm" / corner.name / f"{name}.json")
+        data = libtables.read_nldm(Path(build) / "nldm" / corner.name / f"{name}.json")
         if data["corner"] != corner.name or data["cell"] != name:
             raise LibertyError(f"nldm result for {name} at {corner.name} names {data['cell']} at {data['corner']}")
         context = cell_context(data, lef)
@@ -283,7 +256,7 @@ def write(build, corner, cell_names, command, out=None, lef=None, origin=None, p
         netlists.append(f"build/extracted/{name}.spice")
         max_transition = max(max_transition, data["slews"][-1])
     text = _environment.get_template("library.lib").render(
-        name=library_name(corner.name),
+        name=corners.library_name(corner.name),
         corner=corner,
         kit=kit.PDK,
         netlists=netlists,
@@ -295,7 +268,7 @@ def write(build, corner, cell_names, command, out=None, lef=None, origin=None, p
         sigma=sigma,
         cells=cells,
     )
-    out = Path(out) if out else Path(build) / "lib" / f"{library_name(corner.name)}.lib"
+    out = Path(out) if out else Path(build) / "lib" / f"{corners.library_name(corner.name)}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out

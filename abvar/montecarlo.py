@@ -2,16 +2,11 @@
 
 import datetime
 import json
-import math
 from pathlib import Path
 
 from . import cells as cellmod
-from . import characterise, kit, pocv, resultfile, spice, thermal
-
-
-class MonteCarloError(Exception):
-    pass
-
+from . import arcdecks, corners, kit, resultfile, sampledecks, spice
+from .sampledecks import MonteCarloError
 
 # Points of the global-and-local study, as slews (ns) and fractions of the cell's
 # max_capacitance. Each lies off the kit's index grid, and the largest of each axis in its
@@ -28,7 +23,6 @@ SUBSETS = {
 CELLS = {"ci": ("sg13g2_inv_8", "sg13g2_nand3_1"), "full": cellmod.FULL}
 
 STUDY = "global_local"
-CASES = ("hot", "cold")
 
 
 def points(cell, subset):
@@ -41,103 +35,11 @@ def points(cell, subset):
 
 def conditions(build):
     """Vdd min at Tj hot and Vdd max at Tj cold, at the mission corners' rounded temperatures."""
-    hot, cold = thermal.mission_corners(build)
+    hot, cold = corners.mission_corners(build)
     return {
         "hot": kit.Corner(f"{STUDY}_hot", "tt", hot.vdd, hot.temp),
         "cold": kit.Corner(f"{STUDY}_cold", "tt", cold.vdd, cold.temp),
     }
-
-
-def seeds(seed_base, samples):
-    return [seed_base + index for index in range(samples)]
-
-
-def tag(arc_index):
-    return f"_{arc_index}"
-
-
-def sample_job(build, cell, corner, point_list, seed, index, models, transient, stage="mc", settles=None):
-    """One sample of one cell: an instance for each arc state, every point, then the first again.
-
-    The points are swept with `alter` only, which keeps the mismatch drawn when ngspice read the
-    netlist. The repeated first point shows that nothing was drawn again on the way.
-    """
-    arc_list = cellmod.arcs(cell)
-    windows = None if settles is None else list(settles) + list(settles[:1])
-    job = characterise.multi_arc_job(build, cell, corner, arc_list, point_list + point_list[:1], transient,
-                                     f"sample{index:03d}", stage=stage, tags=[tag(i) for i in range(len(arc_list))],
-                                     settles=windows)
-    return seeded(job, models, seed)
-
-
-def seeded(job, models, seed):
-    """Point an arc deck at a statistical section and seed it in the netlist."""
-    models_file, section = models
-    job.context.update({
-        "mos_lib": str(Path(models_file).resolve()),
-        "section": section,
-        "options": f"{job.context['options']} seed={seed}",
-    })
-    return job
-
-
-def repeat_differs(values, count, tags):
-    """Measures of the repeated first point that differ from the first point's."""
-    last = count - 1
-    differing = []
-    for name in characterise.arc_measures(1, ""):
-        stem = name[:-len("0")]
-        for suffix in tags:
-            first, again = values[f"{stem}0{suffix}"], values[f"{stem}{last}{suffix}"]
-            if first != again:
-                differing.append(f"{stem}0{suffix} {first:.6g} then {again:.6g}")
-    return differing
-
-
-def collect(build, jobs, results, cases, point_sets, signed_delays=False):
-    """Sample lists of delay and transition (ns) for every arc, condition and point."""
-    entries = {}
-    for job in jobs:
-        cell = cellmod.cell(job.cell)
-        case = next(name for name, corner in cases.items() if corner.name == job.corner)
-        corner = cases[case]
-        values = results[job.key]
-        context_points = job.context["points"]
-        arc_list = cellmod.arcs(cell)
-        tags = [tag(i) for i in range(len(arc_list))]
-
-        differing = repeat_differs(values, len(context_points), tags)
-        if differing:
-            raise MonteCarloError(f"{job.folder(build)}: the repeated first point differs: {differing[0]}")
-
-        for arc_index, arc in enumerate(arc_list):
-            first = "rise" if arc.positive else "fall"
-            entry = entries.setdefault((cell.name, arc.label, case), {
-                "cell": cell.name, "pin": arc.pin, "output": arc.output, "when": arc.when, "label": arc.label,
-                "positive": arc.positive, "condition": case,
-                "points": [{"slew_ns": slew, "load_pf": load,
-                            "rise": {"delay_ns": [], "transition_ns": []},
-                            "fall": {"delay_ns": [], "transition_ns": []}}
-                           for slew, load in point_sets[cell.name]],
-            })
-            for point_index, point in enumerate(entry["points"]):
-                try:
-                    edges = characterise.arc_point_values(values, context_points[point_index], point_index,
-                                                          corner.vdd, first, tags[arc_index],
-                                                          signed_delay=signed_delays)
-                except characterise.CharacteriseError as error:
-                    raise MonteCarloError(f"{job.folder(build)}: {arc.label} at slew {point['slew_ns']} ns, "
-                                          f"load {point['load_pf']} pF: {error}") from None
-                for edge, figures in edges.items():
-                    point[edge]["delay_ns"].append(figures["delay"] * 1e9)
-                    point[edge]["transition_ns"].append(figures["slew"] * 1e9)
-    return [entries[key] for key in sorted(entries)]
-
-
-def per_deck(seconds, cell_names, samples):
-    """Mean deck time of each cell over both conditions, from run_jobs' times by job key."""
-    return {name: sum(time for key, time in seconds.items() if key[1] == name) / (len(CASES) * samples)
-            for name in cell_names}
 
 
 def build_jobs(build, cell_names, cases, subset, seed_list, models, transient, stage="mc"):
@@ -145,9 +47,9 @@ def build_jobs(build, cell_names, cases, subset, seed_list, models, transient, s
     for name in cell_names:
         cell = cellmod.cell(name)
         point_list = points(cell, subset)
-        for case in CASES:
+        for case in sampledecks.CASES:
             for index, seed in enumerate(seed_list):
-                jobs.append(sample_job(build, cell, cases[case], point_list, seed, index, models, transient, stage))
+                jobs.append(sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, transient, stage))
     return jobs
 
 
@@ -161,12 +63,12 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
         raise MonteCarloError(f"{samples} sample(s) give no spread")
 
     cases = conditions(build)
-    seed_list = seeds(mission.seed_base, samples)
+    seed_list = sampledecks.seeds(mission.seed_base, samples)
     jobs = build_jobs(build, cell_names, cases, subset, seed_list, models, transient)
     seconds = {}
     results = spice.run_jobs("mc", jobs, build, workers, seconds=seconds)
     point_sets = {name: points(cellmod.cell(name), subset) for name in cell_names}
-    arcs = collect(build, jobs, results, cases, point_sets)
+    arcs = sampledecks.collect(build, jobs, results, cases, point_sets)
 
     models_file, section = models
     result = {
@@ -183,7 +85,7 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
                        for case, corner in cases.items()},
         "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
                  "seconds_per_deck": {name: round(time, 3)
-                                      for name, time in per_deck(seconds, cell_names, samples).items()}},
+                                      for name, time in sampledecks.per_deck(seconds, cell_names, samples).items()}},
         "arcs": arcs,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
@@ -193,127 +95,42 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
 # local study
 
 LOCAL = "local"
-LOCAL_SECTIONS = {"mission_hot": "mos_ss_mismatch", "mission_cold": "mos_ff_mismatch"}
-
-# Windows of the local sample decks come from the corner's own nldm tables rather than the
-# nldm stage's generous rule. A window that proves too short fails the sample, because every
-# point checks that both edges settled within 1% of the rail.
-WINDOW_MARGIN = 1.25
-WINDOW_TAILS = 3.0
-WINDOW_PAD_NS = 0.05
-
-# The local study steps at five times the nldm stage's largest step. `abvar levers --study
-# local` holds its sigma to sigma at the nldm step on the same seeds (reports/budget.md).
-LOCAL_TRANSIENT = spice.Transient(max_step=5 * spice.TRANSIENT.max_step)
 
 # the step may use at most this share of the sigma check's bound (10% or 1 ps)
 LEVER_SHARE = 0.5
 
 
-def local_cases(build):
-    hot, cold = thermal.mission_corners(build)
-    return {"hot": hot, "cold": cold}
-
-
-def local_models(corner):
-    if corner.name not in LOCAL_SECTIONS:
-        raise MonteCarloError(f"no mismatch section for corner {corner.name}")
-    return str(kit.mos_lib()), LOCAL_SECTIONS[corner.name]
-
-
-def local_points(cell):
-    """The sigma grid, row by row, then the checkpoints off it: (slew ns, load pF) and what each is.
-
-    A checkpoint on a grid point is read from that point's own measurement.
-    """
-    slews, loads = pocv.grid(cell)
-    found = [(slew, load, "grid") for slew in slews for load in loads]
-    on_grid = {(slew, load) for slew, load, _ in found}
-    found += [(point["slew_ns"], point["load_pf"], point["name"]) for point in pocv.checkpoints(slews, loads)
-              if (point["slew_ns"], point["load_pf"]) not in on_grid]
-    return found
-
-
-def settle_windows(build, cell, corner, point_list):
-    """Window (ns) of each point: the ramp, then the slowest state's delay and three of its
-    transitions, with margin, from the corner's nldm tables."""
-    from . import coverage
-
-    path = Path(build) / "nldm" / corner.name / f"{cell.name}.json"
-    data = resultfile.read_json(path, MonteCarloError, "nldm")
-    for key in ("slews", "loads", "arcs"):
-        if key not in data:
-            raise MonteCarloError(f"{path} has no '{key}'")
-    if not data["arcs"]:
-        raise MonteCarloError(f"{path} holds no arc")
-    if (data.get("cell"), data.get("corner")) != (cell.name, corner.name):
-        raise MonteCarloError(f"{path} names {data.get('cell')} at {data.get('corner')}, not {cell.name} at "
-                              f"{corner.name}")
-    windows = []
-    for slew, load in point_list:
-        longest = 0.0
-        for arc in data["arcs"]:
-            for edge in ("rise", "fall"):
-                try:
-                    delay = coverage.interpolate(data["slews"], data["loads"], arc[f"delay_{edge}"], slew, load)
-                    transition = coverage.interpolate(data["slews"], data["loads"], arc[f"slew_{edge}"], slew, load)
-                except (KeyError, IndexError, TypeError, coverage.CoverageError) as problem:
-                    raise MonteCarloError(f"{path}: no {edge} delay and transition at slew {slew} ns, "
-                                          f"load {load} pF: {problem}") from None
-                if not (math.isfinite(delay) and math.isfinite(transition) and transition > 0):
-                    raise MonteCarloError(f"{path}: {edge} delay {delay} ns or transition {transition} ns "
-                                          f"at slew {slew} ns, load {load} pF is unusable")
-                longest = max(longest, max(delay, 0.0) + WINDOW_TAILS * transition)
-        settle = characterise.ramp_ns(slew) + WINDOW_MARGIN * longest + WINDOW_PAD_NS
-        windows.append(math.ceil(round(settle * 100, 6)) / 100)
-    return windows
-
-
-def local_jobs(build, cell_names, cases, seed_list, transient, stage="mc-local"):
-    jobs = []
-    for name in cell_names:
-        cell = cellmod.cell(name)
-        point_list = [(slew, load) for slew, load, _ in local_points(cell)]
-        for case in CASES:
-            corner = cases[case]
-            windows = settle_windows(build, cell, corner, point_list)
-            for index, seed in enumerate(seed_list):
-                jobs.append(sample_job(build, cell, corner, point_list, seed, index, local_models(corner),
-                                       transient, stage, settles=windows))
-    return jobs
-
-
 def run_local(build, cell_names, mission, mission_path, samples, command, transient=None, workers=None):
     """The local study at the mission corners; writes build/mc_local.json."""
-    transient = transient or LOCAL_TRANSIENT
+    transient = transient or sampledecks.LOCAL_TRANSIENT
     path = Path(build) / "mc_local.json"
     path.unlink(missing_ok=True)
     if samples < 2:
         raise MonteCarloError(f"{samples} sample(s) give no spread")
 
-    cases = local_cases(build)
-    seed_list = seeds(mission.seed_base, samples)
-    jobs = local_jobs(build, cell_names, cases, seed_list, transient)
+    cases = sampledecks.local_cases(build)
+    seed_list = sampledecks.seeds(mission.seed_base, samples)
+    jobs = sampledecks.local_jobs(build, cell_names, cases, seed_list, transient)
     seconds = {}
     results = spice.run_jobs("mc-local", jobs, build, workers, seconds=seconds)
-    planned = {name: local_points(cellmod.cell(name)) for name in cell_names}
+    planned = {name: sampledecks.local_points(cellmod.cell(name)) for name in cell_names}
     point_sets = {name: [(slew, load) for slew, load, _ in found] for name, found in planned.items()}
-    arcs = collect(build, jobs, results, cases, point_sets, signed_delays=True)
+    arcs = sampledecks.collect(build, jobs, results, cases, point_sets, signed_delays=True)
     for entry in arcs:
         for point, (_, _, kind) in zip(entry["points"], planned[entry["cell"]]):
             point["kind"] = kind
 
     grids = {}
     for name in cell_names:
-        slews, loads = pocv.grid(cellmod.cell(name))
-        grids[name] = {"slews_ns": slews, "loads_pf": loads, "checkpoints": pocv.checkpoints(slews, loads)}
+        slews, loads = sampledecks.grid(cellmod.cell(name))
+        grids[name] = {"slews_ns": slews, "loads_pf": loads, "checkpoints": sampledecks.checkpoints(slews, loads)}
     result = {
         "study": LOCAL,
         "command": command,
         "date": datetime.date.today().isoformat(),
         "mission": str(mission_path),
         "models": {"file": str(resultfile.project_path(kit.mos_lib())),
-                   "sections": {case: LOCAL_SECTIONS[corner.name] for case, corner in cases.items()}},
+                   "sections": {case: sampledecks.LOCAL_SECTIONS[corner.name] for case, corner in cases.items()}},
         "seed_base": mission.seed_base,
         "samples": samples,
         "transient": transient.label,
@@ -322,7 +139,7 @@ def run_local(build, cell_names, mission, mission_path, samples, command, transi
         "grids": grids,
         "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
                  "seconds_per_deck": {name: round(time, 3)
-                                      for name, time in per_deck(seconds, cell_names, samples).items()}},
+                                      for name, time in sampledecks.per_deck(seconds, cell_names, samples).items()}},
         "arcs": arcs,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
@@ -342,36 +159,34 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     repeats every seed at COARSE and compares mean, sigma and mean + 3 sigma with the study,
     which ran at the nldm step.
     """
-    from . import coverage
-
     study = resultfile.read_json(mc_path, MonteCarloError, "mc")
     cell = cellmod.cell(cell_name)
     cases = conditions(build)
     models = (study["models"]["file"], study["models"]["section"])
-    seed_list = seeds(study["seed_base"], study["samples"])
+    seed_list = sampledecks.seeds(study["seed_base"], study["samples"])
     point_list = points(cell, study["subset"])
     if study["transient"] != spice.TRANSIENT.label:
         raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at the nldm step")
 
     # one deck per arc state
     together, split = {}, {}
-    joined = [sample_job(build, cell, cases[case], point_list, seed, index, models, spice.TRANSIENT, "levers")
+    joined = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, spice.TRANSIENT, "levers")
               for index, seed in enumerate(seed_list[:split_samples])]
     spice.run_jobs("levers", joined, build, workers, seconds=together)
     single = []
     for arc in cellmod.arcs(cell):
         for index, seed in enumerate(seed_list[:split_samples]):
-            job = characterise.multi_arc_job(build, cell, cases[case], [arc], point_list + point_list[:1],
+            job = arcdecks.multi_arc_job(build, cell, cases[case], [arc], point_list + point_list[:1],
                                              spice.TRANSIENT, f"{arc.label}/sample{index:03d}", "levers", ["_0"])
-            single.append(seeded(job, models, seed))
+            single.append(sampledecks.seeded(job, models, seed))
     spice.run_jobs("levers", single, build, workers, seconds=split)
 
     # coarser step on the same seeds
     coarse_seconds = {}
-    coarse_jobs = [sample_job(build, cell, cases[case], point_list, seed, index, models, COARSE, "levers-coarse")
+    coarse_jobs = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, COARSE, "levers-coarse")
                    for index, seed in enumerate(seed_list)]
     coarse_results = spice.run_jobs("levers-coarse", coarse_jobs, build, workers, seconds=coarse_seconds)
-    coarse = collect(build, coarse_jobs, coarse_results, {case: cases[case]},
+    coarse = sampledecks.collect(build, coarse_jobs, coarse_results, {case: cases[case]},
                      {cell.name: point_list})
     reference = {(entry["label"], entry["condition"]): entry for entry in study["arcs"] if entry["cell"] == cell.name}
 
@@ -382,7 +197,7 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
         for point, base_point in zip(entry["points"], base["points"]):
             for edge in ("rise", "fall"):
                 for kind in ("delay_ns", "transition_ns"):
-                    found, base = coverage.spread(point[edge][kind]), coverage.spread(base_point[edge][kind])
+                    found, base = sampledecks.spread(point[edge][kind]), sampledecks.spread(base_point[edge][kind])
                     mean, sigma, base_mean, base_sigma = found.mu, found.sigma, base.mu, base.sigma
                     sign = 1 if case == "hot" else -1
                     differences = {
@@ -422,18 +237,18 @@ def local_levers(build, mc_path, samples, workers=None):
     for key in ("transient", "samples", "seed_base", "grids", "arcs", "cost", "command"):
         if key not in study:
             raise MonteCarloError(f"{mc_path} has no '{key}'")
-    if study["transient"] != LOCAL_TRANSIENT.label:
-        raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at {LOCAL_TRANSIENT.label}")
+    if study["transient"] != sampledecks.LOCAL_TRANSIENT.label:
+        raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at {sampledecks.LOCAL_TRANSIENT.label}")
     if not 2 <= samples <= study["samples"]:
         raise MonteCarloError(f"{samples} samples: the study has {study['samples']}, and a spread needs 2")
     cell_names = list(study["grids"])
-    cases = local_cases(build)
+    cases = sampledecks.local_cases(build)
     seconds = {}
-    jobs = local_jobs(build, cell_names, cases, seeds(study["seed_base"], samples), spice.TRANSIENT,
+    jobs = sampledecks.local_jobs(build, cell_names, cases, sampledecks.seeds(study["seed_base"], samples), spice.TRANSIENT,
                       stage="levers-local")
     results = spice.run_jobs("levers-local", jobs, build, workers, seconds=seconds)
-    point_sets = {name: [(slew, load) for slew, load, _ in local_points(cellmod.cell(name))] for name in cell_names}
-    fine = collect(build, jobs, results, cases, point_sets, signed_delays=True)
+    point_sets = {name: [(slew, load) for slew, load, _ in sampledecks.local_points(cellmod.cell(name))] for name in cell_names}
+    fine = sampledecks.collect(build, jobs, results, cases, point_sets, signed_delays=True)
     reference = {(entry["cell"], entry["label"], entry["condition"]): entry for entry in study["arcs"]}
 
     worst = None
@@ -446,10 +261,10 @@ def local_levers(build, mc_path, samples, workers=None):
         for point, base_point in zip(entry["points"], base["points"]):
             for edge in ("rise", "fall"):
                 for kind in ("delay_ns", "transition_ns"):
-                    found = pocv.sides(point[edge][kind])
-                    coarse = pocv.sides(base_point[edge][kind][:samples])
+                    found = sampledecks.sides(point[edge][kind])
+                    coarse = sampledecks.sides(base_point[edge][kind][:samples])
                     for statistic in ("sigma", "early", "late"):
-                        error, bound = pocv.within(coarse[statistic], found[statistic])
+                        error, bound = sampledecks.within(coarse[statistic], found[statistic])
                         share = abs(error) / bound
                         if worst is None or share > worst["share"]:
                             worst = {"share": share, "cell": entry["cell"], "label": entry["label"],
@@ -462,7 +277,7 @@ def local_levers(build, mc_path, samples, workers=None):
         "mc": str(mc_path), "mc_command": study["command"], "samples": samples, "seed_base": study["seed_base"],
         "study_transient": study["transient"], "nldm_transient": spice.TRANSIENT.label,
         "study_s_per_deck": study["cost"]["seconds_per_deck"],
-        "nldm_s_per_deck": per_deck(seconds, cell_names, samples),
+        "nldm_s_per_deck": sampledecks.per_deck(seconds, cell_names, samples),
         "workers": workers or spice.default_workers(), "worst": worst,
         "date": datetime.date.today().isoformat(),
     }

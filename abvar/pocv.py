@@ -8,20 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import characterise, pending, resultfile
+from . import corners, libtables, pending, resultfile, sampledecks, spice
 
 
 class PocvError(Exception):
     pass
 
-
-# sigma grid, log-spaced over the nldm grid's range
-GRID_POINTS = 4
-
-# Interpolated sigma against the direct Monte Carlo at each checkpoint: 10% or 1 ps, whichever
-# is larger.
-RELATIVE_LIMIT = 0.10
-ABSOLUTE_LIMIT_NS = 0.001
 
 # early and late share one table where they agree within this at every grid point
 SIDE_LIMIT = 0.10
@@ -35,106 +27,8 @@ TABLES = {
     "ocv_sigma_rise_transition": ("rise", "transition_ns"),
     "ocv_sigma_fall_transition": ("fall", "transition_ns"),
 }
-CORNERS = {"hot": "mission_hot", "cold": "mission_cold"}
 STUDY_CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1")
 PENDING_PREFIX = "abvar:pocv:"
-
-
-# grid
-
-def whole_ramp(slew_ns):
-    """The nearest slew whose input ramp lasts whole picoseconds."""
-    ramp_ps = round(slew_ns / characterise.SLEW_SPAN * 1000)
-    return round(ramp_ps * characterise.SLEW_SPAN / 1000, 6)
-
-
-def log_points(low, high, count):
-    if not (0 < low < high) or count < 2:
-        raise PocvError(f"no log-spaced grid of {count} points from {low} to {high}")
-    return [low * (high / low) ** (number / (count - 1)) for number in range(count)]
-
-
-# Points the log-spaced grid gains, in passes. Each pass adds the geometric middle of the
-# named intervals of the grid as the pass before left it. `abvar pocv-grid` and the checkpoint
-# check found bilinear sigma off the direct sigma by more than the bound without them
-# (reports/pocv.md). The sigma surfaces bend most where slow ramps meet middling and large loads.
-GAINED = {"slews": ((2,), (3,)), "loads": ((1, 2), (4,))}
-
-
-def _middle(index, interval):
-    return math.sqrt(index[interval] * index[interval + 1])
-
-
-def load_value(value):
-    """A load (pF) as the Liberty index prints it, six significant digits and no finer than 1 aF."""
-    return float(f"{round(value, 6):.6g}")
-
-
-def base_grid(cell, count=GRID_POINTS):
-    """Log-spaced slews (ns) and loads (pF) over the cell's delay grid."""
-    slew_range = characterise.slews(cell)
-    load_range = characterise.loads(cell)
-    slews = [whole_ramp(value) for value in log_points(slew_range[0], slew_range[-1], count)]
-    loads = [load_value(value) for value in log_points(load_range[0], load_range[-1], count)]
-    return slews, loads
-
-
-def gain(index, passes, rounding):
-    """The index with the geometric middle of each named interval added, pass by pass."""
-    index = list(index)
-    for intervals in passes:
-        if any(not 0 <= interval < len(index) - 1 for interval in intervals):
-            raise PocvError(f"an index of {len(index)} points has no interval {intervals}")
-        index = sorted(set(index) | {rounding(_middle(index, interval)) for interval in intervals})
-    return index
-
-
-def grid(cell, gained=None):
-    """Slews (ns) and loads (pF) of a cell's sigma tables: the log-spaced grid and its gained points."""
-    gained = GAINED if gained is None else gained
-    slews, loads = base_grid(cell)
-    return (gain(slews, gained["slews"], whole_ramp),
-            gain(loads, gained["loads"], load_value))
-
-
-def checkpoints(slews, loads):
-    """Points where the interpolated table meets a direct run: off the grid in both axes, in the
-    last interval of both, and on a grid point."""
-    if len(slews) < 3 or len(loads) < 3:
-        raise PocvError("a sigma grid needs three points or more on each axis for its checkpoints")
-    return [
-        {"name": "off_grid", "slew_ns": whole_ramp(_middle(slews, 1)), "load_pf": load_value(_middle(loads, 1))},
-        {"name": "last_interval", "slew_ns": whole_ramp(_middle(slews, len(slews) - 2)),
-         "load_pf": load_value(_middle(loads, len(loads) - 2))},
-        {"name": "grid_point", "slew_ns": slews[-2], "load_pf": loads[1]},
-    ]
-
-
-# statistics
-
-def sides(samples):
-    """Sample sigma and its early and late halves.
-
-    Each half is the root mean square of the deviations below (early) or above (late) the mean,
-    doubled, over n - 1, so that both equal sigma for a symmetric spread and their squares
-    average to sigma squared.
-    """
-    try:
-        values = np.asarray(samples, dtype=float)
-    except (TypeError, ValueError):
-        raise PocvError("samples are not numbers") from None
-    if values.ndim != 1 or len(values) < 2:
-        raise PocvError(f"need at least 2 samples for a spread, got {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise PocvError("samples are not all finite")
-    deviation = values - values.mean()
-    count = len(values) - 1
-    return {
-        "mu": float(values.mean()),
-        "sigma": float(math.sqrt(np.sum(deviation ** 2) / count)),
-        "early": float(math.sqrt(2 * np.sum(deviation[deviation < 0] ** 2) / count)),
-        "late": float(math.sqrt(2 * np.sum(deviation[deviation > 0] ** 2) / count)),
-    }
 
 
 def agree(early, late, limit=SIDE_LIMIT):
@@ -147,18 +41,10 @@ def agree(early, late, limit=SIDE_LIMIT):
 
 def interpolate(slews, loads, values, slew, load):
     """Bilinear in the index values, as STA reads the table; a point outside is refused."""
-    from . import coverage
-
     try:
-        return coverage.interpolate(slews, loads, values, slew, load)
-    except coverage.CoverageError as problem:
+        return libtables.interpolate(slews, loads, values, slew, load)
+    except libtables.TableError as problem:
         raise PocvError(str(problem)) from None
-
-
-def within(interpolated, direct):
-    """Error of the interpolated sigma against the direct one, and the bound it must meet (ns)."""
-    bound = max(RELATIVE_LIMIT * abs(direct), ABSOLUTE_LIMIT_NS)
-    return interpolated - direct, bound
 
 
 # Monte Carlo result
@@ -176,7 +62,7 @@ def read_local(path):
         cell_grid = data["grids"].get(entry.get("cell"))
         if cell_grid is None:
             raise PocvError(f"{where} has no sigma grid")
-        if entry.get("condition") not in CORNERS:
+        if entry.get("condition") not in corners.MISSION:
             raise PocvError(f"{where}: unknown condition")
         expected = [(slew, load) for slew in cell_grid["slews_ns"] for load in cell_grid["loads_pf"]]
         expected += [(point["slew_ns"], point["load_pf"]) for point in cell_grid["checkpoints"]
@@ -235,7 +121,7 @@ def timing_groups(cell_name, entries):
 
 def point_sides(states, index, edge, kind):
     """Sides at one point for a timing group: each figure the greatest over its states."""
-    found = [sides(state["points"][index][edge][kind]) for state in states]
+    found = [sampledecks.sides(state["points"][index][edge][kind]) for state in states]
     return {key: max(item[key] for item in found) for key in ("sigma", "early", "late")}
 
 
@@ -279,7 +165,7 @@ def check_group(data, cell_name, states, tables):
             direct = point_sides(states, index, edge, kind)
             for side, statistic, values in written_sides(tables[name]):
                 interpolated = interpolate(slews, loads, values, point["slew_ns"], point["load_pf"])
-                error, bound = within(interpolated, direct[statistic])
+                error, bound = sampledecks.within(interpolated, direct[statistic])
                 rows.append({
                     "checkpoint": point["name"], "slew_ns": point["slew_ns"], "load_pf": point["load_pf"],
                     "table": name, "side": side, "interpolated_ns": interpolated, "direct_ns": direct[statistic],
@@ -316,7 +202,7 @@ def build_groups(data):
             rows = check_group(data, cell_name, states, tables)
             found = worst(rows)
             groups.append({
-                "cell": cell_name, "pin": pin, "when": when, "label": label, "corner": CORNERS[condition],
+                "cell": cell_name, "pin": pin, "when": when, "label": label, "corner": corners.MISSION[condition],
                 "states": [state["label"] for state in states], "passed": all(row["passed"] for row in rows),
                 "range_ns": tables_range(tables), "worst": found, "checks": rows, "tables": tables,
             })
@@ -360,7 +246,8 @@ def run(build, command, pending_path="signoff/pending"):
         "samples": data["samples"],
         "transient": data.get("transient"),
         "conditions": data["conditions"],
-        "limits": {"relative": RELATIVE_LIMIT, "absolute_ns": ABSOLUTE_LIMIT_NS, "sides": SIDE_LIMIT},
+        "limits": {"relative": sampledecks.RELATIVE_LIMIT, "absolute_ns": sampledecks.ABSOLUTE_LIMIT_NS,
+                   "sides": SIDE_LIMIT},
         "grids": data["grids"],
         "groups": groups,
     }
@@ -414,25 +301,23 @@ def read_pocv(path):
 
 def second_simulation(build, data, point, workers=None):
     """The written point that `widest_point` found, again, in sample decks of its own on the same seeds and step."""
-    from . import montecarlo, spice
-
     group = point["group"]
     cell = cellmod.cell(group["cell"])
     grid_data = data["grids"][cell.name]
     slew, load = grid_data["slews_ns"][point["row"]], grid_data["loads_pf"][point["column"]]
-    condition = next(case for case, corner in CORNERS.items() if corner == group["corner"])
-    corner = montecarlo.local_cases(build)[condition]
-    transient = next((setting for setting in (spice.TRANSIENT, montecarlo.LOCAL_TRANSIENT)
+    condition = next(case for case, corner in corners.MISSION.items() if corner == group["corner"])
+    corner = sampledecks.local_cases(build)[condition]
+    transient = next((setting for setting in (spice.TRANSIENT, sampledecks.LOCAL_TRANSIENT)
                       if setting.label == data["transient"]), None)
     if transient is None:
         raise PocvError(f"the local study ran at {data['transient']}, which abvar does not know")
-    windows = montecarlo.settle_windows(build, cell, corner, [(slew, load)])
-    seed_list = montecarlo.seeds(data["seed_base"], data["samples"])
-    jobs = [montecarlo.sample_job(build, cell, corner, [(slew, load)], seed, index, montecarlo.local_models(corner),
+    windows = sampledecks.settle_windows(build, cell, corner, [(slew, load)])
+    seed_list = sampledecks.seeds(data["seed_base"], data["samples"])
+    jobs = [sampledecks.sample_job(build, cell, corner, [(slew, load)], seed, index, sampledecks.local_models(corner),
                                   transient, "pocv-second", settles=windows)
             for index, seed in enumerate(seed_list)]
     results = spice.run_jobs("pocv-second", jobs, build, workers)
-    entries = montecarlo.collect(build, jobs, results, {condition: corner}, {cell.name: [(slew, load)]},
+    entries = sampledecks.collect(build, jobs, results, {condition: corner}, {cell.name: [(slew, load)]},
                                  signed_delays=True)
     states = [entry for entry in entries if entry["label"] in group["states"]]
     if len(states) != len(group["states"]):
@@ -449,13 +334,11 @@ def second_simulation(build, data, point, workers=None):
 
 def compare_second(second, liberty_path):
     """The written sigma tables at the second simulation's point against its figures."""
-    from . import coverage
-
     try:
-        library = coverage.Library(liberty_path)
+        library = libtables.Library(liberty_path)
         cell = cellmod.cell(second["cell"])
         written = library.sigma_tables(second["cell"], second["pin"], cell.output, second["when"])
-    except (coverage.CoverageError, cellmod.CellError, KeyError) as problem:
+    except (libtables.TableError, cellmod.CellError, KeyError) as problem:
         raise PocvError(f"{liberty_path}: {problem}") from None
     rows = []
     for name in TABLES:
@@ -479,15 +362,13 @@ def compare_second(second, liberty_path):
 
 def second_check(build, liberty_dir, workers=None):
     """Second simulation, its comparison with the written Liberty, and build/pocv_second.json."""
-    from . import liberty
-
     data = read_pocv(Path(build) / "pocv.json")
     point = widest_point(data)
     if point["difference"] <= 2 * SECOND_LIMIT:
         raise PocvError(f"rise and fall delay sigma differ by at most {100 * point['difference']:.1f}%, too little "
                         f"for a {100 * SECOND_LIMIT:g}% comparison to tell them apart")
     second = second_simulation(build, data, point, workers)
-    rows = compare_second(second, Path(liberty_dir) / f"{liberty.library_name(second['corner'])}.lib")
+    rows = compare_second(second, Path(liberty_dir) / f"{corners.library_name(second['corner'])}.lib")
     second["rows"] = rows
     path = Path(build) / "pocv_second.json"
     path.write_text(json.dumps(second, indent=1, allow_nan=False))
@@ -510,7 +391,7 @@ def _candidates(count):
 
 def _is_lattice(gained_slews, gained_loads):
     """The candidate that adds every middle is the lattice itself and has no point to be scored at."""
-    return len(gained_slews) == len(gained_loads) == GRID_POINTS - 1
+    return len(gained_slews) == len(gained_loads) == sampledecks.GRID_POINTS - 1
 
 
 def score_candidates(figures, lattices):
@@ -520,12 +401,12 @@ def score_candidates(figures, lattices):
     Rows come smallest grid first, then fewest misses, then least worst share.
     """
     rows = []
-    for gained_slews in _candidates(GRID_POINTS):
-        for gained_loads in _candidates(GRID_POINTS):
+    for gained_slews in _candidates(sampledecks.GRID_POINTS):
+        for gained_loads in _candidates(sampledecks.GRID_POINTS):
             if _is_lattice(gained_slews, gained_loads):
                 continue
-            slew_rows = sorted({2 * index for index in range(GRID_POINTS)} | {2 * i + 1 for i in gained_slews})
-            load_columns = sorted({2 * index for index in range(GRID_POINTS)} | {2 * i + 1 for i in gained_loads})
+            slew_rows = sorted({2 * index for index in range(sampledecks.GRID_POINTS)} | {2 * i + 1 for i in gained_slews})
+            load_columns = sorted({2 * index for index in range(sampledecks.GRID_POINTS)} | {2 * i + 1 for i in gained_loads})
             worst_found, misses, scored = None, 0, 0
             for (name, label, case, table), grid_figures in figures.items():
                 slews, loads = lattices[name]["slews_ns"], lattices[name]["loads_pf"]
@@ -536,7 +417,7 @@ def score_candidates(figures, lattices):
                             if row in slew_rows and column in load_columns:
                                 continue
                             direct = grid_figures[row][column][statistic]
-                            error, bound = within(interpolate([slews[i] for i in slew_rows],
+                            error, bound = sampledecks.within(interpolate([slews[i] for i in slew_rows],
                                                               [loads[j] for j in load_columns], values,
                                                               slews[row], loads[column]), direct)
                             scored += 1
@@ -560,37 +441,35 @@ def grid_study(build, cell_names, samples, seed_base, workers=None):
     so every candidate (the grid and some of those middles) is a part of it. Each candidate is
     scored at every lattice point off it. Writes build/pocv_grid.json.
     """
-    from . import montecarlo, spice
-
-    cases = montecarlo.local_cases(build)
-    seed_list = montecarlo.seeds(seed_base, samples)
-    transient = montecarlo.LOCAL_TRANSIENT
+    cases = sampledecks.local_cases(build)
+    seed_list = sampledecks.seeds(seed_base, samples)
+    transient = sampledecks.LOCAL_TRANSIENT
     lattices, figures = {}, {}
     for name in cell_names:
         cell = cellmod.cell(name)
-        slews, loads = base_grid(cell, 2 * GRID_POINTS - 1)
-        base_slews, base_loads = base_grid(cell)
+        slews, loads = sampledecks.base_grid(cell, 2 * sampledecks.GRID_POINTS - 1)
+        base_slews, base_loads = sampledecks.base_grid(cell)
         if slews[::2] != base_slews or loads[::2] != base_loads:
             raise PocvError(f"{name}: the study lattice does not hold the log-spaced grid")
         lattices[name] = {"slews_ns": slews, "loads_pf": loads}
         point_list = [(slew, load) for slew in slews for load in loads]
-        for case in montecarlo.CASES:
+        for case in sampledecks.CASES:
             corner = cases[case]
-            windows = montecarlo.settle_windows(build, cell, corner, point_list)
-            jobs = [montecarlo.sample_job(build, cell, corner, point_list, seed, index,
-                                          montecarlo.local_models(corner), transient, "pocv-grid", settles=windows)
+            windows = sampledecks.settle_windows(build, cell, corner, point_list)
+            jobs = [sampledecks.sample_job(build, cell, corner, point_list, seed, index,
+                                          sampledecks.local_models(corner), transient, "pocv-grid", settles=windows)
                     for index, seed in enumerate(seed_list)]
             results = spice.run_jobs("pocv-grid", jobs, build, workers)
-            for entry in montecarlo.collect(build, jobs, results, {case: corner}, {name: point_list},
+            for entry in sampledecks.collect(build, jobs, results, {case: corner}, {name: point_list},
                                             signed_delays=True):
                 for table, (edge, kind) in TABLES.items():
                     figures[(name, entry["label"], case, table)] = [
-                        [sides(entry["points"][row * len(loads) + column][edge][kind]) for column in range(len(loads))]
+                        [sampledecks.sides(entry["points"][row * len(loads) + column][edge][kind]) for column in range(len(loads))]
                         for row in range(len(slews))]
 
     rows = score_candidates(figures, lattices)
     result = {"cells": list(cell_names), "samples": samples, "seed_base": seed_base, "transient": transient.label,
-              "lattices": lattices, "gained": {key: list(value[0]) for key, value in GAINED.items()},
+              "lattices": lattices, "gained": {key: list(value[0]) for key, value in sampledecks.GAINED.items()},
               "date": datetime.date.today().isoformat(), "candidates": rows}
     path = Path(build) / "pocv_grid.json"
     path.write_text(json.dumps(result, indent=1, allow_nan=False))

@@ -1,16 +1,14 @@
-"""The power stage: energy per output toggle and leakage over supply and temperature, and the loop's model."""
+"""The power stage: energy per output toggle and leakage over supply and temperature."""
 
 import datetime
 import json
-import math
 from pathlib import Path
 
 import numpy as np
 
-from . import alpha_power
+from . import arcdecks
 from . import cells as cellmod
-from . import characterise, grid, kit, resultfile, spice, sweep
-from . import vth as vthmod
+from . import laws, spice
 
 
 class PowerError(Exception):
@@ -26,12 +24,12 @@ def energy_arcs(cell):
 
 
 def energy_load(cell, wire_load_pf):
-    return round(sweep.typical_point(cell)[1] + wire_load_pf, 6)
+    return round(laws.typical_point(cell)[1] + wire_load_pf, 6)
 
 
 def energy_job(build, cell, corner, arc, wire_load_pf, transient):
-    slew, _ = sweep.typical_point(cell)
-    return characterise.arc_job(build, cell, corner, arc, slew, transient, f"energy-{arc.label}",
+    slew, _ = laws.typical_point(cell)
+    return arcdecks.arc_job(build, cell, corner, arc, slew, transient, f"energy-{arc.label}",
                                 load_list=[energy_load(cell, wire_load_pf)], stage="power")
 
 
@@ -39,12 +37,12 @@ def build_jobs(build, cell_names, wire_load_pf, transient):
     jobs = []
     for name in cell_names:
         cell = cellmod.cell(name)
-        for corner in sweep.conditions("train"):
+        for corner in laws.conditions("train"):
             for arc in energy_arcs(cell):
                 jobs.append(energy_job(build, cell, corner, arc, wire_load_pf, transient))
         for which in ("train", "unseen"):
-            for corner in sweep.conditions(which):
-                jobs.append(characterise.leakage_job(build, cell, corner, transient, stage="power"))
+            for corner in laws.conditions(which):
+                jobs.append(arcdecks.leakage_job(build, cell, corner, transient, stage="power"))
     return jobs
 
 
@@ -56,28 +54,28 @@ def toggle_energy(edges, load_f, vdd):
 
 
 def leakage_current(cell, corner, values):
-    rows = characterise.leakage_rows(cell, corner, values)
+    rows = arcdecks.leakage_rows(cell, corner, values)
     return float(np.mean([row["power_pw"] for row in rows])) * 1e-12 / corner.vdd
 
 
 def collect(build, cell_names, wire_load_pf, results, transient, vth):
-    vth0, k = alpha_power.leakage_line(vth)
+    vth0, k = laws.leakage_line(vth)
     cells = {}
     for name in cell_names:
         cell = cellmod.cell(name)
         arcs = energy_arcs(cell)
-        table = np.zeros((len(sweep.TRAIN_VDD), len(sweep.TRAIN_TEMP)))
-        for row, vdd in enumerate(sweep.TRAIN_VDD):
-            for column, temp in enumerate(sweep.TRAIN_TEMP):
-                corner = sweep.condition(vdd, temp)
+        table = np.zeros((len(laws.TRAIN_VDD), len(laws.TRAIN_TEMP)))
+        for row, vdd in enumerate(laws.TRAIN_VDD):
+            for column, temp in enumerate(laws.TRAIN_TEMP):
+                corner = laws.condition(vdd, temp)
                 energies = []
                 for arc in arcs:
                     job = energy_job(build, cell, corner, arc, wire_load_pf, transient)
                     point = job.context["points"][0]
                     first = "rise" if arc.positive else "fall"
                     try:
-                        edges = characterise.arc_point_values(results[job.key], point, 0, vdd, first)
-                    except characterise.CharacteriseError as error:
+                        edges = arcdecks.arc_point_values(results[job.key], point, 0, vdd, first)
+                    except arcdecks.CharacteriseError as error:
                         raise PowerError(f"{job.folder(build)}: {error}") from None
                     energies.append(toggle_energy(edges, point["load"], vdd))
                 table[row, column] = float(np.mean(energies))
@@ -87,41 +85,41 @@ def collect(build, cell_names, wire_load_pf, results, transient, vth):
         leakage = {}
         for which in ("train", "unseen"):
             leakage[which] = []
-            for corner in sweep.conditions(which):
-                job = characterise.leakage_job(build, cell, corner, transient, stage="power")
+            for corner in laws.conditions(which):
+                job = arcdecks.leakage_job(build, cell, corner, transient, stage="power")
                 try:
                     current = leakage_current(cell, corner, results[job.key])
-                except characterise.CharacteriseError as error:
+                except arcdecks.CharacteriseError as error:
                     raise PowerError(f"{job.folder(build)}: {error}") from None
                 leakage[which].append({"vdd": corner.vdd, "temp": corner.temp, "current": current})
         # The plain subthreshold law misses the cold end, where a temperature-independent part
         # (gate and junction leakage) dominates, so the loop uses the law with a floor added.
-        plain = alpha_power.fit_leakage(leakage["train"], vth0, k)
-        params = alpha_power.fit_leakage(leakage["train"], vth0, k, floor=True)
+        plain = laws.fit_leakage(leakage["train"], vth0, k)
+        params = laws.fit_leakage(leakage["train"], vth0, k, floor=True)
         cells[name] = {
             "pins": [arc.label for arc in arcs],
-            "slew_ns": sweep.typical_point(cell)[0],
+            "slew_ns": laws.typical_point(cell)[0],
             "load_pf": energy_load(cell, wire_load_pf),
-            "energy": {"vdd": list(sweep.TRAIN_VDD), "temp": list(sweep.TRAIN_TEMP), "joules": table.tolist()},
+            "energy": {"vdd": list(laws.TRAIN_VDD), "temp": list(laws.TRAIN_TEMP), "joules": table.tolist()},
             "leakage": {**leakage, "vth0": vth0, "k": k, "fit": params, "plain_fit": plain,
-                        "worst_unseen": alpha_power.worst_leakage(
-                            alpha_power.leakage_errors(params, leakage["unseen"])),
-                        "plain_worst_unseen": alpha_power.worst_leakage(
-                            alpha_power.leakage_errors(plain, leakage["unseen"]))},
+                        "worst_unseen": laws.worst_leakage(
+                            laws.leakage_errors(params, leakage["unseen"])),
+                        "plain_worst_unseen": laws.worst_leakage(
+                            laws.leakage_errors(plain, leakage["unseen"]))},
         }
     return cells
 
 
 def run(build, cell_names, mission, command, transient=None, workers=None, report="reports/power.md"):
     transient = transient or spice.TRANSIENT
-    vth = vthmod.load(build)
+    vth = laws.read_vth(build)
     wire_load_pf = mission.wire_load * 1e12
     jobs = build_jobs(build, cell_names, wire_load_pf, transient)
     results = spice.run_jobs("power", jobs, build, workers)
     result = {
         "command": command,
         "date": datetime.date.today().isoformat(),
-        "section": f"mos_{sweep.PROCESS}",
+        "section": f"mos_{laws.PROCESS}",
         "wire_load_pf": wire_load_pf,
         "cells": collect(build, cell_names, wire_load_pf, results, transient, vth),
     }
@@ -131,68 +129,6 @@ def run(build, cell_names, mission, command, transient=None, workers=None, repor
         Path(report).parent.mkdir(parents=True, exist_ok=True)
         Path(report).write_text(markdown(result))
     return path
-
-
-# reading back
-
-def read(build):
-    path = Path(build) / "power.json"
-    result = resultfile.read_json(path, PowerError, "power")
-    try:
-        cells = result["cells"]
-        wire = float(result["wire_load_pf"])
-        for name, entry in cells.items():
-            energy = entry["energy"]
-            table = np.asarray(energy["joules"], dtype=float)
-            if table.shape != (len(energy["vdd"]), len(energy["temp"])) or not np.all(np.isfinite(table)):
-                raise PowerError(f"{path}: {name} energy table does not match its axes")
-            if not isinstance(entry["leakage"]["fit"], dict):
-                raise PowerError(f"{path}: {name} leakage fit is not a table")
-    except (KeyError, TypeError, ValueError, AttributeError) as error:
-        raise PowerError(f"{path} lacks a field or holds a garbled one: {error!r}") from None
-    if not cells:
-        raise PowerError(f"{path} holds no cell")
-    if not math.isfinite(wire) or wire < 0:
-        raise PowerError(f"{path}: wire load {wire!r} pF is not a number of zero or more")
-    return result
-
-
-class Model:
-    """Delay, energy and leakage of the counted cells at any supply and temperature in the fitted range."""
-
-    temp_range = alpha_power.TEMP_RANGE
-
-    def __init__(self, power, delays):
-        self.power = power
-        self.delays = delays
-        self.cells = set(power["cells"])
-
-    def tg(self, cells, vdd, temp):
-        return self.delays.tg(cells, vdd, temp)
-
-    def energy(self, cell, vdd, temp):
-        entry = self._entry(cell)["energy"]
-        try:
-            return grid.bilinear(entry["vdd"], entry["temp"], entry["joules"], vdd, temp)
-        except grid.GridError as error:
-            raise PowerError(f"{cell} energy at {vdd:g} V, {temp:g} C: {error}") from None
-
-    def leakage(self, cell, vdd, temp):
-        return alpha_power.leakage(self._entry(cell)["leakage"]["fit"], vdd, temp)
-
-    def _entry(self, cell):
-        if cell not in self.power["cells"]:
-            raise PowerError(f"no power data for {cell}")
-        return self.power["cells"][cell]
-
-
-def load_model(build, mission):
-    power = read(build)
-    wire = mission.wire_load * 1e12
-    if abs(power["wire_load_pf"] - wire) > 1e-9:
-        raise PowerError(f"power was measured with a {power['wire_load_pf']:g} pF wire load, "
-                         f"the mission gives {wire:g} pF (run `abvar power` again)")
-    return Model(power, alpha_power.load(build))
 
 
 # report

@@ -6,7 +6,9 @@ import json
 import math
 from pathlib import Path
 
-from . import kit, resultfile
+import numpy as np
+
+from . import kit, laws, libtables, resultfile
 from .mission import read as read_mission, reference_path
 
 CASES = ("hot", "cold")
@@ -182,11 +184,71 @@ def solve(mission, model, case):
                         f"{mission.max_iterations} steps (last {log[-1].tj:.6g} C, then {tj:.6g} C)")
 
 
+# the loop's model, from the fit and power stages' results
+
+def read_power(build):
+    path = Path(build) / "power.json"
+    result = resultfile.read_json(path, ThermalError, "power")
+    try:
+        cells = result["cells"]
+        wire = float(result["wire_load_pf"])
+        for name, entry in cells.items():
+            energy = entry["energy"]
+            table = np.asarray(energy["joules"], dtype=float)
+            if table.shape != (len(energy["vdd"]), len(energy["temp"])) or not np.all(np.isfinite(table)):
+                raise ThermalError(f"{path}: {name} energy table does not match its axes")
+            if not isinstance(entry["leakage"]["fit"], dict):
+                raise ThermalError(f"{path}: {name} leakage fit is not a table")
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ThermalError(f"{path} lacks a field or holds a garbled one: {error!r}") from None
+    if not cells:
+        raise ThermalError(f"{path} holds no cell")
+    if not math.isfinite(wire) or wire < 0:
+        raise ThermalError(f"{path}: wire load {wire!r} pF is not a number of zero or more")
+    return result
+
+
+class Model:
+    """Delay, energy and leakage of the counted cells at any supply and temperature in the fitted range."""
+
+    temp_range = laws.TEMP_RANGE
+
+    def __init__(self, power, delays):
+        self.power = power
+        self.delays = delays
+        self.cells = set(power["cells"])
+
+    def tg(self, cells, vdd, temp):
+        return self.delays.tg(cells, vdd, temp)
+
+    def energy(self, cell, vdd, temp):
+        entry = self._entry(cell)["energy"]
+        try:
+            return libtables.interpolate(entry["vdd"], entry["temp"], entry["joules"], vdd, temp, axes=("Vdd", "T"))
+        except libtables.TableError as error:
+            raise ThermalError(f"{cell} energy at {vdd:g} V, {temp:g} C: {error}") from None
+
+    def leakage(self, cell, vdd, temp):
+        return laws.leakage(self._entry(cell)["leakage"]["fit"], vdd, temp)
+
+    def _entry(self, cell):
+        if cell not in self.power["cells"]:
+            raise ThermalError(f"no power data for {cell}")
+        return self.power["cells"][cell]
+
+
+def load_model(build, mission):
+    power = read_power(build)
+    wire = mission.wire_load * 1e12
+    if abs(power["wire_load_pf"] - wire) > 1e-9:
+        raise ThermalError(f"power was measured with a {power['wire_load_pf']:g} pF wire load, "
+                         f"the mission gives {wire:g} pF (run `abvar power` again)")
+    return Model(power, laws.read_fit(build))
+
+
 # stage
 
 def run(build, mission_path=None, report="reports/thermal.md"):
-    from .power import load_model
-
     path = Path(build) / "thermal.json"
     path.unlink(missing_ok=True)
 
@@ -204,50 +266,6 @@ def run(build, mission_path=None, report="reports/thermal.md"):
         report.parent.mkdir(parents=True, exist_ok=True)
         report.write_text(markdown(results, mission_path, datetime.date.today()))
     return results
-
-
-def mission_corners(build):
-    path = Path(build) / "thermal.json"
-    content = resultfile.read_json(path, ThermalError, "thermal")
-    if not isinstance(content, dict):
-        raise ThermalError(f"{path} should hold a table with the cases {', '.join(CASES)}")
-
-    found = {}
-    for case in CASES:
-        entry = content.get(case)
-        if not isinstance(entry, dict) or entry.get("case") != case:
-            raise ThermalError(f"{path}: no result for the {case} case")
-        for key in ("vdd", "tj"):
-            if not _finite(entry.get(key)):
-                raise ThermalError(f"{path}: {case}.{key} = {entry.get(key)!r} is not a finite number")
-        if entry["vdd"] <= 0:
-            raise ThermalError(f"{path}: {case}.vdd = {entry['vdd']!r} is not positive")
-        found[case] = entry
-
-    hot, cold = found["hot"], found["cold"]
-    return (kit.Corner("mission_hot", "ss", hot["vdd"], round(hot["tj"], 1)),
-            kit.Corner("mission_cold", "ff", cold["vdd"], round(cold["tj"], 1)))
-
-
-def mission_path(build):
-    """The mission profile that the thermal stage solved, as it recorded it."""
-    path = Path(build) / "thermal.json"
-    content = resultfile.read_json(path, ThermalError, "thermal")
-    recorded = content.get("mission") if isinstance(content, dict) else None
-    if not isinstance(recorded, str) or not recorded:
-        raise ThermalError(f"{path} names no mission profile")
-    return Path(recorded)
-
-
-def corner_origin(build, corner_name):
-    """Header line of a mission corner's Liberty: which case of which mission set its temperature."""
-    corners = {corner.name: corner for corner in mission_corners(build)}
-    if corner_name not in corners:
-        raise ThermalError(f"{corner_name} is not a mission corner")
-    mission_path = resultfile.read_json(Path(build) / "thermal.json", ThermalError, "thermal").get("mission")
-    case = "hot" if corner_name == "mission_hot" else "cold"
-    return (f"junction temperature of the {case} case, {corners[corner_name].temp:g} C, "
-            f"from `abvar thermal` on {mission_path}")
 
 
 # report

@@ -8,11 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, resultfile, spice
+from . import kit, laws, spice
 
-DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 POLARITY = {"nmos": "n", "pmos": "p"}
-SECTION = "mos_tt"
 TEMPERATURES = (-60.0, -40.0, -20.0, 0.0, 25.0, 40.0, 60.0, 80.0, 100.0, 120.0, 125.0, 140.0, 160.0)
 
 # bias and current criterion
@@ -26,9 +24,6 @@ TARGET_CURRENT = CURRENT_PER_SQUARE * WIDTH / LENGTH
 
 # 10 mV is about 2% of Vth at 25 C, the most bend we let one straight line hide.
 RESIDUAL_LIMIT = 0.010
-
-FIELDS = ("device", "temperatures", "vth", "k", "intercept", "vth_25", "worst_residual", "extrapolated")
-
 
 class VthError(Exception):
     pass
@@ -102,12 +97,12 @@ def fit_k(temps, vths):
 
 def jobs():
     result = []
-    for name, device in DEVICES.items():
+    for name, device in laws.DEVICES.items():
         context = {
             "device": device,
             "polarity": POLARITY[name],
             "mos_lib": str(kit.mos_lib()),
-            "section": SECTION,
+            "section": laws.SECTION,
             "vds": VDS,
             "vgs_max": VGS_MAX,
             "vgs_step": VGS_STEP,
@@ -115,7 +110,7 @@ def jobs():
             "length": LENGTH,
             "temps": list(TEMPERATURES),
         }
-        result.append(spice.Job("vth", device, SECTION, "sweep", "vth.sp", context, ()))
+        result.append(spice.Job("vth", device, laws.SECTION, "sweep", "vth.sp", context, ()))
     return result
 
 
@@ -181,7 +176,7 @@ def run(build, workers=None, report="reports/vth.md"):
     spice.run_jobs("vth", stage_jobs, build, workers)
 
     result = {}
-    for name, job in zip(DEVICES, stage_jobs):
+    for name, job in zip(laws.DEVICES, stage_jobs):
         vths = device_vth(job, build)
         try:
             k, intercept, worst = fit_k(TEMPERATURES, vths)
@@ -208,25 +203,6 @@ def run(build, workers=None, report="reports/vth.md"):
     return result
 
 
-def load(build):
-    path = Path(build) / "vth.json"
-    result = resultfile.read_json(path, VthError, "vth")
-    if not isinstance(result, dict) or set(result) != set(DEVICES):
-        raise VthError(f"{path} should hold exactly the devices {', '.join(DEVICES)}")
-    for name, entry in result.items():
-        if not isinstance(entry, dict) or any(field not in entry for field in FIELDS):
-            raise VthError(f"{path}: {name} lacks one of {', '.join(FIELDS)}")
-        temps, vths = entry["temperatures"], entry["vth"]
-        numbers = [entry["k"], entry["intercept"], entry["vth_25"], entry["worst_residual"]]
-        if not (isinstance(temps, list) and isinstance(vths, list) and len(temps) == len(vths) and temps):
-            raise VthError(f"{path}: {name} temperatures and vth are not lists of one length")
-        if not all(_finite(value) for value in temps + vths + numbers):
-            raise VthError(f"{path}: {name} holds a value that is not a finite number")
-        if entry["k"] <= 0:
-            raise VthError(f"{path}: {name} k {entry['k']} is not positive")
-    return result
-
-
 def _finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -242,7 +218,7 @@ def markdown(result, date):
         "",
         f"We take Vth as |Vgs| where |Id| reaches 100 nA·W/L, which is {target_na:.1f} nA for "
         f"W = {WIDTH * 1e6:g} µm and L = {LENGTH * 1e6:g} µm. The drain sits at |Vds| = {VDS * 1e3:g} mV and "
-        f"the gate sweeps 0 to {VGS_MAX:g} V in {VGS_STEP * 1e3:g} mV steps, with the {SECTION} section of the kit. "
+        f"the gate sweeps 0 to {VGS_MAX:g} V in {VGS_STEP * 1e3:g} mV steps, with the {laws.SECTION} section of the kit. "
         "Between sweep points we interpolate log|Id| linearly in Vgs. For the pmos we give magnitudes.",
         "",
         f"Rows below {kit.KIT_TEMP_MIN:g} °C lie outside the range the kit's cards were fitted on and are "

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import alpha_power as ap
+from abvar import alpha_power as ap, laws
 
 CASES = Path(__file__).parent / "cases"
 TRAIN_VDD = [1.0, 1.1, 1.2, 1.3, 1.4]
@@ -26,7 +26,7 @@ def law(**changes):
 
 
 def grid_points(params, vdds=TRAIN_VDD, temps=TRAIN_TEMP, scale=1.0):
-    return [{"vdd": vdd, "temp": temp, "delay": ap.delay(params, vdd, temp).seconds * scale}
+    return [{"vdd": vdd, "temp": temp, "delay": laws.delay(params, vdd, temp).seconds * scale}
             for vdd in vdds for temp in temps]
 
 
@@ -65,7 +65,7 @@ def test_fit_takes_k_by_device_name():
 
 def test_fit_with_high_threshold():
     truth = law(vth0=0.9, k=0.0007)
-    params = ap.fit_delay(grid_points(truth), truth["k"], "high")
+    params = laws.fit_delay(grid_points(truth), truth["k"], "high")
     for key in ("k0", "m", "vth0", "alpha"):
         assert params[key] == pytest.approx(truth[key], rel=1e-3), key
 
@@ -73,24 +73,24 @@ def test_fit_with_high_threshold():
 def test_fit_survives_start_without_overdrive(monkeypatch):
     # 1.00 V at -60 C against Vth0 0.99 V gives a negative overdrive at the start
     truth = law()
-    monkeypatch.setattr(ap, "_start", lambda *args: [math.log(30e-12), 0.0, 0.99, 1.5])
-    params = ap.fit_delay(grid_points(truth), truth["k"], "start")
+    monkeypatch.setattr(laws, "_start", lambda *args: [math.log(30e-12), 0.0, 0.99, 1.5])
+    params = laws.fit_delay(grid_points(truth), truth["k"], "start")
     for key in ("k0", "m", "vth0", "alpha"):
         assert params[key] == pytest.approx(truth[key], rel=1e-3), key
 
 
 @pytest.mark.parametrize("alpha, bound", [(2.4, 2.0), (0.8, 1.0)])
 def test_alpha_held_to_bounds(alpha, bound):
-    params = ap.fit_delay(grid_points(law(alpha=alpha)), 0.0007, "bound")
+    params = laws.fit_delay(grid_points(law(alpha=alpha)), 0.0007, "bound")
     assert params["alpha"] == pytest.approx(bound, abs=1e-9)
     assert 0 < params["vth0"] < 1.0
-    assert ap.M_BOUNDS[0] <= params["m"] <= ap.M_BOUNDS[1]
+    assert laws.M_BOUNDS[0] <= params["m"] <= laws.M_BOUNDS[1]
 
 
 def test_fit_needs_five_points():
     points = grid_points(law(), [1.0, 1.4], [-60.0, 160.0])
     with pytest.raises(ap.FitError, match="short arc: 4 points"):
-        ap.fit_delay(points, 0.0007, "short arc")
+        laws.fit_delay(points, 0.0007, "short arc")
 
 
 @pytest.mark.parametrize("damage", ["zero", "negative", "nan", "inf", "text", "no delay"])
@@ -102,11 +102,11 @@ def test_fit_rejects_garbled_delay(damage):
     else:
         points[9]["delay"] = {"zero": 0.0, "negative": -1e-11, "nan": math.nan, "inf": math.inf, "text": "1e-11"}[damage]
     with pytest.raises(ap.FitError, match="garbled arc"):
-        ap.fit_delay(points, 0.0007, "garbled arc")
+        laws.fit_delay(points, 0.0007, "garbled arc")
 
 
 def test_fit_reports_no_convergence(monkeypatch):
-    real = ap.least_squares
+    real = laws.least_squares
 
     def stopped(*args, **kwargs):
         result = real(*args, **kwargs)
@@ -114,16 +114,16 @@ def test_fit_reports_no_convergence(monkeypatch):
         result.message = "The maximum number of function evaluations is exceeded."
         return result
 
-    monkeypatch.setattr(ap, "least_squares", stopped)
+    monkeypatch.setattr(laws, "least_squares", stopped)
     with pytest.raises(ap.FitError, match="stubborn arc: fit did not converge"):
-        ap.fit_delay(grid_points(law()), 0.0007, "stubborn arc")
+        laws.fit_delay(grid_points(law()), 0.0007, "stubborn arc")
 
 
 def test_delay_by_hand():
     # T = 140 + 273.15 = 413.15 K, T/Tref = 413.15 / 298.15 = 1.385712, 1.385712^1.5 = 1.631208
     # Vth = 0.45 - 0.0007 * 115 = 0.3695 V, overdrive 1.1 - 0.3695 = 0.7305 V, 0.7305^1.3 = 0.664823
     # Tg = 20 ps * 1.631208 * 1.1 / 0.664823 = 53.979 ps
-    seconds, extrapolated = ap.delay(law(k0=20e-12, m=1.5, vth0=0.45, alpha=1.3, k=0.0007), 1.1, 140.0)
+    seconds, extrapolated = laws.delay(law(k0=20e-12, m=1.5, vth0=0.45, alpha=1.3, k=0.0007), 1.1, 140.0)
     assert seconds == pytest.approx(53.979e-12, rel=2e-5)
     assert not extrapolated
 
@@ -155,12 +155,12 @@ def test_one_point_past_the_gate_misses_the_arc(scale, passed):
 def test_worst_picks_largest_relative_error(order):
     rows = [{"relative": 0.01, "at": 0}, {"relative": -0.031, "at": 1}, {"relative": 0.03, "at": 2},
             {"relative": 0.0, "at": 3}][::order]
-    assert ap.worst(rows)["at"] == 1
+    assert laws.worst(rows)["at"] == 1
 
 
 def test_worst_needs_rows():
     with pytest.raises(ap.FitError):
-        ap.worst([])
+        laws.worst([])
 
 
 # range
@@ -170,23 +170,23 @@ def test_worst_needs_rows():
     (1.2, math.nan, "nan"), (math.inf, 25.0, "inf"),
 ])
 def test_range_refused(vdd, temp, text):
-    with pytest.raises(ap.OutOfRange, match=re.escape(text)):
-        ap.delay(law(), vdd, temp)
-    with pytest.raises(ap.OutOfRange, match=re.escape(text)):
-        ap.leakage(leakage_law(), vdd, temp)
+    with pytest.raises(laws.OutOfRange, match=re.escape(text)):
+        laws.delay(law(), vdd, temp)
+    with pytest.raises(laws.OutOfRange, match=re.escape(text)):
+        laws.leakage(leakage_law(), vdd, temp)
 
 
 @pytest.mark.parametrize("vdd, temp, extrapolated", [
     (1.2, -55.0, True), (1.2, -40.0, False), (1.2, -40.01, True), (1.0, -60.0, True), (1.4, 160.0, False),
 ])
 def test_range_edges_and_extrapolation_flag(vdd, temp, extrapolated):
-    result = ap.delay(law(), vdd, temp)
+    result = laws.delay(law(), vdd, temp)
     assert result.seconds > 0
     assert result.extrapolated is extrapolated
 
 
 def test_range_error_is_a_fit_error():
-    assert issubclass(ap.OutOfRange, ap.FitError)
+    assert issubclass(laws.OutOfRange, ap.FitError)
 
 
 # pending list
@@ -392,7 +392,7 @@ def test_run_rejects_garbled_sweep(tmp_path, content):
 
 def test_load_missing(tmp_path):
     with pytest.raises(ap.FitError, match="missing"):
-        ap.load(tmp_path)
+        laws.read_fit(tmp_path)
 
 
 @pytest.mark.parametrize("content", [b'{"arcs": [', b"\x00\xff\xfe", b"[]", b'{"date": "2026-12-20", "arcs": []}'],
@@ -400,7 +400,7 @@ def test_load_missing(tmp_path):
 def test_load_garbled(tmp_path, content):
     (tmp_path / "alpha_power.json").write_bytes(content)
     with pytest.raises(ap.FitError):
-        ap.load(tmp_path)
+        laws.read_fit(tmp_path)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -429,18 +429,18 @@ def test_load_rejects_damaged_entry(stage, tmp_path, damage, message):
         del entry["worst"]["fit"]
     (tmp_path / "alpha_power.json").write_text(json.dumps(result))
     with pytest.raises(ap.FitError, match=re.escape(message)):
-        ap.load(tmp_path)
+        laws.read_fit(tmp_path)
 
 
 def law_delay(name, vdd, temp):
     truth = case_law()
     params = dict(truth["arcs"][name], k=truth["nmos_k"] if "/fall/" in name else truth["pmos_k"])
-    return ap.delay(params, vdd, temp).seconds
+    return laws.delay(params, vdd, temp).seconds
 
 
 def test_tg_means_passing_typical_arcs(stage):
     _, build, _ = stage
-    model = ap.load(build)
+    model = laws.read_fit(build)
     assert model.missing == [MISSED_ARC]
     nand = ["sg13g2_nand3_1/A-Y-B1C1/fall/typical", "sg13g2_nand3_1/A-Y-B1C1/rise/typical"]
     inverter = ["sg13g2_inv_8/A-Y/fall/typical"]
@@ -460,13 +460,13 @@ def test_tg_means_passing_typical_arcs(stage):
 def test_tg_refuses_cell_without_passing_typical_arc(stage, cells):
     _, build, _ = stage
     with pytest.raises(ap.FitError, match=cells[-1] if cells else "one or more"):
-        ap.load(build).tg(cells, 1.2, 25.0)
+        laws.read_fit(build).tg(cells, 1.2, 25.0)
 
 
 def test_tg_refuses_out_of_range(stage):
     _, build, _ = stage
-    with pytest.raises(ap.OutOfRange, match="160.01"):
-        ap.load(build).tg(["sg13g2_nand3_1"], 1.2, 160.01)
+    with pytest.raises(laws.OutOfRange, match="160.01"):
+        laws.read_fit(build).tg(["sg13g2_nand3_1"], 1.2, 160.01)
 
 
 # leakage
@@ -478,67 +478,67 @@ def leakage_law(**changes):
 
 
 def leakage_points(params, vdds=TRAIN_VDD, temps=TRAIN_TEMP):
-    return [{"vdd": vdd, "temp": temp, "current": ap.leakage(params, vdd, temp)} for vdd in vdds for temp in temps]
+    return [{"vdd": vdd, "temp": temp, "current": laws.leakage(params, vdd, temp)} for vdd in vdds for temp in temps]
 
 
 @pytest.mark.parametrize("n, eta", [(1.4, 0.08), (1.9, 0.0), (1.1, 0.3)])
 def test_leakage_fit_recovers_law(n, eta):
     truth = leakage_law(n=n, eta=eta)
-    params = ap.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"])
+    params = laws.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"])
     assert params["i0"] == pytest.approx(truth["i0"], rel=1e-3)
     assert params["n"] == pytest.approx(n, rel=1e-3)
     assert params["eta"] == pytest.approx(eta, abs=1e-4)
 
-    rows = ap.leakage_errors(params, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP))
-    assert abs(ap.worst(rows)["relative"]) < 1e-6
+    rows = laws.leakage_errors(params, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP))
+    assert abs(laws.worst(rows)["relative"]) < 1e-6
 
 
 def test_leakage_fit_recovers_floor():
     # a floor of 20 pA at 1.2 V that grows e-fold every 0.25 V, under the law of leakage_law()
     truth = leakage_law(floor=2e-11, floor_slope=0.25, i0=3e-6)
-    params = ap.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"], floor=True)
+    params = laws.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"], floor=True)
     for key in ("i0", "n", "floor", "floor_slope"):
         assert params[key] == pytest.approx(truth[key], rel=1e-3)
-    rows = ap.leakage_errors(params, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP))
-    assert abs(ap.worst(rows)["relative"]) < 1e-6
+    rows = laws.leakage_errors(params, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP))
+    assert abs(laws.worst(rows)["relative"]) < 1e-6
 
     # the plain law cannot follow the floor at the cold end
-    plain = ap.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"])
+    plain = laws.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"])
     assert plain["floor"] == 0.0
-    assert abs(ap.worst(ap.leakage_errors(plain, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP)))["relative"]) > 0.1
+    assert abs(laws.worst(laws.leakage_errors(plain, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP)))["relative"]) > 0.1
 
 
 def test_leakage_floor_by_hand():
     # 20 pA * exp((1.3 - 1.2) / 0.25) = 20 pA * 1.4918247 = 29.836494 pA on top of the law's 8.925296e-8 A
     params = leakage_law(floor=2e-11, floor_slope=0.25)
-    assert ap.leakage(params, 1.3, 100.0) == pytest.approx(8.925296e-8 + 2.9836494e-11, rel=1e-5)
+    assert laws.leakage(params, 1.3, 100.0) == pytest.approx(8.925296e-8 + 2.9836494e-11, rel=1e-5)
 
 
 @pytest.mark.parametrize("floor, slope", [(-1e-12, 0.25), (1e-11, 0.0)])
 def test_leakage_floor_refuses_garbled(floor, slope):
     with pytest.raises(ap.FitError, match="floor"):
-        ap.leakage(leakage_law(floor=floor, floor_slope=slope), 1.2, 25.0)
+        laws.leakage(leakage_law(floor=floor, floor_slope=slope), 1.2, 25.0)
 
 
 def test_leakage_by_hand():
     # T = 373.15 K, kT/q = 8.617333e-5 * 373.15 = 0.0321556 V, (T/Tref)^2 = 1.251551^2 = 1.566380
     # Vth = 0.45 - 0.00075 * 75 - 0.08 * (1.3 - 1.2) = 0.38575 V, exponent -0.38575 / (1.4 * 0.0321556) = -8.568831
     # I = 3e-4 A * 1.566380 * exp(-8.568831) = 3e-4 * 1.566380 * 1.899346e-4 = 8.925296e-8 A
-    assert ap.leakage(leakage_law(), 1.3, 100.0) == pytest.approx(8.925296e-8, rel=1e-5)
+    assert laws.leakage(leakage_law(), 1.3, 100.0) == pytest.approx(8.925296e-8, rel=1e-5)
 
 
 def test_leakage_errors_are_relative():
     points = leakage_points(leakage_law(), [1.2], [25.0, 80.0])
     points[1]["current"] *= 1.25
-    rows = ap.leakage_errors(leakage_law(), points)
+    rows = laws.leakage_errors(leakage_law(), points)
     assert rows[0]["relative"] == pytest.approx(0.0, abs=1e-12)
     assert rows[1]["relative"] == pytest.approx(1 / 1.25 - 1, rel=1e-9)
-    assert ap.worst(rows) is rows[1]
-    assert ap.worst_leakage(rows[::-1]) is rows[1]
+    assert laws.worst(rows) is rows[1]
+    assert laws.worst_leakage(rows[::-1]) is rows[1]
 
 
 def test_leakage_line_means_both_devices():
-    vth0, k = ap.leakage_line(json.loads((CASES / "alpha_vth.json").read_text()))
+    vth0, k = laws.leakage_line(json.loads((CASES / "alpha_vth.json").read_text()))
     # (0.468 - 25 * 0.0007 + 0.467 - 25 * 0.0008) / 2 = (0.4505 + 0.447) / 2
     assert vth0 == pytest.approx(0.44875, rel=1e-12)
     assert k == pytest.approx(0.00075, rel=1e-12)
@@ -554,15 +554,15 @@ def test_leakage_fit_rejects_garbled_points(damage):
     else:
         points[4]["current"] = {"zero": 0.0, "negative": -1e-9, "nan": math.nan, "text": "1e-9"}[damage]
     with pytest.raises(ap.FitError, match="leakage"):
-        ap.fit_leakage(points, 0.45, 0.00075)
+        laws.fit_leakage(points, 0.45, 0.00075)
 
 
 def test_leakage_fit_needs_five_points():
     with pytest.raises(ap.FitError, match="4 points"):
-        ap.fit_leakage(leakage_points(leakage_law(), [1.0, 1.4], [0.0, 80.0]), 0.45, 0.00075)
+        laws.fit_leakage(leakage_points(leakage_law(), [1.0, 1.4], [0.0, 80.0]), 0.45, 0.00075)
 
 
 @pytest.mark.parametrize("vth0, k", [(0.45, -0.00075), (math.nan, 0.00075), (0.0, 0.00075)])
 def test_leakage_fit_rejects_bad_line(vth0, k):
     with pytest.raises(ap.FitError, match="Vth0"):
-        ap.fit_leakage(leakage_points(leakage_law()), vth0, k)
+        laws.fit_leakage(leakage_points(leakage_law()), vth0, k)

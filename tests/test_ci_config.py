@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import thermal
+from abvar import corners
 
 ROOT = Path(__file__).parent.parent
 
@@ -18,7 +18,7 @@ def configured_corners():
 def test_mission_corners_match_the_loop():
     assert (ROOT / "build" / "thermal.json").is_file(), "run `abvar thermal` first"
     configured = configured_corners()
-    for corner in thermal.mission_corners(ROOT / "build"):
+    for corner in corners.mission_corners(ROOT / "build"):
         entry = configured[corner.name]
         assert entry["process"] == corner.process
         assert entry["vdd"] == pytest.approx(corner.vdd, abs=1e-9)

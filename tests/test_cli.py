@@ -2,7 +2,7 @@
 
 import pytest
 
-from abvar import cli, thermal
+from abvar import cli, corners
 
 
 def test_run_has_every_stage_option():
@@ -63,7 +63,7 @@ def test_kit_corners_need_no_thermal_result(tmp_path):
 
 def test_mission_corners_need_the_thermal_result(tmp_path):
     args = cli.parser().parse_args(["--build", str(tmp_path), "nldm"])
-    with pytest.raises(thermal.ThermalError, match="thermal.json missing"):
+    with pytest.raises(corners.CornerError, match="thermal.json missing"):
         cli._corners(args)
 
 

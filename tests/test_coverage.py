@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abvar import coverage, kit
+from abvar import coverage, kit, libtables, sampledecks
 
 CASES = Path(__file__).parent / "cases"
 TABLES = CASES / "coverage_tables.lib"
@@ -15,7 +15,7 @@ TABLES = CASES / "coverage_tables.lib"
 
 @pytest.fixture(scope="module")
 def tables():
-    return coverage.Library(TABLES)
+    return libtables.Library(TABLES)
 
 
 # reading tables
@@ -60,14 +60,14 @@ def test_library_condition(tables):
     ("sg13g2_nand3_1", "C", "Y", "template delay_swapped has variables total_output_net_capacitance"),
 ], ids=["cell", "pin", "related pin", "table", "shape", "variables"])
 def test_reading_refuses(tables, cell, pin, output, message):
-    with pytest.raises(coverage.CoverageError, match=message) as caught:
+    with pytest.raises(libtables.TableError, match=message) as caught:
         tables.tables(cell, pin, output)
     assert str(TABLES) in str(caught.value)
 
 
 def test_library_missing(tmp_path):
-    with pytest.raises(coverage.CoverageError, match=f"Liberty file missing: {tmp_path / 'none.lib'}"):
-        coverage.Library(tmp_path / "none.lib")
+    with pytest.raises(libtables.TableError, match=f"Liberty file missing: {tmp_path / 'none.lib'}"):
+        libtables.Library(tmp_path / "none.lib")
 
 
 @pytest.mark.parametrize("content", [
@@ -78,8 +78,8 @@ def test_library_missing(tmp_path):
 def test_library_garbled(tmp_path, content):
     path = tmp_path / "garbled.lib"
     path.write_bytes(content)
-    with pytest.raises(coverage.CoverageError, match="garbled.lib cannot be read as Liberty"):
-        coverage.Library(path)
+    with pytest.raises(libtables.TableError, match="garbled.lib cannot be read as Liberty"):
+        libtables.Library(path)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -95,8 +95,8 @@ def test_reading_refuses_edited(tmp_path, old, new, message):
     text = TABLES.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
-    library = coverage.Library(path)
-    with pytest.raises(coverage.CoverageError, match=message) as caught:
+    library = libtables.Library(path)
+    with pytest.raises(libtables.TableError, match=message) as caught:
         library.condition()
         library.tables("sg13g2_xor2_1", "A", "X", "!B")
     assert str(path) in str(caught.value)
@@ -126,7 +126,7 @@ VALUES = ((1.0, 2.0, 4.5),
 ], ids=["first cell", "last slew interval", "last load interval", "last of both", "grid", "top corner",
         "bottom corner"])
 def test_interpolate(slew, load, expected):
-    assert coverage.interpolate(INDEX_1, INDEX_2, VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
+    assert libtables.interpolate(INDEX_1, INDEX_2, VALUES, slew, load) == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("slew, load, axis", [
@@ -136,13 +136,13 @@ def test_interpolate(slew, load, expected):
     (0.3, 0.0099, "load 0.0099"),
 ])
 def test_interpolate_refuses_outside(slew, load, axis):
-    with pytest.raises(coverage.CoverageError, match=f"{axis} is outside"):
-        coverage.interpolate(INDEX_1, INDEX_2, VALUES, slew, load)
+    with pytest.raises(libtables.TableError, match=f"{axis} is outside"):
+        libtables.interpolate(INDEX_1, INDEX_2, VALUES, slew, load)
 
 
 def test_table_outside_names_file(tables):
     table = tables.tables("sg13g2_xor2_1", "A", "X", "!B")["cell_rise"]
-    with pytest.raises(coverage.CoverageError, match=r"coverage_tables.lib: .*cell_rise: load 0.3 is outside"):
+    with pytest.raises(libtables.TableError, match=r"coverage_tables.lib: .*cell_rise: load 0.3 is outside"):
         table.at(0.5, 0.3)
 
 
@@ -150,7 +150,7 @@ def test_table_outside_names_file(tables):
 
 def test_spread_by_hand():
     # σ = √2.5, and χ²(4) has 0.4844 and 11.143 at 2.5% and 97.5%
-    found = coverage.spread([2.0, 5.0, 1.0, 4.0, 3.0])
+    found = sampledecks.spread([2.0, 5.0, 1.0, 4.0, 3.0])
     assert (found.samples, found.mu) == (5, 3.0)
     assert found.sigma == pytest.approx(1.5811388, rel=1e-6)
     assert found.sigma_low == pytest.approx(1.5811388 * math.sqrt(4 / 11.143287), rel=1e-6)
@@ -158,8 +158,8 @@ def test_spread_by_hand():
 
 
 def test_spread_needs_two_samples():
-    with pytest.raises(coverage.CoverageError, match="at least 2 samples"):
-        coverage.spread([1.0])
+    with pytest.raises(sampledecks.MonteCarloError, match="at least 2 samples"):
+        sampledecks.spread([1.0])
 
 
 def test_bounds():
@@ -249,7 +249,7 @@ def arc_entry(cell_name, pin, when, label, condition, factors, relative=0.05, po
             point[edge] = {}
             for quantity in coverage.QUANTITIES:
                 mean = factors[quantity, edge] * point_factor * table_value(
-                    coverage.TABLE_NAMES[quantity, edge], slew, load)
+                    libtables.TABLE_NAMES[quantity, edge], slew, load)
                 point[edge][f"{quantity}_ns"] = samples(mean, relative)
         points.append(point)
     return {"cell": cell_name, "pin": pin, "output": "Y", "when": when, "label": label, "positive": False,
@@ -360,7 +360,7 @@ def test_compare_just_past_one(tmp_path, check, target, bounded):
         point[edge] = {f"{quantity}_ns": [low, low + step] for quantity in coverage.QUANTITIES}
     arc = {"cell": "sg13g2_nand3_1", "pin": "A", "output": "Y", "when": "B&C", "label": "A-Y-B1C1",
            "condition": coverage.CHECKS[check].condition, "points": [point]}
-    library = coverage.Library(write_library(tmp_path / "constant.lib", 1.08, 125, constant=table))
+    library = libtables.Library(write_library(tmp_path / "constant.lib", 1.08, 125, constant=table))
     rows = coverage.compare({"arcs": [arc], "conditions": {"hot": HOT, "cold": COLD}},
                             {check: {"kit": library}})
     assert all(row["references"]["kit"]["ratio"] == pytest.approx(target, rel=1e-9) for row in rows)
@@ -501,7 +501,7 @@ def test_run(build, tmp_path):
 
 def test_run_missing_liberty(build):
     (build / "lib" / "abvar_sg13g2_mission_cold.lib").unlink()
-    with pytest.raises(coverage.CoverageError, match="Liberty file missing: .*abvar_sg13g2_mission_cold.lib"):
+    with pytest.raises(libtables.TableError, match="Liberty file missing: .*abvar_sg13g2_mission_cold.lib"):
         coverage.run(build, report=None)
     assert not (build / "coverage.json").exists()
 
@@ -526,7 +526,7 @@ def test_run_point_outside_table(build):
     mc = mc_content()
     mc["arcs"][0]["points"][2]["load_pf"] = 2.5
     (build / "mc.json").write_text(json.dumps(mc))
-    with pytest.raises(coverage.CoverageError, match="sg13g2_inv_8 timing from A cell_rise: load 2.5 is outside"):
+    with pytest.raises(libtables.TableError, match="sg13g2_inv_8 timing from A cell_rise: load 2.5 is outside"):
         coverage.run(build, report=None)
 
 
@@ -537,5 +537,5 @@ def test_run_point_outside_table(build):
 ])
 def test_library_in_other_units_refused(tmp_path, time_unit, load_unit, message):
     path = write_library(tmp_path / "units.lib", 1.08, 125.0, time_unit=time_unit, load_unit=load_unit)
-    with pytest.raises(coverage.CoverageError, match=message):
-        coverage.Library(path)
+    with pytest.raises(libtables.TableError, match=message):
+        libtables.Library(path)

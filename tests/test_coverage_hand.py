@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abvar import coverage, kit
+from abvar import coverage, kit, libtables
 
 BUILD = Path(__file__).parent.parent / "build"
 
@@ -55,8 +55,8 @@ def by_hand(index_1, index_2, values, slew, load):
 
 @pytest.fixture(scope="module")
 def kit_libraries():
-    return {LATE["check"]: {"kit": coverage.Library(kit.kit_liberty(LATE["corner"]))},
-            EARLY["check"]: {"kit": coverage.Library(kit.kit_liberty(EARLY["corner"]))}}
+    return {LATE["check"]: {"kit": libtables.Library(kit.kit_liberty(LATE["corner"]))},
+            EARLY["check"]: {"kit": libtables.Library(kit.kit_liberty(EARLY["corner"]))}}
 
 
 def check_by_hand(mc_path, libraries, case):

@@ -7,7 +7,7 @@ import pytest
 
 import direct
 
-from abvar import alpha_power, cells, characterise, kit, power, spice, sweep
+from abvar import alpha_power, arcdecks, cells, kit, laws, power, spice
 
 BUILD = Path(__file__).parent.parent / "build"
 
@@ -24,13 +24,13 @@ def netlist(cell):
 def test_fitted_delay_against_direct_run(tmp_path):
     cell = cells.cell("sg13g2_nor2b_1")
     assert (BUILD / "alpha_power.json").is_file(), "run `abvar fit` first"
-    models = alpha_power.load(BUILD)
+    models = laws.read_fit(BUILD)
     entry = models.arcs["sg13g2_nor2b_1/A-Y-B_N1/rise/typical"]
     vdd, temp = 1.15, 100.0
-    assert vdd in sweep.UNSEEN_VDD and temp in sweep.UNSEEN_TEMP
-    fitted = alpha_power.delay(entry, vdd, temp).seconds
+    assert vdd in laws.UNSEEN_VDD and temp in laws.UNSEEN_TEMP
+    fitted = laws.delay(entry, vdd, temp).seconds
 
-    slew, load = sweep.typical_point(cell)
+    slew, load = laws.typical_point(cell)
     assert (slew, load) == (entry["slew_ns"], entry["load_pf"])
     ramp = slew / 0.6 * 1e-9
     deck = f"""* hand delay of nor2b_1 A to Y, Y rising
@@ -69,12 +69,12 @@ def charge(time, current, start, stop):
 
 def test_energy_per_toggle_against_direct_run(tmp_path):
     cell = cells.cell("sg13g2_inv_8")
-    corner = sweep.condition(1.2, 40.0)
+    corner = laws.condition(1.2, 40.0)
     arc = power.energy_arcs(cell)[0]
     job = power.energy_job(BUILD, cell, corner, arc, 0.005, spice.TRANSIENT)
     values = spice.run_job(job, tmp_path / "product")
     point = job.context["points"][0]
-    edges = characterise.arc_point_values(values, point, 0, corner.vdd, "fall")
+    edges = arcdecks.arc_point_values(values, point, 0, corner.vdd, "fall")
     product = power.toggle_energy(edges, point["load"], corner.vdd)
 
     load = point["load"]

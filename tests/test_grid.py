@@ -2,8 +2,7 @@
 
 import pytest
 
-from abvar import characterise, grid
-from abvar.grid import GridError
+from abvar import arcdecks, grid, libtables
 
 # x² + 3y + x·y on unevenly spaced indices; every entry differs
 SLEWS = [1.0, 2.0, 4.0]
@@ -12,7 +11,7 @@ TABLE = [[x * x + 3 * y + x * y for y in LOADS] for x in SLEWS]
 
 
 def interpolate(x, y, table=TABLE):
-    return grid.bilinear(SLEWS, LOADS, table, x, y)
+    return libtables.interpolate(SLEWS, LOADS, table, x, y)
 
 
 # bilinear
@@ -78,19 +77,19 @@ def test_bilinear_reproduces_a_plane():
     (float("nan"), 2.0),
 ])
 def test_bilinear_refuses_points_outside(x, y):
-    with pytest.raises(GridError, match="outside"):
+    with pytest.raises(libtables.TableError, match="outside"):
         interpolate(x, y)
 
 
 def test_bilinear_refuses_transposed_table():
     transposed = [list(column) for column in zip(*TABLE)]
-    with pytest.raises(GridError, match="shape"):
+    with pytest.raises(libtables.TableError, match="shape"):
         interpolate(2.0, 2.0, transposed)
 
 
 def test_bilinear_refuses_short_row():
-    with pytest.raises(GridError):
-        grid.bilinear(SLEWS, LOADS, [row[:3] for row in TABLE], 2.0, 2.0)
+    with pytest.raises(libtables.TableError):
+        libtables.interpolate(SLEWS, LOADS, [row[:3] for row in TABLE], 2.0, 2.0)
 
 
 @pytest.mark.parametrize("index_1, index_2", [
@@ -100,21 +99,21 @@ def test_bilinear_refuses_short_row():
     (SLEWS, [6.0, 3.0, 1.0, 0.0]),
 ])
 def test_bilinear_refuses_indices_that_do_not_rise(index_1, index_2):
-    with pytest.raises(GridError, match="rise"):
-        grid.bilinear(index_1, index_2, TABLE, 2.0, 2.0)
+    with pytest.raises(libtables.TableError, match="rise"):
+        libtables.interpolate(index_1, index_2, TABLE, 2.0, 2.0)
 
 
 def test_bilinear_refuses_single_point_index():
-    with pytest.raises(GridError):
-        grid.bilinear([2.0], LOADS, [TABLE[1]], 2.0, 2.0)
-    with pytest.raises(GridError):
-        grid.bilinear(SLEWS, [1.0], [[row[1]] for row in TABLE], 2.0, 1.0)
+    with pytest.raises(libtables.TableError):
+        libtables.interpolate([2.0], LOADS, [TABLE[1]], 2.0, 2.0)
+    with pytest.raises(libtables.TableError):
+        libtables.interpolate(SLEWS, [1.0], [[row[1]] for row in TABLE], 2.0, 1.0)
 
 
 # whole_ps_slew and midpoints
 
 def ramp_ps(slew_ns):
-    return slew_ns / characterise.SLEW_SPAN * 1000
+    return slew_ns / arcdecks.SLEW_SPAN * 1000
 
 
 @pytest.mark.parametrize("slew, expected", [
@@ -135,7 +134,7 @@ def test_whole_ps_slew_is_nearest_whole_ramp(slew):
     assert ramp == pytest.approx(round(ramp), abs=1e-6)
 
     # neither neighbouring whole ramp is closer
-    step = characterise.SLEW_SPAN / 1000
+    step = arcdecks.SLEW_SPAN / 1000
     for neighbour in (result - step, result + step):
         assert abs(result - slew) <= abs(neighbour - slew)
 

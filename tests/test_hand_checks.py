@@ -8,7 +8,7 @@ import pytest
 
 import direct
 
-from abvar import cells, characterise, kit, spice
+from abvar import arcdecks, cells, characterise, kit, spice
 
 BUILD = Path(__file__).parent.parent / "build"
 CELL = cells.cell("sg13g2_inv_8")
@@ -84,7 +84,7 @@ def test_pin_capacitance_against_hand(tmp_path):
 
 
 def test_leakage_against_hand(tmp_path):
-    job = characterise.leakage_job(BUILD, CELL, TYP, spice.TRANSIENT)
+    job = arcdecks.leakage_job(BUILD, CELL, TYP, spice.TRANSIENT)
     values = spice.run_job(job, tmp_path / "product")
 
     deck = f"""* hand leakage with A high
@@ -129,13 +129,13 @@ def pmos_lines():
 
 
 def test_negative_fall_energy_is_gate_charge(tmp_path):
-    slew = characterise.SLEWS_NS[0]
+    slew = arcdecks.SLEWS_NS[0]
     load = 0.001
     arc = cells.arcs(CELL)[0]
-    job = characterise.arc_job(BUILD, CELL, TYP, arc, slew, spice.TRANSIENT, "energy", load_list=[load])
+    job = arcdecks.arc_job(BUILD, CELL, TYP, arc, slew, spice.TRANSIENT, "energy", load_list=[load])
     values = spice.run_job(job, tmp_path / "product")
     point = job.context["points"][0]
-    edges = characterise.arc_point_values(values, point, 0, TYP.vdd, "rise" if arc.positive else "fall")
+    edges = arcdecks.arc_point_values(values, point, 0, TYP.vdd, "rise" if arc.positive else "fall")
     fall = edges["fall"]["energy"]
     rise = edges["rise"]["energy"]
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from abvar import kit, liberty
+from abvar import kit, liberty, libtables
 
 CASES = Path(__file__).parent / "cases"
 TYP = kit.corner("typ_1p20V_25C")
@@ -42,8 +42,8 @@ def test_slowest_mismatched_shapes(tables):
 # nldm results
 
 def test_read_result_missing(tmp_path):
-    with pytest.raises(liberty.LibertyError, match="missing"):
-        liberty.read_result(tmp_path / "sg13g2_nand3_1.json")
+    with pytest.raises(libtables.TableError, match="missing"):
+        libtables.read_nldm(tmp_path / "sg13g2_nand3_1.json")
 
 
 @pytest.mark.parametrize("content", [
@@ -53,8 +53,8 @@ def test_read_result_missing(tmp_path):
 ], ids=["cut short", "binary", "no tables"])
 def test_read_result_garbled(tmp_path, content):
     (tmp_path / "sg13g2_nand3_1.json").write_bytes(content)
-    with pytest.raises(liberty.LibertyError, match="sg13g2_nand3_1.json"):
-        liberty.read_result(tmp_path / "sg13g2_nand3_1.json")
+    with pytest.raises(libtables.TableError, match="sg13g2_nand3_1.json"):
+        libtables.read_nldm(tmp_path / "sg13g2_nand3_1.json")
 
 
 # written library

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import cells, characterise, kit, montecarlo, spice, thermal
+from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, spice
 
 BUILD = Path(__file__).parent.parent / "build"
 INV8 = cells.cell("sg13g2_inv_8")
@@ -28,7 +28,7 @@ def write_thermal(build, hot_tj=116.21, cold_tj=-55.0):
 def test_points_off_the_kit_grid():
     for slew in montecarlo.SLEWS_NS:
         assert all(abs(slew - index) > 1e-3 for index in KIT_SLEWS)
-        characterise.ramp_ns(slew)
+        arcdecks.ramp_ns(slew)
     for fraction in montecarlo.LOAD_FRACTIONS:
         assert all(abs(fraction - index) > 1e-3 for index in KIT_LOAD_FRACTIONS)
     # the largest of each axis lies in the last interval
@@ -50,7 +50,7 @@ def test_unknown_subset():
 
 
 def test_seeds():
-    assert montecarlo.seeds(1000, 3) == [1000, 1001, 1002]
+    assert sampledecks.seeds(1000, 3) == [1000, 1001, 1002]
 
 
 # conditions
@@ -64,7 +64,7 @@ def test_conditions_from_the_thermal_stage(tmp_path):
 
 
 def test_conditions_without_thermal_result(tmp_path):
-    with pytest.raises(thermal.ThermalError, match="thermal.json missing"):
+    with pytest.raises(corners.CornerError, match="thermal.json missing"):
         montecarlo.conditions(tmp_path)
 
 
@@ -73,7 +73,7 @@ def test_conditions_without_thermal_result(tmp_path):
 def measure_values(count, tags, change=None):
     values = {}
     for tag_index, tag in enumerate(tags):
-        for name in characterise.arc_measures(count, tag):
+        for name in arcdecks.arc_measures(count, tag):
             values[name] = 1e-10 * (1 + tag_index) + 1e-12 * len(name)
     for name, value in (change or {}).items():
         values[name] = value
@@ -81,7 +81,7 @@ def measure_values(count, tags, change=None):
 
 
 def test_repeat_agrees():
-    assert montecarlo.repeat_differs(measure_values(4, ["_0", "_1"]), 4, ["_0", "_1"]) == []
+    assert sampledecks.repeat_differs(measure_values(4, ["_0", "_1"]), 4, ["_0", "_1"]) == []
 
 
 @pytest.mark.parametrize("name", ["d_first_3_1", "v_second_3_0", "d_first_0_0"])
@@ -89,7 +89,7 @@ def test_repeat_differs(name):
     values = measure_values(4, ["_0", "_1"])
     changed = dict(values)
     changed[name] = values[name] * (1 + 1e-6)
-    found = montecarlo.repeat_differs(changed, 4, ["_0", "_1"])
+    found = sampledecks.repeat_differs(changed, 4, ["_0", "_1"])
     assert len(found) == 1 and found[0].startswith(name.replace("_3_", "_0_"))
 
 
@@ -104,21 +104,21 @@ def test_tagged_values_pick_their_instance():
                            f"qin_first_0{tag}": 0.0, f"qin_second_0{tag}": 0.0, f"i_start_0{tag}": 0.0,
                            f"i_first_0{tag}": 0.0, f"i_second_0{tag}": 0.0,
                            f"v_first_0{tag}": 0.0, f"v_second_0{tag}": 1.2})
-        assert characterise.arc_point_values(values, point, 0, 1.2, "fall", "_0")["fall"]["delay"] == first
-        assert characterise.arc_point_values(values, point, 0, 1.2, "fall", "_1")["fall"]["delay"] == second
+        assert arcdecks.arc_point_values(values, point, 0, 1.2, "fall", "_0")["fall"]["delay"] == first
+        assert arcdecks.arc_point_values(values, point, 0, 1.2, "fall", "_1")["fall"]["delay"] == second
 
 
 def test_multi_arc_job_needs_a_tag_per_arc():
     corner = kit.Corner("global_local_hot", "tt", 1.08, 116.2)
     arc_list = cells.arcs(NAND3)
     with pytest.raises(characterise.CharacteriseError, match="distinct tags"):
-        characterise.multi_arc_job(BUILD, NAND3, corner, arc_list, [(0.051, 0.015)], spice.TRANSIENT, "x", "mc",
+        arcdecks.multi_arc_job(BUILD, NAND3, corner, arc_list, [(0.051, 0.015)], spice.TRANSIENT, "x", "mc",
                                    ["_0", "_0", "_1"])
 
 
 def test_sample_deck_text():
     corner = kit.Corner("global_local_hot", "tt", 1.08, 116.2)
-    job = montecarlo.sample_job(BUILD, NAND3, corner, montecarlo.points(NAND3, "ci"), 1007, 7,
+    job = sampledecks.sample_job(BUILD, NAND3, corner, montecarlo.points(NAND3, "ci"), 1007, 7,
                                 ("/tmp/models.lib", "mos_tt_global_local"), spice.TRANSIENT)
     deck = spice.render(job.template, **job.context)
     lines = deck.splitlines()
@@ -144,13 +144,13 @@ def test_one_sample_is_repeatable(tmp_path):
     models = sections.global_local(tmp_path)
     corner = kit.Corner("global_local_hot", "tt", 1.08, 116.2)
     point_list = [(0.051, 0.12)]
-    jobs = [montecarlo.sample_job(tmp_path, INV8, corner, point_list, seed, index, models, spice.TRANSIENT)
+    jobs = [sampledecks.sample_job(tmp_path, INV8, corner, point_list, seed, index, models, spice.TRANSIENT)
             for index, seed in enumerate((1000, 1000, 1001))]
     results = spice.run_jobs("mc", jobs, tmp_path, workers=2, progress=False)
     first, again, next_seed = (results[job.key] for job in jobs)
     assert first == again
     assert first["d_first_0_0"] != next_seed["d_first_0_0"]
-    assert montecarlo.repeat_differs(first, 2, ["_0"]) == []
+    assert sampledecks.repeat_differs(first, 2, ["_0"]) == []
 
 
 def test_failed_sample_names_its_folder(tmp_path):

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from abvar import cells, characterise, kit, montecarlo, pocv, spice, thermal
+from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, spice
 from test_characterise import POINT, VDD, measures
 
 INV8 = cells.cell("sg13g2_inv_8")
@@ -54,14 +54,14 @@ def test_settle_windows_by_hand(tmp_path, arcs):
     # 1.0 + 1.25 * (0.257778 + 3 * 0.464444) + 0.05 = 3.113889 ns, up to 3.12
     # first interval, u = 1/3, v = 4/9: delay 0.97 / 27, transition 1.68 / 27 ns
     # 0.2 + 1.25 * (0.035926 + 3 * 0.062222) + 0.05 = 0.528241 ns, up to 0.53
-    windows = montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4), (0.12, 0.05)])
+    windows = sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4), (0.12, 0.05)])
     assert windows == pytest.approx([3.12, 0.53], abs=1e-12)
 
 
 def test_settle_windows_ignore_a_negative_delay(tmp_path):
     write_nldm(tmp_path, [arc(scaled(DELAY, 1.0, -1.0), TRANSITION)])
     # 1.0 + 1.25 * 3 * 0.464444 + 0.05 = 2.791667 ns, up to 2.80
-    assert montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)]) == pytest.approx([2.80], abs=1e-12)
+    assert sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)]) == pytest.approx([2.80], abs=1e-12)
 
 
 @pytest.mark.parametrize("transition, window", [(0.2, 1.80), (0.20001, 1.81)], ids=["on 10 ps", "just past"])
@@ -69,12 +69,12 @@ def test_settle_windows_round_up_to_10ps(tmp_path, transition, window):
     flat = [[0.0] * 3 for _ in range(3)]
     write_nldm(tmp_path, [arc(flat, scaled(flat, 1.0, transition))])
     # 1.0 + 1.25 * 3 * 0.2 + 0.05 = 1.8 ns
-    assert montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)]) == pytest.approx([window], abs=1e-12)
+    assert sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)]) == pytest.approx([window], abs=1e-12)
 
 
 def test_settle_windows_missing_nldm(tmp_path):
     with pytest.raises(montecarlo.MonteCarloError, match=r"mission_hot/sg13g2_nand3_1.json missing"):
-        montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
 
 
 @pytest.mark.parametrize("slew, load, axis", [(1.8, 0.4, "slew"), (0.018, 0.4, "slew"), (0.6, 1.2, "load")],
@@ -82,7 +82,7 @@ def test_settle_windows_missing_nldm(tmp_path):
 def test_settle_windows_refuse_a_point_outside(tmp_path, slew, load, axis):
     write_nldm(tmp_path, [SLOW])
     with pytest.raises(montecarlo.MonteCarloError, match=f"at slew {slew} ns, load {load} pF: {axis} .* outside"):
-        montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4), (slew, load)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4), (slew, load)])
 
 
 def test_settle_windows_refuse_a_garbled_result(tmp_path):
@@ -92,10 +92,10 @@ def test_settle_windows_refuse_a_garbled_result(tmp_path):
     del content["arcs"]
     path.write_text(json.dumps(content))
     with pytest.raises(montecarlo.MonteCarloError, match="has no 'arcs'"):
-        montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
     path.write_text('{"slews": [0.03,')
     with pytest.raises(montecarlo.MonteCarloError, match="not readable JSON"):
-        montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
 
 
 def test_settle_windows_refuse_a_table_without_its_fall(tmp_path):
@@ -103,31 +103,31 @@ def test_settle_windows_refuse_a_table_without_its_fall(tmp_path):
     del entry["slew_fall"]
     write_nldm(tmp_path, [entry])
     with pytest.raises(montecarlo.MonteCarloError, match="no fall delay and transition"):
-        montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
 
 
 def test_settle_windows_refuse_a_zero_transition(tmp_path):
     write_nldm(tmp_path, [arc(DELAY, scaled(TRANSITION, 0.0))])
     with pytest.raises(montecarlo.MonteCarloError, match="is unusable"):
-        montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
 
 
 def test_settle_windows_refuse_a_result_with_no_arcs(tmp_path):
     write_nldm(tmp_path, [])
     with pytest.raises(montecarlo.MonteCarloError):
-        montecarlo.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
 
 
 # points of the local study
 
 @pytest.mark.parametrize("cell", [INV8, NAND3], ids=lambda cell: cell.name)
 def test_local_points_drop_the_checkpoint_on_the_grid(cell):
-    slews, loads = pocv.grid(cell)
-    found = montecarlo.local_points(cell)
+    slews, loads = sampledecks.grid(cell)
+    found = sampledecks.local_points(cell)
     grid = [(slew, load) for slew in slews for load in loads]
     assert [(slew, load) for slew, load, _ in found[:len(grid)]] == grid
     assert {kind for _, _, kind in found[:len(grid)]} == {"grid"}
-    checkpoints = {point["name"]: (point["slew_ns"], point["load_pf"]) for point in pocv.checkpoints(slews, loads)}
+    checkpoints = {point["name"]: (point["slew_ns"], point["load_pf"]) for point in sampledecks.checkpoints(slews, loads)}
     assert found[len(grid):] == [(*checkpoints["off_grid"], "off_grid"),
                                  (*checkpoints["last_interval"], "last_interval")]
     assert checkpoints["grid_point"] in grid
@@ -136,30 +136,30 @@ def test_local_points_drop_the_checkpoint_on_the_grid(cell):
 # windows handed to the decks
 
 def test_arc_points_take_one_window_a_load():
-    found = characterise.arc_points(NAND3, MISSION_HOT, 0.174, [0.01, 0.1, 0.3], settles=[0.5, 1.25, 2.0])
+    found = arcdecks.arc_points(NAND3, MISSION_HOT, 0.174, [0.01, 0.1, 0.3], settles=[0.5, 1.25, 2.0])
     assert [point["t_fall"] - point["t_rise"] for point in found] == pytest.approx([0.5e-9, 1.25e-9, 2.0e-9])
 
 
 @pytest.mark.parametrize("settles", [[0.5, 1.25], [0.5, 1.25, 2.0, 2.5]], ids=["one short", "one over"])
 def test_arc_points_refuse_windows_of_the_wrong_length(settles):
     with pytest.raises(characterise.CharacteriseError, match=f"{len(settles)} windows for 3 loads"):
-        characterise.arc_points(NAND3, MISSION_HOT, 0.174, [0.01, 0.1, 0.3], settles=settles)
+        arcdecks.arc_points(NAND3, MISSION_HOT, 0.174, [0.01, 0.1, 0.3], settles=settles)
 
 
 @pytest.mark.parametrize("settles", [[0.5, 1.25], [0.5, 1.25, 2.0, 2.5]], ids=["one short", "one over"])
 def test_multi_arc_job_refuses_windows_of_the_wrong_length(tmp_path, settles):
     arc_list = cells.arcs(NAND3)
     with pytest.raises(characterise.CharacteriseError, match=f"{len(settles)} windows for 3 points"):
-        characterise.multi_arc_job(tmp_path, NAND3, MISSION_HOT, arc_list, [(0.174, 0.01), (0.6, 0.1), (1.2, 0.3)],
-                                   montecarlo.LOCAL_TRANSIENT, "sample000", "mc-local", ["_0", "_1", "_2"],
+        arcdecks.multi_arc_job(tmp_path, NAND3, MISSION_HOT, arc_list, [(0.174, 0.01), (0.6, 0.1), (1.2, 0.3)],
+                                   sampledecks.LOCAL_TRANSIENT, "sample000", "mc-local", ["_0", "_1", "_2"],
                                    settles=settles)
 
 
 def test_sample_job_repeats_the_first_window(tmp_path):
     # three points and two windows: the repeated first point makes it four against three
     with pytest.raises(characterise.CharacteriseError, match="3 windows for 4 points"):
-        montecarlo.sample_job(tmp_path, NAND3, MISSION_HOT, [(0.174, 0.01), (0.6, 0.1), (1.2, 0.3)], 1000, 0,
-                              ("/tmp/models.lib", "mos_ss_mismatch"), montecarlo.LOCAL_TRANSIENT, "mc-local",
+        sampledecks.sample_job(tmp_path, NAND3, MISSION_HOT, [(0.174, 0.01), (0.6, 0.1), (1.2, 0.3)], 1000, 0,
+                              ("/tmp/models.lib", "mos_ss_mismatch"), sampledecks.LOCAL_TRANSIENT, "mc-local",
                               settles=[0.5, 1.25])
 
 
@@ -171,15 +171,15 @@ def test_arc_point_values_signed_delay(name, direction, delay):
     values = measures()
     values[name] = delay
     with pytest.raises(characterise.CharacteriseError, match=f"non-positive {direction} delay"):
-        characterise.arc_point_values(values, POINT, 0, VDD, "rise")
-    found = characterise.arc_point_values(values, POINT, 0, VDD, "rise", signed_delay=True)
+        arcdecks.arc_point_values(values, POINT, 0, VDD, "rise")
+    found = arcdecks.arc_point_values(values, POINT, 0, VDD, "rise", signed_delay=True)
     assert found[direction]["delay"] == delay
 
 
 def test_arc_point_values_smallest_positive_delay_unsigned():
     values = measures()
     values["d_first_0"] = 1e-15
-    assert characterise.arc_point_values(values, POINT, 0, VDD, "rise")["rise"]["delay"] == 1e-15
+    assert arcdecks.arc_point_values(values, POINT, 0, VDD, "rise")["rise"]["delay"] == 1e-15
 
 
 @pytest.mark.parametrize("slew", [0.0, -1e-12])
@@ -187,7 +187,7 @@ def test_arc_point_values_signed_delay_still_refuses_a_bad_slew(slew):
     values = measures()
     values["s_second_0"] = slew
     with pytest.raises(characterise.CharacteriseError, match="non-positive fall delay or slew"):
-        characterise.arc_point_values(values, POINT, 0, VDD, "rise", signed_delay=True)
+        arcdecks.arc_point_values(values, POINT, 0, VDD, "rise", signed_delay=True)
 
 
 # local_levers and run_local refuse before any deck is built
@@ -198,13 +198,13 @@ def no_ngspice(monkeypatch):
         raise AssertionError("a job was built or run")
 
     monkeypatch.setattr(spice, "run_jobs", refuse)
-    monkeypatch.setattr(montecarlo, "local_jobs", refuse)
-    monkeypatch.setattr(montecarlo, "sample_job", refuse)
+    monkeypatch.setattr(sampledecks, "local_jobs", refuse)
+    monkeypatch.setattr(sampledecks, "sample_job", refuse)
 
 
 def local_study(tmp_path, **changes):
     content = {"study": "local", "command": "abvar mc --study local --sample ci", "seed_base": 1000, "samples": 4,
-               "transient": montecarlo.LOCAL_TRANSIENT.label,
+               "transient": sampledecks.LOCAL_TRANSIENT.label,
                "grids": {NAND3.name: {"slews_ns": [], "loads_pf": [], "checkpoints": []}},
                "cost": {"seconds_per_deck": {NAND3.name: 2.0}}, "arcs": []}
     content.update(changes)
@@ -236,7 +236,7 @@ def test_local_levers_refuses_another_study(tmp_path, no_ngspice, study):
 def test_local_levers_refuses_another_step(tmp_path, no_ngspice):
     path = local_study(tmp_path, transient=spice.TRANSIENT.label)
     with pytest.raises(montecarlo.MonteCarloError,
-                       match=f"ran at {spice.TRANSIENT.label}, not at {montecarlo.LOCAL_TRANSIENT.label}"):
+                       match=f"ran at {spice.TRANSIENT.label}, not at {sampledecks.LOCAL_TRANSIENT.label}"):
         montecarlo.local_levers(tmp_path, path, 2)
 
 
@@ -249,7 +249,7 @@ def test_local_levers_refuses_a_sample_count_outside_the_study(tmp_path, no_ngsp
 @pytest.mark.parametrize("samples", [2, 4])
 def test_local_levers_sample_count_just_inside_goes_on_to_the_conditions(tmp_path, no_ngspice, samples):
     # with no thermal result the next step, reading the mission corners, is the one to refuse
-    with pytest.raises(thermal.ThermalError, match="thermal.json missing"):
+    with pytest.raises(corners.CornerError, match="thermal.json missing"):
         montecarlo.local_levers(tmp_path, local_study(tmp_path), samples)
 
 
@@ -262,5 +262,5 @@ def test_local_levers_refuses_a_study_without_its_key(tmp_path, no_ngspice, key)
 def test_run_local_refuses_one_sample(tmp_path, no_ngspice):
     with pytest.raises(montecarlo.MonteCarloError, match="1 sample"):
         montecarlo.run_local(tmp_path, [NAND3.name], None, tmp_path / "mission.toml", 1, "abvar mc --study local")
-    with pytest.raises(thermal.ThermalError, match="thermal.json missing"):
+    with pytest.raises(corners.CornerError, match="thermal.json missing"):
         montecarlo.run_local(tmp_path, [NAND3.name], None, tmp_path / "mission.toml", 2, "abvar mc --study local")

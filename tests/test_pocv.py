@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from abvar import cells, characterise, liberty, pocv, thermal
+from abvar import arcdecks, cells, liberty, libtables, pocv, sampledecks, thermal
 
 CASES = Path(__file__).parent / "cases"
 NAND3 = "sg13g2_nand3_1"
@@ -31,8 +31,8 @@ def study(cell_name=NAND3, sigma=surface, draws=None, skew=None):
     """mc_local.json as the mc stage writes it, from a sigma surface; `skew` stretches the late side."""
     cell = cells.cell(cell_name)
     draws = unit_draws() if draws is None else np.asarray(draws)
-    slews, loads = pocv.grid(cell)
-    checkpoints = pocv.checkpoints(slews, loads)
+    slews, loads = sampledecks.grid(cell)
+    checkpoints = sampledecks.checkpoints(slews, loads)
     point_list = [(slew, load) for slew in slews for load in loads]
     point_list += [(point["slew_ns"], point["load_pf"]) for point in checkpoints
                    if (point["slew_ns"], point["load_pf"]) not in point_list]
@@ -74,23 +74,23 @@ def write_study(folder, data):
 @pytest.mark.parametrize("name", ["sg13g2_inv_8", NAND3])
 def test_grid_spans_the_delay_grid(name):
     cell = cells.cell(name)
-    slews, loads = pocv.grid(cell)
-    assert (slews[0], slews[-1]) == (characterise.slews(cell)[0], characterise.slews(cell)[-1])
-    assert (loads[0], loads[-1]) == (characterise.loads(cell)[0], characterise.loads(cell)[-1])
+    slews, loads = sampledecks.grid(cell)
+    assert (slews[0], slews[-1]) == (arcdecks.slews(cell)[0], arcdecks.slews(cell)[-1])
+    assert (loads[0], loads[-1]) == (arcdecks.loads(cell)[0], arcdecks.loads(cell)[-1])
     assert slews == sorted(set(slews)) and loads == sorted(set(loads))
-    assert len(slews) == pocv.GRID_POINTS + sum(len(intervals) for intervals in pocv.GAINED["slews"])
-    assert len(loads) == pocv.GRID_POINTS + sum(len(intervals) for intervals in pocv.GAINED["loads"])
+    assert len(slews) == sampledecks.GRID_POINTS + sum(len(intervals) for intervals in sampledecks.GAINED["slews"])
+    assert len(loads) == sampledecks.GRID_POINTS + sum(len(intervals) for intervals in sampledecks.GAINED["loads"])
     for slew in slews:
-        characterise.ramp_ns(slew)
-    base_slews, base_loads = pocv.base_grid(cell)
+        arcdecks.ramp_ns(slew)
+    base_slews, base_loads = sampledecks.base_grid(cell)
     assert set(base_slews) <= set(slews) and set(base_loads) <= set(loads)
     ratios = np.diff(np.log(base_slews))
     assert np.allclose(ratios, ratios[0], rtol=0.01)
 
 
 def test_checkpoints_lie_where_the_check_needs_them():
-    slews, loads = pocv.grid(cells.cell(NAND3))
-    found = {point["name"]: (point["slew_ns"], point["load_pf"]) for point in pocv.checkpoints(slews, loads)}
+    slews, loads = sampledecks.grid(cells.cell(NAND3))
+    found = {point["name"]: (point["slew_ns"], point["load_pf"]) for point in sampledecks.checkpoints(slews, loads)}
     off_slew, off_load = found["off_grid"]
     assert off_slew not in slews and off_load not in loads
     assert slews[1] < off_slew < slews[2] and loads[1] < off_load < loads[2]
@@ -100,15 +100,15 @@ def test_checkpoints_lie_where_the_check_needs_them():
 
 
 def test_checkpoints_need_three_points():
-    with pytest.raises(pocv.PocvError, match="three points"):
-        pocv.checkpoints([0.1, 1.0], [0.01, 0.1, 0.3])
+    with pytest.raises(sampledecks.MonteCarloError, match="three points"):
+        sampledecks.checkpoints([0.1, 1.0], [0.01, 0.1, 0.3])
 
 
 # statistics
 
 def test_sides_by_hand():
     # mean 0.75, deviations -0.75 three times and 2.25, over n - 1 = 3
-    found = pocv.sides([0.0, 0.0, 0.0, 3.0])
+    found = sampledecks.sides([0.0, 0.0, 0.0, 3.0])
     assert found["mu"] == pytest.approx(0.75)
     assert found["sigma"] == pytest.approx(1.5)
     assert found["early"] == pytest.approx(math.sqrt(2 * 3 * 0.5625 / 3))
@@ -117,7 +117,7 @@ def test_sides_by_hand():
 
 
 def test_sides_equal_on_a_symmetric_spread():
-    found = pocv.sides(5 + 0.2 * unit_draws())
+    found = sampledecks.sides(5 + 0.2 * unit_draws())
     assert found["sigma"] == pytest.approx(0.2)
     assert found["early"] == pytest.approx(0.2) and found["late"] == pytest.approx(0.2)
 
@@ -125,8 +125,8 @@ def test_sides_equal_on_a_symmetric_spread():
 @pytest.mark.parametrize("samples", [[1.0], [], [1.0, float("nan"), 2.0], [1.0, "x"], [[1.0, 2.0], [3.0, 4.0]]],
                          ids=["one", "none", "nan", "text", "nested"])
 def test_sides_refuses_garbled_samples(samples):
-    with pytest.raises(pocv.PocvError):
-        pocv.sides(samples)
+    with pytest.raises(sampledecks.MonteCarloError):
+        sampledecks.sides(samples)
 
 
 @pytest.mark.parametrize("early, late, joint", [
@@ -141,7 +141,7 @@ def test_agree_just_past_ten_percent_both_orders(early, late, joint):
     (0.00599, 0.005, True), (0.00601, 0.005, False), (0.00401, 0.005, True), (0.00399, 0.005, False),
 ], ids=["10% under", "10% over", "-10% under", "-10% over", "1ps under", "1ps over", "-1ps under", "-1ps over"])
 def test_within_just_past_each_limit(interpolated, direct, passed):
-    error, bound = pocv.within(interpolated, direct)
+    error, bound = sampledecks.within(interpolated, direct)
     assert (abs(error) <= bound) is passed
 
 
@@ -402,7 +402,7 @@ def test_liberty_carries_the_tables_and_names_the_seeds(tmp_path):
     text = path.read_text()
     assert "seeds 1000 to 1039 (40 samples)" in text
     assert "mos_ss_mismatch" in text
-    library = coverage.Library(path)
+    library = libtables.Library(path)
     written = library.sigma_tables(NAND3, "B", "Y")
     group = next(group for group in groups if group["corner"] == "mission_hot" and group["pin"] == "B")
     for name, table in group["tables"].items():
@@ -423,7 +423,7 @@ def test_liberty_leaves_a_missed_group_out(tmp_path):
               "models": data["models"], "mc_command": data["command"]}
     path, _ = write_mission(tmp_path, data, pocv_data=result)
     assert "Left out for missing the sigma check: sg13g2_nand3_1 C-Y-A1B1" in path.read_text()
-    library = coverage.Library(path)
+    library = libtables.Library(path)
     assert library.sigma_tables(NAND3, "C", "Y") == {}
     assert set(library.sigma_tables(NAND3, "A", "Y")) == set(pocv.TABLES)
 
@@ -514,14 +514,14 @@ def test_widest_point_both_orders():
 
 def test_gain_in_passes():
     index = [1.0, 4.0, 16.0, 64.0]
-    assert pocv.gain(index, [(2,)], float) == [1.0, 4.0, 16.0, 32.0, 64.0]
-    assert pocv.gain(index, [(2,), (3,)], float) == pytest.approx([1.0, 4.0, 16.0, 32.0, math.sqrt(32 * 64), 64.0])
-    assert pocv.gain(index, [(0, 1)], float) == [1.0, 2.0, 4.0, 8.0, 16.0, 64.0]
+    assert sampledecks.gain(index, [(2,)], float) == [1.0, 4.0, 16.0, 32.0, 64.0]
+    assert sampledecks.gain(index, [(2,), (3,)], float) == pytest.approx([1.0, 4.0, 16.0, 32.0, math.sqrt(32 * 64), 64.0])
+    assert sampledecks.gain(index, [(0, 1)], float) == [1.0, 2.0, 4.0, 8.0, 16.0, 64.0]
 
 
 def test_gain_refuses_an_interval_it_lacks():
-    with pytest.raises(pocv.PocvError, match="no interval"):
-        pocv.gain([1.0, 4.0, 16.0], [(2,)], float)
+    with pytest.raises(sampledecks.MonteCarloError, match="no interval"):
+        sampledecks.gain([1.0, 4.0, 16.0], [(2,)], float)
 
 
 def test_candidates_leave_out_the_lattice():
@@ -568,7 +568,7 @@ def report_inputs(tmp_path):
     result = {"command": "abvar pocv", "mc_command": data["command"], "seed_base": 1000, "samples": data["samples"],
               "transient": data["transient"], "conditions": data["conditions"], "grids": data["grids"],
               "groups": groups, "models": data["models"],
-              "limits": {"relative": pocv.RELATIVE_LIMIT, "absolute_ns": pocv.ABSOLUTE_LIMIT_NS,
+              "limits": {"relative": sampledecks.RELATIVE_LIMIT, "absolute_ns": sampledecks.ABSOLUTE_LIMIT_NS,
                          "sides": pocv.SIDE_LIMIT}}
     (tmp_path / "pocv.json").write_text(json.dumps(result))
     second = {"cell": NAND3, "label": "A-Y-B1C1", "corner": "mission_hot", "slew_ns": 1.6662, "load_pf": 0.3,

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from abvar import coverage, liberty, pocv
+from abvar import liberty, libtables, pocv, sampledecks
 from test_pocv import MISSION_HOT, missed_groups, pending_rows, study, unit_draws, write_study
 
 INV8 = "sg13g2_inv_8"
@@ -177,7 +177,7 @@ def test_point_sides_takes_early_and_late_from_different_states_both_orders():
     # a long upper tail (late) in one state and a long lower tail (early) in the other
     late_state = {"points": [{"fall": {"delay_ns": [0.0, 0.0, 0.0, 3.0]}}]}
     early_state = {"points": [{"fall": {"delay_ns": [3.6, 3.6, 3.6, 0.0]}}]}
-    late_sides, early_sides = pocv.sides([0.0, 0.0, 0.0, 3.0]), pocv.sides([3.6, 3.6, 3.6, 0.0])
+    late_sides, early_sides = sampledecks.sides([0.0, 0.0, 0.0, 3.0]), sampledecks.sides([3.6, 3.6, 3.6, 0.0])
     assert late_sides["late"] > early_sides["late"] and early_sides["early"] > late_sides["early"]
     for states in ([late_state, early_state], [early_state, late_state]):
         found = pocv.point_sides(states, 0, "fall", "delay_ns")
@@ -369,7 +369,7 @@ def test_ocv_tables_refuse_a_missing_table():
         liberty._ocv_tables(group, SIGMA_GRID)
 
 
-# coverage.Library.sigma_tables
+# libtables.Library.sigma_tables
 
 SIGMA_LIBRARY = """/*
  * Hand-written test input for tests/test_pocv_inputs.py, values made up. Every table's corners differ.
@@ -419,7 +419,7 @@ def sigma_group(name, sigma_type=None, scale=1.0):
 def sigma_library(tmp_path, *groups):
     path = tmp_path / "sigma.lib"
     path.write_text(SIGMA_LIBRARY.replace("GROUPS", "\n".join(groups)))
-    return coverage.Library(path)
+    return libtables.Library(path)
 
 
 def test_sigma_tables_without_sigma_type_read_as_early_and_late(tmp_path):
@@ -441,7 +441,7 @@ def test_sigma_tables_early_and_late_apart(tmp_path):
 
 def test_sigma_tables_refuse_an_unknown_sigma_type(tmp_path):
     library = sigma_library(tmp_path, sigma_group("ocv_sigma_cell_rise", "both"))
-    with pytest.raises(coverage.CoverageError, match="ocv_sigma_cell_rise has sigma_type 'both'"):
+    with pytest.raises(libtables.TableError, match="ocv_sigma_cell_rise has sigma_type 'both'"):
         library.sigma_tables(INV8, "A", "Y")
 
 
@@ -449,7 +449,7 @@ def test_sigma_tables_refuse_an_unknown_sigma_type(tmp_path):
 def test_sigma_tables_refuse_two_tables_of_one_type(tmp_path, sigma_type, shown):
     library = sigma_library(tmp_path, sigma_group("ocv_sigma_rise_transition", sigma_type),
                             sigma_group("ocv_sigma_rise_transition", sigma_type, 1.5))
-    with pytest.raises(coverage.CoverageError, match=f"more than one ocv_sigma_rise_transition of sigma_type {shown}"):
+    with pytest.raises(libtables.TableError, match=f"more than one ocv_sigma_rise_transition of sigma_type {shown}"):
         library.sigma_tables(INV8, "A", "Y")
 
 
@@ -458,7 +458,7 @@ def test_sigma_tables_refuse_two_tables_of_one_type(tmp_path, sigma_type, shown)
 ], ids=["early alone", "late alone", "joint and late"])
 def test_sigma_tables_refuse_an_unpaired_side(tmp_path, sigma_types, shown):
     library = sigma_library(tmp_path, *[sigma_group("ocv_sigma_cell_rise", kind) for kind in sigma_types])
-    with pytest.raises(coverage.CoverageError, match=f"ocv_sigma_cell_rise has sigma types {shown}$"):
+    with pytest.raises(libtables.TableError, match=f"ocv_sigma_cell_rise has sigma types {shown}$"):
         library.sigma_tables(INV8, "A", "Y")
 
 

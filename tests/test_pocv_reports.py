@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import montecarlo, reports, spice
+from abvar import reports, sampledecks, spice
 from abvar.reports import ReportError
 from test_reports import LEVERS, STUDY
 
@@ -31,14 +31,14 @@ LARGE = candidate([0, 1, 2], [2], 0, 0.3)
 
 def grid_study(rows, gained=None):
     return {"cells": ["sg13g2_inv_8", "sg13g2_nand3_1"], "samples": 8, "seed_base": 1000,
-            "transient": montecarlo.LOCAL_TRANSIENT.label, "gained": gained or {"slews": [2], "loads": [1, 2]},
+            "transient": sampledecks.LOCAL_TRANSIENT.label, "gained": gained or {"slews": [2], "loads": [1, 2]},
             "lattices": {}, "candidates": rows}
 
 
 def test_pocv_grid_section_text():
     text = "\n".join(reports.pocv_grid_section(grid_study([BASE, SMALL, IN_USE, LARGE])))
     assert text.startswith(reports.GRID_HEADING + "\n")
-    assert f"on 8 seeds from 1000 at {montecarlo.LOCAL_TRANSIENT.label}" in text
+    assert f"on 8 seeds from 1000 at {sampledecks.LOCAL_TRANSIENT.label}" in text
     assert ("- log-spaced grid alone: 4 by 4, 3 of 33 lattice figures over the bound, worst 240% of its bound at "
             "sg13g2_nand3_1 A-Y-B1C1 hot cell_rise late, slew 1.2 ns, load 0.05 pF") in text
     assert ("- first pass in use (slew intervals [2], load intervals [1, 2] gain their middles): 5 by 6, "
@@ -135,7 +135,7 @@ def test_update_pocv_grid_missing_or_garbled_study(tmp_path):
 
 LOCAL_LEVERS = {
     "mc": "build/mc_local.json", "mc_command": "abvar mc --study local --sample ci", "samples": 8, "seed_base": 1000,
-    "study_transient": montecarlo.LOCAL_TRANSIENT.label, "nldm_transient": spice.TRANSIENT.label,
+    "study_transient": sampledecks.LOCAL_TRANSIENT.label, "nldm_transient": spice.TRANSIENT.label,
     "study_s_per_deck": {"sg13g2_inv_8": 4.0, "sg13g2_nand3_1": 6.5},
     "nldm_s_per_deck": {"sg13g2_inv_8": 11.25, "sg13g2_nand3_1": 19.0}, "workers": 2,
     "worst": {"share": 0.234, "cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "condition": "hot", "edge": "fall",
@@ -157,7 +157,7 @@ def test_local_levers_section_text():
     assert lines[0] == reports.LOCAL_HEADING
     assert f"on {datetime.date.today().isoformat()} from `abvar levers --study local`" in text
     assert "the study that `abvar mc --study local --sample ci` made" in text
-    assert f"at {montecarlo.LOCAL_TRANSIENT.label}. The first 8 seeds ran again at the nldm step, " \
+    assert f"at {sampledecks.LOCAL_TRANSIENT.label}. The first 8 seeds ran again at the nldm step, " \
            f"{spice.TRANSIENT.label}, with 2 ngspice runs sharing the machine." in text
     assert "| sg13g2_inv_8 | 4.00 | 11.25 |" in lines and "| sg13g2_nand3_1 | 6.50 | 19.00 |" in lines
     assert ("at most 23.4% of the sigma check's bound (10% or 1 ps): sg13g2_nand3_1 A-Y-B1C1 hot fall delay late "

@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from abvar import cli, liberty, pocv, thermal
+from abvar import cli, corners, liberty, pocv
 
 BUILD = Path(__file__).parent.parent / "build"
 
@@ -12,11 +12,11 @@ def test_written_tables_match_the_second_simulation(tmp_path):
     path = BUILD / "pocv_second.json"
     assert path.is_file(), f"{path} missing (run `abvar pocv-check`)"
     second = json.loads(path.read_text())
-    corner = next(corner for corner in thermal.mission_corners(BUILD) if corner.name == second["corner"])
+    corner = next(corner for corner in corners.mission_corners(BUILD) if corner.name == second["corner"])
 
     # the library is written again here, so that this test reads what the writer puts out now
     written = liberty.write(BUILD, corner, [second["cell"]], "abvar liberty", out=tmp_path / "mission.lib",
-                            origin=thermal.corner_origin(BUILD, corner.name), pocv=BUILD / "pocv.json")
+                            origin=corners.corner_origin(BUILD, corner.name), pocv=BUILD / "pocv.json")
     rows = pocv.compare_second(second, written)
     assert {row["table"] for row in rows} == set(pocv.TABLES)
     for row in rows:

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from abvar import cells, power, spice, sweep
+from abvar import arcdecks, cells, laws, power, spice, thermal
 
 BUILD = "build"
 NAND3 = cells.cell("sg13g2_nand3_1")
@@ -25,7 +25,7 @@ def test_energy_arcs_one_per_pin():
 def test_energy_load_adds_wire():
     # nand3_1: middle load 23.4 fF plus a 5 fF wire
     assert power.energy_load(NAND3, 0.005) == pytest.approx(0.0284)
-    job = power.energy_job(BUILD, NAND3, sweep.condition(1.1, 120.0), cells.arcs(NAND3)[0], 0.005,
+    job = power.energy_job(BUILD, NAND3, laws.condition(1.1, 120.0), cells.arcs(NAND3)[0], 0.005,
                            spice.TRANSIENT)
     assert job.context["points"][0]["load"] == pytest.approx(28.4e-15)
     assert job.stage == "power" and job.context["section"] == "mos_tt"
@@ -55,17 +55,17 @@ def test_toggle_energy_negative_fall_part():
 # leakage
 
 def test_leakage_current_is_state_mean_over_vdd():
-    corner = sweep.condition(1.2, 40.0)
+    corner = laws.condition(1.2, 40.0)
     inv = cells.cell("sg13g2_inv_8")
     values = {"power_0": 300e-12, "out_0": 1.2, "power_1": 600e-12, "out_1": 0.0}
     assert power.leakage_current(inv, corner, values) == pytest.approx(450e-12 / 1.2)
 
 
 def test_leakage_current_refuses_wrong_state():
-    corner = sweep.condition(1.2, 40.0)
+    corner = laws.condition(1.2, 40.0)
     inv = cells.cell("sg13g2_inv_8")
     values = {"power_0": 300e-12, "out_0": 0.0, "power_1": 600e-12, "out_1": 0.0}
-    with pytest.raises(power.characterise.CharacteriseError, match="function gives 1"):
+    with pytest.raises(arcdecks.CharacteriseError, match="function gives 1"):
         power.leakage_current(inv, corner, values)
 
 
@@ -73,8 +73,8 @@ def test_leakage_current_refuses_wrong_state():
 
 def energy_table():
     # every entry differs: 1 fJ per 0.1 V row step plus 0.01 fJ per column
-    return [[(10 + row + 0.01 * column) * 1e-15 for column in range(len(sweep.TRAIN_TEMP))]
-            for row in range(len(sweep.TRAIN_VDD))]
+    return [[(10 + row + 0.01 * column) * 1e-15 for column in range(len(laws.TRAIN_TEMP))]
+            for row in range(len(laws.TRAIN_VDD))]
 
 
 def write_power(tmp_path, **changes):
@@ -82,7 +82,7 @@ def write_power(tmp_path, **changes):
         "command": "test", "date": "2026-12-20", "section": "mos_tt", "wire_load_pf": 0.005,
         "cells": {"sg13g2_nand3_1": {
             "pins": ["A-Y-B1C1"], "slew_ns": 0.174, "load_pf": 0.0284,
-            "energy": {"vdd": list(sweep.TRAIN_VDD), "temp": list(sweep.TRAIN_TEMP), "joules": energy_table()},
+            "energy": {"vdd": list(laws.TRAIN_VDD), "temp": list(laws.TRAIN_TEMP), "joules": energy_table()},
             "leakage": {"fit": {"i0": 1e-9, "n": 1.5, "eta": 0.1, "vth0": 0.43, "k": 0.0008, "floor": 1e-11, "floor_slope": 0.25}},
         }},
     }
@@ -93,7 +93,7 @@ def write_power(tmp_path, **changes):
 
 def test_model_energy_interpolates_off_grid(tmp_path):
     write_power(tmp_path)
-    model = power.Model(power.read(tmp_path), delays=None)
+    model = thermal.Model(thermal.read_power(tmp_path), delays=None)
     # 1.08 V: 80% of the way from row 0 to row 1; 85 C: an eighth of the way from 80 to 120 C
     assert model.energy("sg13g2_nand3_1", 1.08, 85.0) == pytest.approx((10.8 + 0.01 * (4 + 0.125)) * 1e-15)
     # last interval of both axes
@@ -104,57 +104,57 @@ def test_model_energy_interpolates_off_grid(tmp_path):
 @pytest.mark.parametrize("vdd, temp", [(0.99, 25.0), (1.41, 25.0), (1.2, -60.01), (1.2, 160.01)])
 def test_model_energy_refuses_outside(tmp_path, vdd, temp):
     write_power(tmp_path)
-    model = power.Model(power.read(tmp_path), delays=None)
-    with pytest.raises(power.PowerError, match="outside the table"):
+    model = thermal.Model(thermal.read_power(tmp_path), delays=None)
+    with pytest.raises(thermal.ThermalError, match="outside the table"):
         model.energy("sg13g2_nand3_1", vdd, temp)
 
 
 def test_model_cell_without_power(tmp_path):
     write_power(tmp_path)
-    model = power.Model(power.read(tmp_path), delays=None)
+    model = thermal.Model(thermal.read_power(tmp_path), delays=None)
     assert model.cells == {"sg13g2_nand3_1"}
-    with pytest.raises(power.PowerError, match="no power data for sg13g2_xor2_1"):
+    with pytest.raises(thermal.ThermalError, match="no power data for sg13g2_xor2_1"):
         model.energy("sg13g2_xor2_1", 1.2, 25.0)
 
 
 def test_read_missing(tmp_path):
-    with pytest.raises(power.PowerError, match="missing"):
-        power.read(tmp_path)
+    with pytest.raises(thermal.ThermalError, match="missing"):
+        thermal.read_power(tmp_path)
 
 
 def test_read_garbled(tmp_path):
     (tmp_path / "power.json").write_text('{"cells": {')
-    with pytest.raises(power.PowerError, match="not readable JSON"):
-        power.read(tmp_path)
+    with pytest.raises(thermal.ThermalError, match="not readable JSON"):
+        thermal.read_power(tmp_path)
 
 
 def test_read_short_table(tmp_path):
     result = write_power(tmp_path)
     result["cells"]["sg13g2_nand3_1"]["energy"]["joules"].pop()
     (tmp_path / "power.json").write_text(json.dumps(result))
-    with pytest.raises(power.PowerError, match="does not match its axes"):
-        power.read(tmp_path)
+    with pytest.raises(thermal.ThermalError, match="does not match its axes"):
+        thermal.read_power(tmp_path)
 
 
 def test_read_missing_field(tmp_path):
     result = write_power(tmp_path)
     del result["cells"]["sg13g2_nand3_1"]["leakage"]
     (tmp_path / "power.json").write_text(json.dumps(result))
-    with pytest.raises(power.PowerError, match="lacks a field"):
-        power.read(tmp_path)
+    with pytest.raises(thermal.ThermalError, match="lacks a field"):
+        thermal.read_power(tmp_path)
 
 
 def test_read_no_cell(tmp_path):
     write_power(tmp_path, cells={})
-    with pytest.raises(power.PowerError, match="holds no cell"):
-        power.read(tmp_path)
+    with pytest.raises(thermal.ThermalError, match="holds no cell"):
+        thermal.read_power(tmp_path)
 
 
 @pytest.mark.parametrize("wire", [float("nan"), -0.001])
 def test_read_garbled_wire_load(tmp_path, wire):
     write_power(tmp_path, wire_load_pf=wire)
-    with pytest.raises(power.PowerError, match="wire load"):
-        power.read(tmp_path)
+    with pytest.raises(thermal.ThermalError, match="wire load"):
+        thermal.read_power(tmp_path)
 
 
 def test_model_refuses_other_wire_load(tmp_path):
@@ -163,5 +163,5 @@ def test_model_refuses_other_wire_load(tmp_path):
     class Mission:
         wire_load = 6e-15
 
-    with pytest.raises(power.PowerError, match="0.005 pF wire load, the mission gives 0.006 pF"):
-        power.load_model(tmp_path, Mission())
+    with pytest.raises(thermal.ThermalError, match="0.005 pF wire load, the mission gives 0.006 pF"):
+        thermal.load_model(tmp_path, Mission())

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import mission, power, thermal
+from abvar import mission, thermal
 
 BUILD = Path(__file__).parent.parent / "build"
 
@@ -14,7 +14,7 @@ def setup():
     for name in ("alpha_power.json", "power.json"):
         assert (BUILD / name).is_file(), f"{BUILD / name} missing, run `abvar fit` and `abvar power` first"
     profile = mission.read(mission.reference_path())
-    return profile, power.load_model(BUILD, profile)
+    return profile, thermal.load_model(BUILD, profile)
 
 
 def test_reference_mission_converges(setup):

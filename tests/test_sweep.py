@@ -2,7 +2,7 @@
 
 import pytest
 
-from abvar import cells, characterise, spice, sweep
+from abvar import arcdecks, cells, laws, spice, sweep
 
 BUILD = "build"
 INV8 = cells.cell("sg13g2_inv_8")
@@ -12,14 +12,14 @@ NAND3 = cells.cell("sg13g2_nand3_1")
 # conditions
 
 def test_condition_names():
-    assert sweep.condition_name(1.0, -60.0) == "tt_1p00V_m60C"
-    assert sweep.condition_name(1.35, 140.0) == "tt_1p35V_140C"
-    assert sweep.condition_name(1.2, 0.0) == "tt_1p20V_0C"
+    assert laws.condition_name(1.0, -60.0) == "tt_1p00V_m60C"
+    assert laws.condition_name(1.35, 140.0) == "tt_1p35V_140C"
+    assert laws.condition_name(1.2, 0.0) == "tt_1p20V_0C"
 
 
 def test_conditions_count_and_tt():
-    train = sweep.conditions("train")
-    unseen = sweep.conditions("unseen")
+    train = laws.conditions("train")
+    unseen = laws.conditions("unseen")
     assert len(train) == 35 and len(unseen) == 20
     assert all(corner.section == "mos_tt" for corner in train + unseen)
     assert not {(c.vdd, c.temp) for c in train} & {(c.vdd, c.temp) for c in unseen}
@@ -30,13 +30,13 @@ def test_conditions_count_and_tt():
 
 def test_typical_point_is_grid_middle():
     # ten slews and ten loads: index 4 of each; inv_8 has eleven loads, so index 5
-    assert sweep.typical_point(NAND3) == (0.174, 0.0234)
-    assert sweep.typical_point(INV8) == (0.174, 0.1872)
+    assert laws.typical_point(NAND3) == (0.174, 0.0234)
+    assert laws.typical_point(INV8) == (0.174, 0.1872)
 
 
 def test_sweep_job_holds_both_points():
     arc = cells.arcs(NAND3)[0]
-    job = sweep.sweep_job(BUILD, NAND3, sweep.condition(1.0, 160.0), arc, spice.TRANSIENT)
+    job = sweep.sweep_job(BUILD, NAND3, laws.condition(1.0, 160.0), arc, spice.TRANSIENT)
     light, typical = job.context["points"]
     assert light["load"] == pytest.approx(4e-15)
     assert typical["load"] == pytest.approx(23.4e-15)
@@ -46,7 +46,7 @@ def test_sweep_job_holds_both_points():
         assert times[2] - times[1] == pytest.approx(ramp)
     assert job.context["temp"] == 160.0 and job.context["vdd"] == 1.0
     assert job.key == ("sweep", NAND3.name, "tt_1p00V_160C", arc.label)
-    assert len(job.measures) == 2 * len(characterise.arc_measures(1))
+    assert len(job.measures) == 2 * len(arcdecks.arc_measures(1))
 
 
 def test_ci_job_count():
@@ -76,7 +76,7 @@ def fake_values(count, vdd, first, delays):
 def fake_results(cell, delay_of):
     results = {}
     for which in ("train", "unseen"):
-        for corner in sweep.conditions(which):
+        for corner in laws.conditions(which):
             for arc in cells.arcs(cell):
                 job = sweep.sweep_job(BUILD, cell, corner, arc, spice.TRANSIENT)
                 first = "rise" if arc.positive else "fall"

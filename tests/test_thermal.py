@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import cells, kit, mission, thermal
+from abvar import cells, corners, kit, mission, thermal
 
 ROOT = Path(__file__).parent.parent
 FAULT = Path(__file__).parent / "faults" / "theta_j_x1000.patch"
@@ -346,15 +346,15 @@ def write_result(build, hot_tj, cold_tj):
 ])
 def test_mission_corners_round(tmp_path, hot_tj, cold_tj, hot_corner, cold_corner):
     write_result(tmp_path, hot_tj, cold_tj)
-    hot, cold = thermal.mission_corners(tmp_path)
+    hot, cold = corners.mission_corners(tmp_path)
     assert hot == kit.Corner("mission_hot", "ss", 1.08, hot_corner)
     assert cold == kit.Corner("mission_cold", "ff", 1.32, cold_corner)
     assert cold.extrapolated and not hot.extrapolated
 
 
 def test_mission_corners_missing(tmp_path):
-    with pytest.raises(thermal.ThermalError, match="thermal.json missing"):
-        thermal.mission_corners(tmp_path)
+    with pytest.raises(corners.CornerError, match="thermal.json missing"):
+        corners.mission_corners(tmp_path)
 
 
 @pytest.mark.parametrize("content", [
@@ -369,20 +369,18 @@ def test_mission_corners_missing(tmp_path):
 ], ids=["cut short", "list", "binary", "no cold", "nan", "text", "zero vdd", "wrong case"])
 def test_mission_corners_garbled(tmp_path, content):
     (tmp_path / "thermal.json").write_bytes(content)
-    with pytest.raises(thermal.ThermalError, match="thermal.json"):
-        thermal.mission_corners(tmp_path)
+    with pytest.raises(corners.CornerError, match="thermal.json"):
+        corners.mission_corners(tmp_path)
 
 
 # stage
 
 @pytest.fixture
 def power_stage(monkeypatch):
-    """A stand-in abvar.power whose load_model hands back the model set on it."""
-    module = types.ModuleType("abvar.power")
-    module.model = die_model()
-    module.load_model = lambda build, profile: module.model
-    monkeypatch.setitem(sys.modules, "abvar.power", module)
-    return module
+    """thermal.load_model handing back the model set on the returned stand-in."""
+    stand_in = types.SimpleNamespace(model=die_model())
+    monkeypatch.setattr(thermal, "load_model", lambda build, profile: stand_in.model)
+    return stand_in
 
 
 def shown_path(path):
@@ -416,7 +414,7 @@ def test_run_writes_result_and_report(tmp_path, power_stage):
     assert 85.0 < results["hot"].tj < 160.0
     assert results["cold"].extrapolated
 
-    hot, cold = thermal.mission_corners(tmp_path)
+    hot, cold = corners.mission_corners(tmp_path)
     assert (hot.vdd, hot.temp) == (1.08, round(results["hot"].tj, 1))
     assert (cold.vdd, cold.temp) == (1.32, round(results["cold"].tj, 1))
 

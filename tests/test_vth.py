@@ -8,7 +8,7 @@ import pytest
 
 import direct
 
-from abvar import kit, vth
+from abvar import kit, laws, vth
 
 HAND_CURRENT = 100e-9 * 1.0 / 0.13
 
@@ -215,8 +215,8 @@ def test_read_sweep_garbled(tmp_path, damage):
 # stored result
 
 def test_load_missing(tmp_path):
-    with pytest.raises(vth.VthError, match="missing"):
-        vth.load(tmp_path)
+    with pytest.raises(laws.FitError, match="missing"):
+        laws.read_vth(tmp_path)
 
 
 @pytest.mark.parametrize("content", [
@@ -227,8 +227,8 @@ def test_load_missing(tmp_path):
 ], ids=["cut short", "list", "no pmos", "binary"])
 def test_load_garbled(tmp_path, content):
     (tmp_path / "vth.json").write_bytes(content)
-    with pytest.raises(vth.VthError):
-        vth.load(tmp_path)
+    with pytest.raises(laws.FitError):
+        laws.read_vth(tmp_path)
 
 
 # ngspice runs
@@ -278,7 +278,7 @@ def hand_vth(vgs, current):
 def test_k_matches_hand_value(stage, tmp_path, name):
     _, result = stage
     entry = result[name]
-    device = vth.DEVICES[name]
+    device = laws.DEVICES[name]
     hand = {temp: hand_vth(*hand_sweep(tmp_path / f"{temp:g}", device, temp)) for temp in (25.0, 125.0)}
     hand_k = -(hand[125.0] - hand[25.0]) / 100.0
 
@@ -292,7 +292,7 @@ def test_k_matches_hand_value(stage, tmp_path, name):
 
 def test_load_reads_stage_output(stage):
     build, result = stage
-    assert vth.load(build) == result
+    assert laws.read_vth(build) == result
     for entry in result.values():
         assert entry["temperatures"] == list(vth.TEMPERATURES)
         assert entry["vth_25"] == entry["vth"][vth.TEMPERATURES.index(25.0)]
@@ -304,8 +304,8 @@ def test_load_rejects_non_finite_value(stage, tmp_path):
     broken = json.loads((build / "vth.json").read_text())
     broken["pmos"]["vth"][3] = math.nan
     (tmp_path / "vth.json").write_text(json.dumps(broken))
-    with pytest.raises(vth.VthError, match="finite"):
-        vth.load(tmp_path)
+    with pytest.raises(laws.FitError, match="finite"):
+        laws.read_vth(tmp_path)
 
 
 def test_report_marks_extrapolated_rows(stage):

@@ -1,0 +1,239 @@
+"""Arc decks: the index grid, input ramps, windows, jobs and what they measure."""
+
+import math
+from pathlib import Path
+
+from . import cells as cellmod
+from . import kit, spice
+
+# Index grids: the kit's ranges, with points added where `abvar grid` found interval
+# midpoints more than 5% and 2 ps off straight interpolation (reports/budget.md).
+SLEWS_NS = (0.0186, 0.0378, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074)
+LOAD_FRACTIONS = (0.004, 0.01, 0.025, 0.045, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0)
+LOAD_MIN_PF = 0.001
+
+# An input ramp runs 0 to 100% in slew/0.6, so its 20 to 80% time is the index.
+SLEW_SPAN = 0.6
+SLEW_FROM = {"rise": 0.2, "fall": 0.8}
+SLEW_TO = {"rise": 0.8, "fall": 0.2}
+
+# the output must sit this close to its rail when a window ends
+SETTLE_FRACTION = 0.01
+LEAD_NS = 0.02
+
+class CharacteriseError(Exception):
+    pass
+
+
+def slews(cell):
+    return list(SLEWS_NS)
+
+
+def loads(cell):
+    """Load index in pF; a fraction that lands within twice the smallest load is dropped."""
+    scaled = [round(cell.max_capacitance * fraction, 6) for fraction in LOAD_FRACTIONS]
+    return [LOAD_MIN_PF] + [load for load in scaled if load >= 2 * LOAD_MIN_PF]
+
+
+def settle_ns(cell, corner, slew_ns, load_pf):
+    """Time allowed after an input ramp starts for the output to reach its rail."""
+    ramp = slew_ns / SLEW_SPAN
+    slow = corner.process == "ss" or corner.vdd < 1.15 or corner.temp > 100
+    scale = 1.8 if slow else 1.0
+    settle = 0.15 + 1.5 * ramp + scale * 12.0 * load_pf / cell.max_capacitance + scale * 0.3
+    return math.ceil(settle * 100) / 100
+
+
+def ramp_ns(slew_ns):
+    """Full input ramp for a 20 to 80% slew.
+
+    Every breakpoint is kept on a whole picosecond: ngspice 45 stopped with 'timestep too
+    small' at a PWL corner half-way between two 1 ps steps.
+    """
+    ramp = slew_ns / SLEW_SPAN
+    if abs(ramp * 1000 - round(ramp * 1000)) > 1e-6:
+        raise CharacteriseError(f"slew {slew_ns} ns gives a ramp of {ramp * 1000:.4f} ps, not whole picoseconds")
+    return round(ramp * 1000) / 1000
+
+
+def netlist_path(build, cell_name):
+    return Path(build) / "extracted" / f"{cell_name}.spice"
+
+
+def pwl(times, levels):
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in zip(times, levels))
+
+
+def deck_base(build, cell, corner, transient):
+    path = netlist_path(build, cell.name)
+    ports = cellmod.read_netlist(path, cell.name)
+    cellmod.check_ports(cell, ports, path)
+    return {
+        "cell": cell.name,
+        "corner": corner.name,
+        "mos_lib": str(kit.mos_lib()),
+        "section": corner.section,
+        "netlist": str(path.resolve()),
+        "ports": ports,
+        "temp": corner.temp,
+        "vdd": corner.vdd,
+        "output": cell.output,
+        "options": transient.options,
+        "step": transient.step,
+        "max_step": transient.max_step,
+    }
+
+
+def arc_points(cell, corner, slew_ns, load_list, settles=None):
+    """Window times and input ramp of each load; `settles` (ns), one a load, replaces the default window."""
+    ramp = ramp_ns(slew_ns) * 1e-9
+    if settles is not None and len(settles) != len(load_list):
+        raise CharacteriseError(f"{cell.name}: {len(settles)} windows for {len(load_list)} loads")
+    points = []
+    for number, load in enumerate(load_list):
+        settle = (settles[number] if settles is not None else settle_ns(cell, corner, slew_ns, load)) * 1e-9
+        t_rise = LEAD_NS * 1e-9
+        t_fall = t_rise + settle
+        t_end = t_fall + settle
+        times = (0, t_rise, t_rise + ramp, t_fall, t_fall + ramp)
+        levels = (0, 0, corner.vdd, corner.vdd, 0)
+        points.append({
+            "load": load * 1e-12,
+            "t_rise": t_rise,
+            "t_fall": t_fall,
+            "t_end": t_end,
+            "t_stop": t_end + LEAD_NS * 1e-9,
+            "pwl": pwl(times, levels),
+        })
+    return points
+
+
+def arc_measures(count, tag=""):
+    names = []
+    for index in range(count):
+        for kind in ("d", "s", "q", "qin", "i", "v"):
+            edges = ("start", "first", "second") if kind == "i" else ("first", "second")
+            names += [f"{kind}_{edge}_{index}{tag}" for edge in edges]
+    return tuple(names)
+
+
+def instance(arc, ports, tag=""):
+    """One arc state's instance in an arc deck; `tag` suffixes its nodes and sources."""
+    first = "rise" if arc.positive else "fall"
+    return {
+        "tag": tag,
+        "pin": arc.pin,
+        "side": list(arc.side),
+        "first_edge": first,
+        "second_edge": "fall" if first == "rise" else "rise",
+        "nodes": [port if port == "VSS" else f"{port}{tag}" for port in ports],
+    }
+
+
+def arc_job_name(arc, slew_index):
+    return f"{arc.label}-s{slew_index}"
+
+
+def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, stage="nldm"):
+    load_list = load_list if load_list is not None else loads(cell)
+    context = deck_base(build, cell, corner, transient)
+    dut = instance(arc, context["ports"])
+    context.update({
+        "arc_label": arc.label,
+        "pin": arc.pin,
+        "side": arc.side,
+        "slews": [slew_ns],
+        "first_edge": dut["first_edge"],
+        "second_edge": dut["second_edge"],
+        "slew_from": SLEW_FROM,
+        "slew_to": SLEW_TO,
+        "points": arc_points(cell, corner, slew_ns, load_list),
+        "instances": [dut],
+    })
+    return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, arc_measures(len(load_list)))
+
+
+def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, stage, tags, settles=None):
+    """Several arc states of one cell in one deck, one instance each, over (slew ns, load pF) points."""
+    if len(tags) != len(arc_list) or len(set(tags)) != len(tags):
+        raise CharacteriseError(f"{cell.name}: {len(arc_list)} arc states need as many distinct tags, got {tags}")
+    if settles is not None and len(settles) != len(slew_loads):
+        raise CharacteriseError(f"{cell.name}: {len(settles)} windows for {len(slew_loads)} points")
+    context = deck_base(build, cell, corner, transient)
+    point_list = []
+    for number, (slew_ns, load) in enumerate(slew_loads):
+        point_list += arc_points(cell, corner, slew_ns, [load], None if settles is None else [settles[number]])
+    context.update({
+        "arc_label": " ".join(arc.label for arc in arc_list),
+        "slews": sorted(set(slew for slew, _ in slew_loads)),
+        "slew_from": SLEW_FROM,
+        "slew_to": SLEW_TO,
+        "points": point_list,
+        "instances": [instance(arc, context["ports"], tag) for arc, tag in zip(arc_list, tags)],
+    })
+    measures = sum((arc_measures(len(point_list), tag) for tag in tags), ())
+    return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, measures)
+
+
+def arc_point_values(values, point, index, vdd, first_edge, tag="", signed_delay=False):
+    """Delay, transition and internal energy of both output edges at one load.
+
+    A delay at or below zero fails unless `signed_delay` allows it. At a slow input ramp and a
+    light load the output can cross 50% before the input does, and a mismatch sample near such
+    a point may do so where the nominal cell does not.
+    """
+    values = {name[:-len(tag)] if tag else name: value for name, value in values.items()
+              if not tag or name.endswith(f"_{index}{tag}")}
+    result = {}
+    load = point["load"]
+    for edge in ("first", "second"):
+        direction = first_edge if edge == "first" else ("fall" if first_edge == "rise" else "rise")
+        rail = vdd if direction == "rise" else 0.0
+        settled = values[f"v_{edge}_{index}"]
+        if abs(settled - rail) > SETTLE_FRACTION * vdd:
+            raise CharacteriseError(
+                f"output not settled at the end of the {edge} window: {settled:.4g} V, rail {rail:g} V")
+        start, stop = ("t_rise", "t_fall") if edge == "first" else ("t_fall", "t_end")
+        window = point[stop] - point[start]
+        before = "start" if edge == "first" else "first"
+        leakage = -0.5 * (values[f"i_{before}_{index}"] + values[f"i_{edge}_{index}"])
+        supplied = -vdd * values[f"q_{edge}_{index}"]
+        internal = supplied - vdd * leakage * window
+        if direction == "rise":
+            internal -= load * vdd * vdd
+        delay = values[f"d_{edge}_{index}"]
+        slew = values[f"s_{edge}_{index}"]
+        if (delay <= 0 and not signed_delay) or slew <= 0:
+            raise CharacteriseError(f"non-positive {direction} delay or slew ({delay:.4g}, {slew:.4g})")
+        result[direction] = {"delay": delay, "slew": slew, "energy": internal}
+    return result
+
+
+def leakage_job(build, cell, corner, transient, stage="nldm"):
+    context = deck_base(build, cell, corner, transient)
+    states = []
+    for values in cell.states():
+        states.append({"label": cellmod.condition(values), "levels": list(values.items())})
+    context.update({"inputs": cell.inputs, "states": states})
+    count = len(states)
+    measures = tuple(f"power_{i}" for i in range(count)) + tuple(f"out_{i}" for i in range(count))
+    return spice.Job(stage, cell.name, corner.name, "leakage", "leakage.sp", context, measures)
+
+
+
+def leakage_rows(cell, corner, values):
+    """Leakage power of each input state, with its `when` over the inputs."""
+    rows = []
+    for index, state in enumerate(cell.states()):
+        power = values[f"power_{index}"]
+        out = values[f"out_{index}"]
+        expected = cell.logic(state)
+        if abs(out - expected * corner.vdd) > 0.1 * corner.vdd:
+            raise CharacteriseError(
+                f"{cell.name} at {corner.name}: output {out:.3g} V in state {cellmod.condition(state)}, "
+                f"function gives {int(expected)}")
+        if power <= 0:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: leakage {power:g} W in state "
+                                    f"{cellmod.condition(state)} is not positive")
+        rows.append({"when": cellmod.condition(state), "power_pw": power * 1e12})
+    return rows
