@@ -104,10 +104,11 @@ def read_sweep(build):
     # grids
     grids = {part: _grid(sweep, part, path) for part in ("train", "unseen")}
     train = grids["train"]
-    if (min(train["vdd"]), max(train["vdd"])) != laws.VDD_RANGE or (min(train["temp"]), max(train["temp"])) != laws.TEMP_RANGE:
+    vdd_range, temp_range = laws.VDD_RANGE, laws.TEMP_RANGE
+    if (min(train["vdd"]), max(train["vdd"])) != vdd_range or (min(train["temp"]), max(train["temp"])) != temp_range:
         raise FitError(f"{path}: the train grid spans {min(train['vdd']):g} to {max(train['vdd']):g} V and "
                        f"{min(train['temp']):g} to {max(train['temp']):g} °C, the model range is "
-                       f"{laws.VDD_RANGE[0]:g} to {laws.VDD_RANGE[1]:g} V and {laws.TEMP_RANGE[0]:g} to {laws.TEMP_RANGE[1]:g} °C")
+                       f"{vdd_range[0]:g} to {vdd_range[1]:g} V and {temp_range[0]:g} to {temp_range[1]:g} °C")
 
     # arcs
     arcs = sweep["arcs"]

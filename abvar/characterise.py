@@ -80,7 +80,8 @@ def build_jobs(build, cell_names, corners, transient):
         for corner in corners:
             for arc in cellmod.arcs(cell):
                 for slew_index, slew in enumerate(arcdecks.slews(cell)):
-                    jobs.append(arcdecks.arc_job(build, cell, corner, arc, slew, transient, arcdecks.arc_job_name(arc, slew_index)))
+                    jobs.append(arcdecks.arc_job(build, cell, corner, arc, slew, transient,
+                                                 arcdecks.arc_job_name(arc, slew_index)))
             jobs.append(arcdecks.leakage_job(build, cell, corner, transient))
             jobs.append(pincap_job(build, cell, corner, transient)[0])
     return jobs

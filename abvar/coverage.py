@@ -79,7 +79,8 @@ def _require(condition, path, text):
 def _samples(values, count, path, where):
     _require(isinstance(values, list) and len(values) == count, path,
              f"{where} does not hold {count} samples")
-    _require(all(libtables.finite(value) for value in values), path, f"{where} holds a value that is not a finite number")
+    _require(all(libtables.finite(value) for value in values), path,
+             f"{where} holds a value that is not a finite number")
     return values
 
 

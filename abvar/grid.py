@@ -59,7 +59,8 @@ def study(build, cell_names, corners, workers=None, transient=None):
                 for kind in ("delay", "slew"):
                     simulated = figures[kind] * 1e9
                     table = arc_table[f"{kind}_{edge}"]
-                    interpolated = libtables.interpolate(result["slews"], result["loads"], table, slew, mid_loads[load_index])
+                    interpolated = libtables.interpolate(result["slews"], result["loads"], table, slew,
+                                                         mid_loads[load_index])
                     error_ps = (interpolated - simulated) * 1000
                     rows.append({
                         "cell": cell.name, "corner": corner.name, "pin": arc_table["pin"], "edge": edge,

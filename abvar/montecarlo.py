@@ -49,7 +49,8 @@ def build_jobs(build, cell_names, cases, subset, seed_list, models, transient, s
         point_list = points(cell, subset)
         for case in sampledecks.CASES:
             for index, seed in enumerate(seed_list):
-                jobs.append(sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, transient, stage))
+                jobs.append(sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models,
+                                                   transient, stage))
     return jobs
 
 
@@ -170,7 +171,8 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
 
     # one deck per arc state
     together, split = {}, {}
-    joined = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, spice.TRANSIENT, "levers")
+    joined = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, spice.TRANSIENT,
+                                     "levers")
               for index, seed in enumerate(seed_list[:split_samples])]
     spice.run_jobs("levers", joined, build, workers, seconds=together)
     single = []
@@ -183,7 +185,8 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
 
     # coarser step on the same seeds
     coarse_seconds = {}
-    coarse_jobs = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, COARSE, "levers-coarse")
+    coarse_jobs = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, COARSE,
+                                          "levers-coarse")
                    for index, seed in enumerate(seed_list)]
     coarse_results = spice.run_jobs("levers-coarse", coarse_jobs, build, workers, seconds=coarse_seconds)
     coarse = sampledecks.collect(build, coarse_jobs, coarse_results, {case: cases[case]},
@@ -244,10 +247,11 @@ def local_levers(build, mc_path, samples, workers=None):
     cell_names = list(study["grids"])
     cases = sampledecks.local_cases(build)
     seconds = {}
-    jobs = sampledecks.local_jobs(build, cell_names, cases, sampledecks.seeds(study["seed_base"], samples), spice.TRANSIENT,
-                      stage="levers-local")
+    jobs = sampledecks.local_jobs(build, cell_names, cases, sampledecks.seeds(study["seed_base"], samples),
+                                  spice.TRANSIENT, stage="levers-local")
     results = spice.run_jobs("levers-local", jobs, build, workers, seconds=seconds)
-    point_sets = {name: [(slew, load) for slew, load, _ in sampledecks.local_points(cellmod.cell(name))] for name in cell_names}
+    point_sets = {name: [(slew, load) for slew, load, _ in sampledecks.local_points(cellmod.cell(name))]
+                  for name in cell_names}
     fine = sampledecks.collect(build, jobs, results, cases, point_sets, signed_delays=True)
     reference = {(entry["cell"], entry["label"], entry["condition"]): entry for entry in study["arcs"]}
 

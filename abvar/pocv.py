@@ -405,8 +405,9 @@ def score_candidates(figures, lattices):
         for gained_loads in _candidates(sampledecks.GRID_POINTS):
             if _is_lattice(gained_slews, gained_loads):
                 continue
-            slew_rows = sorted({2 * index for index in range(sampledecks.GRID_POINTS)} | {2 * i + 1 for i in gained_slews})
-            load_columns = sorted({2 * index for index in range(sampledecks.GRID_POINTS)} | {2 * i + 1 for i in gained_loads})
+            base = {2 * index for index in range(sampledecks.GRID_POINTS)}
+            slew_rows = sorted(base | {2 * i + 1 for i in gained_slews})
+            load_columns = sorted(base | {2 * i + 1 for i in gained_loads})
             worst_found, misses, scored = None, 0, 0
             for (name, label, case, table), grid_figures in figures.items():
                 slews, loads = lattices[name]["slews_ns"], lattices[name]["loads_pf"]
@@ -464,7 +465,8 @@ def grid_study(build, cell_names, samples, seed_base, workers=None):
                                             signed_delays=True):
                 for table, (edge, kind) in TABLES.items():
                     figures[(name, entry["label"], case, table)] = [
-                        [sampledecks.sides(entry["points"][row * len(loads) + column][edge][kind]) for column in range(len(loads))]
+                        [sampledecks.sides(entry["points"][row * len(loads) + column][edge][kind])
+                         for column in range(len(loads))]
                         for row in range(len(slews))]
 
     rows = score_candidates(figures, lattices)

@@ -7,6 +7,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import arcdecks, laws, spice
 
+
 class SweepError(Exception):
     pass
 
@@ -15,7 +16,7 @@ def sweep_job(build, cell, corner, arc, transient):
     """One deck per arc state and condition, holding both table points."""
     points = laws.table_points(cell)
     job = arcdecks.arc_job(build, cell, corner, arc, points["light"][0], transient, arc.label,
-                               load_list=[points["light"][1]], stage="sweep")
+                           load_list=[points["light"][1]], stage="sweep")
     slew, load = points["typical"]
     typical = arcdecks.arc_points(cell, corner, slew, [load])
     context = dict(job.context)

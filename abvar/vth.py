@@ -218,7 +218,8 @@ def markdown(result, date):
         "",
         f"We take Vth as |Vgs| where |Id| reaches 100 nA·W/L, which is {target_na:.1f} nA for "
         f"W = {WIDTH * 1e6:g} µm and L = {LENGTH * 1e6:g} µm. The drain sits at |Vds| = {VDS * 1e3:g} mV and "
-        f"the gate sweeps 0 to {VGS_MAX:g} V in {VGS_STEP * 1e3:g} mV steps, with the {laws.SECTION} section of the kit. "
+        f"the gate sweeps 0 to {VGS_MAX:g} V in {VGS_STEP * 1e3:g} mV steps, with the {laws.SECTION} section "
+        "of the kit. "
         "Between sweep points we interpolate log|Id| linearly in Vgs. For the pmos we give magnitudes.",
         "",
         f"Rows below {kit.KIT_TEMP_MIN:g} °C lie outside the range the kit's cards were fitted on and are "
