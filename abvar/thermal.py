@@ -31,6 +31,10 @@ class ThermalRunaway(ThermalError):
     pass
 
 
+class OutOfFittedRange(ThermalError):
+    pass
+
+
 class NoConvergence(ThermalError):
     pass
 
@@ -162,16 +166,23 @@ def solve(mission, model, case):
         gain = theta * (p_upper - p_lower) / (upper - lower)
 
         log.append(Step(tj, frequency, switching, leakage, other, gain))
-        tj_next = ambient + theta * p_tj
+        implied = ambient + theta * p_tj
 
-        if not (math.isfinite(tj_next) and math.isfinite(gain)):
-            raise ThermalError(f"{case} case: Tj {tj_next!r} C or loop gain {gain!r} is not finite at step {step}")
-        if tj_next > high:
-            raise ThermalRunaway(f"{case} case: Tj rises to {tj_next:.10g} C at step {step}, above the "
-                                 f"fitted range top {high:g} C (P {p_tj:.6g} W at {tj:.10g} C)")
+        if not (math.isfinite(implied) and math.isfinite(gain)):
+            raise ThermalError(f"{case} case: Tj {implied!r} C or loop gain {gain!r} is not finite at step {step}")
         if gain >= 1:
             raise ThermalRunaway(f"{case} case: loop gain {gain:.6g} reaches 1 at step {step} "
                                  f"({tj:.6g} C, P {p_tj:.6g} W)")
+
+        # At a gain of -1 or less the plain step swings about the fixed point without settling,
+        # so we damp it there.
+        tj_next = tj + (implied - tj) / (1 - gain) if gain <= -1 else implied
+
+        if not low <= tj_next <= high:
+            side = f"above the fitted range top {high:g} C" if tj_next > high else \
+                f"below the fitted range bottom {low:g} C"
+            raise OutOfFittedRange(f"{case} case: step {step} implies Tj {tj_next:.10g} C, {side}, "
+                                   f"at a loop gain of {gain:.6g} (P {p_tj:.6g} W at {tj:.10g} C)")
 
         if abs(tj_next - tj) < mission.tolerance:
             return Result(case, vdd, ambient, tj_next, step, log, switching, leakage, other, gain,
@@ -262,8 +273,13 @@ def markdown(results, mission_path, date):
         "We iterate Tj = Tamb + θj·P(Tj) from Tj = Tamb, as in the electrothermal energy-delay paper "
         "(section 3, Fig. 3), until two steps differ by less than the profile's tolerance. "
         "The hot case runs at Vdd min with the profile's activity and other power. The cold case runs at "
-        "Vdd max with leakage only, because it stands for a die that has just been powered or is idling. "
-        "The loop gain is θj·dP/dTj at the last step and must stay below 1.",
+        "Vdd max with leakage only, because it stands for a die that has just been powered or is idling.",
+        "",
+        "The loop gain G = θj·dP/dTj is taken with its sign at every step. A gain of 1 or more is a thermal "
+        "runaway and stops the loop. A negative gain is a stable die whose power falls as it warms, but at "
+        "−1 or less the plain step would swing about the answer, so there we step to Tj + r/(1 − G) with "
+        "r = Tamb + θj·P − Tj. A Tj outside the fitted range at a gain below 1 stops the loop with its own "
+        "error. The table gives G at the last step.",
         "",
         f"A Tj below {kit.KIT_TEMP_MIN:g} °C lies outside the range the kit's cards were fitted on and is "
         "marked extrapolated.",

@@ -65,7 +65,9 @@ Leakage is the mean over the input states of the DC supply current, at every tra
 Junction temperature
 --------------------
 
-The thermal stage reads the mission profile (``abvar/missions/reference.toml`` by default, an example input) and solves Tj = Tamb + θj·P(Tj) as in the electrothermal energy-delay paper (section 3, Fig. 3). Tj starts at Tamb. Each step takes Vth at Tj, the clock f = 1/(Ld·Tg) from the mean fitted delay of the profile's path cells at the typical point (or the profile's fixed frequency), the power P = a·f·Σ N·E + Vdd·Σ N·I + other_power, and then Tj again. It converges when two steps differ by less than the tolerance, fails with ``ThermalRunaway`` when Tj passes 160 °C or the loop gain θj·dP/dTj reaches 1, and with ``NoConvergence`` after the step limit. A counted cell without power data, or an ambient outside −60 to 160 °C, stops it before the first step.
+The thermal stage reads the mission profile (``abvar/missions/reference.toml`` by default, an example input) and solves Tj = Tamb + θj·P(Tj) as in the electrothermal energy-delay paper (section 3, Fig. 3). Tj starts at Tamb. Each step takes Vth at Tj, the clock f = 1/(Ld·Tg) from the mean fitted delay of the profile's path cells at the typical point (or the profile's fixed frequency), the power P = a·f·Σ N·E + Vdd·Σ N·I + other_power, and then Tj again. It converges when two steps differ by less than the tolerance, and fails with ``NoConvergence`` after the step limit. A counted cell without power data, or an ambient outside −60 to 160 °C, stops it before the first step.
+
+At every step the loop gain G = θj·dP/dTj is taken with its sign and checked before the range. A gain of 1 or more stops the loop with ``ThermalRunaway``. A leakage-dominated die of 750 times the reference cell mix (``tests/cases/mission_leaky.toml``) does this at 118.8 °C, with gains of 0.43, 0.84 and 1.22 over its first three steps. A negative gain is a stable die whose power falls as it warms, for instance when the path slows with temperature and takes the clock and the switching power down with it. At −1 or less the plain step would swing about the answer without settling, so we damp it to Tj + r/(1 − G), where r = Tamb + θj·P − Tj is the step's residual. A next Tj outside −60 to 160 °C at a gain below 1 stops the loop with ``OutOfFittedRange``, which gives the implied Tj and the gain and says nothing about stability. The reference profile mounted at 95 K/W is such a case. Its hot case would reach 160.13 °C at step 2 with a gain of 0.029, so the die lies beyond the fit but is not running away.
 
 The hot case runs at Vdd min and the hot ambient with the profile's activity and other power. The cold case runs at Vdd max and the cold ambient with leakage only, the junction of a die that has just been powered or has been idle. For the reference profile (``reports/thermal.md``) the hot case settles at 116.2 °C in three steps with 0.78 W, of which 0.28 W is switching and 0.5 W other power, at 203 MHz and a loop gain of 0.008. The cold case stays at −55.0 °C and carries the ``extrapolated`` flag.
 

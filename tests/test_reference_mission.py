@@ -1,5 +1,7 @@
 """The reference mission's loop on this build's fit and power results."""
 
+import dataclasses
+import re
 from pathlib import Path
 
 import pytest
@@ -38,3 +40,52 @@ def test_converged_tj_against_logged_power(setup):
     assert total == pytest.approx(hot.p_switching + hot.p_leakage + hot.p_other)
     assert hot.tj == pytest.approx(profile.ambient_hot + profile.theta_j * total, abs=1e-9)
     assert last.p_other == profile.other_power
+
+
+# loop failures on this build's model
+
+CASES = Path(__file__).parent / "cases"
+
+
+def numbers(pattern, text):
+    found = re.search(pattern, text)
+    assert found, f"{pattern!r} not in {text!r}"
+    return [float(value) for value in found.groups()]
+
+
+def test_leaky_mission_runs_away_inside_the_range(setup):
+    _, model = setup
+    profile = mission.read(CASES / "mission_leaky.toml")
+
+    # a first step that stays in range and below gain 1
+    with pytest.raises(thermal.NoConvergence, match="after 1 steps"):
+        thermal.solve(dataclasses.replace(profile, max_iterations=1), model, "hot")
+
+    with pytest.raises(thermal.ThermalRunaway) as error:
+        thermal.solve(profile, model, "hot")
+    gain, step, tj = numbers(r"loop gain (\S+) reaches 1 at step (\d+) \((\S+) C,", str(error.value))
+    assert gain >= 1 and step >= 2
+    assert profile.ambient_hot < tj < model.temp_range[1]
+
+    vdd, _, activity, other = thermal.conditions(profile, "hot")
+    _, switching, leakage, _ = thermal.power(profile, model, vdd, tj, activity, other)
+    assert leakage > switching + other
+
+
+def test_theta_j_95_leaves_the_range_without_running_away(setup):
+    reference, model = setup
+    profile = mission.read(CASES / "mission_theta_j_95.toml")
+    assert profile == dataclasses.replace(reference, theta_j=95.0)
+
+    with pytest.raises(thermal.OutOfFittedRange) as error:
+        thermal.solve(profile, model, "hot")
+    message = str(error.value)
+    implied, gain = numbers(r"implies Tj (\S+) C, above the fitted range top 160 C, at a loop gain of (\S+) ",
+                            message)
+    power_at, tj = numbers(r"\(P (\S+) W at (\S+) C\)", message)
+    assert implied > model.temp_range[1]
+    assert implied == pytest.approx(profile.ambient_hot + 95.0 * power_at, rel=1e-6)
+    assert 0 < gain < 0.1
+    assert tj < model.temp_range[1]
+    assert not isinstance(error.value, thermal.ThermalRunaway)
+    assert not re.search("runaway|run away|rise|stab", message, re.IGNORECASE)

@@ -66,12 +66,13 @@ def constant(value):
 
 
 def die_model():
-    """A made-up die of the reference mix: C·V² energies, a slowing path and leakage rising with T."""
+    """A made-up die of the reference mix: C·V² energies, leakage rising with T and a path that speeds up
+    slightly when hot, as the fitted one does at 1.08 V, so the hot case has a small positive loop gain."""
     loads = {name: (4 + index) * 1e-15 for index, name in enumerate(cells.FULL)}
     return Model(
         leakage=lambda cell, vdd, temp: 1e-9 * vdd * math.exp((temp - 25) / 30),
         energy=lambda cell, vdd, temp: (loads[cell] + 5e-15) * vdd ** 2 * (1 + 1e-4 * (temp - 25)),
-        delay=lambda path, vdd, temp: 30e-12 * (1.2 / vdd) * (1 + 1.5e-3 * (temp - 25)),
+        delay=lambda path, vdd, temp: 30e-12 * (1.2 / vdd) * (1 - 5e-4 * (temp - 25)),
     )
 
 
@@ -116,8 +117,10 @@ def test_one_step_short_of_converging():
 
 def test_tj_just_above_range_top():
     current = (75.0 + 1e-6) / 40.0
-    with pytest.raises(thermal.ThermalRunaway, match="above the fitted range top 160 C"):
+    with pytest.raises(thermal.OutOfFittedRange, match="step 1 implies Tj 160.000001 C, above the fitted range "
+                                                       "top 160 C, at a loop gain of 0 ") as error:
         thermal.solve(make_mission(), Model(leakage=constant(current)), "hot")
+    assert not isinstance(error.value, thermal.ThermalRunaway)
 
 
 def test_tj_just_below_range_top():
@@ -127,6 +130,24 @@ def test_tj_just_below_range_top():
     assert result.steps == 2
     assert 160.0 - 2e-6 < result.tj < 160.0
     assert max(call[3] for call in model.calls) <= 160.0
+
+
+# The reader refuses a negative other_power, so only a profile built by hand can pull Tj below
+# the ambient and reach the bottom of the range.
+
+def test_tj_just_below_range_bottom():
+    profile = make_mission(ambient_hot=-55.0, ambient_cold=-58.0, other_power=-(5.0 + 1e-6) / 40.0)
+    with pytest.raises(thermal.OutOfFittedRange, match="implies Tj -60.000001 C, below the fitted range bottom -60 C"):
+        thermal.solve(profile, Model(leakage=constant(1e-12)), "hot")
+
+
+def test_tj_just_above_range_bottom():
+    profile = make_mission(ambient_hot=-55.0, ambient_cold=-58.0, other_power=-(5.0 - 1e-6) / 40.0)
+    model = Model(leakage=constant(1e-12))
+    result = thermal.solve(profile, model, "hot")
+    assert result.steps == 2
+    assert -60.0 < result.tj < -60.0 + 2e-6
+    assert min(call[3] for call in model.calls) >= -60.0
 
 
 # loop gain
@@ -147,6 +168,47 @@ def test_loop_gain_of_one():
         thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(1.0, 32.0), "hot")
 
 
+def test_loop_gain_just_over_one():
+    with pytest.raises(thermal.ThermalRunaway, match="loop gain 1.001 reaches 1 at step 1"):
+        thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(1.001, 32.0), "hot")
+
+
+def falling_model(gain, theta, fixed=117.0):
+    # Tamb + θj·P = fixed + gain·(Tj - fixed). The fixed point sits 32 K above the ambient so that
+    # P stays positive at the far end of the plain swing (149 C) and its 0.05 K probe down to -0.999.
+    return Model(leakage=lambda cell, vdd, temp: (fixed - 85.0) / theta + gain / theta * (temp - fixed))
+
+
+def plain_steps(model, theta, count):
+    tj = [85.0]
+    for _ in range(count):
+        tj.append(85.0 + theta * model.laws["leakage"]("sg13g2_inv_8", 1.0, tj[-1]))
+    return tj
+
+
+def test_loop_gain_of_minus_one_is_damped():
+    model = falling_model(-1.0, 32.0)
+    assert plain_steps(model, 32.0, 20)[-4:] == [149.0, 85.0, 149.0, 85.0]
+
+    result = thermal.solve(make_mission(theta_j=32.0), model, "hot")
+    assert [step.loop_gain for step in result.log] == [-1.0, -1.0]
+    assert [step.tj for step in result.log] == [85.0, 117.0]
+    assert result.tj == 117.0
+
+
+def test_loop_gain_just_above_minus_one_is_plain():
+    model = falling_model(-0.999, 32.0)
+    result = thermal.solve(make_mission(theta_j=32.0, max_iterations=10000), model, "hot")
+    assert all(step.loop_gain == pytest.approx(-0.999, rel=1e-9) for step in result.log)
+
+    # every step lands on the far side of 117 C, 0.999 times as far out
+    tj = [step.tj for step in result.log]
+    assert tj[:4] == pytest.approx(plain_steps(model, 32.0, 3), rel=1e-12)
+    assert all((before - 117.0) * (after - 117.0) < 0 for before, after in zip(tj, tj[1:]))
+    assert result.steps > 8000
+    assert result.tj == pytest.approx(117.0, abs=0.01)
+
+
 def test_loop_gain_is_central_at_the_step_temperature():
     # The central difference of a parabola is its exact slope, and a one-sided one is off by 0.05 K times q.
     q = 5e-5
@@ -163,6 +225,34 @@ def test_loop_gain_one_sided_at_range_ends(ambient):
     assert result.loop_gain == pytest.approx(40.0 * 1e-7, rel=1e-6)
     assert min(call[3] for call in model.calls) >= -60.0
     assert max(call[3] for call in model.calls) <= 160.0
+
+
+def steep_die():
+    # 1 W of switching at 85 C that falls e-fold every 2.5 K, because the path slows that fast
+    return Model(energy=constant(1e-8), delay=lambda path, vdd, temp: 1e-10 * math.exp((temp - 85.0) / 2.5))
+
+
+def test_steep_negative_gain_converges_damped():
+    profile, model = make_mission(activity=0.1), steep_die()
+
+    def implied(tj):
+        switching = 0.1 / (10 * model.laws["tg"](None, 1.0, tj)) * 1e-8
+        return 85.0 + 40.0 * (switching + 1e-9)
+
+    # plain steps end up swinging between 85 C and 125 C
+    plain = [85.0]
+    for _ in range(40):
+        plain.append(implied(plain[-1]))
+    assert all(abs(after - before) > 39.0 for before, after in zip(plain[-10:], plain[-9:]))
+
+    result = thermal.solve(profile, model, "hot")
+    assert result.log[0].loop_gain == pytest.approx(-16.0, rel=1e-3)
+    assert all(step.loop_gain <= -1 for step in result.log)
+    for step, following in zip(result.log, result.log[1:]):
+        damped = step.tj + (implied(step.tj) - step.tj) / (1 - step.loop_gain)
+        assert following.tj == pytest.approx(damped, rel=1e-12)
+    assert 90.0 < result.tj < 90.3
+    assert abs(implied(result.tj) - result.tj) < profile.tolerance
 
 
 # cold case
@@ -428,10 +518,14 @@ def test_run_writes_result_and_report(tmp_path, power_stage):
     assert len(rows) == 2 and "extrapolated" in rows[1] and "extrapolated" not in rows[0]
 
 
-def test_run_failure_leaves_no_result(tmp_path, power_stage):
+@pytest.mark.parametrize("leakage, error", [
+    (lambda cell, vdd, temp: 1e-3 * (temp + 100.0), thermal.ThermalRunaway),
+    (constant(1.0), thermal.OutOfFittedRange),
+], ids=["runaway", "out of range"])
+def test_run_failure_leaves_no_result(tmp_path, power_stage, leakage, error):
     (tmp_path / "thermal.json").write_text('{"stale": true}')
-    power_stage.model = Model(leakage=constant(1.0))
-    with pytest.raises(thermal.ThermalRunaway, match="hot case"):
+    power_stage.model = Model(leakage=leakage)
+    with pytest.raises(error, match="hot case"):
         thermal.run(tmp_path, report=tmp_path / "thermal.md")
     assert not (tmp_path / "thermal.json").exists()
 

@@ -1,0 +1,38 @@
+# The reference profile mounted at 95 K/W, which takes the hot case just past the fitted range top at a small loop gain.
+
+vdd_nominal = "1.20 V"
+vdd_tolerance = "10 %"
+
+# mounting plate
+ambient_hot = "85 C"
+ambient_cold = "-55 C"
+theta_j = "95 K/W"
+
+# switching
+logic_depth = 23
+activity = 0.15
+frequency = "from_delay"
+path_cells = ["sg13g2_buf_1", "sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nor2b_1"]
+wire_load = "5 fF"
+
+# flip-flops, clock tree, memories and pads, which abvar does not characterise
+other_power = "0.5 W"
+
+# loop
+tolerance = "0.01 K"
+max_iterations = 100
+
+# Monte Carlo
+seed_base = 1000
+samples = 200
+samples_ci = 50
+
+[instances]
+sg13g2_buf_1 = 60000
+sg13g2_buf_2 = 20000
+sg13g2_inv_8 = 10000
+sg13g2_nand3_1 = 80000
+sg13g2_nor2b_1 = 60000
+sg13g2_a21oi_2 = 40000
+sg13g2_mux2_1 = 40000
+sg13g2_xor2_1 = 30000
