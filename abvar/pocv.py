@@ -6,6 +6,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.stats import norm
 
 from . import cells as cellmod
 from . import characterise, pending, resultfile
@@ -23,8 +24,9 @@ GRID_POINTS = 4
 RELATIVE_LIMIT = 0.10
 ABSOLUTE_LIMIT_NS = 0.001
 
-# early and late share one table where they agree within this at every grid point
-SIDE_LIMIT = 0.10
+# Early and late share one table unless a grid point's spread is asymmetric at this level,
+# family-wise over the comparisons of the table.
+SIDE_LEVEL = 0.01
 
 # the second simulation against the written table
 SECOND_LIMIT = 0.02
@@ -137,12 +139,45 @@ def sides(samples):
     }
 
 
-def agree(early, late, limit=SIDE_LIMIT):
-    """Early and late agree when the larger is within `limit` of the smaller."""
-    low, high = sorted((early, late))
-    if not low > 0:
-        return early == late
-    return high <= (1 + limit) * low
+def asymmetry(samples):
+    """z of late against early at one point, near 0 on a symmetric spread and positive where late is wider.
+
+    The sum of d|d| over the deviations d is (n - 1)(late² - early²) / 2. Its spread comes from
+    each sample's share d(|d| - 2·mean|d|), whose second term carries the sample mean's own scatter.
+    """
+    try:
+        values = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError):
+        raise PocvError("samples are not numbers") from None
+    if values.ndim != 1 or len(values) < 2:
+        raise PocvError(f"need at least 2 samples to compare early and late, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise PocvError("samples are not all finite")
+    if np.ptp(values) == 0:
+        raise PocvError(f"samples have no spread: every one is {values[0]}")
+    deviation = values - values.mean()
+    size = np.abs(deviation)
+    share = deviation * (size - 2 * size.mean())
+    spread = math.sqrt(np.sum(share ** 2))
+    if not spread > 0:
+        raise PocvError("samples lie at the mean and at exactly twice the mean distance from it, "
+                        "so early and late cannot be compared")
+    return float(np.sum(deviation * size) / spread)
+
+
+def side_threshold(comparisons, level=SIDE_LEVEL):
+    """The |z| a comparison must pass for the table to split, Bonferroni over `comparisons`."""
+    if comparisons < 1:
+        raise PocvError("no comparison of early and late to set a threshold for")
+    return float(norm.ppf(1 - level / (2 * comparisons)))
+
+
+def side_test(sample_sets, level=SIDE_LEVEL):
+    """Early against late over every sample set of one table; it splits where any |z| passes the threshold."""
+    found = [asymmetry(samples) for samples in sample_sets]
+    threshold = side_threshold(len(found), level)
+    largest = max(found, key=abs)
+    return {"comparisons": len(found), "threshold": threshold, "z": largest, "split": abs(largest) > threshold}
 
 
 def interpolate(slews, loads, values, slew, load):
@@ -240,7 +275,7 @@ def point_sides(states, index, edge, kind):
 
 
 def group_tables(data, cell_name, states):
-    """The written tables of one timing group, each early_and_late or early and late."""
+    """The written tables of one timing group, each early_and_late or early and late, with its side test."""
     cell_grid = data["grids"][cell_name]
     slews, loads = cell_grid["slews_ns"], cell_grid["loads_pf"]
     tables = {}
@@ -251,12 +286,15 @@ def group_tables(data, cell_name, states):
                 point = point_sides(states, row * len(loads) + column, edge, kind)
                 for key in figures:
                     figures[key][row, column] = point[key]
-        joint = all(agree(early, late) for early, late in zip(figures["early"].flat, figures["late"].flat))
-        if joint:
-            tables[name] = {"sigma_type": "early_and_late", "values": figures["sigma"].tolist()}
-        else:
+
+        test = side_test([state["points"][index][edge][kind] for state in states
+                          for index in range(len(slews) * len(loads))])
+        if test["split"]:
             tables[name] = {"sigma_type": "separate", "early": figures["early"].tolist(),
                             "late": figures["late"].tolist()}
+        else:
+            tables[name] = {"sigma_type": "early_and_late", "values": figures["sigma"].tolist()}
+        tables[name]["sides"] = test
     return tables
 
 
@@ -360,7 +398,7 @@ def run(build, command, pending_path="signoff/pending"):
         "samples": data["samples"],
         "transient": data.get("transient"),
         "conditions": data["conditions"],
-        "limits": {"relative": RELATIVE_LIMIT, "absolute_ns": ABSOLUTE_LIMIT_NS, "sides": SIDE_LIMIT},
+        "limits": {"relative": RELATIVE_LIMIT, "absolute_ns": ABSOLUTE_LIMIT_NS, "side_level": SIDE_LEVEL},
         "grids": data["grids"],
         "groups": groups,
     }

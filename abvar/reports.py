@@ -476,8 +476,10 @@ def pocv_report(pocv_path, second_path, out, sta):
     lines += ["",
               f"At every checkpoint the bilinear value of each written table is compared with sigma taken "
               f"directly from the same samples. The bound is {100 * limits['relative']:g}% or "
-              f"{1000 * limits['absolute_ns']:g} ps, whichever is larger. Early and late share one table where "
-              f"they agree within {100 * limits['sides']:g}% at every grid point.",
+              f"{1000 * limits['absolute_ns']:g} ps, whichever is larger. Early and late share one table unless "
+              f"they differ at some grid point by more than the sampling allows, with |z| past the normal "
+              f"quantile at two-sided level {limits['side_level']:g}/N, where N counts the table's comparisons "
+              f"(every grid point of every state). The level is {100 * limits['side_level']:g}% for each table.",
               "",
               "| cell | arc | corner | sigma_type | sigma range (ps) | worst checkpoint | table | error (ps) | "
               "error (%) | bound (ps) | result |",

@@ -115,9 +115,16 @@ Each cell has a sigma grid of its own. It starts from four slews and four loads,
      - 0.0186, 0.0954, 0.489, 1.1076, 1.6662, 2.5074
      - 0.001, 0.006694, 0.01732, 0.044814, 0.115949, 0.186507, 0.3
 
-For every timing group the stage writes ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` on that grid. σ is the sample standard deviation. The early side is the root mean square of the deviations below the mean, doubled, over n − 1, and the late side is the same above the mean, so that both equal σ on a symmetric spread and their squares average to σ². Where early and late agree within 10% at every grid point, the table is one group with ``sigma_type : early_and_late`` holding σ. Otherwise it is two groups, ``early`` and ``late``. A pin with several sensitising states gets a ``when`` group for each, and its unconditioned group takes the greatest figure of its states at each point, as its delay tables take the slowest state. The header names the model section, the seeds, the sample count and the command of the study.
+For every timing group the stage writes ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` on that grid. σ is the sample standard deviation. The early side is the root mean square of the deviations below the mean, doubled, over n − 1, and the late side is the same above the mean, so that both equal σ on a symmetric spread and their squares average to σ². A table is one group with ``sigma_type : early_and_late`` holding σ, unless the side test below finds early and late apart at some grid point, and then it is two groups, ``early`` and ``late``. A pin with several sensitising states gets a ``when`` group for each, and its unconditioned group takes the greatest figure of its states at each point, as its delay tables take the slowest state. The header names the model section, the seeds, the sample count and the command of the study.
 
-With 50 samples each half rests on about 25 deviations. On a normal spread each of them scatters by about a tenth of σ, so on a table of 42 points early and late nearly always lie more than 10% apart somewhere, and nearly every table comes out as early and late groups even where the spread is symmetric. That split shows the sampling as much as any skew of the delay, and 200 samples narrow it.
+Early and late
+~~~~~~~~~~~~~~
+
+With 50 samples each side rests on about 25 deviations and scatters by about a tenth of σ. A fixed margin between the two, such as the 10% the stage first used, therefore splits nearly every table of 42 points somewhere, even where the spread is symmetric, and each side of a split table then carries its own scatter where one σ from all the samples would do. So we split a table only where early and late differ by more than their own sampling allows.
+
+At each grid point the test takes the deviations dᵢ from the sample mean and forms T = Σ dᵢ|dᵢ|, the squared deviations above the mean less those below, which is (n − 1)(late² − early²)/2. On a spread symmetric about its mean T has mean 0. Its variance is not Σ dᵢ⁴, as it would be if the signs of the deviations were exchangeable given their sizes, because deviations from the sample mean sum to zero and so tie the signs to the sizes. Moving the centre by δ moves T by about −2δ Σ|dᵢ|, so to first order each sample adds uᵢ = dᵢ(|dᵢ| − 2ā) to T, where ā is the mean of |dᵢ|, and the test statistic is z = T / √(Σ uᵢ²). On a normal spread Σ uᵢ² comes to (3 − 8/π)σ⁴ ≈ 0.45σ⁴ a sample against 3σ⁴ for Σ dᵢ⁴, so leaving out the mean's own scatter would shrink z about 2.6 times and hardly any table would split. This is the delta-method spread of ln(late/early) with the samples' own fourth moment, so heavy tails widen it. In the unit tests z has a standard deviation between 0.95 and 1.1 over 4000 fixed-seed sets of 50 normal samples, and over as many Laplace ones.
+
+A table splits when |z| passes the normal quantile at two-sided level 0.01/N at any of its N comparisons, where N counts every grid point of every state of the timing group. On the 6 by 7 grid N is 42 for a group of one state (|z| above 3.67) and 84 for the unconditioned group of a pin with two states (3.85). The 1% is thus family-wise for each table, by Bonferroni, which holds even though the grid points share their seeds. Such a threshold needs a clear asymmetry at 50 samples. For example, 50 samples at the quantiles of an exponential spread have late 1.6 times early but give z = 2.33, while normal samples with a fifth of them moved 6σ up give z near 5 and split. ``abvar pocv`` records each table's count, threshold and largest z beside the table in its results.
 
 Checkpoints
 ~~~~~~~~~~~

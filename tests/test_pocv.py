@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 from scipy.stats import norm
 
 from abvar import cells, characterise, liberty, pocv, thermal
@@ -22,13 +23,20 @@ def unit_draws(count=40):
     return draws / np.std(draws, ddof=1)
 
 
+def lumped_draws(count=40, jump=6.0):
+    """Normal draws with every fifth one moved `jump` up; z rises with `jump` up to 8 at least."""
+    draws = unit_draws(count)
+    draws[::5] += jump
+    return draws
+
+
 def surface(slew, load, corner_factor=1.0):
     """A sigma (ns) that bilinear interpolation reproduces exactly."""
     return corner_factor * (0.0004 + 0.003 * slew + 0.05 * load + 0.02 * slew * load)
 
 
-def study(cell_name=NAND3, sigma=surface, draws=None, skew=None):
-    """mc_local.json as the mc stage writes it, from a sigma surface; `skew` stretches the late side."""
+def study(cell_name=NAND3, sigma=surface, draws=None):
+    """mc_local.json as the mc stage writes it, from a sigma surface and the shape of the draws."""
     cell = cells.cell(cell_name)
     draws = unit_draws() if draws is None else np.asarray(draws)
     slews, loads = pocv.grid(cell)
@@ -46,8 +54,7 @@ def study(cell_name=NAND3, sigma=surface, draws=None, skew=None):
                     figures[edge] = {}
                     for kind_number, kind in enumerate(("delay_ns", "transition_ns")):
                         spread = sigma(slew, load, 1 + 0.1 * number + 0.2 * edge_number + 0.3 * kind_number)
-                        shaped = np.where(draws > 0, draws * (skew or 1.0), draws)
-                        values = 0.1 + slew + 2 * load + spread * shaped
+                        values = 0.1 + slew + 2 * load + spread * draws
                         figures[edge][kind] = [float(value) for value in values]
                 points.append({"slew_ns": slew, "load_pf": load, **figures})
             arcs.append({"cell": cell_name, "pin": arc.pin, "output": arc.output, "when": arc.when,
@@ -129,11 +136,84 @@ def test_sides_refuses_garbled_samples(samples):
         pocv.sides(samples)
 
 
-@pytest.mark.parametrize("early, late, joint", [
-    (1.0, 1.0999, True), (1.0999, 1.0, True), (1.0, 1.1001, False), (1.1001, 1.0, False), (0.0, 0.0, True),
-])
-def test_agree_just_past_ten_percent_both_orders(early, late, joint):
-    assert pocv.agree(early, late) is joint
+def test_asymmetry_by_hand():
+    # mean 0.75, deviations -0.75 three times and 2.25: d|d| sums to 5.0625 - 3 * 0.5625 = 3.375,
+    # mean |d| is 1.125, shares d(|d| - 2.25) are 1.125 three times and 0, so z = 3.375 / sqrt(3.796875)
+    assert pocv.asymmetry([0.0, 0.0, 0.0, 3.0]) == pytest.approx(math.sqrt(3))
+    # mean 4, deviations -3, -2, 0, 5: 25 - 9 - 4 = 12, mean |d| 2.5, shares 6, 6, 0, 0, so z = 12 / sqrt(72)
+    assert pocv.asymmetry([1.0, 2.0, 4.0, 9.0]) == pytest.approx(math.sqrt(2))
+    assert pocv.asymmetry([-9.0, -4.0, -2.0, -1.0]) == pytest.approx(-math.sqrt(2))
+
+
+def test_asymmetry_ignores_offset_and_scale():
+    draws = lumped_draws(50)
+    assert pocv.asymmetry(0.3 + 0.002 * draws) == pytest.approx(pocv.asymmetry(draws), rel=1e-9)
+
+
+@pytest.mark.parametrize("draw", ["normal", "laplace"])
+def test_asymmetry_has_unit_spread_on_symmetric_samples(draw):
+    generator = np.random.default_rng(1000)
+    found = np.array([pocv.asymmetry(getattr(generator, draw)(size=50)) for _ in range(4000)])
+    assert abs(found.mean()) < 0.05
+    assert 0.95 < found.std() < 1.1
+    assert np.mean(np.abs(found) > pocv.side_threshold(1)) < 0.02
+
+
+def test_side_threshold_is_bonferroni_at_one_percent():
+    assert pocv.side_threshold(1) == pytest.approx(norm.ppf(0.995))
+    assert pocv.side_threshold(42) == pytest.approx(norm.ppf(1 - 0.01 / 84))
+    assert pocv.side_threshold(1) < pocv.side_threshold(42) < pocv.side_threshold(84)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["late larger", "early larger"])
+def test_side_test_just_past_the_threshold_both_orders(sign):
+    threshold = norm.ppf(0.995)
+    step = brentq(lambda value: pocv.asymmetry(lumped_draws(50, value)) - threshold, 1.0, 8.0, xtol=1e-12)
+    inside = pocv.side_test([sign * lumped_draws(50, 0.999 * step)])
+    past = pocv.side_test([sign * lumped_draws(50, 1.001 * step)])
+    assert not inside["split"] and past["split"]
+    assert np.sign(past["z"]) == sign
+    found = pocv.sides(sign * lumped_draws(50, 1.001 * step))
+    assert (found["late"] > found["early"]) is (sign == 1)
+
+
+def test_side_test_normal_draw_does_not_split_and_a_lumped_one_does():
+    generator = np.random.default_rng(1000)
+    normal = generator.normal(0.0, 1.0, 50)
+    lumped = generator.normal(0.0, 1.0, 50)
+    lumped[:10] += 6.0
+    assert not pocv.side_test([normal])["split"]
+    assert not pocv.side_test([normal] * 42)["split"]
+    assert pocv.side_test([lumped])["split"]
+    assert pocv.side_test([lumped] * 42)["split"]
+
+
+def test_side_test_threshold_rises_with_the_count():
+    # z of about 3.1, past the threshold for one comparison but not for 42
+    samples = lumped_draws(50, 3.5)
+    assert pocv.side_threshold(1) < pocv.asymmetry(samples) < pocv.side_threshold(42)
+    assert pocv.side_test([samples])["split"]
+    found = pocv.side_test([samples] * 42)
+    assert not found["split"] and found["comparisons"] == 42
+
+
+def test_side_test_takes_the_largest_z_both_orders():
+    small, large = lumped_draws(50, 2.0), -lumped_draws(50, 4.0)
+    for order in ([small, large], [large, small]):
+        assert pocv.side_test(order)["z"] == pytest.approx(pocv.asymmetry(large))
+
+
+@pytest.mark.parametrize("samples", [[1.0], [], [1.0, float("inf"), 2.0], [1.0, "x"], [[1.0, 2.0], [3.0, 4.0]],
+                                     [0.02] * 50, [-1.0, 0.0, 0.0, 1.0]],
+                         ids=["one", "none", "inf", "text", "nested", "all equal", "no spread to test"])
+def test_asymmetry_refuses_garbled_samples(samples):
+    with pytest.raises(pocv.PocvError):
+        pocv.asymmetry(samples)
+
+
+def test_side_test_of_nothing():
+    with pytest.raises(pocv.PocvError):
+        pocv.side_test([])
 
 
 @pytest.mark.parametrize("interpolated, direct, passed", [
@@ -228,11 +308,18 @@ def test_grid_values_are_the_samples_sigma():
 
 
 def test_skewed_study_gives_early_and_late_tables():
-    groups = pocv.build_groups(study(skew=1.5))
+    groups = pocv.build_groups(study(draws=lumped_draws()))
     table = groups[0]["tables"]["ocv_sigma_cell_rise"]
     assert table["sigma_type"] == "separate"
     assert table["late"][0][0] > 1.1 * table["early"][0][0]
+    assert table["sides"]["comparisons"] == 42 and table["sides"]["z"] > table["sides"]["threshold"]
     assert all(group["passed"] for group in groups)
+
+
+def test_normal_draw_study_gives_joint_tables():
+    draws = np.random.default_rng(1000).normal(0.0, 1.0, 50)
+    for group in pocv.build_groups(study(draws=draws)):
+        assert {table["sigma_type"] for table in group["tables"].values()} == {"early_and_late"}
 
 
 def bent(slew, load, factor):
@@ -266,6 +353,17 @@ def test_multi_state_pin_gets_when_groups_and_an_unconditioned_one():
     assert groups[2]["label"] == "A-X" and groups[2]["states"] == ["A-X-B0", "A-X-B1"]
     second = groups[1]["tables"]["ocv_sigma_cell_rise"]["values"]
     assert groups[2]["tables"]["ocv_sigma_cell_rise"]["values"] == second
+    assert [group["tables"]["ocv_sigma_cell_rise"]["sides"]["comparisons"] for group in groups] == [42, 42, 84] * 2
+
+
+@pytest.mark.parametrize("skewed_state, expected", [(0, ["separate", "early_and_late", "separate"]),
+                                                     (1, ["early_and_late", "separate", "separate"])])
+def test_one_skewed_state_splits_the_unconditioned_group_both_orders(skewed_state, expected):
+    data = study("sg13g2_xor2_1", draws=unit_draws(40))
+    data["arcs"][skewed_state] = study("sg13g2_xor2_1", draws=lumped_draws())["arcs"][skewed_state]
+    groups = [group for group in pocv.build_groups(data) if group["corner"] == "mission_cold"]
+    assert groups[2]["states"] == [data["arcs"][0]["label"], data["arcs"][1]["label"]]
+    assert [group["tables"]["ocv_sigma_cell_rise"]["sigma_type"] for group in groups[:3]] == expected
 
 
 # reading the study
@@ -397,7 +495,7 @@ def write_mission(build, data, pocv_data=None, corner=MISSION_HOT):
 def test_liberty_carries_the_tables_and_names_the_seeds(tmp_path):
     from abvar import coverage
 
-    data = study(skew=1.5)
+    data = study(draws=lumped_draws())
     path, groups = write_mission(tmp_path, data)
     text = path.read_text()
     assert "seeds 1000 to 1039 (40 samples)" in text
@@ -569,7 +667,7 @@ def report_inputs(tmp_path):
               "transient": data["transient"], "conditions": data["conditions"], "grids": data["grids"],
               "groups": groups, "models": data["models"],
               "limits": {"relative": pocv.RELATIVE_LIMIT, "absolute_ns": pocv.ABSOLUTE_LIMIT_NS,
-                         "sides": pocv.SIDE_LIMIT}}
+                         "side_level": pocv.SIDE_LEVEL}}
     (tmp_path / "pocv.json").write_text(json.dumps(result))
     second = {"cell": NAND3, "label": "A-Y-B1C1", "corner": "mission_hot", "slew_ns": 1.6662, "load_pf": 0.3,
               "rise_ns": 0.01, "fall_ns": 0.02, "difference": 1.0, "side": "late",

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from abvar import coverage, liberty, pocv
-from test_pocv import MISSION_HOT, missed_groups, pending_rows, study, unit_draws, write_study
+from test_pocv import MISSION_HOT, lumped_draws, missed_groups, pending_rows, study, unit_draws, write_study
 
 INV8 = "sg13g2_inv_8"
 NAND3 = "sg13g2_nand3_1"
@@ -39,7 +39,7 @@ def inv8_library(tmp_path_factory):
     folder = build / "nldm" / "mission_hot"
     folder.mkdir(parents=True)
     (folder / f"{INV8}.json").write_text(json.dumps(inv8_nldm()))
-    data = study(INV8, skew=1.5)
+    data = study(INV8, draws=lumped_draws())
     groups = pocv.build_groups(data)
     result = {"seed_base": data["seed_base"], "samples": data["samples"], "grids": data["grids"],
               "groups": groups, "models": data["models"], "mc_command": data["command"]}
