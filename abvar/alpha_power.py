@@ -34,6 +34,10 @@ FLOOR_SLOPE_BOUNDS = (0.02, 2.0)
 DIBL_VDD = 1.2
 BOLTZMANN_PER_CHARGE = constants.k / constants.e
 
+# A fitted value within this share of its bounds' span from a bound is taken to sit on it. The trf
+# method keeps every step strictly inside the bounds, so a value held there ends a few ulp short.
+BOUND_TOLERANCE = 1e-6
+
 # Below 10 mV of overdrive we continue the log along its tangent. A trial Vth0 above Vdd then gives
 # a large but finite residual, and the optimiser steps back instead of stopping on a NaN.
 OVERDRIVE_FLOOR = 0.010
@@ -108,6 +112,24 @@ def _parameters(params, keys, what):
     return [float(params[key]) for key in keys]
 
 
+def on_bounds(values, bounds):
+    """Parameter, bound and side of each value in `values` that sits on one of its `bounds`."""
+    marks = []
+    for name, (lower, upper) in bounds.items():
+        margin = BOUND_TOLERANCE * (upper - lower)
+        if values[name] - lower <= margin:
+            marks.append({"parameter": name, "bound": float(lower), "side": "lower"})
+        elif upper - values[name] <= margin:
+            marks.append({"parameter": name, "bound": float(upper), "side": "upper"})
+    return marks
+
+
+def bound_note(marks, name):
+    """The text that marks the named parameter in a report cell when it sits on a bound, or nothing."""
+    sides = [mark["side"] for mark in marks if mark["parameter"] == name]
+    return f" ({sides[0]} bound)" if sides else ""
+
+
 def within_gate(fit, sim):
     return abs(fit - sim) <= max(RELATIVE_LIMIT * sim, ABSOLUTE_LIMIT)
 
@@ -176,8 +198,9 @@ def fit_delay(points, k, name):
         return np.column_stack([np.ones_like(vdd), log_kelvin, alpha * slope, -value])
 
     start = _start(log_delay, vdd, kelvin, k, vdd_min)
-    lower = [-np.inf, M_BOUNDS[0], 0.0, ALPHA_BOUNDS[0]]
-    upper = [np.inf, M_BOUNDS[1], vdd_min, ALPHA_BOUNDS[1]]
+    bounds = {"m": M_BOUNDS, "vth0": (0.0, vdd_min), "alpha": ALPHA_BOUNDS}
+    lower = [-np.inf] + [low for low, _ in bounds.values()]
+    upper = [np.inf] + [high for _, high in bounds.values()]
     try:
         result = least_squares(residuals, start, jac=jacobian, bounds=(lower, upper), method="trf",
                                xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=5000)
@@ -190,7 +213,7 @@ def fit_delay(points, k, name):
     if np.any(_overdrive(vdd, kelvin, vth0, k) <= OVERDRIVE_FLOOR):
         raise FitError(f"{name}: fitted Vth0 {vth0:.4g} V leaves no overdrive at some training points")
     errors = residuals(result.x)
-    return {
+    params = {
         "k0": math.exp(log_k0),
         "m": m,
         "vth0": vth0,
@@ -199,6 +222,8 @@ def fit_delay(points, k, name):
         "train_rms": float(np.sqrt(np.mean(errors ** 2))),
         "train_worst": float(np.max(np.abs(errors))),
     }
+    params["on_bound"] = on_bounds(params, bounds)
+    return params
 
 
 def delay(params, vdd, temp):
@@ -426,6 +451,12 @@ def load(build):
         if not (entry["k0"] > 0 and entry["k"] > 0 and 0 < entry["vth0"] < VDD_RANGE[0]
                 and ALPHA_BOUNDS[0] <= entry["alpha"] <= ALPHA_BOUNDS[1]):
             raise FitError(f"{path}: {name} has K0, k, Vth0 or alpha outside its bounds")
+
+        # Files written before the marks were recorded lack on_bound and are read as they are.
+        # The train grid starts at the lowest supply of the range, which is the fit's ceiling on Vth0.
+        bounds = {"m": M_BOUNDS, "vth0": (0.0, VDD_RANGE[0]), "alpha": ALPHA_BOUNDS}
+        if "on_bound" in entry and entry["on_bound"] != on_bounds(entry, bounds):
+            raise FitError(f"{path}: {name} on_bound {entry['on_bound']!r} does not match its m, Vth0 and alpha")
     return ModelSet(result)
 
 
@@ -451,14 +482,21 @@ def markdown(result):
         row = entry["worst"]
         temp = f"{row['temp']:g}" + (" (extrapolated)" if row["extrapolated"] else "")
         verdict = "pass" if entry["passed"] else f"miss ({entry['failed']} of {entry['unseen_points']} points)"
+        marks = entry["on_bound"]
         lines.append(
-            f"| {entry['name']} | {entry['k0'] * 1e12:.3f} | {entry['m']:.3f} | {entry['vth0']:.4f} | "
-            f"{entry['alpha']:.3f} | {entry['k'] * 1e3:.4f} | {row['relative'] * 100:+.2f} | "
+            f"| {entry['name']} | {entry['k0'] * 1e12:.3f} | {entry['m']:.3f}{bound_note(marks, 'm')} | "
+            f"{entry['vth0']:.4f}{bound_note(marks, 'vth0')} | {entry['alpha']:.3f}{bound_note(marks, 'alpha')} | "
+            f"{entry['k'] * 1e3:.4f} | {row['relative'] * 100:+.2f} | "
             f"{row['difference'] * 1e12:+.2f} | {row['vdd']:.2f} | {temp} | {verdict} |")
     lines += [
         "",
         f"An arc passes when every unseen point lies within {RELATIVE_LIMIT * 100:g}% or "
         f"{ABSOLUTE_LIMIT * 1e12:g} ps of ngspice, whichever is larger. Missing arcs are left out of the model.",
+        "",
+        f"A value marked lower or upper bound lies within {BOUND_TOLERANCE * 100:g}% of its range from a limit of the "
+        f"fit (α from {ALPHA_BOUNDS[0]:g} to {ALPHA_BOUNDS[1]:g}, m from {M_BOUNDS[0]:g} to {M_BOUNDS[1]:g}, "
+        "Vth0 above 0 V and below the lowest supply). There the bound holds the parameter and not the data, "
+        "so the law of that arc is constrained. The gate on the unseen points still judges the arc like any other.",
         "",
     ]
     return "\n".join(lines)
@@ -527,7 +565,7 @@ def fit_leakage(points, vth0, k, floor=False):
 
     values = [float(value) for value in result.x]
     errors = residuals(result.x)
-    return {
+    params = {
         "i0": math.exp(values[0]),
         "n": values[1],
         "eta": values[2],
@@ -538,6 +576,11 @@ def fit_leakage(points, vth0, k, floor=False):
         "train_rms": float(np.sqrt(np.mean(errors ** 2))),
         "train_worst": float(np.max(np.abs(errors))),
     }
+    bounds = {"n": N_BOUNDS, "eta": ETA_BOUNDS}
+    if floor:
+        bounds["floor_slope"] = FLOOR_SLOPE_BOUNDS
+    params["on_bound"] = on_bounds(params, bounds)
+    return params
 
 
 def leakage(params, vdd, temp):

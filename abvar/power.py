@@ -235,9 +235,20 @@ def markdown(result):
         fit = leakage["fit"]
         plain = leakage["plain_worst_unseen"]
         worst = leakage["worst_unseen"]
+        marks = fit["on_bound"]
         lines.append(
             f"| {name} | {plain['relative'] * 100:+.0f}% | {plain['vdd']:.2f} V, {plain['temp']:g} °C | "
-            f"{fit['i0'] * 1e9:.3g} | {fit['n']:.3f} | {fit['eta']:.3f} | {fit['floor'] * 1e12:.3g} | "
-            f"{fit['floor_slope']:.3f} | {worst['relative'] * 100:+.1f}% | {worst['vdd']:.2f} V, {worst['temp']:g} °C |")
-    lines.append("")
+            f"{fit['i0'] * 1e9:.3g} | {fit['n']:.3f}{alpha_power.bound_note(marks, 'n')} | "
+            f"{fit['eta']:.3f}{alpha_power.bound_note(marks, 'eta')} | {fit['floor'] * 1e12:.3g} | "
+            f"{fit['floor_slope']:.3f}{alpha_power.bound_note(marks, 'floor_slope')} | "
+            f"{worst['relative'] * 100:+.1f}% | {worst['vdd']:.2f} V, {worst['temp']:g} °C |")
+    lines += [
+        "",
+        f"An n, η or slope marked lower or upper bound lies within {alpha_power.BOUND_TOLERANCE * 100:g}% of its "
+        f"range from a limit of the fit (n from {alpha_power.N_BOUNDS[0]:g} to {alpha_power.N_BOUNDS[1]:g}, "
+        f"η from {alpha_power.ETA_BOUNDS[0]:g} to {alpha_power.ETA_BOUNDS[1]:g}, slope from "
+        f"{alpha_power.FLOOR_SLOPE_BOUNDS[0]:g} to {alpha_power.FLOOR_SLOPE_BOUNDS[1]:g} V). There the bound holds "
+        "the parameter and not the data, so the law of that cell is constrained.",
+        "",
+    ]
     return "\n".join(lines)

@@ -47,6 +47,7 @@ def test_fit_recovers_law(edge, device):
     assert entry["k"] == VTH_RESULT[device]["k"]
     for key in ("k0", "m", "vth0", "alpha"):
         assert entry[key] == pytest.approx(truth[key], rel=1e-3), key
+    assert entry["on_bound"] == []
     assert entry["passed"] and entry["failed"] == 0
 
 
@@ -79,12 +80,45 @@ def test_fit_survives_start_without_overdrive(monkeypatch):
         assert params[key] == pytest.approx(truth[key], rel=1e-3), key
 
 
-@pytest.mark.parametrize("alpha, bound", [(2.4, 2.0), (0.8, 1.0)])
-def test_alpha_held_to_bounds(alpha, bound):
+@pytest.mark.parametrize("alpha, bound, side", [(2.4, 2.0, "upper"), (0.8, 1.0, "lower")])
+def test_alpha_held_to_bounds(alpha, bound, side):
     params = ap.fit_delay(grid_points(law(alpha=alpha)), 0.0007, "bound")
     assert params["alpha"] == pytest.approx(bound, abs=1e-9)
     assert 0 < params["vth0"] < 1.0
     assert ap.M_BOUNDS[0] <= params["m"] <= ap.M_BOUNDS[1]
+    assert params["on_bound"] == [{"parameter": "alpha", "bound": bound, "side": side}]
+
+
+@pytest.mark.parametrize("name, value, bound, side", [
+    ("m", 7.0, 6.0, "upper"), ("m", -7.0, -6.0, "lower"), ("vth0", -0.1, 0.0, "lower"),
+])
+def test_m_and_vth0_held_to_bounds(name, value, bound, side):
+    params = ap.fit_delay(grid_points(law(**{name: value})), 0.0007, "bound")
+    assert params["on_bound"] == [{"parameter": name, "bound": bound, "side": side}]
+
+
+# alpha spans 1 and m spans 12, so the tolerance is 1e-6 and 1.2e-5 from either end
+@pytest.mark.parametrize("name, value, side", [
+    ("alpha", 1.0, "lower"), ("alpha", 1.0 + 0.99e-6, "lower"), ("alpha", 1.0 + 1.01e-6, None),
+    ("alpha", 2.0, "upper"), ("alpha", 2.0 - 0.99e-6, "upper"), ("alpha", 2.0 - 1.01e-6, None),
+    ("m", -6.0 + 1.19e-5, "lower"), ("m", -6.0 + 1.21e-5, None),
+    ("m", 6.0 - 1.19e-5, "upper"), ("m", 6.0 - 1.21e-5, None),
+])
+def test_on_bounds_just_past_tolerance(name, value, side):
+    bounds = {"alpha": ap.ALPHA_BOUNDS, "m": ap.M_BOUNDS}
+    values = {"alpha": 1.5, "m": 0.0, name: value}
+    expected = [] if side is None else [{"parameter": name, "bound": bounds[name][side == "upper"], "side": side}]
+    assert ap.on_bounds(values, bounds) == expected
+
+
+def test_on_bounds_marks_each_parameter():
+    bounds = {"m": ap.M_BOUNDS, "vth0": (0.0, 1.0), "alpha": ap.ALPHA_BOUNDS}
+    marks = ap.on_bounds({"m": 0.5, "vth0": 1e-9, "alpha": 2.0}, bounds)
+    assert marks == [{"parameter": "vth0", "bound": 0.0, "side": "lower"},
+                     {"parameter": "alpha", "bound": 2.0, "side": "upper"}]
+    assert ap.bound_note(marks, "alpha") == " (upper bound)"
+    assert ap.bound_note(marks, "vth0") == " (lower bound)"
+    assert ap.bound_note(marks, "m") == ""
 
 
 def test_fit_needs_five_points():
@@ -313,6 +347,27 @@ def test_run_report(stage):
     assert any("5% or 2 ps" in line for line in lines)
 
 
+def test_run_marks_nothing_on_law_arcs(stage):
+    _, _, result = stage
+    assert all(entry["on_bound"] == [] for entry in result["arcs"])
+
+
+def test_report_marks_parameter_on_bound():
+    arcs = [law_arc("sg13g2_buf_1/A-X/rise/typical", "rise", law(alpha=2.4, k=0.0008)),
+            law_arc("sg13g2_buf_1/A-X/fall/typical", "fall", law(alpha=0.8)),
+            law_arc("sg13g2_inv_8/A-Y/fall/typical", "fall", law())]
+    result = {"date": "2026-12-20", "sweep": {"command": "abvar sweep --sample ci", "date": "2026-12-20"},
+              "arcs": [ap.fit_arc(arc, VTH_RESULT) for arc in arcs]}
+    lines = ap.markdown(result).splitlines()
+    rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in lines if line.startswith("| sg13g2_")}
+
+    assert rows["sg13g2_buf_1/A-X/rise/typical"][4] == "2.000 (upper bound)"
+    assert rows["sg13g2_buf_1/A-X/fall/typical"][4] == "1.000 (lower bound)"
+    assert "bound" not in " | ".join(rows["sg13g2_inv_8/A-Y/fall/typical"])
+    assert sum("bound" in " | ".join(row) for row in rows.values()) == 2
+    assert any("within 0.0001% of its range" in line and "constrained" in line for line in lines)
+
+
 def test_run_without_pending_row_fails_after_writing(tmp_path):
     build = case_build(tmp_path)
     report = tmp_path / "alpha_power.md"
@@ -410,6 +465,10 @@ def test_load_garbled(tmp_path, content):
     ("device", "device 'nmos'"),
     ("alpha", "outside its bounds"),
     ("worst", "worst row"),
+    ("on_bound text", "does not match"),
+    ("on_bound interior", "does not match"),
+    ("on_bound side", "does not match"),
+    ("on_bound missing", "does not match"),
 ])
 def test_load_rejects_damaged_entry(stage, tmp_path, damage, message):
     _, build, _ = stage
@@ -427,9 +486,34 @@ def test_load_rejects_damaged_entry(stage, tmp_path, damage, message):
         entry["alpha"] = 2.5
     elif damage == "worst":
         del entry["worst"]["fit"]
+    elif damage == "on_bound text":
+        entry["on_bound"] = "upper"
+    elif damage == "on_bound interior":
+        entry["on_bound"] = [{"parameter": "alpha", "bound": 2.0, "side": "upper"}]
+    elif damage == "on_bound side":
+        entry["alpha"] = 2.0
+        entry["on_bound"] = [{"parameter": "alpha", "bound": 2.0, "side": "lower"}]
+    elif damage == "on_bound missing":
+        entry["alpha"] = 2.0 - 2e-16
     (tmp_path / "alpha_power.json").write_text(json.dumps(result))
     with pytest.raises(ap.FitError, match=re.escape(message)):
         ap.load(tmp_path)
+
+
+def test_load_reads_marks_and_older_files(stage, tmp_path):
+    _, build, _ = stage
+    result = json.loads((build / "alpha_power.json").read_text())
+    mark = {"parameter": "alpha", "bound": 2.0, "side": "upper"}
+    result["arcs"][1].update(alpha=2.0 - 2e-16, on_bound=[mark])
+    (tmp_path / "alpha_power.json").write_text(json.dumps(result))
+    name = result["arcs"][1]["name"]
+    assert ap.load(tmp_path).arcs[name]["on_bound"] == [mark]
+
+    # a file from before the marks has no on_bound at all
+    for entry in result["arcs"]:
+        del entry["on_bound"]
+    (tmp_path / "alpha_power.json").write_text(json.dumps(result))
+    assert name in ap.load(tmp_path).arcs
 
 
 def law_delay(name, vdd, temp):
@@ -488,9 +572,26 @@ def test_leakage_fit_recovers_law(n, eta):
     assert params["i0"] == pytest.approx(truth["i0"], rel=1e-3)
     assert params["n"] == pytest.approx(n, rel=1e-3)
     assert params["eta"] == pytest.approx(eta, abs=1e-4)
+    assert params["on_bound"] == ([{"parameter": "eta", "bound": 0.0, "side": "lower"}] if eta == 0.0 else [])
 
     rows = ap.leakage_errors(params, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP))
     assert abs(ap.worst(rows)["relative"]) < 1e-6
+
+
+@pytest.mark.parametrize("changes, mark", [
+    ({"eta": 0.6}, ("eta", 0.5, "upper")), ({"eta": -0.05}, ("eta", 0.0, "lower")),
+    ({"n": 3.3}, ("n", 3.0, "upper")), ({"n": 0.9}, ("n", 1.0, "lower")),
+])
+def test_leakage_held_to_bounds(changes, mark):
+    truth = leakage_law(**changes)
+    params = ap.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"])
+    assert params["on_bound"] == [dict(zip(("parameter", "bound", "side"), mark))]
+
+
+def test_leakage_floor_slope_held_to_bound():
+    truth = leakage_law(floor=2e-11, floor_slope=3.0, i0=3e-6)
+    params = ap.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"], floor=True)
+    assert params["on_bound"] == [{"parameter": "floor_slope", "bound": 2.0, "side": "upper"}]
 
 
 def test_leakage_fit_recovers_floor():
@@ -499,12 +600,14 @@ def test_leakage_fit_recovers_floor():
     params = ap.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"], floor=True)
     for key in ("i0", "n", "floor", "floor_slope"):
         assert params[key] == pytest.approx(truth[key], rel=1e-3)
+    assert params["on_bound"] == []
     rows = ap.leakage_errors(params, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP))
     assert abs(ap.worst(rows)["relative"]) < 1e-6
 
     # the plain law cannot follow the floor at the cold end
     plain = ap.fit_leakage(leakage_points(truth), truth["vth0"], truth["k"])
     assert plain["floor"] == 0.0
+    assert plain["on_bound"] == [{"parameter": "n", "bound": 3.0, "side": "upper"}]
     assert abs(ap.worst(ap.leakage_errors(plain, leakage_points(truth, UNSEEN_VDD, UNSEEN_TEMP)))["relative"]) > 0.1
 
 

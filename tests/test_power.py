@@ -165,3 +165,29 @@ def test_model_refuses_other_wire_load(tmp_path):
 
     with pytest.raises(power.PowerError, match="0.005 pF wire load, the mission gives 0.006 pF"):
         power.load_model(tmp_path, Mission())
+
+
+# report
+
+def report_cell(fit_changes):
+    fit = {"i0": 1e-6, "n": 1.8, "eta": 0.05, "vth0": 0.43, "k": 0.0008, "floor": 2e-11, "floor_slope": 0.23,
+           "on_bound": []}
+    fit.update(fit_changes)
+    worst = {"vdd": 1.05, "temp": -20.0, "relative": -0.15}
+    return {"pins": ["A-Y"], "load_pf": 0.0284,
+            "energy": {"vdd": list(sweep.TRAIN_VDD), "temp": list(sweep.TRAIN_TEMP), "joules": energy_table()},
+            "leakage": {"fit": fit, "worst_unseen": worst, "plain_worst_unseen": dict(worst, relative=1.67)}}
+
+
+def test_report_marks_leakage_parameter_on_bound():
+    marks = [{"parameter": "eta", "bound": 0.0, "side": "lower"},
+             {"parameter": "floor_slope", "bound": 2.0, "side": "upper"}]
+    result = {"command": "test", "date": "2026-12-20", "section": "mos_tt", "wire_load_pf": 0.005,
+              "cells": {"sg13g2_buf_1": report_cell({"eta": 1e-30, "floor_slope": 2.0, "on_bound": marks}),
+                        "sg13g2_inv_8": report_cell({})}}
+    lines = power.markdown(result).splitlines()
+    rows = {line.split(" | ")[0][2:]: line.split(" | ") for line in lines if line.startswith("| sg13g2_") and "%" in line}
+
+    assert rows["sg13g2_buf_1"][4:8] == ["1.800", "0.000 (lower bound)", "20", "2.000 (upper bound)"]
+    assert "bound" not in " | ".join(rows["sg13g2_inv_8"])
+    assert any("n from 1 to 3, η from 0 to 0.5, slope from 0.02 to 2 V" in line for line in lines)
