@@ -193,14 +193,23 @@ def markdown(result):
         row = entry["worst"]
         temp = f"{row['temp']:g}" + (" (extrapolated)" if row["extrapolated"] else "")
         verdict = "pass" if entry["passed"] else f"miss ({entry['failed']} of {entry['unseen_points']} points)"
+        marks = entry["on_bound"]
         lines.append(
-            f"| {entry['name']} | {entry['k0'] * 1e12:.3f} | {entry['m']:.3f} | {entry['vth0']:.4f} | "
-            f"{entry['alpha']:.3f} | {entry['k'] * 1e3:.4f} | {row['relative'] * 100:+.2f} | "
+            f"| {entry['name']} | {entry['k0'] * 1e12:.3f} | {entry['m']:.3f}{laws.bound_note(marks, 'm')} | "
+            f"{entry['vth0']:.4f}{laws.bound_note(marks, 'vth0')} | "
+            f"{entry['alpha']:.3f}{laws.bound_note(marks, 'alpha')} | "
+            f"{entry['k'] * 1e3:.4f} | {row['relative'] * 100:+.2f} | "
             f"{row['difference'] * 1e12:+.2f} | {row['vdd']:.2f} | {temp} | {verdict} |")
     lines += [
         "",
         f"An arc passes when every unseen point lies within {RELATIVE_LIMIT * 100:g}% or "
         f"{ABSOLUTE_LIMIT * 1e12:g} ps of ngspice, whichever is larger. Missing arcs are left out of the model.",
+        "",
+        f"A value marked lower or upper bound lies within {laws.BOUND_TOLERANCE * 100:g}% of its range from a limit "
+        f"of the fit (α from {laws.ALPHA_BOUNDS[0]:g} to {laws.ALPHA_BOUNDS[1]:g}, m from {laws.M_BOUNDS[0]:g} to "
+        f"{laws.M_BOUNDS[1]:g}, Vth0 above 0 V and below the lowest supply). There the bound holds the parameter "
+        "and not the data, so the law of that arc is constrained. The gate on the unseen points still judges the "
+        "arc like any other.",
         "",
     ]
     return "\n".join(lines)
