@@ -84,28 +84,44 @@ def deck_base(build, cell, corner, transient):
     }
 
 
+def pulse_train(cell, corner, pulses, load):
+    """Window times of one transient on one load: the input rises and falls once for each (slew ns,
+    window ns) of `pulses`, each pulse starting where the one before ends."""
+    points = []
+    times, levels = [0], [0]
+    start = LEAD_NS * 1e-9
+    for slew_ns, window_ns in pulses:
+        ramp = ramp_ns(slew_ns) * 1e-9
+        settle = window_ns * 1e-9
+        t_rise = start
+        t_fall = t_rise + settle
+        t_end = t_fall + settle
+        times += [t_rise, t_rise + ramp, t_fall, t_fall + ramp]
+        levels += [0, corner.vdd, corner.vdd, 0]
+        points.append({"load": load * 1e-12, "t_rise": t_rise, "t_fall": t_fall, "t_end": t_end})
+        start = t_end
+    if not points:
+        raise CharacteriseError(f"{cell.name}: a transient needs one input pulse or more")
+    run = {"t_stop": start + LEAD_NS * 1e-9, "pwl": pwl(times, levels)}
+    for point in points:
+        point.update(run)
+    return points
+
+
 def arc_points(cell, corner, slew_ns, load_list, settles=None):
     """Window times and input ramp of each load; `settles` (ns), one a load, replaces the default window."""
-    ramp = ramp_ns(slew_ns) * 1e-9
     if settles is not None and len(settles) != len(load_list):
         raise CharacteriseError(f"{cell.name}: {len(settles)} windows for {len(load_list)} loads")
     points = []
     for number, load in enumerate(load_list):
-        settle = (settles[number] if settles is not None else settle_ns(cell, corner, slew_ns, load)) * 1e-9
-        t_rise = LEAD_NS * 1e-9
-        t_fall = t_rise + settle
-        t_end = t_fall + settle
-        times = (0, t_rise, t_rise + ramp, t_fall, t_fall + ramp)
-        levels = (0, 0, corner.vdd, corner.vdd, 0)
-        points.append({
-            "load": load * 1e-12,
-            "t_rise": t_rise,
-            "t_fall": t_fall,
-            "t_end": t_end,
-            "t_stop": t_end + LEAD_NS * 1e-9,
-            "pwl": pwl(times, levels),
-        })
+        settle = settles[number] if settles is not None else settle_ns(cell, corner, slew_ns, load)
+        points += pulse_train(cell, corner, [(slew_ns, settle)], load)
     return points
+
+
+def single_runs(points):
+    """One transient for each point, as every deck but the pulse trains has."""
+    return [{"points": [index], "t_stop": point["t_stop"], "pwl": point["pwl"]} for index, point in enumerate(points)]
 
 
 def arc_measures(count, tag=""):
@@ -150,25 +166,44 @@ def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, 
         "points": arc_points(cell, corner, slew_ns, load_list),
         "instances": [dut],
     })
+    context["runs"] = single_runs(context["points"])
     return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, arc_measures(len(load_list)))
 
 
-def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, stage, tags, settles=None):
-    """Several arc states of one cell in one deck, one instance each, over (slew ns, load pF) points."""
+def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, stage, tags, settles=None, runs=None):
+    """Several arc states of one cell in one deck, one instance each, over (slew ns, load pF) points.
+
+    `runs` groups the points into transients, each a list of indices into `slew_loads` that share
+    one load, taken as a pulse train in that order. By default every point has its own transient.
+    """
     if len(tags) != len(arc_list) or len(set(tags)) != len(tags):
         raise CharacteriseError(f"{cell.name}: {len(arc_list)} arc states need as many distinct tags, got {tags}")
     if settles is not None and len(settles) != len(slew_loads):
         raise CharacteriseError(f"{cell.name}: {len(settles)} windows for {len(slew_loads)} points")
+    runs = [[index] for index in range(len(slew_loads))] if runs is None else [list(run) for run in runs]
+    if sorted(index for run in runs for index in run) != list(range(len(slew_loads))):
+        raise CharacteriseError(f"{cell.name}: the transients {runs} do not take each of {len(slew_loads)} "
+                                "points once")
     context = deck_base(build, cell, corner, transient)
-    point_list = []
-    for number, (slew_ns, load) in enumerate(slew_loads):
-        point_list += arc_points(cell, corner, slew_ns, [load], None if settles is None else [settles[number]])
+    point_list = [None] * len(slew_loads)
+    for run in runs:
+        loads_of_run = {slew_loads[index][1] for index in run}
+        if not run or len(loads_of_run) != 1:
+            raise CharacteriseError(f"{cell.name}: a transient must hold one load or more points of one load, "
+                                    f"not {sorted(loads_of_run)}")
+        windows = [settles[index] if settles is not None else settle_ns(cell, corner, *slew_loads[index])
+                   for index in run]
+        pulses = [(slew_loads[index][0], window) for index, window in zip(run, windows)]
+        for index, point in zip(run, pulse_train(cell, corner, pulses, slew_loads[run[0]][1])):
+            point_list[index] = point
     context.update({
         "arc_label": " ".join(arc.label for arc in arc_list),
         "slews": sorted(set(slew for slew, _ in slew_loads)),
         "slew_from": SLEW_FROM,
         "slew_to": SLEW_TO,
         "points": point_list,
+        "runs": [{"points": run, "t_stop": point_list[run[0]]["t_stop"], "pwl": point_list[run[0]]["pwl"]}
+                 for run in runs],
         "instances": [instance(arc, context["ports"], tag) for arc, tag in zip(arc_list, tags)],
     })
     measures = sum((arc_measures(len(point_list), tag) for tag in tags), ())

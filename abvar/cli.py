@@ -193,7 +193,10 @@ def coverage(args):
 def levers(args):
     from . import montecarlo
 
-    if args.study == "local":
+    if args.study == "local" and args.lever == "trains":
+        path = montecarlo.train_lever(args.build, Path(args.build) / "mc_local.json", args.samples,
+                                      workers=args.jobs)
+    elif args.study == "local":
         path = montecarlo.local_levers(args.build, Path(args.build) / "mc_local.json", args.samples,
                                        workers=args.jobs)
     else:
@@ -249,6 +252,8 @@ def report(args):
                                         Path(args.build) / "mc.json")
     elif args.which == "local-levers":
         path = reports.update_local_levers("reports/budget.md", Path(args.build) / "mc_local_levers.json")
+    elif args.which == "local-trains":
+        path = reports.update_train_lever("reports/budget.md", Path(args.build) / "mc_local_trains.json")
     elif args.which == "pocv-grid":
         path = reports.update_pocv_grid(REPORTS["pocv"], Path(args.build) / "pocv_grid.json")
     elif args.which == "ci-times":
@@ -321,14 +326,17 @@ def parser():
     sub.add_argument("--case", choices=("hot", "cold"), default="hot")
     sub.add_argument("--split-samples", dest="split_samples", type=int, default=10)
     sub.add_argument("--study", choices=("global_local", "local"), default="global_local")
-    sub.add_argument("--samples", type=int, default=10, help="seeds run again at the nldm step (local study)")
+    sub.add_argument("--samples", type=int, default=10, help="seeds run again (local study)")
+    sub.add_argument("--lever", choices=("step", "trains"), default="step",
+                     help="local study: the step against the nldm step, or pulse trains against a transient a point")
     sub = command("pocv-grid", pocv_grid, "sigma grids against a lattice twice as dense, on a few seeds")
     sub.add_argument("--samples", type=int, default=10)
     command("publish", publish, "copy build/lib/*.lib to the committed samples").add_argument("--to", default="lib")
     command("timestep", timestep, "timestep study against a 1 ps reference")
     command("grid", grid, "interval midpoints against interpolation of the nldm tables")
     sub = command("report", report, "write reports/signoff.md, reports/budget.md or only its CI section")
-    sub.add_argument("which", choices=("signoff", "budget", "ci-times", "mc-levers", "local-levers", "pocv-grid"))
+    sub.add_argument("which", choices=("signoff", "budget", "ci-times", "mc-levers", "local-levers", "local-trains",
+                                        "pocv-grid"))
     sub.add_argument("--how", default="on two cores", help="how the CI times were taken")
     return top
 

@@ -97,8 +97,9 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
 
 LOCAL = "local"
 
-# the step may use at most this share of the sigma check's bound (10% or 1 ps)
+# the step may use at most this share of the sigma check's bound (10% or 1 ps), pulse trains this
 LEVER_SHARE = 0.5
+TRAIN_SHARE = 0.2
 
 
 def run_local(build, cell_names, mission, mission_path, samples, command, transient=None, workers=None):
@@ -135,6 +136,7 @@ def run_local(build, cell_names, mission, mission_path, samples, command, transi
         "seed_base": mission.seed_base,
         "samples": samples,
         "transient": transient.label,
+        "pulse_trains": sampledecks.PULSE_TRAINS,
         "conditions": {case: {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                               "extrapolated": corner.extrapolated} for case, corner in cases.items()},
         "grids": grids,
@@ -228,60 +230,82 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     return path
 
 
-def local_levers(build, mc_path, samples, workers=None):
-    """The local study's step held to the nldm step on its first `samples` seeds.
-
-    Each sigma, early and late figure of every point is compared in units of the sigma check's
-    bound (10% or 1 ps) and relatively. Writes build/mc_local_levers.json.
-    """
+def _read_local(mc_path, samples):
     study = resultfile.read_json(mc_path, MonteCarloError, "mc --study local")
     if study.get("study") != LOCAL:
         raise MonteCarloError(f"{mc_path} does not hold the local study")
-    for key in ("transient", "samples", "seed_base", "grids", "arcs", "cost", "command"):
+    for key in ("transient", "samples", "seed_base", "grids", "arcs", "cost", "command", "pulse_trains"):
         if key not in study:
             raise MonteCarloError(f"{mc_path} has no '{key}'")
     if study["transient"] != sampledecks.LOCAL_TRANSIENT.label:
         raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at {sampledecks.LOCAL_TRANSIENT.label}")
     if not 2 <= samples <= study["samples"]:
         raise MonteCarloError(f"{samples} samples: the study has {study['samples']}, and a spread needs 2")
+    return study
+
+
+def _local_run(build, study, samples, transient, trains, stage, workers):
+    """The study's cells and corners again on its first `samples` seeds: sample entries and seconds by job."""
     cell_names = list(study["grids"])
     cases = sampledecks.local_cases(build)
     seconds = {}
     jobs = sampledecks.local_jobs(build, cell_names, cases, sampledecks.seeds(study["seed_base"], samples),
-                                  spice.TRANSIENT, stage="levers-local")
-    results = spice.run_jobs("levers-local", jobs, build, workers, seconds=seconds)
+                                  transient, stage=stage, trains=trains)
+    results = spice.run_jobs(stage, jobs, build, workers, seconds=seconds)
     point_sets = {name: [(slew, load) for slew, load, _ in sampledecks.local_points(cellmod.cell(name))]
                   for name in cell_names}
-    fine = sampledecks.collect(build, jobs, results, cases, point_sets, signed_delays=True)
-    reference = {(entry["cell"], entry["label"], entry["condition"]): entry for entry in study["arcs"]}
+    return sampledecks.collect(build, jobs, results, cases, point_sets, signed_delays=True), seconds
 
+
+def worst_share(entries, reference, samples, where):
+    """The sigma, early or late figure of `entries` furthest from the same figure of `reference`, on
+    the first `samples` of each, in units of the sigma check's bound (10% or 1 ps) of the entry's figure."""
+    by_key = {(entry["cell"], entry["label"], entry["condition"]): entry for entry in reference}
     worst = None
-    for entry in fine:
-        base = reference[(entry["cell"], entry["label"], entry["condition"])]
-        if [(point["slew_ns"], point["load_pf"]) for point in entry["points"]] != [
+    for entry in entries:
+        base = by_key.get((entry["cell"], entry["label"], entry["condition"]))
+        if base is None or [(point["slew_ns"], point["load_pf"]) for point in entry["points"]] != [
                 (point["slew_ns"], point["load_pf"]) for point in base["points"]]:
-            raise MonteCarloError(f"{mc_path}: {entry['cell']} {entry['label']} ran other points than the sigma "
-                                  "grid and checkpoints of now")
+            raise MonteCarloError(f"{where}: {entry['cell']} {entry['label']} {entry['condition']} ran other points "
+                                  "than the sigma grid and checkpoints of now")
         for point, base_point in zip(entry["points"], base["points"]):
             for edge in ("rise", "fall"):
                 for kind in ("delay_ns", "transition_ns"):
-                    found = sampledecks.sides(point[edge][kind])
-                    coarse = sampledecks.sides(base_point[edge][kind][:samples])
+                    found = sampledecks.sides(point[edge][kind][:samples])
+                    other = sampledecks.sides(base_point[edge][kind][:samples])
                     for statistic in ("sigma", "early", "late"):
-                        error, bound = sampledecks.within(coarse[statistic], found[statistic])
+                        error, bound = sampledecks.within(other[statistic], found[statistic])
                         share = abs(error) / bound
                         if worst is None or share > worst["share"]:
                             worst = {"share": share, "cell": entry["cell"], "label": entry["label"],
                                      "condition": entry["condition"], "edge": edge, "kind": kind,
                                      "statistic": statistic, "slew_ns": point["slew_ns"],
-                                     "load_pf": point["load_pf"], "nldm_step_ns": found[statistic],
-                                     "study_ns": coarse[statistic]}
+                                     "load_pf": point["load_pf"], "reference_ns": found[statistic],
+                                     "compared_ns": other[statistic]}
+    if worst is None:
+        raise MonteCarloError(f"{where}: no figure to compare")
+    return worst
+
+
+def local_levers(build, mc_path, samples, workers=None):
+    """The local study's step held to the nldm step on its first `samples` seeds.
+
+    Each sigma, early and late figure of every point is compared in units of the sigma check's
+    bound (10% or 1 ps). The decks take the study's form, pulse trains or a transient a point.
+    Writes build/mc_local_levers.json.
+    """
+    study = _read_local(mc_path, samples)
+    fine, seconds = _local_run(build, study, samples, spice.TRANSIENT, study["pulse_trains"], "levers-local",
+                               workers)
+    worst = worst_share(fine, study["arcs"], samples, mc_path)
+    worst["nldm_step_ns"], worst["study_ns"] = worst.pop("reference_ns"), worst.pop("compared_ns")
 
     result = {
         "mc": str(mc_path), "mc_command": study["command"], "samples": samples, "seed_base": study["seed_base"],
         "study_transient": study["transient"], "nldm_transient": spice.TRANSIENT.label,
+        "pulse_trains": study["pulse_trains"],
         "study_s_per_deck": study["cost"]["seconds_per_deck"],
-        "nldm_s_per_deck": sampledecks.per_deck(seconds, cell_names, samples),
+        "nldm_s_per_deck": sampledecks.per_deck(seconds, list(study["grids"]), samples),
         "workers": workers or spice.default_workers(), "worst": worst,
         "date": datetime.date.today().isoformat(),
     }
@@ -291,4 +315,46 @@ def local_levers(build, mc_path, samples, workers=None):
         raise MonteCarloError(f"the study's step moved {worst['cell']} {worst['label']} {worst['condition']} "
                               f"{worst['edge']} {worst['kind']} {worst['statistic']} by {100 * worst['share']:.0f}% of "
                               f"the sigma check's bound, more than the {100 * LEVER_SHARE:g}% allowed")
+    return path
+
+
+def train_lever(build, mc_path, samples, workers=None):
+    """Pulse trains against a transient a point, both at the study's step on its first `samples` seeds.
+
+    Each sigma, early and late figure of every point is compared in units of the sigma check's
+    bound, and each form's deck time is taken in the same run. Writes build/mc_local_trains.json.
+    """
+    study = _read_local(mc_path, samples)
+    cell_names = list(study["grids"])
+    single, single_seconds = _local_run(build, study, samples, sampledecks.LOCAL_TRANSIENT, False,
+                                        "levers-single", workers)
+    trains, train_seconds = _local_run(build, study, samples, sampledecks.LOCAL_TRANSIENT, True,
+                                       "levers-trains", workers)
+    by_deck = {}
+    for name in cell_names:
+        for case in sampledecks.CASES:
+            found = worst_share([entry for entry in single if (entry["cell"], entry["condition"]) == (name, case)],
+                                trains, samples, mc_path)
+            found["single_ns"], found["trains_ns"] = found.pop("reference_ns"), found.pop("compared_ns")
+            by_deck.setdefault(name, {})[case] = found
+    worst = max((found for cases in by_deck.values() for found in cases.values()), key=lambda found: found["share"])
+    transients = {}
+    for name in cell_names:
+        found = sampledecks.local_points(cellmod.cell(name))
+        transients[name] = {"single": len(found) + 1, "trains": len(sampledecks.local_runs(found)) + 1}
+
+    result = {
+        "mc": str(mc_path), "mc_command": study["command"], "samples": samples, "seed_base": study["seed_base"],
+        "transient": study["transient"], "transients_per_deck": transients,
+        "single_s_per_deck": sampledecks.per_deck(single_seconds, cell_names, samples),
+        "trains_s_per_deck": sampledecks.per_deck(train_seconds, cell_names, samples),
+        "workers": workers or spice.default_workers(), "share_limit": TRAIN_SHARE, "worst": worst,
+        "worst_by_deck": by_deck, "date": datetime.date.today().isoformat(),
+    }
+    path = Path(build) / "mc_local_trains.json"
+    path.write_text(json.dumps(result, indent=1, allow_nan=False))
+    if worst["share"] > TRAIN_SHARE:
+        raise MonteCarloError(f"pulse trains moved {worst['cell']} {worst['label']} {worst['condition']} "
+                              f"{worst['edge']} {worst['kind']} {worst['statistic']} by {100 * worst['share']:.0f}% of "
+                              f"the sigma check's bound, more than the {100 * TRAIN_SHARE:g}% allowed")
     return path

@@ -86,9 +86,11 @@ def interpolate(slews, loads, values, slew, load):
 
 def read_local(path):
     data = resultfile.read_json(path, PocvError, "mc --study local")
-    for key in ("study", "command", "seed_base", "samples", "grids", "conditions", "arcs"):
+    for key in ("study", "command", "seed_base", "samples", "grids", "conditions", "arcs", "pulse_trains"):
         if key not in data:
             raise PocvError(f"{path} has no '{key}'")
+    if not isinstance(data["pulse_trains"], bool):
+        raise PocvError(f"{path}: pulse_trains {data['pulse_trains']!r} is not true or false")
     if data["study"] != "local":
         raise PocvError(f"{path} holds the {data['study']} study, not the local one")
     samples = data["samples"]
@@ -283,6 +285,7 @@ def run(build, command, pending_path="signoff/pending"):
         "seed_base": data["seed_base"],
         "samples": data["samples"],
         "transient": data.get("transient"),
+        "pulse_trains": data["pulse_trains"],
         "conditions": data["conditions"],
         "limits": {"relative": sampledecks.RELATIVE_LIMIT, "absolute_ns": sampledecks.ABSOLUTE_LIMIT_NS,
                    "side_level": SIDE_LEVEL},
@@ -331,14 +334,18 @@ def widest_point(data):
 
 def read_pocv(path):
     data = resultfile.read_json(path, PocvError, "pocv")
-    for key in ("groups", "grids", "seed_base", "samples", "transient", "conditions"):
+    for key in ("groups", "grids", "seed_base", "samples", "transient", "conditions", "pulse_trains"):
         if key not in data:
             raise PocvError(f"{path} has no '{key}'")
     return data
 
 
 def second_simulation(build, data, point, workers=None):
-    """The written point that `widest_point` found, again, in sample decks of its own on the same seeds and step."""
+    """The written point that `widest_point` found, again, in sample decks of its own on the same seeds and step.
+
+    Where the study ran pulse trains, the deck holds the whole train of the point's load, so that
+    the point starts from the state the pulses before it left, as it did in the study.
+    """
     group = point["group"]
     cell = cellmod.cell(group["cell"])
     grid_data = data["grids"][cell.name]
@@ -349,18 +356,21 @@ def second_simulation(build, data, point, workers=None):
                       if setting.label == data["transient"]), None)
     if transient is None:
         raise PocvError(f"the local study ran at {data['transient']}, which abvar does not know")
-    windows = sampledecks.settle_windows(build, cell, corner, [(slew, load)])
+    point_list = [(row_slew, load) for row_slew in grid_data["slews_ns"]] if data["pulse_trains"] else [(slew, load)]
+    where = point_list.index((slew, load))
+    runs = [list(range(len(point_list)))]
+    windows = sampledecks.settle_windows(build, cell, corner, point_list)
     seed_list = sampledecks.seeds(data["seed_base"], data["samples"])
-    jobs = [sampledecks.sample_job(build, cell, corner, [(slew, load)], seed, index, sampledecks.local_models(corner),
-                                  transient, "pocv-second", settles=windows)
+    jobs = [sampledecks.sample_job(build, cell, corner, point_list, seed, index, sampledecks.local_models(corner),
+                                   transient, "pocv-second", settles=windows, runs=runs)
             for index, seed in enumerate(seed_list)]
     results = spice.run_jobs("pocv-second", jobs, build, workers)
-    entries = sampledecks.collect(build, jobs, results, {condition: corner}, {cell.name: [(slew, load)]},
-                                 signed_delays=True)
+    entries = sampledecks.collect(build, jobs, results, {condition: corner}, {cell.name: point_list},
+                                  signed_delays=True)
     states = [entry for entry in entries if entry["label"] in group["states"]]
     if len(states) != len(group["states"]):
         raise PocvError(f"the second simulation of {cell.name} lacks states of {group['label']}")
-    simulated = {name: point_sides(states, 0, edge, kind) for name, (edge, kind) in TABLES.items()}
+    simulated = {name: point_sides(states, where, edge, kind) for name, (edge, kind) in TABLES.items()}
     return {
         "cell": cell.name, "pin": group["pin"], "when": group["when"], "label": group["label"],
         "corner": group["corner"], "slew_ns": slew, "load_pf": load, "row": point["row"], "column": point["column"],

@@ -336,6 +336,73 @@ def update_local_levers(path, levers_path):
     return _put_section(path, LOCAL_HEADING, local_levers_section(levers), before=CI_HEADING)
 
 
+TRAINS_HEADING = "## Pulse trains in the local sample decks"
+
+
+def _figure_text(worst):
+    return (f"{worst['label']} {worst['edge']} {worst['kind'].split('_')[0]} {worst['statistic']} at slew "
+            f"{worst['slew_ns']:g} ns, load {worst['load_pf']:g} pF, {1000 * worst['trains_ns']:.4f} ps against "
+            f"{1000 * worst['single_ns']:.4f} ps")
+
+
+def train_lever_section(lever):
+    worst = lever["worst"]
+    limit = lever["share_limit"]
+    lines = [
+        TRAINS_HEADING, "",
+        f"This section was written by `abvar report local-trains` on {_today()} from `abvar levers --study local "
+        f"--lever trains` on the study that `{lever['mc_command']}` made. Both deck forms ran at {lever['transient']} "
+        f"on the first {lever['samples']} seeds, with {lever['workers']} ngspice runs sharing the machine: a "
+        "transient for each point as the study had it, and every slew of one grid load in one transient as a "
+        "pulse train, each window sized as before, the checkpoints alone and the whole first train again at "
+        "the end. The saving a transient is its start-up, the time it takes before its first pulse (operating "
+        "point and first steps), which is the difference of the two deck times over the difference of their "
+        "transient counts. A negative figure means the trains cost more than the start-ups they save.",
+        "",
+        "| cell | transients a point | s a deck | transients in trains | s a deck | saving a transient (s) |",
+        "|---|---:|---:|---:|---:|---:|",
+    ]
+    for cell, counts in lever["transients_per_deck"].items():
+        single, trains = lever["single_s_per_deck"][cell], lever["trains_s_per_deck"][cell]
+        startup = (single - trains) / (counts["single"] - counts["trains"])
+        lines.append(f"| {cell} | {counts['single']} | {single:.2f} | {counts['trains']} | {trains:.2f} "
+                     f"| {startup:.3f} |")
+    lines += [
+        "",
+        "Over every point, arc state, edge and figure (sigma, early, late) of each deck, the largest move of a "
+        f"sigma in units of the sigma check's bound (10% or 1 ps). The lever may use {100 * limit:g}% of it.",
+        "",
+        "| cell | condition | share of the bound | figure | holds |",
+        "|---|---|---:|---|---|",
+    ]
+    for cell, cases in lever["worst_by_deck"].items():
+        for case, found in cases.items():
+            lines.append(f"| {cell} | {case} | {100 * found['share']:.1f}% | {_figure_text(found)} "
+                         f"| {'yes' if found['share'] <= limit else 'no'} |")
+    verdict = "holds" if worst["share"] <= limit else "does not hold"
+    lines += [
+        "",
+        f"Over both, the trains moved a sigma by at most {100 * worst['share']:.1f}% of the bound: {worst['cell']} "
+        f"{worst['condition']} {_figure_text(worst)} with a transient a point, so the lever {verdict}.",
+    ]
+    return lines
+
+
+def update_train_lever(path, lever_path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"budget report missing: {path}")
+    lever = _load(lever_path, "pulse train lever study")
+    for key in ("worst", "worst_by_deck", "single_s_per_deck", "trains_s_per_deck", "transients_per_deck", "samples",
+                "mc_command", "transient", "workers", "share_limit"):
+        if key not in lever:
+            raise ReportError(f"pulse train lever study {lever_path} has no '{key}'")
+    for cell, counts in lever["transients_per_deck"].items():
+        if counts.get("single", 0) <= counts.get("trains", 0):
+            raise ReportError(f"{lever_path}: {cell} has no fewer transients in trains than a point each")
+    return _put_section(path, TRAINS_HEADING, train_lever_section(lever), before=CI_HEADING)
+
+
 GRID_HEADING = "## Grid study"
 
 

@@ -27,17 +27,25 @@ def tag(arc_index):
     return f"_{arc_index}"
 
 
-def sample_job(build, cell, corner, point_list, seed, index, models, transient, stage="mc", settles=None):
-    """One sample of one cell: an instance for each arc state, every point, then the first again.
+def sample_job(build, cell, corner, point_list, seed, index, models, transient, stage="mc", settles=None,
+               runs=None):
+    """One sample of one cell: an instance for each arc state, every point, then the first transient again.
 
     The points are swept with `alter` only, which keeps the mismatch drawn when ngspice read the
-    netlist. The repeated first point shows that nothing was drawn again on the way.
+    netlist. The repeated transient shows that nothing was drawn again on the way. With `runs`,
+    the points of each run share one transient as a pulse train, and the repeat runs the whole
+    first train again, because a pulse inside a train starts from the state the ones before left.
     """
     arc_list = cellmod.arcs(cell)
-    windows = None if settles is None else list(settles) + list(settles[:1])
-    job = arcdecks.multi_arc_job(build, cell, corner, arc_list, point_list + point_list[:1], transient,
-                                     f"sample{index:03d}", stage=stage, tags=[tag(i) for i in range(len(arc_list))],
-                                     settles=windows)
+    runs = [[number] for number in range(len(point_list))] if runs is None else [list(run) for run in runs]
+    first = runs[0]
+    again = [len(point_list) + number for number in range(len(first))]
+    slew_loads = list(point_list) + [point_list[number] for number in first]
+    windows = None if settles is None else list(settles) + [settles[number] for number in first]
+    job = arcdecks.multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, f"sample{index:03d}",
+                                 stage=stage, tags=[tag(i) for i in range(len(arc_list))], settles=windows,
+                                 runs=runs + [again])
+    job.context["repeats"] = list(zip(first, again))
     return seeded(job, models, seed)
 
 
@@ -52,16 +60,18 @@ def seeded(job, models, seed):
     return job
 
 
-def repeat_differs(values, count, tags):
-    """Measures of the repeated first point that differ from the first point's."""
-    last = count - 1
+def repeat_differs(values, repeats, tags):
+    """Measures of the repeated points that differ from the first run's, for each (first, again) index pair."""
+    if not repeats:
+        raise MonteCarloError("a sample deck without a repeated point cannot show that its draws held")
     differing = []
     for name in arcdecks.arc_measures(1, ""):
         stem = name[:-len("0")]
-        for suffix in tags:
-            first, again = values[f"{stem}0{suffix}"], values[f"{stem}{last}{suffix}"]
-            if first != again:
-                differing.append(f"{stem}0{suffix} {first:.6g} then {again:.6g}")
+        for first, again in repeats:
+            for suffix in tags:
+                before, after = values[f"{stem}{first}{suffix}"], values[f"{stem}{again}{suffix}"]
+                if before != after:
+                    differing.append(f"{stem}{first}{suffix} {before:.6g} then {after:.6g}")
     return differing
 
 
@@ -77,7 +87,7 @@ def collect(build, jobs, results, cases, point_sets, signed_delays=False):
         arc_list = cellmod.arcs(cell)
         tags = [tag(i) for i in range(len(arc_list))]
 
-        differing = repeat_differs(values, len(context_points), tags)
+        differing = repeat_differs(values, job.context["repeats"], tags)
         if differing:
             raise MonteCarloError(f"{job.folder(build)}: the repeated first point differs: {differing[0]}")
 
@@ -125,6 +135,10 @@ WINDOW_PAD_NS = 0.05
 # The local study steps at five times the nldm stage's largest step. `abvar levers --study
 # local` holds its sigma to sigma at the nldm step on the same seeds (reports/budget.md).
 LOCAL_TRANSIENT = spice.Transient(max_step=5 * spice.TRANSIENT.max_step)
+
+# Every slew of one load in one transient, as a pulse train. `abvar levers --study local --lever
+# trains` holds it to a transient a point on the same seeds (reports/budget.md).
+PULSE_TRAINS = False
 
 def local_cases(build):
     hot, cold = corners.mission_corners(build)
@@ -183,17 +197,31 @@ def settle_windows(build, cell, corner, point_list):
     return windows
 
 
-def local_jobs(build, cell_names, cases, seed_list, transient, stage="mc-local"):
+def local_runs(found):
+    """Transients of a local sample deck: every slew of one grid load in one pulse train, load by
+    load, then each checkpoint off the grid alone."""
+    trains = {}
+    for number, (_, load, kind) in enumerate(found):
+        if kind == "grid":
+            trains.setdefault(load, []).append(number)
+    alone = [[number] for number, (_, _, kind) in enumerate(found) if kind != "grid"]
+    return [trains[load] for load in sorted(trains)] + alone
+
+
+def local_jobs(build, cell_names, cases, seed_list, transient, stage="mc-local", trains=None):
+    trains = PULSE_TRAINS if trains is None else trains
     jobs = []
     for name in cell_names:
         cell = cellmod.cell(name)
-        point_list = [(slew, load) for slew, load, _ in local_points(cell)]
+        found = local_points(cell)
+        point_list = [(slew, load) for slew, load, _ in found]
+        runs = local_runs(found) if trains else None
         for case in CASES:
             corner = cases[case]
             windows = settle_windows(build, cell, corner, point_list)
             for index, seed in enumerate(seed_list):
                 jobs.append(sample_job(build, cell, corner, point_list, seed, index, local_models(corner),
-                                       transient, stage, settles=windows))
+                                       transient, stage, settles=windows, runs=runs))
     return jobs
 
 

@@ -21,6 +21,7 @@ def sweep_job(build, cell, corner, arc, transient):
     typical = arcdecks.arc_points(cell, corner, slew, [load])
     context = dict(job.context)
     context["points"] = job.context["points"] + typical
+    context["runs"] = arcdecks.single_runs(context["points"])
     context["slews"] = [points["light"][0], slew]
     return spice.Job("sweep", cell.name, corner.name, arc.label, "arc.sp", context,
                      arcdecks.arc_measures(len(context["points"])))

@@ -81,7 +81,7 @@ def measure_values(count, tags, change=None):
 
 
 def test_repeat_agrees():
-    assert sampledecks.repeat_differs(measure_values(4, ["_0", "_1"]), 4, ["_0", "_1"]) == []
+    assert sampledecks.repeat_differs(measure_values(4, ["_0", "_1"]), [(0, 3)], ["_0", "_1"]) == []
 
 
 @pytest.mark.parametrize("name", ["d_first_3_1", "v_second_3_0", "d_first_0_0"])
@@ -89,7 +89,7 @@ def test_repeat_differs(name):
     values = measure_values(4, ["_0", "_1"])
     changed = dict(values)
     changed[name] = values[name] * (1 + 1e-6)
-    found = sampledecks.repeat_differs(changed, 4, ["_0", "_1"])
+    found = sampledecks.repeat_differs(changed, [(0, 3)], ["_0", "_1"])
     assert len(found) == 1 and found[0].startswith(name.replace("_3_", "_0_"))
 
 
@@ -150,7 +150,7 @@ def test_one_sample_is_repeatable(tmp_path):
     first, again, next_seed = (results[job.key] for job in jobs)
     assert first == again
     assert first["d_first_0_0"] != next_seed["d_first_0_0"]
-    assert sampledecks.repeat_differs(first, 2, ["_0"]) == []
+    assert sampledecks.repeat_differs(first, [(0, 1)], ["_0"]) == []
 
 
 def test_failed_sample_names_its_folder(tmp_path):

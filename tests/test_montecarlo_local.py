@@ -204,7 +204,7 @@ def no_ngspice(monkeypatch):
 
 def local_study(tmp_path, **changes):
     content = {"study": "local", "command": "abvar mc --study local --sample ci", "seed_base": 1000, "samples": 4,
-               "transient": sampledecks.LOCAL_TRANSIENT.label,
+               "transient": sampledecks.LOCAL_TRANSIENT.label, "pulse_trains": False,
                "grids": {NAND3.name: {"slews_ns": [], "loads_pf": [], "checkpoints": []}},
                "cost": {"seconds_per_deck": {NAND3.name: 2.0}}, "arcs": []}
     content.update(changes)
@@ -264,3 +264,57 @@ def test_run_local_refuses_one_sample(tmp_path, no_ngspice):
         montecarlo.run_local(tmp_path, [NAND3.name], None, tmp_path / "mission.toml", 1, "abvar mc --study local")
     with pytest.raises(corners.CornerError, match="thermal.json missing"):
         montecarlo.run_local(tmp_path, [NAND3.name], None, tmp_path / "mission.toml", 2, "abvar mc --study local")
+
+
+# the pulse-train lever
+
+def test_train_lever_missing_study(tmp_path, no_ngspice):
+    with pytest.raises(montecarlo.MonteCarloError, match=r"missing \(run `abvar mc --study local` first\)"):
+        montecarlo.train_lever(tmp_path, tmp_path / "mc_local.json", 2)
+
+
+@pytest.mark.parametrize("key", ["pulse_trains", "transient", "samples"])
+def test_train_lever_refuses_a_study_without_its_key(tmp_path, no_ngspice, key):
+    with pytest.raises(montecarlo.MonteCarloError, match=f"'{key}'"):
+        montecarlo.train_lever(tmp_path, local_study(tmp_path, **{key: None}), 2)
+
+
+@pytest.mark.parametrize("samples", [1, 5])
+def test_train_lever_refuses_a_sample_count_outside_the_study(tmp_path, no_ngspice, samples):
+    with pytest.raises(montecarlo.MonteCarloError, match=f"{samples} samples: the study has 4"):
+        montecarlo.train_lever(tmp_path, local_study(tmp_path), samples)
+
+
+def test_train_lever_just_inside_goes_on_to_the_conditions(tmp_path, no_ngspice):
+    with pytest.raises(corners.CornerError, match="thermal.json missing"):
+        montecarlo.train_lever(tmp_path, local_study(tmp_path), 4)
+
+
+def share_entry(late_shift=0.0, load=0.05):
+    # four samples: sigma 1.29 ps, late side widened by late_shift ps on the largest sample
+    delays = [0.100, 0.101, 0.102, 0.103 + late_shift * 1e-3]
+    point = {"slew_ns": 0.174, "load_pf": load,
+             "rise": {"delay_ns": delays, "transition_ns": [0.05, 0.051, 0.052, 0.053]},
+             "fall": {"delay_ns": delays, "transition_ns": [0.05, 0.051, 0.052, 0.053]}}
+    return [{"cell": NAND3.name, "label": "A-Y-B1C1", "condition": "hot", "points": [point]}]
+
+
+def test_worst_share_of_equal_sets_is_zero():
+    assert montecarlo.worst_share(share_entry(), share_entry(), 4, "here")["share"] == 0.0
+
+
+@pytest.mark.parametrize("order", ["moved second", "moved first"])
+def test_worst_share_takes_the_bound_of_the_reference(order):
+    plain, moved = share_entry(), share_entry(late_shift=0.4)
+    reference, compared = (plain, moved) if order == "moved second" else (moved, plain)
+    found = montecarlo.worst_share(reference, compared, 4, "here")
+    # every sigma here is under 10 ps, so the bound is 1 ps and the share is the difference in ps
+    expected = abs(sampledecks.sides(compared[0]["points"][0]["rise"]["delay_ns"])["late"]
+                   - sampledecks.sides(reference[0]["points"][0]["rise"]["delay_ns"])["late"]) / 0.001
+    assert found["share"] == pytest.approx(expected)
+    assert found["statistic"] == "late" and found["kind"] == "delay_ns"
+
+
+def test_worst_share_refuses_other_points():
+    with pytest.raises(montecarlo.MonteCarloError, match="ran other points"):
+        montecarlo.worst_share(share_entry(), share_entry(load=0.06), 4, "here")

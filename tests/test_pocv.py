@@ -63,6 +63,7 @@ def study(cell_name=NAND3, sigma=surface, draws=None):
         "study": "local", "command": "abvar mc --study local --sample ci", "date": "2026-12-20",
         "models": {"file": "cornerMOSlv.lib", "sections": {"hot": "mos_ss_mismatch", "cold": "mos_ff_mismatch"}},
         "seed_base": 1000, "samples": len(draws), "transient": "max49.85ps-trtol0.02-reltol0.0001",
+        "pulse_trains": False,
         "conditions": {"hot": {"corner": "mission_hot", "vdd": 1.08, "temp": 116.2, "extrapolated": False},
                        "cold": {"corner": "mission_cold", "vdd": 1.32, "temp": -55.0, "extrapolated": True}},
         "grids": {cell_name: {"slews_ns": slews, "loads_pf": loads, "checkpoints": checkpoints}},
@@ -664,7 +665,7 @@ def report_inputs(tmp_path):
     data = study()
     groups = pocv.build_groups(data)
     result = {"command": "abvar pocv", "mc_command": data["command"], "seed_base": 1000, "samples": data["samples"],
-              "transient": data["transient"], "conditions": data["conditions"], "grids": data["grids"],
+              "transient": data["transient"], "pulse_trains": data["pulse_trains"], "conditions": data["conditions"], "grids": data["grids"],
               "groups": groups, "models": data["models"],
               "limits": {"relative": sampledecks.RELATIVE_LIMIT, "absolute_ns": sampledecks.ABSOLUTE_LIMIT_NS,
                          "side_level": pocv.SIDE_LEVEL}}

@@ -254,3 +254,81 @@ def test_budget_report_keeps_both_monte_carlo_sections_in_order(tmp_path):
     text = budget.read_text()
     assert all(section in text for section in kept)
     assert text.index(reports.MC_HEADING) < text.index(reports.LOCAL_HEADING) < text.index(reports.CI_HEADING)
+
+
+# pulse trains' section of the budget report
+
+TRAINS = {
+    "mc": "build/mc_local.json", "mc_command": "abvar mc --study local --sample ci", "samples": 10, "seed_base": 1000,
+    "transient": sampledecks.LOCAL_TRANSIENT.label,
+    "transients_per_deck": {"sg13g2_inv_8": {"single": 45, "trains": 10}},
+    "single_s_per_deck": {"sg13g2_inv_8": 9.0}, "trains_s_per_deck": {"sg13g2_inv_8": 5.5}, "workers": 2,
+    "share_limit": 0.2,
+    "worst": {"share": 0.15, "cell": "sg13g2_inv_8", "label": "A-Y", "condition": "cold", "edge": "rise",
+              "kind": "transition_ns", "statistic": "sigma", "slew_ns": 0.174, "load_pf": 0.0223,
+              "single_ns": 0.0021, "trains_ns": 0.00225},
+    "date": "2026-12-20",
+}
+TRAINS["worst_by_deck"] = {"sg13g2_inv_8": {
+    "cold": TRAINS["worst"],
+    "hot": dict(TRAINS["worst"], condition="hot", share=0.21, label="A-Y", edge="fall", kind="delay_ns",
+                statistic="late", single_ns=0.0123, trains_ns=0.01251)}}
+
+
+def write_trains(tmp_path, content=None):
+    path = tmp_path / "mc_local_trains.json"
+    path.write_text(json.dumps(content or TRAINS))
+    return path
+
+
+def test_train_lever_section_by_hand():
+    lines = reports.train_lever_section(TRAINS)
+    text = "\n".join(lines)
+    assert lines[0] == reports.TRAINS_HEADING
+    # (9.0 - 5.5) s over 45 - 10 transients
+    assert "| sg13g2_inv_8 | 45 | 9.00 | 10 | 5.50 | 0.100 |" in lines
+    assert ("| sg13g2_inv_8 | cold | 15.0% | A-Y rise transition sigma at slew 0.174 ns, load 0.0223 pF, 2.2500 ps "
+            "against 2.1000 ps | yes |") in lines
+    assert ("| sg13g2_inv_8 | hot | 21.0% | A-Y fall delay late at slew 0.174 ns, load 0.0223 pF, 12.5100 ps "
+            "against 12.3000 ps | no |") in lines
+    assert ("at most 15.0% of the bound: sg13g2_inv_8 cold A-Y rise transition sigma at slew 0.174 ns, load "
+            "0.0223 pF, 2.2500 ps against 2.1000 ps with a transient a point, so the lever holds.") in text
+
+
+@pytest.mark.parametrize("share, verdict", [(0.2, "holds"), (0.2001, "does not hold")])
+def test_train_lever_section_at_its_limit(share, verdict):
+    content = dict(TRAINS, worst=dict(TRAINS["worst"], share=share))
+    assert f"so the lever {verdict}." in "\n".join(reports.train_lever_section(content))
+
+
+def test_train_lever_section_costlier_trains_give_a_negative_saving():
+    content = dict(TRAINS, trains_s_per_deck={"sg13g2_inv_8": 10.4})
+    assert "| sg13g2_inv_8 | 45 | 9.00 | 10 | 10.40 | -0.040 |" in reports.train_lever_section(content)
+
+
+@pytest.mark.parametrize("key", ["worst", "worst_by_deck", "single_s_per_deck", "trains_s_per_deck",
+                                 "transients_per_deck", "share_limit"])
+def test_update_train_lever_refuses_a_study_without_its_key(tmp_path, key):
+    budget = tmp_path / "budget.md"
+    budget.write_text("# Budget\n\n## CI on two cores\n\nci\n")
+    content = dict(TRAINS)
+    del content[key]
+    with pytest.raises(ReportError, match=f"has no '{key}'"):
+        reports.update_train_lever(budget, write_trains(tmp_path, content))
+    assert budget.read_text() == "# Budget\n\n## CI on two cores\n\nci\n"
+
+
+def test_update_train_lever_refuses_trains_with_no_fewer_transients(tmp_path):
+    budget = tmp_path / "budget.md"
+    budget.write_text("# Budget\n")
+    content = dict(TRAINS, transients_per_deck={"sg13g2_inv_8": {"single": 10, "trains": 10}})
+    with pytest.raises(ReportError, match="no fewer transients"):
+        reports.update_train_lever(budget, write_trains(tmp_path, content))
+
+
+def test_update_train_lever_goes_before_the_ci_section(tmp_path):
+    budget = tmp_path / "budget.md"
+    budget.write_text("# Budget\n\n## Index grid\n\ngrid\n\n## CI on two cores\n\nci\n")
+    reports.update_train_lever(budget, write_trains(tmp_path))
+    text = budget.read_text()
+    assert text.index("## Index grid") < text.index(reports.TRAINS_HEADING) < text.index(reports.CI_HEADING)
