@@ -120,3 +120,37 @@ These cases came out of runs made while a part was built. Each changed the part,
      - at a 2.5 ns ramp into 1 fF, one nand3_1 mismatch sample at mission_cold rose 4.5 ps before its input crossed 50%, and the nldm stage's rule that a delay is positive failed the whole local study
      - the local study keeps delays at or below zero, and still refuses a transition that is not positive and any value that is not a number
      - ``tests/test_pocv.py`` reads a study with a negative delay and refuses a negative transition and a NaN delay
+
+Review after the POCV stage
+---------------------------
+
+A probe ran the kit's ss and ff models on inv_8 and nand3_1 at both ends of the mission's temperature span, and a clean clone ran CI on two cores with an empty HOME. These cases came out of both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - case
+     - rule for the part
+     - covered by
+   * - 18
+     - at ss and 1.08 V inv_8 falls 7.7% slower at −55 °C than at 125 °C, and at ff and 1.32 V it is 6% faster at 116 °C than at −55 °C, so mission_hot misses the slowest case and mission_cold the fastest of the arcs that do not invert
+     - four thermal cases and four mission corners, late checks at both slow ones and early checks at both fast ones
+     - not built yet: ``abvar:corners:mission_slow_cold``, ``abvar:corners:mission_fast_hot`` and ``abvar:faults:slow_temperatures_swapped``
+   * - 19
+     - the reference profile at θj = 95 K/W stopped with ``ThermalRunaway`` at a loop gain of 0.03, because Tj left the fitted range, and a check on the size of the gain would call a die whose gain is −6.5 a runaway
+     - the gain keeps its sign and is checked before the range at every step, ``ThermalRunaway`` needs G ≥ +1, G ≤ −1 takes the damped step Tj + r/(1 − G), and leaving the range at a gain below +1 is its own error, ``OutOfFittedRange``, stating the implied Tj and the gain
+     - ``tests/test_reference_mission.py`` runs the 95 K/W profile (``tests/cases/mission_theta_j_95.toml``) into ``OutOfFittedRange`` at a gain below 0.1 and the leakage-dominated profile (``tests/cases/mission_leaky.toml``) into ``ThermalRunaway`` inside the range at step 3; ``tests/test_thermal.py`` holds gains of 0.999 and 1.001 on either side of runaway, −1 and −0.999 on either side of the damped step, and a model with a gain near −16 that settles only through the damped step; the ``theta_j_x1000`` fault still stops at a gain of +6.4
+   * - 20
+     - OpenSTA adds the stage sigmas of a path as if they were independent and looks each stage up at its mean slew, so σ of a chain can fall 20 to 30% below the chain's own Monte Carlo on correct tables
+     - predict σN from our tables with each stage's slope to input slew, hold that to the chain Monte Carlo, and report σN over OpenSTA's σ as a finding
+     - not built yet: ``abvar:aocv``
+   * - 21
+     - a fresh draw of 200 seeds put 17 of 165 written sigma figures outside 10% or 1 ps, mostly in separate early and late tables, because the 10% rule split tables on the 14% scatter of a 50-sample semi-deviation
+     - split a table only where early and late differ by more than their sampling allows, at 1% for each table over its grid points and states (the asymmetry test of ``doc/method.rst``), else write one ``early_and_late`` table of σ; a two-sample bound wherever two noisy σ are compared
+     - ``tests/test_pocv.py`` holds the test's statistic to a hand calculation and its spread near 1 on 4000 normal and 4000 Laplace sets, and puts sets just inside and just past the threshold with either side larger; on the CI seeds every table is now ``early_and_late``, and the pocv stage's checkpoint gate and the second simulation pass (``reports/pocv.md``); the review's score stands in ``abvar:pocv`` until the full run's tables are scored again, and the two-sample bound waits in ``abvar:aocv``
+   * - 22
+     - the pulse-train lever of the local study was priced before the start-up of a ``tran`` had been measured, and chains were priced like single-cell transients
+     - measure the start-up, build the lever, hold it to today's deck on the same seeds (σ within 20% of the sigma check's bound) and take it only where it holds and pays; a pulse inside a train needs the whole first train repeated
+     - ``abvar levers --study local --lever trains`` and ``reports/budget.md`` (pulse trains): the trains held σ for inv_8 but moved nand3_1 C's falling transition past the bound, and cost more than they saved, so the local study keeps a transient a point and ``abvar:budget:local_mc`` keeps its figure; ``tests/test_pulse_trains.py`` covers the train decks and their repeat; the chain deck is not built yet (``abvar:aocv``)

@@ -48,7 +48,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | `abvar pocv-check` | a second simulation of the written sigma tables at one grid point, and OpenSTA on a three-stage path through each mission library, report in `reports/pocv.md` |
 | `abvar mc` | the global-and-local Monte Carlo at the thermal stage's hot and cold conditions, after the composition check of its model section |
 | `abvar coverage` | μ ± 3σ of that study against the kit's slow and fast tables and the mission corners' tables, report in `reports/coverage.md` |
-| `abvar levers` | the cost of the Monte Carlo sample decks, split by arc state and at a coarser step (`abvar report mc-levers` writes it into `reports/budget.md`); with `--study local`, the local study's step against the nldm step on the same seeds (`abvar report local-levers`) |
+| `abvar levers` | the cost of the Monte Carlo sample decks, split by arc state and at a coarser step (`abvar report mc-levers` writes it into `reports/budget.md`); with `--study local`, the local study's step against the nldm step on the same seeds (`abvar report local-levers`), and with `--study local --lever trains`, pulse trains against a transient a point (`abvar report local-trains`) |
 | `abvar pocv-grid` | candidate sigma grids against a lattice twice as dense, on a few seeds (`abvar report pocv-grid` writes it into `reports/pocv.md`) |
 | `abvar publish` | copies `build/lib/*.lib` to the committed samples under `lib/` |
 | `abvar timestep` | the timestep study of `reports/budget.md` |
@@ -69,3 +69,14 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 
 `build/` holds everything a run makes and is never committed.
+
+The modules sit on floors. Every import runs to a lower floor, except among the ground modules, and no stage imports another stage: a stage reads what earlier stages wrote under `build/`.
+
+| floor | modules | hold |
+| --- | --- | --- |
+| ground | `kit`, `cells`, `spice`, `resultfile`, `pending`, `mission`, `corners` | the kit's paths and corners, the cell functions and netlists, the deck runner, the result files, the pending rows, the mission profile, and the mission corners' names with their Liberty names |
+| decks and tables | `arcdecks`, `libtables` | the arc decks (index grid, input ramps, windows, pulse trains, jobs and what they measure), and the Liberty tables of ours and the kit's with their interpolation |
+| shared models | `laws`, `sampledecks` | the alpha-power and leakage laws with their fits and fitted results read back; the Monte Carlo sample decks (seeds, instances, repeat check, collection) with the sigma grid, its checkpoints and the statistics of a sample set |
+| stages | `vth`, `sweep`, `alpha_power`, `power`, `thermal`, `characterise`, `montecarlo`, `sections`, `pocv`, `coverage`, `grid`, `budget`, `opensta` | one stage or study each |
+| writers | `liberty`, `reports` | the Liberty files and the reports |
+| command | `cli` | `abvar` |
