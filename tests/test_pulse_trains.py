@@ -103,8 +103,9 @@ def test_local_runs_group_each_grid_load():
 def test_sample_job_repeats_the_whole_first_train():
     point_list = POINTS
     runs = [[0, 1], [2, 3]]
-    found = sampledecks.sample_job(BUILD, NAND3, MISSION_HOT, point_list, 1000, 0, ("/tmp/models.lib", "mos_ss_mismatch"),
-                                   sampledecks.LOCAL_TRANSIENT, "mc-local", settles=[0.5, 0.8, 0.6, 0.9], runs=runs)
+    found = sampledecks.sample_job(BUILD, NAND3, MISSION_HOT, point_list, 1000, 0,
+                                   ("/tmp/models.lib", "mos_ss_mismatch"), sampledecks.LOCAL_TRANSIENT, "mc-local",
+                                   settles=[0.5, 0.8, 0.6, 0.9], runs=runs)
     assert found.context["repeats"] == [(0, 4), (1, 5)]
     assert [run["points"] for run in found.context["runs"]] == [[0, 1], [2, 3], [4, 5]]
     repeated = found.context["points"]
@@ -147,3 +148,33 @@ def test_train_measures_each_pulse_as_its_own_transient(tmp_path):
             for kind in ("delay", "slew"):
                 assert pulsed[edge][kind] == pytest.approx(alone[edge][kind], rel=0.01, abs=0.2e-12), (
                     f"point {index} {edge} {kind}")
+
+
+# the second simulation of a written point takes the study's deck form
+
+@pytest.mark.parametrize("trains, expected", [(False, [[0]]), (True, [[0, 1, 2]])], ids=["single", "trains"])
+def test_second_simulation_runs_the_study_form(monkeypatch, trains, expected):
+    from abvar import pocv
+
+    slews, loads = [0.0186, 0.489, 2.5074], [0.001, 0.0448, 0.3]
+    monkeypatch.setattr(sampledecks, "local_cases", lambda build: {"hot": MISSION_HOT})
+    monkeypatch.setattr(sampledecks, "settle_windows", lambda build, cell, corner, points: [1.0] * len(points))
+    seen = []
+
+    def stop(stage, jobs, build, workers=None, **options):
+        seen.extend(jobs)
+        raise RuntimeError("stopped before ngspice")
+
+    monkeypatch.setattr(spice, "run_jobs", stop)
+    data = {"grids": {NAND3.name: {"slews_ns": slews, "loads_pf": loads}},
+            "transient": sampledecks.LOCAL_TRANSIENT.label, "seed_base": 1000, "samples": 2, "pulse_trains": trains}
+    group = {"cell": NAND3.name, "corner": "mission_hot", "states": ["A-Y-B1C1"]}
+    point = {"group": group, "row": 1, "column": 1}
+    with pytest.raises(RuntimeError, match="stopped before ngspice"):
+        pocv.second_simulation(BUILD, data, point)
+    assert len(seen) == 2
+    runs = [run["points"] for run in seen[0].context["runs"]]
+    assert runs[:-1] == expected
+    points = seen[0].context["points"]
+    assert {point["load"] for point in points} == {0.0448 * 1e-12}
+    assert len(points) == 2 * len(expected[0])
