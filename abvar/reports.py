@@ -382,7 +382,7 @@ def train_lever_section(lever):
     verdict = "holds" if worst["share"] <= limit else "does not hold"
     lines += [
         "",
-        f"Over both, the trains moved a sigma by at most {100 * worst['share']:.1f}% of the bound: {worst['cell']} "
+        f"Over every deck, the trains moved a sigma by at most {100 * worst['share']:.1f}% of the bound: {worst['cell']} "
         f"{worst['condition']} {_figure_text(worst)} with a transient a point, so the lever {verdict}.",
     ]
     return lines

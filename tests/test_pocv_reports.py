@@ -291,7 +291,7 @@ def test_train_lever_section_by_hand():
             "against 2.1000 ps | yes |") in lines
     assert ("| sg13g2_inv_8 | hot | 21.0% | A-Y fall delay late at slew 0.174 ns, load 0.0223 pF, 12.5100 ps "
             "against 12.3000 ps | no |") in lines
-    assert ("at most 15.0% of the bound: sg13g2_inv_8 cold A-Y rise transition sigma at slew 0.174 ns, load "
+    assert ("Over every deck, the trains moved a sigma by at most 15.0% of the bound: sg13g2_inv_8 cold A-Y rise transition sigma at slew 0.174 ns, load "
             "0.0223 pF, 2.2500 ps against 2.1000 ps with a transient a point, so the lever holds.") in text
 
 

@@ -60,6 +60,26 @@ This section was written by `abvar report local-levers` on 2026-12-20 from `abva
 
 Over every point, arc state, edge and figure (sigma, early, late), the study's step moved a sigma by at most 18.5% of the sigma check's bound (10% or 1 ps): sg13g2_inv_8 A-Y hot rise transition early at slew 2.5074 ns, load 0.001 pF, 0.6281 ps against 0.4431 ps at the nldm step.
 
+## Pulse trains in the local sample decks
+
+This section was written by `abvar report local-trains` on 2026-12-20 from `abvar levers --study local --lever trains` on the study that `abvar mc --study local --sample ci` made. Both deck forms ran at max49.85ps-trtol0.02-reltol0.0001 on the first 10 seeds, with 2 ngspice runs sharing the machine: a transient for each point as the study had it, and every slew of one grid load in one transient as a pulse train, each window sized as before, the checkpoints alone and the whole first train again at the end. The saving a transient is its start-up, the time it takes before its first pulse (operating point and first steps), which is the difference of the two deck times over the difference of their transient counts. A negative figure means the trains cost more than the start-ups they save.
+
+| cell | transients a point | s a deck | transients in trains | s a deck | saving a transient (s) |
+|---|---:|---:|---:|---:|---:|
+| sg13g2_inv_8 | 45 | 14.09 | 10 | 13.01 | 0.031 |
+| sg13g2_nand3_1 | 45 | 15.47 | 10 | 17.18 | -0.049 |
+
+Over every point, arc state, edge and figure (sigma, early, late) of each deck, the largest move of a sigma in units of the sigma check's bound (10% or 1 ps). The lever may use 20% of it.
+
+| cell | condition | share of the bound | figure | holds |
+|---|---|---:|---|---|
+| sg13g2_inv_8 | hot | 17.2% | A-Y rise transition late at slew 0.489 ns, load 1.25466 pF, 9.7389 ps against 9.9107 ps | yes |
+| sg13g2_inv_8 | cold | 19.5% | A-Y rise transition early at slew 2.5074 ns, load 1.25466 pF, 2.6208 ps against 2.8157 ps | yes |
+| sg13g2_nand3_1 | hot | 163.0% | C-Y-A1B1 fall transition late at slew 2.5074 ns, load 0.001 pF, 4.3514 ps against 2.7212 ps | no |
+| sg13g2_nand3_1 | cold | 47.9% | C-Y-A1B1 fall delay late at slew 0.489 ns, load 0.001 pF, 8.2917 ps against 8.7705 ps | no |
+
+Over every deck, the trains moved a sigma by at most 163.0% of the bound: sg13g2_nand3_1 hot C-Y-A1B1 fall transition late at slew 2.5074 ns, load 0.001 pF, 4.3514 ps against 2.7212 ps with a transient a point, so the lever does not hold.
+
 ## CI on two cores
 
 This section was rewritten by `abvar report ci-times` on 2026-12-20.
