@@ -40,13 +40,9 @@ def asymmetry(samples):
     each sample's share d(|d| - 2·mean|d|), whose second term carries the sample mean's own scatter.
     """
     try:
-        values = np.asarray(samples, dtype=float)
-    except (TypeError, ValueError):
-        raise PocvError("samples are not numbers") from None
-    if values.ndim != 1 or len(values) < 2:
-        raise PocvError(f"need at least 2 samples to compare early and late, got {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise PocvError("samples are not all finite")
+        values = sampledecks.sample_values(samples)
+    except sampledecks.MonteCarloError as problem:
+        raise PocvError(f"early and late cannot be compared: {problem}") from None
     if np.ptp(values) == 0:
         raise PocvError(f"samples have no spread: every one is {values[0]}")
     deviation = values - values.mean()

@@ -300,13 +300,8 @@ def checkpoints(slews, loads):
 
 # statistics
 
-def sides(samples):
-    """Sample sigma and its early and late halves.
-
-    Each half is the root mean square of the deviations below (early) or above (late) the mean,
-    doubled, over n - 1, so that both equal sigma for a symmetric spread and their squares
-    average to sigma squared.
-    """
+def sample_values(samples):
+    """A sample set as an array of two or more finite numbers."""
     try:
         values = np.asarray(samples, dtype=float)
     except (TypeError, ValueError):
@@ -315,6 +310,17 @@ def sides(samples):
         raise MonteCarloError(f"need at least 2 samples for a spread, got {values.size}")
     if not np.all(np.isfinite(values)):
         raise MonteCarloError("samples are not all finite")
+    return values
+
+
+def sides(samples):
+    """Sample sigma and its early and late halves.
+
+    Each half is the root mean square of the deviations below (early) or above (late) the mean,
+    doubled, over n - 1, so that both equal sigma for a symmetric spread and their squares
+    average to sigma squared.
+    """
+    values = sample_values(samples)
     deviation = values - values.mean()
     count = len(values) - 1
     return {
@@ -352,9 +358,7 @@ class Spread:
 
 def spread(samples):
     """Mean, sample standard deviation and its chi-square interval."""
-    values = np.asarray(samples, dtype=float)
-    if values.ndim != 1 or len(values) < 2:
-        raise MonteCarloError(f"need at least 2 samples for a standard deviation, got {values.size}")
+    values = sample_values(samples)
     count = len(values)
     sigma = float(np.std(values, ddof=1))
     tail = (1 - CONFIDENCE) / 2
