@@ -18,18 +18,18 @@ Each cell has a sigma grid of its own, log-spaced over its delay tables' range.
 | sg13g2_inv_8 | 0.0186, 0.0954, 0.489, 1.1076, 1.6662, 2.5074 | 0.001, 0.013389, 0.04899, 0.179256, 0.655907, 1.25466, 2.4 | off_grid (0.216, 0.025611), last_interval (2.0442, 1.73528), grid_point (1.6662, 0.013389) |
 | sg13g2_nand3_1 | 0.0186, 0.0954, 0.489, 1.1076, 1.6662, 2.5074 | 0.001, 0.006694, 0.01732, 0.044814, 0.115949, 0.186507, 0.3 | off_grid (0.216, 0.010768), last_interval (2.0442, 0.236542), grid_point (1.6662, 0.006694) |
 
-At every checkpoint the bilinear value of each written table is compared with sigma taken directly from the same samples. The bound is 10% or 1 ps, whichever is larger. Early and late share one table where they agree within 10% at every grid point.
+At every checkpoint the bilinear value of each written table is compared with sigma taken directly from the same samples. The bound is 10% or 1 ps, whichever is larger. Early and late share one table unless they differ at some grid point by more than the sampling allows, with |z| past the normal quantile at two-sided level 0.01/N, where N counts the table's comparisons (every grid point of every state). The level is 1% for each table.
 
 | cell | arc | corner | sigma_type | sigma range (ps) | worst checkpoint | table | error (ps) | error (%) | bound (ps) | result |
 |---|---|---|---|---|---|---|---:|---:|---:|---|
-| sg13g2_inv_8 | A-Y | mission_cold | early and late | 0.016 to 15.965 | last_interval | rise_transition early | +0.255 | +8.46 | 1.000 | pass |
-| sg13g2_inv_8 | A-Y | mission_hot | early and late | 0.056 to 22.923 | last_interval | cell_fall early | +1.124 | +7.08 | 1.587 | pass |
-| sg13g2_nand3_1 | A-Y-B1C1 | mission_cold | cell_rise early_and_late, cell_fall early_and_late, rise_transition early and late, fall_transition early and late | 0.209 to 45.622 | last_interval | rise_transition late | +0.756 | +9.32 | 1.000 | pass |
-| sg13g2_nand3_1 | B-Y-A1C1 | mission_cold | cell_rise early and late, cell_fall early_and_late, rise_transition early and late, fall_transition early and late | 0.236 to 43.577 | last_interval | rise_transition late | +0.853 | +9.87 | 1.000 | pass |
-| sg13g2_nand3_1 | C-Y-A1B1 | mission_cold | cell_rise early and late, cell_fall early_and_late, rise_transition early and late, fall_transition early and late | 0.299 to 41.983 | last_interval | rise_transition late | +0.921 | +9.07 | 1.015 | pass |
-| sg13g2_nand3_1 | A-Y-B1C1 | mission_hot | cell_rise early_and_late, cell_fall early_and_late, rise_transition early_and_late, fall_transition early and late | 0.267 to 105.757 | off_grid | cell_fall | +0.521 | +8.25 | 1.000 | pass |
-| sg13g2_nand3_1 | B-Y-A1C1 | mission_hot | cell_rise early and late, cell_fall early and late, rise_transition early_and_late, fall_transition early and late | 0.436 to 103.053 | off_grid | cell_fall early | +0.635 | +10.97 | 1.000 | pass |
-| sg13g2_nand3_1 | C-Y-A1B1 | mission_hot | cell_rise early and late, cell_fall early_and_late, rise_transition early and late, fall_transition early and late | 0.531 to 102.427 | off_grid | cell_fall | +0.492 | +7.86 | 1.000 | pass |
+| sg13g2_inv_8 | A-Y | mission_cold | early_and_late | 0.016 to 15.343 | last_interval | rise_transition | +0.253 | +8.57 | 1.000 | pass |
+| sg13g2_inv_8 | A-Y | mission_hot | early_and_late | 0.058 to 21.986 | last_interval | cell_fall | +1.136 | +6.84 | 1.661 | pass |
+| sg13g2_nand3_1 | A-Y-B1C1 | mission_cold | early_and_late | 0.210 to 45.622 | last_interval | rise_transition | +0.722 | +8.77 | 1.000 | pass |
+| sg13g2_nand3_1 | B-Y-A1C1 | mission_cold | early_and_late | 0.247 to 43.577 | last_interval | rise_transition | +0.825 | +9.41 | 1.000 | pass |
+| sg13g2_nand3_1 | C-Y-A1B1 | mission_cold | early_and_late | 0.313 to 41.983 | last_interval | rise_transition | +0.863 | +8.79 | 1.000 | pass |
+| sg13g2_nand3_1 | A-Y-B1C1 | mission_hot | early_and_late | 0.267 to 105.757 | off_grid | cell_fall | +0.521 | +8.25 | 1.000 | pass |
+| sg13g2_nand3_1 | B-Y-A1C1 | mission_hot | early_and_late | 0.436 to 100.277 | off_grid | cell_fall | +0.554 | +9.04 | 1.000 | pass |
+| sg13g2_nand3_1 | C-Y-A1B1 | mission_hot | early_and_late | 0.534 to 100.188 | off_grid | cell_fall | +0.492 | +7.86 | 1.000 | pass |
 
 0 of 8 timing groups missed the check.
 
@@ -42,8 +42,7 @@ The written grid point where rise and fall delay sigma differ most is sg13g2_nan
 | ocv_sigma_cell_rise | early_and_late | 6.1429 | 6.1429 | -0.000 |
 | ocv_sigma_cell_fall | early_and_late | 18.0791 | 18.0791 | -0.000 |
 | ocv_sigma_rise_transition | early_and_late | 4.9040 | 4.9040 | -0.000 |
-| ocv_sigma_fall_transition | early | 15.0854 | 15.0854 | +0.000 |
-| ocv_sigma_fall_transition | late | 14.9771 | 14.9771 | -0.000 |
+| ocv_sigma_fall_transition | early_and_late | 15.0313 | 15.0313 | -0.000 |
 
 ## OpenSTA
 
@@ -51,10 +50,10 @@ OpenSTA 3.1.0 read each mission library with `sta::set_pocv_mode normal` set bef
 
 | corner | path | quantile | sum of means (ns) | arrival (ns) | with root sum of squares (ns) | with linear sum (ns) |
 |---|---|---:|---:|---:|---:|---:|
-| mission_cold | max | 3 | 0.295004 | 0.303490 | 0.303490 | 0.306437 |
-| mission_cold | min | 3 | 0.178422 | 0.173393 | 0.173392 | 0.170547 |
-| mission_hot | max | 3 | 0.688598 | 0.712813 | 0.712812 | 0.719345 |
-| mission_hot | min | 3 | 0.419931 | 0.407631 | 0.407631 | 0.400920 |
+| mission_cold | max | 3 | 0.295004 | 0.303526 | 0.303525 | 0.306584 |
+| mission_cold | min | 3 | 0.178422 | 0.173351 | 0.173351 | 0.170427 |
+| mission_hot | max | 3 | 0.688598 | 0.712871 | 0.712871 | 0.719582 |
+| mission_hot | min | 3 | 0.419931 | 0.407406 | 0.407407 | 0.400524 |
 
 ## Sampling
 
