@@ -33,8 +33,8 @@ class Check:
 
 SIGMAS = 3.0
 
-LATE = Check("late", "hot", +1.0, "slow_1p08V_125C", "mission_hot")
-EARLY = Check("early", "cold", -1.0, "fast_1p32V_m40C", "mission_cold")
+LATE = Check("late", "hot", +1.0, "slow_1p08V_125C", corners.MISSION["hot"])
+EARLY = Check("early", "cold", -1.0, "fast_1p32V_m40C", corners.MISSION["cold"])
 CHECKS = {check.name: check for check in (LATE, EARLY)}
 CHECK_AT = {check.condition: check for check in CHECKS.values()}
 

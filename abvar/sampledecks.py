@@ -123,7 +123,7 @@ def per_deck(seconds, cell_names, samples):
 
 # local study
 
-LOCAL_SECTIONS = {"mission_hot": "mos_ss_mismatch", "mission_cold": "mos_ff_mismatch"}
+LOCAL_SECTIONS = {corners.MISSION[case]: f"mos_{process}_mismatch" for case, process in corners.PROCESS.items()}
 
 # Windows of the local sample decks come from the corner's own nldm tables rather than the
 # nldm stage's generous rule. A window that proves too short fails the sample, because every
