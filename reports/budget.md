@@ -84,25 +84,25 @@ Over every deck, the trains moved a sigma by at most 163.0% of the bound: sg13g2
 
 This section was rewritten by `abvar report ci-times` on 2026-12-20.
 
-`tests/ci.sh` from .ci/run on a clean clone of the commit that added the local study and the POCV tables (7de0fc6), under taskset -c 0,1 with ABVAR_JOBS=2 and an empty HOME (33 min 20 s wall for .ci/run as a whole, pip install included), each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of the commit that rebuilt the mission libraries after the repairs of the second review (1db4de6), under taskset -c 0,1 with an empty HOME (52 min 54 s wall for .ci/run as a whole, pip install included). Every part ran about 1.5 times as long as the same part on the clean clone of 7de0fc6 (sweep 106 s against 67 s, nldm 634 s against 410 s), with no other job on those two cores, each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 3 |
-| vth | 1 |
-| sweep | 67 |
+| extract | 5 |
+| vth | 2 |
+| sweep | 106 |
 | fit | 2 |
-| power | 122 |
+| power | 213 |
 | thermal | 2 |
-| nldm | 410 |
-| mc-local | 1026 |
-| pocv | 3 |
-| liberty | 0 |
-| pocv-check | 19 |
-| mc | 215 |
-| coverage | 5 |
-| signoff | 53 |
-| pytest | 36 |
-| total | 1964 |
+| nldm | 634 |
+| mc-local | 1580 |
+| pocv | 4 |
+| liberty | 2 |
+| pocv-check | 31 |
+| mc | 379 |
+| coverage | 9 |
+| signoff | 93 |
+| pytest | 73 |
+| total | 3135 |
 
-The CI parts took 32.7 minutes against the 60 minutes allowed.
+The CI parts took 52.2 minutes against the 60 minutes allowed.
