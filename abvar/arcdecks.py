@@ -121,7 +121,7 @@ def arc_points(cell, corner, slew_ns, load_list, settles=None):
 
 def single_runs(points):
     """One transient for each point, as every deck but the pulse trains has."""
-    return [{"points": [index], "t_stop": point["t_stop"], "pwl": point["pwl"]} for index, point in enumerate(points)]
+    return [[index] for index in range(len(points))]
 
 
 def arc_measures(count, tag=""):
@@ -180,7 +180,7 @@ def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, st
         raise CharacteriseError(f"{cell.name}: {len(arc_list)} arc states need as many distinct tags, got {tags}")
     if settles is not None and len(settles) != len(slew_loads):
         raise CharacteriseError(f"{cell.name}: {len(settles)} windows for {len(slew_loads)} points")
-    runs = [[index] for index in range(len(slew_loads))] if runs is None else [list(run) for run in runs]
+    runs = single_runs(slew_loads) if runs is None else [list(run) for run in runs]
     if sorted(index for run in runs for index in run) != list(range(len(slew_loads))):
         raise CharacteriseError(f"{cell.name}: the transients {runs} do not take each of {len(slew_loads)} "
                                 "points once")
@@ -189,8 +189,8 @@ def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, st
     for run in runs:
         loads_of_run = {slew_loads[index][1] for index in run}
         if not run or len(loads_of_run) != 1:
-            raise CharacteriseError(f"{cell.name}: a transient must hold one load or more points of one load, "
-                                    f"not {sorted(loads_of_run)}")
+            raise CharacteriseError(f"{cell.name}: a transient must hold one point or more, all on one load, "
+                                    f"not loads {sorted(loads_of_run)}")
         windows = [settles[index] if settles is not None else settle_ns(cell, corner, *slew_loads[index])
                    for index in run]
         pulses = [(slew_loads[index][0], window) for index, window in zip(run, windows)]
@@ -202,8 +202,7 @@ def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, st
         "slew_from": SLEW_FROM,
         "slew_to": SLEW_TO,
         "points": point_list,
-        "runs": [{"points": run, "t_stop": point_list[run[0]]["t_stop"], "pwl": point_list[run[0]]["pwl"]}
-                 for run in runs],
+        "runs": runs,
         "instances": [instance(arc, context["ports"], tag) for arc, tag in zip(arc_list, tags)],
     })
     measures = sum((arc_measures(len(point_list), tag) for tag in tags), ())

@@ -47,7 +47,7 @@ def build_jobs(build, cell_names, cases, subset, seed_list, models, transient, s
     for name in cell_names:
         cell = cellmod.cell(name)
         point_list = points(cell, subset)
-        for case in sampledecks.CASES:
+        for case in corners.CASES:
             for index, seed in enumerate(seed_list):
                 jobs.append(sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models,
                                                    transient, stage))
@@ -287,6 +287,12 @@ def worst_share(entries, reference, samples, where):
     return worst
 
 
+def past_share(lever, worst, limit):
+    return (f"{lever} moved {worst['cell']} {worst['label']} {worst['condition']} {worst['edge']} {worst['kind']} "
+            f"{worst['statistic']} by {100 * worst['share']:.0f}% of the sigma check's bound, more than the "
+            f"{100 * limit:g}% allowed")
+
+
 def local_levers(build, mc_path, samples, workers=None):
     """The local study's step held to the nldm step on its first `samples` seeds.
 
@@ -312,9 +318,7 @@ def local_levers(build, mc_path, samples, workers=None):
     path = Path(build) / "mc_local_levers.json"
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
     if worst["share"] > LEVER_SHARE:
-        raise MonteCarloError(f"the study's step moved {worst['cell']} {worst['label']} {worst['condition']} "
-                              f"{worst['edge']} {worst['kind']} {worst['statistic']} by {100 * worst['share']:.0f}% of "
-                              f"the sigma check's bound, more than the {100 * LEVER_SHARE:g}% allowed")
+        raise MonteCarloError(past_share("the study's step", worst, LEVER_SHARE))
     return path
 
 
@@ -332,7 +336,7 @@ def train_lever(build, mc_path, samples, workers=None):
                                        "levers-trains", workers)
     by_deck = {}
     for name in cell_names:
-        for case in sampledecks.CASES:
+        for case in corners.CASES:
             found = worst_share([entry for entry in single if (entry["cell"], entry["condition"]) == (name, case)],
                                 trains, samples, mc_path)
             found["single_ns"], found["trains_ns"] = found.pop("reference_ns"), found.pop("compared_ns")
@@ -354,7 +358,5 @@ def train_lever(build, mc_path, samples, workers=None):
     path = Path(build) / "mc_local_trains.json"
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
     if worst["share"] > TRAIN_SHARE:
-        raise MonteCarloError(f"pulse trains moved {worst['cell']} {worst['label']} {worst['condition']} "
-                              f"{worst['edge']} {worst['kind']} {worst['statistic']} by {100 * worst['share']:.0f}% of "
-                              f"the sigma check's bound, more than the {100 * TRAIN_SHARE:g}% allowed")
+        raise MonteCarloError(past_share("pulse trains", worst, TRAIN_SHARE))
     return path

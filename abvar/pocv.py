@@ -498,7 +498,7 @@ def grid_study(build, cell_names, samples, seed_base, workers=None):
             raise PocvError(f"{name}: the study lattice does not hold the log-spaced grid")
         lattices[name] = {"slews_ns": slews, "loads_pf": loads}
         point_list = [(slew, load) for slew in slews for load in loads]
-        for case in sampledecks.CASES:
+        for case in corners.CASES:
             corner = cases[case]
             windows = sampledecks.settle_windows(build, cell, corner, point_list)
             jobs = [sampledecks.sample_job(build, cell, corner, point_list, seed, index,

@@ -12,9 +12,6 @@ from . import arcdecks
 from . import cells as cellmod
 from . import corners, kit, libtables, resultfile, spice
 
-CASES = corners.CASES
-
-
 class MonteCarloError(Exception):
     pass
 
@@ -117,7 +114,7 @@ def collect(build, jobs, results, cases, point_sets, signed_delays=False):
 
 def per_deck(seconds, cell_names, samples):
     """Mean deck time of each cell over both conditions, from run_jobs' times by job key."""
-    return {name: sum(time for key, time in seconds.items() if key[1] == name) / (len(CASES) * samples)
+    return {name: sum(time for key, time in seconds.items() if key[1] == name) / (len(corners.CASES) * samples)
             for name in cell_names}
 
 
@@ -216,7 +213,7 @@ def local_jobs(build, cell_names, cases, seed_list, transient, stage="mc-local",
         found = local_points(cell)
         point_list = [(slew, load) for slew, load, _ in found]
         runs = local_runs(found) if trains else None
-        for case in CASES:
+        for case in corners.CASES:
             corner = cases[case]
             windows = settle_windows(build, cell, corner, point_list)
             for index, seed in enumerate(seed_list):

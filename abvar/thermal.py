@@ -8,10 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, laws, libtables, resultfile
+from . import corners, kit, laws, libtables, resultfile
 from .mission import read as read_mission, reference_path
 
-CASES = ("hot", "cold")
 
 # half width of the central difference for dP/dTj
 DELTA = 0.05
@@ -99,7 +98,7 @@ def conditions(mission, case):
     # rest of the chip, whatever the profile says. Self-heating would warm the early corner.
     if case == "cold":
         return mission.vdd_max, mission.ambient_cold, 0.0, 0.0
-    raise ThermalError(f"unknown case {case!r} (known: {', '.join(CASES)})")
+    raise ThermalError(f"unknown case {case!r} (known: {', '.join(corners.CASES)})")
 
 
 def _model_value(value, what, point):
@@ -266,7 +265,7 @@ def run(build, mission_path=None, report="reports/thermal.md"):
     mission_path = resultfile.project_path(mission_path if mission_path is not None else reference_path())
     mission = read_mission(mission_path)
     model = load_model(build, mission)
-    results = {case: solve(mission, model, case) for case in CASES}
+    results = {case: solve(mission, model, case) for case in corners.CASES}
 
     path.parent.mkdir(parents=True, exist_ok=True)
     content = {"mission": str(mission_path)}

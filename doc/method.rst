@@ -138,7 +138,7 @@ Second simulation
 
 ``abvar pocv-check`` takes the timing group and grid point where the written rise and fall delay σ differ most, and runs that point again in sample decks of its own on the same seeds and step. Each of the four written tables must lie within 2% of those decks at that point. ``tests/test_pocv_second.py`` writes the library again and repeats the comparison, and the planted fault ``sigma_rise_fall_swapped``, which puts each rise table where the fall one belongs, fails it.
 
-In ``reports/pocv.md`` (``abvar mc --study local --sample ci``, 50 samples from seed 1000, then ``abvar pocv`` and ``abvar pocv-check``) every one of the eight timing groups of inv_8 and nand3_1 at the two mission corners passes, and every table is one ``early_and_late`` table, since no comparison's |z| passed 2.39 against thresholds of 3.67 and more. The worst checkpoint uses 86% of its bound, nand3_1 C rising transition at mission_cold in the last interval (+0.86 ps, +8.8%). σ runs from 0.016 to 22 ps for inv_8 and from 0.21 to 106 ps for nand3_1, whose slowest point at mission_hot is a 2.5 ns ramp into 0.3 pF. The second simulation ran nand3_1 A at mission_hot, 0.489 ns and 44.8 fF, where the delay σ is 6.14 ps rising and 18.08 ps falling (194% apart), and it reproduced all four written figures there to within the six digits that the Liberty prints.
+In ``reports/pocv.md`` (``abvar mc --study local --sample ci``, 50 samples from seed 1000, then ``abvar pocv`` and ``abvar pocv-check``) every one of the eight timing groups of inv_8 and nand3_1 at the two mission corners passes, and every table is one ``early_and_late`` table, since the largest |z| of any comparison was 2.39 against thresholds of 3.67 and more. The worst checkpoint uses 86% of its bound, nand3_1 C rising transition at mission_cold in the last interval (+0.86 ps, +8.8%). σ runs from 0.016 to 22 ps for inv_8 and from 0.21 to 106 ps for nand3_1, whose slowest point at mission_hot is a 2.5 ns ramp into 0.3 pF. The second simulation ran nand3_1 A at mission_hot, 0.489 ns and 44.8 fF, where the delay σ is 6.14 ps rising and 18.08 ps falling (194% apart), and it reproduced all four written figures there to within the six digits that the Liberty prints.
 
 OpenSTA and the sigma tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

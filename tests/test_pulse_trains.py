@@ -107,7 +107,7 @@ def test_sample_job_repeats_the_whole_first_train():
                                    ("/tmp/models.lib", "mos_ss_mismatch"), sampledecks.LOCAL_TRANSIENT, "mc-local",
                                    settles=[0.5, 0.8, 0.6, 0.9], runs=runs)
     assert found.context["repeats"] == [(0, 4), (1, 5)]
-    assert [run["points"] for run in found.context["runs"]] == [[0, 1], [2, 3], [4, 5]]
+    assert found.context["runs"] == [[0, 1], [2, 3], [4, 5]]
     repeated = found.context["points"]
     assert [(point["t_rise"], point["t_end"]) for point in repeated[4:]] == [
         (point["t_rise"], point["t_end"]) for point in repeated[:2]]
@@ -173,7 +173,7 @@ def test_second_simulation_runs_the_study_form(monkeypatch, trains, expected):
     with pytest.raises(RuntimeError, match="stopped before ngspice"):
         pocv.second_simulation(BUILD, data, point)
     assert len(seen) == 2
-    runs = [run["points"] for run in seen[0].context["runs"]]
+    runs = seen[0].context["runs"]
     assert runs[:-1] == expected
     points = seen[0].context["points"]
     assert {point["load"] for point in points} == {0.0448 * 1e-12}

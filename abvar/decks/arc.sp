@@ -12,7 +12,7 @@ VVSS VSS 0 0
 {% for pin, level in dut.side %}
 V{{ pin }}{{ dut.tag }} {{ pin }}{{ dut.tag }} 0 {{ level * vdd }}
 {% endfor %}
-V{{ dut.pin }}{{ dut.tag }} {{ dut.pin }}{{ dut.tag }} 0 PWL({{ runs[0].pwl }})
+V{{ dut.pin }}{{ dut.tag }} {{ dut.pin }}{{ dut.tag }} 0 PWL({{ points[runs[0][0]].pwl }})
 XDUT{{ dut.tag }} {{ dut.nodes | join(" ") }} {{ cell }}
 CL{{ dut.tag }} {{ output }}{{ dut.tag }} 0 {{ points[0].load | eng }}
 {% endfor %}
@@ -20,19 +20,19 @@ CL{{ dut.tag }} {{ output }}{{ dut.tag }} 0 {{ points[0].load | eng }}
 .control
 set num_threads=1
 {% for run in runs %}
-{% set first = points[run.points[0]] %}
+{% set first = points[run[0]] %}
 
-* load {{ first.load | eng }} F{% if run.points | length > 1 %}, {{ run.points | length }} pulses{% endif %}
+* load {{ first.load | eng }} F{% if run | length > 1 %}, {{ run | length }} pulses{% endif %}
 
 {% for dut in instances %}
 alter CL{{ dut.tag }} {{ first.load | eng }}
-alter @V{{ dut.pin }}{{ dut.tag }}[pwl] = [ {{ run.pwl }} ]
+alter @V{{ dut.pin }}{{ dut.tag }}[pwl] = [ {{ first.pwl }} ]
 {% endfor %}
-tran {{ step | eng }} {{ run.t_stop | eng }} 0 {{ max_step | eng }}
-{% for index in run.points %}
+tran {{ step | eng }} {{ first.t_stop | eng }} 0 {{ max_step | eng }}
+{% for index in run %}
 {% set point = points[index] %}
-{% set after_rise = (" td=" ~ (point.t_rise | eng)) if run.points | length > 1 else "" %}
-{% set after_fall = (" td=" ~ (point.t_fall | eng)) if run.points | length > 1 else "" %}
+{% set after_rise = (" td=" ~ (point.t_rise | eng)) if run | length > 1 else "" %}
+{% set after_fall = (" td=" ~ (point.t_fall | eng)) if run | length > 1 else "" %}
 {% for dut in instances %}
 {% set pin = dut.pin ~ dut.tag %}
 {% set out = output ~ dut.tag %}
