@@ -147,17 +147,17 @@ def _monte_carlo(args, study):
     # the profile that set Tj also sets the seeds and the sample count
     mission_path = corners.mission_path(args.build)
     profile = mission.read(mission_path)
-    cell_names = _cells(args) if args.cells else montecarlo.CELLS[args.sample]
+    plan = montecarlo.plan_of(_cells(args)) if args.cells else montecarlo.PLANS[args.sample]
     samples = profile.samples_ci if args.sample == "ci" else profile.samples
     if study == "local":
-        path = montecarlo.run_local(args.build, cell_names, profile, mission_path, samples,
+        path = montecarlo.run_local(args.build, plan, profile, mission_path, samples,
                                     _command_line(args.argv), workers=args.jobs)
         print(f"wrote {path}")
         return
     seed_list = sampledecks.seeds(profile.seed_base, samples)
     models = sections.global_local(args.build)
     sections.composition_check(args.build, seed_list, section=models, workers=args.jobs)
-    path = montecarlo.run(args.build, cell_names, profile, mission_path, args.sample, samples,
+    path = montecarlo.run(args.build, plan, profile, mission_path, args.sample, samples,
                           _command_line(args.argv), models, workers=args.jobs)
     print(f"wrote {path}")
 
@@ -306,24 +306,24 @@ def parser():
     sub = command("power", power, "energy per toggle and leakage of every cell over supply and temperature")
     sub.add_argument("--mission", help="mission profile (default: the reference one)")
     sub.add_argument("--report", dest="power_report", default=REPORTS["power"])
-    sub = command("thermal", thermal, "junction temperature of the hot and the cold case")
+    sub = command("thermal", thermal, "junction temperature of the four mission cases")
     sub.add_argument("--mission", help="mission profile (default: the reference one)")
     sub.add_argument("--report", dest="thermal_report", default=REPORTS["thermal"])
     command("nldm", nldm, "delay, slew, energy, capacitance and leakage tables")
     command("liberty", liberty, "write one Liberty file per corner")
-    sub = command("mc", mc, "Monte Carlo: global and local at the thermal stage's hot and cold conditions, "
+    sub = command("mc", mc, "Monte Carlo: global and local at the thermal stage's four cases, "
                             "or local at the mission corners")
     sub.add_argument("--study", choices=("global_local", "local"), default="global_local")
     sub = command("pocv", pocv, "sigma tables from the local study and their check at the checkpoints")
     sub.add_argument("--pending", default="signoff/pending")
     sub = command("pocv-check", pocv_check, "second simulation of the written sigma tables and OpenSTA's path "
-                                            "through both mission libraries, report in reports/pocv.md")
+                                            "through every mission library, report in reports/pocv.md")
     sub.add_argument("--report", dest="pocv_report", default=REPORTS["pocv"])
     sub = command("coverage", coverage, "mu +/- 3 sigma against the kit's and the mission corners' tables")
     sub.add_argument("--report", dest="coverage_report", default=REPORTS["coverage"])
     sub = command("levers", levers, "cost of the Monte Carlo sample decks, split and at a coarser step")
     sub.add_argument("--cell", default="sg13g2_nand3_1")
-    sub.add_argument("--case", choices=("hot", "cold"), default="hot")
+    sub.add_argument("--case", choices=corners.CASES, default="slow_hot")
     sub.add_argument("--split-samples", dest="split_samples", type=int, default=10)
     sub.add_argument("--study", choices=("global_local", "local"), default="global_local")
     sub.add_argument("--samples", type=int, default=10, help="seeds run again (local study)")

@@ -5,13 +5,20 @@ from pathlib import Path
 
 from . import kit, resultfile
 
-# thermal case of each mission corner
-MISSION = {"hot": "mission_hot", "cold": "mission_cold"}
+# thermal case of each mission corner: the slow cases at Vdd min, the fast ones at Vdd max, each at
+# both ends of the temperature span, because the lv devices show temperature inversion
+MISSION = {
+    "slow_hot": "mission_slow_hot",
+    "slow_cold": "mission_slow_cold",
+    "fast_cold": "mission_fast_cold",
+    "fast_hot": "mission_fast_hot",
+}
 MISSION_CORNERS = tuple(MISSION.values())
 CASES = tuple(MISSION)
 
 # late timing on the slow models, early on the fast
-PROCESS = {"hot": "ss", "cold": "ff"}
+PROCESS = {case: "ss" if case.startswith("slow") else "ff" for case in CASES}
+CHECK = {case: "late" if PROCESS[case] == "ss" else "early" for case in CASES}
 
 
 class CornerError(Exception):
@@ -52,9 +59,13 @@ def mission_corners(build):
             raise CornerError(f"{path}: {case}.vdd = {entry['vdd']!r} is not positive")
         found[case] = entry
 
-    hot, cold = found["hot"], found["cold"]
-    return (kit.Corner(MISSION["hot"], PROCESS["hot"], hot["vdd"], round(hot["tj"], 1)),
-            kit.Corner(MISSION["cold"], PROCESS["cold"], cold["vdd"], round(cold["tj"], 1)))
+    return tuple(kit.Corner(MISSION[case], PROCESS[case], found[case]["vdd"], round(found[case]["tj"], 1))
+                 for case in CASES)
+
+
+def mission_cases(build):
+    """Each case's mission corner, by case."""
+    return dict(zip(CASES, mission_corners(build)))
 
 
 def mission_path(build):

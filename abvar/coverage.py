@@ -33,10 +33,14 @@ class Check:
 
 SIGMAS = 3.0
 
-LATE = Check("late", "hot", +1.0, "slow_1p08V_125C", corners.MISSION["hot"])
-EARLY = Check("early", "cold", -1.0, "fast_1p32V_m40C", corners.MISSION["cold"])
-CHECKS = {check.name: check for check in (LATE, EARLY)}
-CHECK_AT = {check.condition: check for check in CHECKS.values()}
+# Late checks at both slow cases against the kit's slow corner, early checks at both fast cases
+# against its fast corner, each also against the mission table of its own case.
+KIT_CORNER = {"late": "slow_1p08V_125C", "early": "fast_1p32V_m40C"}
+SIGN = {"late": +1.0, "early": -1.0}
+CHECKS = {case: Check(corners.CHECK[case], case, SIGN[corners.CHECK[case]], KIT_CORNER[corners.CHECK[case]],
+                      corners.MISSION[case])
+          for case in corners.CASES}
+CHECK_AT = CHECKS
 
 # the kit's Liberty, our own ngspice run of the kit's corner, our mission corner
 COLUMNS = ("kit", "own", "mission")
@@ -48,10 +52,10 @@ TEMP_TOLERANCE = 0.05
 
 
 def library_paths(build):
-    """The Liberty file of every check and column."""
+    """The Liberty file of every check and column, by case."""
     lib = Path(build) / "lib"
     return {
-        check.name: {
+        check.condition: {
             "kit": kit.kit_liberty(check.kit_corner),
             "own": lib / f"{corners.library_name(check.kit_corner)}.lib",
             "mission": lib / f"{corners.library_name(check.mission_corner)}.lib",
@@ -89,8 +93,9 @@ def read_mc(path):
     path = Path(path)
     content = resultfile.read_json(path, CoverageError, "mc")
     _require(isinstance(content, dict), path, "is not a table of the mc run")
-    for key in ("command", "date", "seed_base", "samples", "models", "conditions", "arcs"):
+    for key in ("command", "date", "seed_base", "samples", "models", "conditions", "arcs", "subset"):
         _require(key in content, path, f"has no '{key}'")
+    _require(content["subset"] in sampledecks.SUBSETS, path, f"subset {content['subset']!r} is not a known one")
     count = content["samples"]
     _require(isinstance(count, int) and not isinstance(count, bool) and count >= 2, path,
              f"samples {count!r} is not a whole number of at least 2")
@@ -152,7 +157,7 @@ def check_conditions(mc, mc_path, libraries):
         corner = kit.corner(check.kit_corner)
         expected = {"kit": (corner.vdd, corner.temp), "own": (corner.vdd, corner.temp),
                     "mission": (condition["vdd"], condition["temp"])}
-        for column, library in libraries[check.name].items():
+        for column, library in libraries[check.condition].items():
             vdd, temp = library.condition()
             want_vdd, want_temp = expected[column]
             if abs(vdd - want_vdd) > VDD_TOLERANCE or abs(temp - want_temp) > TEMP_TOLERANCE:
@@ -170,7 +175,7 @@ def compare(mc, libraries):
         check = CHECK_AT[arc["condition"]]
         condition = mc["conditions"][arc["condition"]]
         arc_tables = {column: library.tables(arc["cell"], arc["pin"], arc["output"], arc["when"])
-                  for column, library in libraries[check.name].items()}
+                      for column, library in libraries[check.condition].items()}
         for index, point in enumerate(arc["points"]):
             slew, load = point["slew_ns"], point["load_pf"]
             for edge in EDGES:
@@ -201,7 +206,7 @@ def worst(rows):
     """For every arc, condition, edge, quantity and column, the point with the largest late or smallest early ratio."""
     found = {}
     for row in rows:
-        check = CHECKS[row["check"]]
+        check = CHECK_AT[row["condition"]]
         for column, reference in row["references"].items():
             key = (row["cell"], row["label"], row["condition"], row["edge"], row["quantity"], column)
             if key not in found or check.worse(reference["ratio"], found[key][1]["ratio"]):
@@ -235,11 +240,13 @@ def findings(worst_points):
 
 
 def global_derates(worst_points):
-    """mission_hot: at least 1, the largest late delay ratio; mission_cold: at most 1, the smallest early one."""
+    """Each mission corner's derate: at a slow case at least 1, the largest late delay ratio against that
+    corner's table; at a fast case at most 1, the smallest early one."""
     derates = {}
     for check in CHECKS.values():
         entries = [entry for entry in worst_points
-                   if entry["check"] == check.name and entry["column"] == "mission" and entry["quantity"] == "delay"]
+                   if entry["condition"] == check.condition and entry["column"] == "mission"
+                   and entry["quantity"] == "delay"]
         if not entries:
             raise CoverageError(f"no delay compared with {check.mission_corner}, so its derate is unknown")
         extreme = entries[0]
@@ -253,6 +260,61 @@ def global_derates(worst_points):
             "at": {key: extreme[key] for key in ("cell", "label", "edge", "point", "slew_ns", "load_pf")},
         }
     return derates
+
+
+# ends of the temperature span
+
+# the cold and the hot case at each supply
+SPAN = {"late": ("slow_cold", "slow_hot"), "early": ("fast_cold", "fast_hot")}
+
+# The points of the review that found the inversion (a 0.174 ns input), ns and pF.
+REVIEW_POINTS = {"sg13g2_inv_8": (0.174, 0.1), "sg13g2_nand3_1": (0.174, 0.01)}
+
+
+def span_end(check_name, cold_ns, hot_ns):
+    """The end of the temperature span that is one delay's late case (the slower) or early case (the faster)."""
+    if check_name not in SIGN:
+        raise CoverageError(f"unknown check {check_name!r}")
+    for value in (cold_ns, hot_ns):
+        if not (libtables.finite(value) and value > 0):
+            raise CoverageError(f"delay {value!r} ns is not a positive number")
+    if cold_ns == hot_ns:
+        return "either"
+    slower = "cold" if cold_ns > hot_ns else "hot"
+    if check_name == "late":
+        return slower
+    return "hot" if slower == "cold" else "cold"
+
+
+def span_ends(libraries, subset):
+    """For every cell, arc and output edge of the mission libraries, which end of the temperature span is
+    its late case at Vdd min and its early case at Vdd max, at each point of the global-and-local study."""
+    rows = []
+    for check_name, (cold_case, hot_case) in SPAN.items():
+        cold_library, hot_library = libraries[cold_case]["mission"], libraries[hot_case]["mission"]
+        if sorted(cold_library.cell_names()) != sorted(hot_library.cell_names()):
+            raise CoverageError(f"{cold_library.path} and {hot_library.path} hold other cells")
+        for cell_name in cold_library.cell_names():
+            cell = cells.cell(cell_name)
+            point_list = sampledecks.study_points(cell, subset)
+            if cell_name in REVIEW_POINTS:
+                point_list = [REVIEW_POINTS[cell_name]] + point_list
+            for arc in cells.arcs(cell):
+                cold_tables = cold_library.tables(cell_name, arc.pin, arc.output, arc.when)
+                hot_tables = hot_library.tables(cell_name, arc.pin, arc.output, arc.when)
+                for edge in EDGES:
+                    name = libtables.TABLE_NAMES["delay", edge]
+                    found = []
+                    for slew, load in point_list:
+                        cold_ns, hot_ns = cold_tables[name].at(slew, load), hot_tables[name].at(slew, load)
+                        found.append({"slew_ns": slew, "load_pf": load, "cold_ns": cold_ns, "hot_ns": hot_ns,
+                                      "ratio": cold_ns / hot_ns, "end": span_end(check_name, cold_ns, hot_ns),
+                                      "review": cell_name in REVIEW_POINTS and (slew, load) == REVIEW_POINTS[cell_name]})
+                    ends = {point["end"] for point in found}
+                    rows.append({"check": check_name, "cell": cell_name, "label": arc.label, "edge": edge,
+                                 "cold": corners.MISSION[cold_case], "hot": corners.MISSION[hot_case],
+                                 "end": ends.pop() if len(ends) == 1 else "both", "points": found})
+    return rows
 
 
 # report
@@ -280,9 +342,84 @@ def _seeds(mc):
     return f"seeds {mc['seed_base']} to {mc['seed_base'] + mc['samples'] - 1}"
 
 
-def markdown(mc, command, date, found, derates, worst_points):
+def _condition_text(case, condition):
+    flag = ", extrapolated" if condition["temp"] < kit.KIT_TEMP_MIN else ""
+    return f"{case} ({condition['vdd']:g} V, {condition['temp']:g} °C{flag})"
+
+
+def _ratio_range(points):
+    ratios = [point["ratio"] for point in points]
+    return f"{min(ratios):.3f} to {max(ratios):.3f}" if len(ratios) > 1 else f"{ratios[0]:.3f}"
+
+
+def inversion_lines(ends, mc, libraries, subset):
+    """The report's opening: which end of the temperature span is each arc's late and early case."""
+    cold_slow, hot_slow = (libraries[case]["mission"] for case in SPAN["late"])
+    cold_fast, hot_fast = (libraries[case]["mission"] for case in SPAN["early"])
+    made = sorted({library.header("Command") or "an unnamed command"
+                   for library in (cold_slow, hot_slow, cold_fast, hot_fast)})
+    conditions = mc["conditions"]
+    late = [row for row in ends if row["check"] == "late"]
+    early = [row for row in ends if row["check"] == "early"]
+    late_cold = [row for row in late if row["end"] == "cold"]
+    early_hot = [row for row in early if row["end"] == "hot"]
+    lines = [
+        "## Temperature inversion",
+        "",
+        f"The kit's lv devices show temperature inversion. The nominal tables of our four mission corners "
+        f"(the nldm stage's ngspice runs, written by `{'`, `'.join(made)}`) were compared at each end of the "
+        f"mission's temperature span, at the points of the global-and-local study (subset {subset}) and, for "
+        f"inv_8 and nand3_1, at the review's points (0.174 ns input; 100 fF and 10 fF). "
+        f"At Vdd min, {len(late_cold)} of {len(late)} arc edges are slower at "
+        f"{_condition_text(SPAN['late'][0], conditions[SPAN['late'][0]])} than at "
+        f"{_condition_text(SPAN['late'][1], conditions[SPAN['late'][1]])} at every point, so their late case is "
+        f"the cold start and not the hot die. At Vdd max, {len(early_hot)} of {len(early)} arc edges are faster at "
+        f"{_condition_text(SPAN['early'][1], conditions[SPAN['early'][1]])} than at "
+        f"{_condition_text(SPAN['early'][0], conditions[SPAN['early'][0]])} at every point. "
+        "The kit's slow corner at 125 °C and fast corner at −40 °C therefore do not stand for the slowest and "
+        "fastest cases over the span, which is why late timing signs off at both slow mission corners and early "
+        "timing at both fast ones.",
+        "",
+        "At the review's points, delay in ps:",
+        "",
+        "| cell | arc | edge | point | Vdd min cold | Vdd min hot | cold/hot | Vdd max cold | Vdd max hot | cold/hot |",
+        "|---|---|---|---|---:|---:|---:|---:|---:|---:|",
+    ]
+    by_key = {(row["check"], row["cell"], row["label"], row["edge"]): row for row in ends}
+    for (check_name, cell_name, label, edge), row in by_key.items():
+        if check_name != "late":
+            continue
+        other = by_key[("early", cell_name, label, edge)]
+        slow = next((point for point in row["points"] if point["review"]), None)
+        fast = next((point for point in other["points"] if point["review"]), None)
+        if slow is None or fast is None:
+            continue
+        lines.append(f"| {cell_name} | {label} | {edge} | {_point(slow)} | {_ps(slow['cold_ns'])} | "
+                     f"{_ps(slow['hot_ns'])} | {slow['ratio']:.4f} | {_ps(fast['cold_ns'])} | {_ps(fast['hot_ns'])} "
+                     f"| {fast['ratio']:.4f} |")
+    lines += [
+        "",
+        "Late case at Vdd min (the slower end) and early case at Vdd max (the faster end) of each arc and output "
+        "edge, with the range of delay cold over delay hot over the points. 'both' means the end changes "
+        "between points.",
+        "",
+        "| cell | arc | edge | late case | cold/hot at Vdd min | early case | cold/hot at Vdd max |",
+        "|---|---|---|---|---:|---|---:|",
+    ]
+    for (check_name, cell_name, label, edge), row in by_key.items():
+        if check_name != "late":
+            continue
+        other = by_key[("early", cell_name, label, edge)]
+        lines.append(f"| {cell_name} | {label} | {edge} | {row['end']} | {_ratio_range(row['points'])} | "
+                     f"{other['end']} | {_ratio_range(other['points'])} |")
+    lines.append("")
+    return lines
+
+
+def markdown(mc, command, date, found, derates, worst_points, ends, libraries):
     models = mc["models"]
-    hot, cold = mc["conditions"]["hot"], mc["conditions"]["cold"]
+    conditions = mc["conditions"]
+    studied = ", ".join(f"{case}: {', '.join(cells_at)}" for case, cells_at in mc.get("plan", {}).items())
     lines = [
         f"Generated by `{command}` on {date.isoformat()} from the mc run `{mc['command']}` of {mc['date']} "
         f"({_seeds(mc)}, {mc['samples']} samples, models {models['file']} section {models['section']}). "
@@ -290,10 +427,21 @@ def markdown(mc, command, date, found, derates, worst_points):
         "",
         "# Corner coverage",
         "",
-        f"The global-and-local Monte Carlo gives μ and σ of every arc's delay and output transition at each point. "
-        f"At the hot condition ({hot['vdd']:g} V, {hot['temp']:g} °C) we check μ + 3σ against the "
-        f"{LATE.kit_corner} and {LATE.mission_corner} tables, and at the cold condition ({cold['vdd']:g} V, "
-        f"{cold['temp']:g} °C) μ − 3σ against {EARLY.kit_corner} and {EARLY.mission_corner}. "
+    ]
+    lines += inversion_lines(ends, mc, libraries, mc["subset"])
+    lines += [
+        "## Method",
+        "",
+        "The global-and-local Monte Carlo gives μ and σ of every arc's delay and output transition at each point"
+        + (f" ({studied})" if studied else "") + ". "
+        "Late checks take μ + 3σ at both slow conditions, "
+        + " and ".join(_condition_text(check.condition, conditions[check.condition])
+                       for check in CHECKS.values() if check.name == "late")
+        + f", against the {KIT_CORNER['late']} table, our own run of that corner and the mission table of the "
+        "same condition. Early checks take μ − 3σ at both fast conditions, "
+        + " and ".join(_condition_text(check.condition, conditions[check.condition])
+                       for check in CHECKS.values() if check.name == "early")
+        + f", against {KIT_CORNER['early']}, our own run of it and the mission table of the same condition. "
         "Each table is interpolated bilinearly at the sample point. The ratio is μ ± 3σ over the table value, so a "
         "late ratio above 1 or an early ratio below 1 is not bounded, and that ratio is the derate that would bound it. "
         "The own columns compare with our ngspice run of the kit's corner condition. A gap against the kit's table "
@@ -305,7 +453,7 @@ def markdown(mc, command, date, found, derates, worst_points):
         "so σ of a rising output lacks that part and is marked so.",
         "",
     ]
-    if cold["temp"] < kit.KIT_TEMP_MIN or hot["temp"] < kit.KIT_TEMP_MIN:
+    if any(condition["temp"] < kit.KIT_TEMP_MIN for condition in conditions.values()):
         lines += [f"Results below {kit.KIT_TEMP_MIN:g} °C are outside the range the kit's cards were fitted on "
                   "and are marked extrapolated.", ""]
 
@@ -397,6 +545,7 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
     worst_points = worst(rows)
     found = findings(worst_points)
     derates = global_derates(worst_points)
+    ends = span_ends(libraries, mc["subset"])
 
     date = datetime.date.today()
     content = {
@@ -411,6 +560,7 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
         "global_derates": {corner: entry["derate"] for corner, entry in derates.items()},
         "global_derate_sources": derates,
         "findings": found,
+        "span_ends": ends,
         "worst": [{key: value for key, value in entry.items() if key != "row"} for entry in worst_points],
         "comparisons": rows,
     }
@@ -418,5 +568,5 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
     if report:
         report = Path(report)
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(markdown(mc, command, date, found, derates, worst_points))
+        report.write_text(markdown(mc, command, date, found, derates, worst_points, ends, libraries))
     return content

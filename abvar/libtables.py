@@ -142,6 +142,21 @@ class Library:
                                     f"{text.strip()!r}") from None
         return rows
 
+    def cell_names(self):
+        return [_text(group.args[0]) for group in self.group.get_groups("cell")]
+
+    def header(self, key):
+        """The value of a `Key: value` line of the file's opening comment, or None."""
+        text = self.path.read_text()
+        if not text.lstrip().startswith("/*"):
+            return None
+        comment = text[:text.find("*/")]
+        for line in comment.splitlines():
+            line = line.strip().lstrip("*").strip()
+            if line.startswith(f"{key}:"):
+                return line[len(key) + 1:].strip()
+        return None
+
     def condition(self):
         found = []
         for key in ("nom_voltage", "nom_temperature"):

@@ -8,53 +8,47 @@ from . import cells as cellmod
 from . import arcdecks, corners, kit, resultfile, sampledecks, spice
 from .sampledecks import MonteCarloError
 
-# Points of the global-and-local study, as slews (ns) and fractions of the cell's
-# max_capacitance. Each lies off the kit's index grid, and the largest of each axis in its
-# last interval, so the coverage comparison interpolates the tables as STA would.
-SLEWS_NS = (0.051, 0.45, 1.8)
-LOAD_FRACTIONS = (0.05, 0.3, 0.8)
+SLEWS_NS = sampledecks.STUDY_SLEWS_NS
+LOAD_FRACTIONS = sampledecks.STUDY_LOAD_FRACTIONS
+SUBSETS = sampledecks.SUBSETS
+points = sampledecks.study_points
 
-# (slew index, load index) of each point. CI takes the diagonal, which has every slew and
-# every load once at a third of the cost.
-SUBSETS = {
-    "full": tuple((slew, load) for slew in range(3) for load in range(3)),
-    "ci": ((0, 0), (1, 1), (2, 2)),
+# The cells of each study at each case. CI takes one cell a case, inv_8 at the two cases where
+# the lv devices' temperature inversion shows most in it (slowest cold at Vdd min, fastest hot
+# at Vdd max) and nand3_1 at the other two, so that both cells and every corner are covered
+# within the hour. The full run takes every cell everywhere.
+PLANS = {
+    "ci": {"slow_hot": ("sg13g2_nand3_1",), "slow_cold": ("sg13g2_inv_8",),
+           "fast_cold": ("sg13g2_nand3_1",), "fast_hot": ("sg13g2_inv_8",)},
+    "full": {case: cellmod.FULL for case in corners.CASES},
 }
-CELLS = {"ci": ("sg13g2_inv_8", "sg13g2_nand3_1"), "full": cellmod.FULL}
 
 STUDY = "global_local"
 
 
-def points(cell, subset):
-    """(slew ns, load pF) of each point of a subset."""
-    if subset not in SUBSETS:
-        raise MonteCarloError(f"unknown point subset '{subset}' (known: {', '.join(SUBSETS)})")
-    return [(SLEWS_NS[slew], round(cell.max_capacitance * LOAD_FRACTIONS[load], 6))
-            for slew, load in SUBSETS[subset]]
+def plan_of(cell_names):
+    """Every cell at every case."""
+    return {case: tuple(cell_names) for case in corners.CASES}
 
 
 def conditions(build):
-    """Vdd min at Tj hot and Vdd max at Tj cold, at the mission corners' rounded temperatures."""
-    hot, cold = corners.mission_corners(build)
-    return {
-        "hot": kit.Corner(f"{STUDY}_hot", "tt", hot.vdd, hot.temp),
-        "cold": kit.Corner(f"{STUDY}_cold", "tt", cold.vdd, cold.temp),
-    }
+    """Each case's Vdd and Tj, at the mission corners' rounded temperatures, on the tt models."""
+    return {case: kit.Corner(f"{STUDY}_{case}", "tt", corner.vdd, corner.temp)
+            for case, corner in corners.mission_cases(build).items()}
 
 
-def build_jobs(build, cell_names, cases, subset, seed_list, models, transient, stage="mc"):
+def build_jobs(build, plan, cases, subset, seed_list, models, transient, stage="mc"):
     jobs = []
-    for name in cell_names:
+    for case, name in sampledecks.plan_pairs(plan):
         cell = cellmod.cell(name)
         point_list = points(cell, subset)
-        for case in corners.CASES:
-            for index, seed in enumerate(seed_list):
-                jobs.append(sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models,
-                                                   transient, stage))
+        for index, seed in enumerate(seed_list):
+            jobs.append(sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models,
+                                               transient, stage))
     return jobs
 
 
-def run(build, cell_names, mission, mission_path, subset, samples, command, models, transient=None,
+def run(build, plan, mission, mission_path, subset, samples, command, models, transient=None,
         workers=None):
     """The global-and-local study; writes build/mc.json."""
     transient = transient or spice.TRANSIENT
@@ -65,7 +59,8 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
 
     cases = conditions(build)
     seed_list = sampledecks.seeds(mission.seed_base, samples)
-    jobs = build_jobs(build, cell_names, cases, subset, seed_list, models, transient)
+    jobs = build_jobs(build, plan, cases, subset, seed_list, models, transient)
+    cell_names = sampledecks.plan_cells(plan)
     seconds = {}
     results = spice.run_jobs("mc", jobs, build, workers, seconds=seconds)
     point_sets = {name: points(cellmod.cell(name), subset) for name in cell_names}
@@ -84,9 +79,10 @@ def run(build, cell_names, mission, mission_path, subset, samples, command, mode
         "transient": transient.label,
         "conditions": {case: {"vdd": corner.vdd, "temp": corner.temp, "extrapolated": corner.extrapolated}
                        for case, corner in cases.items()},
+        "plan": {case: list(plan.get(case, ())) for case in corners.CASES},
         "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
                  "seconds_per_deck": {name: round(time, 3)
-                                      for name, time in sampledecks.per_deck(seconds, cell_names, samples).items()}},
+                                      for name, time in sampledecks.per_deck(seconds, cell_names).items()}},
         "arcs": arcs,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
@@ -102,7 +98,7 @@ LEVER_SHARE = 0.5
 TRAIN_SHARE = 0.2
 
 
-def run_local(build, cell_names, mission, mission_path, samples, command, transient=None, workers=None):
+def run_local(build, plan, mission, mission_path, samples, command, transient=None, workers=None):
     """The local study at the mission corners; writes build/mc_local.json."""
     transient = transient or sampledecks.LOCAL_TRANSIENT
     path = Path(build) / "mc_local.json"
@@ -112,7 +108,8 @@ def run_local(build, cell_names, mission, mission_path, samples, command, transi
 
     cases = sampledecks.local_cases(build)
     seed_list = sampledecks.seeds(mission.seed_base, samples)
-    jobs = sampledecks.local_jobs(build, cell_names, cases, seed_list, transient)
+    jobs = sampledecks.local_jobs(build, plan, cases, seed_list, transient)
+    cell_names = sampledecks.plan_cells(plan)
     seconds = {}
     results = spice.run_jobs("mc-local", jobs, build, workers, seconds=seconds)
     planned = {name: sampledecks.local_points(cellmod.cell(name)) for name in cell_names}
@@ -139,10 +136,11 @@ def run_local(build, cell_names, mission, mission_path, samples, command, transi
         "pulse_trains": sampledecks.PULSE_TRAINS,
         "conditions": {case: {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
                               "extrapolated": corner.extrapolated} for case, corner in cases.items()},
+        "plan": {case: list(plan.get(case, ())) for case in corners.CASES},
         "grids": grids,
         "cost": {"decks": len(jobs), "deck_seconds": round(sum(seconds.values()), 1),
                  "seconds_per_deck": {name: round(time, 3)
-                                      for name, time in sampledecks.per_deck(seconds, cell_names, samples).items()}},
+                                      for name, time in sampledecks.per_deck(seconds, cell_names).items()}},
         "arcs": arcs,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
@@ -204,7 +202,7 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
                 for kind in ("delay_ns", "transition_ns"):
                     found, base = sampledecks.spread(point[edge][kind]), sampledecks.spread(base_point[edge][kind])
                     mean, sigma, base_mean, base_sigma = found.mu, found.sigma, base.mu, base.sigma
-                    sign = 1 if case == "hot" else -1
+                    sign = 1 if corners.CHECK[case] == "late" else -1
                     differences = {
                         "sigma_pct": 100 * (sigma / base_sigma - 1),
                         "mean_pct": 100 * (mean / base_mean - 1),
@@ -234,7 +232,7 @@ def _read_local(mc_path, samples):
     study = resultfile.read_json(mc_path, MonteCarloError, "mc --study local")
     if study.get("study") != LOCAL:
         raise MonteCarloError(f"{mc_path} does not hold the local study")
-    for key in ("transient", "samples", "seed_base", "grids", "arcs", "cost", "command", "pulse_trains"):
+    for key in ("transient", "samples", "seed_base", "grids", "arcs", "cost", "command", "pulse_trains", "plan"):
         if key not in study:
             raise MonteCarloError(f"{mc_path} has no '{key}'")
     if study["transient"] != sampledecks.LOCAL_TRANSIENT.label:
@@ -246,10 +244,10 @@ def _read_local(mc_path, samples):
 
 def _local_run(build, study, samples, transient, trains, stage, workers):
     """The study's cells and corners again on its first `samples` seeds: sample entries and seconds by job."""
-    cell_names = list(study["grids"])
+    cell_names = sampledecks.plan_cells(study["plan"])
     cases = sampledecks.local_cases(build)
     seconds = {}
-    jobs = sampledecks.local_jobs(build, cell_names, cases, sampledecks.seeds(study["seed_base"], samples),
+    jobs = sampledecks.local_jobs(build, study["plan"], cases, sampledecks.seeds(study["seed_base"], samples),
                                   transient, stage=stage, trains=trains)
     results = spice.run_jobs(stage, jobs, build, workers, seconds=seconds)
     point_sets = {name: [(slew, load) for slew, load, _ in sampledecks.local_points(cellmod.cell(name))]
@@ -311,7 +309,7 @@ def local_levers(build, mc_path, samples, workers=None):
         "study_transient": study["transient"], "nldm_transient": spice.TRANSIENT.label,
         "pulse_trains": study["pulse_trains"],
         "study_s_per_deck": study["cost"]["seconds_per_deck"],
-        "nldm_s_per_deck": sampledecks.per_deck(seconds, list(study["grids"]), samples),
+        "nldm_s_per_deck": sampledecks.per_deck(seconds, sampledecks.plan_cells(study["plan"])),
         "workers": workers or spice.default_workers(), "worst": worst,
         "date": datetime.date.today().isoformat(),
     }
@@ -329,18 +327,17 @@ def train_lever(build, mc_path, samples, workers=None):
     bound, and each form's deck time is taken in the same run. Writes build/mc_local_trains.json.
     """
     study = _read_local(mc_path, samples)
-    cell_names = list(study["grids"])
+    cell_names = sampledecks.plan_cells(study["plan"])
     single, single_seconds = _local_run(build, study, samples, sampledecks.LOCAL_TRANSIENT, False,
                                         "levers-single", workers)
     trains, train_seconds = _local_run(build, study, samples, sampledecks.LOCAL_TRANSIENT, True,
                                        "levers-trains", workers)
     by_deck = {}
-    for name in cell_names:
-        for case in corners.CASES:
-            found = worst_share([entry for entry in single if (entry["cell"], entry["condition"]) == (name, case)],
-                                trains, samples, mc_path)
-            found["single_ns"], found["trains_ns"] = found.pop("reference_ns"), found.pop("compared_ns")
-            by_deck.setdefault(name, {})[case] = found
+    for case, name in sampledecks.plan_pairs(study["plan"]):
+        found = worst_share([entry for entry in single if (entry["cell"], entry["condition"]) == (name, case)],
+                            trains, samples, mc_path)
+        found["single_ns"], found["trains_ns"] = found.pop("reference_ns"), found.pop("compared_ns")
+        by_deck.setdefault(name, {})[case] = found
     worst = max((found for cases in by_deck.values() for found in cases.values()), key=lambda found: found["share"])
     transients = {}
     for name in cell_names:
@@ -350,8 +347,8 @@ def train_lever(build, mc_path, samples, workers=None):
     result = {
         "mc": str(mc_path), "mc_command": study["command"], "samples": samples, "seed_base": study["seed_base"],
         "transient": study["transient"], "transients_per_deck": transients,
-        "single_s_per_deck": sampledecks.per_deck(single_seconds, cell_names, samples),
-        "trains_s_per_deck": sampledecks.per_deck(train_seconds, cell_names, samples),
+        "single_s_per_deck": sampledecks.per_deck(single_seconds, cell_names),
+        "trains_s_per_deck": sampledecks.per_deck(train_seconds, cell_names),
         "workers": workers or spice.default_workers(), "share_limit": TRAIN_SHARE, "worst": worst,
         "worst_by_deck": by_deck, "date": datetime.date.today().isoformat(),
     }

@@ -405,24 +405,50 @@ def compare_second(second, liberty_path):
 
 
 def second_check(build, liberty_dir, workers=None):
-    """Second simulation, its comparison with the written Liberty, and build/pocv_second.json."""
+    """Second simulation at every mission corner, its comparison with the written Liberty, and
+    build/pocv_second.json.
+
+    Each corner is simulated again at its own widest point. The widest of them all must have rise
+    and fall sigma far enough apart for the comparison to tell a swapped edge.
+    """
     data = read_pocv(Path(build) / "pocv.json")
-    point = widest_point(data)
-    if point["difference"] <= 2 * SECOND_LIMIT:
-        raise PocvError(f"rise and fall delay sigma differ by at most {100 * point['difference']:.1f}%, too little "
-                        f"for a {100 * SECOND_LIMIT:g}% comparison to tell them apart")
-    second = second_simulation(build, data, point, workers)
-    rows = compare_second(second, Path(liberty_dir) / f"{corners.library_name(second['corner'])}.lib")
-    second["rows"] = rows
+    found = []
+    for corner_name in corners.MISSION_CORNERS:
+        groups = [group for group in data["groups"] if group["corner"] == corner_name]
+        if not groups:
+            raise PocvError(f"no timing group at {corner_name}, so it has no second simulation")
+        point = widest_point(dict(data, groups=groups))
+        second = second_simulation(build, data, point, workers)
+        second["rows"] = compare_second(second, Path(liberty_dir) / f"{corners.library_name(corner_name)}.lib")
+        found.append(second)
+    widest = max(found, key=lambda second: second["difference"])
     path = Path(build) / "pocv_second.json"
-    path.write_text(json.dumps(second, indent=1, allow_nan=False))
-    missed = [row for row in rows if not row["passed"]]
-    if missed:
-        row = missed[0]
-        raise PocvError(f"{second['cell']} {second['label']} at {second['corner']}, slew {second['slew_ns']} ns, "
-                        f"load {second['load_pf']} pF: written {row['table']} ({row['sigma_type']}) "
-                        f"{row['written_ns'] * 1000:.4f} ps, second simulation gives {row['simulated_ns'] * 1000:.4f} ps")
+    path.write_text(json.dumps({"corners": found, "widest": widest["corner"]}, indent=1, allow_nan=False))
+    if widest["difference"] <= 2 * SECOND_LIMIT:
+        raise PocvError(f"rise and fall delay sigma differ by at most {100 * widest['difference']:.1f}% at every "
+                        f"mission corner, too little for a {100 * SECOND_LIMIT:g}% comparison to tell them apart")
+    for second in found:
+        missed = [row for row in second["rows"] if not row["passed"]]
+        if missed:
+            row = missed[0]
+            raise PocvError(f"{second['cell']} {second['label']} at {second['corner']}, slew {second['slew_ns']} ns, "
+                            f"load {second['load_pf']} pF: written {row['table']} ({row['sigma_type']}) "
+                            f"{row['written_ns'] * 1000:.4f} ps, second simulation gives "
+                            f"{row['simulated_ns'] * 1000:.4f} ps")
     return path
+
+
+def read_second(path):
+    """build/pocv_second.json: one second simulation for each mission corner."""
+    content = resultfile.read_json(path, PocvError, "pocv-check")
+    found = content.get("corners") if isinstance(content, dict) else None
+    if not isinstance(found, list) or not all(isinstance(second, dict) for second in found):
+        raise PocvError(f"{path} holds no list of second simulations by corner")
+    names = [second.get("corner") for second in found]
+    if sorted(names) != sorted(corners.MISSION_CORNERS):
+        raise PocvError(f"{path} holds second simulations at {', '.join(map(str, names))}, not at every "
+                        f"mission corner once")
+    return content
 
 
 # grid study

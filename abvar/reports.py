@@ -427,7 +427,7 @@ def pocv_grid_section(study):
     lines = [
         GRID_HEADING, "",
         f"This section was written by `abvar report pocv-grid` on {_today()} from `abvar pocv-grid`, which ran "
-        f"{', '.join(study['cells'])} at both mission corners on {study['samples']} seeds from {study['seed_base']} "
+        f"{', '.join(study['cells'])} at every mission corner on {study['samples']} seeds from {study['seed_base']} "
         f"at {study['transient']}, over a lattice of the log-spaced grid and every interval's geometric middle. "
         "Each candidate grid (the log-spaced one with some middles added) is interpolated at every lattice point "
         "off it and compared with that point's own sigma, early and late figures.",
@@ -498,15 +498,22 @@ def pocv_report(pocv_path, second_path, out, sta):
     """reports/pocv.md; `sta` names OpenSTA's path.json for each mission corner."""
     from scipy.stats import chi2
 
+    from .pocv import SECOND_LIMIT
+
     data = _load(pocv_path, "sigma tables")
-    second = _load(second_path, "second simulation")
+    second_content = _load(second_path, "second simulation")
     for key in ("command", "mc_command", "seed_base", "samples", "transient", "conditions", "grids", "groups",
                 "limits", "models"):
         if key not in data:
             raise ReportError(f"sigma tables {pocv_path} have no '{key}'")
-    for key in ("cell", "label", "corner", "slew_ns", "load_pf", "rise_ns", "fall_ns", "difference", "side", "rows"):
-        if key not in second:
-            raise ReportError(f"second simulation {second_path} has no '{key}'")
+    seconds = second_content.get("corners") if isinstance(second_content, dict) else None
+    if not isinstance(seconds, list) or not seconds:
+        raise ReportError(f"second simulation {second_path} holds no corner")
+    for second in seconds:
+        for key in ("cell", "label", "corner", "slew_ns", "load_pf", "rise_ns", "fall_ns", "difference", "side",
+                    "rows"):
+            if key not in second:
+                raise ReportError(f"second simulation {second_path} has no '{key}' at {second.get('corner')}")
     if not data["groups"]:
         raise ReportError(f"sigma tables {pocv_path} hold no timing group")
 
@@ -564,17 +571,24 @@ def pocv_report(pocv_path, second_path, out, sta):
     lines += ["", f"{len(missed)} of {len(data['groups'])} timing groups missed the check."]
 
     lines += ["", "## Second simulation", "",
-              f"The written grid point where rise and fall delay sigma differ most is {second['cell']} "
-              f"{second['label']} at {second['corner']}, slew {second['slew_ns']:g} ns and load "
-              f"{second['load_pf']:g} pF: {second['side']} sigma {1000 * second['rise_ns']:.4f} ps rising and "
-              f"{1000 * second['fall_ns']:.4f} ps falling, {100 * second['difference']:.1f}% apart. "
-              "Sample decks of that point alone, on the same seeds and step, gave:",
+              "At each mission corner, the written grid point where rise and fall delay sigma differ most is "
+              "simulated again in sample decks of that point alone, on the same seeds and step. A corner where "
+              f"they differ by {200 * SECOND_LIMIT:g}% or less cannot tell a swapped edge within the "
+              f"{100 * SECOND_LIMIT:g}% bound, and the widest corner must differ by more.",
               "",
-              "| table | sigma_type | written (ps) | second simulation (ps) | error (%) |",
-              "|---|---|---:|---:|---:|"]
-    for row in second["rows"]:
-        lines.append(f"| {row['table']} | {row['sigma_type']} | {1000 * row['written_ns']:.4f} | "
-                     f"{1000 * row['simulated_ns']:.4f} | {100 * row['error']:+.3f} |")
+              "| corner | cell | arc | slew (ns) | load (pF) | side | rise σ (ps) | fall σ (ps) | apart (%) |",
+              "|---|---|---|---:|---:|---|---:|---:|---:|"]
+    for second in seconds:
+        lines.append(f"| {second['corner']} | {second['cell']} | {second['label']} | {second['slew_ns']:g} | "
+                     f"{second['load_pf']:g} | {second['side']} | {1000 * second['rise_ns']:.4f} | "
+                     f"{1000 * second['fall_ns']:.4f} | {100 * second['difference']:.1f} |")
+    lines += ["",
+              "| corner | table | sigma_type | written (ps) | second simulation (ps) | error (%) |",
+              "|---|---|---|---:|---:|---:|"]
+    for second in seconds:
+        for row in second["rows"]:
+            lines.append(f"| {second['corner']} | {row['table']} | {row['sigma_type']} | {1000 * row['written_ns']:.4f} | "
+                         f"{1000 * row['simulated_ns']:.4f} | {100 * row['error']:+.3f} |")
 
     lines += ["", "## OpenSTA", "",
               "OpenSTA 3.1.0 read each mission library with `sta::set_pocv_mode normal` set before `read_liberty` "

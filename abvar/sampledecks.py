@@ -112,10 +112,50 @@ def collect(build, jobs, results, cases, point_sets, signed_delays=False):
     return [entries[key] for key in sorted(entries)]
 
 
-def per_deck(seconds, cell_names, samples):
-    """Mean deck time of each cell over both conditions, from run_jobs' times by job key."""
-    return {name: sum(time for key, time in seconds.items() if key[1] == name) / (len(corners.CASES) * samples)
-            for name in cell_names}
+def per_deck(seconds, cell_names):
+    """Mean deck time of each cell over the decks it ran, from run_jobs' times by job key."""
+    found = {}
+    for name in cell_names:
+        times = [time for key, time in seconds.items() if key[1] == name]
+        if not times:
+            raise MonteCarloError(f"no deck time of {name}")
+        found[name] = sum(times) / len(times)
+    return found
+
+
+# Points of the global-and-local study, as slews (ns) and fractions of the cell's
+# max_capacitance. Each lies off the kit's index grid, and the largest of each axis in its
+# last interval, so the coverage comparison interpolates the tables as STA would.
+STUDY_SLEWS_NS = (0.051, 0.45, 1.8)
+STUDY_LOAD_FRACTIONS = (0.05, 0.3, 0.8)
+
+# (slew index, load index) of each point. CI takes the diagonal, which has every slew and
+# every load once at a third of the cost.
+SUBSETS = {
+    "full": tuple((slew, load) for slew in range(3) for load in range(3)),
+    "ci": ((0, 0), (1, 1), (2, 2)),
+}
+
+
+def study_points(cell, subset):
+    """(slew ns, load pF) of each point of a subset of the global-and-local study."""
+    if subset not in SUBSETS:
+        raise MonteCarloError(f"unknown point subset '{subset}' (known: {', '.join(SUBSETS)})")
+    return [(STUDY_SLEWS_NS[slew], round(cell.max_capacitance * STUDY_LOAD_FRACTIONS[load], 6))
+            for slew, load in SUBSETS[subset]]
+
+
+def plan_pairs(plan):
+    """(case, cell name) of every deck set of a plan that maps each case to its cells, in case order."""
+    unknown = [case for case in plan if case not in corners.CASES]
+    if unknown:
+        raise MonteCarloError(f"unknown case {unknown[0]!r} in the plan (known: {', '.join(corners.CASES)})")
+    return [(case, name) for case in corners.CASES for name in plan.get(case, ())]
+
+
+def plan_cells(plan):
+    """Every cell of a plan once, in the order they first appear."""
+    return list(dict.fromkeys(name for _, name in plan_pairs(plan)))
 
 
 # local study
@@ -138,8 +178,7 @@ LOCAL_TRANSIENT = spice.Transient(max_step=5 * spice.TRANSIENT.max_step)
 PULSE_TRAINS = False
 
 def local_cases(build):
-    hot, cold = corners.mission_corners(build)
-    return {"hot": hot, "cold": cold}
+    return corners.mission_cases(build)
 
 
 def local_models(corner):
@@ -205,20 +244,20 @@ def local_runs(found):
     return [trains[load] for load in sorted(trains)] + alone
 
 
-def local_jobs(build, cell_names, cases, seed_list, transient, stage="mc-local", trains=None):
+def local_jobs(build, plan, cases, seed_list, transient, stage="mc-local", trains=None):
+    """Sample decks of every (case, cell) of the plan at the case's mission corner."""
     trains = PULSE_TRAINS if trains is None else trains
     jobs = []
-    for name in cell_names:
+    for case, name in plan_pairs(plan):
         cell = cellmod.cell(name)
         found = local_points(cell)
         point_list = [(slew, load) for slew, load, _ in found]
         runs = local_runs(found) if trains else None
-        for case in corners.CASES:
-            corner = cases[case]
-            windows = settle_windows(build, cell, corner, point_list)
-            for index, seed in enumerate(seed_list):
-                jobs.append(sample_job(build, cell, corner, point_list, seed, index, local_models(corner),
-                                       transient, stage, settles=windows, runs=runs))
+        corner = cases[case]
+        windows = settle_windows(build, cell, corner, point_list)
+        for index, seed in enumerate(seed_list):
+            jobs.append(sample_job(build, cell, corner, point_list, seed, index, local_models(corner),
+                                   transient, stage, settles=windows, runs=runs))
     return jobs
 
 

@@ -1,4 +1,4 @@
-"""The thermal stage: the self-consistent junction temperature of the hot and the cold case."""
+"""The thermal stage: the self-consistent junction temperature of the four mission cases."""
 
 import dataclasses
 import datetime
@@ -91,14 +91,16 @@ def fitted_range(model):
 
 def conditions(mission, case):
     """Vdd, ambient, activity and other power of one case."""
-    if case == "hot":
-        return mission.vdd_min, mission.ambient_hot, mission.activity, mission.other_power
+    if case not in corners.CASES:
+        raise ThermalError(f"unknown case {case!r} (known: {', '.join(corners.CASES)})")
+    vdd = mission.vdd_min if corners.PROCESS[case] == "ss" else mission.vdd_max
+    if case.endswith("_hot"):
+        return vdd, mission.ambient_hot, mission.activity, mission.other_power
 
-    # The cold case is a die just powered or idling, so it neither switches nor runs the
-    # rest of the chip, whatever the profile says. Self-heating would warm the early corner.
-    if case == "cold":
-        return mission.vdd_max, mission.ambient_cold, 0.0, 0.0
-    raise ThermalError(f"unknown case {case!r} (known: {', '.join(corners.CASES)})")
+    # A cold case is a die just powered or idling, so it neither switches nor runs the rest of
+    # the chip, whatever the profile says. Self-heating would warm the cold corners, and with
+    # temperature inversion that hides the slowest case at Vdd min.
+    return vdd, mission.ambient_cold, 0.0, 0.0
 
 
 def _model_value(value, what, point):
@@ -289,8 +291,11 @@ def markdown(results, mission_path, date):
         "",
         "We iterate Tj = Tamb + θj·P(Tj) from Tj = Tamb, as in the electrothermal energy-delay paper "
         "(section 3, Fig. 3), until two steps differ by less than the profile's tolerance. "
-        "The hot case runs at Vdd min with the profile's activity and other power. The cold case runs at "
-        "Vdd max with leakage only, because it stands for a die that has just been powered or is idling.",
+        "The slow cases run at Vdd min and the fast cases at Vdd max. The hot cases take ambient_hot with the "
+        "profile's activity and other power. The cold cases take ambient_cold with leakage only, because they "
+        "stand for a die that has just been powered or is idling. Both ends of the temperature span are solved "
+        "at each supply, because the kit's lv devices show temperature inversion: at Vdd min some arcs are "
+        "slowest cold, and at Vdd max some are fastest hot.",
         "",
         "The loop gain G = θj·dP/dTj is taken with its sign at every step. A gain of 1 or more is a thermal "
         "runaway and stops the loop. A negative gain is a stable die whose power falls as it warms, but at "
