@@ -209,12 +209,12 @@ def multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, name, st
     return spice.Job(stage, cell.name, corner.name, name, "arc.sp", context, measures)
 
 
-def arc_point_values(values, point, index, vdd, first_edge, tag="", signed_delay=False):
+def arc_point_values(values, point, index, vdd, first_edge, tag="", signed_delay=False, earliest=None):
     """Delay, transition and internal energy of both output edges at one load.
 
-    A delay at or below zero fails unless `signed_delay` allows it. At a slow input ramp and a
-    light load the output can cross 50% before the input does, and a mismatch sample near such
-    a point may do so where the nominal cell does not.
+    A delay at or below zero fails unless `signed_delay` allows it, or unless it lies after
+    `earliest` (s). At a slow input ramp and a light load the output can cross 50% before the
+    input does, and a mismatch sample near such a point may do so where the nominal cell does not.
     """
     values = {name[:-len(tag)] if tag else name: value for name, value in values.items()
               if not tag or name.endswith(f"_{index}{tag}")}
@@ -237,7 +237,8 @@ def arc_point_values(values, point, index, vdd, first_edge, tag="", signed_delay
             internal -= load * vdd * vdd
         delay = values[f"d_{edge}_{index}"]
         slew = values[f"s_{edge}_{index}"]
-        if (delay <= 0 and not signed_delay) or slew <= 0:
+        allowed = signed_delay or (earliest is not None and delay > earliest)
+        if (delay <= 0 and not allowed) or slew <= 0:
             raise CharacteriseError(f"non-positive {direction} delay or slew ({delay:.4g}, {slew:.4g})")
         result[direction] = {"delay": delay, "slew": slew, "energy": internal}
     return result

@@ -100,9 +100,13 @@ def collect(build, cell, corner, results, transient):
             values = results[key(job_name)]
             points = arcdecks.arc_points(cell, corner, slew_list[slew_index], load_list)
             first = "rise" if arc.positive else "fall"
+            # The output may cross 50% before the input does at a slow ramp and a light load, as
+            # nand3_1 does at the fast hot corner. It cannot move before the input ramp starts.
+            earliest = -0.5 * arcdecks.ramp_ns(slew_list[slew_index]) * 1e-9
             for load_index, point in enumerate(points):
                 try:
-                    edges = arcdecks.arc_point_values(values, point, load_index, corner.vdd, first)
+                    edges = arcdecks.arc_point_values(values, point, load_index, corner.vdd, first,
+                                                      earliest=earliest)
                 except CharacteriseError as error:
                     folder = Path(build) / "runs" / "nldm" / cell.name / corner.name / job_name
                     raise CharacteriseError(f"{folder}: load {load_list[load_index]} pF: {error}") from None

@@ -175,9 +175,12 @@ def pocv_check(args):
     second = pocvmod.second_check(args.build, Path(args.build) / "lib", workers=args.jobs)
     print(f"wrote {second}")
     paths = {}
+    tables = pocvmod.read_pocv(Path(args.build) / "pocv.json")
     for corner in MISSION_CORNERS:
         folder = Path(args.build) / "sta" / corner
-        opensta.run(Path(args.build) / "lib" / f"{corners.library_name(corner)}.lib", folder)
+        netlist = opensta.netlist_for({group["cell"] for group in tables["groups"]
+                                       if group["corner"] == corner and group["passed"]})
+        opensta.run(Path(args.build) / "lib" / f"{corners.library_name(corner)}.lib", folder, netlist=netlist)
         paths[corner] = folder / opensta.RESULT
         print(f"wrote {paths[corner]}")
     path = reports.pocv_report(Path(args.build) / "pocv.json", second, args.pocv_report, sta=paths)

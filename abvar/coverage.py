@@ -359,10 +359,16 @@ def inversion_lines(ends, mc, libraries, subset):
     made = sorted({library.header("Command") or "an unnamed command"
                    for library in (cold_slow, hot_slow, cold_fast, hot_fast)})
     conditions = mc["conditions"]
-    late = [row for row in ends if row["check"] == "late"]
-    early = [row for row in ends if row["check"] == "early"]
-    late_cold = [row for row in late if row["end"] == "cold"]
-    early_hot = [row for row in early if row["end"] == "hot"]
+
+    def counted(check_name):
+        rows = [row for row in ends if row["check"] == check_name]
+        found = {end: sum(row["end"] == end for row in rows) for end in ("cold", "hot", "both", "either")}
+        return len(rows), found
+
+    late_count, late = counted("late")
+    early_count, early = counted("early")
+    slow_cold, slow_hot = SPAN["late"]
+    fast_cold, fast_hot = SPAN["early"]
     lines = [
         "## Temperature inversion",
         "",
@@ -370,12 +376,14 @@ def inversion_lines(ends, mc, libraries, subset):
         f"(the nldm stage's ngspice runs, written by `{'`, `'.join(made)}`) were compared at each end of the "
         f"mission's temperature span, at the points of the global-and-local study (subset {subset}) and, for "
         f"inv_8 and nand3_1, at the review's points (0.174 ns input; 100 fF and 10 fF). "
-        f"At Vdd min, {len(late_cold)} of {len(late)} arc edges are slower at "
-        f"{_condition_text(SPAN['late'][0], conditions[SPAN['late'][0]])} than at "
-        f"{_condition_text(SPAN['late'][1], conditions[SPAN['late'][1]])} at every point, so their late case is "
-        f"the cold start and not the hot die. At Vdd max, {len(early_hot)} of {len(early)} arc edges are faster at "
-        f"{_condition_text(SPAN['early'][1], conditions[SPAN['early'][1]])} than at "
-        f"{_condition_text(SPAN['early'][0], conditions[SPAN['early'][0]])} at every point. "
+        f"At Vdd min, between {_condition_text(slow_cold, conditions[slow_cold])} and "
+        f"{_condition_text(slow_hot, conditions[slow_hot])}, the cold start is the late case of {late['cold']} "
+        f"of {late_count} arc edges at every point and of {late['both']} more at some points, and the hot die "
+        f"of {late['hot']} at every point. "
+        f"At Vdd max, between {_condition_text(fast_cold, conditions[fast_cold])} and "
+        f"{_condition_text(fast_hot, conditions[fast_hot])}, the hot die is the early case of {early['hot']} "
+        f"of {early_count} arc edges at every point and of {early['both']} more at some points, and the cold "
+        f"start of {early['cold']} at every point. "
         "The kit's slow corner at 125 °C and fast corner at −40 °C therefore do not stand for the slowest and "
         "fastest cases over the span, which is why late timing signs off at both slow mission corners and early "
         "timing at both fast ones.",

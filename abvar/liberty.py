@@ -227,7 +227,8 @@ def write(build, corner, cell_names, command, out=None, lef=None, origin=None, p
         if data["corner"] != corner.name or data["cell"] != name:
             raise LibertyError(f"nldm result for {name} at {corner.name} names {data['cell']} at {data['corner']}")
         context = cell_context(data, lef)
-        if sigma is not None and name in sigma_data["grids"]:
+        # a cell has sigma tables at the corners where the local study ran it
+        if sigma is not None and name in {cell_name for cell_name, _, _ in sigma_groups}:
             grid = sigma_data["grids"][name]
             template_name = sigma_template(grid)
             sigma_templates[template_name] = {"name": template_name, "index_1": index(grid["slews_ns"]),

@@ -14,6 +14,14 @@ PACKAGE = Path(__file__).parent
 SCRIPT = PACKAGE / "sta" / "pocv_path.tcl"
 NETLIST = PACKAGE / "sta" / "three_stage.v"
 
+# the path of each set of cells with sigma tables: inv_8, nand3_1, inv_8 where both have them
+INV8, NAND3 = "sg13g2_inv_8", "sg13g2_nand3_1"
+NETLISTS = {
+    (INV8, NAND3): NETLIST,
+    (INV8,): PACKAGE / "sta" / "three_stage_inv_8.v",
+    (NAND3,): PACKAGE / "sta" / "three_stage_nand3_1.v",
+}
+
 TIMEOUT = 120
 LOG = "sta.log"
 REPORT = "path_report.txt"
@@ -28,6 +36,15 @@ SIGMA_SIDE = {"max": "late", "min": "early"}
 
 class OpenstaError(Exception):
     pass
+
+
+def netlist_for(cell_names):
+    """The three-stage path through the cells that carry sigma tables at a corner."""
+    key = tuple(name for name in (INV8, NAND3) if name in set(cell_names))
+    if key not in NETLISTS:
+        raise OpenstaError(f"no three-stage path for a corner whose sigma tables are of "
+                           f"{', '.join(sorted(cell_names)) or 'no cell'} (it needs inv_8 or nand3_1)")
+    return NETLISTS[key]
 
 
 @dataclass(frozen=True)
@@ -66,6 +83,7 @@ class Result:
     mode: str
     quantile: float
     paths: dict
+    netlist: str = str(NETLIST)
 
     def as_dict(self):
         return {
@@ -73,6 +91,7 @@ class Result:
             "liberty": str(resultfile.project_path(self.liberty)),
             "log": str(resultfile.project_path(self.log)),
             "report": str(resultfile.project_path(self.report)),
+            "netlist": str(resultfile.project_path(self.netlist)),
             "pocv_mode": self.mode,
             "pocv_quantile": self.quantile,
             "paths": {name: asdict(path) for name, path in self.paths.items()},
@@ -358,6 +377,6 @@ def run(liberty, folder, netlist=NETLIST, timeout=TIMEOUT):
         paths = parse_report(text, report)
     except OpenstaError as problem:
         raise OpenstaError(f"{problem} (log {log})") from None
-    result = Result(str(liberty), str(log), str(report), mode, quantile, paths)
+    result = Result(str(liberty), str(log), str(report), mode, quantile, paths, str(netlist))
     (folder / RESULT).write_text(json.dumps(result.as_dict(), indent=2) + "\n")
     return result

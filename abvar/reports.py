@@ -592,19 +592,20 @@ def pocv_report(pocv_path, second_path, out, sta):
 
     lines += ["", "## OpenSTA", "",
               "OpenSTA 3.1.0 read each mission library with `sta::set_pocv_mode normal` set before `read_liberty` "
-              "(`abvar/sta/pocv_path.tcl`, run by `abvar pocv-check`), with no warning, and timed the three-stage "
-              "path inv_8, nand3_1, inv_8 (80 ps input transition, 0.35 pF output load). The two sums are taken "
-              "over the per-stage mean and sigma that OpenSTA printed.",
+              "(`abvar/sta/pocv_path.tcl`, run by `abvar pocv-check`), with no warning, and timed a three-stage "
+              "path through the cells with sigma tables at that corner (80 ps input transition, 0.35 pF output "
+              "load): inv_8, nand3_1, inv_8 where both have them, else three of the one that has. The two sums "
+              "are taken over the per-stage mean and sigma that OpenSTA printed.",
               "",
-              "| corner | path | quantile | sum of means (ns) | arrival (ns) | with root sum of squares (ns) | "
+              "| corner | netlist | path | quantile | sum of means (ns) | arrival (ns) | with root sum of squares (ns) | "
               "with linear sum (ns) |",
-              "|---|---|---:|---:|---:|---:|---:|"]
+              "|---|---|---|---:|---:|---:|---:|---:|"]
     if not sta:
         raise ReportError("no OpenSTA result to report")
     for corner, path in sorted(sta.items()):
         result = _load(path, f"OpenSTA result for {corner}")
-        if "paths" not in result or "pocv_quantile" not in result:
-            raise ReportError(f"OpenSTA result {path} has no paths or quantile")
+        if "paths" not in result or "pocv_quantile" not in result or "netlist" not in result:
+            raise ReportError(f"OpenSTA result {path} has no paths, quantile or netlist")
         quantile = result["pocv_quantile"]
         for analysis, sign in (("max", 1), ("min", -1)):
             found = result["paths"].get(analysis)
@@ -614,7 +615,8 @@ def pocv_report(pocv_path, second_path, out, sta):
             sigmas = [stage["sigma"] for stage in found["stages"]]
             squares = means + sign * quantile * math.sqrt(sum(value ** 2 for value in sigmas))
             linear = means + sign * quantile * sum(sigmas)
-            lines.append(f"| {corner} | {analysis} | {quantile:g} | {means:.6f} | {found['arrival']:.6f} | "
+            netlist = Path(result["netlist"]).name
+            lines.append(f"| {corner} | {netlist} | {analysis} | {quantile:g} | {means:.6f} | {found['arrival']:.6f} | "
                          f"{squares:.6f} | {linear:.6f} |")
 
     lines += ["", "## Sampling", "",

@@ -107,6 +107,22 @@ def test_non_positive_delay_or_slew(name):
         arcdecks.arc_point_values(values, POINT, 0, VDD, "rise")
 
 
+# a delay below zero: the output cannot cross before the input ramp starts
+
+@pytest.mark.parametrize("name, direction", [("d_first_0", "rise"), ("d_second_0", "fall")])
+@pytest.mark.parametrize("delay, kept", [(-0.999e-10, True), (-1.001e-10, False), (-1e-10, False)],
+                         ids=["just after", "just before", "at the ramp start"])
+def test_negative_delay_kept_only_after_the_earliest(name, direction, delay, kept):
+    values = measures()
+    values[name] = delay
+    if kept:
+        found = arcdecks.arc_point_values(values, POINT, 0, VDD, "rise", earliest=-1e-10)
+        assert found[direction]["delay"] == delay
+    else:
+        with pytest.raises(characterise.CharacteriseError, match=f"non-positive {direction} delay"):
+            arcdecks.arc_point_values(values, POINT, 0, VDD, "rise", earliest=-1e-10)
+
+
 def test_loads_top_at_max_capacitance():
     assert arcdecks.loads(NAND3) == [0.001, 0.003, 0.0075, 0.0135, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
     assert arcdecks.loads(cells.cell("sg13g2_inv_8"))[:3] == [0.001, 0.0096, 0.024]

@@ -12,22 +12,29 @@ from abvar import coverage, kit, libtables
 
 BUILD = Path(__file__).parent.parent / "build"
 
-# The rule: the first sg13g2_nand3_1 arc at the condition, falling output, delay, its worst point.
-# nand3_1 falls about twice as slowly as it rises in the kit's tables, so a swapped edge fails too.
-CELL = "sg13g2_nand3_1"
+# The rule: the first arc of the case's cell at the condition, falling output, delay, its worst
+# point. nand3_1 falls about twice as slowly as it rises in the kit's tables, and inv_8 falls
+# faster than it rises, so a swapped edge fails too. The cold late case holds μ + 3σ at Vdd min
+# and the junction of the cold start against the kit's 125 °C table.
 EDGE = "fall"
 TOLERANCE = 0.005
 
-LATE = {"check": "late", "condition": "hot", "sign": +1, "corner": "slow_1p08V_125C", "pick": max}
-EARLY = {"check": "early", "condition": "cold", "sign": -1, "corner": "fast_1p32V_m40C", "pick": min}
+LATE = {"check": "late", "condition": "slow_hot", "sign": +1, "corner": "slow_1p08V_125C", "pick": max,
+        "cell": "sg13g2_nand3_1"}
+COLD_LATE = {"check": "late", "condition": "slow_cold", "sign": +1, "corner": "slow_1p08V_125C", "pick": max,
+             "cell": "sg13g2_inv_8"}
+EARLY = {"check": "early", "condition": "fast_cold", "sign": -1, "corner": "fast_1p32V_m40C", "pick": min,
+         "cell": "sg13g2_nand3_1"}
+HAND_CASES = [LATE, COLD_LATE, EARLY]
+HAND_IDS = ["late", "cold late", "early"]
 
 
-def kit_table(corner_name, pin):
-    """index_1, index_2 and values of the kit's cell_fall table of CELL from `pin`, by plain text matching."""
+def kit_table(corner_name, cell_name, pin):
+    """index_1, index_2 and values of the kit's cell_fall table of a cell from `pin`, by plain text matching."""
     path = kit.kit_liberty(corner_name)
     assert path.is_file(), f"kit Liberty {path} missing"
     text = path.read_text()
-    start = text.index(f"  cell ({CELL}) {{")
+    start = text.index(f"  cell ({cell_name}) {{")
     block = text[start:text.index("\n  cell (", start + 1)]
     for chunk in block.split("timing () {")[1:]:
         head = chunk[:chunk.index(f"cell_")]
@@ -39,7 +46,7 @@ def kit_table(corner_name, pin):
         values = [[float(word) for word in row.split(",")]
                   for row in re.findall(r'"([^"]*)"', group[group.index("values"):])]
         return index_1, index_2, values
-    raise AssertionError(f"{path}: no unconditioned timing of {CELL} from pin {pin}")
+    raise AssertionError(f"{path}: no unconditioned timing of {cell_name} from pin {pin}")
 
 
 def by_hand(index_1, index_2, values, slew, load):
@@ -55,14 +62,15 @@ def by_hand(index_1, index_2, values, slew, load):
 
 @pytest.fixture(scope="module")
 def kit_libraries():
-    return {LATE["check"]: {"kit": libtables.Library(kit.kit_liberty(LATE["corner"]))},
-            EARLY["check"]: {"kit": libtables.Library(kit.kit_liberty(EARLY["corner"]))}}
+    return {case: {"kit": libtables.Library(kit.kit_liberty(check.kit_corner))}
+            for case, check in coverage.CHECKS.items()}
 
 
 def check_by_hand(mc_path, libraries, case):
     raw = json.loads(Path(mc_path).read_text())
-    arc = next(arc for arc in raw["arcs"] if arc["cell"] == CELL and arc["condition"] == case["condition"])
-    index_1, index_2, values = kit_table(case["corner"], arc["pin"])
+    cell_name = case["cell"]
+    arc = next(arc for arc in raw["arcs"] if arc["cell"] == cell_name and arc["condition"] == case["condition"])
+    index_1, index_2, values = kit_table(case["corner"], cell_name, arc["pin"])
     hand = []
     for point in arc["points"]:
         delays = point[EDGE]["delay_ns"]
@@ -71,19 +79,19 @@ def check_by_hand(mc_path, libraries, case):
     point = case["pick"](range(len(hand)), key=hand.__getitem__)
 
     rows = coverage.compare(coverage.read_mc(mc_path), libraries)
-    (row,) = [row for row in rows if row["cell"] == CELL and row["label"] == arc["label"]
+    (row,) = [row for row in rows if row["cell"] == cell_name and row["label"] == arc["label"]
               and row["condition"] == case["condition"] and row["edge"] == EDGE and row["quantity"] == "delay"
               and row["point"] == point]
     ratio = row["references"]["kit"]["ratio"]
     assert ratio == pytest.approx(hand[point], rel=TOLERANCE), (
-        f"{case['check']} ratio of {CELL} {arc['label']} {EDGE} delay at point {point} against {case['corner']}: "
+        f"{case['check']} ratio of {cell_name} {arc['label']} {EDGE} delay at {case['condition']} at point {point} against {case['corner']}: "
         f"coverage gives {ratio:.5f}, the hand calculation {hand[point]:.5f}")
 
-    (worst,) = [entry for entry in coverage.worst(rows) if entry["cell"] == CELL and entry["label"] == arc["label"]
+    (worst,) = [entry for entry in coverage.worst(rows) if entry["cell"] == cell_name and entry["label"] == arc["label"]
                 and entry["condition"] == case["condition"] and entry["edge"] == EDGE
                 and entry["quantity"] == "delay" and entry["column"] == "kit"]
     assert worst["point"] == point, (
-        f"{case['check']} worst point of {CELL} {arc['label']} {EDGE}: coverage gives {worst['point']}, "
+        f"{case['check']} worst point of {cell_name} {arc['label']} {EDGE}: coverage gives {worst['point']}, "
         f"the hand calculation {point}")
 
 
@@ -99,7 +107,7 @@ MEANS = {"rise": (0.05, 0.3, 0.8), "fall": (0.08, 0.45, 1.3)}
 def synthetic_mc(path, count=50, spread=0.1):
     generator = np.random.default_rng(7)
     arcs = []
-    for condition, scale in (("hot", 1.0), ("cold", 0.45)):
+    for condition, scale in (("slow_hot", 1.0), ("slow_cold", 1.07), ("fast_cold", 0.45), ("fast_hot", 0.5)):
         for cell_name, pin, when, label in (("sg13g2_inv_8", "A", "", "A-Y"),
                                             ("sg13g2_nand3_1", "A", "B&C", "A-Y-B1C1"),
                                             ("sg13g2_nand3_1", "B", "A&C", "B-Y-A1C1")):
@@ -116,18 +124,20 @@ def synthetic_mc(path, count=50, spread=0.1):
     path.write_text(json.dumps({
         "study": "global_local", "command": "synthetic", "date": "none",
         "models": {"file": "none", "section": "none"}, "seed_base": 1000, "samples": count,
-        "conditions": {"hot": {"vdd": 1.08, "temp": 116.2}, "cold": {"vdd": 1.32, "temp": -55.0}},
+        "conditions": {"slow_hot": {"vdd": 1.08, "temp": 116.2}, "slow_cold": {"vdd": 1.08, "temp": -55.0},
+                       "fast_cold": {"vdd": 1.32, "temp": -55.0}, "fast_hot": {"vdd": 1.32, "temp": 127.7}},
+        "subset": "ci",
         "arcs": arcs,
     }))
     return path
 
 
-@pytest.mark.parametrize("case", [LATE, EARLY], ids=["late", "early"])
+@pytest.mark.parametrize("case", HAND_CASES, ids=HAND_IDS)
 def test_ratio_by_hand_synthetic(tmp_path, kit_libraries, case):
     check_by_hand(synthetic_mc(tmp_path / "mc.json"), kit_libraries, case)
 
 
-@pytest.mark.parametrize("case", [LATE, EARLY], ids=["late", "early"])
+@pytest.mark.parametrize("case", HAND_CASES, ids=HAND_IDS)
 def test_ratio_by_hand_on_build(kit_libraries, case):
     path = BUILD / "mc.json"
     assert path.is_file(), f"{path} missing, run abvar mc first"

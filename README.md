@@ -13,7 +13,21 @@ On a fresh machine, from the project's root:
 
 Both install into a virtual environment `.venv/` in the project's root, so they also work where `python3` is a distribution's own and refuses a plain `pip install` (PEP 668). On Debian that needs the `python3-venv` package. Later commands run in the same shell, or after `. .venv/bin/activate`.
 
-The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission and characterises the sample at the three kit corners and the two mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo of inv_8 and nand3_1 at the two mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo of inv_8 and nand3_1 at the mission's hot and cold conditions and compares its spread with the corner tables in `reports/coverage.md`. The second runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
+The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. CI's Monte Carlo takes one sample cell a corner: nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot. The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
+
+## Corners
+
+| corner | models | Vdd | temperature | signs off |
+| --- | --- | --- | --- | --- |
+| typ_1p20V_25C | mos_tt | 1.20 V | 25 °C | the kit's typical corner, held to the kit's tables |
+| slow_1p08V_125C | mos_ss | 1.08 V | 125 °C | the kit's slow corner, held to the kit's tables |
+| fast_1p32V_m40C | mos_ff | 1.32 V | −40 °C | the kit's fast corner, held to the kit's tables |
+| mission_slow_hot | mos_ss | Vdd min | Tj of the slow hot case | late timing of the hot die |
+| mission_slow_cold | mos_ss | Vdd min | Tj of the slow cold case | late timing of the cold start |
+| mission_fast_cold | mos_ff | Vdd max | Tj of the fast cold case | early timing of the cold start |
+| mission_fast_hot | mos_ff | Vdd max | Tj of the fast hot case | early timing of the hot die |
+
+The kit's lv devices show temperature inversion: at Vdd min some arcs are slowest cold, and at Vdd max some are fastest hot. Late timing therefore signs off at both slow mission corners and early timing at both fast ones. The hot cases take the mission's hot ambient with its activity and other power, and the cold cases its cold ambient with leakage only (a die just powered or idling). For the reference mission the four junction temperatures are 116.2, −55.0, −55.0 and 127.7 °C (`reports/thermal.md`). A corner below −40 °C lies outside the range the kit's cards were fitted on and is marked extrapolated in its Liberty header and in every report.
 
 The flow needs these tools on the machine:
 
@@ -40,14 +54,14 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | `abvar sweep` | arc delays at two table points over Vdd 1.0 to 1.4 V and −60 to 160 °C, tt models |
 | `abvar fit` | the alpha-power law of each arc and its check on unseen points, report in `reports/alpha_power.md` |
 | `abvar power` | energy per toggle and leakage of every cell over the same grid, report in `reports/power.md` |
-| `abvar thermal` | junction temperature of the hot and the cold case of a mission, report in `reports/thermal.md` |
+| `abvar thermal` | junction temperature of a mission's four cases (slow and fast supply, hot and cold ambient), report in `reports/thermal.md` |
 | `abvar nldm` | delay, transition, internal energy, pin capacitance and leakage tables at the kit and mission corners |
-| `abvar mc --study local` | the local Monte Carlo at mission_hot (mos_ss_mismatch) and mission_cold (mos_ff_mismatch) over the sigma grid and its checkpoints |
+| `abvar mc --study local` | the local Monte Carlo at the four mission corners (mos_ss_mismatch at the slow ones, mos_ff_mismatch at the fast ones) over the sigma grid and its checkpoints |
 | `abvar pocv` | the sigma tables from that study and their check at the checkpoints, missed timing groups listed in `signoff/pending` |
 | `abvar liberty` | one Liberty file per corner under `build/lib/`, the mission corners with their sigma tables |
-| `abvar pocv-check` | a second simulation of the written sigma tables at one grid point, and OpenSTA on a three-stage path through each mission library, report in `reports/pocv.md` |
-| `abvar mc` | the global-and-local Monte Carlo at the thermal stage's hot and cold conditions, after the composition check of its model section |
-| `abvar coverage` | μ ± 3σ of that study against the kit's slow and fast tables and the mission corners' tables, report in `reports/coverage.md` |
+| `abvar pocv-check` | a second simulation of the written sigma tables at one grid point of each mission corner, and OpenSTA on a three-stage path through each mission library, report in `reports/pocv.md` |
+| `abvar mc` | the global-and-local Monte Carlo at the four cases' supply and junction temperature, after the composition check of its model section |
+| `abvar coverage` | μ ± 3σ of that study against the kit's slow and fast tables and the mission corners' tables, with the late and early end of the temperature span of each arc, report in `reports/coverage.md` |
 | `abvar levers` | the cost of the Monte Carlo sample decks, split by arc state and at a coarser step (`abvar report mc-levers` writes it into `reports/budget.md`); with `--study local`, the local study's step against the nldm step on the same seeds (`abvar report local-levers`), and with `--study local --lever trains`, pulse trains against a transient a point (`abvar report local-trains`) |
 | `abvar pocv-grid` | candidate sigma grids against a lattice twice as dense, on a few seeds (`abvar report pocv-grid` writes it into `reports/pocv.md`) |
 | `abvar publish` | copies `build/lib/*.lib` to the committed samples under `lib/` |
