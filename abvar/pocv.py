@@ -411,6 +411,8 @@ def second_check(build, liberty_dir, workers=None):
     Each corner is simulated again at its own widest point. The widest of them all must have rise
     and fall sigma far enough apart for the comparison to tell a swapped edge.
     """
+    path = Path(build) / "pocv_second.json"
+    path.unlink(missing_ok=True)
     data = read_pocv(Path(build) / "pocv.json")
     found = []
     for corner_name in corners.MISSION_CORNERS:
@@ -422,7 +424,6 @@ def second_check(build, liberty_dir, workers=None):
         second["rows"] = compare_second(second, Path(liberty_dir) / f"{corners.library_name(corner_name)}.lib")
         found.append(second)
     widest = max(found, key=lambda second: second["difference"])
-    path = Path(build) / "pocv_second.json"
     path.write_text(json.dumps({"corners": found, "widest": widest["corner"]}, indent=1, allow_nan=False))
     if widest["difference"] <= 2 * SECOND_LIMIT:
         raise PocvError(f"rise and fall delay sigma differ by at most {100 * widest['difference']:.1f}% at every "
@@ -445,7 +446,7 @@ def read_second(path):
     if not isinstance(found, list) or not all(isinstance(second, dict) for second in found):
         raise PocvError(f"{path} holds no list of second simulations by corner")
     names = [second.get("corner") for second in found]
-    if sorted(names) != sorted(corners.MISSION_CORNERS):
+    if not all(isinstance(name, str) for name in names) or sorted(names) != sorted(corners.MISSION_CORNERS):
         raise PocvError(f"{path} holds second simulations at {', '.join(map(str, names))}, not at every "
                         f"mission corner once")
     return content

@@ -498,10 +498,13 @@ def pocv_report(pocv_path, second_path, out, sta):
     """reports/pocv.md; `sta` names OpenSTA's path.json for each mission corner."""
     from scipy.stats import chi2
 
-    from .pocv import SECOND_LIMIT
+    from .pocv import SECOND_LIMIT, PocvError, read_second
 
     data = _load(pocv_path, "sigma tables")
-    second_content = _load(second_path, "second simulation")
+    try:
+        second_content = read_second(second_path)
+    except PocvError as problem:
+        raise ReportError(f"second simulation: {problem}") from None
     for key in ("command", "mc_command", "seed_base", "samples", "transient", "conditions", "grids", "groups",
                 "limits", "models"):
         if key not in data:
