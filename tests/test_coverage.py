@@ -162,21 +162,42 @@ def test_spread_needs_two_samples():
         sampledecks.spread([1.0])
 
 
-def test_bounds():
-    assert coverage.LATE.bound(1.0, 0.1) == pytest.approx(1.3)
-    assert coverage.EARLY.bound(1.0, 0.1) == pytest.approx(0.7)
-
-
-@pytest.mark.parametrize("check, ratio, bounded", [
-    (coverage.LATE, 1.0001, False),
-    (coverage.LATE, 0.9999, True),
-    (coverage.LATE, 1.0, True),
-    (coverage.EARLY, 0.9999, False),
-    (coverage.EARLY, 1.0001, True),
-    (coverage.EARLY, 1.0, True),
+@pytest.mark.parametrize("case, name, kit_corner, mission_corner", [
+    ("slow_hot", "late", "slow_1p08V_125C", "mission_slow_hot"),
+    ("slow_cold", "late", "slow_1p08V_125C", "mission_slow_cold"),
+    ("fast_cold", "early", "fast_1p32V_m40C", "mission_fast_cold"),
+    ("fast_hot", "early", "fast_1p32V_m40C", "mission_fast_hot"),
 ])
-def test_bounded_either_side_of_one(check, ratio, bounded):
-    assert check.bounded(ratio) is bounded
+def test_check_of_each_case(case, name, kit_corner, mission_corner):
+    check = coverage.CHECKS[case]
+    assert (check.name, check.condition, check.kit_corner, check.mission_corner) == (
+        name, case, kit_corner, mission_corner)
+
+
+def test_checks_are_the_four_cases():
+    assert list(coverage.CHECKS) == ["slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+
+
+@pytest.mark.parametrize("case, bound", [("slow_hot", 1.3), ("slow_cold", 1.3), ("fast_cold", 0.7),
+                                         ("fast_hot", 0.7)])
+def test_bounds(case, bound):
+    assert coverage.CHECKS[case].bound(1.0, 0.1) == pytest.approx(bound)
+
+
+@pytest.mark.parametrize("case, ratio, bounded", [
+    ("slow_hot", 1.0001, False),
+    ("slow_hot", 0.9999, True),
+    ("slow_hot", 1.0, True),
+    ("slow_cold", 1.0001, False),
+    ("slow_cold", 0.9999, True),
+    ("fast_cold", 0.9999, False),
+    ("fast_cold", 1.0001, True),
+    ("fast_cold", 1.0, True),
+    ("fast_hot", 0.9999, False),
+    ("fast_hot", 1.0001, True),
+])
+def test_bounded_either_side_of_one(case, ratio, bounded):
+    assert coverage.CHECKS[case].bounded(ratio) is bounded
 
 
 # generated libraries and Monte Carlo results for the comparison and the stage
@@ -256,56 +277,71 @@ def arc_entry(cell_name, pin, when, label, condition, factors, relative=0.05, po
             "condition": condition, "points": points}
 
 
-HOT = {"vdd": 1.08, "temp": 116.2, "extrapolated": False}
-COLD = {"vdd": 1.32, "temp": -55.0, "extrapolated": True}
+CONDITIONS = {
+    "slow_hot": {"vdd": 1.08, "temp": 116.2, "extrapolated": False},
+    "slow_cold": {"vdd": 1.08, "temp": -55.0, "extrapolated": True},
+    "fast_cold": {"vdd": 1.32, "temp": -55.0, "extrapolated": True},
+    "fast_hot": {"vdd": 1.32, "temp": 127.7, "extrapolated": False},
+}
 
-# late: the fall delay of nand3_1 A reaches 0.9·1.15 = 1.035 of the kit's slow table
-HOT_NAND3 = {("delay", "rise"): 0.8, ("delay", "fall"): 0.9,
-             ("transition", "rise"): 2.0, ("transition", "fall"): 0.5}
-HOT_INV = {("delay", "rise"): 0.7, ("delay", "fall"): 0.75,
-           ("transition", "rise"): 0.5, ("transition", "fall"): 0.5}
-# early: the rise delay of nand3_1 A falls to 1.1·0.85 = 0.935 of the kit's fast table
-COLD_NAND3 = {("delay", "rise"): 1.1, ("delay", "fall"): 1.25,
-              ("transition", "rise"): 1.5, ("transition", "fall"): 0.2}
-COLD_INV = {("delay", "rise"): 1.3, ("delay", "fall"): 1.25,
-            ("transition", "rise"): 1.5, ("transition", "fall"): 1.5}
+# late at slow_hot: the fall delay of nand3_1 A reaches 0.9·1.15 = 1.035 of the kit's slow table
+SLOW_HOT_NAND3 = {("delay", "rise"): 0.8, ("delay", "fall"): 0.9,
+                  ("transition", "rise"): 2.0, ("transition", "fall"): 0.5}
+SLOW_HOT_INV = {("delay", "rise"): 0.7, ("delay", "fall"): 0.75,
+                ("transition", "rise"): 0.5, ("transition", "fall"): 0.5}
+# late at slow_cold: the rise delay of inv_8 reaches 0.95·1.15 = 1.0925 of the kit's slow table
+SLOW_COLD_INV = {("delay", "rise"): 0.95, ("delay", "fall"): 0.8,
+                 ("transition", "rise"): 0.5, ("transition", "fall"): 0.5}
+# early at fast_cold: the rise delay of nand3_1 A falls to 1.1·0.85 = 0.935 of the kit's fast table
+FAST_COLD_NAND3 = {("delay", "rise"): 1.1, ("delay", "fall"): 1.25,
+                   ("transition", "rise"): 1.5, ("transition", "fall"): 0.2}
+FAST_COLD_INV = {("delay", "rise"): 1.3, ("delay", "fall"): 1.25,
+                 ("transition", "rise"): 1.5, ("transition", "fall"): 1.5}
+# early at fast_hot: the fall delay of inv_8 falls to 0.95·0.97·0.85 = 0.783275 of the kit's fast table
+FAST_HOT_INV = {("delay", "rise"): 1.25, ("delay", "fall"): 0.95,
+                ("transition", "rise"): 1.5, ("transition", "fall"): 1.5}
 
 
 def mc_content(arcs=None):
     if arcs is None:
         arcs = [
-            arc_entry("sg13g2_inv_8", "A", "", "A-Y", "hot", HOT_INV),
-            arc_entry("sg13g2_nand3_1", "A", "B&C", "A-Y-B1C1", "hot", HOT_NAND3),
-            arc_entry("sg13g2_inv_8", "A", "", "A-Y", "cold", COLD_INV),
-            arc_entry("sg13g2_nand3_1", "A", "B&C", "A-Y-B1C1", "cold", COLD_NAND3),
+            arc_entry("sg13g2_inv_8", "A", "", "A-Y", "slow_hot", SLOW_HOT_INV),
+            arc_entry("sg13g2_nand3_1", "A", "B&C", "A-Y-B1C1", "slow_hot", SLOW_HOT_NAND3),
+            arc_entry("sg13g2_inv_8", "A", "", "A-Y", "fast_cold", FAST_COLD_INV),
+            arc_entry("sg13g2_nand3_1", "A", "B&C", "A-Y-B1C1", "fast_cold", FAST_COLD_NAND3),
+            arc_entry("sg13g2_inv_8", "A", "", "A-Y", "slow_cold", SLOW_COLD_INV),
+            arc_entry("sg13g2_inv_8", "A", "", "A-Y", "fast_hot", FAST_HOT_INV),
         ]
     return {
         "study": "global_local", "command": "abvar mc --sample ci", "date": "2026-12-20",
         "mission": "abvar/missions/reference.toml",
         "models": {"file": "build/models/global_local.lib", "section": "mos_tt_global_local"},
         "seed_base": 1000, "samples": len(Z), "subset": "ci",
-        "conditions": {"hot": dict(HOT), "cold": dict(COLD)},
+        "conditions": {case: dict(condition) for case, condition in CONDITIONS.items()},
+        "plan": {"slow_hot": ["sg13g2_inv_8", "sg13g2_nand3_1"], "slow_cold": ["sg13g2_inv_8"],
+                 "fast_cold": ["sg13g2_inv_8", "sg13g2_nand3_1"], "fast_hot": ["sg13g2_inv_8"]},
         "arcs": arcs,
     }
 
 
-# scale of each library's tables over the kit's
-SCALES = {("late", "kit"): 1.0, ("late", "own"): 1.02, ("late", "mission"): 0.95,
-          ("early", "kit"): 1.0, ("early", "own"): 0.98, ("early", "mission"): 0.9}
+# Scale of each library's tables over the kit's. The mission corners show temperature inversion:
+# slow_cold is slower than slow_hot, and fast_hot faster than fast_cold.
+SCALES = {("late", "kit"): 1.0, ("late", "own"): 1.02, ("early", "kit"): 1.0, ("early", "own"): 0.98}
+MISSION_SCALES = {"slow_hot": 0.95, "slow_cold": 1.05, "fast_cold": 0.9, "fast_hot": 0.85}
 
 
 @pytest.fixture
 def build(tmp_path, monkeypatch):
     folder = tmp_path / "build"
     kit_folder = tmp_path / "kit"
-    for check in coverage.CHECKS.values():
+    for case, check in coverage.CHECKS.items():
         corner = kit.corner(check.kit_corner)
-        condition = HOT if check.name == "late" else COLD
+        condition = CONDITIONS[case]
         write_library(kit_folder / f"{check.kit_corner}.lib", corner.vdd, corner.temp, SCALES[check.name, "kit"])
         write_library(folder / "lib" / f"abvar_sg13g2_{check.kit_corner}.lib", corner.vdd, corner.temp,
                       SCALES[check.name, "own"])
         write_library(folder / "lib" / f"abvar_sg13g2_{check.mission_corner}.lib", condition["vdd"],
-                      condition["temp"], SCALES[check.name, "mission"])
+                      condition["temp"], MISSION_SCALES[case])
     monkeypatch.setattr(kit, "kit_liberty", lambda name: kit_folder / f"{name}.lib")
     (folder / "mc.json").write_text(json.dumps(mc_content()))
     return folder
@@ -324,9 +360,9 @@ def find(rows, **keys):
 def test_compare_ratios(build):
     mc = coverage.read_mc(build / "mc.json")
     rows = coverage.compare(mc, libraries_of(build))
-    assert len(rows) == 4 * 3 * 2 * 2
+    assert len(rows) == 6 * 3 * 2 * 2
 
-    row = find(rows, cell="sg13g2_nand3_1", check="late", edge="fall", quantity="delay", point=0)
+    row = find(rows, cell="sg13g2_nand3_1", condition="slow_hot", edge="fall", quantity="delay", point=0)
     table = table_value("cell_fall", 0.051, 0.015)
     assert row["mu_ns"] == pytest.approx(0.9 * table)
     assert row["sigma_ns"] == pytest.approx(0.045 * table)
@@ -337,72 +373,114 @@ def test_compare_ratios(build):
     assert row["references"]["mission"]["ratio"] == pytest.approx(1.035 / 0.95)
     assert row["references"]["kit"]["bounded"] is False
 
-    row = find(rows, cell="sg13g2_nand3_1", check="early", edge="rise", quantity="delay", point=1)
+    row = find(rows, cell="sg13g2_nand3_1", condition="fast_cold", edge="rise", quantity="delay", point=1)
     assert row["bound_ns"] == pytest.approx(1.1 * 0.97 * 0.85 * table_value("cell_rise", 0.45, 0.09))
     assert row["references"]["kit"]["ratio"] == pytest.approx(1.1 * 0.97 * 0.85)
     assert row["references"]["mission"]["ratio"] == pytest.approx(1.1 * 0.97 * 0.85 / 0.9)
     assert row["extrapolated"] is True
 
-    row = find(rows, cell="sg13g2_nand3_1", check="late", edge="rise", quantity="transition", point=2)
+    row = find(rows, cell="sg13g2_nand3_1", condition="slow_hot", edge="rise", quantity="transition", point=2)
     assert row["references"]["kit"]["table_ns"] == pytest.approx(table_value("rise_transition", 1.8, 0.24))
 
+    # the cases new to the mission: each against its own mission table
+    row = find(rows, cell="sg13g2_inv_8", condition="slow_cold", edge="rise", quantity="delay", point=0)
+    assert row["check"] == "late" and row["extrapolated"] is True
+    assert row["references"]["kit"]["corner"] == "slow_1p08V_125C"
+    assert row["references"]["mission"]["corner"] == "mission_slow_cold"
+    assert row["references"]["kit"]["ratio"] == pytest.approx(0.95 * 1.15)
+    assert row["references"]["mission"]["ratio"] == pytest.approx(0.95 * 1.15 / 1.05)
 
-@pytest.mark.parametrize("check, target, bounded", [
-    ("late", 1.0001, False), ("late", 0.9999, True), ("early", 0.9999, False), ("early", 1.0001, True)])
-def test_compare_just_past_one(tmp_path, check, target, bounded):
+    row = find(rows, cell="sg13g2_inv_8", condition="fast_hot", edge="fall", quantity="delay", point=1)
+    assert row["check"] == "early" and row["extrapolated"] is False
+    assert row["references"]["own"]["corner"] == "fast_1p32V_m40C"
+    assert row["references"]["mission"]["corner"] == "mission_fast_hot"
+    assert row["references"]["own"]["ratio"] == pytest.approx(0.95 * 0.97 * 0.85 / 0.98)
+    assert row["references"]["mission"]["ratio"] == pytest.approx(0.95 * 0.97 * 0.85 / 0.85)
+
+
+@pytest.mark.parametrize("case, target, bounded", [
+    ("slow_hot", 1.0001, False), ("slow_hot", 0.9999, True), ("slow_cold", 1.0001, False), ("slow_cold", 0.9999, True),
+    ("fast_cold", 0.9999, False), ("fast_cold", 1.0001, True), ("fast_hot", 0.9999, False), ("fast_hot", 1.0001, True)])
+def test_compare_just_past_one(tmp_path, case, target, bounded):
     # samples x and x + 0.02 give σ = 0.02/√2, so μ ± 3σ is set to target times the table
     table = 0.5
     step = 0.02
-    sign = 1 if check == "late" else -1
+    sign = 1 if case.startswith("slow") else -1
     low = table * target - step / 2 - sign * 3 * step / math.sqrt(2)
     point = {"slew_ns": 0.45, "load_pf": 0.09}
     for edge in coverage.EDGES:
         point[edge] = {f"{quantity}_ns": [low, low + step] for quantity in coverage.QUANTITIES}
     arc = {"cell": "sg13g2_nand3_1", "pin": "A", "output": "Y", "when": "B&C", "label": "A-Y-B1C1",
-           "condition": coverage.CHECKS[check].condition, "points": [point]}
+           "condition": case, "points": [point]}
     library = libtables.Library(write_library(tmp_path / "constant.lib", 1.08, 125, constant=table))
-    rows = coverage.compare({"arcs": [arc], "conditions": {"hot": HOT, "cold": COLD}},
-                            {check: {"kit": library}})
+    rows = coverage.compare({"arcs": [arc], "conditions": CONDITIONS}, {case: {"kit": library}})
     assert all(row["references"]["kit"]["ratio"] == pytest.approx(target, rel=1e-9) for row in rows)
     assert all(row["references"]["kit"]["bounded"] is bounded for row in rows)
 
 
-def reference_row(check, point, ratio):
-    return {"cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "condition": coverage.CHECKS[check].condition,
-            "check": check, "edge": "fall", "quantity": "delay", "point": point, "slew_ns": 0.1 * (point + 1),
-            "load_pf": 0.01, "references": {"mission": {"corner": "x", "ratio": ratio,
-                                                        "bounded": coverage.CHECKS[check].bounded(ratio)}}}
+def reference_row(case, point, ratio):
+    check = coverage.CHECKS[case]
+    return {"cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "condition": case, "check": check.name, "edge": "fall",
+            "quantity": "delay", "point": point, "slew_ns": 0.1 * (point + 1), "load_pf": 0.01,
+            "references": {"mission": {"corner": check.mission_corner, "ratio": ratio,
+                                       "bounded": check.bounded(ratio)}}}
 
 
-@pytest.mark.parametrize("check, ratios, point", [
-    ("late", (1.02, 1.05), 1), ("late", (1.05, 1.02), 0),
-    ("early", (0.97, 0.93), 1), ("early", (0.93, 0.97), 0),
-], ids=["late rising", "late falling", "early falling", "early rising"])
-def test_worst_point_either_order(check, ratios, point):
-    rows = [reference_row(check, index, ratio) for index, ratio in enumerate(ratios)]
+@pytest.mark.parametrize("case, ratios, point", [
+    ("slow_hot", (1.02, 1.05), 1), ("slow_hot", (1.05, 1.02), 0),
+    ("slow_cold", (1.02, 1.05), 1), ("slow_cold", (1.05, 1.02), 0),
+    ("fast_cold", (0.97, 0.93), 1), ("fast_cold", (0.93, 0.97), 0),
+    ("fast_hot", (0.97, 0.93), 1), ("fast_hot", (0.93, 0.97), 0),
+], ids=["slow_hot rising", "slow_hot falling", "slow_cold rising", "slow_cold falling",
+        "fast_cold falling", "fast_cold rising", "fast_hot falling", "fast_hot rising"])
+def test_worst_point_either_order(case, ratios, point):
+    rows = [reference_row(case, index, ratio) for index, ratio in enumerate(ratios)]
     (entry,) = coverage.worst(rows)
     assert (entry["point"], entry["ratio"]) == (point, ratios[point])
 
 
-@pytest.mark.parametrize("late, early, expected", [
-    ((0.98, 0.99), (1.01, 1.03), (1.0, 1.0)),
-    ((0.98, 1.04), (1.01, 0.96), (1.04, 0.96)),
-    ((1.04, 0.98), (0.96, 1.01), (1.04, 0.96)),
-], ids=["bounded", "unbounded", "unbounded, other order"])
-def test_global_derates(late, early, expected):
+def derate_rows(ratios):
+    """Two arcs at each case, with the mission ratios given."""
     rows = []
-    for check, ratios in (("late", late), ("early", early)):
-        for index, ratio in enumerate(ratios):
-            row = reference_row(check, 0, ratio)
+    for case, pair in ratios.items():
+        for index, ratio in enumerate(pair):
+            row = reference_row(case, 0, ratio)
             row["label"] = f"arc{index}"
             rows.append(row)
-    derates = coverage.global_derates(coverage.worst(rows))
-    assert (derates["mission_hot"]["derate"], derates["mission_cold"]["derate"]) == expected
+    return rows
 
 
-def test_global_derates_need_both_corners():
-    with pytest.raises(coverage.CoverageError, match="mission_cold"):
-        coverage.global_derates(coverage.worst([reference_row("late", 0, 1.0)]))
+@pytest.mark.parametrize("ratios, expected", [
+    ({"slow_hot": (0.98, 0.99), "slow_cold": (0.97, 0.995), "fast_cold": (1.01, 1.03), "fast_hot": (1.02, 1.005)},
+     {"mission_slow_hot": 1.0, "mission_slow_cold": 1.0, "mission_fast_cold": 1.0, "mission_fast_hot": 1.0}),
+    ({"slow_hot": (0.98, 1.04), "slow_cold": (1.06, 0.97), "fast_cold": (1.01, 0.96), "fast_hot": (0.95, 1.02)},
+     {"mission_slow_hot": 1.04, "mission_slow_cold": 1.06, "mission_fast_cold": 0.96, "mission_fast_hot": 0.95}),
+    ({"slow_hot": (1.04, 0.98), "slow_cold": (0.97, 1.06), "fast_cold": (0.96, 1.01), "fast_hot": (1.02, 0.95)},
+     {"mission_slow_hot": 1.04, "mission_slow_cold": 1.06, "mission_fast_cold": 0.96, "mission_fast_hot": 0.95}),
+], ids=["bounded", "unbounded", "unbounded, other order"])
+def test_global_derates(ratios, expected):
+    derates = coverage.global_derates(coverage.worst(derate_rows(ratios)))
+    assert {corner: entry["derate"] for corner, entry in derates.items()} == expected
+    for case, pair in ratios.items():
+        worst_ratio = max(pair) if case.startswith("slow") else min(pair)
+        assert derates[f"mission_{case}"]["worst_ratio"] == worst_ratio
+        assert derates[f"mission_{case}"]["at"]["label"] == f"arc{pair.index(worst_ratio)}"
+
+
+@pytest.mark.parametrize("case", ["slow_hot", "slow_cold", "fast_cold", "fast_hot"])
+def test_global_derates_need_every_corner(case):
+    ratios = {other: (1.0, 1.0) for other in ("slow_hot", "slow_cold", "fast_cold", "fast_hot") if other != case}
+    with pytest.raises(coverage.CoverageError, match=f"no delay compared with mission_{case}"):
+        coverage.global_derates(coverage.worst(derate_rows(ratios)))
+
+
+def test_global_derates_take_only_mission_delays():
+    rows = derate_rows({case: (1.0, 1.0) for case in ("slow_hot", "slow_cold", "fast_cold", "fast_hot")})
+    for row in rows:
+        if row["condition"] == "slow_cold":
+            row["references"] = {"kit": dict(row["references"]["mission"], ratio=1.2, bounded=False)}
+    with pytest.raises(coverage.CoverageError, match="no delay compared with mission_slow_cold"):
+        coverage.global_derates(coverage.worst(rows))
 
 
 # Monte Carlo result
@@ -418,28 +496,54 @@ def edit_mc(content, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda mc: mc["conditions"].pop("cold"), "has no cold condition"),
-    (lambda mc: mc["conditions"]["hot"].update(temp="hot"), "hot condition temp 'hot' is not a finite number"),
+    (lambda mc: mc["conditions"]["slow_hot"].update(temp="hot"),
+     "slow_hot condition temp 'hot' is not a finite number"),
+    (lambda mc: mc["conditions"]["fast_hot"].update(vdd=None), "fast_hot condition vdd None is not a finite number"),
     (lambda mc: mc["arcs"][0].update(condition="warm"), "is at condition 'warm'"),
+    (lambda mc: mc["arcs"][0].update(condition="hot"), "is at condition 'hot'"),
     (lambda mc: mc["arcs"][1]["points"][2]["fall"]["delay_ns"].pop(), "point 2 fall delay_ns does not hold 5 samples"),
     (lambda mc: mc["arcs"][1]["points"][0]["rise"]["transition_ns"].__setitem__(3, None), "not a finite number"),
     (lambda mc: mc["arcs"][0]["points"][0].pop("rise"), "has no rise edge"),
     (lambda mc: mc["arcs"][0]["points"][1].update(load_pf=-0.1), "load_pf -0.1 is not a positive number"),
-    (lambda mc: mc.update(arcs=mc["arcs"][:2]), "has no arc at the cold condition"),
     (lambda mc: mc.update(samples=1), "samples 1 is not a whole number of at least 2"),
     (lambda mc: mc.pop("models"), "has no 'models'"),
     (lambda mc: mc["arcs"][3].pop("when"), "arc 3 has no 'when'"),
     (lambda mc: mc["arcs"][3].update(when=None), "arc 3 when None is not a string"),
     (lambda mc: mc["arcs"][3].update(when="B&&C"), "arc 3 .* when: cannot read function 'B&&C'"),
-    (lambda mc: mc["arcs"].append(mc["arcs"][1]), r"arc 4 \(sg13g2_nand3_1 A-Y-B1C1\) appears twice at the hot"),
-], ids=["no cold", "hot temp", "unknown condition", "short", "null", "no edge", "negative load", "no cold arc",
-        "one sample", "no models", "no when", "when not text", "when garbled", "repeated arc"])
+    (lambda mc: mc["arcs"].append(mc["arcs"][1]),
+     r"arc 6 \(sg13g2_nand3_1 A-Y-B1C1\) appears twice at the slow_hot"),
+    (lambda mc: mc.pop("subset"), "has no 'subset'"),
+    (lambda mc: mc.update(subset="diagonal"), "subset 'diagonal' is not a known one"),
+    (lambda mc: mc.update(subset=None), "subset None is not a known one"),
+], ids=["slow_hot temp", "fast_hot vdd", "unknown condition", "old condition", "short", "null", "no edge",
+        "negative load", "one sample", "no models", "no when", "when not text", "when garbled", "repeated arc",
+        "no subset", "unknown subset", "null subset"])
 def test_read_mc_refuses(tmp_path, change, message):
     path = tmp_path / "mc.json"
     path.write_text(json.dumps(edit_mc(mc_content(), change)))
     with pytest.raises(coverage.CoverageError, match=message) as caught:
         coverage.read_mc(path)
     assert str(path) in str(caught.value)
+
+
+@pytest.mark.parametrize("case", ["slow_hot", "slow_cold", "fast_cold", "fast_hot"])
+def test_read_mc_refuses_a_missing_condition(tmp_path, case):
+    content = mc_content()
+    del content["conditions"][case]
+    path = tmp_path / "mc.json"
+    path.write_text(json.dumps(content))
+    with pytest.raises(coverage.CoverageError, match=f"has no {case} condition"):
+        coverage.read_mc(path)
+
+
+@pytest.mark.parametrize("case", ["slow_hot", "slow_cold", "fast_cold", "fast_hot"])
+def test_read_mc_refuses_a_case_without_arcs(tmp_path, case):
+    content = mc_content()
+    content["arcs"] = [arc for arc in content["arcs"] if arc["condition"] != case]
+    path = tmp_path / "mc.json"
+    path.write_text(json.dumps(content))
+    with pytest.raises(coverage.CoverageError, match=f"has no arc at the {case} condition"):
+        coverage.read_mc(path)
 
 
 @pytest.mark.parametrize("content", [b'{"arcs": [', b"\xff\xfe", b'{"samples": NaN}', b"[]"],
@@ -460,48 +564,91 @@ def test_run(build, tmp_path):
 
     assert content["mc"]["command"] == "abvar mc --sample ci"
     assert content["mc"]["seeds"] == [1000, 1004]
-    assert content["conditions"]["cold"]["extrapolated"] is True
-    assert content["conditions"]["hot"]["extrapolated"] is False
+    assert {case: condition["extrapolated"] for case, condition in content["conditions"].items()} == {
+        "slow_hot": False, "slow_cold": True, "fast_cold": True, "fast_hot": False}
+    assert content["libraries"]["slow_cold"]["mission"].endswith("abvar_sg13g2_mission_slow_cold.lib")
+    assert content["libraries"]["slow_cold"]["kit"].endswith("slow_1p08V_125C.lib")
+    assert content["libraries"]["fast_hot"]["own"].endswith("abvar_sg13g2_fast_1p32V_m40C.lib")
 
-    # Transitions stay out: nand3_1's rise transition reaches 2.3/0.95 of mission_hot and its cold fall
-    # transition 0.17/0.9 of mission_cold. The smallest early delay ratio is 1.1·0.97·0.85/0.9 > 1.
-    assert content["global_derates"]["mission_hot"] == pytest.approx(0.9 * 1.15 / 0.95)
-    assert content["global_derates"]["mission_cold"] == 1.0
-
-    found = {(item["cell"], item["check"], item["edge"], item["reference"]): item for item in content["findings"]}
-    assert set(found) == {
-        ("sg13g2_nand3_1", "late", "fall", "kit"),
-        ("sg13g2_nand3_1", "late", "fall", "mission"),
-        ("sg13g2_nand3_1", "early", "rise", "kit"),
+    # Transitions stay out: nand3_1's rise transition reaches 2.3/0.95 of mission_slow_hot and its fall
+    # transition at fast_cold 0.17/0.9 of mission_fast_cold. The smallest early delay ratio at fast_cold is
+    # 1.1·0.97·0.85/0.9 > 1.
+    assert content["global_derates"] == {
+        "mission_slow_hot": pytest.approx(0.9 * 1.15 / 0.95),
+        "mission_slow_cold": pytest.approx(0.95 * 1.15 / 1.05),
+        "mission_fast_cold": 1.0,
+        "mission_fast_hot": pytest.approx(0.95 * 0.97),
     }
-    kit_late = found["sg13g2_nand3_1", "late", "fall", "kit"]
-    assert (kit_late["point"], kit_late["ratio"], kit_late["derate"]) == (0, pytest.approx(1.035),
-                                                                         pytest.approx(1.035))
+
+    found = {(item["cell"], item["condition"], item["edge"], item["reference"]): item
+             for item in content["findings"]}
+    assert set(found) == {
+        ("sg13g2_nand3_1", "slow_hot", "fall", "kit"),
+        ("sg13g2_nand3_1", "slow_hot", "fall", "mission"),
+        ("sg13g2_nand3_1", "fast_cold", "rise", "kit"),
+        ("sg13g2_inv_8", "slow_cold", "rise", "kit"),
+        ("sg13g2_inv_8", "slow_cold", "rise", "mission"),
+        ("sg13g2_inv_8", "fast_hot", "fall", "kit"),
+        ("sg13g2_inv_8", "fast_hot", "fall", "mission"),
+    }
+    kit_late = found["sg13g2_nand3_1", "slow_hot", "fall", "kit"]
+    assert (kit_late["check"], kit_late["point"], kit_late["ratio"], kit_late["derate"]) == (
+        "late", 0, pytest.approx(1.035), pytest.approx(1.035))
     assert kit_late["own"]["ratio"] == pytest.approx(1.035 / 1.02)
-    kit_early = found["sg13g2_nand3_1", "early", "rise", "kit"]
-    assert (kit_early["point"], kit_early["ratio"]) == (1, pytest.approx(1.1 * 0.97 * 0.85))
-    assert "own" not in found["sg13g2_nand3_1", "late", "fall", "mission"]
+    kit_early = found["sg13g2_nand3_1", "fast_cold", "rise", "kit"]
+    assert (kit_early["check"], kit_early["point"], kit_early["ratio"]) == ("early", 1, pytest.approx(1.1 * 0.97 * 0.85))
+    assert "own" not in found["sg13g2_nand3_1", "slow_hot", "fall", "mission"]
+    cold_late = found["sg13g2_inv_8", "slow_cold", "rise", "kit"]
+    assert (cold_late["check"], cold_late["point"], cold_late["ratio"], cold_late["extrapolated"]) == (
+        "late", 0, pytest.approx(0.95 * 1.15), True)
+    assert cold_late["own"]["ratio"] == pytest.approx(0.95 * 1.15 / 1.02)
+    hot_early = found["sg13g2_inv_8", "fast_hot", "fall", "mission"]
+    assert (hot_early["check"], hot_early["point"], hot_early["corner"], hot_early["ratio"]) == (
+        "early", 1, "mission_fast_hot", pytest.approx(0.95 * 0.97))
+
+    # mission tables scaled 1.05 at slow_cold over 0.95 at slow_hot, 0.9 at fast_cold over 0.85 at fast_hot
+    ends = content["span_ends"]
+    assert len(ends) == 2 * (3 + 1) * 2
+    assert {(row["check"], row["end"]) for row in ends} == {("late", "cold"), ("early", "hot")}
+    assert all(point["ratio"] == pytest.approx(1.05 / 0.95 if row["check"] == "late" else 0.9 / 0.85)
+               for row in ends for point in row["points"])
 
     text = report.read_text()
     first = text.splitlines()[0]
     for part in ("abvar coverage --sample ci", "`abvar mc --sample ci` of 2026-12-20", "seeds 1000 to 1004",
                  "5 samples", "build/models/global_local.lib section mos_tt_global_local", "Generated"):
         assert part in first
-    findings_rows = [line for line in text.splitlines() if line.startswith("| sg13g2_nand3_1 | A-Y-B1C1 |")]
-    assert len(findings_rows) == 3 + 4
-    for line in findings_rows[:3]:
+    assert text.index("## Temperature inversion") < text.index("## Method") < text.index("## Findings")
+    assert ("At Vdd min, 8 of 8 arc edges are slower at slow_cold (1.08 V, -55 °C, extrapolated) than at "
+            "slow_hot (1.08 V, 116.2 °C) at every point") in text
+    assert ("At Vdd max, 8 of 8 arc edges are faster at fast_hot (1.32 V, 127.7 °C) than at fast_cold "
+            "(1.32 V, -55 °C, extrapolated) at every point") in text
+    assert ("Late checks take μ + 3σ at both slow conditions, slow_hot (1.08 V, 116.2 °C) and slow_cold "
+            "(1.08 V, -55 °C, extrapolated), against the slow_1p08V_125C table") in text
+    assert ("Early checks take μ − 3σ at both fast conditions, fast_cold (1.32 V, -55 °C, extrapolated) and "
+            "fast_hot (1.32 V, 127.7 °C), against fast_1p32V_m40C") in text
+
+    findings_rows = [line for line in text.split("## Findings")[1].split("## Global derates")[0].splitlines()
+                     if line.startswith("| sg13g2_")]
+    assert len(findings_rows) == 7
+    for line in findings_rows:
         edge = line.split(" | ")[2]
         assert ("lacks global pmos muew" in line) == (edge == "rise")
-    assert "early, cold (extrapolated)" in findings_rows[2]
-    assert "| mission_hot | late | 1.0895 |" in text
-    assert "| mission_cold | early | 1.0000 |" in text
+    assert [line.split(" | ")[3] for line in findings_rows] == [
+        "late, slow_hot", "late, slow_hot", "early, fast_cold (extrapolated)", "late, slow_cold (extrapolated)",
+        "late, slow_cold (extrapolated)", "early, fast_hot", "early, fast_hot"]
+    for line in ("| mission_slow_hot | late | 1.0895 |", "| mission_slow_cold | late | 1.0405 |",
+                 "| mission_fast_cold | early | 1.0000 |", "| mission_fast_hot | early | 0.9215 |"):
+        assert line in text
     every = [line for line in text.split("## Every arc")[1].splitlines() if line.startswith("| sg13g2_")]
-    assert len(every) == 4 * 2
+    assert len(every) == 6 * 2
 
 
-def test_run_missing_liberty(build):
-    (build / "lib" / "abvar_sg13g2_mission_cold.lib").unlink()
-    with pytest.raises(libtables.TableError, match="Liberty file missing: .*abvar_sg13g2_mission_cold.lib"):
+@pytest.mark.parametrize("corner", ["mission_slow_hot", "mission_slow_cold", "mission_fast_cold",
+                                    "mission_fast_hot"])
+def test_run_missing_liberty(build, corner):
+    (build / "lib" / f"abvar_sg13g2_{corner}.lib").unlink()
+    with pytest.raises(libtables.TableError, match=f"Liberty file missing: .*abvar_sg13g2_{corner}.lib"):
         coverage.run(build, report=None)
     assert not (build / "coverage.json").exists()
 
@@ -513,9 +660,16 @@ def test_run_missing_mc(build):
 
 
 @pytest.mark.parametrize("name, vdd, temp, message", [
-    ("abvar_sg13g2_mission_hot.lib", 1.08, 110.0, "but the hot condition of .*mc.json is at 1.08 V, 116.2 C"),
+    ("abvar_sg13g2_mission_slow_hot.lib", 1.08, 110.0,
+     "but the slow_hot condition of .*mc.json is at 1.08 V, 116.2 C"),
+    ("abvar_sg13g2_mission_slow_cold.lib", 1.08, 116.2,
+     "but the slow_cold condition of .*mc.json is at 1.08 V, -55 C"),
+    ("abvar_sg13g2_mission_fast_cold.lib", 1.32, 127.7,
+     "but the fast_cold condition of .*mc.json is at 1.32 V, -55 C"),
+    ("abvar_sg13g2_mission_fast_hot.lib", 1.08, 127.7,
+     "but the fast_hot condition of .*mc.json is at 1.32 V, 127.7 C"),
     ("abvar_sg13g2_slow_1p08V_125C.lib", 1.32, -40.0, "but slow_1p08V_125C is at 1.08 V, 125 C"),
-], ids=["mission", "own"])
+], ids=["mission slow_hot", "mission slow_cold", "mission fast_cold", "mission fast_hot", "own"])
 def test_run_refuses_other_condition(build, name, vdd, temp, message):
     write_library(build / "lib" / name, vdd, temp)
     with pytest.raises(coverage.CoverageError, match=f"{name} is at .*{message}"):
@@ -539,3 +693,198 @@ def test_library_in_other_units_refused(tmp_path, time_unit, load_unit, message)
     path = write_library(tmp_path / "units.lib", 1.08, 125.0, time_unit=time_unit, load_unit=load_unit)
     with pytest.raises(libtables.TableError, match=message):
         libtables.Library(path)
+
+
+# ends of the temperature span
+
+@pytest.mark.parametrize("check, cold_ns, hot_ns, end", [
+    ("late", 0.12, 0.1, "cold"),
+    ("late", 0.1, 0.12, "hot"),
+    ("late", 0.1000001, 0.1, "cold"),
+    ("late", 0.1, 0.1000001, "hot"),
+    ("early", 0.12, 0.1, "hot"),
+    ("early", 0.1, 0.12, "cold"),
+    ("early", 0.1000001, 0.1, "hot"),
+    ("early", 0.1, 0.1000001, "cold"),
+    ("late", 0.1, 0.1, "either"),
+    ("early", 0.1, 0.1, "either"),
+])
+def test_span_end_both_orders(check, cold_ns, hot_ns, end):
+    assert coverage.span_end(check, cold_ns, hot_ns) == end
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1, float("nan"), float("inf"), None, "0.1", True, [0.1]],
+                         ids=["zero", "negative", "nan", "inf", "none", "text", "bool", "list"])
+@pytest.mark.parametrize("side", ["cold", "hot"])
+@pytest.mark.parametrize("check", ["late", "early"])
+def test_span_end_refuses_a_delay_that_is_not_a_positive_number(check, side, value):
+    cold_ns, hot_ns = (value, 0.1) if side == "cold" else (0.1, value)
+    with pytest.raises(coverage.CoverageError, match="is not a positive number"):
+        coverage.span_end(check, cold_ns, hot_ns)
+
+
+@pytest.mark.parametrize("check", ["slow_hot", "typical", "", None])
+def test_span_end_refuses_an_unknown_check(check):
+    with pytest.raises(coverage.CoverageError, match="unknown check"):
+        coverage.span_end(check, 0.12, 0.1)
+
+
+# Four mission libraries of inv_8 whose every table is a + b·slew + c·load + d·slew·load at its grid points,
+# so a table read at any point is that formula. At Vdd min, rise is slower cold and fall slower hot. At Vdd
+# max, fall is faster hot, and rise is faster hot at light loads and faster cold at heavy ones.
+SPAN_LIBRARIES = {case: CASES / f"span_mission_{case}.lib" for case in ("slow_hot", "slow_cold", "fast_cold",
+                                                                        "fast_hot")}
+SPAN_TABLES = {
+    "slow_hot": {"cell_rise": (0.025, 0.18, 0.45, 0.01), "cell_fall": (0.024, 0.16, 0.42, 0.03)},
+    "slow_cold": {"cell_rise": (0.030, 0.20, 0.50, 0.02), "cell_fall": (0.020, 0.15, 0.40, 0.01)},
+    "fast_cold": {"cell_rise": (0.016, 0.10, 0.258, 0.004), "cell_fall": (0.014, 0.09, 0.22, 0.006)},
+    "fast_hot": {"cell_rise": (0.012, 0.11, 0.26, 0.004), "cell_fall": (0.011, 0.085, 0.21, 0.003)},
+}
+# the review's point, then the global-and-local study's diagonal for inv_8 (2.4 pF at most)
+SPAN_POINTS = [(0.174, 0.1), (0.051, 0.12), (0.45, 0.72), (1.8, 1.92)]
+
+
+def span_delay(case, name, slew, load):
+    a, b, c, d = SPAN_TABLES[case][name]
+    return a + b * slew + c * load + d * slew * load
+
+
+def span_libraries(paths=None):
+    paths = dict(SPAN_LIBRARIES, **(paths or {}))
+    return {case: {"mission": libtables.Library(path)} for case, path in paths.items()}
+
+
+def test_span_libraries_read_as_their_formulas():
+    libraries = span_libraries()
+    for case in SPAN_LIBRARIES:
+        tables = libraries[case]["mission"].tables("sg13g2_inv_8", "A", "Y")
+        for name in ("cell_rise", "cell_fall"):
+            assert len(set(np.ravel(tables[name].values))) == 9
+            for slew, load in SPAN_POINTS:
+                assert tables[name].at(slew, load) == pytest.approx(span_delay(case, name, slew, load), rel=1e-9)
+
+
+def test_span_ends_by_hand():
+    rows = coverage.span_ends(span_libraries(), "ci")
+    by_key = {(row["check"], row["edge"]): row for row in rows}
+    assert len(rows) == 4 and set(by_key) == {("late", "rise"), ("late", "fall"), ("early", "rise"),
+                                              ("early", "fall")}
+    assert {key: row["end"] for key, row in by_key.items()} == {
+        ("late", "rise"): "cold", ("late", "fall"): "hot", ("early", "rise"): "both", ("early", "fall"): "hot"}
+    assert [point["end"] for point in by_key["early", "rise"]["points"]] == ["hot", "hot", "cold", "cold"]
+
+    for (check, edge), row in by_key.items():
+        cold_case, hot_case = ("slow_cold", "slow_hot") if check == "late" else ("fast_cold", "fast_hot")
+        assert (row["cell"], row["label"], row["cold"], row["hot"]) == (
+            "sg13g2_inv_8", "A-Y", f"mission_{cold_case}", f"mission_{hot_case}")
+        assert [(point["slew_ns"], point["load_pf"]) for point in row["points"]] == SPAN_POINTS
+        assert [point["review"] for point in row["points"]] == [True, False, False, False]
+        for point, (slew, load) in zip(row["points"], SPAN_POINTS):
+            cold_ns = span_delay(cold_case, f"cell_{edge}", slew, load)
+            hot_ns = span_delay(hot_case, f"cell_{edge}", slew, load)
+            assert (point["cold_ns"], point["hot_ns"]) == (pytest.approx(cold_ns, rel=1e-9),
+                                                           pytest.approx(hot_ns, rel=1e-9))
+            assert point["ratio"] == pytest.approx(cold_ns / hot_ns, rel=1e-9)
+
+
+def test_span_ends_swapped_libraries_swap_the_ends():
+    swapped = span_libraries({"slow_cold": SPAN_LIBRARIES["slow_hot"], "slow_hot": SPAN_LIBRARIES["slow_cold"],
+                              "fast_cold": SPAN_LIBRARIES["fast_hot"], "fast_hot": SPAN_LIBRARIES["fast_cold"]})
+    ends = {(row["check"], row["edge"]): row["end"] for row in coverage.span_ends(swapped, "ci")}
+    assert ends == {("late", "rise"): "hot", ("late", "fall"): "cold", ("early", "rise"): "both",
+                    ("early", "fall"): "cold"}
+
+
+def test_span_ends_full_subset_takes_every_point():
+    rows = coverage.span_ends(span_libraries(), "full")
+    assert all(len(row["points"]) == 1 + 9 for row in rows)
+
+
+def test_span_ends_refuse_other_cells(tmp_path):
+    path = tmp_path / "other.lib"
+    path.write_text(SPAN_LIBRARIES["fast_hot"].read_text().replace("cell (sg13g2_inv_8)", "cell (sg13g2_nand3_1)"))
+    with pytest.raises(coverage.CoverageError, match="hold other cells"):
+        coverage.span_ends(span_libraries({"fast_hot": path}), "ci")
+
+
+def test_span_ends_refuse_a_point_outside_a_table(tmp_path):
+    path = tmp_path / "short.lib"
+    text = SPAN_LIBRARIES["slow_cold"].read_text()
+    assert 'index_2 ("0.001, 0.5, 2.4");' in text
+    path.write_text(text.replace('index_2 ("0.001, 0.5, 2.4");', 'index_2 ("0.001, 0.5, 1.9");'))
+    with pytest.raises(libtables.TableError, match="load 1.92 is outside"):
+        coverage.span_ends(span_libraries({"slow_cold": path}), "ci")
+
+
+def test_span_ends_refuse_an_unknown_subset():
+    with pytest.raises(sampledecks.MonteCarloError, match="unknown point subset"):
+        coverage.span_ends(span_libraries(), "diagonal")
+
+
+def test_inversion_lines_by_hand():
+    libraries = span_libraries()
+    ends = coverage.span_ends(libraries, "ci")
+    mc = {"conditions": {case: dict(condition) for case, condition in CONDITIONS.items()}}
+    lines = coverage.inversion_lines(ends, mc, libraries, "ci")
+    text = "\n".join(lines)
+    assert lines[0] == "## Temperature inversion"
+    assert "written by `none, tables made up for the test`" in text
+    assert ("At Vdd min, 1 of 2 arc edges are slower at slow_cold (1.08 V, -55 °C, extrapolated) than at "
+            "slow_hot (1.08 V, 116.2 °C) at every point") in text
+    assert ("At Vdd max, 1 of 2 arc edges are faster at fast_hot (1.32 V, 127.7 °C) than at fast_cold "
+            "(1.32 V, -55 °C, extrapolated) at every point") in text
+
+    review = [line for line in lines if line.startswith("| sg13g2_inv_8 | A-Y |") and "0.174 ns, 0.1 pF" in line]
+    assert len(review) == 2
+    for line, edge in zip(review, ("rise", "fall")):
+        cells_of_row = [cell.strip() for cell in line.strip("|").split("|")]
+        slow = [span_delay(case, f"cell_{edge}", 0.174, 0.1) for case in ("slow_cold", "slow_hot")]
+        fast = [span_delay(case, f"cell_{edge}", 0.174, 0.1) for case in ("fast_cold", "fast_hot")]
+        assert cells_of_row[2] == edge
+        assert [float(value) for value in cells_of_row[4:]] == [
+            pytest.approx(1000 * slow[0], abs=0.005), pytest.approx(1000 * slow[1], abs=0.005),
+            pytest.approx(slow[0] / slow[1], abs=5e-5), pytest.approx(1000 * fast[0], abs=0.005),
+            pytest.approx(1000 * fast[1], abs=0.005), pytest.approx(fast[0] / fast[1], abs=5e-5)]
+
+    def ratio_range(cold_case, hot_case, edge):
+        ratios = [span_delay(cold_case, f"cell_{edge}", *point) / span_delay(hot_case, f"cell_{edge}", *point)
+                  for point in SPAN_POINTS]
+        return f"{min(ratios):.3f} to {max(ratios):.3f}"
+
+    ends_table = [line for line in lines if line.startswith("| sg13g2_inv_8 | A-Y |") and line not in review]
+    assert ends_table == [
+        f"| sg13g2_inv_8 | A-Y | {edge} | {late} | {ratio_range('slow_cold', 'slow_hot', edge)} | {early} | "
+        f"{ratio_range('fast_cold', 'fast_hot', edge)} |"
+        for edge, late, early in (("rise", "cold", "both"), ("fall", "hot", "hot"))]
+
+
+# the library's cells and header
+
+def test_library_cell_names(tables):
+    assert tables.cell_names() == ["sg13g2_xor2_1", "sg13g2_nand3_1"]
+    assert libtables.Library(SPAN_LIBRARIES["slow_hot"]).cell_names() == ["sg13g2_inv_8"]
+
+
+def test_library_header():
+    library = libtables.Library(SPAN_LIBRARIES["fast_cold"])
+    assert library.header("Command") == "none, tables made up for the test"
+    assert library.header("Seeds") is None
+
+
+def test_library_header_without_the_key(tables):
+    assert tables.header("Command") is None
+
+
+def test_library_without_a_header(tmp_path):
+    path = tmp_path / "bare.lib"
+    text = SPAN_LIBRARIES["fast_cold"].read_text()
+    path.write_text(text[text.index("library ("):])
+    assert libtables.Library(path).header("Command") is None
+
+
+def test_library_header_ends_with_its_comment(tmp_path):
+    path = tmp_path / "later.lib"
+    text = SPAN_LIBRARIES["fast_cold"].read_text().replace(" * Command: none, tables made up for the test\n", "")
+    path.write_text(text.replace("  delay_model : table_lookup;", "  /* Command: not the header */\n"
+                                                                  "  delay_model : table_lookup;"))
+    assert libtables.Library(path).header("Command") is None

@@ -10,9 +10,11 @@ from scipy.optimize import brentq
 from scipy.stats import norm
 
 from abvar import arcdecks, cells, liberty, libtables, pocv, sampledecks, thermal
+from abvar.corners import MISSION_CORNERS
 
 CASES = Path(__file__).parent / "cases"
 NAND3 = "sg13g2_nand3_1"
+INV8 = "sg13g2_inv_8"
 
 
 # synthetic local study
@@ -35,7 +37,18 @@ def surface(slew, load, corner_factor=1.0):
     return corner_factor * (0.0004 + 0.003 * slew + 0.05 * load + 0.02 * slew * load)
 
 
-def study(cell_name=NAND3, sigma=surface, draws=None):
+# each case's condition and mismatch section, as the mc stage records them
+CONDITIONS = {
+    "slow_hot": {"corner": "mission_slow_hot", "vdd": 1.08, "temp": 116.2, "extrapolated": False},
+    "slow_cold": {"corner": "mission_slow_cold", "vdd": 1.08, "temp": -55.0, "extrapolated": True},
+    "fast_cold": {"corner": "mission_fast_cold", "vdd": 1.32, "temp": -55.0, "extrapolated": True},
+    "fast_hot": {"corner": "mission_fast_hot", "vdd": 1.32, "temp": 127.7, "extrapolated": False},
+}
+SECTIONS = {"slow_hot": "mos_ss_mismatch", "slow_cold": "mos_ss_mismatch", "fast_cold": "mos_ff_mismatch",
+            "fast_hot": "mos_ff_mismatch"}
+
+
+def study(cell_name=NAND3, sigma=surface, draws=None, cases=("fast_cold", "slow_hot")):
     """mc_local.json as the mc stage writes it, from a sigma surface and the shape of the draws."""
     cell = cells.cell(cell_name)
     draws = unit_draws() if draws is None else np.asarray(draws)
@@ -45,7 +58,7 @@ def study(cell_name=NAND3, sigma=surface, draws=None):
     point_list += [(point["slew_ns"], point["load_pf"]) for point in checkpoints
                    if (point["slew_ns"], point["load_pf"]) not in point_list]
     arcs = []
-    for case in ("cold", "hot"):
+    for case in cases:
         for number, arc in enumerate(cells.arcs(cell)):
             points = []
             for slew, load in point_list:
@@ -61,14 +74,26 @@ def study(cell_name=NAND3, sigma=surface, draws=None):
                          "label": arc.label, "positive": arc.positive, "condition": case, "points": points})
     return {
         "study": "local", "command": "abvar mc --study local --sample ci", "date": "2026-12-20",
-        "models": {"file": "cornerMOSlv.lib", "sections": {"hot": "mos_ss_mismatch", "cold": "mos_ff_mismatch"}},
+        "models": {"file": "cornerMOSlv.lib", "sections": {case: SECTIONS[case] for case in cases}},
         "seed_base": 1000, "samples": len(draws), "transient": "max49.85ps-trtol0.02-reltol0.0001",
         "pulse_trains": False,
-        "conditions": {"hot": {"corner": "mission_hot", "vdd": 1.08, "temp": 116.2, "extrapolated": False},
-                       "cold": {"corner": "mission_cold", "vdd": 1.32, "temp": -55.0, "extrapolated": True}},
+        "conditions": {case: dict(CONDITIONS[case]) for case in cases},
+        "plan": {case: [cell_name] if case in cases else [] for case in CONDITIONS},
         "grids": {cell_name: {"slews_ns": slews, "loads_pf": loads, "checkpoints": checkpoints}},
         "arcs": arcs,
     }
+
+
+def ci_study(draws=None):
+    """The local study of the CI plan: nand3_1 at slow_hot and fast_cold, inv_8 at slow_cold and fast_hot."""
+    data = study(NAND3, draws=draws, cases=("slow_hot", "fast_cold"))
+    other = study(INV8, draws=draws, cases=("slow_cold", "fast_hot"))
+    data["arcs"] += other["arcs"]
+    for key in ("grids", "conditions"):
+        data[key].update(other[key])
+    data["models"]["sections"].update(other["models"]["sections"])
+    data["plan"] = {"slow_hot": [NAND3], "slow_cold": [INV8], "fast_cold": [NAND3], "fast_hot": [INV8]}
+    return data
 
 
 def write_study(folder, data):
@@ -330,9 +355,9 @@ def bent(slew, load, factor):
 
 def test_bent_surface_misses_at_the_last_interval():
     groups = pocv.build_groups(study(sigma=bent))
-    hot = [group for group in groups if group["corner"] == "mission_hot"]
-    assert all(not group["passed"] for group in hot)
-    assert all(group["worst"]["checkpoint"] == "last_interval" for group in hot)
+    slow_hot = [group for group in groups if group["corner"] == "mission_slow_hot"]
+    assert all(not group["passed"] for group in slow_hot)
+    assert all(group["worst"]["checkpoint"] == "last_interval" for group in slow_hot)
 
 
 def test_check_catches_a_table_written_at_the_wrong_point():
@@ -348,7 +373,7 @@ def test_check_catches_a_table_written_at_the_wrong_point():
 
 def test_multi_state_pin_gets_when_groups_and_an_unconditioned_one():
     data = study("sg13g2_xor2_1", draws=unit_draws(8))
-    groups = [group for group in pocv.build_groups(data) if group["corner"] == "mission_hot"]
+    groups = [group for group in pocv.build_groups(data) if group["corner"] == "mission_slow_hot"]
     assert [(group["pin"], group["when"]) for group in groups] == [
         ("A", "!B"), ("A", "B"), ("A", ""), ("B", "!A"), ("B", "A"), ("B", "")]
     assert groups[2]["label"] == "A-X" and groups[2]["states"] == ["A-X-B0", "A-X-B1"]
@@ -362,7 +387,7 @@ def test_multi_state_pin_gets_when_groups_and_an_unconditioned_one():
 def test_one_skewed_state_splits_the_unconditioned_group_both_orders(skewed_state, expected):
     data = study("sg13g2_xor2_1", draws=unit_draws(40))
     data["arcs"][skewed_state] = study("sg13g2_xor2_1", draws=lumped_draws())["arcs"][skewed_state]
-    groups = [group for group in pocv.build_groups(data) if group["corner"] == "mission_cold"]
+    groups = [group for group in pocv.build_groups(data) if group["corner"] == "mission_fast_cold"]
     assert groups[2]["states"] == [data["arcs"][0]["label"], data["arcs"][1]["label"]]
     assert [group["tables"]["ocv_sigma_cell_rise"]["sigma_type"] for group in groups[:3]] == expected
 
@@ -424,10 +449,10 @@ def test_read_local_refuses_points_off_the_grid(tmp_path):
 # pending rows
 
 def missed_groups():
-    """The hot corner's groups miss on a bent surface, the cold corner's pass on a flat one."""
+    """The mission_slow_hot groups miss on a bent surface, the mission_fast_cold ones pass on a flat one."""
     data = study(sigma=bent)
-    data["arcs"] = [entry for entry in data["arcs"] if entry["condition"] == "hot"]
-    data["arcs"] += [entry for entry in study()["arcs"] if entry["condition"] == "cold"]
+    data["arcs"] = [entry for entry in data["arcs"] if entry["condition"] == "slow_hot"]
+    data["arcs"] += [entry for entry in study()["arcs"] if entry["condition"] == "fast_cold"]
     groups = pocv.build_groups(data)
     return groups, [group for group in groups if not group["passed"]]
 
@@ -476,10 +501,10 @@ def test_pending_file_missing(tmp_path):
 
 # the written library
 
-MISSION_HOT = thermal.kit.Corner("mission_hot", "ss", 1.08, 116.2)
+MISSION_SLOW_HOT = thermal.kit.Corner("mission_slow_hot", "ss", 1.08, 116.2)
 
 
-def write_mission(build, data, pocv_data=None, corner=MISSION_HOT):
+def write_mission(build, data, pocv_data=None, corner=MISSION_SLOW_HOT):
     nldm = json.loads((CASES / "nldm_nand3_1.json").read_text())
     nldm["corner"] = corner.name
     folder = build / "nldm" / corner.name
@@ -503,7 +528,7 @@ def test_liberty_carries_the_tables_and_names_the_seeds(tmp_path):
     assert "mos_ss_mismatch" in text
     library = libtables.Library(path)
     written = library.sigma_tables(NAND3, "B", "Y")
-    group = next(group for group in groups if group["corner"] == "mission_hot" and group["pin"] == "B")
+    group = next(group for group in groups if group["corner"] == "mission_slow_hot" and group["pin"] == "B")
     for name, table in group["tables"].items():
         assert set(written[name]) == {"early", "late"}
         for side in ("early", "late"):
@@ -529,18 +554,18 @@ def test_liberty_leaves_a_missed_group_out(tmp_path):
 
 def test_liberty_refuses_missing_sigma_tables(tmp_path):
     nldm = json.loads((CASES / "nldm_nand3_1.json").read_text())
-    nldm["corner"] = "mission_hot"
-    (tmp_path / "nldm" / "mission_hot").mkdir(parents=True)
-    (tmp_path / "nldm" / "mission_hot" / f"{NAND3}.json").write_text(json.dumps(nldm))
+    nldm["corner"] = "mission_slow_hot"
+    (tmp_path / "nldm" / "mission_slow_hot").mkdir(parents=True)
+    (tmp_path / "nldm" / "mission_slow_hot" / f"{NAND3}.json").write_text(json.dumps(nldm))
     with pytest.raises(liberty.LibertyError, match="run 'abvar pocv'"):
-        liberty.write(tmp_path, MISSION_HOT, [NAND3], "abvar liberty", pocv=tmp_path / "pocv.json")
+        liberty.write(tmp_path, MISSION_SLOW_HOT, [NAND3], "abvar liberty", pocv=tmp_path / "pocv.json")
 
 
 def test_liberty_refuses_a_garbled_sigma_table(tmp_path):
     data = study()
     groups = pocv.build_groups(data)
-    hot = next(group for group in groups if group["corner"] == "mission_hot")
-    hot["tables"]["ocv_sigma_cell_fall"]["values"][1] = [0.001]
+    slow_hot = next(group for group in groups if group["corner"] == "mission_slow_hot")
+    slow_hot["tables"]["ocv_sigma_cell_fall"]["values"][1] = [0.001]
     result = {"seed_base": 1000, "samples": data["samples"], "grids": data["grids"], "groups": groups,
               "models": data["models"], "mc_command": data["command"]}
     with pytest.raises(liberty.LibertyError, match="ocv_sigma_cell_fall"):
@@ -553,7 +578,7 @@ def second_for(data, groups, scale=1.0):
     result = {"groups": groups, "grids": data["grids"]}
     point = pocv.widest_point(result)
     group = point["group"]
-    states = [entry for entry in data["arcs"] if entry["label"] in group["states"] and entry["condition"] == "hot"]
+    states = [entry for entry in data["arcs"] if entry["label"] in group["states"] and entry["condition"] == "slow_hot"]
     index = point["row"] * len(data["grids"][NAND3]["loads_pf"]) + point["column"]
     simulated = {name: {key: scale * value for key, value in pocv.point_sides(states, index, edge, kind).items()}
                  for name, (edge, kind) in pocv.TABLES.items()}
@@ -569,8 +594,8 @@ def second_for(data, groups, scale=1.0):
 def test_compare_second_just_past_two_percent(tmp_path, scale, passed):
     data = study()
     path, groups = write_mission(tmp_path, data)
-    hot = [group for group in groups if group["corner"] == "mission_hot"]
-    rows = pocv.compare_second(second_for(data, hot, scale), path)
+    slow_hot = [group for group in groups if group["corner"] == "mission_slow_hot"]
+    rows = pocv.compare_second(second_for(data, slow_hot, scale), path)
     assert len(rows) == 4
     assert all(row["passed"] for row in rows) is passed
 
@@ -578,8 +603,8 @@ def test_compare_second_just_past_two_percent(tmp_path, scale, passed):
 def test_compare_second_catches_swapped_rise_and_fall(tmp_path):
     data = study()
     path, groups = write_mission(tmp_path, data)
-    hot = [group for group in groups if group["corner"] == "mission_hot"]
-    second = second_for(data, hot)
+    slow_hot = [group for group in groups if group["corner"] == "mission_slow_hot"]
+    second = second_for(data, slow_hot)
     second["simulated"]["ocv_sigma_cell_rise"], second["simulated"]["ocv_sigma_cell_fall"] = (
         second["simulated"]["ocv_sigma_cell_fall"], second["simulated"]["ocv_sigma_cell_rise"])
     rows = pocv.compare_second(second, path)
@@ -590,7 +615,7 @@ def test_compare_second_missing_library(tmp_path):
     data = study()
     _, groups = write_mission(tmp_path, data)
     with pytest.raises(pocv.PocvError, match="missing"):
-        pocv.compare_second(second_for(data, [g for g in groups if g["corner"] == "mission_hot"]),
+        pocv.compare_second(second_for(data, [g for g in groups if g["corner"] == "mission_slow_hot"]),
                             tmp_path / "none.lib")
 
 
@@ -642,7 +667,7 @@ def lattice_figures(bend_row, bend_column):
                 sigma *= 3
             rows[-1].append({"sigma": sigma, "early": sigma, "late": sigma})
     lattices = {NAND3: {"slews_ns": slews, "loads_pf": loads}}
-    return {(NAND3, "A-Y-B1C1", "hot", "ocv_sigma_cell_rise"): rows}, lattices
+    return {(NAND3, "A-Y-B1C1", "slow_hot", "ocv_sigma_cell_rise"): rows}, lattices
 
 
 def test_scoring_finds_the_middle_that_is_needed():
@@ -659,27 +684,41 @@ def test_scoring_finds_the_middle_that_is_needed():
 
 # the report
 
-def report_inputs(tmp_path):
+def second_corner(corner, cell_name, label, difference):
+    """One corner's entry of pocv_second.json; the corner's name sets its figures apart."""
+    number = 1 + MISSION_CORNERS.index(corner)
+    rows = [{"table": name, "sigma_type": "early_and_late", "written_ns": 0.001 * (number + index),
+             "simulated_ns": 0.001 * (number + index) * (1 + 0.001 * number), "error": 0.001 * number,
+             "passed": True} for index, name in enumerate(pocv.TABLES)]
+    return {"cell": cell_name, "label": label, "corner": corner, "slew_ns": 0.1 * number, "load_pf": 0.01 * number,
+            "rise_ns": 0.01 * number, "fall_ns": 0.01 * number * (1 + difference), "difference": difference,
+            "side": "late" if number % 2 else "early", "rows": rows}
+
+
+SECONDS = {"corners": [second_corner("mission_slow_hot", NAND3, "A-Y-B1C1", 0.25),
+                       second_corner("mission_slow_cold", INV8, "A-Y", 0.5),
+                       second_corner("mission_fast_cold", NAND3, "C-Y-A1B1", 0.125),
+                       second_corner("mission_fast_hot", INV8, "A-Y", 0.75)],
+           "widest": "mission_fast_hot"}
+
+
+def report_inputs(tmp_path, seconds=None):
     from abvar import reports  # noqa: F401
 
-    data = study()
+    data = ci_study()
     groups = pocv.build_groups(data)
     result = {"command": "abvar pocv", "mc_command": data["command"], "seed_base": 1000, "samples": data["samples"],
-              "transient": data["transient"], "pulse_trains": data["pulse_trains"], "conditions": data["conditions"], "grids": data["grids"],
-              "groups": groups, "models": data["models"],
+              "transient": data["transient"], "pulse_trains": data["pulse_trains"], "conditions": data["conditions"],
+              "grids": data["grids"], "groups": groups, "models": data["models"],
               "limits": {"relative": sampledecks.RELATIVE_LIMIT, "absolute_ns": sampledecks.ABSOLUTE_LIMIT_NS,
                          "side_level": pocv.SIDE_LEVEL}}
     (tmp_path / "pocv.json").write_text(json.dumps(result))
-    second = {"cell": NAND3, "label": "A-Y-B1C1", "corner": "mission_hot", "slew_ns": 1.6662, "load_pf": 0.3,
-              "rise_ns": 0.01, "fall_ns": 0.02, "difference": 1.0, "side": "late",
-              "rows": [{"table": name, "sigma_type": "early_and_late", "written_ns": 0.01, "simulated_ns": 0.01,
-                        "error": 0.0, "passed": True} for name in pocv.TABLES]}
-    (tmp_path / "second.json").write_text(json.dumps(second))
+    (tmp_path / "second.json").write_text(json.dumps(SECONDS if seconds is None else seconds))
     stages = [{"mean": 0.1, "sigma": 0.003}, {"mean": 0.3, "sigma": 0.004}]
     sta = {"pocv_quantile": 3.0, "paths": {"max": {"arrival": 0.4 + 3 * 0.005, "stages": stages},
                                            "min": {"arrival": 0.4 - 3 * 0.005, "stages": stages}}}
     (tmp_path / "sta.json").write_text(json.dumps(sta))
-    return tmp_path / "pocv.json", tmp_path / "second.json", {"mission_hot": tmp_path / "sta.json"}
+    return tmp_path / "pocv.json", tmp_path / "second.json", {"mission_slow_hot": tmp_path / "sta.json"}
 
 
 def test_report_sums_the_stage_sigmas_both_ways(tmp_path):
@@ -689,8 +728,8 @@ def test_report_sums_the_stage_sigmas_both_ways(tmp_path):
     out = reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)
     text = out.read_text()
     # 3 * sqrt(0.003^2 + 0.004^2) = 0.015, 3 * (0.003 + 0.004) = 0.021
-    assert "| mission_hot | max | 3 | 0.400000 | 0.415000 | 0.415000 | 0.421000 |" in text
-    assert "| mission_hot | min | 3 | 0.400000 | 0.385000 | 0.385000 | 0.379000 |" in text
+    assert "| mission_slow_hot | max | 3 | 0.400000 | 0.415000 | 0.415000 | 0.421000 |" in text
+    assert "| mission_slow_hot | min | 3 | 0.400000 | 0.385000 | 0.385000 | 0.379000 |" in text
     assert "seeds 1000 to 1039 (40 samples)" in text
 
 
@@ -715,6 +754,62 @@ def test_report_refuses_a_missing_input(tmp_path, missing):
     elif missing == "tables":
         tables.write_text('{"command": "abvar pocv"}')
     else:
-        sta["mission_hot"].unlink()
+        sta["mission_slow_hot"].unlink()
     with pytest.raises(reports.ReportError):
         reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)
+
+
+def test_report_lists_the_second_simulation_of_every_corner(tmp_path):
+    from abvar import reports
+
+    tables, second, sta = report_inputs(tmp_path)
+    lines = reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta).read_text().splitlines()
+    for line in ("| mission_slow_hot | sg13g2_nand3_1 | A-Y-B1C1 | 0.1 | 0.01 | late | 10.0000 | 12.5000 | 25.0 |",
+                 "| mission_slow_cold | sg13g2_inv_8 | A-Y | 0.2 | 0.02 | early | 20.0000 | 30.0000 | 50.0 |",
+                 "| mission_fast_cold | sg13g2_nand3_1 | C-Y-A1B1 | 0.3 | 0.03 | late | 30.0000 | 33.7500 | 12.5 |",
+                 "| mission_fast_hot | sg13g2_inv_8 | A-Y | 0.4 | 0.04 | early | 40.0000 | 70.0000 | 75.0 |"):
+        assert line in lines
+
+    # written 1 ps plus one for each table after the first, scaled by the corner's number
+    rows = [line for line in lines if line.startswith("| mission_") and "| ocv_sigma_" in line]
+    assert len(rows) == 4 * 4
+    assert "| mission_slow_hot | ocv_sigma_cell_rise | early_and_late | 1.0000 | 1.0010 | +0.100 |" in rows
+    assert "| mission_fast_hot | ocv_sigma_cell_fall | early_and_late | 5.0000 | 5.0200 | +0.400 |" in rows
+
+
+@pytest.mark.parametrize("key", ["cell", "label", "slew_ns", "load_pf", "rise_ns", "fall_ns", "difference", "side",
+                                 "rows"])
+def test_report_refuses_a_corner_of_the_second_simulation_without_a_key(tmp_path, key):
+    from abvar import reports
+
+    seconds = json.loads(json.dumps(SECONDS))
+    del seconds["corners"][2][key]
+    tables, second, sta = report_inputs(tmp_path, seconds)
+    with pytest.raises(reports.ReportError, match=f"has no '{key}' at mission_fast_cold"):
+        reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)
+    assert not (tmp_path / "pocv.md").exists()
+
+
+def drop_corner(seconds, corner):
+    seconds["corners"] = [entry for entry in seconds["corners"] if entry["corner"] != corner]
+
+
+@pytest.mark.parametrize("change", [
+    *[lambda seconds, corner=corner: drop_corner(seconds, corner) for corner in MISSION_CORNERS],
+    lambda seconds: seconds["corners"].append(dict(seconds["corners"][1])),
+    lambda seconds: seconds["corners"][3].update(corner="mission_fast_cold"),
+    lambda seconds: seconds["corners"][0].pop("corner"),
+    lambda seconds: seconds.pop("corners"),
+], ids=[*[f"no {corner}" for corner in MISSION_CORNERS], "a corner twice", "a corner in place of another",
+        "a corner unnamed", "one corner's old form"])
+def test_report_refuses_a_second_simulation_that_lacks_a_corner(tmp_path, change):
+    from abvar import reports
+
+    seconds = json.loads(json.dumps(SECONDS))
+    change(seconds)
+    if "corners" not in seconds:
+        seconds = SECONDS["corners"][0]
+    tables, second, sta = report_inputs(tmp_path, seconds)
+    with pytest.raises(reports.ReportError, match="second simulation"):
+        reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)
+    assert not (tmp_path / "pocv.md").exists()

@@ -10,11 +10,11 @@ from liberty.parser import parse_liberty
 
 BUILD = Path(__file__).parent.parent / "build"
 
-# The rule: nand3_1 from A at mission_hot, falling delay, the checkpoint in the last interval.
+# The rule: nand3_1 from A at mission_slow_hot, falling delay, the checkpoint in the last interval.
 # nand3_1 falls about twice as slowly as it rises, so a swapped edge shows as well as a factor of 2.
 CELL = "sg13g2_nand3_1"
 PIN = "A"
-CORNER = "mission_hot"
+CORNER = "mission_slow_hot"
 TABLE = "ocv_sigma_cell_fall"
 CHECKPOINT = "last_interval"
 TOLERANCE = 1e-4
@@ -60,7 +60,7 @@ def test_checkpoint_by_hand():
     study = json.loads((BUILD / "mc_local.json").read_text())
     result = json.loads((BUILD / "pocv.json").read_text())
     (entry,) = [entry for entry in study["arcs"] if entry["cell"] == CELL and entry["pin"] == PIN
-                and entry["condition"] == "hot"]
+                and entry["condition"] == "slow_hot"]
     point = next(point for point in study["grids"][CELL]["checkpoints"] if point["name"] == CHECKPOINT)
     samples = next(item for item in entry["points"]
                    if (item["slew_ns"], item["load_pf"]) == (point["slew_ns"], point["load_pf"]))["fall"]["delay_ns"]

@@ -1,18 +1,23 @@
 """Tests of what the sigma tables are read from and checked against."""
 
 import json
+import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from abvar import liberty, libtables, pocv, sampledecks
-from test_pocv import MISSION_HOT, lumped_draws, missed_groups, pending_rows, study, unit_draws, write_study
+from abvar import kit, liberty, libtables, pocv, sampledecks
+from test_pocv import (MISSION_SLOW_HOT, ci_study, lumped_draws, missed_groups, pending_rows, study, unit_draws,
+                       write_study)
+
+CASES = Path(__file__).parent / "cases"
 
 INV8 = "sg13g2_inv_8"
 NAND3 = "sg13g2_nand3_1"
 
 
-# inv_8 library at mission_hot
+# inv_8 library at mission_slow_hot
 
 def uneven_table(base):
     """A 3 by 3 table whose corners all differ."""
@@ -21,7 +26,7 @@ def uneven_table(base):
 
 def inv8_nldm():
     return {
-        "cell": INV8, "corner": "mission_hot",
+        "cell": INV8, "corner": "mission_slow_hot",
         "slews": [0.0186, 0.174, 2.5074], "loads": [0.001, 0.3, 2.4],
         "arcs": [{"pin": "A", "output": "Y", "side": [], "when": "", "positive": False,
                   "delay_rise": uneven_table(0.011), "delay_fall": uneven_table(0.009),
@@ -36,7 +41,7 @@ def inv8_nldm():
 @pytest.fixture(scope="module")
 def inv8_library(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    folder = build / "nldm" / "mission_hot"
+    folder = build / "nldm" / "mission_slow_hot"
     folder.mkdir(parents=True)
     (folder / f"{INV8}.json").write_text(json.dumps(inv8_nldm()))
     data = study(INV8, draws=lumped_draws())
@@ -44,15 +49,15 @@ def inv8_library(tmp_path_factory):
     result = {"seed_base": data["seed_base"], "samples": data["samples"], "grids": data["grids"],
               "groups": groups, "models": data["models"], "mc_command": data["command"]}
     (build / "pocv.json").write_text(json.dumps(result))
-    path = liberty.write(build, MISSION_HOT, [INV8], "abvar liberty", pocv=build / "pocv.json")
-    hot = next(group for group in groups if group["corner"] == "mission_hot")
-    return path, data, hot
+    path = liberty.write(build, MISSION_SLOW_HOT, [INV8], "abvar liberty", pocv=build / "pocv.json")
+    slow_hot = next(group for group in groups if group["corner"] == "mission_slow_hot")
+    return path, data, slow_hot
 
 
 def inv8_second(data, group, row, column):
     """The second simulation's figures at one grid point, taken from the study's own samples."""
     grid = data["grids"][INV8]
-    states = [entry for entry in data["arcs"] if entry["label"] in group["states"] and entry["condition"] == "hot"]
+    states = [entry for entry in data["arcs"] if entry["label"] in group["states"] and entry["condition"] == "slow_hot"]
     index = row * len(grid["loads_pf"]) + column
     simulated = {name: pocv.point_sides(states, index, edge, kind) for name, (edge, kind) in pocv.TABLES.items()}
     return {"cell": INV8, "pin": group["pin"], "when": group["when"], "label": group["label"],
@@ -63,19 +68,19 @@ def inv8_second(data, group, row, column):
 # compare_second on the inv_8 grid
 
 def test_compare_second_inv8_matches_early_and_late(inv8_library):
-    path, data, hot = inv8_library
-    rows = pocv.compare_second(inv8_second(data, hot, 4, 2), path)
+    path, data, slow_hot = inv8_library
+    rows = pocv.compare_second(inv8_second(data, slow_hot, 4, 2), path)
     assert len(rows) == 8
     assert {row["sigma_type"] for row in rows} == {"early", "late"}
     assert all(row["passed"] for row in rows)
     late = next(row for row in rows if row["table"] == "ocv_sigma_cell_fall" and row["sigma_type"] == "late")
-    assert late["written_ns"] == pytest.approx(hot["tables"]["ocv_sigma_cell_fall"]["late"][4][2], rel=1e-5)
+    assert late["written_ns"] == pytest.approx(slow_hot["tables"]["ocv_sigma_cell_fall"]["late"][4][2], rel=1e-5)
 
 
 @pytest.mark.parametrize("scale, passed", [(1 / 1.0199, True), (1 / 1.0201, False)], ids=["+1.99%", "+2.01%"])
 def test_compare_second_inv8_late_side_alone(inv8_library, scale, passed):
-    path, data, hot = inv8_library
-    second = inv8_second(data, hot, 4, 2)
+    path, data, slow_hot = inv8_library
+    second = inv8_second(data, slow_hot, 4, 2)
     second["simulated"]["ocv_sigma_rise_transition"]["late"] *= scale
     rows = pocv.compare_second(second, path)
     failed = [(row["table"], row["sigma_type"]) for row in rows if not row["passed"]]
@@ -84,9 +89,9 @@ def test_compare_second_inv8_late_side_alone(inv8_library, scale, passed):
 
 @pytest.mark.parametrize("axis", ["slew_ns", "load_pf"])
 def test_compare_second_refuses_a_point_off_the_written_grid(inv8_library, axis):
-    path, data, hot = inv8_library
-    second = inv8_second(data, hot, 4, 2)
-    neighbour = inv8_second(data, hot, 5, 3)
+    path, data, slow_hot = inv8_library
+    second = inv8_second(data, slow_hot, 4, 2)
+    neighbour = inv8_second(data, slow_hot, 5, 3)
     second[axis] = neighbour[axis]
     with pytest.raises(pocv.PocvError, match="not on the sigma grid"):
         pocv.compare_second(second, path)
@@ -95,8 +100,8 @@ def test_compare_second_refuses_a_point_off_the_written_grid(inv8_library, axis)
 @pytest.mark.parametrize("factor, on_grid", [(1 + 0.9e-5, True), (1 + 1.1e-5, False), (1 - 1.1e-5, False)])
 @pytest.mark.parametrize("axis", ["slew_ns", "load_pf"])
 def test_compare_second_grid_match_just_past_its_tolerance(inv8_library, axis, factor, on_grid):
-    path, data, hot = inv8_library
-    second = inv8_second(data, hot, 4, 2)
+    path, data, slow_hot = inv8_library
+    second = inv8_second(data, slow_hot, 4, 2)
     second[axis] *= factor
     if on_grid:
         assert len(pocv.compare_second(second, path)) == 8
@@ -107,11 +112,224 @@ def test_compare_second_grid_match_just_past_its_tolerance(inv8_library, axis, f
 
 @pytest.mark.parametrize("value", [0.0, -0.001, float("nan")], ids=["zero", "negative", "nan"])
 def test_compare_second_refuses_no_simulated_spread(inv8_library, value):
-    path, data, hot = inv8_library
-    second = inv8_second(data, hot, 4, 2)
+    path, data, slow_hot = inv8_library
+    second = inv8_second(data, slow_hot, 4, 2)
     second["simulated"]["ocv_sigma_cell_rise"]["early"] = value
     with pytest.raises(pocv.PocvError, match="no spread"):
         pocv.compare_second(second, path)
+
+
+# second_check at every mission corner
+
+MISSION = (kit.Corner("mission_slow_hot", "ss", 1.08, 116.2), kit.Corner("mission_slow_cold", "ss", 1.08, -55.0),
+           kit.Corner("mission_fast_cold", "ff", 1.32, -55.0), kit.Corner("mission_fast_hot", "ff", 1.32, 127.7))
+NAMES = [corner.name for corner in MISSION]
+PLANNED = {"mission_slow_hot": NAND3, "mission_slow_cold": INV8, "mission_fast_cold": NAND3,
+           "mission_fast_hot": INV8}
+
+
+def second_build(folder, apart):
+    """pocv.json of the CI plan and a library at each mission corner. At every grid point of a corner,
+    fall delay sigma is rise delay sigma times 1 + apart[corner]."""
+    data = ci_study()
+    groups = pocv.build_groups(data)
+    for group in groups:
+        rise = group["tables"]["ocv_sigma_cell_rise"]["values"]
+        group["tables"]["ocv_sigma_cell_fall"]["values"] = [[value * (1 + apart[group["corner"]]) for value in row]
+                                                           for row in rise]
+    result = {key: data[key] for key in ("seed_base", "samples", "grids", "transient", "conditions", "pulse_trains",
+                                         "models")}
+    result.update(groups=groups, mc_command=data["command"])
+    (folder / "pocv.json").write_text(json.dumps(result))
+
+    for corner in MISSION:
+        cell_name = PLANNED[corner.name]
+        nldm = inv8_nldm() if cell_name == INV8 else json.loads((CASES / "nldm_nand3_1.json").read_text())
+        nldm["corner"] = corner.name
+        nldm_folder = folder / "nldm" / corner.name
+        nldm_folder.mkdir(parents=True, exist_ok=True)
+        (nldm_folder / f"{cell_name}.json").write_text(json.dumps(nldm))
+        liberty.write(folder, corner, [cell_name], "abvar liberty", pocv=folder / "pocv.json")
+    return folder
+
+
+def written_sigma(table, side, row, column):
+    return (table["values"] if table["sigma_type"] == "early_and_late" else table[side])[row][column]
+
+
+def simulation_without_ngspice(scales=None):
+    """A stand-in for second_simulation: the written sigma at the point, times the corner's scale."""
+    scales = scales or {}
+
+    def simulate(build, data, point, workers=None):
+        group = point["group"]
+        grid = data["grids"][group["cell"]]
+        scale = scales.get(group["corner"], 1.0)
+        simulated = {}
+        for name in pocv.TABLES:
+            early, late = (scale * written_sigma(group["tables"][name], side, point["row"], point["column"])
+                           for side in ("early", "late"))
+            simulated[name] = {"sigma": math.sqrt((early ** 2 + late ** 2) / 2), "early": early, "late": late}
+        return {"cell": group["cell"], "pin": group["pin"], "when": group["when"], "label": group["label"],
+                "corner": group["corner"], "slew_ns": grid["slews_ns"][point["row"]],
+                "load_pf": grid["loads_pf"][point["column"]], "row": point["row"], "column": point["column"],
+                "side": point["side"], "rise_ns": point["rise_ns"], "fall_ns": point["fall_ns"],
+                "difference": point["difference"], "simulated": simulated}
+
+    return simulate
+
+
+APART = {"mission_slow_hot": 0.05, "mission_slow_cold": 0.3, "mission_fast_cold": 0.1, "mission_fast_hot": 0.2}
+
+
+@pytest.fixture(scope="module")
+def second_folder(tmp_path_factory):
+    return second_build(tmp_path_factory.mktemp("second"), APART)
+
+
+def test_second_check_takes_each_corner_at_its_own_widest_point(second_folder, monkeypatch):
+    monkeypatch.setattr(pocv, "second_simulation", simulation_without_ngspice())
+    path = pocv.second_check(second_folder, second_folder / "lib")
+    content = pocv.read_second(path)
+    assert [second["corner"] for second in content["corners"]] == NAMES
+    assert content["widest"] == "mission_slow_cold"
+    groups = pocv.read_pocv(second_folder / "pocv.json")["groups"]
+    for second in content["corners"]:
+        own = [group for group in groups if group["corner"] == second["corner"]]
+        found = pocv.widest_point({"groups": own, "grids": ci_study()["grids"]})
+        assert (second["cell"], second["label"], second["row"], second["column"]) == (
+            PLANNED[second["corner"]], found["group"]["label"], found["row"], found["column"])
+        assert second["difference"] == pytest.approx(APART[second["corner"]], rel=1e-9)
+        assert len(second["rows"]) == 4 and all(row["passed"] for row in second["rows"])
+
+
+@pytest.mark.parametrize("widest", NAMES)
+def test_second_check_names_the_widest_corner_wherever_it_is(tmp_path, monkeypatch, widest):
+    monkeypatch.setattr(pocv, "second_simulation", simulation_without_ngspice())
+    apart = {name: 0.05 + 0.01 * number for number, name in enumerate(NAMES)}
+    apart[widest] = 0.2
+    path = pocv.second_check(second_build(tmp_path, apart), tmp_path / "lib")
+    assert pocv.read_second(path)["widest"] == widest
+
+
+@pytest.mark.parametrize("difference, passed", [(0.0399, False), (0.0401, True)])
+@pytest.mark.parametrize("widest", ["mission_slow_hot", "mission_fast_hot"])
+def test_second_check_needs_rise_and_fall_apart_just_past_twice_its_limit(tmp_path, monkeypatch, widest, difference,
+                                                                         passed):
+    monkeypatch.setattr(pocv, "second_simulation", simulation_without_ngspice())
+    apart = dict.fromkeys(NAMES, 0.02)
+    apart[widest] = difference
+    second_build(tmp_path, apart)
+    if passed:
+        pocv.second_check(tmp_path, tmp_path / "lib")
+    else:
+        with pytest.raises(pocv.PocvError, match="at most 4.0% at every mission corner"):
+            pocv.second_check(tmp_path, tmp_path / "lib")
+    assert pocv.read_second(tmp_path / "pocv_second.json")["widest"] == widest
+
+
+@pytest.mark.parametrize("scale, passed", [(1 / 1.0199, True), (1 / 1.0201, False)], ids=["+1.99%", "+2.01%"])
+@pytest.mark.parametrize("corner", NAMES)
+def test_second_check_fails_on_a_miss_at_any_corner(second_folder, monkeypatch, corner, scale, passed):
+    monkeypatch.setattr(pocv, "second_simulation", simulation_without_ngspice({corner: scale}))
+    if passed:
+        pocv.second_check(second_folder, second_folder / "lib")
+    else:
+        with pytest.raises(pocv.PocvError, match=f"{PLANNED[corner]} .* at {corner}, .* second simulation gives"):
+            pocv.second_check(second_folder, second_folder / "lib")
+    rows = {second["corner"]: second["rows"] for second in pocv.read_second(second_folder / "pocv_second.json")["corners"]}
+    assert all(all(row["passed"] for row in found) is (passed or name != corner) for name, found in rows.items())
+
+
+@pytest.mark.parametrize("corner", NAMES)
+def test_second_check_needs_groups_at_every_corner(tmp_path, monkeypatch, corner):
+    monkeypatch.setattr(pocv, "second_simulation", simulation_without_ngspice())
+    second_build(tmp_path, APART)
+    result = json.loads((tmp_path / "pocv.json").read_text())
+    result["groups"] = [group for group in result["groups"] if group["corner"] != corner]
+    (tmp_path / "pocv.json").write_text(json.dumps(result))
+    (tmp_path / "pocv_second.json").write_text(json.dumps({"corners": [], "widest": corner}))
+    with pytest.raises(pocv.PocvError, match=f"no timing group at {corner}"):
+        pocv.second_check(tmp_path, tmp_path / "lib")
+    assert not (tmp_path / "pocv_second.json").exists()
+
+
+def test_second_check_needs_a_passed_group_at_every_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(pocv, "second_simulation", simulation_without_ngspice())
+    second_build(tmp_path, APART)
+    result = json.loads((tmp_path / "pocv.json").read_text())
+    for group in result["groups"]:
+        group["passed"] = group["corner"] != "mission_fast_cold"
+    (tmp_path / "pocv.json").write_text(json.dumps(result))
+    with pytest.raises(pocv.PocvError, match="no timing group passed"):
+        pocv.second_check(tmp_path, tmp_path / "lib")
+
+
+def test_second_check_missing_library(second_folder, monkeypatch, tmp_path):
+    monkeypatch.setattr(pocv, "second_simulation", simulation_without_ngspice())
+    with pytest.raises(pocv.PocvError, match="abvar_sg13g2_mission_slow_hot.lib"):
+        pocv.second_check(second_folder, tmp_path)
+
+
+def test_second_check_missing_tables(tmp_path):
+    with pytest.raises(pocv.PocvError, match="pocv.json missing"):
+        pocv.second_check(tmp_path, tmp_path / "lib")
+
+
+# read_second
+
+def seconds_at(names):
+    return {"corners": [{"corner": name, "cell": PLANNED.get(name, NAND3), "rows": []} for name in names],
+            "widest": names[0] if names else None}
+
+
+def write_seconds(tmp_path, content):
+    path = tmp_path / "pocv_second.json"
+    if isinstance(content, bytes):
+        path.write_bytes(content)
+    else:
+        path.write_text(json.dumps(content))
+    return path
+
+
+def test_read_second_takes_every_corner_in_any_order(tmp_path):
+    for names in (NAMES, NAMES[::-1]):
+        content = pocv.read_second(write_seconds(tmp_path, seconds_at(names)))
+        assert [second["corner"] for second in content["corners"]] == names
+
+
+@pytest.mark.parametrize("names", [
+    *[[other for other in NAMES if other != name] for name in NAMES],
+    NAMES + ["mission_slow_cold"],
+    ["mission_slow_hot", "mission_slow_cold", "mission_fast_cold", "mission_fast_cold"],
+    NAMES[:3] + ["mission_hot"],
+    [],
+], ids=[*[f"no {name}" for name in NAMES], "a corner twice", "a corner in place of another", "the old corner",
+        "none"])
+def test_read_second_refuses_other_corners(tmp_path, names):
+    with pytest.raises(pocv.PocvError, match="not at every mission corner once"):
+        pocv.read_second(write_seconds(tmp_path, seconds_at(names)))
+
+
+@pytest.mark.parametrize("content, message", [
+    (b'{"corners": [', "not readable JSON"),
+    (b"\xff\xfe\x00", "not readable JSON"),
+    ([], "holds no list of second simulations"),
+    ({"corners": {"mission_slow_hot": {}}}, "holds no list of second simulations"),
+    ({"corners": ["mission_slow_hot"] * 4}, "holds no list of second simulations"),
+    (dict(seconds_at(NAMES)["corners"][0], widest="mission_slow_hot"), "holds no list of second simulations"),
+    ({"corners": [{"cell": NAND3}] + seconds_at(NAMES[1:])["corners"]}, "not at every mission corner once"),
+    ({"corners": [{"corner": [name]} for name in NAMES]}, "not at every mission corner once"),
+], ids=["cut short", "binary", "list", "corners by name", "corners as text", "one corner's old form",
+        "a corner unnamed", "names in lists"])
+def test_read_second_refuses_a_garbled_file(tmp_path, content, message):
+    with pytest.raises(pocv.PocvError, match=message):
+        pocv.read_second(write_seconds(tmp_path, content))
+
+
+def test_read_second_missing(tmp_path):
+    with pytest.raises(pocv.PocvError, match=r"pocv_second.json missing \(run `abvar pocv-check` first\)"):
+        pocv.read_second(tmp_path / "pocv_second.json")
 
 
 # widest_point
@@ -124,7 +342,7 @@ def joint(values):
 
 
 def timing_group(rise, fall, passed=True, label="A-Y-B1C1"):
-    return {"passed": passed, "cell": NAND3, "label": label, "corner": "mission_hot",
+    return {"passed": passed, "cell": NAND3, "label": label, "corner": "mission_slow_hot",
             "tables": {"ocv_sigma_cell_rise": rise, "ocv_sigma_cell_fall": fall}}
 
 
@@ -248,13 +466,13 @@ def test_read_local_refuses_a_point_with_no_spread(tmp_path):
 
 # liberty.read_pocv
 
-def pocv_group(pin, corner="mission_hot", when=""):
+def pocv_group(pin, corner="mission_slow_hot", when=""):
     return {"cell": NAND3, "pin": pin, "when": when, "label": f"{pin}-Y", "corner": corner, "passed": True, "tables": {}}
 
 
 def pocv_result(groups):
     return {"seed_base": 1000, "samples": 4, "grids": {}, "groups": groups,
-            "models": {"sections": {"hot": "mos_ss_mismatch"}}, "mc_command": "abvar mc --study local --sample ci"}
+            "models": {"sections": {"slow_hot": "mos_ss_mismatch"}}, "mc_command": "abvar mc --study local --sample ci"}
 
 
 def write_pocv(tmp_path, content):
@@ -264,15 +482,15 @@ def write_pocv(tmp_path, content):
 
 
 def test_read_pocv_keeps_its_corner(tmp_path):
-    groups = [pocv_group("A"), pocv_group("A", "mission_cold"), pocv_group("B", when="A")]
-    _, found = liberty.read_pocv(write_pocv(tmp_path, pocv_result(groups)), "mission_hot")
+    groups = [pocv_group("A"), pocv_group("A", "mission_fast_cold"), pocv_group("B", when="A")]
+    _, found = liberty.read_pocv(write_pocv(tmp_path, pocv_result(groups)), "mission_slow_hot")
     assert set(found) == {(NAND3, "A", ""), (NAND3, "B", "A")}
-    assert found[(NAND3, "A", "")]["corner"] == "mission_hot"
+    assert found[(NAND3, "A", "")]["corner"] == "mission_slow_hot"
 
 
 def test_read_pocv_missing(tmp_path):
     with pytest.raises(liberty.LibertyError, match="sigma tables missing: .*run 'abvar pocv'"):
-        liberty.read_pocv(tmp_path / "pocv.json", "mission_hot")
+        liberty.read_pocv(tmp_path / "pocv.json", "mission_slow_hot")
 
 
 @pytest.mark.parametrize("content", [b'{"groups": [', b"\xff\xfe\x00"], ids=["cut short", "binary"])
@@ -280,7 +498,7 @@ def test_read_pocv_garbled(tmp_path, content):
     path = tmp_path / "pocv.json"
     path.write_bytes(content)
     with pytest.raises(liberty.LibertyError, match="cannot be read"):
-        liberty.read_pocv(path, "mission_hot")
+        liberty.read_pocv(path, "mission_slow_hot")
 
 
 @pytest.mark.parametrize("key", ["seed_base", "samples", "grids", "groups", "models", "mc_command"])
@@ -288,26 +506,26 @@ def test_read_pocv_missing_key(tmp_path, key):
     content = pocv_result([pocv_group("A")])
     del content[key]
     with pytest.raises(liberty.LibertyError, match=f"have no '{key}'"):
-        liberty.read_pocv(write_pocv(tmp_path, content), "mission_hot")
+        liberty.read_pocv(write_pocv(tmp_path, content), "mission_slow_hot")
 
 
 def test_read_pocv_no_group_for_the_corner(tmp_path):
-    path = write_pocv(tmp_path, pocv_result([pocv_group("A", "mission_cold")]))
-    with pytest.raises(liberty.LibertyError, match="no sigma tables for mission_hot"):
-        liberty.read_pocv(path, "mission_hot")
+    path = write_pocv(tmp_path, pocv_result([pocv_group("A", "mission_fast_cold")]))
+    with pytest.raises(liberty.LibertyError, match="no sigma tables for mission_slow_hot"):
+        liberty.read_pocv(path, "mission_slow_hot")
 
 
 def test_read_pocv_duplicate_group(tmp_path):
     path = write_pocv(tmp_path, pocv_result([pocv_group("A"), pocv_group("B"), pocv_group("A")]))
-    with pytest.raises(liberty.LibertyError, match="from A when '' appears twice at mission_hot"):
-        liberty.read_pocv(path, "mission_hot")
+    with pytest.raises(liberty.LibertyError, match="from A when '' appears twice at mission_slow_hot"):
+        liberty.read_pocv(path, "mission_slow_hot")
 
 
 def test_read_pocv_group_without_its_pin(tmp_path):
     group = pocv_group("A")
     del group["pin"]
     with pytest.raises(liberty.LibertyError, match="pin"):
-        liberty.read_pocv(write_pocv(tmp_path, pocv_result([group])), "mission_hot")
+        liberty.read_pocv(write_pocv(tmp_path, pocv_result([group])), "mission_slow_hot")
 
 
 # liberty._ocv_tables

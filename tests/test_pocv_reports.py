@@ -18,7 +18,7 @@ CASES = Path(__file__).parent / "cases"
 def candidate(slews, loads, misses, share):
     shape = [4 + len(slews), 4 + len(loads)]
     return {"slews": slews, "loads": loads, "shape": shape, "scored": 49 - shape[0] * shape[1], "misses": misses,
-            "worst": {"share": share, "cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "condition": "hot",
+            "worst": {"share": share, "cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "condition": "slow_hot",
                       "table": "ocv_sigma_cell_rise", "statistic": "late", "slew_ns": 1.2, "load_pf": 0.05,
                       "error_ns": 0.0004, "direct_ns": 0.003}}
 
@@ -40,7 +40,7 @@ def test_pocv_grid_section_text():
     assert text.startswith(reports.GRID_HEADING + "\n")
     assert f"on 8 seeds from 1000 at {sampledecks.LOCAL_TRANSIENT.label}" in text
     assert ("- log-spaced grid alone: 4 by 4, 3 of 33 lattice figures over the bound, worst 240% of its bound at "
-            "sg13g2_nand3_1 A-Y-B1C1 hot cell_rise late, slew 1.2 ns, load 0.05 pF") in text
+            "sg13g2_nand3_1 A-Y-B1C1 slow_hot cell_rise late, slew 1.2 ns, load 0.05 pF") in text
     assert ("- first pass in use (slew intervals [2], load intervals [1, 2] gain their middles): 5 by 6, "
             "0 of 19 lattice figures over the bound, worst 60% of its bound") in text
 
@@ -138,7 +138,7 @@ LOCAL_LEVERS = {
     "study_transient": sampledecks.LOCAL_TRANSIENT.label, "nldm_transient": spice.TRANSIENT.label,
     "study_s_per_deck": {"sg13g2_inv_8": 4.0, "sg13g2_nand3_1": 6.5},
     "nldm_s_per_deck": {"sg13g2_inv_8": 11.25, "sg13g2_nand3_1": 19.0}, "workers": 2,
-    "worst": {"share": 0.234, "cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "condition": "hot", "edge": "fall",
+    "worst": {"share": 0.234, "cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "condition": "slow_hot", "edge": "fall",
               "kind": "delay_ns", "statistic": "late", "slew_ns": 0.6408, "load_pf": 0.0512,
               "nldm_step_ns": 0.0123, "study_ns": 0.01245},
     "date": "2026-12-20",
@@ -160,7 +160,7 @@ def test_local_levers_section_text():
     assert f"at {sampledecks.LOCAL_TRANSIENT.label}. The first 8 seeds ran again at the nldm step, " \
            f"{spice.TRANSIENT.label}, with 2 ngspice runs sharing the machine." in text
     assert "| sg13g2_inv_8 | 4.00 | 11.25 |" in lines and "| sg13g2_nand3_1 | 6.50 | 19.00 |" in lines
-    assert ("at most 23.4% of the sigma check's bound (10% or 1 ps): sg13g2_nand3_1 A-Y-B1C1 hot fall delay late "
+    assert ("at most 23.4% of the sigma check's bound (10% or 1 ps): sg13g2_nand3_1 A-Y-B1C1 slow_hot fall delay late "
             "at slew 0.6408 ns, load 0.0512 pF, 12.4500 ps against 12.3000 ps at the nldm step.") in text
 
 
@@ -264,14 +264,14 @@ TRAINS = {
     "transients_per_deck": {"sg13g2_inv_8": {"single": 45, "trains": 10}},
     "single_s_per_deck": {"sg13g2_inv_8": 9.0}, "trains_s_per_deck": {"sg13g2_inv_8": 5.5}, "workers": 2,
     "share_limit": 0.2,
-    "worst": {"share": 0.15, "cell": "sg13g2_inv_8", "label": "A-Y", "condition": "cold", "edge": "rise",
+    "worst": {"share": 0.15, "cell": "sg13g2_inv_8", "label": "A-Y", "condition": "fast_cold", "edge": "rise",
               "kind": "transition_ns", "statistic": "sigma", "slew_ns": 0.174, "load_pf": 0.0223,
               "single_ns": 0.0021, "trains_ns": 0.00225},
     "date": "2026-12-20",
 }
 TRAINS["worst_by_deck"] = {"sg13g2_inv_8": {
-    "cold": TRAINS["worst"],
-    "hot": dict(TRAINS["worst"], condition="hot", share=0.21, label="A-Y", edge="fall", kind="delay_ns",
+    "fast_cold": TRAINS["worst"],
+    "slow_hot": dict(TRAINS["worst"], condition="slow_hot", share=0.21, label="A-Y", edge="fall", kind="delay_ns",
                 statistic="late", single_ns=0.0123, trains_ns=0.01251)}}
 
 
@@ -287,11 +287,11 @@ def test_train_lever_section_by_hand():
     assert lines[0] == reports.TRAINS_HEADING
     # (9.0 - 5.5) s over 45 - 10 transients
     assert "| sg13g2_inv_8 | 45 | 9.00 | 10 | 5.50 | 0.100 |" in lines
-    assert ("| sg13g2_inv_8 | cold | 15.0% | A-Y rise transition sigma at slew 0.174 ns, load 0.0223 pF, 2.2500 ps "
+    assert ("| sg13g2_inv_8 | fast_cold | 15.0% | A-Y rise transition sigma at slew 0.174 ns, load 0.0223 pF, 2.2500 ps "
             "against 2.1000 ps | yes |") in lines
-    assert ("| sg13g2_inv_8 | hot | 21.0% | A-Y fall delay late at slew 0.174 ns, load 0.0223 pF, 12.5100 ps "
+    assert ("| sg13g2_inv_8 | slow_hot | 21.0% | A-Y fall delay late at slew 0.174 ns, load 0.0223 pF, 12.5100 ps "
             "against 12.3000 ps | no |") in lines
-    assert ("Over every deck, the trains moved a sigma by at most 15.0% of the bound: sg13g2_inv_8 cold A-Y rise transition sigma at slew 0.174 ns, load "
+    assert ("Over every deck, the trains moved a sigma by at most 15.0% of the bound: sg13g2_inv_8 fast_cold A-Y rise transition sigma at slew 0.174 ns, load "
             "0.0223 pF, 2.2500 ps against 2.1000 ps with a transient a point, so the lever holds.") in text
 
 

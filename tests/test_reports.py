@@ -137,11 +137,11 @@ def test_signoff_report_corner_without_items(tmp_path):
 
 def mission_report(tmp_path, median=None):
     report = json.loads((CASES / "signoff_report.json").read_text())
-    item = dict(report["checks"]["arcs"]["items"][1], name="sg13g2_buf_1/mission_hot/delay/A-X/fall",
+    item = dict(report["checks"]["arcs"]["items"][1], name="sg13g2_buf_1/mission_slow_hot/delay/A-X/fall",
                 table_ps=120.0, ngspice_ps=[118.0])
     report["checks"]["arcs"]["items"].append(item)
     if median is not None:
-        report["figures"]["kit_median_error_mission_hot_extracted_pct"] = median
+        report["figures"]["kit_median_error_mission_slow_hot_extracted_pct"] = median
     path = tmp_path / "report.json"
     path.write_text(json.dumps(report))
     return path
@@ -149,20 +149,20 @@ def mission_report(tmp_path, median=None):
 
 def test_signoff_report_mission_corner_has_no_median(tmp_path):
     out = tmp_path / "signoff.md"
-    reports.signoff_report(mission_report(tmp_path), out, [TYP, "mission_hot"], unlike_kit=("mission_hot",))
-    assert "| mission_hot | no kit tables | 1 | sg13g2_buf_1/mission_hot/delay/A-X/fall (pass) | 120 | 118 | +1.69 |" \
+    reports.signoff_report(mission_report(tmp_path), out, [TYP, "mission_slow_hot"], unlike_kit=("mission_slow_hot",))
+    assert "| mission_slow_hot | no kit tables | 1 | sg13g2_buf_1/mission_slow_hot/delay/A-X/fall (pass) | 120 | 118 | +1.69 |" \
         in out.read_text()
 
 
 def test_signoff_report_mission_corner_needs_its_flag(tmp_path):
-    with pytest.raises(ReportError, match="kit_median_error_mission_hot_extracted_pct"):
-        reports.signoff_report(mission_report(tmp_path), tmp_path / "signoff.md", ["mission_hot"])
+    with pytest.raises(ReportError, match="kit_median_error_mission_slow_hot_extracted_pct"):
+        reports.signoff_report(mission_report(tmp_path), tmp_path / "signoff.md", ["mission_slow_hot"])
 
 
 def test_signoff_report_unexpected_median(tmp_path):
-    with pytest.raises(ReportError, match="mission_hot should have no kit tables"):
-        reports.signoff_report(mission_report(tmp_path, median=4.0), tmp_path / "signoff.md", ["mission_hot"],
-                               unlike_kit=("mission_hot",))
+    with pytest.raises(ReportError, match="mission_slow_hot should have no kit tables"):
+        reports.signoff_report(mission_report(tmp_path, median=4.0), tmp_path / "signoff.md", ["mission_slow_hot"],
+                               unlike_kit=("mission_slow_hot",))
 
 
 def test_signoff_report_missing_file(tmp_path):
@@ -347,7 +347,7 @@ def test_budget_report_garbled_timestep(tmp_path):
 
 # Monte Carlo section of the budget report
 
-LEVERS = {"cell": "sg13g2_nand3_1", "case": "hot", "samples": 50, "workers": 2,
+LEVERS = {"cell": "sg13g2_nand3_1", "case": "slow_hot", "samples": 50, "workers": 2,
           "together_s_per_sample": 2.0, "split_s_per_sample": 3.0, "coarse": "max19.93ps",
           "coarse_s_per_sample": 1.5, "coarse_worst": {"sigma_pct": 0.5, "mean_pct": -0.1, "bound_pct": 0.2},
           "coarse_worst_at": {"sigma_pct": "A", "mean_pct": "B", "bound_pct": "C"}}
