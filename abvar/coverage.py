@@ -363,6 +363,17 @@ def inversion_lines(ends, mc, libraries, subset):
     early = [row for row in ends if row["check"] == "early"]
     late_cold = [row for row in late if row["end"] == "cold"]
     early_hot = [row for row in early if row["end"] == "hot"]
+
+    # the kit's corners are called short only where our own tables show it, at some point at least
+    inverted = any(point["end"] == "cold" for row in late for point in row["points"]) \
+        or any(point["end"] == "hot" for row in early for point in row["points"])
+    if inverted:
+        closing = ("The kit's slow corner at 125 °C and fast corner at −40 °C therefore do not stand for the "
+                   "slowest and fastest cases over the span, which is why late timing signs off at both slow "
+                   "mission corners and early timing at both fast ones.")
+    else:
+        closing = ("No arc edge is slower cold at Vdd min or faster hot at Vdd max at any of these points. Late "
+                   "timing still signs off at both slow mission corners and early timing at both fast ones.")
     lines = [
         "## Temperature inversion",
         "",
@@ -376,9 +387,7 @@ def inversion_lines(ends, mc, libraries, subset):
         f"the cold start and not the hot die. At Vdd max, {len(early_hot)} of {len(early)} arc edges are faster at "
         f"{_condition_text(SPAN['early'][1], conditions[SPAN['early'][1]])} than at "
         f"{_condition_text(SPAN['early'][0], conditions[SPAN['early'][0]])} at every point. "
-        "The kit's slow corner at 125 °C and fast corner at −40 °C therefore do not stand for the slowest and "
-        "fastest cases over the span, which is why late timing signs off at both slow mission corners and early "
-        "timing at both fast ones.",
+        + closing,
         "",
         "At the review's points, delay in ps:",
         "",
