@@ -833,6 +833,7 @@ def test_inversion_lines_by_hand():
             "slow_hot (1.08 V, 116.2 °C) at every point") in text
     assert ("At Vdd max, 1 of 2 arc edges are faster at fast_hot (1.32 V, 127.7 °C) than at fast_cold "
             "(1.32 V, -55 °C, extrapolated) at every point") in text
+    assert "therefore do not stand for the slowest and fastest cases" in text
 
     review = [line for line in lines if line.startswith("| sg13g2_inv_8 | A-Y |") and "0.174 ns, 0.1 pF" in line]
     assert len(review) == 2
@@ -856,6 +857,23 @@ def test_inversion_lines_by_hand():
         f"| sg13g2_inv_8 | A-Y | {edge} | {late} | {ratio_range('slow_cold', 'slow_hot', edge)} | {early} | "
         f"{ratio_range('fast_cold', 'fast_hot', edge)} |"
         for edge, late, early in (("rise", "cold", "both"), ("fall", "hot", "hot"))]
+
+
+@pytest.mark.parametrize("scales, inverted", [
+    ({"slow_hot": 0.95, "slow_cold": 0.9, "fast_cold": 0.85, "fast_hot": 0.9}, False),
+    ({"slow_hot": 0.95, "slow_cold": 0.9, "fast_cold": 0.9, "fast_hot": 0.85}, True),
+    ({"slow_hot": 0.95, "slow_cold": 1.0, "fast_cold": 0.85, "fast_hot": 0.9}, True),
+], ids=["none", "faster hot at Vdd max", "slower cold at Vdd min"])
+def test_inversion_lines_claim_only_what_the_tables_show(tmp_path, scales, inverted):
+    libraries = {case: {"mission": libtables.Library(write_library(tmp_path / f"{case}.lib",
+                                                                   CONDITIONS[case]["vdd"], CONDITIONS[case]["temp"],
+                                                                   scale))}
+                 for case, scale in scales.items()}
+    ends = coverage.span_ends(libraries, "ci")
+    mc = {"conditions": {case: dict(condition) for case, condition in CONDITIONS.items()}}
+    text = "\n".join(coverage.inversion_lines(ends, mc, libraries, "ci"))
+    assert ("therefore do not stand for the slowest and fastest cases" in text) is inverted
+    assert ("No arc edge is slower cold at Vdd min or faster hot at Vdd max" in text) is not inverted
 
 
 # the library's cells and header
