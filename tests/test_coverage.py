@@ -619,10 +619,12 @@ def test_run(build, tmp_path):
                  "5 samples", "build/models/global_local.lib section mos_tt_global_local", "Generated"):
         assert part in first
     assert text.index("## Temperature inversion") < text.index("## Method") < text.index("## Findings")
-    assert ("At Vdd min, 8 of 8 arc edges are slower at slow_cold (1.08 V, -55 °C, extrapolated) than at "
-            "slow_hot (1.08 V, 116.2 °C) at every point") in text
-    assert ("At Vdd max, 8 of 8 arc edges are faster at fast_hot (1.32 V, 127.7 °C) than at fast_cold "
-            "(1.32 V, -55 °C, extrapolated) at every point") in text
+    assert ("At Vdd min, between slow_cold (1.08 V, -55 °C, extrapolated) and slow_hot (1.08 V, 116.2 °C), the "
+            "cold start is the late case of 8 of 8 arc edges at every point and of 0 more at some points, and the "
+            "hot die of 0 at every point.") in text
+    assert ("At Vdd max, between fast_cold (1.32 V, -55 °C, extrapolated) and fast_hot (1.32 V, 127.7 °C), the "
+            "hot die is the early case of 8 of 8 arc edges at every point and of 0 more at some points, and the "
+            "cold start of 0 at every point.") in text
     assert ("Late checks take μ + 3σ at both slow conditions, slow_hot (1.08 V, 116.2 °C) and slow_cold "
             "(1.08 V, -55 °C, extrapolated), against the slow_1p08V_125C table") in text
     assert ("Early checks take μ − 3σ at both fast conditions, fast_cold (1.32 V, -55 °C, extrapolated) and "
@@ -829,10 +831,12 @@ def test_inversion_lines_by_hand():
     text = "\n".join(lines)
     assert lines[0] == "## Temperature inversion"
     assert "written by `none, tables made up for the test`" in text
-    assert ("At Vdd min, 1 of 2 arc edges are slower at slow_cold (1.08 V, -55 °C, extrapolated) than at "
-            "slow_hot (1.08 V, 116.2 °C) at every point") in text
-    assert ("At Vdd max, 1 of 2 arc edges are faster at fast_hot (1.32 V, 127.7 °C) than at fast_cold "
-            "(1.32 V, -55 °C, extrapolated) at every point") in text
+    assert ("At Vdd min, between slow_cold (1.08 V, -55 °C, extrapolated) and slow_hot (1.08 V, 116.2 °C), the "
+            "cold start is the late case of 1 of 2 arc edges at every point and of 0 more at some points, and the "
+            "hot die of 1 at every point.") in text
+    assert ("At Vdd max, between fast_cold (1.32 V, -55 °C, extrapolated) and fast_hot (1.32 V, 127.7 °C), the "
+            "hot die is the early case of 1 of 2 arc edges at every point and of 1 more at some points, and the "
+            "cold start of 0 at every point.") in text
     assert "therefore do not stand for the slowest and fastest cases" in text
 
     review = [line for line in lines if line.startswith("| sg13g2_inv_8 | A-Y |") and "0.174 ns, 0.1 pF" in line]

@@ -276,3 +276,33 @@ def test_report_with_no_path():
 def test_scalar_mode_is_refused():
     with pytest.raises(opensta.OpenstaError, match="POCV mode is 'scalar', not 'normal'"):
         opensta.parse_settings(case_text("sta_scalar_mode.txt"), "sta_scalar_mode.txt")
+
+
+# the path of each mission corner
+
+@pytest.mark.parametrize("cell_names, netlist", [
+    ({"sg13g2_inv_8", "sg13g2_nand3_1"}, "three_stage.v"),
+    (["sg13g2_nand3_1", "sg13g2_inv_8"], "three_stage.v"),
+    ({"sg13g2_inv_8"}, "three_stage_inv_8.v"),
+    ({"sg13g2_nand3_1"}, "three_stage_nand3_1.v"),
+    ({"sg13g2_nand3_1", "sg13g2_buf_1"}, "three_stage_nand3_1.v"),
+], ids=["both", "both, other order", "inv_8", "nand3_1", "nand3_1 and another"])
+def test_netlist_of_the_cells_with_sigma_tables(cell_names, netlist):
+    found = opensta.netlist_for(cell_names)
+    assert found.name == netlist and found.is_file()
+
+
+@pytest.mark.parametrize("cell_names", [set(), {"sg13g2_buf_1"}], ids=["none", "other cell"])
+def test_netlist_needs_inv_8_or_nand3_1(cell_names):
+    with pytest.raises(opensta.OpenstaError, match="no three-stage path"):
+        opensta.netlist_for(cell_names)
+
+
+@pytest.mark.parametrize("name, cells_used", [
+    ("three_stage.v", ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_inv_8"]),
+    ("three_stage_inv_8.v", ["sg13g2_inv_8"] * 3),
+    ("three_stage_nand3_1.v", ["sg13g2_nand3_1"] * 3),
+])
+def test_netlists_are_three_stages_of_their_cells(name, cells_used):
+    text = (Path(opensta.__file__).parent / "sta" / name).read_text()
+    assert re.findall(r"^\s*(sg13g2_\w+)\s+\w+\s*\(", text, re.MULTILINE) == cells_used

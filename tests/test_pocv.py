@@ -715,8 +715,9 @@ def report_inputs(tmp_path, seconds=None):
     (tmp_path / "pocv.json").write_text(json.dumps(result))
     (tmp_path / "second.json").write_text(json.dumps(SECONDS if seconds is None else seconds))
     stages = [{"mean": 0.1, "sigma": 0.003}, {"mean": 0.3, "sigma": 0.004}]
-    sta = {"pocv_quantile": 3.0, "paths": {"max": {"arrival": 0.4 + 3 * 0.005, "stages": stages},
-                                           "min": {"arrival": 0.4 - 3 * 0.005, "stages": stages}}}
+    sta = {"pocv_quantile": 3.0, "netlist": "abvar/sta/three_stage.v",
+           "paths": {"max": {"arrival": 0.4 + 3 * 0.005, "stages": stages},
+                     "min": {"arrival": 0.4 - 3 * 0.005, "stages": stages}}}
     (tmp_path / "sta.json").write_text(json.dumps(sta))
     return tmp_path / "pocv.json", tmp_path / "second.json", {"mission_slow_hot": tmp_path / "sta.json"}
 
@@ -728,8 +729,8 @@ def test_report_sums_the_stage_sigmas_both_ways(tmp_path):
     out = reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)
     text = out.read_text()
     # 3 * sqrt(0.003^2 + 0.004^2) = 0.015, 3 * (0.003 + 0.004) = 0.021
-    assert "| mission_slow_hot | max | 3 | 0.400000 | 0.415000 | 0.415000 | 0.421000 |" in text
-    assert "| mission_slow_hot | min | 3 | 0.400000 | 0.385000 | 0.385000 | 0.379000 |" in text
+    assert "| mission_slow_hot | three_stage.v | max | 3 | 0.400000 | 0.415000 | 0.415000 | 0.421000 |" in text
+    assert "| mission_slow_hot | three_stage.v | min | 3 | 0.400000 | 0.385000 | 0.385000 | 0.379000 |" in text
     assert "seeds 1000 to 1039 (40 samples)" in text
 
 
@@ -813,3 +814,29 @@ def test_report_refuses_a_second_simulation_that_lacks_a_corner(tmp_path, change
     with pytest.raises(reports.ReportError, match="second simulation"):
         reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)
     assert not (tmp_path / "pocv.md").exists()
+
+
+def test_report_names_the_path_of_each_corner(tmp_path):
+    from abvar import reports
+
+    tables, second, sta = report_inputs(tmp_path)
+    result = json.loads(sta["mission_slow_hot"].read_text())
+    for corner, netlist in (("mission_slow_cold", "three_stage_inv_8.v"), ("mission_fast_cold", "three_stage_nand3_1.v")):
+        sta[corner] = tmp_path / f"{corner}.json"
+        sta[corner].write_text(json.dumps(dict(result, netlist=f"abvar/sta/{netlist}")))
+    lines = reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta).read_text().splitlines()
+    rows = [line for line in lines if line.startswith("| mission_") and "| max |" in line]
+    assert [row.split(" | ")[:2] for row in rows] == [["| mission_fast_cold", "three_stage_nand3_1.v"],
+                                                       ["| mission_slow_cold", "three_stage_inv_8.v"],
+                                                       ["| mission_slow_hot", "three_stage.v"]]
+
+
+def test_report_refuses_a_path_without_its_netlist(tmp_path):
+    from abvar import reports
+
+    tables, second, sta = report_inputs(tmp_path)
+    result = json.loads(sta["mission_slow_hot"].read_text())
+    del result["netlist"]
+    sta["mission_slow_hot"].write_text(json.dumps(result))
+    with pytest.raises(reports.ReportError, match="has no paths, quantile or netlist"):
+        reports.pocv_report(tables, second, tmp_path / "pocv.md", sta=sta)
