@@ -369,6 +369,17 @@ def inversion_lines(ends, mc, libraries, subset):
     early_count, early = counted("early")
     slow_cold, slow_hot = SPAN["late"]
     fast_cold, fast_hot = SPAN["early"]
+
+    # the kit's corners are called short only where our own tables show it, at some point at least
+    inverted = any(point["end"] == {"late": "cold", "early": "hot"}[row["check"]]
+                   for row in ends for point in row["points"])
+    if inverted:
+        closing = ("The kit's slow corner at 125 °C and fast corner at −40 °C therefore do not stand for the "
+                   "slowest and fastest cases over the span, which is why late timing signs off at both slow "
+                   "mission corners and early timing at both fast ones.")
+    else:
+        closing = ("No arc edge is slower cold at Vdd min or faster hot at Vdd max at any of these points. Late "
+                   "timing still signs off at both slow mission corners and early timing at both fast ones.")
     lines = [
         "## Temperature inversion",
         "",
@@ -384,9 +395,7 @@ def inversion_lines(ends, mc, libraries, subset):
         f"{_condition_text(fast_hot, conditions[fast_hot])}, the hot die is the early case of {early['hot']} "
         f"of {early_count} arc edges at every point and of {early['both']} more at some points, and the cold "
         f"start of {early['cold']} at every point. "
-        "The kit's slow corner at 125 °C and fast corner at −40 °C therefore do not stand for the slowest and "
-        "fastest cases over the span, which is why late timing signs off at both slow mission corners and early "
-        "timing at both fast ones.",
+        + closing,
         "",
         "At the review's points, delay in ps:",
         "",
