@@ -75,25 +75,25 @@ These cases came from reading the plan and the specification, with no simulation
      - rule for the part
      - covered by
    * - R1
-     - coverage compares the global-and-local μ + 3σ only with the kit's slow and fast tables, and the AOCV derates hold local mismatch only, so a path timed at mission_hot with AOCV can be signed off about 9% short when Tj hot is below 125 °C
-     - run the coverage comparison against the mission_hot and mission_cold tables as well, and multiply the global derate that each corner needs into its AOCV derates
-     - the comparison is built: ``reports/coverage.md`` compares μ ± 3σ with the mission_hot and mission_cold tables and writes each corner's global derate to ``build/coverage.json``, and ``tests/test_coverage_hand.py`` recomputes one late and one early ratio by hand, which the ``coverage_sense_swapped`` fault in ``signoff/ci.toml`` breaks; the multiplication into the AOCV derates waits in ``abvar:aocv``
+     - coverage compares the global-and-local μ + 3σ only with the kit's slow and fast tables, and the AOCV derates hold local mismatch only, so a path timed at mission_slow_hot with AOCV can be signed off about 9% short when Tj hot is below 125 °C
+     - run the coverage comparison against the tables of the mission corners as well, and multiply the global derate that each corner needs into its AOCV derates
+     - the comparison is built: ``reports/coverage.md`` compares μ ± 3σ with the tables of all four mission corners and writes each corner's global derate to ``build/coverage.json``, and ``tests/test_coverage_hand.py`` recomputes two late ratios and one early ratio by hand, which the ``coverage_sense_swapped`` fault in ``signoff/ci.toml`` breaks; the multiplication into the AOCV derates waits in ``abvar:aocv``
    * - R2
      - each instance gets its own cell's 3σi/√N, so a mixed path gets 3Σσi/√N while the true margin is 3√(Σσi²); eight nand3_1 (1.0 ps) and eight inv_8 (0.1 ps) give 6.6 ps against 8.5 ps
      - derive the tables from a separate set of mixed chains too, take the largest margin needed at each depth, and keep the playback chains unseen
      - ``abvar:aocv:mixed_chains``
    * - R3
      - the cold case solves Tj with full activity, so a die drawing 0.75 W at 40 K/W sits at −25 °C while it starts cold at −55 °C, where the logic is faster than the early corner
-     - solve the cold case with zero switching activity (leakage only), so that mission_cold and the early coverage check use the coldest operating junction
-     - built: ``tests/test_thermal.py`` holds the cold Tj to Tamb + θj·Vdd·ΣN·I with the profile's activity and other power ignored, and the reference cold case sits at −55.0 °C (``reports/thermal.md``)
+     - solve the cold case with zero switching activity (leakage only), so that the cold corners, mission_slow_cold and mission_fast_cold, and their coverage checks use the coldest operating junction
+     - built: ``tests/test_thermal.py`` holds the cold Tj to Tamb + θj·Vdd·ΣN·I with the profile's activity and other power ignored, and both cold cases of the reference mission sit at −55.0 °C (``reports/thermal.md``)
    * - R4
      - die power counts only the characterised cells, so 0.8 W of flip-flops, clock tree, memories and pads is missing and Tj hot is about 32 K low, and CI and the full run give different Tj for one profile
      - a required ``other_power`` key in watts enters P, a counted cell with no power data fails, and CI measures power for every counted cell
      - built: ``tests/test_mission.py`` refuses a profile without ``other_power``, ``tests/test_thermal.py`` refuses a counted cell without power data, and CI's power stage measures all eight cells
    * - R5
-     - chains run only at mission_hot with ss mismatch, so hold at mission_cold has no AOCV table and no playback
-     - run the chains and the mixed-chain playback at mission_cold with mos_ff_mismatch as well, and write one AOCV file per mission corner with the corner named in it
-     - ``abvar:aocv:mission_cold``
+     - chains run only at the late corner with ss mismatch (mission_hot, the corner now called mission_slow_hot), so hold at the early corner (mission_cold, now mission_fast_cold) has no AOCV table and no playback
+     - run the chains and the mixed-chain playback at all four mission corners, with mos_ss_mismatch at the slow ones and mos_ff_mismatch at the fast ones, and write one AOCV file per mission corner with the corner named in it
+     - ``abvar:aocv:mission_corners``
 
 Found while building
 --------------------
@@ -117,9 +117,9 @@ These cases came out of runs made while a part was built. Each changed the part,
      - the grid gains the middles of the intervals that miss, in two passes, to 6 by 7, and the checkpoints move with the grid's last interval
      - the pocv stage's checkpoint check on every timing group, which fails CI unless a miss stands in ``signoff/pending``; ``tests/test_pocv_hand.py`` recomputes one checkpoint by hand
    * - B3
-     - at a 2.5 ns ramp into 1 fF, one nand3_1 mismatch sample at mission_cold rose 4.5 ps before its input crossed 50%, and the nldm stage's rule that a delay is positive failed the whole local study
-     - the local study keeps delays at or below zero, and still refuses a transition that is not positive and any value that is not a number
-     - ``tests/test_pocv.py`` reads a study with a negative delay and refuses a negative transition and a NaN delay
+     - at a 2.5 ns ramp into 1 fF, one nand3_1 mismatch sample at mission_cold (the corner now called mission_fast_cold) rose 4.5 ps before its input crossed 50%, and the nldm stage's rule that a delay is positive failed the whole local study
+     - the local study keeps delays at or below zero, and still refuses a transition that is not positive and any value that is not a number; the nldm stage keeps a delay at or below zero only where it lies after the input ramp starts, since nominal nand3_1 at mission_fast_hot rises up to 62.9 ps early at the slowest ramp into 1 fF
+     - ``tests/test_pocv.py`` reads a study with a negative delay and refuses a negative transition and a NaN delay; ``tests/test_characterise.py`` puts nldm delays just after, just before and exactly on the start of the input ramp
 
 Review after the POCV stage
 ---------------------------
@@ -135,9 +135,9 @@ A probe ran the kit's ss and ff models on inv_8 and nand3_1 at both ends of the 
      - rule for the part
      - covered by
    * - 18
-     - at ss and 1.08 V inv_8 falls 7.7% slower at −55 °C than at 125 °C, and at ff and 1.32 V it is 6% faster at 116 °C than at −55 °C, so mission_hot misses the slowest case and mission_cold the fastest of the arcs that do not invert
+     - at ss and 1.08 V inv_8 falls 7.7% slower at −55 °C than at 125 °C, and at ff and 1.32 V it is 6% faster at 116 °C than at −55 °C, so mission_hot (now mission_slow_hot) misses the slowest case and mission_cold (now mission_fast_cold) the fastest of the arcs that do not invert
      - four thermal cases and four mission corners, late checks at both slow ones and early checks at both fast ones
-     - not built yet: ``abvar:corners:mission_slow_cold``, ``abvar:corners:mission_fast_hot`` and ``abvar:faults:slow_temperatures_swapped``
+     - ``abvar coverage`` opens ``reports/coverage.md`` with the inversion read from the four mission libraries' nominal tables: at Vdd min the cold start is the late case of 6 of the 14 arc edges at every point and the hot die of none, and at Vdd max the hot die is the early case of 7 at some points; ``tests/test_inversion_second.py`` holds the mission_slow_cold and mission_slow_hot cell_fall tables of inv_8 within 1% of a plain ngspice deck of its own at each slow case's Tj, and the ``slow_temperatures_swapped`` fault in ``signoff/ci.toml`` fails it; ``tests/test_coverage_hand.py`` recomputes the cold late ratio (inv_8 falling at slow_cold against slow_1p08V_125C) by hand; ``signoff/ci.toml`` holds the four mission corners, and ``tests/test_ci_config.py`` holds them to ``build/thermal.json``
    * - 19
      - the reference profile at θj = 95 K/W stopped with ``ThermalRunaway`` at a loop gain of 0.03, because Tj left the fitted range, and a check on the size of the gain would call a die whose gain is −6.5 a runaway
      - the gain keeps its sign and is checked before the range at every step, ``ThermalRunaway`` needs G ≥ +1, G ≤ −1 takes the damped step Tj + r/(1 − G), and leaving the range at a gain below +1 is its own error, ``OutOfFittedRange``, stating the implied Tj and the gain
@@ -149,7 +149,7 @@ A probe ran the kit's ss and ff models on inv_8 and nand3_1 at both ends of the 
    * - 21
      - a fresh draw of 200 seeds put 17 of 165 written sigma figures outside 10% or 1 ps, mostly in separate early and late tables, because the 10% rule split tables on the 14% scatter of a 50-sample semi-deviation
      - split a table only where early and late differ by more than their sampling allows, at 1% for each table over its grid points and states (the asymmetry test of ``doc/method.rst``), else write one ``early_and_late`` table of σ; a two-sample bound wherever two noisy σ are compared
-     - ``tests/test_pocv.py`` holds the test's statistic to a hand calculation and its spread near 1 on 4000 normal and 4000 Laplace sets, and puts sets just inside and just past the threshold with either side larger; on the CI seeds every table is now ``early_and_late``, and the pocv stage's checkpoint gate and the second simulation pass (``reports/pocv.md``); the review's score stands in ``abvar:pocv`` until the full run's tables are scored again, and the two-sample bound waits in ``abvar:aocv``
+     - ``tests/test_pocv.py`` holds the test's statistic to a hand calculation and its spread near 1 on 4000 normal and 4000 Laplace sets, and puts sets just inside and just past the threshold with either side larger; on the CI seeds every table at the four mission corners is now ``early_and_late``, and the pocv stage's checkpoint gate and the second simulation at every corner pass (``reports/pocv.md``); the review's score stands in ``abvar:pocv`` until the full run's tables are scored again, and the two-sample bound waits in ``abvar:aocv``
    * - 22
      - the pulse-train lever of the local study was priced before the start-up of a ``tran`` had been measured, and chains were priced like single-cell transients
      - measure the start-up, build the lever, hold it to today's deck on the same seeds (σ within 20% of the sigma check's bound) and take it only where it holds and pays; a pulse inside a train needs the whole first train repeated

@@ -24,6 +24,26 @@ Where a pin has several sensitising side states, the Liberty holds one ``when`` 
 
 The index grid starts from the kit's ranges. Slews run from 0.0186 to 2.5074 ns and loads from 1 fF to the kit's ``max_capacitance`` of the cell. ``abvar grid`` simulates the midpoint of every interval and compares it with bilinear interpolation of the tables. With the kit's seven slews the first slew interval was up to 11.5% (2.9 ps) off at its midpoint, and the kit's first load interval was off by more than 10% as well (that run still used looser transient settings than the final ones). So we added the slews 0.0378, 0.0576 and 1.8852 ns and loads at 0.4, 1, 2.5 and 4.5% of the largest load. A load that would land within 2 fF is left out. That gives 10 slews by 10 loads (11 for inv_8), and every midpoint then lay within 3.5% or 2 ps of interpolation (``reports/budget.md``).
 
+A delay at or below zero is normally a broken measurement and fails the job. At a slow ramp into a light load it can be real, though, because the cell may switch before its input has reached 50% of Vdd. ``abvar nldm --sample ci`` found this for nand3_1 at mission_fast_hot, whose output rises ahead of its A input at the two slowest ramps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input slew (ns)
+     - load (fF)
+     - delay (ps)
+   * - 1.8852
+     - 1
+     - −26.5
+   * - 2.5074
+     - 1
+     - −62.9
+   * - 2.5074
+     - 3
+     - −27.0
+
+The stage therefore keeps a delay at or below zero when it lies after the input ramp starts, that is, above minus half the full 0 to 100% ramp (slew/0.6), and still fails one at or before that point, since no output can answer an input that has not started to move. The Liberty holds these negative values as measured. The kit's own tables have none, because the kit has no corner that is both hot and fast. ``tests/test_characterise.py`` runs the check with a delay just after that limit, one just before it and one exactly on it.
+
 Energy, capacitance and leakage
 -------------------------------
 
@@ -69,19 +89,80 @@ The thermal stage reads the mission profile (``abvar/missions/reference.toml`` b
 
 At every step the loop gain G = θj·dP/dTj is taken with its sign and checked before the range. A gain of 1 or more stops the loop with ``ThermalRunaway``. A leakage-dominated die of 750 times the reference cell mix (``tests/cases/mission_leaky.toml``) does this at 118.8 °C, with gains of 0.43, 0.84 and 1.22 over its first three steps. A negative gain is a stable die whose power falls as it warms, for instance when the path slows with temperature and takes the clock and the switching power down with it. At −1 or less the plain step would swing about the answer without settling, so we damp it to Tj + r/(1 − G), where r = Tamb + θj·P − Tj is the step's residual. A next Tj outside −60 to 160 °C at a gain below 1 stops the loop with ``OutOfFittedRange``, which gives the implied Tj and the gain and says nothing about stability. The reference profile mounted at 95 K/W is such a case. Its hot case would reach 160.13 °C at step 2 with a gain of 0.029, so the die lies beyond the fit but is not running away.
 
-The hot case runs at Vdd min and the hot ambient with the profile's activity and other power. The cold case runs at Vdd max and the cold ambient with leakage only, the junction of a die that has just been powered or has been idle. For the reference profile (``reports/thermal.md``) the hot case settles at 116.2 °C in three steps with 0.78 W, of which 0.28 W is switching and 0.5 W other power, at 203 MHz and a loop gain of 0.008. The cold case stays at −55.0 °C and carries the ``extrapolated`` flag.
+A mission has four thermal cases, a slow and a fast supply at each end of its temperature span (Mission corners below gives the reason). The slow cases run at Vdd min and the fast ones at Vdd max. The hot cases take the hot ambient with the profile's activity and other power. The cold cases take the cold ambient with leakage only, the junction of a die that has just been powered or has been idle. We ignore the profile's activity there on purpose, because self-heating would warm the cold corners and, with temperature inversion, hide the slowest case at Vdd min. For the reference profile ``abvar thermal`` gives (``reports/thermal.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - Vdd (V)
+     - ambient (°C)
+     - activity and other power
+     - Tj (°C)
+   * - slow_hot
+     - 1.08 (Vdd min)
+     - 85
+     - the profile's
+     - 116.2
+   * - slow_cold
+     - 1.08 (Vdd min)
+     - −55
+     - none (idle)
+     - −55.0, extrapolated
+   * - fast_cold
+     - 1.32 (Vdd max)
+     - −55
+     - none (idle)
+     - −55.0, extrapolated
+   * - fast_hot
+     - 1.32 (Vdd max)
+     - 85
+     - the profile's
+     - 127.7
+
+The slow hot case settles in three steps at 0.78 W, of which 0.28 W is switching and 0.5 W other power, with the clock at 203.4 MHz and a loop gain of 0.0081. The fast hot case also settles in three steps, at 1.068 W with a loop gain of 0.0105. Of its power 0.565 W is switching, about twice the slow figure, because Vdd max raises both the clock (271.2 MHz) and the energy of each toggle. Both cold cases stay at the ambient and carry the ``extrapolated`` flag.
 
 Mission corners
 ---------------
 
-mission_hot (mos_ss, Vdd min, Tj of the hot case) and mission_cold (mos_ff, Vdd max, Tj of the cold case) are characterised like the kit corners and join ``signoff/ci.toml`` with their temperatures rounded to 0.1 °C. ``tests/test_ci_config.py`` holds the configuration to the loop's latest result, so a change in the loop shows as a failing test until the configuration follows. A failed loop writes no ``build/thermal.json``, so no mission corner can be built from it. The kit has no tables at these corners, so sign-off's kit median comparison does not apply to them, while every arc is still compared with sign-off's own ngspice runs.
+Each thermal case gives one mission corner, which is characterised like the kit corners at the case's Vdd and at its Tj rounded to 0.1 °C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - case
+     - signs off
+   * - mission_slow_hot
+     - mos_ss
+     - slow_hot
+     - late timing of the hot die
+   * - mission_slow_cold
+     - mos_ss
+     - slow_cold
+     - late timing of the cold start
+   * - mission_fast_cold
+     - mos_ff
+     - fast_cold
+     - early timing of the cold start
+   * - mission_fast_hot
+     - mos_ff
+     - fast_hot
+     - early timing of the hot die
+
+We need both ends of the temperature span at each supply because the kit's lv devices show temperature inversion (Design review findings, Review after the POCV stage, row 18). At Vdd min some arcs are slowest cold, so a hot late corner alone would miss their slowest case. At Vdd max some are fastest hot, so a cold early corner alone would miss their fastest. Other arcs keep the usual order, and some change order across the table (Corner coverage below gives the figures). Late timing therefore signs off at both slow corners and early timing at both fast ones.
+
+The cold corners of the reference mission lie at −55.0 °C, below the −40 °C down to which the kit's cards were fitted, so both carry the ``extrapolated`` flag in their Liberty header and in every report.
+
+``signoff/ci.toml`` holds seven corners, the three kit corners and the four mission corners. ``tests/test_ci_config.py`` holds the mission corners' process, Vdd and temperature to the loop's latest result in ``build/thermal.json``, so a change in the loop shows as a failing test until the configuration follows. A failed loop writes no ``build/thermal.json``, so no mission corner can be built from it. The kit has no tables at these corners, so sign-off's kit median comparison does not apply to them, while every arc is still compared with sign-off's own ngspice runs.
 
 Monte Carlo
 -----------
 
 A Monte Carlo sample is one deck with one seed. The mc stage writes ``.option seed = seed_base + index`` into the netlist, because ngspice draws both the global and the mismatch parameters while it reads the netlist, so ``set rndseed`` in ``.control`` would come too late. seed_base and the sample count come from the mission profile that the thermal stage solved (the reference profile gives seed 1000, 200 samples for the full run and 50 for CI). A sample deck is the arc deck of the nldm stage with one instance of the cell for each arc state, each on its own supply, input source and load. It steps through its points with ``alter`` only, which keeps the draws, and ends by measuring its first point again. A sample whose repeated point differs from the first in any measure fails, and a failed sample fails the study with its run folder named. No sample is dropped or replaced.
 
-The global-and-local study uses the section that ``doc/kit_notes.rst`` describes, the kit's tt global statistics together with its mismatch, because the kit has global statistics only at tt. It runs at Vdd min and Tj hot (1.08 V, 116.2 °C for the reference mission) and at Vdd max and Tj cold (1.32 V, −55.0 °C), the mission corners' conditions with tt models. Before the study, the stage runs the composition check of the generated section on the same seeds and stops when it fails.
+The global-and-local study uses the section that ``doc/kit_notes.rst`` describes, the kit's tt global statistics together with its mismatch, because the kit has global statistics only at tt. It runs at the Vdd and Tj of each of the four thermal cases with the tt models. For the reference mission these are 1.08 V at 116.2 °C (slow_hot) and at −55.0 °C (slow_cold), and 1.32 V at −55.0 °C (fast_cold) and at 127.7 °C (fast_hot). Before the study, the stage runs the composition check of the generated section on the same seeds and stops when it fails.
 
 The points lie off the kit's index grid in both axes, with the largest slew and load in the last interval of each, so that the comparison below interpolates the tables as STA would.
 
@@ -95,9 +176,27 @@ The points lie off the kit's index grid in both axes, with the largest slew and 
    * - load (fraction of max_capacitance)
      - 0.05, 0.3, 0.8
 
-The full run takes all nine points for all eight cells. CI takes inv_8 and nand3_1 at the diagonal (0.051 ns with 0.05, 0.45 ns with 0.3, 1.8 ns with 0.8), which holds every slew and every load once at a third of the cost and keeps the study within its ten minutes of CI time (``reports/budget.md``). Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever suits the local study below, where only σ counts.
+The full run takes all nine points for all eight cells at every case. CI takes the diagonal (0.051 ns with 0.05, 0.45 ns with 0.3, 1.8 ns with 0.8), which holds every slew and every load once at a third of the cost, and one cell a case, as ``PLANS`` in ``abvar/montecarlo.py`` sets out:
 
-The local study runs the kit's mismatch sections at the mission corners themselves, mos_ss_mismatch at mission_hot and mos_ff_mismatch at mission_cold, on the same seeds. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). A third lever was built and measured, and not taken. It puts every slew of one grid load into one transient as a pulse train, each pulse in the window it had alone, so a deck runs 10 transients instead of 45: seven trains, the two checkpoints alone, and the whole first train again at the end, because a pulse inside a train starts from the state the pulses before it left. ``abvar levers --study local --lever trains`` ran both forms on the first 10 seeds at the study's step on two cores (``reports/budget.md``). The saving is only each transient's start-up, and the trains cost it back: an inv_8 deck took 13.0 s against 14.1 s, about 0.03 s saved a transient, and a nand3_1 deck took 17.2 s against 15.5 s. The trains also moved σ of nand3_1 C falling by up to 1.6 times the sigma check's bound (the late transition at a 2.5 ns ramp into 1 fF at mission_hot, 4.35 ps against 2.72 ps), where the lever may move it by a fifth of the bound. inv_8 stayed within 19.5% of the bound. A probe deck outside the project's commands traced the cause: at the start of the later pulses of a train the internal nodes of nand3_1's nmos stack sat at 0.60 to 0.70 V against 0.89 to 0.91 V at DC, because the windows wait only for the output to settle. The same probe measured the start-up itself on the sample000 decks of both cells and corners: 7 to 15 ms a transient (45 transients stopped at 20 ps, less the 0.25 to 0.28 s deck start), 2.5 to 4.3% of a deck, and valgrind counted 1.2% (inv_8) and 2.7% (nand3_1) fewer instructions for a deck of trains, because each pulse still starts on a ramp corner with small steps and every measure searches a vector six times as long. So the local study keeps a transient a point. CI's local study took 1580 s on two cores on a clean clone, on a day when every CI part ran about 1.5 times as long as before (1026 s then, ``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. The next part to cut from CI's sample is its second cell at each corner: one cell a corner, inv_8 at one and nand3_1 at the other, halves the study, and the full run keeps every cell at every corner. At a slow ramp into a light load the output can cross 50% before the input does, so the local study keeps a delay at or below zero, where the nldm stage would fail it. Transitions must still be positive.
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - CI cell
+   * - slow_hot
+     - nand3_1
+   * - slow_cold
+     - inv_8
+   * - fast_cold
+     - nand3_1
+   * - fast_hot
+     - inv_8
+
+inv_8 takes the two cases where the inversion shows most in it, the cold start at Vdd min and the hot die at Vdd max. Both Monte Carlo results record the plan they ran. Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever suits the local study below, where only σ counts.
+
+The local study runs the kit's mismatch sections at the four mission corners themselves, mos_ss_mismatch at the two slow ones and mos_ff_mismatch at the two fast ones, on the same seeds and with the same plan. In CI that is nand3_1 at mission_slow_hot and mission_fast_cold and inv_8 at mission_slow_cold and mission_fast_hot, and the full run takes every cell at every corner. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). A third lever was built and measured, and not taken. It puts every slew of one grid load into one transient as a pulse train, each pulse in the window it had alone, so a deck runs 10 transients instead of 45: seven trains, the two checkpoints alone, and the whole first train again at the end, because a pulse inside a train starts from the state the pulses before it left. ``abvar levers --study local --lever trains`` ran both forms on the first 10 seeds at the study's step on two cores (``reports/budget.md``). The saving is only each transient's start-up, and the trains cost it back: an inv_8 deck took 13.0 s against 14.1 s, about 0.03 s saved a transient, and a nand3_1 deck took 17.2 s against 15.5 s. The trains also moved σ of nand3_1 C falling by up to 1.6 times the sigma check's bound (the late transition at a 2.5 ns ramp into 1 fF at mission_slow_hot, 4.35 ps against 2.72 ps), where the lever may move it by a fifth of the bound. inv_8 stayed within 19.5% of the bound. A probe deck outside the project's commands traced the cause: at the start of the later pulses of a train the internal nodes of nand3_1's nmos stack sat at 0.60 to 0.70 V against 0.89 to 0.91 V at DC, because the windows wait only for the output to settle. The same probe measured the start-up itself on the sample000 decks of both cells at mission_slow_hot and mission_fast_cold: 7 to 15 ms a transient (45 transients stopped at 20 ps, less the 0.25 to 0.28 s deck start), 2.5 to 4.3% of a deck, and valgrind counted 1.2% (inv_8) and 2.7% (nand3_1) fewer instructions for a deck of trains, because each pulse still starts on a ramp corner with small steps and every measure searches a vector six times as long. So the local study keeps a transient a point. With both cells at the two corners of the earlier design, CI's local study took 1580 s on two cores on a clean clone, on a day when every CI part ran about 1.5 times as long as before (1026 s then, ``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. CI's local study now takes one cell a corner, which gives four decks a seed, one at each corner. Its time on two cores goes in ``reports/budget.md``.
+
+At a slow ramp into a light load the output can cross 50% before the input does (Arcs above), and a mismatch sample may do so where the nominal cell does not, as one nand3_1 sample at mission_fast_cold did (Design review findings, Found while building, B3). The local study keeps any delay at or below zero and does not apply the nldm stage's limit at the start of the input ramp. Transitions must still be positive.
 
 POCV sigma tables
 -----------------
@@ -117,6 +216,8 @@ Each cell has a sigma grid of its own. It starts from four slews and four loads,
      - 0.0186, 0.0954, 0.489, 1.1076, 1.6662, 2.5074
      - 0.001, 0.006694, 0.01732, 0.044814, 0.115949, 0.186507, 0.3
 
+A mission library carries the sigma tables of the cells that the local study ran at its corner. In CI these are nand3_1 at mission_slow_hot and mission_fast_cold and inv_8 at mission_slow_cold and mission_fast_hot, and the other cells carry none until the full run.
+
 For every timing group the stage writes ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` on that grid. σ is the sample standard deviation. The early side is the root mean square of the deviations below the mean, doubled, over n − 1, and the late side is the same above the mean, so that both equal σ on a symmetric spread and their squares average to σ². A table is one group with ``sigma_type : early_and_late`` holding σ, unless the side test below finds early and late apart at some grid point, and then it is two groups, ``early`` and ``late``. A pin with several sensitising states gets a ``when`` group for each, and its unconditioned group takes the greatest figure of its states at each point, as its delay tables take the slowest state. The header names the model section, the seeds, the sample count and the command of the study.
 
 Early and late
@@ -131,27 +232,70 @@ A table splits when |z| passes the normal quantile at two-sided level 0.01/N at 
 Checkpoints
 ~~~~~~~~~~~
 
-Every sample deck also measures three checkpoints: ``off_grid`` at the middle of the second interval of both axes, ``last_interval`` at the middle of the last interval of both, and ``grid_point`` on a grid point (the second largest slew with the second load), which is read from that point's own measurement. At each, the bilinear value of every written table is compared with the same figure taken directly from the samples at that point. Both come from the same decks and seeds, so the sampling is common to both and the comparison measures the table and its interpolation. The bound is 10% or 1 ps, whichever is larger. A timing group that misses at any checkpoint keeps its delay tables but has its sigma tables left out of the Liberty, so STA applies no sigma to that arc, and ``abvar pocv`` fails unless ``signoff/pending`` holds the row ``abvar:pocv:CELL/ARC/CORNER`` stating its worst error, and fails as well when such a row stands for a group that passes. ``tests/test_pocv_hand.py`` recomputes the nand3_1 A falling delay checkpoint in the last interval at mission_hot by hand, the direct figures from the samples with ``statistics`` and the bilinear value from the written Liberty table, and the stage must agree within 0.01%.
+Every sample deck also measures three checkpoints: ``off_grid`` at the middle of the second interval of both axes, ``last_interval`` at the middle of the last interval of both, and ``grid_point`` on a grid point (the second largest slew with the second load), which is read from that point's own measurement. At each, the bilinear value of every written table is compared with the same figure taken directly from the samples at that point. Both come from the same decks and seeds, so the sampling is common to both and the comparison measures the table and its interpolation. The bound is 10% or 1 ps, whichever is larger. A timing group that misses at any checkpoint keeps its delay tables but has its sigma tables left out of the Liberty, so STA applies no sigma to that arc, and ``abvar pocv`` fails unless ``signoff/pending`` holds the row ``abvar:pocv:CELL/ARC/CORNER`` stating its worst error, and fails as well when such a row stands for a group that passes. ``tests/test_pocv_hand.py`` recomputes the nand3_1 A falling delay checkpoint in the last interval at mission_slow_hot by hand, the direct figures from the samples with ``statistics`` and the bilinear value from the written Liberty table, and the stage must agree within 0.01%.
 
 Second simulation
 ~~~~~~~~~~~~~~~~~
 
-``abvar pocv-check`` takes the timing group and grid point where the written rise and fall delay σ differ most, and runs that point again in sample decks of its own on the same seeds and step. Each of the four written tables must lie within 2% of those decks at that point. ``tests/test_pocv_second.py`` writes the library again and repeats the comparison, and the planted fault ``sigma_rise_fall_swapped``, which puts each rise table where the fall one belongs, fails it.
+``abvar pocv-check`` runs a second simulation at every mission corner. At each corner it takes the timing group and grid point where the written rise and fall delay σ differ most, and runs that point again in sample decks of its own on the same seeds and step. Each of the four written tables must lie within 2% of those decks at that point. A corner whose rise and fall σ lie close together cannot show a swapped edge, so the widest of the four corners must have them more than 4% apart, twice the bound. ``tests/test_pocv_second.py`` writes the library again and repeats the comparison, and the planted fault ``sigma_rise_fall_swapped``, which puts each rise table where the fall one belongs, fails it.
 
-In ``reports/pocv.md`` (``abvar mc --study local --sample ci``, 50 samples from seed 1000, then ``abvar pocv`` and ``abvar pocv-check``) every one of the eight timing groups of inv_8 and nand3_1 at the two mission corners passes, and every table is one ``early_and_late`` table, since the largest |z| of any comparison was 2.39 against thresholds of 3.67 and more. The worst checkpoint uses 86% of its bound, nand3_1 C rising transition at mission_cold in the last interval (+0.86 ps, +8.8%). σ runs from 0.016 to 22 ps for inv_8 and from 0.21 to 106 ps for nand3_1, whose slowest point at mission_hot is a 2.5 ns ramp into 0.3 pF. The second simulation ran nand3_1 A at mission_hot, 0.489 ns and 44.8 fF, where the delay σ is 6.14 ps rising and 18.08 ps falling (194% apart), and it reproduced all four written figures there to within the six digits that the Liberty prints.
+In ``reports/pocv.md`` (``abvar mc --study local --sample ci``, 50 samples from seed 1000, then ``abvar pocv`` and ``abvar pocv-check``) all eight timing groups pass the checkpoint gate, nand3_1's three at mission_slow_hot and mission_fast_cold and inv_8's one at mission_slow_cold and mission_fast_hot. Every table is one ``early_and_late`` table, since the largest \|z\| of any comparison was 2.39 against thresholds of 3.67 and more. The worst checkpoint errors of inv_8 are +3.97% at mission_slow_cold and +4.13% at mission_fast_hot, and those of nand3_1 reach +9.41% (B at mission_fast_cold), all within the bound of 10% or 1 ps. The checkpoint nearest its bound is nand3_1 C rising transition at mission_fast_cold in the last interval (+0.86 ps, +8.8%, 86% of the 1 ps bound). σ of nand3_1 runs from 0.21 to 106 ps, and its slowest point at mission_slow_hot is a 2.5 ns ramp into 0.3 pF.
+
+The second simulation ran at these points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell and pin
+     - slew (ns)
+     - load (pF)
+     - rise σ (ps)
+     - fall σ (ps)
+     - apart
+   * - mission_slow_hot
+     - nand3_1 A
+     - 0.489
+     - 0.044814
+     - 6.14
+     - 18.08
+     - 194%
+   * - mission_slow_cold
+     - inv_8 A
+     - 1.1076
+     - 0.001
+     - 3.74
+     - 8.69
+     - 133%
+   * - mission_fast_cold
+     - nand3_1 A
+     - 0.489
+     - 0.115949
+     - 6.40
+     - 14.04
+     - 119%
+   * - mission_fast_hot
+     - inv_8 A
+     - 1.6662
+     - 0.655907
+     - 5.92
+     - 8.28
+     - 40%
+
+All 16 written figures matched their second simulation within 0.001%.
 
 OpenSTA and the sigma tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 OpenSTA 3.1.0 reads ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` inside each ``timing`` group, either as one group with ``sigma_type : early_and_late`` or as an early and a late group of the same name. It reads them with no warning when their template is declared with ``lu_table_template`` (``input_net_transition`` by ``total_output_net_capacitance``), and the library needs no other attribute for them. A template declared with ``ocv_table_template`` is not found (``Warning 1253: ... table template sigma_2x2 not found.``), and every table naming it is dropped. A ``sigma_type`` other than ``early``, ``late`` or ``early_and_late`` drops its table without any warning, while a group with no ``sigma_type`` counts as ``early_and_late``. ``abvar.opensta`` fails on any warning and on any stage of its path for which OpenSTA applies no sigma, so either mistake stops a run where it touches that path. Our writer writes only the three valid types and checks each table before it writes it.
 
-The tables only apply in ``normal`` POCV mode. ``abvar/sta/pocv_path.tcl`` calls ``sta::set_pocv_mode normal`` before ``read_liberty``, because switching the mode after a timing update crashes OpenSTA 3.1.0. A probe outside the test suite saw it abort with ``free(): invalid pointer`` there. The quantile, ``sta::pocv_quantile``, defaults to 3.0, and the script prints both settings into its log. ``abvar.opensta.run`` runs the script in a folder such as ``build/sta/mission_hot/`` and leaves ``sta.log``, ``path_report.txt`` and ``path.json`` there.
+The tables only apply in ``normal`` POCV mode. ``abvar/sta/pocv_path.tcl`` calls ``sta::set_pocv_mode normal`` before ``read_liberty``, because switching the mode after a timing update crashes OpenSTA 3.1.0. A probe outside the test suite saw it abort with ``free(): invalid pointer`` there. The quantile, ``sta::pocv_quantile``, defaults to 3.0, and the script prints both settings into its log. ``abvar.opensta.run`` runs the script in a folder such as ``build/sta/mission_slow_hot/`` and leaves ``sta.log``, ``path_report.txt`` and ``path.json`` there.
 
 OpenSTA looks up a stage's sigma at the same input slew and load as its mean. The max path uses the late table and the min path the early one. The transition sigma changes no delay, because the next stage looks up its tables at the mean slew. It only shows in the slew column at a driver pin, as the mean slew plus or minus 3σ.
 
 The Delay column of ``report_checks`` is the step in the path's arrival, so only the first stage shows its own μ + 3σ. The script therefore prints ``report_dcalc`` for every stage, and the per-stage mean and sigma are taken from there. Note that ``report_dcalc`` labels its two sigma lines early and late but prints the late table for both under ``-max`` and the early table for both under ``-min``.
 
-How the stage sigmas add up was measured on the three-stage path (inv_8, nand3_1 with B and C tied high, inv_8) with the hand-written ``tests/cases/pocv_three_stage.lib``, an 80 ps input transition and a 0.35 pF output load. The stage figures below are OpenSTA's, from ``build/sta/pocv_three_stage/path.json`` as written by ``python3 -c 'from abvar import opensta; opensta.run("tests/cases/pocv_three_stage.lib", "build/sta/pocv_three_stage")'``, in ns. The two right-hand columns of the second table are computed from them.
+How the stage sigmas add up was measured on the three-stage path (inv_8, nand3_1 with B and C tied high, inv_8) that the earlier two-cell mission libraries were timed on, with the hand-written ``tests/cases/pocv_three_stage.lib``, an 80 ps input transition and a 0.35 pF output load. The stage figures below are OpenSTA's, from ``build/sta/pocv_three_stage/path.json`` as written by ``python3 -c 'from abvar import opensta; opensta.run("tests/cases/pocv_three_stage.lib", "build/sta/pocv_three_stage")'``, in ns. The two right-hand columns of the second table are computed from them.
 
 ======== ===== ====== ========= ========= ========= ==========
 path     stage edge   slew in   load/pF   mean      σ
@@ -179,19 +323,134 @@ abvar architecture (POCV sigma tables) expected the linear sum (``doc/design_rev
 
 Only the ``report_checks`` text is read. A probe outside the test suite found that ``-format json``, ``get_property`` on the arrival and slack of a pin, and ``report_worst_slack -max`` did not give the μ + 3σ arrival that ``report_checks`` prints. The first two gave the mean, and the last applied the quantile on the optimistic side.
 
-``abvar pocv-check`` runs the same script on both mission libraries as written, and fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them.
+``abvar pocv-check`` runs the same script on every mission library as written, on a three-stage path through the cells that carry sigma tables there. That is inv_8, nand3_1, inv_8 where both have them (``abvar/sta/three_stage.v``), and otherwise three inv_8 (``three_stage_inv_8.v``) or three nand3_1 from A with B and C tied high (``three_stage_nand3_1.v``). In CI the slow hot and fast cold corners take the nand3_1 path and the other two the inv_8 path. The stage fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them, and the root sum of squares held at every corner (in ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - path
+     - reported
+     - Σμ ± 3·√(Σσ²)
+     - Σμ ± 3·Σσ
+   * - mission_slow_hot
+     - max
+     - 3.971540
+     - 3.971537
+     - 3.983785
+   * - mission_slow_hot
+     - min
+     - 1.613029
+     - 1.613030
+     - 1.603206
+   * - mission_slow_cold
+     - max
+     - 0.306943
+     - 0.306944
+     - 0.309094
+   * - mission_slow_cold
+     - min
+     - 0.266492
+     - 0.266492
+     - 0.263917
+   * - mission_fast_cold
+     - max
+     - 1.645481
+     - 1.645480
+     - 1.651651
+   * - mission_fast_cold
+     - min
+     - 0.649960
+     - 0.649959
+     - 0.645150
+   * - mission_fast_hot
+     - max
+     - 0.150531
+     - 0.150531
+     - 0.151792
+   * - mission_fast_hot
+     - min
+     - 0.137962
+     - 0.137962
+     - 0.136620
 
 Corner coverage
 ---------------
 
-For every arc, output edge and point we take the sample mean μ and the sample standard deviation σ, with its 95% chi-square interval. At the hot condition the late check compares μ + 3σ with the slow tables, and at the cold condition the early check compares μ − 3σ with the fast tables. Each check is made against the kit's own Liberty (slow_1p08V_125C, fast_1p32V_m40C), against our ngspice run of that same kit corner, and against our mission corner (mission_hot, mission_cold). A gap against the kit's table that does not show against our own run comes from a difference of netlists, not from spread.
+For every arc, output edge and point we take the sample mean μ and the sample standard deviation σ, with its 95% chi-square interval. The late check compares μ + 3σ with slow tables at both slow conditions (slow_hot and slow_cold), and the early check compares μ − 3σ with fast tables at both fast conditions (fast_cold and fast_hot). Each check is made against the kit's own Liberty (slow_1p08V_125C for late, fast_1p32V_m40C for early), against our ngspice run of that same kit corner, and against the mission corner of its own condition (mission_slow_hot for slow_hot, and so on). A gap against the kit's table that does not show against our own run comes from a difference of netlists, not from spread.
 
 The tables are read with liberty-parser. An arc with a side condition takes the timing group whose ``when`` is the same logic function, and otherwise the pin's unconditioned group. The kit writes ``(A1 * !A2)`` where we write ``A1&!A2``, which is why conditions are compared as functions. The tables are interpolated bilinearly at the point's slew and load, and a point outside a table is an error rather than an extrapolation.
 
-The ratio is μ ± 3σ over the table value. A late ratio above 1 or an early ratio below 1 is not bounded, and that ratio is the derate that would bound it. For each arc and edge the report gives the worst point, the one with the largest late or the smallest early ratio. Delays make the findings and the derates. Output transitions are compared the same way and reported, but they stay out of the derates. The global derate of mission_hot is the largest late delay ratio against mission_hot, and never less than 1. That of mission_cold is the smallest early delay ratio against mission_cold, and never more than 1. The AOCV stage will multiply each mission corner's derates by it.
+The ratio is μ ± 3σ over the table value. A late ratio above 1 or an early ratio below 1 is not bounded, and that ratio is the derate that would bound it. For each arc and edge the report gives the worst point, the one with the largest late or the smallest early ratio. Delays make the findings and the derates. Output transitions are compared the same way and reported, but they stay out of the derates. The global derate of a slow mission corner is the largest late delay ratio against its own table, and never less than 1. That of a fast mission corner is the smallest early delay ratio against its own table, and never more than 1. The AOCV stage will multiply each mission corner's derates by it.
 
-The kit's stat file never varies the global pmos mobility (``doc/kit_notes.rst``), so σ of a rising output lacks that part, and the report marks every rising σ so. Results at the cold condition lie below −40 °C and are marked extrapolated.
+The kit's stat file never varies the global pmos mobility (``doc/kit_notes.rst``), so σ of a rising output lacks that part, and the report marks every rising σ so. Results at both cold conditions lie below −40 °C and are marked extrapolated.
 
-In ``reports/coverage.md`` (``abvar mc --sample ci``, 50 samples from seed 1000) no table bounds the early spread of a falling output, and at the hot condition only the kit's slow table bounds inv_8 falling (0.999). nand3_1 falling reaches 1.126 of the kit's slow table and 1.162 of mission_hot, and goes down to 0.72 of the kit's fast table and 0.754 of mission_cold. Rising outputs stay within every slow table. At the cold condition they fall short of the kit's fast table by up to 4.7%, while our own run of that corner bounds all of them but nand3_1 B (0.999) and mission_cold bounds all of them. The global derates are 1.162 for mission_hot and 0.754 for mission_cold.
+Temperature inversion
+~~~~~~~~~~~~~~~~~~~~~
 
-``tests/test_coverage_hand.py`` takes the first nand3_1 arc, falling output, at its worst point. It recomputes the late ratio against slow_1p08V_125C and the early ratio against fast_1p32V_m40C from the sample delays and the four neighbouring table entries, and the stage must agree within 0.5%. The planted fault ``coverage_sense_swapped``, which compares μ − 3σ with the slow table and μ + 3σ with the fast one, fails it.
+The report opens with the inversion itself, read from the nominal tables of the four mission libraries at the study's points and at the review's points (a 0.174 ns input into 0.1 pF for inv_8 and into 0.01 pF for nand3_1). For every cell, arc and output edge, ``span_ends`` compares the cold and the hot table at each supply, and ``span_end`` names the end that is the late case at Vdd min (the slower) and the one that is the early case at Vdd max (the faster). At the review's points ``abvar coverage`` gives these falling delays (``reports/coverage.md``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc and point
+     - Vdd min cold (ps)
+     - Vdd min hot (ps)
+     - cold/hot
+     - Vdd max cold (ps)
+     - Vdd max hot (ps)
+     - cold/hot
+   * - inv_8 A, 0.174 ns, 0.1 pF
+     - 148.23
+     - 137.84
+     - 1.0754
+     - 82.36
+     - 77.86
+     - 1.0578
+   * - nand3_1 A, 0.174 ns, 0.01 pF
+     - 226.52
+     - 213.66
+     - 1.0602
+     - 119.74
+     - 124.83
+     - 0.9593
+
+At these points inv_8 is slower cold at both supplies, so at Vdd max its fastest case is the hot die. nand3_1 is slower cold at Vdd min as well, but at Vdd max it keeps the usual order and is fastest cold. Over the 14 arc edges of the four cells, the cold start at Vdd min is the late case of 6 at every point and of 8 more at some points, while the hot die is the late case of none at every point. At Vdd max the cold start is the early case of 7 at every point, and the hot die is the early case of the other 7 at some points. Neither kit corner, slow at 125 °C or fast at −40 °C, therefore stands for its end of the span.
+
+Findings
+~~~~~~~~
+
+In ``reports/coverage.md`` (``abvar mc --sample ci``, 50 samples from seed 1000, then ``abvar coverage``) no table bounds the early spread of a falling output. At slow_hot nand3_1 falling reaches 1.126 of the kit's slow table and 1.1615 of mission_slow_hot, and its rising outputs stay within every slow table. At slow_cold inv_8 falling reaches 1.0749 of the kit's slow_1p08V_125C table at 0.051 ns and 0.12 pF (1.144 of our own run of it), so the kit's 125 °C corner does not bound the cold start. At fast_cold nand3_1 falling goes down to 0.72 of the kit's fast table and 0.754 of mission_fast_cold. Its rising outputs fall short of the kit's fast table by up to 4.7%, while our own run of that corner bounds all of them but nand3_1 B (0.999) and mission_fast_cold bounds all of them. At fast_hot inv_8 falling goes down to 0.8138 of the kit's fast table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mission corner
+     - check
+     - global derate
+     - worst arc and point
+   * - mission_slow_hot
+     - late
+     - 1.1615
+     - nand3_1 C falling, 1.8 ns, 0.24 pF
+   * - mission_slow_cold
+     - late
+     - 1.1376
+     - inv_8 A falling, 0.051 ns, 0.12 pF
+   * - mission_fast_cold
+     - early
+     - 0.7538
+     - nand3_1 C falling, 0.45 ns, 0.09 pF
+   * - mission_fast_hot
+     - early
+     - 0.8548
+     - inv_8 A falling, 1.8 ns, 1.92 pF
+
+Checks
+~~~~~~
+
+``tests/test_coverage_hand.py`` recomputes three ratios by hand, each for the first arc of its cell with a falling output at its worst point: the late ratio of nand3_1 at slow_hot and of inv_8 at slow_cold against slow_1p08V_125C, and the early ratio of nand3_1 at fast_cold against fast_1p32V_m40C. The second is the cold late case, which holds μ + 3σ of the cold start against the kit's 125 °C table. Each ratio comes from the sample delays and the four neighbouring table entries, and the stage must agree within 0.5% and pick the same worst point. The planted fault ``coverage_sense_swapped``, which compares μ − 3σ with the slow tables and μ + 3σ with the fast ones, fails it.
+
+``tests/test_inversion_second.py`` guards the inversion itself with a plain ngspice deck of its own, not the product's template. The deck runs inv_8 falling at 0.174 ns and 0.108 pF, a grid point of its tables, on mos_ss at 1.08 V and at each slow case's Tj read straight from ``build/thermal.json``. The mission_slow_cold and mission_slow_hot cell_fall tables must each lie within 1% of the deck at their own temperature, and the deck's two ends must differ by more than 4%, so that a swapped pair would show. The deck gave 0.15212 ns cold against the table's 0.152076 ns, and 0.14236 ns hot against 0.142315 ns, both within 0.03%.
+
+The planted fault ``slow_temperatures_swapped`` in ``signoff/ci.toml`` swaps the two slow cases' results where ``abvar/corners.py`` builds the corners. Its build, ``tests/faults/slow_corners_again.sh``, characterises inv_8 again at both slow corners and writes their Liberty, and the test then fails with "mission_slow_cold cell_fall of inv_8 at 0.174 ns, 0.108 pF is 0.14231 ns, the direct deck gives 0.15212 ns at -55.0 C".
