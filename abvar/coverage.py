@@ -291,6 +291,9 @@ def span_ends(libraries, subset):
     its late case at Vdd min and its early case at Vdd max, at each point of the global-and-local study."""
     rows = []
     for check_name, (cold_case, hot_case) in SPAN.items():
+        missing = [case for case in (cold_case, hot_case) if "mission" not in libraries.get(case, {})]
+        if missing:
+            raise CoverageError(f"no mission library of the {' or '.join(missing)} case")
         cold_library, hot_library = libraries[cold_case]["mission"], libraries[hot_case]["mission"]
         if sorted(cold_library.cell_names()) != sorted(hot_library.cell_names()):
             raise CoverageError(f"{cold_library.path} and {hot_library.path} hold other cells")
@@ -356,8 +359,14 @@ def inversion_lines(ends, mc, libraries, subset):
     """The report's opening: which end of the temperature span is each arc's late and early case."""
     cold_slow, hot_slow = (libraries[case]["mission"] for case in SPAN["late"])
     cold_fast, hot_fast = (libraries[case]["mission"] for case in SPAN["early"])
-    made = sorted({library.header("Command") or "an unnamed command"
-                   for library in (cold_slow, hot_slow, cold_fast, hot_fast)})
+    made = set()
+    for library in (cold_slow, hot_slow, cold_fast, hot_fast):
+        command = library.header("Command")
+        if not command:
+            raise CoverageError(f"{library.path} names no command in its header, so the run behind the "
+                                "inversion finding is unknown")
+        made.add(command)
+    made = sorted(made)
     conditions = mc["conditions"]
 
     def counted(check_name):

@@ -223,8 +223,9 @@ def table_value(name, slew, load, scale=1.0):
     return scale * (base + per_slew * slew + per_load * load)
 
 
-def write_library(path, vdd, temp, scale=1.0, constant=None, time_unit="1ns", load_unit="1, pf"):
-    lines = [f"library (test_{path.stem}) {{", "  delay_model : table_lookup;",
+def write_library(path, vdd, temp, scale=1.0, constant=None, time_unit="1ns", load_unit="1, pf", command=True):
+    lines = ["/*", " * Command: tables made up for the test", " */"] if command else []
+    lines += [f"library (test_{path.stem}) {{", "  delay_model : table_lookup;",
              f'  time_unit : "{time_unit}";', f"  capacitive_load_unit ({load_unit});",
              f"  nom_temperature : {temp:g};", f"  nom_voltage : {vdd:g};"]
     for cell_name, loads in LOAD_INDEX.items():
@@ -910,3 +911,23 @@ def test_library_header_ends_with_its_comment(tmp_path):
     path.write_text(text.replace("  delay_model : table_lookup;", "  /* Command: not the header */\n"
                                                                   "  delay_model : table_lookup;"))
     assert libtables.Library(path).header("Command") is None
+
+
+@pytest.mark.parametrize("unnamed", ["slow_hot", "fast_cold"])
+def test_inversion_lines_need_the_command_of_every_mission_library(tmp_path, unnamed):
+    libraries = {case: {"mission": libtables.Library(write_library(tmp_path / f"{case}.lib", condition["vdd"],
+                                                                   condition["temp"], command=case != unnamed))}
+                 for case, condition in CONDITIONS.items()}
+    ends = coverage.span_ends(libraries, "ci")
+    mc = {"conditions": {case: dict(condition) for case, condition in CONDITIONS.items()}}
+    with pytest.raises(coverage.CoverageError, match=f"{unnamed}.lib names no command"):
+        coverage.inversion_lines(ends, mc, libraries, "ci")
+
+
+@pytest.mark.parametrize("left_out", ["slow_cold", "fast_hot"])
+def test_span_ends_need_every_mission_library(tmp_path, left_out):
+    libraries = {case: {"mission": libtables.Library(write_library(tmp_path / f"{case}.lib", condition["vdd"],
+                                                                   condition["temp"]))}
+                 for case, condition in CONDITIONS.items() if case != left_out}
+    with pytest.raises(coverage.CoverageError, match=f"no mission library of the {left_out} case"):
+        coverage.span_ends(libraries, "ci")
