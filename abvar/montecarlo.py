@@ -169,6 +169,12 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     if study["transient"] != spice.TRANSIENT.label:
         raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at the nldm step")
 
+    # The CI plan runs each cell at only some cases, so a pair outside it is refused here
+    # rather than after every lever deck has run.
+    reference = {(entry["label"], entry["condition"]): entry for entry in study["arcs"] if entry["cell"] == cell.name}
+    if not any(condition == case for _, condition in reference):
+        raise MonteCarloError(f"{mc_path} holds no {cell.name} at the {case} case")
+
     # one deck per arc state
     together, split = {}, {}
     joined = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, spice.TRANSIENT,
@@ -191,7 +197,6 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     coarse_results = spice.run_jobs("levers-coarse", coarse_jobs, build, workers, seconds=coarse_seconds)
     coarse = sampledecks.collect(build, coarse_jobs, coarse_results, {case: cases[case]},
                      {cell.name: point_list})
-    reference = {(entry["label"], entry["condition"]): entry for entry in study["arcs"] if entry["cell"] == cell.name}
 
     worst = {"sigma_pct": 0.0, "mean_pct": 0.0, "bound_pct": 0.0}
     where = {}
