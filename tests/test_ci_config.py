@@ -25,3 +25,10 @@ def test_mission_corners_match_the_loop():
         assert entry["temp"] == pytest.approx(corner.temp, abs=0.05), \
             f"{corner.name}: signoff/ci.toml says {entry['temp']} C, the loop gives {corner.temp} C"
         assert entry["lib"] == [f"build/lib/abvar_sg13g2_{corner.name}.lib"]
+
+
+def test_every_mission_corner_is_configured():
+    configured = configured_corners()
+    assert [name for name in configured if name.startswith("mission")] == list(corners.MISSION_CORNERS)
+    for name in corners.MISSION_CORNERS:
+        assert configured[name]["process"] == corners.PROCESS[corners.case_of(name)]

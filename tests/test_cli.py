@@ -76,3 +76,19 @@ def test_unknown_corner_refused(tmp_path):
                                   ["mc", "--sample", "ci"]])
 def test_command_line_leaves_out_the_worker_count(argv):
     assert cli._command_line(argv) == "abvar mc --sample ci"
+
+
+@pytest.mark.parametrize("case", corners.CASES)
+def test_levers_take_each_mission_case(case):
+    assert cli.parser().parse_args(["levers", "--case", case]).case == case
+
+
+def test_levers_default_to_the_slow_hot_case():
+    assert cli.parser().parse_args(["levers"]).case == "slow_hot"
+
+
+@pytest.mark.parametrize("case", ["hot", "cold", "mission_slow_hot"])
+def test_levers_refuse_another_case(case, capsys):
+    with pytest.raises(SystemExit):
+        cli.parser().parse_args(["levers", "--case", case])
+    assert "invalid choice" in capsys.readouterr().err

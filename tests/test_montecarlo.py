@@ -1,4 +1,4 @@
-"""Tests of the mc stage: points, sample decks, seeds and the repeated first point."""
+"""Tests of the mc stage: points, plans, sample decks, seeds, deck times and the repeated first point."""
 
 import json
 from pathlib import Path
@@ -16,10 +16,14 @@ KIT_SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
 KIT_LOAD_FRACTIONS = (0.001 / 0.3, 0.078, 0.13, 0.216, 0.36, 0.6, 1.0)
 
 
-def write_thermal(build, hot_tj=116.21, cold_tj=-55.0):
-    content = {"mission": "abvar/missions/reference.toml",
-               "hot": {"case": "hot", "vdd": 1.08, "tj": hot_tj},
-               "cold": {"case": "cold", "vdd": 1.32, "tj": cold_tj}}
+# the reference mission's Tj of each case
+REFERENCE_TJ = {"slow_hot": 116.21, "slow_cold": -55.0, "fast_cold": -55.0, "fast_hot": 127.71}
+VDD = {"slow_hot": 1.08, "slow_cold": 1.08, "fast_cold": 1.32, "fast_hot": 1.32}
+
+
+def write_thermal(build, tj=REFERENCE_TJ):
+    content = {"mission": "abvar/missions/reference.toml"}
+    content.update({case: {"case": case, "vdd": VDD[case], "tj": tj[case]} for case in corners.CASES})
     (build / "thermal.json").write_text(json.dumps(content))
 
 
@@ -56,16 +60,172 @@ def test_seeds():
 # conditions
 
 def test_conditions_from_the_thermal_stage(tmp_path):
-    write_thermal(tmp_path, hot_tj=116.249, cold_tj=-54.96)
+    write_thermal(tmp_path, {"slow_hot": 116.249, "slow_cold": -54.96, "fast_cold": -54.94, "fast_hot": 127.751})
     cases = montecarlo.conditions(tmp_path)
-    assert cases["hot"] == kit.Corner("global_local_hot", "tt", 1.08, 116.2)
-    assert cases["cold"] == kit.Corner("global_local_cold", "tt", 1.32, -55.0)
-    assert cases["cold"].extrapolated and not cases["hot"].extrapolated
+    assert cases == {
+        "slow_hot": kit.Corner("global_local_slow_hot", "tt", 1.08, 116.2),
+        "slow_cold": kit.Corner("global_local_slow_cold", "tt", 1.08, -55.0),
+        "fast_cold": kit.Corner("global_local_fast_cold", "tt", 1.32, -54.9),
+        "fast_hot": kit.Corner("global_local_fast_hot", "tt", 1.32, 127.8),
+    }
+    assert list(cases) == list(corners.CASES)
+    assert [corner.extrapolated for corner in cases.values()] == [False, True, True, False]
 
 
 def test_conditions_without_thermal_result(tmp_path):
     with pytest.raises(corners.CornerError, match="thermal.json missing"):
         montecarlo.conditions(tmp_path)
+
+
+# plans
+
+CI_PAIRS = [("slow_hot", NAND3.name), ("slow_cold", INV8.name), ("fast_cold", NAND3.name), ("fast_hot", INV8.name)]
+
+
+def test_ci_plan_takes_one_cell_a_case():
+    assert sampledecks.plan_pairs(montecarlo.PLANS["ci"]) == CI_PAIRS
+    assert sampledecks.plan_cells(montecarlo.PLANS["ci"]) == [NAND3.name, INV8.name]
+
+
+def test_full_plan_takes_every_cell_at_every_case():
+    assert montecarlo.PLANS["full"] == montecarlo.plan_of(cells.FULL)
+    assert sampledecks.plan_pairs(montecarlo.PLANS["full"]) == [(case, name) for case in corners.CASES
+                                                                for name in cells.FULL]
+
+
+def test_plan_pairs_keep_case_order():
+    plan = {"fast_hot": (INV8.name,), "fast_cold": (), "slow_cold": ("sg13g2_xor2_1", INV8.name)}
+    assert sampledecks.plan_pairs(plan) == [("slow_cold", "sg13g2_xor2_1"), ("slow_cold", INV8.name),
+                                            ("fast_hot", INV8.name)]
+
+
+@pytest.mark.parametrize("case", ["hot", "cold", "slow", "global_local_slow_hot", "mission_fast_hot"])
+def test_plan_pairs_refuse_an_unknown_case(case):
+    with pytest.raises(montecarlo.MonteCarloError, match=f"unknown case '{case}' in the plan"):
+        sampledecks.plan_pairs({"slow_hot": (NAND3.name,), case: (INV8.name,)})
+
+
+def test_plan_of_a_cell_list_is_refused_as_a_plan():
+    with pytest.raises(montecarlo.MonteCarloError, match="unknown case 'sg13g2_inv_8'"):
+        sampledecks.plan_pairs([INV8.name])
+
+
+def test_plan_cells_first_seen_without_repeats():
+    plan = {"fast_hot": (INV8.name, "sg13g2_xor2_1"), "slow_hot": ("sg13g2_buf_1", INV8.name),
+            "fast_cold": ("sg13g2_xor2_1", "sg13g2_buf_1", NAND3.name)}
+    assert sampledecks.plan_cells(plan) == ["sg13g2_buf_1", INV8.name, "sg13g2_xor2_1", NAND3.name]
+
+
+# deck times: inv_8 ran four decks and nand3_1 two
+
+DECK_SECONDS = {
+    ("mc", INV8.name, "global_local_slow_cold", "sample000"): 2.0,
+    ("mc", INV8.name, "global_local_slow_cold", "sample001"): 4.0,
+    ("mc", INV8.name, "global_local_fast_hot", "sample000"): 3.0,
+    ("mc", INV8.name, "global_local_fast_hot", "sample001"): 7.0,
+    ("mc", NAND3.name, "global_local_slow_hot", "sample000"): 5.0,
+    ("mc", NAND3.name, "global_local_slow_hot", "sample001"): 6.0,
+}
+
+
+@pytest.mark.parametrize("order", [[INV8.name, NAND3.name], [NAND3.name, INV8.name]])
+def test_per_deck_means_over_the_decks_a_cell_ran(order):
+    assert sampledecks.per_deck(DECK_SECONDS, order) == {INV8.name: 4.0, NAND3.name: 5.5}
+
+
+def test_per_deck_fails_for_a_cell_without_a_deck():
+    with pytest.raises(montecarlo.MonteCarloError, match="no deck time of sg13g2_xor2_1"):
+        sampledecks.per_deck(DECK_SECONDS, [INV8.name, "sg13g2_xor2_1"])
+    with pytest.raises(montecarlo.MonteCarloError, match="no deck time of sg13g2_inv_8"):
+        sampledecks.per_deck({}, [INV8.name])
+
+
+# jobs of the CI plan
+
+MODELS = ("/tmp/models.lib", "mos_tt_global_local")
+REFERENCE_CONDITIONS = {"slow_hot": (1.08, 116.2), "slow_cold": (1.08, -55.0), "fast_cold": (1.32, -55.0),
+                        "fast_hot": (1.32, 127.7)}
+
+
+def test_build_jobs_of_the_ci_plan(tmp_path):
+    write_thermal(tmp_path)
+    cases = montecarlo.conditions(tmp_path)
+    jobs = montecarlo.build_jobs(BUILD, montecarlo.PLANS["ci"], cases, "ci", [1000, 1001], MODELS, spice.TRANSIENT)
+
+    assert [(job.corner, job.cell, job.name) for job in jobs] == [
+        (f"global_local_{case}", name, f"sample{index:03d}") for case, name in CI_PAIRS for index in range(2)]
+    for job in jobs:
+        case = job.corner.removeprefix("global_local_")
+        assert (job.context["vdd"], job.context["temp"]) == REFERENCE_CONDITIONS[case]
+        assert job.context["section"] == "mos_tt_global_local"
+        assert len(job.context["points"]) == 4
+        assert job.context["options"].endswith(f" seed={1000 + int(job.name[-3:])}")
+
+
+def copy_netlists(build, names):
+    (build / "extracted").mkdir()
+    for name in names:
+        netlist = BUILD / "extracted" / f"{name}.spice"
+        assert netlist.is_file(), f"{netlist} missing, run `abvar extract` first"
+        (build / "extracted" / netlist.name).write_text(netlist.read_text())
+
+
+def test_run_records_its_plan(tmp_path, monkeypatch):
+    # every deck "runs" in 2 s and collects nothing, so no ngspice is started
+    copy_netlists(tmp_path, [INV8.name, NAND3.name])
+    write_thermal(tmp_path)
+    ran = []
+
+    def run_jobs(stage, jobs, build, workers=None, seconds=None, **options):
+        ran.extend(jobs)
+        seconds.update({job.key: 2.0 for job in jobs})
+        return {}
+
+    monkeypatch.setattr(spice, "run_jobs", run_jobs)
+    monkeypatch.setattr(sampledecks, "collect", lambda *args, **options: [])
+    profile = type("Profile", (), {"seed_base": 1000})
+    path = montecarlo.run(tmp_path, montecarlo.PLANS["ci"], profile, "reference.toml", "ci", 3, "abvar mc", MODELS)
+
+    result = json.loads(path.read_text())
+    assert result["plan"] == {case: [name] for case, name in CI_PAIRS}
+    assert result["conditions"] == {case: {"vdd": vdd, "temp": temp, "extrapolated": temp < -40}
+                                    for case, (vdd, temp) in REFERENCE_CONDITIONS.items()}
+    assert result["cost"]["decks"] == len(ran) == 12
+    assert result["cost"]["seconds_per_deck"] == {NAND3.name: 2.0, INV8.name: 2.0}
+
+
+# levers on a cell and case outside the study's plan
+
+@pytest.fixture
+def no_decks(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("a lever deck was built or run")
+
+    monkeypatch.setattr(spice, "run_jobs", refuse)
+    monkeypatch.setattr(sampledecks, "sample_job", refuse)
+
+
+def ci_study(build):
+    arcs = [{"cell": name, "label": "A-Y", "condition": case, "points": []} for case, name in CI_PAIRS]
+    content = {"study": "global_local", "models": {"file": MODELS[0], "section": MODELS[1]}, "seed_base": 1000,
+               "samples": 2, "subset": "ci", "transient": spice.TRANSIENT.label, "arcs": arcs}
+    path = build / "mc.json"
+    path.write_text(json.dumps(content))
+    return path
+
+
+@pytest.mark.parametrize("case, name", [("slow_hot", INV8.name), ("fast_hot", NAND3.name)])
+def test_levers_refuse_a_pair_outside_the_study(tmp_path, no_decks, case, name):
+    write_thermal(tmp_path)
+    with pytest.raises(montecarlo.MonteCarloError, match=f"holds no {name} at the {case} case"):
+        montecarlo.levers(tmp_path, ci_study(tmp_path), name, case, 2)
+
+
+@pytest.mark.parametrize("case, name", CI_PAIRS)
+def test_levers_go_on_for_a_pair_of_the_study(tmp_path, no_decks, case, name):
+    write_thermal(tmp_path)
+    with pytest.raises(AssertionError, match="a lever deck was built"):
+        montecarlo.levers(tmp_path, ci_study(tmp_path), name, case, 2)
 
 
 # sample decks
@@ -109,7 +269,7 @@ def test_tagged_values_pick_their_instance():
 
 
 def test_multi_arc_job_needs_a_tag_per_arc():
-    corner = kit.Corner("global_local_hot", "tt", 1.08, 116.2)
+    corner = kit.Corner("global_local_slow_hot", "tt", 1.08, 116.2)
     arc_list = cells.arcs(NAND3)
     with pytest.raises(characterise.CharacteriseError, match="distinct tags"):
         arcdecks.multi_arc_job(BUILD, NAND3, corner, arc_list, [(0.051, 0.015)], spice.TRANSIENT, "x", "mc",
@@ -117,7 +277,7 @@ def test_multi_arc_job_needs_a_tag_per_arc():
 
 
 def test_sample_deck_text():
-    corner = kit.Corner("global_local_hot", "tt", 1.08, 116.2)
+    corner = kit.Corner("global_local_slow_hot", "tt", 1.08, 116.2)
     job = sampledecks.sample_job(BUILD, NAND3, corner, montecarlo.points(NAND3, "ci"), 1007, 7,
                                 ("/tmp/models.lib", "mos_tt_global_local"), spice.TRANSIENT)
     deck = spice.render(job.template, **job.context)
@@ -130,7 +290,7 @@ def test_sample_deck_text():
     assert sum(line.startswith("XDUT_") for line in lines) == 3
     assert sum(line.startswith("tran ") for line in lines) == 4
     assert "reset" not in deck and "alterparam" not in deck
-    assert job.folder(BUILD) == BUILD / "runs" / "mc" / "sg13g2_nand3_1" / "global_local_hot" / "sample007"
+    assert job.folder(BUILD) == BUILD / "runs" / "mc" / "sg13g2_nand3_1" / "global_local_slow_hot" / "sample007"
 
 
 def test_one_sample_is_repeatable(tmp_path):
@@ -142,7 +302,7 @@ def test_one_sample_is_repeatable(tmp_path):
     from abvar import sections
 
     models = sections.global_local(tmp_path)
-    corner = kit.Corner("global_local_hot", "tt", 1.08, 116.2)
+    corner = kit.Corner("global_local_slow_hot", "tt", 1.08, 116.2)
     point_list = [(0.051, 0.12)]
     jobs = [sampledecks.sample_job(tmp_path, INV8, corner, point_list, seed, index, models, spice.TRANSIENT)
             for index, seed in enumerate((1000, 1000, 1001))]
@@ -161,9 +321,9 @@ def test_failed_sample_names_its_folder(tmp_path):
     write_thermal(tmp_path)
     models = (tmp_path / "no_such_models.lib", "mos_tt_global_local")
     profile = type("Profile", (), {"seed_base": 1000})
-    with pytest.raises(spice.StageFailed, match="runs/mc/sg13g2_inv_8/global_local_hot/sample000"):
-        montecarlo.run(tmp_path, ["sg13g2_inv_8"], profile, "reference.toml", "ci", 2, "abvar mc", models,
-                       workers=2)
+    with pytest.raises(spice.StageFailed, match="runs/mc/sg13g2_inv_8/global_local_fast_hot/sample000"):
+        montecarlo.run(tmp_path, {"fast_hot": ("sg13g2_inv_8",)}, profile, "reference.toml", "ci", 2, "abvar mc",
+                       models, workers=2)
     assert not (tmp_path / "mc.json").exists()
 
 
@@ -171,5 +331,5 @@ def test_too_few_samples(tmp_path):
     write_thermal(tmp_path)
     profile = type("Profile", (), {"seed_base": 1000})
     with pytest.raises(montecarlo.MonteCarloError, match="1 sample"):
-        montecarlo.run(tmp_path, ["sg13g2_inv_8"], profile, "reference.toml", "ci", 1, "abvar mc",
+        montecarlo.run(tmp_path, montecarlo.PLANS["ci"], profile, "reference.toml", "ci", 1, "abvar mc",
                        ("x.lib", "x"))

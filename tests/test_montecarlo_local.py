@@ -1,15 +1,17 @@
 """Tests of the local study's windows, points and refusals, none of which runs ngspice."""
 
 import json
+from pathlib import Path
 
 import pytest
 
 from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, spice
 from test_characterise import POINT, VDD, measures
 
+BUILD = Path(__file__).parent.parent / "build"
 INV8 = cells.cell("sg13g2_inv_8")
 NAND3 = cells.cell("sg13g2_nand3_1")
-MISSION_HOT = kit.Corner("mission_hot", "ss", 1.08, 116.2)
+MISSION_SLOW_HOT = kit.Corner("mission_slow_hot", "ss", 1.08, 116.2)
 
 
 # settle windows from the corner's nldm tables
@@ -35,7 +37,7 @@ def swapped(entry):
             "slew_rise": entry["slew_fall"], "slew_fall": entry["slew_rise"]}
 
 
-def write_nldm(build, arcs, corner=MISSION_HOT, cell=NAND3, **changes):
+def write_nldm(build, arcs, corner=MISSION_SLOW_HOT, cell=NAND3, **changes):
     folder = build / "nldm" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     content = {"cell": cell.name, "corner": corner.name, "slews": SLEWS, "loads": LOADS, "arcs": arcs, **changes}
@@ -54,14 +56,15 @@ def test_settle_windows_by_hand(tmp_path, arcs):
     # 1.0 + 1.25 * (0.257778 + 3 * 0.464444) + 0.05 = 3.113889 ns, up to 3.12
     # first interval, u = 1/3, v = 4/9: delay 0.97 / 27, transition 1.68 / 27 ns
     # 0.2 + 1.25 * (0.035926 + 3 * 0.062222) + 0.05 = 0.528241 ns, up to 0.53
-    windows = sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4), (0.12, 0.05)])
+    windows = sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4), (0.12, 0.05)])
     assert windows == pytest.approx([3.12, 0.53], abs=1e-12)
 
 
 def test_settle_windows_ignore_a_negative_delay(tmp_path):
     write_nldm(tmp_path, [arc(scaled(DELAY, 1.0, -1.0), TRANSITION)])
     # 1.0 + 1.25 * 3 * 0.464444 + 0.05 = 2.791667 ns, up to 2.80
-    assert sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)]) == pytest.approx([2.80], abs=1e-12)
+    windows = sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4)])
+    assert windows == pytest.approx([2.80], abs=1e-12)
 
 
 @pytest.mark.parametrize("transition, window", [(0.2, 1.80), (0.20001, 1.81)], ids=["on 10 ps", "just past"])
@@ -69,12 +72,13 @@ def test_settle_windows_round_up_to_10ps(tmp_path, transition, window):
     flat = [[0.0] * 3 for _ in range(3)]
     write_nldm(tmp_path, [arc(flat, scaled(flat, 1.0, transition))])
     # 1.0 + 1.25 * 3 * 0.2 + 0.05 = 1.8 ns
-    assert sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)]) == pytest.approx([window], abs=1e-12)
+    windows = sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4)])
+    assert windows == pytest.approx([window], abs=1e-12)
 
 
 def test_settle_windows_missing_nldm(tmp_path):
-    with pytest.raises(montecarlo.MonteCarloError, match=r"mission_hot/sg13g2_nand3_1.json missing"):
-        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+    with pytest.raises(montecarlo.MonteCarloError, match=r"mission_slow_hot/sg13g2_nand3_1.json missing"):
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4)])
 
 
 @pytest.mark.parametrize("slew, load, axis", [(1.8, 0.4, "slew"), (0.018, 0.4, "slew"), (0.6, 1.2, "load")],
@@ -82,20 +86,20 @@ def test_settle_windows_missing_nldm(tmp_path):
 def test_settle_windows_refuse_a_point_outside(tmp_path, slew, load, axis):
     write_nldm(tmp_path, [SLOW])
     with pytest.raises(montecarlo.MonteCarloError, match=f"at slew {slew} ns, load {load} pF: {axis} .* outside"):
-        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4), (slew, load)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4), (slew, load)])
 
 
 def test_settle_windows_refuse_a_garbled_result(tmp_path):
     write_nldm(tmp_path, [SLOW])
-    path = tmp_path / "nldm" / "mission_hot" / f"{NAND3.name}.json"
+    path = tmp_path / "nldm" / "mission_slow_hot" / f"{NAND3.name}.json"
     content = json.loads(path.read_text())
     del content["arcs"]
     path.write_text(json.dumps(content))
     with pytest.raises(montecarlo.MonteCarloError, match="has no 'arcs'"):
-        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4)])
     path.write_text('{"slews": [0.03,')
     with pytest.raises(montecarlo.MonteCarloError, match="not readable JSON"):
-        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4)])
 
 
 def test_settle_windows_refuse_a_table_without_its_fall(tmp_path):
@@ -103,19 +107,19 @@ def test_settle_windows_refuse_a_table_without_its_fall(tmp_path):
     del entry["slew_fall"]
     write_nldm(tmp_path, [entry])
     with pytest.raises(montecarlo.MonteCarloError, match="no fall delay and transition"):
-        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4)])
 
 
 def test_settle_windows_refuse_a_zero_transition(tmp_path):
     write_nldm(tmp_path, [arc(DELAY, scaled(TRANSITION, 0.0))])
     with pytest.raises(montecarlo.MonteCarloError, match="is unusable"):
-        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4)])
 
 
 def test_settle_windows_refuse_a_result_with_no_arcs(tmp_path):
     write_nldm(tmp_path, [])
     with pytest.raises(montecarlo.MonteCarloError):
-        sampledecks.settle_windows(tmp_path, NAND3, MISSION_HOT, [(0.6, 0.4)])
+        sampledecks.settle_windows(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.6, 0.4)])
 
 
 # points of the local study
@@ -136,21 +140,21 @@ def test_local_points_drop_the_checkpoint_on_the_grid(cell):
 # windows handed to the decks
 
 def test_arc_points_take_one_window_a_load():
-    found = arcdecks.arc_points(NAND3, MISSION_HOT, 0.174, [0.01, 0.1, 0.3], settles=[0.5, 1.25, 2.0])
+    found = arcdecks.arc_points(NAND3, MISSION_SLOW_HOT, 0.174, [0.01, 0.1, 0.3], settles=[0.5, 1.25, 2.0])
     assert [point["t_fall"] - point["t_rise"] for point in found] == pytest.approx([0.5e-9, 1.25e-9, 2.0e-9])
 
 
 @pytest.mark.parametrize("settles", [[0.5, 1.25], [0.5, 1.25, 2.0, 2.5]], ids=["one short", "one over"])
 def test_arc_points_refuse_windows_of_the_wrong_length(settles):
     with pytest.raises(characterise.CharacteriseError, match=f"{len(settles)} windows for 3 loads"):
-        arcdecks.arc_points(NAND3, MISSION_HOT, 0.174, [0.01, 0.1, 0.3], settles=settles)
+        arcdecks.arc_points(NAND3, MISSION_SLOW_HOT, 0.174, [0.01, 0.1, 0.3], settles=settles)
 
 
 @pytest.mark.parametrize("settles", [[0.5, 1.25], [0.5, 1.25, 2.0, 2.5]], ids=["one short", "one over"])
 def test_multi_arc_job_refuses_windows_of_the_wrong_length(tmp_path, settles):
     arc_list = cells.arcs(NAND3)
     with pytest.raises(characterise.CharacteriseError, match=f"{len(settles)} windows for 3 points"):
-        arcdecks.multi_arc_job(tmp_path, NAND3, MISSION_HOT, arc_list, [(0.174, 0.01), (0.6, 0.1), (1.2, 0.3)],
+        arcdecks.multi_arc_job(tmp_path, NAND3, MISSION_SLOW_HOT, arc_list, [(0.174, 0.01), (0.6, 0.1), (1.2, 0.3)],
                                    sampledecks.LOCAL_TRANSIENT, "sample000", "mc-local", ["_0", "_1", "_2"],
                                    settles=settles)
 
@@ -158,9 +162,32 @@ def test_multi_arc_job_refuses_windows_of_the_wrong_length(tmp_path, settles):
 def test_sample_job_repeats_the_first_window(tmp_path):
     # three points and two windows: the repeated first point makes it four against three
     with pytest.raises(characterise.CharacteriseError, match="3 windows for 4 points"):
-        sampledecks.sample_job(tmp_path, NAND3, MISSION_HOT, [(0.174, 0.01), (0.6, 0.1), (1.2, 0.3)], 1000, 0,
+        sampledecks.sample_job(tmp_path, NAND3, MISSION_SLOW_HOT, [(0.174, 0.01), (0.6, 0.1), (1.2, 0.3)], 1000, 0,
                               ("/tmp/models.lib", "mos_ss_mismatch"), sampledecks.LOCAL_TRANSIENT, "mc-local",
                               settles=[0.5, 1.25])
+
+
+# sample decks of a plan at the mission corners
+
+MISSION_CORNERS = {"slow_hot": (1.08, 116.2), "slow_cold": (1.08, -55.0), "fast_cold": (1.32, -55.0),
+                   "fast_hot": (1.32, 127.7)}
+
+
+def test_local_jobs_of_the_ci_plan(monkeypatch):
+    monkeypatch.setattr(sampledecks, "settle_windows", lambda build, cell, corner, points: [1.0] * len(points))
+    cases = {case: kit.Corner(corners.MISSION[case], corners.PROCESS[case], *MISSION_CORNERS[case])
+             for case in corners.CASES}
+    jobs = sampledecks.local_jobs(BUILD, montecarlo.PLANS["ci"], cases, [1000, 1001], sampledecks.LOCAL_TRANSIENT)
+
+    assert [(job.corner, job.cell, job.name) for job in jobs] == [
+        (f"mission_{case}", name, f"sample{index:03d}")
+        for case, name in (("slow_hot", NAND3.name), ("slow_cold", INV8.name), ("fast_cold", NAND3.name),
+                           ("fast_hot", INV8.name))
+        for index in range(2)]
+    for job in jobs:
+        case = corners.case_of(job.corner)
+        assert (job.context["vdd"], job.context["temp"]) == MISSION_CORNERS[case]
+        assert job.context["section"] == ("mos_ss_mismatch" if case.startswith("slow") else "mos_ff_mismatch")
 
 
 # signed delays
@@ -206,6 +233,7 @@ def local_study(tmp_path, **changes):
     content = {"study": "local", "command": "abvar mc --study local --sample ci", "seed_base": 1000, "samples": 4,
                "transient": sampledecks.LOCAL_TRANSIENT.label, "pulse_trains": False,
                "grids": {NAND3.name: {"slews_ns": [], "loads_pf": [], "checkpoints": []}},
+               "plan": {case: [NAND3.name] for case in corners.CASES},
                "cost": {"seconds_per_deck": {NAND3.name: 2.0}}, "arcs": []}
     content.update(changes)
     for key in [key for key, value in changes.items() if value is None]:
@@ -253,7 +281,7 @@ def test_local_levers_sample_count_just_inside_goes_on_to_the_conditions(tmp_pat
         montecarlo.local_levers(tmp_path, local_study(tmp_path), samples)
 
 
-@pytest.mark.parametrize("key", ["transient", "samples"])
+@pytest.mark.parametrize("key", ["transient", "samples", "plan"])
 def test_local_levers_refuses_a_study_without_its_key(tmp_path, no_ngspice, key):
     with pytest.raises(montecarlo.MonteCarloError, match=f"'{key}'"):
         montecarlo.local_levers(tmp_path, local_study(tmp_path, **{key: None}), 2)
@@ -261,9 +289,11 @@ def test_local_levers_refuses_a_study_without_its_key(tmp_path, no_ngspice, key)
 
 def test_run_local_refuses_one_sample(tmp_path, no_ngspice):
     with pytest.raises(montecarlo.MonteCarloError, match="1 sample"):
-        montecarlo.run_local(tmp_path, [NAND3.name], None, tmp_path / "mission.toml", 1, "abvar mc --study local")
+        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], None, tmp_path / "mission.toml", 1,
+                             "abvar mc --study local")
     with pytest.raises(corners.CornerError, match="thermal.json missing"):
-        montecarlo.run_local(tmp_path, [NAND3.name], None, tmp_path / "mission.toml", 2, "abvar mc --study local")
+        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], None, tmp_path / "mission.toml", 2,
+                             "abvar mc --study local")
 
 
 # the pulse-train lever
@@ -273,7 +303,7 @@ def test_train_lever_missing_study(tmp_path, no_ngspice):
         montecarlo.train_lever(tmp_path, tmp_path / "mc_local.json", 2)
 
 
-@pytest.mark.parametrize("key", ["pulse_trains", "transient", "samples"])
+@pytest.mark.parametrize("key", ["pulse_trains", "transient", "samples", "plan"])
 def test_train_lever_refuses_a_study_without_its_key(tmp_path, no_ngspice, key):
     with pytest.raises(montecarlo.MonteCarloError, match=f"'{key}'"):
         montecarlo.train_lever(tmp_path, local_study(tmp_path, **{key: None}), 2)
@@ -296,7 +326,7 @@ def share_entry(late_shift=0.0, load=0.05):
     point = {"slew_ns": 0.174, "load_pf": load,
              "rise": {"delay_ns": delays, "transition_ns": [0.05, 0.051, 0.052, 0.053]},
              "fall": {"delay_ns": delays, "transition_ns": [0.05, 0.051, 0.052, 0.053]}}
-    return [{"cell": NAND3.name, "label": "A-Y-B1C1", "condition": "hot", "points": [point]}]
+    return [{"cell": NAND3.name, "label": "A-Y-B1C1", "condition": "slow_hot", "points": [point]}]
 
 
 def test_worst_share_of_equal_sets_is_zero():

@@ -12,7 +12,7 @@ from test_montecarlo import measure_values
 BUILD = Path(__file__).parent.parent / "build"
 INV8 = cells.cell("sg13g2_inv_8")
 NAND3 = cells.cell("sg13g2_nand3_1")
-MISSION_HOT = kit.Corner("mission_hot", "ss", 1.08, 116.2)
+MISSION_SLOW_HOT = kit.Corner("mission_slow_hot", "ss", 1.08, 116.2)
 TT = kit.Corner("tt_1p20V_25C", "tt", 1.2, 25.0)
 LEAD = arcdecks.LEAD_NS * 1e-9
 
@@ -21,7 +21,7 @@ LEAD = arcdecks.LEAD_NS * 1e-9
 
 def test_train_times_by_hand():
     # ramps of 0.06 and 0.3 ns (slews 0.036 and 0.18 ns) in windows of 0.5 and 1.25 ns
-    first, second = arcdecks.pulse_train(NAND3, MISSION_HOT, [(0.036, 0.5), (0.18, 1.25)], 0.02)
+    first, second = arcdecks.pulse_train(NAND3, MISSION_SLOW_HOT, [(0.036, 0.5), (0.18, 1.25)], 0.02)
     assert (first["t_rise"], first["t_fall"], first["t_end"]) == pytest.approx((LEAD, LEAD + 0.5e-9, LEAD + 1e-9))
     assert second["t_rise"] == first["t_end"]
     assert (second["t_fall"], second["t_end"]) == pytest.approx((LEAD + 2.25e-9, LEAD + 3.5e-9))
@@ -36,13 +36,13 @@ def test_train_times_by_hand():
 
 
 def test_one_pulse_is_the_single_point():
-    alone = arcdecks.pulse_train(NAND3, MISSION_HOT, [(0.174, 0.9)], 0.05)
-    assert alone == arcdecks.arc_points(NAND3, MISSION_HOT, 0.174, [0.05], settles=[0.9])
+    alone = arcdecks.pulse_train(NAND3, MISSION_SLOW_HOT, [(0.174, 0.9)], 0.05)
+    assert alone == arcdecks.arc_points(NAND3, MISSION_SLOW_HOT, 0.174, [0.05], settles=[0.9])
 
 
 def test_train_needs_a_pulse():
     with pytest.raises(CharacteriseError, match="one input pulse or more"):
-        arcdecks.pulse_train(NAND3, MISSION_HOT, [], 0.05)
+        arcdecks.pulse_train(NAND3, MISSION_SLOW_HOT, [], 0.05)
 
 
 # jobs
@@ -51,7 +51,7 @@ POINTS = [(0.0186, 0.01), (0.174, 0.01), (0.0186, 0.05), (0.174, 0.05)]
 
 
 def job(tmp_path, runs, cell=NAND3):
-    return arcdecks.multi_arc_job(BUILD, cell, MISSION_HOT, cells.arcs(cell), POINTS, sampledecks.LOCAL_TRANSIENT,
+    return arcdecks.multi_arc_job(BUILD, cell, MISSION_SLOW_HOT, cells.arcs(cell), POINTS, sampledecks.LOCAL_TRANSIENT,
                                   "sample000", "mc-local", [f"_{i}" for i in range(len(cells.arcs(cell)))],
                                   settles=[0.5, 0.8, 0.6, 0.9], runs=runs)
 
@@ -103,7 +103,7 @@ def test_local_runs_group_each_grid_load():
 def test_sample_job_repeats_the_whole_first_train():
     point_list = POINTS
     runs = [[0, 1], [2, 3]]
-    found = sampledecks.sample_job(BUILD, NAND3, MISSION_HOT, point_list, 1000, 0,
+    found = sampledecks.sample_job(BUILD, NAND3, MISSION_SLOW_HOT, point_list, 1000, 0,
                                    ("/tmp/models.lib", "mos_ss_mismatch"), sampledecks.LOCAL_TRANSIENT, "mc-local",
                                    settles=[0.5, 0.8, 0.6, 0.9], runs=runs)
     assert found.context["repeats"] == [(0, 4), (1, 5)]
@@ -157,7 +157,7 @@ def test_second_simulation_runs_the_study_form(monkeypatch, trains, expected):
     from abvar import pocv
 
     slews, loads = [0.0186, 0.489, 2.5074], [0.001, 0.0448, 0.3]
-    monkeypatch.setattr(sampledecks, "local_cases", lambda build: {"hot": MISSION_HOT})
+    monkeypatch.setattr(sampledecks, "local_cases", lambda build: {"slow_hot": MISSION_SLOW_HOT})
     monkeypatch.setattr(sampledecks, "settle_windows", lambda build, cell, corner, points: [1.0] * len(points))
     seen = []
 
@@ -168,7 +168,7 @@ def test_second_simulation_runs_the_study_form(monkeypatch, trains, expected):
     monkeypatch.setattr(spice, "run_jobs", stop)
     data = {"grids": {NAND3.name: {"slews_ns": slews, "loads_pf": loads}},
             "transient": sampledecks.LOCAL_TRANSIENT.label, "seed_base": 1000, "samples": 2, "pulse_trains": trains}
-    group = {"cell": NAND3.name, "corner": "mission_hot", "states": ["A-Y-B1C1"]}
+    group = {"cell": NAND3.name, "corner": "mission_slow_hot", "states": ["A-Y-B1C1"]}
     point = {"group": group, "row": 1, "column": 1}
     with pytest.raises(RuntimeError, match="stopped before ngspice"):
         pocv.second_simulation(BUILD, data, point)

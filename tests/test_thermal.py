@@ -67,12 +67,12 @@ def constant(value):
 
 def die_model():
     """A made-up die of the reference mix: C·V² energies, leakage rising with T and a path that speeds up
-    slightly when hot, as the fitted one does at 1.08 V, so the hot case has a small positive loop gain."""
+    slightly when hot, as the fitted one does at 1.08 V, so the slow hot case has a small positive loop gain."""
     loads = {name: (4 + index) * 1e-15 for index, name in enumerate(cells.FULL)}
     return Model(
         leakage=lambda cell, vdd, temp: 1e-9 * vdd * math.exp((temp - 25) / 30),
         energy=lambda cell, vdd, temp: (loads[cell] + 5e-15) * vdd ** 2 * (1 + 1e-4 * (temp - 25)),
-        delay=lambda path, vdd, temp: 30e-12 * (1.2 / vdd) * (1 - 5e-4 * (temp - 25)),
+        delay=lambda path, vdd, temp: 200e-12 * (1.2 / vdd) * (1 - 5e-4 * (temp - 25)),
     )
 
 
@@ -80,14 +80,14 @@ def die_model():
 
 def test_converges_just_under_tolerance():
     current = 0.01 * (1 - 1e-6) / 40.0
-    result = thermal.solve(make_mission(), Model(leakage=constant(current)), "hot")
+    result = thermal.solve(make_mission(), Model(leakage=constant(current)), "slow_hot")
     assert result.steps == 1
     assert result.tj == 85.0 + 40.0 * current
 
 
 def test_goes_on_just_over_tolerance():
     current = 0.01 * (1 + 1e-6) / 40.0
-    result = thermal.solve(make_mission(), Model(leakage=constant(current)), "hot")
+    result = thermal.solve(make_mission(), Model(leakage=constant(current)), "slow_hot")
     assert result.steps == 2
     assert [step.tj for step in result.log] == [85.0, 85.0 + 40.0 * current]
 
@@ -101,7 +101,7 @@ def halving_model():
 
 
 def test_converges_at_the_last_allowed_step():
-    result = thermal.solve(make_mission(max_iterations=5), halving_model(), "hot")
+    result = thermal.solve(make_mission(max_iterations=5), halving_model(), "slow_hot")
     assert result.steps == 5
     assert len(result.log) == 5
     assert result.loop_gain == pytest.approx(0.5, rel=1e-9)
@@ -109,8 +109,8 @@ def test_converges_at_the_last_allowed_step():
 
 
 def test_one_step_short_of_converging():
-    with pytest.raises(thermal.NoConvergence, match="hot case.*after 4 steps"):
-        thermal.solve(make_mission(max_iterations=4), halving_model(), "hot")
+    with pytest.raises(thermal.NoConvergence, match="slow_hot case.*after 4 steps"):
+        thermal.solve(make_mission(max_iterations=4), halving_model(), "slow_hot")
 
 
 # top of the fitted range
@@ -119,14 +119,14 @@ def test_tj_just_above_range_top():
     current = (75.0 + 1e-6) / 40.0
     with pytest.raises(thermal.OutOfFittedRange, match="step 1 implies Tj 160.000001 C, above the fitted range "
                                                        "top 160 C, at a loop gain of 0 ") as error:
-        thermal.solve(make_mission(), Model(leakage=constant(current)), "hot")
+        thermal.solve(make_mission(), Model(leakage=constant(current)), "slow_hot")
     assert not isinstance(error.value, thermal.ThermalRunaway)
 
 
 def test_tj_just_below_range_top():
     current = (75.0 - 1e-6) / 40.0
     model = Model(leakage=constant(current))
-    result = thermal.solve(make_mission(), model, "hot")
+    result = thermal.solve(make_mission(), model, "slow_hot")
     assert result.steps == 2
     assert 160.0 - 2e-6 < result.tj < 160.0
     assert max(call[3] for call in model.calls) <= 160.0
@@ -138,13 +138,13 @@ def test_tj_just_below_range_top():
 def test_tj_just_below_range_bottom():
     profile = make_mission(ambient_hot=-55.0, ambient_cold=-58.0, other_power=-(5.0 + 1e-6) / 40.0)
     with pytest.raises(thermal.OutOfFittedRange, match="implies Tj -60.000001 C, below the fitted range bottom -60 C"):
-        thermal.solve(profile, Model(leakage=constant(1e-12)), "hot")
+        thermal.solve(profile, Model(leakage=constant(1e-12)), "slow_hot")
 
 
 def test_tj_just_above_range_bottom():
     profile = make_mission(ambient_hot=-55.0, ambient_cold=-58.0, other_power=-(5.0 - 1e-6) / 40.0)
     model = Model(leakage=constant(1e-12))
-    result = thermal.solve(profile, model, "hot")
+    result = thermal.solve(profile, model, "slow_hot")
     assert result.steps == 2
     assert -60.0 < result.tj < -60.0 + 2e-6
     assert min(call[3] for call in model.calls) >= -60.0
@@ -158,19 +158,19 @@ def linear_model(gain, theta):
 
 
 def test_loop_gain_just_under_one():
-    result = thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(0.999, 32.0), "hot")
+    result = thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(0.999, 32.0), "slow_hot")
     assert result.loop_gain == pytest.approx(0.999, rel=1e-9)
     assert all(step.loop_gain == pytest.approx(0.999, rel=1e-9) for step in result.log)
 
 
 def test_loop_gain_of_one():
     with pytest.raises(thermal.ThermalRunaway, match="loop gain 1 reaches 1 at step 1"):
-        thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(1.0, 32.0), "hot")
+        thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(1.0, 32.0), "slow_hot")
 
 
 def test_loop_gain_just_over_one():
     with pytest.raises(thermal.ThermalRunaway, match="loop gain 1.001 reaches 1 at step 1"):
-        thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(1.001, 32.0), "hot")
+        thermal.solve(make_mission(theta_j=32.0, max_iterations=5000), linear_model(1.001, 32.0), "slow_hot")
 
 
 def falling_model(gain, theta, fixed=117.0):
@@ -190,7 +190,7 @@ def test_loop_gain_of_minus_one_is_damped():
     model = falling_model(-1.0, 32.0)
     assert plain_steps(model, 32.0, 20)[-4:] == [149.0, 85.0, 149.0, 85.0]
 
-    result = thermal.solve(make_mission(theta_j=32.0), model, "hot")
+    result = thermal.solve(make_mission(theta_j=32.0), model, "slow_hot")
     assert [step.loop_gain for step in result.log] == [-1.0, -1.0]
     assert [step.tj for step in result.log] == [85.0, 117.0]
     assert result.tj == 117.0
@@ -198,7 +198,7 @@ def test_loop_gain_of_minus_one_is_damped():
 
 def test_loop_gain_just_above_minus_one_is_plain():
     model = falling_model(-0.999, 32.0)
-    result = thermal.solve(make_mission(theta_j=32.0, max_iterations=10000), model, "hot")
+    result = thermal.solve(make_mission(theta_j=32.0, max_iterations=10000), model, "slow_hot")
     assert all(step.loop_gain == pytest.approx(-0.999, rel=1e-9) for step in result.log)
 
     # every step lands on the far side of 117 C, 0.999 times as far out
@@ -213,7 +213,7 @@ def test_loop_gain_is_central_at_the_step_temperature():
     # The central difference of a parabola is its exact slope, and a one-sided one is off by 0.05 K times q.
     q = 5e-5
     model = Model(leakage=lambda cell, vdd, temp: 0.5 + q * (temp - 60.0) ** 2)
-    result = thermal.solve(make_mission(), model, "hot")
+    result = thermal.solve(make_mission(), model, "slow_hot")
     for step in result.log:
         assert step.loop_gain == pytest.approx(40.0 * 2 * q * (step.tj - 60.0), rel=1e-6)
 
@@ -221,7 +221,7 @@ def test_loop_gain_is_central_at_the_step_temperature():
 @pytest.mark.parametrize("ambient", [-60.0, 159.99])
 def test_loop_gain_one_sided_at_range_ends(ambient):
     model = Model(leakage=lambda cell, vdd, temp: 1e-7 * (temp + 100.0))
-    result = thermal.solve(make_mission(ambient_hot=ambient, ambient_cold=-100.0), model, "hot")
+    result = thermal.solve(make_mission(ambient_hot=ambient, ambient_cold=-100.0), model, "slow_hot")
     assert result.loop_gain == pytest.approx(40.0 * 1e-7, rel=1e-6)
     assert min(call[3] for call in model.calls) >= -60.0
     assert max(call[3] for call in model.calls) <= 160.0
@@ -245,7 +245,7 @@ def test_steep_negative_gain_converges_damped():
         plain.append(implied(plain[-1]))
     assert all(abs(after - before) > 39.0 for before, after in zip(plain[-10:], plain[-9:]))
 
-    result = thermal.solve(profile, model, "hot")
+    result = thermal.solve(profile, model, "slow_hot")
     assert result.log[0].loop_gain == pytest.approx(-16.0, rel=1e-3)
     assert all(step.loop_gain <= -1 for step in result.log)
     for step, following in zip(result.log, result.log[1:]):
@@ -255,36 +255,62 @@ def test_steep_negative_gain_converges_damped():
     assert abs(implied(result.tj) - result.tj) < profile.tolerance
 
 
-# cold case
+# the four cases
 
-def test_cold_case_is_leakage_only_and_extrapolated():
+@pytest.mark.parametrize("case, vdd, ambient, activity, other", [
+    ("slow_hot", 1.08, 85.0, 0.15, 0.5),
+    ("slow_cold", 1.08, -55.0, 0.0, 0.0),
+    ("fast_cold", 1.32, -55.0, 0.0, 0.0),
+    ("fast_hot", 1.32, 85.0, 0.15, 0.5),
+])
+def test_conditions_of_each_case(case, vdd, ambient, activity, other):
+    profile = make_mission(vdd_nominal=1.2, vdd_tolerance=0.1, activity=0.15, other_power=0.5)
+    assert thermal.conditions(profile, case) == (vdd, ambient, activity, other)
+
+
+@pytest.mark.parametrize("case", ["hot", "cold", "warm", "slow", "Slow_hot", "slow_hot ", ""])
+def test_conditions_refuse_another_case(case):
+    with pytest.raises(thermal.ThermalError, match=f"unknown case {case!r}"):
+        thermal.conditions(make_mission(), case)
+
+
+@pytest.mark.parametrize("case, vdd", [("slow_cold", 1.08), ("fast_cold", 1.32)])
+def test_cold_case_is_leakage_only_and_extrapolated(case, vdd):
     profile = make_mission(vdd_nominal=1.2, vdd_tolerance=0.1, activity=0.5, other_power=10.0,
                            instances={"sg13g2_inv_8": 3, "sg13g2_xor2_1": 5})
     leakage = {"sg13g2_inv_8": 2e-9, "sg13g2_xor2_1": 7e-9}
     model = Model(leakage=lambda cell, vdd, temp: leakage[cell], energy=constant(1.0))
-    result = thermal.solve(profile, model, "cold")
+    result = thermal.solve(profile, model, case)
 
-    assert result.tj == -55.0 + 40.0 * (1.32 * (3 * 2e-9 + 5 * 7e-9))
+    assert result.tj == -55.0 + 40.0 * (vdd * (3 * 2e-9 + 5 * 7e-9))
     assert result.extrapolated
-    assert (result.vdd, result.ambient) == (1.32, -55.0)
+    assert (result.case, result.vdd, result.ambient) == (case, vdd, -55.0)
     assert (result.p_switching, result.p_other, result.frequency) == (0.0, 0.0, None)
     assert model.kinds() == {"leakage"}
+    assert {call[2] for call in model.calls} == {vdd}
 
 
-def test_hot_case_is_not_flagged():
-    result = thermal.solve(make_mission(), Model(), "hot")
+@pytest.mark.parametrize("case", ["slow_hot", "fast_hot"])
+def test_hot_case_is_not_flagged(case):
+    result = thermal.solve(make_mission(), Model(), case)
     assert not result.extrapolated
 
 
-def test_tj_just_below_kit_range_is_flagged():
-    profile = make_mission(ambient_cold=-40.0 - 1e-6)
-    assert thermal.solve(profile, Model(leakage=constant(1e-9)), "cold").extrapolated
-    assert not thermal.solve(make_mission(ambient_cold=-40.0), Model(leakage=constant(1e-9)), "cold").extrapolated
+# One counted cell leaking 1 nA at 1 V puts Tj 4e-8 K above the ambient.
+
+@pytest.mark.parametrize("case", corners.CASES)
+@pytest.mark.parametrize("ambient, flagged", [(-40.0 - 1e-6, True), (-40.0, False)], ids=["just below", "just above"])
+def test_tj_near_kit_range_bottom(case, ambient, flagged):
+    profile = make_mission(ambient_hot=ambient, ambient_cold=ambient)
+    result = thermal.solve(profile, Model(leakage=constant(1e-9)), case)
+    assert (result.tj < kit.KIT_TEMP_MIN) == flagged
+    assert result.extrapolated == flagged
 
 
 # refusals before the loop
 
-@pytest.mark.parametrize("case, ambient", [("hot", 160.001), ("cold", -60.001)])
+@pytest.mark.parametrize("case, ambient", [("slow_hot", 160.001), ("fast_hot", 160.001), ("slow_cold", -60.001),
+                                           ("fast_cold", -60.001)])
 def test_ambient_outside_range_refused(case, ambient):
     model = Model()
     profile = make_mission(ambient_hot=max(ambient, 100.0), ambient_cold=min(ambient, 0.0))
@@ -297,19 +323,22 @@ def test_counted_cell_without_power():
     model = Model(powered=set(cells.FULL) - {"sg13g2_xor2_1"})
     profile = make_mission(instances={"sg13g2_inv_8": 10, "sg13g2_xor2_1": 4})
     with pytest.raises(thermal.MissingPower, match="counted cell sg13g2_xor2_1$"):
-        thermal.solve(profile, model, "hot")
+        thermal.solve(profile, model, "slow_hot")
     assert model.calls == []
 
 
-def test_unknown_case():
-    with pytest.raises(thermal.ThermalError, match="unknown case 'warm'"):
-        thermal.solve(make_mission(), Model(), "warm")
+@pytest.mark.parametrize("case", ["hot", "warm"])
+def test_unknown_case(case):
+    model = Model()
+    with pytest.raises(thermal.ThermalError, match=f"unknown case '{case}'"):
+        thermal.solve(make_mission(), model, case)
+    assert model.calls == []
 
 
 @pytest.mark.parametrize("temp_range", [(160.0, -60.0), (math.nan, 160.0), (0.0, 0.05), "hot", (0.0,)])
 def test_garbled_temp_range(temp_range):
     with pytest.raises(thermal.ThermalError, match="temp_range"):
-        thermal.solve(make_mission(), Model(temp_range=temp_range), "hot")
+        thermal.solve(make_mission(), Model(temp_range=temp_range), "slow_hot")
 
 
 # garbled model answers
@@ -328,20 +357,20 @@ def test_garbled_temp_range(temp_range):
 def test_garbled_model_value(law, value, message):
     model = Model(**{{"tg": "delay"}.get(law, law): constant(value)})
     with pytest.raises(thermal.ThermalError, match=f"{message} = .* at Vdd 1 V, 85 C"):
-        thermal.solve(make_mission(activity=0.1), model, "hot")
+        thermal.solve(make_mission(activity=0.1), model, "slow_hot")
 
 
 def test_power_overflow_is_not_a_result():
     profile = make_mission(instances={"sg13g2_inv_8": 2})
     with pytest.raises(thermal.ThermalError, match="not finite at step 1"):
-        thermal.solve(profile, Model(leakage=constant(1e308)), "hot")
+        thermal.solve(profile, Model(leakage=constant(1e308)), "slow_hot")
 
 
 def test_tg_not_a_pair():
     model = Model()
     model.tg = lambda path, vdd, temp: 50e-12
     with pytest.raises(thermal.ThermalError, match="tg at Vdd 1 V, 85 C is not a"):
-        thermal.solve(make_mission(activity=0.1), model, "hot")
+        thermal.solve(make_mission(activity=0.1), model, "slow_hot")
 
 
 # power
@@ -364,8 +393,8 @@ def mixed_mission(**changes):
     return make_mission(**values)
 
 
-def hand_power(profile, model, temp, frequency=None):
-    vdd = profile.vdd_min
+def hand_power(profile, model, temp, frequency=None, vdd=None):
+    vdd = profile.vdd_min if vdd is None else vdd
     if frequency is None:
         frequency = 1 / (profile.logic_depth * model.laws["tg"](profile.path_cells, vdd, temp))
     energy = sum(count * model.laws["energy"](cell, vdd, temp) for cell, count in profile.instances.items())
@@ -373,10 +402,11 @@ def hand_power(profile, model, temp, frequency=None):
     return frequency, profile.activity * frequency * energy, vdd * current
 
 
-def test_switching_power_against_hand_sum():
+@pytest.mark.parametrize("case, vdd", [("slow_hot", 1.08), ("fast_hot", 1.32)])
+def test_switching_power_against_hand_sum(case, vdd):
     profile, model = mixed_mission(), mixed_model()
-    result = thermal.solve(profile, model, "hot")
-    frequency, switching, leakage = hand_power(profile, model, result.log[-1].tj)
+    result = thermal.solve(profile, model, case)
+    frequency, switching, leakage = hand_power(profile, model, result.log[-1].tj, vdd=vdd)
 
     assert result.frequency == pytest.approx(frequency, rel=1e-12)
     assert result.p_switching == pytest.approx(switching, rel=1e-12)
@@ -384,14 +414,14 @@ def test_switching_power_against_hand_sum():
     assert result.p_other == 0.5
     assert 0.3 < result.p_switching < 2.0
     assert {call[1] for call in model.calls if call[0] == "tg"} == {("sg13g2_inv_8", "sg13g2_nand3_1")}
-    assert {call[2] for call in model.calls} == {1.08}
+    assert {call[2] for call in model.calls} == {vdd}
 
 
 def test_fixed_frequency_used():
     profile = mixed_mission(frequency=2.5e8)
     model = mixed_model()
     model.laws["tg"] = None
-    result = thermal.solve(profile, model, "hot")
+    result = thermal.solve(profile, model, "slow_hot")
     _, switching, _ = hand_power(profile, model, result.log[-1].tj, frequency=2.5e8)
 
     assert "tg" not in model.kinds()
@@ -402,7 +432,7 @@ def test_fixed_frequency_used():
 
 def test_converged_tj_by_hand():
     profile, model = mixed_mission(), mixed_model()
-    result = thermal.solve(profile, model, "hot")
+    result = thermal.solve(profile, model, "slow_hot")
     last = result.log[-1]
     assert result.tj == pytest.approx(85.0 + 40.0 * (last.p_switching + last.p_leakage + last.p_other), rel=1e-12)
 
@@ -413,9 +443,9 @@ def test_converged_tj_by_hand():
 
 
 def test_result_as_dict():
-    result = thermal.solve(mixed_mission(), mixed_model(), "hot")
+    result = thermal.solve(mixed_mission(), mixed_model(), "slow_hot")
     content = json.loads(json.dumps(result.as_dict()))
-    assert content["case"] == "hot"
+    assert content["case"] == "slow_hot"
     assert content["p_total"] == pytest.approx(result.p_switching + result.p_leakage + result.p_other)
     assert len(content["log"]) == result.steps
     assert set(content["log"][0]) == {"tj", "frequency", "p_switching", "p_leakage", "p_other", "loop_gain"}
@@ -423,23 +453,29 @@ def test_result_as_dict():
 
 # mission corners
 
-def write_result(build, hot_tj, cold_tj):
-    content = {"mission": "reference.toml",
-               "hot": {"case": "hot", "vdd": 1.08, "tj": hot_tj},
-               "cold": {"case": "cold", "vdd": 1.32, "tj": cold_tj}}
-    (build / "thermal.json").write_text(json.dumps(content))
+VDD = {"slow_hot": 1.08, "slow_cold": 1.08, "fast_cold": 1.32, "fast_hot": 1.32}
+REFERENCE_TJ = {"slow_hot": 116.21, "slow_cold": -55.0, "fast_cold": -55.0, "fast_hot": 127.71}
 
 
-@pytest.mark.parametrize("hot_tj, cold_tj, hot_corner, cold_corner", [
-    (97.349, -54.951, 97.3, -55.0),
-    (97.351, -54.949, 97.4, -54.9),
+def result_text(tj=REFERENCE_TJ, **entries):
+    content = {"mission": "reference.toml"}
+    content.update({case: {"case": case, "vdd": VDD[case], "tj": tj[case]} for case in corners.CASES})
+    content.update(entries)
+    return json.dumps(content).encode()
+
+
+@pytest.mark.parametrize("tj, temps", [
+    ((97.349, -54.951, -54.949, 127.751), (97.3, -55.0, -54.9, 127.8)),
+    ((97.351, -54.949, -54.951, 127.749), (97.4, -54.9, -55.0, 127.7)),
 ])
-def test_mission_corners_round(tmp_path, hot_tj, cold_tj, hot_corner, cold_corner):
-    write_result(tmp_path, hot_tj, cold_tj)
-    hot, cold = corners.mission_corners(tmp_path)
-    assert hot == kit.Corner("mission_hot", "ss", 1.08, hot_corner)
-    assert cold == kit.Corner("mission_cold", "ff", 1.32, cold_corner)
-    assert cold.extrapolated and not hot.extrapolated
+def test_mission_corners_round(tmp_path, tj, temps):
+    (tmp_path / "thermal.json").write_bytes(result_text(dict(zip(corners.CASES, tj))))
+    found = corners.mission_corners(tmp_path)
+    assert found == (kit.Corner("mission_slow_hot", "ss", 1.08, temps[0]),
+                     kit.Corner("mission_slow_cold", "ss", 1.08, temps[1]),
+                     kit.Corner("mission_fast_cold", "ff", 1.32, temps[2]),
+                     kit.Corner("mission_fast_hot", "ff", 1.32, temps[3]))
+    assert [corner.extrapolated for corner in found] == [False, True, True, False]
 
 
 def test_mission_corners_missing(tmp_path):
@@ -447,16 +483,21 @@ def test_mission_corners_missing(tmp_path):
         corners.mission_corners(tmp_path)
 
 
+SLOW_HOT = {"case": "slow_hot", "vdd": 1.08, "tj": 116.21}
+
+
 @pytest.mark.parametrize("content", [
-    b'{"hot": {',
+    b'{"slow_hot": {',
     b"[]",
     b"\x00\xff\xfe",
-    b'{"hot": {"case": "hot", "vdd": 1.08, "tj": 97.3}}',
-    b'{"hot": {"case": "hot", "vdd": 1.08, "tj": NaN}, "cold": {"case": "cold", "vdd": 1.32, "tj": -55}}',
-    b'{"hot": {"case": "hot", "vdd": 1.08, "tj": "97.3"}, "cold": {"case": "cold", "vdd": 1.32, "tj": -55}}',
-    b'{"hot": {"case": "hot", "vdd": 0, "tj": 97.3}, "cold": {"case": "cold", "vdd": 1.32, "tj": -55}}',
-    b'{"hot": {"case": "cold", "vdd": 1.08, "tj": 97.3}, "cold": {"case": "cold", "vdd": 1.32, "tj": -55}}',
-], ids=["cut short", "list", "binary", "no cold", "nan", "text", "zero vdd", "wrong case"])
+    json.dumps({"slow_hot": SLOW_HOT}).encode(),
+    json.dumps({"hot": {"case": "hot", "vdd": 1.08, "tj": 116.2},
+                "cold": {"case": "cold", "vdd": 1.32, "tj": -55.0}}).encode(),
+    result_text(slow_hot={**SLOW_HOT, "tj": math.nan}),
+    result_text(slow_hot={**SLOW_HOT, "tj": "116.21"}),
+    result_text(slow_hot={**SLOW_HOT, "vdd": 0}),
+    result_text(slow_hot={**SLOW_HOT, "case": "slow_cold"}),
+], ids=["cut short", "list", "binary", "slow hot only", "old two cases", "nan", "text", "zero vdd", "wrong case"])
 def test_mission_corners_garbled(tmp_path, content):
     (tmp_path / "thermal.json").write_bytes(content)
     with pytest.raises(corners.CornerError, match="thermal.json"):
@@ -498,22 +539,50 @@ def test_run_writes_result_and_report(tmp_path, power_stage):
     content = json.loads((tmp_path / "thermal.json").read_text())
 
     assert content["mission"] == shown_path(mission.reference_path())
-    assert set(content) == {"mission", "hot", "cold"}
-    assert content["hot"]["tj"] == results["hot"].tj
-    assert content["cold"]["frequency"] is None
-    assert 85.0 < results["hot"].tj < 160.0
-    assert results["cold"].extrapolated
+    assert list(content) == ["mission", *corners.CASES]
+    for case in corners.CASES:
+        assert content[case]["case"] == case
+        assert content[case]["tj"] == results[case].tj
+        assert (results[case].vdd, results[case].ambient) == ((1.08, 1.32)[case.startswith("fast")],
+                                                              (-55.0, 85.0)[case.endswith("hot")])
+    for case in ("slow_hot", "fast_hot"):
+        assert 85.0 < results[case].tj < 160.0
+        assert not results[case].extrapolated
+    for case in ("slow_cold", "fast_cold"):
+        assert content[case]["frequency"] is None
+        assert results[case].extrapolated
 
-    hot, cold = corners.mission_corners(tmp_path)
-    assert (hot.vdd, hot.temp) == (1.08, round(results["hot"].tj, 1))
-    assert (cold.vdd, cold.temp) == (1.32, round(results["cold"].tj, 1))
+    for case, corner in corners.mission_cases(tmp_path).items():
+        assert corner == kit.Corner(corners.MISSION[case], corners.PROCESS[case], results[case].vdd,
+                                    round(results[case].tj, 1))
 
     lines = report.read_text().splitlines()
     assert "`abvar thermal`" in lines[0]
     assert datetime.date.today().isoformat() in lines[0]
     assert shown_path(mission.reference_path()) in lines[0]
-    rows = [line for line in lines if line.startswith("| hot ") or line.startswith("| cold ")]
-    assert len(rows) == 2 and "extrapolated" in rows[1] and "extrapolated" not in rows[0]
+    rows = {line.split()[1]: line for line in lines if line.startswith("| ") and line.split()[1] in corners.CASES}
+    assert list(rows) == list(corners.CASES)
+    assert ["extrapolated" in row for row in rows.values()] == [False, True, True, False]
+
+
+# On the made-up die both cold cases settle 2 to 3 mK above a plate near -40 C.
+
+@pytest.mark.parametrize("case", ["slow_cold", "fast_cold"])
+@pytest.mark.parametrize("ambient, temp, flagged", [("-40.07", -40.1, True), ("-39.97", -40.0, False)],
+                         ids=["just below", "just above"])
+def test_run_flags_a_cold_corner_below_the_kit_range(tmp_path, power_stage, case, ambient, temp, flagged):
+    text = mission.reference_path().read_text()
+    profile = tmp_path / "cold_plate.toml"
+    profile.write_text(text.replace('ambient_cold = "-55 C"', f'ambient_cold = "{ambient} C"'))
+    assert profile.read_text() != text
+
+    results = thermal.run(tmp_path, mission_path=profile, report=None)
+    assert (results[case].tj < kit.KIT_TEMP_MIN) == flagged
+    assert results[case].extrapolated == flagged
+
+    corner = corners.mission_cases(tmp_path)[case]
+    assert corner.temp == temp
+    assert corner.extrapolated == flagged
 
 
 @pytest.mark.parametrize("leakage, error", [
@@ -523,7 +592,7 @@ def test_run_writes_result_and_report(tmp_path, power_stage):
 def test_run_failure_leaves_no_result(tmp_path, power_stage, leakage, error):
     (tmp_path / "thermal.json").write_text('{"stale": true}')
     power_stage.model = Model(leakage=leakage)
-    with pytest.raises(error, match="hot case"):
+    with pytest.raises(error, match="slow_hot case"):
         thermal.run(tmp_path, report=tmp_path / "thermal.md")
     assert not (tmp_path / "thermal.json").exists()
 
@@ -578,9 +647,9 @@ def load_patched(tmp_path, monkeypatch):
 
 def test_fault_makes_reference_mission_run_away(tmp_path, monkeypatch):
     profile = mission.read(mission.reference_path())
-    clean = thermal.solve(profile, die_model(), "hot")
+    clean = thermal.solve(profile, die_model(), "slow_hot")
     assert clean.tj < 160.0
 
     faulty = load_patched(tmp_path, monkeypatch)
     with pytest.raises(faulty.ThermalRunaway):
-        faulty.solve(profile, die_model(), "hot")
+        faulty.solve(profile, die_model(), "slow_hot")

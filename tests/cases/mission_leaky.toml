@@ -1,5 +1,5 @@
 # Example input for a leakage-dominated die, 750 times the reference cell mix at almost no
-# activity. Its loop gain passes 1 below 160 C, so the hot case runs away inside the fitted range.
+# activity. Its loop gain passes 1 below 160 C, so both hot cases run away inside the fitted range.
 
 vdd_nominal = "1.20 V"
 vdd_tolerance = "10 %"

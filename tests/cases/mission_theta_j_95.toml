@@ -1,4 +1,5 @@
-# The reference profile mounted at 95 K/W, which takes the hot case just past the fitted range top at a small loop gain.
+# The reference profile mounted at 95 K/W, which takes the slow hot case just past the fitted
+# range top at a small loop gain.
 
 vdd_nominal = "1.20 V"
 vdd_tolerance = "10 %"
