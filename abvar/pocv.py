@@ -346,7 +346,10 @@ def second_simulation(build, data, point, workers=None):
     cell = cellmod.cell(group["cell"])
     grid_data = data["grids"][cell.name]
     slew, load = grid_data["slews_ns"][point["row"]], grid_data["loads_pf"][point["column"]]
-    condition = next(case for case, corner in corners.MISSION.items() if corner == group["corner"])
+    try:
+        condition = corners.case_of(group["corner"])
+    except corners.CornerError as problem:
+        raise PocvError(f"second simulation of {group.get('cell')} {group.get('label')}: {problem}") from None
     corner = sampledecks.local_cases(build)[condition]
     transient = next((setting for setting in (spice.TRANSIENT, sampledecks.LOCAL_TRANSIENT)
                       if setting.label == data["transient"]), None)

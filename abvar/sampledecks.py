@@ -147,6 +147,10 @@ def study_points(cell, subset):
 
 def plan_pairs(plan):
     """(case, cell name) of every deck set of a plan that maps each case to its cells, in case order."""
+    if not isinstance(plan, dict) or not all(isinstance(names, (list, tuple))
+                                             and all(isinstance(name, str) for name in names)
+                                             for names in plan.values()):
+        raise MonteCarloError(f"plan {plan!r} does not map each case to a list of cell names")
     unknown = [case for case in plan if case not in corners.CASES]
     if unknown:
         raise MonteCarloError(f"unknown case {unknown[0]!r} in the plan (known: {', '.join(corners.CASES)})")

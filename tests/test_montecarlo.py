@@ -105,9 +105,12 @@ def test_plan_pairs_refuse_an_unknown_case(case):
         sampledecks.plan_pairs({"slow_hot": (NAND3.name,), case: (INV8.name,)})
 
 
-def test_plan_of_a_cell_list_is_refused_as_a_plan():
-    with pytest.raises(montecarlo.MonteCarloError, match="unknown case 'sg13g2_inv_8'"):
-        sampledecks.plan_pairs([INV8.name])
+@pytest.mark.parametrize("plan", [[INV8.name], 4, {"slow_hot": 4}, {"slow_hot": INV8.name},
+                                  {"slow_hot": [INV8.name, 7]}, None],
+                         ids=["cell list", "number", "case to number", "case to text", "name not text", "none"])
+def test_garbled_plan_is_refused(plan):
+    with pytest.raises(montecarlo.MonteCarloError, match="does not map each case to a list of cell names"):
+        sampledecks.plan_pairs(plan)
 
 
 def test_plan_cells_first_seen_without_repeats():

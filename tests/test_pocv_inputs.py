@@ -685,3 +685,10 @@ def test_sigma_tables_value_is_the_written_one(tmp_path):
     found = library.sigma_tables(INV8, "A", "Y")["ocv_sigma_cell_rise"]["early_and_late"]
     # u = (0.46 - 0.02) / 0.88 = 0.5, v = (0.225 - 0.05) / 0.35 = 0.5, last load interval
     assert found.at(0.46, 0.225) == pytest.approx((0.002 + 0.004 + 0.005 + 0.009) / 4)
+
+
+def test_second_simulation_refuses_a_corner_that_is_not_a_mission_corner(tmp_path):
+    point = {"group": {"cell": "sg13g2_inv_8", "label": "A-Y", "corner": "nokit_hot"}, "row": 0, "column": 0}
+    data = {"grids": {"sg13g2_inv_8": {"slews_ns": [0.1], "loads_pf": [0.01]}}}
+    with pytest.raises(pocv.PocvError, match="nokit_hot is not a mission corner"):
+        pocv.second_simulation(tmp_path, data, point)
