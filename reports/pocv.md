@@ -6,8 +6,10 @@ The local study ran as `abvar mc --study local --sample ci`: seeds 1000 to 1049 
 
 | corner | model section | Vdd (V) | T (°C) |
 |---|---|---:|---:|
-| mission_cold | mos_ff_mismatch | 1.32 | -55 (extrapolated) |
-| mission_hot | mos_ss_mismatch | 1.08 | 116.2 |
+| mission_fast_cold | mos_ff_mismatch | 1.32 | -55 (extrapolated) |
+| mission_fast_hot | mos_ff_mismatch | 1.32 | 127.7 |
+| mission_slow_cold | mos_ss_mismatch | 1.08 | -55 (extrapolated) |
+| mission_slow_hot | mos_ss_mismatch | 1.08 | 116.2 |
 
 ## Tables and checkpoints
 
@@ -22,38 +24,61 @@ At every checkpoint the bilinear value of each written table is compared with si
 
 | cell | arc | corner | sigma_type | sigma range (ps) | worst checkpoint | table | error (ps) | error (%) | bound (ps) | result |
 |---|---|---|---|---|---|---|---:|---:|---:|---|
-| sg13g2_inv_8 | A-Y | mission_cold | early_and_late | 0.016 to 15.343 | last_interval | rise_transition | +0.253 | +8.57 | 1.000 | pass |
-| sg13g2_inv_8 | A-Y | mission_hot | early_and_late | 0.058 to 21.986 | last_interval | cell_fall | +1.136 | +6.84 | 1.661 | pass |
-| sg13g2_nand3_1 | A-Y-B1C1 | mission_cold | early_and_late | 0.210 to 45.622 | last_interval | rise_transition | +0.722 | +8.77 | 1.000 | pass |
-| sg13g2_nand3_1 | B-Y-A1C1 | mission_cold | early_and_late | 0.247 to 43.577 | last_interval | rise_transition | +0.825 | +9.41 | 1.000 | pass |
-| sg13g2_nand3_1 | C-Y-A1B1 | mission_cold | early_and_late | 0.313 to 41.983 | last_interval | rise_transition | +0.863 | +8.79 | 1.000 | pass |
-| sg13g2_nand3_1 | A-Y-B1C1 | mission_hot | early_and_late | 0.267 to 105.757 | off_grid | cell_fall | +0.521 | +8.25 | 1.000 | pass |
-| sg13g2_nand3_1 | B-Y-A1C1 | mission_hot | early_and_late | 0.436 to 100.277 | off_grid | cell_fall | +0.554 | +9.04 | 1.000 | pass |
-| sg13g2_nand3_1 | C-Y-A1B1 | mission_hot | early_and_late | 0.534 to 100.188 | off_grid | cell_fall | +0.492 | +7.86 | 1.000 | pass |
+| sg13g2_inv_8 | A-Y | mission_fast_hot | early_and_late | 0.025 to 13.863 | last_interval | rise_transition | +0.160 | +4.13 | 1.000 | pass |
+| sg13g2_inv_8 | A-Y | mission_slow_cold | early_and_late | 0.053 to 25.377 | last_interval | cell_fall | +0.756 | +3.97 | 1.904 | pass |
+| sg13g2_nand3_1 | A-Y-B1C1 | mission_fast_cold | early_and_late | 0.210 to 45.622 | last_interval | rise_transition | +0.722 | +8.77 | 1.000 | pass |
+| sg13g2_nand3_1 | B-Y-A1C1 | mission_fast_cold | early_and_late | 0.247 to 43.577 | last_interval | rise_transition | +0.825 | +9.41 | 1.000 | pass |
+| sg13g2_nand3_1 | C-Y-A1B1 | mission_fast_cold | early_and_late | 0.313 to 41.983 | last_interval | rise_transition | +0.863 | +8.79 | 1.000 | pass |
+| sg13g2_nand3_1 | A-Y-B1C1 | mission_slow_hot | early_and_late | 0.267 to 105.757 | off_grid | cell_fall | +0.521 | +8.25 | 1.000 | pass |
+| sg13g2_nand3_1 | B-Y-A1C1 | mission_slow_hot | early_and_late | 0.436 to 100.277 | off_grid | cell_fall | +0.554 | +9.04 | 1.000 | pass |
+| sg13g2_nand3_1 | C-Y-A1B1 | mission_slow_hot | early_and_late | 0.534 to 100.188 | off_grid | cell_fall | +0.492 | +7.86 | 1.000 | pass |
 
 0 of 8 timing groups missed the check.
 
 ## Second simulation
 
-The written grid point where rise and fall delay sigma differ most is sg13g2_nand3_1 A-Y-B1C1 at mission_hot, slew 0.489 ns and load 0.044814 pF: early sigma 6.1429 ps rising and 18.0791 ps falling, 194.3% apart. Sample decks of that point alone, on the same seeds and step, gave:
+At each mission corner, the written grid point where rise and fall delay sigma differ most is simulated again in sample decks of that point alone, on the same seeds and step. A corner where they differ by 4% or less cannot tell a swapped edge within the 2% bound, and the widest corner must differ by more.
 
-| table | sigma_type | written (ps) | second simulation (ps) | error (%) |
-|---|---|---:|---:|---:|
-| ocv_sigma_cell_rise | early_and_late | 6.1429 | 6.1429 | -0.000 |
-| ocv_sigma_cell_fall | early_and_late | 18.0791 | 18.0791 | -0.000 |
-| ocv_sigma_rise_transition | early_and_late | 4.9040 | 4.9040 | -0.000 |
-| ocv_sigma_fall_transition | early_and_late | 15.0313 | 15.0313 | -0.000 |
+| corner | cell | arc | slew (ns) | load (pF) | side | rise σ (ps) | fall σ (ps) | apart (%) |
+|---|---|---|---:|---:|---|---:|---:|---:|
+| mission_slow_hot | sg13g2_nand3_1 | A-Y-B1C1 | 0.489 | 0.044814 | early | 6.1429 | 18.0791 | 194.3 |
+| mission_slow_cold | sg13g2_inv_8 | A-Y | 1.1076 | 0.001 | early | 3.7361 | 8.6917 | 132.6 |
+| mission_fast_cold | sg13g2_nand3_1 | A-Y-B1C1 | 0.489 | 0.115949 | early | 6.4006 | 14.0370 | 119.3 |
+| mission_fast_hot | sg13g2_inv_8 | A-Y | 1.6662 | 0.655907 | early | 5.9238 | 8.2849 | 39.9 |
+
+| corner | table | sigma_type | written (ps) | second simulation (ps) | error (%) |
+|---|---|---|---:|---:|---:|
+| mission_slow_hot | ocv_sigma_cell_rise | early_and_late | 6.1429 | 6.1429 | -0.000 |
+| mission_slow_hot | ocv_sigma_cell_fall | early_and_late | 18.0791 | 18.0791 | -0.000 |
+| mission_slow_hot | ocv_sigma_rise_transition | early_and_late | 4.9040 | 4.9040 | -0.000 |
+| mission_slow_hot | ocv_sigma_fall_transition | early_and_late | 15.0313 | 15.0313 | -0.000 |
+| mission_slow_cold | ocv_sigma_cell_rise | early_and_late | 3.7361 | 3.7361 | +0.000 |
+| mission_slow_cold | ocv_sigma_cell_fall | early_and_late | 8.6917 | 8.6917 | -0.000 |
+| mission_slow_cold | ocv_sigma_rise_transition | early_and_late | 0.3346 | 0.3346 | +0.000 |
+| mission_slow_cold | ocv_sigma_fall_transition | early_and_late | 0.4032 | 0.4032 | -0.000 |
+| mission_fast_cold | ocv_sigma_cell_rise | early_and_late | 6.4006 | 6.4006 | -0.000 |
+| mission_fast_cold | ocv_sigma_cell_fall | early_and_late | 14.0370 | 14.0370 | -0.000 |
+| mission_fast_cold | ocv_sigma_rise_transition | early_and_late | 5.4111 | 5.4111 | -0.000 |
+| mission_fast_cold | ocv_sigma_fall_transition | early_and_late | 11.0037 | 11.0037 | +0.000 |
+| mission_fast_hot | ocv_sigma_cell_rise | early_and_late | 5.9238 | 5.9238 | +0.000 |
+| mission_fast_hot | ocv_sigma_cell_fall | early_and_late | 8.2849 | 8.2849 | +0.000 |
+| mission_fast_hot | ocv_sigma_rise_transition | early_and_late | 1.8048 | 1.8048 | -0.000 |
+| mission_fast_hot | ocv_sigma_fall_transition | early_and_late | 1.1293 | 1.1293 | +0.000 |
 
 ## OpenSTA
 
-OpenSTA 3.1.0 read each mission library with `sta::set_pocv_mode normal` set before `read_liberty` (`abvar/sta/pocv_path.tcl`, run by `abvar pocv-check`), with no warning, and timed the three-stage path inv_8, nand3_1, inv_8 (80 ps input transition, 0.35 pF output load). The two sums are taken over the per-stage mean and sigma that OpenSTA printed.
+OpenSTA 3.1.0 read each mission library with `sta::set_pocv_mode normal` set before `read_liberty` (`abvar/sta/pocv_path.tcl`, run by `abvar pocv-check`), with no warning, and timed a three-stage path through the cells with sigma tables at that corner (80 ps input transition, 0.35 pF output load): inv_8, nand3_1, inv_8 where both have them, else three of the one that has. The two sums are taken over the per-stage mean and sigma that OpenSTA printed.
 
-| corner | path | quantile | sum of means (ns) | arrival (ns) | with root sum of squares (ns) | with linear sum (ns) |
-|---|---|---:|---:|---:|---:|---:|
-| mission_cold | max | 3 | 0.295004 | 0.303526 | 0.303525 | 0.306584 |
-| mission_cold | min | 3 | 0.178422 | 0.173351 | 0.173351 | 0.170427 |
-| mission_hot | max | 3 | 0.688598 | 0.712871 | 0.712871 | 0.719582 |
-| mission_hot | min | 3 | 0.419931 | 0.407406 | 0.407407 | 0.400524 |
+| corner | netlist | path | quantile | sum of means (ns) | arrival (ns) | with root sum of squares (ns) | with linear sum (ns) |
+|---|---|---|---:|---:|---:|---:|---:|
+| mission_fast_cold | three_stage_nand3_1.v | max | 3 | 1.555786 | 1.645481 | 1.645480 | 1.651651 |
+| mission_fast_cold | three_stage_nand3_1.v | min | 3 | 0.698409 | 0.649960 | 0.649959 | 0.645150 |
+| mission_fast_hot | three_stage_inv_8.v | max | 3 | 0.147574 | 0.150531 | 0.150531 | 0.151792 |
+| mission_fast_hot | three_stage_inv_8.v | min | 3 | 0.140499 | 0.137962 | 0.137962 | 0.136620 |
+| mission_slow_cold | three_stage_inv_8.v | max | 3 | 0.301522 | 0.306943 | 0.306944 | 0.309094 |
+| mission_slow_cold | three_stage_inv_8.v | min | 3 | 0.275491 | 0.266492 | 0.266492 | 0.263917 |
+| mission_slow_hot | three_stage_nand3_1.v | max | 3 | 3.687112 | 3.971540 | 3.971537 | 3.983785 |
+| mission_slow_hot | three_stage_nand3_1.v | min | 3 | 1.722558 | 1.613029 | 1.613030 | 1.603206 |
 
 ## Sampling
 
@@ -61,7 +86,7 @@ With 50 samples the 95% chi-square interval of a sigma runs from 0.84 to 1.25 ti
 
 ## Grid study
 
-This section was written by `abvar report pocv-grid` on 2026-12-20 from `abvar pocv-grid`, which ran sg13g2_inv_8, sg13g2_nand3_1 at both mission corners on 10 seeds from 1000 at max49.85ps-trtol0.02-reltol0.0001, over a lattice of the log-spaced grid and every interval's geometric middle. Each candidate grid (the log-spaced one with some middles added) is interpolated at every lattice point off it and compared with that point's own sigma, early and late figures.
+This section was written by `abvar report pocv-grid` on 2026-12-20 from `abvar pocv-grid`, which ran sg13g2_inv_8, sg13g2_nand3_1 at both mission corners of that run (then mission_hot and mission_cold, now mission_slow_hot and mission_fast_cold) on 10 seeds from 1000 at max49.85ps-trtol0.02-reltol0.0001, over a lattice of the log-spaced grid and every interval's geometric middle. Each candidate grid (the log-spaced one with some middles added) is interpolated at every lattice point off it and compared with that point's own sigma, early and late figures.
 
 - log-spaced grid alone: 4 by 4, 180 of 3168 lattice figures over the bound, worst 782% of its bound at sg13g2_nand3_1 A-Y-B1C1 hot rise_transition early, slew 2.5074 ns, load 0.115949 pF
 - first pass in use (slew intervals [2], load intervals [1, 2] gain their middles): 5 by 6, 0 of 1824 lattice figures over the bound, worst 86% of its bound at sg13g2_nand3_1 A-Y-B1C1 hot cell_fall late, slew 0.216 ns, load 0.006694 pF

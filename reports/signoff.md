@@ -9,7 +9,9 @@ The verdict of that run was PASS.
 | typ_1p20V_25C | 3.17 | 56 | sg13g2_nor2b_1/typ_1p20V_25C/delay/A-Y/rise/between (pass) | 99.07 | 101.1 | -2.01 |
 | slow_1p08V_125C | 2.59 | 56 | sg13g2_inv_8/slow_1p08V_125C/slew/A-Y/fall/between (pass) | 61.6 | 63.06 | -2.33 |
 | fast_1p32V_m40C | 3.27 | 56 | sg13g2_nor2b_1/fast_1p32V_m40C/delay/A-Y/rise/between (pass) | 275.4 | 281.4 | -2.13 |
-| mission_hot | no kit tables | 56 | sg13g2_inv_8/mission_hot/delay/A-Y/rise/between (pass) | 91.43 | 93.87 | -2.61 |
-| mission_cold | no kit tables | 56 | sg13g2_nor2b_1/mission_cold/slew/A-Y/fall/between (pass) | 195.7 | 200.3 | -2.30 |
+| mission_slow_hot | no kit tables | 56 | sg13g2_nand3_1/mission_slow_hot/slew/B-Y/rise/between (pass) | 266.2 | 261.3 | +1.87 |
+| mission_slow_cold | no kit tables | 56 | sg13g2_nand3_1/mission_slow_cold/slew/A-Y/rise/between (pass) | 138.4 | 136.2 | +1.65 |
+| mission_fast_cold | no kit tables | 56 | sg13g2_inv_8/mission_fast_cold/delay/A-Y/fall/between (pass) | 120.5 | 123.2 | -2.19 |
+| mission_fast_hot | no kit tables | 56 | sg13g2_nor2b_1/mission_fast_hot/delay/A-Y/fall/between (pass) | 59.83 | 61.42 | -2.59 |
 
-0 of 280 delay and slew items missed sign-off's bound of 5% or 2 ps.
+0 of 392 delay and slew items missed sign-off's bound of 5% or 2 ps.
