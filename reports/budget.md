@@ -80,29 +80,57 @@ Over every point, arc state, edge and figure (sigma, early, late) of each deck, 
 
 Over every deck, the trains moved a sigma by at most 163.0% of the bound: sg13g2_nand3_1 hot C-Y-A1B1 fall transition late at slew 2.5074 ns, load 0.001 pF, 4.3514 ps against 2.7212 ps with a transient a point, so the lever does not hold.
 
+## Parts over their budget
+
+The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of ad3fe4f in the next section, except the nldm stage's mission corners, which ran alone afterwards in that clone on the same two cores (`abvar nldm --sample ci --corners mission_slow_hot mission_slow_cold mission_fast_cold mission_fast_hot`, 576 s). The kit's three corners took the rest of the 829 s, about 253 s. The lever sections above ran before the four mission corners, when the cases were called hot (now slow_hot) and cold (now fast_cold).
+
+| part | costed (s) | measured (s) | over by (s) |
+|---|---:|---:|---:|
+| nldm at the four mission corners | about 330 | 576 | 246 |
+| global-and-local study and coverage (mc, coverage) | at most 360 | 391 | 31 |
+| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 1539 | 939 |
+| signoff run (ci.toml) | about 90 | 223 | 133 |
+
+The mission corners cost 144 s a corner against 84 s for a kit corner, because the nldm stage's window rule gives a corner that is ss, below 1.15 V or above 100 °C 1.8 times the time of a fast one, and three of the four mission corners are such corners. Over the inv_8 and nand3_1 tables the windows are 1.54 (mission_slow_cold) to 2.28 (mission_fast_hot) times what the local study would give them (the ramp, 1.25 times the delay and three transitions), against 1.37 at typ_1p20V_25C. The lever is that rule: size each window from tables of a nearby corner, as the local study sizes its windows from the corner's own, while the settle check of every point still fails a window that proves short. It is neither built nor measured, and because it changes every table's step sequence it needs the timestep study and sign-off again.
+
+The global-and-local study is 9% over. Its lever is the coarser step of the Monte Carlo sample decks section (19.93 ps at 0.70 of the cost), which the study does not take because μ enters the coverage ratios.
+
+The local study already takes one cell a corner. A probe script over abvar's own local sample decks (6 seeds, 6 ngspice runs sharing the machine with a CI run on two other cores) timed the remaining levers of the step and the tolerances against the study's setting:
+
+| setting | s a nand3_1 deck | s an inv_8 deck | largest move of a sigma, share of the check's bound |
+|---|---:|---:|---:|
+| study (max 49.85 ps, trtol 0.02, reltol 1e-4) | 17.33 | 13.51 | |
+| trtol 0.2 | 14.45 | 8.94 | 55% |
+| reltol 1e-3 | 13.87 | 8.16 | 53% |
+| trtol 1, reltol 1e-3 | 11.57 | 5.08 | 202% |
+
+Each moved a sigma past the 50% of the bound that the step lever may use (the worst were rising transitions into 1 fF), and a maximum step of 10 or 20 times the nldm step in place of 5 saved only 5 to 15% in a run of its own (nand3_1 at mission_slow_hot and inv_8 at mission_slow_cold). The pulse trains do not hold (section above). The next cut would be CI's sample count, 30 in place of 50 for 40% of the study, which the architecture fixes at 50 and which would widen the 95% interval of every committed sigma from 0.84 to 1.25 times its value to 0.80 to 1.34, so it is not taken. `signoff/pending` holds the figure.
+
+The signoff run holds five planted faults, 179 s of the 223 s, and slow_temperatures_swapped characterises inv_8 again at both slow corners before its check. The faults are the specification's, so nothing is cut.
+
 ## CI on two cores
 
 This section was rewritten by `abvar report ci-times` on 2026-12-20.
 
-`tests/ci.sh` from .ci/run on a clean clone of the commit that rebuilt the mission libraries after the repairs of the second review (1db4de6), under taskset -c 0,1 with an empty HOME (52 min 54 s wall for .ci/run as a whole, pip install included). Every part ran about 1.5 times as long as the same part on the clean clone of 7de0fc6 (sweep 106 s against 67 s, nldm 634 s against 410 s), with no other job on those two cores, each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of the commit that brought the four mission corners (ad3fe4f), under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (55 min 7 s wall for .ci/run as a whole, pip install included). The machine ran at the speed of the clean clone of 7de0fc6 (sweep 61 s against 67 s), not at that of 1db4de6 (106 s), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 5 |
-| vth | 2 |
-| sweep | 106 |
-| fit | 2 |
-| power | 213 |
+| extract | 3 |
+| vth | 1 |
+| sweep | 61 |
+| fit | 1 |
+| power | 145 |
 | thermal | 2 |
-| nldm | 634 |
-| mc-local | 1580 |
-| pocv | 4 |
+| nldm | 829 |
+| mc-local | 1440 |
+| pocv | 5 |
 | liberty | 2 |
-| pocv-check | 31 |
-| mc | 379 |
-| coverage | 9 |
-| signoff | 93 |
-| pytest | 73 |
-| total | 3135 |
+| pocv-check | 94 |
+| mc | 380 |
+| coverage | 11 |
+| signoff | 223 |
+| pytest | 78 |
+| total | 3275 |
 
-The CI parts took 52.2 minutes against the 60 minutes allowed.
+The CI parts took 54.6 minutes against the 60 minutes allowed.
