@@ -137,7 +137,7 @@ A probe ran the kit's ss and ff models on inv_8 and nand3_1 at both ends of the 
    * - 18
      - at ss and 1.08 V inv_8 falls 7.7% slower at −55 °C than at 125 °C, and at ff and 1.32 V it is 6% faster at 116 °C than at −55 °C, so mission_hot (now mission_slow_hot) misses the slowest case and mission_cold (now mission_fast_cold) the fastest of the arcs that do not invert
      - four thermal cases and four mission corners, late checks at both slow ones and early checks at both fast ones
-     - ``abvar coverage`` opens ``reports/coverage.md`` with the inversion read from the four mission libraries' nominal tables: at Vdd min the cold start is the late case of 6 of the 14 arc edges at every point and the hot die of none, and at Vdd max the hot die is the early case of 7 at some points; ``tests/test_inversion_second.py`` holds the mission_slow_cold and mission_slow_hot cell_fall tables of inv_8 within 1% of a plain ngspice deck of its own at each slow case's Tj, and the ``slow_temperatures_swapped`` fault in ``signoff/ci.toml`` fails it; ``tests/test_coverage_hand.py`` recomputes the cold late ratio (inv_8 falling at slow_cold against slow_1p08V_125C) by hand; ``signoff/ci.toml`` holds the four mission corners, and ``tests/test_ci_config.py`` holds them to ``build/thermal.json``; ``.ci/run`` on a clean clone of ad3fe4f signed all seven corners off with five planted faults caught (``reports/signoff.md``, ``reports/budget.md``)
+     - ``abvar coverage`` opens ``reports/coverage.md`` with the inversion read from the four mission libraries' nominal tables: at Vdd min the cold start is the late case of 6 of the 14 arc edges at every point and the hot die of none, and at Vdd max the hot die is the early case of 7 at some points; ``tests/test_inversion_second.py`` holds the mission_slow_cold and mission_slow_hot cell_fall tables of inv_8 within 1% of a plain ngspice deck of its own at each slow case's Tj, and the ``slow_temperatures_swapped`` fault in ``signoff/ci.toml`` fails it; ``tests/test_coverage_hand.py`` recomputes the cold late ratio (inv_8 falling at slow_cold against slow_1p08V_125C) by hand; ``signoff/ci.toml`` holds the four mission corners, and ``tests/test_ci_config.py`` holds them to ``build/thermal.json``; ``.ci/run`` on a clean clone of ad3fe4f signed all seven corners off with five planted faults caught (``reports/budget.md``), as ``signoff run signoff/ci.toml`` on the project's own build did (``reports/signoff.md``)
    * - 19
      - the reference profile at θj = 95 K/W stopped with ``ThermalRunaway`` at a loop gain of 0.03, because Tj left the fitted range, and a check on the size of the gain would call a die whose gain is −6.5 a runaway
      - the gain keeps its sign and is checked before the range at every step, ``ThermalRunaway`` needs G ≥ +1, G ≤ −1 takes the damped step Tj + r/(1 − G), and leaving the range at a gain below +1 is its own error, ``OutOfFittedRange``, stating the implied Tj and the gain
