@@ -150,6 +150,8 @@ def _monte_carlo(args, study):
     plan = montecarlo.plan_of(_cells(args)) if args.cells else montecarlo.PLANS[args.sample]
     samples = profile.samples_ci if args.sample == "ci" else profile.samples
     if study == "local":
+        if args.sample == "ci":
+            samples = profile.samples_ci_local
         path = montecarlo.run_local(args.build, plan, profile, mission_path, samples,
                                     _command_line(args.argv), workers=args.jobs)
         print(f"wrote {path}")

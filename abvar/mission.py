@@ -30,10 +30,10 @@ QUANTITIES = {
     "frequency": (("Hz",), ("", "k", "M", "G"), 0),
     "tolerance": (("K",), ("", "m"), 0),
 }
-INTEGERS = ("logic_depth", "max_iterations", "seed_base", "samples", "samples_ci")
+INTEGERS = ("logic_depth", "max_iterations", "seed_base", "samples", "samples_ci", "samples_ci_local")
 REQUIRED = ("vdd_nominal", "vdd_tolerance", "ambient_hot", "ambient_cold", "theta_j", "logic_depth",
             "activity", "other_power", "wire_load", "tolerance", "max_iterations", "seed_base", "samples", "samples_ci",
-            "path_cells", "instances")
+            "samples_ci_local", "path_cells", "instances")
 OPTIONAL = ("frequency",)
 FROM_DELAY = "from_delay"
 
@@ -57,6 +57,7 @@ class Mission:
     seed_base: int
     samples: int
     samples_ci: int             # the fixed sample that CI rebuilds
+    samples_ci_local: int       # CI's local study, cut further to keep CI within the hour
     path_cells: tuple
     instances: MappingProxyType  # cell name to count
 
@@ -209,4 +210,8 @@ def read(path):
     limit(path, "samples_ci", mission.samples_ci, "is below 2, too few for a spread", mission.samples_ci >= 2)
     limit(path, "samples_ci", mission.samples_ci, f"is above samples ({mission.samples})",
           mission.samples_ci <= mission.samples)
+    limit(path, "samples_ci_local", mission.samples_ci_local, "is below 2, too few for a spread",
+          mission.samples_ci_local >= 2)
+    limit(path, "samples_ci_local", mission.samples_ci_local, f"is above samples_ci ({mission.samples_ci})",
+          mission.samples_ci_local <= mission.samples_ci)
     return mission

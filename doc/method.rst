@@ -194,7 +194,7 @@ The full run takes all nine points for all eight cells at every case. CI takes t
 
 inv_8 takes the two cases where the inversion shows most in it, the cold start at Vdd min and the hot die at Vdd max. Both Monte Carlo results record the plan they ran. Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever suits the local study below, where only σ counts.
 
-The local study runs the kit's mismatch sections at the four mission corners themselves, mos_ss_mismatch at the two slow ones and mos_ff_mismatch at the two fast ones, on the same seeds and with the same plan. In CI that is nand3_1 at mission_slow_hot and mission_fast_cold and inv_8 at mission_slow_cold and mission_fast_hot, and the full run takes every cell at every corner. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). A third lever was built and measured, and not taken. It puts every slew of one grid load into one transient as a pulse train, each pulse in the window it had alone, so a deck runs 10 transients instead of 45: seven trains, the two checkpoints alone, and the whole first train again at the end, because a pulse inside a train starts from the state the pulses before it left. ``abvar levers --study local --lever trains`` ran both forms on the first 10 seeds at the study's step on two cores (``reports/budget.md``). The saving is only each transient's start-up, and the trains cost it back: an inv_8 deck took 13.0 s against 14.1 s, about 0.03 s saved a transient, and a nand3_1 deck took 17.2 s against 15.5 s. The trains also moved σ of nand3_1 C falling by up to 1.6 times the sigma check's bound (the late transition at a 2.5 ns ramp into 1 fF at mission_slow_hot, 4.35 ps against 2.72 ps), where the lever may move it by a fifth of the bound. inv_8 stayed within 19.5% of the bound. A probe deck outside the project's commands traced the cause: at the start of the later pulses of a train the internal nodes of nand3_1's nmos stack sat at 0.60 to 0.70 V against 0.89 to 0.91 V at DC, because the windows wait only for the output to settle. The same probe measured the start-up itself on the sample000 decks of both cells at mission_slow_hot and mission_fast_cold: 7 to 15 ms a transient (45 transients stopped at 20 ps, less the 0.25 to 0.28 s deck start), 2.5 to 4.3% of a deck, and valgrind counted 1.2% (inv_8) and 2.7% (nand3_1) fewer instructions for a deck of trains, because each pulse still starts on a ramp corner with small steps and every measure searches a vector six times as long. So the local study keeps a transient a point. With both cells at the two corners of the earlier design, CI's local study took 1580 s on two cores on a clean clone, on a day when every CI part ran about 1.5 times as long as before (1026 s then, ``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. CI's local study now takes one cell a corner, which gives four decks a seed, one at each corner. Its time on two cores goes in ``reports/budget.md``.
+The local study runs the kit's mismatch sections at the four mission corners themselves, mos_ss_mismatch at the two slow ones and mos_ff_mismatch at the two fast ones, on the same seeds and with the same plan. In CI that is nand3_1 at mission_slow_hot and mission_fast_cold and inv_8 at mission_slow_cold and mission_fast_hot, and the full run takes every cell at every corner. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). A third lever was built and measured, and not taken. It puts every slew of one grid load into one transient as a pulse train, each pulse in the window it had alone, so a deck runs 10 transients instead of 45: seven trains, the two checkpoints alone, and the whole first train again at the end, because a pulse inside a train starts from the state the pulses before it left. ``abvar levers --study local --lever trains`` ran both forms on the first 10 seeds at the study's step on two cores (``reports/budget.md``). The saving is only each transient's start-up, and the trains cost it back: an inv_8 deck took 13.0 s against 14.1 s, about 0.03 s saved a transient, and a nand3_1 deck took 17.2 s against 15.5 s. The trains also moved σ of nand3_1 C falling by up to 1.6 times the sigma check's bound (the late transition at a 2.5 ns ramp into 1 fF at mission_slow_hot, 4.35 ps against 2.72 ps), where the lever may move it by a fifth of the bound. inv_8 stayed within 19.5% of the bound. A probe deck outside the project's commands traced the cause: at the start of the later pulses of a train the internal nodes of nand3_1's nmos stack sat at 0.60 to 0.70 V against 0.89 to 0.91 V at DC, because the windows wait only for the output to settle. The same probe measured the start-up itself on the sample000 decks of both cells at mission_slow_hot and mission_fast_cold: 7 to 15 ms a transient (45 transients stopped at 20 ps, less the 0.25 to 0.28 s deck start), 2.5 to 4.3% of a deck, and valgrind counted 1.2% (inv_8) and 2.7% (nand3_1) fewer instructions for a deck of trains, because each pulse still starts on a ramp corner with small steps and every measure searches a vector six times as long. So the local study keeps a transient a point. With both cells at the two corners of the earlier design, CI's local study took 1580 s on two cores on a clean clone, on a day when every CI part ran about 1.5 times as long as before (1026 s then, ``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. CI's local study now takes one cell a corner, which gives four decks a seed, one at each corner. That still took 1440 s on two cores, and CI as a whole ended 23 s past the hour on a clean clone while the machine ran slowly (``reports/budget.md``), so CI's local study also takes 30 samples where the rest of CI's Monte Carlo takes 50 (``samples_ci_local`` of the mission profile). The full run keeps 200 at every corner. At 30 samples the 95% interval of a σ runs from 0.80 to 1.34 times its value, against 0.84 to 1.25 at 50.
 
 At a slow ramp into a light load the output can cross 50% before the input does (Arcs above), and a mismatch sample may do so where the nominal cell does not, as one nand3_1 sample at mission_fast_cold did (Design review findings, Found while building, B3). The local study keeps any delay at or below zero and does not apply the nldm stage's limit at the start of the input ramp. Transitions must still be positive.
 

@@ -48,7 +48,7 @@ def test_reference_reads():
     assert result.frequency is None
     assert result.tolerance == 0.01
     assert result.max_iterations == 100
-    assert (result.seed_base, result.samples, result.samples_ci) == (1000, 200, 50)
+    assert (result.seed_base, result.samples, result.samples_ci, result.samples_ci_local) == (1000, 200, 50, 30)
     assert result.path_cells == cells.CI_SAMPLE
 
 
@@ -196,6 +196,7 @@ def test_wrong_unit(tmp_path, key, value, message):
     ("seed_base", "1000.5"),
     ("samples", "inf"),
     ("samples_ci", "50.0"),
+    ("samples_ci_local", "30.0"),
     ("frequency", '"fast"'),
     ("frequency", "250e6"),
     ("path_cells", '"sg13g2_buf_1"'),
@@ -260,8 +261,9 @@ def test_cell_without_count(tmp_path):
     ("tolerance", '"1 mK"', '"0 K"'),
     ("max_iterations", "1", "0"),
     ("seed_base", "0", "-1"),
-    ("samples_ci", "2", "1"),
     ("samples_ci", "200", "201"),
+    ("samples_ci_local", "2", "1"),
+    ("samples_ci_local", "50", "51"),
     ("instances.sg13g2_mux2_1", "0", "-1"),
 ])
 def test_limit(tmp_path, key, inside, past):
@@ -270,10 +272,21 @@ def test_limit(tmp_path, key, inside, past):
         mission.read(profile(tmp_path, {key: past}))
 
 
+def test_samples_ci_limit(tmp_path):
+    mission.read(profile(tmp_path, {"samples_ci": "2", "samples_ci_local": "2"}))
+    with pytest.raises(mission.MissionError, match="samples_ci = 1 is below 2"):
+        mission.read(profile(tmp_path, {"samples_ci": "1", "samples_ci_local": "1"}))
+
+
+def test_samples_ci_local_above_samples_ci(tmp_path):
+    with pytest.raises(mission.MissionError, match=r"samples_ci_local = 31 is above samples_ci \(30\)"):
+        mission.read(profile(tmp_path, {"samples_ci": "30", "samples_ci_local": "31"}))
+
+
 def test_samples_limit(tmp_path):
-    mission.read(profile(tmp_path, {"samples": "2", "samples_ci": "2"}))
+    mission.read(profile(tmp_path, {"samples": "2", "samples_ci": "2", "samples_ci_local": "2"}))
     with pytest.raises(mission.MissionError, match="samples = 1 is below 2"):
-        mission.read(profile(tmp_path, {"samples": "1", "samples_ci": "1"}))
+        mission.read(profile(tmp_path, {"samples": "1", "samples_ci": "1", "samples_ci_local": "1"}))
 
 
 def test_ambients_swapped(tmp_path):

@@ -26,6 +26,7 @@ max_iterations = 100
 seed_base = 1000
 samples = 200
 samples_ci = 50
+samples_ci_local = 30
 
 [instances]
 sg13g2_buf_1 = 45_000_000
