@@ -239,7 +239,7 @@ Second simulation
 
 ``abvar pocv-check`` runs a second simulation at every mission corner. At each corner it takes the timing group and grid point where the written rise and fall delay σ differ most, and runs that point again in sample decks of its own on the same seeds and step. Each of the four written tables must lie within 2% of those decks at that point. A corner whose rise and fall σ lie close together cannot show a swapped edge, so the widest of the four corners must have them more than 4% apart, twice the bound. ``tests/test_pocv_second.py`` writes the library again and repeats the comparison, and the planted fault ``sigma_rise_fall_swapped``, which puts each rise table where the fall one belongs, fails it.
 
-In ``reports/pocv.md`` (``abvar mc --study local --sample ci``, 50 samples from seed 1000, then ``abvar pocv`` and ``abvar pocv-check``) all eight timing groups pass the checkpoint gate, nand3_1's three at mission_slow_hot and mission_fast_cold and inv_8's one at mission_slow_cold and mission_fast_hot. Every table is one ``early_and_late`` table, since the largest \|z\| of any comparison was 2.39 against thresholds of 3.67 and more. The worst checkpoint errors of inv_8 are +3.97% at mission_slow_cold and +4.13% at mission_fast_hot, and those of nand3_1 reach +9.41% (B at mission_fast_cold), all within the bound of 10% or 1 ps. The checkpoint nearest its bound is nand3_1 C rising transition at mission_fast_cold in the last interval (+0.86 ps, +8.8%, 86% of the 1 ps bound). σ of nand3_1 runs from 0.21 to 106 ps, and its slowest point at mission_slow_hot is a 2.5 ns ramp into 0.3 pF.
+In ``reports/pocv.md`` (``abvar mc --study local --sample ci``, 30 samples from seed 1000, then ``abvar pocv`` and ``abvar pocv-check``) all eight timing groups pass the checkpoint gate, nand3_1's three at mission_slow_hot and mission_fast_cold and inv_8's one at mission_slow_cold and mission_fast_hot. Every table is one ``early_and_late`` table, since the largest \|z\| of any comparison was 2.63 (nand3_1 B cell_rise at mission_slow_hot) against thresholds of 3.67 and more. The worst checkpoint errors of inv_8 are +4.07% at mission_slow_cold and +3.86% at mission_fast_hot, and those of nand3_1 reach +9.27% (B at mission_slow_hot), all within the bound of 10% or 1 ps. The checkpoint nearest its bound is nand3_1 C rising transition at mission_fast_cold in the last interval (+0.90 ps, +8.7%, 86% of its 1.04 ps bound). σ of nand3_1 runs from 0.22 to 98 ps, and its slowest point at mission_slow_hot is a 2.5 ns ramp into 0.3 pF.
 
 The second simulation ran at these points:
 
@@ -254,33 +254,33 @@ The second simulation ran at these points:
      - fall σ (ps)
      - apart
    * - mission_slow_hot
-     - nand3_1 A
-     - 0.489
-     - 0.044814
-     - 6.14
-     - 18.08
-     - 194%
-   * - mission_slow_cold
-     - inv_8 A
+     - nand3_1 C
      - 1.1076
      - 0.001
-     - 3.74
-     - 8.69
-     - 133%
+     - 7.78
+     - 22.36
+     - 187%
+   * - mission_slow_cold
+     - inv_8 A
+     - 1.6662
+     - 0.001
+     - 5.82
+     - 11.02
+     - 89%
    * - mission_fast_cold
      - nand3_1 A
      - 0.489
      - 0.115949
-     - 6.40
-     - 14.04
-     - 119%
+     - 6.50
+     - 12.95
+     - 99%
    * - mission_fast_hot
      - inv_8 A
-     - 1.6662
-     - 0.655907
-     - 5.92
-     - 8.28
-     - 40%
+     - 0.0186
+     - 2.4
+     - 6.40
+     - 4.06
+     - 58%
 
 All 16 written figures matched their second simulation within 0.001%.
 
@@ -335,44 +335,44 @@ Only the ``report_checks`` text is read. A probe outside the test suite found th
      - Σμ ± 3·Σσ
    * - mission_slow_hot
      - max
-     - 3.971540
-     - 3.971537
-     - 3.983785
+     - 3.952089
+     - 3.952087
+     - 3.963607
    * - mission_slow_hot
      - min
-     - 1.613029
-     - 1.613030
-     - 1.603206
+     - 1.611181
+     - 1.611180
+     - 1.601904
    * - mission_slow_cold
      - max
-     - 0.306943
-     - 0.306944
-     - 0.309094
+     - 0.307587
+     - 0.307588
+     - 0.309703
    * - mission_slow_cold
      - min
-     - 0.266492
-     - 0.266492
-     - 0.263917
+     - 0.267986
+     - 0.267988
+     - 0.265627
    * - mission_fast_cold
      - max
-     - 1.645481
-     - 1.645480
-     - 1.651651
+     - 1.638726
+     - 1.638727
+     - 1.644577
    * - mission_fast_cold
      - min
-     - 0.649960
-     - 0.649959
-     - 0.645150
+     - 0.647823
+     - 0.647823
+     - 0.643248
    * - mission_fast_hot
      - max
-     - 0.150531
-     - 0.150531
-     - 0.151792
+     - 0.150793
+     - 0.150793
+     - 0.152065
    * - mission_fast_hot
      - min
-     - 0.137962
-     - 0.137962
-     - 0.136620
+     - 0.138247
+     - 0.138248
+     - 0.137007
 
 Corner coverage
 ---------------

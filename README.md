@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 
 Both install into a virtual environment `.venv/` in the project's root, so they also work where `python3` is a distribution's own and refuses a plain `pip install` (PEP 668). On Debian that needs the `python3-venv` package. Later commands run in the same shell, or after `. .venv/bin/activate`.
 
-The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. CI's Monte Carlo takes one sample cell a corner: nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot. The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
+The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. CI's Monte Carlo takes one sample cell a corner: nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot, with 50 samples in the global-and-local study and 30 in the local one (`reports/budget.md` gives the reason). The full run takes every cell everywhere with 200. The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
 
 ## Corners
 
