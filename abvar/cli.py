@@ -148,10 +148,11 @@ def _monte_carlo(args, study):
     mission_path = corners.mission_path(args.build)
     profile = mission.read(mission_path)
     plan = montecarlo.plan_of(_cells(args)) if args.cells else montecarlo.PLANS[args.sample]
-    samples = profile.samples_ci if args.sample == "ci" else profile.samples
+    if args.sample != "ci":
+        samples = profile.samples
+    else:
+        samples = profile.samples_ci_local if study == "local" else profile.samples_ci
     if study == "local":
-        if args.sample == "ci":
-            samples = profile.samples_ci_local
         path = montecarlo.run_local(args.build, plan, profile, mission_path, samples,
                                     _command_line(args.argv), workers=args.jobs)
         print(f"wrote {path}")

@@ -19,7 +19,7 @@ CL{{ dut.tag }} {{ output }}{{ dut.tag }} 0 {{ points[0].load | eng }}
 
 .control
 set num_threads=1
-* only what the measures read, which saves about a tenth of a sample deck's time
+* only what the measures read (about a tenth off a nand3_1 local sample deck)
 save {% for dut in instances %}v({{ dut.pin }}{{ dut.tag }}) v({{ output }}{{ dut.tag }}) i(VVDD{{ dut.tag }}) i(V{{ dut.pin }}{{ dut.tag }}){{ " " if not loop.last }}{% endfor %}
 
 {% for run in runs %}

@@ -82,20 +82,20 @@ Over every deck, the trains moved a sigma by at most 163.0% of the bound: sg13g2
 
 ## Parts over their budget
 
-The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of 48b7f7d in the next section (46 min 9 s wall), except the nldm stage's mission corners, which ran alone in the clean clone of ad3fe4f on the same two cores (`abvar nldm --sample ci --corners mission_slow_hot mission_slow_cold mission_fast_cold mission_fast_hot`, 576 s of that clone's 829 s for all seven corners). The lever sections above ran before the four mission corners, when the cases were called hot (now slow_hot) and cold (now fast_cold).
+The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of 31fac6c in the next section (44 min 42 s wall), except the nldm stage's mission corners, which ran alone in the clean clone of ad3fe4f on the same two cores (`abvar nldm --sample ci --corners mission_slow_hot mission_slow_cold mission_fast_cold mission_fast_hot`, 576 s of that clone's 829 s for all seven corners). The lever sections above ran before the four mission corners, when the cases were called hot (now slow_hot) and cold (now fast_cold).
 
 | part | costed (s) | measured (s) | over by (s) |
 |---|---:|---:|---:|
 | nldm at the four mission corners | about 330 | 576 | 246 |
-| global-and-local study and coverage (mc, coverage) | at most 360 | 361 | 1 |
-| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 860 | 260 |
-| signoff run (ci.toml) | about 90 | 171 | 81 |
+| global-and-local study and coverage (mc, coverage) | at most 360 | 331 | none |
+| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 825 | 225 |
+| signoff run (ci.toml) | about 90 | 146 | 56 |
 
-Two clean clones at 50 samples in every Monte Carlo study took 55 min 7 s (ad3fe4f: sweep 61 s, nldm 829 s, mc-local 1440 s) and 60 min 23 s (b61a377: sweep 107 s, nldm 922 s, mc-local 1540 s, pytest 88 s) on the same two cores with the same decks, the second while the machine ran slowly. That one ended past the hour, so CI's local study takes the next cut from CI's sample: 30 samples in place of 50 (`samples_ci_local` of the mission profile), while the global-and-local study keeps 50 and the full run 200. On its own, in that clone brought up to c42477c and on the same two cores, `abvar mc --study local --sample ci` then took 832 s, and in the full clean clone of 48b7f7d below 809 s. At 30 samples the 95% interval of a σ runs from 0.80 to 1.34 times its value, against 0.84 to 1.25 at 50. Every timing group still passes the checkpoint gate, the nearest at 86% of its bound (`reports/pocv.md`).
+Two clean clones at 50 samples in every Monte Carlo study took 55 min 7 s (ad3fe4f: sweep 61 s, nldm 829 s, mc-local 1440 s) and 60 min 23 s (b61a377: sweep 107 s, nldm 922 s, mc-local 1540 s, pytest 88 s) on the same two cores with the same decks, the second while the machine ran slowly. That one ended past the hour, so CI's local study takes the next cut from CI's sample: 30 samples in place of 50 (`samples_ci_local` of the mission profile), while the global-and-local study keeps 50 and the full run 200. On its own, in that clone brought up to c42477c and on the same two cores, `abvar mc --study local --sample ci` then took 832 s, and in the full clean clones of 48b7f7d and 31fac6c 809 s and 778 s. At 30 samples the 95% interval of a σ runs from 0.80 to 1.34 times its value, against 0.84 to 1.25 at 50. Every timing group still passes the checkpoint gate, the nearest at 86% of its bound (`reports/pocv.md`).
 
 The mission corners cost 144 s a corner against 84 s for a kit corner, because the nldm stage's window rule gives a corner that is ss, below 1.15 V or above 100 °C 1.8 times the time of a fast one, and three of the four mission corners are such corners. Over the inv_8 and nand3_1 tables the windows are 1.54 (mission_slow_cold) to 2.28 (mission_fast_hot) times what the local study would give them (the ramp, 1.25 times the delay and three transitions), against 1.37 at typ_1p20V_25C. A probe script that gave inv_8 and nand3_1 at mission_slow_cold such windows from that corner's own tables cut their nldm time by 20% (40.4 s against 50.8 s on four cores) and moved their delays and transitions by up to 0.27%. That lever needs windows from tables that exist before the corner is run, and the timestep study and sign-off again, so it is not taken here.
 
-The global-and-local study and coverage came within a second of their six minutes (361 s), and took 391 s on the fast clean clone of ad3fe4f at 50 samples as now, so they stay listed. Their lever is the coarser step of the Monte Carlo sample decks section (19.93 ps at 0.70 of the cost), which the study does not take because μ enters the coverage ratios.
+The global-and-local study and coverage took 361 s on the clean clone of 48b7f7d and 331 s on that of 31fac6c, within their six minutes, but 391 s on the fast clean clone of ad3fe4f at the same 50 samples, so they sit at their bound. Its lever is the coarser step of the Monte Carlo sample decks section (19.93 ps at 0.70 of the cost), which the study does not take because μ enters the coverage ratios.
 
 Beside the sample cut, the local study has no lever that holds. A probe script over abvar's own local sample decks (6 seeds, 6 ngspice runs sharing the machine with a CI run on two other cores) timed the step and the tolerances against the study's setting:
 
@@ -114,25 +114,25 @@ The signoff run holds five planted faults, and slow_temperatures_swapped charact
 
 This section was rewritten by `abvar report ci-times` on 2026-12-20.
 
-`tests/ci.sh` from .ci/run on a clean clone of the commit that cut CI's local study to 30 samples (48b7f7d), under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (46 min 9 s wall for .ci/run as a whole, pip install included), while the machine ran slowly (sweep 93 s against 61 s on the clean clone of ad3fe4f), each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of the commit that recorded the CI times at 30 local samples (31fac6c), under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (44 min 42 s wall for .ci/run as a whole, pip install included), while the machine ran slowly (sweep 88 s against 61 s on the clean clone of ad3fe4f), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 5 |
+| extract | 4 |
 | vth | 2 |
-| sweep | 93 |
+| sweep | 88 |
 | fit | 2 |
-| power | 209 |
-| thermal | 2 |
-| nldm | 922 |
-| mc-local | 809 |
+| power | 202 |
+| thermal | 3 |
+| nldm | 940 |
+| mc-local | 778 |
 | pocv | 4 |
-| liberty | 2 |
-| pocv-check | 47 |
-| mc | 351 |
-| coverage | 10 |
-| signoff | 171 |
-| pytest | 94 |
-| total | 2723 |
+| liberty | 1 |
+| pocv-check | 43 |
+| mc | 319 |
+| coverage | 12 |
+| signoff | 146 |
+| pytest | 90 |
+| total | 2634 |
 
-The CI parts took 45.4 minutes against the 60 minutes allowed.
+The CI parts took 43.9 minutes against the 60 minutes allowed.
