@@ -262,6 +262,26 @@ def global_derates(worst_points):
     return derates
 
 
+def cell_derates(worst_points):
+    """The derate each cell alone would need at each mission corner, over its mission delay ratios.
+
+    An AOCV file's G must bound every cell that has a table in it, so the aocv stage takes the
+    worst of these over its table cells. A cell the study did not run at a case has no entry there.
+    """
+    found = {check.mission_corner: {} for check in CHECKS.values()}
+    for check in CHECKS.values():
+        extremes = {}
+        for entry in worst_points:
+            if entry["condition"] != check.condition or entry["column"] != "mission" or entry["quantity"] != "delay":
+                continue
+            name = entry["cell"]
+            if name not in extremes or check.worse(entry["ratio"], extremes[name]):
+                extremes[name] = entry["ratio"]
+        for name, ratio in sorted(extremes.items()):
+            found[check.mission_corner][name] = max(1.0, ratio) if check.name == "late" else min(1.0, ratio)
+    return found
+
+
 # ends of the temperature span
 
 # the cold and the hot case at each supply
@@ -443,6 +463,7 @@ def inversion_lines(ends, mc, libraries, subset):
 
 
 def markdown(mc, command, date, found, derates, worst_points, ends, libraries):
+    by_cell = cell_derates(worst_points)
     models = mc["models"]
     conditions = mc["conditions"]
     studied = ", ".join(f"{case}: {', '.join(cells_at)}" for case, cells_at in mc.get("plan", {}).items())
@@ -519,6 +540,18 @@ def markdown(mc, command, date, found, derates, worst_points, ends, libraries):
     lines.append("")
 
     lines += [
+        "An AOCV file takes the worst derate of the cells that have a table in it, so each cell's own derate is "
+        "given too. A cell that the study did not run at a case has none there.",
+        "",
+        "| mission corner | cell | derate |",
+        "|---|---|---:|",
+    ]
+    for check in CHECKS.values():
+        for name, value in by_cell[check.mission_corner].items():
+            lines.append(f"| {check.mission_corner} | {name} | {value:.4f} |")
+    lines.append("")
+
+    lines += [
         "## Every arc",
         "",
         "Worst ratio of each arc and output edge over its points, bounded or not. Transitions are reported "
@@ -571,6 +604,7 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
     worst_points = worst(rows)
     found = findings(worst_points)
     derates = global_derates(worst_points)
+    by_cell = cell_derates(worst_points)
     ends = span_ends(libraries, mc["subset"])
 
     date = datetime.date.today()
@@ -585,6 +619,7 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
                       for name, paths in library_paths(build).items()},
         "global_derates": {corner: entry["derate"] for corner, entry in derates.items()},
         "global_derate_sources": derates,
+        "global_derates_by_cell": by_cell,
         "findings": found,
         "span_ends": ends,
         "worst": [{key: value for key, value in entry.items() if key != "row"} for entry in worst_points],

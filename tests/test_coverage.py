@@ -484,6 +484,43 @@ def test_global_derates_take_only_mission_delays():
         coverage.global_derates(coverage.worst(rows))
 
 
+def cell_rows(ratios):
+    """One arc of each cell at each case, with the mission ratios given by case and cell."""
+    rows = []
+    for case, by_cell in ratios.items():
+        for name, ratio in by_cell.items():
+            row = reference_row(case, 0, ratio)
+            row["cell"] = name
+            rows.append(row)
+    return rows
+
+
+@pytest.mark.parametrize("first, second", [(1.04, 1.02), (1.02, 1.04)])
+def test_cell_derates_each_cell_apart(first, second):
+    ratios = {"slow_hot": {"sg13g2_buf_1": first, "sg13g2_nand3_1": second},
+              "slow_cold": {"sg13g2_buf_1": 0.99, "sg13g2_nand3_1": second},
+              "fast_cold": {"sg13g2_buf_1": 2 - first, "sg13g2_nand3_1": 2 - second},
+              "fast_hot": {"sg13g2_buf_1": 1.01}}
+    found = coverage.cell_derates(coverage.worst(cell_rows(ratios)))
+    assert found["mission_slow_hot"] == {"sg13g2_buf_1": first, "sg13g2_nand3_1": second}
+    assert found["mission_slow_cold"] == {"sg13g2_buf_1": 1.0, "sg13g2_nand3_1": second}
+    assert found["mission_fast_cold"] == pytest.approx({"sg13g2_buf_1": 2 - first, "sg13g2_nand3_1": 2 - second})
+    # a cell that did not run at a case has no derate there
+    assert found["mission_fast_hot"] == {"sg13g2_buf_1": 1.0}
+
+
+@pytest.mark.parametrize("ratios", [(1.03, 1.07), (1.07, 1.03)])
+def test_cell_derates_take_the_worst_arc(ratios):
+    rows = []
+    for index, ratio in enumerate(ratios):
+        row = reference_row("slow_cold", 0, ratio)
+        row["label"] = f"arc{index}"
+        rows.append(row)
+    found = coverage.cell_derates(coverage.worst(rows))
+    assert found["mission_slow_cold"] == {"sg13g2_nand3_1": 1.07}
+    assert found["mission_slow_hot"] == {}
+
+
 # Monte Carlo result
 
 def test_read_mc_missing(tmp_path):
