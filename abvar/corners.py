@@ -59,7 +59,7 @@ def mission_corners(build):
             raise CornerError(f"{path}: {case}.vdd = {entry['vdd']!r} is not positive")
         found[case] = entry
 
-    return tuple(kit.Corner(MISSION[case], PROCESS[case], found[case]["vdd"], round(found[case]["tj"], 1))
+    return tuple(kit.Corner(MISSION[case], PROCESS[case], found[case]["vdd"], kit.corner_temp(found[case]["tj"]))
                  for case in CASES)
 
 

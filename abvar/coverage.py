@@ -192,7 +192,7 @@ def compare(mc, libraries):
                     rows.append({
                         "cell": arc["cell"], "pin": arc["pin"], "output": arc["output"], "when": arc["when"],
                         "label": arc["label"], "condition": arc["condition"], "check": check.name,
-                        "extrapolated": condition["temp"] < kit.KIT_TEMP_MIN,
+                        "extrapolated": kit.extrapolated(condition["temp"]),
                         "edge": edge, "quantity": quantity, "point": index, "slew_ns": slew, "load_pf": load,
                         "samples": result.samples, "mu_ns": result.mu, "sigma_ns": result.sigma,
                         "sigma_interval_ns": [result.sigma_low, result.sigma_high],
@@ -346,7 +346,7 @@ def _seeds(mc):
 
 
 def _condition_text(case, condition):
-    flag = ", extrapolated" if condition["temp"] < kit.KIT_TEMP_MIN else ""
+    flag = ", extrapolated" if kit.extrapolated(condition["temp"]) else ""
     return f"{case} ({condition['vdd']:g} V, {condition['temp']:g} °C{flag})"
 
 
@@ -479,7 +479,7 @@ def markdown(mc, command, date, found, derates, worst_points, ends, libraries):
         "so σ of a rising output lacks that part and is marked so.",
         "",
     ]
-    if any(condition["temp"] < kit.KIT_TEMP_MIN for condition in conditions.values()):
+    if any(kit.extrapolated(condition["temp"]) for condition in conditions.values()):
         lines += [f"Results below {kit.KIT_TEMP_MIN:g} °C are outside the range the kit's cards were fitted on "
                   "and are marked extrapolated.", ""]
 
@@ -579,7 +579,7 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
         "date": date.isoformat(),
         "mc": _mc_summary(mc, mc_path),
         "conditions": {name: {"vdd": condition["vdd"], "temp": condition["temp"],
-                              "extrapolated": condition["temp"] < kit.KIT_TEMP_MIN}
+                              "extrapolated": kit.extrapolated(condition["temp"])}
                        for name, condition in mc["conditions"].items() if name in CHECK_AT},
         "libraries": {name: {column: str(path) for column, path in paths.items()}
                       for name, paths in library_paths(build).items()},

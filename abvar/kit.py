@@ -1,5 +1,6 @@
 """The IHP SG13G2 kit as abvar uses it: paths, corners and cell areas."""
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -14,6 +15,18 @@ PDK = "ihp-sg13g2"
 
 # Temperatures below this are outside the range the kit's cards were fitted on.
 KIT_TEMP_MIN = -40.0
+
+
+def corner_temp(tj):
+    """The temperature, to 0.1 °C, at which a corner at junction temperature tj is simulated."""
+    if isinstance(tj, bool) or not isinstance(tj, (int, float)) or not math.isfinite(tj):
+        raise KitError(f"junction temperature {tj!r} °C is not a finite number")
+    return round(tj, 1)
+
+
+def extrapolated(tj):
+    """Whether the corner at tj lies below the kit's fitted range, judged at its simulated temperature."""
+    return corner_temp(tj) < KIT_TEMP_MIN
 
 
 def pdk_root():
@@ -69,7 +82,7 @@ class Corner:
 
     @property
     def extrapolated(self):
-        return self.temp < KIT_TEMP_MIN
+        return extrapolated(self.temp)
 
 
 # kit corners, as locked in signoff/abvar.limits.toml

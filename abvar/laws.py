@@ -262,7 +262,7 @@ def delay(params, vdd, temp):
     if overdrive <= 0:
         raise FitError(f"Vdd {vdd:g} V, T {temp:g} °C is at or below the fitted Vth ({vdd - overdrive:.4g} V)")
     seconds = k0 * (kelvin / TREF) ** m * vdd / overdrive ** alpha
-    return Delay(float(seconds), temp < kit.KIT_TEMP_MIN)
+    return Delay(float(seconds), kit.extrapolated(temp))
 
 
 class ModelSet:
@@ -289,7 +289,7 @@ class ModelSet:
                 raise FitError(f"{cell} has no arc at the typical point that passed the fit's gate")
             chosen += arcs
         seconds = [delay(entry, vdd, temp).seconds for entry in chosen]
-        return Delay(float(np.mean(seconds)), temp < kit.KIT_TEMP_MIN)
+        return Delay(float(np.mean(seconds)), kit.extrapolated(temp))
 
 
 def read_fit(build):

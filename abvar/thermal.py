@@ -189,7 +189,7 @@ def solve(mission, model, case):
 
         if abs(tj_next - tj) < mission.tolerance:
             return Result(case, vdd, ambient, tj_next, step, log, switching, leakage, other, gain,
-                          frequency, tj_next < kit.KIT_TEMP_MIN)
+                          frequency, kit.extrapolated(tj_next))
         tj = tj_next
 
     raise NoConvergence(f"{case} case: Tj has not settled within {mission.tolerance:g} K after "
@@ -303,8 +303,8 @@ def markdown(results, mission_path, date):
         "r = Tamb + θj·P − Tj. A Tj outside the fitted range at a gain below 1 stops the loop with its own "
         "error. The table gives G at the last step.",
         "",
-        f"A Tj below {kit.KIT_TEMP_MIN:g} °C lies outside the range the kit's cards were fitted on and is "
-        "marked extrapolated.",
+        "Each case's corner is simulated at its Tj rounded to 0.1 °C. A case whose corner lies below "
+        f"{kit.KIT_TEMP_MIN:g} °C is outside the range the kit's cards were fitted on and is marked extrapolated.",
         "",
         "| Case | Vdd (V) | Ambient (°C) | Tj (°C) | Steps | P switching (W) | P leakage (W) | P other (W) "
         "| P total (W) | Loop gain | Frequency (MHz) | Model |",

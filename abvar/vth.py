@@ -190,7 +190,7 @@ def run(build, workers=None, report="reports/vth.md"):
             "intercept": intercept,
             "vth_25": vths[TEMPERATURES.index(25.0)],
             "worst_residual": worst,
-            "extrapolated": [temp for temp in TEMPERATURES if temp < kit.KIT_TEMP_MIN],
+            "extrapolated": [temp for temp in TEMPERATURES if kit.extrapolated(temp)],
         }
 
     path = Path(build) / "vth.json"
@@ -230,7 +230,7 @@ def markdown(result, date):
     ]
     temps = result["nmos"]["temperatures"]
     for index, temp in enumerate(temps):
-        note = "extrapolated" if temp < kit.KIT_TEMP_MIN else "fitted"
+        note = "extrapolated" if kit.extrapolated(temp) else "fitted"
         lines.append(f"| {temp:g} | {result['nmos']['vth'][index]:.4f} | {result['pmos']['vth'][index]:.4f} | {note} |")
     lines += [
         "",

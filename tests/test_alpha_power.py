@@ -211,7 +211,8 @@ def test_range_refused(vdd, temp, text):
 
 
 @pytest.mark.parametrize("vdd, temp, extrapolated", [
-    (1.2, -55.0, True), (1.2, -40.0, False), (1.2, -40.01, True), (1.0, -60.0, True), (1.4, 160.0, False),
+    (1.2, -55.0, True), (1.2, -40.0, False), (1.2, -40.04, False), (1.2, -40.06, True), (1.0, -60.0, True),
+    (1.4, 160.0, False),
 ])
 def test_range_edges_and_extrapolation_flag(vdd, temp, extrapolated):
     result = laws.delay(law(), vdd, temp)

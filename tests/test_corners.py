@@ -103,8 +103,9 @@ def test_mission_corners_refuse_a_case_that_is_not_a_table(tmp_path, case):
 # A corner takes Tj to 0.1 K, and its flag follows the rounded temperature.
 
 @pytest.mark.parametrize("case", corners.CASES)
-@pytest.mark.parametrize("tj, temp, flagged", [(-40.06, -40.1, True), (-39.96, -40.0, False)],
-                         ids=["just below", "just above"])
+@pytest.mark.parametrize("tj, temp, flagged", [(-40.06, -40.1, True), (-40.04, -40.0, False), (-40.0, -40.0, False),
+                                                (-39.96, -40.0, False)],
+                         ids=["-40.06", "-40.04", "-40.0", "-39.96"])
 def test_mission_corner_flag_at_the_kit_range_bottom(tmp_path, case, tj, temp, flagged):
     content = entries()
     content[case]["tj"] = tj

@@ -39,7 +39,7 @@ class Model:
         return self.laws[kind](first, vdd, temp)
 
     def tg(self, path, vdd, temp):
-        return self._ask("tg", path, vdd, temp), temp < kit.KIT_TEMP_MIN
+        return self._ask("tg", path, vdd, temp), kit.extrapolated(temp)
 
     def energy(self, cell, vdd, temp):
         return self._ask("energy", cell, vdd, temp)
@@ -296,14 +296,36 @@ def test_hot_case_is_not_flagged(case):
     assert not result.extrapolated
 
 
+# A corner is simulated at Tj to 0.1 K, so the flag follows the rounded temperature.
+
+RANGE_BOTTOM = [(-40.06, -40.1, True), (-40.04, -40.0, False), (-40.0, -40.0, False), (-39.96, -40.0, False)]
+RANGE_BOTTOM_IDS = ["-40.06", "-40.04", "-40.0", "-39.96"]
+
+
+@pytest.mark.parametrize("tj, temp, flagged", RANGE_BOTTOM, ids=RANGE_BOTTOM_IDS)
+def test_flag_follows_the_corner_temperature(tj, temp, flagged):
+    assert kit.corner_temp(tj) == temp
+    assert kit.extrapolated(tj) is flagged
+    assert kit.Corner("edge", "ff", 1.32, tj).extrapolated is flagged
+
+
+@pytest.mark.parametrize("tj", [math.nan, math.inf, None, "-40.0", True])
+def test_corner_temperature_refuses_garbled_tj(tj):
+    with pytest.raises(kit.KitError, match="not a finite number"):
+        kit.corner_temp(tj)
+    with pytest.raises(kit.KitError, match="not a finite number"):
+        kit.extrapolated(tj)
+
+
 # One counted cell leaking 1 nA at 1 V puts Tj 4e-8 K above the ambient.
 
 @pytest.mark.parametrize("case", corners.CASES)
-@pytest.mark.parametrize("ambient, flagged", [(-40.0 - 1e-6, True), (-40.0, False)], ids=["just below", "just above"])
-def test_tj_near_kit_range_bottom(case, ambient, flagged):
+@pytest.mark.parametrize("ambient, temp, flagged", RANGE_BOTTOM, ids=RANGE_BOTTOM_IDS)
+def test_tj_near_kit_range_bottom(case, ambient, temp, flagged):
     profile = make_mission(ambient_hot=ambient, ambient_cold=ambient)
     result = thermal.solve(profile, Model(leakage=constant(1e-9)), case)
-    assert (result.tj < kit.KIT_TEMP_MIN) == flagged
+    assert 0 < result.tj - ambient < 1e-7
+    assert kit.corner_temp(result.tj) == temp
     assert result.extrapolated == flagged
 
 
@@ -554,7 +576,7 @@ def test_run_writes_result_and_report(tmp_path, power_stage):
 
     for case, corner in corners.mission_cases(tmp_path).items():
         assert corner == kit.Corner(corners.MISSION[case], corners.PROCESS[case], results[case].vdd,
-                                    round(results[case].tj, 1))
+                                    kit.corner_temp(results[case].tj))
 
     lines = report.read_text().splitlines()
     assert "`abvar thermal`" in lines[0]
@@ -577,12 +599,36 @@ def test_run_flags_a_cold_corner_below_the_kit_range(tmp_path, power_stage, case
     assert profile.read_text() != text
 
     results = thermal.run(tmp_path, mission_path=profile, report=None)
-    assert (results[case].tj < kit.KIT_TEMP_MIN) == flagged
+    assert kit.corner_temp(results[case].tj) == temp
     assert results[case].extrapolated == flagged
 
     corner = corners.mission_cases(tmp_path)[case]
     assert corner.temp == temp
     assert corner.extrapolated == flagged
+
+
+# With 1e-30 A of leakage a cold case settles at its ambient to the last bit, so the written Tj is
+# exactly the plate's temperature.
+
+@pytest.mark.parametrize("tj, temp, flagged", RANGE_BOTTOM, ids=RANGE_BOTTOM_IDS)
+def test_written_result_flags_the_corner_temperature(tmp_path, power_stage, tj, temp, flagged):
+    text = mission.reference_path().read_text()
+    profile = tmp_path / "cold_plate.toml"
+    profile.write_text(text.replace('ambient_cold = "-55 C"', f'ambient_cold = "{tj} C"'))
+    assert profile.read_text() != text
+    power_stage.model = Model(leakage=constant(1e-30))
+
+    report = tmp_path / "thermal.md"
+    thermal.run(tmp_path, mission_path=profile, report=report)
+    content = json.loads((tmp_path / "thermal.json").read_text())
+    found = corners.mission_cases(tmp_path)
+    rows = {line.split()[1]: line for line in report.read_text().splitlines()
+            if line.startswith("| ") and line.split()[1] in corners.CASES}
+    for case in ("slow_cold", "fast_cold"):
+        assert content[case]["tj"] == tj
+        assert content[case]["extrapolated"] is flagged
+        assert (found[case].temp, found[case].extrapolated) == (temp, flagged)
+        assert rows[case].endswith("| extrapolated |" if flagged else "| fitted |")
 
 
 @pytest.mark.parametrize("leakage, error", [
