@@ -53,7 +53,11 @@ Internal energy of an output edge is the charge drawn from VDD over its window t
 
 The kit's tables are positive at the same point (0.0089 pJ fall, 0.0103 pJ rise), but their sum, 0.0192 pJ, is within 3% of ours (0.0197 pJ). The kit's characteriser splits this charge between the edges in a way we have not reproduced. We keep the supply charge as measured, because a power tool multiplies each table by its own edge rate and the two rates are equal for any net that toggles, so the total is unchanged.
 
-Pin capacitance is the charge through the input source over the rising and the falling ramp, divided by Vdd, with the output loaded by 13% of the largest load and the input at a 0.174 ns slew. It is measured in every state of the other inputs, and the Liberty gives the mean and the range.
+Pin capacitance is measured with the output loaded by 13% of the largest load and the input at a 0.174 ns slew. The input source ramps up and, once the cell has settled, down again, and the charge it delivers over each edge's whole window, divided by Vdd, gives the rise and the fall figure. This is done in every state of the other inputs. ``rise_capacitance`` and ``fall_capacitance`` are the means over those states, ``capacitance`` is the mean of the two, and ``rise_capacitance_range`` and ``fall_capacitance_range`` run from the least to the greatest state. A single-input cell such as inv_8 has one state, so its range is a single value.
+
+The mean lies well below what a pin draws where it switches its output, because few states of the other inputs let it do so (one of four for nand3_1 A). The third review measured this on the committed libraries (Design review findings, Review after the AOCV stage, finding 23). In the mission_fast_cold library nand3_1 A has a ``rise_capacitance`` of 2.408 fF (``capacitance`` 2.435 fF). In a chain, where the pin switches its output, it draws 3.385 to 3.413 fF over the whole edge, and with B low, where the output cannot switch, about 2.0 fF. OpenSTA's max analysis loads each pin with the top of its range and the min analysis with the bottom. On the mixed chain mixed1 at mission_fast_cold at depth 4 the max analysis lies +2.1% (rising launch) and +1.2% (falling launch) against the nominal ngspice chain dN, and the min analysis −12.3% and −12.5%. The min analysis of a library copy without the range lines lies −8.4% and −8.8%, so the range explains about 4 of the 12 points and the rest is the nominal value, the mean over every side state.
+
+On the held-out multiplier's six paths, where inv_8 (whose pin has no range) carries most of each net's load, the same review found the min analysis within −2.8 to +0.04% of ngspice at all seven corners and the max analysis within −0.1 to +3.9% (finding 28). We keep the bottom of the range at the charge of a pin whose output cannot switch, because a hold check must not assume more load than a fanout pin may present.
 
 Leakage is the power delivered by every source in each input state at DC. Each ``leakage_power`` group has its ``when`` over the inputs alone (``A&B&!C``), as the kit writes them, and ``cell_leakage_power`` is the mean over the states.
 
@@ -125,7 +129,7 @@ The slow hot case settles in three steps at 0.78 W, of which 0.28 W is switching
 Mission corners
 ---------------
 
-Each thermal case gives one mission corner, which is characterised like the kit corners at the case's Vdd and at its Tj rounded to 0.1 °C.
+Each thermal case gives one mission corner, which is characterised like the kit corners at the case's Vdd and at its Tj rounded to 0.1 °C. The ``extrapolated`` flag follows that rounded temperature wherever it is set, in the thermal result as in the corner, so a Tj of −40.04 °C gives a corner at −40.0 °C with no flag and −40.06 °C one at −40.1 °C with the flag. ``abvar.kit`` holds the rounding and the flag in one place, and the fitted delay, the vth rows and the coverage conditions take the same flag.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +215,7 @@ Each cell has a sigma grid of its own. It starts from four slews and four loads,
      - loads (pF)
    * - inv_8
      - 0.0186, 0.0954, 0.489, 1.1076, 1.6662, 2.5074
-     - 0.001, 0.013389, 0.04899, 0.179256, 0.655907, 1.254662, 2.4
+     - 0.001, 0.013389, 0.04899, 0.179256, 0.655907, 1.25466, 2.4
    * - nand3_1
      - 0.0186, 0.0954, 0.489, 1.1076, 1.6662, 2.5074
      - 0.001, 0.006694, 0.01732, 0.044814, 0.115949, 0.186507, 0.3
@@ -223,11 +227,11 @@ For every timing group the stage writes ``ocv_sigma_cell_rise``, ``ocv_sigma_cel
 Early and late
 ~~~~~~~~~~~~~~
 
-With 50 samples each side rests on about 25 deviations and scatters by about a tenth of σ. A fixed margin between the two, such as the 10% the stage first used, therefore splits nearly every table of 42 points somewhere, even where the spread is symmetric, and each side of a split table then carries its own scatter where one σ from all the samples would do. So we split a table only where early and late differ by more than their own sampling allows.
+CI's tables come from 30 samples, so each side rests on about 15 deviations and scatters by about a seventh of σ. On a normal spread late and early then lie more than 10% apart at a grid point in about four draws of ten, so a fixed margin between the two, such as the 10% the stage first used, splits nearly every table of 42 points somewhere, even where the spread is symmetric. Each side of a split table then carries its own scatter where one σ from all the samples would do. We therefore split a table only where early and late differ by more than their own sampling allows.
 
-At each grid point the test takes the deviations dᵢ from the sample mean and forms T = Σ dᵢ|dᵢ|, the squared deviations above the mean less those below, which is (n − 1)(late² − early²)/2. On a spread symmetric about its mean T has mean 0. Its variance is not Σ dᵢ⁴, as it would be if the signs of the deviations were exchangeable given their sizes, because deviations from the sample mean sum to zero and so tie the signs to the sizes. Moving the centre by δ moves T by about −2δ Σ|dᵢ|, so to first order each sample adds uᵢ = dᵢ(|dᵢ| − 2ā) to T, where ā is the mean of |dᵢ|, and the test statistic is z = T / √(Σ uᵢ²). On a normal spread Σ uᵢ² comes to (3 − 8/π)σ⁴ ≈ 0.45σ⁴ a sample against 3σ⁴ for Σ dᵢ⁴, so leaving out the mean's own scatter would shrink z about 2.6 times and hardly any table would split. This is the delta-method spread of ln(late/early) with the samples' own fourth moment, so heavy tails widen it. In the unit tests z has a standard deviation between 0.95 and 1.1 over 4000 fixed-seed sets of 50 normal samples, and over as many Laplace ones.
+At each grid point the test takes the deviations dᵢ from the sample mean and forms T = Σ dᵢ|dᵢ|, the squared deviations above the mean less those below, which is (n − 1)(late² − early²)/2. On a spread symmetric about its mean T has mean 0. Its variance is not Σ dᵢ⁴, as it would be if the signs of the deviations were exchangeable given their sizes, because deviations from the sample mean sum to zero and so tie the signs to the sizes. Moving the centre by δ moves T by about −2δ Σ|dᵢ|, so to first order each sample adds uᵢ = dᵢ(|dᵢ| − 2ā) to T, where ā is the mean of |dᵢ|, and the test statistic is z = T / √(Σ uᵢ²). On a normal spread Σ uᵢ² comes to (3 − 8/π)σ⁴ ≈ 0.45σ⁴ a sample against 3σ⁴ for Σ dᵢ⁴, so leaving out the mean's own scatter would shrink z about 2.6 times and hardly any table would split. This is the delta-method spread of ln(late/early) with the samples' own fourth moment, so heavy tails widen it. In the unit tests z has a standard deviation between 0.95 and 1.1 over 4000 fixed-seed sets of 30 normal samples, and of 50 normal or 50 Laplace samples.
 
-A table splits when |z| passes the normal quantile at two-sided level 0.01/N at any of its N comparisons, where N counts every grid point of every state of the timing group. On the 6 by 7 grid N is 42 for a group of one state (|z| above 3.67) and 84 for the unconditioned group of a pin with two states (3.85). The 1% is thus family-wise for each table, by Bonferroni, which holds even though the grid points share their seeds. Such a threshold needs a clear asymmetry at 50 samples. For example, 50 samples at the quantiles of an exponential spread have late 1.6 times early but give z = 2.33, while normal samples with a fifth of them moved 6σ up give z near 5 and split. ``abvar pocv`` records each table's count, threshold and largest z beside the table in its results.
+A table splits when |z| passes the normal quantile at two-sided level 0.01/N at any of its N comparisons, where N counts every grid point of every state of the timing group. On the 6 by 7 grid N is 42 for a group of one state (|z| above 3.67) and 84 for the unconditioned group of a pin with two states (3.85). The 1% is thus family-wise for each table, by Bonferroni, which holds even though the grid points share their seeds. At 30 samples such a threshold needs a clear asymmetry. For example, 30 samples at the quantiles of an exponential spread have late 1.58 times early but give only z = 2.00, under even the 2.58 of a single comparison. Normal samples with a fifth of them (6 of 30) moved 6σ up give a median z of 3.93 over 1000 seeded draws and split a 42-point table in 72% of them. ``tests/test_pocv.py`` holds the figures of this section at 30 samples. ``abvar pocv`` records each table's count, threshold and largest z beside the table in its results.
 
 Checkpoints
 ~~~~~~~~~~~

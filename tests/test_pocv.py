@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from scipy.optimize import brentq
-from scipy.stats import norm
+from scipy.stats import expon, norm
 
 from abvar import arcdecks, cells, liberty, libtables, pocv, sampledecks, thermal
 from abvar.corners import MISSION_CORNERS
@@ -176,13 +176,37 @@ def test_asymmetry_ignores_offset_and_scale():
     assert pocv.asymmetry(0.3 + 0.002 * draws) == pytest.approx(pocv.asymmetry(draws), rel=1e-9)
 
 
-@pytest.mark.parametrize("draw", ["normal", "laplace"])
-def test_asymmetry_has_unit_spread_on_symmetric_samples(draw):
+@pytest.mark.parametrize("draw, size", [("normal", 50), ("laplace", 50), ("normal", 30)])
+def test_asymmetry_has_unit_spread_on_symmetric_samples(draw, size):
     generator = np.random.default_rng(1000)
-    found = np.array([pocv.asymmetry(getattr(generator, draw)(size=50)) for _ in range(4000)])
+    found = np.array([pocv.asymmetry(getattr(generator, draw)(size=size)) for _ in range(4000)])
     assert abs(found.mean()) < 0.05
     assert 0.95 < found.std() < 1.1
     assert np.mean(np.abs(found) > pocv.side_threshold(1)) < 0.02
+
+
+# the figures of the method's early and late section, at CI's 30 samples
+
+def test_early_and_late_figures_at_30_samples():
+    found = [sampledecks.sides(values) for values in np.random.default_rng(1000).normal(size=(4000, 30))]
+    early = np.array([entry["early"] for entry in found])
+    late = np.array([entry["late"] for entry in found])
+    assert early.std() == pytest.approx(0.144, abs=0.001)
+    assert np.mean(np.abs(late / early - 1) > 0.1) == pytest.approx(0.41, abs=0.005)
+
+    exponential = expon.ppf((np.arange(30) + 0.5) / 30)
+    sides = sampledecks.sides(exponential)
+    assert sides["late"] / sides["early"] == pytest.approx(1.58, abs=0.005)
+    assert pocv.asymmetry(exponential) == pytest.approx(2.00, abs=0.005)
+    assert not pocv.side_test([exponential])["split"]
+
+    lumped = []
+    for seed in range(1000):
+        values = np.random.default_rng(seed).normal(0.0, 1.0, 30)
+        values[:6] += 6.0
+        lumped.append(pocv.asymmetry(values))
+    assert np.median(lumped) == pytest.approx(3.93, abs=0.005)
+    assert np.mean(np.array(lumped) > pocv.side_threshold(42)) == pytest.approx(0.72, abs=0.005)
 
 
 def test_side_threshold_is_bonferroni_at_one_percent():
