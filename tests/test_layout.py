@@ -8,7 +8,8 @@ import pytest
 PACKAGE = Path(__file__).parent.parent / "abvar"
 
 FLOORS = {
-    "ground": ("kit", "cells", "spice", "resultfile", "pending", "mission", "corners", "chains", "stascript"),
+    "ground": ("kit", "cells", "spice", "resultfile", "pending", "mission", "corners", "chains", "stascript",
+               "sampleplan"),
     "decks and tables": ("arcdecks", "libtables"),
     "shared models": ("laws", "sampledecks", "aocvtables", "chainsta", "chaindecks"),
     "stages": ("vth", "sweep", "alpha_power", "power", "thermal", "characterise", "montecarlo", "sections", "pocv",
