@@ -18,9 +18,8 @@ PLANS = {
     "full": {"cells": cellmod.FULL, "mixed": 4},
 }
 
-# Each sample set takes seeds of its own, so the tables, the playback chains and the local
-# study's sample decks never share a draw.
-SEED_OFFSETS = {"table": 10000, "local": 20000, "global": 30000}
+# numpy seed of the mixed chains' compositions, not an ngspice seed, so outside the sample plan
+MIXED_DRAW = 1000
 
 STUDIES = ("local", "global")
 FAMILY_LEVEL = 0.01
@@ -76,22 +75,44 @@ def chain_sets(plan, seed_base):
     return found
 
 
-def build_jobs(build, plan, profile, samples, stage="chains"):
+def chain_seeds(build, seeding):
+    """Seeds of each case's table, playback and global chains. The global chains share the
+    global-and-local study's first seeds of their case, so build/mc.json must hold them."""
+    path = Path(build) / "mc.json"
+    study = resultfile.read_json(path, ChainError, "mc")
+    recorded = study.get("seeds") if isinstance(study, dict) else None
+    found = {}
+    for case in corners.CASES:
+        global_seeds = seeding.seeds("global_chains", case)
+        ran = recorded.get(case) if isinstance(recorded, dict) else None
+        whole = isinstance(ran, list) and len(ran) == 2 and all(isinstance(seed, int) for seed in ran)
+        if not whole or ran[0] != global_seeds[0] or ran[1] < global_seeds[-1]:
+            found = f"seeds {ran[0]} to {ran[1]}" if whole else "no seeds"
+            raise ChainError(f"{path} records {found} at {case}, but the global chains there take seeds "
+                             f"{global_seeds[0]} to {global_seeds[-1]} of the global-and-local study of the "
+                             f"{seeding.run} run; run 'abvar mc --sample {seeding.run}' again")
+        found[case] = {"table": seeding.seeds("table_chains", case), "local": seeding.seeds("playback_chains", case),
+                       "global": global_seeds}
+    return found
+
+
+def build_jobs(build, plan, profile, seeding, stage="chains"):
     cases = corners.mission_cases(build)
     wire_pf = profile.wire_load * 1e12
     global_section = global_models(build)
+    seeds = chain_seeds(build, seeding)
     jobs = []
     for case, corner in cases.items():
         local_section = sampledecks.local_models(corner)
         tt = kit.Corner(corner.name, "tt", corner.vdd, corner.temp)
         library = libtables.Library(library_path(build, corner.name))
-        for kind, name, chain in chain_sets(plan, profile.seed_base):
+        for kind, name, chain in chain_sets(plan, MIXED_DRAW):
             rows = estimates(library, build, corner, chain, wire_pf)
             studies = [("local", "table" if kind == "table" else "local", corner, local_section, 1.0)]
             if kind == "playback":
                 studies.append(("global", "global", tt, global_section, chaindecks.GLOBAL_WINDOW_SCALE))
-            for study, offset, deck_corner, models, scale in studies:
-                for index, seed in enumerate(sampledecks.seeds(profile.seed_base + SEED_OFFSETS[offset], samples)):
+            for study, seed_set, deck_corner, models, scale in studies:
+                for index, seed in enumerate(seeds[case][seed_set]):
                     jobs.append(chaindecks.chain_job(build, deck_corner, chain, name, rows, wire_pf, models,
                                                      f"{study}/sample{index:03d}", stage, seed=seed, scale=scale))
             jobs.append(chaindecks.chain_job(build, corner, chain, name, rows, wire_pf,
@@ -131,13 +152,13 @@ def seconds_per_deck(jobs, seconds):
     return {key: round(sum(times) / len(times), 2) for key, times in sorted(found.items())}
 
 
-def run_chains(build, plan, profile, mission_path, samples, command, workers=None):
-    """Monte Carlo of every chain at every mission corner; writes build/chains.json."""
+def run_chains(build, plan, profile, mission_path, seeding, command, workers=None):
+    """Monte Carlo of every chain at every mission corner on the sample plan's seeds; writes build/chains.json."""
     path = Path(build) / RESULT
     path.unlink(missing_ok=True)
-    if samples < 2:
-        raise ChainError(f"{samples} sample(s) give no spread")
-    jobs = build_jobs(build, plan, profile, samples)
+    samples = seeding.count("table_chains")
+    jobs = build_jobs(build, plan, profile, seeding)
+    seeds = chain_seeds(build, seeding)
     seconds = {}
     results = spice.run_jobs("chains", jobs, build, workers, seconds=seconds)
     cases = corners.mission_cases(build)
@@ -145,14 +166,14 @@ def run_chains(build, plan, profile, mission_path, samples, command, workers=Non
         "command": command,
         "date": datetime.date.today().isoformat(),
         "mission": str(mission_path),
-        "seed_base": profile.seed_base,
-        "seed_offsets": SEED_OFFSETS,
+        "seeds": {corner.name: {kind: [found[0], found[-1]] for kind, found in seeds[case].items()}
+                  for case, corner in cases.items()},
         "samples": samples,
         "transient": chaindecks.TRANSIENT.label,
         "wire_pf": profile.wire_load * 1e12,
         "slew_ns": chains.INPUT_SLEW_NS,
         "cells": list(plan["cells"]),
-        "chains": {name: {"kind": kind, "cells": list(chain)} for kind, name, chain in chain_sets(plan, profile.seed_base)},
+        "chains": {name: {"kind": kind, "cells": list(chain)} for kind, name, chain in chain_sets(plan, MIXED_DRAW)},
         "corners": {corner.name: {"case": case, "vdd": corner.vdd, "temp": corner.temp,
                                   "extrapolated": corner.extrapolated,
                                   "sections": {"local": sampledecks.local_models(corner)[1],
@@ -170,7 +191,7 @@ def run_chains(build, plan, profile, mission_path, samples, command, workers=Non
 
 def read_chains(path):
     data = resultfile.read_json(path, ChainError, "chains")
-    for key in ("samples", "seed_base", "chains", "corners", "delays", "wire_pf", "slew_ns", "cells", "command"):
+    for key in ("samples", "seeds", "chains", "corners", "delays", "wire_pf", "slew_ns", "cells", "command"):
         if key not in data:
             raise ChainError(f"{path} has no '{key}'")
     samples = data["samples"]
@@ -296,14 +317,14 @@ def aocv_path(build, corner_name):
 
 def header(data, corner_name, tables, global_derate, command):
     entry = data["corners"][corner_name]
-    seeds = data["seed_base"] + data["seed_offsets"]["table"]
+    first, last = data["seeds"][corner_name]["table"]
     scale = " ".join(f"{tables['scale'][str(depth)]:.4f}" for depth in chains.DEPTHS)
     lines = [
         f"AOCV derates of {corner_name} ({tables['side']}), generated by abvar; do not edit",
         f"Corner: {corner_name}, Vdd {entry['vdd']:g} V, Tj {entry['temp']:g} C"
         + (", below the kit's fitted range" if entry["extrapolated"] else ""),
         f"Section: {entry['sections']['local']} (nominal {entry['sections']['nominal']})",
-        f"Seeds: {seeds} to {seeds + data['samples'] - 1}, {data['samples']} samples a chain",
+        f"Seeds: {first} to {last}, {data['samples']} samples a chain",
         f"Global derate G: {global_derate:.4f}",
         f"s(N) at depths {' '.join(str(depth) for depth in chains.DEPTHS)}: {scale}",
         f"Chains: {chains.STAGES} stages, input slew {data['slew_ns']:g} ns, wire {data['wire_pf'] * 1000:g} fF",
@@ -577,15 +598,16 @@ def check_pending(path, pending_path):
 LEVER_SHARE = 0.5
 
 
-def lever(build, plan, profile, samples, case="slow_hot", workers=None):
-    """Table chains of a plan at one case on `samples` seeds, at the chain setting and the nldm setting.
+def lever(build, plan, profile, seeding, samples, case="slow_hot", workers=None):
+    """Table chains of a plan at one case on the first `samples` of their seeds, at the chain setting and the
+    nldm setting.
 
     sigma_N at the chain setting must lie within LEVER_SHARE of the sigma check's bound (10% or
     1 ps) of sigma_N at the nldm setting, at every cell, edge and depth. Writes build/chain_lever.json.
     """
     corner = corners.mission_cases(build)[case]
     wire_pf = profile.wire_load * 1e12
-    seed_list = sampledecks.seeds(profile.seed_base + SEED_OFFSETS["table"], samples)
+    seed_list = seeding.seeds("table_chains", case, samples)
     settings = {"chain": chaindecks.TRANSIENT, "nldm": spice.TRANSIENT}
     library = libtables.Library(library_path(build, corner.name))
     figures, cost, decks = {}, {}, {}
@@ -626,7 +648,8 @@ def lever(build, plan, profile, samples, case="slow_hot", workers=None):
                      "sigma_chain_ns": chain_sigma, "sigma_nldm_ns": reference,
                      "share": abs(chain_sigma - reference) / bound,
                      "passed": abs(chain_sigma - reference) <= LEVER_SHARE * bound})
-    result = {"corner": corner.name, "samples": samples, "seed_base": seed_list[0], "cells": list(plan["cells"]),
+    result = {"corner": corner.name, "samples": samples, "seeds": [seed_list[0], seed_list[-1]],
+              "cells": list(plan["cells"]),
               "settings": {label: transient.label for label, transient in settings.items()},
               "seconds_per_deck": cost, "startup_seconds": starts, "share_limit": LEVER_SHARE,
               "rows": rows}

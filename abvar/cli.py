@@ -144,26 +144,22 @@ def mc_local(args):
 
 
 def _monte_carlo(args, study):
-    from . import mission, montecarlo, sampledecks, sections
+    from . import mission, montecarlo, sampleplan, sections
 
-    # the profile that set Tj also sets the seeds and the sample count
+    # the profile that set Tj may also override the full run's count and seeds
     mission_path = corners.mission_path(args.build)
-    profile = mission.read(mission_path)
+    seeding = sampleplan.of(args.sample, mission.read(mission_path))
     plan = montecarlo.plan_of(_cells(args)) if args.cells else montecarlo.PLANS[args.sample]
-    if args.sample != "ci":
-        samples = profile.samples
-    else:
-        samples = profile.samples_ci_local if study == "local" else profile.samples_ci
+    seeds = {case: seeding.seeds(study, case) for case in corners.CASES}
     if study == "local":
-        path = montecarlo.run_local(args.build, plan, profile, mission_path, samples,
-                                    _command_line(args.argv), workers=args.jobs)
+        path = montecarlo.run_local(args.build, plan, mission_path, seeds, _command_line(args.argv),
+                                    workers=args.jobs)
         print(f"wrote {path}")
         return
-    seed_list = sampledecks.seeds(profile.seed_base, samples)
     models = sections.global_local(args.build)
-    sections.composition_check(args.build, seed_list, section=models, workers=args.jobs)
-    path = montecarlo.run(args.build, plan, profile, mission_path, args.sample, samples,
-                          _command_line(args.argv), models, workers=args.jobs)
+    sections.composition_check(args.build, seeding.seeds("composition"), section=models, workers=args.jobs)
+    path = montecarlo.run(args.build, plan, mission_path, args.sample, seeds, _command_line(args.argv), models,
+                          workers=args.jobs)
     print(f"wrote {path}")
 
 
@@ -199,14 +195,13 @@ def coverage(args):
 
 
 def chains(args):
-    from . import aocv, mission
+    from . import aocv, mission, sampleplan
 
     mission_path = corners.mission_path(args.build)
     profile = mission.read(mission_path)
     plan = aocv.PLANS[args.sample] if not args.cells else {"cells": _cells(args), "mixed": aocv.PLANS[args.sample]["mixed"]}
-    samples = profile.samples_ci_chain if args.sample == "ci" else profile.samples
-    path = aocv.run_chains(args.build, plan, profile, mission_path, samples, _command_line(args.argv),
-                           workers=args.jobs)
+    path = aocv.run_chains(args.build, plan, profile, mission_path, sampleplan.of(args.sample, profile),
+                           _command_line(args.argv), workers=args.jobs)
     print(f"wrote {path}")
 
 
@@ -225,11 +220,12 @@ def levers(args):
     from . import montecarlo
 
     if args.study == "chains":
-        from . import aocv, mission
+        from . import aocv, mission, sampleplan
 
         profile = mission.read(corners.mission_path(args.build))
         plan = {"cells": _cells(args)} if args.cells else aocv.PLANS[args.sample]
-        path = aocv.lever(args.build, plan, profile, args.samples, args.case, workers=args.jobs)
+        path = aocv.lever(args.build, plan, profile, sampleplan.of(args.sample, profile), args.samples, args.case,
+                          workers=args.jobs)
     elif args.study == "local" and args.lever == "trains":
         path = montecarlo.train_lever(args.build, Path(args.build) / "mc_local.json", args.samples,
                                       workers=args.jobs)
@@ -243,11 +239,12 @@ def levers(args):
 
 
 def pocv_grid(args):
-    from . import mission, pocv as pocvmod
+    from . import mission, pocv as pocvmod, sampleplan
 
     cell_names = _cells(args) if args.cells else pocvmod.STUDY_CELLS
-    profile = mission.read(corners.mission_path(args.build))
-    path = pocvmod.grid_study(args.build, cell_names, args.samples, profile.seed_base, workers=args.jobs)
+    seeding = sampleplan.of(args.sample, mission.read(corners.mission_path(args.build)))
+    path = pocvmod.grid_study(args.build, cell_names, seeding.seeds("pocv_grid", samples=args.samples),
+                              workers=args.jobs)
     print(f"wrote {path}")
 
 
@@ -396,7 +393,8 @@ def main(argv=None):
     except Exception as error:
         known = (AbvarError, kit.KitError, cellmod.CellError, corners.CornerError)
         from . import arcdecks, grid as gridmod, laws, liberty as libmod, libtables, mission, power as powermod
-        from . import coverage as coveragemod, opensta, pocv as pocvmod, reports, sampledecks, sections, spice
+        from . import coverage as coveragemod, opensta, pocv as pocvmod, reports, sampledecks, sampleplan, sections
+        from . import spice
         from . import sweep as sweepmod
         from . import aocvtables, chains as chainsmod, chainsta
         from . import thermal as thermalmod, vth as vthmod
@@ -406,7 +404,7 @@ def main(argv=None):
                   laws.FitError, powermod.PowerError, mission.MissionError, thermalmod.ThermalError,
                   sampledecks.MonteCarloError, sections.SectionError, sections.CompositionFailed,
                   coveragemod.CoverageError, pocvmod.PocvError, opensta.OpenstaError, libtables.TableError,
-                  chainsmod.ChainError, aocvtables.AocvError, chainsta.ChainStaError)
+                  chainsmod.ChainError, aocvtables.AocvError, chainsta.ChainStaError, sampleplan.SamplePlanError)
         if isinstance(error, known):
             print(f"abvar: {error}", file=sys.stderr)
             return 1

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from . import cells, corners, kit, libtables, resultfile, sampledecks
+from . import cells, corners, kit, libtables, resultfile, sampledecks, sampleplan
 
 
 class CoverageError(Exception):
@@ -93,14 +93,16 @@ def read_mc(path):
     path = Path(path)
     content = resultfile.read_json(path, CoverageError, "mc")
     _require(isinstance(content, dict), path, "is not a table of the mc run")
-    for key in ("command", "date", "seed_base", "samples", "models", "conditions", "arcs", "subset"):
+    for key in ("command", "date", "seeds", "samples", "models", "conditions", "arcs", "subset"):
         _require(key in content, path, f"has no '{key}'")
     _require(content["subset"] in sampledecks.SUBSETS, path, f"subset {content['subset']!r} is not a known one")
     count = content["samples"]
     _require(isinstance(count, int) and not isinstance(count, bool) and count >= 2, path,
              f"samples {count!r} is not a whole number of at least 2")
-    _require(isinstance(content["seed_base"], int) and not isinstance(content["seed_base"], bool), path,
-             f"seed_base {content['seed_base']!r} is not a whole number")
+    try:
+        sampleplan.recorded_cases(content["seeds"], count, "seeds")
+    except sampleplan.SamplePlanError as problem:
+        raise CoverageError(f"{path}: {problem}") from None
     models = content["models"]
     _require(isinstance(models, dict) and "file" in models and "section" in models, path,
              "models does not name a file and a section")
@@ -342,7 +344,7 @@ def _sigma_text(item):
 
 
 def _seeds(mc):
-    return f"seeds {mc['seed_base']} to {mc['seed_base'] + mc['samples'] - 1}"
+    return "seeds " + ", ".join(f"{mc['seeds'][case][0]} to {mc['seeds'][case][1]} at {case}" for case in corners.CASES)
 
 
 def _condition_text(case, condition):
@@ -550,10 +552,9 @@ def markdown(mc, command, date, found, derates, worst_points, ends, libraries):
 
 def _mc_summary(mc, path):
     summary = {"path": str(path)}
-    for key in ("study", "command", "date", "mission", "models", "seed_base", "samples", "subset", "transient"):
+    for key in ("study", "command", "date", "mission", "models", "seeds", "samples", "subset", "transient"):
         if key in mc:
             summary[key] = mc[key]
-    summary["seeds"] = [mc["seed_base"], mc["seed_base"] + mc["samples"] - 1]
     return summary
 
 

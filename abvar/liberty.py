@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import corners, kit, libtables, spice
+from . import corners, kit, libtables, sampleplan, spice
 
 _environment = spice.environment("templates")
 
@@ -158,7 +158,7 @@ def read_pocv(path, corner_name):
         data = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise LibertyError(f"sigma tables {path} cannot be read: {error}") from None
-    for key in ("seed_base", "samples", "grids", "groups", "models", "mc_command"):
+    for key in ("seeds", "samples", "grids", "groups", "models", "mc_command"):
         if key not in data:
             raise LibertyError(f"sigma tables {path} have no '{key}'")
     groups = {}
@@ -176,6 +176,17 @@ def read_pocv(path, corner_name):
     if not groups:
         raise LibertyError(f"{path} has no sigma tables for {corner_name}")
     return data, groups
+
+
+def corner_seeds(data, path, corner_name):
+    """First and last seed of the local study at a mission corner."""
+    seeds = data["seeds"] if isinstance(data["seeds"], dict) else {}
+    try:
+        found = sampleplan.recorded(seeds.get(corners.case_of(corner_name)), data["samples"],
+                                    f"sigma tables {path} at {corner_name}")
+    except sampleplan.SamplePlanError as problem:
+        raise LibertyError(str(problem)) from None
+    return found[0], found[-1]
 
 
 def sigma_template(grid):
@@ -218,7 +229,7 @@ def write(build, corner, cell_names, command, out=None, lef=None, origin=None, p
     sigma = None
     if pocv is not None:
         sigma_data, sigma_groups = read_pocv(pocv, corner.name)
-        sigma = {"seeds": (sigma_data["seed_base"], sigma_data["seed_base"] + sigma_data["samples"] - 1),
+        sigma = {"seeds": corner_seeds(sigma_data, pocv, corner.name),
                  "samples": sigma_data["samples"], "command": sigma_data["mc_command"],
                  "section": sigma_data["models"]["sections"][corners.case_of(corner.name)],
                  "cells": [], "left_out": []}

@@ -8,7 +8,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 from types import MappingProxyType
 
-from . import cells
+from . import cells, sampleplan
 
 
 class MissionError(Exception):
@@ -30,11 +30,12 @@ QUANTITIES = {
     "frequency": (("Hz",), ("", "k", "M", "G"), 0),
     "tolerance": (("K",), ("", "m"), 0),
 }
-INTEGERS = ("logic_depth", "max_iterations", "seed_base", "samples", "samples_ci", "samples_ci_local", "samples_ci_chain")
+INTEGERS = ("logic_depth", "max_iterations")
 REQUIRED = ("vdd_nominal", "vdd_tolerance", "ambient_hot", "ambient_cold", "theta_j", "logic_depth",
-            "activity", "other_power", "wire_load", "tolerance", "max_iterations", "seed_base", "samples", "samples_ci",
-            "samples_ci_local", "samples_ci_chain", "path_cells", "instances")
-OPTIONAL = ("frequency",)
+            "activity", "other_power", "wire_load", "tolerance", "max_iterations", "path_cells", "instances")
+# the full run's sample count and seed base, over the sample plan's
+OVERRIDES = ("samples", "seed_base")
+OPTIONAL = ("frequency",) + OVERRIDES
 FROM_DELAY = "from_delay"
 
 _QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([^\d\s.+-].*?)\s*$")
@@ -54,13 +55,10 @@ class Mission:
     frequency: float | None     # Hz, None when set by the path delay
     tolerance: float            # K
     max_iterations: int
-    seed_base: int
-    samples: int
-    samples_ci: int             # the fixed sample that CI rebuilds
-    samples_ci_local: int       # CI's local study, cut further to keep CI within the hour
-    samples_ci_chain: int       # CI's chains, sized to a measured chain deck
     path_cells: tuple
     instances: MappingProxyType  # cell name to count
+    samples: int | None = None   # the full run's, None for the plan's
+    seed_base: int | None = None
 
     # Rounded to 1 nV so that 1.2 V less 10% reads as 1.08 in corner names and Liberty headers.
     @property
@@ -189,6 +187,7 @@ def read(path):
     values["frequency"] = read_frequency(path, table["frequency"]) if "frequency" in table else None
     values["path_cells"] = read_path_cells(path, table["path_cells"])
     values["instances"] = read_instances(path, table["instances"])
+    values.update({key: integer(path, key, table[key]) for key in OVERRIDES if key in table})
     mission = Mission(**values)
 
     # limits
@@ -206,17 +205,12 @@ def read(path):
         limit(path, "frequency", mission.frequency, "Hz is not positive", mission.frequency > 0)
     limit(path, "tolerance", mission.tolerance, "K is not positive", mission.tolerance > 0)
     limit(path, "max_iterations", mission.max_iterations, "is below 1", mission.max_iterations >= 1)
-    limit(path, "seed_base", mission.seed_base, "is negative", mission.seed_base >= 0)
-    limit(path, "samples", mission.samples, "is below 2, too few for a spread", mission.samples >= 2)
-    limit(path, "samples_ci", mission.samples_ci, "is below 2, too few for a spread", mission.samples_ci >= 2)
-    limit(path, "samples_ci", mission.samples_ci, f"is above samples ({mission.samples})",
-          mission.samples_ci <= mission.samples)
-    limit(path, "samples_ci_local", mission.samples_ci_local, "is below 2, too few for a spread",
-          mission.samples_ci_local >= 2)
-    limit(path, "samples_ci_local", mission.samples_ci_local, f"is above samples_ci ({mission.samples_ci})",
-          mission.samples_ci_local <= mission.samples_ci)
-    limit(path, "samples_ci_chain", mission.samples_ci_chain, "is below 2, too few for a spread",
-          mission.samples_ci_chain >= 2)
-    limit(path, "samples_ci_chain", mission.samples_ci_chain, f"is above samples_ci ({mission.samples_ci})",
-          mission.samples_ci_chain <= mission.samples_ci)
+    if mission.seed_base is not None:
+        limit(path, "seed_base", mission.seed_base, "is negative", mission.seed_base >= 0)
+    if mission.samples is not None:
+        limit(path, "samples", mission.samples, "is below 2, too few for a spread", mission.samples >= 2)
+    try:
+        sampleplan.of("full", mission)
+    except sampleplan.SamplePlanError as problem:
+        raise MissionError(f"{path}: {problem}") from None
     return mission

@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from . import cells as cellmod
-from . import arcdecks, corners, kit, resultfile, sampledecks, spice
+from . import arcdecks, corners, kit, resultfile, sampledecks, sampleplan, spice
 from .sampledecks import MonteCarloError
 
 SLEWS_NS = sampledecks.STUDY_SLEWS_NS
@@ -37,29 +37,26 @@ def conditions(build):
             for case, corner in corners.mission_cases(build).items()}
 
 
-def build_jobs(build, plan, cases, subset, seed_list, models, transient, stage="mc"):
+def build_jobs(build, plan, cases, subset, seeds, models, transient, stage="mc"):
     jobs = []
     for case, name in sampledecks.plan_pairs(plan):
         cell = cellmod.cell(name)
         point_list = points(cell, subset)
-        for index, seed in enumerate(seed_list):
+        for index, seed in enumerate(seeds[case]):
             jobs.append(sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models,
                                                transient, stage))
     return jobs
 
 
-def run(build, plan, mission, mission_path, subset, samples, command, models, transient=None,
-        workers=None):
-    """The global-and-local study; writes build/mc.json."""
+def run(build, plan, mission_path, subset, seeds, command, models, transient=None, workers=None):
+    """The global-and-local study on each case's seeds; writes build/mc.json."""
     transient = transient or spice.TRANSIENT
     path = Path(build) / "mc.json"
     path.unlink(missing_ok=True)
-    if samples < 2:
-        raise MonteCarloError(f"{samples} sample(s) give no spread")
+    samples = sampledecks.case_seeds(seeds)
 
     cases = conditions(build)
-    seed_list = sampledecks.seeds(mission.seed_base, samples)
-    jobs = build_jobs(build, plan, cases, subset, seed_list, models, transient)
+    jobs = build_jobs(build, plan, cases, subset, seeds, models, transient)
     cell_names = sampledecks.plan_cells(plan)
     seconds = {}
     results = spice.run_jobs("mc", jobs, build, workers, seconds=seconds)
@@ -73,7 +70,7 @@ def run(build, plan, mission, mission_path, subset, samples, command, models, tr
         "date": datetime.date.today().isoformat(),
         "mission": str(mission_path),
         "models": {"file": str(resultfile.project_path(models_file)), "section": section},
-        "seed_base": mission.seed_base,
+        "seeds": {case: sampleplan.record(seeds[case]) for case in corners.CASES},
         "samples": samples,
         "subset": subset,
         "transient": transient.label,
@@ -98,17 +95,15 @@ LEVER_SHARE = 0.5
 TRAIN_SHARE = 0.2
 
 
-def run_local(build, plan, mission, mission_path, samples, command, transient=None, workers=None):
-    """The local study at the mission corners; writes build/mc_local.json."""
+def run_local(build, plan, mission_path, seeds, command, transient=None, workers=None):
+    """The local study at the mission corners on each corner's seeds; writes build/mc_local.json."""
     transient = transient or sampledecks.LOCAL_TRANSIENT
     path = Path(build) / "mc_local.json"
     path.unlink(missing_ok=True)
-    if samples < 2:
-        raise MonteCarloError(f"{samples} sample(s) give no spread")
+    samples = sampledecks.case_seeds(seeds)
 
     cases = sampledecks.local_cases(build)
-    seed_list = sampledecks.seeds(mission.seed_base, samples)
-    jobs = sampledecks.local_jobs(build, plan, cases, seed_list, transient)
+    jobs = sampledecks.local_jobs(build, plan, cases, seeds, transient)
     cell_names = sampledecks.plan_cells(plan)
     seconds = {}
     results = spice.run_jobs("mc-local", jobs, build, workers, seconds=seconds)
@@ -130,7 +125,7 @@ def run_local(build, plan, mission, mission_path, samples, command, transient=No
         "mission": str(mission_path),
         "models": {"file": str(resultfile.project_path(kit.mos_lib())),
                    "sections": {case: sampledecks.LOCAL_SECTIONS[corner.name] for case, corner in cases.items()}},
-        "seed_base": mission.seed_base,
+        "seeds": {case: sampleplan.record(seeds[case]) for case in corners.CASES},
         "samples": samples,
         "transient": transient.label,
         "pulse_trains": sampledecks.PULSE_TRAINS,
@@ -149,6 +144,19 @@ def run_local(build, plan, mission, mission_path, samples, command, transient=No
 
 # levers
 
+def study_seeds(study, where):
+    """Each case's seeds as a study recorded them."""
+    try:
+        return sampleplan.recorded_cases(study.get("seeds"), study.get("samples"), where)
+    except sampleplan.SamplePlanError as problem:
+        raise MonteCarloError(str(problem)) from None
+
+
+def first_seeds(study, samples, where):
+    """[first, last] of each case's first `samples` seeds of a study."""
+    return {case: sampleplan.record(seed_list[:samples]) for case, seed_list in study_seeds(study, where).items()}
+
+
 COARSE = spice.Transient(max_step=19.93e-12, trtol=0.02, reltol=1e-4)
 
 
@@ -164,7 +172,7 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     cell = cellmod.cell(cell_name)
     cases = conditions(build)
     models = (study["models"]["file"], study["models"]["section"])
-    seed_list = sampledecks.seeds(study["seed_base"], study["samples"])
+    seed_list = study_seeds(study, mc_path)[case]
     point_list = points(cell, study["subset"])
     if study["transient"] != spice.TRANSIENT.label:
         raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at the nldm step")
@@ -220,7 +228,7 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
                                            f"{point['slew_ns']} ns, load {point['load_pf']} pF")
 
     result = {
-        "cell": cell.name, "case": case, "mc": str(mc_path), "seed_base": study["seed_base"],
+        "cell": cell.name, "case": case, "mc": str(mc_path), "seeds": sampleplan.record(seed_list),
         "split_samples": split_samples, "samples": study["samples"],
         "together_s_per_sample": sum(together.values()) / split_samples,
         "split_s_per_sample": sum(split.values()) / split_samples,
@@ -237,9 +245,10 @@ def _read_local(mc_path, samples):
     study = resultfile.read_json(mc_path, MonteCarloError, "mc --study local")
     if study.get("study") != LOCAL:
         raise MonteCarloError(f"{mc_path} does not hold the local study")
-    for key in ("transient", "samples", "seed_base", "grids", "arcs", "cost", "command", "pulse_trains", "plan"):
+    for key in ("transient", "samples", "seeds", "grids", "arcs", "cost", "command", "pulse_trains", "plan"):
         if key not in study:
             raise MonteCarloError(f"{mc_path} has no '{key}'")
+    study_seeds(study, mc_path)
     if study["transient"] != sampledecks.LOCAL_TRANSIENT.label:
         raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at {sampledecks.LOCAL_TRANSIENT.label}")
     if not 2 <= samples <= study["samples"]:
@@ -252,8 +261,8 @@ def _local_run(build, study, samples, transient, trains, stage, workers):
     cell_names = sampledecks.plan_cells(study["plan"])
     cases = sampledecks.local_cases(build)
     seconds = {}
-    jobs = sampledecks.local_jobs(build, study["plan"], cases, sampledecks.seeds(study["seed_base"], samples),
-                                  transient, stage=stage, trains=trains)
+    seeds = {case: seed_list[:samples] for case, seed_list in study_seeds(study, "the local study").items()}
+    jobs = sampledecks.local_jobs(build, study["plan"], cases, seeds, transient, stage=stage, trains=trains)
     results = spice.run_jobs(stage, jobs, build, workers, seconds=seconds)
     point_sets = {name: [(slew, load) for slew, load, _ in sampledecks.local_points(cellmod.cell(name))]
                   for name in cell_names}
@@ -310,7 +319,8 @@ def local_levers(build, mc_path, samples, workers=None):
     worst["nldm_step_ns"], worst["study_ns"] = worst.pop("reference_ns"), worst.pop("compared_ns")
 
     result = {
-        "mc": str(mc_path), "mc_command": study["command"], "samples": samples, "seed_base": study["seed_base"],
+        "mc": str(mc_path), "mc_command": study["command"], "samples": samples,
+        "seeds": first_seeds(study, samples, mc_path),
         "study_transient": study["transient"], "nldm_transient": spice.TRANSIENT.label,
         "pulse_trains": study["pulse_trains"],
         "study_s_per_deck": study["cost"]["seconds_per_deck"],
@@ -350,7 +360,8 @@ def train_lever(build, mc_path, samples, workers=None):
         transients[name] = {"single": len(found) + 1, "trains": len(sampledecks.local_runs(found)) + 1}
 
     result = {
-        "mc": str(mc_path), "mc_command": study["command"], "samples": samples, "seed_base": study["seed_base"],
+        "mc": str(mc_path), "mc_command": study["command"], "samples": samples,
+        "seeds": first_seeds(study, samples, mc_path),
         "transient": study["transient"], "transients_per_deck": transients,
         "single_s_per_deck": sampledecks.per_deck(single_seconds, cell_names),
         "trains_s_per_deck": sampledecks.per_deck(train_seconds, cell_names),

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.stats import norm
 
 from . import cells as cellmod
-from . import corners, libtables, pending, resultfile, sampledecks, spice
+from . import corners, libtables, pending, resultfile, sampledecks, sampleplan, spice
 
 
 class PocvError(Exception):
@@ -80,11 +80,20 @@ def interpolate(slews, loads, values, slew, load):
 
 # Monte Carlo result
 
+def case_seeds(data, path):
+    """Each mission corner's seeds of the local study, by case."""
+    try:
+        return sampleplan.recorded_cases(data["seeds"], data["samples"], path)
+    except sampleplan.SamplePlanError as problem:
+        raise PocvError(str(problem)) from None
+
+
 def read_local(path):
     data = resultfile.read_json(path, PocvError, "mc --study local")
-    for key in ("study", "command", "seed_base", "samples", "grids", "conditions", "arcs", "pulse_trains"):
+    for key in ("study", "command", "seeds", "samples", "grids", "conditions", "arcs", "pulse_trains"):
         if key not in data:
             raise PocvError(f"{path} has no '{key}'")
+    case_seeds(data, path)
     if not isinstance(data["pulse_trains"], bool):
         raise PocvError(f"{path}: pulse_trains {data['pulse_trains']!r} is not true or false")
     if data["study"] != "local":
@@ -278,7 +287,7 @@ def run(build, command, pending_path="signoff/pending"):
         "mc": str(resultfile.project_path(source)),
         "mc_command": data["command"],
         "models": data.get("models"),
-        "seed_base": data["seed_base"],
+        "seeds": data["seeds"],
         "samples": data["samples"],
         "transient": data.get("transient"),
         "pulse_trains": data["pulse_trains"],
@@ -330,9 +339,10 @@ def widest_point(data):
 
 def read_pocv(path):
     data = resultfile.read_json(path, PocvError, "pocv")
-    for key in ("groups", "grids", "seed_base", "samples", "transient", "conditions", "pulse_trains"):
+    for key in ("groups", "grids", "seeds", "samples", "transient", "conditions", "pulse_trains"):
         if key not in data:
             raise PocvError(f"{path} has no '{key}'")
+    case_seeds(data, path)
     return data
 
 
@@ -359,7 +369,7 @@ def second_simulation(build, data, point, workers=None):
     where = point_list.index((slew, load))
     runs = [list(range(len(point_list)))]
     windows = sampledecks.settle_windows(build, cell, corner, point_list)
-    seed_list = sampledecks.seeds(data["seed_base"], data["samples"])
+    seed_list = case_seeds(data, "the sigma tables")[condition]
     jobs = [sampledecks.sample_job(build, cell, corner, point_list, seed, index, sampledecks.local_models(corner),
                                    transient, "pocv-second", settles=windows, runs=runs)
             for index, seed in enumerate(seed_list)]
@@ -374,7 +384,7 @@ def second_simulation(build, data, point, workers=None):
         "cell": cell.name, "pin": group["pin"], "when": group["when"], "label": group["label"],
         "corner": group["corner"], "slew_ns": slew, "load_pf": load, "row": point["row"], "column": point["column"],
         "side": point["side"], "rise_ns": point["rise_ns"], "fall_ns": point["fall_ns"],
-        "difference": point["difference"], "seed_base": data["seed_base"], "samples": data["samples"],
+        "difference": point["difference"], "seeds": sampleplan.record(seed_list), "samples": data["samples"],
         "transient": data["transient"], "simulated": simulated,
     }
 
@@ -509,15 +519,15 @@ def score_candidates(figures, lattices):
     return rows
 
 
-def grid_study(build, cell_names, samples, seed_base, workers=None):
+def grid_study(build, cell_names, seed_list, workers=None):
     """Bilinear sigma of each candidate grid against direct sigma on a lattice twice as dense.
 
     The lattice holds the log-spaced grid and the geometric middle of each of its intervals,
     so every candidate (the grid and some of those middles) is a part of it. Each candidate is
-    scored at every lattice point off it. Writes build/pocv_grid.json.
+    scored at every lattice point off it. Every corner runs on the same seeds. Writes build/pocv_grid.json.
     """
     cases = sampledecks.local_cases(build)
-    seed_list = sampledecks.seeds(seed_base, samples)
+    samples = len(seed_list)
     transient = sampledecks.LOCAL_TRANSIENT
     lattices, figures = {}, {}
     for name in cell_names:
@@ -544,7 +554,8 @@ def grid_study(build, cell_names, samples, seed_base, workers=None):
                         for row in range(len(slews))]
 
     rows = score_candidates(figures, lattices)
-    result = {"cells": list(cell_names), "samples": samples, "seed_base": seed_base, "transient": transient.label,
+    result = {"cells": list(cell_names), "samples": samples, "seeds": sampleplan.record(seed_list),
+              "transient": transient.label,
               "lattices": lattices, "gained": {key: list(value[0]) for key, value in sampledecks.GAINED.items()},
               "date": datetime.date.today().isoformat(), "candidates": rows}
     path = Path(build) / "pocv_grid.json"

@@ -245,8 +245,9 @@ def mc_levers_section(levers, study):
     lines = [
         MC_HEADING, "",
         f"This section was written by `abvar report mc-levers` on {_today()} from `abvar levers` on the study "
-        f"that `{study['command']}` made on {study['date']} ({study['samples']} samples from seed "
-        f"{study['seed_base']}, {study['subset']} points). The times are each deck's wall time with "
+        f"that `{study['command']}` made on {study['date']} ({study['samples']} samples, {study['subset']} "
+        f"points), on its seeds {levers['seeds'][0]} to {levers['seeds'][1]} at {levers['case']}. The times are "
+        "each deck's wall time with "
         f"{levers['workers']} ngspice runs sharing the machine.",
         "",
         "| cell | s a sample deck (one condition) |",
@@ -427,7 +428,7 @@ def pocv_grid_section(study):
     lines = [
         GRID_HEADING, "",
         f"This section was written by `abvar report pocv-grid` on {_today()} from `abvar pocv-grid`, which ran "
-        f"{', '.join(study['cells'])} at every mission corner on {study['samples']} seeds from {study['seed_base']} "
+        f"{', '.join(study['cells'])} at every mission corner on seeds {study['seeds'][0]} to {study['seeds'][1]} "
         f"at {study['transient']}, over a lattice of the log-spaced grid and every interval's geometric middle. "
         "Each candidate grid (the log-spaced one with some middles added) is interpolated at every lattice point "
         "off it and compared with that point's own sigma, early and late figures.",
@@ -451,7 +452,7 @@ def pocv_grid_section(study):
 def update_pocv_grid(path, study_path):
     path = Path(path)
     study = _load(study_path, "grid study")
-    for key in ("candidates", "gained", "cells", "samples", "seed_base", "transient"):
+    for key in ("candidates", "gained", "cells", "samples", "seeds", "transient"):
         if key not in study:
             raise ReportError(f"grid study {study_path} has no '{key}'")
     if not path.is_file():
@@ -505,7 +506,7 @@ def pocv_report(pocv_path, second_path, out, sta):
         second_content = read_second(second_path)
     except PocvError as problem:
         raise ReportError(f"second simulation: {problem}") from None
-    for key in ("command", "mc_command", "seed_base", "samples", "transient", "conditions", "grids", "groups",
+    for key in ("command", "mc_command", "seeds", "samples", "transient", "conditions", "grids", "groups",
                 "limits", "models"):
         if key not in data:
             raise ReportError(f"sigma tables {pocv_path} have no '{key}'")
@@ -521,7 +522,10 @@ def pocv_report(pocv_path, second_path, out, sta):
         raise ReportError(f"sigma tables {pocv_path} hold no timing group")
 
     samples = data["samples"]
-    first, last = data["seed_base"], data["seed_base"] + samples - 1
+    seeds = data["seeds"]
+    if not isinstance(seeds, dict) or any(not isinstance(seeds.get(case), list) or len(seeds[case]) != 2
+                                          for case in data["conditions"]):
+        raise ReportError(f"sigma tables {pocv_path} record no first and last seed at every corner")
     low = math.sqrt((samples - 1) / chi2.ppf(0.975, samples - 1))
     high = math.sqrt((samples - 1) / chi2.ppf(0.025, samples - 1))
     limits = data["limits"]
@@ -530,17 +534,17 @@ def pocv_report(pocv_path, second_path, out, sta):
         "",
         "# POCV sigma tables",
         "",
-        f"The local study ran as `{data['mc_command']}`: seeds {first} to {last} ({samples} samples), "
+        f"The local study ran as `{data['mc_command']}`: {samples} samples on seeds of each corner's own, "
         f"transient {data['transient']}, one sample deck a seed, cell and corner. "
         f"The tables and their checkpoint check came from `{data['command']}`.",
         "",
-        "| corner | model section | Vdd (V) | T (°C) |",
-        "|---|---|---:|---:|",
+        "| corner | model section | Vdd (V) | T (°C) | seeds |",
+        "|---|---|---:|---:|---|",
     ]
     for case, condition in sorted(data["conditions"].items()):
         flag = " (extrapolated)" if condition.get("extrapolated") else ""
         lines.append(f"| {condition['corner']} | {data['models']['sections'][case]} | {condition['vdd']:g} | "
-                     f"{condition['temp']:g}{flag} |")
+                     f"{condition['temp']:g}{flag} | {seeds[case][0]} to {seeds[case][1]} |")
 
     lines += ["", "## Tables and checkpoints", "",
               "Each cell has a sigma grid of its own, log-spaced over its delay tables' range.", "",
@@ -648,7 +652,7 @@ def aocv_report(aocv_path, chains_path, out):
                 "margin_bound", "pocv_bound", "arrival_limit", "corners"):
         if key not in data:
             raise ReportError(f"AOCV result {aocv_path} has no '{key}'")
-    for key in ("seed_base", "seed_offsets", "transient", "chains", "corners", "wire_pf", "slew_ns", "cost"):
+    for key in ("seeds", "transient", "chains", "corners", "wire_pf", "slew_ns", "cost"):
         if key not in chain_data:
             raise ReportError(f"chain result {chains_path} has no '{key}'")
     samples = data["samples"]
@@ -669,8 +673,6 @@ def aocv_report(aocv_path, chains_path, out):
         cells = chain["cells"]
         text = cells[0] if len(set(cells)) == 1 else " ".join(cell.removeprefix("sg13g2_") for cell in cells)
         lines.append(f"| {name} | {'tables' if chain['kind'] == 'table' else 'playback'} | {text} |")
-    offsets = chain_data["seed_offsets"]
-    base = chain_data["seed_base"]
     lines += ["", "| corner | Vdd (V) | Tj (°C) | mismatch section | nominal section | global-and-local section |",
               "|---|---:|---:|---|---|---|"]
     for name, corner in chain_data["corners"].items():
@@ -678,8 +680,13 @@ def aocv_report(aocv_path, chains_path, out):
         sections = corner["sections"]
         lines.append(f"| {name} | {corner['vdd']:g} | {corner['temp']:g}{flag} | {sections['local']} | "
                      f"{sections['nominal']} | {sections['global']} |")
-    lines += ["", f"Seeds: tables {base + offsets['table']} on, playback chains {base + offsets['local']} on, "
-                  f"their global-and-local runs {base + offsets['global']} on, each chain a deck of its own.", ""]
+    lines += ["", "Seeds, each chain a deck of its own, and the global-and-local runs on the first seeds of the "
+                  "global-and-local study at the corner's case:", ""]
+    for name, seeds in chain_data["seeds"].items():
+        lines.append(f"- {name}: tables {seeds['table'][0]} to {seeds['table'][1]}, playback chains "
+                     f"{seeds['local'][0]} to {seeds['local'][1]}, their global-and-local runs {seeds['global'][0]} "
+                     f"to {seeds['global'][1]}")
+    lines.append("")
 
     lines += ["## Derates", "",
               "Late tables at the slow corners and early ones at the fast corners, G included, as written to "

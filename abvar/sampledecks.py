@@ -16,8 +16,21 @@ class MonteCarloError(Exception):
     pass
 
 
-def seeds(seed_base, samples):
-    return [seed_base + index for index in range(samples)]
+def case_seeds(seeds):
+    """The sample count of a study's seeds by case, which must be one count of distinct seeds at every case."""
+    if not isinstance(seeds, dict) or sorted(seeds) != sorted(corners.CASES):
+        raise MonteCarloError(f"seeds should be given at each of {', '.join(corners.CASES)}")
+    counts = {len(seed_list) for seed_list in seeds.values()}
+    if len(counts) != 1:
+        raise MonteCarloError(f"the cases take {' and '.join(str(count) for count in sorted(counts))} seeds, "
+                              "not one count")
+    samples = counts.pop()
+    if samples < 2:
+        raise MonteCarloError(f"{samples} sample(s) give no spread")
+    drawn = [seed for seed_list in seeds.values() for seed in seed_list]
+    if len(set(drawn)) != len(drawn):
+        raise MonteCarloError("a seed is drawn twice, at one case or at two, which ties those samples together")
+    return samples
 
 
 def tag(arc_index):
@@ -248,8 +261,8 @@ def local_runs(found):
     return [trains[load] for load in sorted(trains)] + alone
 
 
-def local_jobs(build, plan, cases, seed_list, transient, stage="mc-local", trains=None):
-    """Sample decks of every (case, cell) of the plan at the case's mission corner."""
+def local_jobs(build, plan, cases, seeds, transient, stage="mc-local", trains=None):
+    """Sample decks of every (case, cell) of the plan at the case's mission corner, on the case's seeds."""
     trains = PULSE_TRAINS if trains is None else trains
     jobs = []
     for case, name in plan_pairs(plan):
@@ -259,7 +272,7 @@ def local_jobs(build, plan, cases, seed_list, transient, stage="mc-local", train
         runs = local_runs(found) if trains else None
         corner = cases[case]
         windows = settle_windows(build, cell, corner, point_list)
-        for index, seed in enumerate(seed_list):
+        for index, seed in enumerate(seeds[case]):
             jobs.append(sample_job(build, cell, corner, point_list, seed, index, local_models(corner),
                                    transient, stage, settles=windows, runs=runs))
     return jobs

@@ -42,7 +42,7 @@ def chain_result(samples=SAMPLES):
                                 for launch in chains.EDGES}
             delays[corner_name][name] = entry
     return {
-        "command": "abvar chains --sample ci", "seed_base": 1000, "samples": samples, "wire_pf": 0.005,
+        "command": "abvar chains --sample ci", "seeds": {}, "samples": samples, "wire_pf": 0.005,
         "slew_ns": chains.INPUT_SLEW_NS, "cells": [BUF1, NAND3],
         "chains": {name: {"kind": kind, "cells": list(chain)} for name, (kind, chain) in names.items()},
         "corners": {name: {"case": case} for case, name in corners.MISSION.items()},

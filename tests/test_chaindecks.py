@@ -339,7 +339,7 @@ def test_sample_runs_again_to_the_same_delays(tmp_path):
     chain = chains.single(NAND3)
     library = libtables.Library(aocv.library_path(BUILD, corner.name))
     estimates = aocv.estimates(library, BUILD, corner, chain, data["wire_pf"])
-    seed = data["seed_base"] + data["seed_offsets"]["table"]
+    seed = data["seeds"][corner.name]["table"][0]
     job = chaindecks.chain_job(BUILD, corner, chain, NAND3, estimates, data["wire_pf"],
                                sampledecks.local_models(corner), "local/sample000", seed=seed)
     results = spice.run_jobs("chains", [job], tmp_path, workers=1, progress=False)

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from abvar import aocv, cli, corners, mission
+from abvar import aocv, cli, corners, mission, montecarlo, pocv, sampleplan, sections
 
 
 def test_run_has_every_stage_option():
@@ -52,19 +52,97 @@ def test_chains_need_the_thermal_result(tmp_path, capsys):
     assert not (tmp_path / aocv.RESULT).exists()
 
 
-@pytest.mark.parametrize("sample, key", [("ci", "samples_ci_chain"), ("full", "samples")])
-def test_chains_take_the_sample_count_of_the_plan(tmp_path, monkeypatch, sample, key):
-    (tmp_path / "thermal.json").write_text(json.dumps({"mission": str(mission.reference_path())}))
+def solved(tmp_path, profile=None):
+    """A build whose thermal stage solved `profile`, by default the reference one."""
+    (tmp_path / "thermal.json").write_text(json.dumps({"mission": str(profile or mission.reference_path())}))
+
+
+def overriding(tmp_path):
+    path = tmp_path / "mission.toml"
+    path.write_text("samples = 120\nseed_base = 400000\n" + mission.reference_path().read_text())
+    return path
+
+
+@pytest.mark.parametrize("sample, count", [("ci", 8), ("full", 200)])
+def test_chains_take_the_sample_plan(tmp_path, monkeypatch, sample, count):
+    solved(tmp_path)
     calls = []
 
-    def run_chains(build, plan, profile, mission_path, samples, command, workers=None):
-        calls.append((plan, samples, command))
+    def run_chains(build, plan, profile, mission_path, seeding, command, workers=None):
+        calls.append((plan, seeding, command))
         return tmp_path / aocv.RESULT
 
     monkeypatch.setattr(aocv, "run_chains", run_chains)
     assert cli.main(["--build", str(tmp_path), "chains", "--sample", sample]) == 0
-    profile = mission.read(mission.reference_path())
-    assert calls == [(aocv.PLANS[sample], getattr(profile, key), f"abvar --build {tmp_path} chains --sample {sample}")]
+    command = f"abvar --build {tmp_path} chains --sample {sample}"
+    assert calls == [(aocv.PLANS[sample], sampleplan.plan(sample), command)]
+    assert calls[0][1].count("table_chains") == count
+
+
+@pytest.mark.parametrize("sample, base, count", [("ci", sampleplan.BASES["ci"], 8), ("full", 400000, 120)])
+def test_chains_take_the_overrides_in_the_full_run_only(tmp_path, monkeypatch, sample, base, count):
+    solved(tmp_path, overriding(tmp_path))
+    calls = []
+    monkeypatch.setattr(aocv, "run_chains", lambda *args, **kwargs: calls.append(args[4]) or tmp_path / aocv.RESULT)
+    assert cli.main(["--build", str(tmp_path), "chains", "--sample", sample]) == 0
+    assert (calls[0].base, calls[0].count("table_chains")) == (base, count)
+
+
+@pytest.mark.parametrize("sample, count", [("ci", 30), ("full", 200)])
+def test_local_study_takes_each_corner_its_seeds(tmp_path, monkeypatch, sample, count):
+    solved(tmp_path)
+    calls = []
+
+    def run_local(build, plan, mission_path, seeds, command, workers=None):
+        calls.append(seeds)
+        return tmp_path / "mc_local.json"
+
+    monkeypatch.setattr(montecarlo, "run_local", run_local)
+    assert cli.main(["--build", str(tmp_path), "mc", "--study", "local", "--sample", sample]) == 0
+    plan = sampleplan.plan(sample)
+    assert calls == [{case: plan.seeds("local", case) for case in corners.CASES}]
+    assert {len(seeds) for seeds in calls[0].values()} == {count}
+
+
+@pytest.mark.parametrize("sample, count", [("ci", 50), ("full", 200)])
+def test_global_local_study_and_its_check_take_their_seeds(tmp_path, monkeypatch, sample, count):
+    solved(tmp_path)
+    calls = {}
+    monkeypatch.setattr(sections, "global_local", lambda build: ("global_local.lib", sections.GLOBAL_LOCAL))
+    monkeypatch.setattr(sections, "composition_check",
+                        lambda build, seeds, section=None, workers=None: calls.setdefault("composition", seeds))
+
+    def run(build, plan, mission_path, subset, seeds, command, models, transient=None, workers=None):
+        calls["study"] = seeds
+        return tmp_path / "mc.json"
+
+    monkeypatch.setattr(montecarlo, "run", run)
+    assert cli.main(["--build", str(tmp_path), "mc", "--sample", sample]) == 0
+    plan = sampleplan.plan(sample)
+    assert calls["composition"] == plan.seeds("composition") and len(calls["composition"]) == count
+    assert calls["study"] == {case: plan.seeds("global_local", case) for case in corners.CASES}
+    assert {len(seeds) for seeds in calls["study"].values()} == {count}
+
+
+def test_pocv_grid_takes_its_own_range(tmp_path, monkeypatch):
+    solved(tmp_path)
+    calls = []
+    monkeypatch.setattr(pocv, "grid_study", lambda build, cells, seeds, workers=None: calls.append(seeds) or tmp_path)
+    assert cli.main(["--build", str(tmp_path), "pocv-grid", "--samples", "6"]) == 0
+    assert calls == [sampleplan.plan("ci").seeds("pocv_grid", samples=6)]
+
+
+def test_chain_lever_takes_the_table_chains_seeds(tmp_path, monkeypatch):
+    solved(tmp_path)
+    calls = []
+
+    def lever(build, plan, profile, seeding, samples, case="slow_hot", workers=None):
+        calls.append(seeding.seeds("table_chains", case, samples))
+        return tmp_path
+
+    monkeypatch.setattr(aocv, "lever", lever)
+    assert cli.main(["--build", str(tmp_path), "levers", "--study", "chains", "--case", "fast_cold"]) == 0
+    assert calls == [sampleplan.plan("ci").seeds("table_chains", "fast_cold", 10)]
 
 
 def test_aocv_needs_the_chain_result(tmp_path, capsys):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abvar import coverage, kit, libtables, sampledecks
+from abvar import corners, coverage, kit, libtables, sampledecks, sampleplan
 
 CASES = Path(__file__).parent / "cases"
 TABLES = CASES / "coverage_tables.lib"
@@ -303,6 +303,12 @@ FAST_HOT_INV = {("delay", "rise"): 1.25, ("delay", "fall"): 0.95,
                 ("transition", "rise"): 1.5, ("transition", "fall"): 1.5}
 
 
+def study_seeds(samples):
+    plan = sampleplan.plan("ci")
+    return {case: [plan.first("global_local", case), plan.first("global_local", case) + samples - 1]
+            for case in corners.CASES}
+
+
 def mc_content(arcs=None):
     if arcs is None:
         arcs = [
@@ -317,7 +323,7 @@ def mc_content(arcs=None):
         "study": "global_local", "command": "abvar mc --sample ci", "date": "2026-12-20",
         "mission": "abvar/missions/reference.toml",
         "models": {"file": "build/models/global_local.lib", "section": "mos_tt_global_local"},
-        "seed_base": 1000, "samples": len(Z), "subset": "ci",
+        "seeds": study_seeds(len(Z)), "samples": len(Z), "subset": "ci",
         "conditions": {case: dict(condition) for case, condition in CONDITIONS.items()},
         "plan": {"slow_hot": ["sg13g2_inv_8", "sg13g2_nand3_1"], "slow_cold": ["sg13g2_inv_8"],
                  "fast_cold": ["sg13g2_inv_8", "sg13g2_nand3_1"], "fast_hot": ["sg13g2_inv_8"]},
@@ -514,11 +520,17 @@ def edit_mc(content, change):
     (lambda mc: mc["arcs"].append(mc["arcs"][1]),
      r"arc 6 \(sg13g2_nand3_1 A-Y-B1C1\) appears twice at the slow_hot"),
     (lambda mc: mc.pop("subset"), "has no 'subset'"),
+    (lambda mc: mc.pop("seeds"), "has no 'seeds'"),
+    (lambda mc: mc["seeds"].pop("fast_cold"), "no seeds recorded at fast_cold"),
+    (lambda mc: mc["seeds"]["slow_cold"].__setitem__(1, mc["seeds"]["slow_cold"][1] + 1),
+     "seeds at slow_cold: seeds .* are not 5 samples"),
+    (lambda mc: mc.update(seeds=1000), "seeds are not recorded by case"),
     (lambda mc: mc.update(subset="diagonal"), "subset 'diagonal' is not a known one"),
     (lambda mc: mc.update(subset=None), "subset None is not a known one"),
 ], ids=["slow_hot temp", "fast_hot vdd", "unknown condition", "old condition", "short", "null", "no edge",
         "negative load", "one sample", "no models", "no when", "when not text", "when garbled", "repeated arc",
-        "no subset", "unknown subset", "null subset"])
+        "no subset", "no seeds", "a case without seeds", "seeds past the count", "seeds not by case",
+        "unknown subset", "null subset"])
 def test_read_mc_refuses(tmp_path, change, message):
     path = tmp_path / "mc.json"
     path.write_text(json.dumps(edit_mc(mc_content(), change)))
@@ -564,7 +576,7 @@ def test_run(build, tmp_path):
     assert content == json.loads((build / "coverage.json").read_text())
 
     assert content["mc"]["command"] == "abvar mc --sample ci"
-    assert content["mc"]["seeds"] == [1000, 1004]
+    assert content["mc"]["seeds"] == study_seeds(5)
     assert {case: condition["extrapolated"] for case, condition in content["conditions"].items()} == {
         "slow_hot": False, "slow_cold": True, "fast_cold": True, "fast_hot": False}
     assert content["libraries"]["slow_cold"]["mission"].endswith("abvar_sg13g2_mission_slow_cold.lib")
@@ -616,7 +628,8 @@ def test_run(build, tmp_path):
 
     text = report.read_text()
     first = text.splitlines()[0]
-    for part in ("abvar coverage --sample ci", "`abvar mc --sample ci` of 2026-12-20", "seeds 1000 to 1004",
+    seeds = ", ".join(f"{first} to {last} at {case}" for case, (first, last) in study_seeds(5).items())
+    for part in ("abvar coverage --sample ci", "`abvar mc --sample ci` of 2026-12-20", f"seeds {seeds}",
                  "5 samples", "build/models/global_local.lib section mos_tt_global_local", "Generated"):
         assert part in first
     assert text.index("## Temperature inversion") < text.index("## Method") < text.index("## Findings")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abvar import coverage, kit, libtables
+from abvar import corners, coverage, kit, libtables, sampleplan
 
 BUILD = Path(__file__).parent.parent / "build"
 
@@ -123,7 +123,9 @@ def synthetic_mc(path, count=50, spread=0.1):
                          "positive": False, "condition": condition, "points": points})
     path.write_text(json.dumps({
         "study": "global_local", "command": "synthetic", "date": "none",
-        "models": {"file": "none", "section": "none"}, "seed_base": 1000, "samples": count,
+        "models": {"file": "none", "section": "none"}, "samples": count,
+        "seeds": {case: sampleplan.record(sampleplan.plan("ci").seeds("global_local", case, count))
+                  for case in corners.CASES},
         "conditions": {"slow_hot": {"vdd": 1.08, "temp": 116.2}, "slow_cold": {"vdd": 1.08, "temp": -55.0},
                        "fast_cold": {"vdd": 1.32, "temp": -55.0}, "fast_hot": {"vdd": 1.32, "temp": 127.7}},
         "subset": "ci",

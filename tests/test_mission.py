@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import cells, mission
+from abvar import cells, mission, sampleplan
 
 CASES = Path(__file__).parent / "cases"
 
@@ -48,8 +48,7 @@ def test_reference_reads():
     assert result.frequency is None
     assert result.tolerance == 0.01
     assert result.max_iterations == 100
-    assert (result.seed_base, result.samples, result.samples_ci, result.samples_ci_local) == (1000, 200, 50, 30)
-    assert result.samples_ci_chain == 8
+    assert (result.samples, result.seed_base) == (None, None)
     assert result.path_cells == cells.CI_SAMPLE
 
 
@@ -162,6 +161,50 @@ def test_unknown_key(tmp_path):
         mission.read(profile(tmp_path, {"vdd_typical": '"1.2 V"'}))
 
 
+def test_misspelt_key(tmp_path):
+    with pytest.raises(mission.MissionError, match="unknown key samples_ci_locl$"):
+        mission.read(profile(tmp_path, {"samples_ci_locl": "30"}))
+
+
+# CI's counts live in the sample plan now
+@pytest.mark.parametrize("key", ["samples_ci", "samples_ci_local", "samples_ci_chain"])
+def test_old_ci_key_refused(tmp_path, key):
+    with pytest.raises(mission.MissionError, match=f"unknown key {key}$"):
+        mission.read(profile(tmp_path, {key: "8"}))
+
+
+# the full run's overrides
+
+def test_overrides_reach_the_full_plan_only(tmp_path):
+    result = mission.read(profile(tmp_path, {"samples": "120", "seed_base": "300000"}))
+    assert (result.samples, result.seed_base) == (120, 300000)
+    full, default = sampleplan.of("full", result), sampleplan.plan("full")
+    assert [full.count(study) for study in sampleplan.COUNT_OF] == [120] * len(sampleplan.COUNT_OF)
+    moved = {span[0] - default_span[0] for span, default_span in zip(sampleplan.spans(full).values(),
+                                                                     sampleplan.spans(default).values())}
+    assert moved == {300000 - sampleplan.BASES["full"]}
+    assert sampleplan.of("ci", result) == sampleplan.plan("ci")
+
+
+def test_override_over_ci_seeds(tmp_path):
+    with pytest.raises(mission.MissionError, match=f"seed_base = {sampleplan.BASES['ci'] + 500}: seeds .* meet seeds"):
+        mission.read(profile(tmp_path, {"seed_base": str(sampleplan.BASES["ci"] + 500)}))
+
+
+@pytest.mark.parametrize("key, value", [
+    ("seed_base", "-1"),
+    ("seed_base", "1000.5"),
+    ("seed_base", '"1000"'),
+    ("samples", "120.0"),
+    ("samples", "inf"),
+    ("samples", "1"),
+    ("samples", str(sampleplan.MOST_SAMPLES + 1)),
+])
+def test_garbled_override(tmp_path, key, value):
+    with pytest.raises(mission.MissionError, match=key):
+        mission.read(profile(tmp_path, {key: value}))
+
+
 # values
 
 @pytest.mark.parametrize("key, value, message", [
@@ -194,12 +237,6 @@ def test_wrong_unit(tmp_path, key, value, message):
     ("logic_depth", "23.0"),
     ("logic_depth", '"23"'),
     ("max_iterations", "true"),
-    ("seed_base", "1000.5"),
-    ("samples", "inf"),
-    ("samples_ci", "50.0"),
-    ("samples_ci_local", "30.0"),
-    ("samples_ci_chain", "8.0"),
-    ("samples_ci_chain", '"8"'),
     ("frequency", '"fast"'),
     ("frequency", "250e6"),
     ("path_cells", '"sg13g2_buf_1"'),
@@ -264,44 +301,14 @@ def test_cell_without_count(tmp_path):
     ("tolerance", '"1 mK"', '"0 K"'),
     ("max_iterations", "1", "0"),
     ("seed_base", "0", "-1"),
-    ("samples_ci", "200", "201"),
-    ("samples_ci_local", "2", "1"),
-    ("samples_ci_local", "50", "51"),
-    ("samples_ci_chain", "2", "1"),
-    ("samples_ci_chain", "50", "51"),
+    ("samples", "2", "1"),
+    ("samples", str(sampleplan.MOST_SAMPLES), str(sampleplan.MOST_SAMPLES + 1)),
     ("instances.sg13g2_mux2_1", "0", "-1"),
 ])
 def test_limit(tmp_path, key, inside, past):
     mission.read(profile(tmp_path, {key: inside}))
     with pytest.raises(mission.MissionError, match=re.escape(key)):
         mission.read(profile(tmp_path, {key: past}))
-
-
-def test_samples_ci_limit(tmp_path):
-    mission.read(profile(tmp_path, {"samples_ci": "2", "samples_ci_local": "2", "samples_ci_chain": "2"}))
-    with pytest.raises(mission.MissionError, match="samples_ci = 1 is below 2"):
-        mission.read(profile(tmp_path, {"samples_ci": "1", "samples_ci_local": "1", "samples_ci_chain": "1"}))
-
-
-def test_samples_ci_local_above_samples_ci(tmp_path):
-    with pytest.raises(mission.MissionError, match=r"samples_ci_local = 31 is above samples_ci \(30\)"):
-        mission.read(profile(tmp_path, {"samples_ci": "30", "samples_ci_local": "31"}))
-
-
-def test_samples_ci_chain_limits(tmp_path):
-    mission.read(profile(tmp_path, {"samples_ci": "30", "samples_ci_chain": "30"}))
-    with pytest.raises(mission.MissionError, match=r"samples_ci_chain = 31 is above samples_ci \(30\)"):
-        mission.read(profile(tmp_path, {"samples_ci": "30", "samples_ci_chain": "31"}))
-    with pytest.raises(mission.MissionError, match="samples_ci_chain = 1 is below 2"):
-        mission.read(profile(tmp_path, {"samples_ci_chain": "1"}))
-
-
-def test_samples_limit(tmp_path):
-    lowest = {"samples_ci": "2", "samples_ci_local": "2", "samples_ci_chain": "2"}
-    mission.read(profile(tmp_path, {"samples": "2", **lowest}))
-    with pytest.raises(mission.MissionError, match="samples = 1 is below 2"):
-        mission.read(profile(tmp_path, {"samples": "1", "samples_ci": "1", "samples_ci_local": "1",
-                                        "samples_ci_chain": "1"}))
 
 
 def test_ambients_swapped(tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, spice
+from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, sampleplan, spice
 
 BUILD = Path(__file__).parent.parent / "build"
 INV8 = cells.cell("sg13g2_inv_8")
@@ -53,8 +53,38 @@ def test_unknown_subset():
         montecarlo.points(NAND3, "some")
 
 
-def test_seeds():
-    assert sampledecks.seeds(1000, 3) == [1000, 1001, 1002]
+# seeds by case
+
+PLAN = sampleplan.plan("ci")
+
+
+def plan_seeds(study="global_local", samples=None):
+    return {case: PLAN.seeds(study, case, samples) for case in corners.CASES}
+
+
+def test_case_seeds_count():
+    assert sampledecks.case_seeds(plan_seeds()) == 50
+    assert sampledecks.case_seeds(plan_seeds(samples=2)) == 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda seeds: seeds.pop("fast_hot"), "at each of slow_hot, slow_cold, fast_cold, fast_hot"),
+    (lambda seeds: seeds.update(typical=[5, 6]), "at each of"),
+    (lambda seeds: seeds["slow_cold"].pop(), "the cases take 49 and 50 seeds"),
+    (lambda seeds: seeds["fast_cold"].append(7), "the cases take 50 and 51 seeds"),
+    (lambda seeds: seeds.update(fast_hot=list(seeds["slow_hot"])), "a seed is drawn twice"),
+    (lambda seeds: seeds["fast_cold"].__setitem__(1, seeds["fast_cold"][0]), "a seed is drawn twice"),
+])
+def test_case_seeds_refused(change, message):
+    seeds = plan_seeds()
+    change(seeds)
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        sampledecks.case_seeds(seeds)
+
+
+def test_case_seeds_need_two():
+    with pytest.raises(montecarlo.MonteCarloError, match="1 sample"):
+        sampledecks.case_seeds(plan_seeds(samples=1))
 
 
 # conditions
@@ -153,7 +183,8 @@ REFERENCE_CONDITIONS = {"slow_hot": (1.08, 116.2), "slow_cold": (1.08, -55.0), "
 def test_build_jobs_of_the_ci_plan(tmp_path):
     write_thermal(tmp_path)
     cases = montecarlo.conditions(tmp_path)
-    jobs = montecarlo.build_jobs(BUILD, montecarlo.PLANS["ci"], cases, "ci", [1000, 1001], MODELS, spice.TRANSIENT)
+    seeds = plan_seeds(samples=2)
+    jobs = montecarlo.build_jobs(BUILD, montecarlo.PLANS["ci"], cases, "ci", seeds, MODELS, spice.TRANSIENT)
 
     assert [(job.corner, job.cell, job.name) for job in jobs] == [
         (f"global_local_{case}", name, f"sample{index:03d}") for case, name in CI_PAIRS for index in range(2)]
@@ -162,7 +193,8 @@ def test_build_jobs_of_the_ci_plan(tmp_path):
         assert (job.context["vdd"], job.context["temp"]) == REFERENCE_CONDITIONS[case]
         assert job.context["section"] == "mos_tt_global_local"
         assert len(job.context["points"]) == 4
-        assert job.context["options"].endswith(f" seed={1000 + int(job.name[-3:])}")
+        assert job.context["options"].endswith(f" seed={seeds[case][int(job.name[-3:])]}")
+    assert len({job.context["options"] for job in jobs}) == len(jobs)
 
 
 def copy_netlists(build, names):
@@ -186,8 +218,8 @@ def test_run_records_its_plan(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run_jobs", run_jobs)
     monkeypatch.setattr(sampledecks, "collect", lambda *args, **options: [])
-    profile = type("Profile", (), {"seed_base": 1000})
-    path = montecarlo.run(tmp_path, montecarlo.PLANS["ci"], profile, "reference.toml", "ci", 3, "abvar mc", MODELS)
+    path = montecarlo.run(tmp_path, montecarlo.PLANS["ci"], "reference.toml", "ci", plan_seeds(samples=3), "abvar mc",
+                          MODELS)
 
     result = json.loads(path.read_text())
     assert result["plan"] == {case: [name] for case, name in CI_PAIRS}
@@ -195,6 +227,10 @@ def test_run_records_its_plan(tmp_path, monkeypatch):
                                     for case, (vdd, temp) in REFERENCE_CONDITIONS.items()}
     assert result["cost"]["decks"] == len(ran) == 12
     assert result["cost"]["seconds_per_deck"] == {NAND3.name: 2.0, INV8.name: 2.0}
+    assert result["samples"] == 3
+    assert result["seeds"] == {case: [PLAN.first("global_local", case), PLAN.first("global_local", case) + 2]
+                               for case in corners.CASES}
+    assert "seed_base" not in result
 
 
 # levers on a cell and case outside the study's plan
@@ -210,7 +246,9 @@ def no_decks(monkeypatch):
 
 def ci_study(build):
     arcs = [{"cell": name, "label": "A-Y", "condition": case, "points": []} for case, name in CI_PAIRS]
-    content = {"study": "global_local", "models": {"file": MODELS[0], "section": MODELS[1]}, "seed_base": 1000,
+    content = {"study": "global_local", "models": {"file": MODELS[0], "section": MODELS[1]},
+               "seeds": {case: [first, first + 1] for case, first in ((case, PLAN.first("global_local", case))
+                                                                       for case in corners.CASES)},
                "samples": 2, "subset": "ci", "transient": spice.TRANSIENT.label, "arcs": arcs}
     path = build / "mc.json"
     path.write_text(json.dumps(content))
@@ -323,16 +361,14 @@ def test_failed_sample_names_its_folder(tmp_path):
     (tmp_path / "extracted" / netlist.name).write_text(netlist.read_text())
     write_thermal(tmp_path)
     models = (tmp_path / "no_such_models.lib", "mos_tt_global_local")
-    profile = type("Profile", (), {"seed_base": 1000})
     with pytest.raises(spice.StageFailed, match="runs/mc/sg13g2_inv_8/global_local_fast_hot/sample000"):
-        montecarlo.run(tmp_path, {"fast_hot": ("sg13g2_inv_8",)}, profile, "reference.toml", "ci", 2, "abvar mc",
-                       models, workers=2)
+        montecarlo.run(tmp_path, {"fast_hot": ("sg13g2_inv_8",)}, "reference.toml", "ci", plan_seeds(samples=2),
+                       "abvar mc", models, workers=2)
     assert not (tmp_path / "mc.json").exists()
 
 
 def test_too_few_samples(tmp_path):
     write_thermal(tmp_path)
-    profile = type("Profile", (), {"seed_base": 1000})
     with pytest.raises(montecarlo.MonteCarloError, match="1 sample"):
-        montecarlo.run(tmp_path, montecarlo.PLANS["ci"], profile, "reference.toml", "ci", 1, "abvar mc",
+        montecarlo.run(tmp_path, montecarlo.PLANS["ci"], "reference.toml", "ci", plan_seeds(samples=1), "abvar mc",
                        ("x.lib", "x"))

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, spice
+from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, sampleplan, spice
 from test_characterise import POINT, VDD, measures
 
 BUILD = Path(__file__).parent.parent / "build"
@@ -177,7 +177,8 @@ def test_local_jobs_of_the_ci_plan(monkeypatch):
     monkeypatch.setattr(sampledecks, "settle_windows", lambda build, cell, corner, points: [1.0] * len(points))
     cases = {case: kit.Corner(corners.MISSION[case], corners.PROCESS[case], *MISSION_CORNERS[case])
              for case in corners.CASES}
-    jobs = sampledecks.local_jobs(BUILD, montecarlo.PLANS["ci"], cases, [1000, 1001], sampledecks.LOCAL_TRANSIENT)
+    seeds = {case: PLAN.seeds("local", case, 2) for case in corners.CASES}
+    jobs = sampledecks.local_jobs(BUILD, montecarlo.PLANS["ci"], cases, seeds, sampledecks.LOCAL_TRANSIENT)
 
     assert [(job.corner, job.cell, job.name) for job in jobs] == [
         (f"mission_{case}", name, f"sample{index:03d}")
@@ -188,6 +189,7 @@ def test_local_jobs_of_the_ci_plan(monkeypatch):
         case = corners.case_of(job.corner)
         assert (job.context["vdd"], job.context["temp"]) == MISSION_CORNERS[case]
         assert job.context["section"] == ("mos_ss_mismatch" if case.startswith("slow") else "mos_ff_mismatch")
+        assert job.context["options"].endswith(f" seed={seeds[case][int(job.name[-3:])]}")
 
 
 # signed delays
@@ -229,8 +231,12 @@ def no_ngspice(monkeypatch):
     monkeypatch.setattr(sampledecks, "sample_job", refuse)
 
 
+PLAN = sampleplan.plan("ci")
+SEEDS = {case: [PLAN.first("local", case), PLAN.first("local", case) + 3] for case in corners.CASES}
+
+
 def local_study(tmp_path, **changes):
-    content = {"study": "local", "command": "abvar mc --study local --sample ci", "seed_base": 1000, "samples": 4,
+    content = {"study": "local", "command": "abvar mc --study local --sample ci", "seeds": SEEDS, "samples": 4,
                "transient": sampledecks.LOCAL_TRANSIENT.label, "pulse_trains": False,
                "grids": {NAND3.name: {"slews_ns": [], "loads_pf": [], "checkpoints": []}},
                "plan": {case: [NAND3.name] for case in corners.CASES},
@@ -281,18 +287,57 @@ def test_local_levers_sample_count_just_inside_goes_on_to_the_conditions(tmp_pat
         montecarlo.local_levers(tmp_path, local_study(tmp_path), samples)
 
 
-@pytest.mark.parametrize("key", ["transient", "samples", "plan"])
+@pytest.mark.parametrize("key", ["transient", "samples", "plan", "seeds"])
 def test_local_levers_refuses_a_study_without_its_key(tmp_path, no_ngspice, key):
     with pytest.raises(montecarlo.MonteCarloError, match=f"'{key}'"):
         montecarlo.local_levers(tmp_path, local_study(tmp_path, **{key: None}), 2)
 
 
+@pytest.mark.parametrize("seeds, message", [
+    ({**SEEDS, "fast_hot": [SEEDS["fast_hot"][0], SEEDS["fast_hot"][0] + 4]}, "fast_hot: seeds .* are not 4 samples"),
+    ({case: SEEDS[case] for case in corners.CASES[:3]}, "no seeds recorded at fast_hot"),
+    ({**SEEDS, "slow_cold": "all"}, "slow_cold: seeds 'all' are not a first and a last seed"),
+    ([100000, 100003], "not recorded by case"),
+])
+def test_local_levers_refuses_garbled_seeds(tmp_path, no_ngspice, seeds, message):
+    with pytest.raises(montecarlo.MonteCarloError, match=message):
+        montecarlo.local_levers(tmp_path, local_study(tmp_path, seeds=seeds), 2)
+
+
+def test_local_levers_rerun_each_corner_on_its_first_seeds(tmp_path, monkeypatch):
+    ran = {}
+
+    def local_jobs(build, plan, cases, seeds, transient, stage="mc-local", trains=None):
+        ran[stage] = seeds
+        raise AssertionError("stop before the decks")
+
+    monkeypatch.setattr(sampledecks, "local_cases", lambda build: {})
+    monkeypatch.setattr(sampledecks, "local_jobs", local_jobs)
+    with pytest.raises(AssertionError, match="stop before the decks"):
+        montecarlo.local_levers(tmp_path, local_study(tmp_path), 3)
+    with pytest.raises(AssertionError, match="stop before the decks"):
+        montecarlo.train_lever(tmp_path, local_study(tmp_path), 2)
+    assert ran["levers-local"] == {case: PLAN.seeds("local", case, 3) for case in corners.CASES}
+    assert ran["levers-single"] == {case: PLAN.seeds("local", case, 2) for case in corners.CASES}
+
+
+def run_local_seeds(samples):
+    return {case: PLAN.seeds("local", case, samples) for case in corners.CASES}
+
+
 def test_run_local_refuses_one_sample(tmp_path, no_ngspice):
     with pytest.raises(montecarlo.MonteCarloError, match="1 sample"):
-        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], None, tmp_path / "mission.toml", 1,
+        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], tmp_path / "mission.toml", run_local_seeds(1),
                              "abvar mc --study local")
     with pytest.raises(corners.CornerError, match="thermal.json missing"):
-        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], None, tmp_path / "mission.toml", 2,
+        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], tmp_path / "mission.toml", run_local_seeds(2),
+                             "abvar mc --study local")
+
+
+def test_run_local_refuses_one_seed_list_at_every_corner(tmp_path, no_ngspice):
+    seeds = {case: PLAN.seeds("local", "slow_hot", 2) for case in corners.CASES}
+    with pytest.raises(montecarlo.MonteCarloError, match="a seed is drawn twice"):
+        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], tmp_path / "mission.toml", seeds,
                              "abvar mc --study local")
 
 

@@ -9,7 +9,7 @@ import pytest
 from scipy.optimize import brentq
 from scipy.stats import norm
 
-from abvar import arcdecks, cells, liberty, libtables, pocv, sampledecks, thermal
+from abvar import arcdecks, cells, corners, liberty, libtables, pocv, sampledecks, sampleplan, thermal
 from abvar.corners import MISSION_CORNERS
 
 CASES = Path(__file__).parent / "cases"
@@ -47,6 +47,13 @@ CONDITIONS = {
 SECTIONS = {"slow_hot": "mos_ss_mismatch", "slow_cold": "mos_ss_mismatch", "fast_cold": "mos_ff_mismatch",
             "fast_hot": "mos_ff_mismatch"}
 
+# the local study's first seed at each corner, as CI's sample plan lays them out
+FIRST = {case: sampleplan.plan("ci").first("local", case) for case in corners.CASES}
+
+
+def local_seeds(samples):
+    return {case: [FIRST[case], FIRST[case] + samples - 1] for case in corners.CASES}
+
 
 def study(cell_name=NAND3, sigma=surface, draws=None, cases=("fast_cold", "slow_hot")):
     """mc_local.json as the mc stage writes it, from a sigma surface and the shape of the draws."""
@@ -75,7 +82,7 @@ def study(cell_name=NAND3, sigma=surface, draws=None, cases=("fast_cold", "slow_
     return {
         "study": "local", "command": "abvar mc --study local --sample ci", "date": "2026-12-20",
         "models": {"file": "cornerMOSlv.lib", "sections": {case: SECTIONS[case] for case in cases}},
-        "seed_base": 1000, "samples": len(draws), "transient": "max49.85ps-trtol0.02-reltol0.0001",
+        "seeds": local_seeds(len(draws)), "samples": len(draws), "transient": "max49.85ps-trtol0.02-reltol0.0001",
         "pulse_trains": False,
         "conditions": {case: dict(CONDITIONS[case]) for case in cases},
         "plan": {case: [cell_name] if case in cases else [] for case in CONDITIONS},
@@ -511,7 +518,7 @@ def write_mission(build, data, pocv_data=None, corner=MISSION_SLOW_HOT):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{NAND3}.json").write_text(json.dumps(nldm))
     groups = pocv.build_groups(data)
-    result = pocv_data or {"seed_base": data["seed_base"], "samples": data["samples"], "grids": data["grids"],
+    result = pocv_data or {"seeds": data["seeds"], "samples": data["samples"], "grids": data["grids"],
                            "groups": groups, "models": data["models"], "mc_command": data["command"]}
     path = build / "pocv.json"
     path.write_text(json.dumps(result))
@@ -524,7 +531,7 @@ def test_liberty_carries_the_tables_and_names_the_seeds(tmp_path):
     data = study(draws=lumped_draws())
     path, groups = write_mission(tmp_path, data)
     text = path.read_text()
-    assert "seeds 1000 to 1039 (40 samples)" in text
+    assert f"seeds {FIRST['slow_hot']} to {FIRST['slow_hot'] + 39} (40 samples)" in text
     assert "mos_ss_mismatch" in text
     library = libtables.Library(path)
     written = library.sigma_tables(NAND3, "B", "Y")
@@ -543,7 +550,7 @@ def test_liberty_leaves_a_missed_group_out(tmp_path):
     groups = pocv.build_groups(data)
     for group in groups:
         group["passed"] = group["pin"] != "C"
-    result = {"seed_base": 1000, "samples": data["samples"], "grids": data["grids"], "groups": groups,
+    result = {"seeds": data["seeds"], "samples": data["samples"], "grids": data["grids"], "groups": groups,
               "models": data["models"], "mc_command": data["command"]}
     path, _ = write_mission(tmp_path, data, pocv_data=result)
     assert "Left out for missing the sigma check: sg13g2_nand3_1 C-Y-A1B1" in path.read_text()
@@ -566,7 +573,7 @@ def test_liberty_refuses_a_garbled_sigma_table(tmp_path):
     groups = pocv.build_groups(data)
     slow_hot = next(group for group in groups if group["corner"] == "mission_slow_hot")
     slow_hot["tables"]["ocv_sigma_cell_fall"]["values"][1] = [0.001]
-    result = {"seed_base": 1000, "samples": data["samples"], "grids": data["grids"], "groups": groups,
+    result = {"seeds": data["seeds"], "samples": data["samples"], "grids": data["grids"], "groups": groups,
               "models": data["models"], "mc_command": data["command"]}
     with pytest.raises(liberty.LibertyError, match="ocv_sigma_cell_fall"):
         write_mission(tmp_path, data, pocv_data=result)
@@ -707,7 +714,8 @@ def report_inputs(tmp_path, seconds=None):
 
     data = ci_study()
     groups = pocv.build_groups(data)
-    result = {"command": "abvar pocv", "mc_command": data["command"], "seed_base": 1000, "samples": data["samples"],
+    result = {"command": "abvar pocv", "mc_command": data["command"], "seeds": data["seeds"],
+              "samples": data["samples"],
               "transient": data["transient"], "pulse_trains": data["pulse_trains"], "conditions": data["conditions"],
               "grids": data["grids"], "groups": groups, "models": data["models"],
               "limits": {"relative": sampledecks.RELATIVE_LIMIT, "absolute_ns": sampledecks.ABSOLUTE_LIMIT_NS,
@@ -731,7 +739,10 @@ def test_report_sums_the_stage_sigmas_both_ways(tmp_path):
     # 3 * sqrt(0.003^2 + 0.004^2) = 0.015, 3 * (0.003 + 0.004) = 0.021
     assert "| mission_slow_hot | three_stage.v | max | 3 | 0.400000 | 0.415000 | 0.415000 | 0.421000 |" in text
     assert "| mission_slow_hot | three_stage.v | min | 3 | 0.400000 | 0.385000 | 0.385000 | 0.379000 |" in text
-    assert "seeds 1000 to 1039 (40 samples)" in text
+    assert "40 samples on seeds of each corner's own" in text
+    for case, corner in zip(corners.CASES, MISSION_CORNERS):
+        assert f" | {FIRST[case]} to {FIRST[case] + 39} |" in next(line for line in text.splitlines()
+                                                                  if line.startswith(f"| {corner} |"))
 
 
 def test_report_keeps_the_grid_study(tmp_path):

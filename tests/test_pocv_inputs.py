@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abvar import kit, liberty, libtables, pocv, sampledecks
-from test_pocv import (MISSION_SLOW_HOT, ci_study, lumped_draws, missed_groups, pending_rows, study, unit_draws,
-                       write_study)
+from abvar import corners, kit, liberty, libtables, pocv, sampledecks
+from test_pocv import (MISSION_SLOW_HOT, ci_study, local_seeds, lumped_draws, missed_groups, pending_rows, study,
+                       unit_draws, write_study)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -46,7 +46,7 @@ def inv8_library(tmp_path_factory):
     (folder / f"{INV8}.json").write_text(json.dumps(inv8_nldm()))
     data = study(INV8, draws=lumped_draws())
     groups = pocv.build_groups(data)
-    result = {"seed_base": data["seed_base"], "samples": data["samples"], "grids": data["grids"],
+    result = {"seeds": data["seeds"], "samples": data["samples"], "grids": data["grids"],
               "groups": groups, "models": data["models"], "mc_command": data["command"]}
     (build / "pocv.json").write_text(json.dumps(result))
     path = liberty.write(build, MISSION_SLOW_HOT, [INV8], "abvar liberty", pocv=build / "pocv.json")
@@ -137,7 +137,7 @@ def second_build(folder, apart):
         rise = group["tables"]["ocv_sigma_cell_rise"]["values"]
         group["tables"]["ocv_sigma_cell_fall"]["values"] = [[value * (1 + apart[group["corner"]]) for value in row]
                                                            for row in rise]
-    result = {key: data[key] for key in ("seed_base", "samples", "grids", "transient", "conditions", "pulse_trains",
+    result = {key: data[key] for key in ("seeds", "samples", "grids", "transient", "conditions", "pulse_trains",
                                          "models")}
     result.update(groups=groups, mc_command=data["command"])
     (folder / "pocv.json").write_text(json.dumps(result))
@@ -177,6 +177,33 @@ def simulation_without_ngspice(scales=None):
                 "difference": point["difference"], "simulated": simulated}
 
     return simulate
+
+
+@pytest.mark.parametrize("corner_name", ["mission_slow_cold", "mission_fast_cold"])
+def test_second_simulation_takes_the_seeds_of_its_corner(tmp_path, monkeypatch, corner_name):
+    data = ci_study(draws=unit_draws(6))
+    data["groups"] = pocv.build_groups(data)
+    group = next(group for group in data["groups"] if group["corner"] == corner_name)
+    point = {"group": group, "row": 1, "column": 2, "side": "late", "difference": 0.1, "rise_ns": 0.01,
+             "fall_ns": 0.011}
+    corner = kit.Corner(corner_name, "ss", 1.08, 25.0)
+    seeds = []
+
+    def sample_job(build, cell, job_corner, point_list, seed, index, models, transient, stage, **options):
+        seeds.append(seed)
+        return seed
+
+    def stop(*args, **kwargs):
+        raise AssertionError("stop before ngspice")
+
+    monkeypatch.setattr(sampledecks, "local_cases", lambda build: {case: corner for case in data["seeds"]})
+    monkeypatch.setattr(sampledecks, "settle_windows", lambda build, cell, job_corner, points: [1.0] * len(points))
+    monkeypatch.setattr(sampledecks, "sample_job", sample_job)
+    monkeypatch.setattr(pocv.spice, "run_jobs", stop)
+    with pytest.raises(AssertionError, match="stop before ngspice"):
+        pocv.second_simulation(tmp_path, data, point)
+    first, last = data["seeds"][corners.case_of(corner_name)]
+    assert seeds == list(range(first, last + 1)) and len(seeds) == 6
 
 
 APART = {"mission_slow_hot": 0.05, "mission_slow_cold": 0.3, "mission_fast_cold": 0.1, "mission_fast_hot": 0.2}
@@ -428,11 +455,24 @@ def test_pending_percentage_against_its_tolerance(tmp_path, offset, passed):
 
 # reading the local study
 
-@pytest.mark.parametrize("key", ["study", "command", "seed_base", "samples", "grids", "conditions", "arcs"])
+@pytest.mark.parametrize("key", ["study", "command", "seeds", "samples", "grids", "conditions", "arcs"])
 def test_read_local_refuses_a_missing_key(tmp_path, key):
     data = study(draws=unit_draws(4))
     del data[key]
     with pytest.raises(pocv.PocvError, match=f"has no '{key}'"):
+        pocv.read_local(write_study(tmp_path, data))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda seeds: seeds.pop("slow_cold"), "no seeds recorded at slow_cold"),
+    (lambda seeds: seeds.update(fast_hot=[seeds["fast_hot"][0], seeds["fast_hot"][0] + 4]),
+     "at fast_hot: seeds .* are not 4 samples"),
+    (lambda seeds: seeds.update(slow_hot=1000), "at slow_hot: seeds 1000 are not a first and a last seed"),
+])
+def test_read_local_refuses_garbled_seeds(tmp_path, change, message):
+    data = study(draws=unit_draws(4))
+    change(data["seeds"])
+    with pytest.raises(pocv.PocvError, match=message):
         pocv.read_local(write_study(tmp_path, data))
 
 
@@ -471,7 +511,7 @@ def pocv_group(pin, corner="mission_slow_hot", when=""):
 
 
 def pocv_result(groups):
-    return {"seed_base": 1000, "samples": 4, "grids": {}, "groups": groups,
+    return {"seeds": local_seeds(4), "samples": 4, "grids": {}, "groups": groups,
             "models": {"sections": {"slow_hot": "mos_ss_mismatch"}}, "mc_command": "abvar mc --study local --sample ci"}
 
 
@@ -501,12 +541,20 @@ def test_read_pocv_garbled(tmp_path, content):
         liberty.read_pocv(path, "mission_slow_hot")
 
 
-@pytest.mark.parametrize("key", ["seed_base", "samples", "grids", "groups", "models", "mc_command"])
+@pytest.mark.parametrize("key", ["seeds", "samples", "grids", "groups", "models", "mc_command"])
 def test_read_pocv_missing_key(tmp_path, key):
     content = pocv_result([pocv_group("A")])
     del content[key]
     with pytest.raises(liberty.LibertyError, match=f"have no '{key}'"):
         liberty.read_pocv(write_pocv(tmp_path, content), "mission_slow_hot")
+
+
+@pytest.mark.parametrize("seeds", [{}, {"slow_hot": [104000, 104004]}, {"slow_hot": None}, [104000, 104003]])
+def test_liberty_refuses_garbled_seeds_of_its_corner(tmp_path, seeds):
+    content = pocv_result([pocv_group("A")])
+    content["seeds"] = seeds
+    with pytest.raises(liberty.LibertyError, match="mission_slow_hot"):
+        liberty.corner_seeds(content, write_pocv(tmp_path, content), "mission_slow_hot")
 
 
 def test_read_pocv_no_group_for_the_corner(tmp_path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import reports, sampledecks, spice
+from abvar import corners, reports, sampledecks, sampleplan, spice
 from abvar.reports import ReportError
 from test_reports import LEVERS, STUDY
 
@@ -29,8 +29,16 @@ IN_USE = candidate([2], [1, 2], 0, 0.6)
 LARGE = candidate([0, 1, 2], [2], 0, 0.3)
 
 
+PLAN = sampleplan.plan("ci")
+GRID_SEEDS = [PLAN.first("pocv_grid"), PLAN.first("pocv_grid") + 7]
+
+
+def local_seeds(samples):
+    return {case: [PLAN.first("local", case), PLAN.first("local", case) + samples - 1] for case in corners.CASES}
+
+
 def grid_study(rows, gained=None):
-    return {"cells": ["sg13g2_inv_8", "sg13g2_nand3_1"], "samples": 8, "seed_base": 1000,
+    return {"cells": ["sg13g2_inv_8", "sg13g2_nand3_1"], "samples": 8, "seeds": GRID_SEEDS,
             "transient": sampledecks.LOCAL_TRANSIENT.label, "gained": gained or {"slews": [2], "loads": [1, 2]},
             "lattices": {}, "candidates": rows}
 
@@ -38,7 +46,7 @@ def grid_study(rows, gained=None):
 def test_pocv_grid_section_text():
     text = "\n".join(reports.pocv_grid_section(grid_study([BASE, SMALL, IN_USE, LARGE])))
     assert text.startswith(reports.GRID_HEADING + "\n")
-    assert f"on 8 seeds from 1000 at {sampledecks.LOCAL_TRANSIENT.label}" in text
+    assert f"on seeds {GRID_SEEDS[0]} to {GRID_SEEDS[1]} at {sampledecks.LOCAL_TRANSIENT.label}" in text
     assert ("- log-spaced grid alone: 4 by 4, 3 of 33 lattice figures over the bound, worst 240% of its bound at "
             "sg13g2_nand3_1 A-Y-B1C1 slow_hot cell_rise late, slew 1.2 ns, load 0.05 pF") in text
     assert ("- first pass in use (slew intervals [2], load intervals [1, 2] gain their middles): 5 by 6, "
@@ -111,7 +119,7 @@ def test_update_pocv_grid_adds_its_section_at_the_end(tmp_path):
     assert text.startswith("# POCV sigma tables\n\n## Sampling\n\nsampling\n\n## Grid study\n")
 
 
-@pytest.mark.parametrize("key", ["candidates", "gained", "cells", "samples", "seed_base", "transient"])
+@pytest.mark.parametrize("key", ["candidates", "gained", "cells", "samples", "seeds", "transient"])
 def test_update_pocv_grid_refuses_a_study_without_its_key(tmp_path, key):
     content = grid_study([BASE, SMALL, IN_USE])
     del content[key]
@@ -134,7 +142,7 @@ def test_update_pocv_grid_missing_or_garbled_study(tmp_path):
 # local study's section of the budget report
 
 LOCAL_LEVERS = {
-    "mc": "build/mc_local.json", "mc_command": "abvar mc --study local --sample ci", "samples": 8, "seed_base": 1000,
+    "mc": "build/mc_local.json", "mc_command": "abvar mc --study local --sample ci", "samples": 8, "seeds": local_seeds(8),
     "study_transient": sampledecks.LOCAL_TRANSIENT.label, "nldm_transient": spice.TRANSIENT.label,
     "study_s_per_deck": {"sg13g2_inv_8": 4.0, "sg13g2_nand3_1": 6.5},
     "nldm_s_per_deck": {"sg13g2_inv_8": 11.25, "sg13g2_nand3_1": 19.0}, "workers": 2,
@@ -259,7 +267,7 @@ def test_budget_report_keeps_both_monte_carlo_sections_in_order(tmp_path):
 # pulse trains' section of the budget report
 
 TRAINS = {
-    "mc": "build/mc_local.json", "mc_command": "abvar mc --study local --sample ci", "samples": 10, "seed_base": 1000,
+    "mc": "build/mc_local.json", "mc_command": "abvar mc --study local --sample ci", "samples": 10, "seeds": local_seeds(10),
     "transient": sampledecks.LOCAL_TRANSIENT.label,
     "transients_per_deck": {"sg13g2_inv_8": {"single": 45, "trains": 10}},
     "single_s_per_deck": {"sg13g2_inv_8": 9.0}, "trains_s_per_deck": {"sg13g2_inv_8": 5.5}, "workers": 2,

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import arcdecks, cells, kit, sampledecks, spice
+from abvar import arcdecks, cells, corners, kit, sampledecks, sampleplan, spice
 from abvar.arcdecks import CharacteriseError
 from test_montecarlo import measure_values
 
@@ -167,7 +167,8 @@ def test_second_simulation_runs_the_study_form(monkeypatch, trains, expected):
 
     monkeypatch.setattr(spice, "run_jobs", stop)
     data = {"grids": {NAND3.name: {"slews_ns": slews, "loads_pf": loads}},
-            "transient": sampledecks.LOCAL_TRANSIENT.label, "seed_base": 1000, "samples": 2, "pulse_trains": trains}
+            "transient": sampledecks.LOCAL_TRANSIENT.label, "samples": 2, "pulse_trains": trains,
+            "seeds": {case: sampleplan.record(sampleplan.plan("ci").seeds("local", case, 2)) for case in corners.CASES}}
     group = {"cell": NAND3.name, "corner": "mission_slow_hot", "states": ["A-Y-B1C1"]}
     point = {"group": group, "row": 1, "column": 1}
     with pytest.raises(RuntimeError, match="stopped before ngspice"):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import reports
+from abvar import corners, reports, sampleplan
 from abvar.reports import ReportError
 
 CASES = Path(__file__).parent / "cases"
@@ -347,11 +347,15 @@ def test_budget_report_garbled_timestep(tmp_path):
 
 # Monte Carlo section of the budget report
 
+PLAN = sampleplan.plan("ci")
 LEVERS = {"cell": "sg13g2_nand3_1", "case": "slow_hot", "samples": 50, "workers": 2,
+          "seeds": [PLAN.first("global_local", "slow_hot"), PLAN.first("global_local", "slow_hot") + 49],
           "together_s_per_sample": 2.0, "split_s_per_sample": 3.0, "coarse": "max19.93ps",
           "coarse_s_per_sample": 1.5, "coarse_worst": {"sigma_pct": 0.5, "mean_pct": -0.1, "bound_pct": 0.2},
           "coarse_worst_at": {"sigma_pct": "A", "mean_pct": "B", "bound_pct": "C"}}
-STUDY = {"command": "abvar mc --sample ci", "date": "2026-12-20", "samples": 50, "seed_base": 1000,
+STUDY = {"command": "abvar mc --sample ci", "date": "2026-12-20", "samples": 50,
+         "seeds": {case: [PLAN.first("global_local", case), PLAN.first("global_local", case) + 49]
+                   for case in corners.CASES},
          "subset": "ci", "transient": "max9.97ps", "cost": {"decks": 200, "deck_seconds": 600.0,
                                                              "seconds_per_deck": {"sg13g2_inv_8": 2.5}}}
 

@@ -12,8 +12,9 @@ CORNER = "mission_slow_hot"
 
 def chain_result():
     return {
-        "command": "abvar chains --sample ci", "seed_base": 1000,
-        "seed_offsets": {"table": 10000, "local": 20000, "global": 30000}, "samples": 8,
+        "command": "abvar chains --sample ci",
+        "seeds": {CORNER: {"table": [108000, 108007], "local": [112000, 112007], "global": [100000, 100007]}},
+        "samples": 8,
         "transient": "max49.85ps-trtol1-reltol0.0001-trap", "wire_pf": 0.005, "slew_ns": 0.0576,
         "chains": {"sg13g2_nand3_1": {"kind": "table", "cells": ["sg13g2_nand3_1"] * 16}},
         "corners": {CORNER: {"vdd": 1.08, "temp": 116.2, "extrapolated": False,

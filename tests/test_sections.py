@@ -9,14 +9,14 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from abvar import kit, sections, spice
+from abvar import kit, sampleplan, sections, spice
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "sections_small.lib"
 SMALL_INCLUDES = ("small_mod.lib", "small_mismatch.lib", "small_mod_mismatch.lib", "small_stat.lib")
 
-CI_SEEDS = range(1000, 1050)
-FEW_SEEDS = range(1000, 1010)
+CI_SEEDS = sampleplan.plan("ci").seeds("composition")
+FEW_SEEDS = sampleplan.plan("ci").seeds("composition", samples=10)
 
 
 def small_kit(tmp_path, text=None):

@@ -55,8 +55,7 @@ def make_mission(**changes):
     """A one-cell profile at exactly 1 V with nothing switching, changed as asked."""
     values = dict(vdd_nominal=1.0, vdd_tolerance=0.0, ambient_hot=85.0, ambient_cold=-55.0, theta_j=40.0,
                   logic_depth=10, activity=0.0, other_power=0.0, wire_load=5e-15, frequency=None,
-                  tolerance=0.01, max_iterations=100, seed_base=1000, samples=200, samples_ci=50, samples_ci_local=30,
-                  samples_ci_chain=8, path_cells=("sg13g2_inv_8",), instances={"sg13g2_inv_8": 1})
+                  tolerance=0.01, max_iterations=100, path_cells=("sg13g2_inv_8",), instances={"sg13g2_inv_8": 1})
     values.update(changes)
     return mission.Mission(**values)
 

@@ -22,13 +22,6 @@ other_power = "0.1 W"
 tolerance = "0.01 K"
 max_iterations = 100
 
-# Monte Carlo
-seed_base = 1000
-samples = 200
-samples_ci = 50
-samples_ci_local = 30
-samples_ci_chain = 6
-
 [instances]
 sg13g2_buf_1 = 45_000_000
 sg13g2_buf_2 = 15_000_000

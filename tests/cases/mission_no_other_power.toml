@@ -19,13 +19,6 @@ wire_load = "5 fF"
 tolerance = "0.01 K"
 max_iterations = 100
 
-# Monte Carlo
-seed_base = 1000
-samples = 200
-samples_ci = 50
-samples_ci_local = 30
-samples_ci_chain = 6
-
 [instances]
 sg13g2_buf_1 = 60000
 sg13g2_buf_2 = 20000

@@ -13,11 +13,6 @@ wire_load = "0.005 pF"
 other_power = "500 mW"
 tolerance = "10 mK"
 max_iterations = 100
-seed_base = 1000
-samples = 200
-samples_ci = 50
-samples_ci_local = 30
-samples_ci_chain = 8
 
 [instances]
 sg13g2_buf_1 = 60000
