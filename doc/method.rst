@@ -160,9 +160,9 @@ The cold corners of the reference mission lie at −55.0 °C, below the −40 °
 Monte Carlo
 -----------
 
-A Monte Carlo sample is one deck with one seed. The mc stage writes ``.option seed = seed_base + index`` into the netlist, because ngspice draws both the global and the mismatch parameters while it reads the netlist, so ``set rndseed`` in ``.control`` would come too late. seed_base and the sample count come from the mission profile that the thermal stage solved (the reference profile gives seed 1000, 200 samples for the full run and 50 for CI). A sample deck is the arc deck of the nldm stage with one instance of the cell for each arc state, each on its own supply, input source and load. It steps through its points with ``alter`` only, which keeps the draws, and ends by measuring its first point again. A sample whose repeated point differs from the first in any measure fails, and a failed sample fails the study with its run folder named. No sample is dropped or replaced.
+A Monte Carlo sample is one deck with one seed. The mc stage writes ``.option seed = N`` into the netlist, because ngspice draws both the global and the mismatch parameters while it reads the netlist, so ``set rndseed`` in ``.control`` would come too late. The seeds and the sample count of every study come from the sample plan (Sample plan below). A sample deck is the arc deck of the nldm stage with one instance of the cell for each arc state, each on its own supply, input source and load. It steps through its points with ``alter`` only, which keeps the draws, and ends by measuring its first point again. A sample whose repeated point differs from the first in any measure fails, and a failed sample fails the study with its run folder named. No sample is dropped or replaced.
 
-The global-and-local study uses the section that ``doc/kit_notes.rst`` describes, the kit's tt global statistics together with its mismatch, because the kit has global statistics only at tt. It runs at the Vdd and Tj of each of the four thermal cases with the tt models. For the reference mission these are 1.08 V at 116.2 °C (slow_hot) and at −55.0 °C (slow_cold), and 1.32 V at −55.0 °C (fast_cold) and at 127.7 °C (fast_hot). Before the study, the stage runs the composition check of the generated section on the same seeds and stops when it fails.
+The global-and-local study uses the section that ``doc/kit_notes.rst`` describes, the kit's tt global statistics together with its mismatch, because the kit has global statistics only at tt. It runs at the Vdd and Tj of each of the four thermal cases with the tt models. For the reference mission these are 1.08 V at 116.2 °C (slow_hot) and at −55.0 °C (slow_cold), and 1.32 V at −55.0 °C (fast_cold) and at 127.7 °C (fast_hot). Before the study, the stage runs the composition check of the generated section on a range of seeds of its own and stops when it fails.
 
 The points lie off the kit's index grid in both axes, with the largest slew and load in the last interval of each, so that the comparison below interpolates the tables as STA would.
 
@@ -194,9 +194,52 @@ The full run takes all nine points for all eight cells at every case. CI takes t
 
 inv_8 takes the two cases where the inversion shows most in it, the cold start at Vdd min and the hot die at Vdd max. Both Monte Carlo results record the plan they ran. Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever suits the local study below, where only σ counts.
 
-The local study runs the kit's mismatch sections at the four mission corners themselves, mos_ss_mismatch at the two slow ones and mos_ff_mismatch at the two fast ones, on the same seeds and with the same plan. In CI that is nand3_1 at mission_slow_hot and mission_fast_cold and inv_8 at mission_slow_cold and mission_fast_hot, and the full run takes every cell at every corner. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). A third lever was built and measured, and not taken. It puts every slew of one grid load into one transient as a pulse train, each pulse in the window it had alone, so a deck runs 10 transients instead of 45: seven trains, the two checkpoints alone, and the whole first train again at the end, because a pulse inside a train starts from the state the pulses before it left. ``abvar levers --study local --lever trains`` ran both forms on the first 10 seeds at the study's step on two cores (``reports/budget.md``). The saving is only each transient's start-up, and the trains cost it back: an inv_8 deck took 13.0 s against 14.1 s, about 0.03 s saved a transient, and a nand3_1 deck took 17.2 s against 15.5 s. The trains also moved σ of nand3_1 C falling by up to 1.6 times the sigma check's bound (the late transition at a 2.5 ns ramp into 1 fF at mission_slow_hot, 4.35 ps against 2.72 ps), where the lever may move it by a fifth of the bound. inv_8 stayed within 19.5% of the bound. A probe deck outside the project's commands traced the cause: at the start of the later pulses of a train the internal nodes of nand3_1's nmos stack sat at 0.60 to 0.70 V against 0.89 to 0.91 V at DC, because the windows wait only for the output to settle. The same probe measured the start-up itself on the sample000 decks of both cells at mission_slow_hot and mission_fast_cold: 7 to 15 ms a transient (45 transients stopped at 20 ps, less the 0.25 to 0.28 s deck start), 2.5 to 4.3% of a deck, and valgrind counted 1.2% (inv_8) and 2.7% (nand3_1) fewer instructions for a deck of trains, because each pulse still starts on a ramp corner with small steps and every measure searches a vector six times as long. So the local study keeps a transient a point. With both cells at the two corners of the earlier design, CI's local study took 1580 s on two cores on a clean clone, on a day when every CI part ran about 1.5 times as long as before (1026 s then, ``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. CI's local study now takes one cell a corner, which gives four decks a seed, one at each corner. That still took 1440 s on two cores, and CI as a whole ended 23 s past the hour on a clean clone while the machine ran slowly (``reports/budget.md``), so CI's local study also takes 30 samples where the rest of CI's Monte Carlo takes 50 (``samples_ci_local`` of the mission profile). The full run keeps 200 at every corner. At 30 samples the 95% interval of a σ runs from 0.80 to 1.34 times its value, against 0.84 to 1.25 at 50.
+The local study runs the kit's mismatch sections at the four mission corners themselves, mos_ss_mismatch at the two slow ones and mos_ff_mismatch at the two fast ones, with the same plan of cells, on seeds of each corner's own. In CI that is nand3_1 at mission_slow_hot and mission_fast_cold and inv_8 at mission_slow_cold and mission_fast_hot, and the full run takes every cell at every corner. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). A third lever was built and measured, and not taken. It puts every slew of one grid load into one transient as a pulse train, each pulse in the window it had alone, so a deck runs 10 transients instead of 45: seven trains, the two checkpoints alone, and the whole first train again at the end, because a pulse inside a train starts from the state the pulses before it left. ``abvar levers --study local --lever trains`` ran both forms on the first 10 seeds at the study's step on two cores (``reports/budget.md``). The saving is only each transient's start-up, and the trains cost it back: an inv_8 deck took 13.0 s against 14.1 s, about 0.03 s saved a transient, and a nand3_1 deck took 17.2 s against 15.5 s. The trains also moved σ of nand3_1 C falling by up to 1.6 times the sigma check's bound (the late transition at a 2.5 ns ramp into 1 fF at mission_slow_hot, 4.35 ps against 2.72 ps), where the lever may move it by a fifth of the bound. inv_8 stayed within 19.5% of the bound. A probe deck outside the project's commands traced the cause: at the start of the later pulses of a train the internal nodes of nand3_1's nmos stack sat at 0.60 to 0.70 V against 0.89 to 0.91 V at DC, because the windows wait only for the output to settle. The same probe measured the start-up itself on the sample000 decks of both cells at mission_slow_hot and mission_fast_cold: 7 to 15 ms a transient (45 transients stopped at 20 ps, less the 0.25 to 0.28 s deck start), 2.5 to 4.3% of a deck, and valgrind counted 1.2% (inv_8) and 2.7% (nand3_1) fewer instructions for a deck of trains, because each pulse still starts on a ramp corner with small steps and every measure searches a vector six times as long. So the local study keeps a transient a point. With both cells at the two corners of the earlier design, CI's local study took 1580 s on two cores on a clean clone, on a day when every CI part ran about 1.5 times as long as before (1026 s then, ``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. CI's local study now takes one cell a corner, which gives four decks a seed, one at each corner. That still took 1440 s on two cores, and CI as a whole ended 23 s past the hour on a clean clone while the machine ran slowly (``reports/budget.md``), so CI's local study also takes 30 samples where the rest of CI's Monte Carlo takes 50 (Sample plan below). The full run keeps 200 at every corner. At 30 samples the 95% interval of a σ runs from 0.80 to 1.34 times its value, against 0.84 to 1.25 at 50.
 
 At a slow ramp into a light load the output can cross 50% before the input does (Arcs above), and a mismatch sample may do so where the nominal cell does not, as one nand3_1 sample at mission_fast_cold did (Design review findings, Found while building, B3). The local study keeps any delay at or below zero and does not apply the nldm stage's limit at the start of the input ramp. Transitions must still be positive.
+
+Sample plan
+~~~~~~~~~~~
+
+The sample plan in ``abvar/sampleplan.py`` gives every study its sample count and its seeds, one plan for CI and one for the full run. A study that runs at every case or mission corner draws from a range of seeds of its own at each, so that the corners' sampling errors are independent. With one seed list at every corner, a fresh 200-seed draw found the sampling errors of the local study's nand3_1 figures at mission_slow_hot and mission_fast_cold correlated at 0.93, so both corners leaned the same way (abvar architecture, Decks and the ngspice runner, Sample identity).
+
+.. list-table::
+   :header-rows: 1
+
+   * - study
+     - ranges
+     - CI samples
+     - full-run samples
+   * - global-and-local
+     - one a case
+     - 50
+     - 200
+   * - local
+     - one a mission corner
+     - 30
+     - 200
+   * - table chains
+     - one a mission corner
+     - 8
+     - 200
+   * - mixed chains on the mismatch section
+     - one a mission corner
+     - 8
+     - 200
+   * - composition check
+     - one
+     - 50
+     - 200
+   * - ``abvar pocv-grid``
+     - one
+     - ``--samples`` (10 by default)
+     - ``--samples``
+
+The mixed chains on the global-and-local section take no range of their own. At each case they run on the first seeds of the global-and-local study there, so that every chain sample has the global draw of a sample that the corner's G came from, and the chains stage stops when ``build/mc.json`` records other seeds at that case. The ranges start 1000 seeds apart, in the order of the table and then of the cases (slow_hot, slow_cold, fast_cold, fast_hot), from seed 100000 in CI and 200000 in the full run. A range holds at most 1000 samples, so no two ranges meet at any count the plan allows, which ``tests/test_sampleplan.py`` checks over both plans. Seeds 21000 to 21007 and 881000 to 881199 were drawn as fresh seeds in a review and stay out of every range, so that a later fresh draw on them is still fresh.
+
+The levers that run a study again (``abvar levers`` and ``abvar levers --study chains``) take that study's first seeds at each case. The results record each case's first and last seed, and the Liberty header and the AOCV file name the seeds of their corner.
+
+A mission profile holds the mission's physics only. It may set ``samples`` and ``seed_base`` for the full run, which then takes that count in every study and starts its ranges from that base. A count below 2 or above 1000, a negative base, a base that puts a range on CI's seeds or on the fresh ones, and any key the reader does not know fail with the key named.
 
 POCV sigma tables
 -----------------
@@ -469,7 +512,7 @@ Both input edges run in one transient (``abvar/decks/chain.sp``). The falling ed
 
 The chain decks step with the trapezoidal rule at ``trtol=1`` and a 49.85 ps maximum step, five times the nldm step. ``abvar levers --study chains`` runs the table chains of one case (slow_hot and 10 seeds by default) at this setting and at the nldm setting on the same seeds, and σN must agree within half the sigma check's bound (10% or 1 ps) at every cell, edge and depth. It also times each cell's chain deck and its start-up alone, and writes ``build/chain_lever_buf_1_nand3_1.json`` for CI's cells.
 
-Each sample set takes seeds of its own, so the tables, the playback chains and the local study never share a draw:
+Each sample set takes seeds of its own at each corner from the sample plan (Monte Carlo above), except the global playback, which shares the global-and-local study's seeds:
 
 .. list-table::
    :header-rows: 1
@@ -481,21 +524,21 @@ Each sample set takes seeds of its own, so the tables, the playback chains and t
    * - tables
      - one single-cell chain of each table cell
      - the corner's mismatch section (mos_ss_mismatch or mos_ff_mismatch)
-     - seed_base + 10000 on
+     - the table chains' range of the corner
    * - local playback
      - the mixed chains
      - the corner's mismatch section
-     - seed_base + 20000 on
+     - the mixed chains' range of the corner
    * - global playback
      - the mixed chains
      - the generated global-and-local section on the tt models, at the case's Vdd and Tj
-     - seed_base + 30000 on
+     - the first seeds of the global-and-local study at the case
    * - nominal
      - every chain
      - the corner's own section (mos_ss or mos_ff)
      - none
 
-The mixed chains are drawn with seed_base from the table cells, and each holds every table cell at least once. The global playback decks get windows twice as long, because the global spread runs well past the mission corner's tables.
+The mixed chains are drawn from the table cells with a fixed numpy seed of 1000, which is no ngspice seed and lies outside the plan, and each holds every table cell at least once. The global playback decks get windows twice as long, because the global spread runs well past the mission corner's tables.
 
 Derates
 ~~~~~~~
@@ -517,7 +560,7 @@ Each mission corner that passes the playback gets ``build/aocv/abvar_sg13g2_CORN
    # AOCV derates of mission_slow_hot (late), generated by abvar; do not edit
    # Corner: mission_slow_hot, Vdd 1.08 V, Tj 116.2 C
    # Section: mos_ss_mismatch (nominal mos_ss)
-   # Seeds: 11000 to 11007, 8 samples a chain
+   # Seeds: 108000 to 108007, 8 samples a chain
    # Global derate G: 1.1615
    # s(N) at depths 1 2 3 4 6 8 12 16: 1.0000 1.0142 1.0142 1.0142 1.0142 1.0145 1.0146 1.0146
    # Chains: 16 stages, input slew 0.0576 ns, wire 5 fF
@@ -586,7 +629,7 @@ In POCV mode the script sets ``sta::set_pocv_mode normal`` before it reads anyth
 CI sample
 ~~~~~~~~~
 
-CI chains buf_1 and nand3_1 at all four mission corners, with 8 samples a set (``samples_ci_chain`` of the mission profile) and one mixed chain. abvar architecture (Budgets) planned inv_8 and nand3_1 at 50 samples, but ``abvar levers --study chains`` timed an inv_8 chain deck at 15.3 s against 5.8 s for nand3_1 and 4.7 s for buf_1, two decks sharing the machine (``reports/budget.md``, Chain decks). CI therefore chains buf_1 in place of inv_8, which also gives CI a cell whose chain keeps its edge. The full run is meant to chain every cell with 4 mixed chains and 200 samples, and it has not been run.
+CI chains buf_1 and nand3_1 at all four mission corners, with 8 samples a set (Sample plan above) and one mixed chain. abvar architecture (Budgets) planned inv_8 and nand3_1 at 50 samples, but ``abvar levers --study chains`` timed an inv_8 chain deck at 15.3 s against 5.8 s for nand3_1 and 4.7 s for buf_1, two decks sharing the machine (``reports/budget.md``, Chain decks). CI therefore chains buf_1 in place of inv_8, which also gives CI a cell whose chain keeps its edge. The full run is meant to chain every cell with 4 mixed chains and 200 samples, and it has not been run.
 
 At 8 samples a side the margin check's bound is wide, 0.164 to 6.09 over the 96 comparisons of the run, so in CI it catches derates of 1.0 and swapped tables but not a margin that is off by a factor of a few. The two CI cells also have close single-stage σ, so s(N) stayed near 1 (below) and CI does not exercise a strongly mixed path. ``signoff/pending`` holds both differences under ``abvar:chains:ci_sample``.
 
