@@ -149,7 +149,8 @@ def _monte_carlo(args, study):
     # the profile that set Tj may also override the full run's count and seeds
     mission_path = corners.mission_path(args.build)
     seeding = sampleplan.of(args.sample, mission.read(mission_path))
-    plan = montecarlo.plan_of(_cells(args)) if args.cells else montecarlo.PLANS[args.sample]
+    plans = montecarlo.LOCAL_PLANS if study == "local" else montecarlo.PLANS
+    plan = montecarlo.plan_of(_cells(args)) if args.cells else plans[args.sample]
     seeds = {case: seeding.seeds(study, case) for case in corners.CASES}
     if study == "local":
         path = montecarlo.run_local(args.build, plan, mission_path, seeds, _command_line(args.argv),

@@ -13,15 +13,37 @@ LOAD_FRACTIONS = sampledecks.STUDY_LOAD_FRACTIONS
 SUBSETS = sampledecks.SUBSETS
 points = sampledecks.study_points
 
-# The cells of each study at each case. CI takes one cell a case, inv_8 at the two cases where
-# the lv devices' temperature inversion shows most in it (slowest cold at Vdd min, fastest hot
-# at Vdd max) and nand3_1 at the other two, so that both cells and every corner are covered
-# within the hour. The full run takes every cell everywhere.
-PLANS = {
+# The cells of each study at each case. The local study in CI takes one cell a mission corner,
+# inv_8 at the two where the lv devices' temperature inversion shows most in it (slowest cold at
+# Vdd min, fastest hot at Vdd max) and nand3_1 at the other two. An AOCV file's global derate
+# must bound every cell that has a table in it, so CI's global-and-local study also runs both
+# chain cells (buf_1 and nand3_1) at every case. The full run takes every cell everywhere.
+LOCAL_PLANS = {
     "ci": {"slow_hot": ("sg13g2_nand3_1",), "slow_cold": ("sg13g2_inv_8",),
            "fast_cold": ("sg13g2_nand3_1",), "fast_hot": ("sg13g2_inv_8",)},
     "full": {case: cellmod.FULL for case in corners.CASES},
 }
+PLANS = {
+    "ci": {"slow_hot": ("sg13g2_buf_1", "sg13g2_nand3_1"),
+           "slow_cold": ("sg13g2_buf_1", "sg13g2_inv_8", "sg13g2_nand3_1"),
+           "fast_cold": ("sg13g2_buf_1", "sg13g2_nand3_1"),
+           "fast_hot": ("sg13g2_buf_1", "sg13g2_inv_8", "sg13g2_nand3_1")},
+    "full": {case: cellmod.FULL for case in corners.CASES},
+}
+
+# CI runs buf_1 only at the point of its subset nearest a chain stage, which keeps the added
+# cell cheap (reports/budget.md).
+CELL_SUBSETS = {"ci": {"sg13g2_buf_1": "chain"}}
+
+
+def cell_subset(subset, cell_name):
+    """The point subset a cell runs on in a study of `subset`."""
+    return CELL_SUBSETS.get(subset, {}).get(cell_name, subset)
+
+
+def cell_points(cell, subset):
+    return points(cell, cell_subset(subset, cell.name))
+
 
 STUDY = "global_local"
 
@@ -41,7 +63,7 @@ def build_jobs(build, plan, cases, subset, seeds, models, transient, stage="mc")
     jobs = []
     for case, name in sampledecks.plan_pairs(plan):
         cell = cellmod.cell(name)
-        point_list = points(cell, subset)
+        point_list = cell_points(cell, subset)
         for index, seed in enumerate(seeds[case]):
             jobs.append(sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models,
                                                transient, stage))
@@ -60,7 +82,7 @@ def run(build, plan, mission_path, subset, seeds, command, models, transient=Non
     cell_names = sampledecks.plan_cells(plan)
     seconds = {}
     results = spice.run_jobs("mc", jobs, build, workers, seconds=seconds)
-    point_sets = {name: points(cellmod.cell(name), subset) for name in cell_names}
+    point_sets = {name: cell_points(cellmod.cell(name), subset) for name in cell_names}
     arcs = sampledecks.collect(build, jobs, results, cases, point_sets)
 
     models_file, section = models
@@ -73,6 +95,7 @@ def run(build, plan, mission_path, subset, seeds, command, models, transient=Non
         "seeds": {case: sampleplan.record(seeds[case]) for case in corners.CASES},
         "samples": samples,
         "subset": subset,
+        "cell_subsets": {name: cell_subset(subset, name) for name in cell_names},
         "transient": transient.label,
         "conditions": {case: {"vdd": corner.vdd, "temp": corner.temp, "extrapolated": corner.extrapolated}
                        for case, corner in cases.items()},
@@ -173,7 +196,7 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     cases = conditions(build)
     models = (study["models"]["file"], study["models"]["section"])
     seed_list = study_seeds(study, mc_path)[case]
-    point_list = points(cell, study["subset"])
+    point_list = cell_points(cell, study["subset"])
     if study["transient"] != spice.TRANSIENT.label:
         raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at the nldm step")
 

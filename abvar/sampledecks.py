@@ -147,6 +147,8 @@ STUDY_LOAD_FRACTIONS = (0.05, 0.3, 0.8)
 SUBSETS = {
     "full": tuple((slew, load) for slew in range(3) for load in range(3)),
     "ci": ((0, 0), (1, 1), (2, 2)),
+    # the CI point nearest a chain stage (fastest slew, lightest load)
+    "chain": ((0, 0),),
 }
 
 

@@ -95,12 +95,15 @@ def test_local_study_takes_each_corner_its_seeds(tmp_path, monkeypatch, sample, 
 
     def run_local(build, plan, mission_path, seeds, command, workers=None):
         calls.append(seeds)
+        plans.append(plan)
         return tmp_path / "mc_local.json"
 
+    plans = []
     monkeypatch.setattr(montecarlo, "run_local", run_local)
     assert cli.main(["--build", str(tmp_path), "mc", "--study", "local", "--sample", sample]) == 0
     plan = sampleplan.plan(sample)
     assert calls == [{case: plan.seeds("local", case) for case in corners.CASES}]
+    assert plans == [montecarlo.LOCAL_PLANS[sample]]
     assert {len(seeds) for seeds in calls[0].values()} == {count}
 
 
@@ -114,6 +117,7 @@ def test_global_local_study_and_its_check_take_their_seeds(tmp_path, monkeypatch
 
     def run(build, plan, mission_path, subset, seeds, command, models, transient=None, workers=None):
         calls["study"] = seeds
+        calls["plan"] = plan
         return tmp_path / "mc.json"
 
     monkeypatch.setattr(montecarlo, "run", run)
@@ -122,6 +126,7 @@ def test_global_local_study_and_its_check_take_their_seeds(tmp_path, monkeypatch
     assert calls["composition"] == plan.seeds("composition") and len(calls["composition"]) == count
     assert calls["study"] == {case: plan.seeds("global_local", case) for case in corners.CASES}
     assert {len(seeds) for seeds in calls["study"].values()} == {count}
+    assert calls["plan"] == montecarlo.PLANS[sample]
 
 
 def test_pocv_grid_takes_its_own_range(tmp_path, monkeypatch):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, sampleplan, spice
+from abvar import aocv, arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, sampleplan, spice
 
 BUILD = Path(__file__).parent.parent / "build"
 INV8 = cells.cell("sg13g2_inv_8")
@@ -109,12 +109,32 @@ def test_conditions_without_thermal_result(tmp_path):
 
 # plans
 
-CI_PAIRS = [("slow_hot", NAND3.name), ("slow_cold", INV8.name), ("fast_cold", NAND3.name), ("fast_hot", INV8.name)]
+BUF1 = cells.cell("sg13g2_buf_1")
+CI_PAIRS = [("slow_hot", BUF1.name), ("slow_hot", NAND3.name),
+            ("slow_cold", BUF1.name), ("slow_cold", INV8.name), ("slow_cold", NAND3.name),
+            ("fast_cold", BUF1.name), ("fast_cold", NAND3.name),
+            ("fast_hot", BUF1.name), ("fast_hot", INV8.name), ("fast_hot", NAND3.name)]
 
 
-def test_ci_plan_takes_one_cell_a_case():
+def test_ci_plan_holds_every_chain_cell_at_every_case():
     assert sampledecks.plan_pairs(montecarlo.PLANS["ci"]) == CI_PAIRS
-    assert sampledecks.plan_cells(montecarlo.PLANS["ci"]) == [NAND3.name, INV8.name]
+    assert sampledecks.plan_cells(montecarlo.PLANS["ci"]) == [BUF1.name, NAND3.name, INV8.name]
+    for case in corners.CASES:
+        assert set(aocv.PLANS["ci"]["cells"]) <= set(montecarlo.PLANS["ci"][case])
+
+
+def test_ci_local_plan_takes_one_cell_a_corner():
+    assert sampledecks.plan_pairs(montecarlo.LOCAL_PLANS["ci"]) == [
+        ("slow_hot", NAND3.name), ("slow_cold", INV8.name), ("fast_cold", NAND3.name), ("fast_hot", INV8.name)]
+    assert montecarlo.LOCAL_PLANS["full"] == montecarlo.plan_of(cells.FULL)
+
+
+def test_ci_subset_of_each_cell():
+    assert montecarlo.cell_subset("ci", BUF1.name) == "chain"
+    assert montecarlo.cell_subset("ci", NAND3.name) == "ci"
+    assert montecarlo.cell_subset("full", BUF1.name) == "full"
+    assert montecarlo.cell_points(BUF1, "ci") == [(0.051, 0.015)]
+    assert montecarlo.cell_points(NAND3, "ci") == sampledecks.study_points(NAND3, "ci")
 
 
 def test_full_plan_takes_every_cell_at_every_case():
@@ -192,9 +212,13 @@ def test_build_jobs_of_the_ci_plan(tmp_path):
         case = job.corner.removeprefix("global_local_")
         assert (job.context["vdd"], job.context["temp"]) == REFERENCE_CONDITIONS[case]
         assert job.context["section"] == "mos_tt_global_local"
-        assert len(job.context["points"]) == 4
+        # the points and the first one again
+        assert len(job.context["points"]) == (2 if job.cell == BUF1.name else 4)
         assert job.context["options"].endswith(f" seed={seeds[case][int(job.name[-3:])]}")
-    assert len({job.context["options"] for job in jobs}) == len(jobs)
+    # the cells of one case share its seeds
+    for name in (BUF1.name, NAND3.name):
+        own = [job for job in jobs if job.cell == name]
+        assert len({job.context["options"] for job in own}) == len(own)
 
 
 def copy_netlists(build, names):
@@ -207,7 +231,7 @@ def copy_netlists(build, names):
 
 def test_run_records_its_plan(tmp_path, monkeypatch):
     # every deck "runs" in 2 s and collects nothing, so no ngspice is started
-    copy_netlists(tmp_path, [INV8.name, NAND3.name])
+    copy_netlists(tmp_path, [BUF1.name, INV8.name, NAND3.name])
     write_thermal(tmp_path)
     ran = []
 
@@ -222,11 +246,12 @@ def test_run_records_its_plan(tmp_path, monkeypatch):
                           MODELS)
 
     result = json.loads(path.read_text())
-    assert result["plan"] == {case: [name] for case, name in CI_PAIRS}
+    assert result["plan"] == {case: [name for other, name in CI_PAIRS if other == case] for case in corners.CASES}
+    assert result["cell_subsets"] == {BUF1.name: "chain", NAND3.name: "ci", INV8.name: "ci"}
     assert result["conditions"] == {case: {"vdd": vdd, "temp": temp, "extrapolated": temp < -40}
                                     for case, (vdd, temp) in REFERENCE_CONDITIONS.items()}
-    assert result["cost"]["decks"] == len(ran) == 12
-    assert result["cost"]["seconds_per_deck"] == {NAND3.name: 2.0, INV8.name: 2.0}
+    assert result["cost"]["decks"] == len(ran) == 30
+    assert result["cost"]["seconds_per_deck"] == {BUF1.name: 2.0, NAND3.name: 2.0, INV8.name: 2.0}
     assert result["samples"] == 3
     assert result["seeds"] == {case: [PLAN.first("global_local", case), PLAN.first("global_local", case) + 2]
                                for case in corners.CASES}
@@ -255,7 +280,7 @@ def ci_study(build):
     return path
 
 
-@pytest.mark.parametrize("case, name", [("slow_hot", INV8.name), ("fast_hot", NAND3.name)])
+@pytest.mark.parametrize("case, name", [("slow_hot", INV8.name), ("fast_cold", INV8.name)])
 def test_levers_refuse_a_pair_outside_the_study(tmp_path, no_decks, case, name):
     write_thermal(tmp_path)
     with pytest.raises(montecarlo.MonteCarloError, match=f"holds no {name} at the {case} case"):

@@ -178,7 +178,7 @@ def test_local_jobs_of_the_ci_plan(monkeypatch):
     cases = {case: kit.Corner(corners.MISSION[case], corners.PROCESS[case], *MISSION_CORNERS[case])
              for case in corners.CASES}
     seeds = {case: PLAN.seeds("local", case, 2) for case in corners.CASES}
-    jobs = sampledecks.local_jobs(BUILD, montecarlo.PLANS["ci"], cases, seeds, sampledecks.LOCAL_TRANSIENT)
+    jobs = sampledecks.local_jobs(BUILD, montecarlo.LOCAL_PLANS["ci"], cases, seeds, sampledecks.LOCAL_TRANSIENT)
 
     assert [(job.corner, job.cell, job.name) for job in jobs] == [
         (f"mission_{case}", name, f"sample{index:03d}")
@@ -327,17 +327,17 @@ def run_local_seeds(samples):
 
 def test_run_local_refuses_one_sample(tmp_path, no_ngspice):
     with pytest.raises(montecarlo.MonteCarloError, match="1 sample"):
-        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], tmp_path / "mission.toml", run_local_seeds(1),
+        montecarlo.run_local(tmp_path, montecarlo.LOCAL_PLANS["ci"], tmp_path / "mission.toml", run_local_seeds(1),
                              "abvar mc --study local")
     with pytest.raises(corners.CornerError, match="thermal.json missing"):
-        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], tmp_path / "mission.toml", run_local_seeds(2),
+        montecarlo.run_local(tmp_path, montecarlo.LOCAL_PLANS["ci"], tmp_path / "mission.toml", run_local_seeds(2),
                              "abvar mc --study local")
 
 
 def test_run_local_refuses_one_seed_list_at_every_corner(tmp_path, no_ngspice):
     seeds = {case: PLAN.seeds("local", "slow_hot", 2) for case in corners.CASES}
     with pytest.raises(montecarlo.MonteCarloError, match="a seed is drawn twice"):
-        montecarlo.run_local(tmp_path, montecarlo.PLANS["ci"], tmp_path / "mission.toml", seeds,
+        montecarlo.run_local(tmp_path, montecarlo.LOCAL_PLANS["ci"], tmp_path / "mission.toml", seeds,
                              "abvar mc --study local")
 
 
