@@ -144,7 +144,7 @@ def _nodes(ports, pins, side, output):
 
 
 def deck_stages(build, chain, vdd):
-    """The stages as the deck template takes them, with their dummies and the measured depths."""
+    """The stages as the deck template takes them, with their dummies."""
     ports = {}
     for name in set(chain):
         path = arcdecks.netlist_path(build, name)
@@ -166,7 +166,7 @@ def deck_stages(build, chain, vdd):
             "depth": stage.depth, "instance": stage.instance, "cell": stage.cell, "input": stage.input,
             "output": stage.output,
             "nodes": _nodes(ports[stage.cell], {stage.pin: stage.input, output: stage.output}, stage.side, output),
-            "dummies": dummies, "measured": stage.depth in chains.DEPTHS,
+            "dummies": dummies,
             "edge_rise": first, "edge_fall": second, "input_second": input_second,
             "leave_level": (1 - SETTLE_FRACTION) * vdd if input_second == "fall" else SETTLE_FRACTION * vdd,
         })
@@ -176,9 +176,7 @@ def deck_stages(build, chain, vdd):
 def measures(repeat=True):
     names = []
     for depth in range(1, chains.STAGES + 1):
-        names += [f"leave_{depth}", f"hold_{depth}", f"end_{depth}"]
-        if depth in chains.DEPTHS:
-            names += [f"d_rise_{depth}", f"d_fall_{depth}"]
+        names += [f"leave_{depth}", f"hold_{depth}", f"end_{depth}", f"d_rise_{depth}", f"d_fall_{depth}"]
     if repeat:
         names.append("again_rise_1")
     return tuple(names)
@@ -214,7 +212,7 @@ def nominal_models(corner):
 
 
 def delays(job, values):
-    """Delay (ns) from the chain input to each measured depth for both input edges, after its checks.
+    """Delay (ns) from the chain input to every stage output for both input edges, after its checks.
 
     Every stage must sit within 1% of Vdd of its rail when the second wave reaches its input and
     at the end, and a seeded deck's repeated first point must equal the first run's.
@@ -243,7 +241,7 @@ def delays(job, values):
     found = {}
     for launch in chains.EDGES:
         found[launch] = {}
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             value = values[f"d_{launch}_{depth}"]
             if not value > 0:
                 raise ChainError(f"{launch} delay to depth {depth} is {value:.4g} s, not positive")

@@ -7,7 +7,10 @@ import numpy as np
 from . import cells as cellmod
 
 STAGES = 16
+
+# depths of the written AOCV tables; the decks measure and the playback covers every depth
 DEPTHS = (1, 2, 3, 4, 6, 8, 12, 16)
+ALL_DEPTHS = tuple(range(1, STAGES + 1))
 
 # a slew of the nldm index, so the first stage sees a tabulated input ramp
 INPUT_SLEW_NS = 0.0576

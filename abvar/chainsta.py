@@ -91,8 +91,8 @@ def derate_plan(chain, derates):
             raise ChainStaError(f"{side} derates must map depths to factors by cell")
         for depth, factors in tables.items():
             where = f"{side} derate at depth {depth!r}"
-            if not isinstance(depth, int) or isinstance(depth, bool) or depth not in chains.DEPTHS:
-                raise ChainStaError(f"{where}: the depth must be one of {', '.join(map(str, chains.DEPTHS))}")
+            if not isinstance(depth, int) or isinstance(depth, bool) or depth not in chains.ALL_DEPTHS:
+                raise ChainStaError(f"{where}: the depth must be a whole number from 1 to {chains.STAGES}")
             if not isinstance(factors, dict):
                 raise ChainStaError(f"{where}: factors must be given by cell name")
             edges = {}
@@ -336,7 +336,7 @@ def check_spread(mean, bound, side, label):
 
 # running
 
-def _by_depth(values, depths=chains.DEPTHS):
+def _by_depth(values, depths=chains.ALL_DEPTHS):
     return {depth: values[depth] for depth in depths}
 
 
@@ -415,5 +415,5 @@ def run(liberty, chain, folder, wire_pf, slew_ns=chains.INPUT_SLEW_NS, derates=N
             check_spread(mean["min"], bound["min"], "early", f"{report}: {launch}")
             result["pocv"][launch] = {depth: {"mean": mean["max"][depth], "early_mean": mean["min"][depth],
                                               "late": bound["max"][depth], "early": bound["min"][depth]}
-                                      for depth in chains.DEPTHS}
+                                      for depth in chains.ALL_DEPTHS}
     return result

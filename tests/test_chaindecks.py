@@ -132,12 +132,12 @@ def measured(text):
 
 
 @pytest.mark.parametrize("seed", [11000, None], ids=["seeded", "nominal"])
-def test_delays_are_measured_only_at_the_depths(tmp_path, seed):
+def test_delays_are_measured_at_every_depth(tmp_path, seed):
     job, text = deck(tmp_path, seed)
     names = measured(text)
     assert len(names) == len(set(names)) and set(names) == set(job.measures)
     delays = {name for name in names if name.startswith("d_")}
-    assert delays == {f"d_{launch}_{depth}" for launch in chains.EDGES for depth in chains.DEPTHS}
+    assert delays == {f"d_{launch}_{depth}" for launch in chains.EDGES for depth in range(1, chains.STAGES + 1)}
     for depth in range(1, chains.STAGES + 1):
         assert {f"leave_{depth}", f"hold_{depth}", f"end_{depth}"} <= set(names)
 
@@ -146,7 +146,7 @@ def test_delay_measures_target_the_edge_of_each_depth(tmp_path):
     _, text = deck(tmp_path, seed=None)
     for launch in chains.EDGES:
         edges = hand_edges(MIXED, launch)
-        for depth in chains.DEPTHS:
+        for depth in range(1, chains.STAGES + 1):
             (line,) = [line for line in text.splitlines() if line.startswith(f"meas tran d_{launch}_{depth} ")]
             assert line.endswith(f"targ v(n{depth}) val=0.54 {edges[depth - 1]}=1"), line
             assert f"trig v(n0) val=0.54 {launch}=1" in line
@@ -254,9 +254,8 @@ def settled_values(chain=MIXED, repeat=True):
         values[f"leave_{depth}"] = 1e-9 + depth * 1e-10
         values[f"hold_{depth}"] = rail(chain, depth, "rise")
         values[f"end_{depth}"] = rail(chain, depth, "fall")
-        if depth in chains.DEPTHS:
-            values[f"d_rise_{depth}"] = depth * 1e-10
-            values[f"d_fall_{depth}"] = depth * 1.1e-10
+        values[f"d_rise_{depth}"] = depth * 1e-10
+        values[f"d_fall_{depth}"] = depth * 1.1e-10
     if repeat:
         values["again_rise_1"] = values["d_rise_1"]
     return values
@@ -264,7 +263,8 @@ def settled_values(chain=MIXED, repeat=True):
 
 def test_settled_deck_gives_its_delays_in_ns():
     found = chaindecks.delays(job_of(), settled_values())
-    for depth in chains.DEPTHS:
+    assert sorted(found["rise"]) == sorted(found["fall"]) == list(range(1, chains.STAGES + 1))
+    for depth in range(1, chains.STAGES + 1):
         assert found["rise"][depth] == pytest.approx(depth * 0.1, rel=1e-12)
         assert found["fall"][depth] == pytest.approx(depth * 0.11, rel=1e-12)
 
@@ -312,7 +312,7 @@ def test_delay_not_positive(name, value):
         chaindecks.delays(job_of(), values)
 
 
-@pytest.mark.parametrize("name", ["hold_5", "end_16", "d_fall_12", "d_rise_1", "again_rise_1", "leave_3"])
+@pytest.mark.parametrize("name", ["hold_5", "end_16", "d_fall_12", "d_rise_5", "d_rise_1", "again_rise_1", "leave_3"])
 def test_missing_measure(name):
     values = settled_values()
     del values[name]
@@ -346,5 +346,5 @@ def test_sample_runs_again_to_the_same_delays(tmp_path):
     found = chaindecks.delays(job, results[job.key])
     stored = data["delays"][corner.name][NAND3]["local"]
     for launch in chains.EDGES:
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             assert found[launch][depth] == pytest.approx(stored[launch][str(depth)][0], rel=1e-6), (launch, depth)

@@ -63,7 +63,7 @@ def hand_delays(chain, launch, wire, loads=None):
 
 
 def hand_arrivals(delays):
-    return {depth: sum(delays[:depth]) for depth in chains.DEPTHS}
+    return {depth: sum(delays[:depth]) for depth in chains.ALL_DEPTHS}
 
 
 def case_run(tmp_path, chain, liberty=LINEAR, wire=WIRE, **options):
@@ -98,7 +98,7 @@ def test_plain_arrivals_are_the_hand_sums(tmp_path, chain, wire):
         expected = hand_arrivals(hand_delays(chain, launch, wire))
         loads = hand_loads(chain, wire)
         for analysis in chainsta.ANALYSES:
-            for depth in chains.DEPTHS:
+            for depth in chains.ALL_DEPTHS:
                 assert result["plain"][analysis][launch][depth] == pytest.approx(expected[depth], abs=1e-6)
                 assert result["load"][analysis][launch][depth] == pytest.approx(loads[depth - 1], abs=1e-9)
     assert result["derated"] == {} and result["pocv"] is None and result["pocv_mode"] == "scalar"
@@ -121,7 +121,7 @@ def test_capacitance_ranges_load_each_analysis_with_its_own_end(tmp_path):
             # each load pin sees the edge of the stage that drives it
             loads = [WIRE + 2 * RANGE_CAP[analysis][edge] for edge in hand_edges(chain, launch)]
             expected = hand_arrivals(hand_delays(chain, launch, WIRE, loads))
-            for depth in chains.DEPTHS:
+            for depth in chains.ALL_DEPTHS:
                 assert result["plain"][analysis][launch][depth] == pytest.approx(expected[depth], abs=1e-6)
     assert result["plain"]["max"]["rise"][16] > result["plain"]["min"]["rise"][16]
 
@@ -130,13 +130,13 @@ def test_capacitance_ranges_load_each_analysis_with_its_own_end(tmp_path):
 
 def test_uniform_derates_scale_the_plain_arrival(tmp_path):
     chain = MIXED
-    late = {depth: 1 + 0.01 * depth for depth in chains.DEPTHS}
-    early = {depth: 1 - 0.01 * depth for depth in chains.DEPTHS}
-    derates = {"late": {depth: {name: late[depth] for name in set(chain)} for depth in chains.DEPTHS},
-               "early": {depth: {name: early[depth] for name in set(chain)} for depth in chains.DEPTHS}}
+    late = {depth: 1 + 0.01 * depth for depth in chains.ALL_DEPTHS}
+    early = {depth: 1 - 0.01 * depth for depth in chains.ALL_DEPTHS}
+    derates = {"late": {depth: {name: late[depth] for name in set(chain)} for depth in chains.ALL_DEPTHS},
+               "early": {depth: {name: early[depth] for name in set(chain)} for depth in chains.ALL_DEPTHS}}
     result = case_run(tmp_path, chain, derates=derates)
     for launch in chains.EDGES:
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             assert result["derated"]["late"][launch][depth] == pytest.approx(
                 result["plain"]["max"][launch][depth] * late[depth], abs=1e-6)
             assert result["derated"]["early"][launch][depth] == pytest.approx(
@@ -211,8 +211,10 @@ def test_factors_by_edge_that_are_garbled_fail(factor, message):
 @pytest.mark.parametrize("derates, message", [
     ({"late": {4: {INV8: 1.05}}}, "no factor for sg13g2_nand3_1"),
     ({"typical": {4: {INV8: 1.05, NAND3: 1.05}}}, "unknown derate side"),
-    ({"late": {5: {INV8: 1.05, NAND3: 1.05}}}, "the depth must be one of"),
-    ({"late": {"4": {INV8: 1.05, NAND3: 1.05}}}, "the depth must be one of"),
+    ({"late": {0: {INV8: 1.05, NAND3: 1.05}}}, "from 1 to 16"),
+    ({"late": {17: {INV8: 1.05, NAND3: 1.05}}}, "from 1 to 16"),
+    ({"late": {"4": {INV8: 1.05, NAND3: 1.05}}}, "from 1 to 16"),
+    ({"late": {4.0: {INV8: 1.05, NAND3: 1.05}}}, "from 1 to 16"),
     ({"late": {4: {INV8: 1.05, NAND3: 1.05, "sg13g2_nokit_1": 1.0}}}, "unknown cell"),
     ({"late": [1.05]}, "must map depths"),
     ([1.05], "must map late or early"),
@@ -232,7 +234,7 @@ def test_pocv_margins_are_three_root_sum_squares(tmp_path):
     for launch in chains.EDGES:
         mean = hand_arrivals(hand_delays(chain, launch, WIRE))
         edges = hand_edges(chain, launch)
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             figures = result["pocv"][launch][depth]
             late = 3 * math.sqrt(sum(SIGMA[name]["late"][edge] ** 2 for name, edge in zip(chain[:depth], edges)))
             early = 3 * math.sqrt(sum(SIGMA[name]["early"][edge] ** 2 for name, edge in zip(chain[:depth], edges)))
@@ -416,7 +418,7 @@ def test_mission_slow_hot_nand3_chain(tmp_path):
     scalar = chainsta.run(library, chain, tmp_path / "scalar", WIRE)
     timed = chainsta.run(library, chain, tmp_path / "pocv", WIRE, pocv=True)
     for launch in chains.EDGES:
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             figures = timed["pocv"][launch][depth]
             assert figures["mean"] == pytest.approx(scalar["plain"]["max"][launch][depth], abs=1e-6)
             assert figures["early_mean"] == pytest.approx(scalar["plain"]["min"][launch][depth], abs=1e-6)

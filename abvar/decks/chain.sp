@@ -35,10 +35,8 @@ tran {{ step | eng }} {{ t_stop | eng }} 0 {{ max_step | eng }}
 meas tran leave_{{ stage.depth }} when v({{ stage.input }})={{ stage.leave_level }} {{ stage.input_second }}=1
 meas tran hold_{{ stage.depth }} find v({{ out }}) at=$&leave_{{ stage.depth }}
 meas tran end_{{ stage.depth }} find v({{ out }}) at={{ (t_stop - 1e-11) | eng }}
-{% if stage.measured %}
 meas tran d_rise_{{ stage.depth }} trig v(n0) val={{ vdd / 2 }} rise=1 targ v({{ out }}) val={{ vdd / 2 }} {{ stage.edge_rise }}=1
 meas tran d_fall_{{ stage.depth }} trig v(n0) val={{ vdd / 2 }} fall=1 targ v({{ out }}) val={{ vdd / 2 }} {{ stage.edge_fall }}=1
-{% endif %}
 {% endfor %}
 {% if repeat_stop %}
 
