@@ -148,6 +148,28 @@ def worst_composition(cell_sigmas, depth):
 
 # derates
 
+def at_depth(depths, values, depth):
+    """A table's value at `depth`, linear in depth between its entries and held at its first and last.
+
+    This is how readers of the AOCV format take a depth that the table does not list.
+    """
+    depths = [_count(item, "table depth", 1) for item in _list(depths, "table depths")]
+    if any(later <= earlier for earlier, later in zip(depths, depths[1:])):
+        raise AocvError(f"table depths must rise, not {depths}")
+    values = [_positive(item, "derate") for item in _list(values, "table values")]
+    if len(values) != len(depths):
+        raise AocvError(f"{len(depths)} table depths but {len(values)} values")
+    depth = _count(depth, "depth", 1)
+
+    if depth <= depths[0]:
+        return values[0]
+    if depth >= depths[-1]:
+        return values[-1]
+    upper = next(number for number, item in enumerate(depths) if item >= depth)
+    low, high = depths[upper - 1], depths[upper]
+    return values[upper - 1] + (values[upper] - values[upper - 1]) * (depth - low) / (high - low)
+
+
 def derate(mu, sigma, nominal, side, scale=1.0, global_derate=1.0):
     """The written derate of one depth: the chain's margin mu ± 3 sigma − nominal scaled, times G."""
     side = _side(side)
@@ -210,13 +232,13 @@ def margin_check(added, own, low, high, widen=1.0, *, side):
     return found
 
 
-def arrival_check(derated, target, limit=0.10):
-    """The derated arrival against mu ± 3 sigma of the chain, within `limit` of it."""
-    derated = _positive(derated, "derated arrival")
+def relative_check(found, target, limit):
+    """An arrival against its target, within `limit` of it either way; the error keeps its sign."""
+    found = _positive(found, "arrival")
     target = _positive(target, "target arrival")
     limit = _positive(limit, "limit")
-    error = abs(derated - target) / target
-    return {"error": error, "limit": limit, "passed": error <= limit}
+    error = found / target - 1
+    return {"error": error, "limit": limit, "passed": abs(error) <= limit}
 
 
 def global_check(derated, target, side):

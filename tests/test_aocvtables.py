@@ -259,23 +259,83 @@ def test_margin_check_refuses_garbled(arguments, side):
         aocvtables.margin_check(*arguments, side=side)
 
 
-@pytest.mark.parametrize("derated, passed", [
-    (1.0999, True),
-    (1.1001, False),
-    (0.9001, True),
-    (0.8999, False),
-], ids=["above inside", "above past", "below inside", "below past"])
-def test_arrival_check(derated, passed):
-    found = aocvtables.arrival_check(derated, 1.0)
-    assert found["passed"] is passed
-    assert found["error"] == pytest.approx(abs(derated - 1.0))
+@pytest.mark.parametrize("limit, found, passed", [
+    (0.10, 1.0999, True),
+    (0.10, 1.1001, False),
+    (0.10, 0.9001, True),
+    (0.10, 0.8999, False),
+    (0.01, 1.0099, True),
+    (0.01, 1.0101, False),
+    (0.01, 0.9901, True),
+    (0.01, 0.9899, False),
+], ids=["10% above inside", "10% above past", "10% below inside", "10% below past",
+        "1% above inside", "1% above past", "1% below inside", "1% below past"])
+def test_relative_check(limit, found, passed):
+    result = aocvtables.relative_check(found, 1.0, limit)
+    assert result["passed"] is passed
+    assert result["error"] == pytest.approx(found - 1.0)
+    assert result["limit"] == limit
 
 
-@pytest.mark.parametrize("derated, target, limit", [(1.0, 0.0, 0.1), (NAN, 1.0, 0.1), (1.0, 1.0, -0.1),
-                                                     (-1.0, 1.0, 0.1)])
-def test_arrival_check_refuses_garbled(derated, target, limit):
+@pytest.mark.parametrize("found, target, limit", [(1.0, 0.0, 0.1), (NAN, 1.0, 0.1), (1.0, 1.0, -0.1),
+                                                   (-1.0, 1.0, 0.1), (1.0, 1.0, 0.0), (1.0, INF, 0.1)])
+def test_relative_check_refuses_garbled(found, target, limit):
     with pytest.raises(AocvError):
-        aocvtables.arrival_check(derated, target, limit)
+        aocvtables.relative_check(found, target, limit)
+
+
+# derates between table depths
+
+# every entry differs, so a wrong interval or a swapped end shows
+DEPTHS = [1, 2, 3, 4, 6, 8, 12, 16]
+VALUES = [1.30, 1.22, 1.17, 1.14, 1.11, 1.09, 1.06, 1.04]
+
+
+@pytest.mark.parametrize("depth, expected", [
+    (1, 1.30),
+    (4, 1.14),
+    (5, 1.125),
+    (7, 1.10),
+    (9, 1.09 - 0.03 / 4),
+    (14, 1.05),
+    (15, 1.045),
+    (16, 1.04),
+    (17, 1.04),
+    (40, 1.04),
+], ids=["first", "on a table depth", "between 4 and 6", "between 6 and 8", "first of 8 to 12",
+        "last interval, middle", "last interval, three quarters", "last", "past the last", "far past"])
+def test_value_at_depth(depth, expected):
+    assert aocvtables.at_depth(DEPTHS, VALUES, depth) == pytest.approx(expected, rel=1e-12)
+
+
+def test_value_below_the_first_depth_is_the_first():
+    assert aocvtables.at_depth([2, 4], [1.2, 1.1], 1) == 1.2
+
+
+def test_early_table_between_depths():
+    assert aocvtables.at_depth([1, 4], [0.85, 0.94], 2) == pytest.approx(0.88, rel=1e-12)
+
+
+@pytest.mark.parametrize("depths, values, depth", [
+    ([1, 3, 2], [1.3, 1.2, 1.1], 2),
+    ([1, 2, 2], [1.3, 1.2, 1.1], 2),
+    ([0, 2, 4], [1.3, 1.2, 1.1], 2),
+    ([1, 2, 4], [1.3, 1.2], 2),
+    ([1, 2], [1.3, 1.2, 1.1], 2),
+    ([1, 2, 4], [1.3, 1.2, 1.1], 0),
+    ([1, 2, 4], [1.3, 1.2, 1.1], 2.5),
+    ([1, 2, 4], [1.3, 1.2, 1.1], True),
+    ([1, 2.0, 4], [1.3, 1.2, 1.1], 3),
+    ([1, 2, 4], [1.3, NAN, 1.1], 3),
+    ([1, 2, 4], [1.3, -1.2, 1.1], 3),
+    ([], [], 1),
+    ("124", [1.3, 1.2, 1.1], 2),
+], ids=["unsorted", "repeated", "depth 0 in the table", "fewer values", "more values", "depth 0 asked",
+        "depth not whole", "depth boolean", "table depth not whole", "value nan", "value negative", "empty",
+        "text"])
+def test_value_at_depth_refuses_garbled(depths, values, depth):
+    with pytest.raises(AocvError):
+        aocvtables.at_depth(depths, values, depth)
 
 
 @pytest.mark.parametrize("derated, side, passed", [
