@@ -25,7 +25,10 @@ SEED_OFFSETS = {"table": 10000, "local": 20000, "global": 30000}
 STUDIES = ("local", "global")
 FAMILY_LEVEL = 0.01
 ARRIVAL_LIMIT = 0.10
+SELF_LIMIT = 0.01
 PENDING_PREFIX = "abvar:aocv:"
+ARRIVAL_PREFIX = "abvar:aocv_arrival:"
+CELLS_PREFIX = "abvar:aocv_cells:"
 RESULT = "chains.json"
 
 
@@ -115,10 +118,10 @@ def collect(jobs, results):
             entry["nominal"] = {launch: {str(depth): value for depth, value in values[launch].items()}
                                 for launch in chains.EDGES}
             continue
-        samples = entry.setdefault(study, {launch: {str(depth): [] for depth in chains.DEPTHS}
+        samples = entry.setdefault(study, {launch: {str(depth): [] for depth in chains.ALL_DEPTHS}
                                            for launch in chains.EDGES})
         for launch in chains.EDGES:
-            for depth in chains.DEPTHS:
+            for depth in chains.ALL_DEPTHS:
                 samples[launch][str(depth)].append(values[launch][depth])
     return found
 
@@ -186,7 +189,7 @@ def read_chains(path):
                 if study not in entry:
                     raise ChainError(f"{path}: chain {name} at {corner_name} has no {study} result")
                 for launch in chains.EDGES:
-                    for depth in chains.DEPTHS:
+                    for depth in chains.ALL_DEPTHS:
                         try:
                             value = entry[study][launch][str(depth)]
                         except (KeyError, TypeError):
@@ -207,7 +210,7 @@ def depth_stats(entry, study):
     """mu and sigma (ns) of a chain's sample set at every launch edge and depth."""
     found = {}
     for launch in chains.EDGES:
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             values = sampledecks.sample_values(entry[study][launch][str(depth)])
             found[(launch, depth)] = (float(np.mean(values)), float(np.std(values, ddof=1)))
     return found
@@ -221,7 +224,7 @@ def single_stage_sigma(entry):
 
 def scales(sigmas):
     """s(N) at every depth from the cells' single-stage sigma."""
-    return {depth: aocvtables.worst_composition(sigmas, depth)[0] for depth in chains.DEPTHS}
+    return {depth: aocvtables.worst_composition(sigmas, depth)[0] for depth in chains.ALL_DEPTHS}
 
 
 def cell_derates(entry, side, scale, global_derate):
@@ -250,44 +253,76 @@ def rf_tables(cell_name, derates, side):
 
 
 def stage_derates(tables, chain):
-    """Factor of each cell at each depth as the playback applies it, from a cell's rf tables.
+    """Factor of each cell at every depth 1 to 16 as the playback applies it, from a cell's rf tables.
 
-    A "rise fall" table gives one factor, and a cell with a rise and a fall table one for each
-    edge. Such a cell keeps its edge through its arc, so its input edge, which OpenSTA's -rise
-    and -fall derates follow, is its output edge too.
+    A depth between the table's entries takes the table interpolated linearly in depth, as a
+    reader of the file does. A "rise fall" table gives one factor, and a cell with a rise and a
+    fall table one for each edge. Such a cell keeps its edge through its arc, so its input edge,
+    which OpenSTA's -rise and -fall derates follow, is its output edge too.
     """
     found = {}
-    for index, depth in enumerate(chains.DEPTHS):
+    for depth in chains.ALL_DEPTHS:
         found[depth] = {}
         for name in set(chain):
             rf = tables[name]["rf"]
             if "rise fall" in rf:
-                found[depth][name] = rf["rise fall"][index]
+                found[depth][name] = aocvtables.at_depth(chains.DEPTHS, rf["rise fall"], depth)
             else:
-                found[depth][name] = {edge: rf[edge][index] for edge in chains.EDGES}
+                found[depth][name] = {edge: aocvtables.at_depth(chains.DEPTHS, rf[edge], depth)
+                                      for edge in chains.EDGES}
     return found
 
 
 # tables
 
-def corner_tables(data, corner_name, global_derate):
-    """Derates of every table cell at one corner, local (before G) and written (with G)."""
+def corner_tables(data, corner_name, cell_derates_by_name):
+    """Derates of the table cells that have a global derate at one corner, local (before G) and written.
+
+    G of the corner is the worst global derate over those cells. s(N) comes from every chained
+    cell, whether or not it has a table here.
+    """
     case = data["corners"][corner_name]["case"]
     side = corners.CHECK[case]
     entries = data["delays"][corner_name]
     cells = [name for name, chain in data["chains"].items() if chain["kind"] == "table"]
-    sigmas = {data["chains"][name]["cells"][0]: single_stage_sigma(entries[name]) for name in cells}
+    owners = {name: data["chains"][name]["cells"][0] for name in cells}
+    sigmas = {owners[name]: single_stage_sigma(entries[name]) for name in cells}
     scale = scales(sigmas)
+    present = [name for name in cells if owners[name] in cell_derates_by_name]
+    absent = sorted(owners[name] for name in cells if name not in present)
+    global_derate = worse(side, [cell_derates_by_name[owners[name]] for name in present]) if present else None
     found = {}
-    for name in cells:
-        cell_name = data["chains"][name]["cells"][0]
+    for name in present:
+        cell_name = owners[name]
         local = cell_derates(entries[name], side, scale, 1.0)
         written = cell_derates(entries[name], side, scale, global_derate)
         found[cell_name] = {"side": side, "rf": rf_tables(cell_name, local, side),
                             "written": {"side": side, "rf": rf_tables(cell_name, written, side)},
                             "single_stage_sigma_ns": sigmas[cell_name]}
     return {"side": side, "scale": {str(depth): value for depth, value in scale.items()},
-            "sigmas_ns": sigmas, "cells": found}
+            "sigmas_ns": sigmas, "cells": found, "absent": absent, "global_derate": global_derate}
+
+
+def design_derates(entry, cell_name, side, scale):
+    """The derate a cell's table must give its own chain, before G, at every launch edge and depth 1 to 16.
+
+    At a table depth it is 1 + s(N)(muN ± 3 sigmaN - dN)/dN from the chain's own samples, the worse
+    of the two launch edges where the cell has one "rise fall" table. Between table depths it is
+    that derate interpolated linearly in depth, as a reader of the file takes it.
+    """
+    stats = depth_stats(entry, "local")
+    own = {}
+    for launch in chains.EDGES:
+        for depth in chains.DEPTHS:
+            nominal = entry["nominal"][launch][str(depth)]
+            own[(launch, depth)] = 1 + scale[depth] * (target(stats, launch, depth, side) - nominal) / nominal
+    if not chains.chain_arc(cell_name).positive:
+        shared = [worse(side, [own[(launch, depth)] for launch in chains.EDGES]) for depth in chains.DEPTHS]
+        table = {launch: shared for launch in chains.EDGES}
+    else:
+        table = {launch: [own[(launch, depth)] for depth in chains.DEPTHS] for launch in chains.EDGES}
+    return {(launch, depth): aocvtables.at_depth(chains.DEPTHS, table[launch], depth)
+            for launch in chains.EDGES for depth in chains.ALL_DEPTHS}
 
 
 def aocv_path(build, corner_name):
@@ -328,13 +363,12 @@ def write_file(build, data, corner_name, tables, global_derate, command):
 
 # playback
 
-def comparisons(data, checked):
-    """Every comparison of the run that shares the family-wise level: the margin checks of each
-    playback chain at every corner and the POCV chain checks of the cells `checked` maps each
-    corner to, at every launch edge and depth."""
-    playback = sum(1 for chain in data["chains"].values() if chain["kind"] == "playback")
-    chain_sets = playback * len(corners.MISSION_CORNERS) + sum(len(cells) for cells in checked.values())
-    return chain_sets * len(chains.EDGES) * len(chains.DEPTHS)
+def comparisons(played, checked):
+    """Every comparison of the run that shares the family-wise level: the margin checks of the
+    playback chains `played` maps each corner to and the POCV chain checks of the cells `checked`
+    maps each corner to, at every launch edge and at every depth from 1 to 16."""
+    chain_sets = sum(len(names) for names in played.values()) + sum(len(cells) for cells in checked.values())
+    return chain_sets * len(chains.EDGES) * len(chains.ALL_DEPTHS)
 
 
 def target(stats, launch, depth, side):
@@ -350,8 +384,14 @@ def written_view(tables):
     return {name: entry["written"] for name, entry in tables["cells"].items()}
 
 
+def playable(data, tables):
+    """The playback chains whose every cell has a table at the corner."""
+    return [name for name, chain in data["chains"].items()
+            if chain["kind"] == "playback" and set(chain["cells"]) <= set(tables["cells"])]
+
+
 def play_chain(build, data, corner_name, name, tables, bound, folder):
-    """Local and global playback of one mixed chain at one corner."""
+    """Local and global playback of one mixed chain at one corner, at every depth."""
     chain = tuple(data["chains"][name]["cells"])
     side = tables["side"]
     library = library_path(build, corner_name)
@@ -365,26 +405,57 @@ def play_chain(build, data, corner_name, name, tables, bound, folder):
     local_stats, global_stats = depth_stats(entry, "local"), depth_stats(entry, "global")
     rows = []
     for launch in chains.EDGES:
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             plain_ns = local["plain"][analysis(side)][launch][depth]
             derated_ns = local["derated"][side][launch][depth]
             nominal_ns = entry["nominal"][launch][str(depth)]
             local_target = target(local_stats, launch, depth, side)
             ratio = aocvtables.composition_ratio([tables["sigmas_ns"][cell] for cell in chain[:depth]])
+            # a chain whose first N stages are the worst composition has r = s(N), which the two
+            # computations may round apart by an ulp
             widen = tables_scale(tables, depth) / ratio
+            widen = 1.0 if 1 - aocvtables.TIE < widen < 1 else widen
             margin = aocvtables.margin_check(derated_ns - plain_ns, local_target - nominal_ns, *bound, widen,
                                              side=side)
-            arrival = aocvtables.arrival_check(derated_ns, local_target, ARRIVAL_LIMIT)
+            # the analysis's own baseline taken out: what the derates add, on the nominal chain
+            removed_ns = derated_ns / plain_ns * nominal_ns
+            baseline = aocvtables.relative_check(removed_ns, local_target, ARRIVAL_LIMIT)
+            arrival = aocvtables.relative_check(derated_ns, local_target, ARRIVAL_LIMIT)
             global_target = target(global_stats, launch, depth, side)
             written_ns = written["derated"][side][launch][depth]
             covered = aocvtables.global_check(written_ns, global_target, side)
             rows.append({
-                "chain": name, "launch": launch, "depth": depth, "plain_ns": plain_ns, "derated_ns": derated_ns,
-                "nominal_ns": nominal_ns, "target_ns": local_target, "added_ns": derated_ns - plain_ns,
-                "own_ns": local_target - nominal_ns, "r": ratio, "widen": widen, "margin": margin,
-                "arrival": arrival, "written_ns": written_ns, "global_target_ns": global_target,
-                "global": covered,
+                "chain": name, "launch": launch, "depth": depth, "analysis": analysis(side),
+                "plain_ns": plain_ns, "derated_ns": derated_ns, "nominal_ns": nominal_ns,
+                "plain_error": plain_ns / nominal_ns - 1, "target_ns": local_target, "removed_ns": removed_ns,
+                "added_ns": derated_ns - plain_ns, "own_ns": local_target - nominal_ns, "r": ratio,
+                "widen": widen, "margin": margin, "baseline": baseline, "arrival": arrival,
+                "written_ns": written_ns, "global_target_ns": global_target, "global": covered,
             })
+    return rows
+
+
+def self_play(build, data, corner_name, cell_name, tables, folder):
+    """The local tables of one cell played back on its own chain, held to the design derate within SELF_LIMIT."""
+    chain = chains.single(cell_name)
+    side = tables["side"]
+    entry = data["delays"][corner_name][table_name(cell_name)]
+    timed = chainsta.run(library_path(build, corner_name), chain, folder / f"self-{cell_name}", data["wire_pf"],
+                         derates={side: stage_derates(tables["cells"], chain)})
+    design = design_derates(entry, cell_name, side, {int(depth): value for depth, value in tables["scale"].items()})
+    stats = depth_stats(entry, "local")
+    rows = []
+    for launch in chains.EDGES:
+        for depth in chains.ALL_DEPTHS:
+            plain_ns = timed["plain"][analysis(side)][launch][depth]
+            derated_ns = timed["derated"][side][launch][depth]
+            nominal_ns = entry["nominal"][launch][str(depth)]
+            removed_ns = derated_ns / plain_ns * nominal_ns
+            design_ns = design[(launch, depth)] * nominal_ns
+            rows.append({"cell": cell_name, "launch": launch, "depth": depth, "plain_ns": plain_ns,
+                         "derated_ns": derated_ns, "nominal_ns": nominal_ns, "removed_ns": removed_ns,
+                         "design_ns": design_ns, "target_ns": target(stats, launch, depth, side),
+                         "check": aocvtables.relative_check(removed_ns, design_ns, SELF_LIMIT)})
     return rows
 
 
@@ -438,7 +509,7 @@ def predicted(library, chain, capacitances_pf, wire_pf, side):
             nominal = library.tables(row["cell"], arc.pin, arc.output, arc.when)
             slopes.append(slew_slope(nominal[libtables.TABLE_NAMES[("delay", edge)]], row["input_slew_ns"],
                                      row["load_pf"]))
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             found[(launch, depth)] = aocvtables.predicted_sigma(delay_sigmas[:depth], transition_sigmas[:depth],
                                                                 slopes[:depth])
     return found
@@ -454,7 +525,7 @@ def pocv_chain(build, data, library, corner_name, cell_name, side, bound, folder
     timed = chainsta.run(library_file, chain, folder / f"pocv-{cell_name}", data["wire_pf"], pocv=True)
     rows = []
     for launch in chains.EDGES:
-        for depth in chains.DEPTHS:
+        for depth in chains.ALL_DEPTHS:
             sigma_ns = measured[(launch, depth)][1]
             figures = timed["pocv"][launch][depth]
             # each analysis has its own mean, because OpenSTA loads pins with the top of their
@@ -469,16 +540,40 @@ def pocv_chain(build, data, library, corner_name, cell_name, side, bound, folder
     return rows
 
 
-def read_global_derates(build):
+def read_cell_derates(build):
+    """Each mission corner's global derate of every cell the global-and-local study ran at its case.
+
+    Late derates must be at least 1 and early ones at most 1, and the worst of a corner's cells
+    must be the corner's own global derate.
+    """
     path = Path(build) / "coverage.json"
     content = resultfile.read_json(path, ChainError, "coverage")
-    derates = content.get("global_derates") if isinstance(content, dict) else None
-    if not isinstance(derates, dict):
-        raise ChainError(f"{path} holds no global derates")
-    for name in corners.MISSION_CORNERS:
-        if not libtables.finite(derates.get(name)) or derates[name] <= 0:
-            raise ChainError(f"{path}: no usable global derate of {name}")
-    return derates
+    by_cell = content.get("global_derates_by_cell") if isinstance(content, dict) else None
+    overall = content.get("global_derates") if isinstance(content, dict) else None
+    if not isinstance(by_cell, dict) or not isinstance(overall, dict):
+        raise ChainError(f"{path} holds no global derates by cell")
+    unknown = sorted(set(by_cell) - set(corners.MISSION_CORNERS))
+    if unknown:
+        raise ChainError(f"{path}: global derates by cell of {', '.join(unknown)}, which is no mission corner")
+    found = {}
+    for corner_name, case in ((name, case) for case, name in corners.MISSION.items()):
+        side = corners.CHECK[case]
+        derates = by_cell.get(corner_name)
+        if not isinstance(derates, dict) or not derates:
+            raise ChainError(f"{path}: no global derates by cell at {corner_name}")
+        for cell_name, value in derates.items():
+            if cell_name not in cellmod.CELLS:
+                raise ChainError(f"{path}: global derate of an unknown cell {cell_name!r} at {corner_name}")
+            usable = libtables.finite(value) and value > 0 and (value >= 1 if side == "late" else value <= 1)
+            if not usable:
+                raise ChainError(f"{path}: global derate {value!r} of {cell_name} at {corner_name} is no "
+                                 f"{side} derate")
+        worst = worse(side, list(derates.values()))
+        if not libtables.finite(overall.get(corner_name)) or abs(worst - overall[corner_name]) > 1e-12:
+            raise ChainError(f"{path}: the worst global derate by cell at {corner_name} is {worst!r}, but the "
+                             f"corner's is {overall.get(corner_name)!r}")
+        found[corner_name] = {cell_name: float(value) for cell_name, value in derates.items()}
+    return found
 
 
 def study_samples(build):
@@ -490,25 +585,53 @@ def study_samples(build):
     return samples
 
 
+def _worst(found, value, text):
+    if found is None or abs(value) > abs(found[0]):
+        return (value, text)
+    return found
+
+
 def corner_miss(rows):
-    """The worst failing figure of a corner in percent, with its text, or None when every check passed."""
+    """The worst failing figure in percent of the checks that withhold a corner's file, with its text,
+    or None when every one passed. The arrival check is not among them."""
     worst = None
+    figures = (("margin", "margin check", lambda item: 100 * ((item["ratio"] or 0) - 1)),
+               ("baseline", "baseline-removed check", lambda item: 100 * item["error"]),
+               ("global", "global check", lambda item: 100 * item["excess"]))
     for row in rows["playback"]:
-        for key, figure in (("margin", lambda item: 100 * ((item["ratio"] if item["ratio"] is not None else 0) - 1)),
-                            ("arrival", lambda item: 100 * item["error"]),
-                            ("global", lambda item: 100 * item["excess"])):
+        for key, name, figure in figures:
             if not row[key]["passed"]:
                 value = figure(row[key])
-                text = f"{key} check of {row['chain']} {row['launch']} at depth {row['depth']}: {value:+.1f}%"
-                if worst is None or abs(value) > abs(worst[0]):
-                    worst = (value, text)
+                worst = _worst(worst, value, f"{name} of {row['chain']} {row['launch']} at depth {row['depth']}: "
+                                             f"{value:+.1f}%")
+    for row in rows["self"]:
+        if not row["check"]["passed"]:
+            value = 100 * row["check"]["error"]
+            worst = _worst(worst, value, f"self-playback of {row['cell']} {row['launch']} at depth {row['depth']}: "
+                                         f"{value:+.1f}%")
     for row in rows["pocv"]:
         if not row["passed"]:
             value = 100 * (row["ratio"] - 1)
-            text = f"POCV chain check of {row['cell']} {row['launch']} at depth {row['depth']}: {value:+.1f}%"
-            if worst is None or abs(value) > abs(worst[0]):
-                worst = (value, text)
+            worst = _worst(worst, value, f"POCV chain check of {row['cell']} {row['launch']} at depth "
+                                         f"{row['depth']}: {value:+.1f}%")
     return worst
+
+
+def arrival_miss(rows):
+    """The worst arrival error in percent with its text when a derated arrival misses, else None."""
+    worst = None
+    for row in rows["playback"]:
+        if not row["arrival"]["passed"]:
+            value = 100 * row["arrival"]["error"]
+            worst = _worst(worst, value, f"arrival check of {row['chain']} {row['launch']} at depth "
+                                         f"{row['depth']}: {value:+.1f}%")
+    return worst
+
+
+def unplayed(data, absent):
+    """The playback chains that hold a cell without a table."""
+    return [name for name, chain in data["chains"].items()
+            if chain["kind"] == "playback" and set(chain["cells"]) & set(absent)]
 
 
 def run(build, command):
@@ -519,32 +642,40 @@ def run(build, command):
     for stale in (Path(build) / "aocv").glob("*.aocv"):
         stale.unlink()
     data = read_chains(source)
-    derates = read_global_derates(build)
+    by_cell = read_cell_derates(build)
     table_cells = [chain["cells"][0] for chain in data["chains"].values() if chain["kind"] == "table"]
     libraries = {name: libtables.Library(library_path(build, name)) for name in corners.MISSION_CORNERS}
     checked = {name: pocv_cells(libraries[name], table_cells) for name in corners.MISSION_CORNERS}
-    count = comparisons(data, checked)
-    level = aocvtables.comparison_level(count, FAMILY_LEVEL)
-    margin_bound = aocvtables.sigma_ratio_bound(data["samples"], data["samples"], level)
+    tables = {name: corner_tables(data, name, by_cell[name]) for name in corners.MISSION_CORNERS}
+    played = {name: playable(data, tables[name]) for name in corners.MISSION_CORNERS}
+    count = comparisons(played, checked)
+    level = aocvtables.comparison_level(count, FAMILY_LEVEL) if count else None
+    margin_bound = aocvtables.sigma_ratio_bound(data["samples"], data["samples"], level) if count else None
     local_samples = study_samples(build)
-    pocv_bound = aocvtables.sigma_ratio_bound(local_samples, data["samples"], level)
+    pocv_bound = aocvtables.sigma_ratio_bound(local_samples, data["samples"], level) if count else None
     folder = Path(build) / "sta" / "aocv"
 
     results = {}
     for corner_name in corners.MISSION_CORNERS:
-        tables = corner_tables(data, corner_name, derates[corner_name])
+        corner = tables[corner_name]
         playback = []
-        for name, chain in data["chains"].items():
-            if chain["kind"] == "playback":
-                playback += play_chain(build, data, corner_name, name, tables, margin_bound, folder / corner_name)
+        for name in played[corner_name]:
+            playback += play_chain(build, data, corner_name, name, corner, margin_bound, folder / corner_name)
+        own = []
+        for cell_name in sorted(corner["cells"]):
+            own += self_play(build, data, corner_name, cell_name, corner, folder / corner_name)
         pocv_rows = []
         for cell_name in checked[corner_name]:
-            pocv_rows += pocv_chain(build, data, libraries[corner_name], corner_name, cell_name, tables["side"],
+            pocv_rows += pocv_chain(build, data, libraries[corner_name], corner_name, cell_name, corner["side"],
                                     pocv_bound, folder / corner_name)
-        entry = {"tables": tables, "global_derate": derates[corner_name], "playback": playback, "pocv": pocv_rows}
+        entry = {"tables": corner, "global_derate": corner["global_derate"],
+                 "global_derates_by_cell": by_cell[corner_name], "played": played[corner_name],
+                 "unplayed": unplayed(data, corner["absent"]), "playback": playback, "self": own,
+                 "pocv": pocv_rows}
         entry["miss"] = corner_miss(entry)
-        if entry["miss"] is None:
-            entry["file"] = str(write_file(build, data, corner_name, tables, derates[corner_name], command))
+        entry["arrival_miss"] = arrival_miss(entry)
+        if entry["miss"] is None and corner["cells"]:
+            entry["file"] = str(write_file(build, data, corner_name, corner, corner["global_derate"], command))
         results[corner_name] = entry
 
     result = {
@@ -556,9 +687,12 @@ def run(build, command):
         "local_study_samples": local_samples,
         "comparisons": count,
         "level": level,
-        "margin_bound": list(margin_bound),
-        "pocv_bound": list(pocv_bound),
+        "margin_bound": list(margin_bound) if margin_bound else None,
+        "pocv_bound": list(pocv_bound) if pocv_bound else None,
         "arrival_limit": ARRIVAL_LIMIT,
+        "self_limit": SELF_LIMIT,
+        "depths": list(chains.ALL_DEPTHS),
+        "table_depths": list(chains.DEPTHS),
         "corners": results,
     }
     path.write_text(json.dumps(result, indent=1, allow_nan=False))
@@ -566,10 +700,18 @@ def run(build, command):
 
 
 def check_pending(path, pending_path):
-    """Every corner that misses stands in the pending list with its worst figure, and no other."""
+    """Every corner whose derates miss, whose arrival misses or whose cells lack a table stands in the
+    pending list under its own prefix, and no other."""
     result = resultfile.read_json(path, ChainError, "aocv")
-    pending.check(pending_path, PENDING_PREFIX, {name: entry["miss"] for name, entry in result["corners"].items()},
+    entries = result["corners"]
+    pending.check(pending_path, PENDING_PREFIX, {name: entry["miss"] for name, entry in entries.items()},
                   ChainError, "the AOCV playback", "mission corner")
+    pending.check(pending_path, ARRIVAL_PREFIX, {name: entry["arrival_miss"] for name, entry in entries.items()},
+                  ChainError, "the AOCV arrival check", "mission corner")
+    pending.check_named(pending_path, CELLS_PREFIX,
+                        {name: (entry["tables"]["absent"] + entry["unplayed"]) or None
+                         for name, entry in entries.items()},
+                        ChainError, "a global derate for every table cell", "mission corner")
 
 
 # the chain decks' step against the nldm setting

@@ -36,9 +36,9 @@ def chain_result(samples=SAMPLES):
         for name, (kind, _) in names.items():
             studies = ("local", "global") if kind == "playback" else ("local",)
             entry = {study: {launch: {str(depth): [0.1 * depth + 0.001 * index for index in range(samples)]
-                                      for depth in chains.DEPTHS} for launch in chains.EDGES}
+                                      for depth in chains.ALL_DEPTHS} for launch in chains.EDGES}
                      for study in studies}
-            entry["nominal"] = {launch: {str(depth): 0.1 * depth for depth in chains.DEPTHS}
+            entry["nominal"] = {launch: {str(depth): 0.1 * depth for depth in chains.ALL_DEPTHS}
                                 for launch in chains.EDGES}
             delays[corner_name][name] = entry
     return {
@@ -84,10 +84,12 @@ def samples_of(data, corner_name, name, launch, depth, study="local"):
     (lambda data: data.pop("samples"), "has no 'samples'"),
     (lambda data: data["delays"][FAST_HOT][NAND3]["local"]["fall"].pop("12"),
      f"{NAND3} at {FAST_HOT} has no local fall delay at depth 12"),
+    (lambda data: data["delays"][SLOW_COLD]["mixed1"]["local"]["rise"].pop("5"),
+     f"mixed1 at {SLOW_COLD} has no local rise delay at depth 5"),
     (lambda data: data["delays"][SLOW_HOT]["mixed1"]["nominal"]["rise"].pop("1"),
      "no nominal rise delay at depth 1"),
     (lambda data: data["delays"][SLOW_COLD]["mixed1"]["global"].pop("rise"), "no global rise delay at depth 1"),
-], ids=["top key", "local depth", "nominal depth", "launch"])
+], ids=["top key", "local depth", "depth between table depths", "nominal depth", "launch"])
 def test_missing_entry(tmp_path, spoil, message):
     data = chain_result()
     spoil(data)
@@ -236,64 +238,238 @@ def test_playback_takes_each_edge_of_a_cells_tables(side):
     tables = {BUF1: {"side": side, "rf": TABLES[side]},
               NAND3: {"side": side, "rf": {"rise fall": [2 * value for value in WORSE[side]]}}}
     found = aocv.stage_derates(tables, MIXED)
+    assert sorted(found) == list(range(1, 17))
     for index, depth in enumerate(chains.DEPTHS):
         assert found[depth] == {BUF1: {edge: TABLES[side][edge][index] for edge in chains.EDGES},
                                 NAND3: 2 * WORSE[side][index]}
 
 
+@pytest.mark.parametrize("side", ["late", "early"])
+def test_playback_interpolates_between_table_depths(side):
+    # depth 5 lies halfway between 4 and 6, depth 14 halfway between 12 and 16
+    tables = {BUF1: {"side": side, "rf": TABLES[side]},
+              NAND3: {"side": side, "rf": {"rise fall": WORSE[side]}}}
+    found = aocv.stage_derates(tables, MIXED)
+    for depth, low, high in ((5, 3, 4), (14, 6, 7)):
+        for edge in chains.EDGES:
+            expected = (TABLES[side][edge][low] + TABLES[side][edge][high]) / 2
+            assert found[depth][BUF1][edge] == pytest.approx(expected, rel=1e-12)
+        assert found[depth][NAND3] == pytest.approx((WORSE[side][low] + WORSE[side][high]) / 2, rel=1e-12)
+    # a third of the way from 12 to 16
+    assert found[13][NAND3] == pytest.approx(WORSE[side][6] + (WORSE[side][7] - WORSE[side][6]) / 4, rel=1e-12)
+
+
+# design derates of the self-playback
+
+def own_chain(first, second, nominal=0.1):
+    """A single-cell chain's entry: the first sample set at the rising launch, the second at the falling one."""
+    entry = {"local": {}, "nominal": {}}
+    for launch, values in (("rise", first), ("fall", second)):
+        entry["local"][launch] = {str(depth): [depth * value for value in values] for depth in chains.ALL_DEPTHS}
+        entry["nominal"][launch] = {str(depth): depth * nominal for depth in chains.ALL_DEPTHS}
+    return entry
+
+
+RISING = [0.10, 0.11, 0.12]     # mu 0.11, sigma 0.01 a stage
+FALLING = [0.10, 0.12, 0.14]    # mu 0.12, sigma 0.02 a stage
+
+
+@pytest.mark.parametrize("cell_name, side, rise, fall", [
+    (BUF1, "late", 1.4, 1.8),
+    (BUF1, "early", 0.8, 0.6),
+    (NAND3, "late", 1.8, 1.8),
+    (NAND3, "early", 0.6, 0.6),
+], ids=["edge-keeping late", "edge-keeping early", "alternating late", "alternating early"])
+def test_design_derate_by_hand(cell_name, side, rise, fall):
+    # on these samples mu and sigma grow with depth alike, so every depth has the derate of depth 1
+    scale = {depth: 1.0 for depth in chains.ALL_DEPTHS}
+    found = aocv.design_derates(own_chain(RISING, FALLING), cell_name, side, scale)
+    for depth in chains.ALL_DEPTHS:
+        assert found[("rise", depth)] == pytest.approx(rise, rel=1e-9)
+        assert found[("fall", depth)] == pytest.approx(fall, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["rising worse", "falling worse"])
+def test_design_derate_of_one_table_is_the_worse_edge_whichever_order(order):
+    first, second = (FALLING, RISING) if order == "rising worse" else (RISING, FALLING)
+    scale = {depth: 1.0 for depth in chains.ALL_DEPTHS}
+    found = aocv.design_derates(own_chain(first, second), NAND3, "late", scale)
+    assert found[("rise", 1)] == found[("fall", 1)] == pytest.approx(1.8, rel=1e-9)
+
+
+def test_design_derate_takes_s_and_interpolates():
+    scale = {depth: 1.0 + 0.01 * depth for depth in chains.ALL_DEPTHS}
+    found = aocv.design_derates(own_chain(RISING, RISING), BUF1, "late", scale)
+    # the margin is 0.4 of dN at every depth, scaled by s(N) at table depths only
+    assert found[("rise", 4)] == pytest.approx(1 + 1.04 * 0.4, rel=1e-9)
+    assert found[("rise", 5)] == pytest.approx(1 + 1.05 * 0.4, rel=1e-9)
+    assert found[("rise", 14)] == pytest.approx(1 + 1.14 * 0.4, rel=1e-9)
+    assert found[("rise", 12)] == pytest.approx(1 + 1.12 * 0.4, rel=1e-9)
+
+
+# the corner's tables and their global derate
+
+def test_tables_hold_only_the_cells_with_a_global_derate():
+    data = chain_result()
+    tables = aocv.corner_tables(data, SLOW_HOT, {NAND3: 1.2, "sg13g2_inv_8": 1.3})
+    assert sorted(tables["cells"]) == [NAND3] and tables["absent"] == [BUF1]
+    # inv_8 has no chain, so it sets no G
+    assert tables["global_derate"] == 1.2
+    assert aocv.playable(data, tables) == []
+    assert aocv.unplayed(data, tables["absent"]) == ["mixed1"]
+
+
+@pytest.mark.parametrize("corner_name, derates, expected", [
+    (SLOW_HOT, {BUF1: 1.1, NAND3: 1.2}, 1.2),
+    (SLOW_HOT, {NAND3: 1.2, BUF1: 1.1}, 1.2),
+    (FAST_COLD, {BUF1: 0.8, NAND3: 0.9}, 0.8),
+    (FAST_COLD, {NAND3: 0.9, BUF1: 0.8}, 0.8),
+], ids=["late", "late swapped", "early", "early swapped"])
+def test_g_is_the_worst_over_the_files_cells(corner_name, derates, expected):
+    data = chain_result()
+    tables = aocv.corner_tables(data, corner_name, derates)
+    assert tables["global_derate"] == expected and tables["absent"] == []
+    assert aocv.playable(data, tables) == ["mixed1"]
+    for cell_name, entry in tables["cells"].items():
+        for rf_type, values in entry["written"]["rf"].items():
+            assert values == pytest.approx([expected * value for value in entry["rf"][rf_type]], rel=1e-12)
+
+
+def test_no_cell_no_g():
+    tables = aocv.corner_tables(chain_result(), SLOW_COLD, {"sg13g2_inv_8": 1.1})
+    assert tables["cells"] == {} and tables["global_derate"] is None and tables["absent"] == [BUF1, NAND3]
+    assert sorted(int(depth) for depth in tables["scale"]) == list(range(1, 17))
+
+
+# global derates by cell
+
+CASES = Path(__file__).parent / "cases"
+
+
+def coverage_build(tmp_path, spoil=None):
+    content = json.loads((CASES / "coverage_by_cell.json").read_text())
+    if spoil:
+        spoil(content)
+    (tmp_path / "coverage.json").write_text(json.dumps(content))
+    return tmp_path
+
+
+def test_derates_by_cell_read(tmp_path):
+    found = aocv.read_cell_derates(coverage_build(tmp_path))
+    assert found[SLOW_HOT] == {BUF1: 1.15, NAND3: 1.2}
+    assert found[FAST_COLD] == {BUF1: 0.8, NAND3: 0.9}
+    assert found[FAST_HOT] == {"sg13g2_inv_8": 0.85}
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda content: content.pop("global_derates_by_cell"), "no global derates by cell"),
+    (lambda content: content.update(global_derates_by_cell=[1.2]), "no global derates by cell"),
+    (lambda content: content["global_derates_by_cell"].pop(SLOW_COLD), f"no global derates by cell at {SLOW_COLD}"),
+    (lambda content: content["global_derates_by_cell"].update({SLOW_COLD: {}}),
+     f"no global derates by cell at {SLOW_COLD}"),
+    (lambda content: content["global_derates_by_cell"].update(typ_1p20V_25C={BUF1: 1.0}), "no mission corner"),
+    (lambda content: content["global_derates_by_cell"][SLOW_HOT].update({"sg13g2_nokit_1": 1.1}), "unknown cell"),
+    (lambda content: content["global_derates_by_cell"][SLOW_HOT].update({BUF1: "1.15"}), "is no late derate"),
+    (lambda content: content["global_derates_by_cell"][SLOW_HOT].update({BUF1: None}), "is no late derate"),
+    (lambda content: content["global_derates_by_cell"][SLOW_HOT].update({BUF1: float("nan")}), "is no late derate"),
+    (lambda content: content["global_derates_by_cell"][SLOW_HOT].update({BUF1: 0.99}), "is no late derate"),
+    (lambda content: content["global_derates_by_cell"][FAST_COLD].update({BUF1: 1.01}), "is no early derate"),
+    (lambda content: content["global_derates_by_cell"][FAST_COLD].update({BUF1: 0.0}), "is no early derate"),
+    (lambda content: content["global_derates_by_cell"][SLOW_HOT].pop(NAND3), "is 1.15, but the corner's is 1.2"),
+    (lambda content: content["global_derates"].pop(FAST_HOT), "but the corner's is None"),
+], ids=["missing", "not a mapping", "corner missing", "corner empty", "other corner", "unknown cell", "text",
+        "null", "nan", "late below 1", "early above 1", "zero", "worst cell lost", "corner's derate lost"])
+def test_garbled_derates_by_cell_fail(tmp_path, spoil, message):
+    with pytest.raises(ChainError, match=message):
+        aocv.read_cell_derates(coverage_build(tmp_path, spoil))
+
+
+def test_derates_by_cell_missing_file(tmp_path):
+    with pytest.raises(ChainError, match="coverage.json missing"):
+        aocv.read_cell_derates(tmp_path)
+
+
 # the corner's worst miss
 
-def playback_row(depth=4, launch="rise", ratio=1.0, error=0.0, excess=0.0, margin=True, arrival=True,
-                 reach=True):
-    return {"chain": "mixed1", "launch": launch, "depth": depth,
-            "margin": {"ratio": ratio, "passed": margin}, "arrival": {"error": error, "passed": arrival},
-            "global": {"excess": excess, "passed": reach}}
+def check(passed, **figures):
+    return dict(figures, passed=passed)
+
+
+def playback_row(depth=4, launch="rise", ratio=1.0, baseline_error=0.0, error=0.0, excess=0.0, margin=True,
+                 baseline=True, arrival=True, reach=True):
+    return {"chain": "mixed1", "launch": launch, "depth": depth, "margin": check(margin, ratio=ratio),
+            "baseline": check(baseline, error=baseline_error), "arrival": check(arrival, error=error),
+            "global": check(reach, excess=excess)}
+
+
+def self_row(error, passed, depth=3, launch="rise"):
+    return {"cell": BUF1, "launch": launch, "depth": depth, "check": check(passed, error=error)}
 
 
 def pocv_row(ratio, passed, depth=2, launch="fall"):
     return {"cell": NAND3, "launch": launch, "depth": depth, "ratio": ratio, "passed": passed}
 
 
+def rows_of(playback=(), own=(), pocv=()):
+    return {"playback": list(playback), "self": list(own), "pocv": list(pocv)}
+
+
 def test_no_miss_when_every_check_passed():
-    rows = {"playback": [playback_row(ratio=7.0, error=0.3, excess=-0.2)], "pocv": [pocv_row(9.0, True)]}
-    assert aocv.corner_miss(rows) is None
+    rows = rows_of([playback_row(ratio=7.0, baseline_error=0.09, error=0.3, excess=-0.2)], [self_row(0.05, True)],
+                   [pocv_row(9.0, True)])
+    assert aocv.corner_miss(rows) is None and aocv.arrival_miss(rows) is None
 
 
-@pytest.mark.parametrize("row, value, text", [
-    (playback_row(ratio=7.0, margin=False), 600.0, "margin check of mixed1 rise at depth 4: +600.0%"),
-    (playback_row(ratio=None, margin=False), -100.0, "margin check of mixed1 rise at depth 4: -100.0%"),
-    (playback_row(error=0.125, arrival=False), 12.5, "arrival check of mixed1 rise at depth 4: +12.5%"),
-    (playback_row(excess=-0.034, reach=False), -3.4, "global check of mixed1 rise at depth 4: -3.4%"),
-], ids=["margin", "margin without ratio", "arrival", "global"])
-def test_one_miss(row, value, text):
-    found = aocv.corner_miss({"playback": [row], "pocv": []})
+@pytest.mark.parametrize("rows, value, text", [
+    (rows_of([playback_row(ratio=7.0, margin=False)]), 600.0, "margin check of mixed1 rise at depth 4: +600.0%"),
+    (rows_of([playback_row(ratio=None, margin=False)]), -100.0, "margin check of mixed1 rise at depth 4: -100.0%"),
+    (rows_of([playback_row(baseline_error=-0.105, baseline=False)]), -10.5,
+     "baseline-removed check of mixed1 rise at depth 4: -10.5%"),
+    (rows_of([playback_row(excess=-0.034, reach=False)]), -3.4, "global check of mixed1 rise at depth 4: -3.4%"),
+    (rows_of([playback_row()], [self_row(0.022, False)]), 2.2, "self-playback of sg13g2_buf_1 rise at depth 3: +2.2%"),
+    (rows_of([playback_row()], [], [pocv_row(0.3, False)]), -70.0,
+     "POCV chain check of sg13g2_nand3_1 fall at depth 2: -70.0%"),
+], ids=["margin", "margin without ratio", "baseline", "global", "self-playback", "pocv"])
+def test_one_miss(rows, value, text):
+    found = aocv.corner_miss(rows)
     assert found[0] == pytest.approx(value) and found[1] == text
 
 
-def test_pocv_miss():
-    found = aocv.corner_miss({"playback": [playback_row()], "pocv": [pocv_row(0.3, False)]})
-    assert found[0] == pytest.approx(-70.0)
-    assert found[1] == "POCV chain check of sg13g2_nand3_1 fall at depth 2: -70.0%"
+def test_arrival_miss_does_not_withhold_the_file():
+    rows = rows_of([playback_row(error=-0.126, arrival=False, depth=4, launch="fall")])
+    assert aocv.corner_miss(rows) is None
+    found = aocv.arrival_miss(rows)
+    assert found[0] == pytest.approx(-12.6) and found[1] == "arrival check of mixed1 fall at depth 4: -12.6%"
+
+
+@pytest.mark.parametrize("first, second, expected", [(-0.126, 0.11, -12.6), (0.11, -0.126, -12.6),
+                                                     (0.13, -0.126, 13.0), (-0.126, 0.13, 13.0)])
+def test_worst_arrival_whichever_order(first, second, expected):
+    rows = rows_of([playback_row(error=first, arrival=False, depth=2), playback_row(error=second, arrival=False)])
+    assert aocv.arrival_miss(rows)[0] == pytest.approx(expected)
 
 
 MISSES = {
-    "arrival 12%": ("playback", playback_row(depth=8, error=0.12, arrival=False)),
+    "baseline 12%": ("playback", playback_row(depth=8, baseline_error=0.12, baseline=False)),
     "global -20%": ("playback", playback_row(depth=12, excess=-0.20, reach=False)),
     "margin -15%": ("playback", playback_row(depth=6, ratio=0.85, margin=False)),
+    "self -3%": ("self", self_row(-0.03, False)),
     "pocv +30%": ("pocv", pocv_row(1.30, False)),
 }
 
 
 @pytest.mark.parametrize("first, second, expected", [
-    ("arrival 12%", "global -20%", -20.0),
-    ("global -20%", "arrival 12%", -20.0),
-    ("margin -15%", "arrival 12%", -15.0),
-    ("arrival 12%", "margin -15%", -15.0),
+    ("baseline 12%", "global -20%", -20.0),
+    ("global -20%", "baseline 12%", -20.0),
+    ("margin -15%", "baseline 12%", -15.0),
+    ("baseline 12%", "margin -15%", -15.0),
     ("pocv +30%", "global -20%", 30.0),
     ("global -20%", "pocv +30%", 30.0),
+    ("self -3%", "baseline 12%", 12.0),
+    ("baseline 12%", "self -3%", 12.0),
 ])
 def test_largest_miss_whichever_order(first, second, expected):
-    rows = {"playback": [], "pocv": []}
+    rows = rows_of()
     for label in (first, second):
         kind, row = MISSES[label]
         rows[kind].append(row)
@@ -301,30 +477,93 @@ def test_largest_miss_whichever_order(first, second, expected):
 
 
 def test_largest_miss_within_one_row():
-    # the arrival and the global check of one row both fail, the global one by more
-    row = playback_row(error=0.11, arrival=False, excess=-0.15, reach=False)
-    assert aocv.corner_miss({"playback": [row], "pocv": []})[0] == pytest.approx(-15.0)
-    row = playback_row(error=0.16, arrival=False, excess=-0.15, reach=False)
-    assert aocv.corner_miss({"playback": [row], "pocv": []})[0] == pytest.approx(16.0)
+    # the baseline and the global check of one row both fail, the global one by more
+    row = playback_row(baseline_error=0.11, baseline=False, excess=-0.15, reach=False)
+    assert aocv.corner_miss(rows_of([row]))[0] == pytest.approx(-15.0)
+    row = playback_row(baseline_error=0.16, baseline=False, excess=-0.15, reach=False)
+    assert aocv.corner_miss(rows_of([row]))[0] == pytest.approx(16.0)
+
+
+# pending rows
+
+def aocv_result(tmp_path, miss=None, arrival=None, absent=(), unplayed=()):
+    corners_found = {name: {"miss": None, "arrival_miss": None, "tables": {"absent": []}, "unplayed": []}
+                     for name in corners.MISSION_CORNERS}
+    corners_found[FAST_COLD].update(miss=miss, arrival_miss=arrival, unplayed=list(unplayed))
+    corners_found[FAST_COLD]["tables"]["absent"] = list(absent)
+    path = tmp_path / "aocv.json"
+    path.write_text(json.dumps({"corners": corners_found}))
+    return path
+
+
+def pending_list(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("# open items\nabvar:paths  not built yet\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_no_rows_when_every_corner_passes(tmp_path):
+    aocv.check_pending(aocv_result(tmp_path), pending_list(tmp_path))
+
+
+def test_rows_of_every_kind_stand(tmp_path):
+    result = aocv_result(tmp_path, miss=(-3.8, "global check: -3.8%"), arrival=(-12.6, "arrival: -12.6%"),
+                         absent=[BUF1], unplayed=["mixed1"])
+    aocv.check_pending(result, pending_list(
+        tmp_path, f"abvar:aocv:{FAST_COLD}  global check -3.8% at depth 4",
+        f"abvar:aocv_arrival:{FAST_COLD}  the min analysis's baseline puts the arrival -12.6% off",
+        f"abvar:aocv_cells:{FAST_COLD}  buf_1 has no global-and-local study here, so mixed1 is not played back"))
+
+
+@pytest.mark.parametrize("arrival, rows, message", [
+    ((-12.6, "arrival check of mixed1 fall at depth 4: -12.6%"), [],
+     f"{FAST_COLD} misses the AOCV arrival check"),
+    ((-12.6, "x"), [f"abvar:aocv_arrival:{FAST_COLD}  -12.4% at depth 4"], "must state its worst error, 12.6%"),
+    (None, [f"abvar:aocv_arrival:{FAST_COLD}  -12.6% at depth 4"], "passes the AOCV arrival check"),
+    (None, [f"abvar:aocv_arrival:{SLOW_COLD}x  -12.6%"], "names no mission corner"),
+], ids=["row missing", "stale figure", "row of a pass", "unknown corner"])
+def test_arrival_rows(tmp_path, arrival, rows, message):
+    with pytest.raises(ChainError, match=message):
+        aocv.check_pending(aocv_result(tmp_path, arrival=arrival), pending_list(tmp_path, *rows))
+
+
+def test_a_derate_miss_without_a_row_says_it_misses_the_playback(tmp_path):
+    with pytest.raises(ChainError, match=f"{FAST_COLD} misses the AOCV playback"):
+        aocv.check_pending(aocv_result(tmp_path, miss=(-3.8, "global check: -3.8%")), pending_list(tmp_path))
+
+
+@pytest.mark.parametrize("absent, unplayed, rows, message", [
+    ([BUF1], ["mixed1"], [], f"{FAST_COLD} lacks a global derate for every table cell"),
+    ([BUF1], ["mixed1"], [f"abvar:aocv_cells:{FAST_COLD}  buf_1 has no global derate here"], "must name mixed1"),
+    ([BUF1, NAND3], [], [f"abvar:aocv_cells:{FAST_COLD}  sg13g2_nand3_1 only"], "must name sg13g2_buf_1"),
+    ([], [], [f"abvar:aocv_cells:{FAST_COLD}  buf_1 and mixed1"], "so its row must be removed"),
+], ids=["row missing", "chain not named", "cell not named", "stale row"])
+def test_cell_rows(tmp_path, absent, unplayed, rows, message):
+    with pytest.raises(ChainError, match=message):
+        aocv.check_pending(aocv_result(tmp_path, absent=absent, unplayed=unplayed), pending_list(tmp_path, *rows))
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(ChainError, match="pending list .* missing"):
+        aocv.check_pending(aocv_result(tmp_path), tmp_path / "pending")
 
 
 # comparisons
 
-# every margin check of each playback chain at four corners, and the POCV checks only where a
-# corner has cells with sigma tables, each at 2 edges and 8 depths
-@pytest.mark.parametrize("playback, checked, expected", [
-    (1, {"mission_slow_hot": [NAND3], "mission_fast_cold": [NAND3]}, (4 + 2) * 16),
-    (1, {name: [NAND3] for name in corners.MISSION_CORNERS}, (4 + 4) * 16),
-    (2, {"mission_slow_hot": [NAND3]}, (8 + 1) * 16),
-    (1, {}, 4 * 16),
-    (0, {"mission_slow_hot": [NAND3, BUF1]}, 2 * 16),
-    (4, {name: [NAND3, BUF1] for name in corners.MISSION_CORNERS}, (16 + 8) * 16),
+# every margin check of each played chain and the POCV checks where a corner has cells with sigma
+# tables, each at 2 edges and 16 depths
+@pytest.mark.parametrize("played, checked, expected", [
+    ({name: ["mixed1"] for name in corners.MISSION_CORNERS}, {SLOW_HOT: [NAND3], FAST_COLD: [NAND3]}, (4 + 2) * 32),
+    ({name: ["mixed1"] for name in corners.MISSION_CORNERS}, {name: [NAND3] for name in corners.MISSION_CORNERS},
+     (4 + 4) * 32),
+    ({SLOW_HOT: ["mixed1", "mixed2"]}, {SLOW_HOT: [NAND3]}, (2 + 1) * 32),
+    ({name: ["mixed1"] for name in corners.MISSION_CORNERS}, {}, 4 * 32),
+    ({}, {SLOW_HOT: [NAND3, BUF1]}, 2 * 32),
+    ({SLOW_HOT: [], FAST_HOT: ["mixed1"]}, {}, 32),
+    ({}, {}, 0),
 ])
-def test_comparisons(playback, checked, expected):
-    data = chain_result()
-    data["chains"] = {BUF1: {"kind": "table"}, NAND3: {"kind": "table"}}
-    data["chains"].update({f"mixed{number}": {"kind": "playback"} for number in range(1, playback + 1)})
-    assert aocv.comparisons(data, checked) == expected
+def test_comparisons(played, checked, expected):
+    assert aocv.comparisons(played, checked) == expected
 
 
 # hand checks against the build
@@ -350,8 +589,15 @@ def hand_scale(first, second, depth):
 def test_derate_by_hand(corner_name, cell_name, rf_type, depth):
     data = build_chains()
     result = json.loads(built("aocv.json").read_text())
-    global_derates = json.loads(built("coverage.json").read_text())["global_derates"]
+    by_cell = json.loads(built("coverage.json").read_text())["global_derates_by_cell"][corner_name]
+    if cell_name not in by_cell:
+        # a cell without a global derate at the corner must have no table there
+        tables = result["corners"][corner_name]["tables"]
+        assert cell_name not in tables["cells"] and cell_name in tables["absent"]
+        return
     side = corners.CHECK[data["corners"][corner_name]["case"]]
+    present = [by_cell[name] for name in (BUF1, NAND3) if name in by_cell]
+    global_derate = max(present) if side == "late" else min(present)
     entries = data["delays"][corner_name]
     scale = hand_scale(hand_sigma(entries[BUF1]), hand_sigma(entries[NAND3]), depth)
     launches = chains.EDGES if rf_type == "rise fall" else (rf_type,)
@@ -361,11 +607,11 @@ def test_derate_by_hand(corner_name, cell_name, rf_type, depth):
         samples = entries[cell_name]["local"][launch][str(depth)]
         nominal = entries[cell_name]["nominal"][launch][str(depth)]
         margin = statistics.mean(samples) + sign * 3 * statistics.stdev(samples) - nominal
-        found.append(global_derates[corner_name] * (1 + scale * margin / nominal))
+        found.append(global_derate * (1 + scale * margin / nominal))
     expected = max(found) if side == "late" else min(found)
 
     entry = result["corners"][corner_name]
-    assert entry["global_derate"] == global_derates[corner_name]
+    assert entry["global_derate"] == global_derate
     index = chains.DEPTHS.index(depth)
     written_value = entry["tables"]["cells"][cell_name]["written"]["rf"][rf_type][index]
     assert written_value == pytest.approx(expected, abs=1e-6), (
@@ -382,7 +628,7 @@ def test_written_files_are_the_corners_that_passed():
     result = json.loads(built("aocv.json").read_text())
     files = sorted(path.name for path in built("aocv").glob("*.aocv"))
     passed = sorted(f"{corners.library_name(name)}.aocv" for name, entry in result["corners"].items()
-                    if entry["miss"] is None)
+                    if entry["miss"] is None and entry["tables"]["cells"])
     assert files == passed and files, "no corner's derates were written"
 
 
@@ -469,3 +715,65 @@ def test_predicted_sigma_at_depth_two_by_hand(launch):
     capacitances = aocv.capacitances(BUILD, corners.mission_cases(BUILD)["slow_hot"], [NAND3])
     found = aocv.predicted(library, chains.single(NAND3), capacitances, wire, "late")
     assert found[(launch, 2)] == pytest.approx(expected, abs=1e-9, rel=0)
+
+
+# the playback's figures by hand from the build
+
+def hand_target(samples, side):
+    sign = 1 if side == "late" else -1
+    return statistics.mean(samples) + sign * 3 * statistics.stdev(samples)
+
+
+@pytest.mark.parametrize("corner_name", corners.MISSION_CORNERS)
+@pytest.mark.parametrize("depth", [3, 5, 14])
+def test_baseline_removed_by_hand(corner_name, depth):
+    data = build_chains()
+    entry = json.loads(built("aocv.json").read_text())["corners"][corner_name]
+    side = entry["tables"]["side"]
+    for launch in chains.EDGES:
+        rows = [row for row in entry["playback"] if row["launch"] == launch and row["depth"] == depth]
+        if not rows:
+            assert "mixed1" in entry["unplayed"]
+            continue
+        (row,) = rows
+        chain = data["delays"][corner_name]["mixed1"]
+        nominal = chain["nominal"][launch][str(depth)]
+        expected = hand_target(chain["local"][launch][str(depth)], side)
+        removed = row["derated_ns"] / row["plain_ns"] * nominal
+        assert row["baseline"]["error"] == pytest.approx(removed / expected - 1, abs=1e-9)
+        assert row["arrival"]["error"] == pytest.approx(row["derated_ns"] / expected - 1, abs=1e-9)
+        assert row["plain_error"] == pytest.approx(row["plain_ns"] / nominal - 1, abs=1e-9)
+        assert row["analysis"] == ("max" if side == "late" else "min")
+
+
+@pytest.mark.parametrize("corner_name", corners.MISSION_CORNERS)
+@pytest.mark.parametrize("cell_name, launch, depth", [(BUF1, "rise", 4), (BUF1, "fall", 14), (NAND3, "rise", 5),
+                                                      (NAND3, "fall", 16)])
+def test_self_playback_design_by_hand(corner_name, cell_name, launch, depth):
+    data = build_chains()
+    entry = json.loads(built("aocv.json").read_text())["corners"][corner_name]
+    if cell_name not in entry["tables"]["cells"]:
+        assert not [row for row in entry["self"] if row["cell"] == cell_name]
+        return
+    side = entry["tables"]["side"]
+    chain = data["delays"][corner_name][cell_name]
+    scale = entry["tables"]["scale"]
+
+    def design(depth_of_table, edge):
+        nominal = chain["nominal"][edge][str(depth_of_table)]
+        target = hand_target(chain["local"][edge][str(depth_of_table)], side)
+        return 1 + scale[str(depth_of_table)] * (target - nominal) / nominal
+
+    def table_value(depth_of_table):
+        edges = chains.EDGES if cell_name == NAND3 else (launch,)
+        values = [design(depth_of_table, edge) for edge in edges]
+        return max(values) if side == "late" else min(values)
+
+    low = max(item for item in chains.DEPTHS if item <= depth)
+    high = min(item for item in chains.DEPTHS if item >= depth)
+    value = table_value(low) if low == high else \
+        table_value(low) + (table_value(high) - table_value(low)) * (depth - low) / (high - low)
+    (row,) = [row for row in entry["self"] if row["cell"] == cell_name and row["launch"] == launch
+              and row["depth"] == depth]
+    assert row["design_ns"] == pytest.approx(value * chain["nominal"][launch][str(depth)], rel=1e-9)
+    assert row["check"]["passed"] and abs(row["check"]["error"]) < 1e-5
