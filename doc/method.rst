@@ -463,7 +463,7 @@ The AOCV stage gives each chained cell a derate against logic depth at each miss
 Chains
 ~~~~~~
 
-A chain is 16 instances of one cell, each on the cell's first sensitising arc with its side inputs tied (A of nand3_1 with B and C high, A of buf_1). Each stage drives the next stage, one dummy input of the next stage's cell and the mission's wire load (5 fF in the reference profile). The last stage drives two dummies of its own cell, so it sees the same load as the others, and every dummy output is left open. The chain input is a full ramp with a slew of 0.0576 ns, one of the index slews, so the first stage sees a tabulated input. The delay to depth N runs from 50% of the chain input to 50% of stage N's output, at depths 1, 2, 3, 4, 6, 8, 12 and 16.
+A chain is 16 instances of one cell, each on the cell's first sensitising arc with its side inputs tied (A of nand3_1 with B and C high, A of buf_1). Each stage drives the next stage, one dummy input of the next stage's cell and the mission's wire load (5 fF in the reference profile). The last stage drives two dummies of its own cell, so it sees the same load as the others, and every dummy output is left open. The chain input is a full ramp with a slew of 0.0576 ns, one of the index slews, so the first stage sees a tabulated input. The delay to depth N runs from 50% of the chain input to 50% of stage N's output, at every depth from 1 to 16. The written tables keep depths 1, 2, 3, 4, 6, 8, 12 and 16, and the depths between them are measured so that the playback can check them.
 
 Both input edges run in one transient (``abvar/decks/chain.sp``). The falling edge leaves once every stage has settled from the rising wave, which we estimate from the corner's own nldm tables with a margin of 1.25, three output transitions and a 50 ps pad, so the two waves travel down the chain together. The stop time follows the falling wave by the same rule. Every stage must sit within 1% of Vdd of its rail when the second wave starts to move its input and at the end, or the sample fails, so a window that proves too short fails instead of giving a delay. A seeded deck then measures its first point again on a transient cut short after it, and the sample fails unless the two delays are equal, as in the Monte Carlo sample decks. A delay that is not positive fails as well.
 
@@ -508,9 +508,9 @@ s(N) keeps single-cell tables from being optimistic on mixed paths (abvar archit
 
 The rf_type of a cell's tables depends on its chain arc. A cell whose arc inverts (nand3_1) alternates rising and falling outputs along its chain, so its depth-N delay mixes both edges whichever edge is launched, and a table by launch edge would not describe an output edge. Such a cell gets one ``rise fall`` table holding the worse launch edge at each depth (the larger late derate or the smaller early one). A cell whose chain keeps its edge (buf_1) times only rising outputs when the chain is launched rising, so it gets a ``rise`` and a ``fall`` table by launch edge.
 
-G is the corner's global derate from ``build/coverage.json`` (Corner coverage above), at least 1 at the slow corners and at most 1 at the fast ones. It multiplies every depth alike, because global spread does not average out along a path, and the stage stops when a corner has no usable G.
+G comes from ``global_derates_by_cell`` in ``build/coverage.json`` (Corner coverage above), which gives each mission corner the global derate of every cell that the global-and-local study ran at its case, at least 1 at the slow corners and at most 1 at the fast ones. A corner's tables hold only the table cells that have such a derate, and G of the corner's file is the worst of theirs (the largest late, the smallest early). A G taken from a cell that a path does not hold can leave that path short (Design review findings, Review after the AOCV stage, row 24). A table cell without a global derate at the corner gets no table there, and the mixed chains that hold it are not played back there. Both stand in ``signoff/pending`` under ``abvar:aocv_cells:CORNER``, and the row must name every such cell and chain. G multiplies every depth alike, because global spread does not average out along a path. The stage stops when the field is missing or garbled, a derate lies on the wrong side of 1, a cell is unknown, or the worst of a corner's cells is not the corner's own ``global_derates`` entry. s(N) still comes from every chained cell, whether or not it has a table at the corner.
 
-Each mission corner that passes the playback gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``) begins so:
+Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``) begins so:
 
 .. code-block:: text
 
@@ -537,7 +537,11 @@ Each mission corner that passes the playback gets ``build/aocv/abvar_sg13g2_CORN
 Playback
 ~~~~~~~~
 
-OpenSTA does not read the AOCV format, so the playback applies the derates with ``set_timing_derate -cell_delay`` on every stage up to the depth being checked, with each stage's own cell factor for that depth. A cell with one ``rise fall`` table gets one factor, and buf_1 gets its rise factor with ``-rise`` and its fall factor with ``-fall``. OpenSTA 3.1.0 applies such a factor by the edge at the arc's input, which ``tests/test_chainsta.py`` shows on a hand sum, and since buf_1 keeps its edge that is also the edge its table was measured on. Four checks run at every mission corner, launch edge and depth:
+OpenSTA does not read the AOCV format, so the playback applies the derates with ``set_timing_derate -cell_delay`` on every stage up to the depth being checked, with each stage's own cell factor for that depth. A cell with one ``rise fall`` table gets one factor, and buf_1 gets its rise factor with ``-rise`` and its fall factor with ``-fall``. OpenSTA 3.1.0 applies such a factor by the edge at the arc's input, which ``tests/test_chainsta.py`` shows on a hand sum, and since buf_1 keeps its edge that is also the edge its table was measured on.
+
+The playback covers every depth from 1 to 16, although the file lists only eight. A reader of the AOCV format interpolates linearly in depth between the file's entries and takes the last entry past the last depth, and the playback applies the tables the same way (``aocvtables.at_depth``). For example, nand3_1's late table before G at mission_slow_hot holds 1.0211 at depth 4 and 1.0241 at depth 6, so depth 5 gets 1.0226. s(N) and the widening below are computed at the depth itself. Before this, the depths between the entries were never played back (Design review findings, Review after the AOCV stage, row 25).
+
+Every figure is taken in the analysis that uses the table, max for late and min for early. These checks run at every mission corner, launch edge and depth, and a miss of any of them withholds the corner's file:
 
 .. list-table::
    :header-rows: 1
@@ -545,20 +549,29 @@ OpenSTA does not read the AOCV format, so the playback applies the derates with 
    * - check
      - compares
      - passes when
-   * - margin
+   * - baseline removed
      - the tables before G on each mixed chain, against that chain's Monte Carlo on the corner's mismatch section
-     - the margin the derates add (derated minus plain STA arrival) over the chain's own margin μN ± 3σN − dN lies within the two-sample bound, its top widened by s(N)/r
-   * - arrival
+     - the derated over the plain arrival, times dN, lies within 10% of μN ± 3σN
+   * - margin
      - the same
-     - the derated arrival lies within 10% of μN ± 3σN
+     - the margin the derates add (derated minus plain STA arrival) over the chain's own margin μN ± 3σN − dN lies within the two-sample bound, its top widened by s(N)/r
+   * - self-playback
+     - the tables before G of each cell on its own single-cell chain, the samples they came from
+     - the derated over the plain arrival, times dN, lies within 1% of the design value below
    * - global
-     - the written tables, G included, against the same chain on the global-and-local section
+     - the written tables, G included, on each mixed chain, against the same chain on the global-and-local section
      - the derated arrival reaches μN + 3σN (late) or stays at or below μN − 3σN (early)
    * - POCV chain
      - σN predicted from the mission library's tables for the single-cell chain of each table cell that carries sigma tables at the corner, against that chain's Monte Carlo
      - the ratio lies within the two-sample bound
 
-The margin check sets two independent sample sets against each other, the table chains and the playback chain, so its ratio carries the sampling noise of both. Its bound is the two-sample bound on a ratio of σ, the square roots of the F distribution's quantiles with nA − 1 and nB − 1 degrees of freedom. r is the playback chain's own composition ratio over its first N stages, so s(N)/r is the pessimism that the tables give that chain by design, and only the top of the bound is widened by it. The bound is taken at a family-wise level of 1%, split evenly over every margin and POCV chain comparison of the run (launch edges, depths, chains and corners), because with fixed seeds a check that fails by chance fails on every run. Derates of 1.0 give a ratio of 0 and swapped early and late tables a negative one, so both fall below the bound at any sample count. The 10% arrival bound alone would let both through from depth 2 or 3 on (Design review findings, First round, row 3).
+Two more figures are reported at every depth and gate nothing by themselves. The arrival check holds the derated arrival itself to μN ± 3σN within 10%, and the plain arrival is set against dN as a figure of the library. They differ from the checks above by the analysis's own baseline. OpenSTA loads each pin with the bottom of its capacitance range in the min analysis and the top in the max analysis (OpenSTA playback below), so its plain arrival differs from the nominal ngspice chain before any derate is applied. On the CI mixed chain at mission_fast_cold the min analysis lies 12.5% under dN at depth 4, and correct early tables then missed the arrival check (Design review findings, Review after the AOCV stage, row 23). Dividing the derated by the plain arrival of the same analysis takes that baseline out and leaves the derates. The library itself is held to ngspice by the timed paths. A corner whose arrival check misses stands in ``signoff/pending`` as ``abvar:aocv_arrival:CORNER`` with its worst figure, and its file is still written when the checks above pass.
+
+The margin check sets two independent sample sets against each other, the table chains and the playback chain, so its ratio carries the sampling noise of both. Its bound is the two-sample bound on a ratio of σ, the square roots of the F distribution's quantiles with nA − 1 and nB − 1 degrees of freedom. r is the playback chain's own composition ratio over its first N stages, so s(N)/r is the pessimism that the tables give that chain by design, and only the top of the bound is widened by it. The bound is taken at a family-wise level of 1%, split evenly over every margin and POCV chain comparison of the run (launch edges, the 16 depths, chains and corners), because with fixed seeds a check that fails by chance fails on every run. Derates of 1.0 give a ratio of 0 and swapped early and late tables a negative one, so both fall below the bound at any sample count. The 10% bound of the baseline-removed check alone would let both through from depth 2 or 3 on (Design review findings, First round, row 3).
+
+At 8 chain samples a side that bound runs from about 0.15 to 6.7 and lets a margin off by a factor of 2 through (Design review findings, Review after the AOCV stage, row 29). The self-playback covers that gap. It plays each cell's tables back on the very samples they came from, so it carries no sampling noise and can be held to 1%. Its design value is what correct tables give there, not μN ± 3σN itself. Before G, a table holds D(N) = 1 + s(N)·(μN ± 3σN − dN)/dN at a table depth, so on the cell's own chain the baseline-removed arrival must be dN·D(N) = dN + s(N)·(μN ± 3σN − dN). For a cell with one ``rise fall`` table, D(N) is the worse of the two launch edges at both edges, because that is what the table holds. Between table depths, D is interpolated linearly in depth like the tables. The check computes D(N) from the chain's samples apart from the code that writes the tables, so on correct tables it agrees to OpenSTA's single precision (a few parts in 10⁷). Against μN ± 3σN the check would not be exact. s(N) adds up to 0.1% at depth 1 in CI, the edge of a ``rise fall`` table that is not the worse one is pessimistic by design, and between table depths the interpolation differs from the chain's own samples.
+
+A corner whose baseline-removed, margin, self-playback, global or POCV chain check misses gets no AOCV file and must stand in ``signoff/pending`` as ``abvar:aocv:CORNER`` stating its worst figure. A table cell without a global derate at a corner stands as ``abvar:aocv_cells:CORNER`` (Derates above). ``abvar aocv`` fails when a row under any of the three prefixes is missing, states another figure, fails to name a cell or chain it stands for, or stands for a corner that has nothing to hold. It writes every figure to ``build/aocv.json`` and ``reports/aocv.md``, where each corner, mixed chain and launch edge gets one short table over the 16 depths.
 
 The global check holds only the written tables, because G is meant to cover the global spread and would fail the margin check on the local chains (Design review findings, Review of the second round's changes, row 15). The excess of the derated arrival over its target is reported.
 
@@ -566,18 +579,37 @@ The POCV chain check predicts σN of a single-cell chain from the corner's libra
 
     c_i = sd_i + slope_(i+1)·st_i,   σN = √(Σ c_i²),
 
-with sd_i and st_i the stage's delay and transition sigma and the slope read from the delay table across the slew interval that holds the stage's input slew. σN is held to the chain Monte Carlo with the two-sample bound above, at the local study's sample count against the chain's. The report also gives OpenSTA's own σ_path = (POCV arrival − mean arrival)/3 and the ratio σN/σ_path at every depth, as a finding about OpenSTA, which adds the stage sigmas as independent and looks every stage up at its mean slew. The check runs at the corners whose library carries sigma tables for a chain cell, which in CI is nand3_1 at mission_slow_hot and mission_fast_cold.
+with sd_i and st_i the stage's delay and transition sigma and the slope read from the delay table across the slew interval that holds the stage's input slew. σN is held to the chain Monte Carlo with the two-sample bound above, at the local study's sample count against the chain's, at every depth. The report also gives OpenSTA's own σ_path = (POCV arrival − mean arrival)/3 and the ratio σN/σ_path at every depth, as a finding about OpenSTA, which adds the stage sigmas as independent and looks every stage up at its mean slew. The check runs at the corners whose library carries sigma tables for a chain cell, which in CI is nand3_1 at mission_slow_hot and mission_fast_cold.
 
-A corner with any miss gets no AOCV file and must stand in ``signoff/pending`` as ``abvar:aocv:CORNER`` stating its worst figure. ``abvar aocv`` fails when such a row is missing or stands for a corner that passes, and it writes every figure to ``build/aocv.json`` and ``reports/aocv.md``.
+``signoff/ci.toml`` plants four faults, each of which must make ``python3 -m abvar.cli aocv`` fail with "misses the AOCV playback":
 
-``signoff/ci.toml`` plants two faults in the step that turns chain samples into derates. ``aocv_unity`` writes every derate as 1.0, and ``aocv_early_late_swapped`` gives the slow corners early tables and the fast corners late ones, still multiplied by G. Each must make ``python3 -m abvar.cli aocv`` fail with "misses the AOCV playback". That message comes from a corner that passes clean and then misses without a pending row, so at least one corner must pass clean for the faults to show.
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - planted where
+     - caught by
+   * - ``aocv_unity``
+     - every derate written as 1.0, where chain samples become derates
+     - the margin check and the self-playback
+   * - ``aocv_early_late_swapped``
+     - the slow corners get early tables and the fast corners late ones, still multiplied by G, in the same place
+     - the margin check and the self-playback
+   * - ``aocv_half_sigma``
+     - tables written with 1.5σ in place of 3σ, in the same place
+     - the self-playback
+   * - ``aocv_wrong_edge``
+     - buf_1's rise table applied to falling stages and its fall table to rising ones, where the playback turns tables into factors
+     - the self-playback
+
+The message comes from a corner that passes clean and then misses without a pending row, so at least one corner must pass clean for the faults to show.
 
 OpenSTA playback
 ~~~~~~~~~~~~~~~~
 
 ``abvar.chainsta`` times one chain with OpenSTA 3.1.0 in a single ``sta`` process. It writes the chain as a Verilog module with side pins tied and every dummy output on a wire of its own, and ``abvar/sta/chain.tcl`` puts the input ramp on ``in`` with ``set_input_transition`` and the wire on each of n1 to n16 with ``set_load``. Note that ``set_load`` on a net adds the wire to the load of the pin that drives it. Every arrival is read from ``report_checks -rise_from`` or ``-fall_from`` at 9 digits, and one report gives the arrival at every stage, so each depth's derates cost one report a launch edge. ``chainsta.run`` returns the plain and derated arrivals and the stage loads keyed by analysis or side, launch edge and depth. Any warning or error line, an unparsed line, a stage out of order and a time-out fail the run.
 
-Our libraries carry ``rise_capacitance_range`` and ``fall_capacitance_range`` on every input pin, as the kit's do (nand3_1 A runs from 2.0 to 3.4 fF in the mission_fast_cold library). OpenSTA 3.1.0 loads each pin with the bottom of its range in the min analysis and the top in the max analysis, whatever the analysis type. The margin the derates add (derated minus plain) and σ_path each stay within one analysis, so the range does not enter them, but a plain arrival set against ngspice carries it. The run checks the two analyses stage by stage. Up to the first stage whose loads differ they must agree within 1e-6 ns, and from there on the max analysis must see at least the min analysis's load and arrive no earlier.
+Our libraries carry ``rise_capacitance_range`` and ``fall_capacitance_range`` on every input pin, as the kit's do (nand3_1 A runs from 2.0 to 3.4 fF in the mission_fast_cold library). OpenSTA 3.1.0 loads each pin with the bottom of its range in the min analysis and the top in the max analysis, whatever the analysis type. The margin the derates add (derated minus plain), the baseline-removed arrival and σ_path each stay within one analysis, so the range does not enter them, but a plain or derated arrival set against ngspice carries it. The run checks the two analyses stage by stage. Up to the first stage whose loads differ they must agree within 1e-6 ns, and from there on the max analysis must see at least the min analysis's load and arrive no earlier.
 
 In POCV mode the script sets ``sta::set_pocv_mode normal`` before it reads anything, because switching later crashed 3.1.0. The mean arrival comes from the same process, by ``sta::set_pocv_quantile 0`` after the μ ± 3σ reports, and ``tests/test_chainsta.py`` holds it within 1e-6 ns of the scalar-mode arrival on 16 nand3_1 of the mission_slow_hot library. A chain cell without ``ocv_sigma_cell_rise`` or ``ocv_sigma_cell_fall`` on its chain arc fails the run by name before ``sta`` starts, because OpenSTA would time it with a sigma of 0 and say nothing.
 
@@ -588,15 +620,46 @@ CI sample
 
 CI chains buf_1 and nand3_1 at all four mission corners, with 8 samples a set (``samples_ci_chain`` of the mission profile) and one mixed chain. abvar architecture (Budgets) planned inv_8 and nand3_1 at 50 samples, but ``abvar levers --study chains`` timed an inv_8 chain deck at 15.3 s against 5.8 s for nand3_1 and 4.7 s for buf_1, two decks sharing the machine (``reports/budget.md``, Chain decks). CI therefore chains buf_1 in place of inv_8, which also gives CI a cell whose chain keeps its edge. The full run is meant to chain every cell with 4 mixed chains and 200 samples, and it has not been run.
 
-At 8 samples a side the margin check's bound is wide, 0.164 to 6.09 over the 96 comparisons of the run, so in CI it catches derates of 1.0 and swapped tables but not a margin that is off by a factor of a few. The two CI cells also have close single-stage σ, so s(N) stayed near 1 (below) and CI does not exercise a strongly mixed path. ``signoff/pending`` holds both differences under ``abvar:chains:ci_sample``.
+At 8 samples a side the margin check's bound is wide, 0.148 to 6.75 over the 192 comparisons of the run, so in CI it catches derates of 1.0 and swapped tables but not a margin that is off by a factor of a few, which is left to the self-playback. The two CI cells also have close single-stage σ, so s(N) stayed near 1 (below) and CI does not exercise a strongly mixed path. ``signoff/pending`` holds both differences under ``abvar:chains:ci_sample``.
 
 Findings of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are those of ``reports/aocv.md``, from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` on 2026-12-20 (140 chain decks, 655.6 s of ngspice with four ngspice runs at a time). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1. s(N) stayed at or below 1.015 at every corner, since the single-stage σ of buf_1 and nand3_1 lay close together (1.67 and 2.35 ps at mission_slow_hot). Only mission_slow_hot passed every check and got an AOCV file. The margin check passed at every corner, with ratios from 0.29 to 1.42 against a bound of 0.164 to 6.09.
+The figures below come from ``abvar -j 3 chains --sample ci`` and ``abvar aocv --sample ci`` on a copy of the CI build of 2026-12-21 (140 chain decks measuring every depth, 749 s of ngspice with three ngspice runs at a time). In that copy ``global_derates_by_cell`` gave buf_1 and nand3_1 each the corner's own ``global_derates`` entry, because ``abvar coverage`` did not write the field yet, so every G equals that of the run before. The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1. s(N) stayed at or below 1.015 at every corner, since the single-stage σ of buf_1 and nand3_1 lay close together (1.67 and 2.35 ps at mission_slow_hot).
 
-At the two fast corners the arrival check missed at depths 3 to 6, by up to 12.6% at mission_fast_cold and 12.9% at mission_fast_hot. The early check runs on the min analysis, where OpenSTA loads every pin with the bottom of its capacitance range, and there the plain arrivals of the mixed chain ran about 12% under the nominal ngspice chain at depth 4, before any derate was applied. The max analysis loads the top of the range, and the late arrivals at the slow corners stayed within the 10%.
+mission_slow_hot, mission_fast_cold and mission_fast_hot passed every check that withholds a file and got an AOCV file. mission_slow_cold missed the global check at 18 of its 32 depths and edges, by up to 3.8% (rising launch at depth 4). Coverage took that corner's G of 1.1376 from inv_8, CI's Monte Carlo cell there, and it did not cover the global μN + 3σN of the buf_1 and nand3_1 chain.
 
-At mission_slow_cold the global check missed at three depths of each launch edge, by up to 3.8% (rising launch at depth 4). Coverage took that corner's G of 1.1376 from inv_8, CI's Monte Carlo cell there, and it did not cover the global μN + 3σN of the buf_1 and nand3_1 chain.
+.. list-table::
+   :header-rows: 1
 
-The POCV chain check passed at mission_slow_hot and mission_fast_cold, with the predicted σN between 0.74 and 2.99 times the chain's, inside a bound of 0.373 to 5.53 that is wide at 8 chain samples. From depth 8 on, the chain's σN was 1.10 to 1.72 times OpenSTA's σ_path at both corners, while at the shallower depths it lay at 0.32 to 1.02 times it. Every figure of the run is in the report that ``abvar aocv`` writes (``reports/aocv.md``), and the next run writes it again.
+   * - corner
+     - plain against dN
+     - baseline removed
+     - arrival
+     - margin ratio
+   * - mission_slow_hot (max)
+     - −1.6 to +7.5%
+     - −4.9 to +0.6%
+     - −3.2 to +6.9%
+     - 0.33 to 1.33
+   * - mission_slow_cold (max)
+     - −3.0 to +6.9%
+     - −5.5 to +0.7%
+     - −4.1 to +6.4%
+     - 0.32 to 1.36
+   * - mission_fast_cold (min)
+     - −12.5 to −1.0%
+     - −0.7 to +3.6%
+     - −12.6 to +2.5%
+     - 0.29 to 1.33
+   * - mission_fast_hot (min)
+     - −12.5 to −1.6%
+     - −0.9 to +4.9%
+     - −12.9 to +3.3%
+     - 0.32 to 1.42
+
+With the baseline taken out every corner lay within 10% at all 16 depths, the worst being −5.5% at mission_slow_cold (rising launch, depth 3). At the depths between the table's entries it lay within −2.0 to +0.7%. The arrival check missed at both fast corners, by up to −12.6% at mission_fast_cold (9 depths and edges) and −12.9% at mission_fast_hot (6), each worst at depth 4 with the input falling, where the min analysis's plain arrival lay 12.5% under dN. Those misses stand under ``abvar:aocv_arrival``. The margin ratios lay inside the bound of 0.148 to 6.75 everywhere. The self-playback erred by at most 3.7·10⁻⁷ (buf_1 at mission_slow_cold).
+
+Each planted fault was applied to a copy of the worktree with this build, and ``python3 -m abvar.cli aocv`` failed with "misses the AOCV playback" at mission_slow_hot, mission_fast_cold and mission_fast_hot. The self-playback missed at every corner in all four. Its worst errors were −6.3 to +5.4% for ``aocv_unity``, −10.0 to +9.5% for ``aocv_early_late_swapped``, −2.8 to +2.5% for ``aocv_half_sigma`` (at depth 1 or 2) and +2.2 to +3.7% for ``aocv_wrong_edge`` (buf_1 at depth 2 or 3). The margin check missed at one or two comparisons a corner for ``aocv_half_sigma`` and at none for ``aocv_wrong_edge``.
+
+The POCV chain check passed at mission_slow_hot and mission_fast_cold at every depth, with the predicted σN between 0.70 and 2.99 times the chain's, inside a bound of 0.358 to 6.12 that is wide at 8 chain samples. The chain's σN was 0.32 to 1.83 times OpenSTA's σ_path over the 16 depths of both corners. Every figure of the run is in the report that ``abvar aocv`` writes (``reports/aocv.md``), and the next run writes it again.

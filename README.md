@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 
 Both install into a virtual environment `.venv/` in the project's root, so they also work where `python3` is a distribution's own and refuses a plain `pip install` (PEP 668). On Debian that needs the `python3-venv` package. Later commands run in the same shell, or after `. .venv/bin/activate`.
 
-The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. Last, it runs the Monte Carlo of 16-stage cell chains at the four mission corners, turns them into AOCV derates against logic depth with each corner's global derate multiplied in, plays them back in OpenSTA on a mixed chain and writes one AOCV file for each mission corner that passes under `build/aocv/` (`reports/aocv.md`). CI chains buf_1 and nand3_1 with 8 samples a set. CI's Monte Carlo takes one sample cell a corner: nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot, with 50 samples in the global-and-local study and 30 in the local one (`reports/budget.md` gives the reason). The full run takes every cell everywhere with 200. The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
+The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. Last, it runs the Monte Carlo of 16-stage cell chains at the four mission corners, turns them into AOCV derates against logic depth with each corner's global derate multiplied in, plays them back in OpenSTA at every depth from 1 to 16 on a mixed chain and on each cell's own chain, and writes one AOCV file for each mission corner that passes under `build/aocv/` (`reports/aocv.md`). CI chains buf_1 and nand3_1 with 8 samples a set. CI's Monte Carlo takes one sample cell a corner: nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot, with 50 samples in the global-and-local study and 30 in the local one (`reports/budget.md` gives the reason). The full run takes every cell everywhere with 200. The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
 
 ## Corners
 
@@ -63,7 +63,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | `abvar mc` | the global-and-local Monte Carlo at the four cases' supply and junction temperature, after the composition check of its model section |
 | `abvar coverage` | μ ± 3σ of that study against the kit's slow and fast tables and the mission corners' tables, with the late and early end of the temperature span of each arc, report in `reports/coverage.md` |
 | `abvar chains` | Monte Carlo of the single-cell and mixed 16-stage chains at the four mission corners, on the mismatch sections and, for the mixed chains, the global-and-local section, with a nominal deck of each |
-| `abvar aocv` | AOCV derates against depth from those chains, their playback in OpenSTA, the POCV chain check and one AOCV file for each passing mission corner under `build/aocv/`, report in `reports/aocv.md`, each missed corner to stand in `signoff/pending` |
+| `abvar aocv` | AOCV derates against depth from those chains, their playback in OpenSTA, the POCV chain check and one AOCV file for each passing mission corner under `build/aocv/`, report in `reports/aocv.md`, each miss and each cell without a global derate to stand in `signoff/pending` |
 | `abvar levers` | the cost of the Monte Carlo sample decks, split by arc state and at a coarser step (`abvar report mc-levers` writes it into `reports/budget.md`); with `--study local`, the local study's step against the nldm step on the same seeds (`abvar report local-levers`), and with `--study local --lever trains`, pulse trains against a transient a point (`abvar report local-trains`) |
 | `abvar levers --study chains` | σ of the chain decks at their step against the nldm setting on the same seeds, with the cost of each cell's chain deck and its start-up |
 | `abvar pocv-grid` | candidate sigma grids against a lattice twice as dense, on a few seeds (`abvar report pocv-grid` writes it into `reports/pocv.md`) |
@@ -93,7 +93,7 @@ The modules sit on floors. Every import runs to a lower floor, except among the 
 | --- | --- | --- |
 | ground | `kit`, `cells`, `spice`, `resultfile`, `pending`, `mission`, `corners`, `chains`, `stascript` | the kit's paths and corners, the cell functions and netlists, the deck runner, the result files, the pending rows, the mission profile, the mission corners' names with their Liberty names, the AOCV chains with their stages, loads and drawn compositions, and one OpenSTA script run with its log and checks |
 | decks and tables | `arcdecks`, `libtables` | the arc decks (index grid, input ramps, windows, pulse trains, jobs and what they measure), and the Liberty tables of ours and the kit's with their interpolation |
-| shared models | `laws`, `sampledecks`, `aocvtables`, `chainsta`, `chaindecks` | the alpha-power and leakage laws with their fits and fitted results read back; the Monte Carlo sample decks (seeds, instances, repeat check, collection) with the sigma grid, its checkpoints and the statistics of a sample set; the AOCV statistics (two-sample bound, s(N), derates, playback checks) and the AOCV file; the OpenSTA playback of a chain; the chain decks with their windows from the corner's tables and their checks |
+| shared models | `laws`, `sampledecks`, `aocvtables`, `chainsta`, `chaindecks` | the alpha-power and leakage laws with their fits and fitted results read back; the Monte Carlo sample decks (seeds, instances, repeat check, collection) with the sigma grid, its checkpoints and the statistics of a sample set; the AOCV statistics (two-sample bound, s(N), derates, interpolation in depth, playback checks) and the AOCV file; the OpenSTA playback of a chain; the chain decks with their windows from the corner's tables and their checks |
 | stages | `vth`, `sweep`, `alpha_power`, `power`, `thermal`, `characterise`, `montecarlo`, `sections`, `pocv`, `coverage`, `grid`, `budget`, `opensta`, `aocv` | one stage or study each (`aocv` holds the chains and aocv stages) |
 | writers | `liberty`, `reports` | the Liberty files and the reports |
 | command | `cli` | `abvar` |
