@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases, a review of the changes it brought three more, and building the parts added more. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
+The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases, a review of the changes it brought three more, building the parts added more, and the reviews after the POCV and AOCV stages added five and nine. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
 
 First round
 -----------
@@ -29,7 +29,7 @@ First round
      - with derates of 1.0 the STA arrival lands within 8% of μ + 3σ, inside the 10% path bound, and swapped early and late tables pass from depth 2 or 3 on
      - high
      - at every depth the margin the derate adds must lie inside the 99% chi-square interval of μN ± 3σN − dN, with both faults planted
-     - the aocv stage holds the margin the derates add to the chain's own margin at every depth, edge, mixed chain and mission corner, now with the two-sample bound of row 21, and keeps the 10% arrival bound (``reports/aocv.md``); ``tests/test_aocvtables.py`` puts ratios just inside and just past both ends of the bound and fails derates of 1.0 and swapped tables on both sides, and ``tests/test_aocv.py`` covers the stage; the faults ``aocv_unity`` and ``aocv_early_late_swapped`` in ``signoff/ci.toml`` must make ``python3 -m abvar.cli aocv`` fail with "misses the AOCV playback"; CI checks one mixed chain of buf_1 and nand3_1 at 8 samples a side, where the bound ran from 0.164 to 6.09 in the run of ``reports/aocv.md``, so it catches derates of 1.0 and swapped tables but not a margin off by a factor of a few, and ``abvar:chains:ci_sample`` holds the difference
+     - the aocv stage holds the margin the derates add to the chain's own margin at every depth, edge, mixed chain and mission corner, now with the two-sample bound of row 21, with the 10% arrival bound now taken with the analysis's baseline out (row 23) (``reports/aocv.md``); ``tests/test_aocvtables.py`` puts ratios just inside and just past both ends of the bound and fails derates of 1.0 and swapped tables on both sides, and ``tests/test_aocv.py`` covers the stage; the faults ``aocv_unity`` and ``aocv_early_late_swapped`` in ``signoff/ci.toml`` must make ``python3 -m abvar.cli aocv`` fail with "misses the AOCV playback"; CI checks one mixed chain of buf_1 and nand3_1 at 8 samples a side, where the bound ran from RUN_BOUND in the run of ``reports/aocv.md``, so it catches derates of 1.0 and swapped tables but not a margin off by a factor of a few, which the self-playback of row 29 catches, and ``abvar:chains:ci_sample`` holds the count
    * - 4
      - switching energy taken from the internal energy leaves out the load's C·Vdd², about 18 times low for nand3_1, and nldm needed Tj while the loop needed nldm
      - high
@@ -180,3 +180,53 @@ A probe ran the kit's ss and ff models on inv_8 and nand3_1 at both ends of the 
      - the pulse-train lever of the local study was priced before the start-up of a ``tran`` had been measured, and chains were priced like single-cell transients
      - measure the start-up, build the lever, hold it to today's deck on the same seeds (σ within 20% of the sigma check's bound) and take it only where it holds and pays; a pulse inside a train needs the whole first train repeated
      - ``abvar levers --study local --lever trains`` and ``reports/budget.md`` (pulse trains): the trains held σ for inv_8 within 19.5% of the bound but moved nand3_1 C's falling transition by 1.6 times it, and saved 0.03 s a transient on inv_8 while costing more on nand3_1 (a transient's start-up is 7 to 15 ms, 2.5 to 4.3% of a deck, ``doc/method.rst``), so the local study keeps a transient a point and ``abvar:budget:local_mc`` keeps its figure; ``tests/test_pulse_trains.py`` covers the train decks and their repeat; the chain deck runs both input edges in one transient and repeats its first point on a short transient (``abvar/decks/chain.sp``, ``tests/test_chaindecks.py``), ``abvar levers --study chains`` times each cell's chain deck and its start-up alone and holds σN at the chain decks' step to the nldm setting on the same seeds, and CI's chain sample is sized to the measured decks, buf_1 and nand3_1 at 8 samples, because an inv_8 chain deck took 15.3 s against 5.8 s for nand3_1 and 4.7 s for buf_1 (``abvar levers --study chains``, ``reports/budget.md``, Chain decks); the run of ``reports/aocv.md`` took 140 decks and 655.6 s of ngspice with four ngspice runs at a time; the full run's chains are not built (``abvar:chains:ci_sample``)
+
+Review after the AOCV stage
+---------------------------
+
+Probes on the committed libraries and one reader of the changed plan found these. Each changed the part, and the last column names what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - case
+     - rule for the part
+     - covered by
+   * - 23
+     - at mission_fast_cold the early derated arrival of mixed1 lay 12.6% under μN − 3σN at depth 4, so no file was written, although OpenSTA's plain min analysis already lay 12.3% under the nominal chain (8.4% without the range lines), because it loads each nand3_1 pin with 2.0 fF where the switching pin draws 3.4 fF
+     - check the derates apart from the baseline (derated over plain of one analysis, times dN, within 10%), keep the arrival check at every depth with its misses in ``signoff/pending`` by corner, report the plain arrival against dN, and state what the nominal pin capacitance and its range are
+     - the aocv stage's baseline-removed check at every depth and edge of each mixed chain (``reports/aocv.md``); ``tests/test_aocv.py::test_baseline_removed_by_hand`` recomputes one figure from the build, ``test_arrival_miss_does_not_withhold_the_file`` and ``test_arrival_rows`` hold the rule and its ``abvar:aocv_arrival:CORNER`` rows; ``doc/method.rst`` (Energy, capacitance and leakage) says what the nominal ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` are, with the review's figures; in the run of ``reports/aocv.md`` every corner got its file and the arrival check missed at RUN_ARRIVAL
+   * - 24
+     - at mission_slow_cold G = 1.1376 came from inv_8, CI's only Monte Carlo cell there, and left the buf_1 and nand3_1 chain 3.8% short of μN + 3σN at depth 4
+     - a written file's G is the worst over every cell with a table in it, and a cell without a global-and-local study at that case gets no table there and stands in ``signoff/pending``
+     - ``abvar coverage`` writes each cell's own derate at every mission corner (``global_derates_by_cell``, ``tests/test_coverage.py::test_cell_derates_each_cell_apart`` in both orders), the aocv stage takes G over the table cells and leaves out a cell without one under ``abvar:aocv_cells:CORNER`` (``tests/test_aocv.py::test_derates_by_cell_read``, ``test_garbled_derates_by_cell_fail``), and CI's global-and-local study runs both chain cells at every case (``tests/test_montecarlo.py::test_ci_plan_holds_every_chain_cell_at_every_case``); in the run of ``reports/aocv.md`` mission_slow_cold took G = RUN_G_COLD from nand3_1 and its global check passed at every depth
+   * - 25
+     - the playback refused depths between the table's entries, so the linear interpolation that every reader of an AOCV file applies (depths 5, 7, 10 and 14) was never checked
+     - play back every depth from 1 to 16, interpolating linearly in depth, with a test off the table's depths, in its last interval and past 16
+     - the chain decks measure every stage output and the aocv stage plays back all 16 depths through ``aocvtables.at_depth`` (``reports/aocv.md``); ``tests/test_aocvtables.py::test_value_at_depth`` holds the interpolation off the table's depths, in its last interval and past depth 16 on a table whose entries all differ, and refuses garbled tables; ``tests/test_aocv.py::test_playback_interpolates_between_table_depths`` holds the factors the playback applies
+   * - 26
+     - the local study drew seeds 1000 to 1029 in the same instance order at every corner, and in a fresh draw the project-seed over fresh-seed ratio of 36 nand3_1 figures correlated at 0.93 between mission_slow_hot and mission_fast_cold
+     - a seed range for each study and each case or mission corner, and a test that no two ranges meet except where a check needs common draws
+     - the sample plan in ``abvar/sampleplan.py`` (``doc/method.rst``, Sample plan); ``tests/test_sampleplan.py::test_no_two_ranges_meet`` over both runs, every study and case at the largest count, ``test_the_cases_take_different_seeds`` and ``test_reserved_seeds_stay_unused``; ``tests/test_cli.py`` holds each stage to its range; the run of ``reports/pocv.md`` and ``reports/coverage.md`` is the first on these seeds
+   * - 27
+     - the rule of row 24 puts both chain cells through the global-and-local study at every case, which at three points and 50 samples was costed at about 280 s of CI
+     - cost the CI subset before it is chosen and give the reason in ``reports/budget.md``
+     - ``reports/budget.md`` (Global-and-local study of the chain cells) gives the deck costs and the choice, nand3_1 on the three CI points and buf_1 on the one point nearest a chain stage; the clean clone of RUN_CLONE ran CI in RUN_WALL on two cores
+   * - 28
+     - the plan ran the path check at five corners and did not say which analysis, while the min analysis on a chain of switching nand3_1 pins lies 12.3% under ngspice
+     - both analyses at all seven corners, each held to 10%
+     - the timed paths are not built: ``abvar:paths`` in ``signoff/pending``
+   * - 29
+     - at 8 chain samples a side the margin check's bound runs from 0.16 to 6.3, so tables with 1.5σ in place of 3σ pass
+     - play the single-cell tables back on their own chain samples, baseline taken out, within 1% at every depth
+     - the aocv stage's self-playback at every depth, edge, cell and corner (``reports/aocv.md``); the ``aocv_half_sigma``, ``aocv_wrong_edge``, ``aocv_early_late_swapped`` and ``aocv_unity`` faults in ``signoff/ci.toml`` each fail ``abvar aocv``; ``tests/test_aocv.py::test_self_playback_design_by_hand`` recomputes the design value; CI's chain count below the specification's 50 stands in ``abvar:chains:ci_sample``
+   * - 30
+     - the global check compared G with an independent 8-sample draw, which with a global σ/μ near 15% fails a correct G about a quarter of the time at each slow corner
+     - the global chains run on the global-and-local study's own seeds of their case
+     - the sample plan gives the global chains no range of their own (``tests/test_sampleplan.py::test_global_chains_reuse_the_global_local_seeds_of_their_case``), and the chains stage refuses a global-and-local result on other seeds (``tests/test_chain_seeds.py::test_global_chains_refuse_a_study_on_other_seeds``)
+   * - 31
+     - the full run was costed at a third of its size, and the reference profile fixed one seed base and 200 samples for every study
+     - the sample counts and seed bases of CI and the full run form a sample plan in the package, which a profile may override for the full run, and the full run runs in resumable parts
+     - ``abvar/sampleplan.py`` (``tests/test_sampleplan.py::test_counts_of_ci_and_the_full_run``, ``test_override_from_a_profile``); the profile refuses the old CI keys and a misspelt key by name (``tests/test_mission.py::test_old_ci_key_refused``, ``test_misspelt_key``); the full run's parts and counts are not built: ``abvar:cells:*`` and ``abvar:montecarlo`` in ``signoff/pending``

@@ -180,21 +180,23 @@ The points lie off the kit's index grid in both axes, with the largest slew and 
    * - load (fraction of max_capacitance)
      - 0.05, 0.3, 0.8
 
-The full run takes all nine points for all eight cells at every case. CI takes the diagonal (0.051 ns with 0.05, 0.45 ns with 0.3, 1.8 ns with 0.8), which holds every slew and every load once at a third of the cost, and one cell a case, as ``PLANS`` in ``abvar/montecarlo.py`` sets out:
+The full run takes all nine points for all eight cells at every case. CI takes the diagonal (0.051 ns with 0.05, 0.45 ns with 0.3, 1.8 ns with 0.8), which holds every slew and every load once at a third of the cost, on the cells that ``PLANS`` in ``abvar/montecarlo.py`` sets out:
 
 .. list-table::
    :header-rows: 1
 
    * - case
-     - CI cell
+     - CI cells
    * - slow_hot
-     - nand3_1
+     - buf_1, nand3_1
    * - slow_cold
-     - inv_8
+     - buf_1, inv_8, nand3_1
    * - fast_cold
-     - nand3_1
+     - buf_1, nand3_1
    * - fast_hot
-     - inv_8
+     - buf_1, inv_8, nand3_1
+
+buf_1 and nand3_1 are CI's chain cells, and an AOCV file's global derate must bound every cell that has a table in it (AOCV derates below), so both run at every case. buf_1 runs only at the first point of the diagonal (0.051 ns with 0.05 of its max_capacitance, 15 fF), the one nearest a chain stage, which keeps its decks to two transients (the point and the first one again). The cells of one case share that case's seeds. The choice and its cost are in ``reports/budget.md`` (Global-and-local study of the chain cells).
 
 inv_8 takes the two cases where the inversion shows most in it, the cold start at Vdd min and the hot die at Vdd max. Both Monte Carlo results record the plan they ran. Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever suits the local study below, where only σ counts.
 
