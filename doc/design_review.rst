@@ -44,7 +44,7 @@ First round
      - CI chain tables exist for two cells, so a random 16-stage mixed chain of seven cells almost never avoids the other five
      - high
      - CI mixed chains are drawn from the sample cells with a fixed seed, a chain with a left-out cell is listed under that cell's row, and buf_2 joins as a second buffer
-     - CI's mixed chain is drawn from buf_1 and nand3_1 with the profile's seed_base and holds both cells, so every stage has a derate (``abvar/chains.py``, ``abvar/aocv.py``, ``tests/test_aocv.py``); the full run's mixed chains of every cell and the listing of a chain under a left-out cell's row are not built (``abvar:chains:ci_sample``), and buf_2 still waits in ``abvar:cells:sg13g2_buf_2``
+     - CI's mixed chain is drawn from buf_1 and nand3_1 with a fixed seed (``MIXED_DRAW`` in ``abvar/aocv.py``) and holds both cells, so every stage has a derate (``abvar/chains.py``, ``abvar/aocv.py``, ``tests/test_aocv.py``); the full run's mixed chains of every cell and the listing of a chain under a left-out cell's row are not built (``abvar:chains:ci_sample``), and buf_2 still waits in ``abvar:cells:sg13g2_buf_2``
    * - 7
      - at a 10 ps step the delay moved 1.4%, and at a step that holds 0.5% CI came to 53 to 80 minutes on two cores
      - high

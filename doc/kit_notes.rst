@@ -70,7 +70,7 @@ A check on the spread of a delay cannot tell whether the combined section carrie
 
 Each ratio must lie inside the 99% interval of a ratio of two sample variances, the F distribution with n − 1 and n − 1 degrees of freedom for n seeds. The devices are 5 µm by 1 µm, large enough that the mismatch share of the mean's variance stays far below the 5% limit that the check also enforces. A section without its global half then leaves the mean almost without spread, and one without its mismatch half makes the difference exactly zero. The result goes to ``build/composition.json``, and a ratio outside its interval raises ``CompositionFailed`` with the ratio named.
 
-The figures below come from ``sections.composition_check("build", range(1000, 1050), workers=2)``, the CI seeds (seed_base 1000 and 50 samples of the reference mission). The interval is 0.473 to 2.113.
+The figures below come from ``sections.composition_check("build", range(1000, 1050), workers=2)``, the seeds CI ran the check on before each study took a range of its own (``abvar mc`` now runs it on the composition range of the sample plan). The interval is 0.473 to 2.113.
 
 .. list-table::
    :header-rows: 1
