@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from . import cells as cellmod
-from . import kit, spice
+from . import kit, libtables, spice
 
 # Index grids: the kit's ranges, with points added where `abvar grid` found interval
 # midpoints more than 5% and 2 ps off straight interpolation (reports/budget.md).
@@ -20,6 +20,12 @@ SLEW_TO = {"rise": 0.8, "fall": 0.2}
 # the output must sit this close to its rail when a window ends
 SETTLE_FRACTION = 0.01
 LEAD_NS = 0.02
+
+# A mission corner's arc windows come from the tables of the kit corner with its models and supply:
+# the ramp, then the margin times the slower edge's delay and three transitions. The margin covers
+# the temperature between the two corners (Transient settings and CI budget, Parts over their budget).
+REFERENCE_MARGIN = 1.75
+REFERENCE_TAILS = 3.0
 
 class CharacteriseError(Exception):
     pass
@@ -42,6 +48,45 @@ def settle_ns(cell, corner, slew_ns, load_pf):
     scale = 1.8 if slow else 1.0
     settle = 0.15 + 1.5 * ramp + scale * 12.0 * load_pf / cell.max_capacitance + scale * 0.3
     return math.ceil(settle * 100) / 100
+
+
+def is_kit_corner(corner):
+    return corner.name in {item.name for item in kit.KIT_CORNERS}
+
+
+def reference_corner(corner):
+    """The kit corner whose tables set a mission corner's windows: the same models and the same Vdd."""
+    found = [item for item in kit.KIT_CORNERS if item.process == corner.process]
+    if len(found) != 1:
+        raise CharacteriseError(f"{corner.name}: {len(found)} kit corners with the {corner.section} models, "
+                                "so no one of them can set its windows")
+    reference = found[0]
+    if abs(reference.vdd - corner.vdd) > 1e-9:
+        raise CharacteriseError(f"{corner.name} runs at {corner.vdd:g} V but {reference.name}, whose tables would "
+                                f"set its windows, at {reference.vdd:g} V; windows are not taken across supplies")
+    return reference
+
+
+def tail_ns(table, slews, loads, slew_ns, load_pf, where):
+    """The slower edge's delay and three transitions (ns) at one point of an arc's tables."""
+    longest = 0.0
+    for edge in ("rise", "fall"):
+        try:
+            delay = libtables.interpolate(slews, loads, table[f"delay_{edge}"], slew_ns, load_pf)
+            transition = libtables.interpolate(slews, loads, table[f"slew_{edge}"], slew_ns, load_pf)
+        except (KeyError, IndexError, TypeError, ValueError, libtables.TableError) as problem:
+            raise CharacteriseError(f"{where}: no {edge} delay and transition at slew {slew_ns} ns, "
+                                    f"load {load_pf} pF: {problem}") from None
+        if not (math.isfinite(delay) and math.isfinite(transition) and transition > 0):
+            raise CharacteriseError(f"{where}: {edge} delay {delay} ns or transition {transition} ns at slew "
+                                    f"{slew_ns} ns, load {load_pf} pF is unusable")
+        longest = max(longest, max(delay, 0.0) + REFERENCE_TAILS * transition)
+    return longest
+
+
+def table_window_ns(slew_ns, tail, margin=REFERENCE_MARGIN):
+    """Window (ns) from tables: the ramp, then `margin` times the tail, up to the next 10 ps."""
+    return math.ceil(round((ramp_ns(slew_ns) + margin * tail) * 100, 6)) / 100
 
 
 def ramp_ns(slew_ns):
@@ -150,7 +195,7 @@ def arc_job_name(arc, slew_index):
     return f"{arc.label}-s{slew_index}"
 
 
-def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, stage="nldm"):
+def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, stage="nldm", settles=None):
     load_list = load_list if load_list is not None else loads(cell)
     context = deck_base(build, cell, corner, transient)
     dut = instance(arc, context["ports"])
@@ -163,7 +208,7 @@ def arc_job(build, cell, corner, arc, slew_ns, transient, name, load_list=None, 
         "second_edge": dut["second_edge"],
         "slew_from": SLEW_FROM,
         "slew_to": SLEW_TO,
-        "points": arc_points(cell, corner, slew_ns, load_list),
+        "points": arc_points(cell, corner, slew_ns, load_list, settles),
         "instances": [dut],
     })
     context["runs"] = single_runs(context["points"])

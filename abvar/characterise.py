@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import arcdecks, spice
+from . import arcdecks, libtables, spice
 from .arcdecks import CharacteriseError
 
 # pin capacitance conditions: a mid-grid slew and load
@@ -73,21 +73,121 @@ class CellResult:
         return json.dumps(self.__dict__, indent=1)
 
 
+# windows of the mission corners
+
+def reference_tables(build, cell, corner):
+    """Path and tables of a cell at the kit corner that sets a mission corner's windows."""
+    reference = arcdecks.reference_corner(corner)
+    path = Path(build) / "nldm" / reference.name / f"{cell.name}.json"
+    if not path.is_file():
+        raise CharacteriseError(f"{corner.name} takes its windows from {reference.name}, but {path} is missing; "
+                                f"run `abvar nldm --corners {reference.name}` first, or both corners in one command")
+    try:
+        data = libtables.read_nldm(path)
+    except libtables.TableError as problem:
+        raise CharacteriseError(str(problem)) from None
+    except TypeError:
+        raise CharacteriseError(f"{path} holds no table of results") from None
+    if (data["cell"], data["corner"]) != (cell.name, reference.name):
+        raise CharacteriseError(f"{path} names {data['cell']} at {data['corner']}, not {cell.name} at "
+                                f"{reference.name}")
+    if not isinstance(data["arcs"], list):
+        raise CharacteriseError(f"{path}: 'arcs' is not a list")
+    return path, data
+
+
+def reference_table(path, data, arc):
+    """An arc's tables in a reference result, found by its pin and side state."""
+    side = [list(item) for item in arc.side]
+    found = [table for table in data["arcs"]
+             if isinstance(table, dict) and table.get("pin") == arc.pin and table.get("side") == side]
+    if len(found) != 1:
+        raise CharacteriseError(f"{path}: {len(found)} tables for arc {arc.label}, where one was expected")
+    return found[0]
+
+
+def arc_windows(build, cell, corner):
+    """Windows (ns) of a mission corner's arc decks by arc label, one list over the loads for each slew.
+
+    A kit corner keeps the default rule and gets None.
+    """
+    if arcdecks.is_kit_corner(corner):
+        return None
+    path, data = reference_tables(build, cell, corner)
+    windows = {}
+    for arc in cellmod.arcs(cell):
+        table = reference_table(path, data, arc)
+        where = f"{path}, arc {arc.label}"
+        windows[arc.label] = [
+            [arcdecks.table_window_ns(slew, arcdecks.tail_ns(table, data["slews"], data["loads"], slew, load, where))
+             for load in arcdecks.loads(cell)]
+            for slew in arcdecks.slews(cell)]
+    return windows
+
+
+def corner_groups(corners):
+    """The corners in the order they run: the kit corners, then the mission corners, whose windows
+    come from the kit corners' tables."""
+    kit_corners = [corner for corner in corners if arcdecks.is_kit_corner(corner)]
+    others = [corner for corner in corners if not arcdecks.is_kit_corner(corner)]
+    return [group for group in (kit_corners, others) if group]
+
+
+def check_references(build, cell_names, corners):
+    """Refuse, before any run, a mission corner whose reference tables neither exist nor are run first."""
+    running = {corner.name for corner in corners if arcdecks.is_kit_corner(corner)}
+    for corner in corners:
+        if arcdecks.is_kit_corner(corner):
+            continue
+        if arcdecks.reference_corner(corner).name in running:
+            continue
+        for name in cell_names:
+            reference_tables(build, cellmod.cell(name), corner)
+
+
+def window_use(cell, corner, result, jobs):
+    """Largest share of a window that the corner's own tables need, over every point of a cell.
+
+    Own need is the ramp, then the slower edge's delay and three transitions. Both the share of the
+    whole window and of its time after the ramp are given, each as (share, point).
+    """
+    worst = {"window": (0.0, None), "tail": (0.0, None)}
+    for arc, table in zip(cellmod.arcs(cell), result.arcs, strict=True):
+        for slew_index, slew in enumerate(result.slews):
+            job = jobs[("nldm", cell.name, corner.name, arcdecks.arc_job_name(arc, slew_index))]
+            ramp = arcdecks.ramp_ns(slew)
+            for load, point in zip(result.loads, job.context["points"], strict=True):
+                where = f"{cell.name} {arc.label}, slew {slew} ns, load {load} pF"
+                window = (point["t_fall"] - point["t_rise"]) * 1e9
+                if not window > ramp:
+                    raise CharacteriseError(f"{corner.name}: window {window:.4g} ns at {where} ends within the ramp")
+                tail = arcdecks.tail_ns(table, result.slews, result.loads, slew, load, f"{corner.name} {where}")
+                for kind, share in (("window", (ramp + tail) / window), ("tail", tail / (window - ramp))):
+                    if share > worst[kind][0]:
+                        worst[kind] = (share, where)
+    return worst
+
+
+# stage
+
 def build_jobs(build, cell_names, corners, transient):
     jobs = []
     for name in cell_names:
         cell = cellmod.cell(name)
         for corner in corners:
+            windows = arc_windows(build, cell, corner)
             for arc in cellmod.arcs(cell):
                 for slew_index, slew in enumerate(arcdecks.slews(cell)):
+                    settles = windows[arc.label][slew_index] if windows else None
                     jobs.append(arcdecks.arc_job(build, cell, corner, arc, slew, transient,
-                                                 arcdecks.arc_job_name(arc, slew_index)))
+                                                 arcdecks.arc_job_name(arc, slew_index), settles=settles))
             jobs.append(arcdecks.leakage_job(build, cell, corner, transient))
             jobs.append(pincap_job(build, cell, corner, transient)[0])
     return jobs
 
 
-def collect(build, cell, corner, results, transient):
+def collect(build, cell, corner, results, jobs):
+    """One cell's tables at one corner from its jobs (by key) and their results."""
     key = lambda name: ("nldm", cell.name, corner.name, name)
     slew_list = arcdecks.slews(cell)
     load_list = arcdecks.loads(cell)
@@ -98,7 +198,7 @@ def collect(build, cell, corner, results, transient):
         for slew_index in range(len(slew_list)):
             job_name = arcdecks.arc_job_name(arc, slew_index)
             values = results[key(job_name)]
-            points = arcdecks.arc_points(cell, corner, slew_list[slew_index], load_list)
+            points = jobs[key(job_name)].context["points"]
             first = "rise" if arc.positive else "fall"
             # The output may cross 50% before the input does at a slow ramp and a light load, as
             # nand3_1 does at the fast hot corner. It cannot move before the input ramp starts.
@@ -145,15 +245,27 @@ def collect(build, cell, corner, results, transient):
 
 def run(build, cell_names, corners, transient=None, workers=None):
     transient = transient or spice.TRANSIENT
-    jobs = build_jobs(build, cell_names, corners, transient)
-    results = spice.run_jobs("nldm", jobs, build, workers)
+    check_references(build, cell_names, corners)
     written = []
-    for name in cell_names:
-        cell = cellmod.cell(name)
-        for corner in corners:
-            result = collect(build, cell, corner, results, transient)
-            path = Path(build) / "nldm" / corner.name / f"{name}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(result.to_json())
-            written.append(path)
+    for group in corner_groups(corners):
+        jobs = build_jobs(build, cell_names, group, transient)
+        results = spice.run_jobs("nldm", jobs, build, workers)
+        by_key = {job.key: job for job in jobs}
+        for corner in group:
+            worst = {"window": (0.0, None), "tail": (0.0, None)}
+            for name in cell_names:
+                cell = cellmod.cell(name)
+                result = collect(build, cell, corner, results, by_key)
+                path = Path(build) / "nldm" / corner.name / f"{name}.json"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(result.to_json())
+                written.append(path)
+                if not arcdecks.is_kit_corner(corner):
+                    for kind, found in window_use(cell, corner, result, by_key).items():
+                        worst[kind] = max(worst[kind], found, key=lambda item: item[0])
+            if not arcdecks.is_kit_corner(corner):
+                print(f"{corner.name}: windows from {arcdecks.reference_corner(corner).name} at "
+                      f"{arcdecks.REFERENCE_MARGIN:g} times; its own tables need at most "
+                      f"{100 * worst['window'][0]:.1f}% of a window ({worst['window'][1]}) and "
+                      f"{100 * worst['tail'][0]:.1f}% of its time after the ramp ({worst['tail'][1]})")
     return written
