@@ -20,6 +20,10 @@ Arcs
 
 The sensitising side states of each input come from the cell's function: a side state sensitises a pin when flipping the pin flips the output. One transient per table point drives the pin up and then down with a straight ramp of slew/0.6 from rail to rail, so the index is the 20 to 80% transition. Delay is taken at 50% of Vdd and transition between 20 and 80%, with ``slew_derate_from_library`` 1.0. Each window lasts until the output has settled, and a window whose output is more than 1% of Vdd from its rail at its end fails the job. One deck holds one arc, side state and slew, and sweeps the loads with ``alter``.
 
+Each window must outlast the output's settling, and every picosecond past that costs steps at the maximum step. At the kit corners a window is 0.15 ns, 1.5 ramps, 12 ns at the cell's largest load (in proportion below it) and 0.3 ns, with the last two terms 1.8 times as long at a corner that is ss, below 1.15 V or above 100 °C. At the mission corners that rule gave windows 1.5 to 2.3 times what the corners' own tables need, so a mission corner takes its windows from the tables of the kit corner with the same models and Vdd. The two slow mission corners use slow_1p08V_125C and the two fast ones fast_1p32V_m40C. The window at a point is the ramp, then 1.75 times the slower edge's delay plus three of its output transitions, read from the reference arc's tables at that slew and load and rounded up to 10 ps. The tables share one grid a cell, and a reference on another grid is interpolated bilinearly. The stage therefore runs the kit corners before the mission corners. ``abvar nldm --corners mission_slow_cold`` alone reads its reference from ``build/nldm/slow_1p08V_125C/`` and stops, naming the missing file, when it is not there. A mission corner whose Vdd differs from its reference's is refused. The pin capacitance and leakage decks keep the kit corners' rule.
+
+The margin of 1.75 covers the temperature between a mission corner and its reference, which is largest at mission_slow_cold (−55 °C against 125 °C) and mission_fast_hot (127.7 °C against −40 °C). After each mission corner the stage prints the largest share of a window that the corner's own tables need (the ramp, then the slower edge's delay plus three transitions). In ``abvar -j 2 nldm --sample ci`` at the four mission corners, run on a copy of a CI build of 8d74070, the worst point was buf_1 at mission_slow_cold with a 2.5074 ns slew into 1 fF, whose own delay and three transitions are 1.35 times its reference's. They took 76.9% of the window after the ramp (94.5% of the whole window), so every point keeps at least 1.3 times its own delay and three transitions, more than the 1.25 with which the local study's windows settle. No output ended further than 0.067% of Vdd from its rail. Against the old rule the four mission corners ran 15.5 to 16% faster, delays and transitions moved by at most 0.18% and 0.33% (one 0.46 ps delay by 0.02 ps), and pin capacitance and leakage did not change. Internal energy moved by up to 1.1 fJ, which the next section explains. The runs are given in Transient settings and CI budget, under Parts over their budget.
+
 Where a pin has several sensitising side states, the Liberty holds one ``when`` arc for each with its ``sdf_cond``, and the arc without ``when`` holds the point-by-point slowest of them.
 
 The index grid starts from the kit's ranges. Slews run from 0.0186 to 2.5074 ns and loads from 1 fF to the kit's ``max_capacitance`` of the cell. ``abvar grid`` simulates the midpoint of every interval and compares it with bilinear interpolation of the tables. With the kit's seven slews the first slew interval was up to 11.5% (2.9 ps) off at its midpoint, and the kit's first load interval was off by more than 10% as well (that run still used looser transient settings than the final ones). So we added the slews 0.0378, 0.0576 and 1.8852 ns and loads at 0.4, 1, 2.5 and 4.5% of the largest load. A load that would land within 2 fF is left out. That gives 10 slews by 10 loads (11 for inv_8), and every midpoint then lay within 3.5% or 2 ps of interpolation (``reports/budget.md``).
@@ -48,6 +52,8 @@ Energy, capacitance and leakage
 -------------------------------
 
 Internal energy of an output edge is the charge drawn from VDD over its window times Vdd, less the leakage over the window and less the load's C·Vdd² when the output rises. Leakage over the window is the mean of the supply current at its start and end, where the cell sits in a steady state. This is the definition sign-off uses when it checks rise plus fall energy.
+
+The mean of the two ends is not exact when the two input states leak differently, because the cell sits in the second state for most of the window. The error grows with the window, so internal energy depends slightly on the window rule. At mission_fast_hot inv_8 leaks 59 nW with A low and 192 nW with A high, and in the same runs shortening the window of a falling output into 2.4 pF (slew 0.3294 ns) from 23.12 to 5.77 ns moved its internal energy from 2.97 to 1.84 fJ. By hand, (192 − 59)/2 nW over the 17.35 ns removed is 1.16 fJ. The shorter window carries less of this error. Rise plus fall energy, which sign-off checks, moved by 0.5% at that point.
 
 ``fall_power`` can be negative, and is for inv_8 at short slews at every corner (−0.0069 pJ at typ, 0.0186 ns and 1 fF in ``lib/abvar_sg13g2_typ_1p20V_25C.lib``). When the input rises, the charge on the pmos gate capacitance flows back into VDD, and at short slews that is more than the short-circuit charge the edge draws. The falling input draws the same charge from VDD again, so it also sits in ``rise_power``, and over a full cycle it cancels. The hand check in ``tests/test_hand_checks.py`` runs the cell's eight pmos alone at that point, with source and bulk on VDD and drain on a separate source, and finds 6.1 fJ returned to VDD, 88% of the cell's −6.9 fJ. Leakage over the window plays no real part: at slow_1p08V_125C inv_8 leaks at most 3.8 nW, which over the longest window (28.6 ns, at the largest slew and load) is 0.00011 pJ, under 2% of the negative value.
 

@@ -124,7 +124,18 @@ The chains fit their eight minutes only as CI's sample was sized to the measured
 
 Two clean clones at 50 samples in every Monte Carlo study took 55 min 7 s (ad3fe4f: sweep 61 s, nldm 829 s, mc-local 1440 s) and 60 min 23 s (b61a377: sweep 107 s, nldm 922 s, mc-local 1540 s, pytest 88 s) on the same two cores with the same decks, the second while the machine ran slowly. That one ended past the hour, so CI's local study takes the next cut from CI's sample: 30 samples in place of 50 (`samples_ci_local` of the mission profile), while the global-and-local study keeps 50 and the full run 200. On its own, in that clone brought up to c42477c and on the same two cores, `abvar mc --study local --sample ci` then took 832 s, and in the full clean clones of 48b7f7d and 31fac6c 809 s and 778 s. At 30 samples the 95% interval of a σ runs from 0.80 to 1.34 times its value, against 0.84 to 1.25 at 50. Every timing group still passes the checkpoint gate, the nearest at 86% of its bound (`reports/pocv.md`).
 
-The mission corners cost 144 s a corner against 84 s for a kit corner, because the nldm stage's window rule gives a corner that is ss, below 1.15 V or above 100 °C 1.8 times the time of a fast one, and three of the four mission corners are such corners. Over the inv_8 and nand3_1 tables the windows are 1.54 (mission_slow_cold) to 2.28 (mission_fast_hot) times what the local study would give them (the ramp, 1.25 times the delay and three transitions), against 1.37 at typ_1p20V_25C. A probe script that gave inv_8 and nand3_1 at mission_slow_cold such windows from that corner's own tables cut their nldm time by 20% (40.4 s against 50.8 s on four cores) and moved their delays and transitions by up to 0.27%. That lever needs windows from tables that exist before the corner is run, and the timestep study and sign-off again, so it is not taken here.
+The mission corners cost 144 s a corner against 84 s for a kit corner in that clone, because the nldm stage's window rule gave a corner that is ss, below 1.15 V or above 100 °C 1.8 times the time of a fast one, and three of the four mission corners are such corners. Over the inv_8 and nand3_1 tables the windows were 1.54 (mission_slow_cold) to 2.28 (mission_fast_hot) times what the local study would give them (the ramp, 1.25 times the delay and three transitions), against 1.37 at typ_1p20V_25C. A probe script that gave inv_8 and nand3_1 at mission_slow_cold such windows from that corner's own tables cut their nldm time by 20% (40.4 s against 50.8 s on four cores) and moved their delays and transitions by up to 0.27%.
+
+The mission corners now take their windows from the tables of the kit corner with the same models and Vdd, which the stage runs first (slow_1p08V_125C for the two slow corners, fast_1p32V_m40C for the two fast ones). A window is the ramp, then 1.75 times the reference arc's slower delay plus three transitions at that slew and load. The kit corners and the pin capacitance and leakage decks keep the old rule. `abvar -j 2 nldm --sample ci --corners mission_slow_hot mission_slow_cold mission_fast_cold mission_fast_hot` ran on a copy of a CI build of 8d74070, with the old rule and the new windows in turn, while other runs shared the machine:
+
+| pair | old rule (s) | new windows (s) | saved |
+|---|---:|---:|---:|
+| first | 469.8 | 396.8 | 15.5% |
+| second | 472.3 | 396.8 | 16.0% |
+
+Over the 17,040 delay, transition and energy values of the four corners, every delay of 1 ps or more moved by at most 0.18% and every transition by at most 0.33% (inv_8 rising into 1 fF at mission_slow_hot, slew 0.3294 ns). The one delay past 0.5% is nand3_1 B rising at mission_fast_hot from a 2.5074 ns slew into 1 fF, 0.437 ps against 0.459 ps. Its output crosses 50% almost together with its input, so a shift of 0.02 ps, which the moved breakpoints cause in ngspice's time steps, is 4.7% of it. Pin capacitance and leakage came out equal to the last digit. Internal energy moved by up to 1.13 fJ (inv_8 falling into 2.4 pF at mission_fast_hot, 1.84 against 2.97 fJ), and by up to 5.3% where it is at least a tenth of its table's largest value (nand3_1 A rising at mission_fast_hot). That comes from the window's end. The leakage taken off over a window is the mean of the current at its two ends, while the cell sits in the second state for most of it, so the error grows with the window and the shorter windows carry less of it (Method, Energy, capacitance and leakage).
+
+The margin of 1.75 comes from the same runs. Against their references, the corners' own delay plus three transitions are up to 1.35 times as long at mission_slow_cold (buf_1 from a 2.5074 ns slew into 1 fF) and 1.27 times at mission_fast_hot (inv_8 at the same point), and within 1.02 times at mission_slow_hot and mission_fast_cold. The stage prints, for each mission corner, the largest share of a window's time after the ramp that the corner's own delay and three transitions take. It was 57.7% at mission_slow_hot, 76.9% at mission_slow_cold, 58.1% at mission_fast_cold and 72.1% at mission_fast_hot, so the worst point keeps 1.3 times what its own tables need, more than the 1.25 with which the local study's windows settle. Of the whole window the corners' own need took at most 94.5%. No output ended further than 0.067% of Vdd from its rail, against the 1% that fails a job. Only the four CI cells were measured, and a cell of the full run whose window proves short fails its job with the folder named. On the new mission libraries `signoff run signoff/ci.toml --only models` passed (564 of 564 arc items).
 
 The global-and-local study and coverage took 361 s on the clean clone of 48b7f7d, 331 s on that of 31fac6c and 357 s on that of 17853b3, within their six minutes, but 391 s on the fast clean clone of ad3fe4f and 399 s on that of 5551a63 at the same 50 samples, so they sit at their bound and `signoff/pending` holds the last figure. Its lever is the coarser step of the Monte Carlo sample decks section (19.93 ps at 0.70 of the cost), which the study does not take because μ enters the coverage ratios.
 
