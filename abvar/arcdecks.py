@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from . import cells as cellmod
-from . import kit, libtables, spice
+from . import kit, spice
 
 # Index grids: the kit's ranges, with points added where `abvar grid` found interval
 # midpoints more than 5% and 2 ps off straight interpolation (reports/budget.md).
@@ -65,23 +65,6 @@ def reference_corner(corner):
         raise CharacteriseError(f"{corner.name} runs at {corner.vdd:g} V but {reference.name}, whose tables would "
                                 f"set its windows, at {reference.vdd:g} V; windows are not taken across supplies")
     return reference
-
-
-def tail_ns(table, slews, loads, slew_ns, load_pf, where):
-    """The slower edge's delay and three transitions (ns) at one point of an arc's tables."""
-    longest = 0.0
-    for edge in ("rise", "fall"):
-        try:
-            delay = libtables.interpolate(slews, loads, table[f"delay_{edge}"], slew_ns, load_pf)
-            transition = libtables.interpolate(slews, loads, table[f"slew_{edge}"], slew_ns, load_pf)
-        except (KeyError, IndexError, TypeError, ValueError, libtables.TableError) as problem:
-            raise CharacteriseError(f"{where}: no {edge} delay and transition at slew {slew_ns} ns, "
-                                    f"load {load_pf} pF: {problem}") from None
-        if not (math.isfinite(delay) and math.isfinite(transition) and transition > 0):
-            raise CharacteriseError(f"{where}: {edge} delay {delay} ns or transition {transition} ns at slew "
-                                    f"{slew_ns} ns, load {load_pf} pF is unusable")
-        longest = max(longest, max(delay, 0.0) + REFERENCE_TAILS * transition)
-    return longest
 
 
 def table_window_ns(slew_ns, tail, margin=REFERENCE_MARGIN):

@@ -1,6 +1,7 @@
 """The nldm stage: delay, transition, energy, pin capacitance and leakage tables from ngspice."""
 
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -75,6 +76,23 @@ class CellResult:
 
 # windows of the mission corners
 
+def tail_ns(table, slews, loads, slew_ns, load_pf, where):
+    """The slower edge's delay and three transitions (ns) at one point of an arc's tables."""
+    longest = 0.0
+    for edge in ("rise", "fall"):
+        try:
+            delay = libtables.interpolate(slews, loads, table[f"delay_{edge}"], slew_ns, load_pf)
+            transition = libtables.interpolate(slews, loads, table[f"slew_{edge}"], slew_ns, load_pf)
+        except (KeyError, IndexError, TypeError, ValueError, libtables.TableError) as problem:
+            raise CharacteriseError(f"{where}: no {edge} delay and transition at slew {slew_ns} ns, "
+                                    f"load {load_pf} pF: {problem}") from None
+        if not (math.isfinite(delay) and math.isfinite(transition) and transition > 0):
+            raise CharacteriseError(f"{where}: {edge} delay {delay} ns or transition {transition} ns at slew "
+                                    f"{slew_ns} ns, load {load_pf} pF is unusable")
+        longest = max(longest, max(delay, 0.0) + arcdecks.REFERENCE_TAILS * transition)
+    return longest
+
+
 def reference_tables(build, cell, corner):
     """Path and tables of a cell at the kit corner that sets a mission corner's windows."""
     reference = arcdecks.reference_corner(corner)
@@ -119,7 +137,7 @@ def arc_windows(build, cell, corner):
         table = reference_table(path, data, arc)
         where = f"{path}, arc {arc.label}"
         windows[arc.label] = [
-            [arcdecks.table_window_ns(slew, arcdecks.tail_ns(table, data["slews"], data["loads"], slew, load, where))
+            [arcdecks.table_window_ns(slew, tail_ns(table, data["slews"], data["loads"], slew, load, where))
              for load in arcdecks.loads(cell)]
             for slew in arcdecks.slews(cell)]
     return windows
@@ -161,7 +179,7 @@ def window_use(cell, corner, result, jobs):
                 window = (point["t_fall"] - point["t_rise"]) * 1e9
                 if not window > ramp:
                     raise CharacteriseError(f"{corner.name}: window {window:.4g} ns at {where} ends within the ramp")
-                tail = arcdecks.tail_ns(table, result.slews, result.loads, slew, load, f"{corner.name} {where}")
+                tail = tail_ns(table, result.slews, result.loads, slew, load, f"{corner.name} {where}")
                 for kind, share in (("window", (ramp + tail) / window), ("tail", tail / (window - ramp))):
                     if share > worst[kind][0]:
                         worst[kind] = (share, where)

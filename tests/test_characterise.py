@@ -215,13 +215,13 @@ def test_reference_window_by_hand(entry, slew, load, window):
     # 1.0 + 1.75 * (0.257778 + 3 * 0.464444) = 3.889444 ns, up to 3.89
     # first interval, u = 1/3, v = 4/9: delay 0.97 / 27, transition 1.68 / 27 ns
     # 0.2 + 1.75 * (0.035926 + 3 * 0.062222) = 0.589537 ns, up to 0.59
-    tail = arcdecks.tail_ns(entry, SLEWS, LOADS, slew, load, "test")
+    tail = characterise.tail_ns(entry, SLEWS, LOADS, slew, load, "test")
     assert arcdecks.table_window_ns(slew, tail) == pytest.approx(window, abs=1e-12)
 
 
 def test_reference_window_ignores_a_negative_delay():
     # 1.0 + 1.75 * 3 * 0.464444 = 3.438333 ns, up to 3.44
-    tail = arcdecks.tail_ns(table(scaled(DELAY, 1.0, -1.0)), SLEWS, LOADS, 0.6, 0.4, "test")
+    tail = characterise.tail_ns(table(scaled(DELAY, 1.0, -1.0)), SLEWS, LOADS, 0.6, 0.4, "test")
     assert arcdecks.table_window_ns(0.6, tail) == pytest.approx(3.44, abs=1e-12)
 
 
@@ -229,7 +229,7 @@ def test_reference_window_ignores_a_negative_delay():
 def test_reference_window_rounds_up_to_10ps(transition, window):
     # 1.0 + 1.75 * 3 * 0.2 = 2.05 ns
     flat = [[0.0] * 3 for _ in range(3)]
-    tail = arcdecks.tail_ns(table(flat, scaled(flat, 1.0, transition)), SLEWS, LOADS, 0.6, 0.4, "test")
+    tail = characterise.tail_ns(table(flat, scaled(flat, 1.0, transition)), SLEWS, LOADS, 0.6, 0.4, "test")
     assert arcdecks.table_window_ns(0.6, tail) == pytest.approx(window, abs=1e-12)
 
 
@@ -237,19 +237,19 @@ def test_reference_window_rounds_up_to_10ps(transition, window):
                          ids=["slew above", "slew below", "load above"])
 def test_reference_window_refuses_a_point_outside(slew, load, axis):
     with pytest.raises(characterise.CharacteriseError, match=f"at slew {slew} ns, load {load} pF: {axis} .* outside"):
-        arcdecks.tail_ns(table(), SLEWS, LOADS, slew, load, "test")
+        characterise.tail_ns(table(), SLEWS, LOADS, slew, load, "test")
 
 
 def test_reference_window_refuses_a_table_without_its_fall():
     entry = table()
     del entry["slew_fall"]
     with pytest.raises(characterise.CharacteriseError, match="no fall delay and transition"):
-        arcdecks.tail_ns(entry, SLEWS, LOADS, 0.6, 0.4, "test")
+        characterise.tail_ns(entry, SLEWS, LOADS, 0.6, 0.4, "test")
 
 
 def test_reference_window_refuses_a_zero_transition():
     with pytest.raises(characterise.CharacteriseError, match="is unusable"):
-        arcdecks.tail_ns(table(DELAY, scaled(TRANSITION, 0.0)), SLEWS, LOADS, 0.6, 0.4, "test")
+        characterise.tail_ns(table(DELAY, scaled(TRANSITION, 0.0)), SLEWS, LOADS, 0.6, 0.4, "test")
 
 
 # reference corners
@@ -454,7 +454,7 @@ def loose_windows(entry, tight=None):
         row = []
         for j, load in enumerate(LOADS):
             margin = 1.25 if (i, j) == tight else 10.0
-            row.append(ramps[i] + margin * arcdecks.tail_ns(entry, SLEWS, LOADS, slew, load, "test"))
+            row.append(ramps[i] + margin * characterise.tail_ns(entry, SLEWS, LOADS, slew, load, "test"))
         windows.append(row)
     return windows
 
