@@ -22,7 +22,7 @@ The sensitising side states of each input come from the cell's function: a side 
 
 Each window must outlast the output's settling, and every picosecond past that costs steps at the maximum step. At the kit corners a window is 0.15 ns, 1.5 ramps, 12 ns at the cell's largest load (in proportion below it) and 0.3 ns, with the last two terms 1.8 times as long at a corner that is ss, below 1.15 V or above 100 °C. At the mission corners that rule gave windows 1.5 to 2.3 times what the corners' own tables need, so a mission corner takes its windows from the tables of the kit corner with the same models and Vdd. The two slow mission corners use slow_1p08V_125C and the two fast ones fast_1p32V_m40C. The window at a point is the ramp, then 1.75 times the slower edge's delay plus three of its output transitions, read from the reference arc's tables at that slew and load and rounded up to 10 ps. The tables share one grid a cell, and a reference on another grid is interpolated bilinearly. The stage therefore runs the kit corners before the mission corners. ``abvar nldm --corners mission_slow_cold`` alone reads its reference from ``build/nldm/slow_1p08V_125C/`` and stops, naming the missing file, when it is not there. A mission corner whose Vdd differs from its reference's is refused. The pin capacitance and leakage decks keep the kit corners' rule.
 
-The margin of 1.75 covers the temperature between a mission corner and its reference, which is largest at mission_slow_cold (−55 °C against 125 °C) and mission_fast_hot (127.7 °C against −40 °C). After each mission corner the stage prints the largest share of a window that the corner's own tables need (the ramp, then the slower edge's delay plus three transitions). In ``abvar -j 2 nldm --sample ci`` at the four mission corners, run on a copy of a CI build of 8d74070, the worst point was buf_1 at mission_slow_cold with a 2.5074 ns slew into 1 fF, whose own delay and three transitions are 1.35 times its reference's. They took 76.9% of the window after the ramp (94.5% of the whole window), so every point keeps at least 1.3 times its own delay and three transitions, more than the 1.25 with which the local study's windows settle. No output ended further than 0.067% of Vdd from its rail. Against the old rule the four mission corners ran 15.5 to 16% faster, delays and transitions moved by at most 0.18% and 0.33% (one 0.46 ps delay by 0.02 ps), and pin capacitance and leakage did not change. Internal energy moved by up to 1.1 fJ, which the next section explains. The runs are given in Transient settings and CI budget, under Parts over their budget.
+The margin of 1.75 covers the temperature between a mission corner and its reference, which is largest at mission_slow_cold (−55 °C against 125 °C) and mission_fast_hot (127.7 °C against −40 °C). After each mission corner the stage prints the largest share of a window that the corner's own tables need (the ramp, then the slower edge's delay plus three transitions). In ``abvar -j 2 nldm --sample ci`` at the four mission corners, run on a copy of a CI build of 8d74070, the worst point was buf_1 at mission_slow_cold with a 2.5074 ns slew into 1 fF, whose own delay and three transitions are 1.35 times its reference's. They took 76.9% of the window after the ramp (94.5% of the whole window), so every point keeps at least 1.3 times its own delay and three transitions, more than the 1.25 with which the local study's windows settle. No output ended further than 0.067% of Vdd from its rail. Against the old rule the four mission corners ran 15.5 to 16% faster, delays of 1 ps or more moved by at most 0.18%, transitions by at most 0.33% and one 0.46 ps delay by 0.02 ps, and pin capacitance and leakage did not change. Internal energy moved by up to 1.1 fJ, which the next section explains. The runs are given in Transient settings and CI budget, under Parts over their budget.
 
 Where a pin has several sensitising side states, the Liberty holds one ``when`` arc for each with its ``sdf_cond``, and the arc without ``when`` holds the point-by-point slowest of them.
 
