@@ -294,7 +294,9 @@ Second simulation
 
 ``abvar pocv-check`` runs a second simulation at every mission corner. At each corner it takes the timing group and grid point where the written rise and fall delay σ differ most, and runs that point again in sample decks of its own on the same seeds and step. Each of the four written tables must lie within 2% of those decks at that point. A corner whose rise and fall σ lie close together cannot show a swapped edge, so the widest of the four corners must have them more than 4% apart, twice the bound. ``tests/test_pocv_second.py`` writes the library again and repeats the comparison, and the planted fault ``sigma_rise_fall_swapped``, which puts each rise table where the fall one belongs, fails it.
 
-In ``reports/pocv.md`` (``abvar mc --study local --sample ci``, 30 samples from seed 1000, then ``abvar pocv`` and ``abvar pocv-check``) all eight timing groups pass the checkpoint gate, nand3_1's three at mission_slow_hot and mission_fast_cold and inv_8's one at mission_slow_cold and mission_fast_hot. Every table is one ``early_and_late`` table, since the largest \|z\| of any comparison was 2.63 (nand3_1 B cell_rise at mission_slow_hot) against thresholds of 3.67 and more. The worst checkpoint errors of inv_8 are +4.07% at mission_slow_cold and +3.86% at mission_fast_hot, and those of nand3_1 reach +9.27% (B at mission_slow_hot), all within the bound of 10% or 1 ps. The checkpoint nearest its bound is nand3_1 C rising transition at mission_fast_cold in the last interval (+0.90 ps, +8.7%, 86% of its 1.04 ps bound). σ of nand3_1 runs from 0.22 to 98 ps, and its slowest point at mission_slow_hot is a 2.5 ns ramp into 0.3 pF.
+``reports/pocv.md`` holds the figures of the CI run of ``tests/ci.sh`` on 7bc1698 (2026-12-21, eight cores). Its local study took 30 samples at each mission corner on seeds of the corner's own (104000 to 104029 at mission_slow_hot, and 105000, 106000 and 107000 onward at mission_slow_cold, mission_fast_cold and mission_fast_hot), and ``abvar pocv`` and ``abvar pocv-check`` followed. All eight timing groups pass the checkpoint gate, nand3_1's three at mission_slow_hot and mission_fast_cold and inv_8's one at mission_slow_cold and mission_fast_hot. Every table is one ``early_and_late`` table, since the largest \|z\| of any comparison was 3.21 (nand3_1 B fall transition at mission_fast_cold) against thresholds of 3.67 and more.
+
+The worst checkpoint errors of inv_8 are +3.97% at mission_slow_cold and +5.23% at mission_fast_hot. Those of nand3_1 reach +11.78% (A falling delay at mission_slow_hot, 0.64 ps) and, on a σ of 1.4 ps, +38.81% (B rising transition at mission_slow_hot, 0.53 ps), all within the bound of 10% or 1 ps. The checkpoint nearest its bound is nand3_1 C rising transition at mission_fast_cold in the last interval (+0.75 ps, +7.47%, 75% of its 1.003 ps bound). σ of nand3_1 runs from 0.20 to 101 ps. Its largest is the falling transition of A into 0.3 pF at mission_slow_hot, and its largest delay σ, 95 ps, is A falling at a 2.5 ns ramp into 0.3 pF there.
 
 The second simulation ran at these points:
 
@@ -309,35 +311,35 @@ The second simulation ran at these points:
      - fall σ (ps)
      - apart
    * - mission_slow_hot
-     - nand3_1 C
-     - 1.1076
-     - 0.001
-     - 7.78
-     - 22.36
-     - 187%
+     - nand3_1 A
+     - 0.489
+     - 0.044814
+     - 4.98
+     - 15.99
+     - 221%
    * - mission_slow_cold
      - inv_8 A
-     - 1.6662
+     - 1.1076
      - 0.001
-     - 5.82
-     - 11.02
-     - 89%
+     - 3.35
+     - 8.14
+     - 143%
    * - mission_fast_cold
      - nand3_1 A
      - 0.489
      - 0.115949
-     - 6.50
-     - 12.95
-     - 99%
+     - 5.82
+     - 13.56
+     - 133%
    * - mission_fast_hot
      - inv_8 A
      - 0.0186
      - 2.4
-     - 6.40
-     - 4.06
-     - 58%
+     - 5.90
+     - 4.02
+     - 47%
 
-All 16 written figures matched their second simulation within 0.001%.
+All 16 written figures matched their second simulation within 0.0003%.
 
 OpenSTA and the sigma tables
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -378,7 +380,7 @@ abvar architecture (POCV sigma tables) expected the linear sum (``doc/design_rev
 
 Only the ``report_checks`` text is read. A probe outside the test suite found that ``-format json``, ``get_property`` on the arrival and slack of a pin, and ``report_worst_slack -max`` did not give the μ + 3σ arrival that ``report_checks`` prints. The first two gave the mean, and the last applied the quantile on the optimistic side.
 
-``abvar pocv-check`` runs the same script on every mission library as written, on a three-stage path through the cells that carry sigma tables there. That is inv_8, nand3_1, inv_8 where both have them (``abvar/sta/three_stage.v``), and otherwise three inv_8 (``three_stage_inv_8.v``) or three nand3_1 from A with B and C tied high (``three_stage_nand3_1.v``). In CI the slow hot and fast cold corners take the nand3_1 path and the other two the inv_8 path. The stage fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them, and the root sum of squares held at every corner (in ns):
+``abvar pocv-check`` runs the same script on every mission library as written, on a three-stage path through the cells that carry sigma tables there. That is inv_8, nand3_1, inv_8 where both have them (``abvar/sta/three_stage.v``), and otherwise three inv_8 (``three_stage_inv_8.v``) or three nand3_1 from A with B and C tied high (``three_stage_nand3_1.v``). In CI the slow hot and fast cold corners take the nand3_1 path and the other two the inv_8 path. The stage fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them, and in the CI run above the root sum of squares held at every corner (in ns):
 
 .. list-table::
    :header-rows: 1
@@ -390,44 +392,44 @@ Only the ``report_checks`` text is read. A probe outside the test suite found th
      - Σμ ± 3·Σσ
    * - mission_slow_hot
      - max
-     - 3.952089
-     - 3.952087
-     - 3.963607
+     - 3.973999
+     - 3.973998
+     - 3.984625
    * - mission_slow_hot
      - min
-     - 1.611181
-     - 1.611180
-     - 1.601904
+     - 1.626924
+     - 1.626923
+     - 1.618218
    * - mission_slow_cold
      - max
-     - 0.307587
-     - 0.307588
-     - 0.309703
+     - 0.307366
+     - 0.307367
+     - 0.309505
    * - mission_slow_cold
      - min
-     - 0.267986
-     - 0.267988
-     - 0.265627
+     - 0.266797
+     - 0.266796
+     - 0.264260
    * - mission_fast_cold
      - max
-     - 1.638726
-     - 1.638727
-     - 1.644577
+     - 1.649140
+     - 1.649138
+     - 1.654869
    * - mission_fast_cold
      - min
-     - 0.647823
-     - 0.647823
-     - 0.643248
+     - 0.652539
+     - 0.652538
+     - 0.647998
    * - mission_fast_hot
      - max
-     - 0.150793
-     - 0.150793
-     - 0.152065
+     - 0.150527
+     - 0.150527
+     - 0.151685
    * - mission_fast_hot
      - min
-     - 0.138247
-     - 0.138248
-     - 0.137007
+     - 0.138258
+     - 0.138258
+     - 0.137064
 
 Corner coverage
 ---------------
@@ -475,31 +477,52 @@ At these points inv_8 is slower cold at both supplies, so at Vdd max its fastest
 Findings
 ~~~~~~~~
 
-In ``reports/coverage.md`` (``abvar mc --sample ci``, 50 samples from seed 1000, then ``abvar coverage``) no table bounds the early spread of a falling output. At slow_hot nand3_1 falling reaches 1.126 of the kit's slow table and 1.1615 of mission_slow_hot, and its rising outputs stay within every slow table. At slow_cold inv_8 falling reaches 1.0749 of the kit's slow_1p08V_125C table at 0.051 ns and 0.12 pF (1.144 of our own run of it), so the kit's 125 °C corner does not bound the cold start. At fast_cold nand3_1 falling goes down to 0.72 of the kit's fast table and 0.754 of mission_fast_cold. Its rising outputs fall short of the kit's fast table by up to 4.7%, while our own run of that corner bounds all of them but nand3_1 B (0.999) and mission_fast_cold bounds all of them. At fast_hot inv_8 falling goes down to 0.8138 of the kit's fast table.
+``reports/coverage.md`` holds the figures of the CI run of ``tests/ci.sh`` on 7bc1698 (2026-12-21). Its ``abvar mc --sample ci`` took 50 samples at each case on seeds of the case's own (100000 to 100049 at slow_hot, and 101000, 102000 and 103000 onward at slow_cold, fast_cold and fast_hot), and ``abvar coverage`` followed. No table bounds the spread of a falling output of nand3_1 or inv_8 at any case where they ran.
+
+At slow_hot nand3_1 falling reaches 1.0518 of the kit's slow table and 1.0742 of mission_slow_hot, and its rising outputs and buf_1 stay within every slow table. At slow_cold nand3_1 falling reaches 1.2762 of the kit's slow_1p08V_125C table (C at 1.8 ns and 0.24 pF, 1.3301 of our own run of it), inv_8 falling 1.0944 at 0.051 ns and 0.12 pF (1.1648 of our own run) and buf_1 falling 1.0037. The kit's 125 °C corner therefore still does not bound the cold start. There every rising output stays within the kit's table, while those of inv_8 and nand3_1 exceed our own run of it by up to 3.5% (nand3_1 B), and nand3_1 B rising reaches 1.0071 of mission_slow_cold.
+
+At fast_cold nand3_1 falling goes down to 0.7820 of the kit's fast table and 0.8239 of mission_fast_cold. Its rising outputs fall short of the kit's fast table by up to 4.0% and those of buf_1 by 0.6%, while our own run of that corner and mission_fast_cold bound all of them. buf_1 falling is bounded only by mission_fast_cold (0.9792 of the kit's table, 0.9986 of our own run). At fast_hot inv_8 falling goes down to 0.8870 of the kit's fast table and 0.9316 of mission_fast_hot, and nand3_1 falling to 0.8970 of the kit's and 0.8749 of mission_fast_hot. nand3_1 B rising falls 0.3% short of the kit's fast table there, and buf_1 is bounded by every table.
+
+nand3_1 sets the global derate G of every mission corner. Each cell's own derate is given beside it, and a cell that the study did not run at a case has none.
 
 .. list-table::
    :header-rows: 1
 
    * - mission corner
      - check
-     - global derate
+     - G
      - worst arc and point
+     - buf_1
+     - inv_8
+     - nand3_1
    * - mission_slow_hot
      - late
-     - 1.1615
-     - nand3_1 C falling, 1.8 ns, 0.24 pF
+     - 1.0742
+     - nand3_1 A falling, 1.8 ns, 0.24 pF
+     - 1.0000
+     - not run
+     - 1.0742
    * - mission_slow_cold
      - late
-     - 1.1376
-     - inv_8 A falling, 0.051 ns, 0.12 pF
+     - 1.2848
+     - nand3_1 B falling, 0.051 ns, 0.015 pF
+     - 1.0322
+     - 1.1583
+     - 1.2848
    * - mission_fast_cold
      - early
-     - 0.7538
+     - 0.8239
      - nand3_1 C falling, 0.45 ns, 0.09 pF
+     - 1.0000
+     - not run
+     - 0.8239
    * - mission_fast_hot
      - early
-     - 0.8548
-     - inv_8 A falling, 1.8 ns, 1.92 pF
+     - 0.8749
+     - nand3_1 C falling, 1.8 ns, 0.24 pF
+     - 1.0000
+     - 0.9316
+     - 0.8749
 
 Checks
 ~~~~~~
@@ -565,7 +588,7 @@ The rf_type of a cell's tables depends on its chain arc. A cell whose arc invert
 
 G comes from ``global_derates_by_cell`` in ``build/coverage.json`` (Corner coverage above), which gives each mission corner the global derate of every cell that the global-and-local study ran at its case, at least 1 at the slow corners and at most 1 at the fast ones. A corner's tables hold only the table cells that have such a derate, and G of the corner's file is the worst of theirs (the largest late, the smallest early). A G taken from a cell that a path does not hold can leave that path short (Design review findings, Review after the AOCV stage, row 24). A table cell without a global derate at the corner gets no table there, and the mixed chains that hold it are not played back there. Both stand in ``signoff/pending`` under ``abvar:aocv_cells:CORNER``, and the row must name every such cell and chain. G multiplies every depth alike, because global spread does not average out along a path. The stage stops when the field is missing or garbled, a derate lies on the wrong side of 1, a cell is unknown, or the worst of a corner's cells is not the corner's own ``global_derates`` entry. s(N) still comes from every chained cell, whether or not it has a table at the corner.
 
-Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``) begins so:
+Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on 7bc1698 of 2026-12-21) begins so:
 
 .. code-block:: text
 
@@ -573,8 +596,8 @@ Each mission corner that passes the playback and has at least one table cell get
    # Corner: mission_slow_hot, Vdd 1.08 V, Tj 116.2 C
    # Section: mos_ss_mismatch (nominal mos_ss)
    # Seeds: 108000 to 108007, 8 samples a chain
-   # Global derate G: 1.1615
-   # s(N) at depths 1 2 3 4 6 8 12 16: 1.0000 1.0142 1.0142 1.0142 1.0142 1.0145 1.0146 1.0146
+   # Global derate G: 1.0742
+   # s(N) at depths 1 2 3 4 6 8 12 16: 1.0000 1.0326 1.0347 1.0326 1.0347 1.0349 1.0347 1.0349
    # Chains: 16 stages, input slew 0.0576 ns, wire 5 fF
    # Command: abvar aocv --sample ci
 
@@ -585,7 +608,7 @@ Each mission corner that passes the playback and has at least one table cell get
    path_type: clock data
    object_spec: abvar_sg13g2_mission_slow_hot/sg13g2_buf_1
    depth: 1 2 3 4 6 8 12 16
-   table: 1.2227 1.2203 1.1955 1.1941 1.1945 1.1827 1.1754 1.1799
+   table: 1.1137 1.1373 1.1342 1.1222 1.1114 1.1009 1.0957 1.1021
 
 ``abvar publish`` copies the files to ``lib/`` with the Liberty, and a ``[[rebuilt]]`` entry in ``signoff/ci.toml`` holds them to what CI has just built.
 
@@ -594,7 +617,7 @@ Playback
 
 OpenSTA does not read the AOCV format, so the playback applies the derates with ``set_timing_derate -cell_delay`` on every stage up to the depth being checked, with each stage's own cell factor for that depth. A cell with one ``rise fall`` table gets one factor, and buf_1 gets its rise factor with ``-rise`` and its fall factor with ``-fall``. OpenSTA 3.1.0 applies such a factor by the edge at the arc's input, which ``tests/test_chainsta.py`` shows on a hand sum, and since buf_1 keeps its edge that is also the edge its table was measured on.
 
-The playback covers every depth from 1 to 16, although the file lists only eight. A reader of the AOCV format interpolates linearly in depth between the file's entries and takes the last entry past the last depth, and the playback applies the tables the same way (``aocvtables.at_depth``). For example, nand3_1's late table before G at mission_slow_hot holds 1.0211 at depth 4 and 1.0241 at depth 6, so depth 5 gets 1.0226. s(N) and the widening below are computed at the depth itself. Before this, the depths between the entries were never played back (Design review findings, Review after the AOCV stage, row 25).
+The playback covers every depth from 1 to 16, although the file lists only eight. A reader of the AOCV format interpolates linearly in depth between the file's entries and takes the last entry past the last depth, and the playback applies the tables the same way (``aocvtables.at_depth``). For example, nand3_1's late table before G at mission_slow_hot holds 1.0537 at depth 4 and 1.0340 at depth 6, so depth 5 gets 1.0439. s(N) and the widening below are computed at the depth itself. Before this, the depths between the entries were never played back (Design review findings, Review after the AOCV stage, row 25).
 
 Every figure is taken in the analysis that uses the table, max for late and min for early. These checks run at every mission corner, launch edge and depth, and a miss of any of them withholds the corner's file:
 
@@ -624,7 +647,7 @@ Two more figures are reported at every depth and gate nothing by themselves. The
 
 The margin check sets two independent sample sets against each other, the table chains and the playback chain, so its ratio carries the sampling noise of both. Its bound is the two-sample bound on a ratio of σ, the square roots of the F distribution's quantiles with nA − 1 and nB − 1 degrees of freedom. r is the playback chain's own composition ratio over its first N stages, so s(N)/r is the pessimism that the tables give that chain by design, and only the top of the bound is widened by it. The bound is taken at a family-wise level of 1%, split evenly over every margin and POCV chain comparison of the run (launch edges, the 16 depths, chains and corners), because with fixed seeds a check that fails by chance fails on every run. Derates of 1.0 give a ratio of 0 and swapped early and late tables a negative one, so both fall below the bound at any sample count. The 10% bound of the baseline-removed check alone would let both through from depth 2 or 3 on (Design review findings, First round, row 3).
 
-At 8 chain samples a side that bound runs from about 0.15 to 6.7 and lets a margin off by a factor of 2 through (Design review findings, Review after the AOCV stage, row 29). The self-playback covers that gap. It plays each cell's tables back on the very samples they came from, so it carries no sampling noise and can be held to 1%. Its design value is what correct tables give there, not μN ± 3σN itself. Before G, a table holds D(N) = 1 + s(N)·(μN ± 3σN − dN)/dN at a table depth, so on the cell's own chain the baseline-removed arrival must be dN·D(N) = dN + s(N)·(μN ± 3σN − dN). For a cell with one ``rise fall`` table, D(N) is the worse of the two launch edges at both edges, because that is what the table holds. Between table depths, D is interpolated linearly in depth like the tables. The check computes D(N) from the chain's samples apart from the code that writes the tables, so on correct tables it agrees to OpenSTA's single precision (a few parts in 10⁷). Against μN ± 3σN the check would not be exact. s(N) adds up to 0.1% at depth 1 in CI, the edge of a ``rise fall`` table that is not the worse one is pessimistic by design, and between table depths the interpolation differs from the chain's own samples.
+At 8 chain samples a side that bound runs from about 0.15 to 6.7 and lets a margin off by a factor of 2 through (Design review findings, Review after the AOCV stage, row 29). The self-playback covers that gap. It plays each cell's tables back on the very samples they came from, so it carries no sampling noise and can be held to 1%. Its design value is what correct tables give there, not μN ± 3σN itself. Before G, a table holds D(N) = 1 + s(N)·(μN ± 3σN − dN)/dN at a table depth, so on the cell's own chain the baseline-removed arrival must be dN·D(N) = dN + s(N)·(μN ± 3σN − dN). For a cell with one ``rise fall`` table, D(N) is the worse of the two launch edges at both edges, because that is what the table holds. Between table depths, D is interpolated linearly in depth like the tables. The check computes D(N) from the chain's samples apart from the code that writes the tables, so on correct tables it agrees to OpenSTA's single precision (a few parts in 10⁷). Against μN ± 3σN the check would not be exact. s(N) adds up to 0.25% in the CI run (nand3_1 at mission_slow_hot, depth 2), the edge of a ``rise fall`` table that is not the worse one is pessimistic by design, and between table depths the interpolation differs from the chain's own samples.
 
 A corner whose baseline-removed, margin, self-playback, global or POCV chain check misses gets no AOCV file and must stand in ``signoff/pending`` as ``abvar:aocv:CORNER`` stating its worst figure. A table cell without a global derate at a corner stands as ``abvar:aocv_cells:CORNER`` (Derates above). ``abvar aocv`` fails when a row under any of the three prefixes is missing, states another figure, fails to name a cell or chain it stands for, or stands for a corner that has nothing to hold. It writes every figure to ``build/aocv.json`` and ``reports/aocv.md``, where each corner, mixed chain and launch edge gets one short table over the 16 depths.
 
@@ -680,9 +703,40 @@ At 8 samples a side the margin check's bound is wide, 0.148 to 6.75 over the 192
 Findings of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``abvar -j 3 chains --sample ci`` and ``abvar aocv --sample ci`` on a copy of the CI build of 2026-12-21 (140 chain decks measuring every depth, 749 s of ngspice with three ngspice runs at a time). In that copy ``global_derates_by_cell`` gave buf_1 and nand3_1 each the corner's own ``global_derates`` entry, because ``abvar coverage`` did not write the field yet, so every G equals that of the run before. The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1. s(N) stayed at or below 1.015 at every corner, since the single-stage σ of buf_1 and nand3_1 lay close together (1.67 and 2.35 ps at mission_slow_hot).
+The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on 7bc1698 (2026-12-21), whose 140 chain decks measured every depth in 612 s of ngspice on eight workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
 
-mission_slow_hot, mission_fast_cold and mission_fast_hot passed every check that withholds a file and got an AOCV file. mission_slow_cold missed the global check at 18 of its 32 depths and edges, by up to 3.8% (rising launch at depth 4). Coverage took that corner's G of 1.1376 from inv_8, CI's Monte Carlo cell there, and it did not cover the global μN + 3σN of the buf_1 and nand3_1 chain.
+Every mission corner passed every check that withholds a file and got an AOCV file. G came from nand3_1 at every corner (Corner coverage, Findings), and s(N) stayed at or below 1.035, the largest at mission_slow_hot, where the single-stage σ of the two cells lay furthest apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - G
+     - single-stage σ of buf_1 (ps)
+     - single-stage σ of nand3_1 (ps)
+     - largest s(N)
+   * - mission_slow_hot
+     - 1.0742
+     - 2.14
+     - 3.63
+     - 1.035
+   * - mission_slow_cold
+     - 1.2848
+     - 2.36
+     - 2.40
+     - 1.000
+   * - mission_fast_cold
+     - 0.8239
+     - 1.43
+     - 1.57
+     - 1.001
+   * - mission_fast_hot
+     - 0.8749
+     - 1.58
+     - 2.01
+     - 1.007
+
+The playback figures over the 16 depths and both launch edges of the mixed chain were these:
 
 .. list-table::
    :header-rows: 1
@@ -692,29 +746,38 @@ mission_slow_hot, mission_fast_cold and mission_fast_hot passed every check that
      - baseline removed
      - arrival
      - margin ratio
+     - global excess
    * - mission_slow_hot (max)
      - −1.6 to +7.5%
-     - −4.9 to +0.6%
-     - −3.2 to +6.9%
-     - 0.33 to 1.33
+     - −3.0 to +5.7%
+     - −0.6 to +10.2%
+     - 0.57 to 5.89
+     - +17.7 to +33.5%
    * - mission_slow_cold (max)
      - −3.0 to +6.9%
-     - −5.5 to +0.7%
-     - −4.1 to +6.4%
-     - 0.32 to 1.36
+     - −3.3 to +1.6%
+     - −3.2 to +7.0%
+     - 0.55 to 1.48
+     - +37.8 to +62.4%
    * - mission_fast_cold (min)
      - −12.5 to −1.0%
-     - −0.7 to +3.6%
-     - −12.6 to +2.5%
-     - 0.29 to 1.33
+     - −3.9 to +0.5%
+     - −12.6 to −1.4%
+     - 0.73 to 1.82
+     - −28.7 to −13.7%
    * - mission_fast_hot (min)
      - −12.5 to −1.6%
-     - −0.9 to +4.9%
-     - −12.9 to +3.3%
-     - 0.32 to 1.42
+     - −3.2 to +1.5%
+     - −13.7 to −0.1%
+     - 0.64 to 1.69
+     - −31.8 to −22.8%
 
-With the baseline taken out every corner lay within 10% at all 16 depths, the worst being −5.5% at mission_slow_cold (rising launch, depth 3). At the depths between the table's entries it lay within −2.0 to +0.7%. The arrival check missed at both fast corners, by up to −12.6% at mission_fast_cold (9 depths and edges) and −12.9% at mission_fast_hot (6), each worst at depth 4 with the input falling, where the min analysis's plain arrival lay 12.5% under dN. Those misses stand under ``abvar:aocv_arrival``. The margin ratios lay inside the bound of 0.148 to 6.75 everywhere. The self-playback erred by at most 3.7·10⁻⁷ (buf_1 at mission_slow_cold).
+With the baseline taken out every corner lay within 10% at all 16 depths, the worst being +5.7% at mission_slow_hot (falling launch, depth 2). At the depths between the table's entries it lay within −2.9 to +1.6%. Every margin ratio lay inside its bound (CI sample above), whose top s(N)/r widened to at most 6.87. Every written table cleared the global-and-local μN ± 3σN, the late ones by 17.7% or more and the early ones by 13.7% or more. The self-playback erred by at most 2.7·10⁻⁷ (buf_1 at mission_slow_hot).
 
-Each planted fault was applied to a copy of the worktree with this build, and ``python3 -m abvar.cli aocv`` failed with "misses the AOCV playback" at mission_slow_hot, mission_fast_cold and mission_fast_hot. The self-playback missed at every corner in all four. Its worst errors were −6.3 to +5.4% for ``aocv_unity``, −10.0 to +9.5% for ``aocv_early_late_swapped``, −2.8 to +2.5% for ``aocv_half_sigma`` (at depth 1 or 2) and +2.2 to +3.7% for ``aocv_wrong_edge`` (buf_1 at depth 2 or 3). The margin check missed at one or two comparisons a corner for ``aocv_half_sigma`` and at none for ``aocv_wrong_edge``.
+The arrival check missed at three corners. At mission_slow_hot it missed once, by +10.2% at depth 1 with the input falling, where the max analysis's plain arrival already lay 6.3% over dN. At mission_fast_cold it missed at 8 depths and edges, worst −12.6% at depth 3 with the input rising (plain arrival −11.3%), and at mission_fast_hot at 9, worst −13.7% at depth 4 with the input rising (plain arrival −12.3%). Those misses stand under ``abvar:aocv_arrival:CORNER``, and the three files are still written.
 
-The POCV chain check passed at mission_slow_hot and mission_fast_cold at every depth, with the predicted σN between 0.70 and 2.99 times the chain's, inside a bound of 0.358 to 6.12 that is wide at 8 chain samples. The chain's σN was 0.32 to 1.83 times OpenSTA's σ_path over the 16 depths of both corners. Every figure of the run is in the report that ``abvar aocv`` writes (``reports/aocv.md``), and the next run writes it again.
+The POCV chain check passed at mission_slow_hot and mission_fast_cold at every depth, with the predicted σN between 0.63 and 1.45 times the chain's, inside a bound of 0.358 to 6.12 that is wide at 8 chain samples. The chain's σN was 0.74 to 1.93 times OpenSTA's σ_path over the 16 depths of both corners.
+
+In the same run ``signoff run signoff/ci.toml`` applied all nine planted faults, and each was caught, the four AOCV faults by ``python3 -m abvar.cli aocv`` failing with "misses the AOCV playback". Which checks caught them was measured in a trial run on the earlier seeds (from seed 1000), in which G was copied by hand and the command failed at mission_slow_hot, mission_fast_cold and mission_fast_hot. There the self-playback missed at every corner with each of the four faults. Its worst errors were −6.3 to +5.4% for ``aocv_unity``, −10.0 to +9.5% for ``aocv_early_late_swapped``, −2.8 to +2.5% for ``aocv_half_sigma`` (at depth 1 or 2) and +2.2 to +3.7% for ``aocv_wrong_edge`` (buf_1 at depth 2 or 3). The margin check missed at one or two comparisons a corner for ``aocv_half_sigma`` and at none for ``aocv_wrong_edge``.
+
+Every figure of the run is in the report that ``abvar aocv`` writes (``reports/aocv.md``), and the next run writes it again.
