@@ -29,7 +29,7 @@ First round
      - with derates of 1.0 the STA arrival lands within 8% of μ + 3σ, inside the 10% path bound, and swapped early and late tables pass from depth 2 or 3 on
      - high
      - at every depth the margin the derate adds must lie inside the 99% chi-square interval of μN ± 3σN − dN, with both faults planted
-     - the aocv stage holds the margin the derates add to the chain's own margin at every depth, edge, mixed chain and mission corner, now with the two-sample bound of row 21, with the 10% arrival bound now taken with the analysis's baseline out (row 23) (``reports/aocv.md``); ``tests/test_aocvtables.py`` puts ratios just inside and just past both ends of the bound and fails derates of 1.0 and swapped tables on both sides, and ``tests/test_aocv.py`` covers the stage; the faults ``aocv_unity`` and ``aocv_early_late_swapped`` in ``signoff/ci.toml`` must make ``python3 -m abvar.cli aocv`` fail with "misses the AOCV playback"; CI checks one mixed chain of buf_1 and nand3_1 at 8 samples a side, where the bound ran from RUN_BOUND in the run of ``reports/aocv.md``, so it catches derates of 1.0 and swapped tables but not a margin off by a factor of a few, which the self-playback of row 29 catches, and ``abvar:chains:ci_sample`` holds the count
+     - the aocv stage holds the margin the derates add to the chain's own margin at every depth, edge, mixed chain and mission corner, now with the two-sample bound of row 21, with the 10% arrival bound now taken with the analysis's baseline out (row 23) (``reports/aocv.md``); ``tests/test_aocvtables.py`` puts ratios just inside and just past both ends of the bound and fails derates of 1.0 and swapped tables on both sides, and ``tests/test_aocv.py`` covers the stage; the faults ``aocv_unity`` and ``aocv_early_late_swapped`` in ``signoff/ci.toml`` must make ``python3 -m abvar.cli aocv`` fail with "misses the AOCV playback"; CI checks one mixed chain of buf_1 and nand3_1 at 8 samples a side, where the bound ran from 0.148 to 6.75 in the run of ``reports/aocv.md``, so it catches derates of 1.0 and swapped tables but not a margin off by a factor of a few, which the self-playback of row 29 catches, and ``abvar:chains:ci_sample`` holds the count
    * - 4
      - switching energy taken from the internal energy leaves out the load's C·Vdd², about 18 times low for nand3_1, and nldm needed Tj while the loop needed nldm
      - high
@@ -197,11 +197,11 @@ Probes on the committed libraries and one reader of the changed plan found these
    * - 23
      - at mission_fast_cold the early derated arrival of mixed1 lay 12.6% under μN − 3σN at depth 4, so no file was written, although OpenSTA's plain min analysis already lay 12.3% under the nominal chain (8.4% without the range lines), because it loads each nand3_1 pin with 2.0 fF where the switching pin draws 3.4 fF
      - check the derates apart from the baseline (derated over plain of one analysis, times dN, within 10%), keep the arrival check at every depth with its misses in ``signoff/pending`` by corner, report the plain arrival against dN, and state what the nominal pin capacitance and its range are
-     - the aocv stage's baseline-removed check at every depth and edge of each mixed chain (``reports/aocv.md``); ``tests/test_aocv.py::test_baseline_removed_by_hand`` recomputes one figure from the build, ``test_arrival_miss_does_not_withhold_the_file`` and ``test_arrival_rows`` hold the rule and its ``abvar:aocv_arrival:CORNER`` rows; ``doc/method.rst`` (Energy, capacitance and leakage) says what the nominal ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` are, with the review's figures; in the run of ``reports/aocv.md`` every corner got its file and the arrival check missed at RUN_ARRIVAL
+     - the aocv stage's baseline-removed check at every depth and edge of each mixed chain (``reports/aocv.md``); ``tests/test_aocv.py::test_baseline_removed_by_hand`` recomputes one figure from the build, ``test_arrival_miss_does_not_withhold_the_file`` and ``test_arrival_rows`` hold the rule and its ``abvar:aocv_arrival:CORNER`` rows; ``doc/method.rst`` (Energy, capacitance and leakage) says what the nominal ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` are, with the review's figures; in the run of ``reports/aocv.md`` every corner got its file and the arrival check missed at mission_slow_hot (+10.2%, depth 1), mission_fast_cold (−12.6%, depth 3) and mission_fast_hot (−13.7%, depth 4), each standing as ``abvar:aocv_arrival:CORNER``, while with the baseline taken out every corner lay within −3.9 to +5.7%
    * - 24
      - at mission_slow_cold G = 1.1376 came from inv_8, CI's only Monte Carlo cell there, and left the buf_1 and nand3_1 chain 3.8% short of μN + 3σN at depth 4
      - a written file's G is the worst over every cell with a table in it, and a cell without a global-and-local study at that case gets no table there and stands in ``signoff/pending``
-     - ``abvar coverage`` writes each cell's own derate at every mission corner (``global_derates_by_cell``, ``tests/test_coverage.py::test_cell_derates_each_cell_apart`` in both orders), the aocv stage takes G over the table cells and leaves out a cell without one under ``abvar:aocv_cells:CORNER`` (``tests/test_aocv.py::test_derates_by_cell_read``, ``test_garbled_derates_by_cell_fail``), and CI's global-and-local study runs both chain cells at every case (``tests/test_montecarlo.py::test_ci_plan_holds_every_chain_cell_at_every_case``); in the run of ``reports/aocv.md`` mission_slow_cold took G = RUN_G_COLD from nand3_1 and its global check passed at every depth
+     - ``abvar coverage`` writes each cell's own derate at every mission corner (``global_derates_by_cell``, ``tests/test_coverage.py::test_cell_derates_each_cell_apart`` in both orders), the aocv stage takes G over the table cells and leaves out a cell without one under ``abvar:aocv_cells:CORNER`` (``tests/test_aocv.py::test_derates_by_cell_read``, ``test_garbled_derates_by_cell_fail``), and CI's global-and-local study runs both chain cells at every case (``tests/test_montecarlo.py::test_ci_plan_holds_every_chain_cell_at_every_case``); in the run of ``reports/aocv.md`` mission_slow_cold took G = 1.2848 from nand3_1 (buf_1 1.0322, inv_8 1.1583), its global check passed at every depth and it got its file
    * - 25
      - the playback refused depths between the table's entries, so the linear interpolation that every reader of an AOCV file applies (depths 5, 7, 10 and 14) was never checked
      - play back every depth from 1 to 16, interpolating linearly in depth, with a test off the table's depths, in its last interval and past 16
