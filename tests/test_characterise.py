@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from abvar import arcdecks, cells, characterise, kit, spice
+from window_tables import DELAY, LOADS, SLEWS, TRANSITION, scaled
 
 BUILD = Path(__file__).parent.parent / "build"
 
@@ -186,14 +187,6 @@ MISSION_SLOW_HOT = kit.Corner("mission_slow_hot", "ss", 1.08, 116.2)
 MISSION_FAST_HOT = kit.Corner("mission_fast_hot", "ff", 1.32, 127.7)
 INV8 = cells.cell("sg13g2_inv_8")
 
-SLEWS = [0.03, 0.3, 1.2]
-LOADS = [0.01, 0.1, 1.0]
-DELAY = [[0.01, 0.05, 0.40], [0.03, 0.08, 0.50], [0.09, 0.15, 0.70]]
-TRANSITION = [[0.02, 0.10, 0.90], [0.04, 0.12, 1.00], [0.10, 0.20, 1.30]]
-
-
-def scaled(rows, factor, offset=0.0):
-    return [[factor * value + offset for value in row] for row in rows]
 
 
 def table(delay=DELAY, transition=TRANSITION, fall_factor=0.5, pin="A", side=()):

@@ -7,6 +7,7 @@ import pytest
 
 from abvar import arcdecks, cells, characterise, corners, kit, montecarlo, sampledecks, sampleplan, spice
 from test_characterise import POINT, VDD, measures
+from window_tables import DELAY, LOADS, SLEWS, TRANSITION, scaled
 
 BUILD = Path(__file__).parent.parent / "build"
 INV8 = cells.cell("sg13g2_inv_8")
@@ -16,14 +17,6 @@ MISSION_SLOW_HOT = kit.Corner("mission_slow_hot", "ss", 1.08, 116.2)
 
 # settle windows from the corner's nldm tables
 
-SLEWS = [0.03, 0.3, 1.2]
-LOADS = [0.01, 0.1, 1.0]
-DELAY = [[0.01, 0.05, 0.40], [0.03, 0.08, 0.50], [0.09, 0.15, 0.70]]
-TRANSITION = [[0.02, 0.10, 0.90], [0.04, 0.12, 1.00], [0.10, 0.20, 1.30]]
-
-
-def scaled(rows, factor, offset=0.0):
-    return [[factor * value + offset for value in row] for row in rows]
 
 
 def arc(rise_delay, rise_transition, fall_factor=0.5):
