@@ -63,7 +63,7 @@ Pin capacitance is measured with the output loaded by 13% of the largest load an
 
 The mean lies well below what a pin draws where it switches its output, because few states of the other inputs let it do so (one of four for nand3_1 A). The third review measured this on the committed libraries (Design review findings, Review after the AOCV stage, finding 23). In the mission_fast_cold library nand3_1 A has a ``rise_capacitance`` of 2.408 fF (``capacitance`` 2.435 fF). In a chain, where the pin switches its output, it draws 3.385 to 3.413 fF over the whole edge, and with B low, where the output cannot switch, about 2.0 fF. OpenSTA's max analysis loads each pin with the top of its range and the min analysis with the bottom. On the mixed chain mixed1 at mission_fast_cold at depth 4 the max analysis lies +2.1% (rising launch) and +1.2% (falling launch) against the nominal ngspice chain dN, and the min analysis −12.3% and −12.5%. The min analysis of a library copy without the range lines lies −8.4% and −8.8%, so the range explains about 4 of the 12 points and the rest is the nominal value, the mean over every side state.
 
-On the held-out multiplier's six paths, where inv_8 (whose pin has no range) carries most of each net's load, the same review found the min analysis within −2.8 to +0.04% of ngspice at all seven corners and the max analysis within −0.1 to +3.9% (finding 28). We keep the bottom of the range at the charge of a pin whose output cannot switch, because a hold check must not assume more load than a fanout pin may present.
+On the six paths of the review's 4 × 4 multiplier, a design outside the project's own runs, where inv_8 (whose pin has no range) carries most of each net's load, the same review found the min analysis within −2.8 to +0.04% of ngspice at all seven corners and the max analysis within −0.1 to +3.9% (finding 28). We keep the bottom of the range at the charge of a pin whose output cannot switch, because a hold check must not assume more load than a fanout pin may present.
 
 Leakage is the power delivered by every source in each input state at DC. Each ``leakage_power`` group has its ``when`` over the inputs alone (``A&B&!C``), as the kit writes them, and ``cell_leakage_power`` is the mean over the states.
 

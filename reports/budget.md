@@ -106,6 +106,26 @@ The chain stage's own decks, from the chain result of `abvar chains --sample ci`
 
 It ran 140 decks, 656 s of deck time, 8 samples a set.
 
+## Global-and-local study of the chain cells
+
+An AOCV file's global derate G must bound every cell that has a table in it, so each chain cell must run through the global-and-local study at every case. Before this, CI ran nand3_1 at slow_hot and fast_cold and inv_8 at slow_cold and fast_hot, so buf_1 ran nowhere and nand3_1 at two cases. A probe script timed the study's sample decks at slow_cold, 10 seeds a set with two ngspice runs at a time on two cores of their own, on the full CI subset (three points) and on its first point alone (0.051 ns into 5% of max_capacitance, the point nearest a chain stage):
+
+| cell | s a deck, three points | s a deck, one point |
+|---|---:|---:|
+| sg13g2_buf_1 | 1.00 | 0.29 |
+| sg13g2_nand3_1 | 4.04 | 0.84 |
+
+Each option adds buf_1 at four cases and nand3_1 at two, 50 samples each, to the 200 decks CI ran before:
+
+| option | added deck time (s) | on two cores (s) |
+|---|---:|---:|
+| both cells on three points | 605 | about 300 |
+| nand3_1 on three points, buf_1 on one (taken) | 461 | about 230 |
+| buf_1 on three points, nand3_1 on one | 285 | about 140 |
+| both cells on one point | 142 | about 70 |
+
+We take nand3_1 on three points at every case and buf_1 on its chain point. In the run of `reports/coverage.md` nand3_1 set G at all four corners and used every one of its three points to do so (1.8 ns into 0.24 pF at mission_slow_hot and mission_fast_hot, 0.051 ns into 15 fF at mission_slow_cold, 0.45 ns into 90 fF at mission_fast_cold). On the chain point alone G would have come out less severe at three corners. buf_1's own derate came to 1.0 at three corners and 1.0322 at mission_slow_cold, far from nand3_1's, so its one point costs G nothing there. Another pair of chain cells does not help, because inv_8, the only other cell in CI's study, costs 15.3 s a chain deck (Chain decks above). In the CI flow of 2026-12-21 the study ran 500 decks at 0.28 s (buf_1), 3.64 s (nand3_1) and 3.17 s (inv_8) a deck with eight ngspice runs at a time. The mission corners' nldm windows from the kit corners' tables (Parts over their budget) pay for part of it.
+
 ## Parts over their budget
 
 The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of 5551a63 in the section below (54 min 5 s wall), except the nldm stage's mission corners, which ran alone in the clean clone of ad3fe4f on the same two cores (`abvar nldm --sample ci --corners mission_slow_hot mission_slow_cold mission_fast_cold mission_fast_hot`, 576 s of that clone's 829 s for all seven corners). The lever sections above ran before the four mission corners, when the cases were called hot (now slow_hot) and cold (now fast_cold).
