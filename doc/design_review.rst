@@ -213,7 +213,7 @@ Probes on the committed libraries and one reader of the changed plan found these
    * - 27
      - the rule of row 24 puts both chain cells through the global-and-local study at every case, which at three points and 50 samples was costed at about 280 s of CI
      - cost the CI subset before it is chosen and give the reason in ``reports/budget.md``
-     - ``reports/budget.md`` (Global-and-local study of the chain cells) gives the deck costs and the choice, nand3_1 on the three CI points and buf_1 on the one point nearest a chain stage; the clean clone of RUN_CLONE ran CI in RUN_WALL on two cores
+     - ``reports/budget.md`` (Global-and-local study of the chain cells) gives the deck costs and the choice, nand3_1 on the three CI points and buf_1 on the one point nearest a chain stage; the clean clone of 4785756 ran CI in 48 min 59 s on two cores, the global-and-local study taking 475 s of it (388 s before)
    * - 28
      - the plan ran the path check at five corners and did not say which analysis, while the min analysis on a chain of switching nand3_1 pins lies 12.3% under ngspice
      - both analyses at all seven corners, each held to 10%

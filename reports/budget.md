@@ -128,17 +128,17 @@ We take nand3_1 on three points at every case and buf_1 on its chain point. In t
 
 ## Parts over their budget
 
-The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of 5551a63 in the section below (54 min 5 s wall), except the nldm stage's mission corners, which ran alone in the clean clone of ad3fe4f on the same two cores (`abvar nldm --sample ci --corners mission_slow_hot mission_slow_cold mission_fast_cold mission_fast_hot`, 576 s of that clone's 829 s for all seven corners). The lever sections above ran before the four mission corners, when the cases were called hot (now slow_hot) and cold (now fast_cold).
+The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of 4785756 in the section below (48 min 59 s wall), except the nldm stage's mission corners, which that clone ran together with the kit corners (731 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
 
 | part | costed (s) | measured (s) | over by (s) |
 |---|---:|---:|---:|
-| nldm at the four mission corners | about 330 | 576 | 246 |
-| global-and-local study and coverage (mc, coverage) | at most 360 | 399 | 39 |
-| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 939 | 339 |
-| chains and their playback (chains, aocv) | at most 480 | 392 | none |
-| signoff run (ci.toml) | about 90 | 168 | 78 |
+| nldm at the four mission corners | about 330 | 397 | 67 |
+| global-and-local study and coverage (mc, coverage) | at most 360 | 489 | 129 |
+| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 708 | 108 |
+| chains and their playback (chains, aocv) | at most 480 | 321 | none |
+| signoff run (ci.toml) | about 90 | 232 | 142 |
 
-The same parts took 357, 898, 382 and 223 s on the clean clone of 17853b3 an hour earlier, so the machine's speed moves them by a tenth or more either way. CI as a whole kept about six minutes under the hour on both clones.
+The global-and-local study now runs both chain cells at every case, 500 decks against 200 (Global-and-local study of the chain cells above), which took it from 388 s on the clean clone of 5551a63 to 475 s. Sign-off holds nine planted faults, two more than before, and took 232 s, 199 s of it the faults. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly (sweep 103 s against 98 s here), and the clean clones before it 43 to 53 minutes, so the machine's speed moves each part by a tenth or more either way. CI as a whole kept 11 minutes under the hour on this clone, which leaves room for the three minutes costed for the timed paths.
 
 The chains fit their eight minutes only as CI's sample was sized to the measured decks (Chain decks above): buf_1 and nand3_1 with 8 samples a set, one mixed chain, the four mission corners, 140 decks. At the architecture's 50 samples with inv_8, the table chains alone would take (15.3 + 5.8) s × 50 × 4 corners = 4220 s of deck time by the lever's figures, 35 minutes on two cores, before any playback chain.
 
@@ -174,29 +174,29 @@ The signoff run holds seven planted faults, and slow_temperatures_swapped charac
 
 ## CI on two cores
 
-This section was rewritten by `abvar report ci-times` on 2026-12-20.
+This section was rewritten by `abvar report ci-times` on 2026-12-21.
 
-`tests/ci.sh` from .ci/run on a clean clone of 5551a63, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (54 min 5 s wall for .ci/run as a whole, pip install included), while the machine ran slowly (sweep 103 s against 61 s on the clean clone of ad3fe4f); the clean clone of 17853b3, the AOCV stage before its last changes, took 53 min 21 s, each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of 4785756, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (48 min 59 s wall for .ci/run as a whole, pip install included); a probe script of two ngspice runs used cores 4 and 5 for about three minutes during its sweep and power parts, each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 4 |
-| vth | 3 |
-| sweep | 103 |
+| extract | 5 |
+| vth | 2 |
+| sweep | 98 |
 | fit | 2 |
-| power | 205 |
-| thermal | 2 |
-| nldm | 894 |
-| mc-local | 879 |
-| pocv | 5 |
+| power | 197 |
+| thermal | 3 |
+| nldm | 731 |
+| mc-local | 663 |
+| pocv | 3 |
 | liberty | 1 |
-| pocv-check | 55 |
-| mc | 388 |
-| coverage | 11 |
-| chains | 380 |
-| aocv | 12 |
-| signoff | 168 |
-| pytest | 82 |
-| total | 3194 |
+| pocv-check | 42 |
+| mc | 475 |
+| coverage | 14 |
+| chains | 293 |
+| aocv | 28 |
+| signoff | 232 |
+| pytest | 99 |
+| total | 2888 |
 
-The CI parts took 53.2 minutes against the 60 minutes allowed.
+The CI parts took 48.1 minutes against the 60 minutes allowed.
