@@ -78,24 +78,28 @@ def chain_sets(plan, seed_base):
     return found
 
 
+def planned_seeds(seeding):
+    """Seeds of each case's table, playback and global chains in a sample plan."""
+    return {case: {"table": seeding.seeds("table_chains", case), "local": seeding.seeds("playback_chains", case),
+                   "global": seeding.seeds("global_chains", case)} for case in corners.CASES}
+
+
 def chain_seeds(build, seeding):
-    """Seeds of each case's table, playback and global chains. The global chains share the
-    global-and-local study's first seeds of their case, so build/mc.json must hold them."""
+    """The plan's chain seeds, once build/mc.json shows the global-and-local study ran on the seeds
+    that the global chains share at each case."""
     path = Path(build) / "mc.json"
     study = resultfile.read_json(path, ChainError, "mc")
     recorded = study.get("seeds") if isinstance(study, dict) else None
-    found = {}
+    found = planned_seeds(seeding)
     for case in corners.CASES:
-        global_seeds = seeding.seeds("global_chains", case)
+        global_seeds = found[case]["global"]
         ran = recorded.get(case) if isinstance(recorded, dict) else None
         whole = isinstance(ran, list) and len(ran) == 2 and all(isinstance(seed, int) for seed in ran)
         if not whole or ran[0] != global_seeds[0] or ran[1] < global_seeds[-1]:
-            found = f"seeds {ran[0]} to {ran[1]}" if whole else "no seeds"
-            raise ChainError(f"{path} records {found} at {case}, but the global chains there take seeds "
+            shown = f"seeds {ran[0]} to {ran[1]}" if whole else "no seeds"
+            raise ChainError(f"{path} records {shown} at {case}, but the global chains there take seeds "
                              f"{global_seeds[0]} to {global_seeds[-1]} of the global-and-local study of the "
                              f"{seeding.run} run; run 'abvar mc --sample {seeding.run}' again")
-        found[case] = {"table": seeding.seeds("table_chains", case), "local": seeding.seeds("playback_chains", case),
-                       "global": global_seeds}
     return found
 
 
@@ -161,7 +165,7 @@ def run_chains(build, plan, profile, mission_path, seeding, command, workers=Non
     path.unlink(missing_ok=True)
     samples = seeding.count("table_chains")
     jobs = build_jobs(build, plan, profile, seeding)
-    seeds = chain_seeds(build, seeding)
+    seeds = planned_seeds(seeding)
     seconds = {}
     results = spice.run_jobs("chains", jobs, build, workers, seconds=seconds)
     cases = corners.mission_cases(build)

@@ -778,6 +778,6 @@ The arrival check missed at three corners. At mission_slow_hot it missed once, b
 
 The POCV chain check passed at mission_slow_hot and mission_fast_cold at every depth, with the predicted σN between 0.63 and 1.45 times the chain's, inside a bound of 0.358 to 6.12 that is wide at 8 chain samples. The chain's σN was 0.74 to 1.93 times OpenSTA's σ_path over the 16 depths of both corners.
 
-In the same run ``signoff run signoff/ci.toml`` applied all nine planted faults, and each was caught, the four AOCV faults by ``python3 -m abvar.cli aocv`` failing with "misses the AOCV playback". Which checks caught them was measured in a trial run on the earlier seeds (from seed 1000), in which G was copied by hand and the command failed at mission_slow_hot, mission_fast_cold and mission_fast_hot. There the self-playback missed at every corner with each of the four faults. Its worst errors were −6.3 to +5.4% for ``aocv_unity``, −10.0 to +9.5% for ``aocv_early_late_swapped``, −2.8 to +2.5% for ``aocv_half_sigma`` (at depth 1 or 2) and +2.2 to +3.7% for ``aocv_wrong_edge`` (buf_1 at depth 2 or 3). The margin check missed at one or two comparisons a corner for ``aocv_half_sigma`` and at none for ``aocv_wrong_edge``.
+In the same run ``signoff run signoff/ci.toml`` applied all nine planted faults, and each was caught, the four AOCV faults by ``python3 -m abvar.cli aocv`` failing with "misses the AOCV playback". Which checks caught them was measured by applying each patch to a copy of the project at 33e33f2 with that run's build and running ``python3 -m abvar.cli aocv`` there. Every fault withheld all four corners' files. The self-playback missed at every corner with each fault, by −8.2 to +10.2% for ``aocv_unity``, −14.4 to +21.8% for ``aocv_early_late_swapped``, −3.9 to +5.4% for ``aocv_half_sigma`` (48 to 60 of the 64 comparisons a corner) and −6.8 to +7.3% for ``aocv_wrong_edge`` (2 to 10 of the 64, all on buf_1). The margin check missed at all 32 comparisons of every corner for the first two and at none for the last two, which is the gap that the self-playback closes.
 
 Every figure of the run is in the report that ``abvar aocv`` writes (``reports/aocv.md``), and the next run writes it again.
