@@ -138,7 +138,7 @@ The architecture costs CI's parts at the four mission corners. The measured figu
 | chains and their playback (chains, aocv) | at most 480 | 321 | none |
 | signoff run (ci.toml) | about 90 | 232 | 142 |
 
-The global-and-local study now runs both chain cells at every case, 500 decks against 200 (Global-and-local study of the chain cells above), which took it from 388 s on the clean clone of 5551a63 to 475 s. Sign-off holds nine planted faults, two more than before, and took 232 s, 199 s of it the faults. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly (sweep 103 s against 98 s here), and the clean clones before it 43 to 53 minutes, so the machine's speed moves each part by a tenth or more either way. CI as a whole kept 11 minutes under the hour on this clone, which leaves room for the three minutes costed for the timed paths.
+The global-and-local study now runs both chain cells at every case, 500 decks against 200 (Global-and-local study of the chain cells above), which took it from 388 s on the clean clone of 5551a63 to 475 s. Sign-off holds nine planted faults, two more than before, and took 232 s, 199 s of it the faults. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly (sweep 103 s against 98 s here), and the clean clones before it 43 to 53 minutes, so the machine's speed moves each part by a tenth or more either way. CI as a whole kept 11 minutes under the hour on this clone, which leaves room for the three minutes costed for the timed paths. The clean clone of 03d57ce, whose code differs only in how the chains stage reads its seeds, took 42 min 17 s an hour later on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the table above keeps the slower clone's figures.
 
 The chains fit their eight minutes only as CI's sample was sized to the measured decks (Chain decks above): buf_1 and nand3_1 with 8 samples a set, one mixed chain, the four mission corners, 140 decks. At the architecture's 50 samples with inv_8, the table chains alone would take (15.3 + 5.8) s × 50 × 4 corners = 4220 s of deck time by the lever's figures, 35 minutes on two cores, before any playback chain.
 
