@@ -29,7 +29,7 @@ def _cells(args):
 MISSION_CORNERS = corners.MISSION_CORNERS
 REPORTS = {"vth": "reports/vth.md", "fit": "reports/alpha_power.md", "power": "reports/power.md",
            "thermal": "reports/thermal.md", "coverage": "reports/coverage.md", "pocv": "reports/pocv.md",
-           "aocv": "reports/aocv.md"}
+           "aocv": "reports/aocv.md", "paths": "reports/paths.md"}
 
 
 def _mission_corners(args):
@@ -217,6 +217,15 @@ def aocv(args):
     aocvmod.check_pending(path, args.pending)
 
 
+def paths(args):
+    from . import paths as pathsmod
+
+    path = pathsmod.run(args.build, _corners(args), _cells(args), _command_line(args.argv), workers=args.jobs)
+    print(f"wrote {path}")
+    print(f"wrote {pathsmod.report(path, args.paths_report)}")
+    pathsmod.check(path)
+
+
 def levers(args):
     from . import montecarlo
 
@@ -305,7 +314,7 @@ def report(args):
 
 
 RUN_STEPS = (extract, vth, sweep, fit, power, thermal, nldm, mc_local, pocv, liberty, pocv_check, mc, coverage,
-             chains, aocv)
+             chains, aocv, paths)
 
 
 def run(args):
@@ -365,6 +374,9 @@ def parser():
     sub = command("aocv", aocv, "AOCV derates against depth, their playback in OpenSTA and the POCV chain check")
     sub.add_argument("--report", dest="aocv_report", default=REPORTS["aocv"])
     sub.add_argument("--pending", default="signoff/pending")
+    sub = command("paths", paths, "the adder mapped by Yosys on every library, timed with its SDF, and its "
+                                  "sensitised paths against ngspice")
+    sub.add_argument("--report", dest="paths_report", default=REPORTS["paths"])
     sub = command("levers", levers, "cost of the Monte Carlo sample decks, split and at a coarser step")
     sub.add_argument("--cell", default="sg13g2_nand3_1")
     sub.add_argument("--case", choices=corners.CASES, default="slow_hot")
@@ -397,7 +409,7 @@ def main(argv=None):
         from . import coverage as coveragemod, opensta, pocv as pocvmod, reports, sampledecks, sampleplan, sections
         from . import spice
         from . import sweep as sweepmod
-        from . import aocvtables, chains as chainsmod, chainsta
+        from . import aocvtables, chains as chainsmod, chainsta, paths as pathsmod
         from . import thermal as thermalmod, vth as vthmod
 
         known += (arcdecks.CharacteriseError, libmod.LibertyError, spice.StageFailed, spice.JobFailed,
@@ -405,7 +417,8 @@ def main(argv=None):
                   laws.FitError, powermod.PowerError, mission.MissionError, thermalmod.ThermalError,
                   sampledecks.MonteCarloError, sections.SectionError, sections.CompositionFailed,
                   coveragemod.CoverageError, pocvmod.PocvError, opensta.OpenstaError, libtables.TableError,
-                  chainsmod.ChainError, aocvtables.AocvError, chainsta.ChainStaError, sampleplan.SamplePlanError)
+                  chainsmod.ChainError, aocvtables.AocvError, chainsta.ChainStaError, sampleplan.SamplePlanError,
+                  pathsmod.PathsError)
         if isinstance(error, known):
             print(f"abvar: {error}", file=sys.stderr)
             return 1

@@ -31,6 +31,7 @@ part mc abvar mc --sample ci
 part coverage abvar coverage --sample ci --report build/coverage.md
 part chains abvar chains --sample ci
 part aocv abvar aocv --sample ci --report build/aocv.md
+part paths abvar paths --sample ci --report build/paths.md
 
 echo "== signoff/pending"
 cat signoff/pending

@@ -1,0 +1,779 @@
+"""Whole timed paths: the adder mapped by Yosys on each written library, timed by OpenSTA with its SDF read
+back, and its longest sensitised paths simulated whole in ngspice."""
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import arcdecks, cells, kit, libtables, pathsearch, resultfile, spice, stascript
+from .pathsearch import PathError
+
+PACKAGE = Path(__file__).parent
+DESIGN = PACKAGE / "synth" / "adder_parity.v"
+TOP = "adder_parity"
+MAP_SCRIPT = PACKAGE / "synth" / "map.tcl"
+STA_SCRIPT = PACKAGE / "sta" / "paths.tcl"
+RESULT = "paths.json"
+
+# boundary of every timing, in STA and in the decks
+SLEW_NS = 0.06
+LOAD_PF = 0.005
+
+# ABC buffers by the library's own delays against this driver and load (fF)
+ABC_DRIVER = "sg13g2_buf_1"
+ABC_LOAD_FF = 5.0
+ABC_DELAY_PS = 1000
+
+LIMIT = 0.10
+MIN_STAGES = 15
+EDGES = ("rise", "fall")
+ANALYSES = ("max", "min")
+
+# candidates tried for each corner and end edge, best first, when the simulation refuses one
+TRIES = 3
+
+SDF_DIGITS = 4
+
+# The decks step as the chain decks do. One path is run again at a four times smaller step
+# (the `fine` run) and must agree within FINE_LIMIT, so the step is shown to be fine enough.
+TRANSIENT = spice.Transient(max_step=5 * spice.TRANSIENT.max_step, trtol=1, method="trap")
+FINE_FACTOR = 4
+FINE_LIMIT = 0.005
+FINE_CORNER = "fast_1p32V_m40C"
+
+WINDOW_MARGIN = 1.5
+WINDOW_PAD_NS = 0.2
+
+# the tables against STA's own lookup and the SDF's printed delays
+LOOKUP_TOLERANCE_NS = 2e-6
+
+# Yosys lines that carry 'warning' and are expected: ABC names the kinds of two-input gate
+# that a four-cell library lacks, and its retiming step notes a network with no flip-flops.
+EXPECTED_WARNINGS = (
+    re.compile(r"^ABC: Warnings: genlib library reader cannot detect the (?:[A-Z0-9]+(?:, | and |, and ))*[A-Z0-9]+ gates?\.$"),
+    re.compile(r"^ABC: Warning: The network is combinational \(run \"fraig\" or \"fraig_sweep\"\)\.$"),
+)
+
+
+class PathsError(Exception):
+    pass
+
+
+def _up(value_ns):
+    return math.ceil(round(value_ns * 100, 6)) / 100
+
+
+# mapping
+
+def yosys_problems(text):
+    """Lines of a Yosys log that warn or fail, other than the expected ones."""
+    found = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not re.search(r"warning|error", stripped, re.I):
+            continue
+        if any(pattern.match(stripped) for pattern in EXPECTED_WARNINGS):
+            continue
+        found.append(stripped)
+    return found
+
+
+def map_design(liberty, folder, timeout=300):
+    """The adder mapped on one library in `folder`; any Yosys warning but the expected ones fails."""
+    liberty = Path(liberty).resolve()
+    if not liberty.is_file():
+        raise PathsError(f"Liberty file missing: {liberty}")
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise PathsError("yosys not found on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    constraints = folder / "abc.constr"
+    constraints.write_text(f"set_driving_cell {ABC_DRIVER}\nset_load {ABC_LOAD_FF}\n")
+    mapped = folder / "mapped.v"
+    log = folder / "yosys.log"
+    for stale in (mapped, log):
+        stale.unlink(missing_ok=True)
+    variables = {"ABVAR_LIBERTY": str(liberty), "ABVAR_DESIGN": str(DESIGN), "ABVAR_TOP": TOP,
+                 "ABVAR_CONSTR": str(constraints.resolve()), "ABVAR_MAPPED": str(mapped.resolve()),
+                 "ABVAR_DELAY": str(ABC_DELAY_PS)}
+    try:
+        done = subprocess.run([yosys, "-q", "-l", str(log.resolve()), "-c", str(MAP_SCRIPT)], cwd=folder,
+                              env=dict(os.environ, **variables), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, errors="replace", timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise PathsError(f"{folder}: yosys did not finish within {timeout} s") from None
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    problems = yosys_problems(text + "\n" + done.stdout)
+    if done.returncode != 0:
+        detail = f": {problems[0]}" if problems else ""
+        raise PathsError(f"{log}: yosys exit {done.returncode}{detail}")
+    if problems:
+        raise PathsError(f"{log}: Yosys reported: {problems[0]}")
+    if not mapped.is_file():
+        raise PathsError(f"{log}: yosys wrote no {mapped.name}")
+    return mapped
+
+
+def read_mapped(path, cell_names):
+    try:
+        return pathsearch.read_verilog(Path(path).read_text(), str(path), cell_names)
+    except (OSError, PathError, cells.CellError) as problem:
+        raise PathsError(str(problem)) from None
+
+
+_SEARCHES = {}
+
+
+def candidates(netlist, text):
+    """Candidates for each end edge, best first; one search for each distinct netlist."""
+    key = hashlib.sha256(text.encode()).hexdigest()
+    if key not in _SEARCHES:
+        try:
+            found = pathsearch.search(netlist, MIN_STAGES)
+        except PathError as problem:
+            raise PathsError(str(problem)) from None
+        _SEARCHES[key] = {edge: pathsearch.longest(found, edge)[:TRIES] for edge in EDGES}
+    chosen = _SEARCHES[key]
+    for edge in EDGES:
+        if not chosen[edge]:
+            raise PathsError(f"no sensitised path of {MIN_STAGES} stages or more ends on a {edge} edge")
+    return chosen
+
+
+# STA
+
+def label_of(edge, attempt):
+    return f"{edge}{attempt}"
+
+
+def _tcl_path(label, candidate):
+    pins = " ".join(f"{instance}/{pin}" for instance, _, pin in candidate.stages)
+    return f"{{{label} {candidate.launch} {{{candidate.start}}} {{{pins}}} {{{candidate.end}}}}}"
+
+
+def sta_settings(chosen, sdf_in="", sdf_out=""):
+    paths = " ".join(_tcl_path(label_of(edge, attempt), candidate)
+                     for edge in EDGES for attempt, candidate in enumerate(chosen[edge]))
+    return (f"set module {TOP}\nset slew_ns {SLEW_NS}\nset load_pf {LOAD_PF}\n"
+            f"set sdf_in {{{sdf_in}}}\nset sdf_out {{{sdf_out}}}\nset sdf_digits {SDF_DIGITS}\n"
+            f"set paths [list {paths}]\n")
+
+
+_NUMBER = r"-?\d+\.\d+"
+_MARK = re.compile(r"^path (\S+) (max|min)$")
+_HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
+_COLUMNS = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
+_RULE = re.compile(r"^-+$")
+_POINT = re.compile(rf"^\s*((?:{_NUMBER}\s+){{2,4}})([v^]) (.+?)\s*$")
+_ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time$")
+_UNCONSTRAINED = "(Path is unconstrained)"
+_COLUMN_NAMES = {4: ("cap", "slew", "delay", "time"), 3: ("slew", "delay", "time"), 2: ("delay", "time")}
+
+
+def _sections(text, where):
+    sections = {}
+    key = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = _MARK.match(line)
+        if match:
+            key = match.groups()
+            if key in sections:
+                raise PathsError(f"{where} line {number}: path {' '.join(key)} given twice")
+            sections[key] = []
+        elif key is not None:
+            sections[key].append((number, line))
+        elif line.strip():
+            raise PathsError(f"{where} line {number}: unparsed line before the first path: {line.strip()!r}")
+    return sections
+
+
+def _expected_points(candidate):
+    """(description, columns, edge) of every point of a candidate's path."""
+    edge = candidate.launch
+    found = [("input external delay", 2, edge), (f"{candidate.start} (in)", 4, edge)]
+    for instance, cell_name, pin in candidate.stages:
+        sense = "positive" if cells.cell(cell_name).logic({**_side_levels(cell_name, pin), pin: 1}) else "negative"
+        found.append((f"{instance}/{pin} ({cell_name})", 3, edge))
+        edge = edge if sense == "positive" else ("fall" if edge == "rise" else "rise")
+        found.append((f"{instance}/{cells.cell(cell_name).output} ({cell_name})", 4, edge))
+    found.append((f"{candidate.end} (out)", 3, edge))
+    return found
+
+
+def _side_levels(cell_name, pin):
+    """The side state in which `pin` switches the output (every cell here has one)."""
+    for arc in cells.arcs(cells.cell(cell_name)):
+        if arc.pin == pin:
+            return dict(arc.side)
+    raise PathsError(f"{cell_name} has no arc from {pin}")
+
+
+def read_path(lines, candidate, key, where):
+    """Stages and arrival of one reported path, point by point against the candidate."""
+    label, analysis = key
+    name = f"{where}: path {label} {analysis}"
+    headers, points, arrivals, unconstrained = {}, [], [], 0
+    for number, line in lines:
+        if not line.strip() or _RULE.match(line) or _COLUMNS.match(line):
+            continue
+        if line.strip() == _UNCONSTRAINED:
+            unconstrained += 1
+            continue
+        if line.strip() == "No paths found.":
+            raise PathsError(f"{name}: OpenSTA found no path")
+        match = _HEADER.match(line)
+        if match:
+            if match.group(1) in headers:
+                raise PathsError(f"{where} line {number}: {match.group(1)} given twice in one path")
+            headers[match.group(1)] = match.group(2).strip()
+            continue
+        match = _ARRIVAL.match(line)
+        if match:
+            arrivals.append(float(match.group(1)))
+            continue
+        match = _POINT.match(line)
+        if match:
+            values = [float(word) for word in match.group(1).split()]
+            points.append((number, values, stascript.EDGES[match.group(2)], match.group(3)))
+            continue
+        raise PathsError(f"{where} line {number}: unparsed line: {line.strip()!r}")
+
+    wanted = {"Startpoint": f"{candidate.start} (input port)", "Endpoint": f"{candidate.end} (output port)",
+              "Path Group": "unconstrained", "Path Type": analysis}
+    for header, value in wanted.items():
+        if headers.get(header) != value:
+            raise PathsError(f"{name}: {header} is {headers.get(header)!r}, not {value!r}")
+    if len(arrivals) != 1 or unconstrained != 1:
+        raise PathsError(f"{name}: {len(arrivals)} data arrival times and {unconstrained} unconstrained notes, "
+                         "not one path")
+    expected = _expected_points(candidate)
+    if len(points) != len(expected):
+        raise PathsError(f"{name}: {len(points)} path points, not {len(expected)}")
+    read = []
+    for (number, values, edge, description), (wanted_description, columns, wanted_edge) in zip(points, expected):
+        if description != wanted_description or len(values) != columns:
+            raise PathsError(f"{where} line {number}: {description!r} with {len(values)} columns where "
+                             f"{wanted_description!r} with {columns} was expected")
+        if edge != wanted_edge:
+            raise PathsError(f"{where} line {number}: {description} makes a {edge} edge, not a {wanted_edge} edge")
+        read.append(dict(zip(_COLUMN_NAMES[columns], values), edge=edge))
+    if read[-1]["edge"] != candidate.edge:
+        raise PathsError(f"{name}: the path ends on a {read[-1]['edge']} edge, not {candidate.edge}")
+    if abs(read[-1]["time"] - arrivals[0]) > 1e-9:
+        raise PathsError(f"{name}: the output arrives at {read[-1]['time']:g} ns, the path at {arrivals[0]:g} ns")
+    stages = []
+    for number, (instance, cell_name, pin) in enumerate(candidate.stages):
+        given, driven = read[2 + 2 * number], read[3 + 2 * number]
+        stages.append({"instance": instance, "cell": cell_name, "pin": pin, "input_edge": given["edge"],
+                       "output_edge": driven["edge"], "input_slew_ns": given["slew"], "load_pf": driven["cap"],
+                       "delay_ns": driven["delay"], "arrival_ns": driven["time"]})
+    return {"arrival_ns": arrivals[0], "stages": stages}
+
+
+def parse_report(text, chosen, where):
+    """Every candidate's max and min path; a missing, extra or unparsed one fails."""
+    problems = stascript.problems(text)
+    if problems:
+        raise PathsError(f"{where}: OpenSTA reported: {problems[0]}")
+    sections = _sections(text, where)
+    wanted = {}
+    for edge in EDGES:
+        for attempt, candidate in enumerate(chosen[edge]):
+            for analysis in ANALYSES:
+                wanted[(label_of(edge, attempt), analysis)] = candidate
+    missing = [" ".join(key) for key in wanted if key not in sections]
+    if missing:
+        raise PathsError(f"{where}: no path {missing[0]} in the report")
+    extra = [" ".join(key) for key in sections if key not in wanted]
+    if extra:
+        raise PathsError(f"{where}: unexpected path {extra[0]} in the report")
+    return {key: read_path(sections[key], candidate, key, where) for key, candidate in wanted.items()}
+
+
+def run_sta(liberty, netlist, folder, chosen, sdf_in=None, sdf_out=None, timeout=stascript.TIMEOUT):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = folder / "settings.tcl"
+    report = folder / "report.txt"
+    log = folder / "sta.log"
+    for stale in (report, log) + ((Path(sdf_out),) if sdf_out else ()):
+        stale.unlink(missing_ok=True)
+    settings.write_text(sta_settings(chosen, str(Path(sdf_in).resolve()) if sdf_in else "",
+                                     str(Path(sdf_out).resolve()) if sdf_out else ""))
+    variables = {"ABVAR_STA_LIBERTY": str(Path(liberty).resolve()), "ABVAR_STA_NETLIST": str(Path(netlist).resolve()),
+                 "ABVAR_STA_SETTINGS": str(settings.resolve()), "ABVAR_STA_REPORT": str(report.resolve())}
+    stascript.run(STA_SCRIPT, folder, log, variables, PathsError, timeout)
+    if not report.is_file():
+        raise PathsError(f"{log}: sta wrote no report {report}")
+    if sdf_out and not Path(sdf_out).is_file():
+        raise PathsError(f"{log}: sta wrote no SDF {sdf_out}")
+    return parse_report(report.read_text(errors="replace"), chosen, report)
+
+
+def compare_sdf(plain, annotated, where, digits=SDF_DIGITS):
+    """Each stage delay with the SDF read back within half the SDF's last printed digit."""
+    half = 0.5 * 10 ** -digits + 1e-9
+    worst = 0.0
+    for key, path in plain.items():
+        again = annotated[key]
+        for stage, other in zip(path["stages"], again["stages"]):
+            gap = abs(stage["delay_ns"] - other["delay_ns"])
+            worst = max(worst, gap)
+            if gap > half:
+                raise PathsError(f"{where}: path {' '.join(key)} stage {stage['instance']}: {stage['delay_ns']:.6f} ns "
+                                 f"from the library, {other['delay_ns']:.6f} ns with the SDF")
+        bound = half * len(path["stages"])
+        if abs(path["arrival_ns"] - again["arrival_ns"]) > bound:
+            raise PathsError(f"{where}: path {' '.join(key)} arrives at {path['arrival_ns']:.6f} ns from the library "
+                             f"and {again['arrival_ns']:.6f} ns with the SDF")
+    return worst
+
+
+# SDF
+
+_IOPATH = re.compile(rf"^\(IOPATH (\S+) (\S+) \(({_NUMBER})?::({_NUMBER})?\) \(({_NUMBER})?::({_NUMBER})?\)\)$")
+
+
+def sdf_iopath(text, instance, pin, output, where):
+    """{edge: (min, max)} of one IOPATH of an instance, by the output's edge."""
+    blocks = re.findall(r"\(CELL\s*\(CELLTYPE \"([^\"]+)\"\)\s*\(INSTANCE ([^)\s]*)\)(.*?)\n \)", text, re.S)
+    found = [body for _, name, body in blocks if name == instance]
+    if len(found) != 1:
+        raise PathsError(f"{where}: {len(found)} CELL entries for instance {instance}")
+    hits = []
+    for line in found[0].splitlines():
+        match = _IOPATH.match(line.strip())
+        if line.strip().startswith("(IOPATH") and not match:
+            raise PathsError(f"{where}: unparsed IOPATH line {line.strip()!r}")
+        if match and match.group(1) == pin and match.group(2) == output:
+            hits.append(match)
+    if len(hits) != 1:
+        raise PathsError(f"{where}: {len(hits)} IOPATH {pin} {output} entries for instance {instance}")
+    values = [float(value) if value is not None else None for value in hits[0].groups()[2:]]
+    if None in values:
+        raise PathsError(f"{where}: IOPATH {pin} {output} of {instance} leaves a value out")
+    return {"rise": (values[0], values[1]), "fall": (values[2], values[3])}
+
+
+def lookup(table, slew, load):
+    """Bilinear value of a table at (slew, load) as OpenSTA reads it: past either end of an index
+    the end interval is extended, because a fast stage can ramp quicker than the smallest slew."""
+    first = np.asarray(table.index_1, dtype=float)
+    second = np.asarray(table.index_2, dtype=float)
+    values = np.asarray(table.values, dtype=float)
+    if values.shape != (len(first), len(second)) or len(first) < 2 or len(second) < 2:
+        raise PathsError(f"{table.where}: a table of shape {values.shape} does not match its indices")
+    if np.any(np.diff(first) <= 0) or np.any(np.diff(second) <= 0):
+        raise PathsError(f"{table.where}: index values must rise")
+    if not (math.isfinite(slew) and math.isfinite(load)):
+        raise PathsError(f"{table.where}: slew {slew!r} or load {load!r} is not a number")
+    i = min(max(int(np.searchsorted(first, slew, side="right")) - 1, 0), len(first) - 2)
+    j = min(max(int(np.searchsorted(second, load, side="right")) - 1, 0), len(second) - 2)
+    u = (slew - first[i]) / (first[i + 1] - first[i])
+    v = (load - second[j]) / (second[j + 1] - second[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def table_delay(library, stage):
+    """The Liberty's delay of one reported stage at its reported slew and load."""
+    arcs = [arc for arc in cells.arcs(cells.cell(stage["cell"])) if arc.pin == stage["pin"]]
+    if len(arcs) != 1:
+        raise PathsError(f"{stage['cell']} has {len(arcs)} arcs from {stage['pin']}")
+    tables = library.tables(stage["cell"], stage["pin"], cells.cell(stage["cell"]).output, "")
+    table = tables[libtables.TABLE_NAMES[("delay", stage["output_edge"])]]
+    return lookup(table, stage["input_slew_ns"], stage["load_pf"])
+
+
+def hand_checks(library, path, sdf_text, where):
+    """The sum of table lookups along a max path against its arrival, and one IOPATH against its lookup."""
+    total = sum(table_delay(library, stage) for stage in path["stages"])
+    bound = LOOKUP_TOLERANCE_NS * len(path["stages"])
+    if abs(total - path["arrival_ns"]) > bound:
+        raise PathsError(f"{where}: the tables sum to {total:.6f} ns along the path, STA arrives at "
+                         f"{path['arrival_ns']:.6f} ns")
+    stage = max(path["stages"], key=lambda row: row["delay_ns"])
+    looked_up = table_delay(library, stage)
+    iopath = sdf_iopath(sdf_text, stage["instance"], stage["pin"], cells.cell(stage["cell"]).output, where)
+    printed = iopath[stage["output_edge"]][1]
+    half = 0.5 * 10 ** -SDF_DIGITS + LOOKUP_TOLERANCE_NS
+    if abs(printed - looked_up) > half:
+        raise PathsError(f"{where}: IOPATH {stage['pin']} {cells.cell(stage['cell']).output} of {stage['instance']} "
+                         f"prints {printed:.4f} ns for a {stage['output_edge']} output, the table gives "
+                         f"{looked_up:.6f} ns at {stage['input_slew_ns']:g} ns and {stage['load_pf']:g} pF")
+    return {"path_sum_ns": total, "path_arrival_ns": path["arrival_ns"], "instance": stage["instance"],
+            "cell": stage["cell"], "pin": stage["pin"], "edge": stage["output_edge"],
+            "slew_ns": stage["input_slew_ns"], "load_pf": stage["load_pf"], "table_ns": looked_up,
+            "sdf_ns": printed}
+
+
+# decks
+
+def node(net):
+    """A SPICE node for a Verilog net: brackets and underscores spelled out."""
+    return "n" + re.sub(r"[^A-Za-z0-9]", lambda match: {"[": "_", "]": "", "_": "_"}.get(match.group(0), "x"), net)
+
+
+def deck_instances(build, netlist):
+    ports = {}
+    rows = []
+    for instance in netlist.instances:
+        if instance.cell not in ports:
+            path = arcdecks.netlist_path(build, instance.cell)
+            try:
+                ports[instance.cell] = cells.read_netlist(path, instance.cell)
+                cells.check_ports(cells.cell(instance.cell), ports[instance.cell], path)
+            except cells.CellError as problem:
+                raise PathsError(str(problem)) from None
+        pins = dict(instance.pins)
+        nodes = [port if port in ("VDD", "VSS") else node(pins[port]) for port in ports[instance.cell]]
+        rows.append({"name": instance.name.strip("_") or instance.name, "nodes": nodes, "cell": instance.cell})
+    names = [row["name"] for row in rows]
+    if len(set(names)) != len(names):
+        raise PathsError("two instances share a name in the deck")
+    return rows
+
+
+def window_ns(arrival_ns):
+    return _up(arcdecks.LEAD_NS + arcdecks.ramp_ns(SLEW_NS) + WINDOW_MARGIN * arrival_ns + WINDOW_PAD_NS)
+
+
+def path_job(build, corner, netlist, candidate, arrival_ns, name, transient=TRANSIENT):
+    """One ngspice deck: the whole netlist at `before`, then the path's input switched to `after`."""
+    vdd = corner.vdd
+    start = arcdecks.LEAD_NS * 1e-9
+    ramp = arcdecks.ramp_ns(SLEW_NS) * 1e-9
+    sources = []
+    for bit, net in enumerate(netlist.inputs):
+        level = vdd * ((candidate.before >> bit) & 1)
+        if net == candidate.start:
+            final = vdd * ((candidate.after >> bit) & 1)
+            value = f"PWL({arcdecks.pwl([0, start, start + ramp], [level, level, final])})"
+        else:
+            value = f"{level:.6g}"
+        sources.append({"node": node(net), "value": value})
+    sides = pathsearch.side_inputs(netlist, candidate)
+    saved = [f"v({node(net)})" for net in candidate.nets]
+    saved += [f"v({node(net)})" for net in sorted({net for _, _, net in sides} - set(candidate.nets))]
+    options = transient.options
+    context = {
+        "label": name, "module": netlist.module, "corner": corner.name, "stages": candidate.length,
+        "start": candidate.start, "launch": candidate.launch, "end": candidate.end, "edge": candidate.edge,
+        "mos_lib": str(kit.mos_lib()), "section": corner.section,
+        "netlists": sorted({str(arcdecks.netlist_path(build, instance.cell).resolve())
+                            for instance in netlist.instances}),
+        "temp": corner.temp, "options": options, "vdd": vdd, "sources": sources,
+        "instances": deck_instances(build, netlist), "outputs": [node(net) for net in netlist.outputs],
+        "load": LOAD_PF * 1e-12, "saved": saved, "waves": "waves.txt",
+        "step": transient.step, "max_step": transient.max_step, "t_stop": window_ns(arrival_ns) * 1e-9,
+    }
+    return spice.Job("paths", TOP, corner.name, name, "paths.sp", context, ())
+
+
+def read_waves(path, names):
+    """Time and each saved node's voltage from an ngspice wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise PathsError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as problem:
+        raise PathsError(f"{path}: {problem}") from None
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise PathsError(f"{path}: {data.shape[1]} columns for {len(names)} nodes")
+    times = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], times):
+            raise PathsError(f"{path}: the nodes are not on one time axis")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(times) <= 0):
+        raise PathsError(f"{path}: a value is not finite or time does not rise")
+    return times, {name: data[:, 2 * number + 1] for number, name in enumerate(names)}
+
+
+def crossings(times, values, level):
+    """Times at which a waveform crosses `level`, by linear interpolation between points."""
+    above = values > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        v0, v1 = values[index], values[index + 1]
+        t0, t1 = times[index], times[index + 1]
+        found.append(float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)))
+    return found
+
+
+def check_switching(candidate, side_nets, times, waves, vdd):
+    """The path's delay (ns) in the simulation, or PathsError naming why the pair does not sensitise it.
+
+    Every net on the path must cross Vdd/2 exactly once, each after the one before it, and no side
+    input may cross at all.
+    """
+    level = vdd / 2
+    previous = None
+    at = []
+    for net in candidate.nets:
+        found = crossings(times, waves[net], level)
+        if len(found) != 1:
+            raise PathsError(f"net {net} on the path crosses Vdd/2 {len(found)} times, not once")
+        if previous is not None and found[0] <= previous:
+            raise PathsError(f"net {net} crosses Vdd/2 at {found[0] * 1e9:.4f} ns, before the net ahead of it")
+        previous = found[0]
+        at.append(found[0])
+    for net in side_nets:
+        found = crossings(times, waves[net], level)
+        if found:
+            raise PathsError(f"side input {net} crosses Vdd/2 {len(found)} times")
+    final = waves[candidate.end][-1] > level
+    if final != (candidate.edge == "rise"):
+        raise PathsError(f"the output {candidate.end} ends {'high' if final else 'low'} after a {candidate.edge} edge")
+    return (at[-1] - at[0]) * 1e9
+
+
+def relative_error(sta_ns, spice_ns):
+    if not (spice_ns > 0 and math.isfinite(sta_ns)):
+        raise PathsError(f"delays {sta_ns!r} ns (STA) and {spice_ns!r} ns (ngspice) cannot be compared")
+    return sta_ns / spice_ns - 1
+
+
+def within(error, limit=LIMIT):
+    return abs(error) <= limit
+
+
+def simulated(build, job, netlist, candidate, corner):
+    """The delay of a finished job, or the reason its pair was refused."""
+    sides = pathsearch.side_inputs(netlist, candidate)
+    side_nets = sorted({net for _, _, net in sides} - set(candidate.nets))
+    names = list(candidate.nets) + side_nets
+    times, waves = read_waves(job.folder(build) / "waves.txt", names)
+    try:
+        return check_switching(candidate, side_nets, times, waves, corner.vdd), None
+    except PathsError as problem:
+        return None, str(problem)
+
+
+# the stage
+
+def fine_transient(transient=TRANSIENT):
+    return spice.Transient(max_step=transient.max_step / FINE_FACTOR, trtol=transient.trtol,
+                           reltol=transient.reltol, step=transient.step / FINE_FACTOR, method=transient.method)
+
+
+def _candidate_record(candidate):
+    return {"start": candidate.start, "launch": candidate.launch, "end": candidate.end, "edge": candidate.edge,
+            "stages": candidate.length, "cells": list(candidate.cells),
+            "instances": [f"{instance}/{pin}" for instance, _, pin in candidate.stages],
+            "before": candidate.before, "after": candidate.after, "switching": candidate.switching}
+
+
+def time_corner(build, corner, cell_names):
+    """Mapping, STA with its SDF read back and the hand checks of one corner."""
+    liberty = Path(build) / "lib" / f"abvar_sg13g2_{corner.name}.lib"
+    folder = Path(build) / "paths" / corner.name
+    mapped = map_design(liberty, folder / "yosys")
+    netlist = read_mapped(mapped, cell_names)
+    chosen = candidates(netlist, mapped.read_text())
+    covered = set(chosen["rise"][0].cells) | set(chosen["fall"][0].cells)
+    if covered != set(cell_names):
+        absent = sorted(set(cell_names) - covered)
+        raise PathsError(f"{corner.name}: the longest sensitised paths pass no {', '.join(absent)}")
+    sdf = folder / f"{TOP}.sdf"
+    plain = run_sta(liberty, mapped, folder / "sta", chosen, sdf_out=sdf)
+    annotated = run_sta(liberty, mapped, folder / "sta_sdf", chosen, sdf_in=sdf)
+    gap = compare_sdf(plain, annotated, f"{corner.name} SDF")
+    checks = hand_checks(libtables.Library(liberty), plain[(label_of("rise", 0), "max")], sdf.read_text(),
+                         f"{corner.name} hand check")
+    counts = {}
+    for instance in netlist.instances:
+        counts[instance.cell] = counts.get(instance.cell, 0) + 1
+    return {"liberty": liberty, "mapped": mapped, "netlist": netlist, "chosen": chosen, "plain": plain,
+            "annotated": annotated, "sdf": sdf, "sdf_gap_ns": gap, "hand": checks, "counts": counts}
+
+
+def run(build, corner_list, cell_names, command, workers=None):
+    """Every corner's mapping and timing, then its sensitised paths in ngspice; paths.json in `build`."""
+    build = Path(build)
+    timed = {corner.name: time_corner(build, corner, cell_names) for corner in corner_list}
+    by_name = {corner.name: corner for corner in corner_list}
+    fine_corner = FINE_CORNER if FINE_CORNER in by_name else corner_list[0].name
+
+    def job(corner_name, edge, attempt, transient=TRANSIENT, suffix=""):
+        found = timed[corner_name]
+        candidate = found["chosen"][edge][attempt]
+        arrival = found["plain"][(label_of(edge, attempt), "max")]["arrival_ns"]
+        return path_job(build, by_name[corner_name], found["netlist"], candidate, arrival,
+                        f"{label_of(edge, attempt)}{suffix}", transient)
+
+    # The fine run goes with the first round, on the first candidate, and again only if the
+    # simulation refused that one.
+    attempts = {(name, edge): 0 for name in timed for edge in EDGES}
+    accepted, refused, seconds = {}, [], {}
+    fine = job(fine_corner, "rise", 0, fine_transient(), "_fine")
+    extra = [fine]
+    while attempts:
+        jobs = {key: job(key[0], key[1], attempt) for key, attempt in attempts.items()}
+        spice.run_jobs("paths", list(jobs.values()) + extra, build, workers=workers, seconds=seconds)
+        extra = []
+        following = {}
+        for key, attempt in attempts.items():
+            corner_name, edge = key
+            chosen = timed[corner_name]["chosen"][edge]
+            delay, reason = simulated(build, jobs[key], timed[corner_name]["netlist"], chosen[attempt],
+                                      by_name[corner_name])
+            if delay is not None:
+                accepted[key] = {"attempt": attempt, "ngspice_ns": delay}
+                continue
+            refused.append({"corner": corner_name, "edge": edge, "attempt": attempt, "reason": reason})
+            if attempt + 1 >= len(chosen):
+                raise PathsError(f"{corner_name}: no candidate path ending on a {edge} edge switches cleanly in "
+                                 f"ngspice ({len(chosen)} tried); the last: {reason}")
+            following[key] = attempt + 1
+        attempts = following
+    attempt = accepted[(fine_corner, "rise")]["attempt"]
+    if attempt:
+        fine = job(fine_corner, "rise", attempt, fine_transient(), "_fine")
+        spice.run_jobs("paths", [fine], build, workers=workers, seconds=seconds)
+
+    # the step against one at a quarter of it
+    candidate = timed[fine_corner]["chosen"]["rise"][attempt]
+    fine_delay, reason = simulated(build, fine, timed[fine_corner]["netlist"], candidate, by_name[fine_corner])
+    if fine_delay is None:
+        raise PathsError(f"{fine_corner}: the path run at a {FINE_FACTOR} times smaller step does not switch "
+                         f"cleanly: {reason}")
+    coarse = accepted[(fine_corner, "rise")]["ngspice_ns"]
+    step_error = coarse / fine_delay - 1
+    if abs(step_error) > FINE_LIMIT:
+        raise PathsError(f"{fine_corner}: the path takes {coarse:.5f} ns at the deck's step and {fine_delay:.5f} ns "
+                         f"at a {FINE_FACTOR} times smaller one ({step_error:+.2%}, limit {FINE_LIMIT:.1%})")
+
+    corners_out = {}
+    for name, found in timed.items():
+        rows = []
+        for edge in EDGES:
+            outcome = accepted[(name, edge)]
+            label = label_of(edge, outcome["attempt"])
+            candidate = found["chosen"][edge][outcome["attempt"]]
+            row = {"path": label, "edge": edge, **_candidate_record(candidate),
+                   "ngspice_ns": outcome["ngspice_ns"]}
+            for analysis in ANALYSES:
+                arrival = found["plain"][(label, analysis)]["arrival_ns"]
+                error = relative_error(arrival, outcome["ngspice_ns"])
+                row[f"sta_{analysis}_ns"] = arrival
+                row[f"sdf_{analysis}_ns"] = found["annotated"][(label, analysis)]["arrival_ns"]
+                row[f"error_{analysis}"] = error
+            rows.append(row)
+        corners_out[name] = {
+            "liberty": str(resultfile.project_path(found["liberty"])),
+            "mapped": str(resultfile.project_path(found["mapped"])),
+            "sdf": str(resultfile.project_path(found["sdf"])),
+            "cells": found["counts"], "sdf_gap_ns": found["sdf_gap_ns"], "hand_check": found["hand"],
+            "paths": rows,
+        }
+    result = {
+        "generated_by": "abvar.paths",
+        "command": command,
+        "design": str(resultfile.project_path(DESIGN)),
+        "slew_ns": SLEW_NS, "load_pf": LOAD_PF, "limit": LIMIT, "min_stages": MIN_STAGES,
+        "sdf_digits": SDF_DIGITS, "transient": TRANSIENT.label,
+        "fine": {"corner": fine_corner, "transient": fine_transient().label, "ngspice_ns": fine_delay,
+                 "coarse_ns": coarse, "error": step_error, "limit": FINE_LIMIT, "stages": candidate.length},
+        "refused": refused,
+        "deck_seconds": round(sum(seconds.values()), 1), "decks": len(seconds),
+        "corners": corners_out,
+    }
+    path = build / RESULT
+    path.write_text(json.dumps(result, indent=2) + "\n")
+    return path
+
+
+def check(path):
+    """The accuracy gate: every path arrival of both analyses within LIMIT of ngspice."""
+    data = resultfile.read_json(path, PathsError, "paths")
+    misses = []
+    for name, corner in data.get("corners", {}).items():
+        for row in corner["paths"]:
+            for analysis in ANALYSES:
+                error = relative_error(row[f"sta_{analysis}_ns"], row["ngspice_ns"])
+                if not within(error):
+                    misses.append(f"{name} {row['edge']} {analysis} {error:+.2%}")
+    if not data.get("corners"):
+        raise PathsError(f"{path}: no corner was timed")
+    if misses:
+        raise PathsError(f"{len(misses)} path arrival(s) miss ngspice by more than {LIMIT:.0%}: {'; '.join(misses)}")
+
+
+def _percent(value):
+    return f"{value * 100:+.2f}%"
+
+
+def report(path, out):
+    """reports/paths.md from build/paths.json."""
+    data = resultfile.read_json(path, PathsError, "paths")
+    for key in ("command", "design", "slew_ns", "load_pf", "limit", "transient", "fine", "refused", "corners",
+                "deck_seconds", "decks", "sdf_digits"):
+        if key not in data:
+            raise PathsError(f"{path} has no '{key}'")
+    fine = data["fine"]
+    lines = [
+        f"Generated by `abvar paths` from {path}.",
+        "",
+        "# Timed paths",
+        "",
+        f"The run was `{data['command']}`. Yosys mapped `{data['design']}` onto each corner's library, OpenSTA timed "
+        f"it with an input transition of {data['slew_ns']:g} ns and {data['load_pf'] * 1000:g} fF on every output, "
+        f"wrote SDF with {data['sdf_digits']} digits and timed it again with the SDF read back. ngspice ran the whole "
+        f"mapped netlist on the extracted cells at transient {data['transient']}, {data['decks']} decks taking "
+        f"{data['deck_seconds']:g} s in all.",
+        "",
+        f"Each row is the longest path that a vector pair sensitises, ending on the edge given. Error is STA over "
+        f"ngspice less one, and both analyses must lie within {data['limit']:.0%}.",
+        "",
+        "| corner | path | edge | stages | ngspice (ns) | STA max (ns) | error | STA min (ns) | error |",
+        "|---|---|---|---:|---:|---:|---:|---:|---:|",
+    ]
+    for name, corner in data["corners"].items():
+        for row in corner["paths"]:
+            lines.append(f"| {name} | {row['start']} {row['launch']} to {row['end']} | {row['edge']} | {row['stages']} "
+                         f"| {row['ngspice_ns']:.4f} | {row['sta_max_ns']:.4f} | {_percent(row['error_max'])} "
+                         f"| {row['sta_min_ns']:.4f} | {_percent(row['error_min'])} |")
+    lines += ["", "## Mapping and SDF", "",
+              "| corner | buf_1 | inv_8 | nand3_1 | nor2b_1 | worst stage, SDF against library (ns) |",
+              "|---|---:|---:|---:|---:|---:|"]
+    for name, corner in data["corners"].items():
+        counts = corner["cells"]
+        lines.append(f"| {name} | " + " | ".join(str(counts.get(f"sg13g2_{cell}", 0))
+                                                 for cell in ("buf_1", "inv_8", "nand3_1", "nor2b_1"))
+                     + f" | {corner['sdf_gap_ns']:.6f} |")
+    lines += ["", "## Hand checks", "",
+              "The Liberty tables, read at the slews and loads that STA reports, are summed along the rising path's "
+              "max analysis and compared with its arrival. The stage with the largest delay is looked up alone and "
+              "compared with its IOPATH in the SDF.", "",
+              "| corner | table sum (ns) | STA arrival (ns) | instance | table (ns) | SDF IOPATH (ns) |",
+              "|---|---:|---:|---|---:|---:|"]
+    for name, corner in data["corners"].items():
+        hand = corner["hand_check"]
+        lines.append(f"| {name} | {hand['path_sum_ns']:.6f} | {hand['path_arrival_ns']:.6f} | {hand['instance']} "
+                     f"({hand['cell'].removeprefix('sg13g2_')} {hand['pin']}, {hand['edge']}) | {hand['table_ns']:.6f} "
+                     f"| {hand['sdf_ns']:.4f} |")
+    lines += ["", "## Step", "",
+              f"The rising path at {fine['corner']} ({fine['stages']} stages) ran again at transient {fine['transient']}: "
+              f"{fine['ngspice_ns']:.5f} ns against {fine['coarse_ns']:.5f} ns at the deck's step "
+              f"({_percent(fine['error'])}, limit {fine['limit']:.1%})."]
+    lines += ["", "## Refused pairs", ""]
+    if data["refused"]:
+        lines += ["| corner | edge | candidate | reason |", "|---|---|---:|---|"]
+        for row in data["refused"]:
+            lines.append(f"| {row['corner']} | {row['edge']} | {row['attempt']} | {row['reason']} |")
+    else:
+        lines.append("The simulation refused no candidate's vector pair.")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out
