@@ -394,8 +394,11 @@ def table_delay(library, stage):
     return lookup(table, stage["input_slew_ns"], stage["load_pf"])
 
 
-def hand_checks(library, path, sdf_text, where):
-    """The sum of table lookups along a max path against its arrival, and one IOPATH against its lookup."""
+def hand_checks(library, path, sdf_text, where, analysis="max"):
+    """The sum of table lookups along a path against its arrival, and one IOPATH against its lookup.
+
+    OpenSTA writes each IOPATH as (min::max), the min analysis's delay first.
+    """
     total = sum(table_delay(library, stage) for stage in path["stages"])
     bound = LOOKUP_TOLERANCE_NS * len(path["stages"])
     if abs(total - path["arrival_ns"]) > bound:
@@ -404,13 +407,14 @@ def hand_checks(library, path, sdf_text, where):
     stage = max(path["stages"], key=lambda row: row["delay_ns"])
     looked_up = table_delay(library, stage)
     iopath = sdf_iopath(sdf_text, stage["instance"], stage["pin"], cells.cell(stage["cell"]).output, where)
-    printed = iopath[stage["output_edge"]][1]
+    printed = iopath[stage["output_edge"]][{"min": 0, "max": 1}[analysis]]
     half = 0.5 * 10 ** -SDF_DIGITS + LOOKUP_TOLERANCE_NS
     if abs(printed - looked_up) > half:
         raise PathsError(f"{where}: IOPATH {stage['pin']} {cells.cell(stage['cell']).output} of {stage['instance']} "
                          f"prints {printed:.4f} ns for a {stage['output_edge']} output, the table gives "
                          f"{looked_up:.6f} ns at {stage['input_slew_ns']:g} ns and {stage['load_pf']:g} pF")
-    return {"path_sum_ns": total, "path_arrival_ns": path["arrival_ns"], "instance": stage["instance"],
+    return {"analysis": analysis, "path_sum_ns": total, "path_arrival_ns": path["arrival_ns"],
+            "instance": stage["instance"],
             "cell": stage["cell"], "pin": stage["pin"], "edge": stage["output_edge"],
             "slew_ns": stage["input_slew_ns"], "load_pf": stage["load_pf"], "table_ns": looked_up,
             "sdf_ns": printed}
@@ -679,6 +683,7 @@ def run(build, corner_list, cell_names, command, workers=None):
     result = {
         "generated_by": "abvar.paths",
         "command": command,
+        "commit": _commit(),
         "design": str(resultfile.project_path(DESIGN)),
         "slew_ns": SLEW_NS, "load_pf": LOAD_PF, "limit": LIMIT, "min_stages": MIN_STAGES,
         "sdf_digits": SDF_DIGITS, "transient": TRANSIENT.label,
@@ -709,6 +714,20 @@ def check(path):
         raise PathsError(f"{len(misses)} path arrival(s) miss ngspice by more than {LIMIT:.0%}: {'; '.join(misses)}")
 
 
+def _commit():
+    """The checked-out commit the stage ran on, for the report."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=PACKAGE, stdout=subprocess.PIPE,
+                              stderr=subprocess.DEVNULL, text=True, timeout=30)
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=PACKAGE,
+                                 stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return "no git checkout"
+    if done.returncode != 0 or not done.stdout.strip():
+        return "no git checkout"
+    return done.stdout.strip() + (" with local changes" if changed.stdout.strip() else "")
+
+
 def _percent(value):
     return f"{value * 100:+.2f}%"
 
@@ -726,7 +745,7 @@ def report(path, out):
         "",
         "# Timed paths",
         "",
-        f"The run was `{data['command']}`. Yosys mapped `{data['design']}` onto each corner's library, OpenSTA timed "
+        f"The run was `{data['command']}` on {data.get('commit', 'an unrecorded commit')}. Yosys mapped `{data['design']}` onto each corner's library, OpenSTA timed "
         f"it with an input transition of {data['slew_ns']:g} ns and {data['load_pf'] * 1000:g} fF on every output, "
         f"wrote SDF with {data['sdf_digits']} digits and timed it again with the SDF read back. ngspice ran the whole "
         f"mapped netlist on the extracted cells at transient {data['transient']}, {data['decks']} decks taking "
