@@ -781,3 +781,74 @@ The POCV chain check passed at mission_slow_hot and mission_fast_cold at every d
 In the same run ``signoff run signoff/ci.toml`` applied all nine planted faults, and each was caught, the four AOCV faults by ``python3 -m abvar.cli aocv`` failing with "misses the AOCV playback". Which checks caught them was measured by applying each patch to a copy of the project at 33e33f2 with that run's build and running ``python3 -m abvar.cli aocv`` there. Every fault withheld all four corners' files. The self-playback missed at every corner with each fault, by −8.2 to +10.2% for ``aocv_unity``, −14.4 to +21.8% for ``aocv_early_late_swapped``, −3.9 to +5.4% for ``aocv_half_sigma`` (48 to 60 of the 64 comparisons a corner) and −6.8 to +7.3% for ``aocv_wrong_edge`` (2 to 10 of the 64, all on buf_1). The margin check missed at all 32 comparisons of every corner for the first two and at none for the last two, which is the gap that the self-playback closes.
 
 Every figure of the run is in the report that ``abvar aocv`` writes (``reports/aocv.md``), and the next run writes it again.
+
+Timed paths
+-----------
+
+The paths stage checks that our libraries time whole paths as ngspice does, and that Yosys and OpenSTA take them as a flow would. ``abvar paths`` maps a small design onto each of the seven written libraries, times it with OpenSTA, writes SDF and reads it back, and then simulates the longest paths that a vector pair really switches, whole and at transistor level, at every corner.
+
+Design and mapping
+~~~~~~~~~~~~~~~~~~
+
+The design is ``abvar/synth/adder_parity.v``, a 4-bit ripple-carry adder with a parity tree over its sum and carry out (9 inputs, 6 outputs). abvar architecture (Playback of whole paths) names an 8-bit adder. We cut it to 4 bits because its whole netlist of 217 cells took 60 to 67 s a deck at typ on two workers, and 14 decks would not fit the paths' three minutes. The 4-bit adder still gives a sensitised path of 17 stages through all four sample cells.
+
+``abvar/synth/map.tcl`` runs in ``yosys -c``. It first purges Yosys's Liberty cache and turns off its on-disk cache of merged SCL files, because a cached file would map a rewritten library of the same path by its old tables. It then reads the library with ``read_liberty -lib``, so that every cell's port directions are known and no instance output is left without a driver, runs ``synth -flatten`` and maps with ``abc -liberty`` and ``-constr``. The constraints give ABC a buf_1 driver on every input and 5 fF on every output with a 1000 ps target, so ABC buffers by the library's own delays, and that puts buf_1 in the netlist. ``check -assert`` ends the script. The mapped adder holds 31 buf_1, 31 inv_8, 9 nand3_1 and 36 nor2b_1 at every corner.
+
+Any Yosys line that warns or fails stops the stage, except two that are expected of a four-cell library and a design without flip-flops:
+
+- ``ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.`` ABC found no gate of those kinds in the library, which holds no two-input gate.
+- ``ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").`` ABC's retiming step found no flip-flop.
+
+OpenSTA and SDF
+~~~~~~~~~~~~~~~
+
+``abvar/sta/paths.tcl`` times the mapped netlist with the corner's library, a 0.06 ns input transition on every input and 5 fF on every output, the same at every corner. Each candidate path is reported with ``report_checks -rise_from`` or ``-fall_from`` its input, ``-through`` every input pin on it and ``-to`` its output, in the max and the min analysis, at 6 digits. The parser holds every point of the report to the candidate, pin by pin and edge by edge, and a missing, extra or unparsed path fails. The same script writes SDF with ``write_sdf -digits 4``, and a second ``sta`` process reads the netlist and the SDF and reports the same paths. Each stage delay must then agree within half a unit of the SDF's last digit (0.05 ps), and each arrival within that times the number of stages. Any OpenSTA warning or error fails either session.
+
+Sensitised paths
+~~~~~~~~~~~~~~~~
+
+STA's worst path can be false, so the paths are searched by their vector pairs. ``abvar.pathsearch`` evaluates the mapped netlist's logic over every input vector. For each input it takes every pair of vectors that differ in that input alone and follows the nets that switch. A stage joins a path only when exactly one input of its instance lies in the fanout cone of the switching input and that input switches. The side inputs therefore do not depend on the switching input at all and hold still, where a side input in the cone can glitch even when its level is the same in both vectors. An earlier search that only asked for steady side levels picked a 23-stage path ending on ``parity``, and ngspice saw a net on it cross Vdd/2 three times at typ and at mission_slow_cold. Candidates rank longest first, then by the number of kinds of cell, then by the fewest switching nets, and the first three of each end edge are kept.
+
+Each corner's best candidate for a rising and for a falling output is simulated in ngspice. The deck ``abvar/decks/paths.sp`` holds every instance of the mapped netlist on its extracted cell, so every stage sees its real fanout and side loads, and the same 5 fF on every output. The inputs sit at the first vector, and the switching input ramps to its second level over 0.1 ns (0.06 ns from 20 to 80%) at 0.02 ns. The transient runs 1.5 times STA's max arrival past the ramp, plus 0.2 ns, with the chain decks' step (trapezoidal, ``trtol=1``, 49.85 ps maximum step). ngspice writes the path's nets and side inputs with ``wrdata``. Every net on the path must cross Vdd/2 exactly once, each after the net before it, no side input may cross at all, and the output must end at the level of its edge. A refused pair is listed in the report, and the next candidate runs. A corner with no clean candidate left fails the stage by name, and so does a deck that does not converge. All seven corners solved their operating point without the node shunt (``rshunt``) that an earlier mapped netlist needed at mission_slow_cold, so the decks carry none.
+
+The ngspice delay runs from the input's 50% crossing to the output's, and the STA arrival of the same path and edge must lie within 10% of it in both analyses. That is an accuracy gate, and ``abvar paths`` exits non-zero when an arrival misses, after writing its report. One path is run again at a quarter of the step, at fast_1p32V_m40C where the edges are fastest, and must agree within 0.5%.
+
+Hand checks
+~~~~~~~~~~~
+
+At every corner the stage sums the Liberty delays of the rising path's max analysis, each looked up at the input slew and load that STA reports for its stage, and holds the sum to STA's arrival within 2·10⁻⁶ ns a stage. The lookup is bilinear and extends the end interval past either end of an index, as OpenSTA does, because a stage behind inv_8 can ramp faster than the smallest slew of the tables. The stage with the largest delay is then held to its IOPATH in the SDF, the max value for the max analysis and the min value for the min analysis. ``tests/test_paths_hand.py`` repeats both checks at typ_1p20V_25C in both analyses and both edges, and the planted fault ``paths_table_edge_swapped``, which looks each stage up in the table of its input edge, fails it with "the tables sum to".
+
+Findings
+~~~~~~~~
+
+The figures below come from ``abvar paths --sample ci`` on the libraries that ``tests/ci.sh`` builds, which are the committed ones under ``lib/`` (``reports/paths.md``). Every corner picked the same path, cin to cout through 17 stages with all four cells on it, for both end edges, and ngspice refused no pair. Every arrival lay within 10%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rising output, max / min analysis
+     - falling output, max / min analysis
+   * - typ_1p20V_25C
+     - +9.32% / +2.68%
+     - +4.75% / −0.93%
+   * - slow_1p08V_125C
+     - +8.94% / +2.48%
+     - +4.43% / −1.19%
+   * - fast_1p32V_m40C
+     - +9.34% / +2.56%
+     - +5.37% / −0.88%
+   * - mission_slow_hot
+     - +8.91% / +2.46%
+     - +4.38% / −1.21%
+   * - mission_slow_cold
+     - +7.83% / +1.87%
+     - +2.62% / −2.45%
+   * - mission_fast_cold
+     - +9.29% / +2.54%
+     - +5.33% / −0.96%
+   * - mission_fast_hot
+     - +9.01% / +2.37%
+     - +5.52% / −0.64%
+
+The max analysis of the rising path lies 0.7 points under the limit at three corners, and its stages show why. OpenSTA's max analysis takes the largest slew that any arc can put on a net and the top of every pin's capacitance range, while on the real path the side inputs hold still. At typ the nand3_1 stage entered at its B pin took 0.1009 ns in the max analysis against 0.0861 ns in the min analysis and 0.0747 ns in ngspice, because the max analysis loads its output with 9.1 fF against 6.7 fF. Stage by stage the errors run from −17% to +35%, as each stage's 50% to 50% delay also depends on the shape of its input edge, which NLDM takes as a ramp. They cancel along the path, where the min analysis, with the bottom of each range and the smallest slews, lies within −2.5 to +2.7% at every corner. The finer step moved the rising path at fast_1p32V_m40C by −0.02%, and the hand checks agreed within 1.6·10⁻⁵ ns on the sums and within the SDF's printed digit on the IOPATHs.

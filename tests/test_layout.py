@@ -11,9 +11,9 @@ FLOORS = {
     "ground": ("kit", "cells", "spice", "resultfile", "pending", "mission", "corners", "chains", "stascript",
                "sampleplan"),
     "decks and tables": ("arcdecks", "libtables"),
-    "shared models": ("laws", "sampledecks", "aocvtables", "chainsta", "chaindecks"),
+    "shared models": ("laws", "sampledecks", "aocvtables", "chainsta", "chaindecks", "pathsearch"),
     "stages": ("vth", "sweep", "alpha_power", "power", "thermal", "characterise", "montecarlo", "sections", "pocv",
-               "coverage", "grid", "budget", "opensta", "aocv"),
+               "coverage", "grid", "budget", "opensta", "aocv", "paths"),
     "writers": ("liberty", "reports"),
     "command": ("cli",),
 }
