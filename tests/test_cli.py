@@ -10,13 +10,20 @@ from abvar import aocv, cli, corners, mission, montecarlo, pocv, sampleplan, sec
 def test_run_has_every_stage_option():
     args = cli.parser().parse_args(["run", "--sample", "ci"])
     assert (args.vth_report, args.fit_report, args.power_report, args.thermal_report, args.coverage_report,
-            args.pocv_report, args.aocv_report) == (
+            args.pocv_report, args.aocv_report, args.paths_report) == (
         "reports/vth.md", "reports/alpha_power.md", "reports/power.md", "reports/thermal.md",
-        "reports/coverage.md", "reports/pocv.md", "reports/aocv.md")
+        "reports/coverage.md", "reports/pocv.md", "reports/aocv.md", "reports/paths.md")
     assert args.mission is None and args.pending == "signoff/pending"
     assert [step.__name__ for step in cli.RUN_STEPS] == [
         "extract", "vth", "sweep", "fit", "power", "thermal", "nldm", "mc_local", "pocv", "liberty", "pocv_check",
-        "mc", "coverage", "chains", "aocv"]
+        "mc", "coverage", "chains", "aocv", "paths"]
+
+
+def test_paths_needs_the_libraries(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "paths", "--corners", "typ_1p20V_25C",
+                     "--report", str(tmp_path / "paths.md")]) == 1
+    assert "Liberty file missing" in capsys.readouterr().err
+    assert not (tmp_path / "paths.md").exists()
 
 
 def test_mc_needs_the_thermal_result(tmp_path, capsys):
