@@ -622,7 +622,8 @@ def run(build, corner_list, cell_names, command, workers=None):
     extra = [fine]
     while attempts:
         jobs = {key: job(key[0], key[1], attempt) for key, attempt in attempts.items()}
-        spice.run_jobs("paths", list(jobs.values()) + extra, build, workers=workers, seconds=seconds)
+        # the fine run is the longest deck, so it starts first
+        spice.run_jobs("paths", extra + list(jobs.values()), build, workers=workers, seconds=seconds)
         extra = []
         following = {}
         for key, attempt in attempts.items():
@@ -690,6 +691,7 @@ def run(build, corner_list, cell_names, command, workers=None):
                  "coarse_ns": coarse, "error": step_error, "limit": FINE_LIMIT, "stages": candidate.length},
         "refused": refused,
         "deck_seconds": round(sum(seconds.values()), 1), "decks": len(seconds),
+        "seconds_by_deck": {"/".join(key[2:]): round(value, 1) for key, value in sorted(seconds.items())},
         "corners": corners_out,
     }
     path = build / RESULT
