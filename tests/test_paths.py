@@ -1,0 +1,617 @@
+"""Tests of the timed-paths stage, with the installed Yosys and OpenSTA and without ngspice."""
+
+import copy
+import fnmatch
+import json
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from abvar import libtables, paths, pathsearch
+from abvar.cells import CI_SAMPLE
+from abvar.libtables import Table
+from abvar.paths import PathsError
+from abvar.pathsearch import Candidate
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+LINEAR = CASES / "chain_linear.lib"
+FOUR_STAGES = CASES / "paths_four_stages.v"
+
+BUILD = ROOT / "build"
+CORNER = "typ_1p20V_25C"
+BUILD_LIBERTY = BUILD / "lib" / f"abvar_sg13g2_{CORNER}.lib"
+BUILD_CORNER = BUILD / "paths" / CORNER
+
+BUF1, INV8, NAND3, NOR2B = CI_SAMPLE
+
+
+def built(path):
+    """A file of the build that CI makes before the tests; a missing one fails."""
+    assert path.is_file(), f"{path} is missing: run `abvar paths --sample ci` before the tests"
+    return path
+
+
+# waveforms
+
+VDD = 1.2
+TIMES = np.linspace(0, 1e-9, 1001)
+
+# a rises, the inverter u1 makes n1 fall and the buffer u2 makes y fall
+PATH = Candidate("a", "rise", "y", "fall", ("a", "n1", "y"), (("u1", INV8, "A"), ("u2", BUF1, "A")), 0, 1, 3)
+
+
+def ramp(start_ns, rising, width_ns=0.1):
+    levels = [0.0, VDD] if rising else [VDD, 0.0]
+    return np.interp(TIMES, [start_ns * 1e-9, (start_ns + width_ns) * 1e-9], levels)
+
+
+def bump(peak, low=0.0):
+    return np.interp(TIMES, [0.2e-9, 0.25e-9, 0.3e-9], [low, peak, low])
+
+
+def clean_waves():
+    # crossings at 0.15, 0.27 and 0.43 ns
+    return {"a": ramp(0.1, True), "n1": ramp(0.22, False), "y": ramp(0.38, False), "s": np.zeros_like(TIMES)}
+
+
+def test_a_clean_path_gives_the_delay_between_the_start_and_end_crossings():
+    delay = paths.check_switching(PATH, ["s"], TIMES, clean_waves(), VDD)
+    assert delay == pytest.approx(0.43 - 0.15, abs=1e-9)
+
+
+def test_a_side_input_that_crosses_half_vdd_is_refused():
+    waves = clean_waves()
+    waves["s"] = ramp(0.3, True)
+    with pytest.raises(PathsError, match="side input s crosses Vdd/2 1 times"):
+        paths.check_switching(PATH, ["s"], TIMES, waves, VDD)
+
+
+def test_a_side_glitch_just_past_half_vdd_is_refused_and_one_just_under_passes():
+    waves = clean_waves()
+    waves["s"] = bump(0.61)
+    with pytest.raises(PathsError, match="side input s crosses Vdd/2 2 times"):
+        paths.check_switching(PATH, ["s"], TIMES, waves, VDD)
+    waves["s"] = bump(0.59)
+    assert paths.check_switching(PATH, ["s"], TIMES, waves, VDD) == pytest.approx(0.28, abs=1e-9)
+
+
+def test_a_path_net_that_crosses_twice_is_refused():
+    waves = clean_waves()
+    waves["n1"] = np.minimum(ramp(0.22, False) + ramp(0.5, True), VDD)
+    with pytest.raises(PathsError, match="net n1 on the path crosses Vdd/2 2 times"):
+        paths.check_switching(PATH, ["s"], TIMES, waves, VDD)
+
+
+def test_a_path_net_that_never_crosses_is_refused():
+    waves = clean_waves()
+    waves["n1"] = np.full_like(TIMES, VDD)
+    with pytest.raises(PathsError, match="net n1 on the path crosses Vdd/2 0 times"):
+        paths.check_switching(PATH, ["s"], TIMES, waves, VDD)
+
+
+@pytest.mark.parametrize("start_ns", [0.05, 0.1], ids=["before", "together"])
+def test_a_net_that_crosses_no_later_than_the_one_ahead_is_refused(start_ns):
+    waves = clean_waves()
+    waves["n1"] = ramp(start_ns, False)
+    with pytest.raises(PathsError, match="net n1 crosses .* before the net ahead of it"):
+        paths.check_switching(PATH, ["s"], TIMES, waves, VDD)
+
+
+def test_an_output_that_ends_at_the_wrong_level_is_refused():
+    waves = clean_waves()
+    waves["y"] = ramp(0.38, True)
+    with pytest.raises(PathsError, match="ends high after a fall edge"):
+        paths.check_switching(PATH, ["s"], TIMES, waves, VDD)
+
+
+def test_crossings_interpolate_linearly_between_points():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    assert paths.crossings(times, np.array([0.0, 0.3, 1.1, 1.2]), 0.6) == pytest.approx([1.375])
+    assert paths.crossings(times, np.array([1.2, 1.0, 0.4, 0.0]), 0.6) == pytest.approx([1 + 0.4 / 0.6])
+    assert paths.crossings(times, np.array([0.0, 0.7, 0.1, 0.0]), 0.6) == pytest.approx([1 - 0.1 / 0.7, 1 + 0.1 / 0.6])
+    assert paths.crossings(times, np.array([0.0, 0.59, 0.2, 0.0]), 0.6) == []
+
+
+# wrdata files
+
+def write_waves(path, rows):
+    path.write_text("".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def test_waves_read_back_by_node(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", [[0, 0.0, 0, 1.2], [1e-12, 0.1, 1e-12, 1.1], [2e-12, 0.2, 2e-12, 1.0]])
+    times, waves = paths.read_waves(path, ["a", "y"])
+    assert times.tolist() == [0, 1e-12, 2e-12]
+    assert waves["a"].tolist() == [0.0, 0.1, 0.2] and waves["y"].tolist() == [1.2, 1.1, 1.0]
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([[0, 0.0, 0], [1e-12, 0.1, 1e-12]], "3 columns for 2 nodes"),
+    ([[0, 0.0], [1e-12, 0.1]], "2 columns for 2 nodes"),
+    ([[0, 0.0, 0, 1.2]], "for 2 nodes"),
+    ([[0, 0.0, 0, 1.2], [1e-12, 0.1, 2e-12, 1.1]], "not on one time axis"),
+    ([[0, 0.0, 0, 1.2], [2e-12, 0.1, 2e-12, 1.1], [1e-12, 0.2, 1e-12, 1.0]], "time does not rise"),
+    ([[0, 0.0, 0, 1.2], [0, 0.1, 0, 1.1]], "time does not rise"),
+    ([[0, 0.0, 0, 1.2], [1e-12, float("nan"), 1e-12, 1.1]], "not finite"),
+])
+def test_garbled_waves_are_refused(tmp_path, rows, message):
+    path = write_waves(tmp_path / "waves.txt", rows)
+    with pytest.raises(PathsError, match=message):
+        paths.read_waves(path, ["a", "y"])
+
+
+def test_a_missing_or_unreadable_wave_file_is_refused(tmp_path):
+    with pytest.raises(PathsError, match="no waveform file"):
+        paths.read_waves(tmp_path / "waves.txt", ["a"])
+    (tmp_path / "waves.txt").write_text("0 0.0\n1e-12 x\n")
+    with pytest.raises(PathsError, match="waves.txt"):
+        paths.read_waves(tmp_path / "waves.txt", ["a"])
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_an_empty_wave_file_is_refused(tmp_path):
+    (tmp_path / "waves.txt").write_text("")
+    with pytest.raises(PathsError):
+        paths.read_waves(tmp_path / "waves.txt", ["a"])
+
+
+# the gate
+
+def test_relative_error_is_sta_over_ngspice_less_one():
+    assert paths.relative_error(1.05, 1.0) == pytest.approx(0.05)
+    assert paths.relative_error(0.45, 0.5) == pytest.approx(-0.1)
+    for sta, spice in ((1.0, 0.0), (1.0, -1.0), (float("nan"), 1.0), (1.0, float("nan")), (float("inf"), 1.0)):
+        with pytest.raises(PathsError, match="cannot be compared"):
+            paths.relative_error(sta, spice)
+
+
+@pytest.mark.parametrize("error, passes", [(0.1001, False), (0.0999, True), (-0.1001, False), (-0.0999, True),
+                                           (float("nan"), False)])
+def test_within_holds_both_signs_to_ten_percent(error, passes):
+    assert paths.within(error) is passes
+
+
+def result_rows(sta=None):
+    rows = [{"path": "rise0", "edge": "rise", "sta_max_ns": 1.02, "sta_min_ns": 0.98, "ngspice_ns": 1.0},
+            {"path": "fall0", "edge": "fall", "sta_max_ns": 2.1, "sta_min_ns": 1.9, "ngspice_ns": 2.0}]
+    for (edge, analysis), value in (sta or {}).items():
+        rows[0 if edge == "rise" else 1][f"sta_{analysis}_ns"] = value
+    return rows
+
+
+def write_result(tmp_path, corners):
+    path = tmp_path / "paths.json"
+    path.write_text(json.dumps({"generated_by": "abvar.paths", "corners": corners}))
+    return path
+
+
+def test_check_passes_paths_inside_ten_percent(tmp_path):
+    paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows()}, "slow_1p08V_125C": {"paths": result_rows()}}))
+
+
+@pytest.mark.parametrize("edge, analysis, spice", [("rise", "max", 1.0), ("rise", "min", 1.0), ("fall", "max", 2.0),
+                                                   ("fall", "min", 2.0)])
+@pytest.mark.parametrize("sign", [1, -1], ids=["over", "under"])
+def test_check_fails_an_arrival_just_past_ten_percent(tmp_path, edge, analysis, spice, sign):
+    inside = write_result(tmp_path, {CORNER: {"paths": result_rows({(edge, analysis): spice * (1 + sign * 0.0999)})}})
+    paths.check(inside)
+    past = write_result(tmp_path, {CORNER: {"paths": result_rows({(edge, analysis): spice * (1 + sign * 0.1001)})}})
+    with pytest.raises(PathsError, match=f"1 path arrival.* {CORNER} {edge} {analysis} [+-]10.01%"):
+        paths.check(past)
+
+
+def test_check_fails_a_missing_or_garbled_result(tmp_path):
+    with pytest.raises(PathsError, match="missing"):
+        paths.check(tmp_path / "paths.json")
+    (tmp_path / "paths.json").write_text('{"corners": {')
+    with pytest.raises(PathsError, match="not readable JSON"):
+        paths.check(tmp_path / "paths.json")
+    with pytest.raises(PathsError, match="no corner"):
+        paths.check(write_result(tmp_path, {}))
+    rows = result_rows()
+    rows[1]["ngspice_ns"] = 0.0
+    with pytest.raises(PathsError, match="cannot be compared"):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": rows}}))
+    # a row without an arrival stops with the missing key
+    rows = result_rows()
+    del rows[1]["sta_min_ns"]
+    with pytest.raises(KeyError):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": rows}}))
+
+
+@pytest.mark.xfail(strict=True, reason="check passes a corner whose path list is empty or lacks the path that ends "
+                                       "on a falling output, so a result cut short passes the gate")
+@pytest.mark.parametrize("rows", [[], result_rows()[:1]], ids=["no paths", "no falling path"])
+def test_check_fails_a_corner_without_both_paths(tmp_path, rows):
+    with pytest.raises(PathsError):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": rows}, "slow_1p08V_125C": {"paths": result_rows()}}))
+
+
+# table lookup
+
+INDEX_1 = (0.01, 0.05, 0.2)
+INDEX_2 = (0.001, 0.01, 0.05)
+VALUES = ((0.010, 0.020, 0.060),
+          (0.015, 0.030, 0.080),
+          (0.030, 0.050, 0.150))
+
+
+def table(index_1=INDEX_1, index_2=INDEX_2, values=VALUES):
+    return Table("cell_rise", "case table", index_1, index_2, values)
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    # last interval of both, u = 1/3 and v = 1/2
+    (0.1, 0.03, (2 / 3) * 0.5 * 0.030 + (1 / 3) * 0.5 * 0.050 + (2 / 3) * 0.5 * 0.080 + (1 / 3) * 0.5 * 0.150),
+    # first interval of both, u = 1/4 and v = 1/3
+    (0.02, 0.004, 0.75 * (2 / 3) * 0.010 + 0.25 * (2 / 3) * 0.015 + 0.75 * (1 / 3) * 0.020 + 0.25 * (1 / 3) * 0.030),
+    (0.2, 0.05, 0.150),
+    (0.01, 0.001, 0.010),
+])
+def test_lookup_is_bilinear_on_the_grid_and_off_it(slew, load, expected):
+    assert paths.lookup(table(), slew, load) == pytest.approx(expected, abs=1e-12)
+
+
+def test_the_hand_values_of_lookup():
+    assert paths.lookup(table(), 0.1, 0.03) == pytest.approx(0.07, abs=1e-12)
+    assert paths.lookup(table(), 0.02, 0.004) == pytest.approx(0.015, abs=1e-12)
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    # below the first slew, u = -0.2 in the first interval
+    (0.002, 0.004, 1.2 * (2 / 3) * 0.010 - 0.2 * (2 / 3) * 0.015 + 1.2 * (1 / 3) * 0.020 - 0.2 * (1 / 3) * 0.030),
+    # below the first load, v = -1/9
+    (0.02, 0.0, 0.75 * (10 / 9) * 0.010 + 0.25 * (10 / 9) * 0.015 - 0.75 * (1 / 9) * 0.020 - 0.25 * (1 / 9) * 0.030),
+    # past both ends, u = 2 and v = 3/2 in the last intervals
+    (0.35, 0.07, (-1) * (-0.5) * 0.030 + 2 * (-0.5) * 0.050 + (-1) * 1.5 * 0.080 + 2 * 1.5 * 0.150),
+])
+def test_lookup_extends_the_end_intervals(slew, load, expected):
+    assert paths.lookup(table(), slew, load) == pytest.approx(expected, abs=1e-12)
+
+
+def test_the_hand_values_past_the_ends():
+    assert paths.lookup(table(), 0.002, 0.004) == pytest.approx(0.012, abs=1e-12)
+    assert paths.lookup(table(), 0.02, 0.0) == pytest.approx(0.010, abs=1e-12)
+    assert paths.lookup(table(), 0.35, 0.07) == pytest.approx(0.295, abs=1e-12)
+
+
+@pytest.mark.parametrize("case, message", [
+    (dict(index_1=(0.2, 0.05, 0.01)), "index values must rise"),
+    (dict(index_2=(0.001, 0.05, 0.01)), "index values must rise"),
+    (dict(index_1=(0.01, 0.01, 0.2)), "index values must rise"),
+    (dict(values=VALUES[:2]), "does not match"),
+    (dict(index_1=(0.01,), index_2=(0.001,), values=((0.01,),)), "does not match"),
+])
+def test_lookup_refuses_a_bad_table(case, message):
+    with pytest.raises(PathsError, match=message):
+        paths.lookup(table(**case), 0.1, 0.03)
+
+
+def test_lookup_refuses_a_point_that_is_not_a_number():
+    with pytest.raises(PathsError, match="not a number"):
+        paths.lookup(table(), float("nan"), 0.03)
+
+
+# SDF
+
+def sdf_cell(cell, instance, *iopaths):
+    lines = "".join(f"    (IOPATH {line})\n" for line in iopaths)
+    return f' (CELL\n  (CELLTYPE "{cell}")\n  (INSTANCE {instance})\n  (DELAY\n   (ABSOLUTE\n{lines}   )\n  )\n )\n'
+
+
+def sdf(*cells):
+    top = (' (CELL\n  (CELLTYPE "adder_parity")\n  (INSTANCE)\n  (DELAY\n   (ABSOLUTE\n'
+           '    (INTERCONNECT a u1/A (0.0000::0.0000))\n   )\n  )\n )\n')
+    return '(DELAYFILE\n (SDFVERSION "3.0")\n (DESIGN "adder_parity")\n' + top + "".join(cells) + ")\n"
+
+
+NAND_ENTRY = sdf_cell(NAND3, "u2", "A Y (0.0100::0.0200) (0.0300::0.0400)", "B Y (0.0500::0.0600) (0.0700::0.0800)",
+                      "C Y (0.0900::0.1000) (0.1100::0.1200)")
+
+
+def test_iopath_reads_rise_then_fall():
+    text = sdf(sdf_cell(INV8, "u1", "A Y (0.0010::0.0020) (0.0030::0.0040)"), NAND_ENTRY)
+    assert paths.sdf_iopath(text, "u2", "B", "Y", "case") == {"rise": (0.05, 0.06), "fall": (0.07, 0.08)}
+    assert paths.sdf_iopath(text, "u1", "A", "Y", "case") == {"rise": (0.001, 0.002), "fall": (0.003, 0.004)}
+
+
+@pytest.mark.parametrize("text, instance, message", [
+    (sdf(sdf_cell(NAND3, "u2", "B Y (0.0500::0.0600) (0.0700:0.0800)")), "u2", "unparsed IOPATH line"),
+    (sdf(sdf_cell(NAND3, "u2", "B Y (0.0500::0.0600)")), "u2", "unparsed IOPATH line"),
+    (sdf(sdf_cell(NAND3, "u2", "B Y (0.0500::0.0600) (0.07OO::0.0800)")), "u2", "unparsed IOPATH line"),
+    (sdf(sdf_cell(NAND3, "u2", "B Y (::0.0600) (0.0700::0.0800)")), "u2", "leaves a value out"),
+    (sdf(NAND_ENTRY), "u3", "0 CELL entries for instance u3"),
+    (sdf(NAND_ENTRY, NAND_ENTRY), "u2", "2 CELL entries for instance u2"),
+    (sdf(sdf_cell(NAND3, "u2", "A Y (0.0100::0.0200) (0.0300::0.0400)")), "u2", "0 IOPATH B Y entries"),
+    (sdf(sdf_cell(NAND3, "u2", "B Y (0.05::0.06) (0.07::0.08)", "B Y (0.05::0.06) (0.07::0.08)")), "u2",
+     "2 IOPATH B Y entries"),
+])
+def test_iopath_refuses_a_garbled_or_missing_entry(text, instance, message):
+    with pytest.raises(PathsError, match=message):
+        paths.sdf_iopath(text, instance, "B", "Y", "case")
+
+
+HALF_DIGIT = 0.5 * 10 ** -paths.SDF_DIGITS
+
+
+def timed(first, second, arrival=None):
+    stages = [{"instance": "u1", "delay_ns": first}, {"instance": "u2", "delay_ns": second}]
+    return {("rise0", "max"): {"arrival_ns": first + second if arrival is None else arrival, "stages": stages}}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_sdf_stage_just_past_half_the_last_digit_fails(sign):
+    plain = timed(0.1, 0.2)
+    paths.compare_sdf(plain, timed(0.1, 0.2 + sign * 0.98 * HALF_DIGIT), "case")
+    with pytest.raises(PathsError, match="stage u2"):
+        paths.compare_sdf(plain, timed(0.1, 0.2 + sign * 1.02 * HALF_DIGIT), "case")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_sdf_arrival_just_past_its_bound_fails(sign):
+    plain = timed(0.1, 0.2)
+    paths.compare_sdf(plain, timed(0.1, 0.2, 0.3 + sign * 2 * 0.98 * HALF_DIGIT), "case")
+    with pytest.raises(PathsError, match="arrives at"):
+        paths.compare_sdf(plain, timed(0.1, 0.2, 0.3 + sign * 2 * 1.02 * HALF_DIGIT), "case")
+
+
+def test_compare_sdf_gives_the_worst_stage_in_both_orders():
+    plain = timed(0.1, 0.2)
+    assert paths.compare_sdf(plain, timed(0.1 + 1e-5, 0.2 - 3e-5), "case") == pytest.approx(3e-5, abs=1e-12)
+    assert paths.compare_sdf(plain, timed(0.1 - 3e-5, 0.2 + 1e-5), "case") == pytest.approx(3e-5, abs=1e-12)
+
+
+# STA report, generated here with OpenSTA on the hand library
+
+# chain_linear.lib by hand: delay = start + slope * load, flat in slew. Each stage drives the next
+# stage's pin (2, 1 and 1.5 fF) and the output 5 fF.
+LOADS = (0.002, 0.001, 0.0015, 0.005)
+HAND_DELAYS = {
+    "rise0": (0.01 + 0.1 * 0.002, 0.025 + 0.4 * 0.001, 0.04 + 0.6 * 0.0015, 0.035 + 0.7 * 0.005),
+    "fall0": (0.02 + 0.2 * 0.002, 0.015 + 0.3 * 0.001, 0.03 + 0.5 * 0.0015, 0.012 + 0.8 * 0.005),
+}
+
+
+@pytest.fixture(scope="module")
+def four_stages(tmp_path_factory):
+    netlist = pathsearch.read_verilog(FOUR_STAGES.read_text(), str(FOUR_STAGES), CI_SAMPLE)
+    found = pathsearch.search(netlist)
+    chosen = {edge: pathsearch.longest(found, edge)[:1] for edge in paths.EDGES}
+    folder = tmp_path_factory.mktemp("sta")
+    parsed = paths.run_sta(LINEAR, FOUR_STAGES, folder, chosen)
+    return {"chosen": chosen, "parsed": parsed, "text": (folder / "report.txt").read_text()}
+
+
+def parse(text, four_stages):
+    return paths.parse_report(text, four_stages["chosen"], "report.txt")
+
+
+def sections(text):
+    """The report cut at each path mark, keyed by the mark."""
+    parts = re.split(r"(?m)^(?=path )", text)
+    assert parts[0] == ""
+    return {part.splitlines()[0]: part for part in parts[1:]}
+
+
+def test_the_report_gives_the_hand_delays(four_stages):
+    parsed = four_stages["parsed"]
+    assert set(parsed) == {("rise0", "max"), ("rise0", "min"), ("fall0", "max"), ("fall0", "min")}
+    assert four_stages["chosen"]["rise"][0].launch == "fall"
+    for (label, analysis), path in parsed.items():
+        assert [stage["delay_ns"] for stage in path["stages"]] == pytest.approx(HAND_DELAYS[label], abs=1e-6)
+        assert [stage["load_pf"] for stage in path["stages"]] == pytest.approx(LOADS, abs=1e-9)
+        assert path["arrival_ns"] == pytest.approx(sum(HAND_DELAYS[label]), abs=1e-6)
+    rising = parsed[("rise0", "max")]["stages"]
+    assert [(stage["input_edge"], stage["output_edge"]) for stage in rising] == [
+        ("fall", "rise"), ("rise", "fall"), ("fall", "fall"), ("fall", "rise")]
+    assert rising[0]["input_slew_ns"] == pytest.approx(paths.SLEW_NS)
+
+
+def test_a_report_missing_a_path_fails(four_stages):
+    cut = "".join(part for mark, part in sections(four_stages["text"]).items() if mark != "path fall0 min")
+    with pytest.raises(PathsError, match="no path fall0 min in the report"):
+        parse(cut, four_stages)
+
+
+def test_a_report_with_an_extra_path_fails(four_stages):
+    extra = sections(four_stages["text"])["path rise0 max"].replace("path rise0 max", "path rise1 max")
+    with pytest.raises(PathsError, match="unexpected path rise1 max"):
+        parse(four_stages["text"] + extra, four_stages)
+
+
+def test_a_path_given_twice_fails(four_stages):
+    again = sections(four_stages["text"])["path rise0 max"]
+    with pytest.raises(PathsError, match="path rise0 max given twice"):
+        parse(four_stages["text"] + again, four_stages)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Path Type: max\n", "Path Type: max\nsome other line\n", "unparsed line: 'some other line'"),
+    ("Path Type: max\n", "Path Type: max\nWarning: a made-up warning\n", "OpenSTA reported"),
+    ("path rise0 max\n", "Report of the adder\npath rise0 max\n", "unparsed line before the first path"),
+    ("^ u1/Y (sg13g2_inv_8)", "v u1/Y (sg13g2_inv_8)", "u1/Y \\(sg13g2_inv_8\\) makes a fall edge, not a rise edge"),
+    ("v u2/A (sg13g2_nand3_1)", "^ u2/A (sg13g2_nand3_1)", "u2/A \\(sg13g2_nand3_1\\) makes a rise edge, not a fall edge"),
+    ("u2/A (sg13g2_nand3_1)", "u2/B (sg13g2_nand3_1)", "'u2/B \\(sg13g2_nand3_1\\)' with 3 columns where "
+                                                      "'u2/A \\(sg13g2_nand3_1\\)'"),
+    ("Path Type: max", "Path Type: min", "Path Type is 'min', not 'max'"),
+    ("Startpoint: a (input port)", "Startpoint: b (input port)", "Startpoint is 'b \\(input port\\)'"),
+    ("0.115000   data arrival time", "0.115100   data arrival time", "the path at 0.1151 ns"),
+    ("(Path is unconstrained)\n", "", "not one path"),
+])
+def test_a_changed_report_line_fails(four_stages, old, new, message):
+    text = four_stages["text"]
+    assert old in text
+    with pytest.raises(PathsError, match=message):
+        parse(text.replace(old, new, 1), four_stages)
+
+
+def test_a_report_of_a_path_with_one_point_less_fails(four_stages):
+    text = four_stages["text"]
+    line = next(line for line in text.splitlines() if "u3/A (sg13g2_buf_1)" in line)
+    with pytest.raises(PathsError, match="path points, not"):
+        parse(text.replace(line + "\n", "", 1), four_stages)
+
+
+def test_sta_missing_from_the_path_fails(tmp_path, monkeypatch, four_stages):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(PathsError, match="sta \\(OpenSTA\\) not found"):
+        paths.run_sta(LINEAR, FOUR_STAGES, tmp_path / "sta", four_stages["chosen"])
+
+
+# hand checks
+
+@pytest.fixture(scope="module")
+def typ_build():
+    mapped = built(BUILD_CORNER / "yosys" / "mapped.v")
+    netlist = paths.read_mapped(mapped, CI_SAMPLE)
+    chosen = paths.candidates(netlist, mapped.read_text())
+    report = built(BUILD_CORNER / "sta" / "report.txt")
+    plain = paths.parse_report(report.read_text(), chosen, report)
+    again = built(BUILD_CORNER / "sta_sdf" / "report.txt")
+    annotated = paths.parse_report(again.read_text(), chosen, again)
+    return {"library": libtables.Library(built(BUILD_LIBERTY)), "plain": plain, "annotated": annotated,
+            "sdf": built(BUILD_CORNER / "adder_parity.sdf").read_text()}
+
+
+@pytest.mark.parametrize("label", ["rise0", "fall0"])
+def test_hand_checks_pass_on_the_built_paths(typ_build, label):
+    path = typ_build["plain"][(label, "max")]
+    found = paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
+    assert len(path["stages"]) >= paths.MIN_STAGES
+    assert found["path_sum_ns"] == pytest.approx(path["arrival_ns"], abs=paths.LOOKUP_TOLERANCE_NS * len(path["stages"]))
+    assert found["instance"] == max(path["stages"], key=lambda stage: stage["delay_ns"])["instance"]
+
+
+def test_the_built_sdf_reads_back_within_half_a_digit(typ_build):
+    assert paths.compare_sdf(typ_build["plain"], typ_build["annotated"], "typ") <= HALF_DIGIT
+
+
+def test_hand_checks_fail_a_doubled_arrival(typ_build):
+    path = copy.deepcopy(typ_build["plain"][("rise0", "max")])
+    path["arrival_ns"] *= 2
+    with pytest.raises(PathsError, match="the tables sum to"):
+        paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
+
+
+def test_hand_checks_fail_swapped_output_edges(typ_build):
+    path = copy.deepcopy(typ_build["plain"][("rise0", "max")])
+    for stage in path["stages"]:
+        stage["output_edge"] = "fall" if stage["output_edge"] == "rise" else "rise"
+    with pytest.raises(PathsError, match="the tables sum to"):
+        paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
+
+
+# On chain_linear.lib, inv_8 falls in 0.0202 ns at 1 fF and buf_1 rises in 0.031 ns at 2 fF.
+SMALL = {"instance": "u1", "cell": INV8, "pin": "A", "input_edge": "rise", "output_edge": "fall",
+         "input_slew_ns": 0.06, "load_pf": 0.001, "delay_ns": 0.0202}
+LARGE = {"instance": "u3", "cell": BUF1, "pin": "A", "input_edge": "rise", "output_edge": "rise",
+         "input_slew_ns": 0.05, "load_pf": 0.002, "delay_ns": 0.031}
+
+
+def small_path(order, arrival=0.0512):
+    return {"arrival_ns": arrival, "stages": [dict(stage) for stage in order]}
+
+
+@pytest.fixture(scope="module")
+def linear_library():
+    return libtables.Library(LINEAR)
+
+
+@pytest.mark.parametrize("order", [(SMALL, LARGE), (LARGE, SMALL)], ids=["small first", "large first"])
+def test_hand_checks_compare_the_largest_stage_with_its_iopath(linear_library, order):
+    wrong_small = sdf(sdf_cell(INV8, "u1", "A Y (0.0999::0.0999) (0.0999::0.0999)"),
+                      sdf_cell(BUF1, "u3", "A X (0.0310::0.0310) (0.0412::0.0412)"))
+    found = paths.hand_checks(linear_library, small_path(order), wrong_small, "case")
+    assert (found["instance"], found["edge"], found["sdf_ns"]) == ("u3", "rise", 0.031)
+    assert found["table_ns"] == pytest.approx(0.031, abs=1e-12)
+    wrong_large = sdf(sdf_cell(INV8, "u1", "A Y (0.0101::0.0101) (0.0202::0.0202)"),
+                      sdf_cell(BUF1, "u3", "A X (0.0320::0.0320) (0.0412::0.0412)"))
+    with pytest.raises(PathsError, match="IOPATH A X of u3 prints 0.0320 ns"):
+        paths.hand_checks(linear_library, small_path(order), wrong_large, "case")
+
+
+def test_hand_checks_read_the_iopath_of_the_output_edge(linear_library):
+    swapped = sdf(sdf_cell(BUF1, "u3", "A X (0.0412::0.0412) (0.0310::0.0310)"))
+    with pytest.raises(PathsError, match="for a rise output"):
+        paths.hand_checks(linear_library, small_path((SMALL, LARGE)), swapped, "case")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hand_checks_hold_the_sum_and_the_print_to_their_bounds(linear_library, sign):
+    bound = 2 * paths.LOOKUP_TOLERANCE_NS
+    text = sdf(sdf_cell(BUF1, "u3", "A X (0.0310::0.0310) (0.0412::0.0412)"))
+    paths.hand_checks(linear_library, small_path((SMALL, LARGE), 0.0512 + sign * 0.99 * bound), text, "case")
+    with pytest.raises(PathsError, match="the tables sum to"):
+        paths.hand_checks(linear_library, small_path((SMALL, LARGE), 0.0512 + sign * 1.01 * bound), text, "case")
+    printed = HALF_DIGIT + paths.LOOKUP_TOLERANCE_NS
+    inside = sdf(sdf_cell(BUF1, "u3", f"A X (0.0310::{0.031 + sign * 0.99 * printed:.7f}) (0.0412::0.0412)"))
+    paths.hand_checks(linear_library, small_path((SMALL, LARGE)), inside, "case")
+    past = sdf(sdf_cell(BUF1, "u3", f"A X (0.0310::{0.031 + sign * 1.01 * printed:.7f}) (0.0412::0.0412)"))
+    with pytest.raises(PathsError, match="IOPATH A X of u3"):
+        paths.hand_checks(linear_library, small_path((SMALL, LARGE)), past, "case")
+
+
+# mapping
+
+EXPECTED_YOSYS = [
+    "ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.",
+    'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").',
+]
+
+
+def test_the_expected_abc_warnings_pass():
+    log = "\n".join(["2. Executing ABC pass.", *EXPECTED_YOSYS, "   " + EXPECTED_YOSYS[1], "End of script."])
+    assert paths.yosys_problems(log) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: Liberty file nokit.lib: cell sg13g2_buf_1 has no area.",
+    "ERROR: Can't open input file `nokit.lib' for reading: No such file or directory",
+    'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep"). Retrying.',
+    "ABC: Warnings: genlib library reader cannot detect the AND2 gate and more.",
+    "ABC: Warning: Detected 2 multi-output gates.",
+    "Warning: Resizing cell port adder_parity.u1.A from 2 bits to 1 bits.",
+])
+def test_any_other_warning_line_is_flagged(line):
+    log = "\n".join([EXPECTED_YOSYS[0], line, EXPECTED_YOSYS[1]])
+    assert paths.yosys_problems(log) == [line]
+
+
+def test_the_adder_maps_onto_the_built_library(tmp_path):
+    mapped = paths.map_design(built(BUILD_LIBERTY), tmp_path / "yosys")
+    assert mapped == tmp_path / "yosys" / "mapped.v"
+    netlist = paths.read_mapped(mapped, CI_SAMPLE)
+    assert {instance.cell for instance in netlist.instances} == set(CI_SAMPLE)
+    assert paths.yosys_problems((tmp_path / "yosys" / "yosys.log").read_text()) == []
+
+
+def test_mapping_fails_without_its_liberty_or_yosys(tmp_path, monkeypatch):
+    with pytest.raises(PathsError, match="Liberty file missing"):
+        paths.map_design(tmp_path / "nokit.lib", tmp_path / "yosys")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(PathsError, match="yosys not found"):
+        paths.map_design(LINEAR, tmp_path / "yosys")
+
+
+@pytest.mark.xfail(strict=True, reason="pyproject.toml's package data lists no synth/ files, so an install that is "
+                                       "not editable has no map.tcl or adder_parity.v")
+def test_the_stage_files_are_package_data():
+    patterns = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]["package-data"]["abvar"]
+    package = ROOT / "abvar"
+    for path in (paths.STA_SCRIPT, package / "decks" / "paths.sp", paths.MAP_SCRIPT, paths.DESIGN):
+        relative = path.relative_to(package).as_posix()
+        assert any(fnmatch.fnmatch(relative, pattern) for pattern in patterns), relative
+
+
+# deck nodes
+
+@pytest.mark.xfail(strict=True, reason="node() spells a[3] and a_3 alike, and ngspice folds case, so two nets of "
+                                       "the netlist can share one node of the deck")
+@pytest.mark.parametrize("first, second", [("a[3]", "a_3"), ("A", "a")])
+def test_distinct_nets_get_distinct_nodes(first, second):
+    assert paths.node(first).lower() != paths.node(second).lower()
