@@ -422,8 +422,14 @@ def hand_checks(library, path, sdf_text, where, analysis="max"):
 # decks
 
 def node(net):
-    """A SPICE node for a Verilog net: brackets and underscores spelled out."""
-    return "n" + re.sub(r"[^A-Za-z0-9]", lambda match: {"[": "_", "]": "", "_": "_"}.get(match.group(0), "x"), net)
+    """A SPICE node for a Verilog net, one for one.
+
+    ngspice folds case and reads brackets as its own syntax, so every character but a lower-case
+    letter or a digit is written as an underscore and two hex digits (a[3] becomes na_5b3_5d).
+    """
+    if not net or not net.isascii():
+        raise PathsError(f"net {net!r} has no SPICE node")
+    return "n" + "".join(char if char.islower() or char.isdigit() else f"_{ord(char):02x}" for char in net)
 
 
 def deck_instances(build, netlist):
@@ -491,7 +497,9 @@ def read_waves(path, names):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as problem:
         raise PathsError(f"{path}: {problem}") from None
-    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+    if data.shape[0] < 2:
+        raise PathsError(f"{path}: {data.shape[0]} time points, fewer than two")
+    if data.shape[1] != 2 * len(names):
         raise PathsError(f"{path}: {data.shape[1]} columns for {len(names)} nodes")
     times = data[:, 0]
     for column in range(2, data.shape[1], 2):
@@ -702,15 +710,22 @@ def run(build, corner_list, cell_names, command, workers=None):
 def check(path):
     """The accuracy gate: every path arrival of both analyses within LIMIT of ngspice."""
     data = resultfile.read_json(path, PathsError, "paths")
-    misses = []
-    for name, corner in data.get("corners", {}).items():
-        for row in corner["paths"]:
-            for analysis in ANALYSES:
-                error = relative_error(row[f"sta_{analysis}_ns"], row["ngspice_ns"])
-                if not within(error):
-                    misses.append(f"{name} {row['edge']} {analysis} {error:+.2%}")
-    if not data.get("corners"):
+    if not isinstance(data, dict) or not isinstance(data.get("corners"), dict) or not data["corners"]:
         raise PathsError(f"{path}: no corner was timed")
+    misses = []
+    for name, corner in data["corners"].items():
+        try:
+            rows = corner["paths"]
+            edges = sorted(row["edge"] for row in rows)
+            if edges != sorted(EDGES):
+                raise PathsError(f"{path}: {name} holds paths ending on {edges or 'no edge'}, not one on each edge")
+            for row in rows:
+                for analysis in ANALYSES:
+                    error = relative_error(float(row[f"sta_{analysis}_ns"]), float(row["ngspice_ns"]))
+                    if not within(error):
+                        misses.append(f"{name} {row['edge']} {analysis} {error:+.2%}")
+        except (KeyError, TypeError, ValueError) as problem:
+            raise PathsError(f"{path}: {name} has a garbled path row ({type(problem).__name__}: {problem})") from None
     if misses:
         raise PathsError(f"{len(misses)} path arrival(s) miss ngspice by more than {LIMIT:.0%}: {'; '.join(misses)}")
 

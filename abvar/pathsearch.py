@@ -101,11 +101,10 @@ def read_verilog(text, where, cell_names):
             raise PathError(f"{where}: text after endmodule: {statement[:40]!r}")
         if statement.startswith("endmodule"):
             rest = statement[len("endmodule"):].strip()
-            ended = True
             if rest:
-                statement = rest
-            else:
-                continue
+                raise PathError(f"{where}: text after endmodule: {rest[:40]!r}")
+            ended = True
+            continue
         line = statement + ";"
         match = _MODULE.match(line)
         if match:

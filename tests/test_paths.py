@@ -133,7 +133,7 @@ def test_waves_read_back_by_node(tmp_path):
 @pytest.mark.parametrize("rows, message", [
     ([[0, 0.0, 0], [1e-12, 0.1, 1e-12]], "3 columns for 2 nodes"),
     ([[0, 0.0], [1e-12, 0.1]], "2 columns for 2 nodes"),
-    ([[0, 0.0, 0, 1.2]], "for 2 nodes"),
+    ([[0, 0.0, 0, 1.2]], "fewer than two"),
     ([[0, 0.0, 0, 1.2], [1e-12, 0.1, 2e-12, 1.1]], "not on one time axis"),
     ([[0, 0.0, 0, 1.2], [2e-12, 0.1, 2e-12, 1.1], [1e-12, 0.2, 1e-12, 1.0]], "time does not rise"),
     ([[0, 0.0, 0, 1.2], [0, 0.1, 0, 1.1]], "time does not rise"),
@@ -217,15 +217,15 @@ def test_check_fails_a_missing_or_garbled_result(tmp_path):
     rows[1]["ngspice_ns"] = 0.0
     with pytest.raises(PathsError, match="cannot be compared"):
         paths.check(write_result(tmp_path, {CORNER: {"paths": rows}}))
-    # a row without an arrival stops with the missing key
     rows = result_rows()
     del rows[1]["sta_min_ns"]
-    with pytest.raises(KeyError):
+    with pytest.raises(PathsError, match="garbled path row"):
         paths.check(write_result(tmp_path, {CORNER: {"paths": rows}}))
+    (tmp_path / "paths.json").write_text("[]")
+    with pytest.raises(PathsError, match="no corner"):
+        paths.check(tmp_path / "paths.json")
 
 
-@pytest.mark.xfail(strict=True, reason="check passes a corner whose path list is empty or lacks the path that ends "
-                                       "on a falling output, so a result cut short passes the gate")
 @pytest.mark.parametrize("rows", [[], result_rows()[:1]], ids=["no paths", "no falling path"])
 def test_check_fails_a_corner_without_both_paths(tmp_path, rows):
     with pytest.raises(PathsError):
@@ -598,8 +598,6 @@ def test_mapping_fails_without_its_liberty_or_yosys(tmp_path, monkeypatch):
         paths.map_design(LINEAR, tmp_path / "yosys")
 
 
-@pytest.mark.xfail(strict=True, reason="pyproject.toml's package data lists no synth/ files, so an install that is "
-                                       "not editable has no map.tcl or adder_parity.v")
 def test_the_stage_files_are_package_data():
     patterns = tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]["package-data"]["abvar"]
     package = ROOT / "abvar"
@@ -610,8 +608,6 @@ def test_the_stage_files_are_package_data():
 
 # deck nodes
 
-@pytest.mark.xfail(strict=True, reason="node() spells a[3] and a_3 alike, and ngspice folds case, so two nets of "
-                                       "the netlist can share one node of the deck")
 @pytest.mark.parametrize("first, second", [("a[3]", "a_3"), ("A", "a")])
 def test_distinct_nets_get_distinct_nodes(first, second):
     assert paths.node(first).lower() != paths.node(second).lower()

@@ -78,7 +78,8 @@ def test_bus_ports_read_most_significant_bit_first():
     (CHAIN.replace(".A(a), .Y(n1)", ".A(y), .Y(n1)"), "loop"),
     (CHAIN.replace("u2 (.A(n1), .B_N(b), .Y(y))", "u2 (.A(n1), .B_N(b), .Y(n2))"), "output y has no driver"),
     (CHAIN.replace("endmodule", ""), "no whole module"),
-    (CHAIN + "module other(a);\n", "more than one module"),
+    (CHAIN + "module other(a);\n", "after endmodule"),
+    (CHAIN.replace("endmodule", "module other(a);\nendmodule"), "more than one module"),
     ("", "no whole module"),
 ])
 def test_garbled_netlists_are_refused(text, message):
@@ -86,8 +87,6 @@ def test_garbled_netlists_are_refused(text, message):
         read(text)
 
 
-@pytest.mark.xfail(strict=True, reason="read_verilog reads a statement that follows endmodule before the next "
-                   "semicolon as part of the module, so an instance there joins the netlist")
 @pytest.mark.parametrize("tail", ["sg13g2_buf_1 u9 (.A(a), .X(q));\n", "wire w;\n"], ids=["instance", "wire"])
 def test_a_statement_after_endmodule_is_refused(tail):
     with pytest.raises(PathError, match="after endmodule"):
