@@ -195,21 +195,32 @@ def _sections(text, where):
     return sections
 
 
+def _net_edges(candidate):
+    """Each path net's edge: as the search recorded it under the pair, or else through unate stages."""
+    if candidate.edges:
+        if len(candidate.edges) != len(candidate.nets) or candidate.edges[0] != candidate.launch:
+            raise PathsError(f"path from {candidate.start}: its edges do not match its nets")
+        return candidate.edges
+    edges = [candidate.launch]
+    for _, cell_name, pin in candidate.stages:
+        positive = cells.cell(cell_name).logic({**_side_levels(cell_name, pin), pin: 1})
+        edges.append(edges[-1] if positive else ("fall" if edges[-1] == "rise" else "rise"))
+    return tuple(edges)
+
+
 def _expected_points(candidate):
     """(description, columns, edge) of every point of a candidate's path."""
-    edge = candidate.launch
-    found = [("input external delay", 2, edge), (f"{candidate.start} (in)", 4, edge)]
-    for instance, cell_name, pin in candidate.stages:
-        sense = "positive" if cells.cell(cell_name).logic({**_side_levels(cell_name, pin), pin: 1}) else "negative"
-        found.append((f"{instance}/{pin} ({cell_name})", 3, edge))
-        edge = edge if sense == "positive" else ("fall" if edge == "rise" else "rise")
-        found.append((f"{instance}/{cells.cell(cell_name).output} ({cell_name})", 4, edge))
-    found.append((f"{candidate.end} (out)", 3, edge))
+    edges = _net_edges(candidate)
+    found = [("input external delay", 2, edges[0]), (f"{candidate.start} (in)", 4, edges[0])]
+    for position, (instance, cell_name, pin) in enumerate(candidate.stages):
+        found.append((f"{instance}/{pin} ({cell_name})", 3, edges[position]))
+        found.append((f"{instance}/{cells.cell(cell_name).output} ({cell_name})", 4, edges[position + 1]))
+    found.append((f"{candidate.end} (out)", 3, edges[-1]))
     return found
 
 
 def _side_levels(cell_name, pin):
-    """The side state in which `pin` switches the output (every cell here has one)."""
+    """The first side state in which `pin` switches the output."""
     for arc in cells.arcs(cells.cell(cell_name)):
         if arc.pin == pin:
             return dict(arc.side)

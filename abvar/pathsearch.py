@@ -193,6 +193,7 @@ class Candidate:
     before: int
     after: int
     switching: int  # nets that change between the two vectors
+    edges: tuple = ()  # the edge of each net of `nets` under the pair
 
     @property
     def length(self):
@@ -278,11 +279,11 @@ def search(netlist, minimum=1):
                 path.append(net)
             path.reverse()
             stages.reverse()
-            rises = bool(table[index[output], high[column]])
-            for launch, before, after, edge in (("rise", low[column], high[column], "rise" if rises else "fall"),
-                                                ("fall", high[column], low[column], "fall" if rises else "rise")):
-                candidate = Candidate(start, launch, output, edge, tuple(path), tuple(stages), int(before),
-                                      int(after), int(switching[column]))
+            highs = tuple(bool(table[index[net], high[column]]) for net in path)
+            for launch, before, after in (("rise", low[column], high[column]), ("fall", high[column], low[column])):
+                edges = tuple("rise" if level == (launch == "rise") else "fall" for level in highs)
+                candidate = Candidate(start, launch, output, edges[-1], tuple(path), tuple(stages), int(before),
+                                      int(after), int(switching[column]), edges)
                 key = (candidate.nets, launch)
                 if key not in best or candidate.rank() < best[key].rank():
                     best[key] = candidate

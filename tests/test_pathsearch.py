@@ -182,3 +182,39 @@ def test_longest_keeps_only_the_edge_asked_for():
     falling = candidate([BUF1] * 6, switching=3, edge="fall")
     assert pathsearch.longest([falling, rising], "rise") == [rising]
     assert pathsearch.longest([falling, rising], "fall") == [falling]
+
+
+# A non-unate stage keeps or turns the edge by its side level, so the search records each net's edge
+# under the pair and the report parser expects those, not an edge through a fixed side state.
+XOR = """module xorpath(a, s, y);
+  input a;
+  input s;
+  output y;
+  wire n1;
+  sg13g2_inv_8 u1 (.A(a), .Y(n1));
+  sg13g2_xor2_1 u2 (.A(n1), .B(s), .X(y));
+endmodule
+"""
+
+
+def test_edges_follow_the_side_level_of_a_non_unate_stage():
+    from abvar import cells, paths
+
+    netlist = pathsearch.read_verilog(XOR, "xor.v", cells.FULL)
+    found = [candidate for candidate in pathsearch.search(netlist, 2) if candidate.nets == ("a", "n1", "y")]
+    assert sorted(candidate.launch for candidate in found) == ["fall", "rise"]
+    turn = {"rise": "fall", "fall": "rise"}
+    for candidate in found:
+        side = (candidate.before >> netlist.inputs.index("s")) & 1
+        middle = turn[candidate.launch]
+        edges = (candidate.launch, middle, turn[middle] if side else middle)
+        assert candidate.edges == edges and candidate.edge == edges[-1]
+        points = paths._expected_points(candidate)
+        assert [edge for _, _, edge in points] == [edges[0], edges[0], edges[0], edges[1], edges[1], edges[2],
+                                                   edges[2]]
+
+    # the same path under the other side level turns the last edge the other way
+    flipped = pathsearch.Candidate(found[0].start, found[0].launch, found[0].end, "x", found[0].nets,
+                                   found[0].stages, found[0].before ^ 2, found[0].after ^ 2, 0,
+                                   found[0].edges[:2] + (turn[found[0].edges[2]],))
+    assert [edge for _, _, edge in paths._expected_points(flipped)][-1] == turn[found[0].edges[2]]
