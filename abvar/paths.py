@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcdecks, cells, kit, libtables, pathsearch, resultfile, spice, stascript
+from . import arcdecks, cells, corners, kit, libtables, pathsearch, resultfile, spice, stascript
 from .pathsearch import PathError
 
 PACKAGE = Path(__file__).parent
@@ -457,9 +457,9 @@ def deck_instances(build, netlist):
         pins = dict(instance.pins)
         nodes = [port if port in ("VDD", "VSS") else node(pins[port]) for port in ports[instance.cell]]
         rows.append({"name": instance.name.strip("_") or instance.name, "nodes": nodes, "cell": instance.cell})
-    names = [row["name"] for row in rows]
+    names = [row["name"].lower() for row in rows]
     if len(set(names)) != len(names):
-        raise PathsError("two instances share a name in the deck")
+        raise PathsError("two instances share a name in the deck, as ngspice folds case")
     return rows
 
 
@@ -597,7 +597,7 @@ def _candidate_record(candidate):
 
 def time_corner(build, corner, cell_names):
     """Mapping, STA with its SDF read back and the hand checks of one corner."""
-    liberty = Path(build) / "lib" / f"abvar_sg13g2_{corner.name}.lib"
+    liberty = Path(build) / "lib" / f"{corners.library_name(corner.name)}.lib"
     folder = Path(build) / "paths" / corner.name
     mapped = map_design(liberty, folder / "yosys")
     netlist = read_mapped(mapped, cell_names)
@@ -641,7 +641,7 @@ def run(build, corner_list, cell_names, command, workers=None):
     extra = [fine]
     while attempts:
         jobs = {key: job(key[0], key[1], attempt) for key, attempt in attempts.items()}
-        # the fine run is the longest deck, so it starts first
+        # the fine deck starts first, so that it does not run alone at the end
         spice.run_jobs("paths", extra + list(jobs.values()), build, workers=workers, seconds=seconds)
         extra = []
         following = {}

@@ -217,8 +217,10 @@ def longest(candidates, edge):
 def search(netlist, minimum=1):
     """Every distinct path that a single-input vector pair sensitises, with its best pair.
 
-    A stage counts only when its path input is the only input of the instance that changes, so
-    no side input switches in logic. Glitches are left to the simulation's own check.
+    A stage counts only when exactly one input of its instance lies in the switching input's fanout
+    cone and that input switches. The side inputs then do not depend on the switching input and
+    hold still, where a side input inside the cone can glitch even at a steady level. Paths of the
+    two longest lengths are traced back, TRACED pairs an input at most, fewest switching nets first.
     """
     count = len(netlist.inputs)
     if count > MAX_INPUTS:

@@ -126,6 +126,18 @@ Each option adds buf_1 at four cases and nand3_1 at two, 50 samples each, to the
 
 We take nand3_1 on three points at every case and buf_1 on its chain point. In the run of `reports/coverage.md` nand3_1 set G at all four corners and used every one of its three points to do so (1.8 ns into 0.24 pF at mission_slow_hot and mission_fast_hot, 0.051 ns into 15 fF at mission_slow_cold, 0.45 ns into 90 fF at mission_fast_cold). On the chain point alone G would have come out less severe at three corners. buf_1's own derate came to 1.0 at three corners and 1.0322 at mission_slow_cold, far from nand3_1's, so its one point costs G nothing there. Another pair of chain cells does not help, because inv_8, the only other cell in CI's study, costs 15.3 s a chain deck (Chain decks above). On the clean clone of 4785756 (CI on two cores below) the study ran 500 decks at 0.20 s (buf_1), 3.13 s (nand3_1) and 2.52 s (inv_8) a deck, 918 s of deck time against 626 s for the 200 decks of the plan before (base build of 8d74070 on eight cores). The mission corners' nldm windows from the kit corners' tables (Parts over their budget) pay for part of it.
 
+## Timed paths
+
+The paths stage simulates a whole mapped netlist at every corner, so its cost is the size of the design. The architecture's 8-bit adder with a parity tree mapped to 217 cells on the typ_1p20V_25C library, and its two decks at typ (37-stage paths) took 67.0 and 58.9 s on two workers, which puts 14 decks and the fine run well past the three minutes costed. The 4-bit adder maps to 107 cells with a 17-stage path, and `taskset -c 4,5 abvar -j 2 paths --sample ci` on 252e9ff's code took 185 s wall while other runs used the machine's other cores:
+
+| deck | s |
+|---|---:|
+| 14 path decks, 7 corners × 2 edges | 15.8 to 27.3 |
+| the fine run at a quarter of the step | 20.7 |
+| all 15 decks | 335.8 |
+
+Mapping, the two STA sessions, the search and the hand checks take the rest, about 15 s for the seven corners. The fine deck costs no more than the others. It wrote 276 time points against 237 for the same path at the deck's step, so the maximum step bounds few of the steps and ngspice's own error control sets the rest.
+
 ## Parts over their budget
 
 The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of 4785756 in the section below (48 min 59 s wall), except the nldm stage's mission corners, which that clone ran together with the kit corners (731 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
