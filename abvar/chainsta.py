@@ -18,7 +18,6 @@ SETTINGS = "chain_settings.tcl"
 
 ANALYSES = ("max", "min")
 SIDES = {"late": "max", "early": "min"}
-MARKS = stascript.EDGES
 
 # ns; the report gives 9 decimals of OpenSTA's single-precision arrivals
 TOLERANCE = 1e-6
@@ -151,34 +150,8 @@ def check_sigma_tables(liberty, chain):
 
 # the report
 
-_NUMBER = r"-?\d+\.\d+"
 _MARK = re.compile(r"^path (plain|mean|(?:late|early) \d+) (max|min) (rise|fall)$")
-_HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
-_COLUMNS = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
-_RULE = re.compile(r"^-+$")
-_POINT = re.compile(rf"^\s*((?:{_NUMBER}\s+){{2,4}})([v^]) (.+?)\s*$")
-_ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time$")
-_UNCONSTRAINED = "(Path is unconstrained)"
 _HEADERS = {"Startpoint": "in (input port)", "Endpoint": "out (output port)", "Path Group": "unconstrained"}
-_COLUMN_NAMES = {4: ("cap", "slew", "delay", "time"), 3: ("slew", "delay", "time"), 2: ("delay", "time")}
-
-
-def _sections(text, where):
-    """The report's lines, split at each `path LABEL ANALYSIS LAUNCH` line."""
-    sections = {}
-    key = None
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = _MARK.match(line)
-        if match:
-            key = match.groups()
-            if key in sections:
-                raise ChainStaError(f"{where} line {number}: path {' '.join(key)} given twice")
-            sections[key] = []
-        elif key is not None:
-            sections[key].append((number, line))
-        elif line.strip():
-            raise ChainStaError(f"{where} line {number}: unparsed line before the first path: {line.strip()!r}")
-    return sections
 
 
 def _expected_points(chain, launch):
@@ -194,34 +167,7 @@ def _expected_points(chain, launch):
 def _read_path(lines, chain, key, where):
     label, analysis, launch = key
     name = f"{where}: path {label} {analysis} {launch}"
-    headers = {}
-    points = []
-    arrivals = []
-    unconstrained = 0
-    for number, line in lines:
-        if not line.strip() or _RULE.match(line) or _COLUMNS.match(line):
-            continue
-        if line.strip() == _UNCONSTRAINED:
-            unconstrained += 1
-            continue
-        if line.strip() == "No paths found.":
-            raise ChainStaError(f"{name}: OpenSTA found no path")
-        match = _HEADER.match(line)
-        if match:
-            if match.group(1) in headers:
-                raise ChainStaError(f"{where} line {number}: {match.group(1)} given twice in one path")
-            headers[match.group(1)] = match.group(2).strip()
-            continue
-        match = _ARRIVAL.match(line)
-        if match:
-            arrivals.append(float(match.group(1)))
-            continue
-        match = _POINT.match(line)
-        if match:
-            values = [float(word) for word in match.group(1).split()]
-            points.append((number, values, MARKS[match.group(2)], match.group(3)))
-            continue
-        raise ChainStaError(f"{where} line {number}: unparsed line: {line.strip()!r}")
+    headers, points, arrivals, unconstrained = stascript.read_points(lines, name, where, ChainStaError)
 
     wanted = dict(_HEADERS, **{"Path Type": analysis})
     for header, value in wanted.items():
@@ -243,7 +189,7 @@ def _read_path(lines, chain, key, where):
             raise ChainStaError(f"{where} line {number}: {description} makes a {edge} edge, not a {wanted_edge} edge")
         if not all(math.isfinite(value) for value in values):
             raise ChainStaError(f"{where} line {number}: a value is not finite")
-        read.append(dict(zip(_COLUMN_NAMES[columns], values)))
+        read.append(dict(zip(stascript.COLUMN_NAMES[columns], values)))
 
     if read[0]["time"] != 0 or read[1]["time"] != 0:
         raise ChainStaError(f"{name}: the input arrives at {read[1]['time']:g} ns, not 0")
@@ -268,7 +214,7 @@ def parse_report(text, chain, keys, where):
     problems = stascript.problems(text)
     if problems:
         raise ChainStaError(f"{where}: OpenSTA reported: {problems[0]}")
-    sections = _sections(text, where)
+    sections = stascript.sections(text, _MARK, where, ChainStaError)
     missing = [" ".join(key) for key in keys if key not in sections]
     if missing:
         raise ChainStaError(f"{where}: no path {missing[0]} in the report")

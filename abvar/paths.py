@@ -167,32 +167,7 @@ def sta_settings(chosen, sdf_in="", sdf_out=""):
             f"set paths [list {paths}]\n")
 
 
-_NUMBER = r"-?\d+\.\d+"
 _MARK = re.compile(r"^path (\S+) (max|min)$")
-_HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
-_COLUMNS = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
-_RULE = re.compile(r"^-+$")
-_POINT = re.compile(rf"^\s*((?:{_NUMBER}\s+){{2,4}})([v^]) (.+?)\s*$")
-_ARRIVAL = re.compile(rf"^\s*({_NUMBER})\s+data arrival time$")
-_UNCONSTRAINED = "(Path is unconstrained)"
-_COLUMN_NAMES = {4: ("cap", "slew", "delay", "time"), 3: ("slew", "delay", "time"), 2: ("delay", "time")}
-
-
-def _sections(text, where):
-    sections = {}
-    key = None
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = _MARK.match(line)
-        if match:
-            key = match.groups()
-            if key in sections:
-                raise PathsError(f"{where} line {number}: path {' '.join(key)} given twice")
-            sections[key] = []
-        elif key is not None:
-            sections[key].append((number, line))
-        elif line.strip():
-            raise PathsError(f"{where} line {number}: unparsed line before the first path: {line.strip()!r}")
-    return sections
 
 
 def _net_edges(candidate):
@@ -231,31 +206,7 @@ def read_path(lines, candidate, key, where):
     """Stages and arrival of one reported path, point by point against the candidate."""
     label, analysis = key
     name = f"{where}: path {label} {analysis}"
-    headers, points, arrivals, unconstrained = {}, [], [], 0
-    for number, line in lines:
-        if not line.strip() or _RULE.match(line) or _COLUMNS.match(line):
-            continue
-        if line.strip() == _UNCONSTRAINED:
-            unconstrained += 1
-            continue
-        if line.strip() == "No paths found.":
-            raise PathsError(f"{name}: OpenSTA found no path")
-        match = _HEADER.match(line)
-        if match:
-            if match.group(1) in headers:
-                raise PathsError(f"{where} line {number}: {match.group(1)} given twice in one path")
-            headers[match.group(1)] = match.group(2).strip()
-            continue
-        match = _ARRIVAL.match(line)
-        if match:
-            arrivals.append(float(match.group(1)))
-            continue
-        match = _POINT.match(line)
-        if match:
-            values = [float(word) for word in match.group(1).split()]
-            points.append((number, values, stascript.EDGES[match.group(2)], match.group(3)))
-            continue
-        raise PathsError(f"{where} line {number}: unparsed line: {line.strip()!r}")
+    headers, points, arrivals, unconstrained = stascript.read_points(lines, name, where, PathsError)
 
     wanted = {"Startpoint": f"{candidate.start} (input port)", "Endpoint": f"{candidate.end} (output port)",
               "Path Group": "unconstrained", "Path Type": analysis}
@@ -275,7 +226,7 @@ def read_path(lines, candidate, key, where):
                              f"{wanted_description!r} with {columns} was expected")
         if edge != wanted_edge:
             raise PathsError(f"{where} line {number}: {description} makes a {edge} edge, not a {wanted_edge} edge")
-        read.append(dict(zip(_COLUMN_NAMES[columns], values), edge=edge))
+        read.append(dict(zip(stascript.COLUMN_NAMES[columns], values), edge=edge))
     if read[-1]["edge"] != candidate.edge:
         raise PathsError(f"{name}: the path ends on a {read[-1]['edge']} edge, not {candidate.edge}")
     if abs(read[-1]["time"] - arrivals[0]) > 1e-9:
@@ -294,7 +245,7 @@ def parse_report(text, chosen, where):
     problems = stascript.problems(text)
     if problems:
         raise PathsError(f"{where}: OpenSTA reported: {problems[0]}")
-    sections = _sections(text, where)
+    sections = stascript.sections(text, _MARK, where, PathsError)
     wanted = {}
     for edge in EDGES:
         for attempt, candidate in enumerate(chosen[edge]):
@@ -350,6 +301,7 @@ def compare_sdf(plain, annotated, where, digits=SDF_DIGITS):
 
 # SDF
 
+_NUMBER = stascript.NUMBER
 _IOPATH = re.compile(rf"^\(IOPATH (\S+) (\S+) \(({_NUMBER})?::({_NUMBER})?\) \(({_NUMBER})?::({_NUMBER})?\)\)$")
 
 

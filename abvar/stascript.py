@@ -45,3 +45,64 @@ def run(script, folder, log, variables, error, timeout=TIMEOUT):
     if found:
         raise error(f"{log}: OpenSTA reported: {found[0]}")
     return command, done.stdout
+
+
+# report_checks text
+
+NUMBER = r"-?\d+\.\d+"
+_HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
+_COLUMNS = re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
+_RULE = re.compile(r"^-+$")
+_POINT = re.compile(rf"^\s*((?:{NUMBER}\s+){{2,4}})([v^]) (.+?)\s*$")
+_ARRIVAL = re.compile(rf"^\s*({NUMBER})\s+data arrival time$")
+UNCONSTRAINED = "(Path is unconstrained)"
+COLUMN_NAMES = {4: ("cap", "slew", "delay", "time"), 3: ("slew", "delay", "time"), 2: ("delay", "time")}
+
+
+def sections(text, mark, where, error):
+    """A report's lines, (number, line) pairs split at each line that `mark` matches, keyed by its groups."""
+    found = {}
+    key = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = mark.match(line)
+        if match:
+            key = match.groups()
+            if key in found:
+                raise error(f"{where} line {number}: path {' '.join(key)} given twice")
+            found[key] = []
+        elif key is not None:
+            found[key].append((number, line))
+        elif line.strip():
+            raise error(f"{where} line {number}: unparsed line before the first path: {line.strip()!r}")
+    return found
+
+
+def read_points(lines, name, where, error):
+    """Headers, points as (line number, values, edge, description), arrivals and unconstrained notes
+    of one report_checks path; any other line fails."""
+    headers, points, arrivals, unconstrained = {}, [], [], 0
+    for number, line in lines:
+        if not line.strip() or _RULE.match(line) or _COLUMNS.match(line):
+            continue
+        if line.strip() == UNCONSTRAINED:
+            unconstrained += 1
+            continue
+        if line.strip() == "No paths found.":
+            raise error(f"{name}: OpenSTA found no path")
+        match = _HEADER.match(line)
+        if match:
+            if match.group(1) in headers:
+                raise error(f"{where} line {number}: {match.group(1)} given twice in one path")
+            headers[match.group(1)] = match.group(2).strip()
+            continue
+        match = _ARRIVAL.match(line)
+        if match:
+            arrivals.append(float(match.group(1)))
+            continue
+        match = _POINT.match(line)
+        if match:
+            values = [float(word) for word in match.group(1).split()]
+            points.append((number, values, EDGES[match.group(2)], match.group(3)))
+            continue
+        raise error(f"{where} line {number}: unparsed line: {line.strip()!r}")
+    return headers, points, arrivals, unconstrained
