@@ -93,7 +93,7 @@ The modules sit on floors. Every import runs to a lower floor, except among the 
 
 | floor | modules | hold |
 | --- | --- | --- |
-| ground | `kit`, `cells`, `spice`, `resultfile`, `pending`, `mission`, `corners`, `chains`, `stascript`, `sampleplan` | the kit's paths and corners, the cell functions and netlists, the deck runner, the result files, the pending rows, the mission profile, the mission corners' names with their Liberty names, the AOCV chains with their stages, loads and drawn compositions, one OpenSTA script run with its log and checks, and the sample plan with every study's count and seeds |
+| ground | `kit`, `cells`, `spice`, `resultfile`, `pending`, `mission`, `corners`, `chains`, `stascript`, `sampleplan` | the kit's paths and corners, the cell functions and netlists, the deck runner, the result files, the pending rows, the mission profile, the mission corners' names with their Liberty names, the AOCV chains with their stages, loads and drawn compositions, one OpenSTA script run with its log and checks and the reading of its path reports, and the sample plan with every study's count and seeds |
 | decks and tables | `arcdecks`, `libtables` | the arc decks (index grid, input ramps, windows, pulse trains, jobs and what they measure), and the Liberty tables of ours and the kit's with their interpolation |
 | shared models | `laws`, `sampledecks`, `aocvtables`, `chainsta`, `chaindecks`, `pathsearch` | the alpha-power and leakage laws with their fits and fitted results read back; the Monte Carlo sample decks (seeds, instances, repeat check, collection) with the sigma grid, its checkpoints and the statistics of a sample set; the AOCV statistics (two-sample bound, s(N), derates, interpolation in depth, playback checks) and the AOCV file; the OpenSTA playback of a chain; the chain decks with their windows from the corner's tables and their checks; a mapped netlist read back with its logic and the search for sensitised paths |
 | stages | `vth`, `sweep`, `alpha_power`, `power`, `thermal`, `characterise`, `montecarlo`, `sections`, `pocv`, `coverage`, `grid`, `budget`, `opensta`, `aocv`, `paths` | one stage or study each (`aocv` holds the chains and aocv stages) |
