@@ -1,4 +1,4 @@
-"""One OpenSTA 3.1.0 script run: the sta command, its log, its exit and the lines that warn or fail, and the path reports it prints."""
+"""One OpenSTA 3.1.0 script run with its log, exit and warnings, and the path reports it prints."""
 
 import os
 import re
