@@ -821,7 +821,7 @@ At every corner the stage sums the Liberty delays of the rising path's max analy
 Findings
 ~~~~~~~~
 
-The figures below come from ``abvar paths --sample ci`` on the libraries that ``tests/ci.sh`` builds, which are the committed ones under ``lib/`` (``reports/paths.md``). Every corner picked the same path, cin to cout through 17 stages with all four cells on it, for both end edges, and ngspice refused no pair. Every arrival lay within 10%:
+The figures below come from the paths stage of CI on the clean clone of a4590fa (``reports/paths.md``), whose libraries are the committed ones under ``lib/``. The stage figures at typ were read from the same run's STA report and ngspice waveforms. Every corner picked the same path, cin to cout through 17 stages with all four cells on it, for both end edges, and ngspice refused no pair. Every arrival lay within 10%:
 
 .. list-table::
    :header-rows: 1
@@ -851,4 +851,4 @@ The figures below come from ``abvar paths --sample ci`` on the libraries that ``
      - +9.01% / +2.37%
      - +5.52% / −0.64%
 
-The max analysis of the rising path lies 0.7 points under the limit at three corners, and its stages show why. OpenSTA's max analysis takes the largest slew that any arc can put on a net and the top of every pin's capacitance range, while on the real path the side inputs hold still. At typ the nand3_1 stage entered at its B pin took 0.1009 ns in the max analysis against 0.0861 ns in the min analysis and 0.0747 ns in ngspice, because the max analysis loads its output with 9.1 fF against 6.7 fF. Stage by stage the errors run from −17% to +35%, as each stage's 50% to 50% delay also depends on the shape of its input edge, which NLDM takes as a ramp. They cancel along the path, where the min analysis, with the bottom of each range and the smallest slews, lies within −2.5 to +2.7% at every corner. The finer step moved the rising path at fast_1p32V_m40C by −0.02%, and the hand checks agreed within 1.6·10⁻⁵ ns on the sums and within the SDF's printed digit on the IOPATHs.
+The max analysis of the rising path lies 0.7 points under the limit at three corners, and its stages show why. OpenSTA's max analysis takes the largest slew that any arc can put on a net and the top of every pin's capacitance range, while on the real path the side inputs hold still. At typ the nand3_1 stage entered at its B pin took 0.1009 ns in the max analysis against 0.0861 ns in the min analysis and 0.0747 ns in ngspice, because the max analysis loads its output with 9.1 fF against 6.7 fF. Stage by stage the rising path's errors at typ run from −16% to +35%, as each stage's 50% to 50% delay also depends on the shape of its input edge, which NLDM takes as a ramp. They cancel along the path, where the min analysis, with the bottom of each range and the smallest slews, lies within −2.5 to +2.7% at every corner. The finer step moved the rising path at fast_1p32V_m40C by −0.02%, and the hand checks agreed within 1.6·10⁻⁵ ns on the sums and within the SDF's printed digit on the IOPATHs.

@@ -140,17 +140,18 @@ Mapping, the two STA sessions, the search and the hand checks take the rest, abo
 
 ## Parts over their budget
 
-The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of 4785756 in the section below (48 min 59 s wall), except the nldm stage's mission corners, which that clone ran together with the kit corners (731 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
+The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of a4590fa in the section below (58 min 14 s wall), except the nldm stage's mission corners, which that clone ran together with the kit corners (709 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
 
 | part | costed (s) | measured (s) | over by (s) |
 |---|---:|---:|---:|
 | nldm at the four mission corners | about 330 | 397 | 67 |
-| global-and-local study and coverage (mc, coverage) | at most 360 | 489 | 129 |
-| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 708 | 108 |
-| chains and their playback (chains, aocv) | at most 480 | 321 | none |
-| signoff run (ci.toml) | about 90 | 232 | 142 |
+| global-and-local study and coverage (mc, coverage) | at most 360 | 604 | 244 |
+| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 877 | 277 |
+| chains and their playback (chains, aocv) | at most 480 | 423 | none |
+| timed paths (paths) | at most 180 | 151 | none |
+| signoff run (ci.toml) | about 90 | 268 | 178 |
 
-The global-and-local study now runs both chain cells at every case, 500 decks against 200 (Global-and-local study of the chain cells above), which took it from 388 s on the clean clone of 5551a63 to 475 s. Sign-off holds nine planted faults, two more than before, and took 232 s, 199 s of it the faults. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly (sweep 103 s against 98 s here), and the clean clones before it 43 to 53 minutes, so the machine's speed moves each part by a tenth or more either way. CI as a whole kept 11 minutes under the hour on this clone, which leaves room for the three minutes costed for the timed paths. The clean clone of 03d57ce, whose code differs only in how the chains stage reads its seeds, took 42 min 17 s an hour later on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the table above keeps the slower clone's figures.
+The clean clone of a4590fa ran the Monte Carlo stages slower than the clean clone of 4785756 (mc-local 814 s against 663 s, mc 591 s against 475 s, chains 385 s against 293 s), with the same decks and seeds, while nldm, sweep and power ran as fast or faster (709, 100 and 178 s against 731, 98 and 197 s). `nproc` gave six cores at the start of the session that made a4590fa and four during its clone, and why the Monte Carlo stages slowed most was not measured. The timed paths added 151 s, and sign-off's tenth planted fault, `paths_table_edge_swapped`, runs one short test. CI as a whole kept 1 min 46 s under the hour on this clone, against 11 minutes on the clone of 4785756, so a further cut of CI's Monte Carlo sample, like the one after the clone of b61a377 (below), will be needed if the machine runs slower still. Sign-off holds ten planted faults and took 268 s, 230 s of it the faults. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly, and the clean clone of 03d57ce 42 min 17 s on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the machine's speed moves each part by a fifth or more either way.
 
 The chains fit their eight minutes only as CI's sample was sized to the measured decks (Chain decks above): buf_1 and nand3_1 with 8 samples a set, one mixed chain, the four mission corners, 140 decks. At the architecture's 50 samples with inv_8, the table chains alone would take (15.3 + 5.8) s × 50 × 4 corners = 4220 s of deck time by the lever's figures, 35 minutes on two cores, before any playback chain.
 
@@ -188,27 +189,28 @@ The signoff run holds seven planted faults, and slow_temperatures_swapped charac
 
 This section was rewritten by `abvar report ci-times` on 2026-12-21.
 
-`tests/ci.sh` from .ci/run on a clean clone of 4785756, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (48 min 59 s wall for .ci/run as a whole, pip install included); a probe script of two ngspice runs used cores 4 and 5 for about three minutes during its sweep and power parts, each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of a4590fa, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (58 min 14 s wall for .ci/run as a whole, pip install included), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 5 |
+| extract | 6 |
 | vth | 2 |
-| sweep | 98 |
+| sweep | 100 |
 | fit | 2 |
-| power | 197 |
-| thermal | 3 |
-| nldm | 731 |
-| mc-local | 663 |
-| pocv | 3 |
-| liberty | 1 |
-| pocv-check | 42 |
-| mc | 475 |
-| coverage | 14 |
-| chains | 293 |
-| aocv | 28 |
-| signoff | 232 |
-| pytest | 99 |
-| total | 2888 |
+| power | 178 |
+| thermal | 2 |
+| nldm | 709 |
+| mc-local | 814 |
+| pocv | 5 |
+| liberty | 2 |
+| pocv-check | 58 |
+| mc | 591 |
+| coverage | 13 |
+| chains | 385 |
+| aocv | 38 |
+| paths | 151 |
+| signoff | 268 |
+| pytest | 114 |
+| total | 3438 |
 
-The CI parts took 48.1 minutes against the 60 minutes allowed.
+The CI parts took 57.3 minutes against the 60 minutes allowed.
