@@ -37,8 +37,12 @@ def _text(value):
 
 # interpolation
 
-def interpolate(index_1, index_2, values, x, y, axes=("slew", "load")):
-    """Bilinear value at (x, y) in the index values, as STA reads a table; a point outside is refused."""
+def interpolate(index_1, index_2, values, x, y, axes=("slew", "load"), extend=False):
+    """Bilinear value at (x, y) in the index values, as STA reads a table.
+
+    A point outside is refused, or with `extend` read on the end interval carried past the end, as
+    OpenSTA does.
+    """
     first = np.asarray(index_1, dtype=float)
     second = np.asarray(index_2, dtype=float)
     table = np.asarray(values, dtype=float)
@@ -48,19 +52,21 @@ def interpolate(index_1, index_2, values, x, y, axes=("slew", "load")):
                          f"{second.size} points")
     if np.any(np.diff(first) <= 0) or np.any(np.diff(second) <= 0):
         raise TableError("index values must rise")
-    i = _interval(first, x, axes[0])
-    j = _interval(second, y, axes[1])
+    if extend and not (math.isfinite(x) and math.isfinite(y)):
+        raise TableError(f"{axes[0]} {x!r} or {axes[1]} {y!r} is not a number")
+    i = _interval(first, x, axes[0], extend)
+    j = _interval(second, y, axes[1], extend)
     u = (x - first[i]) / (first[i + 1] - first[i])
     v = (y - second[j]) / (second[j + 1] - second[j])
     return float((1 - u) * (1 - v) * table[i, j] + u * (1 - v) * table[i + 1, j]
                  + (1 - u) * v * table[i, j + 1] + u * v * table[i + 1, j + 1])
 
 
-def _interval(index, value, axis):
-    if not index[0] <= value <= index[-1]:
+def _interval(index, value, axis, extend=False):
+    if not extend and not index[0] <= value <= index[-1]:
         raise TableError(f"{axis} {value:g} is outside the table's range {index[0]:g} to {index[-1]:g}")
     position = int(np.searchsorted(index, value, side="right")) - 1
-    return min(position, len(index) - 2)
+    return min(max(position, 0), len(index) - 2)
 
 
 @dataclass(frozen=True)

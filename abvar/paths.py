@@ -327,23 +327,12 @@ def sdf_iopath(text, instance, pin, output, where):
 
 
 def lookup(table, slew, load):
-    """Bilinear value of a table at (slew, load) as OpenSTA reads it: past either end of an index
-    the end interval is extended, because a fast stage can ramp quicker than the smallest slew."""
-    first = np.asarray(table.index_1, dtype=float)
-    second = np.asarray(table.index_2, dtype=float)
-    values = np.asarray(table.values, dtype=float)
-    if values.shape != (len(first), len(second)) or len(first) < 2 or len(second) < 2:
-        raise PathsError(f"{table.where}: a table of shape {values.shape} does not match its indices")
-    if np.any(np.diff(first) <= 0) or np.any(np.diff(second) <= 0):
-        raise PathsError(f"{table.where}: index values must rise")
-    if not (math.isfinite(slew) and math.isfinite(load)):
-        raise PathsError(f"{table.where}: slew {slew!r} or load {load!r} is not a number")
-    i = min(max(int(np.searchsorted(first, slew, side="right")) - 1, 0), len(first) - 2)
-    j = min(max(int(np.searchsorted(second, load, side="right")) - 1, 0), len(second) - 2)
-    u = (slew - first[i]) / (first[i + 1] - first[i])
-    v = (load - second[j]) / (second[j + 1] - second[j])
-    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+    """A table's value at (slew, load) as OpenSTA reads it, past either end of an index too, because
+    a fast stage can ramp quicker than the smallest slew."""
+    try:
+        return libtables.interpolate(table.index_1, table.index_2, table.values, slew, load, extend=True)
+    except libtables.TableError as problem:
+        raise PathsError(f"{table.where}: {problem}") from None
 
 
 def table_delay(library, stage):
