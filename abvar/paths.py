@@ -170,36 +170,18 @@ def sta_settings(chosen, sdf_in="", sdf_out=""):
 _MARK = re.compile(r"^path (\S+) (max|min)$")
 
 
-def _net_edges(candidate):
-    """Each path net's edge: as the search recorded it under the pair, or else through unate stages."""
-    if candidate.edges:
-        if len(candidate.edges) != len(candidate.nets) or candidate.edges[0] != candidate.launch:
-            raise PathsError(f"path from {candidate.start}: its edges do not match its nets")
-        return candidate.edges
-    edges = [candidate.launch]
-    for _, cell_name, pin in candidate.stages:
-        positive = cells.cell(cell_name).logic({**_side_levels(cell_name, pin), pin: 1})
-        edges.append(edges[-1] if positive else ("fall" if edges[-1] == "rise" else "rise"))
-    return tuple(edges)
-
-
 def _expected_points(candidate):
-    """(description, columns, edge) of every point of a candidate's path."""
-    edges = _net_edges(candidate)
+    """(description, columns, edge) of every point of a candidate's path, by the edges the search
+    recorded under its vector pair."""
+    edges = candidate.edges
+    if len(edges) != len(candidate.nets) or edges[0] != candidate.launch or edges[-1] != candidate.edge:
+        raise PathsError(f"path from {candidate.start}: its edges do not match its nets")
     found = [("input external delay", 2, edges[0]), (f"{candidate.start} (in)", 4, edges[0])]
     for position, (instance, cell_name, pin) in enumerate(candidate.stages):
         found.append((f"{instance}/{pin} ({cell_name})", 3, edges[position]))
         found.append((f"{instance}/{cells.cell(cell_name).output} ({cell_name})", 4, edges[position + 1]))
     found.append((f"{candidate.end} (out)", 3, edges[-1]))
     return found
-
-
-def _side_levels(cell_name, pin):
-    """The first side state in which `pin` switches the output."""
-    for arc in cells.arcs(cells.cell(cell_name)):
-        if arc.pin == pin:
-            return dict(arc.side)
-    raise PathsError(f"{cell_name} has no arc from {pin}")
 
 
 def read_path(lines, candidate, key, where):

@@ -193,7 +193,7 @@ class Candidate:
     before: int
     after: int
     switching: int  # nets that change between the two vectors
-    edges: tuple = ()  # the edge of each net of `nets` under the pair
+    edges: tuple  # the edge of each net of `nets` under the pair
 
     @property
     def length(self):

@@ -1,6 +1,7 @@
 """Tests of the timed-paths stage, with the installed Yosys and OpenSTA and without ngspice."""
 
 import copy
+import dataclasses
 import fnmatch
 import json
 import re
@@ -41,7 +42,15 @@ VDD = 1.2
 TIMES = np.linspace(0, 1e-9, 1001)
 
 # a rises, the inverter u1 makes n1 fall and the buffer u2 makes y fall
-PATH = Candidate("a", "rise", "y", "fall", ("a", "n1", "y"), (("u1", INV8, "A"), ("u2", BUF1, "A")), 0, 1, 3)
+PATH = Candidate("a", "rise", "y", "fall", ("a", "n1", "y"), (("u1", INV8, "A"), ("u2", BUF1, "A")), 0, 1, 3,
+                 ("rise", "fall", "fall"))
+
+
+@pytest.mark.parametrize("edges", [("rise", "fall"), ("fall", "fall", "fall"), ("rise", "fall", "rise")],
+                         ids=["one short", "wrong launch", "wrong end"])
+def test_a_candidate_whose_edges_do_not_match_is_refused(edges):
+    with pytest.raises(PathsError, match="edges do not match"):
+        paths._expected_points(dataclasses.replace(PATH, edges=edges))
 
 
 def ramp(start_ns, rising, width_ns=0.1):

@@ -148,7 +148,8 @@ def test_search_refuses_more_inputs_than_it_can_hold():
 def candidate(cell_list, switching, start="a", edge="rise", before=0):
     stages = tuple((f"u{number}", cell, "A") for number, cell in enumerate(cell_list))
     nets = (start,) + tuple(f"n{number}" for number in range(len(cell_list)))
-    return Candidate(start, "rise", nets[-1], edge, nets, stages, before, before + 1, switching)
+    edges = ("rise",) * (len(nets) - 1) + (edge,)
+    return Candidate(start, "rise", nets[-1], edge, nets, stages, before, before + 1, switching, edges)
 
 
 def both_orders(first, second):
@@ -214,7 +215,8 @@ def test_edges_follow_the_side_level_of_a_non_unate_stage():
                                                    edges[2]]
 
     # the same path under the other side level turns the last edge the other way
-    flipped = pathsearch.Candidate(found[0].start, found[0].launch, found[0].end, "x", found[0].nets,
+    last = turn[found[0].edges[2]]
+    flipped = pathsearch.Candidate(found[0].start, found[0].launch, found[0].end, last, found[0].nets,
                                    found[0].stages, found[0].before ^ 2, found[0].after ^ 2, 0,
-                                   found[0].edges[:2] + (turn[found[0].edges[2]],))
+                                   found[0].edges[:2] + (last,))
     assert [edge for _, _, edge in paths._expected_points(flipped)][-1] == turn[found[0].edges[2]]
