@@ -67,9 +67,14 @@ def reference_corner(corner):
     return reference
 
 
+def up_to_10ps(value_ns):
+    """Up to the next 10 ps, which keeps every window's breakpoints on whole picoseconds."""
+    return math.ceil(round(value_ns * 100, 6)) / 100
+
+
 def table_window_ns(slew_ns, tail, margin=REFERENCE_MARGIN):
     """Window (ns) from tables: the ramp, then `margin` times the tail, up to the next 10 ps."""
-    return math.ceil(round((ramp_ns(slew_ns) + margin * tail) * 100, 6)) / 100
+    return up_to_10ps(ramp_ns(slew_ns) + margin * tail)
 
 
 def ramp_ns(slew_ns):

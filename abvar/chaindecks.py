@@ -106,17 +106,12 @@ def windows(estimates, scale=1.0):
         settled = rise_at[number + 1] + WINDOW_TAILS * row["transition_ns"]
         needed = max(needed, settled - leaves)
     ramp = arcdecks.ramp_ns(chains.INPUT_SLEW_NS)
-    width = _up(scale * WINDOW_MARGIN * needed + WINDOW_PAD_NS)
+    width = arcdecks.up_to_10ps(scale * WINDOW_MARGIN * needed + WINDOW_PAD_NS)
     last = fall_at[-1] + WINDOW_TAILS * falling[-1]["transition_ns"]
-    stop = _up(arcdecks.LEAD_NS + width + ramp + scale * WINDOW_MARGIN * last + WINDOW_PAD_NS)
+    stop = arcdecks.up_to_10ps(arcdecks.LEAD_NS + width + ramp + scale * WINDOW_MARGIN * last + WINDOW_PAD_NS)
     first = rise_at[1] + WINDOW_TAILS * rising[0]["transition_ns"]
-    repeat = _up(arcdecks.LEAD_NS + ramp + scale * WINDOW_MARGIN * first + WINDOW_PAD_NS)
+    repeat = arcdecks.up_to_10ps(arcdecks.LEAD_NS + ramp + scale * WINDOW_MARGIN * first + WINDOW_PAD_NS)
     return width, stop, repeat
-
-
-def _up(value_ns):
-    """Up to the next 10 ps, which keeps every breakpoint on a whole picosecond."""
-    return math.ceil(round(value_ns * 100, 6)) / 100
 
 
 def input_pulse(vdd, width_ns):

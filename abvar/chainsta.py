@@ -167,34 +167,13 @@ def _expected_points(chain, launch):
 def _read_path(lines, chain, key, where):
     label, analysis, launch = key
     name = f"{where}: path {label} {analysis} {launch}"
-    headers, points, arrivals, unconstrained = stascript.read_points(lines, name, where, ChainStaError)
-
-    wanted = dict(_HEADERS, **{"Path Type": analysis})
-    for header, value in wanted.items():
-        if headers.get(header) != value:
-            raise ChainStaError(f"{name}: {header} is {headers.get(header)!r}, not {value!r}")
-    if len(arrivals) != 1 or unconstrained != 1:
-        raise ChainStaError(f"{name}: {len(arrivals)} data arrival times and {unconstrained} unconstrained notes, "
-                            "not one path")
-
-    expected = _expected_points(chain, launch)
-    if len(points) != len(expected):
-        raise ChainStaError(f"{name}: {len(points)} path points, not {len(expected)}")
-    read = []
-    for (number, values, edge, description), (wanted_description, columns, wanted_edge) in zip(points, expected):
-        if description != wanted_description or len(values) != columns:
-            raise ChainStaError(f"{where} line {number}: {description!r} with {len(values)} columns where "
-                                f"{wanted_description!r} with {columns} was expected")
-        if edge != wanted_edge:
-            raise ChainStaError(f"{where} line {number}: {description} makes a {edge} edge, not a {wanted_edge} edge")
-        if not all(math.isfinite(value) for value in values):
-            raise ChainStaError(f"{where} line {number}: a value is not finite")
-        read.append(dict(zip(stascript.COLUMN_NAMES[columns], values)))
+    headers = dict(_HEADERS, **{"Path Type": analysis})
+    read, arrival = stascript.read_path(lines, name, where, ChainStaError, headers, _expected_points(chain, launch))
 
     if read[0]["time"] != 0 or read[1]["time"] != 0:
         raise ChainStaError(f"{name}: the input arrives at {read[1]['time']:g} ns, not 0")
-    if read[-1]["time"] != read[-2]["time"] or arrivals[0] != read[-1]["time"]:
-        raise ChainStaError(f"{name}: out arrives at {read[-1]['time']:g} ns and the path ends at {arrivals[0]:g} ns, "
+    if read[-1]["time"] != read[-2]["time"] or arrival != read[-1]["time"]:
+        raise ChainStaError(f"{name}: out arrives at {read[-1]['time']:g} ns and the path ends at {arrival:g} ns, "
                             f"but stage {chains.STAGES} arrives at {read[-2]['time']:g} ns")
     stages = read[2:-1]
     return {"arrival": {depth: point["time"] for depth, point in enumerate(stages, start=1)},

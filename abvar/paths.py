@@ -57,17 +57,14 @@ LOOKUP_TOLERANCE_NS = 2e-6
 # Yosys lines that carry 'warning' and are expected: ABC names the kinds of two-input gate
 # that a four-cell library lacks, and its retiming step notes a network with no flip-flops.
 EXPECTED_WARNINGS = (
-    re.compile(r"^ABC: Warnings: genlib library reader cannot detect the (?:[A-Z0-9]+(?:, | and |, and ))*[A-Z0-9]+ gates?\.$"),
+    re.compile(r"^ABC: Warnings: genlib library reader cannot detect the "
+               r"(?:[A-Z0-9]+(?:, | and |, and ))*[A-Z0-9]+ gates?\.$"),
     re.compile(r"^ABC: Warning: The network is combinational \(run \"fraig\" or \"fraig_sweep\"\)\.$"),
 )
 
 
 class PathsError(Exception):
     pass
-
-
-def _up(value_ns):
-    return math.ceil(round(value_ns * 100, 6)) / 100
 
 
 # mapping
@@ -188,38 +185,20 @@ def read_path(lines, candidate, key, where):
     """Stages and arrival of one reported path, point by point against the candidate."""
     label, analysis = key
     name = f"{where}: path {label} {analysis}"
-    headers, points, arrivals, unconstrained = stascript.read_points(lines, name, where, PathsError)
-
-    wanted = {"Startpoint": f"{candidate.start} (input port)", "Endpoint": f"{candidate.end} (output port)",
-              "Path Group": "unconstrained", "Path Type": analysis}
-    for header, value in wanted.items():
-        if headers.get(header) != value:
-            raise PathsError(f"{name}: {header} is {headers.get(header)!r}, not {value!r}")
-    if len(arrivals) != 1 or unconstrained != 1:
-        raise PathsError(f"{name}: {len(arrivals)} data arrival times and {unconstrained} unconstrained notes, "
-                         "not one path")
-    expected = _expected_points(candidate)
-    if len(points) != len(expected):
-        raise PathsError(f"{name}: {len(points)} path points, not {len(expected)}")
-    read = []
-    for (number, values, edge, description), (wanted_description, columns, wanted_edge) in zip(points, expected):
-        if description != wanted_description or len(values) != columns:
-            raise PathsError(f"{where} line {number}: {description!r} with {len(values)} columns where "
-                             f"{wanted_description!r} with {columns} was expected")
-        if edge != wanted_edge:
-            raise PathsError(f"{where} line {number}: {description} makes a {edge} edge, not a {wanted_edge} edge")
-        read.append(dict(zip(stascript.COLUMN_NAMES[columns], values), edge=edge))
+    headers = {"Startpoint": f"{candidate.start} (input port)", "Endpoint": f"{candidate.end} (output port)",
+               "Path Group": "unconstrained", "Path Type": analysis}
+    read, arrival = stascript.read_path(lines, name, where, PathsError, headers, _expected_points(candidate))
     if read[-1]["edge"] != candidate.edge:
         raise PathsError(f"{name}: the path ends on a {read[-1]['edge']} edge, not {candidate.edge}")
-    if abs(read[-1]["time"] - arrivals[0]) > 1e-9:
-        raise PathsError(f"{name}: the output arrives at {read[-1]['time']:g} ns, the path at {arrivals[0]:g} ns")
+    if abs(read[-1]["time"] - arrival) > 1e-9:
+        raise PathsError(f"{name}: the output arrives at {read[-1]['time']:g} ns, the path at {arrival:g} ns")
     stages = []
     for number, (instance, cell_name, pin) in enumerate(candidate.stages):
         given, driven = read[2 + 2 * number], read[3 + 2 * number]
         stages.append({"instance": instance, "cell": cell_name, "pin": pin, "input_edge": given["edge"],
                        "output_edge": driven["edge"], "input_slew_ns": given["slew"], "load_pf": driven["cap"],
                        "delay_ns": driven["delay"], "arrival_ns": driven["time"]})
-    return {"arrival_ns": arrivals[0], "stages": stages}
+    return {"arrival_ns": arrival, "stages": stages}
 
 
 def parse_report(text, chosen, where):
@@ -387,7 +366,7 @@ def deck_instances(build, netlist):
 
 
 def window_ns(arrival_ns):
-    return _up(arcdecks.LEAD_NS + arcdecks.ramp_ns(SLEW_NS) + WINDOW_MARGIN * arrival_ns + WINDOW_PAD_NS)
+    return arcdecks.up_to_10ps(arcdecks.LEAD_NS + arcdecks.ramp_ns(SLEW_NS) + WINDOW_MARGIN * arrival_ns + WINDOW_PAD_NS)
 
 
 def path_job(build, corner, netlist, candidate, arrival_ns, name, transient=TRANSIENT):
@@ -685,8 +664,8 @@ def _percent(value):
 def report(path, out):
     """reports/paths.md from build/paths.json."""
     data = resultfile.read_json(path, PathsError, "paths")
-    for key in ("command", "design", "slew_ns", "load_pf", "limit", "transient", "fine", "refused", "corners",
-                "deck_seconds", "decks", "sdf_digits"):
+    for key in ("command", "commit", "design", "slew_ns", "load_pf", "limit", "transient", "fine", "refused",
+                "corners", "deck_seconds", "decks", "sdf_digits"):
         if key not in data:
             raise PathsError(f"{path} has no '{key}'")
     fine = data["fine"]
@@ -695,7 +674,8 @@ def report(path, out):
         "",
         "# Timed paths",
         "",
-        f"The run was `{data['command']}` on {data.get('commit', 'an unrecorded commit')}. Yosys mapped `{data['design']}` onto each corner's library, OpenSTA timed "
+        f"The run was `{data['command']}` on {data['commit']}. Yosys mapped `{data['design']}` onto each corner's "
+        f"library, OpenSTA timed "
         f"it with an input transition of {data['slew_ns']:g} ns and {data['load_pf'] * 1000:g} fF on every output, "
         f"wrote SDF with {data['sdf_digits']} digits and timed it again with the SDF read back. ngspice ran the whole "
         f"mapped netlist on the extracted cells at transient {data['transient']}, {data['decks']} decks taking "
@@ -732,7 +712,8 @@ def report(path, out):
                      f"({hand['cell'].removeprefix('sg13g2_')} {hand['pin']}, {hand['edge']}) | {hand['table_ns']:.6f} "
                      f"| {hand['sdf_ns']:.4f} |")
     lines += ["", "## Step", "",
-              f"The rising path at {fine['corner']} ({fine['stages']} stages) ran again at transient {fine['transient']}: "
+              f"The rising path at {fine['corner']} ({fine['stages']} stages) ran again at transient "
+              f"{fine['transient']}: "
               f"{fine['ngspice_ns']:.5f} ns against {fine['coarse_ns']:.5f} ns at the deck's step "
               f"({_percent(fine['error'])}, limit {fine['limit']:.1%})."]
     lines += ["", "## Refused pairs", ""]

@@ -268,7 +268,8 @@ def search(netlist, minimum=1):
             continue
         top = reach.max()
         where_out, where_background = np.nonzero(reach >= max(minimum, top - 1))
-        picked = np.lexsort((where_background, switching[where_background], -reach[where_out, where_background]))[:TRACED]
+        order_keys = (where_background, switching[where_background], -reach[where_out, where_background])
+        picked = np.lexsort(order_keys)[:TRACED]
         instances = {instance.output: instance for instance in order}
         for position in picked:
             output = netlist.outputs[where_out[position]]

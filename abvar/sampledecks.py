@@ -248,7 +248,7 @@ def settle_windows(build, cell, corner, point_list):
                                           f"at slew {slew} ns, load {load} pF is unusable")
                 longest = max(longest, max(delay, 0.0) + WINDOW_TAILS * transition)
         settle = arcdecks.ramp_ns(slew) + WINDOW_MARGIN * longest + WINDOW_PAD_NS
-        windows.append(math.ceil(round(settle * 100, 6)) / 100)
+        windows.append(arcdecks.up_to_10ps(settle))
     return windows
 
 

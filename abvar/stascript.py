@@ -106,3 +106,25 @@ def read_points(lines, name, where, error):
             continue
         raise error(f"{where} line {number}: unparsed line: {line.strip()!r}")
     return headers, points, arrivals, unconstrained
+
+
+def read_path(lines, name, where, error, headers, expected):
+    """The points of one report_checks path held to `headers` and to `expected`, a list of
+    (description, columns, edge); each point read as its columns and edge, and the arrival."""
+    found, points, arrivals, unconstrained = read_points(lines, name, where, error)
+    for header, value in headers.items():
+        if found.get(header) != value:
+            raise error(f"{name}: {header} is {found.get(header)!r}, not {value!r}")
+    if len(arrivals) != 1 or unconstrained != 1:
+        raise error(f"{name}: {len(arrivals)} data arrival times and {unconstrained} unconstrained notes, not one path")
+    if len(points) != len(expected):
+        raise error(f"{name}: {len(points)} path points, not {len(expected)}")
+    read = []
+    for (number, values, edge, description), (wanted_description, columns, wanted_edge) in zip(points, expected):
+        if description != wanted_description or len(values) != columns:
+            raise error(f"{where} line {number}: {description!r} with {len(values)} columns where "
+                        f"{wanted_description!r} with {columns} was expected")
+        if edge != wanted_edge:
+            raise error(f"{where} line {number}: {description} makes a {edge} edge, not a {wanted_edge} edge")
+        read.append(dict(zip(COLUMN_NAMES[columns], values), edge=edge))
+    return read, arrivals[0]

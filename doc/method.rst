@@ -790,7 +790,7 @@ The paths stage checks that our libraries time whole paths as ngspice does, and 
 Design and mapping
 ~~~~~~~~~~~~~~~~~~
 
-The design is ``abvar/synth/adder_parity.v``, a 4-bit ripple-carry adder with a parity tree over its sum and carry out (9 inputs, 6 outputs). abvar architecture (Playback of whole paths) names an 8-bit adder. We cut it to 4 bits because its whole netlist of 217 cells took 60 to 67 s a deck at typ on two workers, and 14 decks would not fit the paths' three minutes. The 4-bit adder still gives a sensitised path of 17 stages through all four sample cells.
+The design is ``abvar/synth/adder_parity.v``, a 4-bit ripple-carry adder with a parity tree over its sum and carry out (9 inputs, 6 outputs). abvar architecture (Playback of whole paths) names an 8-bit adder. We cut it to 4 bits because its whole netlist of 217 cells took 59 and 67 s for its two decks at typ on two workers, and 14 decks would not fit the paths' three minutes. The 4-bit adder still gives a sensitised path of 17 stages through all four sample cells.
 
 ``abvar/synth/map.tcl`` runs in ``yosys -c``. It first purges Yosys's Liberty cache and turns off its on-disk cache of merged SCL files, because a cached file would map a rewritten library of the same path by its old tables. It then reads the library with ``read_liberty -lib``, so that every cell's port directions are known and no instance output is left without a driver, runs ``synth -flatten`` and maps with ``abc -liberty`` and ``-constr``. The constraints give ABC a buf_1 driver on every input and 5 fF on every output with a 1000 ps target, so ABC buffers by the library's own delays, and that puts buf_1 in the netlist. ``check -assert`` ends the script. The mapped adder holds 31 buf_1, 31 inv_8, 9 nand3_1 and 36 nor2b_1 at every corner.
 

@@ -514,3 +514,14 @@ def test_build_jobs_take_reference_windows_at_mission_corners_only(tmp_path):
         else:
             expected = windows[slew_index]
         assert found == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("value, rounded", [
+    (0.12, 0.12),                 # on a 10 ps mark
+    (0.12 + 1e-6, 0.13),          # 1 fs past it
+    (0.12 + 1e-9, 0.12),          # below the rounding to 1e-8 ns, noise stays on the mark
+    (0.1 + 0.2, 0.30),            # 0.30000000000000004 in floating point stays on its mark
+    (0.001, 0.01),
+])
+def test_windows_round_up_to_10_ps(value, rounded):
+    assert arcdecks.up_to_10ps(value) == pytest.approx(rounded, abs=1e-12)

@@ -1,6 +1,5 @@
 """Tests of the timed-paths stage, with the installed Yosys and OpenSTA and without ngspice."""
 
-import copy
 import dataclasses
 import fnmatch
 import json
@@ -25,7 +24,6 @@ FOUR_STAGES = CASES / "paths_four_stages.v"
 BUILD = ROOT / "build"
 CORNER = "typ_1p20V_25C"
 BUILD_LIBERTY = BUILD / "lib" / f"abvar_sg13g2_{CORNER}.lib"
-BUILD_CORNER = BUILD / "paths" / CORNER
 
 BUF1, INV8, NAND3, NOR2B = CI_SAMPLE
 
@@ -472,48 +470,7 @@ def test_sta_missing_from_the_path_fails(tmp_path, monkeypatch, four_stages):
         paths.run_sta(LINEAR, FOUR_STAGES, tmp_path / "sta", four_stages["chosen"])
 
 
-# hand checks
-
-@pytest.fixture(scope="module")
-def typ_build():
-    mapped = built(BUILD_CORNER / "yosys" / "mapped.v")
-    netlist = paths.read_mapped(mapped, CI_SAMPLE)
-    chosen = paths.candidates(netlist, mapped.read_text())
-    report = built(BUILD_CORNER / "sta" / "report.txt")
-    plain = paths.parse_report(report.read_text(), chosen, report)
-    again = built(BUILD_CORNER / "sta_sdf" / "report.txt")
-    annotated = paths.parse_report(again.read_text(), chosen, again)
-    return {"library": libtables.Library(built(BUILD_LIBERTY)), "plain": plain, "annotated": annotated,
-            "sdf": built(BUILD_CORNER / "adder_parity.sdf").read_text()}
-
-
-@pytest.mark.parametrize("label", ["rise0", "fall0"])
-def test_hand_checks_pass_on_the_built_paths(typ_build, label):
-    path = typ_build["plain"][(label, "max")]
-    found = paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
-    assert len(path["stages"]) >= paths.MIN_STAGES
-    assert found["path_sum_ns"] == pytest.approx(path["arrival_ns"], abs=paths.LOOKUP_TOLERANCE_NS * len(path["stages"]))
-    assert found["instance"] == max(path["stages"], key=lambda stage: stage["delay_ns"])["instance"]
-
-
-def test_the_built_sdf_reads_back_within_half_a_digit(typ_build):
-    assert paths.compare_sdf(typ_build["plain"], typ_build["annotated"], "typ") <= HALF_DIGIT
-
-
-def test_hand_checks_fail_a_doubled_arrival(typ_build):
-    path = copy.deepcopy(typ_build["plain"][("rise0", "max")])
-    path["arrival_ns"] *= 2
-    with pytest.raises(PathsError, match="the tables sum to"):
-        paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
-
-
-def test_hand_checks_fail_swapped_output_edges(typ_build):
-    path = copy.deepcopy(typ_build["plain"][("rise0", "max")])
-    for stage in path["stages"]:
-        stage["output_edge"] = "fall" if stage["output_edge"] == "rise" else "rise"
-    with pytest.raises(PathsError, match="the tables sum to"):
-        paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
-
+# hand checks (on the build: tests/test_paths_hand.py)
 
 # On chain_linear.lib, inv_8 falls in 0.0202 ns at 1 fF and buf_1 rises in 0.031 ns at 2 fF.
 SMALL = {"instance": "u1", "cell": INV8, "pin": "A", "input_edge": "rise", "output_edge": "fall",

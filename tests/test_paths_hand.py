@@ -1,44 +1,93 @@
-"""Hand checks of the timed paths at typ_1p20V_25C on the build that CI has just made."""
+"""Hand checks of the timed paths at typ_1p20V_25C, and the report, on the build that CI has just made."""
 
+import copy
+import json
 from pathlib import Path
 
 import pytest
 
 from abvar import cells, libtables, paths
+from abvar.paths import PathsError
 
 BUILD = Path(__file__).parent.parent / "build"
 CORNER = "typ_1p20V_25C"
+FOLDER = BUILD / "paths" / CORNER
+HALF_DIGIT = 0.5 * 10 ** -paths.SDF_DIGITS
 
 
-def _timed():
-    folder = BUILD / "paths" / CORNER
-    mapped = folder / "yosys" / "mapped.v"
-    report = folder / "sta" / "report.txt"
-    sdf = folder / f"{paths.TOP}.sdf"
-    for needed in (mapped, report, sdf):
-        assert needed.is_file(), f"{needed} missing (run `abvar paths` first)"
+def built(path):
+    """A file of the build that CI makes before the tests; a missing one fails."""
+    assert path.is_file(), f"{path} is missing: run `abvar paths --sample ci` before the tests"
+    return path
+
+
+@pytest.fixture(scope="module")
+def typ_build():
+    mapped = built(FOLDER / "yosys" / "mapped.v")
     netlist = paths.read_mapped(mapped, cells.CI_SAMPLE)
     chosen = paths.candidates(netlist, mapped.read_text())
-    return chosen, paths.parse_report(report.read_text(), chosen, report), sdf.read_text()
+    report = built(FOLDER / "sta" / "report.txt")
+    again = built(FOLDER / "sta_sdf" / "report.txt")
+    return {"library": libtables.Library(built(BUILD / "lib" / f"abvar_sg13g2_{CORNER}.lib")),
+            "plain": paths.parse_report(report.read_text(), chosen, report),
+            "annotated": paths.parse_report(again.read_text(), chosen, again),
+            "sdf": built(FOLDER / f"{paths.TOP}.sdf").read_text()}
 
 
 @pytest.mark.parametrize("edge", paths.EDGES)
 @pytest.mark.parametrize("analysis", paths.ANALYSES)
-def test_hand_tables_sum_to_the_arrival(edge, analysis):
-    _, report, sdf_text = _timed()
-    library = libtables.Library(BUILD / "lib" / f"abvar_sg13g2_{CORNER}.lib")
-    found = paths.hand_checks(library, report[(paths.label_of(edge, 0), analysis)], sdf_text, "hand", analysis)
+def test_hand_tables_sum_to_the_arrival(typ_build, edge, analysis):
+    path = typ_build["plain"][(paths.label_of(edge, 0), analysis)]
+    found = paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "hand", analysis)
 
     # the figures themselves, not only the absence of an error
-    assert found["path_sum_ns"] == pytest.approx(found["path_arrival_ns"], abs=1e-4)
-    assert found["table_ns"] == pytest.approx(found["sdf_ns"], abs=0.5e-4 + 2e-6)
+    assert len(path["stages"]) >= paths.MIN_STAGES
+    assert found["path_sum_ns"] == pytest.approx(path["arrival_ns"], abs=paths.LOOKUP_TOLERANCE_NS * len(path["stages"]))
+    assert found["table_ns"] == pytest.approx(found["sdf_ns"], abs=HALF_DIGIT + paths.LOOKUP_TOLERANCE_NS)
+    assert found["instance"] == max(path["stages"], key=lambda stage: stage["delay_ns"])["instance"]
     assert found["path_arrival_ns"] > 0.5
 
 
-def test_hand_min_and_max_iopaths_differ():
+def test_hand_min_and_max_iopaths_differ(typ_build):
     """The SDF's min and max values of the hand-checked IOPATH differ, so reading the wrong one shows."""
-    _, report, sdf_text = _timed()
-    stage = max(report[("rise0", "max")]["stages"], key=lambda row: row["delay_ns"])
-    iopath = paths.sdf_iopath(sdf_text, stage["instance"], stage["pin"], cells.cell(stage["cell"]).output, "sdf")
+    stage = max(typ_build["plain"][("rise0", "max")]["stages"], key=lambda row: row["delay_ns"])
+    iopath = paths.sdf_iopath(typ_build["sdf"], stage["instance"], stage["pin"], cells.cell(stage["cell"]).output,
+                              "sdf")
     low, high = iopath[stage["output_edge"]]
     assert high - low > 1e-4
+
+
+def test_the_built_sdf_reads_back_within_half_a_digit(typ_build):
+    assert paths.compare_sdf(typ_build["plain"], typ_build["annotated"], "typ") <= HALF_DIGIT
+
+
+def test_hand_checks_fail_a_doubled_arrival(typ_build):
+    path = copy.deepcopy(typ_build["plain"][("rise0", "max")])
+    path["arrival_ns"] *= 2
+    with pytest.raises(PathsError, match="the tables sum to"):
+        paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
+
+
+def test_hand_checks_fail_swapped_output_edges(typ_build):
+    path = copy.deepcopy(typ_build["plain"][("rise0", "max")])
+    for stage in path["stages"]:
+        stage["output_edge"] = "fall" if stage["output_edge"] == "rise" else "rise"
+    with pytest.raises(PathsError, match="the tables sum to"):
+        paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
+
+
+# report
+
+def test_the_report_gives_the_result_and_needs_every_field(tmp_path):
+    data = json.loads(built(BUILD / paths.RESULT).read_text())
+    row = data["corners"][CORNER]["paths"][0]
+    out = paths.report(BUILD / paths.RESULT, tmp_path / "paths.md")
+    text = out.read_text()
+    assert f"on {data['commit']}." in text
+    assert (f"| {CORNER} | {row['start']} {row['launch']} to {row['end']} | {row['edge']} | {row['stages']} "
+            f"| {row['ngspice_ns']:.4f} | {row['sta_max_ns']:.4f} | {row['error_max'] * 100:+.2f}% ") in text
+
+    del data["commit"]
+    (tmp_path / "garbled.json").write_text(json.dumps(data))
+    with pytest.raises(PathsError, match="no 'commit'"):
+        paths.report(tmp_path / "garbled.json", tmp_path / "again.md")
