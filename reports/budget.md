@@ -136,7 +136,7 @@ The paths stage simulates a whole mapped netlist at every corner, so its cost is
 | the fine run at a quarter of the step | 20.7 |
 | all 15 decks | 335.8 |
 
-Mapping, the two STA sessions, the search and the hand checks take the rest, about 15 s for the seven corners. The fine deck costs no more than the others. It wrote 276 time points against 237 for the same path at the deck's step, so the maximum step bounds few of the steps and ngspice's own error control sets the rest.
+Mapping, the two STA sessions, the search and the hand checks take the rest of the 185 s. The fine deck costs no more than the others. It wrote 276 time points against 237 for the same path at the deck's step, so the maximum step bounds few of the steps and ngspice's own error control sets the rest.
 
 ## Parts over their budget
 
