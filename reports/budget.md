@@ -151,7 +151,7 @@ The architecture costs CI's parts at the four mission corners. The measured figu
 | timed paths (paths) | at most 180 | 151 | none |
 | signoff run (ci.toml) | about 90 | 268 | 178 |
 
-The clean clone of a4590fa ran the Monte Carlo stages slower than the clean clone of 4785756 (mc-local 814 s against 663 s, mc 591 s against 475 s, chains 385 s against 293 s), with the same decks and seeds, while nldm, sweep and power ran as fast or faster (709, 100 and 178 s against 731, 98 and 197 s). Why the Monte Carlo stages slowed most was not measured. The timed paths added 151 s, and sign-off's tenth planted fault, `paths_table_edge_swapped`, runs one short test. CI as a whole kept 1 min 46 s under the hour on this clone, against 11 minutes on the clone of 4785756, so a further cut of CI's Monte Carlo sample, like the one after the clone of b61a377 (below), will be needed if the machine runs slower still. Sign-off holds ten planted faults and took 268 s, 230 s of it the faults. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly, and the clean clone of 03d57ce 42 min 17 s on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the machine's speed moves each part by a fifth or more either way.
+The clean clone of a4590fa ran the Monte Carlo stages slower than the clean clone of 4785756 (mc-local 814 s against 663 s, mc 591 s against 475 s, chains 385 s against 293 s), with the same decks and seeds, while nldm, sweep and power ran as fast or faster (709, 100 and 178 s against 731, 98 and 197 s). Why the Monte Carlo stages slowed most was not measured. The timed paths added 151 s, and sign-off's tenth planted fault, `paths_table_edge_swapped`, runs one short test. CI as a whole kept 1 min 46 s under the hour on this clone, against 11 minutes on the clone of 4785756, so a further cut of CI's Monte Carlo sample, like the one after the clone of b61a377 (below), will be needed if the machine runs slower still. Sign-off holds ten planted faults and took 268 s, 230 s of it the faults. The clean clone of cd20ee1, after the second read of this change, took 53 min 33 s (mc-local 717 s, mc 551 s, chains 339 s, paths 157 s, signoff 283 s with 252 s of faults), so the table keeps the slower clone's figures. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly, and the clean clone of 03d57ce 42 min 17 s on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the machine's speed moves each part by a fifth or more either way.
 
 The chains fit their eight minutes only as CI's sample was sized to the measured decks (Chain decks above): buf_1 and nand3_1 with 8 samples a set, one mixed chain, the four mission corners, 140 decks. At the architecture's 50 samples with inv_8, the table chains alone would take (15.3 + 5.8) s × 50 × 4 corners = 4220 s of deck time by the lever's figures, 35 minutes on two cores, before any playback chain.
 
