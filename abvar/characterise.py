@@ -15,24 +15,26 @@ from .arcdecks import CharacteriseError
 PINCAP_SLEW_NS = 0.174
 PINCAP_LOAD_FRACTION = 0.13
 
+# A pin is measured in the states of its arcs, where it switches the output. Its charge is taken
+# from the start of the input ramp until the output crosses 50%, or until the ramp ends if that is
+# later. The Miller charge drawn after the output has crossed loads only the tail of the driving
+# edge, not its delay.
+
 
 def pincap_cases(cell, corner, t_rise, t_fall, ramp):
+    """One case for each arc: its pin ramps up and down while the other inputs hold the arc's state."""
     cases = []
-    for pin in cell.inputs:
-        others = [name for name in cell.inputs if name != pin]
-        for side in cell.states():
-            if side[pin]:
-                continue
-            sources = []
-            for name in cell.inputs:
-                if name == pin:
-                    times = (0, t_rise, t_rise + ramp, t_fall, t_fall + ramp)
-                    levels = (0, 0, corner.vdd, corner.vdd, 0)
-                else:
-                    times, levels = (0, 1), (side[name] * corner.vdd,) * 2
-                sources.append((name, arcdecks.pwl(times, levels)))
-            label = cellmod.condition({name: side[name] for name in others}) or "no side input"
-            cases.append({"pin": pin, "label": label, "sources": sources})
+    for arc in cellmod.arcs(cell):
+        side = arc.side_values
+        sources = []
+        for name in cell.inputs:
+            if name == arc.pin:
+                times = (0, t_rise, t_rise + ramp, t_fall, t_fall + ramp)
+                levels = (0, 0, corner.vdd, corner.vdd, 0)
+            else:
+                times, levels = (0, 1), (side[name] * corner.vdd,) * 2
+            sources.append((name, arcdecks.pwl(times, levels)))
+        cases.append({"pin": arc.pin, "label": arc.when or "no side input", "sources": sources})
     return cases
 
 
@@ -43,9 +45,10 @@ def pincap_plan(cell, corner):
     t_rise = arcdecks.LEAD_NS * 1e-9
     t_fall = t_rise + settle
     t_end = t_fall + settle
-    cases = pincap_cases(cell, corner, t_rise, t_fall, arcdecks.ramp_ns(PINCAP_SLEW_NS) * 1e-9)
+    ramp = arcdecks.ramp_ns(PINCAP_SLEW_NS) * 1e-9
+    cases = pincap_cases(cell, corner, t_rise, t_fall, ramp)
     return {
-        "cases": cases, "slew_ns": PINCAP_SLEW_NS, "load": load * 1e-12,
+        "cases": cases, "slew_ns": PINCAP_SLEW_NS, "load": load * 1e-12, "ramp": ramp,
         "t_rise": t_rise, "t_fall": t_fall, "t_end": t_end, "t_stop": t_end + arcdecks.LEAD_NS * 1e-9,
     }
 
@@ -55,7 +58,8 @@ def pincap_job(build, cell, corner, transient):
     plan = pincap_plan(cell, corner)
     context.update({"inputs": cell.inputs, **plan})
     cases = plan["cases"]
-    measures = tuple(f"qin_{edge}_{i}" for i in range(len(cases)) for edge in ("rise", "fall"))
+    measures = tuple(f"{kind}_{edge}_{i}" for i in range(len(cases)) for edge in ("rise", "fall")
+                     for kind in ("tout", "qin"))
     job = spice.Job("nldm", cell.name, corner.name, "pincap", "pincap.sp", context, measures)
     return job, cases
 
@@ -240,15 +244,23 @@ def collect(build, cell, corner, results, jobs):
 
     leakage = arcdecks.leakage_rows(cell, corner, results[key("leakage")])
 
-    cap_values = results[key("pincap")]
-    cases = pincap_plan(cell, corner)["cases"]
+    capacitance = pin_capacitances(pincap_plan(cell, corner)["cases"], results[key("pincap")], corner.vdd,
+                                   f"{cell.name} at {corner.name}")
+    return CellResult(cell.name, corner.name, slew_list, load_list, arc_tables, capacitance, leakage)
+
+
+def pin_capacitances(cases, values, vdd, where):
+    """Rise and fall capacitance (pF) of each pin: the mean over its arcs' states, and the range."""
     per_pin = {}
     for index, case in enumerate(cases):
-        rise = -cap_values[f"qin_rise_{index}"] / corner.vdd * 1e12
-        fall = cap_values[f"qin_fall_{index}"] / corner.vdd * 1e12
-        if rise <= 0 or fall <= 0:
-            raise CharacteriseError(f"{cell.name} at {corner.name}: pin {case['pin']} capacitance "
-                                    f"not positive with {case['label']}")
+        try:
+            rise = -values[f"qin_rise_{index}"] / vdd * 1e12
+            fall = values[f"qin_fall_{index}"] / vdd * 1e12
+        except (KeyError, TypeError) as problem:
+            raise CharacteriseError(f"{where}: no input charge of pin {case['pin']} with {case['label']} "
+                                    f"({problem})") from None
+        if not (math.isfinite(rise) and math.isfinite(fall) and rise > 0 and fall > 0):
+            raise CharacteriseError(f"{where}: pin {case['pin']} capacitance not positive with {case['label']}")
         per_pin.setdefault(case["pin"], []).append((rise, fall))
     capacitance = {}
     for pin, pairs in per_pin.items():
@@ -258,7 +270,7 @@ def collect(build, cell, corner, results, jobs):
             "rise": float(np.mean(rises)), "fall": float(np.mean(falls)),
             "rise_range": [min(rises), max(rises)], "fall_range": [min(falls), max(falls)],
         }
-    return CellResult(cell.name, corner.name, slew_list, load_list, arc_tables, capacitance, leakage)
+    return capacitance
 
 
 def run(build, cell_names, corners, transient=None, workers=None):

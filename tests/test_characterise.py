@@ -525,3 +525,78 @@ def test_build_jobs_take_reference_windows_at_mission_corners_only(tmp_path):
 ])
 def test_windows_round_up_to_10_ps(value, rounded):
     assert arcdecks.up_to_10ps(value) == pytest.approx(rounded, abs=1e-12)
+
+
+# pin capacitance
+
+TYP = kit.corner("typ_1p20V_25C")
+
+
+def sides_of(cases):
+    return [(case["pin"], case["label"]) for case in cases]
+
+
+def test_pin_capacitance_runs_in_the_states_that_switch_the_output():
+    cases = characterise.pincap_cases(NAND3, TYP, 1e-9, 3e-9, 0.29e-9)
+    assert sides_of(cases) == [("A", "B&C"), ("B", "A&C"), ("C", "A&B")]
+    nor2b = characterise.pincap_cases(cells.cell("sg13g2_nor2b_1"), TYP, 1e-9, 3e-9, 0.29e-9)
+    assert sides_of(nor2b) == [("A", "B_N"), ("B_N", "!A")]
+    xor2 = characterise.pincap_cases(cells.cell("sg13g2_xor2_1"), TYP, 1e-9, 3e-9, 0.29e-9)
+    assert sides_of(xor2) == [("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+
+
+def test_pin_capacitance_sources_hold_the_side_state():
+    case = characterise.pincap_cases(NAND3, TYP, 1e-9, 3e-9, 0.29e-9)[0]
+    sources = dict(case["sources"])
+    assert sources["B"] == sources["C"] == arcdecks.pwl((0, 1), (VDD, VDD))
+    assert sources["A"] == arcdecks.pwl((0, 1e-9, 1.29e-9, 3e-9, 3.29e-9), (0, 0, VDD, VDD, 0))
+
+
+def test_pin_capacitance_deck_integrates_to_the_output_crossing_or_the_ramp_end(tmp_path):
+    plan = characterise.pincap_plan(NAND3, TYP)
+    context = {"cell": NAND3.name, "corner": TYP.name, "mos_lib": "models.lib", "section": "mos_tt",
+               "netlist": "cell.spice", "ports": ["Y", "A", "B", "C", "VDD", "VSS"], "temp": 25, "vdd": VDD,
+               "output": "Y", "options": "", "step": 1e-12, "max_step": 1e-11, "inputs": NAND3.inputs, **plan}
+    deck = spice.render("pincap.sp", **context)
+    for number in range(3):
+        for edge, start in (("rise", plan["t_rise"]), ("fall", plan["t_fall"])):
+            assert f"meas tran tout_{edge}_{number} when v(Y)=0.6 cross=1 td={start:.6g}" in deck
+            block = deck.split(f"tout_{edge}_{number} when")[1]
+            assert block.split("\n")[1] == f"let qend = {start + plan['ramp']:.6g}"
+            assert f"meas tran qin_{edge}_{number} integ i(V{'ABC'[number]}) from={start:.6g} to=$&qend" in block
+
+
+CAP_CASES = [{"pin": "A", "label": "!B"}, {"pin": "A", "label": "B"}, {"pin": "B", "label": "A"}]
+
+
+def charges(pairs):
+    values = {}
+    for index, (rise, fall) in enumerate(pairs):
+        values[f"qin_rise_{index}"] = -rise * VDD * 1e-12
+        values[f"qin_fall_{index}"] = fall * VDD * 1e-12
+    return values
+
+
+@pytest.mark.parametrize("order", [(0.0031, 0.0025), (0.0025, 0.0031)])
+def test_pin_capacitance_is_the_mean_over_the_states_and_its_range_their_ends(order):
+    low, high = sorted(order)
+    pairs = [(order[0], order[1] + 0.0001), (order[1], order[0] + 0.0001), (0.002, 0.0021)]
+    found = characterise.pin_capacitances(CAP_CASES, charges(pairs), VDD, "here")
+    assert found["A"]["rise"] == pytest.approx((low + high) / 2)
+    assert found["A"]["rise_range"] == pytest.approx([low, high])
+    assert found["A"]["fall_range"] == pytest.approx([low + 0.0001, high + 0.0001])
+    assert found["B"]["rise_range"] == pytest.approx([0.002, 0.002])
+
+
+@pytest.mark.parametrize("pairs", [[(0.003, 0.003), (0.0, 0.003), (0.002, 0.002)],
+                                   [(0.003, 0.003), (0.003, -1e-9), (0.002, 0.002)]])
+def test_pin_capacitance_refuses_a_charge_that_is_not_positive(pairs):
+    with pytest.raises(characterise.CharacteriseError, match="not positive with B"):
+        characterise.pin_capacitances(CAP_CASES, charges(pairs), VDD, "here")
+
+
+def test_pin_capacitance_refuses_a_missing_charge():
+    values = charges([(0.003, 0.003), (0.003, 0.003), (0.002, 0.002)])
+    del values["qin_fall_2"]
+    with pytest.raises(characterise.CharacteriseError, match="no input charge of pin B with A"):
+        characterise.pin_capacitances(CAP_CASES, values, VDD, "here")

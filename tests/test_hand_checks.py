@@ -1,4 +1,4 @@
-"""Pin capacitance, leakage and internal energy of sg13g2_inv_8 against plain ngspice runs of our own."""
+"""Pin capacitance, leakage and internal energy against plain ngspice runs of our own."""
 
 import re
 from pathlib import Path
@@ -20,10 +20,10 @@ CAP_TOLERANCE = 0.02
 LEAKAGE_TOLERANCE = 0.01
 
 
-def netlist():
-    path = BUILD / "extracted" / f"{CELL.name}.spice"
+def netlist(name=CELL.name):
+    path = BUILD / "extracted" / f"{name}.spice"
     assert path.is_file(), f"{path} missing, run `abvar extract` first"
-    assert f".subckt {CELL.name} Y A VDD VSS" in path.read_text()
+    assert f".subckt {name} " in path.read_text()
     return path
 
 
@@ -37,47 +37,84 @@ def charge(time, current, start, stop):
     return np.trapezoid(np.interp(points, time, current), points)
 
 
-def hand_input_charge(folder, load_line, t_rise, t_fall, t_end):
+def crossing(time, voltage, level, after):
+    """First time after `after` at which a waveform crosses `level`, by linear interpolation."""
+    inside = time > after
+    t, v = time[inside], voltage[inside]
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0][0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def hand_input_charge(folder, cell_lines, pin, sides, t_rise, t_fall, t_end, output=None):
+    """Charge through the pin's source over each edge, to the output's 50% crossing or the ramp's end."""
     ramp = 0.174e-9 / 0.6
+    held = "\n".join(f"V{name} {name} 0 {level}" for name, level in sides.items())
+    saved = f"i(V{pin})" + (f" v({output})" if output else "")
     deck = f"""* hand pin capacitance
 .lib "{kit.mos_lib()}" mos_tt
 .include "{netlist()}"
+.include "{netlist('sg13g2_nand3_1')}"
 .temp 25
 VVDD VDD 0 1.2
 VVSS VSS 0 0
-VA A 0 PWL(0 0 {t_rise:.6g} 0 {t_rise + ramp:.6g} 1.2 {t_fall:.6g} 1.2 {t_fall + ramp:.6g} 0)
-{load_line}
+V{pin} {pin} 0 PWL(0 0 {t_rise:.6g} 0 {t_rise + ramp:.6g} 1.2 {t_fall:.6g} 1.2 {t_fall + ramp:.6g} 0)
+{held}
+{cell_lines}
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p {t_end:.6g} 0 1p
-wrdata hand.dat i(VA)
+wrdata hand.dat {saved}
 .endc
 .end
 """
     run_hand(folder, deck)
     data = np.loadtxt(folder / "hand.dat", skiprows=1)
     assert data[-1, 0] == pytest.approx(t_end, rel=1e-6)
-    return charge(data[:, 0], data[:, 1], t_rise, t_fall), charge(data[:, 0], data[:, 1], t_fall, t_end)
+    time, current = data[:, 0], data[:, 1]
+    ends = []
+    for start in (t_rise, t_fall):
+        end = start + ramp
+        if output:
+            end = max(end, crossing(time, data[:, 2], 0.6, start))
+        ends.append(end)
+    return charge(time, current, t_rise, ends[0]), charge(time, current, t_fall, ends[1])
 
 
 def test_hand_method_on_plain_capacitor(tmp_path):
-    rise, fall = hand_input_charge(tmp_path / "hand", "C1 A 0 10f", 20e-12, 3e-9, 6e-9)
+    rise, fall = hand_input_charge(tmp_path / "hand", "C1 A 0 10f", "A", {}, 20e-12, 3e-9, 6e-9)
     assert -rise / 1.2 == pytest.approx(10e-15, rel=0.01)
     assert fall / 1.2 == pytest.approx(10e-15, rel=0.01)
 
 
-def test_pin_capacitance_against_hand(tmp_path):
-    job, cases = characterise.pincap_job(BUILD, CELL, TYP, spice.TRANSIENT)
-    assert [case["pin"] for case in cases] == ["A"]
+def test_hand_window_ends_at_the_output_crossing(tmp_path):
+    # A 10 fF pin coupled by 1 fF to an output that moves after each ramp and crosses 0.6 V at
+    # 0.8 and 3.8 ns. Up to each crossing the source delivers (10 + 1 + 0.5 fF) times 1.2 V,
+    # where the ramp's end alone gives 11 fF and the whole window 12 fF.
+    lines = "C1 A 0 10f\nC2 A Y 1f\nVY Y 0 PWL(0 1.2 0.6n 1.2 1n 0 3.6n 0 4n 1.2)"
+    rise, fall = hand_input_charge(tmp_path / "hand", lines, "A", {}, 20e-12, 3e-9, 6e-9, output="Y")
+    assert -rise / 1.2 == pytest.approx(11.5e-15, rel=0.005)
+    assert fall / 1.2 == pytest.approx(11.5e-15, rel=0.005)
+
+
+@pytest.mark.parametrize("cell_name, pin, sides", [("sg13g2_inv_8", "A", {}),
+                                                   ("sg13g2_nand3_1", "A", {"B": 1.2, "C": 1.2})],
+                         ids=["inv_8", "nand3_1 A with B and C high"])
+def test_pin_capacitance_against_hand(tmp_path, cell_name, pin, sides):
+    cell = cells.cell(cell_name)
+    job, cases = characterise.pincap_job(BUILD, cell, TYP, spice.TRANSIENT)
+    index = [case["pin"] for case in cases].index(pin)
+    assert cases[index]["label"] == (cells.condition({name: 1 for name in sides}) or "no side input")
     values = spice.run_job(job, tmp_path / "product")
-    product_rise = -values["qin_rise_0"] / TYP.vdd
-    product_fall = values["qin_fall_0"] / TYP.vdd
+    product_rise = -values[f"qin_rise_{index}"] / TYP.vdd
+    product_fall = values[f"qin_fall_{index}"] / TYP.vdd
 
     context = job.context
-    load_line = f"XDUT Y A VDD VSS {CELL.name}\nCL Y 0 {context['load']:.6g}"
-    rise, fall = hand_input_charge(tmp_path / "hand", load_line, context["t_rise"], context["t_fall"],
-                                   context["t_end"])
+    ports = " ".join(context["ports"])
+    cell_lines = f"XDUT {ports} {cell.name}\nCL {cell.output} 0 {context['load']:.6g}"
+    rise, fall = hand_input_charge(tmp_path / "hand", cell_lines, pin, sides, context["t_rise"], context["t_fall"],
+                                   context["t_end"], output=cell.output)
     assert product_rise == pytest.approx(-rise / 1.2, rel=CAP_TOLERANCE)
     assert product_fall == pytest.approx(fall / 1.2, rel=CAP_TOLERANCE)
     assert 1e-15 < product_rise < 100e-15

@@ -21,8 +21,15 @@ set num_threads=1
 alter @V{{ pin }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
 tran {{ step | eng }} {{ t_stop | eng }} 0 {{ max_step | eng }}
-meas tran qin_rise_{{ loop.index0 }} integ i(V{{ case.pin }}) from={{ t_rise | eng }} to={{ t_fall | eng }}
-meas tran qin_fall_{{ loop.index0 }} integ i(V{{ case.pin }}) from={{ t_fall | eng }} to={{ t_end | eng }}
+{% set number = loop.index0 %}
+{% for edge, start in (("rise", t_rise), ("fall", t_fall)) %}
+meas tran tout_{{ edge }}_{{ number }} when v({{ output }})={{ (vdd / 2) | eng }} cross=1 td={{ start | eng }}
+let qend = {{ (start + ramp) | eng }}
+if tout_{{ edge }}_{{ number }} > qend
+  let qend = tout_{{ edge }}_{{ number }}
+end
+meas tran qin_{{ edge }}_{{ number }} integ i(V{{ case.pin }}) from={{ start | eng }} to=$&qend
+{% endfor %}
 destroy all
 {% endfor %}
 .endc
