@@ -9,6 +9,7 @@ import numpy as np
 
 from . import aocvtables, chaindecks, chains, chainsta, corners, kit, libtables, pending, resultfile, sampledecks, spice
 from . import cells as cellmod
+from .chaindecks import RESULT, capacitances, estimates, library_path, read_chains, table_name
 from .chains import ChainError
 
 # An inv_8 chain deck took 15.3 s where nand3_1's took 5.8 s and buf_1's 4.7 s (reports/budget.md),
@@ -28,11 +29,6 @@ SELF_LIMIT = 0.01
 PENDING_PREFIX = "abvar:aocv:"
 ARRIVAL_PREFIX = "abvar:aocv_arrival:"
 CELLS_PREFIX = "abvar:aocv_cells:"
-RESULT = "chains.json"
-
-
-def table_name(cell_name):
-    return cell_name
 
 
 def mixed_name(number):
@@ -51,23 +47,6 @@ def global_models(build):
     if not isinstance(models, dict) or not isinstance(models.get("file"), str) or not models.get("section"):
         raise ChainError(f"{path} names no model file and section")
     return str(Path(models["file"]).resolve()), models["section"]
-
-
-def library_path(build, corner_name):
-    return Path(build) / "lib" / f"{corners.library_name(corner_name)}.lib"
-
-
-def capacitances(build, corner, cell_names):
-    found = {}
-    for name in cell_names:
-        data = libtables.read_nldm(Path(build) / "nldm" / corner.name / f"{name}.json")
-        for pin in data["capacitance"]:
-            found[(name, pin)] = chaindecks.pin_capacitance(data, pin)
-    return found
-
-
-def estimates(library, build, corner, chain, wire_pf):
-    return chaindecks.propagate(library, chain, capacitances(build, corner, set(chain)), wire_pf)
 
 
 def chain_sets(plan, seed_base):
@@ -195,41 +174,6 @@ def run_chains(build, plan, profile, mission_path, seeding, command, workers=Non
 
 
 # reading the chain result
-
-def read_chains(path):
-    data = resultfile.read_json(path, ChainError, "chains")
-    for key in ("samples", "seeds", "chains", "corners", "delays", "wire_pf", "slew_ns", "cells", "command"):
-        if key not in data:
-            raise ChainError(f"{path} has no '{key}'")
-    samples = data["samples"]
-    for corner_name in corners.MISSION_CORNERS:
-        if corner_name not in data["corners"] or corner_name not in data["delays"]:
-            raise ChainError(f"{path} holds no chains at {corner_name}")
-        for name, chain in data["chains"].items():
-            entry = data["delays"][corner_name].get(name)
-            if entry is None:
-                raise ChainError(f"{path}: no chain {name} at {corner_name}")
-            wanted = ("local", "nominal") + (("global",) if chain["kind"] == "playback" else ())
-            for study in wanted:
-                if study not in entry:
-                    raise ChainError(f"{path}: chain {name} at {corner_name} has no {study} result")
-                for launch in chains.EDGES:
-                    for depth in chains.ALL_DEPTHS:
-                        try:
-                            value = entry[study][launch][str(depth)]
-                        except (KeyError, TypeError):
-                            raise ChainError(f"{path}: chain {name} at {corner_name} has no {study} {launch} "
-                                             f"delay at depth {depth}") from None
-                        values = [value] if study == "nominal" else value
-                        if study != "nominal" and (not isinstance(value, list) or len(value) != samples):
-                            raise ChainError(f"{path}: chain {name} at {corner_name}, {study} {launch} depth "
-                                             f"{depth}: {len(value) if isinstance(value, list) else 'no'} "
-                                             f"samples, not {samples}")
-                        if not all(libtables.finite(item) and item > 0 for item in values):
-                            raise ChainError(f"{path}: chain {name} at {corner_name}, {study} {launch} depth "
-                                             f"{depth} holds a delay that is not a positive number")
-    return data
-
 
 def depth_stats(entry, study):
     """mu and sigma (ns) of a chain's sample set at every launch edge and depth."""

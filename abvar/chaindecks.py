@@ -1,8 +1,10 @@
-"""Chain decks: the netlist of a chain, its input pulse, windows from the corner's tables and what it measures."""
+"""Chain decks: the netlist of a chain, its input pulse, windows from the corner's tables and what it measures,
+and the reader of the chains stage's result."""
 
 import math
+from pathlib import Path
 
-from . import arcdecks, chains, kit, libtables, spice
+from . import arcdecks, chains, corners, kit, libtables, resultfile, spice
 from . import cells as cellmod
 from .chains import ChainError
 
@@ -10,6 +12,8 @@ from .chains import ChainError
 # largest step. `abvar levers --study chains` ran them 2.2 to 2.5 times faster than the nldm
 # setting and holds their sigma to sigma at that setting on the same seeds (reports/budget.md).
 TRANSIENT = spice.Transient(max_step=5 * spice.TRANSIENT.max_step, trtol=1, method="trap")
+
+RESULT = "chains.json"
 
 # Both input edges run in one transient. The falling edge leaves once every stage has settled
 # from the rising one, by the corner's tables with this margin, so the two waves travel down
@@ -81,6 +85,25 @@ def propagate(library, chain, capacitances, wire_pf, slew_ns=chains.INPUT_SLEW_N
             slew = transition
         found[launch] = rows
     return found
+
+
+# the corner's tables
+
+def library_path(build, corner_name):
+    return Path(build) / "lib" / f"{corners.library_name(corner_name)}.lib"
+
+
+def capacitances(build, corner, cell_names):
+    found = {}
+    for name in cell_names:
+        data = libtables.read_nldm(Path(build) / "nldm" / corner.name / f"{name}.json")
+        for pin in data["capacitance"]:
+            found[(name, pin)] = pin_capacitance(data, pin)
+    return found
+
+
+def estimates(library, build, corner, chain, wire_pf):
+    return propagate(library, chain, capacitances(build, corner, set(chain)), wire_pf)
 
 
 def windows(estimates, scale=1.0):
@@ -242,3 +265,44 @@ def delays(job, values):
                 raise ChainError(f"{launch} delay to depth {depth} is {value:.4g} s, not positive")
             found[launch][depth] = value * 1e9
     return found
+
+
+# the chains stage's result
+
+def table_name(cell_name):
+    return cell_name
+
+
+def read_chains(path):
+    data = resultfile.read_json(path, ChainError, "chains")
+    for key in ("samples", "seeds", "chains", "corners", "delays", "wire_pf", "slew_ns", "cells", "command"):
+        if key not in data:
+            raise ChainError(f"{path} has no '{key}'")
+    samples = data["samples"]
+    for corner_name in corners.MISSION_CORNERS:
+        if corner_name not in data["corners"] or corner_name not in data["delays"]:
+            raise ChainError(f"{path} holds no chains at {corner_name}")
+        for name, chain in data["chains"].items():
+            entry = data["delays"][corner_name].get(name)
+            if entry is None:
+                raise ChainError(f"{path}: no chain {name} at {corner_name}")
+            wanted = ("local", "nominal") + (("global",) if chain["kind"] == "playback" else ())
+            for study in wanted:
+                if study not in entry:
+                    raise ChainError(f"{path}: chain {name} at {corner_name} has no {study} result")
+                for launch in chains.EDGES:
+                    for depth in chains.ALL_DEPTHS:
+                        try:
+                            value = entry[study][launch][str(depth)]
+                        except (KeyError, TypeError):
+                            raise ChainError(f"{path}: chain {name} at {corner_name} has no {study} {launch} "
+                                             f"delay at depth {depth}") from None
+                        values = [value] if study == "nominal" else value
+                        if study != "nominal" and (not isinstance(value, list) or len(value) != samples):
+                            raise ChainError(f"{path}: chain {name} at {corner_name}, {study} {launch} depth "
+                                             f"{depth}: {len(value) if isinstance(value, list) else 'no'} "
+                                             f"samples, not {samples}")
+                        if not all(libtables.finite(item) and item > 0 for item in values):
+                            raise ChainError(f"{path}: chain {name} at {corner_name}, {study} {launch} depth "
+                                             f"{depth} holds a delay that is not a positive number")
+    return data

@@ -1,5 +1,6 @@
 """Whole timed paths: the adder mapped by Yosys on each written library, timed by OpenSTA with its SDF read
-back, and its longest sensitised paths simulated whole in ngspice."""
+back, and its longest sensitised paths simulated whole in ngspice. Single-cell chains of nand3_1 and buf_1
+are held to their nominal ngspice decks the same way."""
 
 import hashlib
 import json
@@ -12,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcdecks, cells, corners, kit, libtables, pathsearch, resultfile, spice, stascript
+from . import arcdecks, cells, chaindecks, chains, chainsta, corners, kit, libtables, pathsearch, resultfile
+from . import spice, stascript
+from .chains import ChainError
 from .pathsearch import PathError
 
 PACKAGE = Path(__file__).parent
@@ -35,6 +38,11 @@ LIMIT = 0.10
 MIN_STAGES = 15
 EDGES = ("rise", "fall")
 ANALYSES = ("max", "min")
+
+# single-cell chains, each arrival at these depths held to the chain's nominal deck
+CHAIN_CELLS = ("sg13g2_nand3_1", "sg13g2_buf_1")
+CHAIN_DEPTHS = (1, 4, 8, 16)
+CHAIN_JOB = "chain_nominal"
 
 # candidates tried for each corner and end edge, best first, when the simulation refuses one
 TRIES = 3
@@ -483,6 +491,132 @@ def simulated(build, job, netlist, candidate, corner):
         return None, str(problem)
 
 
+# chains
+
+def time_chains(build, corner):
+    """OpenSTA's plain arrivals of each chain at one corner, {cell: {analysis: {launch: {depth: ns}}}}."""
+    liberty = chaindecks.library_path(build, corner.name)
+    found = {}
+    for cell_name in CHAIN_CELLS:
+        folder = Path(build) / "paths" / corner.name / f"chain_{cell_name}"
+        try:
+            result = chainsta.run(liberty, chains.single(cell_name), folder, LOAD_PF, derates=None, pocv=False)
+        except (chainsta.ChainStaError, ChainError) as problem:
+            raise PathsError(f"{corner.name}: chain {cell_name}: {problem}") from None
+        found[cell_name] = result["plain"]
+    return found
+
+
+def chain_jobs(build, corner):
+    """The nominal deck of each chain at one corner, its windows from the corner's own tables."""
+    jobs = {}
+    try:
+        library = libtables.Library(chaindecks.library_path(build, corner.name))
+        for cell_name in CHAIN_CELLS:
+            chain = chains.single(cell_name)
+            rows = chaindecks.estimates(library, build, corner, chain, LOAD_PF)
+            jobs[cell_name] = chaindecks.chain_job(build, corner, chain, chaindecks.table_name(cell_name), rows,
+                                                   LOAD_PF, chaindecks.nominal_models(corner), CHAIN_JOB,
+                                                   stage="paths")
+    except (ChainError, libtables.TableError, cells.CellError) as problem:
+        raise PathsError(f"{corner.name}: chain deck: {problem}") from None
+    return jobs
+
+
+def chain_delays(build, job, results):
+    """Delays (ns) of a finished chain deck at CHAIN_DEPTHS, {launch: {depth: ns}}."""
+    try:
+        if job.key not in results:
+            raise ChainError("the deck gave no result")
+        values = chaindecks.delays(job, results[job.key])
+    except ChainError as problem:
+        raise PathsError(f"{job.corner}: chain {job.cell}: {job.folder(build)}: {problem}") from None
+    return {launch: {depth: values[launch][depth] for depth in CHAIN_DEPTHS} for launch in chains.EDGES}
+
+
+def _same(given, expected):
+    if isinstance(expected, str):
+        return given == expected
+    return libtables.finite(given) and math.isclose(given, expected, rel_tol=1e-9, abs_tol=1e-12)
+
+
+def chain_reference(build, corner_list):
+    """The chains stage's nominal delays at the mission corners, {corner: {cell: {launch: {depth: ns}}}},
+    and the file they came from (None when every corner is a kit corner).
+
+    Those decks are the ones that the kit corners run here, so a file whose chains saw another wire
+    load, input slew, step, supply, temperature or models is refused.
+    """
+    wanted = [corner for corner in corner_list if not arcdecks.is_kit_corner(corner)]
+    if not wanted:
+        return {}, None
+    path = Path(build) / chaindecks.RESULT
+    try:
+        data = chaindecks.read_chains(path)
+    except ChainError as problem:
+        raise PathsError(str(problem)) from None
+    except (AttributeError, KeyError, TypeError) as problem:
+        raise PathsError(f"{path} is garbled ({type(problem).__name__}: {problem})") from None
+
+    settings = {"wire_pf": LOAD_PF, "slew_ns": chains.INPUT_SLEW_NS, "transient": chaindecks.TRANSIENT.label}
+    for key, expected in settings.items():
+        if key not in data:
+            raise PathsError(f"{path} has no '{key}'")
+        if not _same(data[key], expected):
+            raise PathsError(f"{path}: the chains ran with {key} {data[key]!r}, the paths stage's decks with "
+                             f"{expected!r}")
+
+    found = {}
+    for corner in wanted:
+        recorded = data["corners"].get(corner.name) if isinstance(data["corners"], dict) else None
+        if not isinstance(recorded, dict):
+            raise PathsError(f"{path} holds no chains at {corner.name}")
+        sections = recorded.get("sections")
+        conditions = {"vdd": (recorded.get("vdd"), corner.vdd), "temp": (recorded.get("temp"), corner.temp),
+                      "nominal section": (sections.get("nominal") if isinstance(sections, dict) else None,
+                                          corner.section)}
+        for key, (given, expected) in conditions.items():
+            if not _same(given, expected):
+                raise PathsError(f"{path}: the chains at {corner.name} ran with {key} {given!r}, the corner has "
+                                 f"{expected!r}")
+        found[corner.name] = {}
+        for cell_name in CHAIN_CELLS:
+            name = chaindecks.table_name(cell_name)
+            chain = data["chains"].get(name) if isinstance(data["chains"], dict) else None
+            if not isinstance(chain, dict) or chain.get("cells") != list(chains.single(cell_name)):
+                raise PathsError(f"{path} holds no chain {name} of {chains.STAGES} {cell_name}")
+            try:
+                nominal = data["delays"][corner.name][name]["nominal"]
+                values = {launch: {depth: nominal[launch][str(depth)] for depth in CHAIN_DEPTHS}
+                          for launch in chains.EDGES}
+            except (KeyError, TypeError):
+                raise PathsError(f"{path}: no nominal delays of chain {name} at {corner.name}") from None
+            for launch, by_depth in values.items():
+                for depth, value in by_depth.items():
+                    if not (libtables.finite(value) and value > 0):
+                        raise PathsError(f"{path}: chain {name} at {corner.name}, nominal {launch} depth {depth}: "
+                                         f"{value!r} is not a positive delay")
+            found[corner.name][cell_name] = values
+    return found, path
+
+
+def chain_rows(arrivals, delays, source):
+    """One row for each chain, launch edge and depth, with both analyses' errors against ngspice."""
+    rows = []
+    for cell_name in CHAIN_CELLS:
+        for launch in chains.EDGES:
+            for depth in CHAIN_DEPTHS:
+                spice_ns = delays[cell_name][launch][depth]
+                row = {"chain": cell_name, "launch": launch, "depth": depth, "ngspice_ns": spice_ns}
+                for analysis in ANALYSES:
+                    row[f"sta_{analysis}_ns"] = arrivals[cell_name][analysis][launch][depth]
+                for analysis in ANALYSES:
+                    row[f"error_{analysis}"] = relative_error(row[f"sta_{analysis}_ns"], spice_ns)
+                row["source"] = source
+                rows.append(row)
+    return rows
+
+
 # the stage
 
 def fine_transient(transient=TRANSIENT):
@@ -522,10 +656,17 @@ def time_corner(build, corner, cell_names):
 
 
 def run(build, corner_list, cell_names, command, workers=None):
-    """Every corner's mapping and timing, then its sensitised paths in ngspice; paths.json in `build`."""
+    """Every corner's mapping and timing, then its sensitised paths in ngspice, and the chains against
+    their nominal decks; paths.json in `build`."""
     build = Path(build)
+    chain_ngspice, reference = chain_reference(build, corner_list)
     timed = {corner.name: time_corner(build, corner, cell_names) for corner in corner_list}
     by_name = {corner.name: corner for corner in corner_list}
+
+    # The mission corners reuse the chains stage's nominal decks, so only the kit corners run their own.
+    chain_sta = {corner.name: time_chains(build, corner) for corner in corner_list}
+    chained = {corner.name: chain_jobs(build, corner) for corner in corner_list if arcdecks.is_kit_corner(corner)}
+    chain_list = [job for found in chained.values() for job in found.values()]
     fine_corner = FINE_CORNER if FINE_CORNER in by_name else corner_list[0].name
 
     def job(corner_name, edge, attempt, transient=TRANSIENT, suffix=""):
@@ -543,9 +684,14 @@ def run(build, corner_list, cell_names, command, workers=None):
     extra = [fine]
     while attempts:
         jobs = {key: job(key[0], key[1], attempt) for key, attempt in attempts.items()}
-        # the fine deck starts first, so that it does not run alone at the end
-        spice.run_jobs("paths", extra + list(jobs.values()), build, workers=workers, seconds=seconds)
-        extra = []
+        # the fine deck starts first, so that it does not run alone at the end, and the short chain
+        # decks go with the first round last
+        results = spice.run_jobs("paths", extra + list(jobs.values()) + chain_list, build, workers=workers,
+                                 seconds=seconds)
+        for corner_name, found in chained.items():
+            chain_ngspice[corner_name] = {cell_name: chain_delays(build, chain_job, results)
+                                          for cell_name, chain_job in found.items()}
+        extra, chained, chain_list = [], {}, []
         following = {}
         for key, attempt in attempts.items():
             corner_name, edge = key
@@ -600,7 +746,11 @@ def run(build, corner_list, cell_names, command, workers=None):
             "sdf": str(resultfile.project_path(found["sdf"])),
             "cells": found["counts"], "sdf_gap_ns": found["sdf_gap_ns"], "hand_check": found["hand"],
             "paths": rows,
+            "chains": chain_rows(chain_sta[name], chain_ngspice[name],
+                                 "paths" if arcdecks.is_kit_corner(by_name[name]) else chaindecks.RESULT),
         }
+    adder_seconds = {key: value for key, value in seconds.items() if key[1] == TOP}
+    chain_seconds = {key: value for key, value in seconds.items() if key[1] != TOP}
     result = {
         "generated_by": "abvar.paths",
         "command": command,
@@ -611,8 +761,12 @@ def run(build, corner_list, cell_names, command, workers=None):
         "fine": {"corner": fine_corner, "transient": fine_transient().label, "ngspice_ns": fine_delay,
                  "coarse_ns": coarse, "error": step_error, "limit": FINE_LIMIT, "stages": candidate.length},
         "refused": refused,
-        "deck_seconds": round(sum(seconds.values()), 1), "decks": len(seconds),
-        "seconds_by_deck": {"/".join(key[2:]): round(value, 1) for key, value in sorted(seconds.items())},
+        "deck_seconds": round(sum(adder_seconds.values()), 1), "decks": len(adder_seconds),
+        "seconds_by_deck": {"/".join(key[2:]): round(value, 1) for key, value in sorted(adder_seconds.items())},
+        "chain_cells": list(CHAIN_CELLS), "chain_depths": list(CHAIN_DEPTHS), "chain_stages": chains.STAGES,
+        "chain_slew_ns": chains.INPUT_SLEW_NS, "chain_wire_pf": LOAD_PF, "chain_transient": chaindecks.TRANSIENT.label,
+        "chain_reference": str(resultfile.project_path(reference)) if reference else None,
+        "chain_deck_seconds": round(sum(chain_seconds.values()), 1), "chain_decks": len(chain_seconds),
         "corners": corners_out,
     }
     path = build / RESULT
@@ -620,8 +774,51 @@ def run(build, corner_list, cell_names, command, workers=None):
     return path
 
 
+def _number(row, key):
+    value = row[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TypeError(f"{key} is {value!r}, not a number")
+    return float(value)
+
+
+def chain_misses(path, name, corner):
+    """The chain arrivals of one corner that miss ngspice; a missing, repeated, unexpected or garbled row fails."""
+    wanted = [(cell_name, launch, depth) for cell_name in CHAIN_CELLS for launch in chains.EDGES
+              for depth in CHAIN_DEPTHS]
+    seen = set()
+    misses = []
+    try:
+        rows = corner["chains"]
+        if not isinstance(rows, list):
+            raise TypeError(f"chains is a {type(rows).__name__}, not a list")
+        for row in rows:
+            depth = row["depth"]
+            if isinstance(depth, bool) or not isinstance(depth, int):
+                raise TypeError(f"depth is {depth!r}, not a whole number")
+            key = (row["chain"], row["launch"], depth)
+            shown = f"{key[0]} {key[1]} depth {depth}"
+            if key not in wanted:
+                raise PathsError(f"{path}: {name} holds an unexpected chain row {shown}")
+            if key in seen:
+                raise PathsError(f"{path}: {name} holds the chain row {shown} twice")
+            seen.add(key)
+            spice_ns = _number(row, "ngspice_ns")
+            for analysis in ANALYSES:
+                error = relative_error(_number(row, f"sta_{analysis}_ns"), spice_ns)
+                if not within(error):
+                    misses.append(f"{name} chain {shown} {analysis} {error:+.2%}")
+    except (KeyError, TypeError, ValueError) as problem:
+        raise PathsError(f"{path}: {name} has a garbled chain row ({type(problem).__name__}: {problem})") from None
+    missing = [key for key in wanted if key not in seen]
+    if missing:
+        cell_name, launch, depth = missing[0]
+        raise PathsError(f"{path}: {name} has no chain row {cell_name} {launch} depth {depth} "
+                         f"({len(missing)} missing)")
+    return misses
+
+
 def check(path):
-    """The accuracy gate: every path arrival of both analyses within LIMIT of ngspice."""
+    """The accuracy gate: every path and chain arrival of both analyses within LIMIT of ngspice."""
     data = resultfile.read_json(path, PathsError, "paths")
     if not isinstance(data, dict) or not isinstance(data.get("corners"), dict) or not data["corners"]:
         raise PathsError(f"{path}: no corner was timed")
@@ -639,6 +836,8 @@ def check(path):
                         misses.append(f"{name} {row['edge']} {analysis} {error:+.2%}")
         except (KeyError, TypeError, ValueError) as problem:
             raise PathsError(f"{path}: {name} has a garbled path row ({type(problem).__name__}: {problem})") from None
+    for name, corner in data["corners"].items():
+        misses += chain_misses(path, name, corner)
     if misses:
         raise PathsError(f"{len(misses)} path arrival(s) miss ngspice by more than {LIMIT:.0%}: {'; '.join(misses)}")
 
@@ -661,11 +860,60 @@ def _percent(value):
     return f"{value * 100:+.2f}%"
 
 
+def chain_section(data, path):
+    """The report's table of chain errors, a row for each corner, chain and launch edge."""
+    depths = data["chain_depths"]
+
+    def source(kind):
+        return [name for name, corner in data["corners"].items()
+                if any(row.get("source") == kind for row in corner.get("chains", []))]
+
+    kit_run, reused = source("paths"), source(chaindecks.RESULT)
+    sources = []
+    if kit_run:
+        sources.append(f"The paths stage ran the decks at {', '.join(kit_run)}.")
+    if reused:
+        sources.append(f"At {', '.join(reused)} the delays are the chains stage's own nominal decks, read from "
+                       f"{data['chain_reference']}.")
+    cells_shown = " and ".join(name.removeprefix("sg13g2_") for name in data["chain_cells"])
+    lines = [
+        "", "## Chains", "",
+        f"Each chain holds {data['chain_stages']} stages of one cell ({cells_shown}). Every stage drives the next "
+        f"stage's input and one more input of the same cell with its output left open, the last stage two such "
+        f"inputs, and every stage output carries {data['chain_wire_pf'] * 1000:g} fF of wire as well. The chain "
+        f"input has a transition of {data['chain_slew_ns']:g} ns. OpenSTA timed each chain with the corner's "
+        f"library at the same input slew and wire load, and ngspice ran it on each corner's nominal models at "
+        f"transient {data['chain_transient']}. " + " ".join(sources),
+        "",
+        f"Each entry gives the error of the max and the min analysis at one depth, STA over ngspice less one, and "
+        f"both must lie within {data['limit']:.0%}.",
+        "",
+        "| corner | chain | launch | " + " | ".join(f"depth {depth}" for depth in depths) + " |",
+        "|---|---|---|" + "---:|" * len(depths),
+    ]
+    for name, corner in data["corners"].items():
+        found = {}
+        for row in corner.get("chains", []):
+            found[(row["chain"], row["launch"], row["depth"])] = row
+        for cell_name in data["chain_cells"]:
+            for launch in chains.EDGES:
+                entries = []
+                for depth in depths:
+                    row = found.get((cell_name, launch, depth))
+                    if row is None:
+                        raise PathsError(f"{path}: {name} has no chain row {cell_name} {launch} depth {depth}")
+                    entries.append(f"{row['error_max'] * 100:+.2f} / {row['error_min'] * 100:+.2f}%")
+                lines.append(f"| {name} | {cell_name.removeprefix('sg13g2_')} | {launch} | " + " | ".join(entries)
+                             + " |")
+    return lines
+
+
 def report(path, out):
     """reports/paths.md from build/paths.json."""
     data = resultfile.read_json(path, PathsError, "paths")
     for key in ("command", "commit", "design", "slew_ns", "load_pf", "limit", "transient", "fine", "refused",
-                "corners", "deck_seconds", "decks", "sdf_digits"):
+                "corners", "deck_seconds", "decks", "sdf_digits", "chain_cells", "chain_depths", "chain_stages",
+                "chain_slew_ns", "chain_wire_pf", "chain_transient", "chain_reference"):
         if key not in data:
             raise PathsError(f"{path} has no '{key}'")
     fine = data["fine"]
@@ -692,6 +940,7 @@ def report(path, out):
             lines.append(f"| {name} | {row['start']} {row['launch']} to {row['end']} | {row['edge']} | {row['stages']} "
                          f"| {row['ngspice_ns']:.4f} | {row['sta_max_ns']:.4f} | {_percent(row['error_max'])} "
                          f"| {row['sta_min_ns']:.4f} | {_percent(row['error_min'])} |")
+    lines += chain_section(data, path)
     lines += ["", "## Mapping and SDF", "",
               "| corner | buf_1 | inv_8 | nand3_1 | nor2b_1 | worst stage, SDF against library (ns) |",
               "|---|---:|---:|---:|---:|---:|"]

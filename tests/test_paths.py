@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abvar import libtables, paths, pathsearch
+from abvar import chaindecks, chains, corners, kit, libtables, paths, pathsearch
 from abvar.cells import CI_SAMPLE
 from abvar.libtables import Table
 from abvar.paths import PathsError
@@ -191,8 +191,29 @@ def result_rows(sta=None):
     return rows
 
 
+def chain_result_rows(source="paths"):
+    """Chain rows inside the limit: the max analysis 2% over ngspice, the min analysis 3% under."""
+    rows = []
+    for cell_name in paths.CHAIN_CELLS:
+        for launch in chains.EDGES:
+            for depth in paths.CHAIN_DEPTHS:
+                spice = 0.05 * depth + (0.01 if launch == "fall" else 0.0)
+                rows.append({"chain": cell_name, "launch": launch, "depth": depth, "ngspice_ns": spice,
+                             "sta_max_ns": spice * 1.02, "sta_min_ns": spice * 0.97, "error_max": 0.02,
+                             "error_min": -0.03, "source": source})
+    return rows
+
+
+def chain_row(rows, cell_name, launch, depth):
+    found = [row for row in rows if (row["chain"], row["launch"], row["depth"]) == (cell_name, launch, depth)]
+    assert len(found) == 1
+    return found[0]
+
+
 def write_result(tmp_path, corners):
+    """paths.json with the given corners, each given passing chain rows unless it has its own."""
     path = tmp_path / "paths.json"
+    corners = {name: {"chains": chain_result_rows(), **corner} for name, corner in corners.items()}
     path.write_text(json.dumps({"generated_by": "abvar.paths", "corners": corners}))
     return path
 
@@ -237,6 +258,299 @@ def test_check_fails_a_missing_or_garbled_result(tmp_path):
 def test_check_fails_a_corner_without_both_paths(tmp_path, rows):
     with pytest.raises(PathsError):
         paths.check(write_result(tmp_path, {CORNER: {"paths": rows}, "slow_1p08V_125C": {"paths": result_rows()}}))
+
+
+# the gate on the chains
+
+@pytest.mark.parametrize("analysis", paths.ANALYSES)
+@pytest.mark.parametrize("sign", [1, -1], ids=["over", "under"])
+def test_check_fails_a_chain_arrival_just_past_ten_percent(tmp_path, analysis, sign):
+    rows = chain_result_rows()
+    row = chain_row(rows, NAND3, "fall", 8)
+    row[f"sta_{analysis}_ns"] = row["ngspice_ns"] * (1 + sign * 0.0999)
+    paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": rows}}))
+    row[f"sta_{analysis}_ns"] = row["ngspice_ns"] * (1 + sign * 0.1001)
+    with pytest.raises(PathsError, match=f"1 path arrival.* {CORNER} chain {NAND3} fall depth 8 {analysis} "
+                                         f"[+-]10.01%"):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": rows}}))
+
+
+def test_check_lists_every_miss_of_the_paths_and_the_chains(tmp_path):
+    typ = chain_result_rows()
+    chain_row(typ, BUF1, "rise", 16)["sta_min_ns"] *= 0.8
+    chain_row(typ, NAND3, "rise", 1)["sta_max_ns"] *= 1.2
+    slow = chain_result_rows()
+    chain_row(slow, NAND3, "fall", 4)["sta_min_ns"] *= 0.8
+    path = write_result(tmp_path, {CORNER: {"paths": result_rows({("fall", "max"): 2.5}), "chains": typ},
+                                   "slow_1p08V_125C": {"paths": result_rows(), "chains": slow}})
+    with pytest.raises(PathsError, match="4 path arrival") as raised:
+        paths.check(path)
+    for shown in (f"{CORNER} fall max +25.00%", f"{CORNER} chain {BUF1} rise depth 16 min -22.40%",
+                  f"{CORNER} chain {NAND3} rise depth 1 max +22.40%",
+                  f"slow_1p08V_125C chain {NAND3} fall depth 4 min -22.40%"):
+        assert shown in str(raised.value)
+
+
+def test_check_takes_the_chain_error_from_the_arrivals_not_the_stored_one(tmp_path):
+    rows = chain_result_rows()
+    row = chain_row(rows, BUF1, "fall", 1)
+    row["sta_max_ns"] = row["ngspice_ns"] * 1.3
+    with pytest.raises(PathsError, match=f"chain {BUF1} fall depth 1 max \\+30.00%"):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": rows}}))
+    rows = chain_result_rows()
+    chain_row(rows, BUF1, "fall", 1)["error_min"] = -0.5
+    paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": rows}}))
+
+
+def test_check_fails_a_missing_chain_row(tmp_path):
+    rows = [row for row in chain_result_rows() if (row["chain"], row["launch"], row["depth"]) != (BUF1, "rise", 4)]
+    with pytest.raises(PathsError, match=f"{CORNER} has no chain row {BUF1} rise depth 4 \\(1 missing\\)"):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": rows}}))
+    with pytest.raises(PathsError, match="no chain row .*\\(16 missing\\)"):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": []}}))
+
+
+def test_check_fails_a_chain_row_given_twice(tmp_path):
+    rows = chain_result_rows()
+    rows.append(dict(chain_row(rows, NAND3, "fall", 16)))
+    with pytest.raises(PathsError, match=f"holds the chain row {NAND3} fall depth 16 twice"):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": rows}}))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("depth", 2), f"unexpected chain row {NAND3} rise depth 2"),
+    (("chain", INV8), f"unexpected chain row {INV8} rise depth 8"),
+    (("launch", "up"), f"unexpected chain row {NAND3} up depth 8"),
+    (("sta_max_ns", "0.41"), "garbled chain row \\(TypeError: sta_max_ns is '0.41'"),
+    (("ngspice_ns", None), "garbled chain row \\(TypeError: ngspice_ns is None"),
+    (("sta_min_ns", True), "garbled chain row \\(TypeError: sta_min_ns is True"),
+    (("depth", "8"), "garbled chain row \\(TypeError: depth is '8'"),
+    (("depth", 8.0), "garbled chain row \\(TypeError: depth is 8.0"),
+    (("ngspice_ns", 0.0), "cannot be compared"),
+    (("sta_min_ns", float("nan")), "cannot be compared"),
+])
+def test_check_fails_an_unexpected_or_garbled_chain_row(tmp_path, change, message):
+    rows = chain_result_rows()
+    key, value = change
+    chain_row(rows, NAND3, "rise", 8)[key] = value
+    with pytest.raises(PathsError, match=message):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": rows}}))
+
+
+@pytest.mark.parametrize("key", ["chain", "launch", "depth", "ngspice_ns", "sta_max_ns", "sta_min_ns"])
+def test_check_fails_a_chain_row_without_a_key(tmp_path, key):
+    rows = chain_result_rows()
+    del chain_row(rows, BUF1, "fall", 8)[key]
+    with pytest.raises(PathsError, match=f"garbled chain row \\(KeyError: '{key}'\\)"):
+        paths.check(write_result(tmp_path, {CORNER: {"paths": result_rows(), "chains": rows}}))
+
+
+@pytest.mark.parametrize("chains_value, message", [(None, "KeyError: 'chains'"), ({}, "not a list")],
+                         ids=["absent", "not a list"])
+def test_check_fails_a_corner_without_its_chain_rows(tmp_path, chains_value, message):
+    path = write_result(tmp_path, {CORNER: {"paths": result_rows()}})
+    data = json.loads(path.read_text())
+    if chains_value is None:
+        del data["corners"][CORNER]["chains"]
+    else:
+        data["corners"][CORNER]["chains"] = chains_value
+    path.write_text(json.dumps(data))
+    with pytest.raises(PathsError, match=f"{CORNER} has a garbled chain row .*{message}"):
+        paths.check(path)
+
+
+def test_chain_rows_give_both_errors_of_each_depth():
+    arrivals = {cell_name: {analysis: {launch: {depth: 0.1 * depth * (1.05 if analysis == "max" else 0.9)
+                                                for depth in chains.ALL_DEPTHS} for launch in chains.EDGES}
+                            for analysis in paths.ANALYSES} for cell_name in paths.CHAIN_CELLS}
+    delays = {cell_name: {launch: {depth: 0.1 * depth for depth in paths.CHAIN_DEPTHS} for launch in chains.EDGES}
+              for cell_name in paths.CHAIN_CELLS}
+    rows = paths.chain_rows(arrivals, delays, "paths")
+    assert len(rows) == 16
+    row = chain_row(rows, BUF1, "fall", 16)
+    assert row["ngspice_ns"] == pytest.approx(1.6) and row["sta_max_ns"] == pytest.approx(1.68)
+    assert row["error_max"] == pytest.approx(0.05) and row["error_min"] == pytest.approx(-0.1)
+    assert row["source"] == "paths"
+
+
+def test_a_chain_timed_without_its_liberty_names_the_corner(tmp_path):
+    with pytest.raises(PathsError, match=f"{CORNER}: chain {NAND3}: Liberty file missing"):
+        paths.time_chains(tmp_path, kit.corner(CORNER))
+
+
+# the chains stage's nominal decks at the mission corners
+
+MISSION = tuple(kit.Corner(name, "ss" if "slow" in name else "ff", 1.08 if "slow" in name else 1.32, temp)
+                for name, temp in zip(corners.MISSION_CORNERS, (116.2, -55.0, -55.0, 127.7)))
+
+
+def nominal_ns(number, cell_name, launch, depth):
+    return 0.04 * depth + 0.001 * number + (0.002 if cell_name == NAND3 else 0.0) + (0.003 if launch == "fall" else 0)
+
+
+def write_chains(build, **changes):
+    """A chains.json as `chaindecks.read_chains` takes it, one sample a set, with the given top-level changes."""
+    delays = {}
+    for number, corner in enumerate(MISSION):
+        delays[corner.name] = {}
+        for cell_name in paths.CHAIN_CELLS:
+            nominal = {launch: {str(depth): nominal_ns(number, cell_name, launch, depth)
+                                for depth in chains.ALL_DEPTHS} for launch in chains.EDGES}
+            local = {launch: {str(depth): [value] for depth, value in by_depth.items()}
+                     for launch, by_depth in nominal.items()}
+            delays[corner.name][cell_name] = {"nominal": nominal, "local": local}
+    data = {"command": "abvar chains --sample ci", "samples": 1, "seeds": {}, "cells": list(paths.CHAIN_CELLS),
+            "chains": {name: {"kind": "table", "cells": list(chains.single(name))} for name in paths.CHAIN_CELLS},
+            "corners": {corner.name: {"vdd": corner.vdd, "temp": corner.temp,
+                                      "sections": {"nominal": corner.section}} for corner in MISSION},
+            "delays": delays, "wire_pf": 0.005, "slew_ns": chains.INPUT_SLEW_NS,
+            "transient": chaindecks.TRANSIENT.label}
+    data.update(changes)
+    path = Path(build) / chaindecks.RESULT
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_the_mission_corners_take_the_chains_stage_nominal_delays(tmp_path):
+    written = write_chains(tmp_path)
+    found, path = paths.chain_reference(tmp_path, (kit.corner(CORNER),) + MISSION)
+    assert path == written and list(found) == list(corners.MISSION_CORNERS)
+    for number, corner in enumerate(MISSION):
+        for cell_name in paths.CHAIN_CELLS:
+            for launch in chains.EDGES:
+                assert found[corner.name][cell_name][launch] == {
+                    depth: nominal_ns(number, cell_name, launch, depth) for depth in paths.CHAIN_DEPTHS}
+
+
+def test_kit_corners_alone_need_no_chains_result(tmp_path):
+    assert paths.chain_reference(tmp_path, kit.KIT_CORNERS) == ({}, None)
+    with pytest.raises(PathsError, match="chains.json missing"):
+        paths.chain_reference(tmp_path, kit.KIT_CORNERS + MISSION[:1])
+
+
+def drop_corner(build, name):
+    path = write_chains(build)
+    data = json.loads(path.read_text())
+    del data["corners"][name], data["delays"][name]
+    path.write_text(json.dumps(data))
+
+
+def drop_chain(build, name):
+    path = write_chains(build)
+    data = json.loads(path.read_text())
+    del data["chains"][name]
+    for entry in data["delays"].values():
+        del entry[name]
+    path.write_text(json.dumps(data))
+
+
+def change_corner(build, name, key, value):
+    path = write_chains(build)
+    data = json.loads(path.read_text())
+    data["corners"][name][key] = value
+    path.write_text(json.dumps(data))
+
+
+def change_nominal(build, name, value):
+    path = write_chains(build)
+    data = json.loads(path.read_text())
+    data["delays"][name][NAND3]["nominal"]["fall"]["8"] = value
+    path.write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda build: write_chains(build, wire_pf=0.01), "the chains ran with wire_pf 0.01, the paths stage's decks "
+                                                      "with 0.005"),
+    (lambda build: write_chains(build, slew_ns=0.06), "the chains ran with slew_ns 0.06, the paths stage's decks "
+                                                      "with 0.0576"),
+    (lambda build: write_chains(build, transient="max_step 1e-11"), "the chains ran with transient"),
+    (lambda build: write_chains(build, transient=None), "the chains ran with transient None"),
+    (lambda build: drop_corner(build, "mission_fast_hot"), "holds no chains at mission_fast_hot"),
+    (lambda build: drop_chain(build, NAND3), f"holds no chain {NAND3} of 16 {NAND3}"),
+    (lambda build: write_chains(build, chains={name: {"kind": "table", "cells": [BUF1] * 16}
+                                               for name in paths.CHAIN_CELLS}), f"holds no chain {NAND3} of 16"),
+    (lambda build: change_corner(build, "mission_slow_cold", "vdd", 1.2), "mission_slow_cold ran with vdd 1.2"),
+    (lambda build: change_corner(build, "mission_fast_cold", "temp", -40.0), "mission_fast_cold ran with temp -40"),
+    (lambda build: change_corner(build, "mission_slow_hot", "sections", {"nominal": "mos_tt"}),
+     "mission_slow_hot ran with nominal section 'mos_tt'"),
+    (lambda build: change_nominal(build, "mission_fast_hot", -0.1), "not a positive number"),
+    (lambda build: change_nominal(build, "mission_fast_hot", "0.3"), "not a positive number"),
+])
+def test_a_chains_result_that_does_not_match_the_decks_is_refused(tmp_path, make, message):
+    make(tmp_path)
+    with pytest.raises(PathsError, match=message) as raised:
+        paths.chain_reference(tmp_path, (kit.corner(CORNER),) + MISSION)
+    assert str(tmp_path / chaindecks.RESULT) in str(raised.value)
+
+
+def test_a_chains_result_without_a_setting_is_refused(tmp_path):
+    path = write_chains(tmp_path)
+    data = json.loads(path.read_text())
+    del data["transient"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(PathsError, match="chains.json has no 'transient'"):
+        paths.chain_reference(tmp_path, MISSION)
+
+
+# the report's chain section
+
+def fake_result(tmp_path):
+    """A small paths.json with every key the report reads, at one kit and one mission corner."""
+    path_row = {"start": "cin", "launch": "rise", "end": "cout", "edge": "rise", "stages": 17, "ngspice_ns": 1.0,
+                "sta_max_ns": 1.05, "error_max": 0.05, "sta_min_ns": 0.99, "error_min": -0.01}
+    hand = {"path_sum_ns": 1.05, "path_arrival_ns": 1.05, "instance": "u1", "cell": NAND3, "pin": "A",
+            "edge": "fall", "table_ns": 0.1, "sdf_ns": 0.1}
+    typ = chain_result_rows()
+    row = chain_row(typ, NAND3, "rise", 8)
+    row["error_max"], row["error_min"] = 0.0123, -0.0456
+    mission = chain_result_rows(chaindecks.RESULT)
+    row = chain_row(mission, BUF1, "fall", 16)
+    row["error_max"], row["error_min"] = -0.0789, 0.1011
+    data = {"command": "abvar paths --sample ci", "commit": "abc1234", "design": "abvar/synth/adder_parity.v",
+            "slew_ns": 0.06, "load_pf": 0.005, "limit": 0.1, "transient": "trap", "sdf_digits": 4,
+            "fine": {"corner": CORNER, "transient": "fine", "ngspice_ns": 1.0, "coarse_ns": 1.0, "error": 0.0,
+                     "limit": 0.005, "stages": 17},
+            "refused": [], "deck_seconds": 10.0, "decks": 4, "chain_cells": list(paths.CHAIN_CELLS),
+            "chain_depths": list(paths.CHAIN_DEPTHS), "chain_stages": 16, "chain_slew_ns": chains.INPUT_SLEW_NS,
+            "chain_wire_pf": 0.005, "chain_transient": "chain step", "chain_reference": "build/chains.json",
+            "corners": {name: {"paths": [path_row], "cells": {}, "sdf_gap_ns": 0.0, "hand_check": hand,
+                               "chains": rows}
+                        for name, rows in ((CORNER, typ), ("mission_fast_hot", mission))}}
+    path = tmp_path / "paths.json"
+    path.write_text(json.dumps(data))
+    return path, data
+
+
+def test_the_report_gives_each_chain_error_by_corner_edge_and_depth(tmp_path):
+    path, _ = fake_result(tmp_path)
+    text = paths.report(path, tmp_path / "paths.md").read_text()
+    section = text[text.index("## Chains"):text.index("## Mapping and SDF")]
+    assert text.index("| corner | path | edge |") < text.index("## Chains")
+    assert "| corner | chain | launch | depth 1 | depth 4 | depth 8 | depth 16 |" in section
+    assert ("| typ_1p20V_25C | nand3_1 | rise | +2.00 / -3.00% | +2.00 / -3.00% | +1.23 / -4.56% "
+            "| +2.00 / -3.00% |") in section
+    assert ("| mission_fast_hot | buf_1 | fall | +2.00 / -3.00% | +2.00 / -3.00% | +2.00 / -3.00% "
+            "| -7.89 / +10.11% |") in section
+    assert len([line for line in section.splitlines() if line.startswith("| typ_1p20V_25C |")]) == 4
+    assert "16 stages of one cell (nand3_1 and buf_1)" in section
+    assert "5 fF of wire" in section and "transition of 0.0576 ns" in section
+    assert "The paths stage ran the decks at typ_1p20V_25C." in section
+    assert "At mission_fast_hot the delays are the chains stage's own nominal decks, read from build/chains.json." \
+        in section
+    assert "within 10%" in section
+    assert paths.report(path, tmp_path / "again.md").read_text() == text
+
+
+def test_the_report_refuses_a_result_without_its_chains(tmp_path):
+    path, data = fake_result(tmp_path)
+    data["corners"][CORNER]["chains"].pop()
+    path.write_text(json.dumps(data))
+    with pytest.raises(PathsError, match=f"{CORNER} has no chain row {BUF1} fall depth 16"):
+        paths.report(path, tmp_path / "paths.md")
+    del data["chain_depths"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(PathsError, match="no 'chain_depths'"):
+        paths.report(path, tmp_path / "paths.md")
 
 
 # table lookup

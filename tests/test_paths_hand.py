@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from abvar import cells, libtables, paths
+from abvar import cells, chaindecks, chains, corners, kit, libtables, paths
 from abvar.paths import PathsError
 
 BUILD = Path(__file__).parent.parent / "build"
@@ -74,6 +74,81 @@ def test_hand_checks_fail_swapped_output_edges(typ_build):
         stage["output_edge"] = "fall" if stage["output_edge"] == "rise" else "rise"
     with pytest.raises(PathsError, match="the tables sum to"):
         paths.hand_checks(typ_build["library"], path, typ_build["sdf"], "typ")
+
+
+# chains
+
+NAND3 = "sg13g2_nand3_1"
+
+
+def chain_row(data, corner_name, cell_name, launch, depth):
+    found = [row for row in data["corners"][corner_name]["chains"]
+             if (row["chain"], row["launch"], row["depth"]) == (cell_name, launch, depth)]
+    assert len(found) == 1
+    return found[0]
+
+
+def pin_range(library, cell_name, pin, key):
+    groups = library.group.get_groups("cell", cell_name)[0].get_groups("pin", pin)
+    assert len(groups) == 1
+    rows = library.numbers(groups[0], key, f"{cell_name} pin {pin}")
+    assert rows is not None, f"{cell_name} pin {pin} has no {key}"
+    values = [value for row in rows for value in row]
+    assert len(values) == 2 and values[0] <= values[1], f"{cell_name} pin {pin}: {key} is {values}"
+    return values
+
+
+def test_hand_the_first_chain_stage_is_the_library_table():
+    """nand3_1 chain, rising launch, depth 1, max analysis: the output falls, so the two receiving
+    pins see a falling input and the max analysis loads each with the top of its fall range."""
+    data = json.loads(built(BUILD / paths.RESULT).read_text())
+    row = chain_row(data, CORNER, NAND3, "rise", 1)
+    library = libtables.Library(built(BUILD / "lib" / f"abvar_sg13g2_{CORNER}.lib"))
+    arc = chains.chain_arc(NAND3)
+    assert (arc.pin, arc.output, arc.positive) == ("A", "Y", False)
+    tables = library.tables(NAND3, arc.pin, arc.output, arc.when)
+
+    def read(table_name, load):
+        table = tables[table_name]
+        return libtables.interpolate(table.index_1, table.index_2, table.values, chains.INPUT_SLEW_NS, load,
+                                     extend=True)
+
+    fall_top = pin_range(library, NAND3, arc.pin, "fall_capacitance_range")[1]
+    load = 2 * fall_top + paths.LOAD_PF
+    expected = read("cell_fall", load)
+    assert row["sta_max_ns"] == pytest.approx(expected, abs=paths.LOOKUP_TOLERANCE_NS)
+
+    # the rising table or one pin's load would be caught
+    assert abs(read("cell_rise", load) - expected) > 10 * paths.LOOKUP_TOLERANCE_NS
+    assert abs(read("cell_fall", fall_top + paths.LOAD_PF) - expected) > 10 * paths.LOOKUP_TOLERANCE_NS
+    assert abs(read("cell_fall", 4 * fall_top + paths.LOAD_PF) - expected) > 10 * paths.LOOKUP_TOLERANCE_NS
+
+
+def test_the_kit_corner_chain_decks_run_beside_the_adder_without_a_clash():
+    jobs = paths.chain_jobs(BUILD, kit.corner(CORNER))
+    assert [job.key for job in jobs.values()] == [("paths", name, CORNER, paths.CHAIN_JOB)
+                                                  for name in paths.CHAIN_CELLS]
+    for name, job in jobs.items():
+        assert job.cell != paths.TOP and job.context["chain"] == list(chains.single(name))
+        assert job.context["wire"] == pytest.approx(paths.LOAD_PF * 1e-12, rel=1e-12)
+        assert job.context["slew_ns"] == chains.INPUT_SLEW_NS and job.context["section"] == "mos_tt"
+        assert job.context["options"] == chaindecks.TRANSIENT.options
+
+
+def test_the_mission_chains_are_the_chains_stage_nominal_decks():
+    data = json.loads(built(BUILD / paths.RESULT).read_text())
+    reference = chaindecks.read_chains(built(BUILD / chaindecks.RESULT))
+    assert data["chain_reference"].endswith(f"build/{chaindecks.RESULT}")
+    for corner_name in corners.MISSION_CORNERS:
+        for cell_name in paths.CHAIN_CELLS:
+            for launch in chains.EDGES:
+                for depth in paths.CHAIN_DEPTHS:
+                    row = chain_row(data, corner_name, cell_name, launch, depth)
+                    nominal = reference["delays"][corner_name][chaindecks.table_name(cell_name)]["nominal"]
+                    assert row["source"] == chaindecks.RESULT
+                    assert row["ngspice_ns"] == nominal[launch][str(depth)]
+    for corner_name in set(data["corners"]) - set(corners.MISSION_CORNERS):
+        assert {row["source"] for row in data["corners"][corner_name]["chains"]} == {"paths"}
 
 
 # report
