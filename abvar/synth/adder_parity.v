@@ -1,8 +1,8 @@
 // Ripple-carry adder with a parity tree over its sum and carry out. The carry
-// chain and the tree behind it give the mapped netlist sensitised paths of over
-// twenty stages. Four bits keep the whole netlist small enough to simulate at
-// seven corners within the CI budget.
-module adder_parity #(parameter WIDTH = 4) (a, b, cin, sum, cout, parity);
+// chain gives the mapped netlist a sensitised path of 18 stages. Five bits keep
+// the whole netlist small enough to simulate at seven corners within the CI
+// budget.
+module adder_parity #(parameter WIDTH = 5) (a, b, cin, sum, cout, parity);
   input [WIDTH-1:0] a, b;
   input cin;
   output [WIDTH-1:0] sum;
