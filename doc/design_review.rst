@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases, a review of the changes it brought three more, building the parts added more, and the reviews after the POCV and AOCV stages added five and nine. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
+The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases, a review of the changes it brought three more, building the parts added more, and the reviews after the POCV and AOCV stages added five and ten. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
 
 First round
 -----------
@@ -197,7 +197,7 @@ Probes on the committed libraries and one reader of the changed plan found these
    * - 23
      - at mission_fast_cold the early derated arrival of mixed1 lay 12.6% under μN − 3σN at depth 4, so no file was written, although OpenSTA's plain min analysis already lay 12.3% under the nominal chain (8.4% without the range lines), because it loads each nand3_1 pin with 2.0 fF where the switching pin draws 3.4 fF
      - check the derates apart from the baseline (derated over plain of one analysis, times dN, within 10%), keep the arrival check at every depth with its misses in ``signoff/pending`` by corner, report the plain arrival against dN, and state what the nominal pin capacitance and its range are
-     - the aocv stage's baseline-removed check at every depth and edge of each mixed chain (``reports/aocv.md``); ``tests/test_aocv.py::test_baseline_removed_by_hand`` recomputes one figure from the build, ``test_arrival_miss_does_not_withhold_the_file`` and ``test_arrival_rows`` hold the rule and its ``abvar:aocv_arrival:CORNER`` rows; ``doc/method.rst`` (Energy, capacitance and leakage) says what the nominal ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` are, with the review's figures; in the run of ``reports/aocv.md`` every corner got its file and the arrival check missed at mission_slow_hot (+10.2%, depth 1), mission_fast_cold (−12.6%, depth 3) and mission_fast_hot (−13.7%, depth 4), each standing as ``abvar:aocv_arrival:CORNER``, while with the baseline taken out every corner lay within −3.9 to +5.7%
+     - the aocv stage's baseline-removed check at every depth and edge of each mixed chain (``reports/aocv.md``); ``tests/test_aocv.py::test_baseline_removed_by_hand`` recomputes one figure from the build, ``test_arrival_miss_does_not_withhold_the_file`` and ``test_arrival_rows`` hold the rule and its ``abvar:aocv_arrival:CORNER`` rows; ``doc/method.rst`` (Energy, capacitance and leakage) says what the nominal ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` and their ranges are (row 32); in the run of ``reports/aocv.md`` every corner got its file, the arrival check passed at every depth (−8.4 to +6.8%), and with the baseline taken out every corner lay within −3.9 to +5.7%
    * - 24
      - at mission_slow_cold G = 1.1376 came from inv_8, CI's only Monte Carlo cell there, and left the buf_1 and nand3_1 chain 3.8% short of μN + 3σN at depth 4
      - a written file's G is the worst over every cell with a table in it, and a cell without a global-and-local study at that case gets no table there and stands in ``signoff/pending``
@@ -217,7 +217,7 @@ Probes on the committed libraries and one reader of the changed plan found these
    * - 28
      - the plan ran the path check at five corners and did not say which analysis, while the min analysis on a chain of switching nand3_1 pins lies 12.3% under ngspice
      - both analyses at all seven corners, each held to 10%
-     - ``abvar paths`` times the longest sensitised path ending on each edge in both analyses at all seven corners and fails when an arrival lies more than 10% off ngspice (``doc/method.rst``, Timed paths); in CI on the clean clone of a4590fa (``reports/paths.md``) every arrival lay within −2.45 to +9.34%, the max analysis of the rising path nearest the bound; ``tests/test_paths.py::test_check_fails_an_arrival_just_past_ten_percent`` holds the gate just past 10% of either sign in both analyses
+     - ``abvar paths`` times the longest sensitised path ending on each edge in both analyses at all seven corners and fails when an arrival lies more than 10% off ngspice (``doc/method.rst``, Timed paths); in CI on the clean clone of RUNCOMMIT (``reports/paths.md``) every adder arrival lay within −5.27 to −0.67%; ``tests/test_paths.py::test_check_fails_an_arrival_just_past_ten_percent`` holds the gate just past 10% of either sign in both analyses
    * - 29
      - at 8 chain samples a side the margin check's bound runs from 0.16 to 6.3, so tables with 1.5σ in place of 3σ pass
      - play the single-cell tables back on their own chain samples, baseline taken out, within 1% at every depth
@@ -230,3 +230,7 @@ Probes on the committed libraries and one reader of the changed plan found these
      - the full run was costed at a third of its size, and the reference profile fixed one seed base and 200 samples for every study
      - the sample counts and seed bases of CI and the full run form a sample plan in the package, which a profile may override for the full run, and the full run runs in resumable parts
      - ``abvar/sampleplan.py`` (``tests/test_sampleplan.py::test_counts_of_ci_and_the_full_run``, ``test_override_from_a_profile``); the profile refuses the old CI keys and a misspelt key by name (``tests/test_mission.py::test_old_ci_key_refused``, ``test_misspelt_key``); the full run's parts and counts are not built: ``abvar:cells:*`` and ``abvar:montecarlo`` in ``signoff/pending``
+   * - 32
+     - a 16-stage nand3_1 chain ran 16% early in the min analysis, ranges reaching a state whose output cannot switch
+     - pin capacitance in the arcs' states, to the output's 50% crossing
+     - the chain rows of ``abvar paths`` (``reports/paths.md``)

@@ -59,11 +59,13 @@ The mean of the two ends is not exact when the two input states leak differently
 
 The kit's tables are positive at the same point (0.0089 pJ fall, 0.0103 pJ rise), but their sum, 0.0192 pJ, is within 3% of ours (0.0197 pJ). The kit's characteriser splits this charge between the edges in a way we have not reproduced. We keep the supply charge as measured, because a power tool multiplies each table by its own edge rate and the two rates are equal for any net that toggles, so the total is unchanged.
 
-Pin capacitance is measured with the output loaded by 13% of the largest load and the input at a 0.174 ns slew. The input source ramps up and, once the cell has settled, down again, and the charge it delivers over each edge's whole window, divided by Vdd, gives the rise and the fall figure. This is done in every state of the other inputs. ``rise_capacitance`` and ``fall_capacitance`` are the means over those states, ``capacitance`` is the mean of the two, and ``rise_capacitance_range`` and ``fall_capacitance_range`` run from the least to the greatest state. A single-input cell such as inv_8 has one state, so its range is a single value.
+Pin capacitance is measured in the states of the pin's arcs, that is with the other inputs where the pin switches the output, because every receiving pin on a timed path is in such a state. The output is loaded by 13% of the largest load, and the input ramps up at a 0.174 ns slew and, once the cell has settled, down again. The charge that the input source delivers from the start of each ramp until the output crosses 50%, or until the ramp ends if that is later, divided by Vdd, gives the rise and the fall figure. ``rise_capacitance`` and ``fall_capacitance`` are the means over those states, ``capacitance`` is the mean of the two, and ``rise_capacitance_range`` and ``fall_capacitance_range`` run from the least to the greatest state. Every pin of the four CI cells has one such state (nand3_1 A with B and C high), so its range is a single value. A pin of xor2_1 has two.
 
-The mean lies well below what a pin draws where it switches its output, because few states of the other inputs let it do so (one of four for nand3_1 A). The third review measured this on the committed libraries (Design review findings, Review after the AOCV stage, finding 23). In the mission_fast_cold library nand3_1 A has a ``rise_capacitance`` of 2.408 fF (``capacitance`` 2.435 fF). In a chain, where the pin switches its output, it draws 3.385 to 3.413 fF over the whole edge, and with B low, where the output cannot switch, about 2.0 fF. OpenSTA's max analysis loads each pin with the top of its range and the min analysis with the bottom. On the mixed chain mixed1 at mission_fast_cold at depth 4 the max analysis lies +2.1% (rising launch) and +1.2% (falling launch) against the nominal ngspice chain dN, and the min analysis −12.3% and −12.5%. The min analysis of a library copy without the range lines lies −8.4% and −8.8%, so the range explains about 4 of the 12 points and the rest is the nominal value, the mean over every side state.
+A pin that switches its output draws Miller charge as the output moves, about half of it after the output has crossed 50%. That part loads only the tail of the driving edge, not its delay. At typ nand3_1 A draws 2.66 fF rising and 2.77 fF falling up to the output's crossing, while sign-off's own charge over the whole swing, in the CI run on the clean clone of RUNCOMMIT, gives 1.97 to 3.28 fF over the side states, the top with B and C high and the bottom where the output cannot switch. Once the output crosses after the ramp has ended, the figure hardly depends on the deck's load, because the Miller charge up to the crossing is set by the output's half swing. ``tests/test_hand_checks.py`` holds nand3_1 A rising at 4% and at 13% of the largest load within 1% of each other. On libraries that took the whole window and every side state, the paths stage of 7fc27e6 on the CI build of bc13f80 timed the first stage of a nand3_1 chain up to 12.1% late in the max analysis (at the range's top) and the chain 15.1 to 16.2% early at depth 16 in the min analysis (at its bottom, 2.0 fF), both past the 10% of Timed paths. inv_8 comes to 20.3 fF rising and 20.2 fF falling at typ, against 23.8 fF in sign-off's charge over the whole swing.
 
-On the six paths of the review's 4 × 4 multiplier, a design outside the project's own runs, where inv_8 (whose pin has no range) carries most of each net's load, the same review found the min analysis within −2.8 to +0.04% of ngspice at all seven corners and the max analysis within −0.1 to +3.9% (finding 28). We keep the bottom of the range at the charge of a pin whose output cannot switch, because a hold check must not assume more load than a fanout pin may present.
+A fanout pin whose output cannot switch presents less than the range's bottom, nand3_1 A with B low about 0.7 fF less. A net that drives such pins is therefore timed slightly late in the min analysis, which a hold check should allow for.
+
+``tests/test_hand_checks.py`` repeats the measurement for inv_8 and for nand3_1 A with B and C high at typ on a plain deck of its own, with the window end found from the saved output waveform, and holds both within 2%.
 
 Leakage is the power delivered by every source in each input state at DC. Each ``leakage_power`` group has its ``when`` over the inputs alone (``A&B&!C``), as the kit writes them, and ``cell_leakage_power`` is the mean over the states.
 
@@ -380,7 +382,7 @@ abvar architecture (POCV sigma tables) expected the linear sum (``doc/design_rev
 
 Only the ``report_checks`` text is read. A probe outside the test suite found that ``-format json``, ``get_property`` on the arrival and slack of a pin, and ``report_worst_slack -max`` did not give the μ + 3σ arrival that ``report_checks`` prints. The first two gave the mean, and the last applied the quantile on the optimistic side.
 
-``abvar pocv-check`` runs the same script on every mission library as written, on a three-stage path through the cells that carry sigma tables there. That is inv_8, nand3_1, inv_8 where both have them (``abvar/sta/three_stage.v``), and otherwise three inv_8 (``three_stage_inv_8.v``) or three nand3_1 from A with B and C tied high (``three_stage_nand3_1.v``). In CI the slow hot and fast cold corners take the nand3_1 path and the other two the inv_8 path. The stage fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them, and in the CI run above the root sum of squares held at every corner (in ns):
+``abvar pocv-check`` runs the same script on every mission library as written, on a three-stage path through the cells that carry sigma tables there. That is inv_8, nand3_1, inv_8 where both have them (``abvar/sta/three_stage.v``), and otherwise three inv_8 (``three_stage_inv_8.v``) or three nand3_1 from A with B and C tied high (``three_stage_nand3_1.v``). In CI the slow hot and fast cold corners take the nand3_1 path and the other two the inv_8 path. The stage fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them, and in the CI run on the clean clone of RUNCOMMIT, on the present libraries, the root sum of squares held at every corner (in ns):
 
 .. list-table::
    :header-rows: 1
@@ -392,44 +394,44 @@ Only the ``report_checks`` text is read. A probe outside the test suite found th
      - Σμ ± 3·Σσ
    * - mission_slow_hot
      - max
-     - 3.973999
-     - 3.973998
-     - 3.984625
+     - 3.961695
+     - 3.961695
+     - 3.971785
    * - mission_slow_hot
      - min
-     - 1.626924
-     - 1.626923
-     - 1.618218
+     - 1.642238
+     - 1.642237
+     - 1.632859
    * - mission_slow_cold
      - max
-     - 0.307366
-     - 0.307367
-     - 0.309505
+     - 0.301426
+     - 0.301427
+     - 0.303471
    * - mission_slow_cold
      - min
-     - 0.266797
-     - 0.266796
-     - 0.264260
+     - 0.260781
+     - 0.260782
+     - 0.258317
    * - mission_fast_cold
      - max
-     - 1.649140
-     - 1.649138
-     - 1.654869
+     - 1.643937
+     - 1.643937
+     - 1.649495
    * - mission_fast_cold
      - min
-     - 0.652539
-     - 0.652538
-     - 0.647998
+     - 0.660640
+     - 0.660639
+     - 0.655818
    * - mission_fast_hot
      - max
-     - 0.150527
-     - 0.150527
-     - 0.151685
+     - 0.146837
+     - 0.146838
+     - 0.147958
    * - mission_fast_hot
      - min
-     - 0.138258
-     - 0.138258
-     - 0.137064
+     - 0.134598
+     - 0.134598
+     - 0.133436
 
 Corner coverage
 ---------------
@@ -643,7 +645,7 @@ Every figure is taken in the analysis that uses the table, max for late and min 
      - σN predicted from the mission library's tables for the single-cell chain of each table cell that carries sigma tables at the corner, against that chain's Monte Carlo
      - the ratio lies within the two-sample bound
 
-Two more figures are reported at every depth and gate nothing by themselves. The arrival check holds the derated arrival itself to μN ± 3σN within 10%, and the plain arrival is set against dN as a figure of the library. They differ from the checks above by the analysis's own baseline. OpenSTA loads each pin with the bottom of its capacitance range in the min analysis and the top in the max analysis (OpenSTA playback below), so its plain arrival differs from the nominal ngspice chain before any derate is applied. On the CI mixed chain at mission_fast_cold the min analysis lies 12.5% under dN at depth 4, and correct early tables then missed the arrival check (Design review findings, Review after the AOCV stage, row 23). Dividing the derated by the plain arrival of the same analysis takes that baseline out and leaves the derates. The library itself is held to ngspice by the timed paths. A corner whose arrival check misses stands in ``signoff/pending`` as ``abvar:aocv_arrival:CORNER`` with its worst figure, and its file is still written when the checks above pass.
+Two more figures are reported at every depth and gate nothing by themselves. The arrival check holds the derated arrival itself to μN ± 3σN within 10%, and the plain arrival is set against dN as a figure of the library. They differ from the checks above by the analysis's own baseline. OpenSTA's plain arrival differs from the nominal ngspice chain before any derate is applied, because NLDM times each stage as a ramp into a lumped load (Timed paths, Findings). On the CI mixed chain at mission_fast_cold the min analysis lies 4.1% (rising launch) and 4.7% (falling launch) under dN at depth 4. While the bottom of each capacitance range came from a state whose output cannot switch, it lay 12.5% under, and correct early tables then missed the arrival check (Design review findings, Review after the AOCV stage, row 23). Dividing the derated by the plain arrival of the same analysis takes that baseline out and leaves the derates. The library itself is held to ngspice by the timed paths. A corner whose arrival check misses stands in ``signoff/pending`` as ``abvar:aocv_arrival:CORNER`` with its worst figure, and its file is still written when the checks above pass.
 
 The margin check sets two independent sample sets against each other, the table chains and the playback chain, so its ratio carries the sampling noise of both. Its bound is the two-sample bound on a ratio of σ, the square roots of the F distribution's quantiles with nA − 1 and nB − 1 degrees of freedom. r is the playback chain's own composition ratio over its first N stages, so s(N)/r is the pessimism that the tables give that chain by design, and only the top of the bound is widened by it. The bound is taken at a family-wise level of 1%, split evenly over every margin and POCV chain comparison of the run (launch edges, the 16 depths, chains and corners), because with fixed seeds a check that fails by chance fails on every run. Derates of 1.0 give a ratio of 0 and swapped early and late tables a negative one, so both fall below the bound at any sample count. The 10% bound of the baseline-removed check alone would let both through from depth 2 or 3 on (Design review findings, First round, row 3).
 
@@ -687,7 +689,7 @@ OpenSTA playback
 
 ``abvar.chainsta`` times one chain with OpenSTA 3.1.0 in a single ``sta`` process. It writes the chain as a Verilog module with side pins tied and every dummy output on a wire of its own, and ``abvar/sta/chain.tcl`` puts the input ramp on ``in`` with ``set_input_transition`` and the wire on each of n1 to n16 with ``set_load``. Note that ``set_load`` on a net adds the wire to the load of the pin that drives it. Every arrival is read from ``report_checks -rise_from`` or ``-fall_from`` at 9 digits, and one report gives the arrival at every stage, so each depth's derates cost one report a launch edge. ``chainsta.run`` returns the plain and derated arrivals and the stage loads keyed by analysis or side, launch edge and depth. Any warning or error line, an unparsed line, a stage out of order and a time-out fail the run.
 
-Our libraries carry ``rise_capacitance_range`` and ``fall_capacitance_range`` on every input pin, as the kit's do (nand3_1 A runs from 2.0 to 3.4 fF in the mission_fast_cold library). OpenSTA 3.1.0 loads each pin with the bottom of its range in the min analysis and the top in the max analysis, whatever the analysis type. The margin the derates add (derated minus plain), the baseline-removed arrival and σ_path each stay within one analysis, so the range does not enter them, but a plain or derated arrival set against ngspice carries it. The run checks the two analyses stage by stage. Up to the first stage whose loads differ they must agree within 1e-6 ns, and from there on the max analysis must see at least the min analysis's load and arrive no earlier.
+Our libraries carry ``rise_capacitance_range`` and ``fall_capacitance_range`` on every input pin, as the kit's do, over the states of the pin's arcs (Energy, capacitance and leakage). OpenSTA 3.1.0 loads each pin with the bottom of its range in the min analysis and the top in the max analysis, whatever the analysis type. On CI's cells each range is a single value, so the two analyses see the same loads. The margin the derates add (derated minus plain), the baseline-removed arrival and σ_path each stay within one analysis, so the range does not enter them, but a plain or derated arrival set against ngspice carries it. The run checks the two analyses stage by stage. Up to the first stage whose loads differ they must agree within 1e-6 ns, and from there on the max analysis must see at least the min analysis's load and arrive no earlier.
 
 In POCV mode the script sets ``sta::set_pocv_mode normal`` before it reads anything, because switching later crashed 3.1.0. The mean arrival comes from the same process, by ``sta::set_pocv_quantile 0`` after the μ ± 3σ reports, and ``tests/test_chainsta.py`` holds it within 1e-6 ns of the scalar-mode arrival on 16 nand3_1 of the mission_slow_hot library. A chain cell without ``ocv_sigma_cell_rise`` or ``ocv_sigma_cell_fall`` on its chain arc fails the run by name before ``sta`` starts, because OpenSTA would time it with a sigma of 0 and say nothing.
 
@@ -703,7 +705,7 @@ At 8 samples a side the margin check's bound is wide, 0.148 to 6.75 over the 192
 Findings of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on 7bc1698 (2026-12-21), whose 140 chain decks measured every depth in 612 s of ngspice on eight workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
+The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of RUNCOMMIT (``reports/budget.md``), whose 140 chain decks measured every depth in RUNCHAINSECONDS s of ngspice on two workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
 
 Every mission corner passed every check that withholds a file and got an AOCV file. G came from nand3_1 at every corner (Corner coverage, Findings), and s(N) stayed at or below 1.035, the largest at mission_slow_hot, where the single-stage σ of the two cells lay furthest apart:
 
@@ -723,7 +725,7 @@ Every mission corner passed every check that withholds a file and got an AOCV fi
    * - mission_slow_cold
      - 1.2848
      - 2.36
-     - 2.40
+     - 2.39
      - 1.000
    * - mission_fast_cold
      - 0.8239
@@ -748,51 +750,51 @@ The playback figures over the 16 depths and both launch edges of the mixed chain
      - margin ratio
      - global excess
    * - mission_slow_hot (max)
-     - −1.6 to +7.5%
+     - −5.4 to +3.3%
      - −3.0 to +5.7%
-     - −0.6 to +10.2%
-     - 0.57 to 5.89
-     - +17.7 to +33.5%
+     - −4.8 to +6.8%
+     - 0.55 to 5.78
+     - +12.1 to +29.9%
    * - mission_slow_cold (max)
-     - −3.0 to +6.9%
+     - −6.5 to +3.2%
      - −3.3 to +1.6%
-     - −3.2 to +7.0%
-     - 0.55 to 1.48
-     - +37.8 to +62.4%
+     - −8.4 to +4.0%
+     - 0.51 to 1.44
+     - +31.3 to +57.2%
    * - mission_fast_cold (min)
-     - −12.5 to −1.0%
+     - −4.7 to +2.7%
      - −3.9 to +0.5%
-     - −12.6 to −1.4%
-     - 0.73 to 1.82
-     - −28.7 to −13.7%
+     - −5.0 to +2.4%
+     - 0.76 to 1.89
+     - −24.2 to −7.1%
    * - mission_fast_hot (min)
-     - −12.5 to −1.6%
+     - −4.4 to +2.8%
      - −3.2 to +1.5%
-     - −13.7 to −0.1%
-     - 0.64 to 1.69
-     - −31.8 to −22.8%
+     - −5.5 to +4.4%
+     - 0.66 to 1.83
+     - −26.8 to −18.2%
 
-With the baseline taken out every corner lay within 10% at all 16 depths, the worst being +5.7% at mission_slow_hot (falling launch, depth 2). At the depths between the table's entries it lay within −2.9 to +1.6%. Every margin ratio lay inside its bound (CI sample above), whose top s(N)/r widened to at most 6.87. Every written table cleared the global-and-local μN ± 3σN, the late ones by 17.7% or more and the early ones by 13.7% or more. The self-playback erred by at most 2.7·10⁻⁷ (buf_1 at mission_slow_hot).
+With the baseline taken out every corner lay within 10% at all 16 depths, the worst being +5.7% at mission_slow_hot (falling launch, depth 2). At the depths between the table's entries it lay within −2.9 to +1.6%. Every margin ratio lay inside its bound (CI sample above), whose top s(N)/r widened to at most 6.87. Every written table cleared the global-and-local μN ± 3σN, the late ones by 12.1% or more and the early ones by 7.1% or more. The self-playback erred by at most 4.2·10⁻⁷ (buf_1 at mission_fast_hot).
 
-The arrival check missed at three corners. At mission_slow_hot it missed once, by +10.2% at depth 1 with the input falling, where the max analysis's plain arrival already lay 6.3% over dN. At mission_fast_cold it missed at 8 depths and edges, worst −12.6% at depth 3 with the input rising (plain arrival −11.3%), and at mission_fast_hot at 9, worst −13.7% at depth 4 with the input rising (plain arrival −12.3%). Those misses stand under ``abvar:aocv_arrival:CORNER``, and the three files are still written.
+The arrival check passed at every corner and depth, its worst figures +6.8% at mission_slow_hot (depth 1, input falling, plain arrival +3.1%) and −8.4% at mission_slow_cold (depth 4, input falling, plain arrival −5.2%).
 
-The POCV chain check passed at mission_slow_hot and mission_fast_cold at every depth, with the predicted σN between 0.63 and 1.45 times the chain's, inside a bound of 0.358 to 6.12 that is wide at 8 chain samples. The chain's σN was 0.74 to 1.93 times OpenSTA's σ_path over the 16 depths of both corners.
+The POCV chain check passed at mission_slow_hot and mission_fast_cold at every depth, with the predicted σN between 0.64 and 1.44 times the chain's, inside a bound of 0.358 to 6.12 that is wide at 8 chain samples. The chain's σN was 0.80 to 2.07 times OpenSTA's σ_path over the 16 depths of both corners.
 
-In the same run ``signoff run signoff/ci.toml`` applied all nine planted faults, and each was caught, the four AOCV faults by ``python3 -m abvar.cli aocv`` failing with "misses the AOCV playback". Which checks caught them was measured by applying each patch to a copy of the project at 33e33f2 with that run's build and running ``python3 -m abvar.cli aocv`` there. Every fault withheld all four corners' files. The self-playback missed at every corner with each fault, by −8.2 to +10.2% for ``aocv_unity``, −14.4 to +21.8% for ``aocv_early_late_swapped``, −3.9 to +5.4% for ``aocv_half_sigma`` (48 to 60 of the 64 comparisons a corner) and −6.8 to +7.3% for ``aocv_wrong_edge`` (2 to 10 of the 64, all on buf_1). The margin check missed at all 32 comparisons of every corner for the first two and at none for the last two, which is the gap that the self-playback closes.
+In the same run ``signoff run signoff/ci.toml`` applied all ten planted faults, and each was caught, the four AOCV faults by ``python3 -m abvar.cli aocv`` failing with "misses the AOCV playback". Which checks caught them was measured by applying each patch to a copy of the project at 33e33f2 with the build of the CI run on 7bc1698 and running ``python3 -m abvar.cli aocv`` there. Every fault withheld all four corners' files. The self-playback missed at every corner with each fault, by −8.2 to +10.2% for ``aocv_unity``, −14.4 to +21.8% for ``aocv_early_late_swapped``, −3.9 to +5.4% for ``aocv_half_sigma`` (48 to 60 of the 64 comparisons a corner) and −6.8 to +7.3% for ``aocv_wrong_edge`` (2 to 10 of the 64, all on buf_1). The margin check missed at all 32 comparisons of every corner for the first two and at none for the last two, which is the gap that the self-playback closes.
 
 Every figure of the run is in the report that ``abvar aocv`` writes (``reports/aocv.md``), and the next run writes it again.
 
 Timed paths
 -----------
 
-The paths stage checks that our libraries time whole paths as ngspice does, and that Yosys and OpenSTA take them as a flow would. ``abvar paths`` maps a small design onto each of the seven written libraries, times it with OpenSTA, writes SDF and reads it back, and then simulates the longest paths that a vector pair really switches, whole and at transistor level, at every corner.
+The paths stage checks that our libraries time whole paths as ngspice does, and that Yosys and OpenSTA take them as a flow would. ``abvar paths`` maps a small design onto each of the seven written libraries, times it with OpenSTA, writes SDF and reads it back, and then simulates the longest paths that a vector pair really switches, whole and at transistor level, at every corner. It also times two single-cell chains, whose every stage drives switching pins, against their nominal ngspice decks.
 
 Design and mapping
 ~~~~~~~~~~~~~~~~~~
 
-The design is ``abvar/synth/adder_parity.v``, a 4-bit ripple-carry adder with a parity tree over its sum and carry out (9 inputs, 6 outputs). abvar architecture (Playback of whole paths) names an 8-bit adder. We cut it to 4 bits because its whole netlist of 217 cells took 59 and 67 s for its two decks at typ on two workers, and 14 decks would not fit the paths' three minutes. The 4-bit adder still gives a sensitised path of 17 stages through all four sample cells.
+The design is ``abvar/synth/adder_parity.v``, a 5-bit ripple-carry adder with a parity tree over its sum and carry out (11 inputs, 7 outputs). abvar architecture (Playback of whole paths) names an 8-bit adder. We cut it to 5 bits because the 8-bit netlist of 217 cells took 59 and 67 s for its two decks at typ on two workers, and 14 decks would not fit the paths' three minutes. The 5-bit adder gives a sensitised path of 18 stages through all four sample cells. A 4-bit adder gave 17 stages while pin capacitance counted the Miller charge after the output's crossing, but on the present libraries ABC buffers it with 7 buf_1 in place of 31, and its longest sensitised path falls to 14 stages, under the stage's floor of 15.
 
-``abvar/synth/map.tcl`` runs in ``yosys -c``. It first purges Yosys's Liberty cache and turns off its on-disk cache of merged SCL files, because a cached file would map a rewritten library of the same path by its old tables. It then reads the library with ``read_liberty -lib``, so that every cell's port directions are known and no instance output is left without a driver, runs ``synth -flatten`` and maps with ``abc -liberty`` and ``-constr``. The constraints give ABC a buf_1 driver on every input and 5 fF on every output with a 1000 ps target, so ABC buffers by the library's own delays, and that puts buf_1 in the netlist. ``check -assert`` ends the script. The mapped adder holds 31 buf_1, 31 inv_8, 9 nand3_1 and 36 nor2b_1 at every corner.
+``abvar/synth/map.tcl`` runs in ``yosys -c``. It first purges Yosys's Liberty cache and turns off its on-disk cache of merged SCL files, because a cached file would map a rewritten library of the same path by its old tables. It then reads the library with ``read_liberty -lib``, so that every cell's port directions are known and no instance output is left without a driver, runs ``synth -flatten`` and maps with ``abc -liberty`` and ``-constr``. The constraints give ABC a buf_1 driver on every input and 5 fF on every output with a 1000 ps target, so ABC buffers by the library's own delays, and that puts buf_1 in the netlist. ``check -assert`` ends the script. The mapped adder holds 9 buf_1, 37 inv_8, 8 nand3_1 and 50 nor2b_1 at every corner.
 
 Any Yosys line that warns or fails stops the stage, except two that are expected of a four-cell library and a design without flip-flops:
 
@@ -813,6 +815,11 @@ Each corner's best candidate for a rising and for a falling output is simulated 
 
 The ngspice delay runs from the input's 50% crossing to the output's, and the STA arrival of the same path and edge must lie within 10% of it in both analyses. That is an accuracy gate, and ``abvar paths`` exits non-zero when an arrival misses, after writing its report. One path is run again at a quarter of the step, at fast_1p32V_m40C where the edges are fastest, and must agree within 0.5%.
 
+Chains
+~~~~~~
+
+The adder's paths run mostly through inv_8 and nor2b_1, whose pins see light side loads. The stage therefore also times the single-cell chains of the AOCV stage (AOCV derates, Chains), 16 nand3_1 and 16 buf_1, in which every receiving pin switches its output. OpenSTA times each chain with ``abvar.chainsta`` on the corner's library, and ngspice runs its deck on the corner's nominal models. At the kit corners the paths stage runs these decks itself, with the first round of path decks. At the mission corners it reads the chains stage's own nominal decks from ``build/chains.json`` and refuses them when their wire load, input slew, step, supply, temperature or models differ from the corner's. The arrivals at depths 1, 4, 8 and 16, from both input edges and in both analyses, must lie within 10% of ngspice, as an accuracy gate like the adder's.
+
 Hand checks
 ~~~~~~~~~~~
 
@@ -821,7 +828,7 @@ At every corner the stage sums the Liberty delays of the rising path's max analy
 Findings
 ~~~~~~~~
 
-The figures below come from the paths stage of CI on the clean clone of a4590fa (``reports/paths.md``), whose libraries are the committed ones under ``lib/``. The stage figures at typ were read from the same run's STA report and ngspice waveforms. Every corner picked the same path, cin to cout through 17 stages with all four cells on it, for both end edges, and ngspice refused no pair. Every arrival lay within 10%:
+The figures below come from the paths stage of CI on the clean clone of RUNCOMMIT (``reports/paths.md``), whose libraries are the committed ones under ``lib/``. Every corner picked the same path, cin to cout through 18 stages with all four cells on it, for both end edges, and ngspice refused no pair. Every arrival lay within 10%:
 
 .. list-table::
    :header-rows: 1
@@ -830,25 +837,27 @@ The figures below come from the paths stage of CI on the clean clone of a4590fa 
      - rising output, max / min analysis
      - falling output, max / min analysis
    * - typ_1p20V_25C
-     - +9.32% / +2.68%
-     - +4.75% / −0.93%
+     - −1.12% / −1.94%
+     - −3.21% / −4.33%
    * - slow_1p08V_125C
-     - +8.94% / +2.48%
-     - +4.43% / −1.19%
+     - −0.93% / −1.71%
+     - −3.38% / −4.52%
    * - fast_1p32V_m40C
-     - +9.34% / +2.56%
-     - +5.37% / −0.88%
+     - −0.73% / −1.53%
+     - −2.58% / −3.89%
    * - mission_slow_hot
-     - +8.91% / +2.46%
-     - +4.38% / −1.21%
+     - −0.93% / −1.71%
+     - −3.40% / −4.51%
    * - mission_slow_cold
-     - +7.83% / +1.87%
-     - +2.62% / −2.45%
+     - −1.46% / −2.07%
+     - −4.38% / −5.27%
    * - mission_fast_cold
-     - +9.29% / +2.54%
-     - +5.33% / −0.96%
+     - −0.67% / −1.45%
+     - −2.62% / −3.95%
    * - mission_fast_hot
-     - +9.01% / +2.37%
-     - +5.52% / −0.64%
+     - −1.61% / −2.32%
+     - −3.05% / −4.42%
 
-The max analysis of the rising path lies 0.7 points under the limit at three corners, and its stages show why. OpenSTA's max analysis takes the largest slew that any arc can put on a net and the top of every pin's capacitance range, while on the real path the side inputs hold still. At typ the nand3_1 stage entered at its B pin took 0.1009 ns in the max analysis against 0.0861 ns in the min analysis and 0.0747 ns in ngspice, because the max analysis loads its output with 9.1 fF against 6.7 fF. Stage by stage the rising path's errors at typ run from −16% to +35%, as each stage's 50% to 50% delay also depends on the shape of its input edge, which NLDM takes as a ramp. They cancel along the path, where the min analysis, with the bottom of each range and the smallest slews, lies within −2.5 to +2.7% at every corner. The finer step moved the rising path at fast_1p32V_m40C by −0.02%, and the hand checks agreed within 1.6·10⁻⁵ ns on the sums and within the SDF's printed digit on the IOPATHs.
+The two analyses now lie within 1.4 points of each other, because every pin's range is a single value and they differ only in the slews that OpenSTA keeps on a net. The finer step moved the rising path at fast_1p32V_m40C by +0.001%, and the hand checks agreed within 1.6·10⁻⁵ ns on the sums and within the SDF's printed digit on the IOPATHs.
+
+On the chains both analyses give the same arrival, and every figure lay within 10%. The nand3_1 chain runs from +2.9 to +6.3% at depth 1 down to −5.8 to −8.1% at depth 16, the worst at mission_slow_cold, and the buf_1 chain from +4.1 to +6.6% at depth 1 to −4.2 to +0.6% at depth 16. The first stage is driven by the ideal ramp of the tables, and every later stage by the edge of a real stage, whose tail the receiving pins slow with the Miller charge they draw once they switch. NLDM takes that edge as a ramp of its 20 to 80% transition, and we take this to be why the later stages are timed early: the error falls from depth 1 to depth 4 and changes little after. A larger capacitance would move the two ends together, later at depth 1 and less early at depth 16.

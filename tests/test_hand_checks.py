@@ -203,3 +203,17 @@ wrdata hand.dat i(VVDD)
     # the same charge is drawn again when the input falls, so it sits in rise_power too
     assert rise - gate_energy > 0
     assert abs(fall + gate_energy) < 0.1 * (rise - gate_energy)
+
+
+def test_pin_capacitance_past_the_ramp_hardly_depends_on_the_load(tmp_path, monkeypatch):
+    # nand3_1 A rising with B and C high: its output crosses 50% after the ramp has ended at both
+    # loads, so the charge up to the crossing holds the same share of the Miller charge
+    cell = cells.cell("sg13g2_nand3_1")
+    found = []
+    for fraction in (0.13, 0.04):
+        monkeypatch.setattr(characterise, "PINCAP_LOAD_FRACTION", fraction)
+        job, cases = characterise.pincap_job(BUILD, cell, TYP, spice.TRANSIENT)
+        values = spice.run_job(job, tmp_path / f"load{fraction}")
+        assert values["tout_rise_0"] > job.context["t_rise"] + job.context["ramp"]
+        found.append(-values["qin_rise_0"] / TYP.vdd)
+    assert found[1] == pytest.approx(found[0], rel=0.01)
