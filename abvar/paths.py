@@ -249,9 +249,14 @@ def run_sta(liberty, netlist, folder, chosen, sdf_in=None, sdf_out=None, timeout
     return parse_report(report.read_text(errors="replace"), chosen, report)
 
 
+def half_digit(digits=SDF_DIGITS):
+    """Half the SDF's last printed digit (ns), with room for the binary rounding of a value exactly on it."""
+    return 0.5 * 10 ** -digits + 1e-9
+
+
 def compare_sdf(plain, annotated, where, digits=SDF_DIGITS):
     """Each stage delay with the SDF read back within half the SDF's last printed digit."""
-    half = 0.5 * 10 ** -digits + 1e-9
+    half = half_digit(digits)
     worst = 0.0
     for key, path in plain.items():
         again = annotated[key]

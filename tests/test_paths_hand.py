@@ -58,7 +58,7 @@ def test_hand_min_and_max_iopaths_differ(typ_build):
 
 
 def test_the_built_sdf_reads_back_within_half_a_digit(typ_build):
-    assert paths.compare_sdf(typ_build["plain"], typ_build["annotated"], "typ") <= HALF_DIGIT
+    assert paths.compare_sdf(typ_build["plain"], typ_build["annotated"], "typ") <= paths.half_digit()
 
 
 def test_hand_checks_fail_a_doubled_arrival(typ_build):
