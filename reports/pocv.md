@@ -71,14 +71,14 @@ OpenSTA 3.1.0 read each mission library with `sta::set_pocv_mode normal` set bef
 
 | corner | netlist | path | quantile | sum of means (ns) | arrival (ns) | with root sum of squares (ns) | with linear sum (ns) |
 |---|---|---|---:|---:|---:|---:|---:|
-| mission_fast_cold | three_stage_nand3_1.v | max | 3 | 1.555785 | 1.649140 | 1.649138 | 1.654869 |
-| mission_fast_cold | three_stage_nand3_1.v | min | 3 | 0.698410 | 0.652539 | 0.652538 | 0.647998 |
-| mission_fast_hot | three_stage_inv_8.v | max | 3 | 0.147575 | 0.150527 | 0.150527 | 0.151685 |
-| mission_fast_hot | three_stage_inv_8.v | min | 3 | 0.140499 | 0.138258 | 0.138258 | 0.137064 |
-| mission_slow_cold | three_stage_inv_8.v | max | 3 | 0.301525 | 0.307366 | 0.307367 | 0.309505 |
-| mission_slow_cold | three_stage_inv_8.v | min | 3 | 0.275489 | 0.266797 | 0.266796 | 0.264260 |
-| mission_slow_hot | three_stage_nand3_1.v | max | 3 | 3.687127 | 3.973999 | 3.973998 | 3.984625 |
-| mission_slow_hot | three_stage_nand3_1.v | min | 3 | 1.722570 | 1.626924 | 1.626923 | 1.618218 |
+| mission_fast_cold | three_stage_nand3_1.v | max | 3 | 1.550621 | 1.643937 | 1.643937 | 1.649495 |
+| mission_fast_cold | three_stage_nand3_1.v | min | 3 | 0.706539 | 0.660640 | 0.660639 | 0.655818 |
+| mission_fast_hot | three_stage_inv_8.v | max | 3 | 0.143899 | 0.146837 | 0.146838 | 0.147958 |
+| mission_fast_hot | three_stage_inv_8.v | min | 3 | 0.136820 | 0.134598 | 0.134598 | 0.133436 |
+| mission_slow_cold | three_stage_inv_8.v | max | 3 | 0.295614 | 0.301426 | 0.301427 | 0.303471 |
+| mission_slow_cold | three_stage_inv_8.v | min | 3 | 0.269444 | 0.260781 | 0.260782 | 0.258317 |
+| mission_slow_hot | three_stage_nand3_1.v | max | 3 | 3.674875 | 3.961695 | 3.961695 | 3.971785 |
+| mission_slow_hot | three_stage_nand3_1.v | min | 3 | 1.737952 | 1.642238 | 1.642237 | 1.632859 |
 
 ## Sampling
 
