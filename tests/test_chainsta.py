@@ -423,8 +423,9 @@ def test_mission_slow_hot_nand3_chain(tmp_path):
             assert figures["mean"] == pytest.approx(scalar["plain"]["max"][launch][depth], abs=1e-6)
             assert figures["early_mean"] == pytest.approx(scalar["plain"]["min"][launch][depth], abs=1e-6)
             assert figures["early"] < figures["early_mean"] and figures["late"] > figures["mean"]
-            # the mission libraries give pin capacitance ranges, so the analyses load the chain differently
-            assert scalar["plain"]["max"][launch][depth] > scalar["plain"]["min"][launch][depth]
+            # nand3_1 A has one sensitising state, so its range is one value and both analyses load it alike
+            assert scalar["plain"]["max"][launch][depth] == pytest.approx(scalar["plain"]["min"][launch][depth],
+                                                                          abs=1e-9)
 
 
 def test_mission_slow_hot_inv8_chain_has_no_sigma(tmp_path):
