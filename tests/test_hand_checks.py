@@ -217,3 +217,21 @@ def test_pin_capacitance_past_the_ramp_hardly_depends_on_the_load(tmp_path, monk
         assert values["tout_rise_0"] > job.context["t_rise"] + job.context["ramp"]
         found.append(-values["qin_rise_0"] / TYP.vdd)
     assert found[1] == pytest.approx(found[0], rel=0.01)
+
+
+def test_pin_capacitance_window_ends_at_the_ramp_when_the_output_crosses_first(tmp_path, monkeypatch):
+    # at 4% of the largest load nand3_1's output rises past 50% before A's falling ramp ends, so
+    # that edge is taken to the ramp's end, and the rising edge to the crossing
+    cell = cells.cell("sg13g2_nand3_1")
+    monkeypatch.setattr(characterise, "PINCAP_LOAD_FRACTION", 0.04)
+    job, cases = characterise.pincap_job(BUILD, cell, TYP, spice.TRANSIENT)
+    values = spice.run_job(job, tmp_path / "product")
+    context = job.context
+    assert values["tout_fall_0"] < context["t_fall"] + context["ramp"]
+    assert values["tout_rise_0"] > context["t_rise"] + context["ramp"]
+
+    cell_lines = f"XDUT {' '.join(context['ports'])} {cell.name}\nCL Y 0 {context['load']:.6g}"
+    rise, fall = hand_input_charge(tmp_path / "hand", cell_lines, "A", {"B": 1.2, "C": 1.2}, context["t_rise"],
+                                   context["t_fall"], context["t_end"], output="Y")
+    assert -values["qin_rise_0"] == pytest.approx(-rise, rel=CAP_TOLERANCE)
+    assert values["qin_fall_0"] == pytest.approx(fall, rel=CAP_TOLERANCE)
