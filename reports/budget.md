@@ -128,30 +128,33 @@ We take nand3_1 on three points at every case and buf_1 on its chain point. In t
 
 ## Timed paths
 
-The paths stage simulates a whole mapped netlist at every corner, so its cost is the size of the design. The architecture's 8-bit adder with a parity tree mapped to 217 cells on the typ_1p20V_25C library, and its two decks at typ (37-stage paths) took 67.0 and 58.9 s on two workers, which puts 14 decks and the fine run well past the three minutes costed. The 4-bit adder maps to 107 cells with a 17-stage path, and `taskset -c 4,5 abvar -j 2 paths --sample ci` on 252e9ff's code took 185 s wall while other runs used the machine's other cores:
+The paths stage simulates a whole mapped netlist at every corner, so its cost is the size of the design. The architecture's 8-bit adder with a parity tree mapped to 217 cells on the typ_1p20V_25C library, and its two decks at typ (37-stage paths) took 67.0 and 58.9 s on two workers, which puts 14 decks and the fine run well past the three minutes costed. The 5-bit adder maps to 104 cells on the present libraries, with an 18-stage path. The stage also runs the nominal decks of the nand3_1 and buf_1 chains at the three kit corners and times the 14 chains in OpenSTA. On the clean clone of c5ce3a2 (CI on two cores below) the stage took 233 s:
 
-| deck | s |
+| decks | s of ngspice |
 |---|---:|
-| 14 path decks, 7 corners × 2 edges | 15.8 to 27.3 |
-| the fine run at a quarter of the step | 20.7 |
-| all 15 decks | 335.8 |
+| 14 path decks, 7 corners × 2 edges | 20.5 to 34.4 each |
+| the fine run at a quarter of the step | 27.5 |
+| all 15 path decks | 412.3 |
+| 6 chain decks at the kit corners | 24.7 |
 
-Mapping, the two STA sessions, the search and the hand checks take the rest of the 185 s. The fine deck costs no more than the others. It wrote 276 time points against 237 for the same path at the deck's step, so the maximum step bounds few of the steps and ngspice's own error control sets the rest.
+Mapping, the STA sessions of the adder and of the chains, the search and the hand checks take the rest of the 233 s.
 
 ## Parts over their budget
 
-The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of a4590fa in the section below (58 min 14 s wall), except the nldm stage's mission corners, which that clone ran together with the kit corners (709 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
+The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of c5ce3a2 in the section below (68 min 53 s wall), except the nldm stage's mission corners, which that clone ran together with the kit corners (913 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
 
 | part | costed (s) | measured (s) | over by (s) |
 |---|---:|---:|---:|
 | nldm at the four mission corners | about 330 | 397 | 67 |
-| global-and-local study and coverage (mc, coverage) | at most 360 | 604 | 244 |
-| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 877 | 277 |
-| chains and their playback (chains, aocv) | at most 480 | 423 | none |
-| timed paths (paths) | at most 180 | 151 | none |
-| signoff run (ci.toml) | about 90 | 268 | 178 |
+| global-and-local study and coverage (mc, coverage) | at most 360 | 682 | 322 |
+| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 1066 | 466 |
+| chains and their playback (chains, aocv) | at most 480 | 444 | none |
+| timed paths (paths) | at most 180 | 233 | 53 |
+| signoff run (ci.toml) | about 90 | 293 | 203 |
 
-The clean clone of a4590fa ran the Monte Carlo stages slower than the clean clone of 4785756 (mc-local 814 s against 663 s, mc 591 s against 475 s, chains 385 s against 293 s), with the same decks and seeds, while nldm, sweep and power ran as fast or faster (709, 100 and 178 s against 731, 98 and 197 s). Why the Monte Carlo stages slowed most was not measured. The timed paths added 151 s, and sign-off's tenth planted fault, `paths_table_edge_swapped`, runs one short test. CI as a whole kept 1 min 46 s under the hour on this clone, against 11 minutes on the clone of 4785756, so a further cut of CI's Monte Carlo sample, like the one after the clone of b61a377 (below), will be needed if the machine runs slower still. Sign-off holds ten planted faults and took 268 s, 230 s of it the faults. The clean clone of cd20ee1, after the second read of this change, took 53 min 33 s (mc-local 717 s, mc 551 s, chains 339 s, paths 157 s, signoff 283 s with 252 s of faults), so the table keeps the slower clone's figures. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly, and the clean clone of 03d57ce 42 min 17 s on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the machine's speed moves each part by a fifth or more either way.
+The clean clone of c5ce3a2 ran the stages that this change did not touch slower than the clean clone of a4590fa, with the same decks and seeds: sweep 111 s against 100 s, power 207 s against 178 s, mc-local 1001 s against 814 s and mc 669 s against 591 s. The chains, whose windows follow the pin capacitance, took 408 s against 385 s. The nldm stage took 913 s against 709 s, although its pin capacitance decks now run one state for each arc in place of every side state. While that clone ran on its two cores, `abvar -j 1 nldm --cells sg13g2_nand3_1 --corners slow_1p08V_125C` ran on a third core with the code of bc13f80 and then on a fourth with the code of c5ce3a2, and took 115 s and 108 s, so the stage itself did not slow. CI as a whole took 68 min 53 s, 8 min 53 s past the hour, where the clone of a4590fa kept 1 min 46 s under it and that of cd20ee1 (53 min 33 s: mc-local 717 s, mc 551 s, chains 339 s, paths 157 s, signoff 283 s) 6 min 27 s. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly, and the clean clone of 03d57ce 42 min 17 s on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the machine's speed moves each part by a fifth or more either way. The timed paths took 233 s against 151 s on the clone of a4590fa, with the 5-bit adder, the chain decks at the kit corners and the 14 chain STA runs (Timed paths above).
+
+The tests were run beside sign-off on a copy of that build under `taskset -c 2,3`, as a lever for the idle core that sign-off's planted faults leave. Both slowed past what they take one after the other: sign-off took 643 s and the tests 602 s, against 293 s and 113 s in the clone. CI therefore keeps them in turn, and the next lever is a further cut of CI's Monte Carlo sample, like the one after the clone of b61a377 (below), which is not taken here. `signoff/pending` holds the total as `abvar:budget:ci_total`.
 
 The chains fit their eight minutes only as CI's sample was sized to the measured decks (Chain decks above): buf_1 and nand3_1 with 8 samples a set, one mixed chain, the four mission corners, 140 decks. At the architecture's 50 samples with inv_8, the table chains alone would take (15.3 + 5.8) s × 50 × 4 corners = 4220 s of deck time by the lever's figures, 35 minutes on two cores, before any playback chain.
 
@@ -189,28 +192,28 @@ The signoff run holds seven planted faults, and slow_temperatures_swapped charac
 
 This section was rewritten by `abvar report ci-times` on 2026-12-21.
 
-`tests/ci.sh` from .ci/run on a clean clone of a4590fa, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (58 min 14 s wall for .ci/run as a whole, pip install included), each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of c5ce3a2, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (68 min 53 s wall for .ci/run as a whole, pip install included), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
 | extract | 6 |
 | vth | 2 |
-| sweep | 100 |
+| sweep | 111 |
 | fit | 2 |
-| power | 178 |
-| thermal | 2 |
-| nldm | 709 |
-| mc-local | 814 |
+| power | 207 |
+| thermal | 3 |
+| nldm | 913 |
+| mc-local | 1001 |
 | pocv | 5 |
 | liberty | 2 |
-| pocv-check | 58 |
-| mc | 591 |
+| pocv-check | 60 |
+| mc | 669 |
 | coverage | 13 |
-| chains | 385 |
-| aocv | 38 |
-| paths | 151 |
-| signoff | 268 |
-| pytest | 114 |
-| total | 3438 |
+| chains | 408 |
+| aocv | 36 |
+| paths | 233 |
+| signoff | 293 |
+| pytest | 113 |
+| total | 4077 |
 
-The CI parts took 57.3 minutes against the 60 minutes allowed.
+The CI parts took 68.0 minutes against the 60 minutes allowed.
