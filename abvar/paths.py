@@ -590,18 +590,10 @@ def chain_reference(build, corner_list):
             chain = data["chains"].get(name) if isinstance(data["chains"], dict) else None
             if not isinstance(chain, dict) or chain.get("cells") != list(chains.single(cell_name)):
                 raise PathsError(f"{path} holds no chain {name} of {chains.STAGES} {cell_name}")
-            try:
-                nominal = data["delays"][corner.name][name]["nominal"]
-                values = {launch: {depth: nominal[launch][str(depth)] for depth in CHAIN_DEPTHS}
-                          for launch in chains.EDGES}
-            except (KeyError, TypeError):
-                raise PathsError(f"{path}: no nominal delays of chain {name} at {corner.name}") from None
-            for launch, by_depth in values.items():
-                for depth, value in by_depth.items():
-                    if not (libtables.finite(value) and value > 0):
-                        raise PathsError(f"{path}: chain {name} at {corner.name}, nominal {launch} depth {depth}: "
-                                         f"{value!r} is not a positive delay")
-            found[corner.name][cell_name] = values
+            # read_chains has held every chain's nominal delays at every mission corner to positive numbers
+            nominal = data["delays"][corner.name][name]["nominal"]
+            found[corner.name][cell_name] = {launch: {depth: nominal[launch][str(depth)] for depth in CHAIN_DEPTHS}
+                                             for launch in chains.EDGES}
     return found, path
 
 
