@@ -792,7 +792,7 @@ The paths stage checks that our libraries time whole paths as ngspice does, and 
 Design and mapping
 ~~~~~~~~~~~~~~~~~~
 
-The design is ``abvar/synth/adder_parity.v``, a 5-bit ripple-carry adder with a parity tree over its sum and carry out (11 inputs, 7 outputs). abvar architecture (Playback of whole paths) names an 8-bit adder. We cut it to 5 bits because the 8-bit netlist of 217 cells took 59 and 67 s for its two decks at typ on two workers, and 14 decks would not fit the paths' three minutes. The 5-bit adder gives a sensitised path of 18 stages through all four sample cells. A 4-bit adder gave 17 stages while pin capacitance counted the Miller charge after the output's crossing, but on the present libraries ABC buffers it with 7 buf_1 in place of 31, and its longest sensitised path falls to 14 stages, under the stage's floor of 15.
+The design is ``abvar/synth/adder_parity.v``, a 5-bit ripple-carry adder with a parity tree over its sum and carry out (11 inputs, 7 outputs). abvar architecture (Playback of whole paths) names an 8-bit adder. We cut it to 5 bits because the 8-bit netlist of 217 cells took 59 and 67 s for its two decks at typ on two workers, and 14 decks would not fit the paths' three minutes. The 5-bit adder gives a sensitised path of 18 stages through all four sample cells. A 4-bit adder gave 17 stages while pin capacitance counted the Miller charge after the output's crossing. On the present libraries ABC buffers it with 7 buf_1 in place of 31, and ``abvar paths`` on 4803e28 found no sensitised path of 15 stages, the stage's floor.
 
 ``abvar/synth/map.tcl`` runs in ``yosys -c``. It first purges Yosys's Liberty cache and turns off its on-disk cache of merged SCL files, because a cached file would map a rewritten library of the same path by its old tables. It then reads the library with ``read_liberty -lib``, so that every cell's port directions are known and no instance output is left without a driver, runs ``synth -flatten`` and maps with ``abc -liberty`` and ``-constr``. The constraints give ABC a buf_1 driver on every input and 5 fF on every output with a 1000 ps target, so ABC buffers by the library's own delays, and that puts buf_1 in the netlist. ``check -assert`` ends the script. The mapped adder holds 9 buf_1, 37 inv_8, 8 nand3_1 and 50 nor2b_1 at every corner.
 
@@ -860,4 +860,4 @@ The figures below come from the paths stage of CI on the clean clone of c5ce3a2 
 
 The two analyses now lie within 1.4 points of each other, because every pin's range is a single value and they differ only in the slews that OpenSTA keeps on a net. The finer step moved the rising path at fast_1p32V_m40C by +0.001%, and the hand checks agreed within 1.6·10⁻⁵ ns on the sums and within the SDF's printed digit on the IOPATHs.
 
-On the chains both analyses give the same arrival, and every figure lay within 10%. The nand3_1 chain runs from +2.9 to +6.3% at depth 1 down to −5.8 to −8.1% at depth 16, the worst at mission_slow_cold, and the buf_1 chain from +4.1 to +6.6% at depth 1 to −4.2 to +0.6% at depth 16. The first stage is driven by the ideal ramp of the tables, and every later stage by the edge of a real stage, whose tail the receiving pins slow with the Miller charge they draw once they switch. NLDM takes that edge as a ramp of its 20 to 80% transition, and we take this to be why the later stages are timed early: the error falls from depth 1 to depth 4 and changes little after. A larger capacitance would move the two ends together, later at depth 1 and less early at depth 16.
+On the chains both analyses give the same arrival, and every figure lay within 10%. The nand3_1 chain runs from +2.9 to +6.3% at depth 1 down to −5.8 to −8.1% at depth 16, the worst at mission_slow_cold, and the buf_1 chain from +4.1 to +6.6% at depth 1 to −4.2 to +0.9% at depth 16. The first stage is driven by the ideal ramp of the tables, and every later stage by the edge of a real stage, whose tail the receiving pins slow with the Miller charge they draw once they switch. NLDM takes that edge as a ramp of its 20 to 80% transition, and we take this to be why the later stages are timed early: the error falls from depth 1 to depth 4 and changes little after. A larger capacitance would move the two ends together, later at depth 1 and less early at depth 16.
