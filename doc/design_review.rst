@@ -217,7 +217,7 @@ Probes on the committed libraries and one reader of the changed plan found these
    * - 28
      - the plan ran the path check at five corners and did not say which analysis, while the min analysis on a chain of switching nand3_1 pins lies 12.3% under ngspice
      - both analyses at all seven corners, each held to 10%
-     - ``abvar paths`` times the longest sensitised path ending on each edge in both analyses at all seven corners and fails when an arrival lies more than 10% off ngspice (``doc/method.rst``, Timed paths); in CI on the clean clone of c5ce3a2 (``reports/paths.md``) every adder arrival lay within −5.27 to −0.67%; ``tests/test_paths.py::test_check_fails_an_arrival_just_past_ten_percent`` holds the gate just past 10% of either sign in both analyses
+     - ``abvar paths`` times the longest sensitised path ending on each edge in both analyses at all seven corners and fails when an arrival lies more than 10% off ngspice (``doc/method.rst``, Timed paths); in CI on the clean clone of e6a551a (``reports/paths.md``) every adder arrival lay within −5.27 to −0.67%; ``tests/test_paths.py::test_check_fails_an_arrival_just_past_ten_percent`` holds the gate just past 10% of either sign in both analyses
    * - 29
      - at 8 chain samples a side the margin check's bound runs from 0.16 to 6.3, so tables with 1.5σ in place of 3σ pass
      - play the single-cell tables back on their own chain samples, baseline taken out, within 1% at every depth

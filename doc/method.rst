@@ -61,7 +61,7 @@ The kit's tables are positive at the same point (0.0089 pJ fall, 0.0103 pJ rise)
 
 Pin capacitance is measured in the states of the pin's arcs, that is with the other inputs where the pin switches the output, because every receiving pin on a timed path is in such a state. The output is loaded by 13% of the largest load, and the input ramps up at a 0.174 ns slew and, once the cell has settled, down again. The charge that the input source delivers from the start of each ramp until the output crosses 50%, or until the ramp ends if that is later, divided by Vdd, gives the rise and the fall figure. ``rise_capacitance`` and ``fall_capacitance`` are the means over those states, ``capacitance`` is the mean of the two, and ``rise_capacitance_range`` and ``fall_capacitance_range`` run from the least to the greatest state. Every pin of the four CI cells has one such state (nand3_1 A with B and C high), so its range is a single value. A pin of xor2_1 has two.
 
-A pin that switches its output draws Miller charge as the output moves, about half of it after the output has crossed 50%. That part loads only the tail of the driving edge, not its delay. At typ nand3_1 A draws 2.66 fF rising and 2.77 fF falling up to the output's crossing, while sign-off's own charge over the whole swing, in the CI run on the clean clone of c5ce3a2, gives 1.97 to 3.28 fF over the side states, the top with B and C high and the bottom where the output cannot switch. Once the output crosses after the ramp has ended, the figure hardly depends on the deck's load, because the Miller charge up to the crossing is set by the output's half swing. ``tests/test_hand_checks.py`` holds nand3_1 A rising at 4% and at 13% of the largest load within 1% of each other. On libraries that took the whole window and every side state, the paths stage of 7fc27e6 on the CI build of bc13f80 timed the first stage of a nand3_1 chain up to 12.1% late in the max analysis (at the range's top) and the chain 15.1 to 16.2% early at depth 16 in the min analysis (at its bottom, 2.0 fF), both past the 10% of Timed paths. inv_8 comes to 20.3 fF rising and 20.2 fF falling at typ, against 23.8 fF in sign-off's charge over the whole swing.
+A pin that switches its output draws Miller charge as the output moves, about half of it after the output has crossed 50%. That part loads only the tail of the driving edge, not its delay. At typ nand3_1 A draws 2.66 fF rising and 2.77 fF falling up to the output's crossing, while sign-off's own charge over the whole swing, in the CI run on the clean clone of e6a551a, gives 1.97 to 3.28 fF over the side states, the top with B and C high and the bottom where the output cannot switch. Once the output crosses after the ramp has ended, the figure hardly depends on the deck's load, because the Miller charge up to the crossing is set by the output's half swing. ``tests/test_hand_checks.py`` holds nand3_1 A rising at 4% and at 13% of the largest load within 1% of each other. On libraries that took the whole window and every side state, the paths stage of 7fc27e6 on the CI build of bc13f80 timed the first stage of a nand3_1 chain up to 12.1% late in the max analysis (at the range's top) and the chain 15.1 to 16.2% early at depth 16 in the min analysis (at its bottom, 2.0 fF), both past the 10% of Timed paths. inv_8 comes to 20.3 fF rising and 20.2 fF falling at typ, against 23.8 fF in sign-off's charge over the whole swing.
 
 A fanout pin whose output cannot switch presents less than the range's bottom, nand3_1 A with B low about 0.7 fF less. A net that drives such pins is therefore timed slightly late in the min analysis, which a hold check should allow for.
 
@@ -382,7 +382,7 @@ abvar architecture (POCV sigma tables) expected the linear sum (``doc/design_rev
 
 Only the ``report_checks`` text is read. A probe outside the test suite found that ``-format json``, ``get_property`` on the arrival and slack of a pin, and ``report_worst_slack -max`` did not give the μ + 3σ arrival that ``report_checks`` prints. The first two gave the mean, and the last applied the quantile on the optimistic side.
 
-``abvar pocv-check`` runs the same script on every mission library as written, on a three-stage path through the cells that carry sigma tables there. That is inv_8, nand3_1, inv_8 where both have them (``abvar/sta/three_stage.v``), and otherwise three inv_8 (``three_stage_inv_8.v``) or three nand3_1 from A with B and C tied high (``three_stage_nand3_1.v``). In CI the slow hot and fast cold corners take the nand3_1 path and the other two the inv_8 path. The stage fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them, and in the CI run on the clean clone of c5ce3a2, on the present libraries, the root sum of squares held at every corner (in ns):
+``abvar pocv-check`` runs the same script on every mission library as written, on a three-stage path through the cells that carry sigma tables there. That is inv_8, nand3_1, inv_8 where both have them (``abvar/sta/three_stage.v``), and otherwise three inv_8 (``three_stage_inv_8.v``) or three nand3_1 from A with B and C tied high (``three_stage_nand3_1.v``). In CI the slow hot and fast cold corners take the nand3_1 path and the other two the inv_8 path. The stage fails on any warning or on a path stage without sigma. ``reports/pocv.md`` gives each library's arrivals with both sums beside them, and in the CI run on the clean clone of e6a551a, on the present libraries, the root sum of squares held at every corner (in ns):
 
 .. list-table::
    :header-rows: 1
@@ -705,7 +705,7 @@ At 8 samples a side the margin check's bound is wide, 0.148 to 6.75 over the 192
 Findings of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of c5ce3a2 (``reports/budget.md``), whose 140 chain decks measured every depth in 743.1 s of ngspice on two workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
+The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of e6a551a (``reports/budget.md``), whose 140 chain decks measured every depth in 790 s of ngspice on two workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
 
 Every mission corner passed every check that withholds a file and got an AOCV file. G came from nand3_1 at every corner (Corner coverage, Findings), and s(N) stayed at or below 1.035, the largest at mission_slow_hot, where the single-stage σ of the two cells lay furthest apart:
 
@@ -828,7 +828,7 @@ At every corner the stage sums the Liberty delays of the rising path's max analy
 Findings
 ~~~~~~~~
 
-The figures below come from the paths stage of CI on the clean clone of c5ce3a2 (``reports/paths.md``), whose libraries are the committed ones under ``lib/``. Every corner picked the same path, cin to cout through 18 stages with all four cells on it, for both end edges, and ngspice refused no pair. Every arrival lay within 10%:
+The figures below come from the paths stage of CI on the clean clone of e6a551a (``reports/paths.md``), whose libraries are the committed ones under ``lib/``. Every corner picked the same path, cin to cout through 18 stages with all four cells on it, for both end edges, and ngspice refused no pair. Every arrival lay within 10%:
 
 .. list-table::
    :header-rows: 1
