@@ -195,6 +195,16 @@ def coverage(args):
     coveragemod.run(args.build, report=args.coverage_report, command=_command_line(args.argv))
 
 
+def derate_check(args):
+    from . import derate_check as checkmod, mission, reports, sampleplan
+
+    seeding = sampleplan.of(args.sample, mission.read(corners.mission_path(args.build)))
+    path = checkmod.run(args.build, seeding, _command_line(args.argv), workers=args.jobs)
+    print(f"wrote {path}")
+    print(f"wrote {reports.derate_check_report(path, args.derate_check_report)}")
+    checkmod.check_pending(path, args.pending)
+
+
 def chains(args):
     from . import aocv, mission, sampleplan
 
@@ -370,6 +380,10 @@ def parser():
     sub.add_argument("--report", dest="pocv_report", default=REPORTS["pocv"])
     sub = command("coverage", coverage, "mu +/- 3 sigma against the kit's and the mission corners' tables")
     sub.add_argument("--report", dest="coverage_report", default=REPORTS["coverage"])
+    sub = command("derate-check", derate_check, "each mission corner's global derate against an independent "
+                                                "global-and-local draw at the point that sets it (outside CI)")
+    sub.add_argument("--report", dest="derate_check_report", default="reports/derate_check.md")
+    sub.add_argument("--pending", default="signoff/pending")
     command("chains", chains, "Monte Carlo of single-cell and mixed chains at the four mission corners")
     sub = command("aocv", aocv, "AOCV derates against depth, their playback in OpenSTA and the POCV chain check")
     sub.add_argument("--report", dest="aocv_report", default=REPORTS["aocv"])
@@ -409,7 +423,7 @@ def main(argv=None):
         from . import coverage as coveragemod, opensta, pocv as pocvmod, reports, sampledecks, sampleplan, sections
         from . import spice
         from . import sweep as sweepmod
-        from . import aocvtables, chains as chainsmod, chainsta, paths as pathsmod
+        from . import aocvtables, chains as chainsmod, chainsta, derate_check, paths as pathsmod
         from . import thermal as thermalmod, vth as vthmod
 
         known += (arcdecks.CharacteriseError, libmod.LibertyError, spice.StageFailed, spice.JobFailed,
@@ -418,7 +432,7 @@ def main(argv=None):
                   sampledecks.MonteCarloError, sections.SectionError, sections.CompositionFailed,
                   coveragemod.CoverageError, pocvmod.PocvError, opensta.OpenstaError, libtables.TableError,
                   chainsmod.ChainError, aocvtables.AocvError, chainsta.ChainStaError, sampleplan.SamplePlanError,
-                  pathsmod.PathsError)
+                  pathsmod.PathsError, derate_check.DerateCheckError)
         if isinstance(error, known):
             print(f"abvar: {error}", file=sys.stderr)
             return 1

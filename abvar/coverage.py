@@ -2,9 +2,11 @@
 
 import datetime
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy.stats import nct
 
 from . import cells, corners, kit, libtables, resultfile, sampledecks, sampleplan
 
@@ -21,8 +23,8 @@ class Check:
     kit_corner: str
     mission_corner: str
 
-    def bound(self, mu, sigma):
-        return mu + self.sign * SIGMAS * sigma
+    def bound(self, mu, sigma, factor=None):
+        return mu + self.sign * (SIGMAS if factor is None else factor) * sigma
 
     def bounded(self, ratio):
         return ratio <= 1 if self.name == "late" else ratio >= 1
@@ -32,6 +34,19 @@ class Check:
 
 
 SIGMAS = 3.0
+
+# G covers its own sampling error. It rests on μ ± kσ, the one-sided normal tolerance bound that
+# lies beyond the delay's 3σ point (a share Φ(3) of the spread) with this confidence, rather than
+# on the point value μ ± 3σ. At 50 samples k is 3.659, at 200 it is 3.298.
+COVER_CONFIDENCE = 0.95
+
+
+def tolerance_factor(samples):
+    """k of the one-sided tolerance bound μ ± kσ on the 3σ point of a normal spread, from `samples`."""
+    if not (isinstance(samples, int) and not isinstance(samples, bool) and samples >= 2):
+        raise CoverageError(f"{samples!r} samples give no tolerance bound")
+    root = math.sqrt(samples)
+    return float(nct.ppf(COVER_CONFIDENCE, samples - 1, SIGMAS * root) / root)
 
 # Late checks at both slow cases against the kit's slow corner, early checks at both fast cases
 # against its fast corner, each also against the mission table of its own case.
@@ -185,12 +200,15 @@ def compare(mc, libraries):
                     name = libtables.TABLE_NAMES[quantity, edge]
                     result = sampledecks.spread(point[edge][f"{quantity}_ns"])
                     bound = check.bound(result.mu, result.sigma)
+                    factor = tolerance_factor(result.samples)
+                    covered = check.bound(result.mu, result.sigma, factor)
                     references = {}
                     for column, found in arc_tables.items():
                         table_value = found[name].at(slew, load)
                         ratio = bound / table_value
                         references[column] = {"corner": corner_of(check, column), "table_ns": table_value,
-                                              "ratio": ratio, "bounded": check.bounded(ratio)}
+                                              "ratio": ratio, "bounded": check.bounded(ratio),
+                                              "covered_ratio": covered / table_value}
                     rows.append({
                         "cell": arc["cell"], "pin": arc["pin"], "output": arc["output"], "when": arc["when"],
                         "label": arc["label"], "condition": arc["condition"], "check": check.name,
@@ -199,24 +217,28 @@ def compare(mc, libraries):
                         "samples": result.samples, "mu_ns": result.mu, "sigma_ns": result.sigma,
                         "sigma_interval_ns": [result.sigma_low, result.sigma_high],
                         "bound_ns": bound,
+                        "tolerance_factor": factor,
+                        "covered_ns": covered,
                         "references": references,
                     })
     return rows
 
 
-def worst(rows):
-    """For every arc, condition, edge, quantity and column, the point with the largest late or smallest early ratio."""
+def worst(rows, figure="ratio"):
+    """For every arc, condition, edge, quantity and column, the point with the largest late or smallest early
+    ratio: μ ± 3σ over the table, or with `figure="covered_ratio"` the tolerance bound over it."""
     found = {}
     for row in rows:
         check = CHECK_AT[row["condition"]]
         for column, reference in row["references"].items():
             key = (row["cell"], row["label"], row["condition"], row["edge"], row["quantity"], column)
-            if key not in found or check.worse(reference["ratio"], found[key][1]["ratio"]):
+            if key not in found or check.worse(reference[figure], found[key][1][figure]):
                 found[key] = (row, reference)
     return [{"cell": row["cell"], "label": row["label"], "condition": row["condition"], "check": row["check"],
              "edge": row["edge"], "quantity": row["quantity"], "column": column, "corner": reference["corner"],
              "point": row["point"], "slew_ns": row["slew_ns"], "load_pf": row["load_pf"],
-             "ratio": reference["ratio"], "bounded": reference["bounded"], "row": row}
+             "ratio": reference[figure], "bounded": CHECK_AT[row["condition"]].bounded(reference[figure]),
+             "row": row}
             for (*_, column), (row, reference) in found.items()]
 
 
@@ -243,7 +265,8 @@ def findings(worst_points):
 
 def global_derates(worst_points):
     """Each mission corner's derate: at a slow case at least 1, the largest late delay ratio against that
-    corner's table; at a fast case at most 1, the smallest early one."""
+    corner's table; at a fast case at most 1, the smallest early one. The stage gives it the worst
+    points of the tolerance bound."""
     derates = {}
     for check in CHECKS.values():
         entries = [entry for entry in worst_points
@@ -259,6 +282,7 @@ def global_derates(worst_points):
         derates[check.mission_corner] = {
             "derate": derate,
             "worst_ratio": extreme["ratio"],
+            "point_ratio": extreme["row"]["references"]["mission"]["ratio"],
             "at": {key: extreme[key] for key in ("cell", "label", "edge", "point", "slew_ns", "load_pf")},
         }
     return derates
@@ -269,6 +293,7 @@ def cell_derates(worst_points):
 
     An AOCV file's G must bound every cell that has a table in it, so the aocv stage takes the
     worst of these over its table cells. A cell the study did not run at a case has no entry there.
+    Like global_derates, the stage gives it the worst points of the tolerance bound.
     """
     found = {check.mission_corner: {} for check in CHECKS.values()}
     for check in CHECKS.values():
@@ -464,8 +489,7 @@ def inversion_lines(ends, mc, libraries, subset):
     return lines
 
 
-def markdown(mc, command, date, found, derates, worst_points, ends, libraries):
-    by_cell = cell_derates(worst_points)
+def markdown(mc, command, date, found, derates, by_cell, worst_points, ends, libraries):
     models = mc["models"]
     conditions = mc["conditions"]
     studied = ", ".join(f"{case}: {', '.join(cells_at)}" for case, cells_at in mc.get("plan", {}).items())
@@ -529,21 +553,25 @@ def markdown(mc, command, date, found, derates, worst_points, ends, libraries):
     lines += [
         "## Global derates",
         "",
-        "Each mission corner's AOCV derates are multiplied by its global derate.",
+        "Each mission corner's AOCV derates are multiplied by its global derate G. G covers the sampling error "
+        f"of its own figures. It is the worst ratio of μ ± kσ over the mission table, where μ ± kσ is the "
+        f"one-sided normal tolerance bound that lies beyond the 3σ point of the spread with "
+        f"{100 * COVER_CONFIDENCE:g}% confidence. With {mc['samples']} samples k is "
+        f"{tolerance_factor(mc['samples']):.3f}. The ratio of μ ± 3σ at the same point is given beside it.",
         "",
-        "| mission corner | check | derate | worst ratio | at |",
-        "|---|---|---:|---:|---|",
+        "| mission corner | check | G | worst ratio of μ ± kσ | μ ± 3σ there | at |",
+        "|---|---|---:|---:|---:|---|",
     ]
     for check in CHECKS.values():
         entry = derates[check.mission_corner]
         at = entry["at"]
         lines.append(f"| {check.mission_corner} | {check.name} | {entry['derate']:.4f} | {entry['worst_ratio']:.4f} "
-                     f"| {at['cell']} {at['label']} {at['edge']}, {_point(at)} |")
+                     f"| {entry['point_ratio']:.4f} | {at['cell']} {at['label']} {at['edge']}, {_point(at)} |")
     lines.append("")
 
     lines += [
-        "An AOCV file takes the worst derate of the cells that have a table in it, so each cell's own derate is "
-        "given too. A cell that the study did not run at a case has none there.",
+        "An AOCV file takes the worst derate of the cells that have a table in it, so each cell's own derate, "
+        "from its own tolerance bounds, is given too. A cell that the study did not run at a case has none there.",
         "",
         "| mission corner | cell | derate |",
         "|---|---|---:|",
@@ -604,8 +632,9 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
     rows = compare(mc, libraries)
     worst_points = worst(rows)
     found = findings(worst_points)
-    derates = global_derates(worst_points)
-    by_cell = cell_derates(worst_points)
+    covered_points = worst(rows, "covered_ratio")
+    derates = global_derates(covered_points)
+    by_cell = cell_derates(covered_points)
     ends = span_ends(libraries, mc["subset"])
 
     date = datetime.date.today()
@@ -630,5 +659,5 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
     if report:
         report = Path(report)
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(markdown(mc, command, date, found, derates, worst_points, ends, libraries))
+        report.write_text(markdown(mc, command, date, found, derates, by_cell, worst_points, ends, libraries))
     return content

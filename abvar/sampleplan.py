@@ -13,8 +13,13 @@ class SamplePlanError(Exception):
 RUNS = ("ci", "full")
 
 # studies with a range of seeds at each case or mission corner, and those with one range
-PER_CASE = ("global_local", "local", "table_chains", "playback_chains")
+FIRST_PER_CASE = ("global_local", "local", "table_chains", "playback_chains")
 SINGLE = ("composition", "pocv_grid")
+
+# The direct draw that checks each mission corner's global derate came later. Its ranges follow
+# every earlier one, so that none of those moved.
+LATER_PER_CASE = ("direct_global",)
+PER_CASE = FIRST_PER_CASE + LATER_PER_CASE
 
 # The global chains take no range of their own. At each case they run on the first seeds of
 # the global-and-local study there, so that every chain sample has the global draw of a sample
@@ -23,11 +28,13 @@ SHARED = {"global_chains": "global_local"}
 
 # the count each study takes; the pocv-grid study runs a few seeds given on the command line
 COUNT_OF = {"global_local": "global_local", "local": "local", "table_chains": "chains",
-            "playback_chains": "chains", "global_chains": "chains", "composition": "composition"}
+            "playback_chains": "chains", "global_chains": "chains", "composition": "composition",
+            "direct_global": "direct_global"}
 
+# The direct draw's 300 samples put both ends of sigma's 95% interval within 10% of it.
 COUNTS = {
-    "ci": {"global_local": 50, "local": 30, "chains": 8, "composition": 50},
-    "full": {"global_local": 200, "local": 200, "chains": 200, "composition": 200},
+    "ci": {"global_local": 50, "local": 30, "chains": 8, "composition": 50, "direct_global": 300},
+    "full": {"global_local": 200, "local": 200, "chains": 200, "composition": 200, "direct_global": 300},
 }
 
 # Ranges start STRIDE apart from the run's base, in the order of SLOTS, so no count up to
@@ -36,7 +43,9 @@ STRIDE = 1000
 MOST_SAMPLES = STRIDE
 FEWEST_SAMPLES = 2
 BASES = {"ci": 100000, "full": 200000}
-SLOTS = tuple((study, case) for study in PER_CASE for case in corners.CASES) + tuple((study, None) for study in SINGLE)
+SLOTS = (tuple((study, case) for study in FIRST_PER_CASE for case in corners.CASES)
+         + tuple((study, None) for study in SINGLE)
+         + tuple((study, case) for study in LATER_PER_CASE for case in corners.CASES))
 
 # A review drew these as fresh seeds. No range may take them, so that a later fresh draw on
 # them is still fresh.

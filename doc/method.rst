@@ -248,12 +248,16 @@ The sample plan in ``abvar/sampleplan.py`` gives every study its sample count an
      - one
      - ``--samples`` (10 by default)
      - ``--samples``
+   * - direct draw of ``abvar derate-check``
+     - one a case
+     - 300
+     - 300
 
-The mixed chains on the global-and-local section take no range of their own. At each case they run on the first seeds of the global-and-local study there, so that every chain sample has the global draw of a sample that the corner's G came from, and the chains stage stops when ``build/mc.json`` records other seeds at that case. The ranges start 1000 seeds apart, in the order of the table and then of the cases (slow_hot, slow_cold, fast_cold, fast_hot), from seed 100000 in CI and 200000 in the full run. A range holds at most 1000 samples, so no two ranges meet at any count the plan allows, which ``tests/test_sampleplan.py`` checks over both plans. Seeds 21000 to 21007 and 881000 to 881199 were drawn as fresh seeds in a review and stay out of every range, so that a later fresh draw on them is still fresh.
+The mixed chains on the global-and-local section take no range of their own. At each case they run on the first seeds of the global-and-local study there, so that every chain sample has the global draw of a sample that the corner's G came from, and the chains stage stops when ``build/mc.json`` records other seeds at that case. The ranges start 1000 seeds apart, in the order of the table and then of the cases (slow_hot, slow_cold, fast_cold, fast_hot), from seed 100000 in CI and 200000 in the full run. The direct draw came last, so its ranges follow all the others (118000 onward in CI) and no earlier range moved. A range holds at most 1000 samples, so no two ranges meet at any count the plan allows, which ``tests/test_sampleplan.py`` checks over both plans. Seeds 21000 to 21007 and 881000 to 881199 were drawn as fresh seeds in a review and stay out of every range, so that a later fresh draw on them is still fresh.
 
 The levers that run a study again (``abvar levers`` and ``abvar levers --study chains``) take that study's first seeds at each case. The results record each case's first and last seed, and the Liberty header and the AOCV file name the seeds of their corner.
 
-A mission profile holds the mission's physics only. It may set ``samples`` and ``seed_base`` for the full run, which then takes that count in every study and starts its ranges from that base. A count below 2 or above 1000, a negative base, a base that puts a range on CI's seeds or on the fresh ones, and any key the reader does not know fail with the key named.
+A mission profile holds the mission's physics only. It may set ``samples`` and ``seed_base`` for the full run, which then takes that count in every study and starts its ranges from that base. A count below 2 or above 1000, a negative base, a base that puts a range on CI's seeds or on the fresh ones, and any key the reader does not know fail with the key named. The full run's 22 ranges span 22000 seeds, so a base below 21008 meets the fresh seeds 21000 to 21007.
 
 POCV sigma tables
 -----------------
@@ -440,7 +444,9 @@ For every arc, output edge and point we take the sample mean μ and the sample s
 
 The tables are read with liberty-parser. An arc with a side condition takes the timing group whose ``when`` is the same logic function, and otherwise the pin's unconditioned group. The kit writes ``(A1 * !A2)`` where we write ``A1&!A2``, which is why conditions are compared as functions. The tables are interpolated bilinearly at the point's slew and load, and a point outside a table is an error rather than an extrapolation.
 
-The ratio is μ ± 3σ over the table value. A late ratio above 1 or an early ratio below 1 is not bounded, and that ratio is the derate that would bound it. For each arc and edge the report gives the worst point, the one with the largest late or the smallest early ratio. Delays make the findings and the derates. Output transitions are compared the same way and reported, but they stay out of the derates. The global derate of a slow mission corner is the largest late delay ratio against its own table, and never less than 1. That of a fast mission corner is the smallest early delay ratio against its own table, and never more than 1. The AOCV stage multiplies each mission corner's derates by it (AOCV derates below).
+The ratio is μ ± 3σ over the table value. A late ratio above 1 or an early ratio below 1 is not bounded, and that ratio is the derate that would bound it. For each arc and edge the report gives the worst point, the one with the largest late or the smallest early ratio. Delays make the findings and the derates. Output transitions are compared the same way and reported, but they stay out of the derates.
+
+The global derate G of a mission corner must cover the sampling error of its own figures, because at 50 samples σ lies within 0.84 to 1.25 times its true value only 95% of the time and μ ± 3σ falls short of the true 3σ point about half the time. G therefore rests on the one-sided normal tolerance bound μ ± kσ, which lies beyond the 3σ point of the spread with 95% confidence. For n samples k = t′(0.95; n − 1, 3√n)/√n, the quantile of the noncentral t distribution, which gives 3.659 at CI's 50 samples and 3.298 at the full run's 200. G of a slow mission corner is the largest ratio of μ + kσ to its own delay table, and never less than 1. That of a fast one is the smallest ratio of μ − kσ, and never more than 1. ``tests/test_coverage.py`` holds k to the closed-form approximation within 1%, and over 40000 seeded sets of 50 normal samples μ − kσ lay at or below the 3σ point in 95.0% of them (the test allows 0.6 points either way), against 48.0% for μ − 3σ. The AOCV stage multiplies each mission corner's derates by G (AOCV derates below).
 
 The kit's stat file never varies the global pmos mobility (``doc/kit_notes.rst``), so σ of a rising output lacks that part, and the report marks every rising σ so. Results at both cold conditions lie below −40 °C and are marked extrapolated.
 
@@ -485,7 +491,7 @@ At slow_hot nand3_1 falling reaches 1.0518 of the kit's slow table and 1.0742 of
 
 At fast_cold nand3_1 falling goes down to 0.7820 of the kit's fast table and 0.8239 of mission_fast_cold. Its rising outputs fall short of the kit's fast table by up to 4.0% and those of buf_1 by 0.6%, while our own run of that corner and mission_fast_cold bound all of them. buf_1 falling is bounded only by mission_fast_cold (0.9792 of the kit's table, 0.9986 of our own run). At fast_hot inv_8 falling goes down to 0.8870 of the kit's fast table and 0.9316 of mission_fast_hot, and nand3_1 falling to 0.8970 of the kit's and 0.8749 of mission_fast_hot. nand3_1 B rising falls 0.3% short of the kit's fast table there, and buf_1 is bounded by every table.
 
-nand3_1 sets the global derate G of every mission corner. Each cell's own derate is given beside it, and a cell that the study did not run at a case has none.
+nand3_1 sets the global derate G of every mission corner, now from the tolerance bound with k = 3.659 (``abvar coverage`` on the CI build of the clean clone of e6a551a). The ratio of μ ± 3σ at the point that sets G is given beside it. Each cell's own derate is given as well, and a cell that the study did not run at a case has none.
 
 .. list-table::
    :header-rows: 1
@@ -494,37 +500,87 @@ nand3_1 sets the global derate G of every mission corner. Each cell's own derate
      - check
      - G
      - worst arc and point
+     - μ ± 3σ there
      - buf_1
      - inv_8
      - nand3_1
    * - mission_slow_hot
      - late
-     - 1.0742
-     - nand3_1 A falling, 1.8 ns, 0.24 pF
+     - 1.1262
+     - nand3_1 A falling, 0.45 ns, 0.09 pF
+     - 1.0737
      - 1.0000
      - not run
-     - 1.0742
+     - 1.1262
    * - mission_slow_cold
      - late
-     - 1.2848
+     - 1.3739
      - nand3_1 B falling, 0.051 ns, 0.015 pF
-     - 1.0322
-     - 1.1583
      - 1.2848
+     - 1.0756
+     - 1.2212
+     - 1.3739
    * - mission_fast_cold
      - early
-     - 0.8239
+     - 0.7480
      - nand3_1 C falling, 0.45 ns, 0.09 pF
-     - 1.0000
-     - not run
      - 0.8239
+     - 0.9576
+     - not run
+     - 0.7480
    * - mission_fast_hot
      - early
-     - 0.8749
+     - 0.8183
      - nand3_1 C falling, 1.8 ns, 0.24 pF
-     - 1.0000
-     - 0.9316
      - 0.8749
+     - 1.0000
+     - 0.8846
+     - 0.8183
+
+Direct check of G
+~~~~~~~~~~~~~~~~~
+
+G, the coverage ratios and the AOCV stage's global chain playback all rest on the same 50 seeds of each case (Design review findings, Review after the AOCV stage, row 30), so none of them can show G short. ``abvar derate-check`` therefore sets each corner's G against a global-and-local draw of its own. At each case it runs the study's sample decks of every cell that has a table in the corner's AOCV file (buf_1 and nand3_1 in CI) on 300 seeds of the direct draw's range (Sample plan above), with the study's models, conditions, points and step. Each deck ends by measuring its first point again, as the study's do. The 95% interval of σ from 300 samples runs from 0.926 to 1.087 times σ, inside the 10% that the check must resolve.
+
+At the point that sets G, G stands for σG = (G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one, with the draw's mean μ and the mission table's value T. G bounds the draw when σG is at least the draw's σ, and the two must match within 10% or 1 ps, the specification's sigma bound. The check also takes the draw's μ ± 3σ over the mission table at every arc, edge and point of those cells, and G must bound each of them. A corner that misses at the point that sets G stands in ``signoff/pending`` as ``abvar:derate_check:CORNER``, and one whose G leaves a point unbounded as ``abvar:derate_bound:CORNER``, each stating its figure. The command fails when a row is missing, states another figure or stands for a corner that passes, and ``tests/test_derate_check.py`` holds the committed report and ``signoff/pending`` to each other in CI. The draw took 2400 decks, 4982 s of ngspice and 17 min 31 s on five workers, so it runs outside CI, after ``abvar aocv``. A probe script outside the project's commands ran the study's own seeds 100000 to 100049 at slow_hot through the draw's decks, and they gave the study's nand3_1 delays exactly.
+
+On the CI build of the clean clone of e6a551a with the G above, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases) gave, times in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mission corner
+     - study σ (50)
+     - direct σ (300, 95% interval)
+     - σG against direct σ
+     - G bounds there
+     - points of nand3_1 and buf_1 that G bounds
+   * - mission_slow_hot
+     - 87.9
+     - 114.1 (105.7 to 124.1)
+     - −9.7%
+     - no
+     - 11 of 20, worst 3.2% past G (nand3_1 C falling, 1.8 ns, 0.24 pF)
+   * - mission_slow_cold
+     - 31.5
+     - 31.3 (28.9 to 34.0)
+     - +30.7%
+     - yes
+     - 20 of 20
+   * - mission_fast_cold
+     - 59.2
+     - 65.5 (60.6 to 71.2)
+     - +10.7%
+     - yes
+     - 20 of 20
+   * - mission_fast_hot
+     - 132.6
+     - 157.4 (145.7 to 171.1)
+     - +6.3%
+     - yes
+     - 20 of 20
+
+So G bounds the direct μ ± 3σ at every point of its table cells at mission_slow_cold, mission_fast_cold and mission_fast_hot, and G of mission_slow_hot does not. There the study's σ lay 23% under the draw's at the point that sets G, a shortfall that 50 samples give about once in a hundred draws if the draw's σ is the true one, and that the 95% tolerance bound does not cover. At the three other corners G is pessimistic, past the 10% at mission_slow_cold and mission_fast_cold, because at 50 samples the bound takes about 1.22 times the study's σ. Only mission_fast_hot passes both. At 200 samples k is 3.298, about 1.10 times. ``signoff/pending`` holds the four misses.
 
 Checks
 ~~~~~~
@@ -590,7 +646,7 @@ The rf_type of a cell's tables depends on its chain arc. A cell whose arc invert
 
 G comes from ``global_derates_by_cell`` in ``build/coverage.json`` (Corner coverage above), which gives each mission corner the global derate of every cell that the global-and-local study ran at its case, at least 1 at the slow corners and at most 1 at the fast ones. A corner's tables hold only the table cells that have such a derate, and G of the corner's file is the worst of theirs (the largest late, the smallest early). A G taken from a cell that a path does not hold can leave that path short (Design review findings, Review after the AOCV stage, row 24). A table cell without a global derate at the corner gets no table there, and the mixed chains that hold it are not played back there. Both stand in ``signoff/pending`` under ``abvar:aocv_cells:CORNER``, and the row must name every such cell and chain. G multiplies every depth alike, because global spread does not average out along a path. The stage stops when the field is missing or garbled, a derate lies on the wrong side of 1, a cell is unknown, or the worst of a corner's cells is not the corner's own ``global_derates`` entry. s(N) still comes from every chained cell, whether or not it has a table at the corner.
 
-Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on 7bc1698 of 2026-12-21) begins so:
+Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from ``abvar aocv --sample ci`` on the CI build of the clean clone of e6a551a, run again there with the G of the tolerance bound) begins so:
 
 .. code-block:: text
 
@@ -598,8 +654,8 @@ Each mission corner that passes the playback and has at least one table cell get
    # Corner: mission_slow_hot, Vdd 1.08 V, Tj 116.2 C
    # Section: mos_ss_mismatch (nominal mos_ss)
    # Seeds: 108000 to 108007, 8 samples a chain
-   # Global derate G: 1.0742
-   # s(N) at depths 1 2 3 4 6 8 12 16: 1.0000 1.0326 1.0347 1.0326 1.0347 1.0349 1.0347 1.0349
+   # Global derate G: 1.1262
+   # s(N) at depths 1 2 3 4 6 8 12 16: 1.0000 1.0326 1.0346 1.0326 1.0346 1.0349 1.0346 1.0349
    # Chains: 16 stages, input slew 0.0576 ns, wire 5 fF
    # Command: abvar aocv --sample ci
 
@@ -610,7 +666,7 @@ Each mission corner that passes the playback and has at least one table cell get
    path_type: clock data
    object_spec: abvar_sg13g2_mission_slow_hot/sg13g2_buf_1
    depth: 1 2 3 4 6 8 12 16
-   table: 1.1137 1.1373 1.1342 1.1222 1.1114 1.1009 1.0957 1.1021
+   table: 1.1676 1.1923 1.1890 1.1765 1.1652 1.1542 1.1487 1.1554
 
 ``abvar publish`` copies the files to ``lib/`` with the Liberty, and a ``[[rebuilt]]`` entry in ``signoff/ci.toml`` holds them to what CI has just built.
 
@@ -718,22 +774,22 @@ Every mission corner passed every check that withholds a file and got an AOCV fi
      - single-stage σ of nand3_1 (ps)
      - largest s(N)
    * - mission_slow_hot
-     - 1.0742
+     - 1.1262
      - 2.14
      - 3.63
      - 1.035
    * - mission_slow_cold
-     - 1.2848
+     - 1.3739
      - 2.36
      - 2.39
      - 1.000
    * - mission_fast_cold
-     - 0.8239
+     - 0.7480
      - 1.43
      - 1.57
      - 1.001
    * - mission_fast_hot
-     - 0.8749
+     - 0.8183
      - 1.58
      - 2.01
      - 1.007
@@ -754,27 +810,27 @@ The playback figures over the 16 depths and both launch edges of the mixed chain
      - −3.0 to +5.7%
      - −4.8 to +6.8%
      - 0.55 to 5.78
-     - +12.1 to +29.9%
+     - +17.5 to +36.2%
    * - mission_slow_cold (max)
      - −6.5 to +3.2%
      - −3.3 to +1.6%
      - −8.4 to +4.0%
      - 0.51 to 1.44
-     - +31.3 to +57.2%
+     - +40.4 to +68.1%
    * - mission_fast_cold (min)
      - −4.7 to +2.7%
      - −3.9 to +0.5%
      - −5.0 to +2.4%
      - 0.76 to 1.89
-     - −24.2 to −7.1%
+     - −31.2 to −15.7%
    * - mission_fast_hot (min)
      - −4.4 to +2.8%
      - −3.2 to +1.5%
      - −5.5 to +4.4%
      - 0.66 to 1.83
-     - −26.8 to −18.2%
+     - −31.5 to −23.5%
 
-With the baseline taken out every corner lay within 10% at all 16 depths, the worst being +5.7% at mission_slow_hot (falling launch, depth 2). At the depths between the table's entries it lay within −2.9 to +1.6%. Every margin ratio lay inside its bound (CI sample above), whose top s(N)/r widened to at most 6.87. Every written table cleared the global-and-local μN ± 3σN, the late ones by 12.1% or more and the early ones by 7.1% or more. The self-playback erred by at most 4.2·10⁻⁷ (buf_1 at mission_fast_hot).
+With the baseline taken out every corner lay within 10% at all 16 depths, the worst being +5.7% at mission_slow_hot (falling launch, depth 2). At the depths between the table's entries it lay within −2.9 to +1.6%. Every margin ratio lay inside its bound (CI sample above), whose top s(N)/r widened to at most 6.87. Every written table cleared the global-and-local μN ± 3σN of the 8 global chain samples, the late ones by 17.5% or more and the early ones by 15.7% or more. The self-playback erred by at most 4.2·10⁻⁷ (buf_1 at mission_fast_hot).
 
 The arrival check passed at every corner and depth, its worst figures +6.8% at mission_slow_hot (depth 1, input falling, plain arrival +3.1%) and −8.4% at mission_slow_cold (depth 4, input falling, plain arrival −5.2%).
 

@@ -620,15 +620,19 @@ def test_run(build, tmp_path):
     assert content["libraries"]["slow_cold"]["kit"].endswith("slow_1p08V_125C.lib")
     assert content["libraries"]["fast_hot"]["own"].endswith("abvar_sg13g2_fast_1p32V_m40C.lib")
 
-    # Transitions stay out: nand3_1's rise transition reaches 2.3/0.95 of mission_slow_hot and its fall
-    # transition at fast_cold 0.17/0.9 of mission_fast_cold. The smallest early delay ratio at fast_cold is
-    # 1.1·0.97·0.85/0.9 > 1.
+    # G takes μ ± kσ, k of five samples (tested apart). Transitions stay out: nand3_1's rise transition
+    # reaches 2.3/0.95 of mission_slow_hot and its fall transition at fast_cold 0.17/0.9 of
+    # mission_fast_cold. The point value of the smallest early delay ratio at fast_cold is
+    # 1.1·0.97·0.85/0.9 > 1, and its tolerance bound lies below 1.
+    factor = coverage.tolerance_factor(len(Z))
+    late, early = 1 + 0.05 * factor, 1 - 0.05 * factor
     assert content["global_derates"] == {
-        "mission_slow_hot": pytest.approx(0.9 * 1.15 / 0.95),
-        "mission_slow_cold": pytest.approx(0.95 * 1.15 / 1.05),
-        "mission_fast_cold": 1.0,
-        "mission_fast_hot": pytest.approx(0.95 * 0.97),
+        "mission_slow_hot": pytest.approx(0.9 * late / 0.95),
+        "mission_slow_cold": pytest.approx(0.95 * late / 1.05),
+        "mission_fast_cold": pytest.approx(1.1 * 0.97 * early / 0.9),
+        "mission_fast_hot": pytest.approx(0.95 * 0.97 * early / 0.85),
     }
+    assert content["global_derate_sources"]["mission_fast_cold"]["point_ratio"] == pytest.approx(1.1 * 0.97 * 0.85 / 0.9)
 
     found = {(item["cell"], item["condition"], item["edge"], item["reference"]): item
              for item in content["findings"]}
@@ -690,9 +694,19 @@ def test_run(build, tmp_path):
     assert [line.split(" | ")[3] for line in findings_rows] == [
         "late, slow_hot", "late, slow_hot", "early, fast_cold (extrapolated)", "late, slow_cold (extrapolated)",
         "late, slow_cold (extrapolated)", "early, fast_hot", "early, fast_hot"]
-    for line in ("| mission_slow_hot | late | 1.0895 |", "| mission_slow_cold | late | 1.0405 |",
-                 "| mission_fast_cold | early | 1.0000 |", "| mission_fast_hot | early | 0.9215 |"):
+    factor = coverage.tolerance_factor(len(Z))
+    late, early = 1 + 0.05 * factor, 1 - 0.05 * factor
+    for line in (f"| mission_slow_hot | late | {0.9 * late / 0.95:.4f} | {0.9 * late / 0.95:.4f} | 1.0895 |",
+                 f"| mission_slow_cold | late | {0.95 * late / 1.05:.4f} | {0.95 * late / 1.05:.4f} | 1.0405 |",
+                 f"| mission_fast_cold | early | {1.1 * 0.97 * early / 0.9:.4f} | {1.1 * 0.97 * early / 0.9:.4f} "
+                 "| 1.0077 |",
+                 f"| mission_fast_hot | early | {0.95 * 0.97 * early / 0.85:.4f} | "
+                 f"{0.95 * 0.97 * early / 0.85:.4f} | 0.9215 |"):
         assert line in text
+    assert f"With 5 samples k is {factor:.3f}." in text
+    # each cell's own derate is its tolerance bound too
+    assert f"| mission_slow_hot | sg13g2_nand3_1 | {0.9 * late / 0.95:.4f} |" in text
+    assert f"| mission_fast_hot | sg13g2_inv_8 | {0.95 * 0.97 * early / 0.85:.4f} |" in text
     every = [line for line in text.split("## Every arc")[1].splitlines() if line.startswith("| sg13g2_")]
     assert len(every) == 6 * 2
 
@@ -981,3 +995,67 @@ def test_span_ends_need_every_mission_library(tmp_path, left_out):
                  for case, condition in CONDITIONS.items() if case != left_out}
     with pytest.raises(coverage.CoverageError, match=f"no mission library of the {left_out} case"):
         coverage.span_ends(libraries, "ci")
+
+
+# G's tolerance bound
+
+def natrella(samples, share_sigmas=3.0, confidence_z=1.6448536):
+    """The closed-form approximation of the one-sided normal tolerance factor (Natrella)."""
+    a = 1 - confidence_z ** 2 / (2 * (samples - 1))
+    b = share_sigmas ** 2 - confidence_z ** 2 / samples
+    return (share_sigmas + (share_sigmas ** 2 - a * b) ** 0.5) / a
+
+
+@pytest.mark.parametrize("samples", [30, 50, 200])
+def test_tolerance_factor_against_the_closed_form(samples):
+    assert coverage.tolerance_factor(samples) == pytest.approx(natrella(samples), rel=0.01)
+
+
+def test_tolerance_factor_covers_the_three_sigma_point_at_its_confidence():
+    # a second computation: how often μ - kσ of 50 normal samples lies at or below -3
+    generator = np.random.default_rng(31)
+    draws = generator.standard_normal((40000, 50))
+    bounds = draws.mean(axis=1) - coverage.tolerance_factor(50) * draws.std(axis=1, ddof=1)
+    share = float(np.mean(bounds <= -3.0))
+    assert share == pytest.approx(coverage.COVER_CONFIDENCE, abs=0.006)
+    # the point value covers it about half the time
+    plain = float(np.mean(draws.mean(axis=1) - 3 * draws.std(axis=1, ddof=1) <= -3.0))
+    assert plain < 0.6
+
+
+def test_tolerance_factor_falls_with_the_count():
+    assert coverage.tolerance_factor(50) > coverage.tolerance_factor(51) > coverage.tolerance_factor(200) > 3
+
+
+@pytest.mark.parametrize("samples", [1, 0, 2.0, True, "50", None])
+def test_tolerance_factor_refuses_a_bad_count(samples):
+    with pytest.raises(coverage.CoverageError, match="no tolerance bound"):
+        coverage.tolerance_factor(samples)
+
+
+def covered_row(case, label, ratio, covered):
+    row = reference_row(case, 0, ratio)
+    row["label"] = label
+    row["references"]["mission"]["covered_ratio"] = covered
+    return row
+
+
+@pytest.mark.parametrize("case", ["slow_hot", "slow_cold", "fast_cold", "fast_hot"])
+@pytest.mark.parametrize("swap", [False, True], ids=["in order", "swapped"])
+def test_global_derate_takes_the_tolerance_bound(case, swap):
+    # arc0 has the worse point value, arc1 the worse tolerance bound (a wider spread)
+    late = case.startswith("slow")
+    first = covered_row(case, "arc0", 1.10 if late else 0.90, 1.15 if late else 0.85)
+    second = covered_row(case, "arc1", 1.08 if late else 0.92, 1.20 if late else 0.80)
+    rows = [second, first] if swap else [first, second]
+    others = [covered_row(other, "arc0", 1.0, 1.0) for other in coverage.CHECKS if other != case]
+    derates = coverage.global_derates(coverage.worst(rows + others, "covered_ratio"))
+    entry = derates[coverage.CHECKS[case].mission_corner]
+    assert entry["derate"] == (1.20 if late else 0.80)
+    assert entry["at"]["label"] == "arc1"
+    assert entry["point_ratio"] == (1.08 if late else 0.92)
+    by_cell = coverage.cell_derates(coverage.worst(rows + others, "covered_ratio"))
+    assert by_cell[coverage.CHECKS[case].mission_corner]["sg13g2_nand3_1"] == (1.20 if late else 0.80)
+    # the findings still take the point value
+    (found,) = [entry for entry in coverage.worst(rows) if entry["condition"] == case and entry["label"] == "arc0"]
+    assert found["ratio"] == (1.10 if late else 0.90)

@@ -60,6 +60,13 @@ def by_hand(index_1, index_2, values, slew, load):
     return lower + (upper - lower) * (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
 
 
+def closed_form_factor(samples, z_confidence=1.6448536):
+    """k of μ ± kσ beyond the 3σ point at 95% confidence, by the closed-form approximation (Natrella)."""
+    a = 1 - z_confidence ** 2 / (2 * (samples - 1))
+    b = 9 - z_confidence ** 2 / samples
+    return (3 + (9 - a * b) ** 0.5) / a
+
+
 @pytest.fixture(scope="module")
 def kit_libraries():
     return {case: {"kit": libtables.Library(kit.kit_liberty(check.kit_corner))}
@@ -71,17 +78,23 @@ def check_by_hand(mc_path, libraries, case):
     cell_name = case["cell"]
     arc = next(arc for arc in raw["arcs"] if arc["cell"] == cell_name and arc["condition"] == case["condition"])
     index_1, index_2, values = kit_table(case["corner"], cell_name, arc["pin"])
-    hand = []
+    hand, covered = [], []
     for point in arc["points"]:
         delays = point[EDGE]["delay_ns"]
+        table = by_hand(index_1, index_2, values, point["slew_ns"], point["load_pf"])
         bound = statistics.fmean(delays) + case["sign"] * 3 * statistics.stdev(delays)
-        hand.append(bound / by_hand(index_1, index_2, values, point["slew_ns"], point["load_pf"]))
+        hand.append(bound / table)
+        factor = closed_form_factor(len(delays))
+        covered.append((statistics.fmean(delays) + case["sign"] * factor * statistics.stdev(delays)) / table)
     point = case["pick"](range(len(hand)), key=hand.__getitem__)
 
     rows = coverage.compare(coverage.read_mc(mc_path), libraries)
     (row,) = [row for row in rows if row["cell"] == cell_name and row["label"] == arc["label"]
               and row["condition"] == case["condition"] and row["edge"] == EDGE and row["quantity"] == "delay"
               and row["point"] == point]
+    assert row["references"]["kit"]["covered_ratio"] == pytest.approx(covered[point], rel=TOLERANCE), (
+        f"{case['check']} tolerance bound of {cell_name} {arc['label']} at point {point}: coverage gives "
+        f"{row['references']['kit']['covered_ratio']:.5f}, the closed form {covered[point]:.5f}")
     ratio = row["references"]["kit"]["ratio"]
     assert ratio == pytest.approx(hand[point], rel=TOLERANCE), (
         f"{case['check']} ratio of {cell_name} {arc['label']} {EDGE} delay at {case['condition']} at point {point} against {case['corner']}: "

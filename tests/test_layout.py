@@ -13,7 +13,7 @@ FLOORS = {
     "decks and tables": ("arcdecks", "libtables"),
     "shared models": ("laws", "sampledecks", "aocvtables", "chainsta", "chaindecks", "pathsearch"),
     "stages": ("vth", "sweep", "alpha_power", "power", "thermal", "characterise", "montecarlo", "sections", "pocv",
-               "coverage", "grid", "budget", "opensta", "aocv", "paths"),
+               "coverage", "grid", "budget", "opensta", "aocv", "paths", "derate_check"),
     "writers": ("liberty", "reports"),
     "command": ("cli",),
 }

@@ -300,7 +300,7 @@ def test_cell_without_count(tmp_path):
     ("frequency", '"1 Hz"', '"0 MHz"'),
     ("tolerance", '"1 mK"', '"0 K"'),
     ("max_iterations", "1", "0"),
-    ("seed_base", "0", "-1"),
+    ("seed_base", "21008", "21007"),
     ("samples", "2", "1"),
     ("samples", str(sampleplan.MOST_SAMPLES), str(sampleplan.MOST_SAMPLES + 1)),
     ("instances.sg13g2_mux2_1", "0", "-1"),

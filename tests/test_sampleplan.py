@@ -21,7 +21,7 @@ def every_range(plan):
 
 def test_no_two_ranges_meet():
     ranges = every_range(sampleplan.plan("ci")) + every_range(sampleplan.plan("full"))
-    assert len(ranges) == 2 * (4 * len(corners.CASES) + 2)
+    assert len(ranges) == 2 * (5 * len(corners.CASES) + 2)
     owner = {}
     for name, seeds in ranges:
         assert len(seeds) == MOST_SAMPLES
@@ -74,7 +74,8 @@ def test_counts_of_ci_and_the_full_run():
     ci, full = sampleplan.plan("ci"), sampleplan.plan("full")
     assert [ci.count(study) for study in ("global_local", "local", "table_chains", "playback_chains",
                                           "global_chains", "composition")] == [50, 30, 8, 8, 8, 50]
-    assert {full.count(study) for study in sampleplan.COUNT_OF} == {200}
+    assert {full.count(study) for study in sampleplan.COUNT_OF if study != "direct_global"} == {200}
+    assert ci.count("direct_global") == full.count("direct_global") == 300
     assert len(ci.seeds("local", "fast_hot")) == 30
 
 
@@ -132,10 +133,9 @@ def test_override_of_two_samples_kept():
     assert sampleplan.plan("full", samples=2).count("global_local") == 2
 
 
-# A base of 3000 ends the full run's last range at 20999, next to the reserved 21000; one more
-# takes 21000. The same holds at the ci run's base, 18 ranges above it.
+# A base of 21008 starts the full run's first range next to the reserved 21007; one less takes
+# it. The same holds at the ci run's base, 22 ranges above and below it.
 @pytest.mark.parametrize("inside, past", [
-    (3000, 3001),
     (21008, 21007),
     (sampleplan.BASES["ci"] + len(sampleplan.SLOTS) * sampleplan.STRIDE,
      sampleplan.BASES["ci"] + len(sampleplan.SLOTS) * sampleplan.STRIDE - 1),
@@ -208,3 +208,16 @@ def test_record_by_case_needs_every_case():
         sampleplan.recorded_cases(value, 30, "mc_local.json")
     with pytest.raises(SamplePlanError, match="not recorded by case"):
         sampleplan.recorded_cases([100000, 100029], 30, "mc_local.json")
+
+
+def test_the_direct_draw_moved_no_earlier_range():
+    plan = sampleplan.plan("ci")
+    assert [plan.first("global_local", case) for case in corners.CASES] == [100000, 101000, 102000, 103000]
+    assert plan.first("composition") == 116000
+    assert [plan.first("direct_global", case) for case in corners.CASES] == [118000, 119000, 120000, 121000]
+
+
+def test_a_full_base_under_the_reserved_seeds_no_longer_fits():
+    # 22 ranges from a base of 3000 reach past the reserved 21000
+    with pytest.raises(SamplePlanError, match="seed_base = 3000: seeds .* meet seeds 21000 to 21007"):
+        sampleplan.plan("full", seed_base=3000)

@@ -65,6 +65,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | `abvar coverage` | μ ± 3σ of that study against the kit's slow and fast tables and the mission corners' tables, with the late and early end of the temperature span of each arc, report in `reports/coverage.md` |
 | `abvar chains` | Monte Carlo of the single-cell and mixed 16-stage chains at the four mission corners, on the mismatch sections and, for the mixed chains, the global-and-local section, with a nominal deck of each |
 | `abvar aocv` | AOCV derates against depth from those chains, their playback in OpenSTA, the POCV chain check and one AOCV file for each passing mission corner under `build/aocv/`, report in `reports/aocv.md`, each miss and each cell without a global derate to stand in `signoff/pending` |
+| `abvar derate-check` | each mission corner's global derate G against a global-and-local draw of 300 samples on seeds of its own, at the point that sets G and at every point of the cells with AOCV tables, report in `reports/derate_check.md`, each miss to stand in `signoff/pending`; it takes longer than CI's hour, so CI does not run it |
 | `abvar paths` | the adder of `abvar/synth/` mapped by Yosys onto every written library, timed by OpenSTA with its SDF written and read back, and its longest sensitised paths simulated whole in ngspice at all seven corners, with the nand3_1 and buf_1 chains against their nominal decks, report in `reports/paths.md`; an arrival more than 10% off ngspice fails |
 | `abvar levers` | the cost of the Monte Carlo sample decks, split by arc state and at a coarser step (`abvar report mc-levers` writes it into `reports/budget.md`); with `--study local`, the local study's step against the nldm step on the same seeds (`abvar report local-levers`), and with `--study local --lever trains`, pulse trains against a transient a point (`abvar report local-trains`) |
 | `abvar levers --study chains` | σ of the chain decks at their step against the nldm setting on the same seeds, with the cost of each cell's chain deck and its start-up |

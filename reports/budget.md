@@ -124,7 +124,11 @@ Each option adds buf_1 at four cases and nand3_1 at two, 50 samples each, to the
 | buf_1 on three points, nand3_1 on one | 285 | about 140 |
 | both cells on one point | 142 | about 70 |
 
-We take nand3_1 on three points at every case and buf_1 on its chain point. In the run of `reports/coverage.md` nand3_1 set G at all four corners and used every one of its three points to do so (1.8 ns into 0.24 pF at mission_slow_hot and mission_fast_hot, 0.051 ns into 15 fF at mission_slow_cold, 0.45 ns into 90 fF at mission_fast_cold). On the chain point alone G would have come out less severe at three corners. buf_1's own derate came to 1.0 at three corners and 1.0322 at mission_slow_cold, far from nand3_1's, so its one point costs G nothing there. Another pair of chain cells does not help, because inv_8, the only other cell in CI's study, costs 15.3 s a chain deck (Chain decks above). On the clean clone of 4785756 (CI on two cores below) the study ran 500 decks at 0.20 s (buf_1), 3.13 s (nand3_1) and 2.52 s (inv_8) a deck, 918 s of deck time against 626 s for the 200 decks of the plan before (base build of 8d74070 on eight cores). The mission corners' nldm windows from the kit corners' tables (Parts over their budget) pay for part of it.
+We take nand3_1 on three points at every case and buf_1 on its chain point. In the run of `reports/coverage.md` nand3_1 set G at all four corners from its tolerance bound and used every one of its three points to do so (0.45 ns into 90 fF at mission_slow_hot and mission_fast_cold, 1.8 ns into 0.24 pF at mission_fast_hot, 0.051 ns into 15 fF at mission_slow_cold). On the chain point alone G would have come out less severe at three corners. buf_1's own derate came to 1.0 at two corners, 0.9576 at mission_fast_cold and 1.0756 at mission_slow_cold, far from nand3_1's, so its one point costs G nothing there. Another pair of chain cells does not help, because inv_8, the only other cell in CI's study, costs 15.3 s a chain deck (Chain decks above). On the clean clone of 4785756 (CI on two cores below) the study ran 500 decks at 0.20 s (buf_1), 3.13 s (nand3_1) and 2.52 s (inv_8) a deck, 918 s of deck time against 626 s for the 200 decks of the plan before (base build of 8d74070 on eight cores). The mission corners' nldm windows from the kit corners' tables (Parts over their budget) pay for part of it.
+
+## Direct check of the global derate
+
+`abvar derate-check` runs the global-and-local study's sample decks of buf_1 and nand3_1 again on 300 seeds of its own at each case, so that each corner's G can be set against a draw that did not make it (`doc/method.rst`, Corner coverage). Its 2400 decks took 4982 s of ngspice, 17 min 31 s of wall time with five workers, where CI's whole hour on two cores is already spent (CI on two cores below). CI therefore does not run it, and `reports/derate_check.md` and `signoff/pending` keep its last result, which a CI test holds to each other. Neither the tolerance bound of G nor the check added a deck to CI.
 
 ## Timed paths
 

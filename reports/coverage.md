@@ -92,29 +92,29 @@ Delays only, at the worst point of each arc and edge. Times in ps.
 
 ## Global derates
 
-Each mission corner's AOCV derates are multiplied by its global derate.
+Each mission corner's AOCV derates are multiplied by its global derate G. G covers the sampling error of its own figures. It is the worst ratio of μ ± kσ over the mission table, where μ ± kσ is the one-sided normal tolerance bound that lies beyond the 3σ point of the spread with 95% confidence. With 50 samples k is 3.659. The ratio of μ ± 3σ at the same point is given beside it.
 
-| mission corner | check | derate | worst ratio | at |
-|---|---|---:|---:|---|
-| mission_slow_hot | late | 1.0742 | 1.0742 | sg13g2_nand3_1 A-Y-B1C1 fall, 1.8 ns, 0.24 pF |
-| mission_slow_cold | late | 1.2848 | 1.2848 | sg13g2_nand3_1 B-Y-A1C1 fall, 0.051 ns, 0.015 pF |
-| mission_fast_cold | early | 0.8239 | 0.8239 | sg13g2_nand3_1 C-Y-A1B1 fall, 0.45 ns, 0.09 pF |
-| mission_fast_hot | early | 0.8749 | 0.8749 | sg13g2_nand3_1 C-Y-A1B1 fall, 1.8 ns, 0.24 pF |
+| mission corner | check | G | worst ratio of μ ± kσ | μ ± 3σ there | at |
+|---|---|---:|---:|---:|---|
+| mission_slow_hot | late | 1.1262 | 1.1262 | 1.0737 | sg13g2_nand3_1 A-Y-B1C1 fall, 0.45 ns, 0.09 pF |
+| mission_slow_cold | late | 1.3739 | 1.3739 | 1.2848 | sg13g2_nand3_1 B-Y-A1C1 fall, 0.051 ns, 0.015 pF |
+| mission_fast_cold | early | 0.7480 | 0.7480 | 0.8239 | sg13g2_nand3_1 C-Y-A1B1 fall, 0.45 ns, 0.09 pF |
+| mission_fast_hot | early | 0.8183 | 0.8183 | 0.8749 | sg13g2_nand3_1 C-Y-A1B1 fall, 1.8 ns, 0.24 pF |
 
-An AOCV file takes the worst derate of the cells that have a table in it, so each cell's own derate is given too. A cell that the study did not run at a case has none there.
+An AOCV file takes the worst derate of the cells that have a table in it, so each cell's own derate, from its own tolerance bounds, is given too. A cell that the study did not run at a case has none there.
 
 | mission corner | cell | derate |
 |---|---|---:|
 | mission_slow_hot | sg13g2_buf_1 | 1.0000 |
-| mission_slow_hot | sg13g2_nand3_1 | 1.0742 |
-| mission_slow_cold | sg13g2_buf_1 | 1.0322 |
-| mission_slow_cold | sg13g2_inv_8 | 1.1583 |
-| mission_slow_cold | sg13g2_nand3_1 | 1.2848 |
-| mission_fast_cold | sg13g2_buf_1 | 1.0000 |
-| mission_fast_cold | sg13g2_nand3_1 | 0.8239 |
+| mission_slow_hot | sg13g2_nand3_1 | 1.1262 |
+| mission_slow_cold | sg13g2_buf_1 | 1.0756 |
+| mission_slow_cold | sg13g2_inv_8 | 1.2212 |
+| mission_slow_cold | sg13g2_nand3_1 | 1.3739 |
+| mission_fast_cold | sg13g2_buf_1 | 0.9576 |
+| mission_fast_cold | sg13g2_nand3_1 | 0.7480 |
 | mission_fast_hot | sg13g2_buf_1 | 1.0000 |
-| mission_fast_hot | sg13g2_inv_8 | 0.9316 |
-| mission_fast_hot | sg13g2_nand3_1 | 0.8749 |
+| mission_fast_hot | sg13g2_inv_8 | 0.8846 |
+| mission_fast_hot | sg13g2_nand3_1 | 0.8183 |
 
 ## Every arc
 
