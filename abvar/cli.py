@@ -380,8 +380,8 @@ def parser():
     sub.add_argument("--report", dest="pocv_report", default=REPORTS["pocv"])
     sub = command("coverage", coverage, "mu +/- 3 sigma against the kit's and the mission corners' tables")
     sub.add_argument("--report", dest="coverage_report", default=REPORTS["coverage"])
-    sub = command("derate-check", derate_check, "each mission corner's global derate against an independent "
-                                                "global-and-local draw at the point that sets it (outside CI)")
+    sub = command("derate-check", derate_check, "each mission corner's global derate against a global-and-local "
+                                                "draw of its own, where G is set and at every point (outside CI)")
     sub.add_argument("--report", dest="derate_check_report", default="reports/derate_check.md")
     sub.add_argument("--pending", default="signoff/pending")
     command("chains", chains, "Monte Carlo of single-cell and mixed chains at the four mission corners")

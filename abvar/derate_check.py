@@ -50,8 +50,8 @@ def read_coverage(path):
     for case in corners.CASES:
         corner_name = corners.MISSION[case]
         condition = content["conditions"].get(case)
-        _require(isinstance(condition, dict) and libtables.finite(condition.get("vdd")) and libtables.finite(condition.get("temp")),
-                 path, f"no supply and temperature of the {case} case")
+        _require(isinstance(condition, dict) and libtables.finite(condition.get("vdd"))
+                 and libtables.finite(condition.get("temp")), path, f"no supply and temperature of the {case} case")
         derate = content["global_derates"].get(corner_name)
         _require(libtables.finite(derate) and derate > 0, path, f"global derate {derate!r} of {corner_name} is no "
                                                       "positive number")
@@ -67,8 +67,9 @@ def read_coverage(path):
         _require(len(rows) == 1, path, f"{len(rows)} comparisons at the point that sets G of {corner_name}, not one")
         row = rows[0]
         reference = row.get("references", {}).get("mission")
-        _require(isinstance(reference, dict) and libtables.finite(reference.get("table_ns")) and reference["table_ns"] > 0,
-                 path, f"no mission table value at the point that sets G of {corner_name}")
+        _require(isinstance(reference, dict) and libtables.finite(reference.get("table_ns"))
+                 and reference["table_ns"] > 0, path,
+                 f"no mission table value at the point that sets G of {corner_name}")
         for key in ("mu_ns", "sigma_ns", "samples", "check"):
             _require(key in row, path, f"the comparison that sets G of {corner_name} has no '{key}'")
         _require(row["check"] == corners.CHECK[case], path,
@@ -151,8 +152,9 @@ def delay_rows(content, case, cell_name):
                 and row.get("quantity") == "delay"):
             continue
         reference = row.get("references", {}).get("mission")
-        if not (isinstance(reference, dict) and libtables.finite(reference.get("table_ns")) and reference["table_ns"] > 0
-                and libtables.finite(row.get("slew_ns")) and libtables.finite(row.get("load_pf"))):
+        if not (isinstance(reference, dict) and libtables.finite(reference.get("table_ns"))
+                and reference["table_ns"] > 0 and libtables.finite(row.get("slew_ns"))
+                and libtables.finite(row.get("load_pf"))):
             raise DerateCheckError(f"no mission table value of {cell_name} {row.get('label')} at {case}")
         rows[(row["label"], row["edge"], row["point"])] = row
     if not rows:

@@ -935,8 +935,10 @@ def derate_check_report(result_path, out):
         f"it. The draw runs the study's sample decks of every cell that has a table in the corner's AOCV file, at "
         f"the study's points of that cell, with the same models ({data['models']['file']} section "
         f"{data['models']['section']}) and step ({data['transient']}), on {first['direct']['samples']} seeds that "
-        "no other study takes. Its 95% interval of σ must lie within 10% of σ. Because the decks hold every arc "
-        "and point of those cells, the draw also shows whether G bounds the direct μ ± 3σ at each of them.",
+        "no other study takes ("
+        + ", ".join(f"{entry['seeds'][0]} to {entry['seeds'][1]} at {name}" for name, entry in data["corners"].items())
+        + "). Its 95% interval of σ must lie within 10% of σ. Because the decks hold every arc and point of those "
+        "cells, the draw also shows whether G bounds the direct μ ± 3σ at each of them.",
         "",
         "G stands for a σ at its point. With the draw's mean μ and the mission table's value T there, that σ is "
         "(G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one. G bounds the draw when that σ is at least "

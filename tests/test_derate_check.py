@@ -488,3 +488,21 @@ def test_verdicts_refuse_a_garbled_row(tmp_path):
         verdicts(text.replace("| passes |", "| passes | extra |", 1))
     with pytest.raises(ValueError):
         verdicts(text.replace("| -4.0% |", "| four |"))
+
+
+def test_study_points_in_index_order_and_without_a_gap():
+    content = coverage_content()
+    rows = derate_check.delay_rows(content, "slow_cold", "sg13g2_nand3_1")
+    assert derate_check.study_points(rows) == [(0.051, 0.015), (0.45, 0.09)]
+    gapped = {key: row for key, row in rows.items() if key[2] != 0}
+    with pytest.raises(DerateCheckError, match=r"points run \[1\], not from 0 without a gap"):
+        derate_check.study_points(gapped)
+
+
+def test_delay_rows_refuse_a_cell_without_comparisons_or_tables():
+    content = coverage_content()
+    with pytest.raises(DerateCheckError, match="compared no delay of sg13g2_inv_8 at fast_hot"):
+        derate_check.delay_rows(content, "fast_hot", "sg13g2_inv_8")
+    content["comparisons"][0]["references"] = {}
+    with pytest.raises(DerateCheckError, match="no mission table value of sg13g2_nand3_1"):
+        derate_check.delay_rows(content, content["comparisons"][0]["condition"], "sg13g2_nand3_1")
