@@ -506,3 +506,50 @@ def test_delay_rows_refuse_a_cell_without_comparisons_or_tables():
     content["comparisons"][0]["references"] = {}
     with pytest.raises(DerateCheckError, match="no mission table value of sg13g2_nand3_1"):
         derate_check.delay_rows(content, content["comparisons"][0]["condition"], "sg13g2_nand3_1")
+
+
+def report_rows(text):
+    """G and its point of every mission corner from a derate check report's first table."""
+    found = {}
+    for line in text.split("## Every point of the table cells")[0].splitlines():
+        if line.startswith("| mission_"):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            assert len(cells) == 14, f"unparsed row: {line}"
+            found[cells[0]] = (float(cells[2]), cells[3])
+    return found
+
+
+def stale(text, content):
+    """Mission corners whose G or point in a derate check report differ from a coverage result's."""
+    found = report_rows(text)
+    wrong = []
+    for corner, source in content["global_derate_sources"].items():
+        at = source["at"]
+        point = f"{at['cell']} {at['label']} {at['edge']}, {at['slew_ns']:g} ns, {at['load_pf']:g} pF"
+        if found.get(corner) != (round(content["global_derates"][corner], 4), point):
+            wrong.append(f"{corner}: the report checked {found.get(corner)}, the build has "
+                         f"{content['global_derates'][corner]:.4f} at {point}")
+    return wrong
+
+
+def test_committed_report_checks_the_g_that_was_built():
+    # The draw runs outside CI, so a G that moves in CI must fail here until the check runs again.
+    report = ROOT / "reports" / "derate_check.md"
+    built = ROOT / "build" / "coverage.json"
+    assert report.is_file(), f"{report} missing: run `abvar derate-check`"
+    assert built.is_file(), f"{built} missing: run `abvar coverage`"
+    assert stale(report.read_text(), json.loads(built.read_text())) == [], "run `abvar derate-check` again"
+
+
+@pytest.mark.parametrize("change", [0.0, 0.00006], ids=["same G", "G moved in its fourth digit"])
+def test_a_moved_g_makes_the_report_stale(tmp_path, change):
+    path = result(tmp_path, {})
+    text = reports.derate_check_report(path, tmp_path / "report.md").read_text()
+    content = {"global_derates": {corner: 1.1 for corner in corners.MISSION_CORNERS},
+               "global_derate_sources": {corner: {"at": {"cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "edge": "fall",
+                                                         "slew_ns": 0.45, "load_pf": 0.09}}
+                                         for corner in corners.MISSION_CORNERS}}
+    content["global_derates"]["mission_fast_cold"] += change
+    assert len(stale(text, content)) == (1 if change else 0)
+    content["global_derate_sources"]["mission_slow_hot"]["at"]["edge"] = "rise"
+    assert any(problem.startswith("mission_slow_hot") for problem in stale(text, content))

@@ -128,7 +128,7 @@ We take nand3_1 on three points at every case and buf_1 on its chain point. In t
 
 ## Direct check of the global derate
 
-`abvar derate-check` runs the global-and-local study's sample decks of buf_1 and nand3_1 again on 300 seeds of its own at each case, so that each corner's G can be set against a draw that did not make it (`doc/method.rst`, Corner coverage). Its 2400 decks took 4982 s of ngspice, 17 min 31 s of wall time with five workers, where CI's whole hour on two cores is already spent (CI on two cores below). CI therefore does not run it, and `reports/derate_check.md` and `signoff/pending` keep its last result, which a CI test holds to each other. Neither the tolerance bound of G nor the check added a deck to CI.
+`abvar derate-check` runs the global-and-local study's sample decks of buf_1 and nand3_1 again on 300 seeds of its own at each case, so that each corner's G can be set against a draw that did not make it (`doc/method.rst`, Corner coverage). Its 2400 decks took 4982 s of ngspice, 17 min 31 s of wall time with five workers, where CI's whole hour on two cores is already spent (CI on two cores below). CI therefore does not run it, and `reports/derate_check.md` and `signoff/pending` keep its last result. A CI test holds the two to each other and to the G that CI builds. Neither the tolerance bound of G nor the check added a deck to CI.
 
 ## Timed paths
 
