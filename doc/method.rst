@@ -491,7 +491,7 @@ At slow_hot nand3_1 falling reaches 1.0518 of the kit's slow table and 1.0742 of
 
 At fast_cold nand3_1 falling goes down to 0.7820 of the kit's fast table and 0.8239 of mission_fast_cold. Its rising outputs fall short of the kit's fast table by up to 4.0% and those of buf_1 by 0.6%, while our own run of that corner and mission_fast_cold bound all of them. buf_1 falling is bounded only by mission_fast_cold (0.9792 of the kit's table, 0.9986 of our own run). At fast_hot inv_8 falling goes down to 0.8870 of the kit's fast table and 0.9316 of mission_fast_hot, and nand3_1 falling to 0.8970 of the kit's and 0.8749 of mission_fast_hot. nand3_1 B rising falls 0.3% short of the kit's fast table there, and buf_1 is bounded by every table.
 
-nand3_1 sets the global derate G of every mission corner, now from the tolerance bound with k = 3.659 (``abvar coverage`` on the CI build of the clean clone of e6a551a). The ratio of μ ± 3σ at the point that sets G is given beside it. Each cell's own derate is given as well, and a cell that the study did not run at a case has none.
+nand3_1 sets the global derate G of every mission corner, from its tolerance bound with k = 3.659 (``abvar coverage`` on the CI build of the clean clone of e6a551a). The ratio of μ ± 3σ at the point that sets G is given beside it. Each cell's own derate is given as well, and a cell that the study did not run at a case has none.
 
 .. list-table::
    :header-rows: 1
