@@ -491,7 +491,7 @@ At slow_hot nand3_1 falling reaches 1.0518 of the kit's slow table and 1.0742 of
 
 At fast_cold nand3_1 falling goes down to 0.7820 of the kit's fast table and 0.8239 of mission_fast_cold. Its rising outputs fall short of the kit's fast table by up to 4.0% and those of buf_1 by 0.6%, while our own run of that corner and mission_fast_cold bound all of them. buf_1 falling is bounded only by mission_fast_cold (0.9792 of the kit's table, 0.9986 of our own run). At fast_hot inv_8 falling goes down to 0.8870 of the kit's fast table and 0.9316 of mission_fast_hot, and nand3_1 falling to 0.8970 of the kit's and 0.8749 of mission_fast_hot. nand3_1 B rising falls 0.3% short of the kit's fast table there, and buf_1 is bounded by every table.
 
-nand3_1 sets the global derate G of every mission corner, from its tolerance bound with k = 3.659 (``abvar coverage`` on the CI build of the clean clone of e6a551a). The ratio of μ ± 3σ at the point that sets G is given beside it. Each cell's own derate is given as well, and a cell that the study did not run at a case has none.
+nand3_1 sets the global derate G of every mission corner, from its tolerance bound with k = 3.659 (``abvar coverage`` in CI on the clean clone of ad31ab2). The ratio of μ ± 3σ at the point that sets G is given beside it. Each cell's own derate is given as well, and a cell that the study did not run at a case has none.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +544,7 @@ G, the coverage ratios and the AOCV stage's global chain playback all rest on th
 
 At the point that sets G, G stands for σG = (G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one, with the draw's mean μ and the mission table's value T. G bounds the draw when σG is at least the draw's σ, and the two must match within 10% or 1 ps, the specification's sigma bound. The check also takes the draw's μ ± 3σ over the mission table at every arc, edge and point of those cells, and G must bound each of them. A corner that misses at the point that sets G stands in ``signoff/pending`` as ``abvar:derate_check:CORNER``, and one whose G leaves a point unbounded as ``abvar:derate_bound:CORNER``, each stating its figure. The command fails when a row is missing, states another figure or stands for a corner that passes, and in CI ``tests/test_derate_check.py`` holds the committed report and ``signoff/pending`` to each other and fails when the build's G or the point that sets it differs from the one the report checked, so a G that moves calls for the check again. The draw took 2400 decks, 4982 s of ngspice and 17 min 31 s on five workers, so it runs outside CI, after ``abvar aocv``. A probe script outside the project's commands ran the study's own seeds 100000 to 100049 at slow_hot through the draw's decks, and they gave the study's nand3_1 delays exactly.
 
-On the CI build of the clean clone of e6a551a with the G above, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases) gave, times in ps:
+On the CI build of the clean clone of e6a551a, with ``abvar coverage`` and ``abvar aocv`` run again there by the code of ad31ab2, which gave the G above as CI on the clean clone of ad31ab2 did, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases) gave, times in ps:
 
 .. list-table::
    :header-rows: 1
@@ -646,7 +646,7 @@ The rf_type of a cell's tables depends on its chain arc. A cell whose arc invert
 
 G comes from ``global_derates_by_cell`` in ``build/coverage.json`` (Corner coverage above), which gives each mission corner the global derate of every cell that the global-and-local study ran at its case, at least 1 at the slow corners and at most 1 at the fast ones. A corner's tables hold only the table cells that have such a derate, and G of the corner's file is the worst of theirs (the largest late, the smallest early). A G taken from a cell that a path does not hold can leave that path short (Design review findings, Review after the AOCV stage, row 24). A table cell without a global derate at the corner gets no table there, and the mixed chains that hold it are not played back there. Both stand in ``signoff/pending`` under ``abvar:aocv_cells:CORNER``, and the row must name every such cell and chain. G multiplies every depth alike, because global spread does not average out along a path. The stage stops when the field is missing or garbled, a derate lies on the wrong side of 1, a cell is unknown, or the worst of a corner's cells is not the corner's own ``global_derates`` entry. s(N) still comes from every chained cell, whether or not it has a table at the corner.
 
-Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from ``abvar aocv --sample ci`` on the CI build of the clean clone of e6a551a, run again there with the G of the tolerance bound) begins so:
+Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on the clean clone of ad31ab2) begins so:
 
 .. code-block:: text
 
@@ -761,7 +761,7 @@ At 8 samples a side the margin check's bound is wide, 0.148 to 6.75 over the 192
 Findings of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of e6a551a (``reports/budget.md``), whose 140 chain decks measured every depth in 790 s of ngspice on two workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
+The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of ad31ab2 (``reports/budget.md``), whose 140 chain decks measured every depth in 733 s of ngspice on two workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
 
 Every mission corner passed every check that withholds a file and got an AOCV file. G came from nand3_1 at every corner (Corner coverage, Findings), and s(N) stayed at or below 1.035, the largest at mission_slow_hot, where the single-stage σ of the two cells lay furthest apart:
 

@@ -132,7 +132,7 @@ We take nand3_1 on three points at every case and buf_1 on its chain point. In t
 
 ## Timed paths
 
-The paths stage simulates a whole mapped netlist at every corner, so its cost is the size of the design. The architecture's 8-bit adder with a parity tree mapped to 217 cells on the typ_1p20V_25C library, and its two decks at typ (37-stage paths) took 67.0 and 58.9 s on two workers, which puts 14 decks and the fine run well past the three minutes costed. The 5-bit adder maps to 104 cells on the present libraries, with an 18-stage path. The stage also runs the nominal decks of the nand3_1 and buf_1 chains at the three kit corners and times the 14 chains in OpenSTA. On the clean clone of c5ce3a2 the stage took 233 s, and 218 s on that of e6a551a (CI on two cores below):
+The paths stage simulates a whole mapped netlist at every corner, so its cost is the size of the design. The architecture's 8-bit adder with a parity tree mapped to 217 cells on the typ_1p20V_25C library, and its two decks at typ (37-stage paths) took 67.0 and 58.9 s on two workers, which puts 14 decks and the fine run well past the three minutes costed. The 5-bit adder maps to 104 cells on the present libraries, with an 18-stage path. The stage also runs the nominal decks of the nand3_1 and buf_1 chains at the three kit corners and times the 14 chains in OpenSTA. On the clean clone of c5ce3a2 the stage took 233 s, 218 s on that of e6a551a and 192 s on that of ad31ab2 (CI on two cores below). The clone of c5ce3a2 gave:
 
 | decks | s of ngspice |
 |---|---:|
@@ -145,16 +145,18 @@ Mapping, the STA sessions of the adder and of the chains, the search and the han
 
 ## Parts over their budget
 
-The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of c5ce3a2 (68 min 53 s wall), the slower of the two clones of this change, except the nldm stage's mission corners, which that clone ran together with the kit corners (913 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
+The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of ad31ab2 (57 min 47 s wall, CI on two cores below), except the nldm stage's mission corners, which that clone ran together with the kit corners (820 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
 
 | part | costed (s) | measured (s) | over by (s) |
 |---|---:|---:|---:|
 | nldm at the four mission corners | about 330 | 397 | 67 |
-| global-and-local study and coverage (mc, coverage) | at most 360 | 682 | 322 |
-| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 1066 | 466 |
-| chains and their playback (chains, aocv) | at most 480 | 444 | none |
-| timed paths (paths) | at most 180 | 233 | 53 |
-| signoff run (ci.toml) | about 90 | 293 | 203 |
+| global-and-local study and coverage (mc, coverage) | at most 360 | 542 | 182 |
+| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 845 | 245 |
+| chains and their playback (chains, aocv) | at most 480 | 446 | none |
+| timed paths (paths) | at most 180 | 192 | 12 |
+| signoff run (ci.toml) | about 90 | 204 | 114 |
+
+The clean clone of a71a4df, an hour before that of ad31ab2 with the same stages, decks and seeds, took 62 min 38 s (nldm 811 s, mc-local 832 s, mc 615 s, chains 417 s, paths 239 s, signoff 261 s).
 
 The clean clone of c5ce3a2 ran the stages that this change did not touch slower than the clean clone of a4590fa, with the same decks and seeds: sweep 111 s against 100 s, power 207 s against 178 s, mc-local 1001 s against 814 s and mc 669 s against 591 s. The chains, whose windows follow the pin capacitance, took 408 s against 385 s. The nldm stage took 913 s against 709 s, although its pin capacitance decks now run one state for each arc in place of every side state. While that clone ran on its two cores, `abvar -j 1 nldm --cells sg13g2_nand3_1 --corners slow_1p08V_125C` ran on a third core with the code of bc13f80 and then on a fourth with the code of c5ce3a2, and took 115 s and 108 s, so the stage itself did not slow. The clean clone of e6a551a, after the second read of this change, took 65 min 34 s (nldm 891 s, mc-local 892 s, mc 572 s, chains 437 s, paths 218 s, signoff 307 s with 265 s of faults, section below). CI as a whole took 68 min 53 s on the first clone, 8 min 53 s past the hour, where the clone of a4590fa kept 1 min 46 s under it and that of cd20ee1 (53 min 33 s: mc-local 717 s, mc 551 s, chains 339 s, paths 157 s, signoff 283 s) 6 min 27 s. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly, and the clean clone of 03d57ce 42 min 17 s on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the machine's speed moves each part by a fifth or more either way. The timed paths took 233 s against 151 s on the clone of a4590fa, with the 5-bit adder, the chain decks at the kit corners and the 14 chain STA runs (Timed paths above).
 
@@ -196,28 +198,28 @@ The signoff run holds seven planted faults, and slow_temperatures_swapped charac
 
 This section was rewritten by `abvar report ci-times` on 2026-12-21.
 
-`tests/ci.sh` from .ci/run on a clean clone of e6a551a, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (65 min 34 s wall for .ci/run as a whole, pip install included), each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of ad31ab2, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (57 min 47 s wall for .ci/run as a whole, pip install included), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 4 |
-| vth | 3 |
-| sweep | 111 |
+| extract | 5 |
+| vth | 2 |
+| sweep | 95 |
 | fit | 2 |
-| power | 203 |
+| power | 177 |
 | thermal | 3 |
-| nldm | 891 |
-| mc-local | 892 |
-| pocv | 5 |
-| liberty | 1 |
-| pocv-check | 45 |
-| mc | 572 |
-| coverage | 15 |
-| chains | 437 |
-| aocv | 39 |
-| paths | 218 |
-| signoff | 307 |
-| pytest | 128 |
-| total | 3876 |
+| nldm | 820 |
+| mc-local | 789 |
+| pocv | 3 |
+| liberty | 2 |
+| pocv-check | 53 |
+| mc | 533 |
+| coverage | 9 |
+| chains | 409 |
+| aocv | 37 |
+| paths | 192 |
+| signoff | 204 |
+| pytest | 77 |
+| total | 3412 |
 
-The CI parts took 64.6 minutes against the 60 minutes allowed.
+The CI parts took 56.9 minutes against the 60 minutes allowed.
