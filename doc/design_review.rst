@@ -235,6 +235,6 @@ Probes on the committed libraries and one reader of the changed plan found these
      - pin capacitance in the arcs' states, to the output's 50% crossing
      - the chain rows of ``abvar paths`` (``reports/paths.md``)
    * - 33
-     - G was μ ± 3σ of 50 samples, its σ 26% under a 300-sample draw at mission_slow_hot
+     - G was μ ± 3σ of 50 samples, and the σ it stood for lay 26% under a 300-sample draw's at mission_slow_hot
      - G takes the 95% tolerance bound μ ± kσ
      - ``abvar derate-check``, outside CI (``reports/derate_check.md``)

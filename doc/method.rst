@@ -542,7 +542,7 @@ Direct check of G
 
 G, the coverage ratios and the AOCV stage's global chain playback all rest on the same 50 seeds of each case (Design review findings, Review after the AOCV stage, row 30), so none of them can show G short. ``abvar derate-check`` therefore sets each corner's G against a global-and-local draw of its own. At each case it runs the study's sample decks of every cell that has a table in the corner's AOCV file (buf_1 and nand3_1 in CI) on 300 seeds of the direct draw's range (Sample plan above), with the study's models, conditions, points and step. Each deck ends by measuring its first point again, as the study's do. The 95% interval of σ from 300 samples runs from 0.926 to 1.087 times σ, inside the 10% that the check must resolve.
 
-At the point that sets G, G stands for σG = (G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one, with the draw's mean μ and the mission table's value T. G bounds the draw when σG is at least the draw's σ, and the two must match within 10% or 1 ps, the specification's sigma bound. The check also takes the draw's μ ± 3σ over the mission table at every arc, edge and point of those cells, and G must bound each of them. A corner that misses at the point that sets G stands in ``signoff/pending`` as ``abvar:derate_check:CORNER``, and one whose G leaves a point unbounded as ``abvar:derate_bound:CORNER``, each stating its figure. The command fails when a row is missing, states another figure or stands for a corner that passes, and in CI ``tests/test_derate_check.py`` holds the committed report and ``signoff/pending`` to each other and fails when the build's G or the point that sets it differs from the one the report checked, so a G that moves calls for the check again. The draw took 2400 decks, 4982 s of ngspice and 17 min 31 s on five workers, so it runs outside CI, after ``abvar aocv``. A probe script outside the project's commands ran the study's own seeds 100000 to 100049 at slow_hot through the draw's decks, and they gave the study's nand3_1 delays exactly.
+At the point that sets G, G stands for σG = (G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one, with the draw's mean μ and the mission table's value T. G bounds the draw when σG is at least the draw's σ, and the two must match within 10% or 1 ps, the specification's sigma bound. The check also takes the draw's μ ± 3σ over the mission table at every arc, edge and point of those cells, and G must bound each of them. A corner that misses at the point that sets G stands in ``signoff/pending`` as ``abvar:derate_check:CORNER``, and one whose G leaves a point unbounded as ``abvar:derate_bound:CORNER``, each stating its figure. The command fails when a row is missing, states another figure or stands for a corner that passes, and in CI ``tests/test_derate_check.py`` holds the committed report and ``signoff/pending`` to each other and fails when the build's G or the point that sets it differs from the one the report checked, so a G that moves calls for the check again. The draw took 2400 decks, 4982 s of ngspice and 17 min 31 s on five workers, so it runs outside CI, after ``abvar aocv``. A probe script outside the project's commands ran the study's own seeds 100000 to 100049 at slow_hot through the draw's decks, and they gave the study's nand3_1 A falling delays at its three points exactly.
 
 On the CI build of the clean clone of e6a551a, with ``abvar coverage`` and ``abvar aocv`` run again there by the code of ad31ab2, which gave the G above as CI on the clean clone of ad31ab2 did, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases) gave, times in ps:
 
