@@ -156,7 +156,7 @@ The architecture costs CI's parts at the four mission corners. The measured figu
 | timed paths (paths) | at most 180 | 192 | 12 |
 | signoff run (ci.toml) | about 90 | 204 | 114 |
 
-The clean clone of a71a4df, an hour before that of ad31ab2 with the same stages, decks and seeds, took 62 min 38 s (nldm 811 s, mc-local 832 s, mc 615 s, chains 417 s, paths 239 s, signoff 261 s).
+The clean clone of a71a4df, an hour before that of ad31ab2 with the same stages, decks and seeds, took 62 min 38 s (nldm 811 s, mc-local 832 s, mc 615 s, chains 417 s, paths 239 s, signoff 261 s). The clean clone of 78ef872, an hour after it with the same stages again, took 62 min 50 s, 3708 s in its parts.
 
 The clean clone of c5ce3a2 ran the stages that this change did not touch slower than the clean clone of a4590fa, with the same decks and seeds: sweep 111 s against 100 s, power 207 s against 178 s, mc-local 1001 s against 814 s and mc 669 s against 591 s. The chains, whose windows follow the pin capacitance, took 408 s against 385 s. The nldm stage took 913 s against 709 s, although its pin capacitance decks now run one state for each arc in place of every side state. While that clone ran on its two cores, `abvar -j 1 nldm --cells sg13g2_nand3_1 --corners slow_1p08V_125C` ran on a third core with the code of bc13f80 and then on a fourth with the code of c5ce3a2, and took 115 s and 108 s, so the stage itself did not slow. The clean clone of e6a551a, after the second read of this change, took 65 min 34 s (nldm 891 s, mc-local 892 s, mc 572 s, chains 437 s, paths 218 s, signoff 307 s with 265 s of faults, section below). CI as a whole took 68 min 53 s on the first clone, 8 min 53 s past the hour, where the clone of a4590fa kept 1 min 46 s under it and that of cd20ee1 (53 min 33 s: mc-local 717 s, mc 551 s, chains 339 s, paths 157 s, signoff 283 s) 6 min 27 s. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly, and the clean clone of 03d57ce 42 min 17 s on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the machine's speed moves each part by a fifth or more either way. The timed paths took 233 s against 151 s on the clone of a4590fa, with the 5-bit adder, the chain decks at the kit corners and the 14 chain STA runs (Timed paths above).
 
