@@ -190,9 +190,11 @@ def pocv_check(args):
 
 
 def coverage(args):
-    from . import coverage as coveragemod
+    from . import coverage as coveragemod, mission, sampleplan
 
-    coveragemod.run(args.build, report=args.coverage_report, command=_command_line(args.argv))
+    seeding = sampleplan.of(args.sample, mission.read(corners.mission_path(args.build)))
+    coveragemod.run(args.build, report=args.coverage_report, command=_command_line(args.argv), seeding=seeding,
+                    workers=args.jobs)
 
 
 def derate_check(args):

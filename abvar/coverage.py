@@ -8,7 +8,7 @@ from pathlib import Path
 
 from scipy.stats import nct
 
-from . import cells, corners, kit, libtables, resultfile, sampledecks, sampleplan
+from . import cells, corners, kit, libtables, resultfile, sampledecks, sampleplan, spice
 
 
 class CoverageError(Exception):
@@ -37,8 +37,10 @@ SIGMAS = 3.0
 
 # G covers its own sampling error. It rests on μ ± kσ, the one-sided normal tolerance bound that
 # lies beyond the delay's 3σ point (a share Φ(3) of the spread) with this confidence, rather than
-# on the point value μ ± 3σ. At 50 samples k is 3.659, at 200 it is 3.298.
-COVER_CONFIDENCE = 0.95
+# on the point value μ ± 3σ. The point that sets G is valued on 200 samples (below), where k is
+# 3.150, so that G stands for 1.05 times the σ of its point: the middle of the window between
+# bounding the spread and the specification's 10% on σ. At the study's 50 samples k is 3.325.
+COVER_CONFIDENCE = 0.80
 
 
 def tolerance_factor(samples):
@@ -283,6 +285,7 @@ def global_derates(worst_points):
             "derate": derate,
             "worst_ratio": extreme["ratio"],
             "point_ratio": extreme["row"]["references"]["mission"]["ratio"],
+            "samples": extreme["row"]["samples"],
             "at": {key: extreme[key] for key in ("cell", "label", "edge", "point", "slew_ns", "load_pf")},
         }
     return derates
@@ -307,6 +310,147 @@ def cell_derates(worst_points):
         for name, ratio in sorted(extremes.items()):
             found[check.mission_corner][name] = max(1.0, ratio) if check.name == "late" else min(1.0, ratio)
     return found
+
+
+# the point that sets G, on more samples
+
+# At the study's 50 samples in CI, σ's 95% interval runs from 0.84 to 1.25 times its value, too
+# wide for a G that must stand for σ within 10%. So the study's figures choose the point that sets
+# each mission corner's G, and that point is then valued on the first `global_point` seeds of the
+# study's range at its case (200, the specification's largest count). The first seeds are the
+# study's own. The added ones run a deck of that point alone, every arc state of the cell in it, at
+# the study's step. One more such deck runs the study's first seed, and it must give the study's
+# figures at that point exactly, which shows that the added decks draw as the study's did.
+POINT_STUDY = "global_point"
+POINT_STAGE = "coverage-point"
+POINT_RESULT = "mc_points.json"
+
+
+def point_targets(derates, count):
+    """(case, cell, point index, slew, load) of each mission corner's G point that holds fewer than `count`
+    samples, once each."""
+    found = []
+    for check in CHECKS.values():
+        entry = derates[check.mission_corner]
+        at = entry["at"]
+        target = (check.condition, at["cell"], at["point"], at["slew_ns"], at["load_pf"])
+        if entry["samples"] < count and target not in found:
+            found.append(target)
+    return found
+
+
+def _study_transient(mc, mc_path):
+    label = mc.get("transient")
+    if label != sampledecks.GLOBAL_TRANSIENT.label:
+        raise CoverageError(f"{mc_path}: the study ran at {label!r}, not at {sampledecks.GLOBAL_TRANSIENT.label}, "
+                            "so its points cannot take more samples")
+    return sampledecks.GLOBAL_TRANSIENT
+
+
+def _point_values(entries, label, index):
+    """{(edge, quantity): samples} of one arc at one point of collected entries."""
+    entry = next((item for item in entries if item["label"] == label), None)
+    if entry is None:
+        raise CoverageError(f"the added decks hold no {label}")
+    point = entry["points"][index]
+    return {(edge, quantity): point[edge][f"{quantity}_ns"] for edge in EDGES for quantity in QUANTITIES}
+
+
+def extend_points(build, mc, mc_path, targets, seeding, command, workers=None):
+    """Run the added samples of each target point; return the study with them added and their record.
+
+    Writes build/mc_points.json with the added samples.
+    """
+    build = Path(build)
+    count = seeding.count(POINT_STUDY)
+    studied = mc["samples"]
+    if count < studied:
+        raise CoverageError(f"the plan gives a point {count} samples, fewer than the study's {studied}")
+    transient = _study_transient(mc, mc_path)
+    models_file = Path(mc["models"]["file"])
+    if not models_file.is_file():
+        raise CoverageError(f"{mc_path}: the study's models {models_file} are gone; run `abvar mc` again")
+    models = (str(models_file), mc["models"]["section"])
+
+    planned = []
+    for case, cell_name, index, slew, load in targets:
+        wanted = seeding.seeds(POINT_STUDY, case, count)
+        have = sampleplan.recorded(mc["seeds"][case], studied, f"{mc_path} seeds at {case}")
+        if wanted[:studied] != have:
+            raise CoverageError(f"{mc_path}: the study's seeds at {case} ({have[0]} to {have[-1]}) are not the first "
+                                f"of the plan's range there, so its point cannot take the next ones")
+        condition = mc["conditions"][case]
+        corner = kit.Corner(f"global_local_{case}", "tt", condition["vdd"], condition["temp"])
+        cell = cells.cell(cell_name)
+        stage = f"{POINT_STAGE}{index}"
+        check_job = sampledecks.sample_job(build, cell, corner, [(slew, load)], wanted[0], 0, models, transient,
+                                           stage, repeat=False)
+        added = [sampledecks.sample_job(build, cell, corner, [(slew, load)], seed, number, models, transient, stage,
+                                        repeat=False)
+                 for number, seed in enumerate(wanted[studied:], start=studied)]
+        planned.append((case, cell, index, slew, load, corner, wanted, check_job, added))
+
+    seconds = {}
+    results = spice.run_jobs(POINT_STAGE, [job for *_, check_job, added in planned for job in [check_job] + added],
+                             build, workers, seconds=seconds)
+
+    merged = json.loads(json.dumps(mc))
+    records, raw = [], []
+    for case, cell, index, slew, load, corner, wanted, check_job, added in planned:
+        point_sets = {cell.name: [(slew, load)]}
+        checked = sampledecks.collect(build, [check_job], {check_job.key: results[check_job.key]}, {case: corner},
+                                      point_sets)
+        entries = sampledecks.collect(build, added, {job.key: results[job.key] for job in added}, {case: corner},
+                                      point_sets)
+        arcs = [arc for arc in merged["arcs"] if arc["cell"] == cell.name and arc["condition"] == case]
+        if not arcs:
+            raise CoverageError(f"{mc_path} holds no {cell.name} at {case}")
+        for arc in arcs:
+            point = arc["points"][index]
+            if (point["slew_ns"], point["load_pf"]) != (slew, load):
+                raise CoverageError(f"{mc_path}: {cell.name} {arc['label']} point {index} is not at {slew} ns, {load} pF")
+            again = _point_values(checked, arc["label"], 0)
+            for (edge, quantity), values in again.items():
+                first = point[edge][f"{quantity}_ns"][0]
+                if values[0] != first:
+                    raise CoverageError(
+                        f"{check_job.folder(build)}: the deck of {cell.name} at {slew:g} ns, {load:g} pF alone gives "
+                        f"{arc['label']} {edge} {quantity} {values[0]:.9g} ns at seed {wanted[0]}, where the study "
+                        f"gave {first:.9g} ns")
+            for (edge, quantity), values in _point_values(entries, arc["label"], 0).items():
+                if len(point[edge][f"{quantity}_ns"]) != studied:
+                    raise CoverageError(f"{mc_path}: {cell.name} {arc['label']} point {index} does not hold "
+                                        f"{studied} samples")
+                point[edge][f"{quantity}_ns"] = point[edge][f"{quantity}_ns"] + values
+        deck_seconds = sum(seconds[job.key] for job in [check_job] + added)
+        records.append({"case": case, "cell": cell.name, "point": index, "slew_ns": slew, "load_pf": load,
+                        "samples": count, "seeds": sampleplan.record(wanted[studied:]), "check_seed": wanted[0],
+                        "decks": len(added) + 1, "deck_seconds": round(deck_seconds, 1)})
+        raw.append({key: records[-1][key] for key in ("case", "cell", "point", "slew_ns", "load_pf", "seeds")}
+                   | {"arcs": [{"label": entry["label"], **entry["points"][0]} for entry in entries]})
+
+    (build / POINT_RESULT).write_text(json.dumps({
+        "study": POINT_STUDY, "command": command, "date": datetime.date.today().isoformat(),
+        "mc": str(mc_path), "transient": transient.label, "models": mc["models"], "points": raw,
+    }, indent=1, allow_nan=False))
+    return merged, records
+
+
+def settle(derates, by_cell, rows):
+    """Value each mission corner's G at the point the study chose, on the samples that point now holds."""
+    for check in CHECKS.values():
+        entry = derates[check.mission_corner]
+        at = entry["at"]
+        found = [row for row in rows if row["condition"] == check.condition and row["quantity"] == "delay"
+                 and all(row[key] == at[key] for key in ("cell", "label", "edge", "point"))]
+        if len(found) != 1:
+            raise CoverageError(f"{len(found)} comparisons at the point that sets G of {check.mission_corner}")
+        row = found[0]
+        reference = row["references"]["mission"]
+        ratio = reference["covered_ratio"]
+        derate = max(1.0, ratio) if check.name == "late" else min(1.0, ratio)
+        entry.update(derate=derate, worst_ratio=ratio, point_ratio=reference["ratio"], samples=row["samples"])
+        by_cell[check.mission_corner][at["cell"]] = derate
 
 
 # ends of the temperature span
@@ -489,7 +633,17 @@ def inversion_lines(ends, mc, libraries, subset):
     return lines
 
 
-def markdown(mc, command, date, found, derates, by_cell, worst_points, ends, libraries):
+def _points_text(points):
+    if not points:
+        return "No point took more samples than the study's."
+    parts = [f"{item['cell']} at {item['case']} at {item['slew_ns']:g} ns, {item['load_pf']:g} pF took seeds "
+             f"{item['seeds'][0]} to {item['seeds'][1]} ({item['decks']} decks with the check of seed "
+             f"{item['check_seed']}, {item['deck_seconds']:.0f} s of ngspice)" for item in points]
+    return ("The points that set G took more samples: " + "; ".join(parts) + ". Each deck of the check gave "
+            "the study's figures at its point exactly.")
+
+
+def markdown(mc, command, date, found, derates, by_cell, worst_points, ends, libraries, points=()):
     models = mc["models"]
     conditions = mc["conditions"]
     studied = ", ".join(f"{case}: {', '.join(cells_at)}" for case, cells_at in mc.get("plan", {}).items())
@@ -550,28 +704,32 @@ def markdown(mc, command, date, found, derates, by_cell, worst_points, ends, lib
         lines.append("Every delay is bounded by the kit's corners and by our mission corners.")
     lines.append("")
 
+    shown = max(entry["samples"] for entry in derates.values())
     lines += [
         "## Global derates",
         "",
         "Each mission corner's AOCV derates are multiplied by its global derate G. G covers the sampling error "
-        f"of its own figures. It is the worst ratio of μ ± kσ over the mission table, where μ ± kσ is the "
-        f"one-sided normal tolerance bound that lies beyond the 3σ point of the spread with "
-        f"{100 * COVER_CONFIDENCE:g}% confidence. With {mc['samples']} samples k is "
-        f"{tolerance_factor(mc['samples']):.3f}. The ratio of μ ± 3σ at the same point is given beside it.",
+        "of its own figures. It rests on μ ± kσ, the one-sided normal tolerance bound that lies beyond the 3σ "
+        f"point of the spread with {100 * COVER_CONFIDENCE:g}% confidence. The study's figures choose the point, "
+        f"where the ratio of μ ± kσ over the mission table lies furthest out (k is "
+        f"{tolerance_factor(mc['samples']):.3f} at the study's {mc['samples']} samples), and G is that ratio on "
+        f"the samples the point holds at the end (k is {tolerance_factor(shown):.3f} at {shown}). The ratio of μ ± 3σ at the same point is given beside it. " + _points_text(points),
         "",
-        "| mission corner | check | G | worst ratio of μ ± kσ | μ ± 3σ there | at |",
-        "|---|---|---:|---:|---:|---|",
+        "| mission corner | check | G | ratio of μ ± kσ | μ ± 3σ there | samples | at |",
+        "|---|---|---:|---:|---:|---:|---|",
     ]
     for check in CHECKS.values():
         entry = derates[check.mission_corner]
         at = entry["at"]
         lines.append(f"| {check.mission_corner} | {check.name} | {entry['derate']:.4f} | {entry['worst_ratio']:.4f} "
-                     f"| {entry['point_ratio']:.4f} | {at['cell']} {at['label']} {at['edge']}, {_point(at)} |")
+                     f"| {entry['point_ratio']:.4f} | {entry['samples']} | {at['cell']} {at['label']} {at['edge']}, "
+                     f"{_point(at)} |")
     lines.append("")
 
     lines += [
         "An AOCV file takes the worst derate of the cells that have a table in it, so each cell's own derate, "
-        "from its own tolerance bounds, is given too. A cell that the study did not run at a case has none there.",
+        "from its own tolerance bounds, is given too. The cell that sets G takes G. Every other cell's derate "
+        "rests on the study's samples. A cell that the study did not run at a case has none there.",
         "",
         "| mission corner | cell | derate |",
         "|---|---|---:|",
@@ -619,10 +777,13 @@ def _mc_summary(mc, path):
     return summary
 
 
-def run(build, report="reports/coverage.md", command="abvar coverage"):
+def run(build, report="reports/coverage.md", command="abvar coverage", seeding=None, workers=None):
+    """The comparison, the global derates and the report. With `seeding`, the sample plan, the point
+    that sets each G takes the plan's point count first (extend_points)."""
     build = Path(build)
     out = build / "coverage.json"
     out.unlink(missing_ok=True)
+    (build / POINT_RESULT).unlink(missing_ok=True)
 
     mc_path = build / "mc.json"
     mc = read_mc(mc_path)
@@ -630,11 +791,18 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
     check_conditions(mc, mc_path, libraries)
 
     rows = compare(mc, libraries)
-    worst_points = worst(rows)
-    found = findings(worst_points)
     covered_points = worst(rows, "covered_ratio")
     derates = global_derates(covered_points)
     by_cell = cell_derates(covered_points)
+    points = []
+    if seeding is not None:
+        targets = point_targets(derates, seeding.count(POINT_STUDY))
+        if targets:
+            mc, points = extend_points(build, mc, mc_path, targets, seeding, command, workers)
+            rows = compare(mc, libraries)
+            settle(derates, by_cell, rows)
+    worst_points = worst(rows)
+    found = findings(worst_points)
     ends = span_ends(libraries, mc["subset"])
 
     date = datetime.date.today()
@@ -647,6 +815,7 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
                        for name, condition in mc["conditions"].items() if name in CHECK_AT},
         "libraries": {name: {column: str(path) for column, path in paths.items()}
                       for name, paths in library_paths(build).items()},
+        "points": points,
         "global_derates": {corner: entry["derate"] for corner, entry in derates.items()},
         "global_derate_sources": derates,
         "global_derates_by_cell": by_cell,
@@ -659,5 +828,6 @@ def run(build, report="reports/coverage.md", command="abvar coverage"):
     if report:
         report = Path(report)
         report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(markdown(mc, command, date, found, derates, by_cell, worst_points, ends, libraries))
+        report.write_text(markdown(mc, command, date, found, derates, by_cell, worst_points, ends, libraries,
+                                   points))
     return content

@@ -228,18 +228,25 @@ def run(build, seeding, command, workers=None):
     content, sources = read_coverage(coverage_path)
     table_cells = read_table_cells(build / "aocv.json")
     study = content["mc"]
-    if study["transient"] != spice.TRANSIENT.label:
-        raise DerateCheckError(f"{coverage_path}: the study ran at {study['transient']}, not at "
-                               f"{spice.TRANSIENT.label}")
+    step = sampledecks.GLOBAL_TRANSIENT
+    if study["transient"] != step.label:
+        raise DerateCheckError(f"{coverage_path}: the study ran at {study['transient']}, not at {step.label}")
     models_file = Path(study["models"]["file"])
     if not models_file.is_file():
         raise DerateCheckError(f"{coverage_path}: the study's models {models_file} are gone; run `abvar mc` again")
     models = (str(models_file), study["models"]["section"])
 
     studied = sampleplan.recorded_cases(study["seeds"], study["samples"], f"{coverage_path} mc")
+    for item in content.get("points", []):
+        studied[item["case"]] = studied[item["case"]] + sampleplan.recorded(
+            item["seeds"], item["samples"] - study["samples"], f"{coverage_path} points at {item['case']}")
+    wanted = seeding.count("global_point")
     planned = {}
     for case in corners.CASES:
         source = sources[case]
+        if source["study"]["samples"] < wanted:
+            raise DerateCheckError(f"the point that sets G of {source['corner']} holds {source['study']['samples']} "
+                                   f"samples, not the {wanted} that the plan gives it; run `abvar coverage` again")
         names = table_cells[source["corner"]]
         if source["cell"] not in names:
             raise DerateCheckError(f"G of {source['corner']} comes from {source['cell']}, which has no table there")
@@ -251,7 +258,7 @@ def run(build, seeding, command, workers=None):
             rows = delay_rows(content, case, name)
             points = study_points(rows)
             cell = cellmod.cell(name)
-            jobs = [sampledecks.sample_job(build, cell, corner, points, seed, index, models, spice.TRANSIENT, STAGE)
+            jobs = [sampledecks.sample_job(build, cell, corner, points, seed, index, models, step, STAGE)
                     for index, seed in enumerate(seeds)]
             planned[(case, name)] = (seeds, corner, rows, points, jobs)
     seconds = {}

@@ -72,7 +72,7 @@ def build_jobs(build, plan, cases, subset, seeds, models, transient, stage="mc")
 
 def run(build, plan, mission_path, subset, seeds, command, models, transient=None, workers=None):
     """The global-and-local study on each case's seeds; writes build/mc.json."""
-    transient = transient or spice.TRANSIENT
+    transient = transient or sampledecks.GLOBAL_TRANSIENT
     path = Path(build) / "mc.json"
     path.unlink(missing_ok=True)
     samples = sampledecks.case_seeds(seeds)
@@ -180,16 +180,15 @@ def first_seeds(study, samples, where):
     return {case: sampleplan.record(seed_list[:samples]) for case, seed_list in study_seeds(study, where).items()}
 
 
-COARSE = spice.Transient(max_step=19.93e-12, trtol=0.02, reltol=1e-4)
-
-
 def levers(build, mc_path, cell_name, case, split_samples, workers=None):
-    """What the sample decks gain from one instance per arc state and from a coarser step.
+    """What the sample decks gain from one instance per arc state, and what the study's step costs in
+    accuracy.
 
     Both run `cell_name` at `case` on the seeds of the study in `mc_path`. The split run puts
-    each arc state in a deck of its own for the first `split_samples` seeds. The coarse run
-    repeats every seed at COARSE and compares mean, sigma and mean + 3 sigma with the study,
-    which ran at the nldm step.
+    each arc state in a deck of its own for the first `split_samples` seeds. The fine run repeats
+    every seed at the nldm step, and the study's mean, sigma and mean + 3 sigma are compared with
+    it. The study's step may move a sigma, early or late figure by at most LEVER_SHARE of the sigma
+    check's bound (10% or 1 ps), as the local study's may.
     """
     study = resultfile.read_json(mc_path, MonteCarloError, "mc")
     cell = cellmod.cell(cell_name)
@@ -197,8 +196,9 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
     models = (study["models"]["file"], study["models"]["section"])
     seed_list = study_seeds(study, mc_path)[case]
     point_list = cell_points(cell, study["subset"])
-    if study["transient"] != spice.TRANSIENT.label:
-        raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at the nldm step")
+    step = sampledecks.GLOBAL_TRANSIENT
+    if study["transient"] != step.label:
+        raise MonteCarloError(f"{mc_path} ran at {study['transient']}, not at the study's step {step.label}")
 
     # The CI plan runs each cell at only some cases, so a pair outside it is refused here
     # rather than after every lever deck has run.
@@ -208,59 +208,62 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
 
     # one deck per arc state
     together, split = {}, {}
-    joined = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, spice.TRANSIENT,
-                                     "levers")
+    joined = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, step, "levers")
               for index, seed in enumerate(seed_list[:split_samples])]
     spice.run_jobs("levers", joined, build, workers, seconds=together)
     single = []
     for arc in cellmod.arcs(cell):
         for index, seed in enumerate(seed_list[:split_samples]):
             job = arcdecks.multi_arc_job(build, cell, cases[case], [arc], point_list + point_list[:1],
-                                             spice.TRANSIENT, f"{arc.label}/sample{index:03d}", "levers", ["_0"])
+                                             step, f"{arc.label}/sample{index:03d}", "levers", ["_0"])
             single.append(sampledecks.seeded(job, models, seed))
     spice.run_jobs("levers", single, build, workers, seconds=split)
 
-    # coarser step on the same seeds
-    coarse_seconds = {}
-    coarse_jobs = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, COARSE,
-                                          "levers-coarse")
-                   for index, seed in enumerate(seed_list)]
-    coarse_results = spice.run_jobs("levers-coarse", coarse_jobs, build, workers, seconds=coarse_seconds)
-    coarse = sampledecks.collect(build, coarse_jobs, coarse_results, {case: cases[case]},
-                     {cell.name: point_list})
+    # the nldm step on the same seeds
+    fine_seconds = {}
+    fine_jobs = [sampledecks.sample_job(build, cell, cases[case], point_list, seed, index, models, spice.TRANSIENT,
+                                        "levers-fine")
+                 for index, seed in enumerate(seed_list)]
+    fine_results = spice.run_jobs("levers-fine", fine_jobs, build, workers, seconds=fine_seconds)
+    fine = sampledecks.collect(build, fine_jobs, fine_results, {case: cases[case]}, {cell.name: point_list})
 
     worst = {"sigma_pct": 0.0, "mean_pct": 0.0, "bound_pct": 0.0}
     where = {}
-    for entry in coarse:
-        base = reference[(entry["label"], entry["condition"])]
-        for point, base_point in zip(entry["points"], base["points"]):
+    sign = 1 if corners.CHECK[case] == "late" else -1
+    for entry in fine:
+        studied = reference[(entry["label"], entry["condition"])]
+        for point, study_point in zip(entry["points"], studied["points"]):
             for edge in ("rise", "fall"):
                 for kind in ("delay_ns", "transition_ns"):
-                    found, base = sampledecks.spread(point[edge][kind]), sampledecks.spread(base_point[edge][kind])
-                    mean, sigma, base_mean, base_sigma = found.mu, found.sigma, base.mu, base.sigma
-                    sign = 1 if corners.CHECK[case] == "late" else -1
+                    nldm, found = sampledecks.spread(point[edge][kind]), sampledecks.spread(study_point[edge][kind])
                     differences = {
-                        "sigma_pct": 100 * (sigma / base_sigma - 1),
-                        "mean_pct": 100 * (mean / base_mean - 1),
-                        "bound_pct": 100 * ((mean + sign * 3 * sigma) / (base_mean + sign * 3 * base_sigma) - 1),
+                        "sigma_pct": 100 * (found.sigma / nldm.sigma - 1),
+                        "mean_pct": 100 * (found.mu / nldm.mu - 1),
+                        "bound_pct": 100 * ((found.mu + sign * 3 * found.sigma) / (nldm.mu + sign * 3 * nldm.sigma) - 1),
                     }
                     for name, value in differences.items():
                         if abs(value) > abs(worst[name]):
                             worst[name] = value
                             where[name] = (f"{entry['label']} {edge} {kind.split('_')[0]} at slew "
                                            f"{point['slew_ns']} ns, load {point['load_pf']} pF")
+    share = worst_share(fine, [entry for entry in study["arcs"] if entry["cell"] == cell.name], len(seed_list),
+                        mc_path)
+    share["nldm_step_ns"], share["study_ns"] = share.pop("reference_ns"), share.pop("compared_ns")
 
     result = {
         "cell": cell.name, "case": case, "mc": str(mc_path), "seeds": sampleplan.record(seed_list),
         "split_samples": split_samples, "samples": study["samples"],
         "together_s_per_sample": sum(together.values()) / split_samples,
         "split_s_per_sample": sum(split.values()) / split_samples,
-        "coarse": COARSE.label, "coarse_s_per_sample": sum(coarse_seconds.values()) / len(coarse_jobs),
-        "coarse_worst": worst, "coarse_worst_at": where,
+        "study_transient": step.label, "nldm_transient": spice.TRANSIENT.label,
+        "nldm_s_per_sample": sum(fine_seconds.values()) / len(fine_jobs),
+        "study_worst": worst, "study_worst_at": where, "share": share, "share_limit": LEVER_SHARE,
         "workers": workers or spice.default_workers(),
     }
     path = Path(build) / "mc_levers.json"
     path.write_text(json.dumps(result, indent=1))
+    if share["share"] > LEVER_SHARE:
+        raise MonteCarloError(past_share("the study's step", share, LEVER_SHARE))
     return path
 
 

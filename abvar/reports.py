@@ -239,9 +239,10 @@ MC_HEADING = "## Monte Carlo sample decks"
 def mc_levers_section(levers, study):
     together = levers["together_s_per_sample"]
     split = levers["split_s_per_sample"]
-    coarse = levers["coarse_s_per_sample"]
-    worst = levers["coarse_worst"]
-    where = levers["coarse_worst_at"]
+    fine = levers["nldm_s_per_sample"]
+    worst = levers["study_worst"]
+    where = levers["study_worst_at"]
+    share = levers["share"]
     lines = [
         MC_HEADING, "",
         f"This section was written by `abvar report mc-levers` on {_today()} from `abvar levers` on the study "
@@ -259,20 +260,25 @@ def mc_levers_section(levers, study):
         "",
         f"The study ran {study['cost']['decks']} decks, {study['cost']['deck_seconds']:.0f} s of deck time.",
         "",
-        "| lever | s a sample of " + f"{levers['cell']} ({levers['case']}) | against |",
+        "| deck | s a sample of " + f"{levers['cell']} ({levers['case']}) | against |",
         "|---|---:|---|",
-        f"| every arc state in one deck (as built) | {together:.2f} | |",
+        f"| every arc state in one deck, {levers['study_transient']} (as built) | {together:.2f} | |",
         f"| one deck for each arc state | {split:.2f} | {split / together:.2f} times the cost |",
-        f"| {levers['coarse']} | {coarse:.2f} | {coarse / together:.2f} times the cost |",
+        f"| every arc state in one deck, {levers['nldm_transient']} (the nldm step) | {fine:.2f} | "
+        f"{fine / together:.2f} times the cost |",
         "",
         f"The study ran at {study['transient']} with every arc state of a cell in one deck, on the "
         f"{study['subset']} points. The CI subset holds 3 of the full run's 9 points, so a CI sample deck runs "
         "4 transients (the points and the first one again) where the full run's runs 10.",
         "",
-        f"At the coarser step, on the same {levers['samples']} seeds, sigma moved by at most "
-        f"{worst['sigma_pct']:+.2f}% ({where.get('sigma_pct', 'nowhere')}), the mean by {worst['mean_pct']:+.2f}% "
-        f"({where.get('mean_pct', 'nowhere')}) and mu ± 3 sigma by {worst['bound_pct']:+.2f}% "
-        f"({where.get('bound_pct', 'nowhere')}), against the study at the nldm step.",
+        f"Against the same {levers['samples']} seeds at the nldm step, the study's sigma lies at most "
+        f"{worst['sigma_pct']:+.2f}% off ({where.get('sigma_pct', 'nowhere')}), its mean {worst['mean_pct']:+.2f}% "
+        f"({where.get('mean_pct', 'nowhere')}) and its mu ± 3 sigma {worst['bound_pct']:+.2f}% "
+        f"({where.get('bound_pct', 'nowhere')}). Over every point, arc state, edge and figure (sigma, early, "
+        f"late), the step moved a figure by at most {100 * share['share']:.1f}% of the sigma check's bound "
+        f"(10% or 1 ps), where {100 * levers['share_limit']:g}% is allowed: {share['label']} {share['edge']} "
+        f"{share['kind'].split('_')[0]} {share['statistic']} at slew {share['slew_ns']:g} ns, load "
+        f"{share['load_pf']:g} pF, {1000 * share['study_ns']:.4f} ps against {1000 * share['nldm_step_ns']:.4f} ps.",
     ]
     return lines
 

@@ -38,24 +38,29 @@ def tag(arc_index):
 
 
 def sample_job(build, cell, corner, point_list, seed, index, models, transient, stage="mc", settles=None,
-               runs=None):
+               runs=None, repeat=True):
     """One sample of one cell: an instance for each arc state, every point, then the first transient again.
 
     The points are swept with `alter` only, which keeps the mismatch drawn when ngspice read the
     netlist. The repeated transient shows that nothing was drawn again on the way. With `runs`,
     the points of each run share one transient as a pulse train, and the repeat runs the whole
     first train again, because a pulse inside a train starts from the state the ones before left.
+    With `repeat` false the deck runs its points once. Only a deck of one point, whose draw another
+    deck shows to be the study's (the coverage stage's added samples), is built so.
     """
     arc_list = cellmod.arcs(cell)
     runs = [[number] for number in range(len(point_list))] if runs is None else [list(run) for run in runs]
-    first = runs[0]
+    if not repeat and len(point_list) != 1:
+        raise MonteCarloError(f"a sample deck of {len(point_list)} points runs its first point again")
+    first = runs[0] if repeat else []
     again = [len(point_list) + number for number in range(len(first))]
     slew_loads = list(point_list) + [point_list[number] for number in first]
     windows = None if settles is None else list(settles) + [settles[number] for number in first]
     job = arcdecks.multi_arc_job(build, cell, corner, arc_list, slew_loads, transient, f"sample{index:03d}",
                                  stage=stage, tags=[tag(i) for i in range(len(arc_list))], settles=windows,
-                                 runs=runs + [again])
+                                 runs=runs + ([again] if again else []))
     job.context["repeats"] = list(zip(first, again))
+    job.context["repeated"] = repeat
     return seeded(job, models, seed)
 
 
@@ -97,7 +102,7 @@ def collect(build, jobs, results, cases, point_sets, signed_delays=False):
         arc_list = cellmod.arcs(cell)
         tags = [tag(i) for i in range(len(arc_list))]
 
-        differing = repeat_differs(values, job.context["repeats"], tags)
+        differing = repeat_differs(values, job.context["repeats"], tags) if job.context.get("repeated", True) else []
         if differing:
             raise MonteCarloError(f"{job.folder(build)}: the repeated first point differs: {differing[0]}")
 
@@ -141,6 +146,11 @@ def per_deck(seconds, cell_names):
 # last interval, so the coverage comparison interpolates the tables as STA would.
 STUDY_SLEWS_NS = (0.051, 0.45, 1.8)
 STUDY_LOAD_FRACTIONS = (0.05, 0.3, 0.8)
+
+# The global-and-local study steps at twice the nldm stage's largest step, a row of the timestep
+# study. `abvar levers` holds its mean and sigma to the nldm step on the same seeds
+# (reports/budget.md, Monte Carlo sample decks).
+GLOBAL_TRANSIENT = spice.Transient(max_step=19.93e-12)
 
 # (slew index, load index) of each point. CI takes the diagonal, which has every slew and
 # every load once at a third of the cost.

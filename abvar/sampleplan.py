@@ -26,15 +26,24 @@ PER_CASE = FIRST_PER_CASE + LATER_PER_CASE
 # that the corner's global derate came from.
 SHARED = {"global_chains": "global_local"}
 
+# The point that sets a global derate takes its samples from the global-and-local study's own
+# range at the case, on from the study's last seed, so its first seeds are the study's.
+EXTENDS = {"global_point": "global_local"}
+
 # the count each study takes; the pocv-grid study runs a few seeds given on the command line
 COUNT_OF = {"global_local": "global_local", "local": "local", "table_chains": "chains",
             "playback_chains": "chains", "global_chains": "chains", "composition": "composition",
-            "direct_global": "direct_global"}
+            "direct_global": "direct_global", "global_point": "global_point"}
 
-# The direct draw's 300 samples put both ends of sigma's 95% interval within 10% of it.
+# The point that sets a mission corner's global derate takes the first `global_point` seeds of the
+# global-and-local study's range at its case, the specification's largest count, whose 95% interval
+# of sigma lies within about 10% of it. The direct draw's 300 samples put both ends of sigma's 95%
+# interval within 10% of it.
 COUNTS = {
-    "ci": {"global_local": 50, "local": 30, "chains": 8, "composition": 50, "direct_global": 300},
-    "full": {"global_local": 200, "local": 200, "chains": 200, "composition": 200, "direct_global": 300},
+    "ci": {"global_local": 50, "local": 30, "chains": 8, "composition": 50, "direct_global": 300,
+           "global_point": 200},
+    "full": {"global_local": 200, "local": 200, "chains": 200, "composition": 200, "direct_global": 300,
+             "global_point": 200},
 }
 
 # Ranges start STRIDE apart from the run's base, in the order of SLOTS, so no count up to
@@ -69,6 +78,8 @@ class SamplePlan:
 
     def first(self, study, case=None):
         """First seed of a study's range, at `case` for a study that runs at every case."""
+        if study in EXTENDS:
+            return self.first(EXTENDS[study], case)
         if study in SHARED:
             return self.first(SHARED[study], case)
         if study in PER_CASE:

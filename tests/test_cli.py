@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from abvar import aocv, cli, corners, mission, montecarlo, pocv, sampleplan, sections
+from abvar import aocv, cli, corners, coverage, mission, montecarlo, pocv, sampleplan, sections
 
 
 def test_run_has_every_stage_option():
@@ -48,9 +48,26 @@ def test_pocv_check_needs_the_tables(tmp_path, capsys):
 
 
 def test_coverage_needs_the_mc_result(tmp_path, capsys):
+    solved(tmp_path)
     assert cli.main(["--build", str(tmp_path), "coverage", "--report", str(tmp_path / "coverage.md")]) == 1
     assert "mc.json" in capsys.readouterr().err
     assert not (tmp_path / "coverage.md").exists()
+
+
+def test_coverage_needs_the_thermal_result_for_its_sample_plan(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "coverage", "--report", str(tmp_path / "coverage.md")]) == 1
+    assert "thermal.json missing" in capsys.readouterr().err
+    assert not (tmp_path / "coverage.md").exists()
+
+
+@pytest.mark.parametrize("sample, count", [("ci", 200), ("full", 120)])
+def test_coverage_takes_the_sample_plan(tmp_path, monkeypatch, sample, count):
+    solved(tmp_path, overriding(tmp_path))
+    calls = []
+    monkeypatch.setattr(coverage, "run", lambda build, report, command, seeding, workers: calls.append(seeding))
+    assert cli.main(["--build", str(tmp_path), "coverage", "--sample", sample]) == 0
+    (seeding,) = calls
+    assert seeding.count("global_point") == count
 
 
 def test_chains_need_the_thermal_result(tmp_path, capsys):

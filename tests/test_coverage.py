@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from abvar import corners, coverage, kit, libtables, sampledecks, sampleplan
+from abvar import corners, coverage, kit, libtables, sampledecks, sampleplan, spice
 
 CASES = Path(__file__).parent / "cases"
 TABLES = CASES / "coverage_tables.lib"
@@ -428,7 +428,7 @@ def test_compare_just_past_one(tmp_path, case, target, bounded):
 def reference_row(case, point, ratio):
     check = coverage.CHECKS[case]
     return {"cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "condition": case, "check": check.name, "edge": "fall",
-            "quantity": "delay", "point": point, "slew_ns": 0.1 * (point + 1), "load_pf": 0.01,
+            "quantity": "delay", "point": point, "samples": 50, "slew_ns": 0.1 * (point + 1), "load_pf": 0.01,
             "references": {"mission": {"corner": check.mission_corner, "ratio": ratio,
                                        "bounded": check.bounded(ratio)}}}
 
@@ -703,7 +703,10 @@ def test_run(build, tmp_path):
                  f"| mission_fast_hot | early | {0.95 * 0.97 * early / 0.85:.4f} | "
                  f"{0.95 * 0.97 * early / 0.85:.4f} | 0.9215 |"):
         assert line in text
-    assert f"With 5 samples k is {factor:.3f}." in text
+    assert f"(k is {factor:.3f} at the study's 5 samples)" in text
+    assert f"(k is {factor:.3f} at 5). " in text
+    assert "No point took more samples than the study's." in text
+    assert "| mission_slow_hot | late | " in text and " | 5 | sg13g2_nand3_1 A-Y-B1C1 fall, 0.051 ns, 0.015 pF |" in text
     # each cell's own derate is its tolerance bound too
     assert f"| mission_slow_hot | sg13g2_nand3_1 | {0.9 * late / 0.95:.4f} |" in text
     assert f"| mission_fast_hot | sg13g2_inv_8 | {0.95 * 0.97 * early / 0.85:.4f} |" in text
@@ -999,16 +1002,46 @@ def test_span_ends_need_every_mission_library(tmp_path, left_out):
 
 # G's tolerance bound
 
-def natrella(samples, share_sigmas=3.0, confidence_z=1.6448536):
+# the standard normal quantile of the 80% confidence
+Z_80 = 0.8416212
+
+
+def natrella(samples, share_sigmas=3.0, confidence_z=Z_80):
     """The closed-form approximation of the one-sided normal tolerance factor (Natrella)."""
     a = 1 - confidence_z ** 2 / (2 * (samples - 1))
     b = share_sigmas ** 2 - confidence_z ** 2 / samples
     return (share_sigmas + (share_sigmas ** 2 - a * b) ** 0.5) / a
 
 
-@pytest.mark.parametrize("samples", [30, 50, 200])
+@pytest.mark.parametrize("samples", [50, 200])
 def test_tolerance_factor_against_the_closed_form(samples):
     assert coverage.tolerance_factor(samples) == pytest.approx(natrella(samples), rel=0.01)
+
+
+def confidence_by_integral(samples, factor):
+    """P(μ - kσ <= -3) for n standard normal samples, as an integral over the chi-square law of σ."""
+    from scipy import integrate, stats
+
+    dof = samples - 1
+
+    def integrand(chi_square):
+        sigma = math.sqrt(chi_square / dof)
+        return stats.norm.cdf(math.sqrt(samples) * (factor * sigma - 3.0)) * stats.chi2.pdf(chi_square, dof)
+
+    value, _ = integrate.quad(integrand, 0, stats.chi2.ppf(1 - 1e-12, dof), limit=200)
+    return value
+
+
+@pytest.mark.parametrize("samples", [30, 50, 200])
+def test_tolerance_factor_reaches_its_confidence_by_integral(samples):
+    assert confidence_by_integral(samples, coverage.tolerance_factor(samples)) == pytest.approx(
+        coverage.COVER_CONFIDENCE, abs=1e-4)
+
+
+def test_tolerance_factor_at_the_point_count_stands_for_five_percent_more_sigma():
+    # at 200 samples G stands for 1.05 times the point's sigma, at 50 for about 1.11 times
+    assert coverage.tolerance_factor(200) / 3 == pytest.approx(1.05, abs=0.001)
+    assert coverage.tolerance_factor(50) / 3 == pytest.approx(1.108, abs=0.001)
 
 
 def test_tolerance_factor_covers_the_three_sigma_point_at_its_confidence():
@@ -1059,3 +1092,204 @@ def test_global_derate_takes_the_tolerance_bound(case, swap):
     # the findings still take the point value
     (found,) = [entry for entry in coverage.worst(rows) if entry["condition"] == case and entry["label"] == "arc0"]
     assert found["ratio"] == (1.10 if late else 0.90)
+
+
+# the point that sets G, on the plan's point count
+
+POINT_PLAN = sampleplan.plan("ci")
+POINT_COUNT = POINT_PLAN.count("global_point")
+
+
+def study_value(mc, case, cell_name, label, index, edge, quantity, sample):
+    arc = next(arc for arc in mc["arcs"]
+               if arc["condition"] == case and arc["cell"] == cell_name and arc["label"] == label)
+    return arc["points"][index][edge][f"{quantity}_ns"][sample]
+
+
+def added_value(first, seed):
+    """A made-up figure of an added seed, spread around the study's first one."""
+    return first * (1 + 0.02 * ((seed * 7) % 11 - 5))
+
+
+@pytest.fixture
+def fake_decks(monkeypatch):
+    """Point decks that give the study's own figures at its first seed and made-up ones at the rest.
+    `state["off"]` makes the deck at the study's first seed give another figure."""
+    state = {"ran": [], "off": False}
+
+    def sample_job(build, cell, corner, point_list, seed, index, models, transient, stage="mc", repeat=True, **options):
+        assert repeat is False and len(point_list) == 1 and transient == sampledecks.GLOBAL_TRANSIENT
+        return spice.Job(stage, cell.name, corner.name, f"sample{index:03d}", "arc.sp",
+                         {"seed": seed, "point": point_list[0], "models": models}, ())
+
+    def run_jobs(stage, jobs, build, workers=None, progress=True, seconds=None):
+        state["ran"] += jobs
+        for job in jobs:
+            seconds[job.key] = 0.5
+        return {job.key: {"seed": job.context["seed"]} for job in jobs}
+
+    def collect(build, jobs, results, cases, point_sets, signed_delays=False):
+        (case,) = cases
+        mc = json.loads((build / "mc.json").read_text())
+        first_seed = mc["seeds"][case][0]
+        entries = []
+        for arc in mc["arcs"]:
+            if arc["condition"] != case or arc["cell"] != jobs[0].cell:
+                continue
+            (point,) = point_sets[arc["cell"]]
+            index = [(item["slew_ns"], item["load_pf"]) for item in arc["points"]].index(point)
+            found = {"slew_ns": point[0], "load_pf": point[1]}
+            for edge in coverage.EDGES:
+                found[edge] = {}
+                for quantity in coverage.QUANTITIES:
+                    first = study_value(mc, case, arc["cell"], arc["label"], index, edge, quantity, 0)
+                    values = []
+                    for job in jobs:
+                        seed = results[job.key]["seed"]
+                        if seed == first_seed:
+                            values.append(first * (1.001 if state["off"] else 1.0))
+                        else:
+                            values.append(added_value(first, seed))
+                    found[edge][f"{quantity}_ns"] = values
+            entries.append({"cell": arc["cell"], "label": arc["label"], "condition": case, "points": [found]})
+        return entries
+
+    monkeypatch.setattr(sampledecks, "sample_job", sample_job)
+    monkeypatch.setattr(spice, "run_jobs", run_jobs)
+    monkeypatch.setattr(sampledecks, "collect", collect)
+    return state
+
+
+def point_build(build, **changes):
+    models = build / "models.lib"
+    models.write_text("* made up\n")
+    content = mc_content()
+    content.update({"transient": sampledecks.GLOBAL_TRANSIENT.label,
+                    "models": {"file": str(models), "section": "mos_tt_global_local"}})
+    content.update(changes)
+    (build / "mc.json").write_text(json.dumps(content))
+    return build
+
+
+def test_run_values_each_G_on_the_point_count(build, fake_decks, tmp_path):
+    point_build(build)
+    report = tmp_path / "coverage.md"
+    content = coverage.run(build, report=report, command="abvar coverage --sample ci", seeding=POINT_PLAN)
+    mc = json.loads((build / "mc.json").read_text())
+
+    # the chosen point of each corner, its deck at the study's first seed and the added seeds
+    assert [(item["case"], item["cell"], item["point"]) for item in content["points"]] == [
+        ("slow_hot", "sg13g2_nand3_1", 0), ("slow_cold", "sg13g2_inv_8", 0), ("fast_cold", "sg13g2_nand3_1", 1),
+        ("fast_hot", "sg13g2_inv_8", 1)]
+    assert len(fake_decks["ran"]) == 4 * (POINT_COUNT - len(Z) + 1)
+    for item in content["points"]:
+        first = POINT_PLAN.first("global_local", item["case"])
+        assert item["seeds"] == [first + len(Z), first + POINT_COUNT - 1]
+        assert (item["check_seed"], item["samples"], item["decks"]) == (first, POINT_COUNT, POINT_COUNT - len(Z) + 1)
+
+    # G of mission_slow_hot by hand: nand3_1 A falling at point 0 over its 200 samples
+    source = content["global_derate_sources"]["mission_slow_hot"]
+    assert (source["at"]["cell"], source["at"]["edge"], source["at"]["point"], source["samples"]) == (
+        "sg13g2_nand3_1", "fall", 0, POINT_COUNT)
+    studied = study_value(mc, "slow_hot", "sg13g2_nand3_1", "A-Y-B1C1", 0, "fall", "delay", slice(None))
+    seeds = POINT_PLAN.seeds("global_local", "slow_hot", POINT_COUNT)[len(Z):]
+    values = np.array(studied + [added_value(studied[0], seed) for seed in seeds])
+    slew, load = POINTS["sg13g2_nand3_1"][0]
+    table = table_value("cell_fall", slew, load, MISSION_SCALES["slow_hot"])
+    mu, sigma = values.mean(), values.std(ddof=1)
+    assert content["global_derates"]["mission_slow_hot"] == pytest.approx(
+        max(1.0, (mu + coverage.tolerance_factor(POINT_COUNT) * sigma) / table), rel=1e-9)
+    assert source["point_ratio"] == pytest.approx((mu + 3 * sigma) / table, rel=1e-9)
+    # the cell that sets G takes G
+    assert content["global_derates_by_cell"]["mission_slow_hot"]["sg13g2_nand3_1"] == content["global_derates"][
+        "mission_slow_hot"]
+    # every arc of the cell at that point holds the point count, and no other point does
+    rows = [row for row in content["comparisons"] if row["condition"] == "slow_hot" and row["cell"] == "sg13g2_nand3_1"]
+    assert {row["samples"] for row in rows if row["point"] == 0} == {POINT_COUNT}
+    assert {row["samples"] for row in rows if row["point"] != 0} == {len(Z)}
+
+    added = json.loads((build / coverage.POINT_RESULT).read_text())
+    assert added["transient"] == sampledecks.GLOBAL_TRANSIENT.label
+    assert [len(arc["fall"]["delay_ns"]) for item in added["points"] for arc in item["arcs"]] == [
+        POINT_COUNT - len(Z)] * 4
+    text = report.read_text()
+    assert "The points that set G took more samples: sg13g2_nand3_1 at slow_hot at 0.051 ns, 0.015 pF" in text
+    assert "(k is 3.150 at 200)" in text
+
+
+def test_run_with_every_G_point_at_the_count_adds_no_deck(build, fake_decks):
+    point_build(build)
+    content = coverage.run(build, report=None, seeding=sampleplan.plan("full", samples=len(Z)))
+    assert content["points"] == [] and fake_decks["ran"] == []
+    assert not (build / coverage.POINT_RESULT).exists()
+
+
+def test_run_refuses_a_point_deck_that_draws_otherwise(build, fake_decks):
+    point_build(build)
+    fake_decks["off"] = True
+    with pytest.raises(coverage.CoverageError, match="alone gives .* at seed 100000, where the study gave"):
+        coverage.run(build, report=None, seeding=POINT_PLAN)
+    assert not (build / "coverage.json").exists()
+
+
+def test_run_refuses_study_seeds_off_the_start_of_the_range(build, fake_decks):
+    seeds = study_seeds(len(Z))
+    seeds["fast_cold"] = [seeds["fast_cold"][0] + 1, seeds["fast_cold"][1] + 1]
+    point_build(build, seeds=seeds)
+    with pytest.raises(coverage.CoverageError, match="seeds at fast_cold .* are not the first of the plan's range"):
+        coverage.run(build, report=None, seeding=POINT_PLAN)
+
+
+@pytest.mark.parametrize("transient", [spice.TRANSIENT.label, None], ids=["nldm step", "none"])
+def test_run_refuses_a_study_at_another_step(build, fake_decks, transient):
+    point_build(build, transient=transient)
+    with pytest.raises(coverage.CoverageError, match="so its points cannot take more samples"):
+        coverage.run(build, report=None, seeding=POINT_PLAN)
+
+
+def test_run_refuses_a_study_whose_models_are_gone(build, fake_decks):
+    point_build(build, models={"file": str(build / "gone.lib"), "section": "mos_tt_global_local"})
+    with pytest.raises(coverage.CoverageError, match="gone.lib are gone"):
+        coverage.run(build, report=None, seeding=POINT_PLAN)
+
+
+def point_derates(samples):
+    return {check.mission_corner: {"samples": samples, "at": {"cell": "sg13g2_nand3_1", "point": 1, "slew_ns": 0.45,
+                                                              "load_pf": 0.09}}
+            for check in coverage.CHECKS.values()}
+
+
+@pytest.mark.parametrize("samples, targets", [(199, 4), (200, 0), (201, 0), (50, 4)])
+def test_point_targets_below_the_count(samples, targets):
+    assert len(coverage.point_targets(point_derates(samples), 200)) == targets
+
+
+@pytest.mark.parametrize("case, covered, derate", [
+    ("slow_hot", 1.02, 1.02), ("slow_hot", 0.99, 1.0), ("fast_cold", 0.98, 0.98), ("fast_cold", 1.01, 1.0)])
+def test_settle_takes_the_chosen_point_on_its_samples(case, covered, derate):
+    check = coverage.CHECKS[case]
+    derates = {other.mission_corner: {"derate": 9.0, "samples": 50,
+                                      "at": {"cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "edge": "fall",
+                                             "point": 0}}
+               for other in coverage.CHECKS.values()}
+    by_cell = {other.mission_corner: {"sg13g2_nand3_1": 9.0, "sg13g2_buf_1": 1.0} for other in coverage.CHECKS.values()}
+    rows = []
+    for other in coverage.CHECKS.values():
+        for point, value in ((0, covered), (1, 5.0)):
+            row = covered_row(other.condition, "A-Y-B1C1", 1.0, value)
+            row["point"], row["samples"] = point, 200
+            rows.append(row)
+    coverage.settle(derates, by_cell, rows)
+    entry = derates[check.mission_corner]
+    # the chosen point, not the further one beside it
+    assert (entry["derate"], entry["worst_ratio"], entry["samples"]) == (derate, covered, 200)
+    assert by_cell[check.mission_corner] == {"sg13g2_nand3_1": derate, "sg13g2_buf_1": 1.0}
+
+
+def test_settle_needs_the_chosen_point():
+    derates = {check.mission_corner: {"samples": 50, "at": {"cell": "sg13g2_nand3_1", "label": "A-Y-B1C1",
+                                                            "edge": "fall", "point": 2}}
+               for check in coverage.CHECKS.values()}
+    rows = [covered_row(check.condition, "A-Y-B1C1", 1.0, 1.0) for check in coverage.CHECKS.values()]
+    with pytest.raises(coverage.CoverageError, match="0 comparisons at the point that sets G"):
+        coverage.settle(derates, {}, rows)

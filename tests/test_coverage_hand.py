@@ -31,8 +31,12 @@ HAND_IDS = ["late", "cold late", "early"]
 
 def kit_table(corner_name, cell_name, pin):
     """index_1, index_2 and values of the kit's cell_fall table of a cell from `pin`, by plain text matching."""
-    path = kit.kit_liberty(corner_name)
-    assert path.is_file(), f"kit Liberty {path} missing"
+    return liberty_table(kit.kit_liberty(corner_name), cell_name, pin)
+
+
+def liberty_table(path, cell_name, pin):
+    """index_1, index_2 and values of a Liberty file's cell_fall table of a cell from `pin`, by plain text matching."""
+    assert path.is_file(), f"Liberty {path} missing"
     text = path.read_text()
     start = text.index(f"  cell ({cell_name}) {{")
     block = text[start:text.index("\n  cell (", start + 1)]
@@ -60,8 +64,8 @@ def by_hand(index_1, index_2, values, slew, load):
     return lower + (upper - lower) * (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
 
 
-def closed_form_factor(samples, z_confidence=1.6448536):
-    """k of μ ± kσ beyond the 3σ point at 95% confidence, by the closed-form approximation (Natrella)."""
+def closed_form_factor(samples, z_confidence=0.8416212):
+    """k of μ ± kσ beyond the 3σ point at 80% confidence, by the closed-form approximation (Natrella)."""
     a = 1 - z_confidence ** 2 / (2 * (samples - 1))
     b = 9 - z_confidence ** 2 / samples
     return (3 + (9 - a * b) ** 0.5) / a
@@ -157,3 +161,34 @@ def test_ratio_by_hand_on_build(kit_libraries, case):
     path = BUILD / "mc.json"
     assert path.is_file(), f"{path} missing, run abvar mc first"
     check_by_hand(path, kit_libraries, case)
+
+
+# G of a mission corner by hand, from the samples of its point and the mission table
+
+G_CASES = [("mission_slow_hot", "slow_hot", +1, max), ("mission_fast_cold", "fast_cold", -1, min)]
+
+
+@pytest.mark.parametrize("corner_name, condition, sign, clamp", G_CASES, ids=["late", "early"])
+def test_global_derate_by_hand_on_build(corner_name, condition, sign, clamp):
+    content = json.loads((BUILD / "coverage.json").read_text())
+    source = content["global_derate_sources"][corner_name]
+    at = source["at"]
+    assert at["edge"] == EDGE, f"G of {corner_name} is set on a {at['edge']} delay; the hand check reads cell_{EDGE}"
+    raw = json.loads((BUILD / "mc.json").read_text())
+    arc = next(arc for arc in raw["arcs"] if arc["cell"] == at["cell"] and arc["label"] == at["label"]
+               and arc["condition"] == condition)
+    delays = list(arc["points"][at["point"]][EDGE]["delay_ns"])
+    added = json.loads((BUILD / coverage.POINT_RESULT).read_text())
+    for item in added["points"]:
+        if (item["case"], item["cell"], item["point"]) == (condition, at["cell"], at["point"]):
+            delays += next(entry for entry in item["arcs"] if entry["label"] == at["label"])[EDGE]["delay_ns"]
+    assert len(delays) == source["samples"] == sampleplan.plan("ci").count("global_point")
+
+    index_1, index_2, values = liberty_table(BUILD / "lib" / f"abvar_sg13g2_{corner_name}.lib", at["cell"], arc["pin"])
+    table = by_hand(index_1, index_2, values, at["slew_ns"], at["load_pf"])
+    bound = statistics.fmean(delays) + sign * closed_form_factor(len(delays)) * statistics.stdev(delays)
+    by_hand_derate = clamp(1.0, bound / table)
+    assert content["global_derates"][corner_name] == pytest.approx(by_hand_derate, rel=TOLERANCE), (
+        f"G of {corner_name}: coverage gives {content['global_derates'][corner_name]:.5f}, the hand calculation "
+        f"{by_hand_derate:.5f}")
+

@@ -119,7 +119,8 @@ def coverage_content():
                     for point, (slew, load) in enumerate(points):
                         comparisons.append({
                             "cell": cell_name, "label": label, "condition": case, "check": check, "edge": edge,
-                            "quantity": "delay", "point": point, "slew_ns": slew, "load_pf": load, "samples": 50,
+                            "quantity": "delay", "point": point, "slew_ns": slew, "load_pf": load,
+                            "samples": 200 if cell_name == "sg13g2_nand3_1" and point == 1 else 50,
                             "mu_ns": 0.5, "sigma_ns": 0.04,
                             "references": {"mission": {"table_ns": 0.4 + 0.1 * point}}})
     return {"mc": {"models": {"file": "build/models/global_local.lib", "section": "mos_tt_global_local"},
@@ -317,9 +318,12 @@ def run_build(tmp_path, content=None):
     models.write_text("* models\n")
     content = content or coverage_content()
     content["mc"].update({"models": {"file": str(models), "section": "mos_tt_global_local"},
-                          "transient": derate_check.spice.TRANSIENT.label,
+                          "transient": derate_check.sampledecks.GLOBAL_TRANSIENT.label,
                           "seeds": {case: [100000 + 1000 * number, 100000 + 1000 * number + 49]
                                     for number, case in enumerate(corners.CASES)}})
+    content.setdefault("points", [{"case": case, "cell": "sg13g2_nand3_1", "point": 1, "samples": 200,
+                                   "seeds": [100050 + 1000 * number, 100199 + 1000 * number]}
+                                  for number, case in enumerate(corners.CASES)])
     (build / "coverage.json").write_text(json.dumps(content))
     (build / "aocv.json").write_text(json.dumps({"corners": {
         corner: {"tables": {"cells": {"sg13g2_buf_1": {}, "sg13g2_nand3_1": {}}}}
@@ -371,6 +375,35 @@ def test_run_refuses_a_study_at_another_step(tmp_path):
     (build / "coverage.json").write_text(json.dumps(content))
     from abvar import sampleplan
     with pytest.raises(DerateCheckError, match="the study ran at x"):
+        derate_check.run(build, sampleplan.plan("ci"), "abvar derate-check")
+
+
+@pytest.mark.parametrize("samples, refused", [(199, True), (200, False), (50, True)])
+def test_run_refuses_a_g_point_under_the_point_count(tmp_path, monkeypatch, samples, refused):
+    content = coverage_content()
+    for row in content["comparisons"]:
+        if row["condition"] == "fast_cold" and row["cell"] == "sg13g2_nand3_1" and row["point"] == 1:
+            row["samples"] = samples
+    build = run_build(tmp_path, content)
+    monkeypatch.setattr(derate_check.spice, "run_jobs", lambda stage, jobs, *args, **options: {})
+    from abvar import sampleplan
+    if refused:
+        with pytest.raises(DerateCheckError, match=f"sets G of mission_fast_cold holds {samples} samples, not the 200"):
+            derate_check.run(build, sampleplan.plan("ci"), "abvar derate-check")
+    else:
+        # past the count check, the made-up decks give no results
+        with pytest.raises(KeyError):
+            derate_check.run(build, sampleplan.plan("ci"), "abvar derate-check")
+
+
+def test_run_refuses_a_draw_on_the_seeds_of_a_g_point(tmp_path, monkeypatch):
+    content = coverage_content()
+    content["points"] = [{"case": "slow_hot", "cell": "sg13g2_nand3_1", "point": 1, "samples": 200,
+                          "seeds": [118000, 118149]}]
+    build = run_build(tmp_path, content)
+    monkeypatch.setattr(derate_check.spice, "run_jobs", lambda *args, **options: pytest.fail("decks ran"))
+    from abvar import sampleplan
+    with pytest.raises(DerateCheckError, match="the draw at slow_hot shares seeds with the study it checks"):
         derate_check.run(build, sampleplan.plan("ci"), "abvar derate-check")
 
 

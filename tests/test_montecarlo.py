@@ -274,7 +274,7 @@ def ci_study(build):
     content = {"study": "global_local", "models": {"file": MODELS[0], "section": MODELS[1]},
                "seeds": {case: [first, first + 1] for case, first in ((case, PLAN.first("global_local", case))
                                                                        for case in corners.CASES)},
-               "samples": 2, "subset": "ci", "transient": spice.TRANSIENT.label, "arcs": arcs}
+               "samples": 2, "subset": "ci", "transient": sampledecks.GLOBAL_TRANSIENT.label, "arcs": arcs}
     path = build / "mc.json"
     path.write_text(json.dumps(content))
     return path
@@ -285,6 +285,16 @@ def test_levers_refuse_a_pair_outside_the_study(tmp_path, no_decks, case, name):
     write_thermal(tmp_path)
     with pytest.raises(montecarlo.MonteCarloError, match=f"holds no {name} at the {case} case"):
         montecarlo.levers(tmp_path, ci_study(tmp_path), name, case, 2)
+
+
+def test_levers_refuse_a_study_at_the_nldm_step(tmp_path, no_decks):
+    write_thermal(tmp_path)
+    path = ci_study(tmp_path)
+    content = json.loads(path.read_text())
+    content["transient"] = spice.TRANSIENT.label
+    path.write_text(json.dumps(content))
+    with pytest.raises(montecarlo.MonteCarloError, match="not at the study's step max19.93ps"):
+        montecarlo.levers(tmp_path, path, NAND3.name, "slow_hot", 2)
 
 
 @pytest.mark.parametrize("case, name", CI_PAIRS)
@@ -357,6 +367,29 @@ def test_sample_deck_text():
     assert sum(line.startswith("tran ") for line in lines) == 4
     assert "reset" not in deck and "alterparam" not in deck
     assert job.folder(BUILD) == BUILD / "runs" / "mc" / "sg13g2_nand3_1" / "global_local_slow_hot" / "sample007"
+
+
+def test_sample_deck_of_one_point_without_its_repeat():
+    corner = kit.Corner("global_local_slow_hot", "tt", 1.08, 116.2)
+    point = montecarlo.points(NAND3, "ci")[1:2]
+    job = sampledecks.sample_job(BUILD, NAND3, corner, point, 1057, 57, ("/tmp/models.lib", "mos_tt_global_local"),
+                                 sampledecks.GLOBAL_TRANSIENT, "coverage-point1", repeat=False)
+    lines = spice.render(job.template, **job.context).splitlines()
+    assert sum(line.startswith("XDUT_") for line in lines) == 3
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert any(line.startswith(".option ") and line.endswith(" seed=1057") for line in lines)
+    assert job.context["repeats"] == [] and job.context["repeated"] is False
+    # the same deck with its repeat runs the point twice
+    again = sampledecks.sample_job(BUILD, NAND3, corner, point, 1057, 57, ("/tmp/models.lib", "mos_tt_global_local"),
+                                   sampledecks.GLOBAL_TRANSIENT, "coverage-point1")
+    assert sum(line.startswith("tran ") for line in spice.render(again.template, **again.context).splitlines()) == 2
+
+
+def test_sample_deck_of_two_points_keeps_its_repeat():
+    corner = kit.Corner("global_local_slow_hot", "tt", 1.08, 116.2)
+    with pytest.raises(montecarlo.MonteCarloError, match="a sample deck of 2 points runs its first point again"):
+        sampledecks.sample_job(BUILD, NAND3, corner, montecarlo.points(NAND3, "ci")[:2], 1057, 57,
+                               ("/tmp/models.lib", "mos_tt_global_local"), sampledecks.GLOBAL_TRANSIENT, repeat=False)
 
 
 def test_one_sample_is_repeatable(tmp_path):

@@ -350,9 +350,13 @@ def test_budget_report_garbled_timestep(tmp_path):
 PLAN = sampleplan.plan("ci")
 LEVERS = {"cell": "sg13g2_nand3_1", "case": "slow_hot", "samples": 50, "workers": 2,
           "seeds": [PLAN.first("global_local", "slow_hot"), PLAN.first("global_local", "slow_hot") + 49],
-          "together_s_per_sample": 2.0, "split_s_per_sample": 3.0, "coarse": "max19.93ps",
-          "coarse_s_per_sample": 1.5, "coarse_worst": {"sigma_pct": 0.5, "mean_pct": -0.1, "bound_pct": 0.2},
-          "coarse_worst_at": {"sigma_pct": "A", "mean_pct": "B", "bound_pct": "C"}}
+          "together_s_per_sample": 2.0, "split_s_per_sample": 3.0, "study_transient": "max19.93ps",
+          "nldm_transient": "max9.97ps", "nldm_s_per_sample": 1.5,
+          "study_worst": {"sigma_pct": 0.5, "mean_pct": -0.1, "bound_pct": 0.2},
+          "study_worst_at": {"sigma_pct": "A", "mean_pct": "B", "bound_pct": "C"},
+          "share": {"share": 0.02, "label": "A-Y-B1C1", "edge": "fall", "kind": "delay_ns", "statistic": "late",
+                    "slew_ns": 0.45, "load_pf": 0.09, "study_ns": 1.0002, "nldm_step_ns": 1.0},
+          "share_limit": 0.5}
 STUDY = {"command": "abvar mc --sample ci", "date": "2026-12-20", "samples": 50,
          "seeds": {case: [PLAN.first("global_local", case), PLAN.first("global_local", case) + 49]
                    for case in corners.CASES},

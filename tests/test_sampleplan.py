@@ -54,6 +54,16 @@ def test_global_chains_reuse_the_global_local_seeds_of_their_case(run, case):
     assert chains == plan.seeds("global_local", case)[:len(chains)]
 
 
+@pytest.mark.parametrize("run", sampleplan.RUNS)
+@pytest.mark.parametrize("case", corners.CASES)
+def test_the_point_that_sets_g_takes_the_global_local_range_on_from_the_study(run, case):
+    plan = sampleplan.plan(run)
+    point = plan.seeds("global_point", case)
+    assert len(point) == plan.count("global_point") == 200
+    assert point[:plan.count("global_local")] == plan.seeds("global_local", case)
+    assert point == list(range(plan.first("global_local", case), plan.first("global_local", case) + 200))
+
+
 def test_global_chains_past_the_study_refused():
     plan = sampleplan.plan("ci")
     assert len(plan.seeds("global_chains", "slow_hot", 50)) == 50
