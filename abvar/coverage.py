@@ -315,11 +315,11 @@ def cell_derates(worst_points):
 # the point that sets G, on more samples
 
 # At the study's 50 samples in CI, σ's 95% interval runs from 0.84 to 1.25 times its value, too
-# wide for a G that must stand for σ within 10%. So the study's figures choose the point that sets
-# each mission corner's G, and that point is then valued on the first `global_point` seeds of the
-# study's range at its case (200, the specification's largest count). The first seeds are the
-# study's own. The added ones run a deck of that point alone, every arc state of the cell in it, at
-# the study's step. One more such deck runs the study's first seed, and it must give the study's
+# wide for a G that must stand for σ within 10%. So the study's figures choose the cell and point
+# that set each mission corner's G, and that point is then valued on the first `global_point` seeds
+# of the study's range at its case (200, the specification's largest count), over every arc state
+# and edge of the cell there. The first seeds are the study's own. The added ones run a deck of
+# that point alone, every arc state of the cell in it, at the study's step. One more such deck runs the study's first seed, and it must give the study's
 # figures at that point exactly, which shows that the added decks draw as the study's did.
 POINT_STUDY = "global_point"
 POINT_STAGE = "coverage-point"
@@ -437,19 +437,27 @@ def extend_points(build, mc, mc_path, targets, seeding, command, workers=None):
 
 
 def settle(derates, by_cell, rows):
-    """Value each mission corner's G at the point the study chose, on the samples that point now holds."""
+    """Value each mission corner's G at the point the study chose, on the samples that point now holds.
+
+    Every arc state of the cell gained those samples at that point, so G is the worst ratio of μ ± kσ
+    over the mission table among all of them there: the largest late, the smallest early."""
     for check in CHECKS.values():
         entry = derates[check.mission_corner]
         at = entry["at"]
         found = [row for row in rows if row["condition"] == check.condition and row["quantity"] == "delay"
-                 and all(row[key] == at[key] for key in ("cell", "label", "edge", "point"))]
-        if len(found) != 1:
-            raise CoverageError(f"{len(found)} comparisons at the point that sets G of {check.mission_corner}")
-        row = found[0]
-        reference = row["references"]["mission"]
+                 and row["cell"] == at["cell"] and row["point"] == at["point"]]
+        if not found:
+            raise CoverageError(f"no comparison at the point that sets G of {check.mission_corner}")
+        extreme = found[0]
+        for row in found[1:]:
+            if check.worse(row["references"]["mission"]["covered_ratio"],
+                           extreme["references"]["mission"]["covered_ratio"]):
+                extreme = row
+        reference = extreme["references"]["mission"]
         ratio = reference["covered_ratio"]
         derate = max(1.0, ratio) if check.name == "late" else min(1.0, ratio)
-        entry.update(derate=derate, worst_ratio=ratio, point_ratio=reference["ratio"], samples=row["samples"])
+        entry.update(derate=derate, worst_ratio=ratio, point_ratio=reference["ratio"], samples=extreme["samples"],
+                     at={key: extreme[key] for key in ("cell", "label", "edge", "point", "slew_ns", "load_pf")})
         by_cell[check.mission_corner][at["cell"]] = derate
 
 

@@ -247,11 +247,11 @@ def mc_levers_section(levers, study):
         MC_HEADING, "",
         f"This section was written by `abvar report mc-levers` on {_today()} from `abvar levers` on the study "
         f"that `{study['command']}` made on {study['date']} ({study['samples']} samples, {study['subset']} "
-        f"points), on its seeds {levers['seeds'][0]} to {levers['seeds'][1]} at {levers['case']}. The times are "
-        "each deck's wall time with "
-        f"{levers['workers']} ngspice runs sharing the machine.",
+        f"points), on its seeds {levers['seeds'][0]} to {levers['seeds'][1]} at {levers['case']}. The lever decks' "
+        f"times are each deck's wall time with {levers['workers']} ngspice runs sharing the machine, and the "
+        "study's come from its own run.",
         "",
-        "| cell | s a sample deck (one condition) |",
+        "| cell | s a sample deck of the study (one condition) |",
         "|---|---:|",
     ]
     for cell, seconds in study["cost"]["seconds_per_deck"].items():

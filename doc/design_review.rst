@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases, a review of the changes it brought three more, building the parts added more, and the reviews after the POCV and AOCV stages added five and eleven. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
+The plan went through one design review round before any code was written, and nine faults came out of it. A second reading of the plan later added five cases, a review of the changes it brought three more, building the parts added more, and the reviews after the POCV and AOCV stages added five and twelve. This page keeps each of them with its failing case, its fix and the test or run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is named instead.
 
 First round
 -----------
@@ -201,7 +201,7 @@ Probes on the committed libraries and one reader of the changed plan found these
    * - 24
      - at mission_slow_cold G = 1.1376 came from inv_8, CI's only Monte Carlo cell there, and left the buf_1 and nand3_1 chain 3.8% short of μN + 3σN at depth 4
      - a written file's G is the worst over every cell with a table in it, and a cell without a global-and-local study at that case gets no table there and stands in ``signoff/pending``
-     - ``abvar coverage`` writes each cell's own derate at every mission corner (``global_derates_by_cell``, ``tests/test_coverage.py::test_cell_derates_each_cell_apart`` in both orders), the aocv stage takes G over the table cells and leaves out a cell without one under ``abvar:aocv_cells:CORNER`` (``tests/test_aocv.py::test_derates_by_cell_read``, ``test_garbled_derates_by_cell_fail``), and CI's global-and-local study runs both chain cells at every case (``tests/test_montecarlo.py::test_ci_plan_holds_every_chain_cell_at_every_case``); in the run of ``reports/aocv.md`` mission_slow_cold took G = 1.3739 from nand3_1 (buf_1 1.0756, inv_8 1.2212), its global check passed at every depth and it got its file
+     - ``abvar coverage`` writes each cell's own derate at every mission corner (``global_derates_by_cell``, ``tests/test_coverage.py::test_cell_derates_each_cell_apart`` in both orders), the aocv stage takes G over the table cells and leaves out a cell without one under ``abvar:aocv_cells:CORNER`` (``tests/test_aocv.py::test_derates_by_cell_read``, ``test_garbled_derates_by_cell_fail``), and CI's global-and-local study runs both chain cells at every case (``tests/test_montecarlo.py::test_ci_plan_holds_every_chain_cell_at_every_case``); in the run of ``reports/aocv.md`` mission_slow_cold took G = 1.2829 from nand3_1 (buf_1 1.0536, inv_8 1.1893), its global check passed at every depth and it got its file
    * - 25
      - the playback refused depths between the table's entries, so the linear interpolation that every reader of an AOCV file applies (depths 5, 7, 10 and 14) was never checked
      - play back every depth from 1 to 16, interpolating linearly in depth, with a test off the table's depths, in its last interval and past 16
@@ -238,3 +238,7 @@ Probes on the committed libraries and one reader of the changed plan found these
      - G was μ ± 3σ of 50 samples, and the σ it stood for lay 26% under a 300-sample draw's at mission_slow_hot
      - G takes the 95% tolerance bound μ ± kσ
      - ``abvar derate-check``, outside CI (``reports/derate_check.md``)
+   * - 34
+     - the 95% tolerance bound on 50 samples made G stand for a σ 31% over a 300-sample draw's at mission_slow_cold
+     - the point that sets G is valued on 200 samples at 80% confidence
+     - ``abvar derate-check`` (``reports/derate_check.md``)

@@ -172,7 +172,7 @@ The cold corners of the reference mission lie at −55.0 °C, below the −40 °
 Monte Carlo
 -----------
 
-A Monte Carlo sample is one deck with one seed. The mc stage writes ``.option seed = N`` into the netlist, because ngspice draws both the global and the mismatch parameters while it reads the netlist, so ``set rndseed`` in ``.control`` would come too late. The seeds and the sample count of every study come from the sample plan (Sample plan below). A sample deck is the arc deck of the nldm stage with one instance of the cell for each arc state, each on its own supply, input source and load. It steps through its points with ``alter`` only, which keeps the draws, and ends by measuring its first point again. A sample whose repeated point differs from the first in any measure fails, and a failed sample fails the study with its run folder named. No sample is dropped or replaced.
+A Monte Carlo sample is one deck with one seed. The mc stage writes ``.option seed = N`` into the netlist, because ngspice draws both the global and the mismatch parameters while it reads the netlist, so ``set rndseed`` in ``.control`` would come too late. The seeds and the sample count of every study come from the sample plan (Sample plan below). A sample deck is the arc deck of the nldm stage with one instance of the cell for each arc state, each on its own supply, input source and load. It steps through its points with ``alter`` only, which keeps the draws, and ends by measuring its first point again. A sample whose repeated point differs from the first in any measure fails, and a failed sample fails the study with its run folder named. No sample is dropped or replaced. The one deck of another form is the point deck with which the coverage stage adds samples at the point that sets a global derate (Corner coverage below). It holds that one point and runs it once, and a deck of the same form on the study's first seed must give the study's figures at that point exactly.
 
 The global-and-local study uses the section that ``doc/kit_notes.rst`` describes, the kit's tt global statistics together with its mismatch, because the kit has global statistics only at tt. It runs at the Vdd and Tj of each of the four thermal cases with the tt models. For the reference mission these are 1.08 V at 116.2 °C (slow_hot) and at −55.0 °C (slow_cold), and 1.32 V at −55.0 °C (fast_cold) and at 127.7 °C (fast_hot). Before the study, the stage runs the composition check of the generated section on a range of seeds of its own and stops when it fails.
 
@@ -206,7 +206,7 @@ The full run takes all nine points for all eight cells at every case. CI takes t
 
 buf_1 and nand3_1 are CI's chain cells, and an AOCV file's global derate must bound every cell that has a table in it (AOCV derates below), so both run at every case. buf_1 runs only at the first point of the diagonal (0.051 ns with 0.05 of its max_capacitance, 15 fF), the one nearest a chain stage, which keeps its decks to two transients (the point and the first one again). The cells of one case share that case's seeds. The choice and its cost are in ``reports/budget.md`` (Global-and-local study of the chain cells).
 
-inv_8 takes the two cases where the inversion shows most in it, the cold start at Vdd min and the hot die at Vdd max. Both Monte Carlo results record the plan they ran. Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). A 19.93 ps maximum step moved σ, μ and μ + 3σ by under 0.1% on the same seeds at 0.70 of the cost, but the study keeps the nldm step, because μ enters the coverage ratios and the timestep study held delays and slews within 0.5% only at 9.97 ps. That lever suits the local study below, where only σ counts.
+inv_8 takes the two cases where the inversion shows most in it, the cold start at Vdd min and the hot die at Vdd max. Both Monte Carlo results record the plan they ran. Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). The study steps at 19.93 ps at most, twice the nldm step, at about 0.70 of the cost, which pays for the added samples at the points that set G (Corner coverage below). ``abvar levers`` holds it to the nldm step on the study's 50 seeds of nand3_1 at slow_hot: σ, μ and μ ± 3σ of every arc, edge and point must stay within half the sigma check's bound, as the local study's step must (``reports/budget.md``, Monte Carlo sample decks). The study's figures were held so before the step was taken, when σ, μ and μ + 3σ moved by under 0.1%. In the timestep study this step kept every delay within 0.27% of the reference and missed the 0.5% only on an output transition (0.522%), and transitions stay out of the derates.
 
 The local study runs the kit's mismatch sections at the four mission corners themselves, mos_ss_mismatch at the two slow ones and mos_ff_mismatch at the two fast ones, with the same plan of cells, on seeds of each corner's own. In CI that is nand3_1 at mission_slow_hot and mission_fast_cold and inv_8 at mission_slow_cold and mission_fast_hot, and the full run takes every cell at every corner. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). A third lever was built and measured, and not taken. It puts every slew of one grid load into one transient as a pulse train, each pulse in the window it had alone, so a deck runs 10 transients instead of 45: seven trains, the two checkpoints alone, and the whole first train again at the end, because a pulse inside a train starts from the state the pulses before it left. ``abvar levers --study local --lever trains`` ran both forms on the first 10 seeds at the study's step on two cores (``reports/budget.md``). The saving is only each transient's start-up, and the trains cost it back: an inv_8 deck took 13.0 s against 14.1 s, about 0.03 s saved a transient, and a nand3_1 deck took 17.2 s against 15.5 s. The trains also moved σ of nand3_1 C falling by up to 1.6 times the sigma check's bound (the late transition at a 2.5 ns ramp into 1 fF at mission_slow_hot, 4.35 ps against 2.72 ps), where the lever may move it by a fifth of the bound. inv_8 stayed within 19.5% of the bound. A probe deck outside the project's commands traced the cause: at the start of the later pulses of a train the internal nodes of nand3_1's nmos stack sat at 0.60 to 0.70 V against 0.89 to 0.91 V at DC, because the windows wait only for the output to settle. The same probe measured the start-up itself on the sample000 decks of both cells at mission_slow_hot and mission_fast_cold: 7 to 15 ms a transient (45 transients stopped at 20 ps, less the 0.25 to 0.28 s deck start), 2.5 to 4.3% of a deck, and valgrind counted 1.2% (inv_8) and 2.7% (nand3_1) fewer instructions for a deck of trains, because each pulse still starts on a ramp corner with small steps and every measure searches a vector six times as long. So the local study keeps a transient a point. With both cells at the two corners of the earlier design, CI's local study took 1580 s on two cores on a clean clone, on a day when every CI part ran about 1.5 times as long as before (1026 s then, ``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. CI's local study now takes one cell a corner, which gives four decks a seed, one at each corner. That still took 1440 s on two cores, and CI as a whole ended 23 s past the hour on a clean clone while the machine ran slowly (``reports/budget.md``), so CI's local study also takes 30 samples where the rest of CI's Monte Carlo takes 50 (Sample plan below). The full run keeps 200 at every corner. At 30 samples the 95% interval of a σ runs from 0.80 to 1.34 times its value, against 0.84 to 1.25 at 50.
 
@@ -252,8 +252,12 @@ The sample plan in ``abvar/sampleplan.py`` gives every study its sample count an
      - one a case
      - 300
      - 300
+   * - the point that sets each G
+     - the global-and-local range of its case
+     - 200
+     - 200
 
-The mixed chains on the global-and-local section take no range of their own. At each case they run on the first seeds of the global-and-local study there, so that every chain sample has the global draw of a sample that the corner's G came from, and the chains stage stops when ``build/mc.json`` records other seeds at that case. The ranges start 1000 seeds apart, in the order of the table and then of the cases (slow_hot, slow_cold, fast_cold, fast_hot), from seed 100000 in CI and 200000 in the full run. The direct draw came last, so its ranges follow all the others (118000 onward in CI) and no earlier range moved. A range holds at most 1000 samples, so no two ranges meet at any count the plan allows, which ``tests/test_sampleplan.py`` checks over both plans. Seeds 21000 to 21007 and 881000 to 881199 were drawn as fresh seeds in a review and stay out of every range, so that a later fresh draw on them is still fresh.
+The mixed chains on the global-and-local section take no range of their own. At each case they run on the first seeds of the global-and-local study there, so that every chain sample has the global draw of a sample that the corner's G came from, and the chains stage stops when ``build/mc.json`` records other seeds at that case. The ranges start 1000 seeds apart, in the order of the table and then of the cases (slow_hot, slow_cold, fast_cold, fast_hot), from seed 100000 in CI and 200000 in the full run. The direct draw came last, so its ranges follow all the others (118000 onward in CI) and no earlier range moved. The point that sets a global derate takes the first 200 seeds of the global-and-local range of its case, so its first 50 in CI are the study's own and the rest follow them (100050 to 100199 at slow_hot). A range holds at most 1000 samples, so no two ranges meet at any count the plan allows, which ``tests/test_sampleplan.py`` checks over both plans. Seeds 21000 to 21007 and 881000 to 881199 were drawn as fresh seeds in a review and stay out of every range, so that a later fresh draw on them is still fresh.
 
 The levers that run a study again (``abvar levers`` and ``abvar levers --study chains``) take that study's first seeds at each case. The results record each case's first and last seed, and the Liberty header and the AOCV file name the seeds of their corner.
 
@@ -446,7 +450,7 @@ The tables are read with liberty-parser. An arc with a side condition takes the 
 
 The ratio is μ ± 3σ over the table value. A late ratio above 1 or an early ratio below 1 is not bounded, and that ratio is the derate that would bound it. For each arc and edge the report gives the worst point, the one with the largest late or the smallest early ratio. Delays make the findings and the derates. Output transitions are compared the same way and reported, but they stay out of the derates.
 
-The global derate G of a mission corner must cover the sampling error of its own figures, because at 50 samples σ lies within 0.84 to 1.25 times its true value only 95% of the time and μ ± 3σ falls short of the true 3σ point about half the time. G therefore rests on the one-sided normal tolerance bound μ ± kσ, which lies beyond the 3σ point of the spread with 95% confidence. For n samples k = t′(0.95; n − 1, 3√n)/√n, the quantile of the noncentral t distribution, which gives 3.659 at CI's 50 samples and 3.298 at the full run's 200. G of a slow mission corner is the largest ratio of μ + kσ to its own delay table, and never less than 1. That of a fast one is the smallest ratio of μ − kσ, and never more than 1. ``tests/test_coverage.py`` holds k to the closed-form approximation within 1%, and over 40000 seeded sets of 50 normal samples μ − kσ lay at or below the 3σ point in 95.0% of them (the test allows 0.6 points either way), against 48.0% for μ − 3σ. The AOCV stage multiplies each mission corner's derates by G (AOCV derates below).
+The global derate G of a mission corner must cover the sampling error of its own figures, because at 50 samples σ lies within 0.84 to 1.25 times its true value only 95% of the time and μ ± 3σ falls short of the true 3σ point about half the time. That interval is wider than the 10% within which the σ that G stands for must match direct Monte Carlo, so the point that sets G takes more samples. The study's figures choose the cell and point, where the ratio of μ ± kσ over the mission table lies furthest out. The coverage stage then runs that point alone on the next seeds of the study's range at its case, up to 200 samples, the specification's largest count, at which σ's 95% interval narrows to about ±10% (Sample plan above). Each added deck holds every arc state of the cell, so every arc at that point gains the samples, and one more deck on the study's first seed must give the study's figures there exactly. G rests on the one-sided normal tolerance bound μ ± kσ of the point's 200 samples, which lies beyond the 3σ point of the spread with 80% confidence. For n samples k = t′(0.80; n − 1, 3√n)/√n, the quantile of the noncentral t distribution, which gives 3.150 at 200 samples and 3.325 at 50. At 200 samples G thus stands for 1.05 times the point's σ, the middle of the window between bounding the spread and the specification's 10%. A fixed widening of σ from 50 samples cannot meet that two-sided bound: a 95% bound there takes about 1.22 times the study's σ (Design review findings, Review after the AOCV stage, row 34). G of a slow mission corner is the largest ratio of μ + kσ to its own delay table over every arc state and edge of the cell at that point, and never less than 1. That of a fast one is the smallest ratio of μ − kσ there, and never more than 1. The point stays the one the study chose, even where another point of 50 samples would now lie further out, because the 50-sample figures are the ones whose error G must not carry, and ``abvar derate-check`` holds G to every point of its table cells (Direct check of G below). ``tests/test_coverage.py`` holds k to an integral over the chi-square law of σ (within 10⁻⁴ of 80% at 30, 50 and 200 samples) and to the closed-form approximation within 1% at 50 and 200, and over 40000 seeded sets of 50 normal samples μ − kσ lay at or below the 3σ point in 80.0% of them (the test allows 0.6 points either way), against 48.0% for μ − 3σ. The AOCV stage multiplies each mission corner's derates by G (AOCV derates below).
 
 The kit's stat file never varies the global pmos mobility (``doc/kit_notes.rst``), so σ of a rising output lacks that part, and the report marks every rising σ so. Results at both cold conditions lie below −40 °C and are marked extrapolated.
 
@@ -485,13 +489,13 @@ At these points inv_8 is slower cold at both supplies, so at Vdd max its fastest
 Findings
 ~~~~~~~~
 
-``reports/coverage.md`` holds the figures of the CI run of ``tests/ci.sh`` on 7bc1698 (2026-12-21). Its ``abvar mc --sample ci`` took 50 samples at each case on seeds of the case's own (100000 to 100049 at slow_hot, and 101000, 102000 and 103000 onward at slow_cold, fast_cold and fast_hot), and ``abvar coverage`` followed. No table bounds the spread of a falling output of nand3_1 or inv_8 at any case where they ran.
+``reports/coverage.md`` holds the figures of the CI run of ``tests/ci.sh`` on aab5155 on eight cores (2026-12-21), with ``abvar coverage`` run again by the code of the commit that brought this text. Its ``abvar mc --sample ci`` took 50 samples at each case on seeds of the case's own (100000 to 100049 at slow_hot, and 101000, 102000 and 103000 onward at slow_cold, fast_cold and fast_hot), and ``abvar coverage`` took the point that sets each G to 200 (next section). A figure at such a point rests on its 200 samples. No table bounds the spread of a falling output of nand3_1 or inv_8 at any case where they ran.
 
-At slow_hot nand3_1 falling reaches 1.0518 of the kit's slow table and 1.0742 of mission_slow_hot, and its rising outputs and buf_1 stay within every slow table. At slow_cold nand3_1 falling reaches 1.2762 of the kit's slow_1p08V_125C table (C at 1.8 ns and 0.24 pF, 1.3301 of our own run of it), inv_8 falling 1.0944 at 0.051 ns and 0.12 pF (1.1648 of our own run) and buf_1 falling 1.0037. The kit's 125 °C corner therefore still does not bound the cold start. There every rising output stays within the kit's table, while those of inv_8 and nand3_1 exceed our own run of it by up to 3.5% (nand3_1 B), and nand3_1 B rising reaches 1.0071 of mission_slow_cold.
+At slow_hot nand3_1 falling reaches 1.1017 of the kit's slow table (C at 0.45 ns and 90 fF) and 1.1474 of mission_slow_hot (B there), and its rising outputs and buf_1 stay within every slow table. At slow_cold nand3_1 falling reaches 1.2763 of the kit's slow_1p08V_125C table (C at 1.8 ns and 0.24 pF, 1.3301 of our own run of it), inv_8 falling 1.0945 at 0.051 ns and 0.12 pF (1.1648 of our own run) and buf_1 falling 1.0037. The kit's 125 °C corner therefore still does not bound the cold start. There every rising output stays within the kit's table, while those of inv_8 and nand3_1 exceed our own run of it by up to 3.5% (nand3_1 B), and nand3_1 B rising reaches 1.0045 of mission_slow_cold.
 
-At fast_cold nand3_1 falling goes down to 0.7820 of the kit's fast table and 0.8239 of mission_fast_cold. Its rising outputs fall short of the kit's fast table by up to 4.0% and those of buf_1 by 0.6%, while our own run of that corner and mission_fast_cold bound all of them. buf_1 falling is bounded only by mission_fast_cold (0.9792 of the kit's table, 0.9986 of our own run). At fast_hot inv_8 falling goes down to 0.8870 of the kit's fast table and 0.9316 of mission_fast_hot, and nand3_1 falling to 0.8970 of the kit's and 0.8749 of mission_fast_hot. nand3_1 B rising falls 0.3% short of the kit's fast table there, and buf_1 is bounded by every table.
+At fast_cold nand3_1 falling goes down to 0.7717 of the kit's fast table and 0.8042 of mission_fast_cold. Its rising outputs fall short of the kit's fast table by up to 3.7% and those of buf_1 by 0.6%, while our own run of that corner and mission_fast_cold bound all of them. buf_1 falling is bounded only by mission_fast_cold (0.9792 of the kit's table, 0.9987 of our own run). At fast_hot inv_8 falling goes down to 0.8869 of the kit's fast table and 0.9316 of mission_fast_hot, and nand3_1 falling to 0.8458 of the kit's and 0.8228 of mission_fast_hot. nand3_1 B rising falls 0.3% short of the kit's fast table there and A rising 0.2% (at 1.8 ns and 0.24 pF), and buf_1 is bounded by every table.
 
-nand3_1 sets the global derate G of every mission corner, from its tolerance bound with k = 3.659 (``abvar coverage`` in CI on the clean clone of ad31ab2). The ratio of μ ± 3σ at the point that sets G is given beside it. Each cell's own derate is given as well, and a cell that the study did not run at a case has none.
+nand3_1 sets the global derate G of every mission corner, from its tolerance bound on the 200 samples of its point with k = 3.150 (the same run). The ratio of μ ± 3σ at the point that sets G is given beside it. Each cell's own derate is given as well. Those of buf_1 and inv_8 rest on the study's 50 samples (k = 3.325), and a cell that the study did not run at a case has none.
 
 .. list-table::
    :header-rows: 1
@@ -506,81 +510,86 @@ nand3_1 sets the global derate G of every mission corner, from its tolerance bou
      - nand3_1
    * - mission_slow_hot
      - late
-     - 1.1262
-     - nand3_1 A falling, 0.45 ns, 0.09 pF
-     - 1.0737
+     - 1.1628
+     - nand3_1 B falling, 0.45 ns, 0.09 pF
+     - 1.1474
      - 1.0000
      - not run
-     - 1.1262
+     - 1.1628
    * - mission_slow_cold
      - late
-     - 1.3739
-     - nand3_1 B falling, 0.051 ns, 0.015 pF
-     - 1.2848
-     - 1.0756
-     - 1.2212
-     - 1.3739
+     - 1.2829
+     - nand3_1 C falling, 0.051 ns, 0.015 pF
+     - 1.2627
+     - 1.0536
+     - 1.1893
+     - 1.2829
    * - mission_fast_cold
      - early
-     - 0.7480
+     - 0.7855
      - nand3_1 C falling, 0.45 ns, 0.09 pF
-     - 0.8239
-     - 0.9576
+     - 0.8042
+     - 0.9800
      - not run
-     - 0.7480
+     - 0.7855
    * - mission_fast_hot
      - early
-     - 0.8183
+     - 0.8074
      - nand3_1 C falling, 1.8 ns, 0.24 pF
-     - 0.8749
+     - 0.8228
      - 1.0000
-     - 0.8846
-     - 0.8183
+     - 0.9084
+     - 0.8074
 
 Direct check of G
 ~~~~~~~~~~~~~~~~~
 
-G, the coverage ratios and the AOCV stage's global chain playback all rest on the same 50 seeds of each case (Design review findings, Review after the AOCV stage, row 30), so none of them can show G short. ``abvar derate-check`` therefore sets each corner's G against a global-and-local draw of its own. At each case it runs the study's sample decks of every cell that has a table in the corner's AOCV file (buf_1 and nand3_1 in CI) on 300 seeds of the direct draw's range (Sample plan above), with the study's models, conditions, points and step. Each deck ends by measuring its first point again, as the study's do. The 95% interval of σ from 300 samples runs from 0.926 to 1.087 times σ, inside the 10% that the check must resolve.
+G, the coverage ratios and the AOCV stage's global chain playback all rest on the study's own seeds of each case (Design review findings, Review after the AOCV stage, row 30), so none of them can show G short. ``abvar derate-check`` therefore sets each corner's G against a global-and-local draw of its own. At each case it runs the study's sample decks of every cell that has a table in the corner's AOCV file (buf_1 and nand3_1 in CI) on 300 seeds of the direct draw's range (Sample plan above), with the study's models, conditions, points and step. Each deck ends by measuring its first point again, as the study's do. The 95% interval of σ from 300 samples runs from 0.926 to 1.087 times σ, inside the 10% that the check must resolve. It refuses a G whose point holds fewer samples than the plan gives it.
 
-At the point that sets G, G stands for σG = (G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one, with the draw's mean μ and the mission table's value T. G bounds the draw when σG is at least the draw's σ, and the two must match within 10% or 1 ps, the specification's sigma bound. The check also takes the draw's μ ± 3σ over the mission table at every arc, edge and point of those cells, and G must bound each of them. A corner that misses at the point that sets G stands in ``signoff/pending`` as ``abvar:derate_check:CORNER``, and one whose G leaves a point unbounded as ``abvar:derate_bound:CORNER``, each stating its figure. The command fails when a row is missing, states another figure or stands for a corner that passes, and in CI ``tests/test_derate_check.py`` holds the committed report and ``signoff/pending`` to each other and fails when the build's G or the point that sets it differs from the one the report checked, so a G that moves calls for the check again. The draw took 2400 decks, 4982 s of ngspice and 17 min 31 s on five workers, so it runs outside CI, after ``abvar aocv``. A probe script outside the project's commands ran the study's own seeds 100000 to 100049 at slow_hot through the draw's decks, and they gave the study's nand3_1 A falling delays at its three points exactly.
+At the point that sets G, G stands for σG = (G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one, with the draw's mean μ and the mission table's value T. G bounds the draw when σG is at least the draw's σ, and the two must match within 10% or 1 ps, the specification's sigma bound. The check also takes the draw's μ ± 3σ over the mission table at every arc, edge and point of those cells, and G must bound each of them. A corner that misses at the point that sets G stands in ``signoff/pending`` as ``abvar:derate_check:CORNER``, and one whose G leaves a point unbounded as ``abvar:derate_bound:CORNER``, each stating its figure. The command fails when a row is missing, states another figure or stands for a corner that passes, and in CI ``tests/test_derate_check.py`` holds the committed report and ``signoff/pending`` to each other and fails when the build's G or the point that sets it differs from the one the report checked, so a G that moves calls for the check again. The draw takes 2400 decks, so it runs outside CI, after ``abvar aocv``.
 
-On the CI build of the clean clone of e6a551a, with ``abvar coverage`` and ``abvar aocv`` run again there by the code of ad31ab2, which gave the G above as CI on the clean clone of ad31ab2 did, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases) gave, times in ps:
+On the CI build of aab5155 (``tests/ci.sh`` on eight cores), with ``abvar coverage`` and ``abvar aocv`` run again by the code of the commit that brought this text, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases, 2249 s of ngspice on eight workers) gave, times in ps:
 
 .. list-table::
    :header-rows: 1
 
    * - mission corner
-     - study σ (50)
+     - point that sets G
+     - study σ (200)
      - direct σ (300, 95% interval)
      - σG against direct σ
      - G bounds there
      - points of nand3_1 and buf_1 that G bounds
    * - mission_slow_hot
-     - 87.9
-     - 114.1 (105.7 to 124.1)
-     - −9.7%
-     - no
-     - 11 of 20, worst 3.2% past G (nand3_1 C falling, 1.8 ns, 0.24 pF)
+     - nand3_1 B falling, 0.45 ns, 0.09 pF
+     - 114.4
+     - 118.1 (109.4 to 128.4)
+     - +1.5%
+     - yes
+     - 20 of 20
    * - mission_slow_cold
-     - 31.5
-     - 31.3 (28.9 to 34.0)
-     - +30.7%
+     - nand3_1 C falling, 0.051 ns, 0.015 pF
+     - 31.8
+     - 32.0 (29.6 to 34.8)
+     - +7.1%
      - yes
      - 20 of 20
    * - mission_fast_cold
-     - 59.2
-     - 65.5 (60.6 to 71.2)
-     - +10.7%
+     - nand3_1 C falling, 0.45 ns, 0.09 pF
+     - 64.0
+     - 65.5 (60.7 to 71.2)
+     - +0.9%
      - yes
      - 20 of 20
    * - mission_fast_hot
-     - 132.6
+     - nand3_1 C falling, 1.8 ns, 0.24 pF
+     - 159.1
      - 157.4 (145.7 to 171.1)
-     - +6.3%
+     - +9.9%
      - yes
      - 20 of 20
 
-So G bounds the direct μ ± 3σ at every point of its table cells at mission_slow_cold, mission_fast_cold and mission_fast_hot, and G of mission_slow_hot does not. There the study's σ lay 23% under the draw's at the point that sets G, a shortfall that 50 samples give about once in a hundred draws if the draw's σ is the true one, and that the 95% tolerance bound does not cover. At the three other corners G is pessimistic, past the 10% at mission_slow_cold and mission_fast_cold, because at 50 samples the bound takes about 1.22 times the study's σ. Only mission_fast_hot passes both. At 200 samples k is 3.298, about 1.10 times. ``signoff/pending`` holds the four misses.
+So σG lies within 10% of the direct σ at all four corners, and G bounds the direct μ ± 3σ at every point of its table cells. At mission_slow_hot the nearest point lies 0.1% inside G (nand3_1 C falling at 1.8 ns and 0.24 pF, 1.1617 against 1.1628). At mission_fast_hot σG lies near the top of the 10%, because the study's μ there lay 17.4 ps under the draw's, 1.2 times the standard error of their difference.
 
 Checks
 ~~~~~~
@@ -646,7 +655,7 @@ The rf_type of a cell's tables depends on its chain arc. A cell whose arc invert
 
 G comes from ``global_derates_by_cell`` in ``build/coverage.json`` (Corner coverage above), which gives each mission corner the global derate of every cell that the global-and-local study ran at its case, at least 1 at the slow corners and at most 1 at the fast ones. A corner's tables hold only the table cells that have such a derate, and G of the corner's file is the worst of theirs (the largest late, the smallest early). A G taken from a cell that a path does not hold can leave that path short (Design review findings, Review after the AOCV stage, row 24). A table cell without a global derate at the corner gets no table there, and the mixed chains that hold it are not played back there. Both stand in ``signoff/pending`` under ``abvar:aocv_cells:CORNER``, and the row must name every such cell and chain. G multiplies every depth alike, because global spread does not average out along a path. The stage stops when the field is missing or garbled, a derate lies on the wrong side of 1, a cell is unknown, or the worst of a corner's cells is not the corner's own ``global_derates`` entry. s(N) still comes from every chained cell, whether or not it has a table at the corner.
 
-Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on the clean clone of ad31ab2) begins so:
+Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on aab5155 on eight cores, with ``abvar coverage`` and ``abvar aocv`` run again by the code of the commit that brought this text) begins so:
 
 .. code-block:: text
 
@@ -654,7 +663,7 @@ Each mission corner that passes the playback and has at least one table cell get
    # Corner: mission_slow_hot, Vdd 1.08 V, Tj 116.2 C
    # Section: mos_ss_mismatch (nominal mos_ss)
    # Seeds: 108000 to 108007, 8 samples a chain
-   # Global derate G: 1.1262
+   # Global derate G: 1.1628
    # s(N) at depths 1 2 3 4 6 8 12 16: 1.0000 1.0326 1.0346 1.0326 1.0346 1.0349 1.0346 1.0349
    # Chains: 16 stages, input slew 0.0576 ns, wire 5 fF
    # Command: abvar aocv --sample ci
@@ -666,7 +675,7 @@ Each mission corner that passes the playback and has at least one table cell get
    path_type: clock data
    object_spec: abvar_sg13g2_mission_slow_hot/sg13g2_buf_1
    depth: 1 2 3 4 6 8 12 16
-   table: 1.1676 1.1923 1.1890 1.1765 1.1652 1.1542 1.1487 1.1554
+   table: 1.2055 1.2311 1.2277 1.2147 1.2031 1.1917 1.1860 1.1929
 
 ``abvar publish`` copies the files to ``lib/`` with the Liberty, and a ``[[rebuilt]]`` entry in ``signoff/ci.toml`` holds them to what CI has just built.
 
@@ -761,7 +770,7 @@ At 8 samples a side the margin check's bound is wide, 0.148 to 6.75 over the 192
 Findings of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of ad31ab2 (``reports/budget.md``), whose 140 chain decks measured every depth in 733 s of ngspice on two workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
+The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of ad31ab2 (``reports/budget.md``), whose 140 chain decks measured every depth in 733 s of ngspice on two workers, and G and the global excess below from the CI run on aab5155 on eight cores with ``abvar coverage`` and ``abvar aocv`` run again by the code of the commit that brought this text, whose chains gave the same figures. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
 
 Every mission corner passed every check that withholds a file and got an AOCV file. G came from nand3_1 at every corner (Corner coverage, Findings), and s(N) stayed at or below 1.035, the largest at mission_slow_hot, where the single-stage σ of the two cells lay furthest apart:
 
@@ -774,22 +783,22 @@ Every mission corner passed every check that withholds a file and got an AOCV fi
      - single-stage σ of nand3_1 (ps)
      - largest s(N)
    * - mission_slow_hot
-     - 1.1262
+     - 1.1628
      - 2.14
      - 3.63
      - 1.035
    * - mission_slow_cold
-     - 1.3739
+     - 1.2829
      - 2.36
      - 2.39
      - 1.000
    * - mission_fast_cold
-     - 0.7480
+     - 0.7855
      - 1.43
      - 1.57
      - 1.001
    * - mission_fast_hot
-     - 0.8183
+     - 0.8074
      - 1.58
      - 2.01
      - 1.007
@@ -810,27 +819,27 @@ The playback figures over the 16 depths and both launch edges of the mixed chain
      - −3.0 to +5.7%
      - −4.8 to +6.8%
      - 0.55 to 5.78
-     - +17.5 to +36.2%
+     - +21.3 to +40.7%
    * - mission_slow_cold (max)
      - −6.5 to +3.2%
      - −3.3 to +1.6%
      - −8.4 to +4.0%
      - 0.51 to 1.44
-     - +40.4 to +68.1%
+     - +31.1 to +57.0%
    * - mission_fast_cold (min)
      - −4.7 to +2.7%
      - −3.9 to +0.5%
      - −5.0 to +2.4%
      - 0.76 to 1.89
-     - −31.2 to −15.7%
+     - −27.7 to −11.5%
    * - mission_fast_hot (min)
      - −4.4 to +2.8%
      - −3.2 to +1.5%
      - −5.5 to +4.4%
      - 0.66 to 1.83
-     - −31.5 to −23.5%
+     - −32.4 to −24.5%
 
-With the baseline taken out every corner lay within 10% at all 16 depths, the worst being +5.7% at mission_slow_hot (falling launch, depth 2). At the depths between the table's entries it lay within −2.9 to +1.6%. Every margin ratio lay inside its bound (CI sample above), whose top s(N)/r widened to at most 6.87. Every written table cleared the global-and-local μN ± 3σN of the 8 global chain samples, the late ones by 17.5% or more and the early ones by 15.7% or more. The self-playback erred by at most 4.2·10⁻⁷ (buf_1 at mission_fast_hot).
+With the baseline taken out every corner lay within 10% at all 16 depths, the worst being +5.7% at mission_slow_hot (falling launch, depth 2). At the depths between the table's entries it lay within −2.9 to +1.6%. Every margin ratio lay inside its bound (CI sample above), whose top s(N)/r widened to at most 6.87. Every written table cleared the global-and-local μN ± 3σN of the 8 global chain samples, the late ones by 21.3% or more and the early ones by 11.5% or more. The self-playback erred by at most 4.2·10⁻⁷ (buf_1 at mission_fast_hot).
 
 The arrival check passed at every corner and depth, its worst figures +6.8% at mission_slow_hot (depth 1, input falling, plain arrival +3.1%) and −8.4% at mission_slow_cold (depth 4, input falling, plain arrival −5.2%).
 

@@ -1264,25 +1264,40 @@ def test_point_targets_below_the_count(samples, targets):
     assert len(coverage.point_targets(point_derates(samples), 200)) == targets
 
 
-@pytest.mark.parametrize("case, covered, derate", [
-    ("slow_hot", 1.02, 1.02), ("slow_hot", 0.99, 1.0), ("fast_cold", 0.98, 0.98), ("fast_cold", 1.01, 1.0)])
-def test_settle_takes_the_chosen_point_on_its_samples(case, covered, derate):
+def settle_rows(case_values):
+    """Rows of nand3_1 at every case: A and B falling at point 0 with the given covered ratios, and a
+    further-out ratio at point 1."""
+    rows = []
+    for check in coverage.CHECKS.values():
+        values = case_values.get(check.condition, (1.0, 1.0))
+        for label, value in zip(("A-Y-B1C1", "B-Y-A1C1"), values):
+            row = covered_row(check.condition, label, 1.0, value)
+            row["samples"] = 200
+            rows.append(row)
+        row = covered_row(check.condition, "C-Y-A1B1", 1.0, 5.0 if check.name == "late" else 0.2)
+        row["point"] = 1
+        rows.append(row)
+    return rows
+
+
+@pytest.mark.parametrize("case, covered, derate, label", [
+    ("slow_hot", (1.02, 1.03), 1.03, "B-Y-A1C1"), ("slow_hot", (1.03, 1.02), 1.03, "A-Y-B1C1"),
+    ("slow_cold", (0.98, 0.99), 1.0, "B-Y-A1C1"),
+    ("fast_cold", (0.98, 0.97), 0.97, "B-Y-A1C1"), ("fast_cold", (0.97, 0.98), 0.97, "A-Y-B1C1"),
+    ("fast_hot", (1.01, 1.02), 1.0, "A-Y-B1C1")])
+def test_settle_takes_the_worst_arc_at_the_chosen_point(case, covered, derate, label):
     check = coverage.CHECKS[case]
     derates = {other.mission_corner: {"derate": 9.0, "samples": 50,
                                       "at": {"cell": "sg13g2_nand3_1", "label": "A-Y-B1C1", "edge": "fall",
                                              "point": 0}}
                for other in coverage.CHECKS.values()}
     by_cell = {other.mission_corner: {"sg13g2_nand3_1": 9.0, "sg13g2_buf_1": 1.0} for other in coverage.CHECKS.values()}
-    rows = []
-    for other in coverage.CHECKS.values():
-        for point, value in ((0, covered), (1, 5.0)):
-            row = covered_row(other.condition, "A-Y-B1C1", 1.0, value)
-            row["point"], row["samples"] = point, 200
-            rows.append(row)
-    coverage.settle(derates, by_cell, rows)
+    coverage.settle(derates, by_cell, settle_rows({case: covered}))
     entry = derates[check.mission_corner]
-    # the chosen point, not the further one beside it
-    assert (entry["derate"], entry["worst_ratio"], entry["samples"]) == (derate, covered, 200)
+    # the worst arc at the chosen point, not the further one at another point
+    worst = max(covered) if check.name == "late" else min(covered)
+    assert (entry["derate"], entry["worst_ratio"], entry["samples"]) == (derate, worst, 200)
+    assert (entry["at"]["label"], entry["at"]["point"]) == (label, 0)
     assert by_cell[check.mission_corner] == {"sg13g2_nand3_1": derate, "sg13g2_buf_1": 1.0}
 
 
@@ -1291,5 +1306,5 @@ def test_settle_needs_the_chosen_point():
                                                             "edge": "fall", "point": 2}}
                for check in coverage.CHECKS.values()}
     rows = [covered_row(check.condition, "A-Y-B1C1", 1.0, 1.0) for check in coverage.CHECKS.values()]
-    with pytest.raises(coverage.CoverageError, match="0 comparisons at the point that sets G"):
+    with pytest.raises(coverage.CoverageError, match="no comparison at the point that sets G of mission_slow_hot"):
         coverage.settle(derates, {}, rows)

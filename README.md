@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 
 Both install into a virtual environment `.venv/` in the project's root, so they also work where `python3` is a distribution's own and refuses a plain `pip install` (PEP 668). On Debian that needs the `python3-venv` package. Later commands run in the same shell, or after `. .venv/bin/activate`.
 
-The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. Each mission corner's global derate G is the worst ratio of that spread's tolerance bound, which lies beyond its 3σ point with 95% confidence, to the corner's own tables. Last, it runs the Monte Carlo of 16-stage cell chains at the four mission corners, turns them into AOCV derates against logic depth with each corner's global derate multiplied in, plays them back in OpenSTA at every depth from 1 to 16 on a mixed chain and on each cell's own chain, and writes one AOCV file for each mission corner that passes under `build/aocv/` (`reports/aocv.md`). Last of all, Yosys maps a 5-bit adder with a parity tree onto each of the seven libraries, OpenSTA times it and writes SDF that it reads back, and the longest paths that a vector pair sensitises, one ending on a rising and one on a falling output, are simulated whole in ngspice and held to 10% in both analyses. The same stage holds OpenSTA's arrivals on the 16-stage nand3_1 and buf_1 chains to their nominal ngspice decks at depths 1, 4, 8 and 16, also to 10% in both analyses (`reports/paths.md`). CI chains buf_1 and nand3_1 with 8 samples a set. CI's local study takes one sample cell a mission corner (nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot) with 30 samples. CI's global-and-local study takes the same cells and both chain cells at every case, because an AOCV file's global derate must bound every cell with a table in it, with 50 samples (`reports/budget.md` gives the reasons). The full run takes every cell everywhere with 200. These counts and every study's seeds, a range of its own at each case or mission corner, form the sample plan in `abvar/sampleplan.py` (`doc/method.rst`, Sample plan). The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
+The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. Each mission corner's global derate G is the ratio of that spread's tolerance bound, which lies beyond its 3σ point with 80% confidence, to the corner's own tables, at the point where the study puts it furthest out. That point alone then runs on more seeds of the study's range, up to 200 samples, and G is taken on all of them. Last, it runs the Monte Carlo of 16-stage cell chains at the four mission corners, turns them into AOCV derates against logic depth with each corner's global derate multiplied in, plays them back in OpenSTA at every depth from 1 to 16 on a mixed chain and on each cell's own chain, and writes one AOCV file for each mission corner that passes under `build/aocv/` (`reports/aocv.md`). Last of all, Yosys maps a 5-bit adder with a parity tree onto each of the seven libraries, OpenSTA times it and writes SDF that it reads back, and the longest paths that a vector pair sensitises, one ending on a rising and one on a falling output, are simulated whole in ngspice and held to 10% in both analyses. The same stage holds OpenSTA's arrivals on the 16-stage nand3_1 and buf_1 chains to their nominal ngspice decks at depths 1, 4, 8 and 16, also to 10% in both analyses (`reports/paths.md`). CI chains buf_1 and nand3_1 with 8 samples a set. CI's local study takes one sample cell a mission corner (nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot) with 30 samples. CI's global-and-local study takes the same cells and both chain cells at every case, because an AOCV file's global derate must bound every cell with a table in it, with 50 samples and 200 at the point that sets each G (`reports/budget.md` gives the reasons). The full run takes every cell everywhere with 200. These counts and every study's seeds, a range of its own at each case or mission corner, form the sample plan in `abvar/sampleplan.py` (`doc/method.rst`, Sample plan). The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
 
 ## Corners
 
@@ -61,13 +61,13 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPE
 | `abvar pocv` | the sigma tables from that study and their check at the checkpoints, missed timing groups listed in `signoff/pending` |
 | `abvar liberty` | one Liberty file per corner under `build/lib/`, the mission corners with their sigma tables |
 | `abvar pocv-check` | a second simulation of the written sigma tables at one grid point of each mission corner, and OpenSTA on a three-stage path through each mission library, report in `reports/pocv.md` |
-| `abvar mc` | the global-and-local Monte Carlo at the four cases' supply and junction temperature, after the composition check of its model section |
-| `abvar coverage` | μ ± 3σ of that study against the kit's slow and fast tables and the mission corners' tables, with the late and early end of the temperature span of each arc, report in `reports/coverage.md` |
+| `abvar mc` | the global-and-local Monte Carlo at the four cases' supply and junction temperature, at twice the nldm step, after the composition check of its model section |
+| `abvar coverage` | μ ± 3σ of that study against the kit's slow and fast tables and the mission corners' tables, with the late and early end of the temperature span of each arc, and each mission corner's global derate G, whose point it first runs up to 200 samples, report in `reports/coverage.md` |
 | `abvar chains` | Monte Carlo of the single-cell and mixed 16-stage chains at the four mission corners, on the mismatch sections and, for the mixed chains, the global-and-local section, with a nominal deck of each |
 | `abvar aocv` | AOCV derates against depth from those chains, their playback in OpenSTA, the POCV chain check and one AOCV file for each passing mission corner under `build/aocv/`, report in `reports/aocv.md`, each miss and each cell without a global derate to stand in `signoff/pending` |
-| `abvar derate-check` | each mission corner's global derate G against a global-and-local draw of 300 samples on seeds of its own, at the point that sets G and at every point of the cells with AOCV tables, report in `reports/derate_check.md`, each miss to stand in `signoff/pending`; it takes longer than CI's hour, so CI does not run it |
+| `abvar derate-check` | each mission corner's global derate G against a global-and-local draw of 300 samples on seeds of its own, at the point that sets G and at every point of the cells with AOCV tables, report in `reports/derate_check.md`, each miss to stand in `signoff/pending`; its 2400 decks do not fit CI's hour, so CI does not run it |
 | `abvar paths` | the adder of `abvar/synth/` mapped by Yosys onto every written library, timed by OpenSTA with its SDF written and read back, and its longest sensitised paths simulated whole in ngspice at all seven corners, with the nand3_1 and buf_1 chains against their nominal decks, report in `reports/paths.md`; an arrival more than 10% off ngspice fails |
-| `abvar levers` | the cost of the Monte Carlo sample decks, split by arc state and at a coarser step (`abvar report mc-levers` writes it into `reports/budget.md`); with `--study local`, the local study's step against the nldm step on the same seeds (`abvar report local-levers`), and with `--study local --lever trains`, pulse trains against a transient a point (`abvar report local-trains`) |
+| `abvar levers` | the cost of the global-and-local study's sample decks split by arc state, and the study's step against the nldm step on the same seeds (`abvar report mc-levers` writes it into `reports/budget.md`); with `--study local`, the local study's step against the nldm step on the same seeds (`abvar report local-levers`), and with `--study local --lever trains`, pulse trains against a transient a point (`abvar report local-trains`) |
 | `abvar levers --study chains` | σ of the chain decks at their step against the nldm setting on the same seeds, with the cost of each cell's chain deck and its start-up |
 | `abvar pocv-grid` | candidate sigma grids against a lattice twice as dense, on a few seeds (`abvar report pocv-grid` writes it into `reports/pocv.md`) |
 | `abvar publish` | copies `build/lib/*.lib` and `build/aocv/*.aocv` to the committed samples under `lib/` |

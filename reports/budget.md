@@ -30,24 +30,25 @@ Starting a deck (loading the PSP models and the netlist, one `op`) took 0.16 s.
 
 ## Monte Carlo sample decks
 
-This section was written by `abvar report mc-levers` on 2026-12-20 from `abvar levers` on the study that `abvar -j 2 mc --sample ci` made on 2026-12-20 (50 samples from seed 1000, ci points). The times are each deck's wall time with 2 ngspice runs sharing the machine.
+This section was written by `abvar report mc-levers` on 2026-12-21 from `abvar levers` on the study that `abvar mc --sample ci` made on 2026-12-21 (50 samples, ci points), on its seeds 100000 to 100049 at slow_hot. The lever decks' times are each deck's wall time with 2 ngspice runs sharing the machine, and the study's come from its own run.
 
-| cell | s a sample deck (one condition) |
+| cell | s a sample deck of the study (one condition) |
 |---|---:|
-| sg13g2_inv_8 | 3.06 |
-| sg13g2_nand3_1 | 3.32 |
+| sg13g2_buf_1 | 0.18 |
+| sg13g2_nand3_1 | 1.85 |
+| sg13g2_inv_8 | 1.68 |
 
-The study ran 200 decks, 638 s of deck time.
+The study ran 500 decks, 574 s of deck time.
 
-| lever | s a sample of sg13g2_nand3_1 (hot) | against |
+| deck | s a sample of sg13g2_nand3_1 (slow_hot) | against |
 |---|---:|---|
-| every arc state in one deck (as built) | 3.34 | |
-| one deck for each arc state | 3.98 | 1.19 times the cost |
-| max19.93ps-trtol0.02-reltol0.0001 | 2.33 | 0.70 times the cost |
+| every arc state in one deck, max19.93ps-trtol0.02-reltol0.0001 (as built) | 1.34 | |
+| one deck for each arc state | 1.39 | 1.04 times the cost |
+| every arc state in one deck, max9.97ps-trtol0.02-reltol0.0001 (the nldm step) | 2.21 | 1.65 times the cost |
 
-The study ran at max9.97ps-trtol0.02-reltol0.0001 with every arc state of a cell in one deck, on the ci points. The CI subset holds 3 of the full run's 9 points, so a CI sample deck runs 4 transients (the points and the first one again) where the full run's runs 10.
+The study ran at max19.93ps-trtol0.02-reltol0.0001 with every arc state of a cell in one deck, on the ci points. The CI subset holds 3 of the full run's 9 points, so a CI sample deck runs 4 transients (the points and the first one again) where the full run's runs 10.
 
-At the coarser step, on the same 50 seeds, sigma moved by at most +0.08% (B-Y-A1C1 rise transition at slew 0.45 ns, load 0.09 pF), the mean by +0.05% (A-Y-B1C1 rise transition at slew 0.45 ns, load 0.09 pF) and mu ± 3 sigma by +0.05% (B-Y-A1C1 rise transition at slew 0.45 ns, load 0.09 pF), against the study at the nldm step.
+Against the same 50 seeds at the nldm step, the study's sigma lies at most -0.14% off (B-Y-A1C1 rise transition at slew 0.051 ns, load 0.015 pF), its mean +0.05% (B-Y-A1C1 rise transition at slew 0.45 ns, load 0.09 pF) and its mu ± 3 sigma +0.05% (C-Y-A1B1 rise transition at slew 0.45 ns, load 0.09 pF). Over every point, arc state, edge and figure (sigma, early, late), the step moved a figure by at most 1.7% of the sigma check's bound (10% or 1 ps), where 50% is allowed: A-Y-B1C1 rise transition early at slew 0.45 ns, load 0.09 pF, 19.9788 ps against 19.9455 ps.
 
 ## Local Monte Carlo sample decks
 
@@ -124,11 +125,13 @@ Each option adds buf_1 at four cases and nand3_1 at two, 50 samples each, to the
 | buf_1 on three points, nand3_1 on one | 285 | about 140 |
 | both cells on one point | 142 | about 70 |
 
-We take nand3_1 on three points at every case and buf_1 on its chain point. In the run of `reports/coverage.md` nand3_1 set G at all four corners from its tolerance bound and used every one of its three points to do so (0.45 ns into 90 fF at mission_slow_hot and mission_fast_cold, 1.8 ns into 0.24 pF at mission_fast_hot, 0.051 ns into 15 fF at mission_slow_cold). On the chain point alone G would have come out less severe at three corners. buf_1's own derate came to 1.0 at two corners, 0.9576 at mission_fast_cold and 1.0756 at mission_slow_cold, far from nand3_1's, so its one point costs G nothing there. Another pair of chain cells does not help, because inv_8, the only other cell in CI's study, costs 15.3 s a chain deck (Chain decks above). On the clean clone of 4785756 (CI on two cores below) the study ran 500 decks at 0.20 s (buf_1), 3.13 s (nand3_1) and 2.52 s (inv_8) a deck, 918 s of deck time against 626 s for the 200 decks of the plan before (base build of 8d74070 on eight cores). The mission corners' nldm windows from the kit corners' tables (Parts over their budget) pay for part of it.
+We take nand3_1 on three points at every case and buf_1 on its chain point. In the run of `reports/coverage.md` nand3_1 set G at all four corners from its tolerance bound and used every one of its three points to do so (0.45 ns into 90 fF at mission_slow_hot and mission_fast_cold, 1.8 ns into 0.24 pF at mission_fast_hot, 0.051 ns into 15 fF at mission_slow_cold). On the chain point alone G would have come out less severe at three corners. buf_1's own derate came to 1.0 at two corners, 0.9800 at mission_fast_cold and 1.0536 at mission_slow_cold, far from nand3_1's, so its one point costs G nothing there. Another pair of chain cells does not help, because inv_8, the only other cell in CI's study, costs 15.3 s a chain deck (Chain decks above). On the clean clone of 4785756 (CI on two cores below) the study ran 500 decks at 0.20 s (buf_1), 3.13 s (nand3_1) and 2.52 s (inv_8) a deck, 918 s of deck time against 626 s for the 200 decks of the plan before (base build of 8d74070 on eight cores). The mission corners' nldm windows from the kit corners' tables (Parts over their budget) pay for part of it.
 
 ## Direct check of the global derate
 
-`abvar derate-check` runs the global-and-local study's sample decks of buf_1 and nand3_1 again on 300 seeds of its own at each case, so that each corner's G can be set against a draw that did not make it (`doc/method.rst`, Corner coverage). Its 2400 decks took 4982 s of ngspice, 17 min 31 s of wall time with five workers, where CI's whole hour on two cores is already spent (CI on two cores below). CI therefore does not run it, and `reports/derate_check.md` and `signoff/pending` keep its last result. A CI test holds the two to each other and to the G that CI builds. Neither the tolerance bound of G nor the check added a deck to CI.
+`abvar derate-check` runs the global-and-local study's sample decks of buf_1 and nand3_1 again on 300 seeds of its own at each case, so that each corner's G can be set against a draw that did not make it (`doc/method.rst`, Corner coverage). Its 2400 decks took 2249 s of ngspice on eight workers at the study's 19.93 ps step, on the CI build of aab5155 on eight cores, and CI's hour on two cores is already spent (CI on two cores below). CI therefore does not run it, and `reports/derate_check.md` and `signoff/pending` keep its last result. A CI test holds the two to each other and to the G that CI builds.
+
+The point that sets each corner's G does run in CI. `abvar coverage` takes it from the study's 50 samples to 200, 150 decks of that point alone at each case and one that runs the study's first seed again, 604 decks in all. On the same build, where `abvar coverage` ran again by the code after aab5155, they took 81 s (slow_hot), 56 s (slow_cold), 72 s (fast_cold) and 159 s (fast_hot) of ngspice, eight decks at a time (`reports/coverage.md`). The study's step of 19.93 ps pays for them: `abvar levers` put a nand3_1 sample at slow_hot at 1.34 s against 2.21 s at the nldm step (Monte Carlo sample decks above), and the whole study ran 500 decks in 574 s of deck time in that build.
 
 ## Timed paths
 
@@ -179,7 +182,7 @@ Over the 17,040 delay, transition and energy values of the four corners, every d
 
 The margin of 1.75 comes from the same runs. Against their references, the corners' own delay plus three transitions are up to 1.35 times as long at mission_slow_cold (buf_1 from a 2.5074 ns slew into 1 fF) and 1.27 times at mission_fast_hot (inv_8 at the same point), and within 1.02 times at mission_slow_hot and mission_fast_cold. The stage prints, for each mission corner, the largest share of a window's time after the ramp that the corner's own delay and three transitions take. It was 57.7% at mission_slow_hot, 76.9% at mission_slow_cold, 58.1% at mission_fast_cold and 72.1% at mission_fast_hot, so the worst point keeps 1.3 times what its own tables need, more than the 1.25 with which the local study's windows settle. Of the whole window the corners' own need took at most 94.5%. No output ended further than 0.067% of Vdd from its rail, against the 1% that fails a job. Only the four CI cells were measured, and a cell of the full run whose window proves short fails its job with the folder named. On the new mission libraries `signoff run signoff/ci.toml --only models` passed (564 of 564 arc items).
 
-The global-and-local study and coverage took 361 s on the clean clone of 48b7f7d, 331 s on that of 31fac6c and 357 s on that of 17853b3, within their six minutes, but 391 s on the fast clean clone of ad3fe4f and 399 s on that of 5551a63 at the same 50 samples, so they sit at their bound and `signoff/pending` holds the last figure. Its lever is the coarser step of the Monte Carlo sample decks section (19.93 ps at 0.70 of the cost), which the study does not take because μ enters the coverage ratios.
+The global-and-local study and coverage took 361 s on the clean clone of 48b7f7d, 331 s on that of 31fac6c and 357 s on that of 17853b3, within their six minutes, but 391 s on the fast clean clone of ad3fe4f and 399 s on that of 5551a63 at the same 50 samples, so they sit at their bound and `signoff/pending` holds the last figure. Its lever, the coarser step of the Monte Carlo sample decks section (19.93 ps), is now taken, and it pays for the 604 decks with which `abvar coverage` takes the point that sets each G to 200 samples (Direct check of the global derate above).
 
 Beside the sample cut, the local study has no lever that holds. A probe script over abvar's own local sample decks (6 seeds, 6 ngspice runs sharing the machine with a CI run on two other cores) timed the step and the tolerances against the study's setting:
 

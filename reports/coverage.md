@@ -53,68 +53,69 @@ Delays only, at the worst point of each arc and edge. Times in ps.
 | cell | arc | edge | check | worst point | μ | σ (95%) | μ ± 3σ | table | table value | ratio | derate | own run of the kit's corner | own ratio |
 |---|---|---|---|---|---:|---|---:|---|---:|---:|---:|---:|---:|
 | sg13g2_buf_1 | A-X | rise | early, fast_cold (extrapolated) | 0.051 ns, 0.015 pF | 84.12 | 4.00 (3.34 to 4.98), lacks global pmos muew | 72.13 | fast_1p32V_m40C | 72.59 | 0.9937 | 0.9937 | 71.01 | 1.0159 |
-| sg13g2_buf_1 | A-X | fall | early, fast_cold (extrapolated) | 0.051 ns, 0.015 pF | 82.99 | 4.61 (3.85 to 5.75) | 69.15 | fast_1p32V_m40C | 70.62 | 0.9792 | 0.9792 | 69.25 | 0.9986 |
+| sg13g2_buf_1 | A-X | fall | early, fast_cold (extrapolated) | 0.051 ns, 0.015 pF | 82.99 | 4.61 (3.85 to 5.75) | 69.15 | fast_1p32V_m40C | 70.62 | 0.9792 | 0.9792 | 69.25 | 0.9987 |
 | sg13g2_buf_1 | A-X | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 122.45 | 9.68 (8.08 to 12.06) | 151.48 | slow_1p08V_125C | 150.92 | 1.0037 | 1.0037 | 146.25 | 1.0357 |
 | sg13g2_buf_1 | A-X | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 122.45 | 9.68 (8.08 to 12.06) | 151.48 | mission_slow_cold | 146.75 | 1.0322 | 1.0322 | n/a | n/a |
-| sg13g2_inv_8 | A-Y | fall | early, fast_hot | 1.8 ns, 1.92 pF | 1189.01 | 74.10 (61.90 to 92.34) | 966.71 | fast_1p32V_m40C | 1089.91 | 0.8870 | 0.8870 | 1051.77 | 0.9191 |
-| sg13g2_inv_8 | A-Y | fall | early, fast_hot | 1.8 ns, 1.92 pF | 1189.01 | 74.10 (61.90 to 92.34) | 966.71 | mission_fast_hot | 1037.66 | 0.9316 | 0.9316 | n/a | n/a |
-| sg13g2_inv_8 | A-Y | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.12 pF | 79.02 | 8.67 (7.24 to 10.80) | 105.02 | slow_1p08V_125C | 95.96 | 1.0944 | 1.0944 | 90.17 | 1.1648 |
+| sg13g2_inv_8 | A-Y | fall | early, fast_hot | 1.8 ns, 1.92 pF | 1188.97 | 74.10 (61.90 to 92.34) | 966.67 | fast_1p32V_m40C | 1089.91 | 0.8869 | 0.8869 | 1051.77 | 0.9191 |
+| sg13g2_inv_8 | A-Y | fall | early, fast_hot | 1.8 ns, 1.92 pF | 1188.97 | 74.10 (61.90 to 92.34) | 966.67 | mission_fast_hot | 1037.66 | 0.9316 | 0.9316 | n/a | n/a |
+| sg13g2_inv_8 | A-Y | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.12 pF | 79.02 | 8.67 (7.24 to 10.80) | 105.02 | slow_1p08V_125C | 95.96 | 1.0945 | 1.0945 | 90.17 | 1.1648 |
 | sg13g2_inv_8 | A-Y | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.12 pF | 79.02 | 8.67 (7.24 to 10.80) | 105.02 | mission_slow_cold | 90.67 | 1.1583 | 1.1583 | n/a | n/a |
-| sg13g2_nand3_1 | A-Y-B1C1 | rise | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 400.23 | 15.54 (12.98 to 19.36), lacks global pmos muew | 353.62 | fast_1p32V_m40C | 365.81 | 0.9667 | 0.9667 | 342.86 | 1.0314 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 622.49 | 54.20 (45.28 to 67.54) | 459.89 | fast_1p32V_m40C | 588.11 | 0.7820 | 0.7820 | 545.36 | 0.8433 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_cold (extrapolated) | 0.051 ns, 0.015 pF | 115.29 | 10.64 (8.89 to 13.26) | 83.38 | mission_fast_cold | 99.99 | 0.8339 | 0.8339 | n/a | n/a |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1908.98 | 114.33 (95.50 to 142.47) | 1566.00 | fast_1p32V_m40C | 1737.28 | 0.9014 | 0.9014 | 1631.61 | 0.9598 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1908.98 | 114.33 (95.50 to 142.47) | 1566.00 | mission_fast_hot | 1745.83 | 0.8970 | 0.8970 | n/a | n/a |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 193.23 | 30.20 (25.23 to 37.64) | 283.84 | slow_1p08V_125C | 222.95 | 1.2731 | 1.2731 | 219.79 | 1.2914 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 193.23 | 30.20 (25.23 to 37.64) | 283.84 | mission_slow_cold | 221.44 | 1.2818 | 1.2818 | n/a | n/a |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_hot | 0.051 ns, 0.015 pF | 181.02 | 17.83 (14.89 to 22.21) | 234.50 | slow_1p08V_125C | 222.95 | 1.0518 | 1.0518 | 219.79 | 1.0669 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_hot | 1.8 ns, 0.24 pF | 2601.15 | 238.56 (199.28 to 297.28) | 3316.83 | mission_slow_hot | 3087.71 | 1.0742 | 1.0742 | n/a | n/a |
-| sg13g2_nand3_1 | B-Y-A1C1 | rise | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 402.48 | 15.61 (13.04 to 19.45), lacks global pmos muew | 355.66 | fast_1p32V_m40C | 369.48 | 0.9626 | 0.9626 | 345.22 | 1.0302 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 618.18 | 55.92 (46.71 to 69.69) | 450.41 | fast_1p32V_m40C | 565.26 | 0.7968 | 0.7968 | 534.29 | 0.8430 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_cold (extrapolated) | 0.051 ns, 0.015 pF | 120.84 | 11.23 (9.38 to 13.99) | 87.16 | mission_fast_cold | 104.23 | 0.8362 | 0.8362 | n/a | n/a |
-| sg13g2_nand3_1 | B-Y-A1C1 | rise | early, fast_hot | 0.45 ns, 0.09 pF | 411.38 | 14.32 (11.97 to 17.85), lacks global pmos muew | 368.41 | fast_1p32V_m40C | 369.48 | 0.9971 | 0.9971 | 345.22 | 1.0672 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1861.80 | 130.78 (109.25 to 162.97) | 1469.46 | fast_1p32V_m40C | 1638.11 | 0.8970 | 0.8970 | 1567.43 | 0.9375 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1861.80 | 130.78 (109.25 to 162.97) | 1469.46 | mission_fast_hot | 1665.58 | 0.8822 | 0.8822 | n/a | n/a |
-| sg13g2_nand3_1 | B-Y-A1C1 | rise | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 93.05 | 6.95 (5.81 to 8.66), lacks global pmos muew | 113.90 | mission_slow_cold | 113.09 | 1.0071 | 1.0071 | n/a | n/a |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 204.28 | 31.47 (26.29 to 39.21) | 298.69 | slow_1p08V_125C | 237.00 | 1.2603 | 1.2603 | 231.37 | 1.2910 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 204.28 | 31.47 (26.29 to 39.21) | 298.69 | mission_slow_cold | 232.48 | 1.2848 | 1.2848 | n/a | n/a |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_hot | 0.051 ns, 0.015 pF | 190.19 | 18.79 (15.70 to 23.41) | 246.56 | slow_1p08V_125C | 237.00 | 1.0403 | 1.0403 | 231.37 | 1.0656 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_hot | 1.8 ns, 0.24 pF | 2580.04 | 245.51 (205.08 to 305.93) | 3316.56 | mission_slow_hot | 3088.84 | 1.0737 | 1.0737 | n/a | n/a |
-| sg13g2_nand3_1 | C-Y-A1B1 | rise | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 403.04 | 15.13 (12.64 to 18.85), lacks global pmos muew | 357.65 | fast_1p32V_m40C | 372.44 | 0.9603 | 0.9603 | 347.17 | 1.0302 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 601.06 | 59.22 (49.47 to 73.80) | 423.40 | fast_1p32V_m40C | 532.63 | 0.7949 | 0.7949 | 510.93 | 0.8287 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 601.06 | 59.22 (49.47 to 73.80) | 423.40 | mission_fast_cold | 513.87 | 0.8239 | 0.8239 | n/a | n/a |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1749.34 | 132.62 (110.78 to 165.26) | 1351.49 | fast_1p32V_m40C | 1502.87 | 0.8993 | 0.8993 | 1460.88 | 0.9251 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1749.34 | 132.62 (110.78 to 165.26) | 1351.49 | mission_fast_hot | 1544.80 | 0.8749 | 0.8749 | n/a | n/a |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_cold (extrapolated) | 1.8 ns, 0.24 pF | 2783.09 | 413.23 (345.18 to 514.94) | 4022.77 | slow_1p08V_125C | 3152.05 | 1.2762 | 1.2762 | 3024.41 | 1.3301 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 206.32 | 32.14 (26.85 to 40.05) | 302.73 | mission_slow_cold | 236.08 | 1.2823 | 1.2823 | n/a | n/a |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_hot | 0.45 ns, 0.09 pF | 912.11 | 88.94 (74.30 to 110.83) | 1178.93 | slow_1p08V_125C | 1148.08 | 1.0269 | 1.0269 | 1107.78 | 1.0642 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_hot | 1.8 ns, 0.24 pF | 2502.43 | 244.44 (204.19 to 304.60) | 3235.74 | mission_slow_hot | 3020.88 | 1.0711 | 1.0711 | n/a | n/a |
+| sg13g2_nand3_1 | A-Y-B1C1 | rise | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 399.41 | 14.81 (13.49 to 16.43), lacks global pmos muew | 354.97 | fast_1p32V_m40C | 365.81 | 0.9704 | 0.9704 | 342.86 | 1.0353 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 626.57 | 57.57 (52.43 to 63.84) | 453.86 | fast_1p32V_m40C | 588.11 | 0.7717 | 0.7717 | 545.36 | 0.8322 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 626.57 | 57.57 (52.43 to 63.84) | 453.86 | mission_fast_cold | 546.97 | 0.8298 | 0.8298 | n/a | n/a |
+| sg13g2_nand3_1 | A-Y-B1C1 | rise | early, fast_hot | 1.8 ns, 0.24 pF | 1275.98 | 49.80 (45.35 to 55.23), lacks global pmos muew | 1126.58 | fast_1p32V_m40C | 1128.75 | 0.9981 | 0.9981 | 1095.62 | 1.0283 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1912.68 | 146.32 (133.24 to 162.25) | 1473.73 | fast_1p32V_m40C | 1737.28 | 0.8483 | 0.8483 | 1631.61 | 0.9032 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1912.68 | 146.32 (133.24 to 162.25) | 1473.73 | mission_fast_hot | 1745.83 | 0.8441 | 0.8441 | n/a | n/a |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_cold (extrapolated) | 0.051 ns, 0.015 pF | 189.87 | 29.42 (26.80 to 32.63) | 278.14 | slow_1p08V_125C | 222.95 | 1.2475 | 1.2475 | 219.79 | 1.2655 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_cold (extrapolated) | 0.45 ns, 0.09 pF | 996.81 | 146.64 (122.49 to 182.73) | 1436.73 | mission_slow_cold | 1132.99 | 1.2681 | 1.2681 | n/a | n/a |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_hot | 0.45 ns, 0.09 pF | 929.79 | 106.43 (96.92 to 118.03) | 1249.09 | slow_1p08V_125C | 1161.34 | 1.0756 | 1.0756 | 1107.31 | 1.1280 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_hot | 0.45 ns, 0.09 pF | 929.79 | 106.43 (96.92 to 118.03) | 1249.09 | mission_slow_hot | 1104.14 | 1.1313 | 1.1313 | n/a | n/a |
+| sg13g2_nand3_1 | B-Y-A1C1 | rise | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 401.95 | 15.33 (13.96 to 17.00), lacks global pmos muew | 355.97 | fast_1p32V_m40C | 369.48 | 0.9634 | 0.9634 | 345.22 | 1.0311 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 623.77 | 61.71 (56.20 to 68.43) | 438.63 | fast_1p32V_m40C | 565.26 | 0.7760 | 0.7760 | 534.29 | 0.8210 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 623.77 | 61.71 (56.20 to 68.43) | 438.63 | mission_fast_cold | 536.51 | 0.8176 | 0.8176 | n/a | n/a |
+| sg13g2_nand3_1 | B-Y-A1C1 | rise | early, fast_hot | 0.45 ns, 0.09 pF | 411.39 | 14.33 (11.97 to 17.85), lacks global pmos muew | 368.40 | fast_1p32V_m40C | 369.48 | 0.9971 | 0.9971 | 345.22 | 1.0672 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1859.21 | 151.46 (137.93 to 167.95) | 1404.83 | fast_1p32V_m40C | 1638.11 | 0.8576 | 0.8576 | 1567.43 | 0.8963 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1859.21 | 151.46 (137.93 to 167.95) | 1404.83 | mission_fast_hot | 1665.58 | 0.8435 | 0.8435 | n/a | n/a |
+| sg13g2_nand3_1 | B-Y-A1C1 | rise | late, slow_cold (extrapolated) | 0.45 ns, 0.09 pF | 528.96 | 33.97 (28.37 to 42.33), lacks global pmos muew | 630.86 | mission_slow_cold | 628.00 | 1.0045 | 1.0045 | n/a | n/a |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_cold (extrapolated) | 0.45 ns, 0.09 pF | 1010.33 | 149.67 (125.02 to 186.51) | 1459.33 | slow_1p08V_125C | 1165.37 | 1.2523 | 1.2523 | 1117.30 | 1.3061 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_cold (extrapolated) | 0.45 ns, 0.09 pF | 1010.33 | 149.67 (125.02 to 186.51) | 1459.33 | mission_slow_cold | 1144.72 | 1.2748 | 1.2748 | n/a | n/a |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_hot | 0.45 ns, 0.09 pF | 935.26 | 114.42 (104.20 to 126.88) | 1278.52 | slow_1p08V_125C | 1165.37 | 1.0971 | 1.0971 | 1117.30 | 1.1443 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_hot | 0.45 ns, 0.09 pF | 935.26 | 114.42 (104.20 to 126.88) | 1278.52 | mission_slow_hot | 1114.29 | 1.1474 | 1.1474 | n/a | n/a |
+| sg13g2_nand3_1 | C-Y-A1B1 | rise | early, fast_cold (extrapolated) | 0.051 ns, 0.015 pF | 68.94 | 2.99 (2.50 to 3.73), lacks global pmos muew | 59.97 | fast_1p32V_m40C | 62.21 | 0.9639 | 0.9639 | 59.12 | 1.0144 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 605.33 | 64.03 (58.31 to 71.00) | 413.25 | fast_1p32V_m40C | 532.63 | 0.7759 | 0.7759 | 510.93 | 0.8088 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_cold (extrapolated) | 0.45 ns, 0.09 pF | 605.33 | 64.03 (58.31 to 71.00) | 413.25 | mission_fast_cold | 513.87 | 0.8042 | 0.8042 | n/a | n/a |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1748.47 | 159.12 (144.91 to 176.46) | 1271.10 | fast_1p32V_m40C | 1502.87 | 0.8458 | 0.8458 | 1460.88 | 0.8701 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_hot | 1.8 ns, 0.24 pF | 1748.47 | 159.12 (144.91 to 176.46) | 1271.10 | mission_fast_hot | 1544.80 | 0.8228 | 0.8228 | n/a | n/a |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_cold (extrapolated) | 1.8 ns, 0.24 pF | 2783.12 | 413.23 (345.19 to 514.94) | 4022.81 | slow_1p08V_125C | 3152.05 | 1.2763 | 1.2763 | 3024.41 | 1.3301 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_cold (extrapolated) | 0.45 ns, 0.09 pF | 996.99 | 154.26 (128.86 to 192.22) | 1459.76 | mission_slow_cold | 1139.82 | 1.2807 | 1.2807 | n/a | n/a |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_hot | 0.45 ns, 0.09 pF | 921.14 | 114.58 (104.35 to 127.06) | 1264.89 | slow_1p08V_125C | 1148.08 | 1.1017 | 1.1017 | 1107.78 | 1.1418 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_hot | 0.45 ns, 0.09 pF | 921.14 | 114.58 (104.35 to 127.06) | 1264.89 | mission_slow_hot | 1105.01 | 1.1447 | 1.1447 | n/a | n/a |
 
 ## Global derates
 
-Each mission corner's AOCV derates are multiplied by its global derate G. G covers the sampling error of its own figures. It is the worst ratio of μ ± kσ over the mission table, where μ ± kσ is the one-sided normal tolerance bound that lies beyond the 3σ point of the spread with 95% confidence. With 50 samples k is 3.659. The ratio of μ ± 3σ at the same point is given beside it.
+Each mission corner's AOCV derates are multiplied by its global derate G. G covers the sampling error of its own figures. It rests on μ ± kσ, the one-sided normal tolerance bound that lies beyond the 3σ point of the spread with 80% confidence. The study's figures choose the point, where the ratio of μ ± kσ over the mission table lies furthest out (k is 3.325 at the study's 50 samples), and G is that ratio on the samples the point holds at the end (k is 3.150 at 200). The ratio of μ ± 3σ at the same point is given beside it. The points that set G took more samples: sg13g2_nand3_1 at slow_hot at 0.45 ns, 0.09 pF took seeds 100050 to 100199 (151 decks with the check of seed 100000, 81 s of ngspice); sg13g2_nand3_1 at slow_cold at 0.051 ns, 0.015 pF took seeds 101050 to 101199 (151 decks with the check of seed 101000, 56 s of ngspice); sg13g2_nand3_1 at fast_cold at 0.45 ns, 0.09 pF took seeds 102050 to 102199 (151 decks with the check of seed 102000, 72 s of ngspice); sg13g2_nand3_1 at fast_hot at 1.8 ns, 0.24 pF took seeds 103050 to 103199 (151 decks with the check of seed 103000, 159 s of ngspice). Each deck of the check gave the study's figures at its point exactly.
 
-| mission corner | check | G | worst ratio of μ ± kσ | μ ± 3σ there | at |
-|---|---|---:|---:|---:|---|
-| mission_slow_hot | late | 1.1262 | 1.1262 | 1.0737 | sg13g2_nand3_1 A-Y-B1C1 fall, 0.45 ns, 0.09 pF |
-| mission_slow_cold | late | 1.3739 | 1.3739 | 1.2848 | sg13g2_nand3_1 B-Y-A1C1 fall, 0.051 ns, 0.015 pF |
-| mission_fast_cold | early | 0.7480 | 0.7480 | 0.8239 | sg13g2_nand3_1 C-Y-A1B1 fall, 0.45 ns, 0.09 pF |
-| mission_fast_hot | early | 0.8183 | 0.8183 | 0.8749 | sg13g2_nand3_1 C-Y-A1B1 fall, 1.8 ns, 0.24 pF |
+| mission corner | check | G | ratio of μ ± kσ | μ ± 3σ there | samples | at |
+|---|---|---:|---:|---:|---:|---|
+| mission_slow_hot | late | 1.1628 | 1.1628 | 1.1474 | 200 | sg13g2_nand3_1 B-Y-A1C1 fall, 0.45 ns, 0.09 pF |
+| mission_slow_cold | late | 1.2829 | 1.2829 | 1.2627 | 200 | sg13g2_nand3_1 C-Y-A1B1 fall, 0.051 ns, 0.015 pF |
+| mission_fast_cold | early | 0.7855 | 0.7855 | 0.8042 | 200 | sg13g2_nand3_1 C-Y-A1B1 fall, 0.45 ns, 0.09 pF |
+| mission_fast_hot | early | 0.8074 | 0.8074 | 0.8228 | 200 | sg13g2_nand3_1 C-Y-A1B1 fall, 1.8 ns, 0.24 pF |
 
-An AOCV file takes the worst derate of the cells that have a table in it, so each cell's own derate, from its own tolerance bounds, is given too. A cell that the study did not run at a case has none there.
+An AOCV file takes the worst derate of the cells that have a table in it, so each cell's own derate, from its own tolerance bounds, is given too. The cell that sets G takes G. Every other cell's derate rests on the study's samples. A cell that the study did not run at a case has none there.
 
 | mission corner | cell | derate |
 |---|---|---:|
 | mission_slow_hot | sg13g2_buf_1 | 1.0000 |
-| mission_slow_hot | sg13g2_nand3_1 | 1.1262 |
-| mission_slow_cold | sg13g2_buf_1 | 1.0756 |
-| mission_slow_cold | sg13g2_inv_8 | 1.2212 |
-| mission_slow_cold | sg13g2_nand3_1 | 1.3739 |
-| mission_fast_cold | sg13g2_buf_1 | 0.9576 |
-| mission_fast_cold | sg13g2_nand3_1 | 0.7480 |
+| mission_slow_hot | sg13g2_nand3_1 | 1.1628 |
+| mission_slow_cold | sg13g2_buf_1 | 1.0536 |
+| mission_slow_cold | sg13g2_inv_8 | 1.1893 |
+| mission_slow_cold | sg13g2_nand3_1 | 1.2829 |
+| mission_fast_cold | sg13g2_buf_1 | 0.9800 |
+| mission_fast_cold | sg13g2_nand3_1 | 0.7855 |
 | mission_fast_hot | sg13g2_buf_1 | 1.0000 |
-| mission_fast_hot | sg13g2_inv_8 | 0.8846 |
-| mission_fast_hot | sg13g2_nand3_1 | 0.8183 |
+| mission_fast_hot | sg13g2_inv_8 | 0.9084 |
+| mission_fast_hot | sg13g2_nand3_1 | 0.8074 |
 
 ## Every arc
 
@@ -122,39 +123,39 @@ Worst ratio of each arc and output edge over its points, bounded or not. Transit
 
 | cell | arc | edge | check | delay kit | delay own | delay mission | transition kit | transition own | transition mission |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|
-| sg13g2_buf_1 | A-X | rise | early, fast_cold (extrapolated) | 0.9937 (not bounded) | 1.0159 | 1.0197 | 0.9958 (not bounded) | 1.0264 | 1.0444 |
-| sg13g2_buf_1 | A-X | fall | early, fast_cold (extrapolated) | 0.9792 (not bounded) | 0.9986 (not bounded) | 1.0016 | 0.8563 (not bounded) | 0.8861 (not bounded) | 0.8940 (not bounded) |
-| sg13g2_buf_1 | A-X | rise | early, fast_hot | 1.1052 | 1.1299 | 1.0687 | 1.2241 | 1.2618 | 1.1038 |
-| sg13g2_buf_1 | A-X | fall | early, fast_hot | 1.1296 | 1.1520 | 1.0819 | 1.1761 | 1.2171 | 0.9856 (not bounded) |
-| sg13g2_buf_1 | A-X | rise | late, slow_cold (extrapolated) | 0.9493 | 0.9899 | 0.9976 | 0.9018 | 0.9060 | 0.9779 |
+| sg13g2_buf_1 | A-X | rise | early, fast_cold (extrapolated) | 0.9937 (not bounded) | 1.0159 | 1.0197 | 0.9957 (not bounded) | 1.0264 | 1.0443 |
+| sg13g2_buf_1 | A-X | fall | early, fast_cold (extrapolated) | 0.9792 (not bounded) | 0.9987 (not bounded) | 1.0017 | 0.8564 (not bounded) | 0.8862 (not bounded) | 0.8940 (not bounded) |
+| sg13g2_buf_1 | A-X | rise | early, fast_hot | 1.1052 | 1.1299 | 1.0687 | 1.2240 | 1.2617 | 1.1037 |
+| sg13g2_buf_1 | A-X | fall | early, fast_hot | 1.1296 | 1.1520 | 1.0819 | 1.1762 | 1.2171 | 0.9856 (not bounded) |
+| sg13g2_buf_1 | A-X | rise | late, slow_cold (extrapolated) | 0.9493 | 0.9899 | 0.9976 | 0.9017 | 0.9059 | 0.9778 |
 | sg13g2_buf_1 | A-X | fall | late, slow_cold (extrapolated) | 1.0037 (not bounded) | 1.0357 (not bounded) | 1.0322 (not bounded) | 1.0973 (not bounded) | 1.1018 (not bounded) | 1.1730 (not bounded) |
 | sg13g2_buf_1 | A-X | rise | late, slow_hot | 0.8904 | 0.9285 | 0.9271 | 0.9139 | 0.9181 | 0.9175 |
 | sg13g2_buf_1 | A-X | fall | late, slow_hot | 0.9047 | 0.9335 | 0.9331 | 0.9733 | 0.9773 | 0.9835 |
-| sg13g2_inv_8 | A-Y | rise | early, fast_hot | 1.0095 | 1.0544 | 1.0795 | 1.0392 | 1.1591 | 1.0514 |
-| sg13g2_inv_8 | A-Y | fall | early, fast_hot | 0.8870 (not bounded) | 0.9191 (not bounded) | 0.9316 (not bounded) | 0.9799 (not bounded) | 1.1632 | 0.9554 (not bounded) |
-| sg13g2_inv_8 | A-Y | rise | late, slow_cold (extrapolated) | 0.9434 | 1.0195 (not bounded) | 0.9883 | 0.8689 | 0.9067 | 0.9800 |
-| sg13g2_inv_8 | A-Y | fall | late, slow_cold (extrapolated) | 1.0944 (not bounded) | 1.1916 (not bounded) | 1.1583 (not bounded) | 1.0522 (not bounded) | 1.1240 (not bounded) | 1.2068 (not bounded) |
-| sg13g2_nand3_1 | A-Y-B1C1 | rise | early, fast_cold (extrapolated) | 0.9667 (not bounded) | 1.0178 | 1.0253 | 0.8915 (not bounded) | 1.0048 | 1.0195 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_cold (extrapolated) | 0.7820 (not bounded) | 0.8351 (not bounded) | 0.8339 (not bounded) | 0.7552 (not bounded) | 0.8090 (not bounded) | 0.8134 (not bounded) |
-| sg13g2_nand3_1 | A-Y-B1C1 | rise | early, fast_hot | 1.0094 | 1.0497 | 1.0751 | 1.0379 | 1.1525 | 1.0339 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_hot | 0.9014 (not bounded) | 0.9598 (not bounded) | 0.8970 (not bounded) | 1.0027 | 1.1043 | 0.8949 (not bounded) |
-| sg13g2_nand3_1 | A-Y-B1C1 | rise | late, slow_cold (extrapolated) | 0.9407 | 1.0184 (not bounded) | 0.9878 | 0.8898 | 0.8978 | 0.9728 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_cold (extrapolated) | 1.2731 (not bounded) | 1.3006 (not bounded) | 1.2818 (not bounded) | 1.2527 (not bounded) | 1.2479 (not bounded) | 1.3015 (not bounded) |
-| sg13g2_nand3_1 | A-Y-B1C1 | rise | late, slow_hot | 0.9059 | 0.9438 | 0.9390 | 0.9096 | 0.9261 | 0.9267 |
-| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_hot | 1.0518 (not bounded) | 1.0724 (not bounded) | 1.0742 (not bounded) | 1.0763 (not bounded) | 1.0662 (not bounded) | 1.0744 (not bounded) |
-| sg13g2_nand3_1 | B-Y-A1C1 | rise | early, fast_cold (extrapolated) | 0.9626 (not bounded) | 1.0159 | 1.0238 | 0.8848 (not bounded) | 0.9998 (not bounded) | 1.0144 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_cold (extrapolated) | 0.7968 (not bounded) | 0.8381 (not bounded) | 0.8362 (not bounded) | 0.7769 (not bounded) | 0.8134 (not bounded) | 0.8176 (not bounded) |
-| sg13g2_nand3_1 | B-Y-A1C1 | rise | early, fast_hot | 0.9971 (not bounded) | 1.0400 | 1.0672 | 1.0345 | 1.1511 | 1.0329 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_hot | 0.8970 (not bounded) | 0.9375 (not bounded) | 0.8822 (not bounded) | 1.0310 | 1.1030 | 0.8918 (not bounded) |
-| sg13g2_nand3_1 | B-Y-A1C1 | rise | late, slow_cold (extrapolated) | 0.9548 | 1.0346 (not bounded) | 1.0071 (not bounded) | 0.9073 | 0.9200 | 1.0045 (not bounded) |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_cold (extrapolated) | 1.2603 (not bounded) | 1.3122 (not bounded) | 1.2848 (not bounded) | 1.2606 (not bounded) | 1.2530 (not bounded) | 1.3067 (not bounded) |
-| sg13g2_nand3_1 | B-Y-A1C1 | rise | late, slow_hot | 0.9013 | 0.9514 | 0.9466 | 0.9179 | 0.9337 | 0.9344 |
-| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_hot | 1.0403 (not bounded) | 1.0722 (not bounded) | 1.0737 (not bounded) | 1.0780 (not bounded) | 1.0652 (not bounded) | 1.0734 (not bounded) |
-| sg13g2_nand3_1 | C-Y-A1B1 | rise | early, fast_cold (extrapolated) | 0.9603 (not bounded) | 1.0144 | 1.0226 | 0.8789 (not bounded) | 0.9930 (not bounded) | 1.0077 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_cold (extrapolated) | 0.7949 (not bounded) | 0.8287 (not bounded) | 0.8239 (not bounded) | 0.7899 (not bounded) | 0.8151 (not bounded) | 0.8193 (not bounded) |
-| sg13g2_nand3_1 | C-Y-A1B1 | rise | early, fast_hot | 1.0067 | 1.0526 | 1.0834 | 1.0440 | 1.1610 | 1.0422 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_hot | 0.8993 (not bounded) | 0.9251 (not bounded) | 0.8749 (not bounded) | 1.0515 | 1.1023 | 0.8901 (not bounded) |
-| sg13g2_nand3_1 | C-Y-A1B1 | rise | late, slow_cold (extrapolated) | 0.9447 | 1.0244 (not bounded) | 0.9985 | 0.8918 | 0.9078 | 0.9972 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_cold (extrapolated) | 1.2762 (not bounded) | 1.3301 (not bounded) | 1.2823 (not bounded) | 1.2650 (not bounded) | 1.2532 (not bounded) | 1.3070 (not bounded) |
-| sg13g2_nand3_1 | C-Y-A1B1 | rise | late, slow_hot | 0.8768 | 0.9386 | 0.9338 | 0.9024 | 0.9236 | 0.9244 |
-| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_hot | 1.0269 (not bounded) | 1.0699 (not bounded) | 1.0711 (not bounded) | 1.0704 (not bounded) | 1.0543 (not bounded) | 1.0623 (not bounded) |
+| sg13g2_inv_8 | A-Y | rise | early, fast_hot | 1.0095 | 1.0544 | 1.0795 | 1.0395 | 1.1593 | 1.0516 |
+| sg13g2_inv_8 | A-Y | fall | early, fast_hot | 0.8869 (not bounded) | 0.9191 (not bounded) | 0.9316 (not bounded) | 0.9806 (not bounded) | 1.1640 | 0.9553 (not bounded) |
+| sg13g2_inv_8 | A-Y | rise | late, slow_cold (extrapolated) | 0.9433 | 1.0195 (not bounded) | 0.9883 | 0.8688 | 0.9066 | 0.9799 |
+| sg13g2_inv_8 | A-Y | fall | late, slow_cold (extrapolated) | 1.0945 (not bounded) | 1.1915 (not bounded) | 1.1583 (not bounded) | 1.0522 (not bounded) | 1.1239 (not bounded) | 1.2068 (not bounded) |
+| sg13g2_nand3_1 | A-Y-B1C1 | rise | early, fast_cold (extrapolated) | 0.9704 (not bounded) | 1.0178 | 1.0253 | 0.8911 (not bounded) | 1.0043 | 1.0190 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_cold (extrapolated) | 0.7717 (not bounded) | 0.8322 (not bounded) | 0.8298 (not bounded) | 0.7427 (not bounded) | 0.7945 (not bounded) | 0.7988 (not bounded) |
+| sg13g2_nand3_1 | A-Y-B1C1 | rise | early, fast_hot | 0.9981 (not bounded) | 1.0283 | 1.0705 | 1.0350 | 1.1493 | 1.0310 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | early, fast_hot | 0.8483 (not bounded) | 0.9032 (not bounded) | 0.8441 (not bounded) | 0.9526 (not bounded) | 1.0572 | 0.8688 (not bounded) |
+| sg13g2_nand3_1 | A-Y-B1C1 | rise | late, slow_cold (extrapolated) | 0.9407 | 1.0184 (not bounded) | 0.9877 | 0.8840 | 0.8919 | 0.9665 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_cold (extrapolated) | 1.2475 (not bounded) | 1.3006 (not bounded) | 1.2681 (not bounded) | 1.2369 (not bounded) | 1.2480 (not bounded) | 1.3015 (not bounded) |
+| sg13g2_nand3_1 | A-Y-B1C1 | rise | late, slow_hot | 0.9059 | 0.9437 | 0.9389 | 0.9096 | 0.9262 | 0.9268 |
+| sg13g2_nand3_1 | A-Y-B1C1 | fall | late, slow_hot | 1.0756 (not bounded) | 1.1280 (not bounded) | 1.1313 (not bounded) | 1.1176 (not bounded) | 1.1277 (not bounded) | 1.1363 (not bounded) |
+| sg13g2_nand3_1 | B-Y-A1C1 | rise | early, fast_cold (extrapolated) | 0.9634 (not bounded) | 1.0159 | 1.0238 | 0.8831 (not bounded) | 0.9978 (not bounded) | 1.0124 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_cold (extrapolated) | 0.7760 (not bounded) | 0.8210 (not bounded) | 0.8176 (not bounded) | 0.7582 (not bounded) | 0.7931 (not bounded) | 0.7972 (not bounded) |
+| sg13g2_nand3_1 | B-Y-A1C1 | rise | early, fast_hot | 0.9971 (not bounded) | 1.0314 | 1.0672 | 1.0339 | 1.1498 | 1.0318 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | early, fast_hot | 0.8576 (not bounded) | 0.8963 (not bounded) | 0.8435 (not bounded) | 0.9917 (not bounded) | 1.0662 | 0.8714 (not bounded) |
+| sg13g2_nand3_1 | B-Y-A1C1 | rise | late, slow_cold (extrapolated) | 0.9548 | 1.0345 (not bounded) | 1.0045 (not bounded) | 0.8857 | 0.9126 | 0.9919 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_cold (extrapolated) | 1.2523 (not bounded) | 1.3122 (not bounded) | 1.2748 (not bounded) | 1.2449 (not bounded) | 1.2530 (not bounded) | 1.3068 (not bounded) |
+| sg13g2_nand3_1 | B-Y-A1C1 | rise | late, slow_hot | 0.9013 | 0.9514 | 0.9466 | 0.9178 | 0.9338 | 0.9345 |
+| sg13g2_nand3_1 | B-Y-A1C1 | fall | late, slow_hot | 1.0971 (not bounded) | 1.1443 (not bounded) | 1.1474 (not bounded) | 1.1334 (not bounded) | 1.1409 (not bounded) | 1.1496 (not bounded) |
+| sg13g2_nand3_1 | C-Y-A1B1 | rise | early, fast_cold (extrapolated) | 0.9639 (not bounded) | 1.0144 | 1.0226 | 0.8853 (not bounded) | 1.0002 | 1.0133 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_cold (extrapolated) | 0.7759 (not bounded) | 0.8088 (not bounded) | 0.8042 (not bounded) | 0.7654 (not bounded) | 0.7898 (not bounded) | 0.7939 (not bounded) |
+| sg13g2_nand3_1 | C-Y-A1B1 | rise | early, fast_hot | 1.0012 | 1.0337 | 1.0727 | 1.0387 | 1.1551 | 1.0369 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | early, fast_hot | 0.8458 (not bounded) | 0.8701 (not bounded) | 0.8228 (not bounded) | 1.0036 | 1.0560 | 0.8597 (not bounded) |
+| sg13g2_nand3_1 | C-Y-A1B1 | rise | late, slow_cold (extrapolated) | 0.9446 | 1.0244 (not bounded) | 0.9947 | 0.8799 | 0.9036 | 0.9838 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_cold (extrapolated) | 1.2763 (not bounded) | 1.3301 (not bounded) | 1.2807 (not bounded) | 1.2478 (not bounded) | 1.2533 (not bounded) | 1.3071 (not bounded) |
+| sg13g2_nand3_1 | C-Y-A1B1 | rise | late, slow_hot | 0.8768 | 0.9386 | 0.9338 | 0.9024 | 0.9237 | 0.9244 |
+| sg13g2_nand3_1 | C-Y-A1B1 | fall | late, slow_hot | 1.1017 (not bounded) | 1.1418 (not bounded) | 1.1447 (not bounded) | 1.1270 (not bounded) | 1.1320 (not bounded) | 1.1407 (not bounded) |
