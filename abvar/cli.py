@@ -393,7 +393,8 @@ def parser():
     sub = command("paths", paths, "the adder mapped by Yosys on every library, timed with its SDF, and its "
                                   "sensitised paths against ngspice")
     sub.add_argument("--report", dest="paths_report", default=REPORTS["paths"])
-    sub = command("levers", levers, "cost of the Monte Carlo sample decks split by arc state, and the study's step against the nldm step")
+    sub = command("levers", levers, "cost of the Monte Carlo sample decks split by arc state, and the study's "
+                                    "step against the nldm step")
     sub.add_argument("--cell", default="sg13g2_nand3_1")
     sub.add_argument("--case", choices=corners.CASES, default="slow_hot")
     sub.add_argument("--split-samples", dest="split_samples", type=int, default=10)

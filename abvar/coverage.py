@@ -319,8 +319,9 @@ def cell_derates(worst_points):
 # that set each mission corner's G, and that point is then valued on the first `global_point` seeds
 # of the study's range at its case (200, the specification's largest count), over every arc state
 # and edge of the cell there. The first seeds are the study's own. The added ones run a deck of
-# that point alone, every arc state of the cell in it, at the study's step. One more such deck runs the study's first seed, and it must give the study's
-# figures at that point exactly, which shows that the added decks draw as the study's did.
+# that point alone, every arc state of the cell in it, at the study's step. One more such deck
+# runs the study's first seed, and it must give the study's figures at that point exactly, which
+# shows that the added decks draw as the study's did.
 POINT_STUDY = "global_point"
 POINT_STAGE = "coverage-point"
 POINT_RESULT = "mc_points.json"
@@ -408,7 +409,8 @@ def extend_points(build, mc, mc_path, targets, seeding, command, workers=None):
         for arc in arcs:
             point = arc["points"][index]
             if (point["slew_ns"], point["load_pf"]) != (slew, load):
-                raise CoverageError(f"{mc_path}: {cell.name} {arc['label']} point {index} is not at {slew} ns, {load} pF")
+                raise CoverageError(f"{mc_path}: {cell.name} {arc['label']} point {index} is not at {slew} ns, "
+                                    f"{load} pF")
             again = _point_values(checked, arc["label"], 0)
             for (edge, quantity), values in again.items():
                 first = point[edge][f"{quantity}_ns"][0]
@@ -718,10 +720,12 @@ def markdown(mc, command, date, found, derates, by_cell, worst_points, ends, lib
         "",
         "Each mission corner's AOCV derates are multiplied by its global derate G. G covers the sampling error "
         "of its own figures. It rests on μ ± kσ, the one-sided normal tolerance bound that lies beyond the 3σ "
-        f"point of the spread with {100 * COVER_CONFIDENCE:g}% confidence. The study's figures choose the point, "
-        f"where the ratio of μ ± kσ over the mission table lies furthest out (k is "
-        f"{tolerance_factor(mc['samples']):.3f} at the study's {mc['samples']} samples), and G is that ratio on "
-        f"the samples the point holds at the end (k is {tolerance_factor(shown):.3f} at {shown}). The ratio of μ ± 3σ at the same point is given beside it. " + _points_text(points),
+        f"point of the spread with {100 * COVER_CONFIDENCE:g}% confidence. The study's figures choose the cell and "
+        f"point where the ratio of μ ± kσ over the mission table lies furthest out (k is "
+        f"{tolerance_factor(mc['samples']):.3f} at the study's {mc['samples']} samples). G is the furthest such "
+        "ratio over every arc and edge of that cell at that point, on the samples the point holds at the end (k is "
+        f"{tolerance_factor(shown):.3f} at {shown}). The ratio of μ ± 3σ of the same arc and edge is given beside "
+        "it. " + _points_text(points),
         "",
         "| mission corner | check | G | ratio of μ ± kσ | μ ± 3σ there | samples | at |",
         "|---|---|---:|---:|---:|---:|---|",

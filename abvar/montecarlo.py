@@ -239,7 +239,8 @@ def levers(build, mc_path, cell_name, case, split_samples, workers=None):
                     differences = {
                         "sigma_pct": 100 * (found.sigma / nldm.sigma - 1),
                         "mean_pct": 100 * (found.mu / nldm.mu - 1),
-                        "bound_pct": 100 * ((found.mu + sign * 3 * found.sigma) / (nldm.mu + sign * 3 * nldm.sigma) - 1),
+                        "bound_pct": 100 * ((found.mu + sign * 3 * found.sigma)
+                                            / (nldm.mu + sign * 3 * nldm.sigma) - 1),
                     }
                     for name, value in differences.items():
                         if abs(value) > abs(worst[name]):

@@ -102,7 +102,8 @@ def collect(build, jobs, results, cases, point_sets, signed_delays=False):
         arc_list = cellmod.arcs(cell)
         tags = [tag(i) for i in range(len(arc_list))]
 
-        differing = repeat_differs(values, job.context["repeats"], tags) if job.context.get("repeated", True) else []
+        repeated = job.context.get("repeated", True)
+        differing = repeat_differs(values, job.context["repeats"], tags) if repeated else []
         if differing:
             raise MonteCarloError(f"{job.folder(build)}: the repeated first point differs: {differing[0]}")
 

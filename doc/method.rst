@@ -172,7 +172,7 @@ The cold corners of the reference mission lie at −55.0 °C, below the −40 °
 Monte Carlo
 -----------
 
-A Monte Carlo sample is one deck with one seed. The mc stage writes ``.option seed = N`` into the netlist, because ngspice draws both the global and the mismatch parameters while it reads the netlist, so ``set rndseed`` in ``.control`` would come too late. The seeds and the sample count of every study come from the sample plan (Sample plan below). A sample deck is the arc deck of the nldm stage with one instance of the cell for each arc state, each on its own supply, input source and load. It steps through its points with ``alter`` only, which keeps the draws, and ends by measuring its first point again. A sample whose repeated point differs from the first in any measure fails, and a failed sample fails the study with its run folder named. No sample is dropped or replaced. The one deck of another form is the point deck with which the coverage stage adds samples at the point that sets a global derate (Corner coverage below). It holds that one point and runs it once, and a deck of the same form on the study's first seed must give the study's figures at that point exactly.
+A Monte Carlo sample is one deck with one seed. The mc stage writes ``.option seed = N`` into the netlist, because ngspice draws both the global and the mismatch parameters while it reads the netlist, so ``set rndseed`` in ``.control`` would come too late. The seeds and the sample count of every study come from the sample plan (Sample plan below). A sample deck is the arc deck of the nldm stage with one instance of the cell for each arc state, each on its own supply, input source and load. It steps through its points with ``alter`` only, which keeps the draws, and ends by measuring its first point again. A sample whose repeated point differs from the first in any measure fails, and a failed sample fails the study with its run folder named. No sample is dropped or replaced. The coverage stage adds samples at the point that sets a global derate with a deck of another form (Corner coverage below). It holds that one point and runs it once, and a deck of the same form on the study's first seed must give the study's figures at that point exactly.
 
 The global-and-local study uses the section that ``doc/kit_notes.rst`` describes, the kit's tt global statistics together with its mismatch, because the kit has global statistics only at tt. It runs at the Vdd and Tj of each of the four thermal cases with the tt models. For the reference mission these are 1.08 V at 116.2 °C (slow_hot) and at −55.0 °C (slow_cold), and 1.32 V at −55.0 °C (fast_cold) and at 127.7 °C (fast_hot). Before the study, the stage runs the composition check of the generated section on a range of seeds of its own and stops when it fails.
 
@@ -206,7 +206,7 @@ The full run takes all nine points for all eight cells at every case. CI takes t
 
 buf_1 and nand3_1 are CI's chain cells, and an AOCV file's global derate must bound every cell that has a table in it (AOCV derates below), so both run at every case. buf_1 runs only at the first point of the diagonal (0.051 ns with 0.05 of its max_capacitance, 15 fF), the one nearest a chain stage, which keeps its decks to two transients (the point and the first one again). The cells of one case share that case's seeds. The choice and its cost are in ``reports/budget.md`` (Global-and-local study of the chain cells).
 
-inv_8 takes the two cases where the inversion shows most in it, the cold start at Vdd min and the hot die at Vdd max. Both Monte Carlo results record the plan they ran. Putting every arc state of a cell in one deck saved 16% against a deck for each (3.34 s against 3.98 s a nand3_1 sample, ``abvar levers``). The study steps at 19.93 ps at most, twice the nldm step, at about 0.70 of the cost, which pays for the added samples at the points that set G (Corner coverage below). ``abvar levers`` holds it to the nldm step on the study's 50 seeds of nand3_1 at slow_hot: σ, μ and μ ± 3σ of every arc, edge and point must stay within half the sigma check's bound, as the local study's step must (``reports/budget.md``, Monte Carlo sample decks). The study's figures were held so before the step was taken, when σ, μ and μ + 3σ moved by under 0.1%. In the timestep study this step kept every delay within 0.27% of the reference and missed the 0.5% only on an output transition (0.522%), and transitions stay out of the derates.
+inv_8 takes the two cases where the inversion shows most in it, the cold start at Vdd min and the hot die at Vdd max. Both Monte Carlo results record the plan they ran. Putting every arc state of a cell in one deck saves 4% against a deck for each (1.34 s against 1.39 s a nand3_1 sample at slow_hot, ``abvar levers``). The study steps at 19.93 ps at most, twice the nldm step, at 0.61 of the cost (2.21 s a sample at the nldm step), which pays for the added samples at the points that set G (Corner coverage below). ``abvar levers`` holds it to the nldm step on the study's 50 seeds of nand3_1 at slow_hot: σ, μ and μ ± 3σ of every arc, edge and point must stay within half the sigma check's bound, as the local study's step must (``reports/budget.md``, Monte Carlo sample decks). On the CI build of aab5155 σ lay within 0.14% of the nldm step's, μ and μ ± 3σ within 0.05%, and the largest move was 1.7% of the bound. In the timestep study this step kept every delay within 0.27% of the reference and missed the 0.5% only on an output transition (0.522%), and transitions stay out of the derates.
 
 The local study runs the kit's mismatch sections at the four mission corners themselves, mos_ss_mismatch at the two slow ones and mos_ff_mismatch at the two fast ones, with the same plan of cells, on seeds of each corner's own. In CI that is nand3_1 at mission_slow_hot and mission_fast_cold and inv_8 at mission_slow_cold and mission_fast_hot, and the full run takes every cell at every corner. Its sample decks hold every arc state of a cell and step through the cell's sigma grid and the checkpoints off it (below), 44 points and the first one again. Two levers keep the decks affordable. Each point's window comes from the corner's own nldm tables, the ramp and then 1.25 times the slowest state's delay plus three of its output transitions, rather than the nldm stage's rule. A window that proves too short still fails the sample, because every point checks that both edges settled within 1% of the rail. The transient steps at 49.85 ps at most, five times the nldm step, and ``abvar levers --study local`` holds σ at that step to σ at the nldm step on the same seeds (``reports/budget.md``). A third lever was built and measured, and not taken. It puts every slew of one grid load into one transient as a pulse train, each pulse in the window it had alone, so a deck runs 10 transients instead of 45: seven trains, the two checkpoints alone, and the whole first train again at the end, because a pulse inside a train starts from the state the pulses before it left. ``abvar levers --study local --lever trains`` ran both forms on the first 10 seeds at the study's step on two cores (``reports/budget.md``). The saving is only each transient's start-up, and the trains cost it back: an inv_8 deck took 13.0 s against 14.1 s, about 0.03 s saved a transient, and a nand3_1 deck took 17.2 s against 15.5 s. The trains also moved σ of nand3_1 C falling by up to 1.6 times the sigma check's bound (the late transition at a 2.5 ns ramp into 1 fF at mission_slow_hot, 4.35 ps against 2.72 ps), where the lever may move it by a fifth of the bound. inv_8 stayed within 19.5% of the bound. A probe deck outside the project's commands traced the cause: at the start of the later pulses of a train the internal nodes of nand3_1's nmos stack sat at 0.60 to 0.70 V against 0.89 to 0.91 V at DC, because the windows wait only for the output to settle. The same probe measured the start-up itself on the sample000 decks of both cells at mission_slow_hot and mission_fast_cold: 7 to 15 ms a transient (45 transients stopped at 20 ps, less the 0.25 to 0.28 s deck start), 2.5 to 4.3% of a deck, and valgrind counted 1.2% (inv_8) and 2.7% (nand3_1) fewer instructions for a deck of trains, because each pulse still starts on a ramp corner with small steps and every measure searches a vector six times as long. So the local study keeps a transient a point. With both cells at the two corners of the earlier design, CI's local study took 1580 s on two cores on a clean clone, on a day when every CI part ran about 1.5 times as long as before (1026 s then, ``reports/budget.md``), past the ten minutes that the budget gives it with its checks, and ``signoff/pending`` holds that figure. CI's local study now takes one cell a corner, which gives four decks a seed, one at each corner. That still took 1440 s on two cores, and CI as a whole ended 23 s past the hour on a clean clone while the machine ran slowly (``reports/budget.md``), so CI's local study also takes 30 samples where the rest of CI's Monte Carlo takes 50 (Sample plan below). The full run keeps 200 at every corner. At 30 samples the 95% interval of a σ runs from 0.80 to 1.34 times its value, against 0.84 to 1.25 at 50.
 
@@ -489,7 +489,7 @@ At these points inv_8 is slower cold at both supplies, so at Vdd max its fastest
 Findings
 ~~~~~~~~
 
-``reports/coverage.md`` holds the figures of the CI run of ``tests/ci.sh`` on aab5155 on eight cores (2026-12-21), with ``abvar coverage`` run again by the code of the commit that brought this text. Its ``abvar mc --sample ci`` took 50 samples at each case on seeds of the case's own (100000 to 100049 at slow_hot, and 101000, 102000 and 103000 onward at slow_cold, fast_cold and fast_hot), and ``abvar coverage`` took the point that sets each G to 200 (next section). A figure at such a point rests on its 200 samples. No table bounds the spread of a falling output of nand3_1 or inv_8 at any case where they ran.
+``reports/coverage.md`` holds the figures of the CI run of ``tests/ci.sh`` on aab5155 on eight cores (2026-12-21), with ``abvar coverage`` run again by the code of 37ada6b. Its ``abvar mc --sample ci`` took 50 samples at each case on seeds of the case's own (100000 to 100049 at slow_hot, and 101000, 102000 and 103000 onward at slow_cold, fast_cold and fast_hot), and ``abvar coverage`` took the point that sets each G to 200 (next section). A figure at such a point rests on its 200 samples. No table bounds the spread of a falling output of nand3_1 or inv_8 at any case where they ran.
 
 At slow_hot nand3_1 falling reaches 1.1017 of the kit's slow table (C at 0.45 ns and 90 fF) and 1.1474 of mission_slow_hot (B there), and its rising outputs and buf_1 stay within every slow table. At slow_cold nand3_1 falling reaches 1.2763 of the kit's slow_1p08V_125C table (C at 1.8 ns and 0.24 pF, 1.3301 of our own run of it), inv_8 falling 1.0945 at 0.051 ns and 0.12 pF (1.1648 of our own run) and buf_1 falling 1.0037. The kit's 125 °C corner therefore still does not bound the cold start. There every rising output stays within the kit's table, while those of inv_8 and nand3_1 exceed our own run of it by up to 3.5% (nand3_1 B), and nand3_1 B rising reaches 1.0045 of mission_slow_cold.
 
@@ -548,7 +548,7 @@ G, the coverage ratios and the AOCV stage's global chain playback all rest on th
 
 At the point that sets G, G stands for σG = (G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one, with the draw's mean μ and the mission table's value T. G bounds the draw when σG is at least the draw's σ, and the two must match within 10% or 1 ps, the specification's sigma bound. The check also takes the draw's μ ± 3σ over the mission table at every arc, edge and point of those cells, and G must bound each of them. A corner that misses at the point that sets G stands in ``signoff/pending`` as ``abvar:derate_check:CORNER``, and one whose G leaves a point unbounded as ``abvar:derate_bound:CORNER``, each stating its figure. The command fails when a row is missing, states another figure or stands for a corner that passes, and in CI ``tests/test_derate_check.py`` holds the committed report and ``signoff/pending`` to each other and fails when the build's G or the point that sets it differs from the one the report checked, so a G that moves calls for the check again. The draw takes 2400 decks, so it runs outside CI, after ``abvar aocv``.
 
-On the CI build of aab5155 (``tests/ci.sh`` on eight cores), with ``abvar coverage`` and ``abvar aocv`` run again by the code of the commit that brought this text, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases, 2249 s of ngspice on eight workers) gave, times in ps:
+On the CI build of aab5155 (``tests/ci.sh`` on eight cores), with ``abvar coverage`` and ``abvar aocv`` run again by the code of 37ada6b, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases, 2249 s of ngspice on eight workers) gave, times in ps:
 
 .. list-table::
    :header-rows: 1
@@ -655,7 +655,7 @@ The rf_type of a cell's tables depends on its chain arc. A cell whose arc invert
 
 G comes from ``global_derates_by_cell`` in ``build/coverage.json`` (Corner coverage above), which gives each mission corner the global derate of every cell that the global-and-local study ran at its case, at least 1 at the slow corners and at most 1 at the fast ones. A corner's tables hold only the table cells that have such a derate, and G of the corner's file is the worst of theirs (the largest late, the smallest early). A G taken from a cell that a path does not hold can leave that path short (Design review findings, Review after the AOCV stage, row 24). A table cell without a global derate at the corner gets no table there, and the mixed chains that hold it are not played back there. Both stand in ``signoff/pending`` under ``abvar:aocv_cells:CORNER``, and the row must name every such cell and chain. G multiplies every depth alike, because global spread does not average out along a path. The stage stops when the field is missing or garbled, a derate lies on the wrong side of 1, a cell is unknown, or the worst of a corner's cells is not the corner's own ``global_derates`` entry. s(N) still comes from every chained cell, whether or not it has a table at the corner.
 
-Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on aab5155 on eight cores, with ``abvar coverage`` and ``abvar aocv`` run again by the code of the commit that brought this text) begins so:
+Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on aab5155 on eight cores, with ``abvar coverage`` and ``abvar aocv`` run again by the code of 37ada6b) begins so:
 
 .. code-block:: text
 
@@ -770,7 +770,7 @@ At 8 samples a side the margin check's bound is wide, 0.148 to 6.75 over the 192
 Findings of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of ad31ab2 (``reports/budget.md``), whose 140 chain decks measured every depth in 733 s of ngspice on two workers, and G and the global excess below from the CI run on aab5155 on eight cores with ``abvar coverage`` and ``abvar aocv`` run again by the code of the commit that brought this text, whose chains gave the same figures. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
+The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of ad31ab2 (``reports/budget.md``), whose 140 chain decks measured every depth in 733 s of ngspice on two workers, and G and the global excess below from the CI run on aab5155 on eight cores with ``abvar coverage`` and ``abvar aocv`` run again by the code of 37ada6b, whose chains gave the same figures. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
 
 Every mission corner passed every check that withholds a file and got an AOCV file. G came from nand3_1 at every corner (Corner coverage, Findings), and s(N) stayed at or below 1.035, the largest at mission_slow_hot, where the single-stage σ of the two cells lay furthest apart:
 

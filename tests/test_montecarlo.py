@@ -297,6 +297,75 @@ def test_levers_refuse_a_study_at_the_nldm_step(tmp_path, no_decks):
         montecarlo.levers(tmp_path, path, NAND3.name, "slow_hot", 2)
 
 
+def lever_study(build, samples=4):
+    """A study of nand3_1 at slow_hot at the study's step, delays and transitions near 500 ps with a 50 ps spread."""
+    offsets = [-1.2, -0.3, 0.4, 1.1][:samples]
+    arcs = []
+    for label in ("A-Y-B1C1", "B-Y-A1C1", "C-Y-A1B1"):
+        points = []
+        for slew, load in montecarlo.cell_points(NAND3, "ci"):
+            values = [0.5 + 0.05 * offset for offset in offsets]
+            points.append({"slew_ns": slew, "load_pf": load,
+                           **{edge: {"delay_ns": list(values), "transition_ns": list(values)}
+                              for edge in ("rise", "fall")}})
+        arcs.append({"cell": NAND3.name, "label": label, "condition": "slow_hot", "points": points})
+    first = PLAN.first("global_local", "slow_hot")
+    content = {"study": "global_local", "models": {"file": MODELS[0], "section": MODELS[1]},
+               "seeds": {case: [PLAN.first("global_local", case), PLAN.first("global_local", case) + samples - 1]
+                         for case in corners.CASES},
+               "samples": samples, "subset": "ci", "transient": sampledecks.GLOBAL_TRANSIENT.label, "arcs": arcs}
+    assert content["seeds"]["slow_hot"][0] == first
+    path = build / "mc.json"
+    path.write_text(json.dumps(content))
+    return path
+
+
+@pytest.mark.parametrize("stretch, refused", [(0.0537, True), (0.0515, False)], ids=["past half", "inside half"])
+def test_levers_refuse_a_step_past_half_the_sigma_bound(tmp_path, monkeypatch, stretch, refused):
+    # the nldm step's spread is the study's stretched by 1 + stretch about its mean: the study's sigma then lies
+    # stretch/(1 + stretch) under it, 51% of the 10% bound for 0.0537 and 49% for 0.0515
+    write_thermal(tmp_path)
+    path = lever_study(tmp_path)
+    study = json.loads(path.read_text())
+    monkeypatch.setattr(sampledecks, "sample_job", lambda build, cell, corner, points, seed, index, models, transient,
+                        stage="mc", **options: spice.Job(stage, cell.name, corner.name, f"sample{index:03d}", "arc.sp"))
+    monkeypatch.setattr(arcdecks, "multi_arc_job", lambda build, cell, corner, arcs, points, transient, name, stage,
+                        tags, **options: spice.Job(stage, cell.name, corner.name, name, "arc.sp", {"options": ""}))
+
+    def run_jobs(stage, jobs, build, workers=None, progress=True, seconds=None):
+        for job in jobs:
+            seconds[job.key] = 1.0
+        return {job.key: {} for job in jobs}
+
+    def collect(build, jobs, results, cases, point_sets, signed_delays=False):
+        entries = []
+        for arc in study["arcs"]:
+            points = []
+            for point in arc["points"]:
+                stretched = {}
+                for edge in ("rise", "fall"):
+                    stretched[edge] = {}
+                    for kind, values in point[edge].items():
+                        mean = sum(values) / len(values)
+                        stretched[edge][kind] = [mean + (1 + stretch) * (value - mean) for value in values]
+                points.append({"slew_ns": point["slew_ns"], "load_pf": point["load_pf"], **stretched})
+            entries.append({"cell": arc["cell"], "label": arc["label"], "condition": arc["condition"],
+                            "points": points})
+        return entries
+
+    monkeypatch.setattr(spice, "run_jobs", run_jobs)
+    monkeypatch.setattr(sampledecks, "collect", collect)
+    if refused:
+        with pytest.raises(montecarlo.MonteCarloError, match="the study's step moved .* by 51% of the sigma check's "
+                                                              "bound, more than the 50% allowed"):
+            montecarlo.levers(tmp_path, path, NAND3.name, "slow_hot", 2)
+    else:
+        found = json.loads(montecarlo.levers(tmp_path, path, NAND3.name, "slow_hot", 2).read_text())
+        assert found["share"]["share"] == pytest.approx(0.0515 / 1.0515 / 0.1, rel=1e-6)
+        assert found["study_worst"]["sigma_pct"] == pytest.approx(100 * (1 / 1.0515 - 1), rel=1e-6)
+    assert (tmp_path / "mc_levers.json").is_file()
+
+
 @pytest.mark.parametrize("case, name", CI_PAIRS)
 def test_levers_go_on_for_a_pair_of_the_study(tmp_path, no_decks, case, name):
     write_thermal(tmp_path)
