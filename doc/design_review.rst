@@ -240,5 +240,5 @@ Probes on the committed libraries and one reader of the changed plan found these
      - ``abvar derate-check``, outside CI (``reports/derate_check.md``)
    * - 34
      - the 95% tolerance bound on 50 samples made G stand for a σ 31% over a 300-sample draw's at mission_slow_cold
-     - the point that sets G is valued on 200 samples at 80% confidence
+     - G is taken over every arc at its point, on 200 samples at 80% confidence
      - ``abvar derate-check`` (``reports/derate_check.md``)

@@ -13,7 +13,7 @@ On a fresh machine, from the project's root:
 
 Both install into a virtual environment `.venv/` in the project's root, so they also work where `python3` is a distribution's own and refuses a plain `pip install` (PEP 668). On Debian that needs the `python3-venv` package. Later commands run in the same shell, or after `. .venv/bin/activate`.
 
-The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. Each mission corner's global derate G is the ratio of that spread's tolerance bound, which lies beyond its 3σ point with 80% confidence, to the corner's own tables, at the point where the study puts it furthest out. That point alone then runs on more seeds of the study's range, up to 200 samples, and G is taken on all of them. Last, it runs the Monte Carlo of 16-stage cell chains at the four mission corners, turns them into AOCV derates against logic depth with each corner's global derate multiplied in, plays them back in OpenSTA at every depth from 1 to 16 on a mixed chain and on each cell's own chain, and writes one AOCV file for each mission corner that passes under `build/aocv/` (`reports/aocv.md`). Last of all, Yosys maps a 5-bit adder with a parity tree onto each of the seven libraries, OpenSTA times it and writes SDF that it reads back, and the longest paths that a vector pair sensitises, one ending on a rising and one on a falling output, are simulated whole in ngspice and held to 10% in both analyses. The same stage holds OpenSTA's arrivals on the 16-stage nand3_1 and buf_1 chains to their nominal ngspice decks at depths 1, 4, 8 and 16, also to 10% in both analyses (`reports/paths.md`). CI chains buf_1 and nand3_1 with 8 samples a set. CI's local study takes one sample cell a mission corner (nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot) with 30 samples. CI's global-and-local study takes the same cells and both chain cells at every case, because an AOCV file's global derate must bound every cell with a table in it, with 50 samples and 200 at the point that sets each G (`reports/budget.md` gives the reasons). The full run takes every cell everywhere with 200. These counts and every study's seeds, a range of its own at each case or mission corner, form the sample plan in `abvar/sampleplan.py` (`doc/method.rst`, Sample plan). The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
+The first command extracts the eight library cells, measures Vth and k, sweeps the four CI sample cells over supply and temperature, fits their alpha-power laws, measures the power of all eight cells, solves the junction temperature of the reference mission's four cases and characterises the sample at the three kit corners and the four mission corners. It writes one Liberty file per corner under `build/lib/`. Before the Liberty is written, the local Monte Carlo at the four mission corners gives the POCV sigma tables that go into the mission corners' libraries, and after it a second simulation at every mission corner and OpenSTA check them (`reports/pocv.md`). It then runs the global-and-local Monte Carlo at the four cases' supply and junction temperature and compares its spread with the corner tables in `reports/coverage.md`. Each mission corner's global derate G is the ratio of that spread's tolerance bound, which lies beyond its 3σ point with 80% confidence, to the corner's own tables, at the point where the study puts it furthest out. That point alone then runs on more seeds of the study's range, up to 200 samples, and G is the furthest such ratio over every arc of the cell there on all of them. Last, it runs the Monte Carlo of 16-stage cell chains at the four mission corners, turns them into AOCV derates against logic depth with each corner's global derate multiplied in, plays them back in OpenSTA at every depth from 1 to 16 on a mixed chain and on each cell's own chain, and writes one AOCV file for each mission corner that passes under `build/aocv/` (`reports/aocv.md`). Last of all, Yosys maps a 5-bit adder with a parity tree onto each of the seven libraries, OpenSTA times it and writes SDF that it reads back, and the longest paths that a vector pair sensitises, one ending on a rising and one on a falling output, are simulated whole in ngspice and held to 10% in both analyses. The same stage holds OpenSTA's arrivals on the 16-stage nand3_1 and buf_1 chains to their nominal ngspice decks at depths 1, 4, 8 and 16, also to 10% in both analyses (`reports/paths.md`). CI chains buf_1 and nand3_1 with 8 samples a set. CI's local study takes one sample cell a mission corner (nand3_1 at mission_slow_hot and mission_fast_cold, inv_8 at mission_slow_cold and mission_fast_hot) with 30 samples. CI's global-and-local study takes the same cells and both chain cells at every case, because an AOCV file's global derate must bound every cell with a table in it, with 50 samples and 200 at the point that sets each G (`reports/budget.md` gives the reasons). The full run takes every cell everywhere with 200. These counts and every study's seeds, a range of its own at each case or mission corner, form the sample plan in `abvar/sampleplan.py` (`doc/method.rst`, Sample plan). The second command runs the same flow, then `signoff run signoff/ci.toml`, prints `signoff/pending` and runs the pytest suite. `.ci/run` installs what CI needs and calls the second command.
 
 ## Corners
 

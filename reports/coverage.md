@@ -93,7 +93,7 @@ Delays only, at the worst point of each arc and edge. Times in ps.
 
 ## Global derates
 
-Each mission corner's AOCV derates are multiplied by its global derate G. G covers the sampling error of its own figures. It rests on μ ± kσ, the one-sided normal tolerance bound that lies beyond the 3σ point of the spread with 80% confidence. The study's figures choose the cell and point where the ratio of μ ± kσ over the mission table lies furthest out (k is 3.325 at the study's 50 samples). G is the furthest such ratio over every arc and edge of that cell at that point, on the samples the point holds at the end (k is 3.150 at 200). The ratio of μ ± 3σ of the same arc and edge is given beside it. The points that set G took more samples: sg13g2_nand3_1 at slow_hot at 0.45 ns, 0.09 pF took seeds 100050 to 100199 (151 decks with the check of seed 100000, 79 s of ngspice); sg13g2_nand3_1 at slow_cold at 0.051 ns, 0.015 pF took seeds 101050 to 101199 (151 decks with the check of seed 101000, 56 s of ngspice); sg13g2_nand3_1 at fast_cold at 0.45 ns, 0.09 pF took seeds 102050 to 102199 (151 decks with the check of seed 102000, 71 s of ngspice); sg13g2_nand3_1 at fast_hot at 1.8 ns, 0.24 pF took seeds 103050 to 103199 (151 decks with the check of seed 103000, 141 s of ngspice). Each deck of the check gave the study's figures at its point exactly.
+Each mission corner's AOCV derates are multiplied by its global derate G. G covers the sampling error of its own figures. It rests on μ ± kσ, the one-sided normal tolerance bound that lies beyond the 3σ point of the spread with 80% confidence. The study's figures choose the cell and point where the ratio of μ ± kσ over the mission table lies furthest out (k is 3.325 at the study's 50 samples). G is the furthest such ratio over every arc and edge of that cell at that point, on the samples the point holds at the end (k is 3.150 at 200). The ratio of μ ± 3σ of the same arc and edge is given beside it. The points that set G took more samples: sg13g2_nand3_1 at slow_hot at 0.45 ns, 0.09 pF took seeds 100050 to 100199 (151 decks with the check of seed 100000, 76 s of ngspice); sg13g2_nand3_1 at slow_cold at 0.051 ns, 0.015 pF took seeds 101050 to 101199 (151 decks with the check of seed 101000, 51 s of ngspice); sg13g2_nand3_1 at fast_cold at 0.45 ns, 0.09 pF took seeds 102050 to 102199 (151 decks with the check of seed 102000, 66 s of ngspice); sg13g2_nand3_1 at fast_hot at 1.8 ns, 0.24 pF took seeds 103050 to 103199 (151 decks with the check of seed 103000, 124 s of ngspice). Each deck of the check gave the study's figures at its point exactly.
 
 | mission corner | check | G | ratio of μ ± kσ | μ ± 3σ there | samples | at |
 |---|---|---:|---:|---:|---:|---|
