@@ -489,7 +489,7 @@ At these points inv_8 is slower cold at both supplies, so at Vdd max its fastest
 Findings
 ~~~~~~~~
 
-``reports/coverage.md`` holds the figures of the CI run of ``tests/ci.sh`` on aab5155 on eight cores (2026-12-21), with ``abvar coverage`` run again by the code of 37ada6b. Its ``abvar mc --sample ci`` took 50 samples at each case on seeds of the case's own (100000 to 100049 at slow_hot, and 101000, 102000 and 103000 onward at slow_cold, fast_cold and fast_hot), and ``abvar coverage`` took the point that sets each G to 200 (next section). A figure at such a point rests on its 200 samples. No table bounds the spread of a falling output of nand3_1 or inv_8 at any case where they ran.
+``reports/coverage.md`` holds the figures of the CI run of ``tests/ci.sh`` on the clean clone of 02703e6 (2026-12-22). Its ``abvar mc --sample ci`` took 50 samples at each case on seeds of the case's own (100000 to 100049 at slow_hot, and 101000, 102000 and 103000 onward at slow_cold, fast_cold and fast_hot), and ``abvar coverage`` took the point that sets each G to 200 (next section). A figure at such a point rests on its 200 samples. No table bounds the spread of a falling output of nand3_1 or inv_8 at any case where they ran.
 
 At slow_hot nand3_1 falling reaches 1.1017 of the kit's slow table (C at 0.45 ns and 90 fF) and 1.1474 of mission_slow_hot (B there), and its rising outputs and buf_1 stay within every slow table. At slow_cold nand3_1 falling reaches 1.2763 of the kit's slow_1p08V_125C table (C at 1.8 ns and 0.24 pF, 1.3301 of our own run of it), inv_8 falling 1.0945 at 0.051 ns and 0.12 pF (1.1648 of our own run) and buf_1 falling 1.0037. The kit's 125 °C corner therefore still does not bound the cold start. There every rising output stays within the kit's table, while those of inv_8 and nand3_1 exceed our own run of it by up to 3.5% (nand3_1 B), and nand3_1 B rising reaches 1.0045 of mission_slow_cold.
 
@@ -548,7 +548,7 @@ G, the coverage ratios and the AOCV stage's global chain playback all rest on th
 
 At the point that sets G, G stands for σG = (G·T − μ)/3 at a slow corner and (μ − G·T)/3 at a fast one, with the draw's mean μ and the mission table's value T. G bounds the draw when σG is at least the draw's σ, and the two must match within 10% or 1 ps, the specification's sigma bound. The check also takes the draw's μ ± 3σ over the mission table at every arc, edge and point of those cells, and G must bound each of them. A corner that misses at the point that sets G stands in ``signoff/pending`` as ``abvar:derate_check:CORNER``, and one whose G leaves a point unbounded as ``abvar:derate_bound:CORNER``, each stating its figure. The command fails when a row is missing, states another figure or stands for a corner that passes, and in CI ``tests/test_derate_check.py`` holds the committed report and ``signoff/pending`` to each other and fails when the build's G or the point that sets it differs from the one the report checked, so a G that moves calls for the check again. The draw takes 2400 decks, so it runs outside CI, after ``abvar aocv``.
 
-On the CI build of aab5155 (``tests/ci.sh`` on eight cores), with ``abvar coverage`` and ``abvar aocv`` run again by the code of 37ada6b, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases, 2249 s of ngspice on eight workers) gave, times in ps:
+On the CI build of aab5155 (``tests/ci.sh`` on eight cores), with ``abvar coverage`` and ``abvar aocv`` run again by the code of 37ada6b, which built the G and the points of the clean clone of 02703e6, ``abvar derate-check`` (seeds 118000 to 118299 at slow_hot, and 119000, 120000 and 121000 onward at the other cases, 2249 s of ngspice on eight workers) gave, times in ps:
 
 .. list-table::
    :header-rows: 1
@@ -655,7 +655,7 @@ The rf_type of a cell's tables depends on its chain arc. A cell whose arc invert
 
 G comes from ``global_derates_by_cell`` in ``build/coverage.json`` (Corner coverage above), which gives each mission corner the global derate of every cell that the global-and-local study ran at its case, at least 1 at the slow corners and at most 1 at the fast ones. A corner's tables hold only the table cells that have such a derate, and G of the corner's file is the worst of theirs (the largest late, the smallest early). A G taken from a cell that a path does not hold can leave that path short (Design review findings, Review after the AOCV stage, row 24). A table cell without a global derate at the corner gets no table there, and the mixed chains that hold it are not played back there. Both stand in ``signoff/pending`` under ``abvar:aocv_cells:CORNER``, and the row must name every such cell and chain. G multiplies every depth alike, because global spread does not average out along a path. The stage stops when the field is missing or garbled, a derate lies on the wrong side of 1, a cell is unknown, or the worst of a corner's cells is not the corner's own ``global_derates`` entry. s(N) still comes from every chained cell, whether or not it has a table at the corner.
 
-Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on aab5155 on eight cores, with ``abvar coverage`` and ``abvar aocv`` run again by the code of 37ada6b) begins so:
+Each mission corner that passes the playback and has at least one table cell gets ``build/aocv/abvar_sg13g2_CORNER.aocv``. A header of ``#`` lines names the corner with its Vdd and Tj, the model section, the seeds and sample count, G, s(N) and the command, and each cell and rf_type then gets a table with ``object_type: lib_cell``, ``delay_type: cell``, ``derate_type`` late or early, ``path_type: clock data``, ``object_spec`` as library/cell and the eight depths. The mission_slow_hot file of the CI sample (``lib/abvar_sg13g2_mission_slow_hot.aocv``, from the CI run of ``tests/ci.sh`` on the clean clone of 02703e6) begins so:
 
 .. code-block:: text
 
@@ -770,7 +770,7 @@ At 8 samples a side the margin check's bound is wide, 0.148 to 6.75 over the 192
 Findings of the CI sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of ad31ab2 (``reports/budget.md``), whose 140 chain decks measured every depth in 733 s of ngspice on two workers, and G and the global excess below from the CI run on aab5155 on eight cores with ``abvar coverage`` and ``abvar aocv`` run again by the code of 37ada6b, whose chains gave the same figures. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
+The figures below come from ``abvar chains --sample ci`` and ``abvar aocv --sample ci`` in the CI run of ``tests/ci.sh`` on the clean clone of 02703e6 (``reports/budget.md``), whose 140 chain decks measured every depth in 460 s of ngspice on two workers. At mission_slow_hot the table chains took seeds 108000 to 108007, the playback chains 112000 to 112007 and the global playback the global-and-local study's first 8 at slow_hot (100000 to 100007), and each other corner took the next range of each set up (``reports/aocv.md`` lists them). The mixed chain was buf_1, nand3_1 ×4, buf_1 ×3, nand3_1 ×2, buf_1 ×5, nand3_1.
 
 Every mission corner passed every check that withholds a file and got an AOCV file. G came from nand3_1 at every corner (Corner coverage, Findings), and s(N) stayed at or below 1.035, the largest at mission_slow_hot, where the single-stage σ of the two cells lay furthest apart:
 

@@ -148,22 +148,22 @@ Mapping, the STA sessions of the adder and of the chains, the search and the han
 
 ## Parts over their budget
 
-The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of ad31ab2 (57 min 47 s wall, CI on two cores below), except the nldm stage's mission corners, which that clone ran together with the kit corners (820 s for all seven). On their own they took 397 s on two cores with the windows from the kit corners' tables (below) and 576 s in the clean clone of ad3fe4f with the old window rule.
+The architecture costs CI's parts at the four mission corners. The measured figures come from the clean clone of 02703e6 (38 min 21 s wall, CI on two cores below), except the nldm stage's mission corners, which that clone ran together with the kit corners (470 s for all seven). On their own, in that clone's build and on two cores of their own after it, they took 253 s with the windows from the kit corners' tables (below), against 397 s on an earlier day and 576 s in the clean clone of ad3fe4f with the old window rule.
 
 | part | costed (s) | measured (s) | over by (s) |
 |---|---:|---:|---:|
-| nldm at the four mission corners | about 330 | 397 | 67 |
-| global-and-local study and coverage (mc, coverage) | at most 360 | 542 | 182 |
-| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 845 | 245 |
-| chains and their playback (chains, aocv) | at most 480 | 446 | none |
-| timed paths (paths) | at most 180 | 192 | 12 |
-| signoff run (ci.toml) | about 90 | 204 | 114 |
+| nldm at the four mission corners | about 330 | 253 | none |
+| global-and-local study and coverage (mc, coverage) | at most 360 | 370 | 10 |
+| local study and its checks (mc-local, pocv, pocv-check) | at most 600 | 537 | none |
+| chains and their playback (chains, aocv) | at most 480 | 274 | none |
+| timed paths (paths) | at most 180 | 157 | none |
+| signoff run (ci.toml) | about 90 | 179 | 89 |
 
-The clean clone of a71a4df, an hour before that of ad31ab2 with the same stages, decks and seeds, took 62 min 38 s (nldm 811 s, mc-local 832 s, mc 615 s, chains 417 s, paths 239 s, signoff 261 s). The clean clone of 78ef872, an hour after it with the same stages again, took 62 min 50 s, 3708 s in its parts.
+This machine ran the same stages much faster on the day of that clone than on earlier days. The clean clone of 37ada6b, just before it, ran sweep in 76 s, power 129 s, nldm 523 s, mc-local 595 s, mc 252 s, coverage 152 s, chains 279 s and paths 158 s, and failed sign-off's rebuilt check on AOCV files whose header named another command (mended in 02703e6). The clean clone of ad31ab2 took 57 min 47 s with nldm 820 s, mc-local 789 s, mc 533 s, chains 409 s, paths 192 s and signoff 204 s. That of a71a4df, an hour before it with the same stages, decks and seeds, took 62 min 38 s (nldm 811 s, mc-local 832 s, mc 615 s, chains 417 s, paths 239 s, signoff 261 s), and that of 78ef872, an hour after it, 62 min 50 s. So the parts that meet their costs today, the local study among them, went past them on those days, and CI as a whole ran past the hour. The parts that this change did not touch took 1.1 to 1.7 times as long on the clone of ad31ab2 as on that of 02703e6 (signoff 204 s against 179 s, nldm 820 s against 470 s), 2870 s in all against 1899 s. With mc and coverage slowed by the same 1.5 times, CI would take about 57 minutes there, near the hour. That is an estimate from those figures, not a run.
 
 The clean clone of c5ce3a2 ran the stages that this change did not touch slower than the clean clone of a4590fa, with the same decks and seeds: sweep 111 s against 100 s, power 207 s against 178 s, mc-local 1001 s against 814 s and mc 669 s against 591 s. The chains, whose windows follow the pin capacitance, took 408 s against 385 s. The nldm stage took 913 s against 709 s, although its pin capacitance decks now run one state for each arc in place of every side state. While that clone ran on its two cores, `abvar -j 1 nldm --cells sg13g2_nand3_1 --corners slow_1p08V_125C` ran on a third core with the code of bc13f80 and then on a fourth with the code of c5ce3a2, and took 115 s and 108 s, so the stage itself did not slow. The clean clone of e6a551a, after the second read of this change, took 65 min 34 s (nldm 891 s, mc-local 892 s, mc 572 s, chains 437 s, paths 218 s, signoff 307 s with 265 s of faults, section below). CI as a whole took 68 min 53 s on the first clone, 8 min 53 s past the hour, where the clone of a4590fa kept 1 min 46 s under it and that of cd20ee1 (53 min 33 s: mc-local 717 s, mc 551 s, chains 339 s, paths 157 s, signoff 283 s) 6 min 27 s. The clean clone of 5551a63 took 54 min 5 s while the machine ran slowly, and the clean clone of 03d57ce 42 min 17 s on a faster machine (nldm 585 s, mc-local 596 s, mc 394 s, chains 271 s, signoff 224 s), so the machine's speed moves each part by a fifth or more either way. The timed paths took 233 s against 151 s on the clone of a4590fa, with the 5-bit adder, the chain decks at the kit corners and the 14 chain STA runs (Timed paths above).
 
-The tests were run beside sign-off on a copy of that build under `taskset -c 2,3`, as a lever for the idle core that sign-off's planted faults leave. Both slowed past what they take one after the other: sign-off took 643 s and the tests 602 s, against 293 s and 113 s in the clone. CI therefore keeps them in turn, and the next lever is a further cut of CI's Monte Carlo sample, like the one after the clone of b61a377 (below), which is not taken here. `signoff/pending` holds the total as `abvar:budget:ci_total`.
+The tests were run beside sign-off on a copy of that build under `taskset -c 2,3`, as a lever for the idle core that sign-off's planted faults leave. Both slowed past what they take one after the other: sign-off took 643 s and the tests 602 s, against 293 s and 113 s in the clone. CI therefore keeps them in turn. Should CI pass the hour again, the next lever is a further cut of CI's Monte Carlo sample, like the one after the clone of b61a377 (below).
 
 The chains fit their eight minutes only as CI's sample was sized to the measured decks (Chain decks above): buf_1 and nand3_1 with 8 samples a set, one mixed chain, the four mission corners, 140 decks. At the architecture's 50 samples with inv_8, the table chains alone would take (15.3 + 5.8) s × 50 × 4 corners = 4220 s of deck time by the lever's figures, 35 minutes on two cores, before any playback chain.
 
@@ -182,7 +182,7 @@ Over the 17,040 delay, transition and energy values of the four corners, every d
 
 The margin of 1.75 comes from the same runs. Against their references, the corners' own delay plus three transitions are up to 1.35 times as long at mission_slow_cold (buf_1 from a 2.5074 ns slew into 1 fF) and 1.27 times at mission_fast_hot (inv_8 at the same point), and within 1.02 times at mission_slow_hot and mission_fast_cold. The stage prints, for each mission corner, the largest share of a window's time after the ramp that the corner's own delay and three transitions take. It was 57.7% at mission_slow_hot, 76.9% at mission_slow_cold, 58.1% at mission_fast_cold and 72.1% at mission_fast_hot, so the worst point keeps 1.3 times what its own tables need, more than the 1.25 with which the local study's windows settle. Of the whole window the corners' own need took at most 94.5%. No output ended further than 0.067% of Vdd from its rail, against the 1% that fails a job. Only the four CI cells were measured, and a cell of the full run whose window proves short fails its job with the folder named. On the new mission libraries `signoff run signoff/ci.toml --only models` passed (564 of 564 arc items).
 
-The global-and-local study and coverage took 361 s on the clean clone of 48b7f7d, 331 s on that of 31fac6c and 357 s on that of 17853b3, within their six minutes, but 391 s on the fast clean clone of ad3fe4f and 399 s on that of 5551a63 at the same 50 samples, so they sit at their bound and `signoff/pending` holds the last figure. Its lever, the coarser step of the Monte Carlo sample decks section (19.93 ps), is now taken, and it pays for the 604 decks with which `abvar coverage` takes the point that sets each G to 200 samples (Direct check of the global derate above).
+The global-and-local study and coverage took 361 s on the clean clone of 48b7f7d, 331 s on that of 31fac6c and 357 s on that of 17853b3, within their six minutes, but 391 s on the fast clean clone of ad3fe4f and 399 s on that of 5551a63 at the same 50 samples, so they sat at their bound, and with the points that set G they lie 10 s past it on the clean clone of 02703e6, which `signoff/pending` holds. Its lever, the coarser step of the Monte Carlo sample decks section (19.93 ps), is now taken, and it pays for the 604 decks with which `abvar coverage` takes the point that sets each G to 200 samples (Direct check of the global derate above).
 
 Beside the sample cut, the local study has no lever that holds. A probe script over abvar's own local sample decks (6 seeds, 6 ngspice runs sharing the machine with a CI run on two other cores) timed the step and the tolerances against the study's setting:
 
@@ -193,36 +193,36 @@ Beside the sample cut, the local study has no lever that holds. A probe script o
 | reltol 1e-3 | 13.87 | 8.16 | 53% |
 | trtol 1, reltol 1e-3 | 11.57 | 5.08 | 202% |
 
-Each moved a sigma past the 50% of the bound that the step lever may use (the worst were rising transitions into 1 fF), and a maximum step of 10 or 20 times the nldm step in place of 5 saved only 5 to 15% in a run of its own (nand3_1 at mission_slow_hot and inv_8 at mission_slow_cold). The pulse trains do not hold (section above). The arc deck now saves only the vectors its measures read. A nand3_1 local sample deck ran about a tenth faster so (16.91 against 14.94 s and 14.03 against 12.56 s, in two alternating pairs on one core), the nldm stage 2% faster (49.3 against 50.3 s for inv_8 and nand3_1 at mission_slow_cold on four cores), and the global-and-local samples and the nldm tables came out equal to the last digit. `signoff/pending` holds the local study's figure.
+Each moved a sigma past the 50% of the bound that the step lever may use (the worst were rising transitions into 1 fF), and a maximum step of 10 or 20 times the nldm step in place of 5 saved only 5 to 15% in a run of its own (nand3_1 at mission_slow_hot and inv_8 at mission_slow_cold). The pulse trains do not hold (section above). The arc deck now saves only the vectors its measures read. A nand3_1 local sample deck ran about a tenth faster so (16.91 against 14.94 s and 14.03 against 12.56 s, in two alternating pairs on one core), the nldm stage 2% faster (49.3 against 50.3 s for inv_8 and nand3_1 at mission_slow_cold on four cores), and the global-and-local samples and the nldm tables came out equal to the last digit. The local study now meets its ten minutes on the clean clone of 02703e6 (Parts over their budget above).
 
 The signoff run holds seven planted faults, and slow_temperatures_swapped characterises inv_8 again at mission_slow_cold before its check, while each AOCV fault runs `abvar aocv` again in its copy (the faults check took 134 s of the 168 s). The faults are the specification's, so nothing is cut.
 
 ## CI on two cores
 
-This section was rewritten by `abvar report ci-times` on 2026-12-21.
+This section was rewritten by `abvar report ci-times` on 2026-12-22.
 
-`tests/ci.sh` from .ci/run on a clean clone of ad31ab2, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (57 min 47 s wall for .ci/run as a whole, pip install included), each part timed by the script.
+`tests/ci.sh` from .ci/run on a clean clone of 02703e6, under taskset -c 0,1 with an empty HOME and every other process of the machine kept on its other cores (38 min 21 s wall for .ci/run as a whole, pip install included), each part timed by the script.
 
 | part | wall time (s) |
 |---|---:|
-| extract | 5 |
+| extract | 3 |
 | vth | 2 |
-| sweep | 95 |
-| fit | 2 |
-| power | 177 |
-| thermal | 3 |
-| nldm | 820 |
-| mc-local | 789 |
+| sweep | 60 |
+| fit | 1 |
+| power | 123 |
+| thermal | 2 |
+| nldm | 470 |
+| mc-local | 502 |
 | pocv | 3 |
-| liberty | 2 |
-| pocv-check | 53 |
-| mc | 533 |
-| coverage | 9 |
-| chains | 409 |
-| aocv | 37 |
-| paths | 192 |
-| signoff | 204 |
-| pytest | 77 |
-| total | 3412 |
+| liberty | 1 |
+| pocv-check | 32 |
+| mc | 224 |
+| coverage | 146 |
+| chains | 252 |
+| aocv | 22 |
+| paths | 157 |
+| signoff | 179 |
+| pytest | 90 |
+| total | 2269 |
 
-The CI parts took 56.9 minutes against the 60 minutes allowed.
+The CI parts took 37.8 minutes against the 60 minutes allowed.
