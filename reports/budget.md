@@ -131,7 +131,7 @@ We take nand3_1 on three points at every case and buf_1 on its chain point. In t
 
 `abvar derate-check` runs the global-and-local study's sample decks of buf_1 and nand3_1 again on 300 seeds of its own at each case, so that each corner's G can be set against a draw that did not make it (`doc/method.rst`, Corner coverage). Its 2400 decks took 2249 s of ngspice on eight workers at the study's 19.93 ps step, on the CI build of aab5155 on eight cores with `abvar coverage` and `abvar aocv` run again by the code of 37ada6b, and CI's hour on two cores is already spent (CI on two cores below). CI therefore does not run it, and `reports/derate_check.md` and `signoff/pending` keep its last result. A CI test holds the two to each other and to the G that CI builds.
 
-The point that sets each corner's G does run in CI. `abvar coverage` takes it from the study's 50 samples to 200, 150 decks of that point alone at each case and one that runs the study's first seed again, 604 decks in all. On the same build, where `abvar -j 5 coverage` ran again by the code of a4178a0, they took 79 s (slow_hot), 56 s (slow_cold), 71 s (fast_cold) and 141 s (fast_hot) of ngspice, five decks at a time (`reports/coverage.md`). The study's step of 19.93 ps pays for them: `abvar levers` put a nand3_1 sample at slow_hot at 1.34 s against 2.21 s at the nldm step (Monte Carlo sample decks above), and the whole study ran 500 decks in 574 s of deck time in that build.
+The point that sets each corner's G does run in CI. `abvar coverage` takes it from the study's 50 samples to 200, 150 decks of that point alone at each case and one that runs the study's first seed again, 604 decks in all. On the clean clone of 02703e6 they took 57 s (slow_hot), 41 s (slow_cold), 59 s (fast_cold) and 118 s (fast_hot) of ngspice, two decks at a time (`reports/coverage.md`), and the coverage stage 146 s. The study's step of 19.93 ps pays for them: `abvar levers` put a nand3_1 sample at slow_hot at 1.34 s against 2.21 s at the nldm step (Monte Carlo sample decks above), and the whole study ran 500 decks in 574 s of deck time in the eight-core build of aab5155 and in 224 s of wall time on the clean clone's two cores.
 
 ## Timed paths
 
