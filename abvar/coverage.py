@@ -381,7 +381,7 @@ def extend_points(build, mc, mc_path, targets, seeding, command, workers=None):
             raise CoverageError(f"{mc_path}: the study's seeds at {case} ({have[0]} to {have[-1]}) are not the first "
                                 f"of the plan's range there, so its point cannot take the next ones")
         condition = mc["conditions"][case]
-        corner = kit.Corner(f"global_local_{case}", "tt", condition["vdd"], condition["temp"])
+        corner = sampledecks.study_corner(case, condition["vdd"], condition["temp"])
         cell = cells.cell(cell_name)
         stage = f"{POINT_STAGE}{index}"
         check_job = sampledecks.sample_job(build, cell, corner, [(slew, load)], wanted[0], 0, models, transient,

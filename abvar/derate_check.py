@@ -6,7 +6,7 @@ import json
 from pathlib import Path
 
 from . import cells as cellmod
-from . import corners, kit, libtables, pending, resultfile, sampledecks, sampleplan, spice
+from . import corners, libtables, pending, resultfile, sampledecks, sampleplan, spice
 
 STUDY = "direct_global"
 STAGE = "derate-check"
@@ -253,7 +253,7 @@ def run(build, seeding, command, workers=None):
         seeds = seeding.seeds(STUDY, case)
         if set(seeds) & set(studied[case]):
             raise DerateCheckError(f"the draw at {case} shares seeds with the study it checks")
-        corner = kit.Corner(f"global_local_{case}", "tt", source["vdd"], source["temp"])
+        corner = sampledecks.study_corner(case, source["vdd"], source["temp"])
         for name in names:
             rows = delay_rows(content, case, name)
             points = study_points(rows)

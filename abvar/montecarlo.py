@@ -55,7 +55,7 @@ def plan_of(cell_names):
 
 def conditions(build):
     """Each case's Vdd and Tj, at the mission corners' rounded temperatures, on the tt models."""
-    return {case: kit.Corner(f"{STUDY}_{case}", "tt", corner.vdd, corner.temp)
+    return {case: sampledecks.study_corner(case, corner.vdd, corner.temp)
             for case, corner in corners.mission_cases(build).items()}
 
 

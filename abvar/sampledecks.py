@@ -153,6 +153,12 @@ STUDY_LOAD_FRACTIONS = (0.05, 0.3, 0.8)
 # (reports/budget.md, Monte Carlo sample decks).
 GLOBAL_TRANSIENT = spice.Transient(max_step=19.93e-12)
 
+
+def study_corner(case, vdd, temp):
+    """The corner of the global-and-local study at a case: the tt models at the case's Vdd and Tj. Its
+    name enters the deck, so the study, the coverage stage's point decks and the direct draw share it."""
+    return kit.Corner(f"global_local_{case}", "tt", vdd, temp)
+
 # (slew index, load index) of each point. CI takes the diagonal, which has every slew and
 # every load once at a third of the cost.
 SUBSETS = {
